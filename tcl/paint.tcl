@@ -1,0 +1,203 @@
+# paint.tcl -- Magic procedures that paint Kuplet cells on the sky130_fd_sc_hd template.
+# Sourced inside Magic after kuplet.tcl. All coordinates are in um; every value is snapped
+# to the 0.005 um manufacturing grid before it reaches Magic.
+#
+# Template (DEVELOPERS.md): 2.72 um rows on the 0.46 um unithd site, 0.48 um met1 rails centred
+# on the cell edges, li1 rails under them, nwell/psdm from y=1.305, nsdm below 1.015.
+
+namespace eval paint {
+    variable H       2.72     ;# row height
+    variable site    0.46
+    variable ndiff0  0.235    ;# bottom of every nfet diffusion (as in hd)
+    variable pdiff1  2.485    ;# top of every pfet diffusion
+    variable gate    0.15
+    variable lic     0.17     ;# licon / mcon cut
+    variable lic2g   0.05     ;# diffusion licon to stdcell gate (licon.11)
+    variable encd    0.04     ;# diff enclosure of licon (0.06 in the other direction)
+    variable endcap  0.13     ;# poly beyond diffusion
+    variable width   0
+    variable cell    ""
+}
+
+proc paint::g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+# rectangle in um
+proc paint::r {layer x1 y1 x2 y2} {
+    if {$x2 < $x1} { lassign [list $x1 $x2] x2 x1 }
+    if {$y2 < $y1} { lassign [list $y1 $y2] y2 y1 }
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+proc paint::li {x1 y1 x2 y2} { r locali $x1 $y1 $x2 $y2 }
+proc paint::m1 {x1 y1 x2 y2} { r metal1 $x1 $y1 $x2 $y2 }
+proc paint::poly {x1 y1 x2 y2} { r poly $x1 $y1 $x2 $y2 }
+
+# a horizontal li wire of minimum width centred on y
+proc paint::lih {x1 x2 y} { li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}] }
+# a vertical li wire centred on x
+proc paint::liv {x y1 y2} { li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2 }
+# a met1 lane 0.23 tall centred on y (tall enough to enclose mcon by 0.03)
+proc paint::m1h {x1 x2 y} { m1 [expr {$x1 - 0.145}] [expr {$y - 0.115}] [expr {$x2 + 0.145}] [expr {$y + 0.115}] }
+
+# mcon (li-met1 via) centred at x,y: cut, li landing, met1 landing (0.03 / 0.06 enclosure)
+proc paint::mcon {x y} {
+    r viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    li      [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    m1      [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+}
+
+# poly contact centred at x,y. The poly pad encloses the cut by 0.05 left/right and 0.08
+# above/below; the li landing is the cut plus 'liext' {left bottom right top} extensions.
+proc paint::pcon {x y {liext {0 0.08 0 0.08}}} {
+    poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    r pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    lassign $liext l b rr t
+    li [expr {$x - 0.085 - $l}] [expr {$y - 0.085 - $b}] [expr {$x + 0.085 + $rr}] [expr {$y + 0.085 + $t}]
+}
+
+# ---- devices ---------------------------------------------------------------------------
+# diffusion y-range of a device of width w
+proc paint::dy {kind w} {
+    variable ndiff0; variable pdiff1
+    if {$kind eq "n"} { return [list $ndiff0 [expr {$ndiff0 + $w}]] }
+    return [list [expr {$pdiff1 - $w}] $pdiff1]
+}
+
+# Paint one diffusion island. 'items' alternates slots and gates, starting and ending with a slot:
+#   {slot NET} {gate DEV} {slot NET} {gate DEV} ... {slot NET}
+# NET "" is an uncontacted shared node. 'xs' lists the x of every item boundary (len = items+1).
+# Each slot's diffusion takes the width of its neighbouring gate on each half, so a step
+# between devices of different width sits in the middle of the slot, 0.14 um from either gate.
+# Returns a dict net -> {x ylo yhi} of the contact columns (for strapping).
+proc paint::island {kind items xs} {
+    variable encd; variable lic
+    set difflayer [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set contlayer [expr {$kind eq "n" ? "ndc" : "pdc"}]
+    set fetlayer  [expr {$kind eq "n" ? "scnfet" : "scpfethvt"}]
+    set n [llength $items]
+    set ws {}
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $items $i] what name
+        if {$what eq "gate"} {
+            set t [kuplet::dev $name type]
+            if {($kind eq "n") != ($t eq "nfet")} { kuplet::die "paint: $name is a $t, painted in the $kind row" }
+            if {[kuplet::nf $name] != 1} { kuplet::die "paint: $name has nf=[kuplet::nf $name]; this cell's painter draws one finger per device" }
+            lappend ws [kuplet::w $name]
+        } else { lappend ws "" }
+    }
+    set out [dict create]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $items $i] what name
+        set x1 [lindex $xs $i]; set x2 [lindex $xs [expr {$i + 1}]]
+        if {$what eq "gate"} {
+            lassign [dy $kind [lindex $ws $i]] y1 y2
+            r $difflayer $x1 $y1 $x2 $y2
+            poly $x1 $y1 $x2 $y2
+            r $fetlayer $x1 $y1 $x2 $y2
+            continue
+        }
+        # slot: each side takes its gate's width. A step between widths sits 0.25 um from the
+        # wider gate (poly.7 overhang) and at least 0.075 um from the narrower one (poly-diff).
+        set wl [expr {$i > 0 ? [lindex $ws [expr {$i - 1}]] : [lindex $ws [expr {$i + 1}]]}]
+        set wr [expr {$i < $n - 1 ? [lindex $ws [expr {$i + 1}]] : $wl}]
+        if {abs($wl - $wr) < 1e-9} {
+            set xm [expr {($x1 + $x2) / 2.0}]
+        } elseif {$wl > $wr} {
+            set xm [expr {$x1 + 0.25}]
+        } else {
+            set xm [expr {$x2 - 0.25}]
+        }
+        if {$xm - $x1 < 0.075 - 1e-9 || $x2 - $xm < 0.075 - 1e-9} {
+            kuplet::die "paint: slot [format %.3f $x1]..[format %.3f $x2] is too narrow for a step from W $wl to W $wr"
+        }
+        lassign [dy $kind $wl] ly1 ly2
+        lassign [dy $kind $wr] ry1 ry2
+        r $difflayer $x1 $ly1 $xm $ly2
+        r $difflayer $xm $ry1 $x2 $ry2
+        # contact column: at 0.05 um from the gate at an island end, centred between two gates
+        if {$i == 0} {
+            set xm [expr {$x2 - 0.05 - 0.085}]
+        } elseif {$i == $n - 1} {
+            set xm [expr {$x1 + 0.05 + 0.085}]
+        } else {
+            set xm [expr {($x1 + $x2) / 2.0}]
+        }
+        if {$name eq ""} continue
+        # contact column: cuts fit inside the narrower half, 0.06 from its ends
+        set wmin [expr {min($wl, $wr)}]
+        lassign [dy $kind $wmin] cy1 cy2
+        set avail [expr {$wmin - 0.12}]
+        set nc [expr {max(1, int(floor(($avail + 0.17) / 0.34 + 1e-6)))}]
+        set span [expr {$nc * 0.17 + ($nc - 1) * 0.17}]
+        set yc0 [expr {($cy1 + $cy2) / 2.0 - $span / 2.0}]
+        # keep a signal contact's li (cut + 0.08) 0.17 um clear of the li rail (li.3)
+        if {$kind eq "n" && $name ne "VGND"} { set yc0 [expr {max($yc0, 0.335)}] }
+        if {$kind eq "p" && $name ne "VPWR"} {
+            variable H
+            set yc0 [expr {min($yc0, $H - 0.335 - $span)}]
+        }
+        if {$yc0 < $cy1 + 0.06 - 1e-9 || $yc0 + $span > $cy2 - 0.06 + 1e-9} {
+            kuplet::die "paint: $kind contact for $name does not fit a W [format %.3f $wmin] diffusion"
+        }
+        for {set k 0} {$k < $nc} {incr k} {
+            set yb [expr {$yc0 + $k * 0.34}]
+            r $contlayer [expr {$xm - 0.085}] $yb [expr {$xm + 0.085}] [expr {$yb + 0.17}]
+        }
+        set ylo $yc0; set yhi [expr {$yc0 + $span}]
+        li [expr {$xm - 0.085}] [expr {$ylo - 0.08}] [expr {$xm + 0.085}] [expr {$yhi + 0.08}]
+        dict lappend out $name [list $xm $ylo $yhi]
+        # supply slots strap straight into their rail
+        if {$name eq "VGND" && $kind eq "n"} { li [expr {$xm - 0.085}] 0 [expr {$xm + 0.085}] $yhi }
+        if {$name eq "VPWR" && $kind eq "p"} { variable H; li [expr {$xm - 0.085}] $ylo [expr {$xm + 0.085}] $H }
+    }
+    return $out
+}
+
+# ---- cell frame --------------------------------------------------------------------------
+# Rails, wells, implant hints, boundary and the hd LEF properties for a cell 'nsites' wide.
+proc paint::frame {name nsites} {
+    variable H; variable site; variable width; variable cell
+    set cell $name
+    set width [expr {$nsites * $site}]
+    set W $width
+    # met1 rails 0.48 um, centred on the row edges; li1 rails 0.17 um under them
+    m1 0 -0.24 $W 0.24
+    m1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}]
+    li 0 -0.085 $W 0.085
+    li 0 [expr {$H - 0.085}] $W [expr {$H + 0.085}]
+    # mcons on the rails at every site, as in hd
+    for {set i 0} {$i < $nsites} {incr i} {
+        set x [expr {$i * $site + 0.23}]
+        r viali [expr {$x - 0.085}] -0.085 [expr {$x + 0.085}] 0.085
+        r viali [expr {$x - 0.085}] [expr {$H - 0.085}] [expr {$x + 0.085}] [expr {$H + 0.085}]
+    }
+    # nwell as in hd: 0.19 um beyond the cell on three sides, from y = 1.305
+    r nwell -0.19 1.305 [expr {$W + 0.19}] [expr {$H + 0.19}]
+    # pwell marker carries the VNB label (not a drawn GDS layer)
+    r pwell 0.145 -0.085 [expr {$W - 0.145}] 0.9
+    property FIXED_BBOX 0um 0um ${W}um ${H}um
+    property MASKHINTS_NSDM 0um -0.19um ${W}um 1.015um
+    property MASKHINTS_PSDM 0um 1.355um ${W}um [expr {$H + 0.19}]um
+    property MASKHINTS_HVTP 0um 1.25um ${W}um ${H}um
+    property LEFclass CORE
+    property LEFsite unithd
+    property LEFsymmetry "X Y"
+}
+
+# Put a port label on a rectangle (um) of 'layer'.
+proc paint::pin {name idx layer x1 y1 x2 y2 class use} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    label $name FreeSans 0.1um 0 0 0 c $layer
+    port make $idx
+    port $name class $class
+    port $name use $use
+}
+
+proc paint::frame_pins {} {
+    variable H; variable width
+    pin VGND 3 metal1 0.145 -0.085 0.315 0.085 bidirectional ground
+    pin VNB  4 pwell  0.145 -0.085 0.315 0.085 bidirectional ground
+    pin VPB  5 nwell  0.145 [expr {$H - 0.085}] 0.315 [expr {$H + 0.085}] bidirectional power
+    pin VPWR 6 metal1 0.145 [expr {$H - 0.085}] 0.315 [expr {$H + 0.085}] bidirectional power
+}

@@ -1,0 +1,61 @@
+# spice.tcl -- run ngspice from Tcl: one batch session per deck, measures parsed from its log.
+# Used by simulation, characterization and the kit comparison; one thread per run.
+#
+#   spice::corner NAME          -> dict lib, temp, vdd for tt / ss
+#   spice::header CORNER        -> deck lines that load the combined models once
+#   spice::run DECK DIR TAG     -> writes DIR/TAG.cir, runs ngspice -b, returns the log text
+#   spice::measures LOG         -> dict of every "name = value" line ngspice printed
+
+namespace eval spice {
+    variable corners [dict create \
+        tt [dict create lib tt temp 25  vdd 1.80 libname tt_025C_1v80] \
+        ss [dict create lib ss temp 100 vdd 1.60 libname ss_100C_1v60]]
+}
+
+proc spice::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} { kuplet::die "unknown corner '$name' (tt or ss)" }
+    return [dict get $corners $name]
+}
+
+proc spice::header {corner} {
+    set c [corner $corner]
+    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    return [join [list \
+        "* kuplet bench, corner $corner" \
+        ".lib $lib [dict get $c lib]" \
+        ".temp [dict get $c temp]" \
+        ] \n]
+}
+
+proc spice::spiceinit {dir} {
+    kuplet::write_atomic [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+}
+
+proc spice::run {deck dir tag} {
+    file mkdir $dir
+    spiceinit $dir
+    set cir [file join $dir $tag.cir]
+    set logf [file join $dir $tag.log]
+    kuplet::write_atomic $cir $deck
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b $tag.cir >& $tag.log} err]
+    cd $here
+    set log [kuplet::slurp $logf]
+    if {[regexp -line {^Error:.*|could not find a valid modelname.*|^Error on line.*} $log m]} {
+        kuplet::die "ngspice $cir: $m"
+    }
+    return $log
+}
+
+proc spice::measures {log} {
+    set out [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)} $line -> k v]} {
+            if {[string is double -strict $v]} { dict set out [string tolower $k] $v }
+        }
+    }
+    return $out
+}

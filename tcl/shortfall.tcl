@@ -1,0 +1,42 @@
+# shortfall.tcl -- the one shortfall list (SHORTFALLS.md at the repository root).
+#
+# A figure not yet met is a row of that file; nothing else may be skipped. A check that can fall
+# short calls shortfall::figure with a stable id. The check passes when
+#   - the figure is met and its id is not in the list, or
+#   - the figure is not met and its id is in the list (a known, printed shortfall).
+# It fails when a missed figure is not listed (a new regression) or when a listed figure is now
+# met (a stale row: delete it). Row format (markdown table, first column is the id):
+#   | dcvs_and2_1/delay/tt/A_rise_X | X no slower than 1.25x and2_1 | 141 ps vs 113 ps bound | 2026-12-16 |
+
+namespace eval shortfall {}
+
+proc shortfall::file {} { return [::file join [kuplet::root] SHORTFALLS.md] }
+
+proc shortfall::ids {} {
+    set ids {}
+    if {![::file exists [file]]} { return $ids }
+    foreach line [split [kuplet::slurp [file]] \n] {
+        if {[regexp {^\|\s*([A-Za-z0-9_./-]+/[A-Za-z0-9_./-]+)\s*\|} $line -> id]} { lappend ids $id }
+    }
+    return $ids
+}
+
+# Returns 1 when the list agrees with the measurement, 0 otherwise; prints one line either way.
+proc shortfall::figure {id met what} {
+    set listed [expr {$id in [ids]}]
+    if {$met && !$listed}  { puts stderr "  met       $id: $what"; return 1 }
+    if {!$met && $listed}  { puts stderr "  SHORTFALL $id: $what (listed)"; return 1 }
+    if {!$met && !$listed} { puts stderr "  FAIL      $id: $what -- not met and not in SHORTFALLS.md"; return 0 }
+    puts stderr "  FAIL      $id: $what -- met, but SHORTFALLS.md still lists it (delete the row)"
+    return 0
+}
+
+# Rows that no check produced any more are stale too: callers pass the ids they evaluated.
+proc shortfall::print {} {
+    if {![::file exists [file]]} { puts "shortfall list: SHORTFALLS.md missing"; return }
+    set rows [ids]
+    puts "==== shortfall list (SHORTFALLS.md): [llength $rows] row(s) ===="
+    foreach line [split [kuplet::slurp [file]] \n] {
+        if {[regexp {^\|\s*[A-Za-z0-9_./-]+/} $line]} { puts $line }
+    }
+}

@@ -12,8 +12,8 @@ namespace eval flow {
     variable cell ""
 }
 
-proc flow::builddir {cell} { return [file join [kuplet::root] build $cell] }
-proc flow::views {args} { return [file join [kuplet::root] views {*}$args] }
+proc flow::builddir {cell} { return [file join [kuplet::build_root] $cell] }
+proc flow::views {args} { return [file join [kuplet::views_root] {*}$args] }
 proc flow::name {cell} { return $kuplet::prefix$cell }
 
 proc flow::verdict {ok detail} {
@@ -85,27 +85,38 @@ proc flow::layout {cell} {
     verdict 1 "$sites sites, $w x 2.72 um"
 }
 
+# Full-style Magic DRC and the KLayout deck on the tapped cell and the abutment array in DIR.
+# Returns a dict: ok, detail, rules (list of "tool assembly count why").
+proc flow::run_drc {cell dir} {
+    set name [name $cell]
+    foreach a {tapped array} { file delete -force [file join $dir ${name}_$a.gds] }
+    magic drc.tcl $cell $dir [file join $dir drc_magic.log]
+    set log [kuplet::slurp [file join $dir drc_magic.log]]
+    set ok 1; set detail {}; set rules {}
+    foreach a {tapped array} {
+        set asm ${name}_$a
+        if {![regexp -line "^DRC $asm (\\d+)$" $log -> n]} { return -code error "Magic printed no DRC count for $asm" }
+        foreach line [split $log \n] {
+            if {[string match "RULE $asm *" $line]} { lappend rules [list magic $a [lindex $line 2] [lrange $line 3 end]] }
+        }
+        lassign [klayout_drc $dir $asm] k cats
+        foreach c $cats { lappend rules [list klayout $a {} $c] }
+        if {$n != 0 || $k != 0} { set ok 0 }
+        lappend detail "$a: magic drc(full) $n, klayout $k"
+    }
+    return [dict create ok $ok detail [join $detail {; }] rules $rules]
+}
+
 proc flow::drc {cell} {
     set dir [builddir $cell]; set name [name $cell]
     need [list [file join $dir $name.mag]] "layout (run make layout first)"
-    foreach a {tapped array} { file delete -force [file join $dir ${name}_$a.gds] }
-    if {[catch {magic drc.tcl $cell $dir [file join $dir drc_magic.log]} err]} { verdict 0 $err }
-    set log [kuplet::slurp [file join $dir drc_magic.log]]
-    set ok 1; set detail {}
-    foreach a {tapped array} {
-        set asm ${name}_$a
-        if {![regexp -line "^DRC $asm (\\d+)$" $log -> n]} { verdict 0 "Magic printed no count for $asm" }
-        foreach line [split $log \n] { if {[string match "RULE $asm *" $line]} { puts stderr "  magic $a: [lrange $line 2 end]" } }
-        if {$n != 0} { set ok 0 }
-        set k [klayout_drc $dir $asm]
-        if {$k != 0} { set ok 0 }
-        lappend detail "$a: magic drc(full) $n, klayout $k"
-    }
-    verdict $ok [join $detail {; }]
+    if {[catch {run_drc $cell $dir} r]} { verdict 0 $r }
+    foreach rule [dict get $r rules] { puts stderr "  $rule" }
+    verdict [dict get $r ok] [dict get $r detail]
 }
 
 # The kit's KLayout deck with feol, beol and offgrid on (it checks nothing by default).
-# Returns the number of items in the report; dies if the deck did not write one.
+# Returns {count categories}; an error if the deck wrote no report.
 proc flow::klayout_drc {dir top} {
     set deck [file join $::env(PDK_ROOT) sky130A libs.tech klayout drc sky130A_mr.drc]
     set gds [file normalize [file join $dir $top.gds]]
@@ -113,23 +124,29 @@ proc flow::klayout_drc {dir top} {
     file delete -force $rep
     catch {exec klayout -b -r $deck -rd input=$gds -rd top_cell=$top -rd report=$rep \
         -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 >& [file join $dir klayout_$top.log]}
-    if {![file exists $rep]} { verdict 0 "KLayout wrote no report for $top" }
-    set n [regexp -all {<item>} [kuplet::slurp $rep]]
-    if {$n} {
-        foreach {- c} [regexp -all -inline {<category>'?([^<']+)'?</category>} [kuplet::slurp $rep]] { lappend cats $c }
-        puts stderr "  klayout $top: $n items: [lsort -unique $cats]"
-    }
-    return $n
+    if {![file exists $rep]} { return -code error "KLayout wrote no report for $top" }
+    set text [kuplet::slurp $rep]
+    set n [regexp -all {<item>} $text]
+    set cats {}
+    foreach {- c} [regexp -all -inline {<category>'?([^<']+)'?</category>} $text] { lappend cats $c }
+    return [list $n [lsort -unique $cats]]
+}
+
+# Extract DIR/<name>.mag for LVS and compare with the schematic netlist SCH. Returns {ok msg}.
+proc flow::run_lvs {cell dir sch} {
+    set name [name $cell]
+    file delete -force [file join $dir ${name}_lvs.spice]
+    magic ext.tcl $cell $dir [file join $dir ext.log]
+    if {![file exists [file join $dir ${name}_lvs.spice]]} { return -code error "Magic extraction wrote no netlist" }
+    return [netgen_lvs $dir "${name}_lvs.spice $name" "[file normalize $sch] $name" lvs]
 }
 
 proc flow::lvs {cell} {
     set dir [builddir $cell]; set name [name $cell]
     set sch [file join $dir $name.spice]
     need [list [file join $dir $name.mag] $sch] "layout and netlist (run make layout netlist first)"
-    file delete -force [file join $dir ${name}_lvs.spice]
-    if {[catch {magic ext.tcl $cell $dir [file join $dir ext.log]} err]} { verdict 0 $err }
-    need [list [file join $dir ${name}_lvs.spice]] "Magic extraction"
-    lassign [netgen_lvs $dir "${name}_lvs.spice $name" "$name.spice $name" lvs] ok msg
+    if {[catch {run_lvs $cell $dir $sch} r]} { verdict 0 $r }
+    lassign $r ok msg
     verdict $ok $msg
 }
 
@@ -201,7 +218,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {$flow::step eq "" || $flow::cell eq ""} { kuplet::die "usage: tclsh tcl/flow.tcl STEP CELL" }
     kuplet::require_kit
     kuplet::cell_dir $flow::cell
-    if {[info procs ::flow::$flow::step] eq "" || $flow::step in {verdict magic need builddir views name klayout_drc netgen_lvs}} {
+    if {$flow::step ni {netlist layout drc lvs pex lef}} {
         kuplet::die "unknown step '$flow::step'"
     }
     kuplet::log "$flow::step $flow::cell"

@@ -20,6 +20,22 @@ namespace eval kuplet {
 
 proc kuplet::root {} { variable root; return $root }
 
+# Output roots. Tests point these at scratch folders (KUPLET_BUILD, KUPLET_VIEWS) so a run on
+# a damaged or malformed input never touches the library's own views.
+proc kuplet::build_root {} {
+    if {[info exists ::env(KUPLET_BUILD)] && $::env(KUPLET_BUILD) ne ""} { return [file normalize $::env(KUPLET_BUILD)] }
+    return [file join [root] build]
+}
+proc kuplet::views_root {} {
+    if {[info exists ::env(KUPLET_VIEWS)] && $::env(KUPLET_VIEWS) ne ""} { return [file normalize $::env(KUPLET_VIEWS)] }
+    return [file join [root] views]
+}
+# The sizing table of a cell; KUPLET_SIZING replaces it for one run (bad-input tests).
+proc kuplet::sizing_file {cell} {
+    if {[info exists ::env(KUPLET_SIZING)] && $::env(KUPLET_SIZING) ne ""} { return [file normalize $::env(KUPLET_SIZING)] }
+    return [file join [cell_dir $cell] sizing.tsv]
+}
+
 proc kuplet::die {msg} {
     puts stderr "kuplet: error: $msg"
     flush stderr
@@ -115,7 +131,7 @@ proc kuplet::read_sizing {file} {
 
 proc kuplet::load_sizing {cell} {
     variable size
-    set size [read_sizing [file join [cell_dir $cell] sizing.tsv]]
+    set size [read_sizing [sizing_file $cell]]
     return $size
 }
 

@@ -158,3 +158,10 @@ set xx [cx $nL X]; set xy [cx $nR Y]
 paint::pin X 7 locali [expr {$xx - 0.085}] 1.105 [expr {$xx + 0.085}] 1.275 output signal
 paint::pin Y 8 locali [expr {$xy - 0.085}] 1.105 [expr {$xy + 0.085}] 1.275 output signal
 kuplet::log "dcvs_and2_1: $nsites sites ([format %.2f $W] x 2.72 um), island gap [format %.3f $gap] um"
+
+# ---- anchors for the planted-fault tests (tests/faults.tcl) -------------------------------
+# Places on this layout where CI damages a copy; derived from the plan above, not typed.
+set xn1 [expr {$c3 + 0.15 + ($c4 - $c3 - 0.15) / 2.0}]
+set ::kuplet_anchor(stack_cut)    [list [expr {$xn1 - 0.035}] 0.2 [expr {$xn1 + 0.035}] 0.7]   ;# MN1-MN2 inner node n1
+set ::kuplet_anchor(only_contact) [list [expr {$xan5 - 0.085}] [expr {$R3 - 0.085}] [expr {$xan5 + 0.085}] [expr {$R3 + 0.085}]] ;# MN3 gate (A_N)
+set ::kuplet_anchor(spacing_li)   [list [expr {$xx + 0.085 + 0.10}] 0.85 [expr {$xx + 0.085 + 0.27}] 1.19] ;# li 0.10 from the X strap

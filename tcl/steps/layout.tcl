@@ -27,6 +27,10 @@ if {[catch {
     set fh [open $name.mag w]; puts -nonewline $fh $t; close $fh
     load $name
     gds write $name.gds
+    # anchors the layout script left for the fault tests
+    set a {}
+    foreach k [lsort [array names ::kuplet_anchor]] { append a [list set anchor($k) $::kuplet_anchor($k)] \n }
+    set fh [open $name.anchors.tcl w]; puts -nonewline $fh $a; close $fh
 } err]} {
     puts stderr "kuplet: error: layout $::env(KUPLET_CELL): $err"; if {[info exists ::env(KUPLET_DEBUG)]} {puts stderr $::errorInfo}
     exit 2

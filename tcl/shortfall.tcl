@@ -21,9 +21,19 @@ proc shortfall::ids {} {
     return $ids
 }
 
+# Every evaluated id is recorded, so the test run can tell rows that no check produced.
+proc shortfall::seenfile {} { return [::file join [kuplet::build_root] shortfall_seen.txt] }
+proc shortfall::unseen {} {
+    set seen {}
+    if {[::file exists [seenfile]]} { set seen [split [string trim [kuplet::slurp [seenfile]]] \n] }
+    return [lmap id [ids] { if {$id in $seen} continue; set id }]
+}
+
 # Returns 1 when the list agrees with the measurement, 0 otherwise; prints one line either way.
 proc shortfall::figure {id met what} {
     set listed [expr {$id in [ids]}]
+    ::file mkdir [kuplet::build_root]
+    set fh [open [seenfile] a]; puts $fh $id; close $fh
     if {$met && !$listed}  { puts stderr "  met       $id: $what"; return 1 }
     if {!$met && $listed}  { puts stderr "  SHORTFALL $id: $what (listed)"; return 1 }
     if {!$met && !$listed} { puts stderr "  FAIL      $id: $what -- not met and not in SHORTFALLS.md"; return 0 }

@@ -44,6 +44,11 @@ foreach c $cells {
     job $c/compare [list $c/pex]      "$tcl tcl/compare.tcl $c"
     lappend allpex $c/pex
 }
+# the routed block goes first after the cells it needs: it is the longest job
+set celljobs {}
+foreach c $cells { lappend celljobs $c/lvs $c/lef }
+job block/run $celljobs "$tcl tcl/block.tcl run"
+job block/signoff {block/run} "$tcl tcl/block.tcl signoff"
 job xor/control {} "$::env(PYTHON_EXE) scripts/xor_vs_kit.py --control sky130_fd_sc_hd__and2_1"
 foreach {corner lib} $libs {
     job lib/$corner $allpex "$tcl tcl/charz.tcl lib $corner $buildlib/$lib.lib $cells"
@@ -52,10 +57,6 @@ foreach {corner lib} $libs {
 }
 job verilog {} "$tcl tcl/charz.tcl verilogcheck views/verilog/kuplet.v views/lib/kuplet__tt_025C_1v80.lib"
 job sta {} "$tcl tcl/charz.tcl sta views/lib/kuplet__tt_025C_1v80.lib views/lib/kuplet__ss_100C_1v60.lib"
-set celljobs {}
-foreach c $cells { lappend celljobs $c/lvs $c/lef }
-job block/run $celljobs "$tcl tcl/block.tcl run"
-job block/signoff {block/run} "$tcl tcl/block.tcl signoff"
 foreach c $cells {
     job $c/fault/spacing  [list $c/drc]            "$tcl tests/faults.tcl $c spacing"
     job $c/fault/contact  [list $c/lvs]            "$tcl tests/faults.tcl $c contact"
@@ -68,6 +69,7 @@ foreach c $cells {
 set logdir [file join [kuplet::build_root] test]
 file delete -force $logdir
 file mkdir $logdir
+file delete -force [shortfall::seenfile]
 set t0 [clock milliseconds]
 proc now {} { global t0; return [format %6.1fs [expr {([clock milliseconds] - $t0) / 1000.0}]] }
 proc fname {job} { return [string map {/ _} $job] }
@@ -140,5 +142,9 @@ foreach r $results {
     puts [format "%-4s %-28s %7.1fs  %s" $v $name $dt $detail]
 }
 puts "==== [llength $results] checks, $nfail failed, ${total}s wall, $jobs_max parallel jobs, [exec nproc] cores on this host ===="
+# a row no check evaluated in this run is stale (renamed or removed figure)
+set stale [shortfall::unseen]
+foreach id $stale { puts "FAIL shortfall row '$id' was not evaluated by any check: stale, delete or fix it" }
+if {[llength $stale] && !$nfail} { set nfail [llength $stale] }
 shortfall::print
 exit [expr {$nfail ? 1 : 0}]

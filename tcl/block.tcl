@@ -1,0 +1,377 @@
+#!/usr/bin/env tclsh
+# block.tcl -- the routed ORFS block of the library (issue item 10), and its sign-off.
+#
+#   tclsh tcl/block.tcl run       synthesis, floorplan, place, CTS, route, finish (ORFS)
+#   tclsh tcl/block.tcl signoff   KLayout deck DRC + Magic drc(full) of 6_final.gds, Magic
+#                                 extraction + netgen LVS against the powered routed netlist,
+#                                 and a planted LVS fault that must fail
+#   tclsh tcl/block.tcl fault     the planted-fault LVS check alone (after signoff's extraction)
+#
+# Progress goes to stderr; the last line on stdout is
+#   STEP block <what> PASS|FAIL <secs>s <detail>
+# and the exit code is non-zero on FAIL. All output is under build/block/.
+#
+# Inputs: block/{kuplet_block.v,config.mk,constraint.sdc}, views/lef and views/gds of every cell
+# in KUPLET_CELLS (block/config.mk), views/lib/kuplet__tt_025C_1v80.lib, and for sign-off the
+# schematic netlists build/<cell>/kuplet__<cell>.spice (tclsh tcl/flow.tcl netlist <cell>).
+
+source [file join [file dirname [info script]] flow.tcl]   ;# procs only: its dispatch does not run
+
+namespace eval block {
+    variable top     kuplet_block
+    variable libname kuplet__tt_025C_1v80
+}
+
+proc block::root {args} { return [file join [kuplet::root] {*}$args] }
+proc block::bdir {args} { return [root build block {*}$args] }
+proc block::work {} { return [bdir run] }
+proc block::res {f} { variable top; return [file join [work] results sky130hd $top base $f] }
+proc block::logs {} { variable top; return [file join [work] logs sky130hd $top base] }
+proc block::reps {} { variable top; return [file join [work] reports sky130hd $top base] }
+proc block::fail {msg} { flow::verdict 0 $msg }
+proc block::secs {t} { return [format %.1f [expr {([clock milliseconds] - $t) / 1000.0}]] }
+
+# The cells listed in block/config.mk ("KUPLET_CELLS += name", one a line). Every row cell
+# of the library (cells/*/sizing.tsv) must be listed, and every listed cell must exist.
+proc block::cells {} {
+    set out {}
+    foreach line [split [kuplet::slurp [root block config.mk]] \n] {
+        if {[regexp {^\s*KUPLET_CELLS\s*\+?=\s*(\S+)\s*$} $line -> c]} { lappend out $c }
+    }
+    set lib [kuplet::cells]
+    foreach c $lib { if {$c ni $out} { fail "library cell $c is not in KUPLET_CELLS of block/config.mk (the block must use every row cell)" } }
+    foreach c $out { if {$c ni $lib} { fail "KUPLET_CELLS lists $c, which is not a cell of the library (cells/$c/sizing.tsv)" } }
+    if {![llength $out]} { fail "KUPLET_CELLS in block/config.mk is empty" }
+    return $out
+}
+
+# The Liberty the flow reads: the library's own view, or a clear failure.
+proc block::liberty {} {
+    variable libname
+    set lib [file join [kuplet::views_root] lib $libname.lib]
+    if {[file exists $lib]} { return $lib }
+    fail "missing views/lib/$libname.lib: the block needs the library's Liberty view (timing of the Kuplet cells for synthesis and STA); run make lib first"
+}
+
+proc block::need {f what} {
+    if {![file exists $f] || [file size $f] == 0} { fail "missing [string map [list [root]/ {}] $f]: $what" }
+}
+
+# Number of instances of each Kuplet cell written in the RTL (yosys elaboration, before any
+# technology mapping). Returns a dict cell -> count.
+proc block::rtl_counts {cells lib} {
+    set f [bdir rtl_count.txt]
+    set cmd "read_liberty -lib $lib; read_verilog -sv [root block kuplet_block.v]; hierarchy -check -top $block::top; proc; flatten"
+    foreach c $cells { append cmd "; tee -a $f select -count t:$kuplet::prefix$c" }
+    file delete -force $f
+    if {[catch {exec env TMPDIR=/tmp yosys -q -p $cmd >& [bdir rtl_count.log]} err]} { fail "yosys could not elaborate block/kuplet_block.v (see build/block/rtl_count.log)" }
+    set n [regexp -all -inline -line {^(\d+) objects} [kuplet::slurp $f]]
+    set out [dict create]
+    foreach c $cells {-> k} $n { dict set out $c $k }
+    return $out
+}
+
+# Instances of each Kuplet cell in a gate netlist; also checks that every signal pin of the
+# cell's LEF is connected on every instance (so both X and Y are really used).
+proc block::netlist_counts {v cells} {
+    set text [kuplet::slurp $v]
+    set out [dict create]
+    foreach c $cells {
+        set name $kuplet::prefix$c
+        set pins {}; set pin ""
+        foreach line [split [kuplet::slurp [root views lef $name.lef]] \n] {
+            if {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} continue
+            if {[regexp {^\s*USE\s+SIGNAL} $line] && $pin ne ""} { lappend pins $pin }
+            if {[regexp {^\s*END\s+(\S+)} $line -> e] && $e eq $pin} { set pin "" }
+        }
+        if {![llength $pins]} { fail "no signal pins in views/lef/$name.lef" }
+        set insts [regexp -all -inline "\\m$name\\s+(\\S+)\\s*\\((\[^;\]*)\\);" $text]
+        set k 0
+        foreach {- inst conn} $insts {
+            incr k
+            foreach p $pins {
+                if {![regexp "\\.$p\\s*\\(\\s*\[^) \t\n\]" $conn]} { fail "$v: $inst pin $p is unconnected" }
+            }
+        }
+        dict set out $c $k
+    }
+    return $out
+}
+
+# ---- run -----------------------------------------------------------------------------------
+proc block::run {} {
+    variable top
+    set cells [cells]
+    foreach c $cells {
+        need [root views lef $kuplet::prefix$c.lef] "LEF view of $c (tclsh tcl/flow.tcl lef $c)"
+        need [root views gds $kuplet::prefix$c.gds] "GDS view of $c (tclsh tcl/flow.tcl layout $c)"
+    }
+    set lib [liberty]
+    foreach t {yosys openroad sta klayout} {
+        if {[auto_execok $t] eq ""} { fail "$t is not on PATH" }
+    }
+    if {![info exists ::env(FLOW_HOME)] || ![file exists [file join $::env(FLOW_HOME) Makefile]]} { fail "FLOW_HOME does not point at ORFS flow/" }
+    file mkdir [bdir]
+    set rtl [rtl_counts $cells $lib]
+    kuplet::log "RTL instances: [join [lmap {c n} $rtl {list $c $n}] {, }]"
+    foreach {c n} $rtl { if {$n < 1} { fail "block/kuplet_block.v does not instantiate $kuplet::prefix$c" } }
+
+    # fresh platform copy (-L: rcx_patterns.rules is a relative symlink, TOOLNOTES trap 6)
+    file delete -force [bdir platform] [work]
+    exec cp -rL [file join $::env(FLOW_HOME) platforms sky130hd] [bdir platform]
+    file mkdir [bdir home]
+    set envs [list WORK_HOME=[work] NUM_CORES=2 TMPDIR=/tmp HOME=[bdir home] \
+        YOSYS_EXE=[auto_execok yosys] OPENROAD_EXE=[auto_execok openroad] OPENSTA_EXE=[auto_execok sta] \
+        KUPLET_ROOT=[root] KUPLET_PLATFORM=[bdir platform] KUPLET_LIB=$lib]
+    set log [bdir flow.log]
+    kuplet::log "ORFS: make finish (log build/block/flow.log)"
+    set t [clock milliseconds]
+    set in [open |[list env {*}$envs make -f [file join $::env(FLOW_HOME) Makefile] \
+        DESIGN_CONFIG=[root block config.mk] finish 2>@1] r]
+    set out [open $log w]
+    while {[gets $in line] >= 0} {
+        puts $out $line
+        if {[regexp {^Elapsed time: |^\[ERROR|^Error|^make: \*\*\*} $line] || [regexp {^Running } $line]} {
+            kuplet::log "  $line"
+        }
+    }
+    close $out
+    set rc [catch {close $in}]
+    set wall [secs $t]
+    kuplet::log "ORFS wall time ${wall}s"
+    if {$rc || ![file exists [res 6_final.gds]]} {
+        set errs [regexp -all -inline -line {^.*(ERROR|Error).*$} [kuplet::slurp $log]]
+        fail "ORFS failed after ${wall}s: [lindex $errs 0] (see build/block/flow.log)"
+    }
+    stage_times
+
+    # the Kuplet cells in the netlists: exactly the RTL's instances, nothing mapped by ABC
+    set ok 1
+    foreach {f what} [list [res 1_2_yosys.v] synthesized [res 6_final.v] final] {
+        need $f "ORFS $what netlist"
+        foreach {c n} [netlist_counts $f $cells] {
+            set want [dict get $rtl $c]
+            kuplet::log "$what netlist: $n x $kuplet::prefix$c (RTL $want)"
+            if {$n != $want} { set ok 0; fail "$what netlist has $n $kuplet::prefix$c, the RTL instantiates $want" }
+        }
+    }
+    set m [metrics]
+    set detail "[join [lmap {c n} $rtl {format "%d x %s" $n $c}] {, }]; core [dict get $m core] um2, util [dict get $m util]%, WNS [dict get $m wns] ns, route DRC [dict get $m drc], wall ${wall}s"
+    if {[dict get $m drc] ne "0"} { set ok 0 }
+    if {[dict get $m wns] eq "?" || [dict get $m wns] < 0} { set ok 0 }
+    flow::verdict $ok $detail
+}
+
+# Stage wall times from ORFS's logs ("Elapsed time: 0:02.34[h:]min:sec").
+proc block::stage_times {} {
+    foreach f [lsort [glob -nocomplain [file join [logs] *.log]]] {
+        set t [kuplet::slurp $f]
+        if {[regexp {Elapsed time: ([0-9:.]+)} $t -> e]} {
+            set s 0.0
+            foreach part [split $e :] { set s [expr {$s * 60 + [scan $part %f]}] }
+            kuplet::log [format "  stage %-22s %6.1fs" [file rootname [file tail $f]] $s]
+        }
+    }
+}
+
+# Core area, utilization, WNS and route DRC count, from ORFS's metrics and reports.
+proc block::metrics {} {
+    set m [dict create core ? util ? wns ? drc ?]
+    set j [file join [logs] 6_report.json]
+    if {[file exists $j]} {
+        set t [kuplet::slurp $j]
+        foreach {k key} {core finish__design__core__area util finish__design__instance__utilization wns finish__timing__setup__ws} {
+            if {[regexp "\"$key\":\\s*(\[-0-9.eE+\]+)" $t -> v]} { dict set m $k $v }
+        }
+    }
+    if {[dict get $m util] ne "?"} { dict set m util [format %.1f [expr {[dict get $m util] * 100}]] }
+    if {[dict get $m wns] ne "?"} { dict set m wns [format %.3f [dict get $m wns]] }
+    if {[dict get $m core] ne "?"} { dict set m core [format %.1f [dict get $m core]] }
+    # detailed-route DRC: the router's final count, and the violations in its report
+    set jr [file join [logs] 5_2_route.json]
+    if {[file exists $jr] && [regexp {"detailedroute__route__drc_errors":\s*(\d+)} [kuplet::slurp $jr] -> v]} { dict set m drc $v }
+    set drcrpt [file join [reps] 5_route_drc.rpt]
+    if {![file exists $drcrpt]} { dict set m drc ? }
+    if {[file exists $drcrpt]} {
+        set r [regexp -all -line {^\s*violation type:} [kuplet::slurp $drcrpt]]
+        if {$r > 0} { dict set m drc $r }
+    }
+    return $m
+}
+
+# ---- sign-off ------------------------------------------------------------------------------
+proc block::sdir {args} { return [bdir signoff {*}$args] }
+
+proc block::signoff_inputs {} {
+    set cells [cells]
+    need [res 6_final.gds] "routed block GDS (run: tclsh tcl/block.tcl run)"
+    need [res 6_final.odb] "routed block database (run: tclsh tcl/block.tcl run)"
+    set sp {}
+    foreach c $cells {
+        set f [root build $c $kuplet::prefix$c.spice]
+        need $f "schematic netlist of $c (run: tclsh tcl/flow.tcl netlist $c)"
+        lappend sp $f
+    }
+    set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    need $kit "kit spice netlist"
+    return [list $cells $sp]
+}
+
+# KLayout deck on a GDS; returns the number of <item>s, with categories on stderr.
+proc block::klayout {gds top rep} {
+    set deck [file join $::env(PDK_ROOT) sky130A libs.tech klayout drc sky130A_mr.drc]
+    set rep [file normalize $rep]  ;# a relative report path lands next to the input GDS
+    file delete -force $rep
+    catch {exec env HOME=[bdir home] klayout -b -r $deck -rd input=[file normalize $gds] -rd top_cell=$top \
+        -rd report=$rep -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2 >& [file rootname $rep].log}
+    if {![file exists $rep]} { fail "KLayout wrote no report [file tail $rep] (see [file rootname $rep].log)" }
+    set t [kuplet::slurp $rep]
+    set n [regexp -all {<item>} $t]
+    if {$n} {
+        set cats {}
+        foreach {- c} [regexp -all -inline {<category>'?([^<']+)'?</category>} $t] { lappend cats $c }
+        kuplet::log "  klayout [file tail $rep]: $n items: [lsort -unique $cats]"
+    }
+    return $n
+}
+
+# netgen verdict from an .out file: last "Final result:" line, and the JSON's bad lists.
+proc block::lvs_verdict {out} {
+    if {![file exists $out]} { return [list 0 "netgen wrote no [file tail $out]"] }
+    set finals [regexp -all -inline -line {^Final result: .*$} [kuplet::slurp $out]]
+    if {![llength $finals]} { return [list 0 "netgen printed no final result"] }
+    set last [lindex $finals end]
+    set ok [string match "Final result: Circuits match uniquely*" $last]
+    set jf [file rootname $out].json
+    if {$ok && [file exists $jf]} {
+        foreach key {badnets badelements} {
+            foreach {- v} [regexp -all -inline "\"$key\":\\s*\\\[(\[^\\\]\]*)\\\]" [kuplet::slurp $jf]] {
+                if {[string trim $v] ne ""} { set ok 0 }
+            }
+        }
+    }
+    return [list $ok [string range $last 14 end]]
+}
+
+proc block::netgen {pwrv cellspice tag} {
+    variable top
+    set out [sdir $tag.out]
+    file delete -force $out [sdir $tag.json]
+    set here [pwd]; cd [sdir]
+    catch {exec env KUPLET_CELL=$top KUPLET_EXT=[sdir ${top}_ext.spice] KUPLET_PWRV=$pwrv \
+        KUPLET_CELLSPICE=[join $cellspice] KUPLET_OUT=$out \
+        netgen -batch source [root tcl steps block_lvs.tcl] >& [sdir $tag.log]}
+    cd $here
+    return [lvs_verdict $out]
+}
+
+# Plant one fault in a copy of the powered netlist: the A pin of the first Kuplet instance
+# is moved onto the net of its B pin. LVS must then fail.
+proc block::fault {cellspice} {
+    variable top
+    set good [sdir ${top}_pwr.v]
+    set bad [sdir ${top}_pwr_FAULT.v]
+    set t [kuplet::slurp $good]
+    set name $kuplet::prefix[lindex [cells] 0]
+    if {![regexp -indices "\\m$name\\s+(\\S+)\\s*\\(\[^;\]*;" $t span]} { fail "no $name instance in [file tail $good]" }
+    set inst [string range $t {*}$span]
+    if {![regexp {\.A\(([^)]*)\)} $inst -> na] || ![regexp {\.B\(([^)]*)\)} $inst -> nb]} { fail "cannot find .A/.B of $name in the powered netlist" }
+    set badinst [regsub {\.A\([^)]*\)} $inst ".A($nb)"]
+    kuplet::write_atomic $bad [string replace $t {*}$span $badinst]
+    regexp "\\m$name\\s+(\\S+)" $inst -> iname
+    kuplet::log "planted fault: $iname .A moved from [string trim $na] to [string trim $nb] (build/block/signoff/[file tail $bad])"
+    return [netgen $bad $cellspice lvs_FAULT]
+}
+
+proc block::extract {} {
+    variable top
+    file delete -force [sdir ${top}_ext.spice]
+    if {[catch {flow::magic block_ext.tcl $top [sdir] [sdir ext.log] KUPLET_GDS [res 6_final.gds]} err]} { fail $err }
+    need [sdir ${top}_ext.spice] "Magic extraction of 6_final.gds (see build/block/signoff/ext.log)"
+}
+
+proc block::pwrv {} {
+    variable top
+    set v [sdir ${top}_pwr.v]
+    file delete -force $v
+    catch {exec env KUPLET_ODB=[res 6_final.odb] KUPLET_PWRV=$v openroad -no_init -exit -threads 1 \
+        [root tcl steps block_pwrv.tcl] >& [sdir pwrv.log]}
+    need $v "powered netlist from OpenROAD (see build/block/signoff/pwrv.log)"
+}
+
+proc block::signoff {} {
+    variable top
+    lassign [signoff_inputs] cells cellspice
+    file delete -force [sdir]; file mkdir [sdir] [bdir home]
+    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set ok 1; set detail {}
+
+    # (a) KLayout deck, pins copied 16 -> 20, with a planted-sliver control
+    set t [clock milliseconds]
+    set gds [sdir $top.gds]; set ctl [sdir ${top}_control.gds]
+    if {[catch {exec $py [root block pin16to20.py] [res 6_final.gds] $gds $top $ctl 2>@1} msg]} { fail "pin16to20.py: $msg" }
+    kuplet::log "pin copy: [lindex [split $msg \n] 0]"
+    set k [klayout $gds $top [sdir $top.lyrdb]]
+    set kc [klayout $ctl $top [sdir ${top}_control.lyrdb]]
+    kuplet::log "KLayout sky130A_mr.drc (feol beol offgrid): $k items; planted control: $kc items ([secs $t]s)"
+    if {$k != 0 || $kc == 0} { set ok 0 }
+    lappend detail "klayout $k items (control $kc)"
+
+    # (b) Magic drc(full) of the merged GDS, flattened, with a planted-sliver control
+    set t [clock milliseconds]
+    if {[catch {flow::magic block_drc.tcl $top [sdir] [sdir drc_magic.log] KUPLET_GDS [res 6_final.gds]} err]} { fail $err }
+    set log [kuplet::slurp [sdir drc_magic.log]]
+    if {![regexp -line "^DRC $top (\\d+)$" $log -> m]} { fail "Magic printed no DRC count (see build/block/signoff/drc_magic.log)" }
+    if {![regexp -line "^DRCCONTROL $top (\\d+)$" $log -> mc]} { fail "Magic printed no control count" }
+    foreach line [regexp -all -inline -line {^RULE .*$} $log] { kuplet::log "  magic: [lrange $line 1 end]" }
+    kuplet::log "Magic drc(full): $m error tiles; planted control: $mc ([secs $t]s)"
+    if {$m != 0 || $mc <= $m} { set ok 0 }
+    lappend detail "magic drc(full) $m (control $mc)"
+
+    # (c) LVS: Magic extraction of 6_final.gds vs the powered routed netlist
+    set t [clock milliseconds]
+    pwrv
+    extract
+    kuplet::log "powered netlist + Magic extraction ([secs $t]s)"
+    set t [clock milliseconds]
+    lassign [netgen [sdir ${top}_pwr.v] $cellspice lvs] lok lmsg
+    kuplet::log "netgen LVS: $lmsg ([secs $t]s)"
+    if {!$lok} { set ok 0 }
+    lappend detail "LVS [expr {$lok ? "match" : "MISMATCH"}]: $lmsg"
+
+    # planted fault must fail
+    set t [clock milliseconds]
+    lassign [fault $cellspice] fok fmsg
+    kuplet::log "planted-fault LVS: $fmsg ([secs $t]s)"
+    if {$fok} { set ok 0 }
+    lappend detail "planted fault [expr {$fok ? "NOT DETECTED" : "detected"}]"
+    flow::verdict $ok [join $detail {; }]
+}
+
+proc block::fault_only {} {
+    variable top
+    lassign [signoff_inputs] cells cellspice
+    file mkdir [sdir]
+    if {![file exists [sdir ${top}_pwr.v]]} { pwrv }
+    if {![file exists [sdir ${top}_ext.spice]]} { extract }
+    lassign [netgen [sdir ${top}_pwr.v] $cellspice lvs] lok lmsg
+    lassign [fault $cellspice] fok fmsg
+    kuplet::log "good netlist: $lmsg; faulty netlist: $fmsg"
+    flow::verdict [expr {$lok && !$fok}] "good: $lmsg; planted fault: [expr {$fok ? "NOT DETECTED" : "detected ($fmsg)"}]"
+}
+
+# ---- dispatch ------------------------------------------------------------------------------
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set what [lindex $argv 0]
+    set flow::step block
+    set flow::cell $what
+    set flow::t0 [clock milliseconds]
+    if {$what ni {run signoff fault}} { kuplet::die "usage: tclsh tcl/block.tcl run|signoff|fault" }
+    kuplet::require_kit
+    kuplet::log "block $what"
+    switch -- $what {
+        run     { block::run }
+        signoff { block::signoff }
+        fault   { block::fault_only }
+    }
+}

@@ -1,6 +1,7 @@
 # ORFS design config of kuplet_block (issue item 10). Run it through tcl/block.tcl, which
 # sets the variables below from the repository and the run directory:
 #   KUPLET_ROOT      repository root
+#   KUPLET_VIEWS_DIR the library's views folder (LEF, GDS)
 #   KUPLET_PLATFORM  build/block/platform  (cp -rL of $FLOW_HOME/platforms/sky130hd)
 #   KUPLET_LIB       views/lib/kuplet__tt_025C_1v80.lib
 ifeq ($(KUPLET_ROOT),)
@@ -23,8 +24,8 @@ export SDC_FILE      = $(KUPLET_ROOT)/block/constraint.sdc
 KUPLET_CELLS  =
 KUPLET_CELLS += dcvs_and2_1
 
-export ADDITIONAL_LEFS = $(foreach c,$(KUPLET_CELLS),$(KUPLET_ROOT)/views/lef/kuplet__$(c).lef)
-export ADDITIONAL_GDS  = $(foreach c,$(KUPLET_CELLS),$(KUPLET_ROOT)/views/gds/kuplet__$(c).gds)
+export ADDITIONAL_LEFS = $(foreach c,$(KUPLET_CELLS),$(KUPLET_VIEWS_DIR)/lef/kuplet__$(c).lef)
+export ADDITIONAL_GDS  = $(foreach c,$(KUPLET_CELLS),$(KUPLET_VIEWS_DIR)/gds/kuplet__$(c).gds)
 export ADDITIONAL_LIBS = $(KUPLET_LIB)
 # Only the explicit instances: yosys/ABC and the resizer must never map logic onto a
 # Kuplet cell (TOOLNOTES trap 6).

@@ -23,7 +23,7 @@ namespace eval block {
 }
 
 proc block::root {args} { return [file join [kuplet::root] {*}$args] }
-proc block::bdir {args} { return [root build block {*}$args] }
+proc block::bdir {args} { return [file join [kuplet::build_root] block {*}$args] }
 proc block::work {} { return [bdir run] }
 proc block::res {f} { variable top; return [file join [work] results sky130hd $top base $f] }
 proc block::logs {} { variable top; return [file join [work] logs sky130hd $top base] }
@@ -79,7 +79,7 @@ proc block::netlist_counts {v cells} {
     foreach c $cells {
         set name $kuplet::prefix$c
         set pins {}; set pin ""
-        foreach line [split [kuplet::slurp [root views lef $name.lef]] \n] {
+        foreach line [split [kuplet::slurp [flow::views lef $name.lef]] \n] {
             if {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} continue
             if {[regexp {^\s*USE\s+SIGNAL} $line] && $pin ne ""} { lappend pins $pin }
             if {[regexp {^\s*END\s+(\S+)} $line -> e] && $e eq $pin} { set pin "" }
@@ -103,8 +103,8 @@ proc block::run {} {
     variable top
     set cells [cells]
     foreach c $cells {
-        need [root views lef $kuplet::prefix$c.lef] "LEF view of $c (tclsh tcl/flow.tcl lef $c)"
-        need [root views gds $kuplet::prefix$c.gds] "GDS view of $c (tclsh tcl/flow.tcl layout $c)"
+        need [flow::views lef $kuplet::prefix$c.lef] "LEF view of $c (tclsh tcl/flow.tcl lef $c)"
+        need [flow::views gds $kuplet::prefix$c.gds] "GDS view of $c (tclsh tcl/flow.tcl layout $c)"
     }
     set lib [liberty]
     foreach t {yosys openroad sta klayout} {
@@ -122,7 +122,7 @@ proc block::run {} {
     file mkdir [bdir home]
     set envs [list WORK_HOME=[work] NUM_CORES=2 TMPDIR=/tmp HOME=[bdir home] \
         YOSYS_EXE=[auto_execok yosys] OPENROAD_EXE=[auto_execok openroad] OPENSTA_EXE=[auto_execok sta] \
-        KUPLET_ROOT=[root] KUPLET_PLATFORM=[bdir platform] KUPLET_LIB=$lib]
+        KUPLET_ROOT=[root] KUPLET_VIEWS_DIR=[kuplet::views_root] KUPLET_PLATFORM=[bdir platform] KUPLET_LIB=$lib]
     set log [bdir flow.log]
     kuplet::log "ORFS: make finish (log build/block/flow.log)"
     set t [clock milliseconds]
@@ -208,7 +208,7 @@ proc block::signoff_inputs {} {
     need [res 6_final.odb] "routed block database (run: tclsh tcl/block.tcl run)"
     set sp {}
     foreach c $cells {
-        set f [root build $c $kuplet::prefix$c.spice]
+        set f [file join [flow::builddir $c] $kuplet::prefix$c.spice]
         need $f "schematic netlist of $c (run: tclsh tcl/flow.tcl netlist $c)"
         lappend sp $f
     }

@@ -750,7 +750,7 @@ proc charz::cmd_compare {fa fb} {
 
 # Verilog: one module per library cell, port order from cell.tcl, power pins under
 # USE_POWER_PINS, function from the verilog exprs, specify delays = Liberty tables at vref.
-proc charz::cmd_verilog {out lib} {
+proc charz::verilog_text {lib} {
     variable vref
     set tree [lib_read $lib]
     set arcs [lib_arcs $tree]
@@ -790,7 +790,11 @@ proc charz::cmd_verilog {out lib} {
         incr ncell
     }
     if {$ncell == 0} { fail "no cells in $lib" }
-    set text [join $L \n]\n
+    return [list [join $L \n]\n $ncell]
+}
+
+proc charz::cmd_verilog {out lib} {
+    lassign [verilog_text $lib] text ncell
     # compile check with iverilog, with and without power pins, before the file is written
     set dir [file join $charz::scratch verilog]; file mkdir $dir
     set tmp [file join $dir check.v]
@@ -808,10 +812,10 @@ proc charz::cmd_verilog {out lib} {
 # come from the Liberty, never typed.
 proc charz::cmd_verilogcheck {committed lib} {
     if {![file exists $committed]} { fail "no committed [file tail $committed]" }
-    set fresh [file join $charz::scratch verilog [file tail $committed]]
-    set rc [catch {exec [info nameofexecutable] [info script] verilog $fresh $lib 2>@1} out]
-    if {$rc} { fail "regenerating the model failed: [lindex [split [string trim $out] \n] end]" }
-    if {[kuplet::slurp $committed] ne [kuplet::slurp $fresh]} {
+    set text [lindex [verilog_text $lib] 0]
+    if {[kuplet::slurp $committed] ne $text} {
+        set fresh [file join $charz::scratch verilog [file tail $committed]]
+        kuplet::write_atomic $fresh $text
         catch {exec diff $committed $fresh} d
         puts stderr [join [lrange [split $d \n] 0 20] \n]
         fail "[file tail $committed] differs from the model generated from [file tail $lib]"

@@ -71,7 +71,7 @@ proc compare::run {cell} {
     set meas [bench::run_parallel $sdir $jobs]
 
     # 3. figures
-    set lef [file join [kuplet::root] views lef $name.lef]
+    set lef [file join [kuplet::views_root] lef $name.lef]
     set kitlef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
     set area [dict create $name [expr {[lef_width $lef $name] / $site}]]
     foreach kc [dict keys $kitdut] { dict set area $kc [expr {[lef_width $kitlef $kc] / $site}] }

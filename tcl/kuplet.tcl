@@ -20,21 +20,16 @@ namespace eval kuplet {
 
 proc kuplet::root {} { variable root; return $root }
 
-# Output roots. Tests point these at scratch folders (KUPLET_BUILD, KUPLET_VIEWS) so a run on
-# a damaged or malformed input never touches the library's own views.
-proc kuplet::build_root {} {
-    if {[info exists ::env(KUPLET_BUILD)] && $::env(KUPLET_BUILD) ne ""} { return [file normalize $::env(KUPLET_BUILD)] }
-    return [file join [root] build]
+# Output roots and the sizing table, each replaceable by an environment variable for one run.
+# Tests point KUPLET_BUILD and KUPLET_VIEWS at scratch folders, so a run on a damaged or malformed
+# input never touches the library's own views; KUPLET_SIZING feeds a bad table (tests/cases).
+proc kuplet::env_or {var default} {
+    if {[info exists ::env($var)] && $::env($var) ne ""} { return [file normalize $::env($var)] }
+    return $default
 }
-proc kuplet::views_root {} {
-    if {[info exists ::env(KUPLET_VIEWS)] && $::env(KUPLET_VIEWS) ne ""} { return [file normalize $::env(KUPLET_VIEWS)] }
-    return [file join [root] views]
-}
-# The sizing table of a cell; KUPLET_SIZING replaces it for one run (bad-input tests).
-proc kuplet::sizing_file {cell} {
-    if {[info exists ::env(KUPLET_SIZING)] && $::env(KUPLET_SIZING) ne ""} { return [file normalize $::env(KUPLET_SIZING)] }
-    return [file join [cell_dir $cell] sizing.tsv]
-}
+proc kuplet::build_root {} { return [env_or KUPLET_BUILD [file join [root] build]] }
+proc kuplet::views_root {} { return [env_or KUPLET_VIEWS [file join [root] views]] }
+proc kuplet::sizing_file {cell} { return [env_or KUPLET_SIZING [file join [cell_dir $cell] sizing.tsv]] }
 
 proc kuplet::die {msg} {
     puts stderr "kuplet: error: $msg"

@@ -3,7 +3,7 @@
 #
 #   spice::corner NAME          -> dict lib, temp, vdd for tt / ss
 #   spice::header CORNER        -> deck lines that load the combined models once
-#   spice::run DECK DIR TAG     -> writes DIR/TAG.cir, runs ngspice -b, returns the log text
+#   spice::spiceinit DIR        -> .spiceinit with one thread per run
 #   spice::measures LOG         -> dict of every "name = value" line ngspice printed
 
 namespace eval spice {
@@ -30,24 +30,6 @@ proc spice::header {corner} {
 
 proc spice::spiceinit {dir} {
     kuplet::write_atomic [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-}
-
-proc spice::run {deck dir tag} {
-    file mkdir $dir
-    spiceinit $dir
-    set cir [file join $dir $tag.cir]
-    set logf [file join $dir $tag.log]
-    kuplet::write_atomic $cir $deck
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $dir
-    set rc [catch {exec ngspice -b $tag.cir >& $tag.log} err]
-    cd $here
-    set log [kuplet::slurp $logf]
-    if {[regexp -line {^Error:.*|could not find a valid modelname.*|^Error on line.*} $log m]} {
-        kuplet::die "ngspice $cir: $m"
-    }
-    return $log
 }
 
 proc spice::measures {log} {

@@ -2,11 +2,17 @@
 # charz.tcl -- Kuplet's own characterizer: ngspice on the R+C extraction -> Liberty (NLDM),
 # the Verilog model, and the checks CI runs on them.
 #
-#   tclsh tcl/charz.tcl lib      CORNER OUT.lib CELL...   characterize, write the Liberty file
-#   tclsh tcl/charz.tcl compare  COMMITTED.lib FRESH.lib  every number within tolerance, same structure
-#   tclsh tcl/charz.tcl verilog  OUT.v TT.lib             Verilog models, specify delays from the Liberty
-#   tclsh tcl/charz.tcl arccheck CORNER LIB CELL          fresh re-simulation of one table point
-#   tclsh tcl/charz.tcl sta      TT.lib SS.lib            OpenSTA reads both libraries, finds the paths
+#   tclsh tcl/charz.tcl char      CORNER CELL OUT.char      characterize one cell, write its fragment
+#   tclsh tcl/charz.tcl assemble  CORNER OUT.lib CHAR...    Liberty file from fragments (order kept)
+#   tclsh tcl/charz.tcl lib       CORNER OUT.lib CELL...    char + assemble in one run
+#   tclsh tcl/charz.tcl compare   COMMITTED.lib FRESH.lib   every number within tolerance, same structure
+#   tclsh tcl/charz.tcl verilog   OUT.v TT.lib              Verilog models, specify delays from the Liberty
+#   tclsh tcl/charz.tcl arccheck  CORNER LIB CELL           fresh re-simulation of one table point
+#   tclsh tcl/charz.tcl limits    LIB                       max_capacitance vs the transition tables,
+#                                                           input internal power present
+#   tclsh tcl/charz.tcl leakcheck CORNER LIB CELL           own DC deck vs the leakage the header states
+#   tclsh tcl/charz.tcl sta       TT.lib SS.lib             OpenSTA: paths, slew/cap limits (with a
+#                                                           control), input internal power
 #
 # Every subcommand ends with one line "STEP charz-<sub> <cell-or-lib> PASS|FAIL <secs>s <detail>" on
 # stdout (flow::verdict) and exits non-zero on FAIL. Scratch output goes to build/charz/.
@@ -18,10 +24,16 @@
 #    ramp of s/0.6; delays at 50 %/50 %; output transitions are the 20-80 % times, not derated;
 #  - an arc IN->OUT is simulated with the side inputs at the first sensitizing assignment of OUT's
 #    function (binary order), only OUT loaded (other outputs open), IN rising then falling;
+#  - every pin of 'supplypins' (VPWR, VPB) has its own ideal source at VDD; energies and leakage
+#    are summed over them;
 #  - internal energy (pJ) = VDD * supply charge over the edge's window (each window runs until
 #    the cell has settled), minus C_load*VDD^2 when the output rises (the load's share, which the STA
 #    tool counts as switching power); a falling output keeps the whole supply energy;
-#  - input capacitance = charge into the pin over the edge's window / VDD, at the reference point.
+#  - input internal energy (pJ): for each input and each assignment of the others under which no
+#    output switches, VDD * supply charge of the input's rising and falling edge, per slew;
+#  - input capacitance = charge into the pin over the edge's window / VDD, at the reference point;
+#  - max_capacitance of an output = the largest load at which all its transition tables stay
+#    within max_transition at every slew (linear along the load axis, rounded down).
 
 source [file join [file dirname [info script]] kuplet.tcl]
 source [file join [file dirname [info script]] spice.tcl]
@@ -50,6 +62,29 @@ namespace eval charz {
     variable tol [dict create time {0.01 0.0005} cap {0.01 0.00001} energy {0.01 0.00001} \
                       leak {0.01 0.0001} area {0.01 0.0} other {0.01 1e-9}]
     variable scratch [file join [kuplet::build_root] charz]
+    # Supply pins with their own ideal source at VDD. Energies integrate the charge of all of
+    # them, leakage sums their DC currents, and the Liberty header names them from this list.
+    variable supplypins {VPWR VPB}
+    # gmin of the DC leakage runs (S). ngspice's default 1e-12 S on every junction alone draws
+    # ~15 pA here, more than the cell leaks; at 1e-15 the currents have converged (1e-18 and 1e-21
+    # agree to 0.2 %). The transients keep the default.
+    variable gmin 1e-15
+    # Output load of the input internal power runs (F): the "default tiny load"; no output switches.
+    variable tinyload 1e-18
+    # Settling time of an input internal power window: this + the ramp. The cell keeps drawing a
+    # slow tail after an input edge (dcvs_and2_1 tt, A rising when !B, fastest slew: -0.26 fJ
+    # with a 1 ns window, -0.24 fJ with 3 ns, -0.20 fJ with 6 ns); what a window leaves out lands
+    # in the next edge's window, so the rise+fall sum (what a toggle costs) moves by < 0.5 %.
+    # With 3 ns, 2000 steps agree with 8000 and 16000 within 0.01 fJ.
+    variable ipsettle 3e-9
+    # Fragment format: a plain-text Tcl dict; 'kuplet_char' holds this version.
+    variable charversion 1
+    # limits/sta: table slack allowed above max_transition (ns), sta's control load factor,
+    # sta's power check tolerance, toggle density (transitions per ns) set on the toggling input
+    variable slewtol 0.0005
+    variable overload 1.02
+    variable pwrtol 0.05
+    variable density 0.2
 }
 
 proc charz::fail {msg} { flow::verdict 0 $msg }
@@ -63,18 +98,24 @@ proc charz::rcnet {cell} {
     return $f
 }
 
-# Cell width in um: the LEF SIZE when the LEF view exists, else the .mag FIXED_BBOX.
-proc charz::width {cell} {
+# Cell area in um^2 from the built layout (build/CELL/kuplet__CELL.mag, FIXED_BBOX), so that a
+# characterization depends only on build files. Magic's internal unit: lambda (0.01 um in
+# sky130A) x the .mag's "magscale N D" (N/D).
+proc charz::cellarea {cell} {
     set name [flow::name $cell]
-    set lef [flow::views lef $name.lef]
-    if {[file exists $lef] && [regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [kuplet::slurp $lef] -> w h]} {
-        return $w
-    }
     set mag [file join [flow::builddir $cell] $name.mag]
-    if {[file exists $mag] && [regexp -line {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} [kuplet::slurp $mag] -> x1 y1 x2 y2]} {
-        return [expr {($x2 - $x1) * 0.005}]   ;# .mag internal units are 5 nm
+    if {![file exists $mag]} {
+        fail "no layout $mag for the area: run make layout (tclsh tcl/flow.tcl layout $cell)"
     }
-    fail "no width for $cell: neither views/lef/$name.lef nor a .mag FIXED_BBOX (run make layout lef)"
+    set t [kuplet::slurp $mag]
+    if {![regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $t -> x1 y1 x2 y2]} {
+        fail "$mag has no FIXED_BBOX: run make layout (tclsh tcl/flow.tcl layout $cell)"
+    }
+    set unit 0.01
+    if {[regexp -line {^magscale (\d+) (\d+)$} $t -> mn md]} { set unit [expr {0.01 * $mn / $md}] }
+    set w [expr {($x2 - $x1) * $unit}]; set h [expr {($y2 - $y1) * $unit}]
+    if {$w <= 0 || $h <= 0} { fail "$mag: empty FIXED_BBOX $x1 $y1 $x2 $y2" }
+    return [expr {$w * $h}]
 }
 
 proc charz::cellaxes {info} {
@@ -83,13 +124,18 @@ proc charz::cellaxes {info} {
 }
 
 # Turn a Liberty function ("!(A&B)", "A|B", "A^B", "A*B+C") into a Tcl expression over $v(PIN).
-proc charz::fexpr {func pins} {
-    if {![regexp {^[A-Za-z0-9_!&|^*+() ]+$} $func]} { kuplet::die "function '$func': only ! & | ^ * + ( ) are understood" }
+# ONERR: command prefix called with the message on a function it cannot read (cell.tcl: a bad
+# input, kuplet::die; a Liberty file under check: a FAIL verdict).
+proc charz::fexpr {func pins {onerr kuplet::die}} {
+    if {![regexp {^[A-Za-z0-9_!&|^*+() ]+$} $func]} { {*}$onerr "function '$func': only ! & | ^ * + ( ) are understood" }
     set e [string map {& && | || * && + ||} $func]
     set e [regsub -all {\m([A-Za-z_][A-Za-z0-9_]*)\M} $e {$v(\1)}]
     foreach {- p} [regexp -all -inline {\$v\(([^)]*)\)} $e] {
-        if {$p ni $pins} { kuplet::die "function '$func' uses '$p', which is not an input" }
+        if {$p ni $pins} { {*}$onerr "function '$func' uses '$p', which is not an input" }
     }
+    set a {}
+    foreach p $pins { lappend a $p 0 }
+    if {[catch {feval $e $a}]} { {*}$onerr "function '$func' is not an expression of ! & | ^ * + ( )" }
     return $e
 }
 
@@ -119,11 +165,11 @@ proc charz::when {assign} {
 # Arcs of a cell, derived from the functions: for each output and input, the side assignments
 # under which the output follows the input. The first one (binary order) is simulated; the
 # sense is positive/negative when every sensitizing assignment agrees, else non_unate.
-proc charz::arcs {info} {
+proc charz::arcs {info {onerr kuplet::die}} {
     set inputs [dict get $info inputs]
     set out {}
     foreach o [dict get $info outputs] {
-        set e [fexpr [dict get $info function $o] $inputs]
+        set e [fexpr [dict get $info function $o] $inputs $onerr]
         foreach i $inputs {
             set others [lsearch -all -inline -not -exact $inputs $i]
             set side {}; set senses {}
@@ -144,57 +190,114 @@ proc charz::arcs {info} {
             # switching output, counts it once (X and Y of a dual-rail cell switch together)
             set nsw 0
             foreach o2 [dict get $info outputs] {
-                set e2 [fexpr [dict get $info function $o2] $inputs]
+                set e2 [fexpr [dict get $info function $o2] $inputs $onerr]
                 if {[feval $e2 [concat $side [list $i 0]]] != [feval $e2 [concat $side [list $i 1]]]} { incr nsw }
             }
             lappend out [dict create in $i out $o side $side sense $sense rises $rises share $nsw]
         }
     }
-    if {$out eq ""} { kuplet::die "no input controls any output: check the functions in cell.tcl" }
+    if {$out eq ""} { {*}$onerr "no input controls any output: check the functions in cell.tcl" }
+    return $out
+}
+
+# Toggles that switch no output: for each input, the assignments of the other inputs (binary
+# order) under which every output keeps its value when the input toggles. The cell still spends
+# energy on them (input inverter, gates of the pull-down network): the Liberty carries it as
+# input-pin internal power with a 'when' of the assignment. An xor2 has none.
+proc charz::nonsens {info {onerr kuplet::die}} {
+    set inputs [dict get $info inputs]
+    set es {}
+    foreach o [dict get $info outputs] { lappend es [fexpr [dict get $info function $o] $inputs $onerr] }
+    set out {}
+    foreach i $inputs {
+        set others [lsearch -all -inline -not -exact $inputs $i]
+        foreach a [states $others] {
+            set still 1; set vals {}
+            foreach e $es {
+                set f0 [feval $e [concat $a [list $i 0]]]
+                if {$f0 != [feval $e [concat $a [list $i 1]]]} { set still 0; break }
+                lappend vals $f0
+            }
+            if {$still} { lappend out [dict create in $i side $a outs $vals] }
+        }
+    }
     return $out
 }
 
 # ---- the ngspice deck -----------------------------------------------------------------------
 
 proc charz::node {pin} { return [string tolower "n_$pin"] }
+# Ideal source of a supply pin (one per pin of supplypins) and its node.
+proc charz::supsrc {pin} { return [string tolower "v_$pin"] }
+proc charz::supnode {pin} { return [string tolower $pin] }
 
 # Deck for one cell and corner. ARCS: the arcs to run; SLEWS/LOADS: axes; LEAK: also the DC
-# leakage of every input state. All numbers come back as echo lines:
-#   LEAK <state-index> <vpwr current>
-#   PT <arc> <slew> <load> d_in_rise d_in_fall t_rise t_fall e_win1 e_win2 qin_win1 qin_win2 v_end1 v_end2 t2 tstop
+# leakage of every input state; IPW: the non-switching toggles (charz::nonsens) whose input
+# energy is measured at every slew. All numbers come back as echo lines (one current or charge
+# per pin of supplypins, in that order):
+#   LEAK <state-index> <current>...
+#   PT <arc> <slew> <load> d_in_rise d_in_fall t_rise t_fall qin_win1 qin_win2 v_end1 v_end2 t2 tstop <q_win1 q_win2>...
+#   IP <toggle> <slew> t2 tstop <q_win1 q_win2>... <vmin vmax>...(per output)
 # where window 1 is the input's rising edge, window 2 its falling edge.
-proc charz::deck {cell corner arcs slews loads leak tdiv} {
-    variable rsettle
+proc charz::deck {cell corner arcs slews loads leak tdiv {ipw {}}} {
+    variable rsettle; variable supplypins; variable gmin; variable tinyload; variable ipsettle
     set info [kuplet::cellinfo $cell]
     set vdd [dict get [spice::corner $corner] vdd]
     set lo [expr {0.2 * $vdd}]; set mid [expr {0.5 * $vdd}]; set hi [expr {0.8 * $vdd}]
-    set L [list [spice::header $corner] ".include [rcnet $cell]" ".option reltol=1e-4" \
-               "vdd vdd 0 $vdd"]
+    set L [list [spice::header $corner] ".include [rcnet $cell]" ".option reltol=1e-4"]
+    foreach p $supplypins { lappend L "[supsrc $p] [supnode $p] 0 $vdd" }
     set conn {}
     foreach p [dict get $info ports] {
-        switch -- $p {
-            VGND - VNB { lappend conn 0 }
-            VPWR - VPB { lappend conn vdd }
-            default { lappend conn [node $p] }
+        if {$p in $supplypins} {
+            lappend conn [supnode $p]
+        } elseif {$p in {VGND VNB}} {
+            lappend conn 0
+        } elseif {$p in [dict get $info supplies]} {
+            kuplet::die "supply pin $p of $cell is neither ground (VGND VNB) nor in charz::supplypins ($supplypins)"
+        } else {
+            lappend conn [node $p]
         }
     }
     foreach i [dict get $info inputs] { lappend L "v_$i [node $i] 0 pulse(0 0 0 1n 1n 1n 1)" }
     lappend L "x1 $conn [dict get $info name]"
-    foreach o [dict get $info outputs] { lappend L "c_$o [node $o] 0 1e-18" }
+    foreach o [dict get $info outputs] { lappend L "c_$o [node $o] 0 $tinyload" }
     lappend L .control
+    # supply charge of both windows, per supply pin: measures and the fields they echo
+    set qmeas {}; set qecho {}
+    foreach p $supplypins {
+        set q [string tolower $p]
+        lappend qmeas "  meas tran q1_$q integ i([supsrc $p]) from=0 to=\$t2s" \
+                      "  meas tran q2_$q integ i([supsrc $p]) from=\$t2s to=\$tstops"
+        lappend qecho "\$&q1_$q \$&q2_$q"
+    }
+    set qecho [join $qecho " "]
     if {$leak} {
-        # ngspice's default gmin (1e-12 S on every junction) alone draws ~15 pA here, more than
-        # the cell leaks; at 1e-15 the currents have converged (1e-18 and 1e-21 agree to 0.2 %).
-        # Only the DC leakage runs use it; the transients keep the default.
-        lappend L "option gmin=1e-15"
+        lappend L "option gmin=$gmin"
         set k 0
         foreach st [states [dict get $info inputs]] {
             foreach {p b} $st { set v [expr {$b * $vdd}]; lappend L "alter @v_$p\[pulse\] = \[ $v $v 0 1e-9 1e-9 1e-9 1 \]" }
-            lappend L "op" "let il = vdd#branch" "echo \"LEAK $k \$&il\"" "destroy all"
+            lappend L "op"
+            set e {}
+            foreach p $supplypins {
+                set q [string tolower $p]
+                lappend L "let il_$q = [supsrc $p]#branch"
+                lappend e "\$&il_$q"
+            }
+            lappend L "echo \"LEAK $k [join $e { }]\"" "destroy all"
             incr k
         }
         lappend L "option gmin=1e-12"
     }
+    # the timing of one run: input ramp tr, window tw until the cell has settled
+    set timing [list \
+            "  let tr = \$s * 1e-9 / 0.6" \
+            "  let tw = SETTLE + tr + $rsettle * cl" \
+            "  let td = 50e-12" \
+            "  let t2 = td + tr + tw" \
+            "  let tstop = t2 + tr + tw" \
+            "  let tmax = tstop / $tdiv" \
+            "  let tend = tstop - 2 * tmax" \
+            "  set t2s = \"\$&t2\"" "  set tstops = \"\$&tstop\"" "  set tends = \"\$&tend\""]
     set a 0
     foreach arc $arcs {
         set i [dict get $arc in]; set o [dict get $arc out]
@@ -204,17 +307,9 @@ proc charz::deck {cell corner arcs slews loads leak tdiv} {
         set e2 [expr {[dict get $arc rises] ? "fall" : "rise"}]
         lappend L "echo \"ARC $a $i $o\""
         foreach {p b} [dict get $arc side] { set v [expr {$b * $vdd}]; lappend L "alter @v_$p\[pulse\] = \[ $v $v 0 1e-9 1e-9 1e-9 1 \]" }
-        foreach oo [dict get $info outputs] { lappend L "alter c_$oo = 1e-18" }
+        foreach oo [dict get $info outputs] { lappend L "alter c_$oo = $tinyload" }
         lappend L "foreach s $slews" " foreach c $loads" \
-            "  let tr = \$s * 1e-9 / 0.6" \
-            "  let cl = \$c * 1e-12" \
-            "  let tw = 1e-9 + tr + $rsettle * cl" \
-            "  let td = 50e-12" \
-            "  let t2 = td + tr + tw" \
-            "  let tstop = t2 + tr + tw" \
-            "  let tmax = tstop / $tdiv" \
-            "  let tend = tstop - 2 * tmax" \
-            "  set t2s = \"\$&t2\"" "  set tstops = \"\$&tstop\"" "  set tends = \"\$&tend\"" \
+            "  let cl = \$c * 1e-12" {*}[string map {SETTLE 1e-9} $timing] \
             "  alter c_$o = \$&cl" \
             "  alter @v_$i\[pulse\] = \[ 0 $vdd \$&td \$&tr \$&tr \$&tw 1 \]" \
             "  tran \$&tmax \$&tstop 0 \$&tmax" \
@@ -222,22 +317,45 @@ proc charz::deck {cell corner arcs slews loads leak tdiv} {
             "  meas tran d2 trig v($ni) val=$mid fall=1 targ v($no) val=$mid $e2=1" \
             "  meas tran tr_o trig v($no) val=$lo rise=1 targ v($no) val=$hi rise=1" \
             "  meas tran tf_o trig v($no) val=$hi fall=1 targ v($no) val=$lo fall=1" \
-            "  meas tran q1 integ i(vdd) from=0 to=\$t2s" \
-            "  meas tran q2 integ i(vdd) from=\$t2s to=\$tstops" \
+            {*}$qmeas \
             "  meas tran qi1 integ i(v_$i) from=0 to=\$t2s" \
             "  meas tran qi2 integ i(v_$i) from=\$t2s to=\$tstops" \
             "  meas tran v1 find v($no) at=\$t2s" \
             "  meas tran v2 find v($no) at=\$tends" \
-            "  echo \"PT $a \$s \$c \$&d1 \$&d2 \$&tr_o \$&tf_o \$&q1 \$&q2 \$&qi1 \$&qi2 \$&v1 \$&v2 \$t2s \$tstops\"" \
+            "  echo \"PT $a \$s \$c \$&d1 \$&d2 \$&tr_o \$&tf_o \$&qi1 \$&qi2 \$&v1 \$&v2 \$t2s \$tstops $qecho\"" \
             "  destroy all" \
             " end" "end"
         incr a
+    }
+    # input internal power: the input toggles, no output switches; every output at the tiny load
+    set k 0
+    foreach tg $ipw {
+        set i [dict get $tg in]
+        lappend L "echo \"IPWR $k $i [when [dict get $tg side]]\""
+        foreach {p b} [dict get $tg side] { set v [expr {$b * $vdd}]; lappend L "alter @v_$p\[pulse\] = \[ $v $v 0 1e-9 1e-9 1e-9 1 \]" }
+        foreach oo [dict get $info outputs] { lappend L "alter c_$oo = $tinyload" }
+        set omeas {}; set oecho {}
+        foreach oo [dict get $info outputs] {
+            set q [string tolower $oo]
+            lappend omeas "  meas tran vmin_$q min v([node $oo]) from=0 to=\$tstops" \
+                          "  meas tran vmax_$q max v([node $oo]) from=0 to=\$tstops"
+            lappend oecho "\$&vmin_$q \$&vmax_$q"
+        }
+        lappend L "foreach s $slews" \
+            "  let cl = $tinyload" {*}[string map [list SETTLE $ipsettle] $timing] \
+            "  alter @v_$i\[pulse\] = \[ 0 $vdd \$&td \$&tr \$&tr \$&tw 1 \]" \
+            "  tran \$&tmax \$&tstop 0 \$&tmax" \
+            {*}$qmeas {*}$omeas \
+            "  echo \"IP $k \$s \$t2s \$tstops $qecho [join $oecho { }]\"" \
+            "  destroy all" \
+            "end"
+        incr k
     }
     lappend L "echo \"DONE\"" .endc .end
     return [join $L \n]\n
 }
 
-# Run one deck in DIR, streaming ngspice's output: ARC lines become progress on stderr.
+# Run one deck in DIR, streaming ngspice's output: ARC/IPWR lines become progress on stderr.
 # Returns the log text; dies on an ngspice error or a missing DONE.
 proc charz::ngspice {deck dir tag} {
     file mkdir $dir
@@ -253,7 +371,9 @@ proc charz::ngspice {deck dir tag} {
         append log $line \n
         if {[string match "ARC *" $line]} {
             kuplet::log "  arc [lindex $line 1]: [lindex $line 2] -> [lindex $line 3] ($npt points so far)"
-        } elseif {[string match "PT *" $line]} { incr npt }
+        } elseif {[string match "IPWR *" $line]} {
+            kuplet::log "  input energy [lindex $line 1]: [lindex $line 2] toggling when [lindex $line 3] ($npt points so far)"
+        } elseif {[string match "PT *" $line] || [string match "IP *" $line]} { incr npt }
     }
     catch {close $fh}
     kuplet::write_atomic [file join $dir $tag.log] $log
@@ -264,53 +384,88 @@ proc charz::ngspice {deck dir tag} {
     return $log
 }
 
-# Parse PT/LEAK lines into a dict: leak -> {index current}, pt -> {arc slew load} -> list of
-# numbers. Any non-numeric field (a failed measurement) or unsettled window end is fatal.
-proc charz::parse {log vdd arcs} {
-    set res [dict create leak {} pt {}]
+# Parse LEAK/PT/IP lines into a dict:
+#   leak -> {index {current per supply pin}}
+#   pt   -> {arc slew load} -> {d1 d2 tro tfo q1 q2 qi1 qi2 v1 v2 t2 tstop}   (q = sum over supplies)
+#   ip   -> {toggle slew} -> {q1 q2}                                           (q = sum over supplies)
+# Any non-numeric field (a failed measurement), an unsettled window end, or an output that
+# switches during an input-energy run is fatal. IPW: the toggles of the deck (for the outputs'
+# expected values).
+proc charz::parse {log vdd arcs {ipw {}} {outputs {}}} {
+    variable supplypins
+    set ns [llength $supplypins]
+    set res [dict create leak {} pt {} ip {}]
     foreach line [split $log \n] {
-        if {[regexp {^LEAK (\d+) (\S+)$} $line -> k i]} {
-            if {![string is double -strict $i]} { fail "leakage of state $k not measured: '$line'" }
-            dict set res leak $k $i
+        if {[string match "LEAK *" $line]} {
+            set f [lrange $line 2 end]; set k [lindex $line 1]
+            if {[llength $f] != $ns} { fail "leakage of state $k: [llength $f] currents instead of $ns: '$line'" }
+            foreach i $f { if {![string is double -strict $i]} { fail "leakage of state $k not measured: '$line'" } }
+            dict set res leak $k $f
         } elseif {[string match "PT *" $line]} {
             set f [lrange $line 4 end]
             lassign $line - a s c
-            if {[llength $f] != 12} { fail "arc $a slew $s load $c: [llength $f] fields instead of 12: '$line'" }
+            if {[llength $f] != 10 + 2 * $ns} { fail "arc $a slew $s load $c: [llength $f] fields instead of [expr {10 + 2 * $ns}]: '$line'" }
             foreach x $f { if {![string is double -strict $x]} { fail "measurement failed at arc $a slew $s load $c: '$line'" } }
-            lassign $f d1 d2 tro tfo q1 q2 qi1 qi2 v1 v2
-            # window ends must be settled: output at a rail within 1 %
+            lassign $f d1 d2 tro tfo qi1 qi2 v1 v2 t2 tstop
+            # window ends must be settled: output at the rail it moves to, within 1 %
             set r1 [expr {[dict get [lindex $arcs $a] rises] ? $vdd : 0.0}]
             set r2 [expr {$vdd - $r1}]
             if {abs($v1 - $r1) > 0.01 * $vdd || abs($v2 - $r2) > 0.01 * $vdd} {
                 fail "arc $a slew $s load $c: output not settled at the window end ($v1 V, $v2 V): raise rsettle"
             }
-            dict set res pt [list $a $s $c] $f
+            set q1 0.0; set q2 0.0
+            foreach {x y} [lrange $f 10 end] { set q1 [expr {$q1 + $x}]; set q2 [expr {$q2 + $y}] }
+            dict set res pt [list $a $s $c] [list $d1 $d2 $tro $tfo $q1 $q2 $qi1 $qi2 $v1 $v2 $t2 $tstop]
+        } elseif {[string match "IP *" $line]} {
+            set f [lrange $line 3 end]
+            lassign $line - k s
+            set no [llength $outputs]
+            if {[llength $f] != 2 + 2 * $ns + 2 * $no} { fail "input energy $k slew $s: [llength $f] fields instead of [expr {2 + 2 * $ns + 2 * $no}]: '$line'" }
+            foreach x $f { if {![string is double -strict $x]} { fail "measurement failed at input energy $k slew $s: '$line'" } }
+            set q1 0.0; set q2 0.0
+            foreach {x y} [lrange $f 2 [expr {1 + 2 * $ns}]] { set q1 [expr {$q1 + $x}]; set q2 [expr {$q2 + $y}] }
+            # no output may cross 50 % of VDD: the toggle must not switch any output
+            set tg [lindex $ipw $k]
+            foreach o $outputs want [dict get $tg outs] {vmin vmax} [lrange $f [expr {2 + 2 * $ns}] end] {
+                if {($want && $vmin < 0.5 * $vdd) || (!$want && $vmax > 0.5 * $vdd)} {
+                    fail "input energy $k ([dict get $tg in] when [when [dict get $tg side]]) slew $s: output $o switched ($vmin..$vmax V)"
+                }
+            }
+            dict set res ip [list $k $s] [list $q1 $q2]
         }
     }
     return $res
 }
 
-# Characterize one cell at one corner: the single ngspice session, then tables per arc.
-# Returns a dict: arcs, leak {when power_nW ...}, cap {pin {rise fall}}, tables {arcidx {name matrix}}.
+# Characterize one cell at one corner: the single ngspice session, then tables per arc. Returns
+# the fragment dict (see char_text) plus 'secs':
+#   kuplet_char version, cell, corner, info (cell.tcl), area, slews, loads, arcs,
+#   tables {arcidx {name matrix}}, cap {pin {rise fall}}, leak {when {supplypin nW ...}},
+#   inpower {{in side when rise {pJ per slew} fall {...}} ...}, supplypins, gmin.
 proc charz::characterize {cell corner} {
-    variable vref; variable tdiv; variable scratch
+    variable vref; variable tdiv; variable scratch; variable supplypins; variable gmin; variable charversion
     set info [kuplet::cellinfo $cell]
     rcnet $cell
+    set area [cellarea $cell]
     lassign [cellaxes $info] slews loads
     set arcs [arcs $info]
+    set ipw [nonsens $info]
     set vdd [dict get [spice::corner $corner] vdd]
     set t0 [clock milliseconds]
-    kuplet::log "$cell $corner: [llength $arcs] arcs x [llength $slews] slews x [llength $loads] loads, one ngspice session"
-    set log [ngspice [deck $cell $corner $arcs $slews $loads 1 $tdiv] [file join $scratch $corner] $cell]
-    set res [parse $log $vdd $arcs]
+    kuplet::log "$cell $corner: [llength $arcs] arcs x [llength $slews] slews x [llength $loads] loads, [llength $ipw] non-switching toggles x [llength $slews] slews, one ngspice session"
+    set log [ngspice [deck $cell $corner $arcs $slews $loads 1 $tdiv $ipw] [file join $scratch $corner] $cell]
+    set res [parse $log $vdd $arcs $ipw [dict get $info outputs]]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     kuplet::log [format "%s %s: simulated in %.1f s" $cell $corner $dt]
-    set out [dict create arcs $arcs slews $slews loads $loads secs $dt info $info]
-    # leakage: P = VDD * current drawn from VPWR, in nW
+    set out [dict create kuplet_char $charversion cell $cell corner $corner info $info area $area \
+                 slews $slews loads $loads arcs $arcs supplypins $supplypins gmin $gmin]
+    # leakage per state and supply pin: P = VDD * DC current drawn from the pin's source, in nW
     set k 0
     foreach st [states [dict get $info inputs]] {
         if {![dict exists $res leak $k]} { fail "leakage of state [when $st] missing from the log" }
-        dict lappend out leak [when $st] [expr {-[dict get $res leak $k] * $vdd * 1e9}]
+        set per {}
+        foreach p $supplypins i [dict get $res leak $k] { lappend per $p [expr {-$i * $vdd * 1e9}] }
+        dict set out leak [when $st] $per
         incr k
     }
     set a 0
@@ -353,6 +508,25 @@ proc charz::characterize {cell corner} {
         dict set out tables $a [array get m]
         incr a
     }
+    foreach i [dict get $info inputs] {
+        if {![dict exists $out cap $i]} { fail "input $i of $cell has no arc: no input capacitance measured" }
+    }
+    # input internal energy: the whole supply energy of each input edge (no output switches)
+    set ip {}
+    set k 0
+    foreach tg $ipw {
+        set er {}; set ef {}
+        foreach s $slews {
+            if {![dict exists $res ip [list $k $s]]} { fail "input energy $k slew $s missing from the log" }
+            lassign [dict get $res ip [list $k $s]] q1 q2
+            lappend er [expr {-$q1 * $vdd * 1e12}]
+            lappend ef [expr {-$q2 * $vdd * 1e12}]
+        }
+        lappend ip [dict create in [dict get $tg in] side [dict get $tg side] when [when [dict get $tg side]] rise $er fall $ef]
+        incr k
+    }
+    dict set out inpower $ip
+    dict set out secs $dt
     return $out
 }
 
@@ -377,26 +551,38 @@ proc charz::table {ind name tmpl kind slews loads matrix} {
 }
 
 proc charz::liberty {corner chars} {
-    variable slews; variable loads
+    variable slews; variable loads; variable supplypins; variable gmin; variable tinyload; variable vref; variable ipsettle
     set c [spice::corner $corner]
     set vdd [format %.2f [dict get $c vdd]]
     set temp [format %.1f [dict get $c temp]]
     set oc [dict get $c libname]
     set lib $kuplet::prefix$oc
+    # the supply pins the energies integrate and the leakage sums, named from the same list
+    set sup [expr {[llength $supplypins] > 1 ? "([join $supplypins +])" : $supplypins}]
+    set dmt [num time [lindex $slews end]]
     set L {}
     lappend L "/* $lib -- Kuplet DCVS standard cells, NLDM, written by tcl/charz.tcl. Do not edit: regenerate." \
         " * Corner: sky130 combined models '[dict get $c lib]', [dict get $c temp] C, VDD $vdd V; R+C extracted netlists (Magic)." \
+        " * Supplies: [join $supplypins { and }] each on its own ideal source at VDD; VGND and VNB at 0." \
         " * Input: linear ramp 0-100 %; a slew s (20-80 %) is a ramp of s/0.6 (slew_derate_from_library 1.0)." \
         " * Delay 50 % in -> 50 % out. Output transition: 20-80 % time, not derated." \
         " * Arc: side inputs at the first sensitizing assignment of the function (binary order); only the" \
         " *   measured output loaded, other outputs open." \
-        " * Internal energy (pJ): VDD x supply (VPWR+VPB) charge over the edge's settled window, minus" \
+        " * Internal energy (pJ): VDD x supply $sup charge over the edge's settled window, minus" \
         " *   C_load x VDD^2 on an output rise (the load's share, counted by STA as switching power)," \
         " *   divided among the outputs that switch on that edge (X and Y of a dual-rail cell), so a" \
         " *   tool that adds internal power per switching output counts the cell's energy once." \
-        " * Input capacitance: charge into the pin over its rising (falling) edge / VDD, at slew index 2," \
-        " *   load index 2 of the pin's first arc; capacitance = mean of rise and fall." \
-        " * Leakage: DC VPWR current x VDD per input state (gmin 1e-15 S); cell_leakage_power = mean over the states." \
+        " * Input internal energy (pJ, input pins): for each input and each assignment of the other inputs" \
+        " *   under which no output switches when it toggles (its 'when'), VDD x supply $sup charge over" \
+        " *   the input's rising (falling) edge's settled window ([format %g [expr {$ipsettle * 1e9}]] ns + the ramp), per input slew, every output at [format %g $tinyload] F;" \
+        " *   nothing subtracted. A cell where every toggle switches an output has none." \
+        " * Input capacitance: charge into the pin over its rising (falling) edge / VDD, at slew index [lindex $vref 0]," \
+        " *   load index [lindex $vref 1] of the pin's first arc; capacitance = mean of rise and fall." \
+        " * Leakage: DC $sup current x VDD per input state (gmin [format %g $gmin] S); cell_leakage_power = mean over the states." \
+        " * max_capacitance (output pins): the largest load at which every rise_transition and fall_transition" \
+        " *   table of every arc of the pin, at every slew of the index, stays <= max_transition (the pin's," \
+        " *   else default_max_transition $dmt); linear along the load axis, rounded down to [num cap [capres]] pF," \
+        " *   never beyond the last load of the axis." \
         " */" \
         "library (\"$lib\") \{" \
         "    technology(\"cmos\");" \
@@ -412,7 +598,7 @@ proc charz::liberty {corner chars} {
         "    default_inout_pin_cap : 0.0000000000;" \
         "    default_input_pin_cap : 0.0000000000;" \
         "    default_output_pin_cap : 0.0000000000;" \
-        "    default_max_transition : [num time [lindex $slews end]];" \
+        "    default_max_transition : $dmt;" \
         "    default_operating_conditions : \"$oc\";" \
         "    operating_conditions (\"$oc\") \{" \
         "        voltage : $vdd;" \
@@ -436,8 +622,9 @@ proc charz::liberty {corner chars} {
         "    slew_lower_threshold_pct_rise : 20.000000000;" \
         "    slew_upper_threshold_pct_fall : 80.000000000;" \
         "    slew_upper_threshold_pct_rise : 80.000000000;"
-    # one template per distinct axis pair (normally one): 5x5 delay and power tables
-    set tmpls {}
+    # one template per distinct axis pair (normally one): 5x5 delay and power tables; one 1-D
+    # template per distinct slew axis of the cells with input internal power
+    set tmpls {}; set itmpls {}
     dict for {cell ch} $chars {
         set key [list [dict get $ch slews] [dict get $ch loads]]
         if {![dict exists $tmpls $key]} {
@@ -454,24 +641,85 @@ proc charz::liberty {corner chars} {
                     "    \}"
             }
         }
+        set ikey [dict get $ch slews]
+        if {[llength [dict get $ch inpower]] && ![dict exists $itmpls $ikey]} {
+            set t energy_in_[llength $ikey]_[dict size $itmpls]
+            dict set itmpls $ikey $t
+            lappend L "    power_lut_template (\"$t\") \{" \
+                "        variable_1 : \"input_transition_time\";" \
+                "        index_1(\"[numlist time $ikey]\");" \
+                "    \}"
+        }
     }
     dict for {cell ch} $chars {
-        lappend L [cellgroup $cell $ch [dict get $tmpls [list [dict get $ch slews] [dict get $ch loads]]]]
+        set it [expr {[dict exists $itmpls [dict get $ch slews]] ? [dict get $itmpls [dict get $ch slews]] : ""}]
+        lappend L [cellgroup $cell $ch [concat [dict get $tmpls [list [dict get $ch slews] [dict get $ch loads]]] [list $it]] $dmt]
     }
     lappend L "\}"
     return [join $L \n]\n
 }
 
-proc charz::cellgroup {cell ch tmpl} {
-    lassign $tmpl dtmpl ptmpl
+# Resolution of a printed capacitance (pF): from the 'cap' format.
+proc charz::capres {} {
+    variable fmt
+    if {![regexp {^%\.(\d+)f$} [dict get $fmt cap] -> d]} { error "cap format [dict get $fmt cap] is not %.Nf" }
+    return [expr {10.0 ** -$d}]
+}
+
+# max_capacitance of output O of a characterized cell: the largest load at which every
+# rise/fall_transition table of every arc of O, at every slew row, is <= MT. The tables are
+# piecewise bilinear, so each slew row, linear along the loads, is enough; a row's limit is where
+# it first crosses MT. Rounded down to the printed resolution, never beyond the last load.
+# Returns {value why}: the printed value and what limits it.
+proc charz::maxcap {ch o mt} {
+    set loads [dict get $ch loads]; set slews [dict get $ch slews]
+    set lim [lindex $loads end]; set why "last load of the axis"
+    set a 0
+    foreach arc [dict get $ch arcs] {
+        if {[dict get $arc out] eq $o} {
+            foreach n {rise_transition fall_transition} {
+                foreach row [dict get $ch tables $a $n] s $slews {
+                    if {[lindex $row 0] > $mt} {
+                        fail "[dict get $ch info name] $o: $n of [dict get $arc in] at slew $s is [lindex $row 0] ns > max_transition $mt ns already at the first load"
+                    }
+                    for {set j 1} {$j < [llength $loads]} {incr j} {
+                        set r1 [lindex $row $j]
+                        if {$r1 <= $mt} continue
+                        set r0 [lindex $row [expr {$j - 1}]]
+                        set l0 [lindex $loads [expr {$j - 1}]]; set l1 [lindex $loads $j]
+                        set c [expr {$l0 + ($mt - $r0) * ($l1 - $l0) / ($r1 - $r0)}]
+                        if {$c < $lim} { set lim $c; set why "$n of [dict get $arc in] at slew $s" }
+                        break
+                    }
+                }
+            }
+        }
+        incr a
+    }
+    if {$lim < [lindex $loads end]} {
+        set res [capres]
+        set lim [expr {floor($lim / $res) * $res}]
+    }
+    return [list [num cap $lim] $why]
+}
+
+proc charz::cellgroup {cell ch tmpl dmt} {
+    variable supplypins
+    lassign $tmpl dtmpl ptmpl itmpl
     set info [dict get $ch info]
     set slews [dict get $ch slews]; set loads [dict get $ch loads]
-    set leak [dict get $ch leak]
-    set sum 0.0; dict for {w p} $leak { set sum [expr {$sum + $p}] }
+    # leakage per state: the sum over supplypins, the pins the header names
+    set leak {}
+    dict for {w per} [dict get $ch leak] {
+        set p 0.0
+        foreach sp $supplypins { set p [expr {$p + [dict get $per $sp]}] }
+        lappend leak $w $p
+    }
+    set sum 0.0; foreach {w p} $leak { set sum [expr {$sum + $p}] }
     set L [list "    cell (\"[dict get $info name]\") \{" \
-               "        area : [num area [expr {[width $cell] * 2.72}]];" \
-               "        cell_leakage_power : [num leak [expr {$sum / [dict size $leak]}]];"]
-    dict for {w p} $leak {
+               "        area : [num area [dict get $ch area]];" \
+               "        cell_leakage_power : [num leak [expr {$sum / ([llength $leak] / 2)}]];"]
+    foreach {w p} $leak {
         lappend L "        leakage_power () \{" "            value : [num leak $p];" "            when : \"$w\";" "        \}"
     }
     foreach {pg type extra} {VGND primary_ground {related_bias_pin : "VNB";}
@@ -481,6 +729,7 @@ proc charz::cellgroup {cell ch tmpl} {
         lappend L "        pg_pin (\"$pg\") \{" "            pg_type : \"$type\";" "            $extra" \
             "            voltage_name : \"$pg\";" "        \}"
     }
+    set ind "                "
     foreach i [dict get $info inputs] {
         lassign [dict get $ch cap $i] cr cf
         lappend L "        pin (\"$i\") \{" \
@@ -490,15 +739,28 @@ proc charz::cellgroup {cell ch tmpl} {
             "            fall_capacitance : [num cap $cf];" \
             "            max_transition : [num time [lindex $slews end]];" \
             "            related_ground_pin : \"VGND\";" \
-            "            related_power_pin : \"VPWR\";" \
-            "        \}"
+            "            related_power_pin : \"VPWR\";"
+        foreach ip [dict get $ch inpower] {
+            if {[dict get $ip in] ne $i} continue
+            lappend L "            internal_power () \{" \
+                "                when : \"[dict get $ip when]\";"
+            foreach {n k} {rise_power rise fall_power fall} {
+                lappend L "$ind$n (\"$itmpl\") \{" \
+                    "$ind    index_1(\"[numlist time $slews]\");" \
+                    "$ind    values(\"[numlist energy [dict get $ip $k]]\");" \
+                    "$ind\}"
+            }
+            lappend L "            \}"
+        }
+        lappend L "        \}"
     }
-    set ind "                "
     foreach o [dict get $info outputs] {
+        lassign [maxcap $ch $o $dmt] mc why
+        kuplet::log "[dict get $info name] $o: max_capacitance $mc pF ($why)"
         lappend L "        pin (\"$o\") \{" \
             "            direction : \"output\";" \
             "            function : \"([dict get $info function $o])\";" \
-            "            max_capacitance : [num cap [lindex $loads end]];" \
+            "            max_capacitance : $mc;" \
             "            related_ground_pin : \"VGND\";" \
             "            related_power_pin : \"VPWR\";"
         set a 0
@@ -527,6 +789,87 @@ proc charz::cellgroup {cell ch tmpl} {
     return [join $L \n]
 }
 
+# ---- characterization fragments ----------------------------------------------------------------
+
+# Fragment text: one "key value" Tcl list per line, a plain-text Tcl dict read without eval.
+proc charz::char_text {ch} {
+    set L {}
+    foreach k {kuplet_char cell corner area supplypins gmin slews loads info arcs cap leak inpower tables} {
+        lappend L [list $k [dict get $ch $k]]
+    }
+    return [join $L \n]\n
+}
+
+# Read and check a fragment for CORNER: a one-line FAIL on a missing, malformed or foreign one.
+proc charz::char_read {path corner} {
+    if {![file exists $path]} { fail "no fragment $path (run: tclsh tcl/charz.tcl char $corner CELL $path)" }
+    if {[catch {kuplet::slurp $path} text]} { fail "cannot read fragment $path" }
+    if {[catch {char_check $text $corner} r]} { fail "fragment $path: [lindex [split $r \n] 0]" }
+    return $r
+}
+
+proc charz::isnums {xs {n -1}} {
+    if {[catch {llength $xs} len] || $len == 0 || ($n >= 0 && $len != $n)} { return 0 }
+    foreach x $xs { if {![string is double -strict $x]} { return 0 } }
+    return 1
+}
+
+# Parse fragment text and check everything the writer reads; an error names the first problem.
+proc charz::char_check {text corner} {
+    variable charversion; variable supplypins; variable gmin
+    if {[catch {llength $text} n] || $n % 2} { error "not a Tcl dict" }
+    set ch [dict create {*}$text]
+    foreach k {kuplet_char cell corner area supplypins gmin slews loads info arcs cap leak inpower tables} {
+        if {![dict exists $ch $k]} { error "no '$k'" }
+    }
+    if {[dict get $ch kuplet_char] ne $charversion} { error "format [dict get $ch kuplet_char], this charz.tcl writes $charversion: re-run char" }
+    if {[dict get $ch corner] ne $corner} { error "it is a [dict get $ch corner] fragment, not $corner" }
+    if {![regexp {^[A-Za-z0-9_]+$} [dict get $ch cell]]} { error "bad cell name '[dict get $ch cell]'" }
+    if {[dict get $ch supplypins] ne $supplypins || [dict get $ch gmin] ne $gmin} {
+        error "made with supplies '[dict get $ch supplypins]', gmin [dict get $ch gmin] (now '$supplypins', $gmin): re-run char"
+    }
+    if {![isnums [dict get $ch area] 1] || [dict get $ch area] <= 0} { error "bad area" }
+    set slews [dict get $ch slews]; set loads [dict get $ch loads]
+    foreach {ax v} [list slews $slews loads $loads] {
+        if {![isnums $v] || [llength $v] < 2} { error "bad $ax axis" }
+        for {set j 1} {$j < [llength $v]} {incr j} {
+            if {[lindex $v $j] <= [lindex $v [expr {$j - 1}]] || [lindex $v 0] <= 0} { error "$ax axis not increasing and positive" }
+        }
+    }
+    set info [dict get $ch info]
+    foreach k {name inputs outputs function} { if {![dict exists $info $k]} { error "info has no '$k'" } }
+    set inputs [dict get $info inputs]; set outputs [dict get $info outputs]
+    foreach o $outputs { if {![dict exists $info function $o]} { error "no function of $o" } }
+    set arcs [arcs $info error]
+    if {[dict get $ch arcs] ne $arcs} { error "arcs differ from the ones of the functions" }
+    set ns [llength $slews]; set nl [llength $loads]
+    for {set a 0} {$a < [llength $arcs]} {incr a} {
+        foreach n {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            if {![dict exists $ch tables $a $n]} { error "arc $a has no $n table" }
+            set m [dict get $ch tables $a $n]
+            if {[llength $m] != $ns} { error "arc $a $n: [llength $m] rows for $ns slews" }
+            foreach r $m { if {![isnums $r $nl]} { error "arc $a $n: a row is not $nl numbers" } }
+        }
+    }
+    foreach i $inputs { if {![dict exists $ch cap $i] || ![isnums [dict get $ch cap $i] 2]} { error "no input capacitance of $i" } }
+    foreach st [states $inputs] {
+        set w [when $st]
+        if {![dict exists $ch leak $w]} { error "no leakage of state $w" }
+        foreach p $supplypins {
+            if {![dict exists $ch leak $w $p] || ![isnums [dict get $ch leak $w $p] 1]} { error "no $p leakage of state $w" }
+        }
+    }
+    set want [lmap tg [nonsens $info error] {list [dict get $tg in] [when [dict get $tg side]]}]
+    set have {}
+    foreach ip [dict get $ch inpower] {
+        foreach k {in when rise fall} { if {![dict exists $ip $k]} { error "input energy without '$k'" } }
+        foreach k {rise fall} { if {![isnums [dict get $ip $k] $ns]} { error "input energy of [dict get $ip in]: $k is not $ns numbers" } }
+        lappend have [list [dict get $ip in] [dict get $ip when]]
+    }
+    if {$have ne $want} { error "input energies for {$have}, the functions need {$want}" }
+    return $ch
+}
+
 # ---- Liberty reader (for compare, verilog, arccheck) -------------------------------------------
 
 # Parse Liberty text into a tree: each group is a dict {type args attrs groups}; attrs is an
@@ -540,7 +883,11 @@ proc charz::lib_parse {text} {
     return $root
 }
 
-proc charz::lib_unq {t} { return [expr {[string index $t 0] eq "\"" ? [string range $t 1 end-1] : $t}] }
+# (not 'expr ? :', which would turn the text "0.060000" into the number 0.06)
+proc charz::lib_unq {t} {
+    if {[string index $t 0] eq "\""} { return [string range $t 1 end-1] }
+    return $t
+}
 
 # Read one "name (args) { ... }" group starting at toks[pos]; advances pos past the '}'.
 proc charz::lib_group {toks posvar} {
@@ -605,7 +952,7 @@ proc charz::lib_read {path} {
 # args, the attribute that tells them apart.
 proc charz::lib_key {g} {
     set k "[dict get $g type]([join [dict get $g args] ,])"
-    foreach {ty a} {timing related_pin timing timing_sense internal_power related_pin leakage_power when} {
+    foreach {ty a} {timing related_pin timing timing_sense internal_power related_pin internal_power when leakage_power when} {
         if {[dict get $g type] eq $ty} { append k "\[[lib_attr $g $a]\]" }
     }
     return $k
@@ -725,8 +1072,312 @@ proc charz::cellof {name} {
     return [string range $name [string length $kuplet::prefix] end]
 }
 
+# ---- Liberty facts for the checks (read from the file only) --------------------------------------
+
+proc charz::lib_groups {g type} {
+    set out {}
+    foreach c [dict get $g groups] { if {[dict get $c type] eq $type} { lappend out $c } }
+    return $out
+}
+proc charz::lib_name {g} { return [lindex [dict get $g args] 0] }
+
+# Pins, directions and functions of a Liberty cell, as charz::arcs/nonsens read them.
+proc charz::lib_cellinfo {c} {
+    set info [dict create name [lib_name $c] inputs {} outputs {} function {}]
+    foreach p [lib_groups $c pin] {
+        set n [lib_name $p]
+        switch -- [lib_attr $p direction] {
+            input { dict lappend info inputs $n }
+            output {
+                dict lappend info outputs $n
+                set f [lib_attr $p function]
+                if {$f eq ""} { fail "[lib_name $c] output $n has no function" }
+                dict set info function $n $f
+            }
+        }
+    }
+    return $info
+}
+
+# The table of a group: {index_1 index_2 matrix var1 var2}; an index the table does not carry
+# comes from its template.
+proc charz::lib_table {tree tb} {
+    set tname [lindex [dict get $tb args] 0]
+    set tmpl ""
+    foreach kw {lu_table_template power_lut_template} {
+        foreach t [lib_groups $tree $kw] { if {[lib_name $t] eq $tname} { set tmpl $t } }
+    }
+    set out {}
+    foreach k {index_1 index_2} {
+        set v [numbers [lib_attr $tb $k]]
+        if {$v eq "" && $tmpl ne ""} { set v [numbers [lib_attr $tmpl $k]] }
+        lappend out $v
+    }
+    set m {}
+    foreach row [lib_attr $tb values] { lappend m [numbers $row] }
+    lappend out $m
+    foreach k {variable_1 variable_2} { lappend out [expr {$tmpl eq "" ? "" : [lib_attr $tmpl $k]}] }
+    return $out
+}
+
+# A 'when' that is a conjunction of literals ("!A&B") as a dict pin -> 0|1; "" otherwise.
+proc charz::lib_when {w} {
+    set out {}
+    foreach lit [split [string map {" " ""} $w] "&*"] {
+        if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $lit -> neg p]} { return "" }
+        if {[dict exists $out $p]} { return "" }
+        dict set out $p [expr {$neg eq "" ? 1 : 0}]
+    }
+    return $out
+}
+
+# The input internal_power group of PIN whose 'when' is the assignment SIDE, or "".
+proc charz::lib_inpower {pin side} {
+    foreach ip [lib_groups $pin internal_power] {
+        if {[lib_attr $ip related_pin] ne ""} continue
+        set w [lib_when [lib_attr $ip when]]
+        if {$w ne "" && [lsort -stride 2 $w] eq [lsort -stride 2 $side]} { return $ip }
+    }
+    return ""
+}
+
+# Linear interpolation segment of X on axis XS: {i t}, extrapolating past either end.
+proc charz::seg {xs x} {
+    set n [llength $xs]
+    if {$n < 2} { return {0 0.0} }
+    set i 0
+    while {$i < $n - 2 && $x > [lindex $xs [expr {$i + 1}]]} { incr i }
+    set x0 [lindex $xs $i]; set x1 [lindex $xs [expr {$i + 1}]]
+    return [list $i [expr {($x - $x0) / double($x1 - $x0)}]]
+}
+
+# Bilinear value of matrix M (rows = XS, columns = YS) at (X, Y), as an STA tool reads a table.
+proc charz::bilin {xs ys m x y} {
+    lassign [seg $xs $x] i tx; lassign [seg $ys $y] j ty
+    set i1 [expr {min($i + 1, [llength $xs] - 1)}]; set j1 [expr {min($j + 1, [llength $ys] - 1)}]
+    set v00 [lindex $m $i $j]; set v01 [lindex $m $i $j1]; set v10 [lindex $m $i1 $j]; set v11 [lindex $m $i1 $j1]
+    return [expr {(1 - $tx) * (1 - $ty) * $v00 + (1 - $tx) * $ty * $v01 + $tx * (1 - $ty) * $v10 + $tx * $ty * $v11}]
+}
+proc charz::lin {xs vs x} {
+    lassign [seg $xs $x] i t
+    set i1 [expr {min($i + 1, [llength $xs] - 1)}]
+    return [expr {(1 - $t) * [lindex $vs $i] + $t * [lindex $vs $i1]}]
+}
+
+# Library unit in SI: "1ns" -> 1e-9, "1nW" -> 1e-9.
+proc charz::lib_unit {s what} {
+    if {![regexp {^\s*([0-9.]+)\s*([fpnumk]?)(s|W)\s*$} $s -> k pre base]} { fail "cannot read $what '$s'" }
+    return [expr {$k * [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 "" 1.0} $pre]}]
+}
+
+# Slew index of a cell: index_1 of its first timing table (input_net_transition).
+proc charz::lib_slews {tree c} {
+    foreach p [lib_groups $c pin] {
+        foreach t [lib_groups $p timing] {
+            foreach tb [dict get $t groups] {
+                lassign [lib_table $tree $tb] i1 i2 m v1
+                if {$v1 eq "total_output_net_capacitance"} { return $i2 }
+                return $i1
+            }
+        }
+    }
+    return ""
+}
+
+proc charz::sameaxis {a b} {
+    if {[llength $a] != [llength $b] || [llength $a] == 0} { return 0 }
+    foreach x $a y $b { if {abs($x - $y) > 1e-9 + 1e-6 * abs($x)} { return 0 } }
+    return 1
+}
+
+# ---- limits: max_capacitance against the file's own tables; input internal power present -------
+
+proc charz::cmd_limits {lib} {
+    variable slewtol
+    set tree [lib_read $lib]
+    set tu [lib_unit [lib_attr $tree time_unit] time_unit]
+    set tol [expr {$slewtol * 1e-9 / $tu}]
+    set dmt [lib_attr $tree default_max_transition]
+    set bad {}; set npt 0; set nout 0; set nip 0
+    set worst ""
+    set cells [lib_groups $tree cell]
+    if {$cells eq ""} { fail "no cells in $lib" }
+    foreach c $cells {
+        set cn [lib_name $c]
+        set info [lib_cellinfo $c]
+        set slews [lib_slews $tree $c]
+        # 1. transition tables at max_capacitance, every slew row
+        foreach p [lib_groups $c pin] {
+            if {[lib_attr $p direction] ne "output"} continue
+            set pn [lib_name $p]; incr nout
+            set mc [lib_attr $p max_capacitance]
+            set mt [lib_attr $p max_transition]
+            if {$mt eq ""} { set mt $dmt }
+            if {![string is double -strict $mc]} { lappend bad "$cn $pn: no max_capacitance"; continue }
+            if {![string is double -strict $mt]} { lappend bad "$cn $pn: no max_transition and no default_max_transition"; continue }
+            foreach t [lib_groups $p timing] {
+                set rp [lib_attr $t related_pin]
+                foreach tb [dict get $t groups] {
+                    set tn [dict get $tb type]
+                    if {$tn ni {rise_transition fall_transition}} continue
+                    lassign [lib_table $tree $tb] i1 i2 m v1 v2
+                    # rows are slews unless the template says the first variable is the load
+                    set swap [expr {$v1 eq "total_output_net_capacitance"}]
+                    set srows [expr {$swap ? $i2 : $i1}]
+                    foreach s $srows {
+                        set v [expr {$swap ? [bilin $i1 $i2 $m $mc $s] : [bilin $i1 $i2 $m $s $mc]}]
+                        incr npt
+                        set margin [expr {$mt - $v}]
+                        if {$worst eq "" || $margin < [lindex $worst 0]} {
+                            set worst [list $margin "$cn $pn $tn ($rp) slew $s: [format %.5f $v] at max_capacitance $mc, max_transition $mt"]
+                        }
+                        if {$v > $mt + $tol} {
+                            lappend bad "$cn $pn $tn ($rp) at slew $s: [format %.5f $v] > max_transition $mt at max_capacitance $mc"
+                        }
+                    }
+                }
+            }
+        }
+        # 2. input internal power for every toggle that switches no output
+        foreach tg [nonsens $info charz::fail] {
+            set i [dict get $tg in]; set w [when [dict get $tg side]]
+            set pin ""
+            foreach p [lib_groups $c pin] { if {[lib_name $p] eq $i} { set pin $p } }
+            set ip [lib_inpower $pin [dict get $tg side]]
+            if {$ip eq ""} { lappend bad "$cn pin $i: no input internal_power with when \"$w\""; continue }
+            foreach n {rise_power fall_power} {
+                set tb [lib_groups $ip $n]
+                if {[llength $tb] != 1} { lappend bad "$cn pin $i when \"$w\": no $n"; continue }
+                lassign [lib_table $tree [lindex $tb 0]] i1 i2 m
+                if {![sameaxis $i1 $slews]} { lappend bad "$cn pin $i when \"$w\": $n index_1 ($i1) is not the slew index ($slews)"; continue }
+                if {[llength $m] != 1 || ![isnums [lindex $m 0] [llength $slews]]} { lappend bad "$cn pin $i when \"$w\": $n values are not [llength $slews] numbers"; continue }
+            }
+            incr nip
+        }
+    }
+    foreach b [lrange $bad 0 29] { puts stderr "  $b" }
+    if {$bad ne ""} { flow::verdict 0 "[llength $bad] problems, first: [lindex $bad 0]" }
+    flow::verdict 1 [format "%d output pins, %d table rows within max_transition + %g ns at max_capacitance (closest: %s); %d input internal_power groups present" \
+        $nout $npt $tol [lindex $worst 1] $nip]
+}
+
+# ---- leakcheck: an own DC deck against the leakage the header says ----------------------------
+
+proc charz::cmd_leakcheck {corner lib cell} {
+    set c [spice::corner $corner]
+    set vdd [dict get $c vdd]
+    set info [kuplet::cellinfo $cell]
+    set rc [rcnet $cell]
+    if {![file readable $lib]} { fail "cannot read Liberty file $lib" }
+    set text [kuplet::slurp $lib]
+    set tree [lib_read $lib]
+    # what the header says: "Leakage: DC <pin>[+<pin>...] current x VDD ... (gmin <g> S)"
+    if {![regexp -line {Leakage:\s*DC\s+\(?([A-Za-z0-9_]+(?:\s*\+\s*[A-Za-z0-9_]+)*)\)?\s+current x VDD.*$} $text line pins]} {
+        fail "[file tail $lib]: the header states no 'Leakage: DC <pins> current x VDD'"
+    }
+    set pins [split [string map {" " ""} $pins] +]
+    if {![regexp {gmin\s+([-+0-9.eE]+)\s*S} $line -> g] || ![string is double -strict $g]} {
+        fail "[file tail $lib]: the leakage sentence states no gmin"
+    }
+    # the cell's supplies at VDD each get their own source; grounds are 0
+    set vsup {}
+    foreach p [dict get $info supplies] { if {$p ni {VGND VNB}} { lappend vsup $p } }
+    foreach p $pins { if {$p ni $vsup} { fail "the header names $p, which is not a supply pin at VDD of $cell ($vsup)" } }
+    if {abs([lib_attr $tree nom_voltage] - $vdd) > 1e-6} { fail "[file tail $lib] is for [lib_attr $tree nom_voltage] V, corner $corner is $vdd V" }
+    set lu [expr {[lib_unit [lib_attr $tree leakage_power_unit] leakage_power_unit] / 1e-9}]
+    set lc ""
+    foreach x [lib_groups $tree cell] { if {[lib_name $x] eq [dict get $info name]} { set lc $x } }
+    if {$lc eq ""} { fail "[file tail $lib] has no cell [dict get $info name]" }
+    set libleak {}
+    foreach lp [lib_groups $lc leakage_power] { dict set libleak [lib_attr $lp when] [expr {[lib_attr $lp value] * $lu}] }
+    # the deck: DC only
+    set L [list [spice::header $corner] ".include $rc"]
+    foreach p $vsup { lappend L "vs_[string tolower $p] s_[string tolower $p] 0 dc $vdd" }
+    set conn {}
+    foreach p [dict get $info ports] {
+        if {$p in $vsup} { lappend conn s_[string tolower $p] } elseif {$p in {VGND VNB}} { lappend conn 0 } else { lappend conn in_[string tolower $p] }
+    }
+    foreach i [dict get $info inputs] { lappend L "vi_[string tolower $i] in_[string tolower $i] 0 dc 0" }
+    foreach o [dict get $info outputs] { lappend L "co_[string tolower $o] in_[string tolower $o] 0 1f" }
+    lappend L "x1 $conn [dict get $info name]" .control "option gmin=$g"
+    set sts [states [dict get $info inputs]]
+    set k 0
+    foreach st $sts {
+        foreach {p b} $st { lappend L "alter vi_[string tolower $p] dc = [expr {$b * $vdd}]" }
+        lappend L op
+        set e {}
+        foreach p $vsup { lappend L "let i_$k\_[string tolower $p] = vs_[string tolower $p]#branch"; lappend e "\$&i_$k\_[string tolower $p]" }
+        lappend L "echo \"LK $k [join $e { }]\""
+        incr k
+    }
+    lappend L "echo DONE" .endc .end
+    kuplet::log "leakcheck $cell $corner: header sums ([join $pins +]) at gmin $g; DC deck with [join $vsup { and }] on separate sources"
+    set log [ngspice [join $L \n]\n [file join $charz::scratch leakcheck_$corner] $cell]
+    set ok 1; set worst 0.0; set n 0
+    set k 0
+    foreach st $sts {
+        set w [when $st]
+        if {![regexp -line "^LK $k (.*)$" $log -> cur] || ![isnums $cur [llength $vsup]]} { fail "state $w: no DC currents in the log" }
+        set sum 0.0; set split {}
+        foreach p $vsup i $cur {
+            set pw [expr {-$i * $vdd * 1e9}]
+            lappend split [format "%s %.7f" $p $pw]
+            if {$p in $pins} { set sum [expr {$sum + $pw}] }
+        }
+        if {![dict exists $libleak $w]} { set ok 0; puts stderr "  $w: no leakage_power in [file tail $lib]"; incr k; continue }
+        set lv [dict get $libleak $w]
+        set d [expr {$sum == 0 ? ($lv == 0 ? 0.0 : 1e9) : ($lv - $sum) / abs($sum)}]
+        set good [expr {abs($d) <= 0.02}]
+        if {!$good} { set ok 0 }
+        if {abs($d) >= abs($worst)} { set worst $d }
+        puts stderr [format "  %-6s DC nW: %s; header's (%s) %.7f; Liberty %.7f; %+.2f %% %s" $w [join $split {, }] \
+                         [join $pins +] $sum $lv [expr {100 * $d}] [expr {$good ? "ok" : "OFF BY MORE THAN 2 %"}]]
+        incr n; incr k
+    }
+    flow::verdict $ok [format "%s: %d states, Liberty leakage vs DC (%s) x VDD at gmin %s: worst %+.2f %% (2 %% allowed)" \
+        $corner $n [join $pins +] $g [expr {100 * $worst}]]
+}
+
 # ---- subcommands ------------------------------------------------------------------------------
 
+# Liberty text of fragments (an ordered dict cell -> fragment); any slip of the writer is a
+# one-line FAIL, and the file is written whole or not at all.
+proc charz::write_lib {corner out chars} {
+    if {[catch {liberty $corner $chars} text]} { fail "writing [file tail $out]: [lindex [split $text \n] 0]" }
+    kuplet::write_atomic $out $text
+}
+
+# One cell, one corner: the one ngspice session, then the fragment (without the run time, so a
+# rerun with the same results writes the same bytes).
+proc charz::cmd_char {corner cell out} {
+    spice::corner $corner
+    kuplet::cell_dir $cell
+    set ch [characterize $cell $corner]
+    set secs [dict get $ch secs]
+    set text [char_text $ch]
+    # what assemble will read must pass its own checks
+    if {[catch {char_check $text $corner} err]} { fail "fragment of $cell does not pass its own check: $err" }
+    kuplet::write_atomic $out $text
+    flow::verdict 1 [format "%s: %s %s, %d arcs, %d input energies, simulated in %.1fs" [file tail $out] \
+        $cell $corner [llength [dict get $ch arcs]] [llength [dict get $ch inpower]] $secs]
+}
+
+proc charz::cmd_assemble {corner out args} {
+    spice::corner $corner
+    if {[llength $args] == 0} { kuplet::die "usage: charz.tcl assemble CORNER OUT.lib CHAR..." }
+    set chars [dict create]
+    foreach f $args {
+        set ch [char_read $f $corner]
+        set cell [dict get $ch cell]
+        if {[dict exists $chars $cell]} { fail "cell $cell given twice ($f)" }
+        dict set chars $cell $ch
+    }
+    write_lib $corner $out $chars
+    flow::verdict 1 "[file tail $out]: [llength $args] cells from fragments ([join [dict keys $chars] {, }])"
+}
+
+# All cells in one run: the same fragments (through their text, as assemble reads them) and the
+# same writer.
 proc charz::cmd_lib {corner out args} {
     spice::corner $corner
     if {[llength $args] == 0} { kuplet::die "usage: charz.tcl lib CORNER OUT.lib CELL..." }
@@ -734,10 +1385,13 @@ proc charz::cmd_lib {corner out args} {
     set detail {}
     foreach cell $args {
         kuplet::cell_dir $cell
-        dict set chars $cell [characterize $cell $corner]
-        lappend detail [format "%s %.1fs" $cell [dict get $chars $cell secs]]
+        if {[dict exists $chars $cell]} { kuplet::die "cell $cell given twice" }
+        set ch [characterize $cell $corner]
+        lappend detail [format "%s %.1fs" $cell [dict get $ch secs]]
+        if {[catch {char_check [char_text $ch] $corner} ch]} { fail "characterization of $cell does not pass the fragment check: $ch" }
+        dict set chars $cell $ch
     }
-    kuplet::write_atomic $out [liberty $corner $chars]
+    write_lib $corner $out $chars
     flow::verdict 1 "[file tail $out]: [llength $args] cells ([join $detail {, }])"
 }
 
@@ -861,83 +1515,260 @@ proc charz::cmd_arccheck {corner lib cell} {
     flow::verdict $ok "$corner $i->$o @($s ns, $c pF): [join $detail {; }]"
 }
 
-# OpenSTA: both corners, a generated netlist with every cell of the TT library between ports,
-# a virtual clock; each corner must report a path through every cell output.
-proc charz::cmd_sta {tt ss} {
-    set dir [file join $charz::scratch sta]; file mkdir $dir
-    set tree [lib_read $tt]
-    set V [list "module charz_top ("]; set ports {}; set body {}; set through {}
-    set k 0
-    foreach c [dict get $tree groups] {
-        if {[dict get $c type] ne "cell"} continue
-        set name [lindex [dict get $c args] 0]
-        set info [kuplet::cellinfo [cellof $name]]
-        set conn {}
-        foreach p [concat [dict get $info inputs] [dict get $info outputs]] {
-            lappend ports [expr {$p in [dict get $info inputs] ? "input" : "output"}] u${k}_$p
-            lappend conn ".${p}(u${k}_$p)"
+# Rows of OpenSTA's report_check_types text: list of {section pin limit value slack status}.
+proc charz::sta_checkrows {text} {
+    set out {}; set sec ""
+    foreach line [split $text \n] {
+        set l [string trim $line]
+        if {[regexp {^(max|min) (slew|capacitance|fanout)$} $l]} { set sec $l; continue }
+        if {[regexp {^(\S+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+\((MET|VIOLATED)\)$} $l -> pin lim val slack st]} {
+            lappend out [list $sec $pin $lim $val $slack $st]
         }
-        lappend body "    $name u$k ([join $conn {, }]);"
+    }
+    return $out
+}
+
+# Run an OpenSTA script; returns its log split at "CHECK <tag>" markers (dict tag -> text).
+# An error, or a warning while reading the Liberty, is a FAIL.
+proc charz::sta_run {dir tag lines} {
+    set f [file join $dir $tag.tcl]
+    kuplet::write_atomic $f [join [concat $lines [list "puts \"CHECK end\"" exit]] \n]\n
+    catch {exec sta -no_init -no_splash -exit $f >& [file join $dir $tag.log]}
+    set log [kuplet::slurp [file join $dir $tag.log]]
+    if {[regexp -line {^(Error|.*\mError:).*$} $log m]} { fail "sta ($tag): $m" }
+    if {[regexp -line {^Warning:?.*$} $log m]} { fail "sta ($tag): $m" }
+    if {![regexp -line {^CHECK end$} $log]} { fail "sta ($tag) stopped before the end (see [file join $dir $tag.log])" }
+    set parts {}; set cur ""
+    foreach line [split $log \n] {
+        if {[regexp {^CHECK (.+)$} $line -> t]} { set cur $t; dict set parts $cur ""; continue }
+        if {$cur ne ""} { dict append parts $cur "$line\n" }
+    }
+    return $parts
+}
+
+# OpenSTA: a generated netlist with every cell of the TT library between ports.
+#  1. paths: both corners in one session, a virtual clock; a path through every cell output.
+#  2. per corner, one session with that corner's library only (OpenSTA 3.1 reports zero power
+#     for every scene after the first one reported in a session):
+#     limits: each output's load = its max_capacitance, each input's transition = its
+#     max_transition; report_check_types -max_slew -max_capacitance must list every output
+#     with no violation; control: loads at overload x max_capacitance must be flagged on every
+#     output (else the check is blind);
+#     power: one extra instance per toggle that switches no output (charz::nonsens of the
+#     Liberty's functions), the input toggling at 'density' with duty 0.5, the others held at the
+#     'when' values; the instance's internal power must be non-zero and within pwrtol of
+#     (rise_power + fall_power)/2 x density from the Liberty, at the middle slew of the index.
+proc charz::cmd_sta {tt ss} {
+    variable overload; variable pwrtol; variable density; variable vref
+    set dir [file join $charz::scratch sta]; file mkdir $dir
+    set trees [dict create tt [lib_read $tt] ss [lib_read $ss]]
+    set files [dict create tt [file normalize $tt] ss [file normalize $ss]]
+    set ports {}; set body {}; set through {}; set cells {}
+    set k 0
+    foreach c [lib_groups [dict get $trees tt] cell] {
+        set name [lib_name $c]
+        set info [lib_cellinfo $c]
+        # a Kuplet cell, with the pins its cell.tcl declares
+        set ci [kuplet::cellinfo [cellof $name]]
+        foreach io {inputs outputs} {
+            if {[lsort [dict get $info $io]] ne [lsort [dict get $ci $io]]} {
+                fail "$name in [file tail $tt]: $io [dict get $info $io], cell.tcl says [dict get $ci $io]"
+            }
+        }
+        set tgs [nonsens $info charz::fail]
+        set insts [list u$k]
+        for {set j 0} {$j < [llength $tgs]} {incr j} { lappend insts p${k}_$j }
+        foreach u $insts {
+            set conn {}
+            foreach p [concat [dict get $info inputs] [dict get $info outputs]] {
+                lappend ports [expr {$p in [dict get $info inputs] ? "input" : "output"}] ${u}_$p
+                lappend conn ".${p}(${u}_$p)"
+            }
+            lappend body "    $name $u ([join $conn {, }]);"
+        }
         foreach o [dict get $info outputs] { lappend through u$k/$o }
+        lappend cells [dict create k $k name $name info $info toggles $tgs]
         incr k
     }
     if {$k == 0} { fail "no cells in $tt" }
     set decl [lmap {d p} $ports {string cat "    $d $p"}]
-    set v "module charz_top (\n[join $decl ,\n]\n);\n[join $body \n]\nendmodule\n"
-    kuplet::write_atomic [file join $dir top.v] $v
-    set S [list "define_corners tt ss" \
-               "read_liberty -corner tt [file normalize $tt]" \
-               "read_liberty -corner ss [file normalize $ss]" \
-               "read_verilog [file join $dir top.v]" "link_design charz_top" \
-               "create_clock -name vclk -period 10" \
-               "set_input_delay 0.1 -clock vclk \[all_inputs\]" \
-               "set_output_delay 0.1 -clock vclk \[all_outputs\]" \
-               "set_input_transition 0.15 \[all_inputs\]" \
-               "set_load 0.01 \[all_outputs\]"]
+    kuplet::write_atomic [file join $dir top.v] "module charz_top (\n[join $decl ,\n]\n);\n[join $body \n]\nendmodule\n"
+    set head [list "read_verilog [file join $dir top.v]" "link_design charz_top" \
+                  "create_clock -name vclk -period 10" \
+                  "set_input_delay 0.1 -clock vclk \[all_inputs\]" \
+                  "set_output_delay 0.1 -clock vclk \[all_outputs\]"]
+
+    # 1. paths
+    set S [list "define_corners tt ss" "read_liberty -corner tt [dict get $files tt]" \
+               "read_liberty -corner ss [dict get $files ss]" {*}$head \
+               "set_input_transition 0.15 \[all_inputs\]" "set_load 0.01 \[all_outputs\]"]
     foreach corner {tt ss} {
         foreach p $through {
             lappend S "puts \"CHECK $corner $p\"" "report_checks -corner $corner -through $p -format full -digits 4"
         }
     }
-    lappend S exit
-    kuplet::write_atomic [file join $dir sta.tcl] [join $S \n]\n
-    catch {exec sta -no_init -no_splash -exit [file join $dir sta.tcl] >& [file join $dir sta.log]}
-    set log [kuplet::slurp [file join $dir sta.log]]
-    if {[regexp -line {^(Error|.*\mError:).*$} $log m]} { fail "sta: $m" }
+    set parts [sta_run $dir paths $S]
     set ok 1; set detail {}
-    # split the log at the CHECK markers: one report per corner and output pin
-    set parts {}
-    foreach line [split $log \n] {
-        if {[regexp {^CHECK (\S+) (\S+)$} $line -> corner p]} { lappend parts $corner $p {}; continue }
-        if {$parts ne ""} { lset parts end "[lindex $parts end]$line\n" }
-    }
-    foreach {corner p rep} $parts {
-        set inst [lindex [split $p /] 0]; set pin [lindex [split $p /] 1]
-        if {![regexp -line "^\\s*(\[-0-9.\]+)\\s+(\[-0-9.\]+) \[\\^v\] $inst/$pin \\(" $rep -> incr at]
-            || ![regexp -line {^\s*([-0-9.]+)\s+slack} $rep -> slack]} {
-            set ok 0; lappend detail "$corner: no path through $p"; continue
+    set npath 0
+    foreach corner {tt ss} {
+        set d {}
+        foreach p $through {
+            set inst [lindex [split $p /] 0]; set pin [lindex [split $p /] 1]
+            set rep [expr {[dict exists $parts "$corner $p"] ? [dict get $parts "$corner $p"] : ""}]
+            if {![regexp -line "^\\s*(\[-0-9.\]+)\\s+(\[-0-9.\]+) \[\\^v\] $inst/$pin \\(" $rep -> incr at]
+                || ![regexp -line {^\s*([-0-9.]+)\s+slack} $rep -> slack]} {
+                set ok 0; lappend detail "$corner: no path through $p"; continue
+            }
+            puts stderr "  sta $corner: path through $p, cell delay $incr ns, slack $slack ns"
+            lappend d "$p +${incr}"; incr npath
         }
-        puts stderr "  sta $corner: path through $p, cell delay $incr ns, slack $slack ns"
-        lappend detail "$corner $p +${incr}ns"
+        lappend detail "$corner paths [join $d {, }] ns"
     }
-    if {[llength $parts] != 3 * 2 * [llength $through]} { set ok 0; lappend detail "sta reported [expr {[llength $parts] / 3}] of [expr {2 * [llength $through]}] checks" }
+
+    # 2. limits with a control, and input internal power, one session per corner
+    foreach corner {tt ss} {
+        set tree [dict get $trees $corner]
+        set dmt [lib_attr $tree default_max_transition]
+        set tu [lib_unit [lib_attr $tree time_unit] time_unit]
+        lassign [lib_attr $tree capacitive_load_unit] cu cn
+        set cu [expr {$cu * [dict get {pf 1e-12 ff 1e-15} [string tolower $cn]]}]
+        if {[lib_attr $tree voltage_unit] ne "1V"} { fail "$corner: voltage_unit [lib_attr $tree voltage_unit], expected 1V" }
+        set S [list "read_liberty [dict get $files $corner]" {*}$head]
+        set over {}; set outs {}; set expect {}; set mcs {}
+        foreach cell $cells {
+            set k [dict get $cell k]; set name [dict get $cell name]; set toggles [dict get $cell toggles]
+            set c ""
+            foreach x [lib_groups $tree cell] { if {[lib_name $x] eq $name} { set c $x } }
+            if {$c eq ""} { fail "$corner library has no cell $name" }
+            set s [lindex [lib_slews $tree $c] [lindex $vref 0]]
+            foreach p [lib_groups $c pin] {
+                set pn [lib_name $p]
+                switch -- [lib_attr $p direction] {
+                    input {
+                        set mt [lib_attr $p max_transition]
+                        if {$mt eq ""} { set mt $dmt }
+                        if {![string is double -strict $mt]} { fail "$corner $name $pn: no max_transition" }
+                        lappend S "set_input_transition $mt \[get_ports u${k}_$pn\]"
+                        for {set j 0} {$j < [llength $toggles]} {incr j} { lappend S "set_input_transition $s \[get_ports p${k}_${j}_$pn\]" }
+                    }
+                    output {
+                        set mc [lib_attr $p max_capacitance]
+                        if {![string is double -strict $mc]} { fail "$corner $name $pn: no max_capacitance" }
+                        lappend S "set_load $mc \[get_ports u${k}_$pn\]"
+                        lappend over "set_load [expr {$overload * $mc}] \[get_ports u${k}_$pn\]"
+                        lappend outs u$k/$pn
+                        lappend mcs "$pn $mc"
+                    }
+                }
+            }
+            set j 0
+            foreach tg $toggles {
+                set i [dict get $tg in]; set side [dict get $tg side]
+                lappend S "set_power_activity -input_ports \[get_ports p${k}_${j}_$i\] -density $density -duty 0.5"
+                foreach {sp b} $side { lappend S "set_power_activity -input_ports \[get_ports p${k}_${j}_$sp\] -density 0 -duty $b" }
+                # expected: (rise + fall)/2 at slew s x density, from the input pin's group with this 'when'
+                set pin ""
+                foreach p [lib_groups $c pin] { if {[lib_name $p] eq $i} { set pin $p } }
+                set ip [lib_inpower $pin $side]
+                set e ""
+                if {$ip ne ""} {
+                    set e 0.0
+                    foreach n {rise_power fall_power} {
+                        set tb [lib_groups $ip $n]
+                        if {[llength $tb] != 1} { set e ""; break }
+                        lassign [lib_table $tree [lindex $tb 0]] i1 - m
+                        set e [expr {$e + [lin $i1 [lindex $m 0] $s] / 2.0}]
+                    }
+                }
+                set w [expr {$e eq "" ? "" : $e * $cu * $density / $tu}]
+                lappend expect p${k}_$j [list "$name $i when [when $side]" $w]
+                incr j
+            }
+        }
+        lappend S "puts \"CHECK all\"" "report_check_types -max_slew -max_capacitance -max_count 100000 -digits 6" \
+                  "puts \"CHECK violators\"" "report_check_types -max_slew -max_capacitance -violators -max_count 100000 -digits 6" \
+                  {*}$over \
+                  "puts \"CHECK control\"" "report_check_types -max_slew -max_capacitance -violators -max_count 100000 -digits 6"
+        if {$expect ne ""} {
+            lappend S "puts \"CHECK power\"" "report_power -instances \[get_cells {[dict keys $expect]}\] -digits 8"
+        }
+        set parts [sta_run $dir limits_$corner $S]
+        # limits: the -violators report must be empty; the full listing must name every output
+        # under both checks (else they were not checked) with a slack >= 0 as printed (at
+        # exactly max_capacitance OpenSTA's own float rounding can label a 0.000000 slack
+        # VIOLATED; its -violators report, which ignores less than 1 fF, does not list it)
+        set all [sta_checkrows [dict get $parts all]]
+        set d {}
+        foreach o $outs {
+            foreach sec {{max slew} {max capacitance}} {
+                if {[lsearch -exact [lmap x $all {expr {[lindex $x 0] eq $sec ? [lindex $x 1] : ""}}] $o] < 0} {
+                    set ok 0; lappend d "$o not in the $sec check"
+                }
+            }
+        }
+        foreach x $all {
+            if {[lindex $x 4] < 0} { set ok 0; lappend d "[lindex $x 1] [lindex $x 0] [lindex $x 3] > [lindex $x 2]" }
+        }
+        set vio [sta_checkrows [dict get $parts violators]]
+        foreach x $vio { set ok 0; lappend d "violator [lindex $x 1] [lindex $x 0] [lindex $x 3] > [lindex $x 2]" }
+        if {$vio eq "" && [string match *VIOLATED* [dict get $parts violators]]} { set ok 0; lappend d "unparsed violation in the -violators report" }
+        set d [lsort -unique $d]
+        if {$d eq ""} { set d [list "limits met at max_capacitance ([join [lsort -unique $mcs] {, }] pF)"] }
+        # control: at overload x max_capacitance the same -violators report must flag every output
+        set ctl [sta_checkrows [dict get $parts control]]
+        set nflag 0; set how {}
+        foreach o $outs {
+            set secs [lmap x $ctl {expr {[lindex $x 1] eq $o && [lindex $x 5] eq "VIOLATED" ? [lindex $x 0] : [continue]}}]
+            if {$secs ne ""} { incr nflag; lappend how "[lindex [split $o /] 1] ([join [lsort -unique $secs] {, }])" }
+        }
+        if {$nflag != [llength $outs]} {
+            set ok 0; lappend d "control: loads at ${overload}x max_capacitance flagged on $nflag of [llength $outs] outputs (blind check)"
+        } else {
+            lappend d "control at ${overload}x flags [join $how {, }]"
+        }
+        # power
+        set prow {}
+        if {$expect ne ""} {
+            foreach line [split [dict get $parts power] \n] {
+                if {[regexp {^\s*([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+(\S+)\s*$} $line -> pi - - - inst]
+                    && [string is double -strict $pi]} { dict set prow $inst $pi }
+            }
+        }
+        dict for {inst ex} $expect {
+            lassign $ex what w
+            if {![dict exists $prow $inst]} { set ok 0; lappend d "power $what: no report_power row"; continue }
+            set got [dict get $prow $inst]
+            if {$w eq ""} {
+                set ok 0; lappend d [format "power %s: no input internal_power in the Liberty (OpenSTA internal %.4g W)" $what $got]; continue
+            }
+            set good [expr {$got > 0 && $w > 0 && abs($got - $w) <= $pwrtol * $w}]
+            if {!$good} { set ok 0 }
+            set rel [expr {$w != 0 ? 100.0 * ($got - $w) / $w : 0}]
+            puts stderr [format "  sta %s: internal power of %s (%s): %.4g W, Liberty energy x %.3g/ns: %.4g W, %+.2f %% %s" \
+                             $corner $inst $what $got $density $w $rel [expr {$good ? "ok" : "OUT OF TOLERANCE"}]]
+            lappend d [format "power %s %.4g W (Liberty %.4g W, %+.2f %%)" $what $got $w $rel]
+        }
+        lappend detail "$corner: [join $d {, }]"
+    }
     flow::verdict $ok [join $detail {; }]
 }
 
 # ---- dispatch -----------------------------------------------------------------------------------
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh tcl/charz.tcl lib CORNER OUT.lib CELL... | compare A.lib B.lib | verilog OUT.v TT.lib | verilogcheck COMMITTED.v TT.lib | arccheck CORNER LIB CELL | sta TT.lib SS.lib"
+    set usage "usage: tclsh tcl/charz.tcl char CORNER CELL OUT.char | assemble CORNER OUT.lib CHAR... | lib CORNER OUT.lib CELL... | compare A.lib B.lib | verilog OUT.v TT.lib | verilogcheck COMMITTED.v TT.lib | arccheck CORNER LIB CELL | limits LIB | leakcheck CORNER LIB CELL | sta TT.lib SS.lib"
     set sub [lindex $argv 0]; set rest [lrange $argv 1 end]
-    set nargs [dict create lib {3 99} compare {2 2} verilog {2 2} verilogcheck {2 2} arccheck {3 3} sta {2 2}]
+    set nargs [dict create char {3 3} assemble {3 999} lib {3 99} compare {2 2} verilog {2 2} verilogcheck {2 2} \
+                   arccheck {3 3} limits {1 1} leakcheck {3 3} sta {2 2}]
     if {![dict exists $nargs $sub]} { kuplet::die $usage }
     lassign [dict get $nargs $sub] lo hi
     if {[llength $rest] < $lo || [llength $rest] > $hi} { kuplet::die $usage }
     kuplet::require_kit
     set flow::step charz-$sub
     set flow::cell [switch -- $sub {
-        lib { file tail [lindex $rest 1] }
-        arccheck { lindex $rest 2 }
-        compare - sta { file tail [lindex $rest 0] }
+        char { lindex $rest 1 }
+        lib - assemble { file tail [lindex $rest 1] }
+        arccheck - leakcheck { lindex $rest 2 }
+        compare - sta - limits { file tail [lindex $rest 0] }
         verilog - verilogcheck { file tail [lindex $rest 1] }
     }]
     kuplet::log "charz $sub [join $rest { }]"

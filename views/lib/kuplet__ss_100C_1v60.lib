@@ -1,5 +1,6 @@
 /* kuplet__ss_100C_1v60 -- Kuplet DCVS standard cells, NLDM, written by tcl/charz.tcl. Do not edit: regenerate.
  * Corner: sky130 combined models 'ss', 100 C, VDD 1.60 V; R+C extracted netlists (Magic).
+ * Supplies: VPWR and VPB each on its own ideal source at VDD; VGND and VNB at 0.
  * Input: linear ramp 0-100 %; a slew s (20-80 %) is a ramp of s/0.6 (slew_derate_from_library 1.0).
  * Delay 50 % in -> 50 % out. Output transition: 20-80 % time, not derated.
  * Arc: side inputs at the first sensitizing assignment of the function (binary order); only the
@@ -8,9 +9,17 @@
  *   C_load x VDD^2 on an output rise (the load's share, counted by STA as switching power),
  *   divided among the outputs that switch on that edge (X and Y of a dual-rail cell), so a
  *   tool that adds internal power per switching output counts the cell's energy once.
+ * Input internal energy (pJ, input pins): for each input and each assignment of the other inputs
+ *   under which no output switches when it toggles (its 'when'), VDD x supply (VPWR+VPB) charge over
+ *   the input's rising (falling) edge's settled window (3 ns + the ramp), per input slew, every output at 1e-18 F;
+ *   nothing subtracted. A cell where every toggle switches an output has none.
  * Input capacitance: charge into the pin over its rising (falling) edge / VDD, at slew index 2,
  *   load index 2 of the pin's first arc; capacitance = mean of rise and fall.
- * Leakage: DC VPWR current x VDD per input state (gmin 1e-15 S); cell_leakage_power = mean over the states.
+ * Leakage: DC (VPWR+VPB) current x VDD per input state (gmin 1e-15 S); cell_leakage_power = mean over the states.
+ * max_capacitance (output pins): the largest load at which every rise_transition and fall_transition
+ *   table of every arc of the pin, at every slew of the index, stays <= max_transition (the pin's,
+ *   else default_max_transition 1.50000); linear along the load axis, rounded down to 0.000001 pF,
+ *   never beyond the last load of the axis.
  */
 library ("kuplet__ss_100C_1v60") {
     technology("cmos");
@@ -62,23 +71,27 @@ library ("kuplet__ss_100C_1v60") {
         index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
         index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
     }
+    power_lut_template ("energy_in_5_0") {
+        variable_1 : "input_transition_time";
+        index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
+    }
     cell ("kuplet__dcvs_and2_1") {
         area : 15.0144;
-        cell_leakage_power : 0.0137842;
+        cell_leakage_power : 0.0137840;
         leakage_power () {
-            value : 0.0127803;
+            value : 0.0127801;
             when : "!A&!B";
         }
         leakage_power () {
-            value : 0.0135920;
+            value : 0.0135918;
             when : "!A&B";
         }
         leakage_power () {
-            value : 0.0146692;
+            value : 0.0146690;
             when : "A&!B";
         }
         leakage_power () {
-            value : 0.0140953;
+            value : 0.0140951;
             when : "A&B";
         }
         pg_pin ("VGND") {
@@ -109,6 +122,17 @@ library ("kuplet__ss_100C_1v60") {
             max_transition : 1.50000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
+            internal_power () {
+                when : "!B";
+                rise_power ("energy_in_5_0") {
+                    index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
+                    values("-0.000054, -0.000120, -0.000217, -0.000312, -0.000280");
+                }
+                fall_power ("energy_in_5_0") {
+                    index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
+                    values("0.006911, 0.006781, 0.006696, 0.006651, 0.006695");
+                }
+            }
         }
         pin ("B") {
             direction : "input";
@@ -118,11 +142,22 @@ library ("kuplet__ss_100C_1v60") {
             max_transition : 1.50000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
+            internal_power () {
+                when : "!A";
+                rise_power ("energy_in_5_0") {
+                    index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
+                    values("-0.000434, -0.000521, -0.000627, -0.000710, -0.000670");
+                }
+                fall_power ("energy_in_5_0") {
+                    index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
+                    values("0.005265, 0.005119, 0.005047, 0.005016, 0.005076");
+                }
+            }
         }
         pin ("X") {
             direction : "output";
             function : "(A&B)";
-            max_capacitance : 0.060000;
+            max_capacitance : 0.040767;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
@@ -150,9 +185,9 @@ library ("kuplet__ss_100C_1v60") {
                 rise_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.11242, 0.15638, 0.33881, 0.75846, 2.18655", \
+                    values("0.11242, 0.15638, 0.33881, 0.75846, 2.18656", \
                            "0.11157, 0.15567, 0.33860, 0.75845, 2.18655", \
-                           "0.10923, 0.15370, 0.33813, 0.75842, 2.18655", \
+                           "0.10923, 0.15370, 0.33813, 0.75842, 2.18656", \
                            "0.10801, 0.15268, 0.33784, 0.75841, 2.18656", \
                            "0.11875, 0.15817, 0.33862, 0.75844, 2.18656");
                 }
@@ -171,9 +206,9 @@ library ("kuplet__ss_100C_1v60") {
                 rise_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.013064, 0.013052, 0.013055, 0.013044, 0.013034", \
+                    values("0.013064, 0.013053, 0.013055, 0.013044, 0.013033", \
                            "0.012920, 0.012908, 0.012914, 0.012910, 0.012880", \
-                           "0.012840, 0.012830, 0.012836, 0.012839, 0.012826", \
+                           "0.012840, 0.012830, 0.012836, 0.012839, 0.012827", \
                            "0.014990, 0.014978, 0.014986, 0.014993, 0.014990", \
                            "0.023017, 0.022985, 0.022980, 0.022994, 0.023003");
                 }
@@ -196,7 +231,7 @@ library ("kuplet__ss_100C_1v60") {
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
                     values("0.31683, 0.38062, 0.54921, 0.85689, 1.87151", \
                            "0.32979, 0.39287, 0.56104, 0.86874, 1.88381", \
-                           "0.36314, 0.42491, 0.59221, 0.89995, 1.91515", \
+                           "0.36314, 0.42491, 0.59221, 0.89996, 1.91516", \
                            "0.52653, 0.58715, 0.75343, 1.06112, 2.07680", \
                            "1.00559, 1.06960, 1.23685, 1.54404, 2.55971");
                 }
@@ -207,7 +242,7 @@ library ("kuplet__ss_100C_1v60") {
                            "0.47373, 0.49977, 0.57194, 0.68750, 1.04905", \
                            "0.52095, 0.54698, 0.61914, 0.73473, 1.09653", \
                            "0.68192, 0.70795, 0.78011, 0.89571, 1.25760", \
-                           "0.99668, 1.02274, 1.09499, 1.21073, 1.57288");
+                           "0.99667, 1.02274, 1.09499, 1.21073, 1.57288");
                 }
                 rise_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
@@ -233,10 +268,10 @@ library ("kuplet__ss_100C_1v60") {
                 rise_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.013606, 0.013599, 0.013642, 0.013679, 0.013696", \
-                           "0.013322, 0.013316, 0.013360, 0.013399, 0.013406", \
+                    values("0.013606, 0.013599, 0.013642, 0.013678, 0.013696", \
+                           "0.013322, 0.013316, 0.013360, 0.013399, 0.013407", \
                            "0.012990, 0.012987, 0.013030, 0.013070, 0.013100", \
-                           "0.014387, 0.014377, 0.014404, 0.014443, 0.014486", \
+                           "0.014387, 0.014377, 0.014403, 0.014443, 0.014485", \
                            "0.020215, 0.020187, 0.020188, 0.020212, 0.020260");
                 }
                 fall_power ("energy_5x5_0") {
@@ -253,7 +288,7 @@ library ("kuplet__ss_100C_1v60") {
         pin ("Y") {
             direction : "output";
             function : "(!(A&B))";
-            max_capacitance : 0.060000;
+            max_capacitance : 0.040800;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
@@ -303,10 +338,10 @@ library ("kuplet__ss_100C_1v60") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
                     values("0.014850, 0.014875, 0.014935, 0.014976, 0.015000", \
-                           "0.014533, 0.014559, 0.014620, 0.014656, 0.014666", \
-                           "0.014148, 0.014176, 0.014237, 0.014274, 0.014290", \
+                           "0.014533, 0.014559, 0.014620, 0.014656, 0.014665", \
+                           "0.014148, 0.014176, 0.014237, 0.014274, 0.014291", \
                            "0.014024, 0.014050, 0.014110, 0.014150, 0.014181", \
-                           "0.014669, 0.014690, 0.014742, 0.014787, 0.014829");
+                           "0.014669, 0.014690, 0.014742, 0.014787, 0.014828");
                 }
                 fall_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
@@ -343,7 +378,7 @@ library ("kuplet__ss_100C_1v60") {
                 rise_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.07680, 0.12886, 0.33158, 0.75662, 2.18583", \
+                    values("0.07680, 0.12886, 0.33158, 0.75662, 2.18584", \
                            "0.07637, 0.12834, 0.33140, 0.75661, 2.18583", \
                            "0.07596, 0.12786, 0.33124, 0.75660, 2.18584", \
                            "0.07590, 0.12758, 0.33112, 0.75659, 2.18583", \
@@ -365,7 +400,7 @@ library ("kuplet__ss_100C_1v60") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
                     values("0.014383, 0.014421, 0.014502, 0.014560, 0.014562", \
-                           "0.014166, 0.014203, 0.014282, 0.014336, 0.014378", \
+                           "0.014166, 0.014203, 0.014283, 0.014336, 0.014378", \
                            "0.013983, 0.014019, 0.014096, 0.014147, 0.014192", \
                            "0.014070, 0.014102, 0.014173, 0.014223, 0.014268", \
                            "0.014723, 0.014745, 0.014805, 0.014856, 0.014907");

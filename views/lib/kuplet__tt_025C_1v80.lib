@@ -1,5 +1,6 @@
 /* kuplet__tt_025C_1v80 -- Kuplet DCVS standard cells, NLDM, written by tcl/charz.tcl. Do not edit: regenerate.
  * Corner: sky130 combined models 'tt', 25 C, VDD 1.80 V; R+C extracted netlists (Magic).
+ * Supplies: VPWR and VPB each on its own ideal source at VDD; VGND and VNB at 0.
  * Input: linear ramp 0-100 %; a slew s (20-80 %) is a ramp of s/0.6 (slew_derate_from_library 1.0).
  * Delay 50 % in -> 50 % out. Output transition: 20-80 % time, not derated.
  * Arc: side inputs at the first sensitizing assignment of the function (binary order); only the
@@ -8,9 +9,17 @@
  *   C_load x VDD^2 on an output rise (the load's share, counted by STA as switching power),
  *   divided among the outputs that switch on that edge (X and Y of a dual-rail cell), so a
  *   tool that adds internal power per switching output counts the cell's energy once.
+ * Input internal energy (pJ, input pins): for each input and each assignment of the other inputs
+ *   under which no output switches when it toggles (its 'when'), VDD x supply (VPWR+VPB) charge over
+ *   the input's rising (falling) edge's settled window (3 ns + the ramp), per input slew, every output at 1e-18 F;
+ *   nothing subtracted. A cell where every toggle switches an output has none.
  * Input capacitance: charge into the pin over its rising (falling) edge / VDD, at slew index 2,
  *   load index 2 of the pin's first arc; capacitance = mean of rise and fall.
- * Leakage: DC VPWR current x VDD per input state (gmin 1e-15 S); cell_leakage_power = mean over the states.
+ * Leakage: DC (VPWR+VPB) current x VDD per input state (gmin 1e-15 S); cell_leakage_power = mean over the states.
+ * max_capacitance (output pins): the largest load at which every rise_transition and fall_transition
+ *   table of every arc of the pin, at every slew of the index, stays <= max_transition (the pin's,
+ *   else default_max_transition 1.50000); linear along the load axis, rounded down to 0.000001 pF,
+ *   never beyond the last load of the axis.
  */
 library ("kuplet__tt_025C_1v80") {
     technology("cmos");
@@ -62,23 +71,27 @@ library ("kuplet__tt_025C_1v80") {
         index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
         index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
     }
+    power_lut_template ("energy_in_5_0") {
+        variable_1 : "input_transition_time";
+        index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
+    }
     cell ("kuplet__dcvs_and2_1") {
         area : 15.0144;
-        cell_leakage_power : 0.0117825;
+        cell_leakage_power : 0.0117802;
         leakage_power () {
-            value : 0.0077541;
+            value : 0.0077518;
             when : "!A&!B";
         }
         leakage_power () {
-            value : 0.0117864;
+            value : 0.0117842;
             when : "!A&B";
         }
         leakage_power () {
-            value : 0.0117737;
+            value : 0.0117714;
             when : "A&!B";
         }
         leakage_power () {
-            value : 0.0158157;
+            value : 0.0158134;
             when : "A&B";
         }
         pg_pin ("VGND") {
@@ -109,6 +122,17 @@ library ("kuplet__tt_025C_1v80") {
             max_transition : 1.50000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
+            internal_power () {
+                when : "!B";
+                rise_power ("energy_in_5_0") {
+                    index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
+                    values("-0.000236, -0.000351, -0.000457, -0.000342, 0.000586");
+                }
+                fall_power ("energy_in_5_0") {
+                    index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
+                    values("0.008767, 0.008549, 0.008505, 0.008687, 0.009534");
+                }
+            }
         }
         pin ("B") {
             direction : "input";
@@ -118,6 +142,17 @@ library ("kuplet__tt_025C_1v80") {
             max_transition : 1.50000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
+            internal_power () {
+                when : "!A";
+                rise_power ("energy_in_5_0") {
+                    index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
+                    values("-0.000670, -0.000808, -0.000906, -0.000747, 0.000245");
+                }
+                fall_power ("energy_in_5_0") {
+                    index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
+                    values("0.006643, 0.006448, 0.006430, 0.006647, 0.007568");
+                }
+            }
         }
         pin ("X") {
             direction : "output";
@@ -172,17 +207,17 @@ library ("kuplet__tt_025C_1v80") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
                     values("0.014592, 0.014582, 0.014566, 0.014525, 0.014437", \
-                           "0.014466, 0.014459, 0.014452, 0.014426, 0.014414", \
+                           "0.014466, 0.014459, 0.014452, 0.014426, 0.014413", \
                            "0.015354, 0.015349, 0.015358, 0.015342, 0.015308", \
                            "0.020780, 0.020751, 0.020756, 0.020772, 0.020744", \
-                           "0.035083, 0.035012, 0.034956, 0.034949, 0.034945");
+                           "0.035083, 0.035012, 0.034956, 0.034949, 0.034946");
                 }
                 fall_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
                     values("0.018336, 0.018402, 0.018445, 0.018387, 0.018317", \
                            "0.017766, 0.017829, 0.017867, 0.017811, 0.017723", \
-                           "0.017390, 0.017448, 0.017482, 0.017430, 0.017361", \
+                           "0.017390, 0.017448, 0.017482, 0.017431, 0.017361", \
                            "0.017827, 0.017880, 0.017917, 0.017878, 0.017811", \
                            "0.019298, 0.019351, 0.019400, 0.019379, 0.019306");
                 }
@@ -198,7 +233,7 @@ library ("kuplet__tt_025C_1v80") {
                            "0.17014, 0.20878, 0.31942, 0.52461, 1.20179", \
                            "0.20613, 0.24415, 0.35421, 0.55940, 1.23694", \
                            "0.34094, 0.37977, 0.48953, 0.69443, 1.37225", \
-                           "0.67853, 0.71996, 0.83055, 1.03501, 1.71251");
+                           "0.67853, 0.71996, 0.83055, 1.03501, 1.71252");
                 }
                 cell_fall ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
@@ -207,14 +242,14 @@ library ("kuplet__tt_025C_1v80") {
                            "0.28469, 0.30155, 0.34724, 0.41900, 0.64080", \
                            "0.32936, 0.34621, 0.39190, 0.46368, 0.68564", \
                            "0.44883, 0.46569, 0.51138, 0.58318, 0.80519", \
-                           "0.67879, 0.69569, 0.74145, 0.81330, 1.03543");
+                           "0.67878, 0.69569, 0.74145, 0.81330, 1.03543");
                 }
                 rise_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
                     values("0.06583, 0.09872, 0.22723, 0.51402, 1.48561", \
-                           "0.06464, 0.09751, 0.22690, 0.51400, 1.48561", \
-                           "0.06380, 0.09675, 0.22674, 0.51399, 1.48561", \
+                           "0.06464, 0.09751, 0.22690, 0.51401, 1.48561", \
+                           "0.06380, 0.09675, 0.22674, 0.51400, 1.48561", \
                            "0.06880, 0.09965, 0.22723, 0.51401, 1.48562", \
                            "0.07993, 0.10713, 0.22930, 0.51468, 1.48583");
                 }
@@ -234,9 +269,9 @@ library ("kuplet__tt_025C_1v80") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
                     values("0.015184, 0.015186, 0.015258, 0.015314, 0.015285", \
-                           "0.014779, 0.014783, 0.014857, 0.014924, 0.014936", \
+                           "0.014779, 0.014783, 0.014857, 0.014923, 0.014937", \
                            "0.015154, 0.015154, 0.015213, 0.015276, 0.015343", \
-                           "0.018889, 0.018868, 0.018889, 0.018941, 0.019011", \
+                           "0.018889, 0.018868, 0.018889, 0.018941, 0.019010", \
                            "0.029496, 0.029444, 0.029410, 0.029422, 0.029476");
                 }
                 fall_power ("energy_5x5_0") {
@@ -246,7 +281,7 @@ library ("kuplet__tt_025C_1v80") {
                            "0.017572, 0.017632, 0.017731, 0.017777, 0.017807", \
                            "0.017441, 0.017499, 0.017596, 0.017643, 0.017672", \
                            "0.017973, 0.018030, 0.018122, 0.018168, 0.018201", \
-                           "0.019410, 0.019464, 0.019553, 0.019595, 0.019614");
+                           "0.019409, 0.019464, 0.019553, 0.019595, 0.019614");
                 }
             }
         }
@@ -276,7 +311,7 @@ library ("kuplet__tt_025C_1v80") {
                            "0.26913, 0.28606, 0.33179, 0.40348, 0.62539", \
                            "0.31549, 0.33239, 0.37813, 0.44984, 0.67133", \
                            "0.49641, 0.51330, 0.55905, 0.63080, 0.85236", \
-                           "0.95154, 0.96854, 1.01443, 1.08629, 1.30786");
+                           "0.95153, 0.96854, 1.01443, 1.08629, 1.30786");
                 }
                 rise_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
@@ -302,8 +337,8 @@ library ("kuplet__tt_025C_1v80") {
                 rise_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.018310, 0.018346, 0.018435, 0.018499, 0.018555", \
-                           "0.017743, 0.017781, 0.017871, 0.017931, 0.017973", \
+                    values("0.018310, 0.018345, 0.018435, 0.018499, 0.018556", \
+                           "0.017744, 0.017781, 0.017871, 0.017931, 0.017973", \
                            "0.017370, 0.017408, 0.017500, 0.017560, 0.017595", \
                            "0.017806, 0.017836, 0.017921, 0.017987, 0.018041", \
                            "0.019268, 0.019290, 0.019360, 0.019420, 0.019481");
@@ -364,7 +399,7 @@ library ("kuplet__tt_025C_1v80") {
                 rise_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.017876, 0.017924, 0.018033, 0.018115, 0.018147", \
+                    values("0.017876, 0.017924, 0.018033, 0.018115, 0.018146", \
                            "0.017561, 0.017608, 0.017716, 0.017793, 0.017885", \
                            "0.017430, 0.017475, 0.017581, 0.017656, 0.017720", \
                            "0.017959, 0.017996, 0.018090, 0.018165, 0.018242", \

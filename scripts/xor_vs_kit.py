@@ -4,13 +4,31 @@ the same width, in the four orientations a row allows; exit 1 if any kit cell is
   $PYTHON_EXE scripts/xor_vs_kit.py CELL.gds CELLNAME          check one of ours
   $PYTHON_EXE scripts/xor_vs_kit.py --control KITCELLNAME      a kit cell must be found equal to
                                                                itself (proves the check can fail)
+
+Bad input (no kit, no such GDS or cell, a Python without klayout) gets one line and exit 2 (3: nokit).
 """
 import os
 import sys
-import klayout.db as db
 
 LAYERS = {"diff": (65, 20), "poly": (66, 20), "li1": (67, 20), "met1": (68, 20)}
-KIT = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
+USAGE = "usage: xor_vs_kit.py CELL.gds CELLNAME | --control KITCELLNAME"
+
+
+class Refused(Exception):
+    """Bad input: one line, exit code."""
+    def __init__(self, msg, code=2):
+        super().__init__(msg)
+        self.code = code
+
+
+def kit_gds():
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise Refused("nokit: PDK_ROOT is not set", 3)
+    path = os.path.join(root, "sky130A", "libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
+    if not os.path.isfile(path):
+        raise Refused(f"nokit: {path} is missing", 3)
+    return path
 
 
 def width_of(layout, cell):
@@ -56,28 +74,43 @@ def equal_kit_cells(ours, size, kit, skip=None):
     return hits, compared
 
 
-def main():
+def main(argv):
+    if len(argv) != 2:
+        raise Refused(USAGE)
+    kitpath = kit_gds()
+    if argv[0] != "--control" and not os.path.isfile(argv[0]):
+        raise Refused(f"xor_vs_kit: no GDS file {argv[0]}")
+    try:
+        global db
+        import klayout.db as db
+    except ImportError:
+        raise Refused(f"xor_vs_kit: {sys.executable} has no klayout module (set PYTHON_EXE to a Python that has it)")
     kit = db.Layout()
-    kit.read(KIT)
-    if sys.argv[1] == "--control":
-        name = sys.argv[2]
+    kit.read(kitpath)
+    if argv[0] == "--control":
+        name = argv[1]
         kc = kit.cell(name)
+        if kc is None:
+            raise Refused(f"xor_vs_kit: no kit cell {name}")
         hits, n = equal_kit_cells(regions(kit, kc), width_of(kit, kc), kit)
         ok = any(h[0] == name for h in hits)
         print(f"XOR control: {name} against {n} kit cells of its width: "
               f"{'found equal to itself' if ok else 'NOT found (the check is blind)'}")
         return 0 if ok else 1
-    gds, name = sys.argv[1], sys.argv[2]
+    gds, name = argv
     ly = db.Layout()
-    ly.read(gds)
+    try:
+        ly.read(gds)
+    except RuntimeError as e:
+        raise Refused(f"xor_vs_kit: {gds} is not a readable GDS ({str(e).splitlines()[0]})")
     cell = ly.cell(name)
     if cell is None:
-        print(f"xor_vs_kit: no cell {name} in {gds}")
-        return 2
+        raise Refused(f"xor_vs_kit: no cell {name} in {gds}")
     if ly.dbu != kit.dbu:
-        print("xor_vs_kit: database units differ from the kit's")
-        return 2
+        raise Refused("xor_vs_kit: database units differ from the kit's")
     size = width_of(ly, cell)
+    if size is None:
+        raise Refused(f"xor_vs_kit: {name} has no boundary (235/4 or 236/0)")
     hits, n = equal_kit_cells(regions(ly, cell), size, kit)
     print(f"XOR {name}: width {size[0] * ly.dbu:.2f} um, {n} kit cells of that width compared, "
           f"{len(hits)} equal{': ' + ', '.join(h[0] for h in hits) if hits else ''}")
@@ -85,4 +118,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except Refused as e:
+        print(e, file=sys.stderr)
+        sys.exit(e.code)

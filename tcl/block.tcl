@@ -110,7 +110,7 @@ proc block::run {} {
     foreach t {yosys openroad sta klayout} {
         if {[auto_execok $t] eq ""} { fail "$t is not on PATH" }
     }
-    if {![info exists ::env(FLOW_HOME)] || ![file exists [file join $::env(FLOW_HOME) Makefile]]} { fail "FLOW_HOME does not point at ORFS flow/" }
+    if {![info exists ::env(FLOW_HOME)] || ![file exists [file join $::env(FLOW_HOME) Makefile]]} { kuplet::die "FLOW_HOME does not point at OpenROAD-flow-scripts' flow/ folder" }
     file mkdir [bdir]
     set rtl [rtl_counts $cells $lib]
     kuplet::log "RTL instances: [join [lmap {c n} $rtl {list $c $n}] {, }]"
@@ -212,14 +212,14 @@ proc block::signoff_inputs {} {
         need $f "schematic netlist of $c (run: tclsh tcl/flow.tcl netlist $c)"
         lappend sp $f
     }
-    set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set kit [kuplet::kit libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]
     need $kit "kit spice netlist"
     return [list $cells $sp]
 }
 
 # KLayout deck on a GDS; returns the number of <item>s, with categories on stderr.
 proc block::klayout {gds top rep} {
-    set deck [file join $::env(PDK_ROOT) sky130A libs.tech klayout drc sky130A_mr.drc]
+    set deck [kuplet::kit libs.tech/klayout/drc/sky130A_mr.drc]
     set rep [file normalize $rep]  ;# a relative report path lands next to the input GDS
     file delete -force $rep
     catch {exec env HOME=[bdir home] klayout -b -r $deck -rd input=[file normalize $gds] -rd top_cell=$top \
@@ -235,24 +235,6 @@ proc block::klayout {gds top rep} {
     return $n
 }
 
-# netgen verdict from an .out file: last "Final result:" line, and the JSON's bad lists.
-proc block::lvs_verdict {out} {
-    if {![file exists $out]} { return [list 0 "netgen wrote no [file tail $out]"] }
-    set finals [regexp -all -inline -line {^Final result: .*$} [kuplet::slurp $out]]
-    if {![llength $finals]} { return [list 0 "netgen printed no final result"] }
-    set last [lindex $finals end]
-    set ok [string match "Final result: Circuits match uniquely*" $last]
-    set jf [file rootname $out].json
-    if {$ok && [file exists $jf]} {
-        foreach key {badnets badelements} {
-            foreach {- v} [regexp -all -inline "\"$key\":\\s*\\\[(\[^\\\]\]*)\\\]" [kuplet::slurp $jf]] {
-                if {[string trim $v] ne ""} { set ok 0 }
-            }
-        }
-    }
-    return [list $ok [string range $last 14 end]]
-}
-
 proc block::netgen {pwrv cellspice tag} {
     variable top
     set out [sdir $tag.out]
@@ -262,7 +244,7 @@ proc block::netgen {pwrv cellspice tag} {
         KUPLET_CELLSPICE=[join $cellspice] KUPLET_OUT=$out \
         netgen -batch source [root tcl steps block_lvs.tcl] >& [sdir $tag.log]}
     cd $here
-    return [lvs_verdict $out]
+    return [flow::lvs_verdict $out]
 }
 
 # Plant one fault in a copy of the powered netlist: the A pin of the first Kuplet instance
@@ -303,7 +285,7 @@ proc block::signoff {} {
     variable top
     lassign [signoff_inputs] cells cellspice
     file delete -force [sdir]; file mkdir [sdir] [bdir home]
-    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set py [flow::python]
     set ok 1; set detail {}
 
     # (a) KLayout deck, pins copied 16 -> 20, with a planted-sliver control
@@ -366,7 +348,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set flow::step block
     set flow::cell $what
     set flow::t0 [clock milliseconds]
-    if {$what ni {run signoff fault}} { kuplet::die "usage: tclsh tcl/block.tcl run|signoff|fault" }
+    if {[llength $argv] != 1 || $what ni {run signoff fault}} { kuplet::die "usage: tclsh tcl/block.tcl run|signoff|fault" }
+    set flow::report [block::bdir $what.rpt]
     kuplet::require_kit
     kuplet::log "block $what"
     switch -- $what {

@@ -39,7 +39,7 @@ proc compare::run {cell} {
     set n [llength $ins]
     set rc [file join [flow::builddir $cell] ${name}_rc.spice]
     if {![file exists $rc]} { flow::verdict 0 "no R+C extraction [file tail $rc] (run: tclsh tcl/flow.tcl pex $cell)" }
-    set kdir [file join [kuplet::build_root] kit]; file mkdir $kdir
+    set kdir [file join [flow::builddir $cell] kit]; file mkdir $kdir
     set sdir [file join [kuplet::build_root] sim $cell-compare]
     set set [bench::settings $cell]
 
@@ -72,7 +72,7 @@ proc compare::run {cell} {
 
     # 3. figures
     set lef [file join [kuplet::views_root] lef $name.lef]
-    set kitlef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+    set kitlef [kuplet::kit libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef]
     set area [dict create $name [expr {[lef_width $lef $name] / $site}]]
     foreach kc [dict keys $kitdut] { dict set area $kc [expr {[lef_width $kitlef $kc] / $site}] }
 

@@ -1,92 +1,185 @@
 #!/usr/bin/env tclsh
 # flow.tcl -- the library's tool steps, one procedure each. Called by the Makefile:
-#   tclsh tcl/flow.tcl STEP CELL
+#   tclsh tcl/flow.tcl STEP CELL        STEP: netlist layout gds drc lvs pex lef xor picture
 # Every step prints progress on stderr and ends with one verdict line on stdout:
-#   STEP <step> <cell> PASS|FAIL <seconds>s <detail>
-# and exits non-zero on FAIL. Intermediate files go to build/CELL; views to views/.
+#   STEP <step> <cell> PASS|FAIL <seconds>s <detail> (report build/<cell>/<step>.rpt)
+# writes that report (the verdict and the step's findings), on PASS a stamp <step>.ok beside it
+# (what the Makefile tracks for the check steps), and exits non-zero on FAIL.
+#
+# Outputs are never half-written: each step works in its own scratch folder build/CELL/<step>/
+# (so that steps of one cell can run in parallel: Magic writes its .ext files next to the .mag it
+# loads) and installs its outputs (build/CELL/..., views/...) by rename only once they are complete.
 source [file join [file dirname [info script]] kuplet.tcl]
 
 namespace eval flow {
     variable t0 [clock milliseconds]
     variable step ""
     variable cell ""
+    variable report ""    ;# report path; "" = build/<cell>/<step>.rpt for a library cell
+    variable notes {}     ;# findings that go into the report
 }
 
 proc flow::builddir {cell} { return [file join [kuplet::build_root] $cell] }
 proc flow::views {args} { return [file join [kuplet::views_root] {*}$args] }
 proc flow::name {cell} { return $kuplet::prefix$cell }
 
+proc flow::rel {path} { return [kuplet::rel $path] }
+
+# A finding: printed as progress and kept for the report.
+proc flow::note {msg} {
+    variable notes
+    lappend notes $msg
+    puts stderr "  $msg"
+}
+
+proc flow::report_path {} {
+    variable report; variable step; variable cell
+    if {$report ne ""} { return $report }
+    if {$cell ne "" && [file isdirectory [file join [kuplet::root] cells $cell]]} {
+        return [file join [builddir $cell] $step.rpt]
+    }
+    return ""
+}
+
 proc flow::verdict {ok detail} {
-    variable t0; variable step; variable cell
+    variable t0; variable step; variable cell; variable notes
     set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    puts "STEP $step $cell [expr {$ok ? "PASS" : "FAIL"}] ${dt}s $detail"
+    set line "STEP $step $cell [expr {$ok ? "PASS" : "FAIL"}] ${dt}s $detail"
+    set rpt [report_path]
+    if {$rpt ne ""} {
+        kuplet::write_atomic $rpt "$line\n[join $notes \n]\n"
+        set stamp [file rootname $rpt].ok
+        if {$ok} { kuplet::write_atomic $stamp "$line\n" } else { file delete -force $stamp }
+        append line " (report [rel $rpt])"
+    }
+    puts $line
     flush stdout
     exit [expr {$ok ? 0 : 1}]
+}
+
+# The scratch folder of one step of one cell, emptied.
+proc flow::scratch {cell what} {
+    set d [file join [builddir $cell] $what]
+    file delete -force $d
+    file mkdir $d
+    return $d
+}
+
+# Install a finished file at its place by rename (same file system): never a partial file.
+proc flow::install {src dst} {
+    file mkdir [file dirname $dst]
+    file rename -force $src $dst
+}
+
+# Copy a file into place atomically (the copy lands beside the target, then is renamed). The
+# copy is a new file, dated now: 'file copy' keeps the source's date, which would make the view
+# look older than the layout it was copied after, and make would copy it again every time.
+proc flow::publish {src dst} {
+    file mkdir [file dirname $dst]
+    set tmp $dst.tmp[pid]
+    set in [open $src rb]; set out [open $tmp wb]
+    fcopy $in $out
+    close $in; close $out
+    file rename -force $tmp $dst
+}
+
+# The built layout of CELL copied into DIR, for a step that loads it there.
+proc flow::with_layout {cell dir} {
+    set mag [file join [builddir $cell] [name $cell].mag]
+    have [list $mag] "make layout CELLS=$cell"
+    file copy -force $mag $dir
+}
+
+# PYTHON_EXE: a Python with the klayout module (the kit's DRC/XOR tools need it).
+proc flow::python {} {
+    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
+        kuplet::die "PYTHON_EXE is not set: point it at a Python with the klayout module"
+    }
+    set py $::env(PYTHON_EXE)
+    if {[auto_execok $py] eq ""} { kuplet::die "PYTHON_EXE=$py is not an executable" }
+    return $py
 }
 
 # Run a Magic script in batch with the kit's rc file; output to LOG. Magic exits 0 even when a
 # script stops, so every caller checks for the files the script must write.
 proc flow::magic {script cell dir log args} {
-    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set rc [kuplet::kit libs.tech/magic/sky130A.magicrc]
     set ::env(KUPLET_CELL) $cell
     set ::env(KUPLET_DIR) $dir
     set ::env(KUPLET_OUT) $dir
     foreach {k v} $args { set ::env($k) $v }
     catch {exec magic -dnull -noconsole -rcfile $rc [file join [kuplet::root] tcl steps $script] >& $log}
     set text [kuplet::slurp $log]
-    if {[regexp -line {^kuplet: error: .*$} $text m]} { puts stderr $m; return -code error $m }
+    if {[regexp -line {^kuplet: error: .*$} $text m]} { puts stderr $m; return -code error [string range $m 15 end] }
     return $text
 }
 
+# Outputs a tool must have written, and inputs a step must find (with the command that makes them).
 proc flow::need {files what} {
     foreach f $files {
         if {![file exists $f] || [file size $f] == 0} { verdict 0 "$what did not write [file tail $f]" }
+    }
+}
+proc flow::have {files how} {
+    foreach f $files {
+        if {![file exists $f] || [file size $f] == 0} { verdict 0 "no [rel [file normalize $f]] (run: $how)" }
     }
 }
 
 # ---- steps ---------------------------------------------------------------------------------
 
 proc flow::netlist {cell} {
-    set dir [builddir $cell]; file mkdir $dir
-    set sch [file join [kuplet::cell_dir $cell] [name $cell].sch]
-    if {![file exists $sch]} { verdict 0 "no schematic [name $cell].sch" }
-    kuplet::load_sizing $cell    ;# fail early, with the table's own message
-    set out [file join $dir [name $cell].spice]
-    file delete -force $out
-    set root [kuplet::root]
-    set ::env(HOME) [file join $dir home]   ;# xschem writes ~/.xschem (TOOLNOTES trap 7)
+    set dir [builddir $cell]; set name [name $cell]
+    set sch [kuplet::schematic_file $cell]
+    set table [kuplet::check_devices $cell]   ;# one line naming the file and the device, or on
+    set tmp [scratch $cell netlist]
+    set ::env(HOME) [file join $tmp home]      ;# xschem writes ~/.xschem (TOOLNOTES trap 7)
     file mkdir $::env(HOME)
-    set rc [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
+    set rc [kuplet::kit libs.tech/xschem/xschemrc]
     catch {exec xschem -n -s -q -x --rcfile $rc \
-        --tcl "set lvs_netlist 1; source $root/tcl/kuplet.tcl; kuplet::load_sizing $cell" \
-        --netlist_path $dir $sch >& [file join $dir netlist.log]}
-    need [list $out] xschem
+        --tcl "set lvs_netlist 1; source [kuplet::root]/tcl/kuplet.tcl; kuplet::load_sizing $cell" \
+        --netlist_path $tmp $sch >& [file join $tmp netlist.log]}
+    set out [file join $tmp $name.spice]
+    need [list $out] "xschem ([rel [file join $tmp netlist.log]])"
     set t [kuplet::slurp $out]
-    if {![regexp -line "^\\.subckt [name $cell] (.*)$" $t -> ports]} { verdict 0 "no .subckt [name $cell] in the netlist" }
+    if {![regexp -line "^\\.subckt $name (.*)$" $t -> ports]} { verdict 0 "no .subckt $name in the netlist" }
     set want [dict get [kuplet::cellinfo $cell] ports]
     if {[string trim $ports] ne $want} { verdict 0 "port order '$ports' is not '$want'" }
     if {[regexp {tcleval|@} $t]} { verdict 0 "unexpanded attribute in the netlist" }
-    set n [regexp -all -line {^X} $t]
-    verdict 1 "$n devices, ports $want"
+    set p [kuplet::netlist_problem $out [rel [file normalize $sch]] $table]
+    if {$p ne ""} { kuplet::die $p }
+    set n [dict size $table]
+    install $out [file join $dir $name.spice]
+    note "netlist [rel [file join $dir $name.spice]]: $n devices, W, L and nf as in [rel [kuplet::sizing_file $cell]]"
+    verdict 1 "$n devices, W/L/nf from the sizing table, ports $want"
 }
 
 proc flow::layout {cell} {
-    set dir [builddir $cell]; file mkdir $dir
-    set name [name $cell]
-    file delete -force [file join $dir $name.mag] [file join $dir $name.gds]
-    if {[catch {magic layout.tcl $cell $dir [file join $dir layout.log]} err]} { verdict 0 $err }
-    need [list [file join $dir $name.mag] [file join $dir $name.gds]] "layout"
-    set log [kuplet::slurp [file join $dir layout.log]]
-    regexp {(\d+) sites \(([0-9.]+) x} $log -> sites w
-    # the GDS view goes to the library folder only once it is complete
-    file mkdir [views gds]
-    file copy -force [file join $dir $name.gds] [views gds $name.gds.tmp]
-    file rename -force [views gds $name.gds.tmp] [views gds $name.gds]
+    set dir [builddir $cell]; set name [name $cell]
+    kuplet::check_devices $cell
+    set tmp [scratch $cell layout]
+    if {[catch {magic layout.tcl $cell $tmp [file join $tmp layout.log]} err]} { verdict 0 $err }
+    set outs [lmap e {gds anchors.tcl mag} {file join $tmp $name.$e}]
+    need $outs "layout ([rel [file join $tmp layout.log]])"
+    regexp {(\d+) sites \(([0-9.]+) x} [kuplet::slurp [file join $tmp layout.log]] -> sites w
+    # the .mag last: it is what make tracks, so it is never newer than the GDS beside it
+    foreach f $outs { install $f [file join $dir [file tail $f]] }
+    note "[rel [file join $dir $name.mag]] and .gds: $sites sites, $w x 2.72 um"
     verdict 1 "$sites sites, $w x 2.72 um"
 }
 
-# Full-style Magic DRC and the KLayout deck on the tapped cell and the abutment array in DIR.
-# Returns a dict: ok, detail, rules (list of "tool assembly count why").
+# The GDS view: the built layout's stream, copied into views/gds once it is complete.
+proc flow::gds {cell} {
+    set name [name $cell]
+    set src [file join [builddir $cell] $name.gds]
+    have [list $src] "make layout CELLS=$cell"
+    publish $src [views gds $name.gds]
+    note "[rel [views gds $name.gds]] from [rel $src]"
+    verdict 1 "[rel [views gds $name.gds]] written"
+}
+
+# Full-style Magic DRC and the KLayout deck on the tapped cell and the abutment array, in DIR
+# (which holds the cell's .mag). Returns a dict: ok, detail, rules (list of "tool assembly count why").
 proc flow::run_drc {cell dir} {
     set name [name $cell]
     foreach a {tapped array} { file delete -force [file join $dir ${name}_$a.gds] }
@@ -108,21 +201,23 @@ proc flow::run_drc {cell dir} {
 }
 
 proc flow::drc {cell} {
-    set dir [builddir $cell]; set name [name $cell]
-    need [list [file join $dir $name.mag]] "layout (run make layout first)"
+    set dir [scratch $cell drc]
+    with_layout $cell $dir
     if {[catch {run_drc $cell $dir} r]} { verdict 0 $r }
-    foreach rule [dict get $r rules] { puts stderr "  $rule" }
+    foreach rule [dict get $r rules] { note $rule }
+    note "logs and assemblies in [rel $dir]"
     verdict [dict get $r ok] [dict get $r detail]
 }
 
 # The kit's KLayout deck with feol, beol and offgrid on (it checks nothing by default).
 # Returns {count categories}; an error if the deck wrote no report.
 proc flow::klayout_drc {dir top} {
-    set deck [file join $::env(PDK_ROOT) sky130A libs.tech klayout drc sky130A_mr.drc]
+    set deck [kuplet::kit libs.tech/klayout/drc/sky130A_mr.drc]
     set gds [file normalize [file join $dir $top.gds]]
     set rep [file normalize [file join $dir $top.lyrdb]]
     file delete -force $rep
-    catch {exec klayout -b -r $deck -rd input=$gds -rd top_cell=$top -rd report=$rep \
+    set home [file join $dir home]; file mkdir $home   ;# KLayout writes ~/.klayout
+    catch {exec env HOME=$home klayout -b -r $deck -rd input=$gds -rd top_cell=$top -rd report=$rep \
         -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 >& [file join $dir klayout_$top.log]}
     if {![file exists $rep]} { return -code error "KLayout wrote no report for $top" }
     set text [kuplet::slurp $rep]
@@ -133,94 +228,141 @@ proc flow::klayout_drc {dir top} {
 }
 
 # Extract DIR/<name>.mag for LVS and compare with the schematic netlist SCH. Returns {ok msg}.
+# The schematic netlist is checked first: netgen does not compare a width it cannot read.
 proc flow::run_lvs {cell dir sch} {
     set name [name $cell]
+    set p [kuplet::netlist_problem $sch "schematic netlist [file tail $sch]" [kuplet::read_sizing [kuplet::sizing_file $cell]]]
+    if {$p ne ""} { return [list 0 $p] }
     file delete -force [file join $dir ${name}_lvs.spice]
     magic ext.tcl $cell $dir [file join $dir ext.log]
     if {![file exists [file join $dir ${name}_lvs.spice]]} { return -code error "Magic extraction wrote no netlist" }
-    return [netgen_lvs $dir "${name}_lvs.spice $name" "[file normalize $sch] $name" lvs]
+    set here [pwd]; cd $dir
+    set setup [kuplet::kit libs.tech/netgen/sky130A_setup.tcl]
+    file delete -force lvs.out lvs.json
+    catch {exec netgen -batch lvs "${name}_lvs.spice $name" "[file normalize $sch] $name" $setup lvs.out -json >& lvs.log}
+    cd $here
+    return [lvs_verdict [file join $dir lvs.out]]
 }
 
 proc flow::lvs {cell} {
-    set dir [builddir $cell]; set name [name $cell]
-    set sch [file join $dir $name.spice]
-    need [list [file join $dir $name.mag] $sch] "layout and netlist (run make layout netlist first)"
+    set name [name $cell]
+    set sch [file join [builddir $cell] $name.spice]
+    have [list $sch] "make netlist CELLS=$cell"
+    set dir [scratch $cell lvs]
+    with_layout $cell $dir
     if {[catch {run_lvs $cell $dir $sch} r]} { verdict 0 $r }
     lassign $r ok msg
+    note "netgen report [rel [file join $dir lvs.out]]"
     verdict $ok $msg
 }
 
-# netgen's exit code is 0 on a mismatch (TOOLNOTES trap 3): the verdict is read from the
-# last "Final result:" line and from the JSON summary.
-proc flow::netgen_lvs {dir c1 c2 tag} {
-    set setup [file join $::env(PDK_ROOT) sky130A libs.tech netgen sky130A_setup.tcl]
-    set out [file join $dir $tag.out]
-    file delete -force $out $out.json [file join $dir $tag.json]
-    set here [pwd]; cd $dir
-    catch {exec netgen -batch lvs $c1 $c2 $setup $tag.out -json >& $tag.log}
-    cd $here
-    if {![file exists $out]} { return [list 0 "netgen wrote no $tag.out"] }
+# netgen's exit code is 0 on a mismatch (TOOLNOTES trap 3), and its last line says "Circuits
+# match uniquely" even when a property (W, L, nf) differs or cannot be read: the verdict also
+# needs no "property errors" in the report and empty badnets, badelements and properties lists
+# in the JSON (<out>.json, or the .json beside it). Returns {ok message}.
+proc flow::lvs_verdict {out} {
+    if {![file exists $out]} { return [list 0 "netgen wrote no [file tail $out]"] }
     set t [kuplet::slurp $out]
     set finals [regexp -all -inline -line {^Final result: .*$} $t]
     if {[llength $finals] == 0} { return [list 0 "netgen printed no final result"] }
-    set last [lindex $finals end]
-    set ok [string match "Final result: Circuits match uniquely*" $last]
-    set jf [file join $dir $tag.json]
-    if {$ok && [file exists $jf]} {
-        set j [kuplet::slurp $jf]
-        foreach key {badnets badelements} {
-            foreach {- v} [regexp -all -inline "\"$key\":\\s*\\\[(\[^\\\]\]*)\\\]" $j] {
-                if {[string trim $v] ne ""} { set ok 0 }
-            }
+    set last [string range [lindex $finals end] 14 end]
+    if {![string match "Circuits match uniquely*" $last]} { return [list 0 $last] }
+    if {[regexp -line {^.*property errors.*$} $t m]} { return [list 0 "property mismatch: [string trim $m]"] }
+    set jf [file rootname $out].json
+    if {![file exists $jf]} { return [list 0 "netgen wrote no [file tail $jf]"] }
+    set j [kuplet::slurp $jf]
+    foreach key {badnets badelements properties} {
+        foreach {- v} [regexp -all -inline "\"$key\":\\s*(\\\[\\s*\\\]|\\\[)" $j] {
+            if {$v eq "\["} { return [list 0 "netgen JSON lists $key"] }
         }
     }
-    return [list $ok [string range $last 14 end]]
+    return [list 1 $last]
 }
 
 proc flow::pex {cell} {
     set dir [builddir $cell]; set name [name $cell]
-    need [list [file join $dir $name.mag]] "layout (run make layout first)"
-    file delete -force [file join $dir ${name}_rc.spice]
-    if {[catch {magic pex.tcl $cell $dir [file join $dir pex.log]} err]} { verdict 0 $err }
-    need [list [file join $dir ${name}_rc.spice]] "Magic R+C extraction"
-    set t [kuplet::slurp [file join $dir ${name}_rc.spice]]
+    set tmp [scratch $cell pex]
+    with_layout $cell $tmp
+    if {[catch {magic pex.tcl $cell $tmp [file join $tmp pex.log]} err]} { verdict 0 $err }
+    set out [file join $tmp ${name}_rc.spice]
+    need [list $out] "Magic R+C extraction"
+    set t [kuplet::slurp $out]
     set nr [regexp -all -line {^R} $t]; set nc [regexp -all -line {^C} $t]; set nx [regexp -all -line {^X} $t]
     if {$nr == 0 || $nc == 0} { verdict 0 "extraction has $nr R and $nc C" }
+    install $out [file join $dir ${name}_rc.spice]
+    note "[rel [file join $dir ${name}_rc.spice]]: $nx devices, $nr R, $nc C"
     verdict 1 "$nx devices, $nr R, $nc C"
 }
 
 # LEF: regenerate; 'write' puts it in views/lef, 'check' compares with the committed one.
 proc flow::lef {cell {mode write}} {
-    set dir [builddir $cell]; set name [name $cell]
-    need [list [file join $dir $name.mag]] "layout (run make layout first)"
-    file delete -force [file join $dir $name.lef]
-    if {[catch {magic lef.tcl $cell $dir [file join $dir lef.log]} err]} { verdict 0 $err }
-    need [list [file join $dir $name.lef]] "Magic lef write"
-    set fresh [kuplet::slurp [file join $dir $name.lef]]
+    if {$mode ni {write check}} { kuplet::die "lef: mode '$mode' is not write or check" }
+    set name [name $cell]
+    set tmp [scratch $cell lef]
+    with_layout $cell $tmp
+    if {[catch {magic lef.tcl $cell $tmp [file join $tmp lef.log]} err]} { verdict 0 $err }
+    set fresh [file join $tmp $name.lef]
+    need [list $fresh] "Magic lef write"
     set committed [views lef $name.lef]
     if {$mode eq "check"} {
-        if {![file exists $committed]} { verdict 0 "no committed views/lef/$name.lef" }
-        if {[kuplet::slurp $committed] ne $fresh} {
-            catch {exec diff $committed [file join $dir $name.lef]} d
-            puts stderr [join [lrange [split $d \n] 0 20] \n]
-            verdict 0 "views/lef/$name.lef differs from the regenerated LEF"
+        if {![file exists $committed]} { verdict 0 "no committed [rel $committed]" }
+        if {[kuplet::slurp $committed] ne [kuplet::slurp $fresh]} {
+            catch {exec diff $committed $fresh} d
+            foreach line [lrange [split $d \n] 0 20] { note $line }
+            verdict 0 "[rel $committed] differs from the regenerated LEF [rel $fresh]"
         }
-        verdict 1 "committed LEF equals the regenerated one"
+        verdict 1 "[rel $committed] equals the regenerated one"
     }
-    kuplet::write_atomic $committed $fresh
-    verdict 1 "views/lef/$name.lef written"
+    install $fresh $committed
+    note "[rel $committed] written"
+    verdict 1 "[rel $committed] written"
+}
+
+# Not a kit cell: scripts/xor_vs_kit.py on the GDS view.
+proc flow::xor {cell} {
+    set name [name $cell]
+    set gds [views gds $name.gds]
+    have [list $gds] "make layout CELLS=$cell"
+    set rc [catch {exec [python] [file join [kuplet::root] scripts xor_vs_kit.py] $gds $name 2>@1} out]
+    set out [string trim $out]
+    foreach line [split $out \n] { note $line }
+    verdict [expr {!$rc && [string match "XOR *" $out]}] [lindex [split $out \n] end]
+}
+
+# A picture of the cell for the README: reports/<cell>.png from the GDS view; 'check' compares
+# a fresh rendering with the committed picture (the renderer is deterministic).
+proc flow::picture {cell {mode write}} {
+    if {$mode ni {write check}} { kuplet::die "picture: mode '$mode' is not write or check" }
+    set name [name $cell]
+    set gds [views gds $name.gds]
+    have [list $gds] "make layout CELLS=$cell"
+    set tmp [scratch $cell picture]
+    set png [file join $tmp $name.png]
+    if {[catch {exec env HOME=$tmp [python] [file join [kuplet::root] scripts render.py] $gds $name $png 2>@1} out]} {
+        verdict 0 "render.py: [lindex [split [string trim $out] \n] end]"
+    }
+    need [list $png] "scripts/render.py"
+    set dst [file join [kuplet::root] reports $cell.png]
+    if {$mode eq "check"} {
+        if {![file exists $dst]} { verdict 0 "no committed [rel $dst]" }
+        set same [expr {[kuplet::slurp $dst] eq [kuplet::slurp $png]}]
+        verdict $same "[rel $dst] [expr {$same ? "equals" : "differs from"}] a fresh rendering of the layout ([rel $png])"
+    }
+    install $png $dst
+    verdict 1 "[rel $dst] written"
 }
 
 # ---- dispatch ------------------------------------------------------------------------------
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set steps {netlist layout gds drc lvs pex lef xor picture}
     lassign $argv flow::step flow::cell
     set rest [lrange $argv 2 end]
-    if {$flow::step eq "" || $flow::cell eq ""} { kuplet::die "usage: tclsh tcl/flow.tcl STEP CELL" }
+    if {$flow::step eq "" || $flow::cell eq ""} { kuplet::die "usage: tclsh tcl/flow.tcl STEP CELL (STEP: [join $steps { }])" }
+    if {$flow::step ni $steps} { kuplet::die "unknown step '$flow::step' (steps: [join $steps { }])" }
+    set moded [expr {$flow::step in {lef picture}}]
+    if {[llength $rest] > $moded} { kuplet::die "usage: tclsh tcl/flow.tcl $flow::step CELL[expr {$moded ? " \[write|check\]" : ""}]" }
     kuplet::require_kit
     kuplet::cell_dir $flow::cell
-    if {$flow::step ni {netlist layout drc lvs pex lef}} {
-        kuplet::die "unknown step '$flow::step'"
-    }
     kuplet::log "$flow::step $flow::cell"
     flow::$flow::step $flow::cell {*}$rest
 }

@@ -4,10 +4,15 @@
 #   kuplet::root                 repository root
 #   kuplet::die MSG              one-line error on stderr, exit 2
 #   kuplet::log MSG              progress line on stderr ("[kuplet] ...")
-#   kuplet::require_kit          checks PDK_ROOT/PDK; prints "nokit" and dies when absent
+#   kuplet::require_kit          every kit part the library reads is there, else "nokit: ..." and exit 3
+#   kuplet::kit REL              path of one kit part (relative to $PDK_ROOT/sky130A); nokit if missing
 #   kuplet::cell_dir CELL        cells/CELL, dies on an unknown cell
 #   kuplet::sizing CELL          reads cells/CELL/sizing.tsv -> dict dev -> {type W L nf model}
 #   kuplet::w DEV / kuplet::model DEV   lookups after kuplet::load_sizing CELL
+#   kuplet::check_devices CELL   the sizing table and the schematic name the same devices
+#   kuplet::netlist_problem F LABEL TABLE  a device of a schematic netlist without numeric W, L, nf (the table's)
+#
+#   tclsh tcl/kuplet.tcl kitcheck    prints the nokit line (and exits 3) when a kit part is missing
 
 namespace eval kuplet {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -30,6 +35,17 @@ proc kuplet::env_or {var default} {
 proc kuplet::build_root {} { return [env_or KUPLET_BUILD [file join [root] build]] }
 proc kuplet::views_root {} { return [env_or KUPLET_VIEWS [file join [root] views]] }
 proc kuplet::sizing_file {cell} { return [env_or KUPLET_SIZING [file join [cell_dir $cell] sizing.tsv]] }
+# KUPLET_SCHEMATIC feeds a broken schematic (tests/cases); it must carry the cell's file name.
+proc kuplet::schematic_file {cell} {
+    return [env_or KUPLET_SCHEMATIC [file join [cell_dir $cell] $kuplet::prefix$cell.sch]]
+}
+
+# A path as the user should read it: relative to the repository when inside it.
+proc kuplet::rel {path} {
+    set path [file normalize $path]
+    set r [root]/
+    return [expr {[string match $r* $path] ? [string range $path [string length $r] end] : $path}]
+}
 
 proc kuplet::die {msg} {
     puts stderr "kuplet: error: $msg"
@@ -42,20 +58,58 @@ proc kuplet::log {msg} {
     flush stderr
 }
 
-# A test of an unknown kit calls it nokit: every step that needs the kit calls this first.
-proc kuplet::require_kit {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        puts stderr "nokit: PDK_ROOT is not set"; exit 3
+# Every part of the kit the library reads, relative to $PDK_ROOT/sky130A: one table, so that a kit
+# without any of them is called nokit by every entry point before anything is written.
+namespace eval kuplet {
+    variable kit_parts {
+    libs.tech/magic/sky130A.magicrc
+    libs.tech/magic/sky130A.tech
+    libs.tech/netgen/sky130A_setup.tcl
+    libs.tech/xschem/xschemrc
+    libs.tech/xschem/sky130_fd_pr/nfet_01v8.sym
+    libs.tech/xschem/sky130_fd_pr/pfet_01v8_hvt.sym
+    libs.tech/klayout/drc/sky130A_mr.drc
+    libs.tech/combined/sky130.lib.spice
+    libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+    libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+    libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__tapvpwrvgnd_1.mag
+    libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__and2_1.mag
+    libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__nand2_1.mag
     }
+}
+
+proc kuplet::nokit {msg} {
+    puts stderr "nokit: $msg"
+    flush stderr
+    exit 3
+}
+
+# Returns the missing kit part as a one-line message, or "" when the kit is complete.
+proc kuplet::kit_problem {} {
+    variable kit_parts
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { return "PDK_ROOT is not set" }
+    if {![file isdirectory $::env(PDK_ROOT)]} { return "PDK_ROOT=$::env(PDK_ROOT) is not a folder" }
     set pdk [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "sky130A"}]
-    if {$pdk ne "sky130A"} { puts stderr "nokit: PDK=$pdk, Kuplet is built for sky130A only"; exit 3 }
-    foreach f [list libs.tech/magic/sky130A.magicrc libs.tech/netgen/sky130A_setup.tcl \
-                   libs.tech/combined/sky130.lib.spice libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef] {
-        if {![file exists [file join $::env(PDK_ROOT) $pdk $f]]} {
-            puts stderr "nokit: $::env(PDK_ROOT)/$pdk/$f is missing"; exit 3
-        }
+    if {$pdk ne "sky130A"} { return "PDK=$pdk, Kuplet is built for sky130A only" }
+    foreach f $kit_parts {
+        if {![file readable [file join $::env(PDK_ROOT) sky130A $f]]} { return "$::env(PDK_ROOT)/sky130A/$f is missing" }
     }
-    return [file join $::env(PDK_ROOT) $pdk]
+    return ""
+}
+
+# A test of an unknown kit calls it nokit: every entry point that needs the kit calls this first.
+proc kuplet::require_kit {} {
+    set p [kit_problem]
+    if {$p ne ""} { nokit $p }
+    return [file join $::env(PDK_ROOT) sky130A]
+}
+
+# Path of one kit part; a part missing from kit_parts still gets its nokit line here.
+proc kuplet::kit {rel} {
+    set f [file join [require_kit] $rel]
+    if {![file readable $f]} { nokit "$f is missing" }
+    return $f
 }
 
 proc kuplet::cells {} {
@@ -74,7 +128,10 @@ proc kuplet::cell_dir {cell} {
     return $d
 }
 
-proc kuplet::isnum {s} { return [expr {[string is double -strict $s] && $s > -1e30}] }
+# A plain finite decimal number ("0.36", "1e-3"): Tcl's own test also takes Inf, NaN and 0x10.
+proc kuplet::isnum {s} {
+    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $s]
+}
 
 # Sizing table: one row per device, whitespace separated, '#' starts a comment.
 #   device  type  W     L     nf
@@ -82,8 +139,9 @@ proc kuplet::isnum {s} { return [expr {[string is double -strict $s] && $s > -1e
 # W is the width of one finger in um; the schematic and the painter both read it from here.
 proc kuplet::read_sizing {file} {
     variable wmin; variable lonly
-    if {![file readable $file]} { die "$file: sizing table not found" }
-    set fh [open $file]; set lines [split [read $fh] \n]; close $fh
+    if {![file readable $file]} { die "[rel $file]: sizing table not found" }
+    set file [rel $file]
+    set fh [open [file join [root] $file]]; set lines [split [read $fh] \n]; close $fh
     set out [dict create]; set n 0; set header 0
     foreach line $lines {
         incr n
@@ -103,8 +161,9 @@ proc kuplet::read_sizing {file} {
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $dev]} { die "$file:$n: bad device name '$dev'" }
         if {[dict exists $out $dev]} { die "$file:$n: device $dev appears twice" }
         if {![dict exists $wmin $type]} { die "$file:$n: $dev: type '$type' is not nfet or pfet" }
-        if {![isnum $w]} { die "$file:$n: $dev: W '$w' is not a number" }
-        if {![isnum $l]} { die "$file:$n: $dev: L '$l' is not a number" }
+        if {![isnum $w]} { die "$file:$n: $dev: W '$w' is not a finite decimal number" }
+        if {![isnum $l]} { die "$file:$n: $dev: L '$l' is not a finite decimal number" }
+        if {$w > 100} { die "$file:$n: $dev: W $w um is not a standard-cell width" }
         if {![string is integer -strict $nf] || $nf < 1} { die "$file:$n: $dev: nf '$nf' is not a positive integer" }
         set min [dict get $wmin $type]
         if {$w < $min - 1e-9} { die "$file:$n: $dev: W $w is below the $type minimum $min" }
@@ -139,6 +198,79 @@ proc kuplet::w {dev} { return [dev $dev W] }
 proc kuplet::model {dev} { return [dev $dev model] }
 proc kuplet::nf {dev} { return [dev $dev nf] }
 
+# Devices of an xschem schematic: dict name -> nfet|pfet, from the sky130_fd_pr symbols it places.
+proc kuplet::sch_devices {sch} {
+    if {![file readable $sch]} { die "[rel $sch]: schematic not found" }
+    set out [dict create]
+    foreach {- sym name} [regexp -all -inline {(?n)^C \{([^\}]*)\} [-0-9.eE ]+\{name=(\S+)} [slurp $sch]] {
+        if {![string match sky130_fd_pr/* $sym]} continue
+        if {[regexp {^sky130_fd_pr/(special_)?nfet} $sym]} { set t nfet
+        } elseif {[regexp {^sky130_fd_pr/pfet} $sym]} { set t pfet
+        } else { die "$sch: device $name uses $sym, which is neither an nfet nor a pfet symbol" }
+        if {[dict exists $out $name]} { die "$sch: device name $name is used twice" }
+        dict set out $name $t
+    }
+    if {![dict size $out]} { die "$sch: no sky130_fd_pr device in the schematic" }
+    return $out
+}
+
+# The sizing table and the schematic must name the same devices with the same types: a row with
+# no device, a device with no row, a renamed one all stop here, in one line naming both files.
+proc kuplet::check_devices {cell} {
+    set sch [schematic_file $cell]
+    set tsv [rel [sizing_file $cell]]
+    set table [read_sizing $tsv]
+    set devs [sch_devices $sch]
+    set extra [lsort [lmap d [dict keys $table] { if {[dict exists $devs $d]} continue; set d }]]
+    set missing [lsort [lmap d [dict keys $devs] { if {[dict exists $table $d]} continue; set d }]]
+    set why {}
+    if {[llength $missing]} { lappend why "no row for [join $missing {, }] (in the schematic)" }
+    if {[llength $extra]} { lappend why "row[expr {[llength $extra] > 1 ? "s" : ""}] [join $extra {, }] name[expr {[llength $extra] > 1 ? "" : "s"}] no device of the schematic" }
+    if {[llength $why]} { die "$tsv: the table and [file tail $sch] differ: [join $why {; }]" }
+    dict for {d t} $devs {
+        if {[dict get $table $d type] ne $t} {
+            die "$tsv: $d is a $t in [file tail $sch] but '[dict get $table $d type]' in the table"
+        }
+    }
+    return $table
+}
+
+# A schematic netlist (xschem's) must give every device numeric W, L and nf, and W and L must be
+# the sizing table's: a broken width expression netlists as "W=?" plus a stray line, which netgen
+# does not compare. Returns "" or one line naming LABEL (the schematic) and the device.
+proc kuplet::netlist_problem {file label table} {
+    set n 0
+    foreach line [split [regsub -all {\n\+} [slurp $file] " "] \n] {
+        if {![regexp {^[Xx]} $line]} continue
+        set f [regexp -all -inline {\S+} $line]
+        set dev [string range [lindex $f 0] 1 end]
+        set short [string range $line 0 99]
+        if {![dict exists $table $dev]} { return "$label: netlist line '$short' is not a device of the sizing table" }
+        if {[llength $f] < 6 || ![string match sky130_fd_pr__* [lindex $f 5]]} {
+            return "$label: device $dev: no sky130_fd_pr model in '$short'"
+        }
+        set p [dict create]
+        foreach kv [lrange $f 6 end] {
+            if {[regexp {^([A-Za-z]+)=(.*)$} $kv -> k v]} { dict set p [string tolower $k] $v }
+        }
+        foreach {k K} {w W l L nf nf} {
+            if {![dict exists $p $k]} { return "$label: device $dev has no $K in its netlist line '$short'" }
+            if {![isnum [dict get $p $k]]} { return "$label: device $dev: $K '[dict get $p $k]' is not a number" }
+        }
+        if {[dict get $p nf] < 1 || [dict get $p nf] != int([dict get $p nf])} {
+            return "$label: device $dev: nf '[dict get $p nf]' is not a positive integer"
+        }
+        foreach {k K} {w W l L} {
+            if {abs([dict get $p $k] - [dict get $table $dev $K]) > 1e-6} {
+                return "$label: device $dev: $K [dict get $p $k] in the netlist, [dict get $table $dev $K] in the sizing table"
+            }
+        }
+        incr n
+    }
+    if {$n != [dict size $table]} { return "$label: the netlist has $n devices, the sizing table [dict size $table]" }
+    return ""
+}
+
 # Write a file atomically: nothing half-written is ever left at PATH.
 proc kuplet::write_atomic {path text} {
     file mkdir [file dirname $path]
@@ -158,4 +290,14 @@ proc kuplet::cellinfo {cell} {
     set cellspec {}
     source $f
     return $cellspec
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    switch -- [lindex $argv 0] {
+        kitcheck {
+            set p [kuplet::kit_problem]
+            if {$p ne ""} { puts "nokit: $p"; exit 3 }
+        }
+        default { kuplet::die "usage: tclsh tcl/kuplet.tcl kitcheck" }
+    }
 }

@@ -489,7 +489,12 @@ proc bench::sim {cell args} {
     set n [llength $ins]
     if {$rc eq ""} { set rc [file join [flow::builddir $cell] ${name}_rc.spice] }
     if {![file exists $rc]} { flow::verdict 0 "no R+C extraction [file tail $rc] (run: tclsh tcl/flow.tcl pex $cell)" }
-    if {$dir eq ""} { set dir [file join [kuplet::build_root] sim $cell] }
+    if {$dir eq ""} {
+        set dir [file join [kuplet::build_root] sim $cell]
+    } else {
+        # a run on another netlist (a planted fault) reports in its own folder, not the cell's
+        set flow::report [file join $dir sim.rpt]
+    }
     file mkdir $dir
     set set [settings $cell]
 

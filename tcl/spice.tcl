@@ -20,7 +20,7 @@ proc spice::corner {name} {
 
 proc spice::header {corner} {
     set c [corner $corner]
-    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set lib [kuplet::kit libs.tech/combined/sky130.lib.spice]
     return [join [list \
         "* kuplet bench, corner $corner" \
         ".lib $lib [dict get $c lib]" \

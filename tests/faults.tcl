@@ -74,9 +74,15 @@ switch -- $fault {
         set lef [string replace $lef {*}$i2 [format %.3f [expr {$x2 + 1.0}]]]
         set lef [string replace $lef {*}$i1 [format %.3f [expr {$x1 + 1.0}]]]
         kuplet::write_atomic [file join $views lef $name.lef] $lef
+        # the check runs on a build folder of its own (a copy of the layout), so its report and
+        # stamp do not replace the cell's
+        set build [file join [kuplet::build_root] faults $cell lefpin build]
+        file mkdir [file join $build $cell]
+        file copy -force [file join [flow::builddir $cell] $name.mag] [file join $build $cell]
         set ::env(KUPLET_VIEWS) $views
+        set ::env(KUPLET_BUILD) $build
         set rc [catch {exec tclsh [file join [kuplet::root] tcl flow.tcl] lef $cell check 2>@1} out]
-        unset ::env(KUPLET_VIEWS)
+        unset ::env(KUPLET_VIEWS) ::env(KUPLET_BUILD)
         flow::verdict [expr {$rc != 0}] "LEF check [expr {$rc ? "fails" : "PASSES"}] on a LEF with pin A moved by 1 um"
     }
     libdelay {

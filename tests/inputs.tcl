@@ -1,62 +1,205 @@
 #!/usr/bin/env tclsh
-# inputs.tcl -- bad input gets a clear one-line error and leaves nothing half-built.
-#   tclsh tests/inputs.tcl
-# Each malformed sizing table in tests/cases/ is fed to the netlist and layout steps with the
-# views folder pointed at an empty scratch folder; the step must fail with one line naming the
-# file and row, and the scratch views folder must stay empty. Also: an unknown cell name, and
-# a missing kit (which must say nokit and fail).
-source [file join [file dirname [info script]] .. tcl kuplet.tcl]
-set flowtcl [file join [kuplet::root] tcl flow.tcl]
+# inputs.tcl -- bad input gets one clear line and leaves nothing half-built.
+#   tclsh tests/inputs.tcl          (needs the cell's built layout: make layout)
+# Every case runs with KUPLET_BUILD and KUPLET_VIEWS pointed at an empty scratch folder; it must
+# fail, print exactly one line that is not a progress line ("[kuplet] ...") with the expected
+# text and no stack trace, and leave the scratch folders without the step's outputs.
+#   1. malformed sizing tables (tests/cases/sizing_*.tsv) into the netlist and layout steps
+#   2. a schematic with a broken width expression (tests/cases/schematic_broken_w/): the netlist
+#      step refuses it; LVS against what xschem writes for it (tests/cases/netlist_broken_w.spice)
+#      fails, in the step and in netgen's own verdict as the library reads it
+#   3. every entry point with wrong arguments, an unknown cell, no PYTHON_EXE, no FLOW_HOME, no GDS
+#   4. a kit without each of its parts (tests/cases/kit_parts.txt): every entry point says nokit
+source [file join [file dirname [info script]] .. tcl flow.tcl]
+set root [kuplet::root]
 set scratch [file join [kuplet::build_root] inputs]
-set failures 0
+set cell dcvs_and2_1
+set name [flow::name $cell]
+set failures 0; set ncases 0
 set t0 [clock milliseconds]
+cd $root
+
 proc expect {what cond} {
     global failures
-    puts stderr "  [expr {$cond ? "ok  " : "FAIL"} ] $what"
+    puts stderr "  [expr {$cond ? "ok  " : "FAIL"}] $what"
     if {!$cond} { incr failures }
 }
-# expected row for each case: the line of the bad row
-set cases {
-    sizing_below_min.tsv      {:8: MN2: W 0.30 is below the nfet minimum 0.36}
-    sizing_missing_column.tsv {:8: expected 5 columns}
-    sizing_not_a_number.tsv   {:8: MN2: W '0.4x' is not a number}
-    sizing_pfet_below_min.tsv {:14: MPX: W 0.40 is below the pfet minimum 0.42}
+
+# Run CMD (a list) with ENV (dict) on top of a scratch build/views; returns {rc lines}: the lines
+# of stdout+stderr that are not progress lines.
+proc run {cmd {env {}}} {
+    global scratch
+    file delete -force $scratch
+    file mkdir [file join $scratch build] [file join $scratch views]
+    set env [dict merge [list KUPLET_BUILD [file join $scratch build] KUPLET_VIEWS [file join $scratch views]] $env]
+    set keep {}
+    dict for {k v} $env {
+        dict set keep $k [expr {[info exists ::env($k)] ? [list $::env($k)] : "-"}]
+        if {$v eq "-"} { unset -nocomplain ::env($k) } else { set ::env($k) $v }
+    }
+    set rc [catch {exec {*}$cmd 2>@1} out]
+    dict for {k v} $keep { if {$v eq "-"} { unset -nocomplain ::env($k) } else { set ::env($k) [lindex $v 0] } }
+    # Tcl's exec adds "child process exited abnormally" to a failing command's output
+    set lines [lsearch -all -inline -not -regexp [split [string trim $out] \n] {^\[kuplet\]|^\s*$|^child process exited abnormally$}]
+    return [list [expr {$rc ? 1 : 0}] $lines]
 }
-foreach {case want} $cases {
-    set f [file join [kuplet::root] tests cases $case]
+
+# Files the case left in the scratch build/views (stamps, targets, views), besides scratch work folders.
+proc leftovers {} {
+    global scratch
+    set out {}
+    foreach f [exec find $scratch -type f] {
+        set r [string range $f [string length $scratch/] end]
+        # a step's own scratch folder (build/CELL/STEP/...) and its report are allowed; nothing else
+        if {[regexp {^build/[^/]+/[^/]+/} $r] || [regexp {^build/[^/]+/[a-z]+\.rpt$} $r]} continue
+        lappend out $r
+    }
+    return $out
+}
+
+# One case: CMD must fail with one line matching PATTERN (glob) and leave nothing behind.
+proc case {label cmd pattern {env {}}} {
+    global ncases
+    incr ncases
+    lassign [run $cmd $env] rc lines
+    set line [lindex $lines 0]
+    expect "$label: fails" $rc
+    expect "$label: one line ('[string range $line 0 150]')" \
+        [expr {[llength $lines] == 1 && [string match $pattern $line] && ![regexp {while executing|Traceback|invoked from} $line]}]
+    if {[llength $lines] > 1} { puts stderr "      got [llength $lines] lines:\n      [join [lrange $lines 0 8] "\n      "]" }
+    set left [leftovers]
+    expect "$label: nothing written ([join $left {, }])" [expr {[llength $left] == 0}]
+}
+
+set flowtcl [list tclsh tcl/flow.tcl]
+set cases tests/cases
+
+# ---- 1. sizing tables -----------------------------------------------------------------------
+set sizing {
+    sizing_below_min.tsv      {*sizing_below_min.tsv:8: MN2: W 0.30 is below the nfet minimum 0.36}
+    sizing_missing_column.tsv {*sizing_missing_column.tsv:8: expected 5 columns*}
+    sizing_not_a_number.tsv   {*sizing_not_a_number.tsv:8: MN2: W '0.4x' is not a finite decimal number}
+    sizing_pfet_below_min.tsv {*sizing_pfet_below_min.tsv:14: MPX: W 0.40 is below the pfet minimum 0.42}
+    sizing_w_inf.tsv          {*sizing_w_inf.tsv:8: MN2: W 'Inf' is not a finite decimal number}
+    sizing_extra_device.tsv   {*sizing_extra_device.tsv: the table and kuplet__dcvs_and2_1.sch differ: row MNZ names no device of the schematic}
+    sizing_missing_device.tsv {*sizing_missing_device.tsv: the table and kuplet__dcvs_and2_1.sch differ: no row for MPY (in the schematic)}
+    sizing_renamed_device.tsv {*sizing_renamed_device.tsv: the table and kuplet__dcvs_and2_1.sch differ: no row for MPY (in the schematic); row MPZ names no device of the schematic}
+    sizing_wrong_type.tsv     {*sizing_wrong_type.tsv: MPA is a pfet in kuplet__dcvs_and2_1.sch but 'nfet' in the table}
+}
+foreach {f pat} $sizing {
     foreach step {netlist layout} {
-        file delete -force $scratch
-        set ::env(KUPLET_SIZING) $f
-        set ::env(KUPLET_VIEWS) [file join $scratch views]
-        set ::env(KUPLET_BUILD) [file join $scratch build]
-        set rc [catch {exec tclsh $flowtcl $step dcvs_and2_1 2>@1} out]
-        set errs [lsearch -all -inline [split $out \n] "kuplet: error:*"]
-        expect "$case/$step: fails" [expr {$rc != 0}]
-        expect "$case/$step: one error line naming the file and row ('[lindex $errs 0]')" \
-            [expr {[llength $errs] == 1 && [string first "$case$want" [lindex $errs 0]] >= 0}]
-        set left [glob -nocomplain -directory [file join $scratch views] -types f *]
-        foreach sub [glob -nocomplain -directory [file join $scratch views] -types d *] {
-            lappend left {*}[glob -nocomplain -directory $sub *]
-        }
-        expect "$case/$step: nothing written to the views folder" [expr {[llength $left] == 0}]
+        case "$f/$step" [concat $flowtcl $step $cell] "kuplet: error: $pat" [list KUPLET_SIZING [file join $root $cases $f]]
     }
 }
-unset ::env(KUPLET_SIZING) ::env(KUPLET_VIEWS) ::env(KUPLET_BUILD)
+
+# ---- 2. a broken width expression in the schematic ------------------------------------------
+set bad_sch [file join $root $cases schematic_broken_w $name.sch]
+case "schematic_broken_w/netlist" [concat $flowtcl netlist $cell] \
+    "kuplet: error: tests/cases/schematic_broken_w/$name.sch: device MNA: W '?' is not a number" [list KUPLET_SCHEMATIC $bad_sch]
+# LVS of the good layout against xschem's netlist of that schematic: the LVS step fails ...
+set mag [file join [flow::builddir $cell] $name.mag]
+if {![file exists $mag]} { kuplet::die "inputs.tcl needs the built layout [kuplet::rel $mag] (make layout)" }
+incr ncases
 file delete -force $scratch
+set sb [file join $scratch build $cell]; file mkdir $sb
+file copy $mag $sb
+file copy [file join $root $cases netlist_broken_w.spice] [file join $sb $name.spice]
+set ::env(KUPLET_BUILD) [file join $scratch build]
+set rc [catch {exec {*}$flowtcl lvs $cell 2>@1} out]
+unset ::env(KUPLET_BUILD)
+set verdict [lsearch -inline [split $out \n] "STEP lvs *"]
+expect "netlist_broken_w/lvs: fails ('$verdict')" [expr {$rc && [string match "*FAIL*MNA*W '?'*" $verdict]}]
+expect "netlist_broken_w/lvs: no lvs.ok stamp" [expr {![file exists [file join $sb lvs.ok]]}]
+# ... and netgen's own run (no netlist check before it) is read as a mismatch: netgen ends with
+# "Circuits match uniquely" and reports the unreadable W only as a property error
+set d [file join $scratch netgen]; file mkdir $d
+file copy $mag $d
+set ::env(KUPLET_DIR) $d
+set ::env(KUPLET_CELL) $cell
+catch {exec magic -dnull -noconsole -rcfile [kuplet::kit libs.tech/magic/sky130A.magicrc] tcl/steps/ext.tcl >& [file join $d ext.log]}
+cd $d
+catch {exec netgen -batch lvs "${name}_lvs.spice $name" "[file join $root $cases netlist_broken_w.spice] $name" \
+    [kuplet::kit libs.tech/netgen/sky130A_setup.tcl] lvs.out -json >& lvs.log}
+cd $root
+set last [lindex [regexp -all -inline -line {^Final result: .*$} [kuplet::slurp [file join $d lvs.out]]] end]
+lassign [flow::lvs_verdict [file join $d lvs.out]] ok msg
+expect "netlist_broken_w/netgen: netgen's last line '$last', read as: [expr {$ok ? "MATCH" : "mismatch"}] ($msg)" \
+    [expr {!$ok && [string match "*match uniquely*" $last] && [string match "*propert*" $msg]}]
 
-# unknown cell
-set rc [catch {exec tclsh $flowtcl layout no_such_cell 2>@1} out]
-expect "unknown cell: fails with its name ('[string trim $out]')" [expr {$rc != 0 && [string match "*no cell named 'no_such_cell'*" $out]}]
+# ---- 3. entry points: arguments, unknown cell, missing tools and inputs -----------------------
+set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+set entries [list \
+    "flow, no arguments"        [list tclsh tcl/flow.tcl]                          "kuplet: error: usage: *" {} \
+    "flow, unknown step"        [list tclsh tcl/flow.tcl route $cell]              "kuplet: error: unknown step 'route'*" {} \
+    "flow, unknown cell"        [list tclsh tcl/flow.tcl layout no_such_cell]      "kuplet: error: no cell named 'no_such_cell'*" {} \
+    "flow, extra argument"      [list tclsh tcl/flow.tcl drc $cell extra]          "kuplet: error: usage: *" {} \
+    "flow lef, bad mode"        [list tclsh tcl/flow.tcl lef $cell verify]         "kuplet: error: lef: mode 'verify'*" {} \
+    "flow drc, no layout"       [list tclsh tcl/flow.tcl drc $cell]                "STEP drc $cell FAIL *no build/inputs/build/$cell/$name.mag (run: make layout*" {} \
+    "flow xor, no GDS view"     [list tclsh tcl/flow.tcl xor $cell]                "STEP xor $cell FAIL *no build/inputs/views/gds/$name.gds (run: make layout*" {} \
+    "flow xor, no PYTHON_EXE"   [list tclsh tcl/flow.tcl xor $cell]                "kuplet: error: PYTHON_EXE is not set*" {PYTHON_EXE - KUPLET_VIEWS views} \
+    "flow xor, bad PYTHON_EXE"  [list tclsh tcl/flow.tcl xor $cell]                "kuplet: error: PYTHON_EXE=/no/python is not an executable" {PYTHON_EXE /no/python KUPLET_VIEWS views} \
+    "sim, no arguments"         [list tclsh tcl/sim.tcl]                           "kuplet: error: usage: *" {} \
+    "sim, unknown cell"         [list tclsh tcl/sim.tcl no_such_cell]              "kuplet: error: no cell named*" {} \
+    "sim, no extraction"        [list tclsh tcl/sim.tcl $cell]                     "STEP sim $cell FAIL *no R+C extraction*" {} \
+    "compare, no arguments"     [list tclsh tcl/compare.tcl]                       "kuplet: error: usage: *" {} \
+    "compare, no extraction"    [list tclsh tcl/compare.tcl $cell]                 "STEP compare $cell FAIL *no R+C extraction*" {} \
+    "charz, no arguments"       [list tclsh tcl/charz.tcl]                         "kuplet: error: usage: *" {} \
+    "charz, unknown corner"     [list tclsh tcl/charz.tcl char ff $cell x.char]    "kuplet: error: unknown corner 'ff'*" {} \
+    "charz, no extraction"      [list tclsh tcl/charz.tcl char tt $cell x.char]    "STEP charz-char* FAIL *no R+C extraction*" {} \
+    "charz, missing Liberty"    [list tclsh tcl/charz.tcl compare /no/a.lib /no/b.lib] "STEP charz-compare * FAIL *no such file*" {} \
+    "block, no arguments"       [list tclsh tcl/block.tcl]                         "kuplet: error: usage: *" {} \
+    "block, no FLOW_HOME"       [list tclsh tcl/block.tcl run]                     "kuplet: error: FLOW_HOME *" {FLOW_HOME - KUPLET_VIEWS views} \
+    "faults, unknown fault"     [list tclsh tests/faults.tcl $cell bogus]          "kuplet: error: unknown fault 'bogus'*" {} \
+    "xor script, no arguments"  [list $py scripts/xor_vs_kit.py]                   "usage: xor_vs_kit.py *" {} \
+    "xor script, no GDS"        [list $py scripts/xor_vs_kit.py /no/x.gds $name]   "xor_vs_kit: no GDS file /no/x.gds" {} \
+    "xor script, no PDK_ROOT"   [list $py scripts/xor_vs_kit.py /no/x.gds $name]   "nokit: PDK_ROOT is not set" {PDK_ROOT -} \
+    "render, no GDS"            [list $py scripts/render.py /no/x.gds $name x.png] "render: no GDS file /no/x.gds" {} \
+    "make, unknown cell"        [list make -s CELLS=no_such_cell drc]              "Makefile:*: *** no cell named no_such_cell*" {} \
+    "tests, bad --jobs"         [list tclsh tests/run.tcl --jobs x]                "kuplet: error: --jobs wants a positive integer*" {} \
+    "tests, unknown option"     [list tclsh tests/run.tcl --fast]                  "kuplet: error: usage: *" {} \
+    "tests, no PYTHON_EXE"      [list tclsh tests/run.tcl --dry]                   "kuplet: error: PYTHON_EXE does not name*" {PYTHON_EXE -} \
+    "tests, no FLOW_HOME"       [list tclsh tests/run.tcl --dry]                   "kuplet: error: FLOW_HOME does not point*" {FLOW_HOME -} \
+]
+foreach {label cmd pat extra} $entries { case $label $cmd $pat $extra }
 
-# missing kit: the tests call it nokit and fail
-set keep $::env(PDK_ROOT)
-set ::env(PDK_ROOT) [file join $scratch no_kit_here]
-set rc [catch {exec tclsh $flowtcl layout dcvs_and2_1 2>@1} out]
-set rc2 [catch {exec tclsh [file join [kuplet::root] tests run.tcl] --dry 2>@1} out2]
-set ::env(PDK_ROOT) $keep
-expect "no kit: a step says nokit and fails" [expr {$rc != 0 && [string match "*nokit*" $out]}]
-expect "no kit: the test run says nokit and fails" [expr {$rc2 != 0 && [string match "*nokit*" $out2]}]
+# ---- 4. a kit without one of its parts ----------------------------------------------------------
+# A fake PDK_ROOT of symbolic links to the real kit, with one part left out.
+proc fake_kit {dir part} {
+    set real [file join $::env(PDK_ROOT) sky130A]
+    file mkdir [file join $dir sky130A]
+    set here $real; set there [file join $dir sky130A]
+    set comps [file split $part]
+    foreach comp $comps {
+        foreach e [glob -nocomplain -tails -directory $here *] {
+            if {$e ne $comp} { file link -symbolic [file join $there $e] [file join $here $e] }
+        }
+        set here [file join $here $comp]; set there [file join $there $comp]
+        if {$comp ne [lindex $comps end]} { file mkdir $there }
+    }
+}
+set parts {}
+foreach line [split [kuplet::slurp [file join $root $cases kit_parts.txt]] \n] {
+    set line [string trim [regsub {#.*$} $line ""]]
+    if {$line ne ""} { lappend parts $line }
+}
+set kits [file join [kuplet::build_root] inputs_kits]
+file delete -force $kits
+foreach part $parts {
+    set k [file join $kits [string map {/ _} $part]]
+    fake_kit $k $part
+    foreach {label cmd} [list flow [list tclsh tcl/flow.tcl netlist $cell] tests [list tclsh tests/run.tcl --dry] \
+                             make [list make -s -n] kitcheck [list tclsh tcl/kuplet.tcl kitcheck]] {
+        case "no $part/$label" $cmd "*nokit: *$part*" [list PDK_ROOT $k]
+    }
+    if {[string match *sky130_fd_sc_hd.gds $part]} {
+        case "no $part/xor script" [list $py scripts/xor_vs_kit.py [file join $root views gds $name.gds] $name] "nokit: *$part*" [list PDK_ROOT $k]
+    }
+}
+case "PDK_ROOT unset/tests" [list tclsh tests/run.tcl --dry] "nokit: PDK_ROOT is not set" {PDK_ROOT -}
+case "PDK_ROOT unset/make" [list make -s -n] "*nokit: PDK_ROOT is not set*" {PDK_ROOT -}
+case "PDK=gf180mcuD/flow" [list tclsh tcl/flow.tcl netlist $cell] "nokit: PDK=gf180mcuD*" {PDK gf180mcuD}
+file delete -force $kits $scratch
 
 set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
-puts "STEP inputs all [expr {$failures ? "FAIL" : "PASS"}] ${dt}s [expr {$failures ? "$failures check(s) failed" : "malformed tables, unknown cell and missing kit all refused cleanly"}]"
+puts "STEP inputs all [expr {$failures ? "FAIL" : "PASS"}] ${dt}s [expr {$failures ? "$failures of the checks on $ncases cases failed" : "$ncases bad-input cases each refused in one line, nothing written"}]"
 exit [expr {$failures ? 1 : 0}]

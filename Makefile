@@ -1,42 +1,163 @@
-# Kuplet -- DCVS standard cells for sky130A.
-#   make          build the library: every cell from source, then its views (LEF, Liberty, Verilog)
+# Kuplet -- DCVS standard cells for sky130A.       `make help` lists the targets.
+#   make          build the library: every cell from source, signed off (DRC, LVS), and its views
 #   make test     rebuild and sign off everything, the routed block, planted faults (what CI runs)
-# Steps, as a library designer knows them (CELLS=... to restrict):
-#   netlist layout drc lvs pex sim lef lib verilog compare xor block
-CELLS ?= $(shell ls cells)
-FLOW  := tclsh tcl/flow.tcl
-CHARZ := tclsh tcl/charz.tcl
-LIBTT := views/lib/kuplet__tt_025C_1v80.lib
-LIBSS := views/lib/kuplet__ss_100C_1v60.lib
-JOBS  ?= 2
+# Every target below is a file, made from the files it is read from; the check steps leave a
+# stamp build/CELL/STEP.ok (with the report STEP.rpt beside it). So a no-op make does nothing,
+# an edited sizing table rebuilds that cell's netlist, layout, extraction, LEF and Liberty (and
+# re-checks DRC and LVS on the new layout), and make -jN works from a fresh clone.
+# Needs PDK_ROOT (sky130A) for every step; PYTHON_EXE (a Python with klayout) for xor and
+# picture; FLOW_HOME (OpenROAD-flow-scripts) for block.
 
-.PHONY: all library netlist layout drc lvs pex sim lef lib verilog compare xor block test clean
+# every cell of the library; CELLS=... restricts the step targets (the library views hold them all)
+ALLCELLS := $(sort $(patsubst cells/%/sizing.tsv,%,$(wildcard cells/*/sizing.tsv)))
+CELLS    ?= $(ALLCELLS)
+ifneq ($(filter-out $(ALLCELLS),$(CELLS)),)
+$(error no cell named $(filter-out $(ALLCELLS),$(CELLS)) (cells are: $(ALLCELLS)))
+endif
+BUILD   := build
+VIEWS   := views
+LIB_tt  := $(VIEWS)/lib/kuplet__tt_025C_1v80.lib
+LIB_ss  := $(VIEWS)/lib/kuplet__ss_100C_1v60.lib
+VERILOG := $(VIEWS)/verilog/kuplet.v
+FLOW    := tclsh tcl/flow.tcl
+CHARZ   := tclsh tcl/charz.tcl
+CORE    := tcl/kuplet.tcl tcl/flow.tcl
+JOBS    ?= 2
 
-all: library
-library: netlist layout drc lvs pex lef lib verilog
+# the steps read only the repository's own folders: no override from the environment
+unexport KUPLET_BUILD KUPLET_VIEWS KUPLET_SIZING KUPLET_SCHEMATIC
+.DELETE_ON_ERROR:
+.SUFFIXES:
+MAKEFLAGS += --no-builtin-rules
 
-netlist layout drc lvs pex lef:
-	@for c in $(CELLS); do $(FLOW) $@ $$c || exit 1; done
+.DEFAULT_GOAL := all
 
-sim compare:
-	@for c in $(CELLS); do tclsh tcl/$@.tcl $$c || exit 1; done
+# nokit (or a missing tool) is one line, before anything is built
+ifneq ($(filter-out help clean,$(or $(MAKECMDGOALS),all)),)
+KIT_PROBLEM := $(shell tclsh tcl/kuplet.tcl kitcheck 2>&1)
+ifneq ($(KIT_PROBLEM),)
+$(error $(KIT_PROBLEM))
+endif
+endif
 
-xor:
-	@for c in $(CELLS); do $(PYTHON_EXE) scripts/xor_vs_kit.py views/gds/kuplet__$$c.gds kuplet__$$c || exit 1; done
+# file names of one cell: $(call b,CELL,suffix)
+b = $(BUILD)/$(1)/kuplet__$(1)$(2)
 
-# characterization: one ngspice session per cell and corner, the two corners side by side
-lib: pex
-	@$(CHARZ) lib tt $(LIBTT) $(CELLS) & pid=$$!; \
-	 $(CHARZ) lib ss $(LIBSS) $(CELLS) || st=1; wait $$pid || st=1; exit $${st:-0}
+# ---- per cell ------------------------------------------------------------------------------
+define cell_rules
+$(call b,$(1),.spice): cells/$(1)/kuplet__$(1).sch cells/$(1)/sizing.tsv cells/$(1)/cell.tcl $(CORE)
+	$(FLOW) netlist $(1)
 
-verilog:
-	@$(CHARZ) verilog views/verilog/kuplet.v $(LIBTT)
+# the layout step writes build/CELL/kuplet__CELL.{gds,anchors.tcl} and installs the .mag last
+$(call b,$(1),.mag): cells/$(1)/sizing.tsv cells/$(1)/layout.tcl cells/$(1)/kuplet__$(1).sch tcl/paint.tcl tcl/steps/layout.tcl $(CORE)
+	$(FLOW) layout $(1)
 
-block:
-	@tclsh tcl/block.tcl run && tclsh tcl/block.tcl signoff
+$(VIEWS)/gds/kuplet__$(1).gds: $(call b,$(1),.mag)
+	$(FLOW) gds $(1)
+
+$(BUILD)/$(1)/drc.ok: $(call b,$(1),.mag) tcl/steps/drc.tcl $(CORE)
+	$(FLOW) drc $(1)
+
+$(BUILD)/$(1)/lvs.ok: $(call b,$(1),.mag) $(call b,$(1),.spice) tcl/steps/ext.tcl $(CORE)
+	$(FLOW) lvs $(1)
+
+$(call b,$(1),_rc.spice): $(call b,$(1),.mag) tcl/steps/pex.tcl $(CORE)
+	$(FLOW) pex $(1)
+
+$(VIEWS)/lef/kuplet__$(1).lef: $(call b,$(1),.mag) tcl/steps/lef.tcl $(CORE)
+	$(FLOW) lef $(1)
+
+$(BUILD)/lib/tt/$(1).char $(BUILD)/lib/ss/$(1).char: $(BUILD)/lib/%/$(1).char: \
+		$(call b,$(1),_rc.spice) $(call b,$(1),.mag) cells/$(1)/cell.tcl tcl/charz.tcl tcl/spice.tcl $(CORE)
+	$(CHARZ) char $$* $(1) $$@
+
+$(BUILD)/$(1)/sim.ok: $(call b,$(1),_rc.spice) $(VERILOG) $(wildcard cells/$(1)/bench.tcl) cells/$(1)/cell.tcl \
+		tcl/sim.tcl tcl/spice.tcl tcl/shortfall.tcl $(CORE)
+	tclsh tcl/sim.tcl $(1)
+
+$(BUILD)/$(1)/compare.ok: $(call b,$(1),_rc.spice) $(VIEWS)/lef/kuplet__$(1).lef $(wildcard cells/$(1)/bench.tcl) \
+		cells/$(1)/cell.tcl SHORTFALLS.md tcl/compare.tcl tcl/sim.tcl tcl/steps/kit_pex.tcl tcl/steps/pex.tcl tcl/spice.tcl $(CORE)
+	tclsh tcl/compare.tcl $(1)
+
+$(BUILD)/$(1)/xor.ok: $(VIEWS)/gds/kuplet__$(1).gds scripts/xor_vs_kit.py $(CORE)
+	$(FLOW) xor $(1)
+
+reports/$(1).png: $(VIEWS)/gds/kuplet__$(1).gds scripts/render.py $(CORE)
+	$(FLOW) picture $(1)
+endef
+$(foreach c,$(ALLCELLS),$(eval $(call cell_rules,$(c))))
+
+# $(call each,CELLS,pattern with %): one file per cell
+each     = $(foreach c,$(1),$(subst %,$(c),$(2)))
+NETLISTS := $(call each,$(ALLCELLS),$(BUILD)/%/kuplet__%.spice)
+GDSVIEWS := $(call each,$(ALLCELLS),$(VIEWS)/gds/kuplet__%.gds)
+PEXS     := $(call each,$(ALLCELLS),$(BUILD)/%/kuplet__%_rc.spice)
+LEFS     := $(call each,$(ALLCELLS),$(VIEWS)/lef/kuplet__%.lef)
+
+# ---- library views -------------------------------------------------------------------------
+$(LIB_tt): $(foreach c,$(ALLCELLS),$(BUILD)/lib/tt/$(c).char) tcl/charz.tcl tcl/spice.tcl
+	$(CHARZ) assemble tt $@ $(filter %.char,$^)
+$(LIB_ss): $(foreach c,$(ALLCELLS),$(BUILD)/lib/ss/$(c).char) tcl/charz.tcl tcl/spice.tcl
+	$(CHARZ) assemble ss $@ $(filter %.char,$^)
+
+$(VERILOG): $(LIB_tt) $(foreach c,$(ALLCELLS),cells/$(c)/cell.tcl) tcl/charz.tcl
+	$(CHARZ) verilog $@ $(LIB_tt)
+
+# ---- the routed block ----------------------------------------------------------------------
+$(BUILD)/block/run.ok: $(LEFS) $(GDSVIEWS) $(LIB_tt) block/kuplet_block.v block/config.mk block/constraint.sdc tcl/block.tcl $(CORE)
+	tclsh tcl/block.tcl run
+$(BUILD)/block/signoff.ok: $(BUILD)/block/run.ok $(NETLISTS) block/pin16to20.py $(wildcard tcl/steps/block_*.tcl)
+	tclsh tcl/block.tcl signoff
+
+# ---- the library: what `make` builds, then says what it built and where -----------------------
+VIEWFILES := $(GDSVIEWS) $(LEFS) $(LIB_tt) $(LIB_ss) $(VERILOG)
+CHECKS    := $(call each,$(ALLCELLS),$(BUILD)/%/drc.ok $(BUILD)/%/lvs.ok)
+$(BUILD)/library.ok: $(VIEWFILES) $(CHECKS) $(PEXS) $(NETLISTS)
+	@echo "==== rebuilt: $(sort $(filter $(VIEWFILES),$?) $(patsubst %.ok,%.rpt,$(filter %.ok,$?)))"
+	@mkdir -p $(@D) && touch $@
+
+.PHONY: all library netlist layout drc lvs pex lef lib verilog sim compare xor picture block test help clean
+all library: $(BUILD)/library.ok
+	@echo "==== library up to date ($(words $(CELLS)) cell(s): $(CELLS))"
+	@echo "  views: $(VIEWS)/gds, $(VIEWS)/lef (LEF), $(VIEWS)/lib (Liberty tt, ss), $(VERILOG)"
+	@echo "  reports: $(BUILD)/CELL/{netlist,layout,drc,lvs,pex,lef}.rpt; characterization in $(BUILD)/lib/CORNER/CELL.char"
+
+netlist: $(call each,$(CELLS),$(BUILD)/%/kuplet__%.spice)
+layout:  $(call each,$(CELLS),$(BUILD)/%/kuplet__%.mag $(VIEWS)/gds/kuplet__%.gds)
+drc:     $(call each,$(CELLS),$(BUILD)/%/drc.ok)
+lvs:     $(call each,$(CELLS),$(BUILD)/%/lvs.ok)
+pex:     $(call each,$(CELLS),$(BUILD)/%/kuplet__%_rc.spice)
+lef:     $(call each,$(CELLS),$(VIEWS)/lef/kuplet__%.lef)
+lib:     $(LIB_tt) $(LIB_ss)
+verilog: $(VERILOG)
+sim:     $(call each,$(CELLS),$(BUILD)/%/sim.ok)
+compare: $(call each,$(CELLS),$(BUILD)/%/compare.ok)
+xor:     $(call each,$(CELLS),$(BUILD)/%/xor.ok)
+picture: $(call each,$(CELLS),reports/%.png)
+block:   $(BUILD)/block/signoff.ok
 
 test:
 	@tclsh tests/run.tcl --jobs $(JOBS)
 
+help:
+	@echo "Kuplet make targets (each builds what it needs first; PDK_ROOT needed for all but help/clean):"
+	@echo "  all       (default) the library: netlist layout drc lvs pex lef lib verilog, then what was rebuilt"
+	@echo "  netlist   xschem netlist of every cell             -> build/CELL/kuplet__CELL.spice"
+	@echo "  layout    Magic layout painted from sizing.tsv      -> build/CELL/kuplet__CELL.mag, views/gds/"
+	@echo "  drc       Magic drc(full) + kit KLayout deck, between taps and in the abutment array -> build/CELL/drc.rpt"
+	@echo "  lvs       Magic extraction + netgen against the netlist (W, L, nf compared) -> build/CELL/lvs.rpt"
+	@echo "  pex       Magic R+C extraction                      -> build/CELL/kuplet__CELL_rc.spice"
+	@echo "  lef       abstract view                             -> views/lef/"
+	@echo "  lib       characterization, tt and ss (one ngspice session per cell and corner) -> views/lib/"
+	@echo "  verilog   Verilog models, delays from the tt Liberty -> $(VERILOG)"
+	@echo "  sim       ngspice on the R+C extraction vs the Verilog model, tt and ss -> build/CELL/sim.rpt"
+	@echo "  compare   side by side with the kit cells on one bench -> reports/CELL.md"
+	@echo "  xor       no cell equals a kit cell (needs PYTHON_EXE) -> build/CELL/xor.rpt"
+	@echo "  picture   PNG of each cell (needs PYTHON_EXE)       -> reports/CELL.png"
+	@echo "  block     the routed ORFS block and its sign-off (needs FLOW_HOME) -> build/block/"
+	@echo "  test      everything from source, signed off, planted faults, bad-input cases (what CI runs)"
+	@echo "  clean     remove build/ and views/gds/"
+	@echo "Variables: JOBS=N for make test (default 2). Use make -jN for parallel builds."
+
 clean:
-	rm -rf build views/gds
+	rm -rf $(BUILD) $(VIEWS)/gds

@@ -1771,6 +1771,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         compare - sta - limits { file tail [lindex $rest 0] }
         verilog - verilogcheck { file tail [lindex $rest 1] }
     }]
+    # one scratch folder (and report) per invocation: the test runner checks several Liberty
+    # files with the same subcommand at once
+    set tag [regsub -all {[^A-Za-z0-9_.-]} [join [concat $sub [lmap a $rest {file tail $a}]] -] _]
+    set charz::scratch [file join [kuplet::build_root] charz $tag]
+    set flow::report [file join $charz::scratch $sub.rpt]
     kuplet::log "charz $sub [join $rest { }]"
     charz::cmd_$sub {*}$rest
 }

@@ -8,17 +8,29 @@
 source [file join [file dirname [info script]] .. tcl kuplet.tcl]
 source [file join [kuplet::root] tcl shortfall.tcl]
 
+set usage "usage: tclsh tests/run.tcl \[--jobs N\] \[--dry\]"
 set jobs_max 2
 set dry 0
-foreach {k v} $argv {
-    switch -- $k {
-        --jobs { set jobs_max $v }
-        --dry  { set dry 1 }
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    switch -- [lindex $argv $i] {
+        --jobs {
+            set jobs_max [lindex $argv [incr i]]
+            if {![string is integer -strict $jobs_max] || $jobs_max < 1} { kuplet::die "--jobs wants a positive integer: $usage" }
+        }
+        --dry { set dry 1 }
+        default { kuplet::die $usage }
     }
 }
-if {$dry && [llength $argv] == 1} { set argv {} }
+# everything the run uses, before anything is built: the kit (nokit), the tools, the flow
 kuplet::require_kit
-if {$dry} { puts "dry run: kit present"; exit 0 }
+set missing {}
+foreach t {tclsh make git magic netgen klayout xschem ngspice iverilog vvp yosys openroad sta setsid} {
+    if {[auto_execok $t] eq ""} { lappend missing $t }
+}
+if {[llength $missing]} { kuplet::die "not on PATH: [join $missing {, }] (README: what make test needs)" }
+if {![info exists ::env(PYTHON_EXE)] || [auto_execok $::env(PYTHON_EXE)] eq ""} { kuplet::die "PYTHON_EXE does not name a Python (one with the klayout module)" }
+if {![info exists ::env(FLOW_HOME)] || ![file exists [file join $::env(FLOW_HOME) Makefile]]} { kuplet::die "FLOW_HOME does not point at OpenROAD-flow-scripts' flow/ folder" }
+if {$dry} { puts "dry run: kit, tools, PYTHON_EXE and FLOW_HOME present"; exit 0 }
 
 set root [kuplet::root]
 set tcl "tclsh"
@@ -27,36 +39,60 @@ set libs {tt kuplet__tt_025C_1v80 ss kuplet__ss_100C_1v60}
 set buildlib [file join [kuplet::build_root] lib]
 
 # ---- the job graph: name {deps} command ---------------------------------------------------
+# A job passes when its command exits 0 and prints no "STEP ... FAIL". A 'must fail' job (a check
+# run on a damaged or landed-with-a-fault input) passes only when its command prints a
+# "STEP ... FAIL" verdict: a crash or a usage error does not count as the fault being caught.
 set graph {}
-proc job {name deps cmd} { global graph; lappend graph [list $name $deps $cmd] }
+proc job {name deps cmd} { global graph; lappend graph [list $name $deps $cmd 0] }
+proc mustfail {name deps cmd} { global graph; lappend graph [list $name $deps $cmd 1] }
 
-job inputs {} "$tcl tests/inputs.tcl"
-set allpex {}
+set py $::env(PYTHON_EXE)
+set allpex {}; set alllayout {}
 foreach c $cells {
     job $c/netlist {}                 "$tcl tcl/flow.tcl netlist $c"
     job $c/layout  {}                 "$tcl tcl/flow.tcl layout $c"
+    job $c/gds     [list $c/layout]   "$tcl tcl/flow.tcl gds $c"
     job $c/drc     [list $c/layout]   "$tcl tcl/flow.tcl drc $c"
     job $c/lvs     [list $c/layout $c/netlist] "$tcl tcl/flow.tcl lvs $c"
     job $c/pex     [list $c/layout]   "$tcl tcl/flow.tcl pex $c"
     job $c/lef     [list $c/layout]   "$tcl tcl/flow.tcl lef $c check"
-    job $c/xor     [list $c/layout]   "$::env(PYTHON_EXE) scripts/xor_vs_kit.py views/gds/kuplet__$c.gds kuplet__$c"
+    job $c/xor     [list $c/gds]      "$tcl tcl/flow.tcl xor $c"
+    job $c/picture [list $c/gds]      "$tcl tcl/flow.tcl picture $c check"
     job $c/sim     [list $c/pex]      "$tcl tcl/sim.tcl $c"
     job $c/compare [list $c/pex]      "$tcl tcl/compare.tcl $c"
-    lappend allpex $c/pex
+    lappend allpex $c/pex; lappend alllayout $c/gds
 }
+job inputs $alllayout "$tcl tests/inputs.tcl"
 # the routed block goes first after the cells it needs: it is the longest job
 set celljobs {}
-foreach c $cells { lappend celljobs $c/lvs $c/lef }
+foreach c $cells { lappend celljobs $c/lvs $c/lef $c/gds }
 job block/run $celljobs "$tcl tcl/block.tcl run"
 job block/signoff {block/run} "$tcl tcl/block.tcl signoff"
-job xor/control {} "$::env(PYTHON_EXE) scripts/xor_vs_kit.py --control sky130_fd_sc_hd__and2_1"
+# the Makefile as a dependency graph, in a copy of the sources (its own build)
+job make/graph {} "$tcl tests/make.tcl"
+job xor/control {} "$py scripts/xor_vs_kit.py --control sky130_fd_sc_hd__and2_1"
+# characterization: one job per cell and corner, as make does, then the library per corner
 foreach {corner lib} $libs {
-    job lib/$corner $allpex "$tcl tcl/charz.tcl lib $corner $buildlib/$lib.lib $cells"
+    set chars {}
+    foreach c $cells {
+        job $c/char/$corner [list $c/pex] "$tcl tcl/charz.tcl char $corner $c $buildlib/$corner/$c.char"
+        lappend chars $c/char/$corner
+    }
+    job lib/$corner $chars "$tcl tcl/charz.tcl assemble $corner $buildlib/$lib.lib [lmap c $cells {string cat $buildlib/$corner/$c.char}]"
     job lib/$corner/check [list lib/$corner] "$tcl tcl/charz.tcl compare views/lib/$lib.lib $buildlib/$lib.lib"
-    foreach c $cells { job $c/arc/$corner $allpex "$tcl tcl/charz.tcl arccheck $corner views/lib/$lib.lib $c" }
+    job lib/$corner/limits [list lib/$corner] "$tcl tcl/charz.tcl limits $buildlib/$lib.lib"
+    job views/lib/$corner/limits {} "$tcl tcl/charz.tcl limits views/lib/$lib.lib"
+    foreach c $cells {
+        job $c/arc/$corner $allpex "$tcl tcl/charz.tcl arccheck $corner views/lib/$lib.lib $c"
+        job $c/leak/$corner [list $c/pex] "$tcl tcl/charz.tcl leakcheck $corner views/lib/$lib.lib $c"
+    }
+    # the Liberty as it landed in issue 2 (tests/cases): its faults must be caught
+    mustfail cases/liberty_landed_$corner/limits {} "$tcl tcl/charz.tcl limits tests/cases/liberty_landed_$corner.lib"
+    mustfail cases/liberty_landed_$corner/leak [list dcvs_and2_1/pex] "$tcl tcl/charz.tcl leakcheck $corner tests/cases/liberty_landed_$corner.lib dcvs_and2_1"
 }
 job verilog {} "$tcl tcl/charz.tcl verilogcheck views/verilog/kuplet.v views/lib/kuplet__tt_025C_1v80.lib"
 job sta {} "$tcl tcl/charz.tcl sta views/lib/kuplet__tt_025C_1v80.lib views/lib/kuplet__ss_100C_1v60.lib"
+mustfail cases/liberty_landed/sta {} "$tcl tcl/charz.tcl sta tests/cases/liberty_landed_tt.lib tests/cases/liberty_landed_ss.lib"
 foreach c $cells {
     job $c/fault/spacing  [list $c/drc]            "$tcl tests/faults.tcl $c spacing"
     job $c/fault/contact  [list $c/lvs]            "$tcl tests/faults.tcl $c contact"
@@ -75,7 +111,7 @@ proc now {} { global t0; return [format %6.1fs [expr {([clock milliseconds] - $t
 proc fname {job} { return [string map {/ _} $job] }
 
 array set state {}
-foreach j $graph { set state([lindex $j 0]) waiting }
+foreach j $graph { set state([lindex $j 0]) waiting; set inverted([lindex $j 0]) [lindex $j 3] }
 set results {}
 set running 0
 cd $root
@@ -115,11 +151,13 @@ while 1 {
         set step [lsearch -inline -all [split $out \n] "STEP *"]
         if {$step eq ""} { set step [lsearch -inline -all [split $out \n] "XOR *"] }
         set ok [expr {$rc eq "0" && ![string match "* FAIL *" $step]}]
+        if {$inverted($name)} { set ok [expr {$rc ne "0" && [string match "* FAIL *" $step]}] }
         set dt [expr {([clock milliseconds] - $started($name)) / 1000.0}]
         set state($name) [expr {$ok ? "pass" : "fail"}]
         incr running -1
         set detail [join [lmap s $step {regsub {^STEP \S+ \S+ (PASS|FAIL) \S+ } $s ""}] "; "]
         if {$detail eq ""} { set detail [string trim [lindex [split [string trim $out] \n] end]] }
+        if {$inverted($name)} { set detail "[expr {$ok ? "caught, as it must be" : "NOT CAUGHT"}]: $detail" }
         lappend results [list $name [expr {$ok ? "PASS" : "FAIL"}] $dt $detail]
         puts "[now] [expr {$ok ? "PASS " : "FAIL "}] $name ([format %.1f $dt]s) $detail"
         if {!$ok} {
@@ -139,12 +177,13 @@ puts "\n==== verdicts ===="
 foreach r $results {
     lassign $r name v dt detail
     if {$v ne "PASS"} { incr nfail }
-    puts [format "%-4s %-28s %7.1fs  %s" $v $name $dt $detail]
+    puts [format "%-4s %-34s %7.1fs  %s" $v $name $dt $detail]
 }
-puts "==== [llength $results] checks, $nfail failed, ${total}s wall, $jobs_max parallel jobs, [exec nproc] cores on this host ===="
-# a row no check evaluated in this run is stale (renamed or removed figure)
+# a row no check evaluated in this run is stale (renamed or removed figure): a failed check of its own
 set stale [shortfall::unseen]
-foreach id $stale { puts "FAIL shortfall row '$id' was not evaluated by any check: stale, delete or fix it" }
-if {[llength $stale] && !$nfail} { set nfail [llength $stale] }
+foreach id $stale { puts "FAIL shortfall row '$id' was not evaluated by any check: stale, delete or fix it"; incr nfail }
+set nchecks [expr {[llength $results] + [llength $stale]}]
+puts "==== ${total}s wall, $jobs_max parallel jobs, [exec nproc] cores on this host"
 shortfall::print
+puts "[expr {$nchecks - $nfail}] passed, $nfail failed"
 exit [expr {$nfail ? 1 : 0}]

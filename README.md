@@ -5,35 +5,56 @@ An open library of differential cascode voltage switch (DCVS) standard cells for
 register but are short of area. Cells abut `sky130_fd_sc_hd` (2.72 um rows on the 0.46 um
 `unithd` site) and route in OpenROAD beside it.
 
-## Set-up and use (a fresh machine with the tools listed in DEVELOPERS.md)
+![kuplet__dcvs_and2_1: poly red, diffusion green, li1 blue, met1 grey, contacts black and magenta](reports/dcvs_and2_1.png)
+
+`kuplet__dcvs_and2_1` (12 sites, 5.52 x 2.72 um): X = A&B and Y = !(A&B) from one DCVS pull-down
+and a cross-coupled pfet_01v8_hvt pair; `make picture` redraws it from the layout.
+
+## What it needs
+
+| what | used by | where it comes from |
+|---|---|---|
+| `PDK_ROOT` with `sky130A` (`libs.tech` magic, netgen, xschem, klayout, combined; `libs.ref/sky130_fd_sc_hd`) | every step | the machine; a missing part is reported as `nokit: <part>` and the step fails |
+| `magic`, `netgen`, `xschem`, `klayout`, `ngspice`, `iverilog`/`vvp`, `yosys`, `openroad`, `sta` on `PATH` | the steps | the machine (the versions in ../shared/TOOLNOTES.md) |
+| `PYTHON_EXE`, a Python with the `klayout` module | `xor`, `picture`, `block`, `test` | the machine; `.ci/run` installs `klayout` into it from PyPI if it lacks it |
+| `FLOW_HOME`, OpenROAD-flow-scripts' `flow/` | `block`, `test` | the machine |
+| Debian packages `tcl make git util-linux procps findutils diffutils coreutils` | the scripts (`tclsh`, `setsid`, `kill`, `find`, `diff`, `stdbuf`) | `.ci/run` installs the missing ones with apt |
+
+## Use
 
 ```
-make          # build the library: every cell from source, then LEF, Liberty and Verilog views
+make          # the library: every cell from source, DRC and LVS signed off, then its views
+make help     # every target and what it writes
 make test     # rebuild and sign off everything, route the block, plant faults (what CI runs)
 ```
 
-`make test` prints every check's verdict and time, then the shortfall list (`SHORTFALLS.md`),
-and fails if any check fails. `.ci/run` calls it. It needs `PDK_ROOT` (with `sky130A`),
-`FLOW_HOME` (OpenROAD-flow-scripts) and `PYTHON_EXE` (a Python with the `klayout` module);
-without the kit it says `nokit` and fails.
+`make` is a dependency graph of files: a second `make` with nothing changed does nothing, an
+edited `cells/CELL/sizing.tsv` rebuilds that cell's netlist, layout, extraction, LEF and Liberty
+(and re-checks DRC and LVS on the new layout), `make -j4` works from a fresh clone, and a step
+target (`make drc`, `lvs`, `pex`, `sim`, `compare`, `xor`, `picture`, `block`) builds what it
+needs first. `CELLS=name` restricts a step target to some cells. Every step ends with one verdict
+line naming its report (`build/CELL/STEP.rpt`); views are installed only once complete, so an
+interrupted build leaves no view newer than its inputs. `make` ends with what it rebuilt and where.
+
+`make test` prints every check's verdict and time, then the shortfall list (`SHORTFALLS.md`), and
+as its last line `N passed, N failed`; it fails if any check fails. `.ci/run` installs what is
+missing (above) and runs it, with any HOME (the tools get scratch ones).
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
-| `cells/NAME/` | one folder per cell: xschem schematic, `sizing.tsv` (the only place a width lives), `layout.tcl` (Magic painter plan), `cell.tcl` (pins, function, kit counterparts), `NOTES.md` |
-| `tcl/kuplet.tcl` | the procedure library every step shares (sizing table, kit check, paths) |
+| `cells/NAME/` | one folder per cell: xschem schematic, `sizing.tsv` (the only place a width lives; its devices must be the schematic's), `layout.tcl` (Magic painter plan), `cell.tcl` (pins, function, kit counterparts), `NOTES.md` |
+| `tcl/kuplet.tcl` | the procedure library every step shares (sizing table, schematic and netlist checks, the kit's parts, paths) |
 | `tcl/paint.tcl` | Magic painting procedures on the hd template |
-| `tcl/flow.tcl` | the steps: netlist, layout, drc, lvs, pex, lef |
-| `tcl/steps/` | the Magic / netgen scripts the steps run (a few lines each) |
+| `tcl/flow.tcl` | the steps: netlist, layout, gds, drc, lvs, pex, lef, xor, picture |
+| `tcl/steps/` | the Magic / netgen / OpenROAD scripts the steps run (a few lines each) |
 | `tcl/spice.tcl`, `tcl/sim.tcl`, `tcl/compare.tcl` | ngspice benches: post-extraction simulation, comparison with the kit |
-| `tcl/charz.tcl` | characterization (Liberty), Verilog model from the Liberty, OpenSTA check |
+| `tcl/charz.tcl` | characterization (Liberty, per cell and corner), Verilog model from the Liberty, Liberty checks, OpenSTA check |
 | `tcl/block.tcl`, `block/` | the routed block through OpenROAD-flow-scripts and its sign-off |
 | `views/` | generated views: `lef/`, `lib/`, `verilog/` are committed; `gds/` is not |
-| `tests/` | test runner, planted faults, bad-input cases (`tests/cases/`) |
-| `reports/` | short generated reports (kit comparison per cell) |
+| `tests/` | test runner, Makefile-graph test, planted faults, bad-input cases (`tests/cases/`) |
+| `reports/` | short generated reports (kit comparison and picture per cell) |
 | `SHORTFALLS.md` | the one list of figures not yet met |
 
-Make targets are the steps a library designer knows: `netlist layout drc lvs pex sim lef lib
-verilog compare xor block test` (`CELLS=dcvs_and2_1` restricts a step to some cells). Run
-folders go to `build/` (never committed).
+Run folders go to `build/` (never committed).

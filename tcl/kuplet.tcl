@@ -7,7 +7,7 @@
 #   kuplet::require_kit          every kit part the library reads is there, else "nokit: ..." and exit 3
 #   kuplet::kit REL              path of one kit part (relative to $PDK_ROOT/sky130A); nokit if missing
 #   kuplet::cell_dir CELL        cells/CELL, dies on an unknown cell
-#   kuplet::sizing CELL          reads cells/CELL/sizing.tsv -> dict dev -> {type W L nf model}
+#   kuplet::read_sizing FILE     a sizing table -> dict dev -> {type W L nf model}; load_sizing CELL keeps the cell's
 #   kuplet::w DEV / kuplet::model DEV   lookups after kuplet::load_sizing CELL
 #   kuplet::check_devices CELL   the sizing table and the schematic name the same devices
 #   kuplet::netlist_problem F LABEL TABLE  a device of a schematic netlist without numeric W, L, nf (the table's)

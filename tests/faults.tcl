@@ -7,6 +7,9 @@
 #        stack     inner node of the series stack cut     -> LVS and simulation
 #        lefpin    LEF pin A moved off its shape          -> LEF check
 #        libdelay  one Liberty cell_rise value halved     -> Liberty check
+#        libcap    max_capacitance of every output 1 % past what max_transition allows (ss)
+#                                                          -> limits check (the committed file passes)
+#        libleak   one leakage value 3 % off fails, 1 % off passes -> leakage check (2 %)
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 
 proc fault_dir {cell fault} {
@@ -101,5 +104,45 @@ switch -- $fault {
         set rc [catch {exec tclsh [file join [kuplet::root] tcl charz.tcl] compare $bad $fresh 2>@1} out]
         flow::verdict [expr {$rc != 0}] "Liberty check [expr {$rc ? "fails" : "PASSES"}] with cell_rise $v halved"
     }
-    default { kuplet::die "unknown fault '$fault' (spacing contact stack lefpin libdelay)" }
+    libcap - libleak {
+        # copies of the committed ss Liberty, one just past the check's limit, one just inside
+        set corner ss
+        set lib [file join [kuplet::views_root] lib kuplet__ss_100C_1v60.lib]
+        if {![file exists $lib]} { flow::verdict 0 "missing $lib" }
+        set t [kuplet::slurp $lib]
+        set d [file join [kuplet::build_root] faults $cell $fault]
+        file delete -force $d; file mkdir $d
+        if {$fault eq "libcap"} {
+            # the committed max_capacitance is the last load at which the transition stays within
+            # max_transition (to 1e-6 pF); 1 % more must be refused
+            set cases [list past 1.01 [list limits]]
+            set pat {(max_capacitance : )([0-9.]+)}
+        } else {
+            set cases [list past 1.03 [list leakcheck $corner] inside 1.01 [list leakcheck $corner]]
+            set pat {(leakage_power \(\) \{\s*value : )([0-9.]+)}
+        }
+        set detail {}; set ok 1
+        foreach {what k sub} $cases {
+            set n 0; set out ""; set rest $t
+            # scale every match (libcap) or the first one (libleak)
+            while {[regexp -indices $pat $rest -> i1 iv]} {
+                set v [string range $rest {*}$iv]
+                append out [string range $rest 0 [lindex $i1 1]] [format %.7f [expr {$v * $k}]]
+                set rest [string range $rest [expr {[lindex $iv 1] + 1}] end]
+                incr n
+                if {$fault eq "libleak"} break
+            }
+            if {!$n} { flow::verdict 0 "nothing to damage in $lib" }
+            set bad [file join $d kuplet__ss_100C_1v60.$what.lib]
+            kuplet::write_atomic $bad "$out$rest"
+            set args [concat $sub [list $bad]]
+            if {$fault eq "libleak"} { lappend args $cell }
+            set rc [catch {exec tclsh [file join [kuplet::root] tcl charz.tcl] {*}$args 2>@1} o]
+            set want [expr {$what eq "past" ? 1 : 0}]
+            if {($rc != 0) != $want} { set ok 0 }
+            lappend detail "x$k ($what): [expr {$rc ? "fails" : "passes"}]"
+        }
+        flow::verdict $ok "[expr {$fault eq "libcap" ? "limits check, max_capacitance" : "leakage check, one value"}] [join $detail {; }]"
+    }
+    default { kuplet::die "unknown fault '$fault' (spacing contact stack lefpin libdelay libcap libleak)" }
 }

@@ -99,6 +99,8 @@ foreach c $cells {
     job $c/fault/stack    [list $c/lvs $c/sim]     "$tcl tests/faults.tcl $c stack"
     job $c/fault/lefpin   [list $c/lef]            "$tcl tests/faults.tcl $c lefpin"
     job $c/fault/libdelay [list lib/tt/check]      "$tcl tests/faults.tcl $c libdelay"
+    job $c/fault/libcap   {}                       "$tcl tests/faults.tcl $c libcap"
+    job $c/fault/libleak  [list $c/pex]            "$tcl tests/faults.tcl $c libleak"
 }
 
 # ---- scheduler -----------------------------------------------------------------------------

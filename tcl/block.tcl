@@ -110,7 +110,7 @@ proc block::run {} {
     foreach t {yosys openroad sta klayout} {
         if {[auto_execok $t] eq ""} { fail "$t is not on PATH" }
     }
-    if {![info exists ::env(FLOW_HOME)] || ![file exists [file join $::env(FLOW_HOME) Makefile]]} { kuplet::die "FLOW_HOME does not point at OpenROAD-flow-scripts' flow/ folder" }
+    kuplet::require_flow
     file mkdir [bdir]
     set rtl [rtl_counts $cells $lib]
     kuplet::log "RTL instances: [join [lmap {c n} $rtl {list $c $n}] {, }]"

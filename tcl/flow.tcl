@@ -230,9 +230,15 @@ proc flow::klayout_drc {dir top} {
 # Extract DIR/<name>.mag for LVS and compare with the schematic netlist SCH. Returns {ok msg}.
 # The schematic netlist is checked first: netgen does not compare a width it cannot read.
 proc flow::run_lvs {cell dir sch} {
-    set name [name $cell]
     set p [kuplet::netlist_problem $sch "schematic netlist [file tail $sch]" [kuplet::read_sizing [kuplet::sizing_file $cell]]]
     if {$p ne ""} { return [list 0 $p] }
+    return [netgen_lvs $cell $dir $sch]
+}
+
+# Magic extraction of DIR/<name>.mag and netgen against SCH, read by lvs_verdict: LVS without the
+# netlist check before it (tests/inputs.tcl shows netgen's own verdict on a broken netlist).
+proc flow::netgen_lvs {cell dir sch} {
+    set name [name $cell]
     file delete -force [file join $dir ${name}_lvs.spice]
     magic ext.tcl $cell $dir [file join $dir ext.log]
     if {![file exists [file join $dir ${name}_lvs.spice]]} { return -code error "Magic extraction wrote no netlist" }

@@ -105,6 +105,14 @@ proc kuplet::require_kit {} {
     return [file join $::env(PDK_ROOT) sky130A]
 }
 
+# FLOW_HOME: OpenROAD-flow-scripts' flow/ folder (the routed block needs it).
+proc kuplet::require_flow {} {
+    if {![info exists ::env(FLOW_HOME)] || ![file exists [file join $::env(FLOW_HOME) Makefile]]} {
+        die "FLOW_HOME does not point at OpenROAD-flow-scripts' flow/ folder"
+    }
+    return $::env(FLOW_HOME)
+}
+
 # Path of one kit part; a part missing from kit_parts still gets its nokit line here.
 proc kuplet::kit {rel} {
     set f [file join [require_kit] $rel]
@@ -163,7 +171,8 @@ proc kuplet::read_sizing {file} {
         if {![dict exists $wmin $type]} { die "$file:$n: $dev: type '$type' is not nfet or pfet" }
         if {![isnum $w]} { die "$file:$n: $dev: W '$w' is not a finite decimal number" }
         if {![isnum $l]} { die "$file:$n: $dev: L '$l' is not a finite decimal number" }
-        if {$w > 100} { die "$file:$n: $dev: W $w um is not a standard-cell width" }
+        # also keeps a huge width (1e400) from the grid test below, where round() would throw
+        if {$w > 100} { die "$file:$n: $dev: W $w um is not a standard-cell width (100 um at most)" }
         if {![string is integer -strict $nf] || $nf < 1} { die "$file:$n: $dev: nf '$nf' is not a positive integer" }
         set min [dict get $wmin $type]
         if {$w < $min - 1e-9} { die "$file:$n: $dev: W $w is below the $type minimum $min" }
@@ -206,11 +215,11 @@ proc kuplet::sch_devices {sch} {
         if {![string match sky130_fd_pr/* $sym]} continue
         if {[regexp {^sky130_fd_pr/(special_)?nfet} $sym]} { set t nfet
         } elseif {[regexp {^sky130_fd_pr/pfet} $sym]} { set t pfet
-        } else { die "$sch: device $name uses $sym, which is neither an nfet nor a pfet symbol" }
-        if {[dict exists $out $name]} { die "$sch: device name $name is used twice" }
+        } else { die "[rel $sch]: device $name uses $sym, which is neither an nfet nor a pfet symbol" }
+        if {[dict exists $out $name]} { die "[rel $sch]: device name $name is used twice" }
         dict set out $name $t
     }
-    if {![dict size $out]} { die "$sch: no sky130_fd_pr device in the schematic" }
+    if {![dict size $out]} { die "[rel $sch]: no sky130_fd_pr device in the schematic" }
     return $out
 }
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # inputs.tcl -- bad input gets one clear line and leaves nothing half-built.
-#   tclsh tests/inputs.tcl          (needs the cell's built layout: make layout)
+#   tclsh tests/inputs.tcl          (needs the cell's built layout and netlist: make layout netlist)
 # Every case runs with KUPLET_BUILD and KUPLET_VIEWS pointed at an empty scratch folder; it must
 # fail, print exactly one line that is not a progress line ("[kuplet] ...") with the expected
 # text and no stack trace, and leave the scratch folders without the step's outputs.
@@ -81,6 +81,8 @@ set sizing {
     sizing_not_a_number.tsv   {*sizing_not_a_number.tsv:8: MN2: W '0.4x' is not a finite decimal number}
     sizing_pfet_below_min.tsv {*sizing_pfet_below_min.tsv:14: MPX: W 0.40 is below the pfet minimum 0.42}
     sizing_w_inf.tsv          {*sizing_w_inf.tsv:8: MN2: W 'Inf' is not a finite decimal number}
+    sizing_w_1e400.tsv        {*sizing_w_1e400.tsv:8: MN2: W 1e400 um is not a standard-cell width (100 um at most)}
+    sizing_w_over_bound.tsv   {*sizing_w_over_bound.tsv:8: MN2: W 100.005 um is not a standard-cell width (100 um at most)}
     sizing_extra_device.tsv   {*sizing_extra_device.tsv: the table and kuplet__dcvs_and2_1.sch differ: row MNZ names no device of the schematic}
     sizing_missing_device.tsv {*sizing_missing_device.tsv: the table and kuplet__dcvs_and2_1.sch differ: no row for MPY (in the schematic)}
     sizing_renamed_device.tsv {*sizing_renamed_device.tsv: the table and kuplet__dcvs_and2_1.sch differ: no row for MPY (in the schematic); row MPZ names no device of the schematic}
@@ -92,37 +94,45 @@ foreach {f pat} $sizing {
     }
 }
 
+# just inside the width bound: the table is taken, and the netlist step passes
+incr ncases
+lassign [run [concat $flowtcl netlist $cell] [list KUPLET_SIZING [file join $root $cases sizing_w_at_bound.tsv]]] rc lines
+expect "sizing_w_at_bound.tsv/netlist: W 100 um (at the bound) passes ('[lindex $lines end]')" [expr {!$rc}]
+
 # ---- 2. a broken width expression in the schematic ------------------------------------------
 set bad_sch [file join $root $cases schematic_broken_w $name.sch]
 case "schematic_broken_w/netlist" [concat $flowtcl netlist $cell] \
     "kuplet: error: tests/cases/schematic_broken_w/$name.sch: device MNA: W '?' is not a number" [list KUPLET_SCHEMATIC $bad_sch]
-# LVS of the good layout against xschem's netlist of that schematic: the LVS step fails ...
+# LVS of the good layout against a schematic netlist: {rc verdict-line stamp-written}
 set mag [file join [flow::builddir $cell] $name.mag]
 if {![file exists $mag]} { kuplet::die "inputs.tcl needs the built layout [kuplet::rel $mag] (make layout)" }
-incr ncases
-file delete -force $scratch
-set sb [file join $scratch build $cell]; file mkdir $sb
-file copy $mag $sb
-file copy [file join $root $cases netlist_broken_w.spice] [file join $sb $name.spice]
-set ::env(KUPLET_BUILD) [file join $scratch build]
-set rc [catch {exec {*}$flowtcl lvs $cell 2>@1} out]
-unset ::env(KUPLET_BUILD)
-set verdict [lsearch -inline [split $out \n] "STEP lvs *"]
+proc lvs_against {netlist} {
+    global scratch mag cell name flowtcl ncases
+    incr ncases
+    file delete -force $scratch
+    set sb [file join $scratch build $cell]; file mkdir $sb
+    file copy $mag $sb
+    file copy $netlist [file join $sb $name.spice]
+    set ::env(KUPLET_BUILD) [file join $scratch build]
+    set rc [catch {exec {*}$flowtcl lvs $cell 2>@1} out]
+    unset ::env(KUPLET_BUILD)
+    return [list $rc [lsearch -inline [split $out \n] "STEP lvs *"] [file exists [file join $sb lvs.ok]]]
+}
+# the LVS step fails on xschem's netlist of that schematic ...
+lassign [lvs_against [file join $root $cases netlist_broken_w.spice]] rc verdict stamp
 expect "netlist_broken_w/lvs: fails ('$verdict')" [expr {$rc && [string match "*FAIL*MNA*W '?'*" $verdict]}]
-expect "netlist_broken_w/lvs: no lvs.ok stamp" [expr {![file exists [file join $sb lvs.ok]]}]
+expect "netlist_broken_w/lvs: no lvs.ok stamp" [expr {!$stamp}]
+# W and L must be the table's: MNA 5 nm wider fails, the netlist as built passes
+lassign [lvs_against [file join $root $cases netlist_w_5nm_off.spice]] rc verdict stamp
+expect "netlist_w_5nm_off/lvs: fails ('$verdict')" [expr {$rc && !$stamp && [string match "*FAIL*MNA: W 0.365 in the netlist, 0.360 in the sizing table*" $verdict]}]
+lassign [lvs_against [file join [flow::builddir $cell] $name.spice]] rc verdict stamp
+expect "built netlist/lvs: passes ('$verdict')" [expr {!$rc && $stamp}]
 # ... and netgen's own run (no netlist check before it) is read as a mismatch: netgen ends with
 # "Circuits match uniquely" and reports the unreadable W only as a property error
 set d [file join $scratch netgen]; file mkdir $d
 file copy $mag $d
-set ::env(KUPLET_DIR) $d
-set ::env(KUPLET_CELL) $cell
-catch {exec magic -dnull -noconsole -rcfile [kuplet::kit libs.tech/magic/sky130A.magicrc] tcl/steps/ext.tcl >& [file join $d ext.log]}
-cd $d
-catch {exec netgen -batch lvs "${name}_lvs.spice $name" "[file join $root $cases netlist_broken_w.spice] $name" \
-    [kuplet::kit libs.tech/netgen/sky130A_setup.tcl] lvs.out -json >& lvs.log}
-cd $root
+lassign [flow::netgen_lvs $cell $d [file join $root $cases netlist_broken_w.spice]] ok msg
 set last [lindex [regexp -all -inline -line {^Final result: .*$} [kuplet::slurp [file join $d lvs.out]]] end]
-lassign [flow::lvs_verdict [file join $d lvs.out]] ok msg
 expect "netlist_broken_w/netgen: netgen's last line '$last', read as: [expr {$ok ? "MATCH" : "mismatch"}] ($msg)" \
     [expr {!$ok && [string match "*match uniquely*" $last] && [string match "*propert*" $msg]}]
 

@@ -29,7 +29,7 @@ foreach t {tclsh make git magic netgen klayout xschem ngspice iverilog vvp yosys
 }
 if {[llength $missing]} { kuplet::die "not on PATH: [join $missing {, }] (README: what make test needs)" }
 if {![info exists ::env(PYTHON_EXE)] || [auto_execok $::env(PYTHON_EXE)] eq ""} { kuplet::die "PYTHON_EXE does not name a Python (one with the klayout module)" }
-if {![info exists ::env(FLOW_HOME)] || ![file exists [file join $::env(FLOW_HOME) Makefile]]} { kuplet::die "FLOW_HOME does not point at OpenROAD-flow-scripts' flow/ folder" }
+kuplet::require_flow
 if {$dry} { puts "dry run: kit, tools, PYTHON_EXE and FLOW_HOME present"; exit 0 }
 
 set root [kuplet::root]
@@ -47,7 +47,7 @@ proc job {name deps cmd} { global graph; lappend graph [list $name $deps $cmd 0]
 proc mustfail {name deps cmd} { global graph; lappend graph [list $name $deps $cmd 1] }
 
 set py $::env(PYTHON_EXE)
-set allpex {}; set alllayout {}
+set allpex {}; set builtcells {}
 foreach c $cells {
     job $c/netlist {}                 "$tcl tcl/flow.tcl netlist $c"
     job $c/layout  {}                 "$tcl tcl/flow.tcl layout $c"
@@ -60,9 +60,9 @@ foreach c $cells {
     job $c/picture [list $c/gds]      "$tcl tcl/flow.tcl picture $c check"
     job $c/sim     [list $c/pex]      "$tcl tcl/sim.tcl $c"
     job $c/compare [list $c/pex]      "$tcl tcl/compare.tcl $c"
-    lappend allpex $c/pex; lappend alllayout $c/gds
+    lappend allpex $c/pex; lappend builtcells $c/gds $c/netlist
 }
-job inputs $alllayout "$tcl tests/inputs.tcl"
+job inputs $builtcells "$tcl tests/inputs.tcl"
 # the routed block goes first after the cells it needs: it is the longest job
 set celljobs {}
 foreach c $cells { lappend celljobs $c/lvs $c/lef $c/gds }

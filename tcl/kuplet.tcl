@@ -2,6 +2,7 @@
 # Sourced by tclsh, Magic, netgen and xschem (all Tcl 8.6), so it uses plain Tcl only.
 #
 #   kuplet::root                 repository root
+#   kuplet::spec KEY...          a value of spec.tcl (corners, block constraints, limits)
 #   kuplet::die MSG              one-line error on stderr, exit 2
 #   kuplet::log MSG              progress line on stderr ("[kuplet] ...")
 #   kuplet::require_kit          every kit part the library reads is there, else "nokit: ..." and exit 3
@@ -24,6 +25,17 @@ namespace eval kuplet {
 }
 
 proc kuplet::root {} { variable root; return $root }
+
+# The spec file (spec.tcl at the root): corners, block constraints, limits. KUPLET_SPEC points a
+# test at a damaged copy. kuplet::spec KEY... returns one value; a missing key is one line.
+proc kuplet::spec {args} {
+    set f [env_or KUPLET_SPEC [file join [root] spec.tcl]]
+    if {![file exists $f]} { die "spec file $f missing" }
+    set spec {}
+    if {[catch {source $f} err] || ![dict exists $spec corners]} { die "spec file $f unreadable: $err" }
+    if {![dict exists $spec {*}$args]} { die "spec file $f has no '[join $args { }]'" }
+    return [dict get $spec {*}$args]
+}
 
 # Output roots and the sizing table, each replaceable by an environment variable for one run.
 # Tests point KUPLET_BUILD and KUPLET_VIEWS at scratch folders, so a run on a damaged or malformed

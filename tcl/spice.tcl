@@ -6,16 +6,14 @@
 #   spice::spiceinit DIR        -> .spiceinit with one thread per run
 #   spice::measures LOG         -> dict of every "name = value" line ngspice printed
 
-namespace eval spice {
-    variable corners [dict create \
-        tt [dict create lib tt temp 25  vdd 1.80 libname tt_025C_1v80] \
-        ss [dict create lib ss temp 100 vdd 1.60 libname ss_100C_1v60]]
-}
+namespace eval spice {}
 
+# The corners are spec.tcl's (model section, temperature, VDD, Liberty name).
 proc spice::corner {name} {
-    variable corners
-    if {![dict exists $corners $name]} { kuplet::die "unknown corner '$name' (tt or ss)" }
-    return [dict get $corners $name]
+    set corners [kuplet::spec corners]
+    if {![dict exists $corners $name]} { kuplet::die "unknown corner '$name' ([join [dict keys $corners] { or }])" }
+    set c [dict get $corners $name]
+    return [dict create lib [dict get $c model_section] temp [dict get $c temp] vdd [dict get $c vdd] libname [dict get $c libname]]
 }
 
 proc spice::header {corner} {

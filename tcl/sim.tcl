@@ -20,6 +20,7 @@
 #   1. settled outputs == truth table of the Verilog model views/verilog/kuplet.v (run with iverilog)
 #   2. every settled output within 5% of the rails (worst VOL/VOH margins printed in mV)
 #   3. flip margin at ss > 0 (definition at bench::flip_section)
+#   (2 and 3, and compare's delay bound, are decided by bench::judge; see "limits" below)
 #   4. delay per arc and energy per transition, printed as tables
 # Verdict: one stdout line  STEP sim CELL PASS|FAIL <secs>s <detail>; exit 1 on FAIL.
 
@@ -469,6 +470,49 @@ proc bench::flip_margins {meas fs inputs} {
     return $rows
 }
 
+# ---- limits: one decision per kind of figure ------------------------------------------------
+# A figure is a row (a Tcl list) {kind key figure limit-args...}. The sim and compare steps decide
+# met/missed only through bench::judge, write every row they judged to figures.tsv in their run
+# folder, and `tclsh tcl/sim.tcl judge FILE` re-judges such a file (tests/faults.tcl plants a
+# figure 1 % past and 1 % inside its limit in a copy). Kinds:
+#   swing KEY V LEVEL VDD SWING  an output settled at LEVEL (1/0): V above (1-SWING) VDD / below SWING VDD
+#   flip  KEY VN VM              the node that must fall is pulled below VM of the inverter reading it
+#   delay KEY D K BOUND          our delay D no slower than BOUND x the kit's K
+# Returns {met figure limit sense}: sense 'max' when the figure must stay below the limit.
+proc bench::judge {row} {
+    set args [lassign $row kind key x]
+    foreach v [concat [list $x] $args] { if {![string is double -strict $v]} { return -code error "figure row '$row': '$v' is not a number" } }
+    switch -- $kind {
+        swing {
+            lassign $args level vdd swing
+            if {$level} { set lim [expr {(1.0 - $swing) * $vdd}]; return [list [expr {$x > $lim}] $x $lim min] }
+            set lim [expr {$swing * $vdd}]; return [list [expr {$x < $lim}] $x $lim max]
+        }
+        flip  { lassign $args vm; return [list [expr {$x < $vm}] $x $vm max] }
+        delay { lassign $args k bound; set lim [expr {$bound * $k}]; return [list [expr {$x <= $lim}] $x $lim max] }
+        default { return -code error "figure row '$row': unknown kind '$kind' (swing flip delay)" }
+    }
+}
+
+# tclsh tcl/sim.tcl judge FILE: every row of a figures file; FAIL when one is missed.
+proc bench::judge_file {file} {
+    set flow::step judge; set flow::cell [file tail $file]
+    set flow::report [file rootname $file].judge.rpt
+    if {![file exists $file]} { kuplet::die "judge: no figures file $file" }
+    set n 0; set missed {}
+    foreach line [split [kuplet::slurp $file] \n] {
+        if {[string trim $line] eq "" || [string match "#*" $line]} continue
+        if {[catch {judge $line} r]} { kuplet::die "judge: $file: $r" }
+        lassign $r met x lim sense
+        incr n
+        set what [format "%s %s: %.6g %s limit %.6g" [lindex $line 0] [lindex $line 1] $x [expr {$sense eq "max" ? "<=" : ">="}] $lim]
+        flow::note "[expr {$met ? "met   " : "MISSED"}] $what"
+        if {!$met} { lappend missed $what }
+    }
+    if {!$n} { kuplet::die "judge: $file has no figure" }
+    flow::verdict [expr {![llength $missed]}] "[llength $missed] of $n figure(s) missed[expr {[llength $missed] ? ": [lindex $missed 0]" : ""}]"
+}
+
 # ---- the sim step --------------------------------------------------------------------------
 
 proc bench::sim {cell args} {
@@ -519,7 +563,7 @@ proc bench::sim {cell args} {
     kuplet::log "ngspice: tt and ss in parallel, [expr {(1<<$n)*((1<<$n)-1)}] transitions each, load [dict get $set load_ff] fF, ramp [dict get $set ramp_ps] ps"
     set meas [run_parallel $dir $jobs]
 
-    set ok 1; set fails {}; set txt {}
+    set ok 1; set fails {}; set txt {}; set figures {}
     set worst_ol ""; set worst_oh ""
     set fm {}
     foreach corner {tt ss} {
@@ -542,15 +586,17 @@ proc bench::sim {cell args} {
                 set was [expr {[dict exists $prevgot $o] ? [dict get $prevgot $o] : ""}]
                 dict set prevgot $o $got
                 if {$got ne $want} { set ok 0; lappend fails "$corner [vecname $to $n]: $o=$got, Verilog says $want" }
-                # 2. swing: margin of the level the output sits at to the 5% band, in mV
+                # 2. swing: the level the output sits at against the 5% band; margin in mV
+                set frow [list swing $corner/$k/$o/[vecname [dict get $s from] $n]-[vecname $to $n] $v $got $vdd [dict get $set swing]]
+                lappend figures $frow
+                lassign [judge $frow] met - lim
+                set mg [expr {($got ? $v - $lim : $lim - $v) * 1000}]
                 if {$got} {
-                    set mg [expr {($v - (1 - [dict get $set swing]) * $vdd) * 1000}]
                     if {$worst_oh eq "" || $mg < [lindex $worst_oh 0]} { set worst_oh [list $mg $corner $o [vecname $to $n] $v] }
                 } else {
-                    set mg [expr {([dict get $set swing] * $vdd - $v) * 1000}]
                     if {$worst_ol eq "" || $mg < [lindex $worst_ol 0]} { set worst_ol [list $mg $corner $o [vecname $to $n] $v] }
                 }
-                if {$mg <= 0} { set ok 0; lappend fails "$corner [vecname $to $n]: $o=[format %.3f $v] V outside 5% of the rails" }
+                if {!$met} { set ok 0; lappend fails "$corner [vecname $to $n]: $o=[format %.3f $v] V outside 5% of the rails" }
                 # an output that switched must have a 50% crossing in its step
                 if {$k && $was ne "" && $was != $got && ![dict exists $s delay $o]} {
                     set ok 0; lappend fails "$corner step $k: $o switched but has no 50% crossing"
@@ -581,8 +627,14 @@ proc bench::sim {cell args} {
         }
         lappend txt ""
     }
+    # the ss flip margin is the check (tt is printed): the worst vector's node against VM
     set ssw [dict get $fm ss]
-    if {$ssw ne "" && [dict get $ssw margin] <= 0} { set ok 0; lappend fails "ss flip margin [format %.1f [expr {[dict get $ssw margin]*1000}]] mV <= 0" }
+    if {$ssw ne ""} {
+        set frow [list flip ss/[dict get $ssw out]/[dict get $ssw vec] [dict get $ssw vn] [dict get $ssw vm]]
+        lappend figures $frow
+        if {![lindex [judge $frow] 0]} { set ok 0; lappend fails "ss flip margin [format %.1f [expr {[dict get $ssw margin]*1000}]] mV <= 0" }
+    }
+    kuplet::write_atomic [file join $dir figures.tsv] "# figures judged by tcl/sim.tcl sim $cell (bench::judge)\n[join $figures \n]\n"
     lappend txt [format "worst VOH margin %.1f mV (%s %s at %s, %.4f V); worst VOL margin %.1f mV (%s %s at %s, %.4f V)" {*}$worst_oh {*}$worst_ol]
     foreach c {tt ss} {
         set w [dict get $fm $c]
@@ -603,7 +655,11 @@ proc bench::sim {cell args} {
 # ---- dispatch ------------------------------------------------------------------------------
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set cell [lindex $argv 0]
-    if {$cell eq ""} { kuplet::die "usage: tclsh tcl/sim.tcl CELL \[-verilog FILE\] \[-netlist FILE\] \[-dir DIR\]" }
+    if {$cell eq "judge"} {
+        if {[llength $argv] != 2} { kuplet::die "usage: tclsh tcl/sim.tcl judge FIGURES.tsv" }
+        bench::judge_file [file normalize [lindex $argv 1]]
+    }
+    if {$cell eq ""} { kuplet::die "usage: tclsh tcl/sim.tcl CELL \[-verilog FILE\] \[-netlist FILE\] \[-dir DIR\] | judge FIGURES.tsv" }
     kuplet::require_kit
     kuplet::cell_dir $cell
     kuplet::log "sim $cell"

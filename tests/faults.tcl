@@ -1,19 +1,36 @@
 #!/usr/bin/env tclsh
-# faults.tcl -- planted faults. Each damages a COPY of a built view and requires that the check
-# owning it catches the damage. A fault that is not caught fails the test.
+# faults.tcl -- planted faults and the limits of every gate. Each case damages a COPY of a built
+# view (never the view itself) and runs the check that owns it: a damage just past the check's
+# limit must fail it, and the same procedure just inside the limit must pass it.
 #   tclsh tests/faults.tcl CELL FAULT
-# FAULT: spacing   li1 0.10 um from the X strap           -> Magic drc(full) and KLayout (li.3)
-#        contact   MN3's only gate contact removed        -> LVS
-#        stack     inner node of the series stack cut     -> LVS and simulation
-#        lefpin    LEF pin A moved off its shape          -> LEF check
-#        libdelay  one Liberty cell_rise value halved     -> Liberty check
-#        libcap    max_capacitance of every output 1 % past what max_transition allows (ss)
-#                                                          -> limits check (the committed file passes)
-#        libleak   one leakage value 3 % off fails, 1 % off passes -> leakage check (2 %)
+# FAULT: drc-li     li1 0.165 from an li1 edge fails li.3 in Magic drc(full) and the KLayout deck;
+#                   0.170 passes both
+#        drc-poly   a poly bar 0.145 wide fails poly.1a in both tools; 0.150 passes both
+#        drc-mcon   met1 enclosing an mcon by 0.025 on one side fails met1.4 (KLayout m1.4) in
+#                   both tools; 0.030 passes both
+#        contact    MN3's only gate contact removed                       -> LVS fails
+#        stack      inner node of the series stack cut                    -> LVS and simulation fail
+#        lvs-wider  the layout painted with MNA or MPX 5 nm wider, or MPX 5 nm narrower, than the
+#                   schematic (1.06-1.39 %, past netgen's 1 % tolerance) fails LVS; painted from the
+#                   same table passes
+#        lvs-swap   the A and B pin labels swapped in the layout fails LVS; the unswapped copy passes
+#        lefpin     LEF pin A moved by one 5 nm grid step (either way) fails the LEF check; unmoved passes
+#        libfig     one figure of each Liberty entry type (delay, transition, power, capacitance,
+#                   leakage) moved +1.5 % and -1.5 % fails the Liberty check; +0.5 % passes
+#        libcap     max_capacitance of every output 1 % past what max_transition allows (ss)
+#                   fails the limits check; the committed file, at it, passes
+#        libleak    one leakage value 3 % off fails the leakage check (2 %); 1 % off passes
+#        arc        the re-simulated table value 6 % off (either way) fails the arc check (5 %);
+#                   4 % off passes
+#        judge      a delay, a high and a low swing level, and the ss flip node, each taken from
+#                   this run's figures and set 1 % past its limit, are reported missed; 1 % inside, met
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 
-proc fault_dir {cell fault} {
-    set d [file join [kuplet::build_root] faults $cell $fault]
+set faults {drc-li drc-poly drc-mcon contact stack lvs-wider lvs-swap lefpin libfig libcap libleak arc judge}
+
+# A copy of the cell's built layout (and its anchors) in build/faults/CELL/TAG, emptied first.
+proc fault_dir {cell tag} {
+    set d [file join [kuplet::build_root] faults $cell $tag]
     file delete -force $d
     file mkdir $d
     set src [flow::builddir $cell]
@@ -25,36 +42,88 @@ proc fault_dir {cell fault} {
     return $d
 }
 
-proc damage {cell dir fault} {
-    flow::magic fault.tcl $cell $dir [file join $dir fault.log] KUPLET_FAULT $fault
+proc damage {cell dir fault {amount 0}} {
+    flow::magic fault.tcl $cell $dir [file join $dir fault.log] KUPLET_FAULT $fault KUPLET_AMOUNT $amount
     if {![regexp {FAULT \S+ applied} [kuplet::slurp [file join $dir fault.log]]]} { flow::verdict 0 "fault $fault was not applied" }
 }
 
+# Run a command; 1 when it printed a "STEP ... FAIL" verdict and exited non-zero (a crash or a
+# usage error is not a caught fault), 0 when it passed, and a FAIL verdict of this test otherwise.
+proc check_fails {what cmd} {
+    set rc [catch {exec {*}$cmd 2>@1} out]
+    set failed [regexp -line {^STEP \S+ \S+ FAIL } $out]
+    set passed [regexp -line {^STEP \S+ \S+ PASS } $out]
+    if {$rc && $failed} { return 1 }
+    if {!$rc && $passed} { return 0 }
+    flow::verdict 0 "$what: no verdict (exit $rc): [lindex [split [string trim $out] \n] end]"
+}
+
+# Tally of past/inside cases: each case adds one "name: result" and clears ok when wrong.
+set ok 1; set detail {}
+proc expect {what want_fail failed} {
+    global ok detail
+    set good [expr {$want_fail == $failed}]
+    if {!$good} { set ok 0 }
+    lappend detail "$what [expr {$failed ? "fails" : "passes"}][expr {$good ? "" : " (WRONG)"}]"
+    puts stderr "  [expr {$good ? "ok   " : "WRONG"}] $what: [expr {$failed ? "fails" : "passes"}], must [expr {$want_fail ? "fail" : "pass"}]"
+}
+proc done {what} {
+    global ok detail
+    flow::verdict $ok "$what: [join $detail {; }]"
+}
+
+# Numbers of a Liberty copy: replace the number at index range IV of TEXT by V * K.
+proc scale_at {text iv k} {
+    set v [string range $text {*}$iv]
+    return [string replace $text {*}$iv [format %.9g [expr {$v * $k}]]]
+}
+
 lassign $argv cell fault
+if {$cell eq "" || $fault eq "" || [llength $argv] != 2} { kuplet::die "usage: tclsh tests/faults.tcl CELL FAULT ([join $faults { }])" }
+if {$fault ni $faults} { kuplet::die "unknown fault '$fault' ([join $faults { }])" }
 set flow::step "fault-$fault"; set flow::cell $cell
 kuplet::require_kit
 kuplet::cell_dir $cell
 set name [flow::name $cell]
 set sch [file join [flow::builddir $cell] $name.spice]
+set fdir [file join [kuplet::build_root] faults $cell]
+set charz [list tclsh [file join [kuplet::root] tcl charz.tcl]]
 
 switch -- $fault {
-    spacing {
-        set d [fault_dir $cell spacing]
-        damage $cell $d spacing_li
-        set r [flow::run_drc $cell $d]
-        set mag 0; set kl 0
-        foreach rule [dict get $r rules] {
-            lassign $rule tool - - why
-            if {[string match *li.3* $why]} { if {$tool eq "magic"} { set mag 1 } else { set kl 1 } }
+    drc-li - drc-poly - drc-mcon {
+        # rule, the amount just past it and at it (um), what the amount is
+        set spec [dict get {
+            drc-li   {anchor drc_li   rule li.3    past 0.165 at 0.170 what "li1 spacing"}
+            drc-poly {anchor drc_poly rule poly.1a past 0.145 at 0.150 what "poly width"}
+            drc-mcon {anchor drc_mcon rule 1.4     past 0.025 at 0.030 what "met1 enclosure of mcon"}
+        } $fault]
+        dict with spec {}
+        foreach {case amount} [list past $past inside $at] {
+            set d [fault_dir $cell $fault-$case]
+            damage $cell $d $anchor $amount
+            if {[catch {flow::run_drc $cell $d} r]} { flow::verdict 0 $r }
+            # caught only when each tool names the rule (Magic: "(met1.4)", KLayout: "791_m1.4")
+            set mag 0; set kl 0; set other {}
+            foreach x [dict get $r rules] {
+                lassign $x tool - - why
+                if {[string match "*$rule*" $why]} { if {$tool eq "magic"} { set mag 1 } else { set kl 1 } } else { lappend other "$tool: $why" }
+            }
+            if {$case eq "past"} {
+                expect "$what $amount: magic" 1 $mag
+                expect "$what $amount: klayout" 1 $kl
+            } else {
+                expect "$what $amount (the rule): both tools" 0 [expr {![dict get $r ok]}]
+            }
+            if {[llength $other]} { puts stderr "  other rules at $amount: [join [lsort -unique $other] {; }]" }
         }
-        flow::verdict [expr {$mag && $kl}] "caught by magic: [expr {$mag ? "yes" : "NO"}], by klayout: [expr {$kl ? "yes" : "NO"}] ([dict get $r detail])"
+        done "$rule"
     }
     contact - stack {
         set d [fault_dir $cell $fault]
         damage $cell $d [expr {$fault eq "contact" ? "only_contact" : "stack_cut"}]
-        lassign [flow::run_lvs $cell $d $sch] ok msg
+        lassign [flow::run_lvs $cell $d $sch] lvsok msg
         set detail "LVS: $msg"
-        set caught [expr {!$ok}]
+        set caught [expr {!$lvsok}]
         if {$fault eq "stack"} {
             # the same damaged layout, extracted with parasitics, must fail simulation
             flow::magic pex.tcl $cell $d [file join $d pex.log]
@@ -67,42 +136,92 @@ switch -- $fault {
         }
         flow::verdict $caught "[expr {$caught ? "caught" : "NOT caught"}] ($detail)"
     }
-    lefpin {
-        set views [file join [kuplet::build_root] faults $cell lefpin views]
-        file delete -force $views; file mkdir [file join $views lef]
-        set lef [kuplet::slurp [file join [kuplet::views_root] lef $name.lef]]
-        # move the first RECT of PIN A by 1 um in x
-        if {![regexp -indices {PIN A\n.*?RECT ([0-9.]+) [0-9.]+ ([0-9.]+)} $lef -> i1 i2]} { flow::verdict 0 "no RECT in PIN A" }
-        set x1 [string range $lef {*}$i1]; set x2 [string range $lef {*}$i2]
-        set lef [string replace $lef {*}$i2 [format %.3f [expr {$x2 + 1.0}]]]
-        set lef [string replace $lef {*}$i1 [format %.3f [expr {$x1 + 1.0}]]]
-        kuplet::write_atomic [file join $views lef $name.lef] $lef
-        # the check runs on a build folder of its own (a copy of the layout), so its report and
-        # stamp do not replace the cell's
-        set build [file join [kuplet::build_root] faults $cell lefpin build]
-        file mkdir [file join $build $cell]
-        file copy -force [file join [flow::builddir $cell] $name.mag] [file join $build $cell]
-        set ::env(KUPLET_VIEWS) $views
-        set ::env(KUPLET_BUILD) $build
-        set rc [catch {exec tclsh [file join [kuplet::root] tcl flow.tcl] lef $cell check 2>@1} out]
-        unset ::env(KUPLET_VIEWS) ::env(KUPLET_BUILD)
-        flow::verdict [expr {$rc != 0}] "LEF check [expr {$rc ? "fails" : "PASSES"}] on a LEF with pin A moved by 1 um"
+    lvs-wider {
+        # the painter, fed a copy of the sizing table, in a build folder of its own; LVS against
+        # the schematic netlist of the real table. Both sides: an nfet and a pfet 5 nm wider, a
+        # pfet 5 nm narrower (1.06-1.39 %, past netgen's 1 %); the same table must pass.
+        set table [kuplet::read_sizing [kuplet::sizing_file $cell]]
+        foreach {case dev dw} {past MNA 0.005 past MPX 0.005 past MPX -0.005 inside MNA 0.0} {
+            if {![dict exists $table $dev]} { flow::verdict 0 "no device $dev in the sizing table" }
+            set w [dict get $table $dev W]
+            set w2 [format %.3f [expr {$w + $dw}]]
+            set d [file join $fdir lvs-wider-$dev$dw]
+            file delete -force $d; file mkdir $d
+            set sz {}
+            foreach line [split [kuplet::slurp [kuplet::sizing_file $cell]] \n] {
+                if {[lindex $line 0] eq $dev} { lset line 2 $w2; set line [join $line \t] }
+                lappend sz $line
+            }
+            kuplet::write_atomic [file join $d sizing.tsv] [join $sz \n]
+            set envs [list env KUPLET_BUILD=[file join $d build] KUPLET_VIEWS=[file join $d views] KUPLET_SIZING=[file join $d sizing.tsv]]
+            if {[check_fails "layout with $dev $w2" [concat $envs [list tclsh [file join [kuplet::root] tcl flow.tcl] layout $cell]]]} {
+                flow::verdict 0 "the painter refused $dev W $w2"
+            }
+            set ld [file join $d build $cell]
+            lassign [flow::run_lvs $cell $ld $sch] lvsok msg
+            expect "$dev painted $w2 vs schematic $w ($msg)" [expr {$case eq "past"}] [expr {!$lvsok}]
+        }
+        done "LVS, W compared"
     }
-    libdelay {
-        set corner tt
+    lvs-swap {
+        foreach case {past inside} {
+            set d [fault_dir $cell lvs-swap-$case]
+            set mag [file join $d $name.mag]
+            if {$case eq "past"} {
+                set t [kuplet::slurp $mag]
+                if {![regexp -line {^flabel (\S+ -?\d+ -?\d+ -?\d+ -?\d+) (.*) A$} $t ma ga] ||
+                    ![regexp -line {^flabel (\S+ -?\d+ -?\d+ -?\d+ -?\d+) (.*) B$} $t mb gb]} { flow::verdict 0 "no A/B pin labels in $mag" }
+                kuplet::write_atomic $mag [string map [list $ma "flabel $gb $ga A" $mb "flabel $ga $gb B"] $t]
+            }
+            lassign [flow::run_lvs $cell $d $sch] lvsok msg
+            expect "[expr {$case eq "past" ? "pins A and B swapped" : "pins as drawn"} ] ($msg)" [expr {$case eq "past"}] [expr {!$lvsok}]
+        }
+        done "LVS, nets swapped"
+    }
+    lefpin {
+        set lef [kuplet::slurp [file join [kuplet::views_root] lef $name.lef]]
+        foreach {case dx} {past 0.005 past -0.005 inside 0.0} {
+            # move the first RECT of PIN A by dx in x; the check runs on a build folder of its own
+            # (a copy of the layout), so its report and stamp do not replace the cell's
+            set views [file join $fdir lefpin$dx views]
+            set build [file join $fdir lefpin$dx build]
+            file delete -force $views $build; file mkdir [file join $views lef] [file join $build $cell]
+            set at [string first "PIN A\n" $lef]
+            if {$at < 0 || ![regexp -indices -start $at {RECT ([0-9.]+) [0-9.]+ ([0-9.]+) [0-9.]+ ;} $lef -> i1 i2]} { flow::verdict 0 "no RECT in PIN A" }
+            set t $lef
+            foreach iv [list $i2 $i1] { set t [string replace $t {*}$iv [format %.3f [expr {[string range $lef {*}$iv] + $dx}]]] }
+            kuplet::write_atomic [file join $views lef $name.lef] $t
+            file copy -force [file join [flow::builddir $cell] $name.mag] [file join $build $cell]
+            set f [check_fails "LEF check" [list env KUPLET_VIEWS=$views KUPLET_BUILD=$build tclsh [file join [kuplet::root] tcl flow.tcl] lef $cell check]]
+            expect "pin A moved [format %.3f $dx] um" [expr {$case eq "past"}] $f
+        }
+        done "LEF check"
+    }
+    libfig {
+        # copies of the committed tt Liberty, compared with the fresh one (tolerance 1 % or the
+        # unit's floor): the figure chosen per type is large enough that 1.5 % is past the floor
         set lib [file join [kuplet::views_root] lib kuplet__tt_025C_1v80.lib]
         set fresh [file join [kuplet::build_root] lib kuplet__tt_025C_1v80.lib]
         foreach f [list $lib $fresh] { if {![file exists $f]} { flow::verdict 0 "missing $f (run the Liberty check first)" } }
         set t [kuplet::slurp $lib]
-        # halve the first number of the first cell_rise table of the first kuplet cell
-        if {![regexp -indices {cell_rise\s*\([^)]*\)\s*\{[^\}]*?values\s*\(\s*"\s*([0-9.]+)} $t -> iv]} { flow::verdict 0 "no cell_rise values in $lib" }
-        set v [string range $t {*}$iv]
-        set t [string replace $t {*}$iv [format %.5f [expr {$v / 2.0}]]]
-        set bad [file join [kuplet::build_root] faults $cell libdelay.lib]
-        file mkdir [file dirname $bad]
-        kuplet::write_atomic $bad $t
-        set rc [catch {exec tclsh [file join [kuplet::root] tcl charz.tcl] compare $bad $fresh 2>@1} out]
-        flow::verdict [expr {$rc != 0}] "Liberty check [expr {$rc ? "fails" : "PASSES"}] with cell_rise $v halved"
+        set pats {
+            delay       {cell_rise\s*\([^)]*\)\s*\{[^\}]*?values\s*\(\s*"\s*([0-9.]+)}
+            transition  {rise_transition\s*\([^)]*\)\s*\{[^\}]*?values\s*\(\s*"\s*([0-9.]+)}
+            power       {rise_power\s*\("energy_5[^)]*\)\s*\{[^\}]*?values\s*\(\s*"\s*([0-9.]+)}
+            capacitance {\n\s*capacitance\s*:\s*([0-9.]+)}
+            leakage     {leakage_power \(\) \{\s*value : ([0-9.]+)}
+        }
+        file mkdir [file join $fdir libfig]
+        foreach {type pat} $pats {
+            if {![regexp -indices $pat $t -> iv]} { flow::verdict 0 "no $type figure in $lib" }
+            set v [string range $t {*}$iv]
+            foreach {case k} {past +1.5 past -1.5 inside +0.5} {
+                set bad [file join $fdir libfig $type$k.lib]
+                kuplet::write_atomic $bad [scale_at $t $iv [expr {1.0 + $k / 100.0}]]
+                expect "$type $v $k %" [expr {$case eq "past"}] [check_fails "Liberty check" [concat $charz [list compare $bad $fresh]]]
+            }
+        }
+        done "Liberty check (1 %)"
     }
     libcap - libleak {
         # copies of the committed ss Liberty, one just past the check's limit, one just inside
@@ -110,18 +229,17 @@ switch -- $fault {
         set lib [file join [kuplet::views_root] lib kuplet__ss_100C_1v60.lib]
         if {![file exists $lib]} { flow::verdict 0 "missing $lib" }
         set t [kuplet::slurp $lib]
-        set d [file join [kuplet::build_root] faults $cell $fault]
+        set d [file join $fdir $fault]
         file delete -force $d; file mkdir $d
         if {$fault eq "libcap"} {
             # the committed max_capacitance is the last load at which the transition stays within
             # max_transition (to 1e-6 pF); 1 % more must be refused
-            set cases [list past 1.01 [list limits]]
+            set cases [list past 1.01 [list limits] inside 1.0 [list limits]]
             set pat {(max_capacitance : )([0-9.]+)}
         } else {
             set cases [list past 1.03 [list leakcheck $corner] inside 1.01 [list leakcheck $corner]]
             set pat {(leakage_power \(\) \{\s*value : )([0-9.]+)}
         }
-        set detail {}; set ok 1
         foreach {what k sub} $cases {
             set n 0; set out ""; set rest $t
             # scale every match (libcap) or the first one (libleak)
@@ -137,12 +255,62 @@ switch -- $fault {
             kuplet::write_atomic $bad "$out$rest"
             set args [concat $sub [list $bad]]
             if {$fault eq "libleak"} { lappend args $cell }
-            set rc [catch {exec tclsh [file join [kuplet::root] tcl charz.tcl] {*}$args 2>@1} o]
-            set want [expr {$what eq "past" ? 1 : 0}]
-            if {($rc != 0) != $want} { set ok 0 }
-            lappend detail "x$k ($what): [expr {$rc ? "fails" : "passes"}]"
+            expect "x$k" [expr {$what eq "past"}] [check_fails "charz $sub" [concat $charz $args]]
         }
-        flow::verdict $ok "[expr {$fault eq "libcap" ? "limits check, max_capacitance" : "leakage check, one value"}] [join $detail {; }]"
+        done "[expr {$fault eq "libcap" ? "limits check, max_capacitance" : "leakage check, one value"}]"
     }
-    default { kuplet::die "unknown fault '$fault' (spacing contact stack lefpin libdelay libcap libleak)" }
+    arc {
+        # the arc check re-simulates the first arc's cell_rise and cell_fall at charz's checkpt
+        # (index 3,3); copies of the committed tt Liberty with that cell_rise value moved
+        set lib [file join [kuplet::views_root] lib kuplet__tt_025C_1v80.lib]
+        if {![file exists $lib]} { flow::verdict 0 "missing $lib" }
+        set t [kuplet::slurp $lib]
+        if {![regexp -indices {cell_rise\s*\([^)]*\)\s*\{[^\}]*?values\s*\(([^)]*)\)} $t -> vi]} { flow::verdict 0 "no cell_rise table in $lib" }
+        # the numbers of the values block, row by row: the 4th number of the 4th row
+        set body [string range $t {*}$vi]
+        set rows [regexp -all -inline -indices {"[^"]*"} $body]
+        if {[llength $rows] < 4} { flow::verdict 0 "cell_rise table of $lib has [llength $rows] rows" }
+        set r3 [lindex $rows 3]
+        set nums [regexp -all -inline -indices {[0-9]+\.[0-9]+} [string range $body {*}$r3]]
+        if {[llength $nums] < 4} { flow::verdict 0 "row 3 of the cell_rise table of $lib has [llength $nums] values" }
+        set off [expr {[lindex $vi 0] + [lindex $r3 0]}]
+        set iv [lmap x [lindex $nums 3] {expr {$x + $off}}]
+        set v [string range $t {*}$iv]
+        file mkdir [file join $fdir arc]
+        foreach {case k} {past +6 past -6 inside +4 inside -4} {
+            set bad [file join $fdir arc tt$k.lib]
+            kuplet::write_atomic $bad [scale_at $t $iv [expr {1.0 + $k / 100.0}]]
+            expect "cell_rise $v $k %" [expr {$case eq "past"}] [check_fails "arc check" [concat $charz [list arccheck tt $bad $cell]]]
+        }
+        done "arc re-simulation (5 %)"
+    }
+    judge {
+        # rows of this run's figures files (sim: swing, ss flip; compare: delay bound), one per
+        # kind, each copied alone into a file with its figure set 1 % past / 1 % inside its limit
+        source [file join [kuplet::root] tcl sim.tcl]
+        set flow::step "fault-$fault"; set flow::cell $cell   ;# sim.tcl sources flow.tcl again
+        set simf [file join [kuplet::build_root] sim $cell figures.tsv]
+        set cmpf [file join [kuplet::build_root] sim $cell-compare figures.tsv]
+        foreach f [list $simf $cmpf] { if {![file exists $f]} { flow::verdict 0 "missing $f (run sim and compare first)" } }
+        set rows {}
+        foreach f [list $simf $cmpf] { foreach line [split [kuplet::slurp $f] \n] { if {[string trim $line] ne "" && ![string match "#*" $line]} { lappend rows $line } } }
+        set picked {}
+        foreach {label kind level} {delay delay "" "swing high" swing 1 "swing low" swing 0 "ss flip" flip ""} {
+            set row ""
+            foreach r $rows { if {[lindex $r 0] eq $kind && ($level eq "" || [lindex $r 3] == $level)} { set row $r; break } }
+            if {$row eq ""} { flow::verdict 0 "no $label figure in this run's figures files" }
+            lassign [bench::judge $row] met x lim sense
+            # past: the wrong side of the limit by 1 % of it
+            set dir [expr {$sense eq "max" ? 1 : -1}]
+            file mkdir [file join $fdir judge]
+            foreach {case k} [list past [expr {1 + 0.01 * $dir}] inside [expr {1 - 0.01 * $dir}]] {
+                set r $row; lset r 2 [format %.9g [expr {$lim * $k}]]
+                set f [file join $fdir judge [string map {" " _} $label]-$case.tsv]
+                kuplet::write_atomic $f "$r\n"
+                expect "$label [lindex $row 1] at [format %.6g [lindex $r 2]] (limit [format %.6g $lim])" [expr {$case eq "past"}] \
+                    [check_fails "judge" [list tclsh [file join [kuplet::root] tcl sim.tcl] judge $f]]
+            }
+        }
+        done "delay bound, swing, flip margin"
+    }
 }

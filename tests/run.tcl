@@ -93,14 +93,21 @@ foreach {corner lib} $libs {
 job verilog {} "$tcl tcl/charz.tcl verilogcheck views/verilog/kuplet.v views/lib/kuplet__tt_025C_1v80.lib"
 job sta {} "$tcl tcl/charz.tcl sta views/lib/kuplet__tt_025C_1v80.lib views/lib/kuplet__ss_100C_1v60.lib"
 mustfail cases/liberty_landed/sta {} "$tcl tcl/charz.tcl sta tests/cases/liberty_landed_tt.lib tests/cases/liberty_landed_ss.lib"
+# planted faults and the limits of every gate (tests/faults.tcl): just past fails, just inside passes
 foreach c $cells {
-    job $c/fault/spacing  [list $c/drc]            "$tcl tests/faults.tcl $c spacing"
-    job $c/fault/contact  [list $c/lvs]            "$tcl tests/faults.tcl $c contact"
-    job $c/fault/stack    [list $c/lvs $c/sim]     "$tcl tests/faults.tcl $c stack"
-    job $c/fault/lefpin   [list $c/lef]            "$tcl tests/faults.tcl $c lefpin"
-    job $c/fault/libdelay [list lib/tt/check]      "$tcl tests/faults.tcl $c libdelay"
-    job $c/fault/libcap   {}                       "$tcl tests/faults.tcl $c libcap"
-    job $c/fault/libleak  [list $c/pex]            "$tcl tests/faults.tcl $c libleak"
+    job $c/fault/drc-li    [list $c/drc]            "$tcl tests/faults.tcl $c drc-li"
+    job $c/fault/drc-poly  [list $c/drc]            "$tcl tests/faults.tcl $c drc-poly"
+    job $c/fault/drc-mcon  [list $c/drc]            "$tcl tests/faults.tcl $c drc-mcon"
+    job $c/fault/contact   [list $c/lvs]            "$tcl tests/faults.tcl $c contact"
+    job $c/fault/stack     [list $c/lvs $c/sim]     "$tcl tests/faults.tcl $c stack"
+    job $c/fault/lvs-wider [list $c/lvs]            "$tcl tests/faults.tcl $c lvs-wider"
+    job $c/fault/lvs-swap  [list $c/lvs]            "$tcl tests/faults.tcl $c lvs-swap"
+    job $c/fault/lefpin    [list $c/lef]            "$tcl tests/faults.tcl $c lefpin"
+    job $c/fault/libfig    [list lib/tt/check]      "$tcl tests/faults.tcl $c libfig"
+    job $c/fault/libcap    {}                       "$tcl tests/faults.tcl $c libcap"
+    job $c/fault/libleak   [list $c/pex]            "$tcl tests/faults.tcl $c libleak"
+    job $c/fault/arc       [list $c/pex]            "$tcl tests/faults.tcl $c arc"
+    job $c/fault/judge     [list $c/sim $c/compare] "$tcl tests/faults.tcl $c judge"
 }
 
 # ---- scheduler -----------------------------------------------------------------------------

@@ -85,7 +85,8 @@ foreach c [list $c1 $c2 $c7 $c8] { gatecol $c $nlo $phi }
 # split columns: n part up to its pad / bar, p part down to its pad
 set pad_lo [expr {$R1 - 0.165}]; set pad_hi [expr {$R1 + 0.165}]
 set r3_lo  [expr {$R3 - 0.165}]
-gatecol $c3 $nlo 0.88                 ;# MN1 (A): joined by the A bar
+set abar_lo 0.73; set abar_hi 0.88    ;# the A bar (below)
+gatecol $c3 $nlo $abar_hi             ;# MN1 (A): joined by the A bar
 gatecol $c3 $r3_lo $phi               ;# MP1 (QB)
 gatecol $c4 $nlo $R1                  ;# MN2 (B): pad at R1
 gatecol $c5 $nlo $R3                  ;# MN3 (A_N): pad at R3
@@ -93,7 +94,7 @@ gatecol $c6 $nlo $R1                  ;# MN4 (B_N): pad at R1
 gatecol $c6 $r3_lo $phi               ;# MP2 (Q): pad at R3
 
 # A: poly bar from MNA's gate to MN1's gate, above the n diffusion, under the A_N and Q straps
-paint::poly $c2 0.73 [expr {$c3 + 0.15}] 0.88
+paint::poly $c2 $abar_lo [expr {$c3 + 0.15}] $abar_hi
 
 # ---- gate pads -----------------------------------------------------------------------------
 # offsets: a pad beside a full-height strap moves 0.205 into the free slot on its other side
@@ -164,4 +165,16 @@ kuplet::log "dcvs_and2_1: $nsites sites ([format %.2f $W] x 2.72 um), island gap
 set xn1 [expr {$c3 + 0.15 + ($c4 - $c3 - 0.15) / 2.0}]
 set ::kuplet_anchor(stack_cut)    [list [expr {$xn1 - 0.035}] 0.2 [expr {$xn1 + 0.035}] 0.7]   ;# MN1-MN2 inner node n1
 set ::kuplet_anchor(only_contact) [list [expr {$xan5 - 0.085}] [expr {$R3 - 0.085}] [expr {$xan5 + 0.085}] [expr {$R3 + 0.085}]] ;# MN3 gate (A_N)
-set ::kuplet_anchor(spacing_li)   [list [expr {$xx + 0.085 + 0.10}] 0.85 [expr {$xx + 0.085 + 0.27}] 1.19] ;# li 0.10 from the X strap
+# DRC probes go in the free column between the A_N strap (island L) and the Q strap (island M):
+# no li1 there but the two straps, no poly above the A bar, met1 only in the R2 and R4 lanes.
+set gapl [expr {[cx $nL A_N] + 0.085}]    ;# right edge of the A_N strap (li1)
+set gapr [expr {[cx $nM Q] - 0.085}]      ;# left edge of the Q strap (li1)
+set gapc [expr {($gapl + $gapr) / 2.0}]
+if {$gapr - $gapl < 0.51} { kuplet::die "dcvs_and2_1 layout: the probe column is [format %.3f [expr {$gapr - $gapl}]] um, < 0.51" }
+# li1 probe: a 0.17 x 0.34 rectangle at a distance d from the A_N strap's right edge
+set ::kuplet_anchor(drc_li)   [list $gapl 1.00 1.34]
+# poly probe: a vertical poly bar of width w from its left edge, 0.21 above the A bar
+set ::kuplet_anchor(drc_poly) [list [expr {round(($gapc - 0.075) * 200) / 200.0}] [expr {$abar_hi + 0.22}] [expr {$abar_hi + 0.72}]]
+# mcon probe: li1 pad, mcon, met1 enclosing by 0.10 left/right, 0.03 on top and e below,
+# centred on the R3 row where met1 is free (0.14 from the R2 and R4 lanes)
+set ::kuplet_anchor(drc_mcon) [list [expr {round($gapc * 200) / 200.0}] $R3]

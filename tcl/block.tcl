@@ -288,27 +288,30 @@ proc block::signoff {} {
     set py [flow::python]
     set ok 1; set detail {}
 
-    # (a) KLayout deck, pins copied 16 -> 20, with a planted-sliver control
+    # (a) KLayout deck, pins copied 16 -> 20, with two planted met1 strips: 5 nm under met1.1's
+    #     width (must be reported) and at it (must not)
     set t [clock milliseconds]
-    set gds [sdir $top.gds]; set ctl [sdir ${top}_control.gds]
-    if {[catch {exec $py [root block pin16to20.py] [res 6_final.gds] $gds $top $ctl 2>@1} msg]} { fail "pin16to20.py: $msg" }
+    set gds [sdir $top.gds]; set ctl [sdir ${top}_control.gds]; set cin [sdir ${top}_inside.gds]
+    if {[catch {exec $py [root block pin16to20.py] [res 6_final.gds] $gds $top $ctl $cin 2>@1} msg]} { fail "pin16to20.py: $msg" }
     kuplet::log "pin copy: [lindex [split $msg \n] 0]"
     set k [klayout $gds $top [sdir $top.lyrdb]]
     set kc [klayout $ctl $top [sdir ${top}_control.lyrdb]]
-    kuplet::log "KLayout sky130A_mr.drc (feol beol offgrid): $k items; planted control: $kc items ([secs $t]s)"
-    if {$k != 0 || $kc == 0} { set ok 0 }
-    lappend detail "klayout $k items (control $kc)"
+    set ki [klayout $cin $top [sdir ${top}_inside.lyrdb]]
+    kuplet::log "KLayout sky130A_mr.drc (feol beol offgrid): $k items; met1 0.135 control: $kc items, 0.140 control: $ki items ([secs $t]s)"
+    if {$k != 0 || $kc == 0 || $ki != $k} { set ok 0 }
+    lappend detail "klayout $k items (met1 0.135: $kc, 0.140: $ki)"
 
-    # (b) Magic drc(full) of the merged GDS, flattened, with a planted-sliver control
+    # (b) Magic drc(full) of the merged GDS, flattened, with the same two strips
     set t [clock milliseconds]
     if {[catch {flow::magic block_drc.tcl $top [sdir] [sdir drc_magic.log] KUPLET_GDS [res 6_final.gds]} err]} { fail $err }
     set log [kuplet::slurp [sdir drc_magic.log]]
     if {![regexp -line "^DRC $top (\\d+)$" $log -> m]} { fail "Magic printed no DRC count (see build/block/signoff/drc_magic.log)" }
+    if {![regexp -line "^DRCINSIDE $top (\\d+)$" $log -> mi]} { fail "Magic printed no inside-control count" }
     if {![regexp -line "^DRCCONTROL $top (\\d+)$" $log -> mc]} { fail "Magic printed no control count" }
     foreach line [regexp -all -inline -line {^RULE .*$} $log] { kuplet::log "  magic: [lrange $line 1 end]" }
-    kuplet::log "Magic drc(full): $m error tiles; planted control: $mc ([secs $t]s)"
-    if {$m != 0 || $mc <= $m} { set ok 0 }
-    lappend detail "magic drc(full) $m (control $mc)"
+    kuplet::log "Magic drc(full): $m error tiles; met1 0.140 control: $mi, 0.135 control: $mc ([secs $t]s)"
+    if {$m != 0 || $mi != $m || $mc <= $mi} { set ok 0 }
+    lappend detail "magic drc(full) $m (met1 0.140: $mi, 0.135: $mc)"
 
     # (c) LVS: Magic extraction of 6_final.gds vs the powered routed netlist
     set t [clock milliseconds]

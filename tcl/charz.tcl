@@ -12,7 +12,9 @@
 #                                                           input internal power present
 #   tclsh tcl/charz.tcl leakcheck CORNER LIB CELL           own DC deck vs the leakage the header states
 #   tclsh tcl/charz.tcl sta       TT.lib SS.lib             OpenSTA: paths, slew/cap limits (with a
-#                                                           control), input internal power
+#                                                           control), input internal power (rows in
+#                                                           its scratch power.tsv)
+#   tclsh tcl/charz.tcl powerjudge POWER.tsv                the power decision on such rows
 #
 # Every subcommand ends with one line "STEP charz-<sub> <cell-or-lib> PASS|FAIL <secs>s <detail>" on
 # stdout (flow::verdict) and exits non-zero on FAIL. Scratch output goes to build/charz/.
@@ -1563,7 +1565,7 @@ proc charz::cmd_sta {tt ss} {
     set dir [file join $charz::scratch sta]; file mkdir $dir
     set trees [dict create tt [lib_read $tt] ss [lib_read $ss]]
     set files [dict create tt [file normalize $tt] ss [file normalize $ss]]
-    set ports {}; set body {}; set through {}; set cells {}
+    set ports {}; set body {}; set through {}; set cells {}; set powerrows {}
     set k 0
     foreach c [lib_groups [dict get $trees tt] cell] {
         set name [lib_name $c]
@@ -1741,7 +1743,9 @@ proc charz::cmd_sta {tt ss} {
             if {$w eq ""} {
                 set ok 0; lappend d [format "power %s: no input internal_power in the Liberty (OpenSTA internal %.4g W)" $what $got]; continue
             }
-            set good [expr {$got > 0 && $w > 0 && abs($got - $w) <= $pwrtol * $w}]
+            set row [list $corner/$inst $got $w]
+            lappend powerrows $row
+            set good [power_met $row]
             if {!$good} { set ok 0 }
             set rel [expr {$w != 0 ? 100.0 * ($got - $w) / $w : 0}]
             puts stderr [format "  sta %s: internal power of %s (%s): %.4g W, Liberty energy x %.3g/ns: %.4g W, %+.2f %% %s" \
@@ -1750,15 +1754,44 @@ proc charz::cmd_sta {tt ss} {
         }
         lappend detail "$corner: [join $d {, }]"
     }
+    kuplet::write_atomic [file join $dir power.tsv] "# input internal power: instance, OpenSTA (W), Liberty x density (W) (charz::power_met)\n[join $powerrows \n]\n"
     flow::verdict $ok [join $detail {; }]
+}
+
+# The power check's one decision: OpenSTA's internal power of an instance (GOT) within pwrtol of
+# the Liberty's energy x density (W), both positive. ROW: {key got w}.
+proc charz::power_met {row} {
+    variable pwrtol
+    lassign $row key got w
+    foreach v [list $got $w] { if {![string is double -strict $v]} { kuplet::die "power row '$row': '$v' is not a number" } }
+    return [expr {$got > 0 && $w > 0 && abs($got - $w) <= $pwrtol * $w}]
+}
+
+# tclsh tcl/charz.tcl powerjudge FILE: every row of a power.tsv written by sta; FAIL when one is
+# outside the tolerance (tests/faults.tcl plants copies 6 % and 4 % off).
+proc charz::cmd_powerjudge {file} {
+    variable pwrtol
+    if {![file exists $file]} { kuplet::die "powerjudge: no file $file" }
+    set n 0; set bad {}
+    foreach line [split [kuplet::slurp $file] \n] {
+        if {[string trim $line] eq "" || [string match "#*" $line]} continue
+        incr n
+        lassign $line key got w
+        set good [power_met $line]
+        set what [format "%s: OpenSTA %.6g W, Liberty %.6g W (%+.2f %%, tolerance %g %%)" $key $got $w [expr {$w != 0 ? 100.0 * ($got - $w) / $w : 0}] [expr {100 * $pwrtol}]]
+        flow::note "[expr {$good ? "ok  " : "OUT "}] $what"
+        if {!$good} { lappend bad $what }
+    }
+    if {!$n} { kuplet::die "powerjudge: $file has no row" }
+    flow::verdict [expr {![llength $bad]}] "[llength $bad] of $n power row(s) out of tolerance[expr {[llength $bad] ? ": [lindex $bad 0]" : ""}]"
 }
 
 # ---- dispatch -----------------------------------------------------------------------------------
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh tcl/charz.tcl char CORNER CELL OUT.char | assemble CORNER OUT.lib CHAR... | lib CORNER OUT.lib CELL... | compare A.lib B.lib | verilog OUT.v TT.lib | verilogcheck COMMITTED.v TT.lib | arccheck CORNER LIB CELL | limits LIB | leakcheck CORNER LIB CELL | sta TT.lib SS.lib"
+    set usage "usage: tclsh tcl/charz.tcl char CORNER CELL OUT.char | assemble CORNER OUT.lib CHAR... | lib CORNER OUT.lib CELL... | compare A.lib B.lib | verilog OUT.v TT.lib | verilogcheck COMMITTED.v TT.lib | arccheck CORNER LIB CELL | limits LIB | leakcheck CORNER LIB CELL | sta TT.lib SS.lib | powerjudge POWER.tsv"
     set sub [lindex $argv 0]; set rest [lrange $argv 1 end]
     set nargs [dict create char {3 3} assemble {3 999} lib {3 99} compare {2 2} verilog {2 2} verilogcheck {2 2} \
-                   arccheck {3 3} limits {1 1} leakcheck {3 3} sta {2 2}]
+                   arccheck {3 3} limits {1 1} leakcheck {3 3} sta {2 2} powerjudge {1 1}]
     if {![dict exists $nargs $sub]} { kuplet::die $usage }
     lassign [dict get $nargs $sub] lo hi
     if {[llength $rest] < $lo || [llength $rest] > $hi} { kuplet::die $usage }
@@ -1768,7 +1801,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         char { lindex $rest 1 }
         lib - assemble { file tail [lindex $rest 1] }
         arccheck - leakcheck { lindex $rest 2 }
-        compare - sta - limits { file tail [lindex $rest 0] }
+        compare - sta - limits - powerjudge { file tail [lindex $rest 0] }
         verilog - verilogcheck { file tail [lindex $rest 1] }
     }]
     # one scratch folder (and report) per invocation: the test runner checks several Liberty

@@ -24,9 +24,11 @@
 #                   4 % off passes
 #        judge      a delay, a high and a low swing level, and the ss flip node, each taken from
 #                   this run's figures and set 1 % past its limit, are reported missed; 1 % inside, met
+#        stapower   OpenSTA's input internal power of this run's sta check set 6 % off the Liberty's
+#                   (either way) fails the power decision (5 %); 4 % off passes
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 
-set faults {drc-li drc-poly drc-mcon contact stack lvs-wider lvs-swap lefpin libfig libcap libleak arc judge}
+set faults {drc-li drc-poly drc-mcon contact stack lvs-wider lvs-swap lefpin libfig libcap libleak arc judge stapower}
 
 # A copy of the cell's built layout (and its anchors) in build/faults/CELL/TAG, emptied first.
 proc fault_dir {cell tag} {
@@ -312,5 +314,24 @@ switch -- $fault {
             }
         }
         done "delay bound, swing, flip margin"
+    }
+    stapower {
+        # the first row of the sta check's power.tsv (views/lib, as the sta job runs it), copied
+        # alone with OpenSTA's figure moved against the Liberty's
+        set libs [list [file join [kuplet::views_root] lib kuplet__tt_025C_1v80.lib] [file join [kuplet::views_root] lib kuplet__ss_100C_1v60.lib]]
+        set tag [regsub -all {[^A-Za-z0-9_.-]} [join [concat sta [lmap a $libs {file tail $a}]] -] _]
+        set pf [file join [kuplet::build_root] charz $tag sta power.tsv]
+        if {![file exists $pf]} { flow::verdict 0 "missing $pf (run the sta check first)" }
+        set row ""
+        foreach line [split [kuplet::slurp $pf] \n] { if {[string trim $line] ne "" && ![string match "#*" $line]} { set row $line; break } }
+        if {$row eq ""} { flow::verdict 0 "no power row in $pf" }
+        lassign $row key got w
+        file mkdir [file join $fdir stapower]
+        foreach {case k} {past +6 past -6 inside +4 inside -4} {
+            set f [file join $fdir stapower $k.tsv]
+            kuplet::write_atomic $f "[list $key [format %.9g [expr {$w * (1 + $k / 100.0)}]] $w]\n"
+            expect "$key OpenSTA $k % from the Liberty" [expr {$case eq "past"}] [check_fails "powerjudge" [concat $charz [list powerjudge $f]]]
+        }
+        done "sta input internal power (5 %)"
     }
 }

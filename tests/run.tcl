@@ -93,6 +93,7 @@ foreach {corner lib} $libs {
 job verilog {} "$tcl tcl/charz.tcl verilogcheck views/verilog/kuplet.v views/lib/kuplet__tt_025C_1v80.lib"
 job sta {} "$tcl tcl/charz.tcl sta views/lib/kuplet__tt_025C_1v80.lib views/lib/kuplet__ss_100C_1v60.lib"
 mustfail cases/liberty_landed/sta {} "$tcl tcl/charz.tcl sta tests/cases/liberty_landed_tt.lib tests/cases/liberty_landed_ss.lib"
+job fault/stapower {sta} "$tcl tests/faults.tcl [lindex $cells 0] stapower"
 # planted faults and the limits of every gate (tests/faults.tcl): just past fails, just inside passes
 foreach c $cells {
     job $c/fault/drc-li    [list $c/drc]            "$tcl tests/faults.tcl $c drc-li"

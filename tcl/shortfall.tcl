@@ -10,7 +10,8 @@
 
 namespace eval shortfall {}
 
-proc shortfall::file {} { return [::file join [kuplet::root] SHORTFALLS.md] }
+# KUPLET_SHORTFALLS points a test at a copy.
+proc shortfall::file {} { return [kuplet::env_or KUPLET_SHORTFALLS [::file join [kuplet::root] SHORTFALLS.md]] }
 
 proc shortfall::ids {} {
     set ids {}

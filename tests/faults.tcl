@@ -24,11 +24,13 @@
 #                   4 % off passes
 #        judge      a delay, a high and a low swing level, and the ss flip node, each taken from
 #                   this run's figures and set 1 % past its limit, are reported missed; 1 % inside, met
+#        shortfall  a delay figure 1 % past its bound passes only when SHORTFALLS.md lists it, and
+#                   1 % inside only when it does not (a listed figure that is met is a stale row)
 #        stapower   OpenSTA's input internal power of this run's sta check set 6 % off the Liberty's
 #                   (either way) fails the power decision (5 %); 4 % off passes
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 
-set faults {drc-li drc-poly drc-mcon contact stack lvs-wider lvs-swap lefpin libfig libcap libleak arc judge stapower}
+set faults {drc-li drc-poly drc-mcon contact stack lvs-wider lvs-swap lefpin libfig libcap libleak arc judge stapower shortfall}
 
 # A copy of the cell's built layout (and its anchors) in build/faults/CELL/TAG, emptied first.
 proc fault_dir {cell tag} {
@@ -314,6 +316,33 @@ switch -- $fault {
             }
         }
         done "delay bound, swing, flip margin"
+    }
+    shortfall {
+        # shortfall::figure, the list's one decision, on a copy of SHORTFALLS.md with and
+        # without the row of the first delay figure of this run's compare
+        source [file join [kuplet::root] tcl sim.tcl]
+        set flow::step "fault-$fault"; set flow::cell $cell
+        set cmpf [file join [kuplet::build_root] sim $cell-compare figures.tsv]
+        if {![file exists $cmpf]} { flow::verdict 0 "missing $cmpf (run compare first)" }
+        set row ""
+        foreach line [split [kuplet::slurp $cmpf] \n] { if {[lindex $line 0] eq "delay"} { set row $line; break } }
+        if {$row eq ""} { flow::verdict 0 "no delay figure in $cmpf" }
+        set id [lindex $row 1]
+        lassign [bench::judge $row] - - lim
+        set d [file join $fdir shortfall]; file mkdir $d
+        set with [file join $d listed.md]; set without [file join $d unlisted.md]
+        kuplet::write_atomic $with "| id | figure | measured | since |\n|----|----|----|----|\n| $id | planted | planted | today |\n"
+        kuplet::write_atomic $without "| id | figure | measured | since |\n|----|----|----|----|\n"
+        set ::env(KUPLET_BUILD) $d   ;# the seen-list of this test, not the run's
+        foreach {k list want} [list 1.01 $with 0 1.01 $without 1 0.99 $with 1 0.99 $without 0] {
+            set r $row; lset r 2 [expr {$lim * $k}]
+            set met [lindex [bench::judge $r] 0]
+            set ::env(KUPLET_SHORTFALLS) $list
+            set agrees [shortfall::figure $id $met "planted"]
+            expect "$id at [expr {$k > 1 ? "1 % past" : "1 % inside"}] its bound, [expr {$list eq $with ? "listed" : "not listed"}]" $want [expr {!$agrees}]
+        }
+        unset ::env(KUPLET_SHORTFALLS) ::env(KUPLET_BUILD)
+        done "shortfall list"
     }
     stapower {
         # the first row of the sta check's power.tsv (views/lib, as the sta job runs it), copied

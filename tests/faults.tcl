@@ -76,6 +76,9 @@ proc done {what} {
     flow::verdict $ok "$what: [join $detail {; }]"
 }
 
+# The Liberty file name of a corner, from spec.tcl.
+proc libname {corner} { return $kuplet::prefix[kuplet::spec corners $corner libname].lib }
+
 # Numbers of a Liberty copy: replace the number at index range IV of TEXT by V * K.
 proc scale_at {text iv k} {
     set v [string range $text {*}$iv]
@@ -204,8 +207,8 @@ switch -- $fault {
     libfig {
         # copies of the committed tt Liberty, compared with the fresh one (tolerance 1 % or the
         # unit's floor): the figure chosen per type is large enough that 1.5 % is past the floor
-        set lib [file join [kuplet::views_root] lib kuplet__tt_025C_1v80.lib]
-        set fresh [file join [kuplet::build_root] lib kuplet__tt_025C_1v80.lib]
+        set lib [file join [kuplet::views_root] lib [libname tt]]
+        set fresh [file join [kuplet::build_root] lib [libname tt]]
         foreach f [list $lib $fresh] { if {![file exists $f]} { flow::verdict 0 "missing $f (run the Liberty check first)" } }
         set t [kuplet::slurp $lib]
         set pats {
@@ -230,7 +233,7 @@ switch -- $fault {
     libcap - libleak {
         # copies of the committed ss Liberty, one just past the check's limit, one just inside
         set corner ss
-        set lib [file join [kuplet::views_root] lib kuplet__ss_100C_1v60.lib]
+        set lib [file join [kuplet::views_root] lib [libname ss]]
         if {![file exists $lib]} { flow::verdict 0 "missing $lib" }
         set t [kuplet::slurp $lib]
         set d [file join $fdir $fault]
@@ -255,7 +258,7 @@ switch -- $fault {
                 if {$fault eq "libleak"} break
             }
             if {!$n} { flow::verdict 0 "nothing to damage in $lib" }
-            set bad [file join $d kuplet__ss_100C_1v60.$what.lib]
+            set bad [file join $d [file rootname [libname ss]].$what.lib]
             kuplet::write_atomic $bad "$out$rest"
             set args [concat $sub [list $bad]]
             if {$fault eq "libleak"} { lappend args $cell }
@@ -266,7 +269,7 @@ switch -- $fault {
     arc {
         # the arc check re-simulates the first arc's cell_rise and cell_fall at charz's checkpt
         # (index 3,3); copies of the committed tt Liberty with that cell_rise value moved
-        set lib [file join [kuplet::views_root] lib kuplet__tt_025C_1v80.lib]
+        set lib [file join [kuplet::views_root] lib [libname tt]]
         if {![file exists $lib]} { flow::verdict 0 "missing $lib" }
         set t [kuplet::slurp $lib]
         if {![regexp -indices {cell_rise\s*\([^)]*\)\s*\{[^\}]*?values\s*\(([^)]*)\)} $t -> vi]} { flow::verdict 0 "no cell_rise table in $lib" }
@@ -347,7 +350,7 @@ switch -- $fault {
     stapower {
         # the first row of the sta check's power.tsv (views/lib, as the sta job runs it), copied
         # alone with OpenSTA's figure moved against the Liberty's
-        set libs [list [file join [kuplet::views_root] lib kuplet__tt_025C_1v80.lib] [file join [kuplet::views_root] lib kuplet__ss_100C_1v60.lib]]
+        set libs [list [file join [kuplet::views_root] lib [libname tt]] [file join [kuplet::views_root] lib [libname ss]]]
         set tag [regsub -all {[^A-Za-z0-9_.-]} [join [concat sta [lmap a $libs {file tail $a}]] -] _]
         set pf [file join [kuplet::build_root] charz $tag sta power.tsv]
         if {![file exists $pf]} { flow::verdict 0 "missing $pf (run the sta check first)" }

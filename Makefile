@@ -16,12 +16,15 @@ $(error no cell named $(filter-out $(ALLCELLS),$(CELLS)) (cells are: $(ALLCELLS)
 endif
 BUILD   := build
 VIEWS   := views
+# the Liberty of each corner of spec.tcl (kuplet__<libname>.lib); tests/spec.tcl checks the names
 LIB_tt  := $(VIEWS)/lib/kuplet__tt_025C_1v80.lib
 LIB_ss  := $(VIEWS)/lib/kuplet__ss_100C_1v60.lib
 VERILOG := $(VIEWS)/verilog/kuplet.v
 FLOW    := tclsh tcl/flow.tcl
 CHARZ   := tclsh tcl/charz.tcl
 CORE    := tcl/kuplet.tcl tcl/flow.tcl
+# corners, block constraints and limits: what simulates, characterizes or routes reads it
+SPEC    := spec.tcl
 JOBS    ?= 2
 
 # the steps read only the repository's own folders: no override from the environment
@@ -68,15 +71,15 @@ $(VIEWS)/lef/kuplet__$(1).lef: $(call b,$(1),.mag) tcl/steps/lef.tcl $(CORE)
 	$(FLOW) lef $(1)
 
 $(BUILD)/lib/tt/$(1).char $(BUILD)/lib/ss/$(1).char: $(BUILD)/lib/%/$(1).char: \
-		$(call b,$(1),_rc.spice) $(call b,$(1),.mag) cells/$(1)/cell.tcl tcl/charz.tcl tcl/spice.tcl $(CORE)
+		$(call b,$(1),_rc.spice) $(call b,$(1),.mag) cells/$(1)/cell.tcl tcl/charz.tcl tcl/spice.tcl $(SPEC) $(CORE)
 	$(CHARZ) char $$* $(1) $$@
 
 $(BUILD)/$(1)/sim.ok: $(call b,$(1),_rc.spice) $(VERILOG) $(wildcard cells/$(1)/bench.tcl) cells/$(1)/cell.tcl \
-		tcl/sim.tcl tcl/spice.tcl tcl/shortfall.tcl $(CORE)
+		tcl/sim.tcl tcl/spice.tcl tcl/shortfall.tcl $(SPEC) $(CORE)
 	tclsh tcl/sim.tcl $(1)
 
 $(BUILD)/$(1)/compare.ok: $(call b,$(1),_rc.spice) $(VIEWS)/lef/kuplet__$(1).lef $(wildcard cells/$(1)/bench.tcl) \
-		cells/$(1)/cell.tcl SHORTFALLS.md tcl/compare.tcl tcl/sim.tcl tcl/steps/kit_pex.tcl tcl/steps/pex.tcl tcl/spice.tcl $(CORE)
+		cells/$(1)/cell.tcl SHORTFALLS.md tcl/compare.tcl tcl/sim.tcl tcl/steps/kit_pex.tcl tcl/steps/pex.tcl tcl/spice.tcl $(SPEC) $(CORE)
 	tclsh tcl/compare.tcl $(1)
 
 $(BUILD)/$(1)/xor.ok: $(VIEWS)/gds/kuplet__$(1).gds scripts/xor_vs_kit.py $(CORE)
@@ -95,16 +98,16 @@ PEXS     := $(call each,$(ALLCELLS),$(BUILD)/%/kuplet__%_rc.spice)
 LEFS     := $(call each,$(ALLCELLS),$(VIEWS)/lef/kuplet__%.lef)
 
 # ---- library views -------------------------------------------------------------------------
-$(LIB_tt): $(foreach c,$(ALLCELLS),$(BUILD)/lib/tt/$(c).char) tcl/charz.tcl tcl/spice.tcl
+$(LIB_tt): $(foreach c,$(ALLCELLS),$(BUILD)/lib/tt/$(c).char) tcl/charz.tcl tcl/spice.tcl $(SPEC)
 	$(CHARZ) assemble tt $@ $(filter %.char,$^)
-$(LIB_ss): $(foreach c,$(ALLCELLS),$(BUILD)/lib/ss/$(c).char) tcl/charz.tcl tcl/spice.tcl
+$(LIB_ss): $(foreach c,$(ALLCELLS),$(BUILD)/lib/ss/$(c).char) tcl/charz.tcl tcl/spice.tcl $(SPEC)
 	$(CHARZ) assemble ss $@ $(filter %.char,$^)
 
 $(VERILOG): $(LIB_tt) $(foreach c,$(ALLCELLS),cells/$(c)/cell.tcl) tcl/charz.tcl
 	$(CHARZ) verilog $@ $(LIB_tt)
 
 # ---- the routed block ----------------------------------------------------------------------
-$(BUILD)/block/run.ok: $(LEFS) $(GDSVIEWS) $(LIB_tt) block/kuplet_block.v block/config.mk block/constraint.sdc tcl/block.tcl $(CORE)
+$(BUILD)/block/run.ok: $(LEFS) $(GDSVIEWS) $(LIB_tt) block/kuplet_block.v block/config.mk block/constraint.sdc tcl/block.tcl $(SPEC) $(CORE)
 	tclsh tcl/block.tcl run
 $(BUILD)/block/signoff.ok: $(BUILD)/block/run.ok $(NETLISTS) block/pin16to20.py $(wildcard tcl/steps/block_*.tcl)
 	tclsh tcl/block.tcl signoff

@@ -21,13 +21,24 @@ set spec [dict create \
         max_capacitance_pf {tt 0.06 ss 0.06} \
     ] \
 ]
-# Notes on the values:
-#  corners      model_section is the section of libs.tech/combined/sky130.lib.spice; libname names
-#               the Liberty (kuplet__<libname>.lib) and its operating_conditions.
+# Notes on the values (who reads them):
+#  corners      spice::corner (tcl/spice.tcl): every ngspice deck's .lib section, .temp and supply
+#               sources; the Liberty writer (tcl/charz.tcl): header, operating_conditions,
+#               nom_temperature/nom_voltage, voltage_map. model_section is the section of
+#               libs.tech/combined/sky130.lib.spice; libname names the Liberty (kuplet__<libname>.lib,
+#               Makefile LIB_<corner>) and its operating_conditions, and is made of the process,
+#               the temperature and VDD as hd names them (tt_025C_1v80).
+#  lib_corners  the library corners the block is timed at: tcl/block.tcl passes their Liberty to
+#               ORFS (KUPLET_LIBS -> ADDITIONAL_LIBS of block/config.mk). The sky130hd platform
+#               has one hd Liberty (tt_025C_1v80), so one corner, at the same name.
 #  rc_corner    the RC corner each library corner is timed with in the block flow: sky130hd is the
-#               platform's own (and only) one, setRC.tcl and rcx_patterns.rules of the platform copy;
-#               none: that library corner is not read by the block flow.
+#               platform's own (and only) one, setRC.tcl and rcx_patterns.rules of the platform
+#               copy, unmodified; none: that library corner is not read by the block flow.
+#  clock_*, input/output_delay_ns  block/constraint.sdc states them as literals (ORFS reads
+#               'set clk_period' from it with sed for ABC).
 #  derates      no set_timing_derate anywhere: none.
+#  max_transition_ns   the Liberty's default_max_transition and every input pin's max_transition
+#               (tcl/charz.tcl); the slew axis of the tables must reach it.
 #  max_capacitance_pf  the ceiling of every output's max_capacitance (the last load of the table
 #               axis); below it, a pin's value is the largest load whose transitions stay within
 #               max_transition (tcl/charz.tcl limits checks that rule).

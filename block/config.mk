@@ -3,12 +3,13 @@
 #   KUPLET_ROOT      repository root
 #   KUPLET_VIEWS_DIR the library's views folder (LEF, GDS)
 #   KUPLET_PLATFORM  build/block/platform  (cp -rL of $FLOW_HOME/platforms/sky130hd)
-#   KUPLET_LIB       views/lib/kuplet__tt_025C_1v80.lib
+#   KUPLET_LIBS      the Liberty view of the library corner spec.tcl pairs with the platform's
+#                    RC corner (block lib_corners, rc_corner); tests/spec.tcl checks the pairing
 ifeq ($(KUPLET_ROOT),)
 $(error KUPLET_ROOT is not set: run the block with 'tclsh tcl/block.tcl run')
 endif
-ifeq ($(KUPLET_LIB),)
-$(error KUPLET_LIB is not set: run the block with 'tclsh tcl/block.tcl run')
+ifeq ($(KUPLET_LIBS),)
+$(error KUPLET_LIBS is not set: run the block with 'tclsh tcl/block.tcl run')
 endif
 
 export DESIGN_NAME     = kuplet_block
@@ -26,7 +27,7 @@ KUPLET_CELLS += dcvs_and2_1
 
 export ADDITIONAL_LEFS = $(foreach c,$(KUPLET_CELLS),$(KUPLET_VIEWS_DIR)/lef/kuplet__$(c).lef)
 export ADDITIONAL_GDS  = $(foreach c,$(KUPLET_CELLS),$(KUPLET_VIEWS_DIR)/gds/kuplet__$(c).gds)
-export ADDITIONAL_LIBS = $(KUPLET_LIB)
+export ADDITIONAL_LIBS = $(KUPLET_LIBS)
 # Only the explicit instances: yosys/ABC and the resizer must never map logic onto a
 # Kuplet cell (TOOLNOTES trap 6).
 export DONT_USE_CELLS += kuplet__*

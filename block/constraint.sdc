@@ -1,4 +1,6 @@
 # kuplet_block: one 10 ns clock; IO budgets of 20 % of the period.
+# The values are spec.tcl's (block clock_port, clock_period_ns, input/output_delay_ns, derates
+# none); tests/spec.tcl compares them. clk_period stays a literal: ORFS reads it with sed (ABC -D).
 current_design kuplet_block
 set clk_name  clk
 set clk_port  [get_ports clk]

@@ -12,14 +12,16 @@
 # and the exit code is non-zero on FAIL. All output is under build/block/.
 #
 # Inputs: block/{kuplet_block.v,config.mk,constraint.sdc}, views/lef and views/gds of every cell
-# in KUPLET_CELLS (block/config.mk), views/lib/kuplet__tt_025C_1v80.lib, and for sign-off the
-# schematic netlists build/<cell>/kuplet__<cell>.spice (tclsh tcl/flow.tcl netlist <cell>).
+# in KUPLET_CELLS (block/config.mk), the Liberty view of the library corner spec.tcl pairs with
+# the platform's RC corner (block lib_corners, rc_corner), and for sign-off the schematic
+# netlists build/<cell>/kuplet__<cell>.spice (tclsh tcl/flow.tcl netlist <cell>).
 
 source [file join [file dirname [info script]] flow.tcl]   ;# procs only: its dispatch does not run
 
 namespace eval block {
     variable top     kuplet_block
-    variable libname kuplet__tt_025C_1v80
+    # the RC corner of the platform (its setRC.tcl and rcx_patterns.rules): the only one it has
+    variable rc      sky130hd
 }
 
 proc block::root {args} { return [file join [kuplet::root] {*}$args] }
@@ -45,12 +47,54 @@ proc block::cells {} {
     return $out
 }
 
-# The Liberty the flow reads: the library's own view, or a clear failure.
+# The library corners the block is timed at: spec.tcl's block lib_corners, each paired with an
+# RC corner (block rc_corner) that the flow has, every corner paired with one among them. The
+# sky130hd platform times one corner (one hd Liberty), so there is exactly one.
+proc block::libcorners {} {
+    variable rc
+    set corners [kuplet::spec corners]
+    set lcs [kuplet::spec block lib_corners]
+    set pair [kuplet::spec block rc_corner]
+    if {[llength $lcs] != 1} { fail "spec.tcl block lib_corners is '$lcs': the sky130hd platform times exactly one library corner" }
+    dict for {c r} $pair {
+        if {![dict exists $corners $c]} { fail "spec.tcl block rc_corner pairs '$c', which is no corner of spec.tcl" }
+        if {$r ne "none" && $c ni $lcs} { fail "spec.tcl pairs corner $c with RC corner $r, but block lib_corners is '$lcs'" }
+    }
+    foreach c $lcs {
+        if {![dict exists $corners $c]} { fail "spec.tcl block lib_corners names '$c', which is no corner of spec.tcl" }
+        if {![dict exists $pair $c] || [dict get $pair $c] eq "none"} { fail "spec.tcl block rc_corner pairs library corner $c with no RC corner" }
+        if {[dict get $pair $c] ne $rc} { fail "spec.tcl pairs corner $c with RC corner '[dict get $pair $c]'; the flow has only the platform's own, $rc" }
+    }
+    return $lcs
+}
+
+# The Liberty files the flow reads (ADDITIONAL_LIBS): the library's own views of the block's
+# corners, or a clear failure.
 proc block::liberty {} {
-    variable libname
-    set lib [file join [kuplet::views_root] lib $libname.lib]
-    if {[file exists $lib]} { return $lib }
-    fail "missing views/lib/$libname.lib: the block needs the library's Liberty view (timing of the Kuplet cells for synthesis and STA); run make lib first"
+    set out {}
+    foreach c [libcorners] {
+        set name $kuplet::prefix[kuplet::spec corners $c libname]
+        set lib [file join [kuplet::views_root] lib $name.lib]
+        if {![file exists $lib]} {
+            fail "missing views/lib/$name.lib: the block needs the library's Liberty view (timing of the Kuplet cells for synthesis and STA); run make lib first"
+        }
+        lappend out $lib
+    }
+    return $out
+}
+
+# The hd Liberty of the platform (LIB_FILES of its config.mk) must be at the same corner as the
+# Kuplet one: its name ends in the corner's libname (sky130_fd_sc_hd__tt_025C_1v80).
+proc block::platform_corner {pdir} {
+    set cfg [file join $pdir config.mk]
+    if {![regexp -line {^\s*export\s+LIB_FILES\s*=.*?sky130_fd_sc_hd__(\S+)\.lib} [kuplet::slurp $cfg] -> hd]} {
+        fail "no sky130_fd_sc_hd Liberty in LIB_FILES of [file tail $pdir]/config.mk"
+    }
+    foreach c [libcorners] {
+        set want [kuplet::spec corners $c libname]
+        if {$hd ne $want} { fail "the platform times hd cells at $hd, spec.tcl's block corner $c is $want" }
+    }
+    return $hd
 }
 
 proc block::need {f what} {
@@ -106,23 +150,24 @@ proc block::run {} {
         need [flow::views lef $kuplet::prefix$c.lef] "LEF view of $c (tclsh tcl/flow.tcl lef $c)"
         need [flow::views gds $kuplet::prefix$c.gds] "GDS view of $c (tclsh tcl/flow.tcl layout $c)"
     }
-    set lib [liberty]
+    set libs [liberty]
     foreach t {yosys openroad sta klayout} {
         if {[auto_execok $t] eq ""} { fail "$t is not on PATH" }
     }
     kuplet::require_flow
     file mkdir [bdir]
-    set rtl [rtl_counts $cells $lib]
+    set rtl [rtl_counts $cells [lindex $libs 0]]
     kuplet::log "RTL instances: [join [lmap {c n} $rtl {list $c $n}] {, }]"
     foreach {c n} $rtl { if {$n < 1} { fail "block/kuplet_block.v does not instantiate $kuplet::prefix$c" } }
 
     # fresh platform copy (-L: rcx_patterns.rules is a relative symlink, TOOLNOTES trap 6)
     file delete -force [bdir platform] [work]
     exec cp -rL [file join $::env(FLOW_HOME) platforms sky130hd] [bdir platform]
+    set hd [platform_corner [bdir platform]]
+    kuplet::log "corner: [join [lmap l $libs {file tail $l}] { }] with hd $hd and the platform's RC ($block::rc)"
     file mkdir [bdir home]
-    set envs [list WORK_HOME=[work] NUM_CORES=2 TMPDIR=/tmp HOME=[bdir home] \
-        YOSYS_EXE=[auto_execok yosys] OPENROAD_EXE=[auto_execok openroad] OPENSTA_EXE=[auto_execok sta] \
-        KUPLET_ROOT=[root] KUPLET_VIEWS_DIR=[kuplet::views_root] KUPLET_PLATFORM=[bdir platform] KUPLET_LIB=$lib]
+    set envs [concat [list WORK_HOME=[work] NUM_CORES=2 TMPDIR=/tmp HOME=[bdir home] \
+        YOSYS_EXE=[auto_execok yosys] OPENROAD_EXE=[auto_execok openroad] OPENSTA_EXE=[auto_execok sta]] [config_env $libs]]
     set log [bdir flow.log]
     kuplet::log "ORFS: make finish (log build/block/flow.log)"
     set t [clock milliseconds]
@@ -160,6 +205,12 @@ proc block::run {} {
     if {[dict get $m drc] ne "0"} { set ok 0 }
     if {[dict get $m wns] eq "?" || [dict get $m wns] < 0} { set ok 0 }
     flow::verdict $ok $detail
+}
+
+# The variables block/config.mk reads (tests/spec.tcl evaluates the config with the same ones).
+proc block::config_env {libs} {
+    return [list KUPLET_ROOT=[root] KUPLET_VIEWS_DIR=[kuplet::views_root] KUPLET_PLATFORM=[bdir platform] \
+                KUPLET_LIBS=[join $libs { }]]
 }
 
 # Stage wall times from ORFS's logs ("Elapsed time: 0:02.34[h:]min:sec").

@@ -33,7 +33,8 @@
 #    output switches, VDD * supply charge of the input's rising and falling edge, per slew;
 #  - input capacitance = charge into the pin over the edge's window / VDD, at the reference point;
 #  - max_capacitance of an output = the largest load at which all its transition tables stay
-#    within max_transition at every slew (linear along the load axis, rounded down).
+#    within max_transition at every slew (linear along the load axis, rounded down), never beyond
+#    the ceiling; max_transition and the ceiling are spec.tcl's (limits), per corner.
 
 source [file join [file dirname [info script]] kuplet.tcl]
 source [file join [file dirname [info script]] spice.tcl]
@@ -44,6 +45,8 @@ namespace eval charz {
     # sized for a _1 DCVS output stage (W=0.47 hvt pull-up, ~2.5x weaker than hd and2_1 whose
     # tables end at 0.158 pF): the last load gives an output rise transition near 1.5 ns,
     # hd's max_transition. A cell may override them with a 'loads' key in cells/CELL/cell.tcl.
+    # The slews must reach spec.tcl's max_transition_ns; spec.tcl's max_capacitance_pf caps
+    # max_capacitance (the last load here).
     variable slews {0.01 0.05 0.15 0.5 1.5}
     variable loads {0.0005 0.002 0.008 0.02 0.06}
     # Reference point of the Verilog specify delays (0-based slew, load index): the table middle.
@@ -559,7 +562,19 @@ proc charz::liberty {corner chars} {
     set lib $kuplet::prefix$oc
     # the supply pins the energies integrate and the leakage sums, named from the same list
     set sup [expr {[llength $supplypins] > 1 ? "([join $supplypins +])" : $supplypins}]
-    set dmt [num time [lindex $slews end]]
+    # the limits are spec.tcl's: max_transition (every input pin, and the default) and the
+    # ceiling of max_capacitance; the tables must reach max_transition (no extrapolated slew)
+    set mt [speclimit max_transition_ns $corner]
+    set ceil [speclimit max_capacitance_pf $corner]
+    dict for {cell ch} $chars {
+        if {$mt > [lindex [dict get $ch slews] end] + 1e-12} {
+            error "spec.tcl limits max_transition_ns $corner is $mt ns, beyond the last slew [lindex [dict get $ch slews] end] ns of $cell's tables"
+        }
+    }
+    set dmt [num time $mt]
+    # the max_capacitance sentence names the ceiling only where it is below the load axis
+    set capend "never beyond the last load of the axis."
+    if {$ceil < [lindex $loads end]} { set capend "never beyond [num cap $ceil] pF (spec.tcl) nor the last load of the axis." }
     set L {}
     lappend L "/* $lib -- Kuplet DCVS standard cells, NLDM, written by tcl/charz.tcl. Do not edit: regenerate." \
         " * Corner: sky130 combined models '[dict get $c lib]', [dict get $c temp] C, VDD $vdd V; R+C extracted netlists (Magic)." \
@@ -582,7 +597,7 @@ proc charz::liberty {corner chars} {
         " * max_capacitance (output pins): the largest load at which every rise_transition and fall_transition" \
         " *   table of every arc of the pin, at every slew of the index, stays <= max_transition (the pin's," \
         " *   else default_max_transition $dmt); linear along the load axis, rounded down to [num cap [capres]] pF," \
-        " *   never beyond the last load of the axis." \
+        " *   $capend" \
         " */" \
         "library (\"$lib\") \{" \
         "    technology(\"cmos\");" \
@@ -653,7 +668,7 @@ proc charz::liberty {corner chars} {
     }
     dict for {cell ch} $chars {
         set it [expr {[dict exists $itmpls [dict get $ch slews]] ? [dict get $itmpls [dict get $ch slews]] : ""}]
-        lappend L [cellgroup $cell $ch [concat [dict get $tmpls [list [dict get $ch slews] [dict get $ch loads]]] [list $it]] $dmt]
+        lappend L [cellgroup $cell $ch [concat [dict get $tmpls [list [dict get $ch slews] [dict get $ch loads]]] [list $it]] $dmt $ceil]
     }
     lappend L "\}"
     return [join $L \n]\n
@@ -666,12 +681,21 @@ proc charz::capres {} {
     return [expr {10.0 ** -$d}]
 }
 
+# A limit of spec.tcl for one corner (limits KEY {corner value ...}): a positive number.
+proc charz::speclimit {key corner} {
+    set per [kuplet::spec limits $key]
+    if {[catch {dict exists $per $corner} has] || !$has} { kuplet::die "spec.tcl limits $key has no value for corner $corner" }
+    set v [dict get $per $corner]
+    if {![kuplet::isnum $v] || $v <= 0} { kuplet::die "spec.tcl limits $key $corner: '$v' is not a positive number" }
+    return $v
+}
+
 # max_capacitance of output O of a characterized cell: the largest load at which every
 # rise/fall_transition table of every arc of O, at every slew row, is <= MT. The tables are
 # piecewise bilinear, so each slew row, linear along the loads, is enough; a row's limit is where
-# it first crosses MT. Rounded down to the printed resolution, never beyond the last load.
-# Returns {value why}: the printed value and what limits it.
-proc charz::maxcap {ch o mt} {
+# it first crosses MT. Rounded down to the printed resolution, never beyond CEIL (spec.tcl's
+# ceiling) nor the last load. Returns {value why}: the printed value and what limits it.
+proc charz::maxcap {ch o mt ceil} {
     set loads [dict get $ch loads]; set slews [dict get $ch slews]
     set lim [lindex $loads end]; set why "last load of the axis"
     set a 0
@@ -700,10 +724,11 @@ proc charz::maxcap {ch o mt} {
         set res [capres]
         set lim [expr {floor($lim / $res) * $res}]
     }
+    if {$ceil < $lim} { set lim $ceil; set why "ceiling of spec.tcl" }
     return [list [num cap $lim] $why]
 }
 
-proc charz::cellgroup {cell ch tmpl dmt} {
+proc charz::cellgroup {cell ch tmpl dmt ceil} {
     variable supplypins
     lassign $tmpl dtmpl ptmpl itmpl
     set info [dict get $ch info]
@@ -737,7 +762,7 @@ proc charz::cellgroup {cell ch tmpl dmt} {
             "            capacitance : [num cap [expr {($cr + $cf) / 2.0}]];" \
             "            rise_capacitance : [num cap $cr];" \
             "            fall_capacitance : [num cap $cf];" \
-            "            max_transition : [num time [lindex $slews end]];" \
+            "            max_transition : $dmt;" \
             "            related_ground_pin : \"VGND\";" \
             "            related_power_pin : \"VPWR\";"
         foreach ip [dict get $ch inpower] {
@@ -755,7 +780,7 @@ proc charz::cellgroup {cell ch tmpl dmt} {
         lappend L "        \}"
     }
     foreach o [dict get $info outputs] {
-        lassign [maxcap $ch $o $dmt] mc why
+        lassign [maxcap $ch $o $dmt $ceil] mc why
         kuplet::log "[dict get $info name] $o: max_capacitance $mc pF ($why)"
         lappend L "        pin (\"$o\") \{" \
             "            direction : \"output\";" \

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # run.tcl -- the library's test: every cell rebuilt from source and signed off, the routed block,
-# the planted faults and the bad-input cases. `make test` runs this; .ci/run runs `make test`.
+# the planted faults, the bad-input cases and the spec check (tests/spec.tcl). `make test` runs
+# this; .ci/run runs `make test`.
 #   tclsh tests/run.tcl [--jobs N] [--dry]
 # Jobs run in dependency order, at most N at a time (default 2: CI has 2 cores). Each job is one
 # command ending in a "STEP ... PASS|FAIL" line; its stderr goes to build/test/<job>.err and is
@@ -35,7 +36,11 @@ if {$dry} { puts "dry run: kit, tools, PYTHON_EXE and FLOW_HOME present"; exit 0
 set root [kuplet::root]
 set tcl "tclsh"
 set cells [kuplet::cells]
-set libs {tt kuplet__tt_025C_1v80 ss kuplet__ss_100C_1v60}
+# the Liberty of every corner of spec.tcl: corner -> kuplet__<libname>
+set libs {}
+foreach corner [dict keys [kuplet::spec corners]] { lappend libs $corner $kuplet::prefix[kuplet::spec corners $corner libname] }
+# the Verilog model and the STA check read the tt and ss Liberty by name
+foreach corner {tt ss} { if {![dict exists $libs $corner]} { kuplet::die "spec.tcl has no corner $corner (the Verilog model and the STA check read tt and ss)" } }
 set buildlib [file join [kuplet::build_root] lib]
 
 # ---- the job graph: name {deps} command ---------------------------------------------------
@@ -90,8 +95,8 @@ foreach {corner lib} $libs {
     mustfail cases/liberty_landed_$corner/limits {} "$tcl tcl/charz.tcl limits tests/cases/liberty_landed_$corner.lib"
     mustfail cases/liberty_landed_$corner/leak [list dcvs_and2_1/pex] "$tcl tcl/charz.tcl leakcheck $corner tests/cases/liberty_landed_$corner.lib dcvs_and2_1"
 }
-job verilog {} "$tcl tcl/charz.tcl verilogcheck views/verilog/kuplet.v views/lib/kuplet__tt_025C_1v80.lib"
-job sta {} "$tcl tcl/charz.tcl sta views/lib/kuplet__tt_025C_1v80.lib views/lib/kuplet__ss_100C_1v60.lib"
+job verilog {} "$tcl tcl/charz.tcl verilogcheck views/verilog/kuplet.v views/lib/[dict get $libs tt].lib"
+job sta {} "$tcl tcl/charz.tcl sta views/lib/[dict get $libs tt].lib views/lib/[dict get $libs ss].lib"
 mustfail cases/liberty_landed/sta {} "$tcl tcl/charz.tcl sta tests/cases/liberty_landed_tt.lib tests/cases/liberty_landed_ss.lib"
 foreach c $cells {
     job $c/fault/spacing  [list $c/drc]            "$tcl tests/faults.tcl $c spacing"
@@ -102,6 +107,22 @@ foreach c $cells {
     job $c/fault/libcap   {}                       "$tcl tests/faults.tcl $c libcap"
     job $c/fault/libleak  [list $c/pex]            "$tcl tests/faults.tcl $c libleak"
 }
+
+# ---- spec (tests/spec.tcl) ----
+# Every place the corners, the block's constraints and the limits end up, against spec.tcl: the
+# committed sources at once; the build's products (fresh Liberty, every ngspice deck, the ORFS
+# run's SDCs, platform copy and logs) once what writes them has run. The planted mismatches must
+# fail; max_capacitance exactly at the ceiling must pass (the committed tt is there too).
+job spec/sources {} "$tcl tests/spec.tcl sources"
+set producers {}
+foreach {corner lib} $libs { lappend producers lib/$corner }
+foreach c $cells { lappend producers $c/sim $c/compare }
+job spec/build [concat $producers block/run] "$tcl tests/spec.tcl build"
+mustfail spec/plant/ss25C   {} "$tcl tests/spec.tcl plant ss25C"
+mustfail spec/plant/period  {} "$tcl tests/spec.tcl plant period"
+mustfail spec/plant/capover {} "$tcl tests/spec.tcl plant capover"
+job      spec/plant/capat   {} "$tcl tests/spec.tcl plant capat"
+# ---- end of spec ----
 
 # ---- scheduler -----------------------------------------------------------------------------
 set logdir [file join [kuplet::build_root] test]

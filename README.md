@@ -45,6 +45,7 @@ missing (above) and runs it, with any HOME (the tools get scratch ones).
 | path | what |
 |---|---|
 | `cells/NAME/` | one folder per cell: xschem schematic, `sizing.tsv` (the only place a width lives; its devices must be the schematic's), `layout.tcl` (Magic painter plan), `cell.tcl` (pins, function, kit counterparts), `NOTES.md` |
+| `spec.tcl` | the one place the corners (tt 25C 1.80 V, ss 100C 1.60 V: model section, temperature, VDD, Liberty name), the block's RC pairing, clock, IO delays and derates, and the limits (max_transition, max_capacitance ceiling per corner) are written; `tests/spec.tcl` compares every place they end up with it |
 | `tcl/kuplet.tcl` | the procedure library every step shares (sizing table, schematic and netlist checks, the kit's parts, paths) |
 | `tcl/paint.tcl` | Magic painting procedures on the hd template |
 | `tcl/flow.tcl` | the steps: netlist, layout, gds, drc, lvs, pex, lef, xor, picture |
@@ -53,7 +54,7 @@ missing (above) and runs it, with any HOME (the tools get scratch ones).
 | `tcl/charz.tcl` | characterization (Liberty, per cell and corner), Verilog model from the Liberty, Liberty checks, OpenSTA check |
 | `tcl/block.tcl`, `block/` | the routed block through OpenROAD-flow-scripts and its sign-off |
 | `views/` | generated views: `lef/`, `lib/`, `verilog/` are committed; `gds/` is not |
-| `tests/` | test runner, Makefile-graph test, planted faults, bad-input cases (`tests/cases/`) |
+| `tests/` | test runner, Makefile-graph test, planted faults, bad-input cases (`tests/cases/`), the spec check (`spec.tcl`) |
 | `reports/` | short generated reports (kit comparison and picture per cell) |
 | `SHORTFALLS.md` | the one list of figures not yet met |
 

@@ -16,7 +16,7 @@
 #     output value 10 ps before the next edge.
 # Settings: defaults below, overridable by cells/CELL/bench.tcl (a dict named benchspec).
 #
-# sim checks (tt 25C 1.80V and ss 100C 1.60V, two ngspice processes in parallel):
+# sim checks (the corners tt and ss of spec.tcl, two ngspice processes in parallel):
 #   1. settled outputs == truth table of the Verilog model views/verilog/kuplet.v (run with iverilog)
 #   2. every settled output within 5% of the rails (worst VOL/VOH margins printed in mV)
 #   3. flip margin at ss > 0 (definition at bench::flip_section)

@@ -103,6 +103,27 @@ foreach c $cells {
     job $c/fault/libleak  [list $c/pex]            "$tcl tests/faults.tcl $c libleak"
 }
 
+# ---- independent Liberty bench (tests/libbench.tcl) ----
+# A second opinion on the committed Liberty that shares no code with tcl/charz.tcl: its own reader,
+# deck (PWL inputs, one fixture per context, one ngspice session per cell and corner) and measurement
+# (wrdata + Tcl). Per cell and corner: every timing group at the 4 corners and the middle of each
+# table, internal power, pin capacitance, leakage, timing_sense, function; ss also against its tt
+# twin (every ss delay slower). The kit comparison report's delay tables re-measured on its bench.
+# The damages, planted in copies under build/libbench/plant/, must be caught (STEP ... FAIL).
+set lb_tt views/lib/[dict get $libs tt].lib
+set lb_ss views/lib/[dict get $libs ss].lib
+foreach c $cells {
+    job $c/libbench/tt     [list $c/pex]     "$tcl tests/libbench.tcl check tt $lb_tt $c"
+    job $c/libbench/ss     [list $c/pex]     "$tcl tests/libbench.tcl check ss $lb_ss $c --twin $lb_tt"
+    job $c/libbench/report [list $c/compare] "$tcl tests/libbench.tcl report $c"
+}
+set lb_c [lindex $cells 0]
+foreach k {factor2 risefall indexswap transpose unate} {
+    mustfail libbench/plant/$k [list $lb_c/pex] "$tcl tests/libbench.tcl check tt $lb_tt $lb_c --plant $k"
+}
+mustfail libbench/plant/minmax [list $lb_c/pex] "$tcl tests/libbench.tcl check ss $lb_ss $lb_c --twin $lb_tt --plant minmax"
+# ---- end of the independent Liberty bench ----
+
 # ---- scheduler -----------------------------------------------------------------------------
 set logdir [file join [kuplet::build_root] test]
 file delete -force $logdir

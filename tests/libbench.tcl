@@ -1,0 +1,1810 @@
+#!/usr/bin/env tclsh
+# libbench.tcl -- an independent bench for the Liberty files (issue 6, part 2).
+#
+#   tclsh tests/libbench.tcl check CORNER LIB.lib CELL [--twin TT.lib] [--plant KIND] [--tag NAME] [--keep]
+#   tclsh tests/libbench.tcl plant KIND IN.lib OUT.lib [--from TT.lib] [--cell CELL] [--at WHERE]
+#   tclsh tests/libbench.tcl report CELL [--corner tt|ss|all] [--md COPY.md]
+#
+# It shares no code with the characterizer: it sources only tcl/kuplet.tcl (paths, the corners of
+# spec.tcl, cell metadata, logging, atomic writes). It reads the Liberty with its own tokenizer, writes
+# its own ngspice deck (every cell context is its own fixture: own supply sources, PWL input written
+# for this run, own load; all fixtures of a cell and corner in ONE deck, models loaded once: one `op`
+# at gmin 1e-15 for the DC truth table and leakage, then one `tran`), dumps the raw waveforms with
+# `wrdata` and measures everything in Tcl: threshold crossings by a cubic through the four nearest
+# time points (linear bracket, bisection), charges by trapezoids over the simulator's own points.
+# The conventions it implements are the ones the Liberty header states (slew 20-80 % of a 0-100 %
+# ramp of s/0.6, delay 50/50, internal energy = VDD x (VPWR+VPB) charge over the settled edge minus
+# C_load*VDD^2 on an output rise, divided among the outputs that switch; input energy when no output
+# switches; input capacitance = pin charge / VDD; leakage = DC supply current x VDD at gmin 1e-15).
+#
+# check: every timing group (cell_rise, cell_fall, rise_transition, fall_transition at the four
+#   corners of each table and its middle point), every output internal_power group (same points),
+#   every input internal_power group (first, middle and last slew), pin capacitances, leakage per
+#   'when' and cell_leakage_power, the timing_sense of every group (from the simulated edge
+#   directions), every output function (DC truth table over all input vectors); with --twin, every
+#   delay and transition value of the (ss) file must be larger than its twin's (tt) at the same index.
+#   Ends with one line 'STEP libbench CELL/CORNER PASS|FAIL <secs>s <detail>'; the full report (every
+#   point: table, simulated, deviation, tolerance) goes to build/libbench/CELL_CORNER[_TAG].rpt.
+# plant: writes a damaged copy of a Liberty file (only under build/): factor2, risefall, indexswap,
+#   transpose, unate, minmax (see lb::plant). `check ... --plant KIND` plants into
+#   build/libbench/plant/ and checks the copy (one command for the test runner's must-fail jobs).
+# report: re-measures every delay row of reports/CELL.md (ours and the kit cell; both corners, one
+#   ngspice session each) on the bench the report states (ideal 0-100 % ramps of 100 ps, 5 fF on
+#   every output, 50/50, worst context), within the delay tolerance.
+# Energy windows: an output edge is integrated over its whole window (until the next edge, with the
+#   load's missing charge added when it has not quite reached VDD); input-pin energy over the window
+#   the Liberty header states (3 ns + the ramp), the whole window's value noted beside it.
+source [file join [file dirname [info script]] .. tcl kuplet.tcl]
+
+namespace eval lb {
+    # Tolerances: |sim - table| <= rel * |table| + abs (abs in SI: s, J, F, W). Why these numbers:
+    # - this bench's own error, against a 0.5 ps fixed-step reference, is < 0.05 % on delays,
+    #   < 0.2 % on transitions, < 0.1 % on energies and charges; leakage is a DC solution;
+    # - the committed files agree with it to (worst tt / ss): delay 0.23 / 0.17 %, transition
+    #   1.7 / 0.7 % (0.5 ps on a 28 ps edge under a 2.5 ns input ramp, where the reference sides
+    #   with this bench), internal power 0.6 / 0.4 %, input-pin energy 0.02 / 0.02 fJ, capacitance
+    #   0.13 / 0.17 %, leakage 0.03 / 0.02 %; each tolerance is several times that;
+    # - the abs parts are what a number that small cannot be held to: 1 ps of a 28 ps edge, 0.05 fJ
+    #   of input-pin energy (a stack node that creeps up through a Vt drop moves it by that much
+    #   between 3 and 23 ns after the edge), 0.1 fJ of 15-35 fJ, 0.005 fF of 2.5-3 fF;
+    # - and they are far inside what the damages move: x2 is +100 % (-50 % read the other way);
+    #   cell_rise<->cell_fall moves some checked point of every group of dcvs_and2_1 by >= 22
+    #   tolerances, the transitions by >= 33 (if a group had no such point among the five, the point
+    #   of its table that tells rise from fall best is added: lb::swap_margin); transposed values
+    #   move a checked corner by >= 3.7 tolerances; ss values are >= 1.37 x tt (>= 18 tolerances).
+    #   The report prints these margins ('catch margins').
+    variable tol [dict create \
+        delay      {0.02 1e-12} \
+        transition {0.02 1e-12} \
+        power      {0.02 0.1e-15} \
+        inpower    {0.05 0.05e-15} \
+        cap        {0.01 0.005e-15} \
+        leakage    {0.02 0.0} \
+    ]
+    # entry types with a tolerance, in report order
+    variable kinds {delay transition power inpower cap leakage}
+}
+
+# ---- small helpers -----------------------------------------------------------------------------
+proc lb::usage {} {
+    return "usage: tclsh tests/libbench.tcl check CORNER LIB.lib CELL \[--twin TT.lib\] \[--plant KIND\] \[--tag NAME\] \[--keep\]\
+ | plant KIND IN.lib OUT.lib \[--from TT.lib\] \[--cell CELL\] \[--at WHERE\] | report CELL \[--corner tt|ss|all\] \[--md COPY.md\]"
+}
+
+# options after the positional arguments: --name value pairs (--keep is a flag)
+proc lb::options {argv npos allowed flags} {
+    set pos [lrange $argv 0 [expr {$npos - 1}]]
+    if {[llength $pos] < $npos} { kuplet::die [usage] }
+    set opts [dict create]
+    for {set i $npos} {$i < [llength $argv]} {incr i} {
+        set a [lindex $argv $i]
+        set name [string range $a 2 end]
+        if {[string match --* $a] && $name in $flags} { dict set opts $name 1; continue }
+        if {![string match --* $a] || $name ni $allowed} { kuplet::die "unknown argument '$a': [usage]" }
+        if {$i + 1 >= [llength $argv]} { kuplet::die "$a wants a value: [usage]" }
+        dict set opts $name [lindex $argv [incr i]]
+    }
+    return [list $pos $opts]
+}
+
+proc lb::fmt {x} { return [format %.5g $x] }
+
+# ---- Liberty reader ----------------------------------------------------------------------------
+# A node is a dict: type (group|simple|complex), name, args (list of strings, quotes removed),
+# value (simple attributes), body (list of nodes, groups), s/e (character range in the text, so
+# that a damaged copy can be spliced without rewriting the rest of the file).
+namespace eval lib {
+    variable T {}
+    variable P 0
+    variable text ""
+    variable file ""
+}
+
+proc lib::line {offset} {
+    variable text
+    return [expr {[regexp -all \n [string range $text 0 $offset]] + 1}]
+}
+
+proc lib::tokens {txt} {
+    # comment | string | backslash-newline | punctuation | word | anything else (an error)
+    set pat {/\*(?:[^*]|\*+[^*/])*\*+/|"(?:[^"\\\n]|\\.)*"|\\[ \t]*\r?\n|[(){}:;,]|[^\s(){}:;,"\\/]+|/|\S}
+    set out {}
+    foreach m [regexp -all -indices -inline $pat $txt] {
+        lassign $m s e
+        set t [string range $txt $s $e]
+        set c [string index $t 0]
+        if {[string match /\\** $t] && [string length $t] >= 4} continue
+        if {$c eq "\\"} {
+            if {[regexp {^\\[ \t]*\r?\n$} $t]} continue
+        }
+        if {$c eq "\""} {
+            lappend out [list $s $e str [string range $t 1 end-1]]
+        } elseif {[string length $t] == 1 && [string first $c "()\{\}:;,"] >= 0} {
+            lappend out [list $s $e punct $t]
+        } elseif {[regexp {^[^\s(){}:;,"\\/]+$} $t]} {
+            lappend out [list $s $e word $t]
+        } else {
+            return -code error "unexpected '[string range $t 0 20]' at offset $s"
+        }
+    }
+    return $out
+}
+
+proc lib::parse_file {path} {
+    variable T; variable P; variable text; variable file
+    if {![file readable $path]} { kuplet::die "[kuplet::rel $path]: Liberty file not found" }
+    set file [kuplet::rel $path]
+    set text [kuplet::slurp $path]
+    if {[catch {set T [tokens $text]} err]} {
+        regexp {offset (\d+)} $err -> off
+        kuplet::die "$file:[line $off]: not Liberty: $err"
+    }
+    set P 0
+    if {[catch {set body [stmts 0]} err]} { kuplet::die "$file: $err" }
+    if {$P < [llength $T]} { kuplet::die "$file:[line [lindex $T $P 0]]: unexpected '[lindex $T $P 3]'" }
+    set libs [lmap n $body { if {[dict get $n type] eq "group" && [dict get $n name] eq "library"} { set n } else continue }]
+    if {[llength $libs] != 1} { kuplet::die "$file: expected one library group, found [llength $libs]" }
+    return [lindex $libs 0]
+}
+
+proc lib::err {msg} {
+    variable T; variable P
+    set off [expr {$P < [llength $T] ? [lindex $T $P 0] : [string length $lib::text]}]
+    return -code error "line [line $off]: $msg"
+}
+
+# statements until '}' (inside a group) or the end of the tokens
+proc lib::stmts {depth} {
+    variable T; variable P
+    set out {}
+    set n [llength $T]
+    while {$P < $n} {
+        lassign [lindex $T $P] s e kind val
+        if {$kind eq "punct" && $val eq "\}"} {
+            if {$depth == 0} { err "'\}' without a group" }
+            return $out
+        }
+        if {$kind eq "punct" && $val eq ";"} { incr P; continue }
+        if {$kind ne "word"} { err "expected a name, found '$val'" }
+        set name $val
+        incr P
+        if {$P >= $n} { err "'$name' ends the file" }
+        lassign [lindex $T $P] - - k2 v2
+        if {$k2 eq "punct" && $v2 eq ":"} {
+            incr P
+            set parts {}
+            while {$P < $n && !([lindex $T $P 2] eq "punct" && [lindex $T $P 3] in {; \}})} {
+                lappend parts [lindex $T $P 3]; incr P
+            }
+            if {$P >= $n} { err "attribute '$name' has no ';'" }
+            set end [lindex $T $P 1]
+            if {[lindex $T $P 3] eq ";"} { incr P } else { set end [expr {[lindex $T [expr {$P - 1}] 1]}] }
+            lappend out [dict create type simple name $name args {} value [join $parts " "] body {} s $s e $end]
+        } elseif {$k2 eq "punct" && $v2 eq "("} {
+            incr P
+            set args {}; set cur {}; set have 0
+            while {1} {
+                if {$P >= $n} { err "'$name (' is not closed" }
+                lassign [lindex $T $P] - - k3 v3
+                incr P
+                if {$k3 eq "punct" && $v3 eq ")"} break
+                if {$k3 eq "punct" && $v3 eq ","} { lappend args [join $cur " "]; set cur {}; set have 0; continue }
+                if {$k3 eq "punct"} { err "unexpected '$v3' in the arguments of '$name'" }
+                lappend cur $v3; set have 1
+            }
+            if {$have || [llength $args]} { lappend args [join $cur " "] }
+            set end [lindex $T [expr {$P - 1}] 1]
+            if {$P < $n && [lindex $T $P 2] eq "punct" && [lindex $T $P 3] eq "\{"} {
+                incr P
+                set body [stmts [expr {$depth + 1}]]
+                if {$P >= $n} { err "group '$name ([join $args ,])' is not closed" }
+                set end [lindex $T $P 1]
+                incr P
+                lappend out [dict create type group name $name args $args value "" body $body s $s e $end]
+            } else {
+                if {$P < $n && [lindex $T $P 2] eq "punct" && [lindex $T $P 3] eq ";"} { set end [lindex $T $P 1]; incr P }
+                lappend out [dict create type complex name $name args $args value "" body {} s $s e $end]
+            }
+        } else {
+            err "expected ':' or '(' after '$name', found '$v2'"
+        }
+    }
+    if {$depth > 0} { err "a group is not closed at the end of the file" }
+    return $out
+}
+
+# children of a group: groups (or complex attributes) named NAME; the first simple attribute NAME
+proc lib::groups {node name} {
+    return [lmap c [dict get $node body] {
+        if {[dict get $c type] eq "group" && [dict get $c name] eq $name} { set c } else continue }]
+}
+proc lib::complex {node name} {
+    foreach c [dict get $node body] {
+        if {[dict get $c type] eq "complex" && [dict get $c name] eq $name} { return $c }
+    }
+    return ""
+}
+proc lib::attr {node name {default ""}} {
+    foreach c [dict get $node body] {
+        if {[dict get $c type] eq "simple" && [dict get $c name] eq $name} { return [string trim [dict get $c value] "\""] }
+    }
+    return $default
+}
+proc lib::arg0 {node} { return [lindex [dict get $node args] 0] }
+proc lib::nums {str what} {
+    set out {}
+    foreach x [regexp -all -inline {[^,\s]+} $str] {
+        if {![kuplet::isnum $x]} { return -code error "$what: '$x' is not a number" }
+        lappend out [expr {double($x)}]
+    }
+    return $out
+}
+
+# A table group (cell_rise, rise_power, ...) with its template: dict
+#   tmpl, vars {variable_1 variable_2}, idx1, idx2 (the table's own, else the template's),
+#   tidx1, tidx2 (the template's), values (list of rows), node
+proc lib::table {libnode tnode what} {
+    set tname [arg0 $tnode]
+    set tmpl ""
+    foreach kind {lu_table_template power_lut_template} {
+        foreach g [groups $libnode $kind] { if {[arg0 $g] eq $tname} { set tmpl $g } }
+    }
+    if {$tname ne "scalar" && $tmpl eq ""} { return -code error "$what: template '$tname' is not defined" }
+    set vars {}; set tidx {{} {}}
+    if {$tmpl ne ""} {
+        foreach k {1 2 3} {
+            set v [attr $tmpl variable_$k]
+            if {$v ne ""} { lappend vars $v }
+        }
+        foreach k {1 2} {
+            set c [complex $tmpl index_$k]
+            if {$c ne ""} { lset tidx [expr {$k - 1}] [nums [join [dict get $c args] ,] "$what template index_$k"] }
+        }
+    }
+    set idx $tidx
+    foreach k {1 2} {
+        set c [complex $tnode index_$k]
+        if {$c ne ""} { lset idx [expr {$k - 1}] [nums [join [dict get $c args] ,] "$what index_$k"] }
+    }
+    set vc [complex $tnode values]
+    if {$vc eq ""} { return -code error "$what: no values" }
+    set rows [lmap r [dict get $vc args] { nums $r "$what values" }]
+    set n1 [llength [lindex $idx 0]]; set n2 [llength [lindex $idx 1]]
+    if {[llength $vars] >= 2} {
+        if {[llength $rows] != $n1} { return -code error "$what: [llength $rows] rows of values, index_1 has $n1" }
+        foreach r $rows { if {[llength $r] != $n2} { return -code error "$what: a row of [llength $r] values, index_2 has $n2" } }
+    } elseif {[llength $vars] == 1} {
+        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != $n1} { return -code error "$what: [llength [lindex $rows 0]] values, index_1 has $n1" }
+    }
+    return [dict create tmpl $tname vars $vars idx1 [lindex $idx 0] idx2 [lindex $idx 1] \
+        tidx1 [lindex $tidx 0] tidx2 [lindex $tidx 1] values $rows node $tnode]
+}
+
+# ---- Liberty boolean functions -----------------------------------------------------------------
+# Precedence (high to low): postfix ', prefix !, ^, & (also * and juxtaposition), | (also +).
+# Compiled to a Tcl expression over the array v (v(PIN) = 0/1).
+proc lb::fcompile {str pins} {
+    set toks [regexp -all -inline {[A-Za-z_][A-Za-z0-9_\[\]\.]*|[01]|[!'^&*|+()]|\S} $str]
+    set ::lb::ft $toks; set ::lb::fp 0; set ::lb::fpins $pins
+    if {[catch {set e [f_or]} err]} { return -code error "function '$str': $err" }
+    if {$::lb::fp < [llength $toks]} { return -code error "function '$str': unexpected '[lindex $toks $::lb::fp]'" }
+    return $e
+}
+proc lb::f_peek {} { return [lindex $::lb::ft $::lb::fp] }
+proc lb::f_or {} {
+    set e [f_and]
+    while {[f_peek] in {| +}} { incr ::lb::fp; set e "($e || [f_and])" }
+    return $e
+}
+proc lb::f_and {} {
+    set e [f_xor]
+    while 1 {
+        set t [f_peek]
+        if {$t in {& *}} { incr ::lb::fp; set e "($e && [f_xor])"; continue }
+        # juxtaposition: a factor follows directly
+        if {$t ne "" && ($t in {( !} || [regexp {^[A-Za-z_01]} $t])} { set e "($e && [f_xor])"; continue }
+        break
+    }
+    return $e
+}
+proc lb::f_xor {} {
+    set e [f_unary]
+    while {[f_peek] eq "^"} { incr ::lb::fp; set e "($e ^ [f_unary])" }
+    return $e
+}
+proc lb::f_unary {} {
+    if {[f_peek] eq "!"} { incr ::lb::fp; return "(![f_unary])" }
+    set e [f_primary]
+    while {[f_peek] eq "'"} { incr ::lb::fp; set e "(!$e)" }
+    return $e
+}
+proc lb::f_primary {} {
+    set t [f_peek]
+    incr ::lb::fp
+    if {$t eq "("} {
+        set e [f_or]
+        if {[f_peek] ne ")"} { return -code error "')' missing" }
+        incr ::lb::fp
+        return $e
+    }
+    if {$t in {0 1}} { return $t }
+    if {[regexp {^[A-Za-z_]} $t]} {
+        if {$t ni $::lb::fpins} { return -code error "'$t' is not an input pin ([join $::lb::fpins {, }])" }
+        return "\$v($t)"
+    }
+    if {$t eq ""} { return -code error "ends early" }
+    return -code error "unexpected '$t'"
+}
+# value of a compiled function for an assignment (dict pin -> 0/1)
+proc lb::feval {e assign} {
+    array set v $assign
+    return [expr "($e) ? 1 : 0"]
+}
+
+# ---- units of a Liberty file (SI factor of one Liberty unit) -------------------------------------
+proc lb::si {str what} {
+    if {![regexp {^\s*([0-9.eE+-]+)\s*([a-zA-Z]+)\s*$} $str -> n u]} { kuplet::die "$lib::file: $what '$str' is not a unit" }
+    set pre [dict create f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 "" 1.0 k 1e3]
+    set u [string tolower $u]
+    foreach base {s w v a ohm f} {
+        if {[string match *$base $u] && [dict exists $pre [string range $u 0 end-[string length $base]]]} {
+            return [expr {$n * [dict get $pre [string range $u 0 end-[string length $base]]]}]
+        }
+    }
+    kuplet::die "$lib::file: $what '$str' is not a unit this bench reads"
+}
+proc lb::units {libnode} {
+    set u [dict create]
+    dict set u time [si [lib::attr $libnode time_unit 1ns] time_unit]
+    dict set u volt [si [lib::attr $libnode voltage_unit 1V] voltage_unit]
+    set c [lib::complex $libnode capacitive_load_unit]
+    if {$c eq ""} { kuplet::die "$lib::file: no capacitive_load_unit" }
+    lassign [dict get $c args] n cu
+    dict set u cap [si "$n [string trim $cu \"]" capacitive_load_unit]
+    dict set u leak [si [lib::attr $libnode leakage_power_unit 1nW] leakage_power_unit]
+    # internal energy: capacitance unit x voltage unit squared (pF x V^2 = pJ)
+    dict set u energy [expr {[dict get $u cap] * [dict get $u volt] ** 2}]
+    return $u
+}
+
+# ---- the plan: which fixtures to simulate, which table entries each one answers -----------------
+# A fixture is one copy of the cell with its own supply sources. Transient fixtures toggle one input
+# (rise at T1, fall at T2) with the side inputs held, one output loaded (or every output at 1e-18 F
+# for input-pin energy); DC fixtures hold one input vector (truth table and leakage).
+namespace eval lb {
+    variable fixtures [dict create]   ;# key -> fixture dict
+    variable forder {}                 ;# keys in creation order
+    variable entries {}                ;# checked items (dicts)
+    variable margins {}                ;# how far the damages would show (report)
+}
+
+proc lb::fixture {key spec} {
+    variable fixtures; variable forder
+    if {![dict exists $fixtures $key]} {
+        dict set fixtures $key [dict merge $spec [dict create id [llength $forder]]]
+        lappend forder $key
+    }
+    return $key
+}
+
+proc lb::akey {assign} { return [join [lmap {p v} $assign {string cat $p = $v}] ,] }
+
+# every assignment of the pins in PINS (binary order, first pin most significant)
+proc lb::vectors {pins} {
+    set n [llength $pins]
+    set out {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set a {}
+        for {set i 0} {$i < $n} {incr i} { lappend a [lindex $pins $i] [expr {($k >> ($n - 1 - $i)) & 1}] }
+        lappend out $a
+    }
+    return $out
+}
+
+# Side-input contexts of related pin R for output function FN under WHEN (compiled or ""):
+# assignments of the other inputs under which FN depends on R. Returns dict pos|neg -> list
+# (binary order) of assignments whose function-sense is that.
+proc lb::contexts {fn r inputs when} {
+    set side [lmap p $inputs { if {$p eq $r} continue; set p }]
+    set out [dict create pos {} neg {}]
+    foreach a [vectors $side] {
+        if {$when ne ""} {
+            if {![feval $when [concat $a [list $r 0]]] || ![feval $when [concat $a [list $r 1]]]} continue
+        }
+        set f0 [feval $fn [concat $a [list $r 0]]]
+        set f1 [feval $fn [concat $a [list $r 1]]]
+        if {$f0 == $f1} continue
+        dict lappend out [expr {$f1 ? "pos" : "neg"}] $a
+    }
+    return $out
+}
+
+# The contexts this bench simulates for a group of stated sense SENSE: the LAST sensitizing
+# assignment in binary order whose function-sense is the stated one (the characterizer takes the
+# first); for non_unate the last of each sense. A stated sense the function cannot give falls back
+# to the last sensitizing assignment of any sense: the simulation then shows the real direction.
+proc lb::pick {ctx sense} {
+    set pos [dict get $ctx pos]; set neg [dict get $ctx neg]
+    switch -- $sense {
+        positive_unate { set l $pos }
+        negative_unate { set l $neg }
+        default {
+            set out {}
+            if {[llength $pos]} { lappend out [lindex $pos end] }
+            if {[llength $neg]} { lappend out [lindex $neg end] }
+            return $out
+        }
+    }
+    if {[llength $l]} { return [list [lindex $l end]] }
+    set all [lsort -command {apply {{a b} {string compare [lb::akey $a] [lb::akey $b]}}} [concat $pos $neg]]
+    if {[llength $all]} { return [list [lindex $all end]] }
+    return {}
+}
+
+# the checked points of a table: the four corners and the middle (0-based indices)
+proc lb::points {n1 n2} {
+    set m1 [expr {$n1 / 2}]; set m2 [expr {$n2 / 2}]
+    set out [list [list 0 0] [list 0 [expr {$n2 - 1}]] [list [expr {$n1 - 1}] 0] [list [expr {$n1 - 1}] [expr {$n2 - 1}]] [list $m1 $m2]]
+    return [lsort -unique $out]
+}
+
+# slew (SI) and load (SI) of point (i,j) of a 2-D table, by the template's variables
+proc lb::slewload {tb i j u} {
+    set v1 [lindex [dict get $tb vars] 0]; set v2 [lindex [dict get $tb vars] 1]
+    set x1 [lindex [dict get $tb idx1] $i]; set x2 [lindex [dict get $tb idx2] $j]
+    set s ""; set c ""
+    foreach v [list $v1 $v2] x [list $x1 $x2] {
+        switch -- $v {
+            input_net_transition - input_transition_time { set s [expr {$x * [dict get $u time]}] }
+            total_output_net_capacitance { set c [expr {$x * [dict get $u cap]}] }
+            default { return -code error "table variable '$v' is not one this bench drives" }
+        }
+    }
+    if {$s eq "" || $c eq ""} { return -code error "table of variables '$v1', '$v2': no slew or no load axis" }
+    return [list $s $c]
+}
+
+proc lb::entry {args} {
+    variable entries
+    lappend entries [dict create {*}$args]
+}
+
+# Plan every check of cell node CN of library LN: fixtures and entries. U: units; VDD (V).
+proc lb::plan {ln cn u} {
+    variable cellpins
+    set inputs {}; set outputs {}; set fn [dict create]
+    foreach p [lib::groups $cn pin] {
+        set name [lib::arg0 $p]
+        switch -- [lib::attr $p direction] {
+            input  { lappend inputs $name }
+            output { lappend outputs $name }
+            default { kuplet::die "$lib::file: pin $name: direction '[lib::attr $p direction]' is not input or output" }
+        }
+    }
+    if {![llength $inputs] || ![llength $outputs]} { kuplet::die "$lib::file: cell [lib::arg0 $cn] has no input or no output pin" }
+    foreach p [lib::groups $cn pin] {
+        set name [lib::arg0 $p]
+        if {$name ni $outputs} continue
+        set f [lib::attr $p function]
+        if {$f eq ""} { kuplet::die "$lib::file: output $name has no function" }
+        if {[catch {dict set fn $name [fcompile $f $inputs]} err]} { kuplet::die "$lib::file: pin $name: $err" }
+    }
+    set cellpins [dict create inputs $inputs outputs $outputs fn $fn]
+
+    # DC fixtures: every input vector (function and leakage)
+    foreach a [vectors $inputs] { fixture "dc [akey $a]" [dict create kind dc assign $a] }
+
+    # timing groups
+    set firstarc [dict create]    ;# input pin -> {key} of its first arc's middle point
+    set arcctx [dict create]      ;# "o r" -> contexts of the first timing group of that pair
+    set gn 0
+    foreach p [lib::groups $cn pin] {
+        set o [lib::arg0 $p]
+        if {$o ni $outputs} continue
+        foreach g [lib::groups $p timing] {
+            incr gn
+            set sense [lib::attr $g timing_sense non_unate]
+            set ttype [lib::attr $g timing_type combinational]
+            set whenstr [lib::attr $g when]
+            set when ""
+            if {$whenstr ne "" && [catch {set when [fcompile $whenstr $inputs]} err]} { kuplet::die "$lib::file: pin $o timing: when: $err" }
+            set rel [regexp -all -inline {\S+} [lib::attr $g related_pin]]
+            if {![llength $rel]} { kuplet::die "$lib::file: pin $o: a timing group without related_pin" }
+            foreach r $rel {
+                set gl "$o<-$r"
+                if {$whenstr ne ""} { append gl " when $whenstr" }
+                if {$r ni $inputs} { entry kind static ok 0 where "$gl timing" msg "related_pin $r is not an input pin"; continue }
+                if {$ttype ni {combinational combinational_rise combinational_fall}} {
+                    entry kind static ok 0 where "$gl timing" msg "timing_type $ttype is not combinational: this bench does not check it"; continue
+                }
+                if {$sense ni {positive_unate negative_unate non_unate}} {
+                    entry kind static ok 0 where "$gl timing" msg "timing_sense '$sense' is not a Liberty sense"; continue
+                }
+                set ctx [contexts [dict get $fn $o] $r $inputs $when]
+                set chosen [pick $ctx $sense]
+                if {![llength $chosen]} {
+                    entry kind static ok 0 where "$gl timing" msg "$o does not depend on $r[expr {$when ne "" ? " under when $whenstr" : ""}] (function [lib::attr $p function])"
+                    continue
+                }
+                if {![dict exists $arcctx "$o $r"]} { dict set arcctx "$o $r" $chosen }
+                set gkeys {}
+                set tabs [dict create]
+                foreach tt {cell_rise cell_fall rise_transition fall_transition} {
+                    set tn [lindex [lib::groups $g $tt] 0]
+                    if {$tn eq ""} continue
+                    if {[catch {set tb [lib::table $ln $tn "$gl $tt"]} err]} { entry kind static ok 0 where "$gl $tt" msg $err; continue }
+                    if {[llength [dict get $tb vars]] != 2} { entry kind static ok 0 where "$gl $tt" msg "not a 2-D table ([dict get $tb vars])"; continue }
+                    axes_check $tb "$gl $tt"
+                    dict set tabs $tt [dict create tb $tb pts [points [llength [dict get $tb idx1]] [llength [dict get $tb idx2]]]]
+                }
+                # rise and fall of one group swapped must show: if no checked point tells cell_rise from
+                # cell_fall (or the transitions) by 3 tolerances, the point that tells them apart best is added
+                foreach {ra fa kind} {cell_rise cell_fall delay rise_transition fall_transition transition} {
+                    if {![dict exists $tabs $ra] || ![dict exists $tabs $fa]} continue
+                    set tr [dict get $tabs $ra tb]; set tf [dict get $tabs $fa tb]
+                    if {[dict get $tr idx1] ne [dict get $tf idx1] || [dict get $tr idx2] ne [dict get $tf idx2]} continue
+                    lassign [swap_margin $tr $tf [dict get $tabs $ra pts] $kind [dict get $u time]] m
+                    set all {}
+                    for {set i 0} {$i < [llength [dict get $tr idx1]]} {incr i} {
+                        for {set j 0} {$j < [llength [dict get $tr idx2]]} {incr j} { lappend all [list $i $j] }
+                    }
+                    lassign [swap_margin $tr $tf $all $kind [dict get $u time]] mall best
+                    if {$m < 3 && $mall > $m} {
+                        foreach tt [list $ra $fa] { dict set tabs $tt pts [lsort -unique [concat [dict get $tabs $tt pts] [list $best]]] }
+                        lassign [swap_margin $tr $tf [dict get $tabs $ra pts] $kind [dict get $u time]] m
+                    }
+                    lappend ::lb::margins "$gl $ra<->$fa: [format %.1f $m] tolerances at the best checked point"
+                }
+                dict for {tt tab} $tabs {
+                    set tb [dict get $tab tb]
+                    set n1 [llength [dict get $tb idx1]]; set n2 [llength [dict get $tb idx2]]
+                    if {$n1 == $n2} {
+                        set kind [expr {[string match *transition $tt] ? "transition" : "delay"}]
+                        lassign [transpose_margin $tb [dict get $tab pts] $kind [dict get $u time]] m
+                        lappend ::lb::margins "$gl $tt transposed: [format %.1f $m] tolerances at the best checked point"
+                    }
+                    foreach pt [dict get $tab pts] {
+                        lassign $pt i j
+                        if {[catch {lassign [slewload $tb $i $j $u] s c} err]} { entry kind static ok 0 where "$gl $tt" msg $err; break }
+                        set keys {}
+                        foreach a $chosen {
+                            lappend keys [fixture "tr $r [akey $a] $o [fmt $s] [fmt $c]" \
+                                [dict create kind tran pin $r assign $a slew $s loads [list $o $c]]]
+                        }
+                        lappend gkeys {*}$keys
+                        set kind [expr {[string match *transition $tt] ? "transition" : "delay"}]
+                        entry kind $kind what $tt out $o keys $keys load $c \
+                            table [lindex [dict get $tb values] $i $j] scale [dict get $u time] \
+                            where "$gl $tt ($i,$j) s=[lindex [dict get $tb idx1] $i] c=[lindex [dict get $tb idx2] $j]" \
+                            ctx [join [lmap a $chosen {akey $a}] " | "]
+                        if {$tt eq "cell_rise" && $i == $n1 / 2 && $j == $n2 / 2 && ![dict exists $firstarc $r]} {
+                            dict set firstarc $r [list [lindex $keys 0] "$gl ($i,$j)"]
+                        }
+                    }
+                }
+                entry kind sense stated $sense keys [lsort -unique $gkeys] out $o pin $r where "$gl timing_sense" \
+                    ctx [join [lmap a $chosen {akey $a}] " | "]
+            }
+        }
+        # internal power of the output: same points, contexts by 'when', else the pair's timing contexts
+        foreach g [lib::groups $p internal_power] {
+            set rel [regexp -all -inline {\S+} [lib::attr $g related_pin]]
+            set whenstr [lib::attr $g when]
+            set when ""
+            if {$whenstr ne "" && [catch {set when [fcompile $whenstr $inputs]} err]} { kuplet::die "$lib::file: pin $o internal_power: when: $err" }
+            foreach r $rel {
+                set gl "$o<-$r"
+                if {$whenstr ne ""} { append gl " when $whenstr" }
+                if {$r ni $inputs} { entry kind static ok 0 where "$gl internal_power" msg "related_pin $r is not an input pin"; continue }
+                if {$when ne ""} {
+                    set ctx [contexts [dict get $fn $o] $r $inputs $when]
+                    set chosen [pick $ctx non_unate]
+                } elseif {[dict exists $arcctx "$o $r"]} {
+                    set chosen [dict get $arcctx "$o $r"]
+                } else {
+                    set chosen [pick [contexts [dict get $fn $o] $r $inputs ""] non_unate]
+                }
+                if {![llength $chosen]} { entry kind static ok 0 where "$gl internal_power" msg "$o does not depend on $r"; continue }
+                foreach tt {rise_power fall_power} {
+                    foreach tn [lib::groups $g $tt] {
+                        if {[catch {set tb [lib::table $ln $tn "$gl $tt"]} err]} { entry kind static ok 0 where "$gl $tt" msg $err; continue }
+                        axes_check $tb "$gl $tt"
+                        set n1 [llength [dict get $tb idx1]]; set n2 [llength [dict get $tb idx2]]
+                        foreach pt [points $n1 $n2] {
+                            lassign $pt i j
+                            if {[catch {lassign [slewload $tb $i $j $u] s c} err]} { entry kind static ok 0 where "$gl $tt" msg $err; break }
+                            set keys {}
+                            foreach a $chosen {
+                                lappend keys [fixture "tr $r [akey $a] $o [fmt $s] [fmt $c]" \
+                                    [dict create kind tran pin $r assign $a slew $s loads [list $o $c]]]
+                            }
+                            entry kind power what $tt out $o keys $keys load $c \
+                                table [lindex [dict get $tb values] $i $j] scale [dict get $u energy] \
+                                where "$gl $tt ($i,$j) s=[lindex [dict get $tb idx1] $i] c=[lindex [dict get $tb idx2] $j]" \
+                                ctx [join [lmap a $chosen {akey $a}] " | "]
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    # input pins: internal power (no output switches) at the first, middle and last slew; capacitance
+    foreach p [lib::groups $cn pin] {
+        set r [lib::arg0 $p]
+        if {$r ni $inputs} continue
+        foreach g [lib::groups $p internal_power] {
+            set whenstr [lib::attr $g when]
+            set when ""
+            if {$whenstr ne "" && [catch {set when [fcompile $whenstr $inputs]} err]} { kuplet::die "$lib::file: pin $r internal_power: when: $err" }
+            set side [lmap q $inputs { if {$q eq $r} continue; set q }]
+            set cands {}
+            foreach a [vectors $side] {
+                if {$when eq "" || ([feval $when [concat $a [list $r 0]]] && [feval $when [concat $a [list $r 1]]])} { lappend cands $a }
+            }
+            set gl "$r[expr {$whenstr ne "" ? " when $whenstr" : ""}]"
+            if {![llength $cands]} { entry kind static ok 0 where "$gl internal_power" msg "no input vector satisfies when '$whenstr'"; continue }
+            set a [lindex $cands end]
+            set loads {}
+            foreach o $outputs { lappend loads $o 1e-18 }
+            foreach tt {rise_power fall_power} {
+                foreach tn [lib::groups $g $tt] {
+                    if {[catch {set tb [lib::table $ln $tn "$gl $tt"]} err]} { entry kind static ok 0 where "$gl $tt" msg $err; continue }
+                    if {[llength [dict get $tb vars]] != 1 || [lindex [dict get $tb vars] 0] ni {input_transition_time input_net_transition}} {
+                        entry kind static ok 0 where "$gl $tt" msg "input-pin energy table of variables '[dict get $tb vars]': not checked by this bench"; continue
+                    }
+                    set n [llength [dict get $tb idx1]]
+                    foreach i [lsort -unique -integer [list 0 [expr {$n / 2}] [expr {$n - 1}]]] {
+                        set s [expr {[lindex [dict get $tb idx1] $i] * [dict get $u time]}]
+                        set key [fixture "in $r [akey $a] [fmt $s]" [dict create kind tran pin $r assign $a slew $s loads $loads]]
+                        entry kind inpower what [expr {$tt eq "rise_power" ? "in_rise" : "in_fall"}] keys [list $key] load 0 \
+                            table [lindex [dict get $tb values] 0 $i] scale [dict get $u energy] \
+                            where "$gl $tt ($i) s=[lindex [dict get $tb idx1] $i]" ctx [akey $a]
+                    }
+                }
+            }
+        }
+        # capacitance: the pin's charge over its edges / VDD, at the middle point of its first arc
+        set attrs {}
+        foreach a {capacitance rise_capacitance fall_capacitance} {
+            set v [lib::attr $p $a]
+            if {$v ne ""} { lappend attrs $a $v }
+        }
+        if {![llength $attrs]} continue
+        if {![dict exists $firstarc $r]} {
+            entry kind static ok 0 where "$r capacitance" msg "pin $r has no timing arc: its capacitance is not checked"; continue
+        }
+        lassign [dict get $firstarc $r] key arc
+        foreach {a v} $attrs {
+            if {![kuplet::isnum $v]} { entry kind static ok 0 where "$r $a" msg "'$v' is not a number"; continue }
+            entry kind cap what $a keys [list $key] table $v scale [dict get $u cap] where "$r $a (middle point of $arc)" load 0
+        }
+    }
+
+    # leakage per 'when' (mean over the vectors it holds for) and cell_leakage_power (mean of the states)
+    set lsum 0.0; set nleak 0
+    foreach g [lib::groups $cn leakage_power] {
+        set whenstr [lib::attr $g when]
+        set v [lib::attr $g value]
+        if {![kuplet::isnum $v]} { entry kind static ok 0 where "leakage_power when $whenstr" msg "value '$v' is not a number"; continue }
+        set when 1
+        if {$whenstr ne "" && [catch {set when [fcompile $whenstr $inputs]} err]} { kuplet::die "$lib::file: leakage_power: when: $err" }
+        set keys {}
+        foreach a [vectors $inputs] { if {[feval $when $a]} { lappend keys "dc [akey $a]" } }
+        if {![llength $keys]} { entry kind static ok 0 where "leakage_power when $whenstr" msg "no input vector satisfies it"; continue }
+        entry kind leakage what state keys $keys table $v scale [dict get $u leak] where "leakage_power when '$whenstr'" load 0
+        set lsum [expr {$lsum + $v}]; incr nleak
+    }
+    set cl [lib::attr $cn cell_leakage_power]
+    if {$cl ne ""} {
+        if {![kuplet::isnum $cl]} {
+            entry kind static ok 0 where cell_leakage_power msg "'$cl' is not a number"
+        } else {
+            entry kind leakage what mean keys [lmap a [vectors $inputs] {string cat "dc " [akey $a]}] table $cl \
+                scale [dict get $u leak] where "cell_leakage_power (mean over every input vector)" load 0
+            if {$nleak} {
+                set mean [expr {$lsum / $nleak}]
+                set ok [expr {abs($cl - $mean) <= 1e-3 * abs($mean) + 1e-9}]
+                entry kind static ok $ok where "cell_leakage_power" msg "[fmt $cl] vs mean of the $nleak leakage_power values [fmt $mean]"
+            }
+        }
+    }
+    # functions: one entry per output
+    foreach o $outputs {
+        entry kind function out $o keys [lmap a [vectors $inputs] {string cat "dc " [akey $a]}] where "$o function" \
+            table [lib::attr [lindex [lmap p [lib::groups $cn pin] { if {[lib::arg0 $p] eq $o} { set p } else continue }] 0] function]
+    }
+}
+
+# How far a swap would show: the largest |a - b| over the points, in tolerances of the swapped-in
+# value (tables A and B of one group, same axes); returns {margin point}
+proc lb::swap_margin {ta tb pts kind scale} {
+    variable tol
+    lassign [dict get $tol $kind] rel abs
+    set best 0.0; set bp ""
+    foreach pt $pts {
+        lassign $pt i j
+        set a [expr {[lindex [dict get $ta values] $i $j] * $scale}]
+        set b [expr {[lindex [dict get $tb values] $i $j] * $scale}]
+        set m [expr {abs($a - $b) / ($rel * max(abs($a), abs($b)) + $abs)}]
+        if {$m > $best} { set best $m; set bp $pt }
+    }
+    return [list $best $bp]
+}
+proc lb::transpose_margin {tb pts kind scale} {
+    variable tol
+    lassign [dict get $tol $kind] rel abs
+    set best 0.0; set bp ""
+    foreach pt $pts {
+        lassign $pt i j
+        set a [expr {[lindex [dict get $tb values] $i $j] * $scale}]
+        set b [expr {[lindex [dict get $tb values] $j $i] * $scale}]
+        set m [expr {abs($a - $b) / ($rel * max(abs($a), abs($b)) + $abs)}]
+        if {$m > $best} { set best $m; set bp $pt }
+    }
+    return [list $best $bp]
+}
+
+# A table's axes must be its template's (every Kuplet table is written on its template's axes): a
+# table whose index_1 and index_2 were exchanged is named here before any simulation.
+proc lb::axes_check {tb where} {
+    foreach k {1 2} {
+        set mine [dict get $tb idx$k]; set tmpl [dict get $tb tidx$k]
+        if {![llength $tmpl]} continue
+        set same [expr {[llength $mine] == [llength $tmpl]}]
+        if {$same} { foreach a $mine b $tmpl { if {abs($a - $b) > 1e-9 * max(abs($a), abs($b), 1e-30)} { set same 0 } } }
+        if {!$same} {
+            set other [expr {3 - $k}]
+            set swapped [expr {[llength [dict get $tb tidx$other]] && [lsort -real $mine] eq [lsort -real [dict get $tb tidx$other]]}]
+            entry kind static ok 0 where "$where index_$k" \
+                msg "index_$k ([join $mine {, }]) is not template [dict get $tb tmpl]'s ([join $tmpl {, }])[expr {$swapped ? ": it is the template's index_$other (index_1 and index_2 swapped)" : ""}]"
+        }
+        set sorted [lsort -real -increasing $mine]
+        if {$sorted ne $mine || [lindex $mine 0] < 0} {
+            entry kind static ok 0 where "$where index_$k" msg "index_$k ([join $mine {, }]) is not increasing and non-negative"
+        }
+    }
+}
+
+# ---- the deck: every fixture in one netlist, one ngspice session ---------------------------------
+# Ports of the extracted subcircuit, in order
+proc lb::subckt_ports {rc name} {
+    if {![file readable $rc]} { kuplet::die "[kuplet::rel $rc]: extraction not found (make pex)" }
+    set txt [regsub -all {\n\+} [kuplet::slurp $rc] " "]
+    foreach line [split $txt \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> n ports] && $n eq $name} {
+            return [lmap x [regexp -all -inline {\S+} $ports] { if {[string match *=* $x]} continue; set x }]
+        }
+    }
+    kuplet::die "[kuplet::rel $rc]: no .subckt $name"
+}
+
+proc lb::num {x} { return [format %.6e $x] }
+
+# Timing of the transient: every toggled input rises at T1 and falls at T2 (all fixtures aligned);
+# each edge has H seconds to settle: the slowest ramp, 3 ns, and 300 ns per pF of the largest load
+# (about 8 time constants of the weakest output stage seen at ss, 26 ns/pF).
+proc lb::timing {} {
+    variable fixtures
+    set rmax 0.0; set cmax 0.0
+    dict for {k f} $fixtures {
+        if {[dict get $f kind] ne "tran"} continue
+        set rmax [expr {max($rmax, [dict get $f slew] / 0.6)}]
+        foreach {o c} [dict get $f loads] { set cmax [expr {max($cmax, $c)}] }
+    }
+    set t1 0.2e-9
+    set h [expr {$rmax + 3e-9 + 3e5 * $cmax}]
+    return [dict create t1 $t1 t2 [expr {$t1 + $h}] tstop [expr {$t1 + 2 * $h}] h $h]
+}
+
+# pg pins: name -> 1 (a supply at VDD, its current measured) or 0 (at ground)
+proc lb::pgpins {cn} {
+    set out [dict create]
+    foreach g [lib::groups $cn pg_pin] {
+        set t [lib::attr $g pg_type]
+        switch -- $t {
+            primary_power - backup_power - nwell - deepnwell { dict set out [lib::arg0 $g] 1 }
+            primary_ground - backup_ground - pwell - deeppwell { dict set out [lib::arg0 $g] 0 }
+            default { kuplet::die "$lib::file: pg_pin [lib::arg0 $g]: pg_type '$t' is not one this bench drives" }
+        }
+    }
+    if {![llength [dict keys $out]]} { kuplet::die "$lib::file: cell [lib::arg0 $cn] has no pg_pin" }
+    return $out
+}
+
+# the netlist line of one fixture's cell, plus its sources and loads
+proc lb::fixture_lines {k f ports sub pg vdd tm} {
+    variable cellpins
+    set inputs [dict get $cellpins inputs]; set outputs [dict get $cellpins outputs]
+    set L {}
+    lappend L "* fixture $k: [dict get $f label]"
+    dict for {g isvdd} $pg { if {$isvdd} { lappend L "VP${k}_$g f${k}_$g 0 $vdd" } }
+    set assign [dict get $f assign]
+    if {[dict get $f kind] eq "tran"} {
+        set r [dict get $f pin]
+        set ramp [expr {[dict get $f slew] / 0.6}]
+        set t1 [dict get $tm t1]; set t2 [dict get $tm t2]
+        lappend L "VI$k f${k}_$r 0 PWL(0 0 [num $t1] 0 [num [expr {$t1 + $ramp}]] $vdd [num $t2] $vdd [num [expr {$t2 + $ramp}]] 0)"
+    }
+    set nodes {}
+    foreach p $ports {
+        if {[dict exists $pg $p]} {
+            lappend nodes [expr {[dict get $pg $p] ? "f${k}_$p" : "0"}]
+        } elseif {$p in $outputs} {
+            lappend nodes f${k}_$p
+        } elseif {$p in $inputs} {
+            if {[dict get $f kind] eq "tran" && $p eq [dict get $f pin]} {
+                lappend nodes f${k}_$p
+            } else {
+                lappend nodes [expr {[dict get $assign $p] ? "lb_hi" : "0"}]
+            }
+        } else {
+            kuplet::die "port $p of the extracted $sub is not a pin or pg_pin of the Liberty cell"
+        }
+    }
+    lappend L "X$k [join $nodes] $sub"
+    if {[dict get $f kind] eq "tran"} {
+        foreach {o c} [dict get $f loads] { lappend L "C${k}_$o f${k}_$o 0 [num $c]" }
+    }
+    return $L
+}
+
+proc lb::write_deck {dir corner cspec rc sub ports pg} {
+    variable fixtures; variable forder; variable cellpins
+    set vdd [dict get $cspec vdd]
+    set tm [timing]
+    set L [list "* libbench deck: $sub at corner $corner (tests/libbench.tcl; shares nothing with tcl/charz.tcl)" \
+        ".lib \"[kuplet::kit libs.tech/combined/sky130.lib.spice]\" [dict get $cspec model_section]" \
+        ".include \"$rc\"" ".temp [dict get $cspec temp]" "Vhi lb_hi 0 $vdd"]
+    set dcw {}; set trw {}
+    foreach key $forder {
+        set f [dict get $fixtures $key]
+        set k [dict get $f id]
+        dict set f label $key
+        lappend L {*}[fixture_lines $k $f $ports $sub $pg $vdd $tm]
+        set sup [join [lmap {g isvdd} $pg { if {!$isvdd} continue; string cat "i(vp${k}_$g)" }] +]
+        set outs [lmap o [dict get $cellpins outputs] {string cat "v(f${k}_$o)"}]
+        if {[dict get $f kind] eq "dc"} {
+            lappend dcw "let s$k = $sup" "wrdata dc$k.txt s$k [join $outs]"
+        } else {
+            lappend trw "let s$k = $sup" "wrdata tr$k.txt s$k i(vi$k) [join $outs]"
+        }
+    }
+    set tmax [expr {[dict get $tm tstop] / 200.0}]
+    lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option klu" \
+        "* DC: truth table and leakage at gmin 1e-15 S" "option gmin=1e-15" "op" {*}$dcw \
+        "* transient: LTE step control made effective on fF nodes (chgtol), tight reltol" \
+        "option gmin=1e-12 reltol=1e-4 chgtol=1e-18 trtol=1" \
+        "tran 1p [num [dict get $tm tstop]] 0 [num $tmax]" {*}$trw "quit" ".endc" ".end"
+    kuplet::write_atomic [file join $dir deck.cir] [join $L \n]\n
+    kuplet::write_atomic [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    return $tm
+}
+
+proc lb::run_ngspice {dir files} {
+    if {[auto_execok ngspice] eq ""} { kuplet::die "ngspice is not on PATH" }
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b deck.cir >& ngspice.log} err]
+    cd $here
+    set log [kuplet::slurp [file join $dir ngspice.log]]
+    foreach fn $files {
+        set fn [file join $dir $fn]
+        if {![file exists $fn] || [file size $fn] == 0} {
+            set why [lsearch -inline -regexp [split $log \n] {(?i)error|too small|singular|abort}]
+            kuplet::die "ngspice wrote no [file tail $fn] ([kuplet::rel $dir]/ngspice.log: [string trim $why])"
+        }
+    }
+}
+
+# ---- measurement (Tcl only) ----------------------------------------------------------------------
+# wrdata file with one scale column: returns list of columns (scale first)
+proc lb::readcols {fn} {
+    set fh [open $fn]
+    gets $fh
+    set data [read $fh]
+    close $fh
+    set cols {}
+    set first 1
+    foreach line [split $data \n] {
+        if {[string trim $line] eq ""} continue
+        if {$first} { set n [llength $line]; for {set i 0} {$i < $n} {incr i} { lappend cols {} }; set first 0 }
+        set i 0
+        foreach x $line { lset cols $i end+1 $x; incr i }
+    }
+    return $cols
+}
+
+# index of the last time point <= x (0 if none)
+proc lb::bsearch {t x} {
+    set lo 0; set hi [expr {[llength $t] - 1}]
+    if {[lindex $t $hi] <= $x} { return $hi }
+    while {$hi - $lo > 1} {
+        set m [expr {($lo + $hi) / 2}]
+        if {[lindex $t $m] <= $x} { set lo $m } else { set hi $m }
+    }
+    return $lo
+}
+
+# value at time x, linear between points
+proc lb::at {t v x} {
+    set i [bsearch $t $x]
+    if {$i >= [llength $t] - 1} { return [lindex $v end] }
+    set ta [lindex $t $i]; set tb [lindex $t [expr {$i + 1}]]
+    set va [lindex $v $i]; set vb [lindex $v [expr {$i + 1}]]
+    if {$tb == $ta} { return $vb }
+    return [expr {$va + ($vb - $va) * ($x - $ta) / ($tb - $ta)}]
+}
+
+# Lagrange cubic through 4 points at x
+proc lb::cubic {ts vs x} {
+    set p 0.0
+    for {set j 0} {$j < 4} {incr j} {
+        set l 1.0
+        set tj [lindex $ts $j]
+        for {set m 0} {$m < 4} {incr m} {
+            if {$m != $j} { set tm [lindex $ts $m]; set l [expr {$l * ($x - $tm) / ($tj - $tm)}] }
+        }
+        set p [expr {$p + $l * [lindex $vs $j]}]
+    }
+    return $p
+}
+
+# Last crossing of level TH in direction DIR (+1 up, -1 down) within [T0, T1]: the bracketing pair
+# of points, then a cubic through the four nearest points solved by bisection inside the bracket.
+proc lb::cross {t v th dir t0 t1} {
+    set n [llength $t]
+    set i [expr {max([bsearch $t $t0], 0)}]
+    set found -1
+    for {} {$i < $n - 1} {incr i} {
+        set ta [lindex $t $i]
+        if {$ta > $t1} break
+        set va [lindex $v $i]; set vb [lindex $v [expr {$i + 1}]]
+        if {($dir > 0 && $va < $th && $vb >= $th) || ($dir < 0 && $va > $th && $vb <= $th)} { set found $i }
+    }
+    if {$found < 0} { return "" }
+    set i $found
+    set a [lindex $t $i]; set b [lindex $t [expr {$i + 1}]]
+    set lo [expr {min(max($i - 1, 0), $n - 4)}]
+    set ts [lrange $t $lo [expr {$lo + 3}]]; set vs [lrange $v $lo [expr {$lo + 3}]]
+    set fa [expr {[lindex $v $i] - $th}]
+    # the cubic must keep the bracket's signs, else use the straight line
+    if {$n < 4 || ([cubic $ts $vs $a] - $th) * $fa < 0 || ([cubic $ts $vs $b] - $th) * $fa > 0} {
+        set va [lindex $v $i]; set vb [lindex $v [expr {$i + 1}]]
+        return [expr {$a + ($th - $va) * ($b - $a) / ($vb - $va)}]
+    }
+    for {set it 0} {$it < 50} {incr it} {
+        set m [expr {0.5 * ($a + $b)}]
+        set fm [expr {[cubic $ts $vs $m] - $th}]
+        if {($fm < 0) == ($fa < 0)} { set a $m; set fa $fm } else { set b $m }
+    }
+    return [expr {0.5 * ($a + $b)}]
+}
+
+# integral of v over [T0, T1] by trapezoids over the simulator's points (ends interpolated)
+proc lb::integ {t v t0 t1} {
+    set n [llength $t]
+    set i [bsearch $t $t0]
+    set s 0.0
+    set pa $t0; set qa [at $t $v $t0]
+    for {incr i} {$i < $n} {incr i} {
+        set tb [lindex $t $i]
+        if {$tb <= $t0} continue
+        if {$tb >= $t1} break
+        set vb [lindex $v $i]
+        set s [expr {$s + 0.5 * ($qa + $vb) * ($tb - $pa)}]
+        set pa $tb; set qa $vb
+    }
+    set qb [at $t $v $t1]
+    set s [expr {$s + 0.5 * ($qa + $qb) * ($t1 - $pa)}]
+    return $s
+}
+
+# Measure one transient fixture: for each edge (1: input rises at T1, 2: input falls at T2),
+# per output its direction (+1/-1/0 from the levels at the edge start and at the window end),
+# 50 % delay and 20-80 % transition when it switches, whether it settled; the supply energy
+# VDD x charge over the window (plus, for a loaded output still short of VDD at the window's end,
+# the charge its load still has to draw: C x (VDD - v)); the number of switching outputs; the
+# charge into the toggled pin.
+proc lb::measure_tran {dir f tm vdd outs} {
+    set cols [readcols [file join $dir tr[dict get $f id].txt]]
+    set t [lindex $cols 0]; set sup [lindex $cols 1]; set iin [lindex $cols 2]
+    set ramp [expr {[dict get $f slew] / 0.6}]
+    set res [dict create]
+    foreach e {1 2} w0 [list [dict get $tm t1] [dict get $tm t2]] w1 [list [dict get $tm t2] [dict get $tm tstop]] {
+        set tin [expr {$w0 + 0.5 * $ramp}]
+        set nsw 0
+        set energy [expr {-$vdd * [integ $t $sup $w0 $w1]}]
+        set o_res [dict create]
+        foreach o $outs oc [lrange $cols 3 end] {
+            set v0 [at $t $oc $w0]; set v1 [at $t $oc $w1]
+            set d 0
+            if {$v0 < 0.5 * $vdd && $v1 > 0.5 * $vdd} { set d 1 } elseif {$v0 > 0.5 * $vdd && $v1 < 0.5 * $vdd} { set d -1 }
+            set r [dict create dir $d v0 $v0 v1 $v1]
+            if {$d != 0} {
+                incr nsw
+                set t50 [cross $t $oc [expr {0.5 * $vdd}] $d $w0 $w1]
+                set t20 [cross $t $oc [expr {0.2 * $vdd}] $d $w0 $w1]
+                set t80 [cross $t $oc [expr {0.8 * $vdd}] $d $w0 $w1]
+                dict set r delay [expr {$t50 - $tin}]
+                dict set r trans [expr {$d > 0 ? $t80 - $t20 : $t20 - $t80}]
+                set rail [expr {$d > 0 ? $vdd : 0.0}]
+                dict set r settled [expr {abs($v1 - $rail) <= 0.01 * $vdd}]
+                if {$d > 0 && [dict exists [dict get $f loads] $o]} {
+                    set energy [expr {$energy + $vdd * [dict get [dict get $f loads] $o] * ($vdd - $v1)}]
+                }
+            }
+            dict set o_res $o $r
+        }
+        set qin [expr {-[integ $t $iin $w0 $w1]}]
+        # input-pin energy: the window the Liberty header states (3 ns + the ramp); a node that creeps
+        # up through a Vt drop keeps drawing charge after it, so the full window is kept for the report
+        set e3 [expr {-$vdd * [integ $t $sup $w0 [expr {min($w0 + $ramp + 3e-9, $w1)}]]}]
+        dict set res $e [dict create outs $o_res energy $energy energy3 $e3 nsw $nsw qin $qin]
+    }
+    return $res
+}
+
+proc lb::measure_dc {dir f vdd} {
+    variable cellpins
+    set cols [readcols [file join $dir dc[dict get $f id].txt]]
+    set vals [lmap c [lrange $cols 1 end] { lindex $c end }]
+    set out [dict create leak [expr {-$vdd * [lindex $vals 0]}]]
+    foreach o [dict get $cellpins outputs] v [lrange $vals 1 end] { dict set out v $o $v }
+    return $out
+}
+
+# ---- evaluation ----------------------------------------------------------------------------------
+# Fills sim, ok, dev, note of every entry from the measurements M (key -> result).
+proc lb::evaluate {M vdd} {
+    variable entries; variable tol; variable fixtures; variable cellpins
+    set out {}
+    foreach en $entries {
+        set kind [dict get $en kind]
+        dict set en note ""
+        switch -- $kind {
+            static { lappend out $en; continue }
+            delay - transition - power {
+                set what [dict get $en what]; set o [dict get $en out]
+                set want [expr {[string match *rise* $what] ? 1 : -1}]
+                set vals {}
+                foreach key [dict get $en keys] {
+                    set m [dict get $M $key]
+                    set got ""
+                    foreach e {1 2} {
+                        set r [dict get $m $e outs $o]
+                        if {[dict get $r dir] != $want} continue
+                        if {$kind eq "delay"} { set got [dict get $r delay]
+                        } elseif {$kind eq "transition"} { set got [dict get $r trans]
+                        } else {
+                            set en_e [dict get $m $e energy]
+                            if {$want > 0} { set en_e [expr {$en_e - [dict get $en load] * $vdd * $vdd}] }
+                            set got [expr {$en_e / [dict get $m $e nsw]}]
+                        }
+                        if {![dict get $r settled]} { dict set en note "output not settled within the window" }
+                    }
+                    if {$got eq ""} {
+                        dict set en ok 0
+                        dict set en note "$o never [expr {$want > 0 ? "rises" : "falls"}] when [dict get $fixtures $key pin] toggles ([lindex $key 2])"
+                        break
+                    }
+                    lappend vals $got
+                }
+                if {[dict exists $en ok]} { lappend out $en; continue }
+                # delays and transitions: the worst context; energies: the mean of the contexts
+                if {$kind eq "power"} {
+                    set sim [expr {[tcl::mathop::+ {*}$vals] / [llength $vals]}]
+                } else {
+                    set sim [tcl::mathfunc::max {*}$vals]
+                }
+                set en [judge $en $sim]
+            }
+            inpower {
+                set key [lindex [dict get $en keys] 0]
+                set e [expr {[dict get $en what] eq "in_rise" ? 1 : 2}]
+                set m [dict get $M $key $e]
+                if {[dict get $m nsw] > 0} {
+                    dict set en ok 0
+                    dict set en note "an output switches when [dict get $fixtures $key pin] toggles under [lindex $key 2]: not an input-pin energy"
+                    lappend out $en; continue
+                }
+                set en [judge $en [dict get $m energy3]]
+                dict set en note "over the whole [format %.1f [expr {([dict get $::lb::tm h]) * 1e9}]] ns window: [show inpower [dict get $m energy]]"
+            }
+            cap {
+                set key [lindex [dict get $en keys] 0]
+                set cr [expr {[dict get $M $key 1 qin] / $vdd}]
+                set cf [expr {-[dict get $M $key 2 qin] / $vdd}]
+                set sim [switch -- [dict get $en what] {
+                    rise_capacitance { set cr } fall_capacitance { set cf } default { expr {0.5 * ($cr + $cf)} } }]
+                set en [judge $en $sim]
+            }
+            leakage {
+                set vals [lmap key [dict get $en keys] { dict get $M $key leak }]
+                set en [judge $en [expr {[tcl::mathop::+ {*}$vals] / [llength $vals]}]]
+            }
+            sense {
+                set seen {}
+                set how {}
+                foreach key [dict get $en keys] {
+                    set d [dict get $M $key 1 outs [dict get $en out] dir]
+                    set s [expr {$d > 0 ? "positive" : ($d < 0 ? "negative" : "none")}]
+                    if {$s ni $seen} { lappend seen $s; lappend how "[dict get $en pin] rise -> [dict get $en out] [expr {$d > 0 ? "rise" : ($d < 0 ? "fall" : "stays")}] under [lindex $key 2]" }
+                }
+                set seen [lsort $seen]
+                set stated [dict get $en stated]
+                set want [dict get {positive_unate positive negative_unate negative non_unate {negative positive}} $stated]
+                dict set en ok [expr {$seen eq $want}]
+                dict set en sim [join $seen +]
+                dict set en note [join $how "; "]
+            }
+            function {
+                set o [dict get $en out]
+                set fn [dict get $cellpins fn $o]
+                set bad {}
+                foreach key [dict get $en keys] {
+                    set a [dict get $fixtures $key assign]
+                    set v [dict get $M $key v $o]
+                    set lvl [expr {$v > 0.9 * $vdd ? 1 : ($v < 0.1 * $vdd ? 0 : "X")}]
+                    set f [feval $fn $a]
+                    if {$lvl ne $f} { lappend bad "[akey $a]: $o=$lvl ([format %.3f $v] V), function says $f" }
+                }
+                dict set en ok [expr {![llength $bad]}]
+                dict set en sim "[expr {[llength [dict get $en keys]] - [llength $bad]}]/[llength [dict get $en keys]] vectors"
+                dict set en note [join $bad "; "]
+            }
+        }
+        lappend out $en
+    }
+    set entries $out
+}
+
+# deviation and verdict of one numeric entry (SI): |sim - table| <= rel |table| + abs
+proc lb::judge {en sim} {
+    variable tol
+    lassign [dict get $tol [dict get $en kind]] rel abs
+    set tab [expr {[dict get $en table] * [dict get $en scale]}]
+    set dev [expr {$sim - $tab}]
+    set lim [expr {$rel * abs($tab) + $abs}]
+    dict set en sim $sim
+    dict set en dev $dev
+    dict set en lim $lim
+    dict set en rel [expr {$tab != 0 ? $dev / abs($tab) : ($dev == 0 ? 0.0 : Inf)}]
+    dict set en ok [expr {abs($dev) <= $lim}]
+    return $en
+}
+
+# ---- the ss/tt twin check (static): every delay and transition of FILE slower than TWIN's --------
+proc lb::twin_check {ln cn twinpath u} {
+    set mine_file $lib::file; set mine_text $lib::text
+    set tl [lib::parse_file $twinpath]
+    set twin_file $lib::file
+    set lib::file $mine_file; set lib::text $mine_text
+    set name [lib::arg0 $cn]
+    set tc ""
+    foreach c [lib::groups $tl cell] { if {[lib::arg0 $c] eq $name} { set tc $c } }
+    if {$tc eq ""} { entry kind twin ok 0 where "twin $twin_file" msg "has no cell $name"; return }
+    foreach p [lib::groups $cn pin] {
+        set o [lib::arg0 $p]
+        set tp ""
+        foreach q [lib::groups $tc pin] { if {[lib::arg0 $q] eq $o} { set tp $q } }
+        if {$tp eq ""} { foreach g [lib::groups $p timing] { entry kind twin ok 0 where "$o twin" msg "twin has no pin $o" }; continue }
+        set seen [dict create]
+        foreach g [lib::groups $p timing] {
+            set key [list [lib::attr $g related_pin] [lib::attr $g when] [lib::attr $g timing_type combinational]]
+            dict incr seen $key
+            set nth [dict get $seen $key]
+            set tg ""; set k 0
+            foreach h [lib::groups $tp timing] {
+                if {[list [lib::attr $h related_pin] [lib::attr $h when] [lib::attr $h timing_type combinational]] eq $key && [incr k] == $nth} { set tg $h }
+            }
+            set gl "$o<-[lib::attr $g related_pin][expr {[lib::attr $g when] ne "" ? " when [lib::attr $g when]" : ""}]"
+            if {$tg eq ""} { entry kind twin ok 0 where "$gl twin" msg "no twin timing group in $twin_file"; continue }
+            foreach tt {cell_rise cell_fall rise_transition fall_transition} {
+                set a [lindex [lib::groups $g $tt] 0]; set b [lindex [lib::groups $tg $tt] 0]
+                if {$a eq "" && $b eq ""} continue
+                if {$a eq "" || $b eq ""} { entry kind twin ok 0 where "$gl $tt twin" msg "present in only one of the two files"; continue }
+                if {[catch {set ta [lib::table $ln $a "$gl $tt"]; set tb [lib::table $tl $b "$gl $tt (twin)"]} err]} {
+                    entry kind twin ok 0 where "$gl $tt twin" msg $err; continue
+                }
+                if {[dict get $ta idx1] ne [dict get $tb idx1] || [dict get $ta idx2] ne [dict get $tb idx2]} {
+                    entry kind twin ok 0 where "$gl $tt twin" msg "axes differ from the twin's: no value to compare at the same index"; continue
+                }
+                set worst Inf; set wpt ""; set nbad 0; set n 0
+                set i 0
+                foreach ra [dict get $ta values] rb [dict get $tb values] {
+                    set j 0
+                    foreach x $ra y $rb {
+                        incr n
+                        set q [expr {$y > 0 ? $x / $y : Inf}]
+                        if {$q < $worst} { set worst $q; set wpt "($i,$j) [fmt $x] vs twin [fmt $y]" }
+                        if {!($x > $y)} { incr nbad }
+                        incr j
+                    }
+                    incr i
+                }
+                entry kind twin ok [expr {$nbad == 0}] where "$gl $tt vs twin" \
+                    msg "$n values, [expr {$nbad ? "$nbad NOT slower than the twin's" : "all slower"}]; smallest ratio [format %.3f $worst] at $wpt" \
+                    ratio $worst
+            }
+        }
+    }
+}
+
+# ---- report --------------------------------------------------------------------------------------
+proc lb::show {kind x} {
+    switch -- $kind {
+        delay - transition { return [format "%.2f ps" [expr {$x * 1e12}]] }
+        power - inpower    { return [format "%.3f fJ" [expr {$x * 1e15}]] }
+        cap                { return [format "%.4f fF" [expr {$x * 1e15}]] }
+        leakage            { return [format "%.4f pW" [expr {$x * 1e12}]] }
+    }
+    return $x
+}
+
+proc lb::toltext {} {
+    variable tol; variable kinds
+    return [join [lmap k $kinds { lassign [dict get $tol $k] r a; string cat "$k [format %g [expr {$r * 100}]]% + [show $k $a]" }] ", "]
+}
+
+# worst entry per kind (by |dev| / limit) and the failures
+proc lb::summary {} {
+    variable entries; variable kinds
+    set worst [dict create]; set fails {}
+    foreach en $entries {
+        if {![dict get $en ok]} { lappend fails $en }
+        set k [dict get $en kind]
+        if {$k ni $kinds || ![dict exists $en lim]} continue
+        set u [expr {abs([dict get $en dev]) / max([dict get $en lim], 1e-300)}]
+        if {![dict exists $worst $k] || $u > [dict get $worst $k u]} { dict set worst $k [dict merge $en [dict create u $u]] }
+    }
+    return [list $worst $fails]
+}
+
+proc lb::entry_line {en} {
+    set k [dict get $en kind]
+    set st [expr {[dict get $en ok] ? "ok  " : "FAIL"}]
+    if {$k in {static twin}} { return "$st [format %-10s $k] [dict get $en where]: [dict get $en msg]" }
+    if {$k in {sense function}} {
+        set t [expr {$k eq "sense" ? [dict get $en stated] : [dict get $en table]}]
+        return "$st [format %-10s $k] [dict get $en where]: Liberty $t, simulated [expr {[dict exists $en sim] ? [dict get $en sim] : "-"}] ([dict get $en note])"
+    }
+    set tab [expr {[dict get $en table] * [dict get $en scale]}]
+    set line "$st [format %-10s $k] [format %-52s [dict get $en where]] table [format %12s [show $k $tab]]"
+    if {[dict exists $en sim]} {
+        append line "  sim [format %12s [show $k [dict get $en sim]]]  dev [format %10s [show $k [dict get $en dev]]] [format %+8.3f%% [expr {[dict get $en rel] * 100}]]  limit [show $k [dict get $en lim]]"
+    }
+    if {[dict exists $en ctx] && [dict get $en ctx] ne ""} { append line "  \[[dict get $en ctx]\]" }
+    if {[dict get $en note] ne ""} { append line "  ([dict get $en note])" }
+    return $line
+}
+
+proc lb::worst_text {worst} {
+    variable kinds
+    set parts {}
+    foreach k $kinds {
+        if {![dict exists $worst $k]} continue
+        set w [dict get $worst $k]
+        if {$k eq "inpower"} {
+            lappend parts "$k [show $k [dict get $w dev]]"
+        } else {
+            lappend parts "$k [format %+.2f%% [expr {[dict get $w rel] * 100}]]"
+        }
+    }
+    return [join $parts ", "]
+}
+
+# ---- check ---------------------------------------------------------------------------------------
+proc lb::cellname {arg} {
+    set c [regsub {^kuplet__} $arg ""]
+    kuplet::cell_dir $c
+    return $c
+}
+
+proc lb::check {argv} {
+    variable entries; variable fixtures; variable forder; variable margins
+    set t0 [clock milliseconds]
+    lassign [options $argv 3 {twin plant tag} {keep}] pos opts
+    lassign $pos corner libpath cellarg
+    set corners [kuplet::spec corners]
+    if {![dict exists $corners $corner]} { kuplet::die "no corner '$corner' in spec.tcl (corners are: [join [dict keys $corners] {, }])" }
+    set cspec [dict get $corners $corner]
+    set vdd [dict get $cspec vdd]
+    set cell [cellname $cellarg]
+    set sub kuplet__$cell
+    set libpath [file normalize $libpath]
+    if {![file readable $libpath]} { kuplet::die "[kuplet::rel $libpath]: Liberty file not found" }
+    set twin [expr {[dict exists $opts twin] ? [file normalize [dict get $opts twin]] : ""}]
+    if {$twin ne "" && ![file readable $twin]} { kuplet::die "[kuplet::rel $twin]: twin Liberty file not found" }
+    set tag [expr {[dict exists $opts tag] ? [dict get $opts tag] : ""}]
+    if {[dict exists $opts plant]} {
+        set kind [dict get $opts plant]
+        set out [file join [kuplet::build_root] libbench plant ${cell}_${corner}_$kind.lib]
+        plant $kind $libpath $out [dict create from $twin cell $sub]
+        set libpath $out
+        if {$tag eq ""} { set tag plant_$kind }
+    }
+    if {$tag eq "" && [file dirname $libpath] ne [file normalize [file join [kuplet::views_root] lib]]} {
+        set tag [file rootname [file tail $libpath]]
+    }
+    if {![regexp {^[A-Za-z0-9_.-]*$} $tag]} { kuplet::die "--tag '$tag': letters, digits, _ . - only" }
+    set name ${cell}_$corner[expr {$tag ne "" ? "_$tag" : ""}]
+    set rpt [file join [kuplet::build_root] libbench $name.rpt]
+
+    set ln [lib::parse_file $libpath]
+    set cn ""
+    foreach c [lib::groups $ln cell] { if {[lib::arg0 $c] eq $sub} { set cn $c } }
+    if {$cn eq ""} { kuplet::die "$lib::file has no cell $sub" }
+    set u [units $ln]
+    # the file must be the corner it is checked at
+    foreach {a want} [list nom_voltage $vdd nom_temperature [dict get $cspec temp]] {
+        set v [lib::attr $ln $a]
+        entry kind static ok [expr {[kuplet::isnum $v] && abs($v - $want) < 1e-6}] where "library $a" msg "'$v', corner $corner is $want"
+    }
+    plan $ln $cn $u
+    if {$twin ne ""} { twin_check $ln $cn $twin $u }
+    set pg [pgpins $cn]
+    set rc [file join [kuplet::build_root] $cell ${sub}_rc.spice]
+    set ports [subckt_ports $rc $sub]
+    foreach p [concat [dict get $::lb::cellpins inputs] [dict get $::lb::cellpins outputs] [dict keys $pg]] {
+        if {$p ni $ports} { kuplet::die "pin $p of $lib::file is not a port of [kuplet::rel $rc]" }
+    }
+
+    set dir [file join [kuplet::build_root] libbench scratch $name.[pid]]
+    file delete -force $dir
+    file mkdir $dir
+    set ntr 0; set ndc 0
+    dict for {k f} $fixtures { if {[dict get $f kind] eq "tran"} { incr ntr } else { incr ndc } }
+    set tm [write_deck $dir $corner $cspec $rc $sub $ports $pg]
+    set ::lb::tm $tm
+    kuplet::log "libbench $cell/$corner: [llength $entries] entries, $ntr transient + $ndc DC fixtures in one ngspice session (tran to [format %.1f [expr {[dict get $tm tstop] * 1e9}]] ns), [kuplet::rel $dir]"
+    set ts [clock milliseconds]
+    run_ngspice $dir [lmap key $forder { set f [dict get $fixtures $key]; string cat [expr {[dict get $f kind] eq "dc" ? "dc" : "tr"}] [dict get $f id] .txt }]
+    set tsim [expr {([clock milliseconds] - $ts) / 1000.0}]
+    kuplet::log "libbench $cell/$corner: ngspice done in ${tsim}s; measuring"
+    set M [dict create]
+    foreach key $forder {
+        set f [dict get $fixtures $key]
+        if {[dict get $f kind] eq "tran"} {
+            dict set M $key [measure_tran $dir $f $tm $vdd [dict get $::lb::cellpins outputs]]
+        } else {
+            dict set M $key [measure_dc $dir $f $vdd]
+        }
+    }
+    if {![dict exists $opts keep]} { foreach f [glob -nocomplain -directory $dir tr*.txt] { file delete $f } }
+    evaluate $M $vdd
+
+    lassign [summary] worst fails
+    set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    set verdict [expr {[llength $fails] ? "FAIL" : "PASS"}]
+    # counts of the judged kinds
+    set cnt [dict create]
+    foreach en $entries { dict incr cnt [dict get $en kind] }
+    set nsense [llength [lsearch -all -inline -index 0 [lmap en $entries { list [dict get $en kind] [dict get $en ok] }] sense]]
+    set R {}
+    lappend R "libbench report: $sub at corner $corner ([dict get $cspec model_section], [dict get $cspec temp] C, $vdd V)" \
+        "Liberty: [kuplet::rel $libpath][expr {$twin ne "" ? "   twin: [kuplet::rel $twin]" : ""}]" \
+        "Extraction: [kuplet::rel $rc]" \
+        "Verdict: $verdict, [llength $fails] of [llength $entries] entries failed; ${secs}s wall (ngspice ${tsim}s, one session: $ntr transient + $ndc DC fixtures, tran to [format %.2f [expr {[dict get $tm tstop] * 1e9}]] ns)" \
+        "Written by tests/libbench.tcl, which shares no code with tcl/charz.tcl: own deck (PWL inputs, one fixture per context), own measurement (wrdata + Tcl)." \
+        "" "Method" \
+        "  input: linear 0-100 % ramp of s/0.6 (s = table slew, 20-80 %); rises at [format %.2f [expr {[dict get $tm t1] * 1e9}]] ns, falls at [format %.2f [expr {[dict get $tm t2] * 1e9}]] ns; each edge window [format %.2f [expr {[dict get $tm h] * 1e9}]] ns" \
+        "  delay 50 % in -> 50 % out; transition 20-80 %; crossings: last crossing in the window, cubic through the 4 nearest points" \
+        "  energy: VDD x (supply charge of every power pg_pin) over the window (trapezoids), + C x VDD x (VDD - v) for a loaded output short of VDD at the end;" \
+        "    output rise: minus C x VDD^2; divided by the number of outputs that switch on the edge; input-pin energy: every output at 1e-18 F, no output may switch" \
+        "  input-pin energy over the window the Liberty header states, 3 ns + the ramp (the whole window's value is noted)" \
+        "  capacitance: charge into the pin over each edge / VDD at the middle point of the pin's first arc; leakage: op at gmin 1e-15 S, -VDD x supply current" \
+        "  side inputs: the LAST sensitizing assignment (binary order, inputs in Liberty order) of the group's stated sense; non_unate: the last of each sense" \
+        "  several contexts: delays/transitions take the worst, energies the mean" \
+        "  timing_sense: direction of the output on the input's rising edge, over every fixture of the group" \
+        "Tolerances (|sim - table| <= rel x |table| + abs): [toltext]; twin: every value strictly larger than the twin's" \
+        "" "Worst deviation per entry type"
+    dict for {k w} $worst { lappend R "  [format %-10s $k] [entry_line $w]" }
+    lappend R "" "Catch margins (how many tolerances a damage would move the best checked point)"
+    foreach m $margins { lappend R "  $m" }
+    if {[llength $fails]} { lappend R "" "Failures ([llength $fails])"; foreach en $fails { lappend R "  [entry_line $en]" } }
+    lappend R "" "Every entry"
+    foreach en $entries { lappend R "  [entry_line $en]" }
+    kuplet::write_atomic $rpt [join $R \n]\n
+
+    set nk {}
+    foreach k {sense function twin} {
+        set all [lsearch -all -inline -index 0 [lmap en $entries { list [dict get $en kind] [dict get $en ok] }] $k]
+        if {[llength $all]} { lappend nk "$k [llength [lsearch -all -index 1 $all 1]]/[llength $all]" }
+    }
+    if {$verdict eq "PASS"} {
+        set detail "worst [worst_text $worst]; [join $nk {, }] ok; report [kuplet::rel $rpt]"
+    } else {
+        set byk [dict create]
+        foreach en $fails { dict incr byk [dict get $en kind] }
+        set first [lindex $fails 0]
+        foreach en $fails { if {[dict get $en kind] in {static twin sense function}} { set first $en; break } }
+        set detail "[llength $fails] failed ([join [lmap {k n} $byk {string cat "$k $n"}] {, }]); first: [regsub -all {\s+} [string range [entry_line $first] 5 end] { }]; report [kuplet::rel $rpt]"
+    }
+    puts "STEP libbench $cell/$corner $verdict ${secs}s $detail"
+    flush stdout
+    exit [expr {$verdict eq "PASS" ? 0 : 1}]
+}
+
+# ---- planted damages (copies under build/ only) ---------------------------------------------------
+# factor2    one table (or one number: capacitance, leakage value) multiplied by 2
+#            (default: cell_rise of the first timing group; --at O<-R[#n][:TABLE] | PIN:ATTR |
+#            PIN:rise_power|fall_power (input pin) | leakage#n | cell_leakage_power)
+# risefall   cell_rise<->cell_fall and rise_transition<->fall_transition of one timing group
+# indexswap  the index_1 and index_2 attributes of one table exchanged (default: the first cell_rise)
+# transpose  the values of one table transposed, axes kept (values read at the mirrored points)
+# unate      timing_sense of one timing group flipped (positive <-> negative; non_unate -> positive)
+# minmax     every delay and transition table replaced by the --from file's (ss values -> tt values)
+proc lb::plant {kind in out opts} {
+    set out [file normalize $out]
+    set broot [file normalize [kuplet::build_root]]
+    if {![string match $broot/* $out]} { kuplet::die "plant writes only under [kuplet::rel $broot]/, not [kuplet::rel $out]" }
+    if {$kind ni {factor2 risefall indexswap transpose unate minmax}} {
+        kuplet::die "unknown damage '$kind' (factor2 risefall indexswap transpose unate minmax)"
+    }
+    set ln [lib::parse_file $in]
+    set text $lib::text
+    set cells [lib::groups $ln cell]
+    set cn [lindex $cells 0]
+    if {[dict exists $opts cell] && [dict get $opts cell] ne ""} {
+        set want [dict get $opts cell]
+        if {![string match kuplet__* $want]} { set want kuplet__$want }
+        set cn ""
+        foreach c $cells { if {[lib::arg0 $c] eq $want} { set cn $c } }
+        if {$cn eq ""} { kuplet::die "[kuplet::rel $in] has no cell $want" }
+    }
+    if {$cn eq ""} { kuplet::die "[kuplet::rel $in] has no cell" }
+    set at [expr {[dict exists $opts at] ? [dict get $opts at] : ""}]
+    set edits {}
+    switch -- $kind {
+        factor2 {
+            set n [at_node $cn $at cell_rise]
+            lassign $n node what
+            if {[dict get $node type] eq "simple"} {
+                set v [lib::attr [dict create body [list $node]] [dict get $node name]]
+                lappend edits [list [dict get $node s] [dict get $node e] "[dict get $node name] : [scale_num $v 2.0];"]
+            } else {
+                set vn [lib::complex $node values]
+                lappend edits [list [dict get $vn s] [dict get $vn e] [values_text $text $vn [lmap r [dict get $vn args] { lmap x [regexp -all -inline {[^,\s]+} $r] { scale_num $x 2.0 } }]]]
+            }
+            set desc "$what x 2"
+        }
+        risefall {
+            lassign [at_group $cn $at] g what
+            foreach {a b} {cell_rise cell_fall rise_transition fall_transition} {
+                set na [lib::complex [lindex [lib::groups $g $a] 0] values]
+                set nb [lib::complex [lindex [lib::groups $g $b] 0] values]
+                lappend edits [list [dict get $na s] [dict get $na e] [string range $text [dict get $nb s] [dict get $nb e]]]
+                lappend edits [list [dict get $nb s] [dict get $nb e] [string range $text [dict get $na s] [dict get $na e]]]
+            }
+            set desc "$what: cell_rise<->cell_fall, rise_transition<->fall_transition"
+        }
+        indexswap - transpose {
+            lassign [at_node $cn $at cell_rise] node what
+            if {[dict get $node type] ne "group"} { kuplet::die "--at $at is not a table" }
+            if {$kind eq "indexswap"} {
+                set i1 [lib::complex $node index_1]; set i2 [lib::complex $node index_2]
+                if {$i1 eq "" || $i2 eq ""} { kuplet::die "$what has no index_1 and index_2 of its own" }
+                lappend edits [list [dict get $i1 s] [dict get $i1 e] "index_1(\"[join [dict get $i2 args] {, }]\");"]
+                lappend edits [list [dict get $i2 s] [dict get $i2 e] "index_2(\"[join [dict get $i1 args] {, }]\");"]
+                set desc "$what: index_1 and index_2 exchanged"
+            } else {
+                set vn [lib::complex $node values]
+                set rows [lmap r [dict get $vn args] { regexp -all -inline {[^,\s]+} $r }]
+                if {[llength $rows] != [llength [lindex $rows 0]]} { kuplet::die "$what is not square" }
+                set tr {}
+                for {set j 0} {$j < [llength $rows]} {incr j} { lappend tr [lmap r $rows { lindex $r $j }] }
+                lappend edits [list [dict get $vn s] [dict get $vn e] [values_text $text $vn $tr]]
+                set desc "$what: values transposed"
+            }
+        }
+        unate {
+            lassign [at_group $cn $at] g what
+            set sn ""
+            foreach c [dict get $g body] { if {[dict get $c type] eq "simple" && [dict get $c name] eq "timing_sense"} { set sn $c } }
+            if {$sn eq ""} { kuplet::die "$what has no timing_sense" }
+            set old [lib::attr $g timing_sense]
+            set new [dict get {positive_unate negative_unate negative_unate positive_unate non_unate positive_unate} $old]
+            lappend edits [list [dict get $sn s] [dict get $sn e] "timing_sense : \"$new\";"]
+            set desc "$what: timing_sense $old -> $new"
+        }
+        minmax {
+            if {![dict exists $opts from] || [dict get $opts from] eq ""} { kuplet::die "plant minmax needs --from TWIN.lib (the tt file whose values replace these)" }
+            set fl [lib::parse_file [dict get $opts from]]
+            set ftext $lib::text
+            set fc ""
+            foreach c [lib::groups $fl cell] { if {[lib::arg0 $c] eq [lib::arg0 $cn]} { set fc $c } }
+            if {$fc eq ""} { kuplet::die "[kuplet::rel [dict get $opts from]] has no cell [lib::arg0 $cn]" }
+            set n 0
+            foreach p [lib::groups $cn pin] {
+                set fp [lindex [lmap q [lib::groups $fc pin] { if {[lib::arg0 $q] eq [lib::arg0 $p]} { set q } else continue }] 0]
+                if {$fp eq ""} continue
+                foreach g [lib::groups $p timing] fg [lib::groups $fp timing] {
+                    if {$g eq "" || $fg eq ""} continue
+                    foreach tt {cell_rise cell_fall rise_transition fall_transition} {
+                        set a [lindex [lib::groups $g $tt] 0]; set b [lindex [lib::groups $fg $tt] 0]
+                        if {$a eq "" || $b eq ""} continue
+                        set na [lib::complex $a values]; set nb [lib::complex $b values]
+                        lappend edits [list [dict get $na s] [dict get $na e] [string range $ftext [dict get $nb s] [dict get $nb e]]]
+                        incr n
+                    }
+                }
+            }
+            set desc "$n delay/transition tables of [lib::arg0 $cn] replaced by [kuplet::rel [dict get $opts from]]'s"
+        }
+    }
+    # splice from the end so the earlier offsets stay valid
+    foreach ed [lsort -integer -decreasing -index 0 $edits] {
+        lassign $ed s e new
+        set text [string replace $text $s $e $new]
+    }
+    set text "/* DAMAGED COPY (tests/libbench.tcl plant $kind): $desc. Not a library view. */\n$text"
+    kuplet::write_atomic $out $text
+    kuplet::log "planted $kind in [kuplet::rel $out]: $desc"
+    return $desc
+}
+
+proc lb::scale_num {x f} {
+    set d [expr {[regexp {\.(\d+)} $x -> frac] ? [string length $frac] : 0}]
+    return [format %.${d}f [expr {$x * $f}]]
+}
+
+# a values(...) attribute for ROWS, laid out as the one it replaces
+proc lb::values_text {text vn rows} {
+    set s [dict get $vn s]
+    set ls [string last \n $text $s]
+    set col [expr {$s - $ls - 1 + [string length "values("]}]
+    set pad [string repeat " " $col]
+    set parts [lmap r $rows { string cat \" [join $r ", "] \" }]
+    return "values([join $parts ", \\\n$pad"]);"
+}
+
+# --at O<-R[#n] -> {timing group, label}; default: the first timing group of the first output
+proc lb::at_group {cn at} {
+    set spec [lindex [split $at :] 0]
+    set wo ""; set wr ""; set wn 1
+    if {$spec ne "" && ![regexp {^([^<]+)<-([^#]+)(?:#(\d+))?$} $spec -> wo wr wn]} { kuplet::die "--at '$at': write O<-R or O<-R#n, e.g. X<-A" }
+    if {$wn eq ""} { set wn 1 }
+    foreach p [lib::groups $cn pin] {
+        set o [lib::arg0 $p]
+        set k 0
+        foreach g [lib::groups $p timing] {
+            set r [lib::attr $g related_pin]
+            if {$spec ne "" && ($o ne $wo || $r ne $wr)} continue
+            incr k
+            if {$spec eq "" || $k == $wn} { return [list $g "$o<-$r timing #$k"] }
+        }
+    }
+    kuplet::die "no timing group '$spec' (write O<-R or O<-R#n, e.g. X<-A)"
+}
+
+# --at as a node: {node label}; DEFAULT is the table of the default group
+proc lb::at_node {cn at default} {
+    lassign [split $at :] head tail
+    if {$at eq "" || [string match *<-* $head]} {
+        if {$tail eq ""} { set tail $default }
+        if {$tail in {rise_power fall_power}} {
+            regexp {^(.*)<-([^#]*)} $head -> o r
+            foreach p [lib::groups $cn pin] {
+                if {[lib::arg0 $p] ne $o} continue
+                foreach g [lib::groups $p internal_power] {
+                    if {[lib::attr $g related_pin] eq $r} { return [list [lindex [lib::groups $g $tail] 0] "$o<-$r $tail"] }
+                }
+            }
+            kuplet::die "no internal_power of $o related to $r"
+        }
+        lassign [at_group $cn $head] g what
+        set t [lindex [lib::groups $g $tail] 0]
+        if {$t eq ""} { kuplet::die "$what has no $tail" }
+        return [list $t "$what $tail"]
+    }
+    if {[regexp {^leakage#(\d+)$} $at -> n]} {
+        set g [lindex [lib::groups $cn leakage_power] [expr {$n - 1}]]
+        if {$g eq ""} { kuplet::die "no leakage_power #$n" }
+        foreach c [dict get $g body] { if {[dict get $c name] eq "value"} { return [list $c "leakage_power #$n ([lib::attr $g when])"] } }
+    }
+    if {$at eq "cell_leakage_power"} {
+        foreach c [dict get $cn body] { if {[dict get $c type] eq "simple" && [dict get $c name] eq $at} { return [list $c $at] } }
+    }
+    foreach p [lib::groups $cn pin] {
+        if {[lib::arg0 $p] ne $head} continue
+        if {$tail in {rise_power fall_power}} {
+            set g [lindex [lib::groups $p internal_power] 0]
+            if {$g ne ""} { return [list [lindex [lib::groups $g $tail] 0] "$head internal_power $tail"] }
+        }
+        foreach c [dict get $p body] { if {[dict get $c type] eq "simple" && [dict get $c name] eq $tail} { return [list $c "$head $tail"] } }
+    }
+    kuplet::die "--at '$at' names nothing in [lib::arg0 $cn]"
+}
+
+# ---- report: re-measure the kit comparison report's delay tables ---------------------------------
+# reports/CELL.md states its bench: ideal 0-100 % input ramps of R ps, L fF on every output, delays
+# 50 % -> 50 %, worst context per arc, our cell and the kit cells from the same Magic R+C extraction.
+# This rebuilds that bench from the report's own words (not from tcl/compare.tcl): one ngspice
+# session per corner, every cell in it, every sensitizing context of every input as a fixture with
+# every output loaded; each delay row of the report (ours and the kit cell's) must agree within the
+# delay tolerance.
+proc lb::report {argv} {
+    variable tol
+    set t0 [clock milliseconds]
+    lassign [options $argv 1 {corner md} {keep}] pos opts
+    set cell [cellname [lindex $pos 0]]
+    # --md: a copy of the report to check instead (a damaged one, to show the check bites)
+    set md [expr {[dict exists $opts md] ? [file normalize [dict get $opts md]] : [file join [kuplet::root] reports $cell.md]}]
+    if {![file readable $md]} { kuplet::die "[kuplet::rel $md] not found (tclsh tcl/compare.tcl $cell writes it)" }
+    set txt [kuplet::slurp $md]
+    if {![regexp {0-100% in ([0-9.]+) ps} $txt -> ramp_ps] || ![regexp {([0-9.]+) fF on every output} $txt -> load_ff]} {
+        kuplet::die "[kuplet::rel $md]: its bench line (0-100% in N ps, N fF on every output) is not there"
+    }
+    set corners [kuplet::spec corners]
+    set want [expr {[dict exists $opts corner] ? [dict get $opts corner] : "all"}]
+    if {$want eq "all"} { set want [dict keys $corners] }
+    foreach c $want { if {![dict exists $corners $c]} { kuplet::die "no corner '$c' in spec.tcl (corners are: [join [dict keys $corners] {, }])" } }
+    set info [kuplet::cellinfo $cell]
+    set inputs [dict get $info inputs]; set outputs [dict get $info outputs]
+    # the cells on the bench: ours, then every kit cell the report names
+    set sub kuplet__$cell
+    set cells [dict create $sub [dict create rc [file join [kuplet::build_root] $cell ${sub}_rc.spice] map {}]]
+    set rows {}
+    foreach corner $want {
+        # the lines of the section '## Delay, CORNER ...' up to the next '## '
+        set sec {}; set in 0; set found 0
+        foreach line [split $txt \n] {
+            if {[string match "## *" $line]} { set in [string match "## Delay, $corner *" $line]; if {$in} { set found 1 }; continue }
+            if {$in} { lappend sec $line }
+        }
+        if {!$found} { kuplet::die "[kuplet::rel $md]: no '## Delay, $corner' table" }
+        foreach line $sec {
+            set f [lmap x [split [string trim $line |] |] { string trim $x }]
+            if {[llength $f] < 5 || ![regexp {^(\w+)-(\w+)$} [lindex $f 0] -> r o] || [lindex $f 1] ni {rise fall}} continue
+            lassign $f arc edge ours kit kitv
+            if {$r ni $inputs || $o ni $outputs} { kuplet::die "[kuplet::rel $md]: arc $arc is not an arc of $sub" }
+            set kc sky130_fd_sc_hd__$kit
+            lappend rows [dict create corner $corner r $r o $o edge $edge ours $ours kit $kc kitv $kitv]
+            if {![dict exists $cells $kc]} {
+                dict set cells $kc [dict create rc [file join [kuplet::build_root] $cell kit ${kc}_rc.spice] map [list $o]]
+            } elseif {$o ni [dict get $cells $kc map]} {
+                dict set cells $kc map [concat [dict get $cells $kc map] [list $o]]
+            }
+        }
+    }
+    if {![llength $rows]} { kuplet::die "[kuplet::rel $md]: no delay rows" }
+    # ports, inputs, outputs and functions of every cell on the bench
+    set fn [dict create]
+    dict for {o f} [dict get $info function] { dict set fn $o [fcompile $f $inputs] }
+    dict for {name c} $cells {
+        set ports [subckt_ports [dict get $c rc] $name]
+        set outs [lmap p $ports { if {$p in $inputs || $p in {VPWR VPB VGND VNB}} continue; set p }]
+        if {$name eq $sub} {
+            set cfn $fn
+        } else {
+            # a kit cell has one output; its function is that of our output it stands beside
+            if {[llength $outs] != 1 || [llength [dict get $c map]] != 1} { kuplet::die "$name: expected one output, found [join $outs {, }]" }
+            set cfn [dict create [lindex $outs 0] [dict get $fn [lindex [dict get $c map] 0]]]
+            dict set c kitout [lindex $outs 0]
+        }
+        foreach p {VPWR VPB VGND VNB} { if {$p ni $ports} { kuplet::die "[kuplet::rel [dict get $c rc]]: no port $p" } }
+        dict set c ports $ports; dict set c outs $outs; dict set c fn $cfn
+        dict set cells $name $c
+    }
+    set ramp [expr {$ramp_ps * 1e-12}]; set cl [expr {$load_ff * 1e-15}]
+    set R [list "libbench report re-measure: [kuplet::rel $md] (bench from its own text: 0-100 % ramps of $ramp_ps ps, $load_ff fF on every output, 50/50, worst context)" \
+        "Tolerance: delay [format %g [expr {[lindex [dict get $tol delay] 0] * 100}]]% + [show delay [lindex [dict get $tol delay] 1]]" ""]
+    set nbad 0; set n 0; set worst ""; set wu -1; set firstbad ""; set tsimall 0.0
+    foreach corner $want {
+        set cspec [dict get $corners $corner]
+        set vdd [dict get $cspec vdd]
+        set dir [file join [kuplet::build_root] libbench scratch ${cell}_report_$corner.[pid]]
+        file delete -force $dir; file mkdir $dir
+        set t1 0.2e-9; set h [expr {$ramp + 3e-9 + 3e5 * $cl}]
+        set tm [dict create t1 $t1 t2 [expr {$t1 + $h}] tstop [expr {$t1 + 2 * $h}] h $h]
+        set L [list "* libbench report bench: [kuplet::rel $md], corner $corner (tests/libbench.tcl)" \
+            ".lib \"[kuplet::kit libs.tech/combined/sky130.lib.spice]\" [dict get $cspec model_section]"]
+        dict for {name c} $cells { lappend L ".include \"[dict get $c rc]\"" }
+        lappend L ".temp [dict get $cspec temp]" "Vhi lb_hi 0 $vdd"
+        set fx {}; set k 0; set W {}
+        dict for {name c} $cells {
+            foreach r $inputs {
+                set side [lmap q $inputs { if {$q eq $r} continue; set q }]
+                foreach a [vectors $side] {
+                    set dep 0
+                    dict for {o e} [dict get $c fn] {
+                        if {[feval $e [concat $a [list $r 0]]] != [feval $e [concat $a [list $r 1]]]} { set dep 1 }
+                    }
+                    if {!$dep} continue
+                    lappend L "* fixture $k: $name, $r toggles, [akey $a]" "VP${k}_VPWR f${k}_VPWR 0 $vdd" "VP${k}_VPB f${k}_VPB 0 $vdd" \
+                        "VI$k f${k}_$r 0 PWL(0 0 [num $t1] 0 [num [expr {$t1 + $ramp}]] $vdd [num [dict get $tm t2]] $vdd [num [expr {[dict get $tm t2] + $ramp}]] 0)"
+                    set nodes [lmap p [dict get $c ports] {
+                        if {$p in {VPWR VPB}} { string cat f${k}_ $p } elseif {$p in {VGND VNB}} { string cat 0 } elseif {$p eq $r} { string cat f${k}_ $p
+                        } elseif {$p in $inputs} { expr {[dict get $a $p] ? "lb_hi" : "0"} } else { string cat f${k}_ $p } }]
+                    lappend L "X$k [join $nodes] $name"
+                    set loads {}
+                    foreach o [dict get $c outs] { lappend L "C${k}_$o f${k}_$o 0 [num $cl]"; lappend loads $o $cl }
+                    lappend W "let s$k = i(vp${k}_vpwr)+i(vp${k}_vpb)" "wrdata tr$k.txt s$k i(vi$k) [join [lmap o [dict get $c outs] {string cat v(f${k}_$o)}]]"
+                    lappend fx [dict create id $k cell $name pin $r assign $a slew [expr {0.6 * $ramp}] loads $loads]
+                    incr k
+                }
+            }
+        }
+        lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option klu" "option reltol=1e-4 chgtol=1e-18 trtol=1" \
+            "tran 1p [num [dict get $tm tstop]] 0 [num [expr {[dict get $tm tstop] / 200.0}]]" {*}$W "quit" ".endc" ".end"
+        kuplet::write_atomic [file join $dir deck.cir] [join $L \n]\n
+        kuplet::write_atomic [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+        kuplet::log "libbench report $cell/$corner: $k fixtures ([join [dict keys $cells] {, }]) in one ngspice session, [kuplet::rel $dir]"
+        set ts [clock milliseconds]
+        run_ngspice $dir [lmap f $fx { string cat tr [dict get $f id] .txt }]
+        set tsimall [expr {$tsimall + ([clock milliseconds] - $ts) / 1000.0}]
+        # worst context per (cell, input, output, output edge)
+        set D [dict create]
+        foreach f $fx {
+            set c [dict get $cells [dict get $f cell]]
+            set m [measure_tran $dir $f $tm $vdd [dict get $c outs]]
+            foreach e {1 2} {
+                foreach o [dict get $c outs] {
+                    set ro [dict get $m $e outs $o]
+                    if {[dict get $ro dir] == 0} continue
+                    set key [list [dict get $f cell] [dict get $f pin] $o [expr {[dict get $ro dir] > 0 ? "rise" : "fall"}]]
+                    if {![dict exists $D $key] || [dict get $ro delay] > [dict get $D $key]} { dict set D $key [dict get $ro delay] }
+                }
+            }
+        }
+        if {![dict exists $opts keep]} { foreach f [glob -nocomplain -directory $dir tr*.txt] { file delete $f } }
+        lappend R "Corner $corner ([dict get $cspec model_section], [dict get $cspec temp] C, $vdd V)"
+        foreach row $rows {
+            if {[dict get $row corner] ne $corner} continue
+            foreach who {ours kit} {
+                if {$who eq "ours"} {
+                    set key [list $sub [dict get $row r] [dict get $row o] [dict get $row edge]]; set rep [dict get $row ours]
+                } else {
+                    set kc [dict get $row kit]
+                    set key [list $kc [dict get $row r] [dict get $cells $kc kitout] [dict get $row edge]]; set rep [dict get $row kitv]
+                }
+                set label "$corner [dict get $row r]-[dict get $row o] [dict get $row edge] [lindex $key 0]"
+                incr n
+                if {![dict exists $D $key]} {
+                    incr nbad; if {$firstbad eq ""} { set firstbad "$label: the output never makes that edge" }
+                    lappend R "  FAIL $label: report $rep ps, simulated: no such edge"; continue
+                }
+                set sim [expr {[dict get $D $key] * 1e12}]
+                lassign [dict get $tol delay] rel abs
+                set lim [expr {$rel * abs($rep) + $abs * 1e12}]
+                set dev [expr {$sim - $rep}]
+                set ok [expr {abs($dev) <= $lim}]
+                set u [expr {abs($dev) / $lim}]
+                if {$u > $wu} { set wu $u; set worst "[format %+.2f%% [expr {100.0 * $dev / $rep}]] ($label)" }
+                if {!$ok} { incr nbad; if {$firstbad eq ""} { set firstbad "$label: report $rep ps, simulated [format %.1f $sim] ps" } }
+                lappend R "  [expr {$ok ? "ok  " : "FAIL"}] [format %-45s $label] report [format %7.1f $rep] ps  sim [format %8.2f $sim] ps  dev [format %+6.2f $dev] ps [format %+7.3f%% [expr {100.0 * $dev / $rep}]]  limit [format %.2f $lim] ps"
+            }
+        }
+    }
+    set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    set rtag [expr {[dict exists $opts md] ? "_[regsub -all {[^A-Za-z0-9_.-]} [file rootname [file tail $md]] _]" : ""}]
+    set rpt [file join [kuplet::build_root] libbench ${cell}_report$rtag.rpt]
+    set verdict [expr {$nbad ? "FAIL" : "PASS"}]
+    set R [linsert $R 1 "Verdict: $verdict, $nbad of $n delays off; ${secs}s wall (ngspice [format %.1f $tsimall]s, one session per corner)"]
+    kuplet::write_atomic $rpt [join $R \n]\n
+    if {$nbad} {
+        set detail "$nbad of $n delays of [kuplet::rel $md] not re-measured within tolerance; first: $firstbad; report [kuplet::rel $rpt]"
+    } else {
+        set detail "$n delays of [kuplet::rel $md] (ours and kit) re-measured, worst $worst; report [kuplet::rel $rpt]"
+    }
+    puts "STEP libbench $cell/[join $want +] $verdict ${secs}s $detail"
+    exit [expr {$nbad ? 1 : 0}]
+}
+
+# ---- command line --------------------------------------------------------------------------------
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    switch -- [lindex $argv 0] {
+        check { lb::check [lrange $argv 1 end] }
+        plant {
+            lassign [lb::options [lrange $argv 1 end] 3 {from cell at} {}] pos opts
+            lassign $pos kind in out
+            if {[dict exists $opts from]} { dict set opts from [file normalize [dict get $opts from]] }
+            set desc [lb::plant $kind [file normalize $in] $out $opts]
+            puts "PLANT $kind [kuplet::rel [file normalize $out]]: $desc"
+        }
+        report { lb::report [lrange $argv 1 end] }
+        default { kuplet::die [lb::usage] }
+    }
+}

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # libbench.tcl -- an independent bench for the Liberty files (issue 6, part 2).
 #
-#   tclsh tests/libbench.tcl check CORNER LIB.lib CELL [--twin TT.lib] [--plant KIND] [--tag NAME] [--keep]
+#   tclsh tests/libbench.tcl check CORNER LIB.lib CELL [--twin TT.lib] [--plant KIND] [--tag NAME] [--reuse CACHE] [--keep]
+#   tclsh tests/libbench.tcl edge CORNER LIB.lib CELL [--twin TT.lib] [--reuse CACHE | --fresh]
 #   tclsh tests/libbench.tcl plant KIND IN.lib OUT.lib [--from TT.lib] [--cell CELL] [--at WHERE]
 #   tclsh tests/libbench.tcl report CELL [--corner tt|ss|all] [--md COPY.md]
 #
@@ -25,6 +26,27 @@
 #   delay and transition value of the (ss) file must be larger than its twin's (tt) at the same index.
 #   Ends with one line 'STEP libbench CELL/CORNER PASS|FAIL <secs>s <detail>'; the full report (every
 #   point: table, simulated, deviation, tolerance) goes to build/libbench/CELL_CORNER[_TAG].rpt.
+#   A check that simulates leaves its measurements in build/libbench/cache/CELL_CORNER[_TAG].meas,
+#   keyed by what was simulated: the whole deck text (corner, models, temperature, supply, the R+C
+#   netlist's path, every fixture with its ramp and load, the timing), the netlist's SHA-256, the
+#   ngspice binary and the measurement code. --reuse CACHE judges from it instead of simulating, and
+#   only if the deck this Liberty asks for is the cached one line for line and the rest unchanged
+#   (else one line, nothing judged): the same measurements, so exactly the fresh run's verdict.
+# edge: the limits of every tolerance. Judges the Liberty from its check's cache (default the name the
+#   check used: build/libbench/cache/CELL_CORNER.meas for a views/lib file; missing: one line, no
+#   simulation; --fresh simulates once instead), then for each entry type (delay, transition, power,
+#   inpower, cap, leakage) takes one checked point (the one nearest its limit; leakage: the smallest
+#   state, with cell_leakage_power re-set to the states' new mean, which the file's own rule wants)
+#   and writes copies under build/libbench/edge/ with that number at sim +/- 1.05 x its limit (each
+#   must FAIL, by that entry alone) and at sim +/- 0.95 x (each must PASS); the number is solved for
+#   |T - sim| = f x (rel |T| + abs) at the value as written, and the ratio reached is printed. With
+#   --twin: one ss delay set to its tt twin (not strictly larger: must FAIL by the twin rule alone)
+#   and to twin x 1.001 (must PASS), at a checked point where twin x 1.001 is within the simulation's
+#   tolerance if there is one; there is none at dcvs_and2_1 (ss >= 1.37 x tt: twin x 1.001 is >= 10
+#   limits from the ss simulation at every checked point), so the case stands at the first point of
+#   the table that the simulation does not read, and the line says why. One line per case (ok/WRONG,
+#   what, value, deviation vs limit) and 'STEP libbench-edge CELL/CORNER PASS|FAIL <secs>s <detail>',
+#   PASS only if every past case failed and every inside case passed; report build/libbench/edge/.
 # plant: writes a damaged copy of a Liberty file (only under build/): factor2, risefall, indexswap,
 #   transpose, unate, minmax (see lb::plant). `check ... --plant KIND` plants into
 #   build/libbench/plant/ and checks the copy (one command for the test runner's must-fail jobs).
@@ -67,7 +89,8 @@ namespace eval lb {
 
 # ---- small helpers -----------------------------------------------------------------------------
 proc lb::usage {} {
-    return "usage: tclsh tests/libbench.tcl check CORNER LIB.lib CELL \[--twin TT.lib\] \[--plant KIND\] \[--tag NAME\] \[--keep\]\
+    return "usage: tclsh tests/libbench.tcl check CORNER LIB.lib CELL \[--twin TT.lib\] \[--plant KIND\] \[--tag NAME\] \[--reuse CACHE\] \[--keep\]\
+ | edge CORNER LIB.lib CELL \[--twin TT.lib\] \[--reuse CACHE | --fresh\]\
  | plant KIND IN.lib OUT.lib \[--from TT.lib\] \[--cell CELL\] \[--at WHERE\] | report CELL \[--corner tt|ss|all\] \[--md COPY.md\]"
 }
 
@@ -469,6 +492,24 @@ proc lb::entry {args} {
     lappend entries [dict create {*}$args]
 }
 
+# Where an entry's number stands in the Liberty text (for lb::edge, which edits copies): a table
+# value {values S E I J} (the values attribute's character range, row I, column J) or a simple
+# attribute {simple S E NAME}.
+proc lb::src_values {tb i j} {
+    set vn [lib::complex [dict get $tb node] values]
+    return [list values [dict get $vn s] [dict get $vn e] $i $j]
+}
+# the numbers of a values attribute at S..E of TEXT, as written: a list of rows
+proc lb::rows_of {text s e} {
+    return [lmap q [regexp -all -inline {"[^"]*"} [string range $text $s $e]] { regexp -all -inline {[^,\s"]+} $q }]
+}
+proc lb::src_simple {node name} {
+    foreach c [dict get $node body] {
+        if {[dict get $c type] eq "simple" && [dict get $c name] eq $name} { return [list simple [dict get $c s] [dict get $c e] $name] }
+    }
+    return ""
+}
+
 # Plan every check of cell node CN of library LN: fixtures and entries. U: units; VDD (V).
 proc lb::plan {ln cn u} {
     variable cellpins
@@ -573,7 +614,7 @@ proc lb::plan {ln cn u} {
                         }
                         lappend gkeys {*}$keys
                         set kind [expr {[string match *transition $tt] ? "transition" : "delay"}]
-                        entry kind $kind what $tt out $o keys $keys load $c \
+                        entry kind $kind what $tt out $o keys $keys load $c src [src_values $tb $i $j] \
                             table [lindex [dict get $tb values] $i $j] scale [dict get $u time] \
                             where "$gl $tt ($i,$j) s=[lindex [dict get $tb idx1] $i] c=[lindex [dict get $tb idx2] $j]" \
                             ctx [join [lmap a $chosen {akey $a}] " | "]
@@ -618,7 +659,7 @@ proc lb::plan {ln cn u} {
                                 lappend keys [fixture "tr $r [akey $a] $o [fmt $s] [fmt $c]" \
                                     [dict create kind tran pin $r assign $a slew $s loads [list $o $c]]]
                             }
-                            entry kind power what $tt out $o keys $keys load $c \
+                            entry kind power what $tt out $o keys $keys load $c src [src_values $tb $i $j] \
                                 table [lindex [dict get $tb values] $i $j] scale [dict get $u energy] \
                                 where "$gl $tt ($i,$j) s=[lindex [dict get $tb idx1] $i] c=[lindex [dict get $tb idx2] $j]" \
                                 ctx [join [lmap a $chosen {akey $a}] " | "]
@@ -657,7 +698,7 @@ proc lb::plan {ln cn u} {
                     foreach i [lsort -unique -integer [list 0 [expr {$n / 2}] [expr {$n - 1}]]] {
                         set s [expr {[lindex [dict get $tb idx1] $i] * [dict get $u time]}]
                         set key [fixture "in $r [akey $a] [fmt $s]" [dict create kind tran pin $r assign $a slew $s loads $loads]]
-                        entry kind inpower what [expr {$tt eq "rise_power" ? "in_rise" : "in_fall"}] keys [list $key] load 0 \
+                        entry kind inpower what [expr {$tt eq "rise_power" ? "in_rise" : "in_fall"}] keys [list $key] load 0 src [src_values $tb 0 $i] \
                             table [lindex [dict get $tb values] 0 $i] scale [dict get $u energy] \
                             where "$gl $tt ($i) s=[lindex [dict get $tb idx1] $i]" ctx [akey $a]
                     }
@@ -677,7 +718,8 @@ proc lb::plan {ln cn u} {
         lassign [dict get $firstarc $r] key arc
         foreach {a v} $attrs {
             if {![kuplet::isnum $v]} { entry kind static ok 0 where "$r $a" msg "'$v' is not a number"; continue }
-            entry kind cap what $a keys [list $key] table $v scale [dict get $u cap] where "$r $a (middle point of $arc)" load 0
+            entry kind cap what $a keys [list $key] table $v scale [dict get $u cap] where "$r $a (middle point of $arc)" load 0 \
+                src [src_simple $p $a]
         }
     }
 
@@ -692,7 +734,8 @@ proc lb::plan {ln cn u} {
         set keys {}
         foreach a [vectors $inputs] { if {[feval $when $a]} { lappend keys "dc [akey $a]" } }
         if {![llength $keys]} { entry kind static ok 0 where "leakage_power when $whenstr" msg "no input vector satisfies it"; continue }
-        entry kind leakage what state keys $keys table $v scale [dict get $u leak] where "leakage_power when '$whenstr'" load 0
+        entry kind leakage what state keys $keys table $v scale [dict get $u leak] where "leakage_power when '$whenstr'" load 0 \
+            src [src_simple $g value]
         set lsum [expr {$lsum + $v}]; incr nleak
     }
     set cl [lib::attr $cn cell_leakage_power]
@@ -701,7 +744,7 @@ proc lb::plan {ln cn u} {
             entry kind static ok 0 where cell_leakage_power msg "'$cl' is not a number"
         } else {
             entry kind leakage what mean keys [lmap a [vectors $inputs] {string cat "dc " [akey $a]}] table $cl \
-                scale [dict get $u leak] where "cell_leakage_power (mean over every input vector)" load 0
+                scale [dict get $u leak] where "cell_leakage_power (mean over every input vector)" load 0 src [src_simple $cn cell_leakage_power]
             if {$nleak} {
                 set mean [expr {$lsum / $nleak}]
                 set ok [expr {abs($cl - $mean) <= 1e-3 * abs($mean) + 1e-9}]
@@ -849,7 +892,9 @@ proc lb::fixture_lines {k f ports sub pg vdd tm} {
     return $L
 }
 
-proc lb::write_deck {dir corner cspec rc sub ports pg} {
+# The deck's text and timing (nothing written): what a check simulates, and so what a cache of its
+# measurements must have been simulated from (lb::cache_load compares it line by line).
+proc lb::deck_text {corner cspec rc sub ports pg} {
     variable fixtures; variable forder; variable cellpins
     set vdd [dict get $cspec vdd]
     set tm [timing]
@@ -876,9 +921,7 @@ proc lb::write_deck {dir corner cspec rc sub ports pg} {
         "* transient: LTE step control made effective on fF nodes (chgtol), tight reltol" \
         "option gmin=1e-12 reltol=1e-4 chgtol=1e-18 trtol=1" \
         "tran 1p [num [dict get $tm tstop]] 0 [num $tmax]" {*}$trw "quit" ".endc" ".end"
-    kuplet::write_atomic [file join $dir deck.cir] [join $L \n]\n
-    kuplet::write_atomic [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    return $tm
+    return [list "[join $L \n]\n" $tm]
 }
 
 proc lb::run_ngspice {dir files} {
@@ -1179,7 +1222,7 @@ proc lb::judge {en sim} {
 proc lb::twin_check {ln cn twinpath u} {
     set mine_file $lib::file; set mine_text $lib::text
     set tl [lib::parse_file $twinpath]
-    set twin_file $lib::file
+    set twin_file $lib::file; set twin_text $lib::text
     set lib::file $mine_file; set lib::text $mine_text
     set name [lib::arg0 $cn]
     set tc ""
@@ -1226,7 +1269,7 @@ proc lb::twin_check {ln cn twinpath u} {
                 }
                 entry kind twin ok [expr {$nbad == 0}] where "$gl $tt vs twin" \
                     msg "$n values, [expr {$nbad ? "$nbad NOT slower than the twin's" : "all slower"}]; smallest ratio [format %.3f $worst] at $wpt" \
-                    ratio $worst
+                    ratio $worst what $tt src [lrange [src_values $ta 0 0] 0 2] twinrows [rows_of $twin_text {*}[lrange [src_values $tb 0 0] 1 2]]
             }
         }
     }
@@ -1302,10 +1345,160 @@ proc lb::cellname {arg} {
     return $c
 }
 
+# fresh state for one Liberty copy (lb::edge judges many in one process)
+proc lb::reset {} {
+    variable fixtures [dict create]
+    variable forder {}
+    variable entries {}
+    variable margins {}
+    variable cellpins {}
+    variable tm {}
+}
+
+# Read LIBPATH (cell CELL, corner CORNER, optional twin) and plan its check: fixtures, entries and the
+# deck that would simulate them. Returns a dict of what the rest of a check needs.
+proc lb::prepare {corner libpath cell twin} {
+    reset
+    set cspec [dict get [kuplet::spec corners] $corner]
+    set vdd [dict get $cspec vdd]
+    set sub kuplet__$cell
+    set ln [lib::parse_file $libpath]
+    set cn ""
+    foreach c [lib::groups $ln cell] { if {[lib::arg0 $c] eq $sub} { set cn $c } }
+    if {$cn eq ""} { kuplet::die "$lib::file has no cell $sub" }
+    set u [units $ln]
+    # the file must be the corner it is checked at
+    foreach {a want} [list nom_voltage $vdd nom_temperature [dict get $cspec temp]] {
+        set v [lib::attr $ln $a]
+        entry kind static ok [expr {[kuplet::isnum $v] && abs($v - $want) < 1e-6}] where "library $a" msg "'$v', corner $corner is $want"
+    }
+    plan $ln $cn $u
+    if {$twin ne ""} { twin_check $ln $cn $twin $u }
+    set pg [pgpins $cn]
+    set rc [file join [kuplet::build_root] $cell ${sub}_rc.spice]
+    set ports [subckt_ports $rc $sub]
+    foreach p [concat [dict get $::lb::cellpins inputs] [dict get $::lb::cellpins outputs] [dict keys $pg]] {
+        if {$p ni $ports} { kuplet::die "pin $p of $lib::file is not a port of [kuplet::rel $rc]" }
+    }
+    lassign [deck_text $corner $cspec $rc $sub $ports $pg] deck tm
+    set ::lb::tm $tm
+    return [dict create corner $corner cspec $cspec vdd $vdd cell $cell sub $sub libpath $libpath twin $twin \
+        ln $ln cn $cn text $lib::text rc $rc deck $deck tm $tm]
+}
+
+# Simulate the deck of CTX in DIR (one ngspice session) and measure every fixture: returns {M secs}
+proc lb::simulate {ctx dir keep} {
+    variable fixtures; variable forder
+    file delete -force $dir
+    file mkdir $dir
+    kuplet::write_atomic [file join $dir deck.cir] [dict get $ctx deck]
+    kuplet::write_atomic [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    set ts [clock milliseconds]
+    run_ngspice $dir [lmap key $forder { set f [dict get $fixtures $key]; string cat [expr {[dict get $f kind] eq "dc" ? "dc" : "tr"}] [dict get $f id] .txt }]
+    set tsim [expr {([clock milliseconds] - $ts) / 1000.0}]
+    kuplet::log "libbench [dict get $ctx cell]/[dict get $ctx corner]: ngspice done in ${tsim}s; measuring"
+    set M [dict create]
+    foreach key $forder {
+        set f [dict get $fixtures $key]
+        if {[dict get $f kind] eq "tran"} {
+            dict set M $key [measure_tran $dir $f [dict get $ctx tm] [dict get $ctx vdd] [dict get $::lb::cellpins outputs]]
+        } else {
+            dict set M $key [measure_dc $dir $f [dict get $ctx vdd]]
+        }
+    }
+    if {!$keep} { foreach f [glob -nocomplain -directory $dir tr*.txt] { file delete $f } }
+    return [list $M $tsim]
+}
+
+# ---- the measurement cache ----------------------------------------------------------------------
+# A check that simulated leaves its measurements (every fixture's, as lb::evaluate reads them) in
+# build/libbench/cache/CELL_CORNER[_TAG].meas, with what they were simulated from: the whole deck text
+# (corner, models, temperature, supply, the R+C netlist's path, every fixture with its input ramp and
+# load, the transient's timing), the netlist's SHA-256, the simulator (version line and SHA-256 of the
+# ngspice binary) and the SHA-256 of the code that turns waveforms into measurements (the bodies of
+# the measurement procedures). A later check (--reuse FILE) or lb::edge plans its Liberty copy,
+# builds the deck it would simulate and takes the cached measurements only if that deck is the
+# cached one line for line and the rest unchanged: ngspice being deterministic (one thread, no random
+# source), it then judges exactly as a fresh run. Anything else is refused in one line.
+namespace eval lb {
+    variable cacheformat libbench-meas-1
+    variable measprocs {readcols bsearch at cubic cross integ measure_tran measure_dc}
+    variable sig ""
+}
+proc lb::cache_file {name} { return [file join [kuplet::build_root] libbench cache $name.meas] }
+proc lb::sha256 {path} {
+    if {[catch {exec sha256sum -- $path} out]} { kuplet::die "sha256sum [kuplet::rel $path] failed: [lindex [split $out \n] 0]" }
+    return [lindex $out 0]
+}
+# {measure SHA ngspice TEXT}: what besides the deck decides the measurements
+proc lb::signature {} {
+    variable sig; variable measprocs
+    if {$sig ne ""} { return $sig }
+    set code [join [lmap p $measprocs { list $p [info args lb::$p] [info body lb::$p] }] \n]
+    if {[catch {exec sha256sum << $code} out]} { kuplet::die "sha256sum failed: [lindex [split $out \n] 0]" }
+    set bin [lindex [auto_execok ngspice] 0]
+    if {$bin eq ""} { kuplet::die "ngspice is not on PATH" }
+    catch {exec $bin --version < /dev/null} ver
+    set vl [lsearch -inline -regexp [split $ver \n] {ngspice-[0-9]}]
+    set sig [list measure [lindex $out 0] ngspice "[string trim $vl { *}] ([file normalize $bin], SHA-256 [sha256 $bin])"]
+    return $sig
+}
+proc lb::cache_write {path ctx M tsim} {
+    variable cacheformat
+    set d [dict create format $cacheformat cell [dict get $ctx cell] corner [dict get $ctx corner] \
+        lib [kuplet::rel [dict get $ctx libpath]] made [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S -gmt 1] \
+        sig [signature] rc [dict get $ctx rc] rcsha [sha256 [dict get $ctx rc]] \
+        tsim $tsim tm [dict get $ctx tm] deck [dict get $ctx deck] M $M]
+    kuplet::write_atomic $path $d
+}
+proc lb::cache_load {path ctx} {
+    variable cacheformat; variable forder
+    set what "[dict get $ctx cell]/[dict get $ctx corner]"
+    if {![file exists $path]} {
+        kuplet::die "no measurements to reuse for $what: [kuplet::rel $path] is missing (a fresh 'tclsh tests/libbench.tcl check [dict get $ctx corner] LIB [dict get $ctx cell]' leaves them there)"
+    }
+    if {[catch {set d [kuplet::slurp $path]; dict size $d} err] || ![dict exists $d format] || [dict get $d format] ne $cacheformat} {
+        kuplet::die "[kuplet::rel $path] is not a libbench measurement cache ($cacheformat)"
+    }
+    foreach k {cell corner lib made sig rc rcsha tsim tm deck M} {
+        if {![dict exists $d $k]} { kuplet::die "[kuplet::rel $path]: a libbench cache without '$k' (damaged): measure afresh" }
+    }
+    if {[catch {dict get $d sig measure; dict get $d sig ngspice; dict size [dict get $d M]}]} {
+        kuplet::die "[kuplet::rel $path]: a libbench cache whose signature or measurements do not read (damaged): measure afresh"
+    }
+    set p [kuplet::rel $path]
+    if {"[dict get $d cell]/[dict get $d corner]" ne $what} { kuplet::die "$p holds the measurements of [dict get $d cell]/[dict get $d corner], not $what" }
+    set sig [signature]
+    if {[dict get $d sig measure] ne [dict get $sig measure]} {
+        kuplet::die "$p was measured by other measurement code (tests/libbench.tcl changed since [dict get $d made]): measure afresh (check without --reuse)"
+    }
+    if {[dict get $d sig ngspice] ne [dict get $sig ngspice]} {
+        kuplet::die "$p was simulated by [dict get $d sig ngspice], this is [dict get $sig ngspice]: measure afresh"
+    }
+    if {[dict get $d rc] ne [dict get $ctx rc]} {
+        kuplet::die "$p was simulated on [kuplet::rel [dict get $d rc]], this check simulates [kuplet::rel [dict get $ctx rc]]"
+    }
+    if {![file readable [dict get $ctx rc]] || [dict get $d rcsha] ne [sha256 [dict get $ctx rc]]} {
+        kuplet::die "$p was simulated on another [kuplet::rel [dict get $ctx rc]] (its SHA-256 changed since [dict get $d made]): measure afresh"
+    }
+    set a [split [dict get $d deck] \n]; set b [split [dict get $ctx deck] \n]
+    if {$a ne $b} {
+        set n [expr {max([llength $a], [llength $b])}]
+        for {set i 0} {$i < $n} {incr i} { if {[lindex $a $i] ne [lindex $b $i]} break }
+        set fa [regexp -all -line {^\* fixture } [dict get $d deck]]; set fb [regexp -all -line {^\* fixture } [dict get $ctx deck]]
+        kuplet::die "$p does not hold what [kuplet::rel [dict get $ctx libpath]] asks to simulate ($fb fixtures, the cache $fa;\
+ first difference at deck line [expr {$i + 1}]: '[string range [lindex $b $i] 0 80]', cached '[string range [lindex $a $i] 0 80]')"
+    }
+    foreach key $forder {
+        if {![dict exists [dict get $d M] $key]} { kuplet::die "$p: no measurement of fixture '$key' (damaged): measure afresh" }
+    }
+    return $d
+}
+
 proc lb::check {argv} {
     variable entries; variable fixtures; variable forder; variable margins
     set t0 [clock milliseconds]
-    lassign [options $argv 3 {twin plant tag} {keep}] pos opts
+    lassign [options $argv 3 {twin plant tag reuse} {keep}] pos opts
     lassign $pos corner libpath cellarg
     set corners [kuplet::spec corners]
     if {![dict exists $corners $corner]} { kuplet::die "no corner '$corner' in spec.tcl (corners are: [join [dict keys $corners] {, }])" }
@@ -1332,61 +1525,37 @@ proc lb::check {argv} {
     set name ${cell}_$corner[expr {$tag ne "" ? "_$tag" : ""}]
     set rpt [file join [kuplet::build_root] libbench $name.rpt]
 
-    set ln [lib::parse_file $libpath]
-    set cn ""
-    foreach c [lib::groups $ln cell] { if {[lib::arg0 $c] eq $sub} { set cn $c } }
-    if {$cn eq ""} { kuplet::die "$lib::file has no cell $sub" }
-    set u [units $ln]
-    # the file must be the corner it is checked at
-    foreach {a want} [list nom_voltage $vdd nom_temperature [dict get $cspec temp]] {
-        set v [lib::attr $ln $a]
-        entry kind static ok [expr {[kuplet::isnum $v] && abs($v - $want) < 1e-6}] where "library $a" msg "'$v', corner $corner is $want"
-    }
-    plan $ln $cn $u
-    if {$twin ne ""} { twin_check $ln $cn $twin $u }
-    set pg [pgpins $cn]
-    set rc [file join [kuplet::build_root] $cell ${sub}_rc.spice]
-    set ports [subckt_ports $rc $sub]
-    foreach p [concat [dict get $::lb::cellpins inputs] [dict get $::lb::cellpins outputs] [dict keys $pg]] {
-        if {$p ni $ports} { kuplet::die "pin $p of $lib::file is not a port of [kuplet::rel $rc]" }
-    }
-
-    set dir [file join [kuplet::build_root] libbench scratch $name.[pid]]
-    file delete -force $dir
-    file mkdir $dir
+    set ctx [prepare $corner $libpath $cell $twin]
+    set rc [dict get $ctx rc]; set tm [dict get $ctx tm]
     set ntr 0; set ndc 0
     dict for {k f} $fixtures { if {[dict get $f kind] eq "tran"} { incr ntr } else { incr ndc } }
-    set tm [write_deck $dir $corner $cspec $rc $sub $ports $pg]
-    set ::lb::tm $tm
-    kuplet::log "libbench $cell/$corner: [llength $entries] entries, $ntr transient + $ndc DC fixtures in one ngspice session (tran to [format %.1f [expr {[dict get $tm tstop] * 1e9}]] ns), [kuplet::rel $dir]"
-    set ts [clock milliseconds]
-    run_ngspice $dir [lmap key $forder { set f [dict get $fixtures $key]; string cat [expr {[dict get $f kind] eq "dc" ? "dc" : "tr"}] [dict get $f id] .txt }]
-    set tsim [expr {([clock milliseconds] - $ts) / 1000.0}]
-    kuplet::log "libbench $cell/$corner: ngspice done in ${tsim}s; measuring"
-    set M [dict create]
-    foreach key $forder {
-        set f [dict get $fixtures $key]
-        if {[dict get $f kind] eq "tran"} {
-            dict set M $key [measure_tran $dir $f $tm $vdd [dict get $::lb::cellpins outputs]]
-        } else {
-            dict set M $key [measure_dc $dir $f $vdd]
-        }
+    set fixtext "$ntr transient + $ndc DC fixtures"
+    if {[dict exists $opts reuse]} {
+        set cpath [file normalize [dict get $opts reuse]]
+        set C [cache_load $cpath $ctx]
+        set M [dict get $C M]
+        set simtext "ngspice not run: measurements reused from [kuplet::rel $cpath] (one session of $fixtext, [dict get $C tsim]s, made [dict get $C made] for [dict get $C lib])"
+        set reused " (measurements reused from [kuplet::rel $cpath])"
+        kuplet::log "libbench $cell/$corner: [llength $entries] entries, $fixtext; measurements reused from [kuplet::rel $cpath]"
+    } else {
+        set dir [file join [kuplet::build_root] libbench scratch $name.[pid]]
+        kuplet::log "libbench $cell/$corner: [llength $entries] entries, $fixtext in one ngspice session (tran to [format %.1f [expr {[dict get $tm tstop] * 1e9}]] ns), [kuplet::rel $dir]"
+        lassign [simulate $ctx $dir [dict exists $opts keep]] M tsim
+        set cpath [cache_file $name]
+        cache_write $cpath $ctx $M $tsim
+        set simtext "ngspice ${tsim}s, one session: $fixtext; measurements kept in [kuplet::rel $cpath]"
+        set reused ""
     }
-    if {![dict exists $opts keep]} { foreach f [glob -nocomplain -directory $dir tr*.txt] { file delete $f } }
     evaluate $M $vdd
 
     lassign [summary] worst fails
     set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
     set verdict [expr {[llength $fails] ? "FAIL" : "PASS"}]
-    # counts of the judged kinds
-    set cnt [dict create]
-    foreach en $entries { dict incr cnt [dict get $en kind] }
-    set nsense [llength [lsearch -all -inline -index 0 [lmap en $entries { list [dict get $en kind] [dict get $en ok] }] sense]]
     set R {}
     lappend R "libbench report: $sub at corner $corner ([dict get $cspec model_section], [dict get $cspec temp] C, $vdd V)" \
         "Liberty: [kuplet::rel $libpath][expr {$twin ne "" ? "   twin: [kuplet::rel $twin]" : ""}]" \
         "Extraction: [kuplet::rel $rc]" \
-        "Verdict: $verdict, [llength $fails] of [llength $entries] entries failed; ${secs}s wall (ngspice ${tsim}s, one session: $ntr transient + $ndc DC fixtures, tran to [format %.2f [expr {[dict get $tm tstop] * 1e9}]] ns)" \
+        "Verdict: $verdict, [llength $fails] of [llength $entries] entries failed; ${secs}s wall ($simtext, tran to [format %.2f [expr {[dict get $tm tstop] * 1e9}]] ns)" \
         "Written by tests/libbench.tcl, which shares no code with tcl/charz.tcl: own deck (PWL inputs, one fixture per context), own measurement (wrdata + Tcl)." \
         "" "Method" \
         "  input: linear 0-100 % ramp of s/0.6 (s = table slew, 20-80 %); rises at [format %.2f [expr {[dict get $tm t1] * 1e9}]] ns, falls at [format %.2f [expr {[dict get $tm t2] * 1e9}]] ns; each edge window [format %.2f [expr {[dict get $tm h] * 1e9}]] ns" \
@@ -1414,15 +1583,244 @@ proc lb::check {argv} {
         if {[llength $all]} { lappend nk "$k [llength [lsearch -all -index 1 $all 1]]/[llength $all]" }
     }
     if {$verdict eq "PASS"} {
-        set detail "worst [worst_text $worst]; [join $nk {, }] ok; report [kuplet::rel $rpt]"
+        set detail "worst [worst_text $worst]; [join $nk {, }] ok; report [kuplet::rel $rpt]$reused"
     } else {
         set byk [dict create]
         foreach en $fails { dict incr byk [dict get $en kind] }
         set first [lindex $fails 0]
         foreach en $fails { if {[dict get $en kind] in {static twin sense function}} { set first $en; break } }
-        set detail "[llength $fails] failed ([join [lmap {k n} $byk {string cat "$k $n"}] {, }]); first: [regsub -all {\s+} [string range [entry_line $first] 5 end] { }]; report [kuplet::rel $rpt]"
+        set detail "[llength $fails] failed ([join [lmap {k n} $byk {string cat "$k $n"}] {, }]); first: [regsub -all {\s+} [string range [entry_line $first] 5 end] { }]; report [kuplet::rel $rpt]$reused"
     }
     puts "STEP libbench $cell/$corner $verdict ${secs}s $detail"
+    flush stdout
+    exit [expr {$verdict eq "PASS" ? 0 : 1}]
+}
+
+# ---- edge: just past and just inside every tolerance, judged from one set of measurements ---------
+# For each entry type one checked point (the one already nearest its limit; for leakage the smallest
+# state, see below): four copies of the Liberty with that one number set to sim +/- 1.05 x its limit
+# (each must FAIL, by that entry alone) and sim +/- 0.95 x its limit (each must PASS). The number T is
+# solved so that |T - sim| = f x (rel |T| + abs) holds for the number as written (7 significant
+# digits; the ratio it reaches is printed). With --twin (ss): one ss delay set to its tt twin x 1.00
+# (not strictly larger: must FAIL, by the twin rule alone) and to the twin x 1.001 (must PASS).
+# Every copy is read, planned and judged as a check would, from the cached measurements of the
+# committed file's check (its deck must be the copy's deck line for line).
+proc lb::showx {kind x} {
+    switch -- $kind {
+        delay - transition { return [format "%.3f ps" [expr {$x * 1e12}]] }
+        power - inpower    { return [format "%.4f fJ" [expr {$x * 1e15}]] }
+        cap                { return [format "%.5f fF" [expr {$x * 1e15}]] }
+        leakage            { return [format "%.5f pW" [expr {$x * 1e12}]] }
+    }
+    return $x
+}
+
+# T (SI) on side SIDE (+1 above, -1 below) of SIM with |T - SIM| = F x (rel |T| + abs)
+proc lb::edge_value {kind sim f side} {
+    variable tol
+    lassign [dict get $tol $kind] rel abs
+    set T [expr {($sim + $side * $f * $abs) / (1.0 - $side * $f * $rel)}]
+    if {$T < 0} { set T [expr {($sim + $side * $f * $abs) / (1.0 + $side * $f * $rel)}] }
+    return $T
+}
+
+# TEXT with the numbers of EDITS ({src value} ...) replaced, the rest as it was
+proc lb::apply_edits {text edits} {
+    set order [lsort -integer -decreasing -index 0 [lmap ed $edits { list [lindex $ed 0 1] $ed }]]
+    foreach o $order {
+        lassign [lindex $o 1] src val
+        lassign $src type s e
+        if {$type eq "simple"} {
+            set text [string replace $text $s $e "[lindex $src 3] : $val;"]
+        } else {
+            lassign [lrange $src 3 4] i j
+            set rows [rows_of $text $s $e]
+            if {$i >= [llength $rows] || $j >= [llength [lindex $rows $i]]} { kuplet::die "edge: no value ($i,$j) in the values at offset $s" }
+            lset rows $i $j $val
+            set text [string replace $text $s $e [values_text $text [dict create s $s] $rows]]
+        }
+    }
+    return $text
+}
+
+proc lb::edge {argv} {
+    variable tol; variable kinds; variable entries
+    set t0 [clock milliseconds]
+    lassign [options $argv 3 {twin reuse} {fresh}] pos opts
+    lassign $pos corner libpath cellarg
+    set corners [kuplet::spec corners]
+    if {![dict exists $corners $corner]} { kuplet::die "no corner '$corner' in spec.tcl (corners are: [join [dict keys $corners] {, }])" }
+    set vdd [dict get $corners $corner vdd]
+    set cell [cellname $cellarg]
+    set libpath [file normalize $libpath]
+    if {![file readable $libpath]} { kuplet::die "[kuplet::rel $libpath]: Liberty file not found" }
+    set twin [expr {[dict exists $opts twin] ? [file normalize [dict get $opts twin]] : ""}]
+    if {$twin ne "" && ![file readable $twin]} { kuplet::die "[kuplet::rel $twin]: twin Liberty file not found" }
+    if {[dict exists $opts fresh] && [dict exists $opts reuse]} { kuplet::die "--fresh and --reuse exclude each other: [usage]" }
+    # the measurements: those the check of this very file left (named as check names them), or fresh
+    set name ${cell}_$corner
+    if {[file dirname $libpath] ne [file normalize [file join [kuplet::views_root] lib]]} { append name _[file rootname [file tail $libpath]] }
+    set cpath [expr {[dict exists $opts reuse] ? [file normalize [dict get $opts reuse]] : [cache_file $name]}]
+    set ctx [prepare $corner $libpath $cell $twin]
+    if {[dict exists $opts fresh]} {
+        lassign [simulate $ctx [file join [kuplet::build_root] libbench scratch ${name}_edge.[pid]] 0] M tsim
+        cache_write $cpath $ctx $M $tsim
+        set how "simulated afresh (${tsim}s), kept in [kuplet::rel $cpath]"
+    } else {
+        set M [dict get [cache_load $cpath $ctx] M]
+        set how "measurements reused from [kuplet::rel $cpath]"
+    }
+    set deck [dict get $ctx deck]; set text [dict get $ctx text]
+    set outdir [file join [kuplet::build_root] libbench edge]
+    set rpt [file join $outdir $name.rpt]
+    evaluate $M $vdd
+    lassign [summary] - fails
+    if {[llength $fails]} {
+        set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+        puts "STEP libbench-edge $cell/$corner FAIL ${secs}s the Liberty itself fails the check ([llength $fails] entries; first: [regsub -all {\s+} [string range [entry_line [lindex $fails 0]] 5 end] { }]): no edge to test"
+        exit 1
+    }
+    set base $entries
+
+    # the cases: dicts of name, kind, where and what (the entry that must fail alone), must, value, edits ({src value} ...)
+    set cases {}
+    set notes {}
+    foreach kind $kinds {
+        set cands [lmap en $base { if {[dict get $en kind] eq $kind && [dict exists $en src] && [dict get $en src] ne "" && [dict exists $en lim]} { set en } else continue }]
+        if {$kind eq "leakage"} {
+            # a state's value moves the states' mean, which cell_leakage_power must equal (to 0.1 %): the
+            # copy re-sets cell_leakage_power to the new mean; the smallest state moves it least. Without
+            # states, cell_leakage_power itself.
+            set states [lsort -real -index 1 [lmap en $cands { if {[dict get $en what] ne "state"} continue; list $en [expr {abs([dict get $en table])}] }]]
+            if {[llength $states]} { set cands [lmap c $states { lindex $c 0 }] }
+        } else {
+            set cands [lsort -real -decreasing -index 1 [lmap en $cands { list $en [expr {abs([dict get $en dev]) / [dict get $en lim]}] }]]
+            set cands [lmap c $cands { lindex $c 0 }]
+        }
+        if {![llength $cands]} { lappend notes "$kind: no checked point in this file"; continue }
+        set en [lindex $cands 0]
+        set sim [dict get $en sim]; set scale [dict get $en scale]
+        foreach {cname f side must} {past+ 1.05 1 FAIL past- 1.05 -1 FAIL inside+ 0.95 1 PASS inside- 0.95 -1 PASS} {
+            set val [format %.7g [expr {[edge_value $kind $sim $f $side] / $scale}]]
+            set edits [list [list [dict get $en src] $val]]
+            set extra ""
+            if {$kind eq "leakage" && [dict get $en what] eq "state"} {
+                set states [lmap e $base { if {[dict get $e kind] eq "leakage" && [dict get $e what] eq "state"} { set e } else continue }]
+                set mean [expr {[tcl::mathop::+ {*}[lmap e $states { expr {[dict get $e src] eq [dict get $en src] ? $val : [dict get $e table]} }]] / [llength $states]}]
+                foreach e $base {
+                    if {[dict get $e kind] eq "leakage" && [dict get $e what] eq "mean" && [dict get $e src] ne ""} {
+                        set mv [format %.7g $mean]
+                        lappend edits [list [dict get $e src] $mv]
+                        set extra " (cell_leakage_power re-set to the states' new mean $mv)"
+                    }
+                }
+            }
+            lappend cases [dict create name [string map {+ _hi - _lo} ${kind}_$cname] kind $kind where [dict get $en where] what [dict get $en kind] \
+                must $must f $f side $side value $val edits $edits extra $extra]
+        }
+    }
+    if {$twin ne ""} {
+        set twins [lmap en $base { if {[dict get $en kind] eq "twin" && [dict exists $en src]} { set en } else continue }]
+        # the checked points of each twin table, and whether tt x 1.001 there is within the simulation's tolerance
+        set best ""; set bu Inf
+        foreach tw $twins {
+            lassign [dict get $tw src] - s e
+            foreach en $base {
+                if {[dict get $en kind] ni {delay transition} || ![dict exists $en src] || [lrange [dict get $en src] 1 2] ne [list $s $e]} continue
+                lassign [lrange [dict get $en src] 3 4] i j
+                set v [expr {[format %.7g [expr {[lindex [dict get $tw twinrows] $i $j] * 1.001}]] * [dict get $en scale]}]
+                lassign [dict get $tol [dict get $en kind]] rel abs
+                set u [expr {abs([dict get $en sim] - $v) / ($rel * abs($v) + $abs)}]
+                if {$u < $bu} { set bu $u; set best [list $tw $i $j "[dict get $en where]"] }
+            }
+        }
+        if {$best ne "" && $bu <= 1.0} {
+            lassign $best tw i j
+            set why "a checked point: tt x 1.001 is [format %.3f $bu] x its limit from the simulation"
+        } elseif {[llength $twins]} {
+            # no checked point can: ss is far slower than tt everywhere this bench simulates; a point the
+            # simulation does not read carries the twin rule alone (the first one of the first table)
+            set tw [lindex $twins 0]
+            lassign [dict get $tw src] - s e
+            set checked [lmap en $base { if {[dict exists $en src] && [lrange [dict get $en src] 0 2] eq [list values $s $e]} { lrange [dict get $en src] 3 4 } else continue }]
+            set pt ""
+            set rows [dict get $tw twinrows]
+            for {set i 0} {$i < [llength $rows] && $pt eq ""} {incr i} {
+                for {set j 0} {$j < [llength [lindex $rows $i]]} {incr j} { if {[list $i $j] ni $checked} { set pt [list $i $j]; break } }
+            }
+            if {$pt eq ""} { kuplet::die "edge: every point of [dict get $tw where] is checked by simulation and none can carry the twin case" }
+            lassign $pt i j
+            set why "a point the simulation does not read: at every checked point tt x 1.001 would be >= [format %.1f $bu] x its limit from the ss simulation (nearest: [lindex $best 3]), so the twin rule is judged alone here"
+        }
+        if {[llength $twins]} {
+            set tv [lindex [dict get $tw twinrows] $i $j]
+            set above [format %.7g [expr {$tv * 1.001}]]
+            if {!($above > $tv)} { kuplet::die "edge: tt $tv x 1.001 prints as $above, not larger" }
+            set src [concat [dict get $tw src] [list $i $j]]
+            foreach {cname val must} [list twin_eq $tv FAIL twin_above $above PASS] {
+                lappend cases [dict create name $cname kind twin where [dict get $tw where] what twin must $must value $val twinvalue $tv \
+                    point "($i,$j)" edits [list [list $src $val]] extra "" why $why]
+            }
+            lappend notes "twin: $why"
+        }
+    }
+
+    # judge every copy
+    file mkdir $outdir
+    set lines {}; set nwrong 0; set firstwrong ""; set R {}
+    foreach c $cases {
+        set path [file join $outdir ${name}_[dict get $c name].lib]
+        set copy "/* EDGE COPY (tests/libbench.tcl edge [dict get $c name], must [dict get $c must]): [dict get $c where] = [dict get $c value][dict get $c extra]. Not a library view. */\n[apply_edits $text [dict get $c edits]]"
+        kuplet::write_atomic $path $copy
+        set c2 [prepare $corner $path $cell $twin]
+        set got ""; set reason ""
+        if {[dict get $c2 deck] ne $deck} {
+            set reason "asks for another simulation than the measured one"
+        } else {
+            evaluate $M $vdd
+            lassign [summary] - f2
+            set got [expr {[llength $f2] ? "FAIL" : "PASS"}]
+            set target ""
+            foreach en $entries { if {[dict get $en kind] eq [dict get $c what] && [dict get $en where] eq [dict get $c where]} { set target $en } }
+            set others [lmap en $f2 { if {[dict get $en kind] eq [dict get $c what] && [dict get $en where] eq [dict get $c where]} continue; set en }]
+            if {[llength $others]} { set reason "also failed: [regsub -all {\s+} [string range [entry_line [lindex $others 0]] 5 end] { }][expr {[llength $others] > 1 ? " (+[expr {[llength $others] - 1}] more)" : ""}]" }
+        }
+        set ok [expr {$got eq [dict get $c must] && $reason eq ""}]
+        set kind [dict get $c kind]
+        if {$kind eq "twin"} {
+            set rel [expr {[dict get $c name] eq "twin_eq" ? "= tt twin [dict get $c twinvalue] (x 1.00)" : "> tt twin [dict get $c twinvalue] (x [format %.6f [expr {[dict get $c value] / [dict get $c twinvalue]}]])"}]
+            set desc "[dict get $c where] [dict get $c point]: ss value [dict get $c value] $rel; limit: strictly larger than the twin ([dict get $c why])"
+        } else {
+            set desc "[dict get $c where]: table [dict get $c value]"
+            if {$target ne "" && [dict exists $target dev]} {
+                set dev [dict get $target dev]; set lim [dict get $target lim]
+                append desc " ([showx $kind [expr {[dict get $target table] * [dict get $target scale]}]]) vs sim [showx $kind [dict get $target sim]]:\
+ |dev| [showx $kind [expr {abs($dev)}]] = [format %.4f [expr {abs($dev) / $lim}]] x limit [showx $kind $lim]"
+            }
+            append desc [dict get $c extra]
+        }
+        set line "[expr {$ok ? "ok   " : "WRONG"}] [format %-10s $kind] [format %-11s [string map [list ${kind}_ ""] [dict get $c name]]] $desc -> check [expr {$got eq "" ? "not judged" : $got}][expr {$got eq "FAIL" && $reason eq "" ? " (this entry alone)" : ""}], must [dict get $c must][expr {$reason ne "" ? "; $reason" : ""}]"
+        puts $line
+        lappend R $line "      copy: [kuplet::rel $path]"
+        if {!$ok} { incr nwrong; if {$firstwrong eq ""} { set firstwrong "[dict get $c name]: [expr {$got eq "" ? $reason : "check $got, must [dict get $c must][expr {$reason ne "" ? "; $reason" : ""}]"}]" } }
+    }
+    set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    set n [llength $cases]
+    set verdict [expr {$nwrong || !$n ? "FAIL" : "PASS"}]
+    set head [list "libbench edge cases: kuplet__$cell at corner $corner, [kuplet::rel $libpath][expr {$twin ne "" ? " (twin [kuplet::rel $twin])" : ""}]" \
+        "Verdict: $verdict, [expr {$n - $nwrong}] of $n cases as they must be; ${secs}s; $how" \
+        "Tolerances (|sim - table| <= rel x |table| + abs): [toltext]" \
+        "Past: one number at sim +/- 1.05 x its limit must fail, by its entry alone; inside: at sim +/- 0.95 x its limit the whole check must pass." \
+        {*}[lmap x $notes { string cat "Note: " $x }] ""]
+    kuplet::write_atomic $rpt [join [concat $head $R] \n]\n
+    set missing [lmap k $kinds { if {[lsearch -exact [lmap c $cases { dict get $c kind }] $k] >= 0} continue; set k }]
+    if {$verdict eq "PASS"} {
+        set detail "$n of $n cases as they must be ([join [lmap k $kinds { if {$k in $missing} continue; set k }] {, }]: 1.05 x limit fails, 0.95 x passes, both sides[expr {$twin ne "" ? "; twin: = tt fails, tt x 1.001 passes" : ""}]); $how; report [kuplet::rel $rpt]"
+    } else {
+        set detail "[expr {$n ? "$nwrong of $n cases WRONG; first: $firstwrong" : "no case"}]; report [kuplet::rel $rpt]"
+    }
+    if {[llength $missing]} { append detail "; no checked point for: [join $missing {, }]" }
+    puts "STEP libbench-edge $cell/$corner $verdict ${secs}s $detail"
     flush stdout
     exit [expr {$verdict eq "PASS" ? 0 : 1}]
 }
@@ -1805,6 +2203,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             puts "PLANT $kind [kuplet::rel [file normalize $out]]: $desc"
         }
         report { lb::report [lrange $argv 1 end] }
+        edge { lb::edge [lrange $argv 1 end] }
         default { kuplet::die [lb::usage] }
     }
 }

@@ -140,6 +140,10 @@ job      spec/plant/capat   {} "$tcl tests/spec.tcl plant capat"
 # table, internal power, pin capacitance, leakage, timing_sense, function; ss also against its tt
 # twin (every ss delay slower). The kit comparison report's delay tables re-measured on its bench.
 # The damages, planted in copies under build/libbench/plant/, must be caught (STEP ... FAIL).
+# The limits of every tolerance (edge): for the first cell and each corner, after its check, which
+# leaves its measurements in build/libbench/cache/CELL_CORNER.meas: one number per entry type at
+# sim +/- 1.05 x its limit must fail, at +/- 0.95 x must pass; ss: = tt twin fails, x 1.001 passes.
+# Judged from those measurements (no simulation, ~1 s); a missing or mismatched cache fails in one line.
 set lb_tt views/lib/[dict get $libs tt].lib
 set lb_ss views/lib/[dict get $libs ss].lib
 foreach c $cells {
@@ -152,6 +156,8 @@ foreach k {factor2 risefall indexswap transpose unate} {
     mustfail libbench/plant/$k [list $lb_c/pex] "$tcl tests/libbench.tcl check tt $lb_tt $lb_c --plant $k"
 }
 mustfail libbench/plant/minmax [list $lb_c/pex] "$tcl tests/libbench.tcl check ss $lb_ss $lb_c --twin $lb_tt --plant minmax"
+job $lb_c/libbench/edge/tt [list $lb_c/libbench/tt] "$tcl tests/libbench.tcl edge tt $lb_tt $lb_c"
+job $lb_c/libbench/edge/ss [list $lb_c/libbench/ss] "$tcl tests/libbench.tcl edge ss $lb_ss $lb_c --twin $lb_tt"
 # ---- end of the independent Liberty bench ----
 
 # ---- scheduler -----------------------------------------------------------------------------

@@ -54,7 +54,7 @@ missing (above) and runs it, with any HOME (the tools get scratch ones).
 | `tcl/charz.tcl` | characterization (Liberty, per cell and corner), Verilog model from the Liberty, Liberty checks, OpenSTA check |
 | `tcl/block.tcl`, `block/` | the routed block through OpenROAD-flow-scripts and its sign-off |
 | `views/` | generated views: `lef/`, `lib/`, `verilog/` are committed; `gds/` is not |
-| `tests/` | test runner, Makefile-graph test, planted faults and the limits of every gate, bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report with its own deck and measurement) |
+| `tests/` | test runner, Makefile-graph test, planted faults and the limits of every gate, bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements) |
 | `reports/` | short generated reports (kit comparison and picture per cell) |
 | `SHORTFALLS.md` | the one list of figures not yet met |
 

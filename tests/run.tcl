@@ -152,10 +152,15 @@ foreach c $cells {
     job $c/libbench/report [list $c/compare] "$tcl tests/libbench.tcl report $c"
 }
 set lb_c [lindex $cells 0]
-foreach k {factor2 risefall indexswap transpose unate} {
-    mustfail libbench/plant/$k [list $lb_c/pex] "$tcl tests/libbench.tcl check tt $lb_tt $lb_c --plant $k"
+# damages that leave the simulated points as they are are judged from the check's measurements
+# (ngspice is deterministic here: the same deck gives the same numbers); the swapped index asks
+# for other points and is simulated afresh
+set lb_cache [file join [kuplet::build_root] libbench cache $lb_c]
+foreach k {factor2 risefall transpose unate} {
+    mustfail libbench/plant/$k [list $lb_c/libbench/tt] "$tcl tests/libbench.tcl check tt $lb_tt $lb_c --plant $k --reuse ${lb_cache}_tt.meas"
 }
-mustfail libbench/plant/minmax [list $lb_c/pex] "$tcl tests/libbench.tcl check ss $lb_ss $lb_c --twin $lb_tt --plant minmax"
+mustfail libbench/plant/indexswap [list $lb_c/pex] "$tcl tests/libbench.tcl check tt $lb_tt $lb_c --plant indexswap"
+mustfail libbench/plant/minmax [list $lb_c/libbench/ss] "$tcl tests/libbench.tcl check ss $lb_ss $lb_c --twin $lb_tt --plant minmax --reuse ${lb_cache}_ss.meas"
 job $lb_c/libbench/edge/tt [list $lb_c/libbench/tt] "$tcl tests/libbench.tcl edge tt $lb_tt $lb_c"
 job $lb_c/libbench/edge/ss [list $lb_c/libbench/ss] "$tcl tests/libbench.tcl edge ss $lb_ss $lb_c --twin $lb_tt"
 # ---- end of the independent Liberty bench ----

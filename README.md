@@ -40,6 +40,32 @@ interrupted build leaves no view newer than its inputs. `make` ends with what it
 as its last line `N passed, N failed`; it fails if any check fails. `.ci/run` installs what is
 missing (above) and runs it, with any HOME (the tools get scratch ones).
 
+## How close to its limit each check is shown to fail
+
+Every gate of `make test` is run on damaged copies just past its limit, where it must fail, and
+just inside, where it must pass (`tests/faults.tcl`, `tests/spec.tcl`, `tests/libbench.tcl`).
+
+| gate | limit | just past: fails | just inside: passes | job |
+|---|---|---|---|---|
+| cell DRC, Magic drc(full) and the KLayout deck | li.3 0.17 um | li1 0.165 from an li1 edge | 0.170 | `CELL/fault/drc-li` |
+| | poly.1a 0.15 um | poly 0.145 wide | 0.150 | `CELL/fault/drc-poly` |
+| | met1.4 0.03 um | met1 enclosing an mcon by 0.025 | 0.030 | `CELL/fault/drc-mcon` |
+| block DRC, both tools | met1.1 0.14 um | met1 strip 0.135 wide | 0.140 | `block/signoff` |
+| cell LVS (W, L, nf compared) | netgen's 1 % | MNA or MPX painted 5 nm wider, MPX 5 nm narrower | painted from the table | `CELL/fault/lvs-wider` |
+| | pins | A and B labels swapped | as drawn | `CELL/fault/lvs-swap` |
+| block LVS | | one input moved to another net | the routed netlist | `block/signoff` |
+| LEF equals the regenerated one | equal | pin A moved 5 nm either way | unmoved | `CELL/fault/lefpin` |
+| committed Liberty vs fresh | 1 % (or 0.5 ps) | one delay, transition, power, capacitance, leakage figure +-1.5 % | +0.5 % | `CELL/fault/libfig` |
+| max_capacitance vs max_transition | the tables | x1.01 | the committed file | `CELL/fault/libcap` |
+| leakage, own DC deck | 2 % | 3 % | 1 % | `CELL/fault/libleak` |
+| arc re-simulation | 5 % | +-6 % | +-4 % | `CELL/fault/arc` |
+| OpenSTA limits | max_capacitance | loads at 1.02 x | at it | `sta` |
+| OpenSTA input internal power | 5 % | +-6 % | +-4 % | `fault/stapower` |
+| delay bound (1.25 x the kit), swing (5 % of the rails), ss flip (node below VM) | each limit | a measured figure 1 % past | 1 % inside | `CELL/fault/judge` |
+| the shortfall list | listed iff missed | a missed figure unlisted, a met one listed | the others | `CELL/fault/shortfall` |
+| spec.tcl against every place | equal | ss Liberty at 25 C, clock period 10.5 ns, max_capacitance 1 % over its ceiling | at the ceiling | `spec/plant/*` |
+| independent Liberty bench | per entry type, `tests/libbench.tcl` | x2, rise/fall swapped, index_1/index_2 swapped, values transposed, wrong unateness, ss taken from tt | the committed files | `libbench/plant/*` |
+
 ## Layout of the repository
 
 | path | what |

@@ -26,11 +26,14 @@
 #                   this run's figures and set 1 % past its limit, are reported missed; 1 % inside, met
 #        shortfall  a delay figure 1 % past its bound passes only when SHORTFALLS.md lists it, and
 #                   1 % inside only when it does not (a listed figure that is met is a stale row)
+#        verilog    a copy of the Verilog model with one specify delay moved by its last printed digit
+#                   (10 fs) fails the Verilog check (equal to the model made from the Liberty); the copy
+#                   as committed passes; the model with X = A | B fails simulation (truth table)
 #        stapower   OpenSTA's input internal power of this run's sta check set 6 % off the Liberty's
 #                   (either way) fails the power decision (5 %); 4 % off passes
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 
-set faults {drc-li drc-poly drc-mcon contact stack lvs-wider lvs-swap lefpin libfig libcap libleak arc judge stapower shortfall}
+set faults {drc-li drc-poly drc-mcon contact stack lvs-wider lvs-swap lefpin libfig libcap libleak arc judge stapower shortfall verilog}
 
 # A copy of the cell's built layout (and its anchors) in build/faults/CELL/TAG, emptied first.
 proc fault_dir {cell tag} {
@@ -346,6 +349,33 @@ switch -- $fault {
         }
         unset ::env(KUPLET_SHORTFALLS) ::env(KUPLET_BUILD)
         done "shortfall list"
+    }
+    verilog {
+        set v [file join [kuplet::views_root] verilog kuplet.v]
+        set lib [file join [kuplet::views_root] lib [libname tt]]
+        if {![file exists $v]} { flow::verdict 0 "missing $v" }
+        set t [kuplet::slurp $v]
+        set d [file join $fdir verilog]; file delete -force $d; file mkdir $d
+        if {![regexp -indices {\(\S+ [-+]=> \S+\) = \(([0-9]+\.[0-9]+),} $t -> iv]} { flow::verdict 0 "no specify delay in $v" }
+        set x [string range $t {*}$iv]
+        set ulp [expr {pow(10, -[string length [lindex [split $x .] 1]])}]
+        foreach {case dx} [list past $ulp inside 0] {
+            set f [file join $d kuplet.$case.v]
+            kuplet::write_atomic $f [string replace $t {*}$iv [format %.[string length [lindex [split $x .] 1]]f [expr {$x + $dx}]]]
+            expect "specify delay $x + $dx ns" [expr {$case eq "past"}] [check_fails "Verilog check" [concat $charz [list verilogcheck $f $lib]]]
+        }
+        # the function: the first output's expression made an OR; simulation must disagree with it
+        set info [kuplet::cellinfo $cell]
+        set o [lindex [dict get $info outputs] 0]
+        set expr [dict get $info verilog $o]
+        if {![string match "*&*" $expr]} { flow::verdict 0 "$o = $expr has no & to turn into |" }
+        set f [file join $d kuplet.or.v]
+        set at [string first "assign $o = $expr;" $t]
+        if {$at < 0} { flow::verdict 0 "no 'assign $o = $expr;' in $v" }
+        kuplet::write_atomic $f [string replace $t $at [expr {$at + [string length "assign $o = $expr;"] - 1}] "assign $o = [string map {& |} $expr];"]
+        set rc [catch {exec tclsh [file join [kuplet::root] tcl sim.tcl] $cell -verilog $f -dir [file join $d sim] 2> [file join $d sim.err]} out]
+        expect "simulation against a model with $o = [string map {& |} $expr]" 1 [expr {$rc != 0 && [regexp {STEP sim \S+ FAIL .*MISMATCH} $out]}]
+        done "Verilog model"
     }
     stapower {
         # the first row of the sta check's power.tsv (views/lib, as the sta job runs it), copied

@@ -115,6 +115,7 @@ foreach c $cells {
     job $c/fault/arc       [list $c/pex]            "$tcl tests/faults.tcl $c arc"
     job $c/fault/judge     [list $c/sim $c/compare] "$tcl tests/faults.tcl $c judge"
     job $c/fault/shortfall [list $c/compare]        "$tcl tests/faults.tcl $c shortfall"
+    job $c/fault/verilog   [list $c/pex]            "$tcl tests/faults.tcl $c verilog"
 }
 
 # ---- spec (tests/spec.tcl) ----

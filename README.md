@@ -57,6 +57,8 @@ just inside, where it must pass (`tests/faults.tcl`, `tests/spec.tcl`, `tests/li
 | LEF equals the regenerated one | equal | pin A moved 5 nm either way | unmoved | `CELL/fault/lefpin` |
 | committed Liberty vs fresh | 1 % (or 0.5 ps) | one delay, transition, power, capacitance, leakage figure +-1.5 % | +0.5 % | `CELL/fault/libfig` |
 | max_capacitance vs max_transition | the tables | x1.01 | the committed file | `CELL/fault/libcap` |
+| Verilog model equals the one made from the Liberty | equal | one specify delay moved by its last digit (10 fs) | as committed | `CELL/fault/verilog` |
+| simulation after extraction vs the Verilog truth table | equal | the model with X = A \| B | the model as committed | `CELL/fault/verilog`, `CELL/sim` |
 | leakage, own DC deck | 2 % | 3 % | 1 % | `CELL/fault/libleak` |
 | arc re-simulation | 5 % | +-6 % | +-4 % | `CELL/fault/arc` |
 | OpenSTA limits | max_capacitance | loads at 1.02 x | at it | `sta` |

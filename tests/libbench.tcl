@@ -48,8 +48,9 @@
 #   what, value, deviation vs limit) and 'STEP libbench-edge CELL/CORNER PASS|FAIL <secs>s <detail>',
 #   PASS only if every past case failed and every inside case passed; report build/libbench/edge/.
 # plant: writes a damaged copy of a Liberty file (only under build/): factor2, risefall, indexswap,
-#   transpose, unate, minmax (see lb::plant). `check ... --plant KIND` plants into
-#   build/libbench/plant/ and checks the copy (one command for the test runner's must-fail jobs).
+#   transpose, unate, minmax, function (& and | exchanged in the first output's function); see
+#   lb::plant. `check ... --plant KIND` plants into build/libbench/plant/ and checks the copy (one
+#   command for the test runner's must-fail jobs).
 # report: re-measures every delay row of reports/CELL.md (ours and the kit cell; both corners, one
 #   ngspice session each) on the bench the report states (ideal 0-100 % ramps of 100 ps, 5 fF on
 #   every output, 50/50, worst context), within the delay tolerance.
@@ -1838,8 +1839,8 @@ proc lb::plant {kind in out opts} {
     set out [file normalize $out]
     set broot [file normalize [kuplet::build_root]]
     if {![string match $broot/* $out]} { kuplet::die "plant writes only under [kuplet::rel $broot]/, not [kuplet::rel $out]" }
-    if {$kind ni {factor2 risefall indexswap transpose unate minmax}} {
-        kuplet::die "unknown damage '$kind' (factor2 risefall indexswap transpose unate minmax)"
+    if {$kind ni {factor2 risefall indexswap transpose unate minmax function}} {
+        kuplet::die "unknown damage '$kind' (factor2 risefall indexswap transpose unate minmax function)"
     }
     set ln [lib::parse_file $in]
     set text $lib::text
@@ -1906,6 +1907,19 @@ proc lb::plant {kind in out opts} {
             set new [dict get {positive_unate negative_unate negative_unate positive_unate non_unate positive_unate} $old]
             lappend edits [list [dict get $sn s] [dict get $sn e] "timing_sense : \"$new\";"]
             set desc "$what: timing_sense $old -> $new"
+        }
+        function {
+            # the first output's function with & and | exchanged (and2 -> or2, nand2 -> nor2)
+            set pn ""
+            foreach p [lib::groups $cn pin] { if {[lib::attr $p function] ne ""} { set pn $p; break } }
+            if {$pn eq ""} { kuplet::die "[lib::arg0 $cn] has no output with a function" }
+            set fnode ""
+            foreach c [dict get $pn body] { if {[dict get $c type] eq "simple" && [dict get $c name] eq "function"} { set fnode $c } }
+            set old [lib::attr $pn function]
+            set new [string map {& | | & * + + *} $old]
+            if {$new eq $old} { kuplet::die "function '$old' of [lib::arg0 $pn] has no & or | to exchange" }
+            lappend edits [list [dict get $fnode s] [dict get $fnode e] "function : \"$new\";"]
+            set desc "[lib::arg0 $cn] pin [lib::arg0 $pn]: function $old -> $new"
         }
         minmax {
             if {![dict exists $opts from] || [dict get $opts from] eq ""} { kuplet::die "plant minmax needs --from TWIN.lib (the tt file whose values replace these)" }

@@ -155,12 +155,14 @@ foreach c $cells {
 set lb_c [lindex $cells 0]
 # damages that leave the simulated points as they are are judged from the check's measurements
 # (ngspice is deterministic here: the same deck gives the same numbers); the swapped index asks
-# for other points and is simulated afresh
+# for other points, and a changed function for other side inputs: both are simulated afresh
 set lb_cache [file join [kuplet::build_root] libbench cache $lb_c]
 foreach k {factor2 risefall transpose unate} {
     mustfail libbench/plant/$k [list $lb_c/libbench/tt] "$tcl tests/libbench.tcl check tt $lb_tt $lb_c --plant $k --reuse ${lb_cache}_tt.meas"
 }
-mustfail libbench/plant/indexswap [list $lb_c/pex] "$tcl tests/libbench.tcl check tt $lb_tt $lb_c --plant indexswap"
+foreach k {indexswap function} {
+    mustfail libbench/plant/$k [list $lb_c/pex] "$tcl tests/libbench.tcl check tt $lb_tt $lb_c --plant $k"
+}
 mustfail libbench/plant/minmax [list $lb_c/libbench/ss] "$tcl tests/libbench.tcl check ss $lb_ss $lb_c --twin $lb_tt --plant minmax --reuse ${lb_cache}_ss.meas"
 job $lb_c/libbench/edge/tt [list $lb_c/libbench/tt] "$tcl tests/libbench.tcl edge tt $lb_tt $lb_c"
 job $lb_c/libbench/edge/ss [list $lb_c/libbench/ss] "$tcl tests/libbench.tcl edge ss $lb_ss $lb_c --twin $lb_tt"

@@ -73,7 +73,7 @@ proc block::libcorners {} {
 proc block::liberty {} {
     set out {}
     foreach c [libcorners] {
-        set name $kuplet::prefix[kuplet::spec corners $c libname]
+        set name [kuplet::libname $c]
         set lib [file join [kuplet::views_root] lib $name.lib]
         if {![file exists $lib]} {
             fail "missing views/lib/$name.lib: the block needs the library's Liberty view (timing of the Kuplet cells for synthesis and STA); run make lib first"

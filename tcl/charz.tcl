@@ -1779,7 +1779,7 @@ proc charz::cmd_sta {tt ss} {
         }
         lappend detail "$corner: [join $d {, }]"
     }
-    kuplet::write_atomic [file join $dir power.tsv] "# input internal power: instance, OpenSTA (W), Liberty x density (W) (charz::power_met)\n[join $powerrows \n]\n"
+    kuplet::write_rows [file join $dir power.tsv] "input internal power: instance, OpenSTA (W), Liberty x density (W) (charz::power_met)" $powerrows
     flow::verdict $ok [join $detail {; }]
 }
 
@@ -1798,8 +1798,7 @@ proc charz::cmd_powerjudge {file} {
     variable pwrtol
     if {![file exists $file]} { kuplet::die "powerjudge: no file $file" }
     set n 0; set bad {}
-    foreach line [split [kuplet::slurp $file] \n] {
-        if {[string trim $line] eq "" || [string match "#*" $line]} continue
+    foreach line [kuplet::rows $file] {
         incr n
         lassign $line key got w
         set good [power_met $line]
@@ -1809,6 +1808,13 @@ proc charz::cmd_powerjudge {file} {
     }
     if {!$n} { kuplet::die "powerjudge: $file has no row" }
     flow::verdict [expr {![llength $bad]}] "[llength $bad] of $n power row(s) out of tolerance[expr {[llength $bad] ? ": [lindex $bad 0]" : ""}]"
+}
+
+# The scratch folder of one invocation (build/charz/<sub>-<file tails of its arguments>): one per
+# invocation, so that the test runner can check several Liberty files with one subcommand at once.
+proc charz::scratch_for {sub args} {
+    set tag [regsub -all {[^A-Za-z0-9_.-]} [join [concat $sub [lmap a $args {file tail $a}]] -] _]
+    return [file join [kuplet::build_root] charz $tag]
 }
 
 # ---- dispatch -----------------------------------------------------------------------------------
@@ -1829,10 +1835,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         compare - sta - limits - powerjudge { file tail [lindex $rest 0] }
         verilog - verilogcheck { file tail [lindex $rest 1] }
     }]
-    # one scratch folder (and report) per invocation: the test runner checks several Liberty
-    # files with the same subcommand at once
-    set tag [regsub -all {[^A-Za-z0-9_.-]} [join [concat $sub [lmap a $rest {file tail $a}]] -] _]
-    set charz::scratch [file join [kuplet::build_root] charz $tag]
+    set charz::scratch [charz::scratch_for $sub {*}$rest]
     set flow::report [file join $charz::scratch $sub.rpt]
     kuplet::log "charz $sub [join $rest { }]"
     charz::cmd_$sub {*}$rest

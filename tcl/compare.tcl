@@ -150,7 +150,7 @@ proc compare::run {cell} {
     } else {
         lappend md "All figures met."
     }
-    kuplet::write_atomic [file join $sdir figures.tsv] "# figures judged by tcl/compare.tcl $cell (bench::judge)\n[join $figures \n]\n"
+    kuplet::write_rows [file join $sdir figures.tsv] "figures judged by tcl/compare.tcl $cell (bench::judge)" $figures
     kuplet::write_atomic [file join [kuplet::root] reports $cell.md] [join $md \n]\n
     puts stderr [join $term \n]
     set detail "[llength $misses] delay figure(s) missed"

@@ -11,12 +11,16 @@
 # loads) and installs its outputs (build/CELL/..., views/...) by rename only once they are complete.
 source [file join [file dirname [info script]] kuplet.tcl]
 
+# The state is set once: a script that sources another step's file (which sources this one
+# again) keeps its step, cell, report, notes and start time.
 namespace eval flow {
-    variable t0 [clock milliseconds]
-    variable step ""
-    variable cell ""
-    variable report ""    ;# report path; "" = build/<cell>/<step>.rpt for a library cell
-    variable notes {}     ;# findings that go into the report
+    if {![info exists t0]} {
+        variable t0 [clock milliseconds]
+        variable step ""
+        variable cell ""
+        variable report ""    ;# report path; "" = build/<cell>/<step>.rpt for a library cell
+        variable notes {}     ;# findings that go into the report
+    }
 }
 
 proc flow::builddir {cell} { return [file join [kuplet::build_root] $cell] }

@@ -3,6 +3,8 @@
 #
 #   kuplet::root                 repository root
 #   kuplet::spec KEY...          a value of spec.tcl (corners, block constraints, limits)
+#   kuplet::libname CORNER       the Liberty name of a corner (kuplet__<libname>)
+#   kuplet::rows FILE / write_rows FILE COMMENT ROWS   figure-row files (figures.tsv, power.tsv)
 #   kuplet::die MSG              one-line error on stderr, exit 2
 #   kuplet::log MSG              progress line on stderr ("[kuplet] ...")
 #   kuplet::require_kit          every kit part the library reads is there, else "nokit: ..." and exit 3
@@ -298,6 +300,25 @@ proc kuplet::write_atomic {path text} {
     set tmp $path.tmp[pid]
     set fh [open $tmp w]; puts -nonewline $fh $text; close $fh
     file rename -force $tmp $path
+}
+
+# Files of figure rows (sim/compare figures.tsv, sta power.tsv): one Tcl list per line under a
+# '#' comment line; write_rows writes one, rows reads the rows back (blank and # lines skipped).
+proc kuplet::write_rows {path comment rows} {
+    write_atomic $path "# $comment\n[join $rows \n]\n"
+}
+proc kuplet::rows {path} {
+    set out {}
+    foreach line [split [slurp $path] \n] {
+        if {[string trim $line] ne "" && ![string match "#*" $line]} { lappend out $line }
+    }
+    return $out
+}
+
+# The Liberty file name of a library corner of spec.tcl, without .lib: kuplet__<libname>.
+proc kuplet::libname {corner} {
+    variable prefix
+    return $prefix[spec corners $corner libname]
 }
 
 proc kuplet::slurp {path} {

@@ -500,8 +500,7 @@ proc bench::judge_file {file} {
     set flow::report [file rootname $file].judge.rpt
     if {![file exists $file]} { kuplet::die "judge: no figures file $file" }
     set n 0; set missed {}
-    foreach line [split [kuplet::slurp $file] \n] {
-        if {[string trim $line] eq "" || [string match "#*" $line]} continue
+    foreach line [kuplet::rows $file] {
         if {[catch {judge $line} r]} { kuplet::die "judge: $file: $r" }
         lassign $r met x lim sense
         incr n
@@ -634,7 +633,7 @@ proc bench::sim {cell args} {
         lappend figures $frow
         if {![lindex [judge $frow] 0]} { set ok 0; lappend fails "ss flip margin [format %.1f [expr {[dict get $ssw margin]*1000}]] mV <= 0" }
     }
-    kuplet::write_atomic [file join $dir figures.tsv] "# figures judged by tcl/sim.tcl sim $cell (bench::judge)\n[join $figures \n]\n"
+    kuplet::write_rows [file join $dir figures.tsv] "figures judged by tcl/sim.tcl sim $cell (bench::judge)" $figures
     lappend txt [format "worst VOH margin %.1f mV (%s %s at %s, %.4f V); worst VOL margin %.1f mV (%s %s at %s, %.4f V)" {*}$worst_oh {*}$worst_ol]
     foreach c {tt ss} {
         set w [dict get $fm $c]

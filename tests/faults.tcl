@@ -79,8 +79,8 @@ proc done {what} {
     flow::verdict $ok "$what: [join $detail {; }]"
 }
 
-# The Liberty file name of a corner, from spec.tcl.
-proc libname {corner} { return $kuplet::prefix[kuplet::spec corners $corner libname].lib }
+# The Liberty file of a corner, from spec.tcl.
+proc libname {corner} { return [kuplet::libname $corner].lib }
 
 # Numbers of a Liberty copy: replace the number at index range IV of TEXT by V * K.
 proc scale_at {text iv k} {
@@ -298,13 +298,11 @@ switch -- $fault {
         # rows of this run's figures files (sim: swing, ss flip; compare: delay bound), one per
         # kind, each copied alone into a file with its figure set 1 % past / 1 % inside its limit
         source [file join [kuplet::root] tcl sim.tcl]
-        set flow::step "fault-$fault"; set flow::cell $cell   ;# sim.tcl sources flow.tcl again
         set simf [file join [kuplet::build_root] sim $cell figures.tsv]
         set cmpf [file join [kuplet::build_root] sim $cell-compare figures.tsv]
         foreach f [list $simf $cmpf] { if {![file exists $f]} { flow::verdict 0 "missing $f (run sim and compare first)" } }
         set rows {}
-        foreach f [list $simf $cmpf] { foreach line [split [kuplet::slurp $f] \n] { if {[string trim $line] ne "" && ![string match "#*" $line]} { lappend rows $line } } }
-        set picked {}
+        foreach f [list $simf $cmpf] { lappend rows {*}[kuplet::rows $f] }
         foreach {label kind level} {delay delay "" "swing high" swing 1 "swing low" swing 0 "ss flip" flip ""} {
             set row ""
             foreach r $rows { if {[lindex $r 0] eq $kind && ($level eq "" || [lindex $r 3] == $level)} { set row $r; break } }
@@ -327,11 +325,10 @@ switch -- $fault {
         # shortfall::figure, the list's one decision, on a copy of SHORTFALLS.md with and
         # without the row of the first delay figure of this run's compare
         source [file join [kuplet::root] tcl sim.tcl]
-        set flow::step "fault-$fault"; set flow::cell $cell
         set cmpf [file join [kuplet::build_root] sim $cell-compare figures.tsv]
         if {![file exists $cmpf]} { flow::verdict 0 "missing $cmpf (run compare first)" }
         set row ""
-        foreach line [split [kuplet::slurp $cmpf] \n] { if {[lindex $line 0] eq "delay"} { set row $line; break } }
+        foreach line [kuplet::rows $cmpf] { if {[lindex $line 0] eq "delay"} { set row $line; break } }
         if {$row eq ""} { flow::verdict 0 "no delay figure in $cmpf" }
         set id [lindex $row 1]
         lassign [bench::judge $row] - - lim
@@ -381,11 +378,10 @@ switch -- $fault {
         # the first row of the sta check's power.tsv (views/lib, as the sta job runs it), copied
         # alone with OpenSTA's figure moved against the Liberty's
         set libs [list [file join [kuplet::views_root] lib [libname tt]] [file join [kuplet::views_root] lib [libname ss]]]
-        set tag [regsub -all {[^A-Za-z0-9_.-]} [join [concat sta [lmap a $libs {file tail $a}]] -] _]
-        set pf [file join [kuplet::build_root] charz $tag sta power.tsv]
+        source [file join [kuplet::root] tcl charz.tcl]
+        set pf [file join [charz::scratch_for sta {*}$libs] sta power.tsv]
         if {![file exists $pf]} { flow::verdict 0 "missing $pf (run the sta check first)" }
-        set row ""
-        foreach line [split [kuplet::slurp $pf] \n] { if {[string trim $line] ne "" && ![string match "#*" $line]} { set row $line; break } }
+        set row [lindex [kuplet::rows $pf] 0]
         if {$row eq ""} { flow::verdict 0 "no power row in $pf" }
         lassign $row key got w
         file mkdir [file join $fdir stapower]

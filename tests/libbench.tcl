@@ -775,18 +775,12 @@ proc lb::swap_margin {ta tb pts kind scale} {
     }
     return [list $best $bp]
 }
+# ... and a transposed table: the same margin against the table read with its indices exchanged
 proc lb::transpose_margin {tb pts kind scale} {
-    variable tol
-    lassign [dict get $tol $kind] rel abs
-    set best 0.0; set bp ""
-    foreach pt $pts {
-        lassign $pt i j
-        set a [expr {[lindex [dict get $tb values] $i $j] * $scale}]
-        set b [expr {[lindex [dict get $tb values] $j $i] * $scale}]
-        set m [expr {abs($a - $b) / ($rel * max(abs($a), abs($b)) + $abs)}]
-        if {$m > $best} { set best $m; set bp $pt }
-    }
-    return [list $best $bp]
+    set v [dict get $tb values]
+    set tr {}
+    for {set j 0} {$j < [llength [lindex $v 0]]} {incr j} { lappend tr [lmap row $v {lindex $row $j}] }
+    return [swap_margin $tb [dict replace $tb values $tr] $pts $kind $scale]
 }
 
 # A table's axes must be its template's (every Kuplet table is written on its template's axes): a

@@ -38,7 +38,7 @@ set tcl "tclsh"
 set cells [kuplet::cells]
 # the Liberty of every corner of spec.tcl: corner -> kuplet__<libname>
 set libs {}
-foreach corner [dict keys [kuplet::spec corners]] { lappend libs $corner $kuplet::prefix[kuplet::spec corners $corner libname] }
+foreach corner [dict keys [kuplet::spec corners]] { lappend libs $corner [kuplet::libname $corner] }
 # the Verilog model and the STA check read the tt and ss Liberty by name
 foreach corner {tt ss} { if {![dict exists $libs $corner]} { kuplet::die "spec.tcl has no corner $corner (the Verilog model and the STA check read tt and ss)" } }
 set buildlib [file join [kuplet::build_root] lib]

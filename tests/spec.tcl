@@ -484,7 +484,7 @@ proc spec::same_file {a b} {
 proc spec::check_block {} {
     variable scope; variable over; variable rc
     set lcs [kuplet::spec block lib_corners]
-    set want [lsort [lmap c $lcs {string cat $kuplet::prefix[kuplet::spec corners $c libname].lib}]]
+    set want [lsort [lmap c $lcs {string cat [kuplet::libname $c].lib}]]
     set hdwant [lmap c $lcs {kuplet::spec corners $c libname}]
     if {![info exists ::env(FLOW_HOME)] || ![file exists [file join $::env(FLOW_HOME) Makefile]]} {
         place 0 "FLOW_HOME (the platform the block copies)" [file join [kuplet::root] block] "OpenROAD-flow-scripts' flow/" "(not set)"
@@ -627,8 +627,8 @@ proc spec::check_names {} {
         set want [join [lmap {c n} $libnames {list $c $kuplet::prefix$n}] " "]
         str "tests/run.tcl: Liberty per corner" $rt $want [join $l " "]
     } else {
-        set from [regexp {kuplet::spec corners \$\w+ libname} $t]
-        place $from "tests/run.tcl: Liberty per corner" $rt "from spec.tcl" [expr {$from ? "from spec.tcl (kuplet::spec corners C libname)" : "(no list)"}]
+        set from [regexp {kuplet::libname \$\w+} $t]
+        place $from "tests/run.tcl: Liberty per corner" $rt "from spec.tcl" [expr {$from ? "from spec.tcl (kuplet::libname C)" : "(no list)"}]
     }
     # every literal Liberty name (kuplet__tt_025C_1v80, tt_025C_1v80) and every corner statement
     # ("tt 25C 1.80 V", "ss (100C, 1.60 V)") in the repository's text files
@@ -681,7 +681,7 @@ proc spec::plant {kind} {
     switch -- $kind {
         ss25C - capover - capat {
             set corner [expr {$kind eq "ss25C" ? "ss" : "tt"}]
-            set name $kuplet::prefix[kuplet::spec corners $corner libname].lib
+            set name [kuplet::libname $corner].lib
             set src [file join [kuplet::views_root] lib $name]
             if {![file exists $src]} { flow::verdict 0 "missing [rel $src]" }
             set t [kuplet::slurp $src]

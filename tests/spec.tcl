@@ -13,7 +13,7 @@
 #                  operating_conditions (name, voltage, temperature), nom_temperature/voltage,
 #                  voltage_map, default_max_transition, every pin's max_transition, every
 #                  max_capacitance <= the corner's ceiling; no Liberty of a corner spec.tcl lacks
-#         decks    every ngspice deck under build/ (charz, sim, compare, faults): the corner line,
+#         decks    every ngspice deck under build/ (charz, sim, compare, faults, libbench): the corner line,
 #                  .lib section, .temp, the supply sources' and the inputs' levels
 #         sdc      block/constraint.sdc and the SDCs ORFS wrote (build/block/run): clock port, period,
 #                  input/output delays on every port, no set_timing_derate (derates none)
@@ -219,8 +219,10 @@ proc spec::check_libs {} {
 
 proc spec::check_deck {f} {
     set text [kuplet::slurp $f]
-    if {![regexp -line {^\* kuplet bench, corner (\S+)$} $text -> corner]} {
-        place 0 "deck: corner line" $f "'* kuplet bench, corner C'" "(none)"; return ""
+    # the first line names the corner: '* kuplet bench, corner C' (tcl/spice.tcl) or the independent
+    # bench's '* libbench deck: CELL at corner C (...)'
+    if {![regexp {^\*[^\n]*\mcorner (\w+)\M} $text -> corner]} {
+        place 0 "deck: corner line" $f "a first line '* ... corner C'" "(none)"; return ""
     }
     set corners [kuplet::spec corners]
     if {![dict exists $corners $corner]} { place 0 "deck: corner of spec.tcl" $f [join [dict keys $corners] " or "] $corner; return "" }
@@ -231,7 +233,7 @@ proc spec::check_deck {f} {
     if {$pc ne ""} { str "$corner deck: corner of its path" $f $pc $corner }
     set c [dict get $corners $corner]
     set vdd [dict get $c vdd]
-    set libs [regexp -all -inline -line {^\.lib\s+(\S+)\s+(\S+)\s*$} $text]
+    set libs [regexp -all -inline -line {^\.lib\s+"?([^"\s]+)"?\s+(\S+)\s*$} $text]
     set secs [lmap {- p s} $libs {set s}]
     set files [lsort -unique [lmap {- p s} $libs {file tail $p}]]
     str "$corner deck: .lib section" $f [dict get $c model_section] [join $secs " "]

@@ -132,6 +132,9 @@ mustfail spec/plant/ss25C   {} "$tcl tests/spec.tcl plant ss25C"
 mustfail spec/plant/period  {} "$tcl tests/spec.tcl plant period"
 mustfail spec/plant/capover {} "$tcl tests/spec.tcl plant capover"
 job      spec/plant/capat   {} "$tcl tests/spec.tcl plant capat"
+# a characterization deck 1 C off its corner must fail, as written must pass
+mustfail spec/plant/decktemp [list [lindex $cells 0]/char/ss] "$tcl tests/spec.tcl plant decktemp"
+job      spec/plant/deckat   [list [lindex $cells 0]/char/ss] "$tcl tests/spec.tcl plant deckat"
 # ---- end of spec ----
 
 # ---- independent Liberty bench (tests/libbench.tcl) ----

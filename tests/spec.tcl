@@ -26,6 +26,8 @@
 #         period   the SDC's clock period edited 10.0 -> 10.5              -> must FAIL
 #         capover  every max_capacitance of the tt Liberty 1 % over the ceiling -> must FAIL
 #         capat    every max_capacitance of the tt Liberty at the ceiling  -> must PASS
+#         decktemp a copy of the ss characterization deck at .temp 101     -> must FAIL
+#         deckat   the same copy at .temp 100, as written                  -> must PASS
 # One line per place on stderr (and in the report): ok|BAD, what, file, expected, found. Verdict:
 #   STEP spec <scope|plant-KIND> PASS|FAIL <secs>s <detail>     (exit 1 on FAIL)
 source [file join [file dirname [info script]] .. tcl charz.tcl]   ;# kuplet, spice, flow; Liberty reader
@@ -278,14 +280,16 @@ proc spec::decks_in {dir} {
 }
 
 proc spec::check_decks {} {
-    variable scope
+    variable scope; variable over
     set b [kuplet::build_root]
     set seen [dict create]
-    foreach f [decks $b] {
+    # a planted deck (plant decktemp/deckat) is checked alone
+    set fs [expr {[dict exists $over deck] ? [list [dict get $over deck]] : [decks $b]}]
+    foreach f $fs {
         set c [check_deck $f]
         if {$c ne ""} { dict lappend seen [lindex [file split [string range $f [string length $b/] end]] 0] $c }
     }
-    if {$scope eq "build"} {
+    if {$scope eq "build" && ![dict exists $over deck]} {
         # the characterizer's and the benches' decks of every corner must be there
         foreach kind {charz sim} {
             set have [expr {[dict exists $seen $kind] ? [lsort -unique [dict get $seen $kind]] : ""}]
@@ -715,7 +719,28 @@ proc spec::plant {kind} {
             set only {sdc}
             set what "clock period $old -> $new ns"
         }
-        default { kuplet::die "unknown plant '$kind' (ss25C period capover capat)" }
+        decktemp - deckat {
+            # a copy of the characterizer's ss deck of the first cell, .temp 1 C off (must fail)
+            # or as written (must pass); in a folder named for its corner, as charz's are
+            set src ""
+            foreach f [decks [file join [kuplet::build_root] charz]] {
+                if {[file tail [file dirname $f]] eq "ss"} { set src $f; break }
+            }
+            if {$src eq ""} { flow::verdict 0 "no ss characterization deck under [rel [file join [kuplet::build_root] charz]] (characterize first)" }
+            set t [kuplet::slurp $src]
+            if {![regexp -line -indices {^\.temp\s+(\S+)} $t -> iv]} { flow::verdict 0 "no .temp in [rel $src]" }
+            set old [string range $t {*}$iv]
+            set new [expr {$kind eq "decktemp" ? $old + 1 : $old}]
+            set t [string replace $t {*}$iv $new]
+            set bad [file join $dir ss [file tail $src]]
+            file mkdir [file dirname $bad]
+            kuplet::write_atomic $bad $t
+            dict set over deck $bad
+            set only {decks}
+            set scope build
+            set what "a copy of [rel $src] at .temp $new"
+        }
+        default { kuplet::die "unknown plant '$kind' (ss25C period capover capat decktemp deckat)" }
     }
     kuplet::log "planted in [rel $bad]: $what"
     return "planted $what in [rel $bad]"
@@ -725,7 +750,7 @@ proc spec::plant {kind} {
 
 proc spec::main {argv} {
     variable scope; variable only; variable over; variable groups; variable n; variable bad
-    set usage "usage: tclsh tests/spec.tcl \[all|sources|build\] \[--only GROUP,...\] \[--spec FILE\] \[--lib CORNER=FILE\]... \[--sdc FILE\] \[--config FILE\] \[--build DIR\] | plant ss25C|period|capover|capat"
+    set usage "usage: tclsh tests/spec.tcl \[all|sources|build\] \[--only GROUP,...\] \[--spec FILE\] \[--lib CORNER=FILE\]... \[--sdc FILE\] \[--config FILE\] \[--build DIR\] | plant ss25C|period|capover|capat|decktemp|deckat"
     set plant ""
     set what ""
     for {set i 0} {$i < [llength $argv]} {incr i} {

@@ -65,7 +65,7 @@ just inside, where it must pass (`tests/faults.tcl`, `tests/spec.tcl`, `tests/li
 | OpenSTA input internal power | 5 % | +-6 % | +-4 % | `fault/stapower` |
 | delay bound (1.25 x the kit), swing (5 % of the rails), ss flip (node below VM) | each limit | a measured figure 1 % past | 1 % inside | `CELL/fault/judge` |
 | the shortfall list | listed iff missed | a missed figure unlisted, a met one listed | the others | `CELL/fault/shortfall` |
-| spec.tcl against every place | equal | ss Liberty at 25 C, clock period 10.5 ns, max_capacitance 1 % over its ceiling | at the ceiling | `spec/plant/*` |
+| spec.tcl against every place | equal | ss Liberty at 25 C, clock period 10.5 ns, max_capacitance 1 % over its ceiling, an ss characterization deck at .temp 101 | at the ceiling; the deck at .temp 100 | `spec/plant/*` |
 | independent Liberty bench | per entry type, `tests/libbench.tcl` | x2, rise/fall swapped, index_1/index_2 swapped, values transposed, wrong unateness, & and \| exchanged in a function, ss taken from tt | the committed files | `libbench/plant/*` |
 | | its tolerance per entry type (delay, transition 2 % + 1 ps; power 2 % + 0.1 fJ; input energy 5 % + 0.05 fJ; capacitance 1 % + 0.005 fF; leakage 2 %); ss slower than tt | one value at 1.05 x its tolerance from the simulation, either side; an ss value equal to its tt twin | 0.95 x, either side; x 1.001 of the twin | `CELL/libbench/edge/*` |
 

@@ -65,13 +65,18 @@ proc paint::dy {kind w} {
 }
 
 # Paint one diffusion island. 'items' alternates slots and gates, starting and ending with a slot:
-#   {slot NET} {gate DEV} {slot NET} {gate DEV} ... {slot NET}
-# NET "" is an uncontacted shared node. 'xs' lists the x of every item boundary (len = items+1).
-# Each slot's diffusion takes the width of its neighbouring gate on each half, so a step
-# between devices of different width sits in the middle of the slot, 0.14 um from either gate.
-# Returns a dict net -> {x ylo yhi} of the contact columns (for strapping).
+#   {slot NET ?LIMITS? ?AT?} {gate DEV} {slot NET} {gate DEV} ... {slot NET}
+# A device of nf fingers is nf gate items (the plan lists them). NET "" is an uncontacted shared
+# node. LIMITS {lo hi} bounds the contact column's li1 (cuts + 0.08) in y, so that it keeps its
+# distance to wiring that passes above or below it; the default keeps it 0.17 clear of the rail
+# li1 of a signal net. AT "left"/"right" puts a wide slot's contact 0.05 from that gate instead of
+# in the middle. 'xs' lists the x of every item boundary (len = items+1).
+# Each slot's diffusion takes the width of its neighbouring gate on each half; a step between
+# devices of different width sits 0.25 um from the wider gate (diff.? extension past the gate) and
+# at least 0.075 um from the narrower one.
+# Returns a dict net -> list of {x lilo lihi} contact columns (for strapping).
 proc paint::island {kind items xs} {
-    variable encd; variable lic
+    variable H
     set difflayer [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
     set contlayer [expr {$kind eq "n" ? "ndc" : "pdc"}]
     set fetlayer  [expr {$kind eq "n" ? "scnfet" : "scpfethvt"}]
@@ -82,13 +87,12 @@ proc paint::island {kind items xs} {
         if {$what eq "gate"} {
             set t [kuplet::dev $name type]
             if {($kind eq "n") != ($t eq "nfet")} { kuplet::die "paint: $name is a $t, painted in the $kind row" }
-            if {[kuplet::nf $name] != 1} { kuplet::die "paint: $name has nf=[kuplet::nf $name]; this cell's painter draws one finger per device" }
             lappend ws [kuplet::w $name]
         } else { lappend ws "" }
     }
     set out [dict create]
     for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $items $i] what name
+        lassign [lindex $items $i] what name lim at
         set x1 [lindex $xs $i]; set x2 [lindex $xs [expr {$i + 1}]]
         if {$what eq "gate"} {
             lassign [dy $kind [lindex $ws $i]] y1 y2
@@ -97,8 +101,6 @@ proc paint::island {kind items xs} {
             r $fetlayer $x1 $y1 $x2 $y2
             continue
         }
-        # slot: each side takes its gate's width. A step between widths sits 0.25 um from the
-        # wider gate (poly.7 overhang) and at least 0.075 um from the narrower one (poly-diff).
         set wl [expr {$i > 0 ? [lindex $ws [expr {$i - 1}]] : [lindex $ws [expr {$i + 1}]]}]
         set wr [expr {$i < $n - 1 ? [lindex $ws [expr {$i + 1}]] : $wl}]
         if {abs($wl - $wr) < 1e-9} {
@@ -115,48 +117,56 @@ proc paint::island {kind items xs} {
         lassign [dy $kind $wr] ry1 ry2
         r $difflayer $x1 $ly1 $xm $ly2
         r $difflayer $xm $ry1 $x2 $ry2
-        # contact column: at 0.05 um from the gate at an island end, centred between two gates
+        # contact column: 0.05 um from the gate at an island end, centred between two gates
         if {$i == 0} {
-            set xm [expr {$x2 - 0.05 - 0.085}]
+            set xc [expr {$x2 - 0.05 - 0.085}]
         } elseif {$i == $n - 1} {
-            set xm [expr {$x1 + 0.05 + 0.085}]
+            set xc [expr {$x1 + 0.05 + 0.085}]
+        } elseif {$at eq "left"} {
+            set xc [expr {$x1 + 0.05 + 0.085}]
+        } elseif {$at eq "right"} {
+            set xc [expr {$x2 - 0.05 - 0.085}]
         } else {
-            set xm [expr {($x1 + $x2) / 2.0}]
+            set xc [expr {($x1 + $x2) / 2.0}]
         }
         if {$name eq ""} continue
-        # contact column: cuts fit inside the narrower half, 0.06 from its ends
-        set wmin [expr {min($wl, $wr)}]
-        lassign [dy $kind $wmin] cy1 cy2
-        set avail [expr {$wmin - 0.12}]
-        set nc [expr {max(1, int(floor(($avail + 0.17) / 0.34 + 1e-6)))}]
-        set span [expr {$nc * 0.17 + ($nc - 1) * 0.17}]
-        set yc0 [expr {($cy1 + $cy2) / 2.0 - $span / 2.0}]
-        # keep a signal contact's li (cut + 0.08) 0.17 um clear of the li rail (li.3)
-        if {$kind eq "n" && $name ne "VGND"} { set yc0 [expr {max($yc0, 0.335)}] }
-        if {$kind eq "p" && $name ne "VPWR"} {
-            variable H
-            set yc0 [expr {min($yc0, $H - 0.335 - $span)}]
+        # cuts inside the narrower half (0.06 from its ends), their li1 (cuts +0.08) inside LIMITS
+        set supply [expr {$name in {VGND VPWR}}]
+        if {$lim eq ""} {
+            set lim [expr {$kind eq "n" ? [list [expr {$supply ? -1 : 0.255}] 9] : [list -9 [expr {$supply ? 9 : $H - 0.255}]]}]
         }
-        if {$yc0 < $cy1 + 0.06 - 1e-9 || $yc0 + $span > $cy2 - 0.06 + 1e-9} {
-            kuplet::die "paint: $kind contact for $name does not fit a W [format %.3f $wmin] diffusion"
+        lassign $lim lilo lihi
+        lassign [dy $kind [expr {min($wl, $wr)}]] dlo dhi
+        set lo [expr {max($dlo + 0.06, $lilo + 0.08)}]
+        set hi [expr {min($dhi - 0.06, $lihi - 0.08)}]
+        set nc [expr {int(floor(($hi - $lo + 0.17) / 0.34 + 1e-6))}]
+        if {$nc < 1} {
+            kuplet::die "paint: $kind contact for $name at x [format %.3f $xc] does not fit W [format %.3f [expr {min($wl, $wr)}]] within li1 [format %.3f $lilo]..[format %.3f $lihi]"
+        }
+        set span [expr {$nc * 0.17 + ($nc - 1) * 0.17}]
+        # supply cuts sit at the rail side, signal cuts centred in what they may use
+        if {$supply} {
+            set yc0 [expr {$kind eq "n" ? $lo : $hi - $span}]
+        } else {
+            set yc0 [expr {($lo + $hi) / 2.0 - $span / 2.0}]
         }
         for {set k 0} {$k < $nc} {incr k} {
             set yb [expr {$yc0 + $k * 0.34}]
-            r $contlayer [expr {$xm - 0.085}] $yb [expr {$xm + 0.085}] [expr {$yb + 0.17}]
+            r $contlayer [expr {$xc - 0.085}] $yb [expr {$xc + 0.085}] [expr {$yb + 0.17}]
         }
-        set ylo $yc0; set yhi [expr {$yc0 + $span}]
-        li [expr {$xm - 0.085}] [expr {$ylo - 0.08}] [expr {$xm + 0.085}] [expr {$yhi + 0.08}]
-        dict lappend out $name [list $xm $ylo $yhi]
+        set ylo [expr {$yc0 - 0.08}]; set yhi [expr {$yc0 + $span + 0.08}]
+        li [expr {$xc - 0.085}] $ylo [expr {$xc + 0.085}] $yhi
+        dict lappend out $name [list $xc $ylo $yhi]
         # supply slots strap straight into their rail
-        if {$name eq "VGND" && $kind eq "n"} { li [expr {$xm - 0.085}] 0 [expr {$xm + 0.085}] $yhi }
-        if {$name eq "VPWR" && $kind eq "p"} { variable H; li [expr {$xm - 0.085}] $ylo [expr {$xm + 0.085}] $H }
+        if {$name eq "VGND" && $kind eq "n"} { li [expr {$xc - 0.085}] 0 [expr {$xc + 0.085}] $yhi }
+        if {$name eq "VPWR" && $kind eq "p"} { li [expr {$xc - 0.085}] $ylo [expr {$xc + 0.085}] $H }
     }
     return $out
 }
 
 # ---- cell frame --------------------------------------------------------------------------
 # Rails, wells, implant hints, boundary and the hd LEF properties for a cell 'nsites' wide.
-proc paint::frame {name nsites} {
+proc paint::frame {name nsites {psdm_x {}}} {
     variable H; variable site; variable width; variable cell
     set cell $name
     set width [expr {$nsites * $site}]
@@ -178,7 +188,12 @@ proc paint::frame {name nsites} {
     r pwell 0.145 -0.085 [expr {$W - 0.145}] 0.9
     property FIXED_BBOX 0um 0um ${W}um ${H}um
     property MASKHINTS_NSDM 0um -0.19um ${W}um 1.015um
-    property MASKHINTS_PSDM 0um 1.355um ${W}um [expr {$H + 0.19}]um
+    # psdm as hd (from 1.355) over the x ranges that hold p diffusion (default: all of it); a range
+    # without it leaves room for poly contacts above the channel (licon.9: 0.11 to psdm)
+    if {![llength $psdm_x]} { set psdm_x [list [list 0 $W]] }
+    set hint {}
+    foreach r $psdm_x { lassign $r xa xb; lappend hint [g $xa]um 1.355um [g $xb]um [g [expr {$H + 0.19}]]um }
+    property MASKHINTS_PSDM {*}$hint
     property MASKHINTS_HVTP 0um 1.25um ${W}um ${H}um
     property LEFclass CORE
     property LEFsite unithd

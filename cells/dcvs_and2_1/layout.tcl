@@ -1,180 +1,279 @@
-# layout.tcl -- paints kuplet__dcvs_and2_1. Sourced in Magic after kuplet.tcl and paint.tcl,
-# with the sizing table loaded. Widths come only from the table; positions from the plan below.
+# layout.tcl -- paints kuplet__dcvs_and2_1. Sourced in Magic after kuplet.tcl and paint.tcl, with
+# the sizing table loaded. Widths and finger counts come only from the table; every coordinate
+# below is computed from the design rules and the plan, none is tied to one sizing.
 #
-# Floorplan, left to right (n row / p row), three diffusion islands:
-#   L: X | MNX,MPX (Q)  | VGND/VPWR | MNA,MPA (A) | A_N
-#   M: Q | MN1 (A) / MP1 (QB) | n1 / VPWR | MN2 (B) | VGND | MN3 (A_N) | QB | MN4 (B_N) / MP2 (Q) | VGND / VPWR
-#   R: B_N | MNB,MPB (B) | VGND/VPWR | MNY,MPY (QB) | Y
-# Wiring: n-to-p straps in li1 (X, Y, A_N, B_N, Q, QB); gate pads in three rows in the
-# channel between the rows; met1 lanes carry B (R1), Q (R2), QB (R3) and A_N (R4) across.
-# A reaches the stack's MN1 through a poly bar under the A_N and Q straps.
+# Plan (left to right). Every device may take any W up to the hd bands (n 0.65, p 1.00): with
+# both rows that wide the channel between them holds one row of gate contacts, so no gate column
+# is split between an n gate and a p gate of different nets; the pull-down tree stands alone in
+# the n row (the space above it carries its gate pads and wiring) and the cross-coupled pFETs
+# stand where the n row is empty.
+#   L   n: [X|MNX|VGND|MNX|X ... VGND|MNA|A_N]   p: [X|MPX|VPWR ... VPWR|MPA|A_N]
+#       output inverter X (nf fingers, X at the cell edge when nf is odd) sharing its inner supply
+#       slot with the input inverter A; A_N strap at the right end.
+#   Mn  n: [Q|MN1 (A)|n1|MN2 (B)|VGND|MN3 (A_N)|QB|MN4 (B_N)|VGND]             (n row only)
+#   RB  n: [B_N|MNB|VGND]   p: [B_N|MPB|VPWR|MP2 (Q)|QB]     input inverter B; MP2 beside it
+#   RY  n: [VGND|MNY|Y ...] p: [Q|MP1 (QB)|VPWR|MPY|Y ...]  MP1 beside output inverter Y (nf)
+# Wiring:
+#   li1   A pin: a vertical strip on a grid column in L's supply slot, pad on MNA/MPA.
+#         B pin: a horizontal strip over the tree's channel from MN2's pad to the B pad.
+#         A_N (y 1.70) and B_N (y 2.24) run above the tree to the pads of MN3 and MN4.
+#         QB: MP2's drain down to the channel, under MP1's drain, to the pad of MP1 + MNY/MPY.
+#   poly  A bar: MNA/MPA's gate under the A_N strap to MN1. B bar: MNB/MPB's gate under the B_N
+#         strap to the B pad. QB bar: MP1 to every MNY/MPY finger. Q bar: the MNX/MPX fingers.
+#   met1  Q lane (track 1.53): MNX/MPX pad, the tree's Q, MP2's pad, MP1's drain.
+#         QB lane (track 0.85): the tree's QB to the QB strip in RB/RY.
+# The cell's width in sites follows from the fingers (and the pin grid); W changes only y.
 
-namespace eval cellplan {}
-set P paint
-set g   0.15
-set l2g 0.05
-# rows between the diffusions (li pads / met1 lanes)
-set R1 0.95
-set R2 1.32
-set R3 1.69
-set R4 2.06
+set site $paint::site
+set g    $paint::gate
+set endw 0.26                 ;# contacted slot at an island end: 0.04 + 0.17 + 0.05
+set midw 0.27                 ;# contacted slot between two gates: 0.05 + 0.17 + 0.05
+set gapd 0.27                 ;# diffusion to diffusion (difftap.3)
+set yP   1.16                 ;# channel gate contacts: 0.19 above an n band of 0.65 (licon.14), 0.235 below a p band of 1.00 (licon.9 + psdm)
+set yA   [list 0.96 1.11]     ;# poly bars in the channel: 0.075 above the n band (poly.4)
+set yQb  [list 0.995 1.145]   ;# finger bars: the bottom of the channel pads
+set yAN  1.70                 ;# A_N lane and MN3's pad (pad poly 0.21 above MN2's)
+set yBN  2.24                 ;# B_N lane and MN4's pad (0.21 above MN3's)
+set tQ   1.53                 ;# met1 track of the Q lane
+set tQB  0.85                 ;# met1 track of the QB lane
+set tP   1.19                 ;# met1 track through the channel pads
+set nsup_top  0.825           ;# li1 top of a supply/G contact under a channel pad (pad li 0.995 - 0.17)
+set psup_bot  1.495           ;# li1 bottom of a p contact over a channel pad (pad li 1.325 + 0.17)
 
-# the template only leaves room for the three pad rows if the devices stay in their bands
-foreach d {MNA MNB MN1 MN2 MN3 MN4 MNX MNY} {
-    if {[kuplet::w $d] > 0.42 + 1e-9} { kuplet::die "dcvs_and2_1 layout: $d W [kuplet::w $d] exceeds the 0.42 um nfet band of this floorplan" }
-}
-foreach d {MPA MPB MP1 MP2} {
-    if {[kuplet::w $d] > 0.42 + 1e-9} { kuplet::die "dcvs_and2_1 layout: $d W [kuplet::w $d] exceeds the 0.42 um pfet band beside the R3 pads" }
-}
-foreach d {MPX MPY} {
-    if {[kuplet::w $d] > 0.475 + 1e-9} { kuplet::die "dcvs_and2_1 layout: $d W [kuplet::w $d] exceeds the 0.475 um pfet band of this floorplan (licon.9 to the R3 pads)" }
+proc grid_x {x} { return [expr {0.23 + 0.46 * ceil(($x - 0.23) / 0.46 - 1e-9)}] }
+# bounds of item k of an island (xs from plan_row)
+proc plan_row {x0 widths} { set xs [list $x0]; foreach w $widths { set x0 [expr {$x0 + $w}]; lappend xs $x0 }; return $xs }
+# a slot between gates of different W needs room for the diffusion step (0.25 + 0.075)
+proc slotw {base dl dr} {
+    if {abs([kuplet::w $dl] - [kuplet::w $dr]) > 1e-9} { return [expr {max($base, 0.325)}] }
+    return $base
 }
 
-set nsites 12
-paint::frame kuplet__dcvs_and2_1 $nsites
-set W $paint::width
+# ---- the table, as this plan reads it ----------------------------------------------------
+foreach {n p} {MNX MPX MNY MPY MNA MPA MNB MPB} {
+    if {[kuplet::nf $n] != [kuplet::nf $p]} { kuplet::die "dcvs_and2_1 layout: $n has nf=[kuplet::nf $n] and $p nf=[kuplet::nf $p]; an inverter's fingers share their gate columns, so they must be equal" }
+}
+foreach d {MNA MPA MNB MPB MN1 MN2 MN3 MN4 MP1 MP2} {
+    if {[kuplet::nf $d] != 1} { kuplet::die "dcvs_and2_1 layout: $d has nf=[kuplet::nf $d]; this plan draws the input inverters, the tree and the cross-coupled pair with one finger each (the output inverters take any nf)" }
+}
+foreach d [dict keys $kuplet::size] {
+    set lim [expr {[kuplet::dev $d type] eq "nfet" ? 0.65 : 1.00}]
+    if {[kuplet::w $d] > $lim + 1e-9} { kuplet::die "dcvs_and2_1 layout: $d W [kuplet::w $d] is beyond the hd band ($lim um per finger); use fingers" }
+}
+set nfX [kuplet::nf MNX]; set nfY [kuplet::nf MNY]
 
 # ---- x plan ------------------------------------------------------------------------------
-set endslot [expr {0.04 + 0.17 + $l2g}]   ;# contact at an island end
-set slot    [expr {$l2g + 0.17 + $l2g}]   ;# contact between two gates
-set midLR   0.40                            ;# L/R supply slot: room for one offset pad each side
-set gap     [expr {($W - 2*0.135 - 2*(2*$endslot + 2*$g + $midLR) - (2*$endslot + 4*$g + 3*$slot)) / 2.0}]
-if {$gap < 0.27} { kuplet::die "dcvs_and2_1 layout: $nsites sites leave a diffusion gap of $gap < 0.27" }
-
+# L: the X inverter's slots from the cell edge alternate X / supply and end with the supply slot
+# it shares with the A inverter.
+set itn {}; set itp {}; set wl {}
+for {set i 0} {$i <= $nfX} {incr i} {
+    set out [expr {($nfX - $i) % 2 == 1}]
+    set at [expr {$i == $nfX ? "left" : ""}]
+    lappend itn [list slot [expr {$out ? "X" : "VGND"}] [expr {$out ? "" : [list -1 $nsup_top]}] $at]
+    lappend itp [list slot [expr {$out ? "X" : "VPWR"}] [expr {$out ? "" : [list $psup_bot 9]}] $at]
+    if {$i == 0} { lappend wl $endw } elseif {$i < $nfX} { lappend wl $midw }
+    if {$i < $nfX} { lappend itn {gate MNX}; lappend itp {gate MPX}; lappend wl $g }
+}
+# the A pin: a vertical li1 strip on a grid column in the shared supply slot, 0.17 from the
+# supply contact (at 0.135 past the last X gate) and from the A_N strap (0.05 past MNA's gate)
+# an X strap inside the island (nf even) is put on a grid column by moving the island right;
+# one at the cell edge (nf odd) reaches the grid column outward instead (below)
 set x 0.135
-# island L
-set L [list $x]
-foreach w [list $endslot $g $midLR $g $endslot] { set x [expr {$x + $w}]; lappend L $x }
-set x [expr {$x + $gap}]
-set M [list $x]
-foreach w [list $endslot $g $slot $g $slot $g $slot $g $endslot] { set x [expr {$x + $w}]; lappend M $x }
-set x [expr {$x + $gap}]
-set R [list $x]
-foreach w [list $endslot $g $midLR $g $endslot] { set x [expr {$x + $w}]; lappend R $x }
+if {$nfX % 2 == 0} {
+    set xc [expr {$x + $endw + $g + 0.135}]
+    set x [expr {$x + [grid_x $xc] - $xc}]
+}
+set xs [plan_row $x $wl]
+set gQl [expr {[lindex $xs end] - $g}]; set gQr [lindex $xs end]
+set xA  [grid_x [expr {$gQr + 0.135 + 0.34}]]
+set gAl [expr {$xA + 0.055}]
+lappend wl [expr {$gAl - $gQr}] $g $endw
+lappend itn {gate MNA} {slot A_N}
+lappend itp {gate MPA} {slot A_N}
+set Lxs [plan_row $x $wl]
+set gAr [expr {$gAl + $g}]
+set Lend [lindex $Lxs end]
 
-# gate left edges
-set c1 [lindex $L 1]; set c2 [lindex $L 3]
-set c3 [lindex $M 1]; set c4 [lindex $M 3]; set c5 [lindex $M 5]; set c6 [lindex $M 7]
-set c7 [lindex $R 1]; set c8 [lindex $R 3]
+# Mn: the pull-down tree
+set x [expr {$Lend + $gapd}]
+set Mxs [plan_row $x [list $endw $g [slotw $midw MN1 MN2] $g [slotw $midw MN2 MN3] $g [slotw $midw MN3 MN4] $g $endw]]
+lassign [lmap k {1 3 5 7} {lindex $Mxs $k}] mn1 mn2 mn3 mn4
+set Mend [lindex $Mxs end]
+
+# B pad: right of MN4, 0.21 from its gate (poly.2); B_N strap 0.17 (li.3) right of the pad
+set xBp [expr {$mn4 + $g + 0.21 + 0.135}]
+set xBN [expr {$xBp + 0.085 + 0.17 + 0.085}]
+set x [expr {$xBN - 0.125}]
+if {$x < $Mend + $gapd - 1e-9} { set x [expr {$Mend + $gapd}] }
+set RBp [plan_row $x [list $endw $g [slotw $midw MPB MP2] $g $endw]]
+set RBn [plan_row $x [list $endw $g $endw]]
+set gBl [lindex $RBp 1]; set mp2 [lindex $RBp 3]
+set xQB [expr {[lindex $RBp end] - 0.125}]
+
+# RY: MP1 then the Y inverter's fingers; right-aligned to the cell edge (the slack between RB
+# and RY, the QB strip's diffusion gap, takes the rounding to whole sites)
+set wry [list $endw $g [slotw $midw MP1 MPY]]
+set itp2 [list [list slot Q [list 1.445 [expr {$paint::H - 0.255}]]] {gate MP1} [list slot VPWR [list $psup_bot 9]]]
+set wrn [list $endw]
+set itn2 [list [list slot VGND [list -1 $nsup_top]]]
+for {set i 1} {$i <= $nfY} {incr i} {
+    set out [expr {$i % 2 == 1}]
+    lappend wry $g; lappend wrn $g
+    lappend itp2 {gate MPY} [list slot [expr {$out ? "Y" : "VPWR"}] [expr {$out ? "" : [list $psup_bot 9]}]]
+    lappend itn2 {gate MNY} [list slot [expr {$out ? "Y" : "VGND"}] [expr {$out ? "" : [list -1 $nsup_top]}]]
+    set w [expr {$i == $nfY ? $endw : $midw}]
+    lappend wry $w; lappend wrn $w
+}
+set ry_len 0; foreach w $wry { set ry_len [expr {$ry_len + $w}] }
+# a Y strap inside the island (nf even) sits on a grid column: the island moves left from the edge
+set shiftY 0
+if {$nfY % 2 == 0} {
+    set d [expr {0.135 + $endw + $g + 0.135}]   ;# the last Y strap from the cell's right edge
+    set shiftY [expr {0.23 + 0.46 * ceil(($d - 0.23) / 0.46 - 1e-9) - $d}]
+}
+set need [expr {$xQB + 0.125 + $gapd + $ry_len + 0.135 + $shiftY}]
+set nsites [expr {int(ceil($need / $site - 1e-9))}]
+set W [expr {$nsites * $site}]
+set x [expr {$W - 0.135 - $ry_len - $shiftY}]
+set RYp [plan_row $x $wry]
+set mp1 [lindex $RYp 1]
+set xQ  [expr {$x + 0.125}]
+set RYn [plan_row [expr {[lindex $RYp 3] - $endw}] $wrn]
+set gYl [lindex $RYp 3]
+
+paint::frame kuplet__dcvs_and2_1 $nsites [list [list 0 [expr {$Lend + 0.125}]] [list [expr {[lindex $RBp 0] - 0.125}] $W]]
 
 # ---- diffusion islands -------------------------------------------------------------------
-set nL [paint::island n {{slot X} {gate MNX} {slot VGND} {gate MNA} {slot A_N}} $L]
-set pL [paint::island p {{slot X} {gate MPX} {slot VPWR} {gate MPA} {slot A_N}} $L]
-set nM [paint::island n {{slot Q} {gate MN1} {slot ""} {gate MN2} {slot VGND} {gate MN3} {slot QB} {gate MN4} {slot VGND}} $M]
-set pM1 [paint::island p {{slot Q} {gate MP1} {slot VPWR}} [lrange $M 0 3]]
-set pM2 [paint::island p {{slot QB} {gate MP2} {slot VPWR}} [lrange $M 6 9]]
-set nR [paint::island n {{slot B_N} {gate MNB} {slot VGND} {gate MNY} {slot Y}} $R]
-set pR [paint::island p {{slot B_N} {gate MPB} {slot VPWR} {gate MPY} {slot Y}} $R]
+set nL  [paint::island n $itn $Lxs]
+set pL  [paint::island p $itp $Lxs]
+set nM  [paint::island n [list {slot Q {0.255 1.275}} {gate MN1} {slot ""} {gate MN2} [list slot VGND [list -1 $nsup_top]] {gate MN3} {slot QB {0.255 0.935}} {gate MN4} [list slot VGND [list -1 $nsup_top]]] $Mxs]
+set nRB [paint::island n [list {slot B_N} {gate MNB} [list slot VGND [list -1 $nsup_top]]] $RBn]
+set pRB [paint::island p [list {slot B_N} {gate MPB} [list slot VPWR [list $psup_bot 9]] {gate MP2} [list slot QB [list $psup_bot [expr {$paint::H - 0.255}]]]] $RBp]
+set pRY [paint::island p $itp2 $RYp]
+set nRY [paint::island n $itn2 $RYn]
 
-proc cx {d net} { return [lindex [dict get $d $net] 0 0] }
-proc ctop {d net} { return [lindex [dict get $d $net] 0 2] }
-proc cbot {d net} { return [lindex [dict get $d $net] 0 1] }
+proc col {d net {k 0}} { return [lindex [dict get $d $net] $k] }
+proc cx {d net {k 0}} { return [lindex [col $d $net $k] 0] }
 
-# n-to-p straps in li1 (0.17 wide, from the n contacts to the p contacts)
-foreach {nd pd net} [list $nL $pL X $nL $pL A_N $nM $pM1 Q $nM $pM2 QB $nR $pR B_N $nR $pR Y] {
-    set xc [cx $nd $net]
-    if {abs($xc - [cx $pd $net]) > 1e-6} { kuplet::die "layout: $net n and p contacts are not aligned" }
-    paint::liv $xc [cbot $nd $net] [ctop $pd $net]
+# n-to-p straps in li1: X, A_N, B_N, Y (every finger's output slot)
+foreach {nd pd net} [list $nL $pL X $nL $pL A_N $nRB $pRB B_N $nRY $pRY Y] {
+    if {![dict exists $nd $net]} continue
+    foreach cn [dict get $nd $net] cp [dict get $pd $net] {
+        lassign $cn xn nlo nhi; lassign $cp xp plo phi
+        if {abs($xn - $xp) > 1e-6} { kuplet::die "dcvs_and2_1 layout: $net n and p contacts are not aligned" }
+        paint::liv $xn $nlo $phi
+    }
+}
+# several output straps of one inverter: joined in li1 along the channel row
+foreach {nd net} [list $nL X $nRY Y] {
+    set xsn [lmap c [dict get $nd $net] {lindex $c 0}]
+    if {[llength $xsn] > 1} { paint::lih [lindex $xsn 0] [lindex $xsn end] $yP }
 }
 
-# ---- poly: full gates (n and p share the gate) --------------------------------------------
-proc gatecol {xl ylo yhi} { paint::poly $xl $ylo [expr {$xl + 0.15}] $yhi }
+# ---- poly: gate columns ------------------------------------------------------------------
 set nlo [expr {$paint::ndiff0 - 0.13}]
 set phi [expr {$paint::pdiff1 + 0.13}]
-foreach c [list $c1 $c2 $c7 $c8] { gatecol $c $nlo $phi }
-# split columns: n part up to its pad / bar, p part down to its pad
-set pad_lo [expr {$R1 - 0.165}]; set pad_hi [expr {$R1 + 0.165}]
-set r3_lo  [expr {$R3 - 0.165}]
-set abar_lo 0.73; set abar_hi 0.88    ;# the A bar (below)
-gatecol $c3 $nlo $abar_hi             ;# MN1 (A): joined by the A bar
-gatecol $c3 $r3_lo $phi               ;# MP1 (QB)
-gatecol $c4 $nlo $R1                  ;# MN2 (B): pad at R1
-gatecol $c5 $nlo $R3                  ;# MN3 (A_N): pad at R3
-gatecol $c6 $nlo $R1                  ;# MN4 (B_N): pad at R1
-gatecol $c6 $r3_lo $phi               ;# MP2 (Q): pad at R3
+proc gatecol {xl ylo yhi} { paint::poly $xl $ylo [expr {$xl + 0.15}] $yhi }
+# full columns of the inverters
+for {set k 1} {$k < [llength $Lxs] - 1} {incr k 2} { gatecol [lindex $Lxs $k] $nlo $phi }
+gatecol $gBl $nlo $phi
+for {set k 3} {$k < [llength $RYp] - 1} {incr k 2} { gatecol [lindex $RYp $k] $nlo $phi }
+# the tree's gates rise to their pads; the pFETs' gates come down to theirs
+gatecol $mn1 $nlo [lindex $yA 1]
+gatecol $mn2 $nlo [expr {$yP + 0.165}]
+gatecol $mn3 $nlo [expr {$yAN + 0.165}]
+gatecol $mn4 $nlo [expr {$yBN + 0.165}]
+gatecol $mp2 [expr {$yP - 0.165}] $phi
+gatecol $mp1 [expr {$yP - 0.165}] $phi
+# A bar: MNA/MPA's gate under the A_N strap and the tree's Q contact to MN1
+paint::poly $gAl [lindex $yA 0] [expr {$mn1 + $g}] [lindex $yA 1]
+# B bar: MNB/MPB's gate under the B_N strap to the B pad
+paint::poly $xBp [lindex $yA 0] [expr {$gBl + $g}] [lindex $yA 1]
+# Q bar: every MNX/MPX finger; QB bar: MP1 and every MNY/MPY finger
+if {$nfX > 1} { paint::poly [lindex $Lxs 1] [lindex $yQb 0] $gQr [lindex $yQb 1] }
+paint::poly $mp1 [lindex $yQb 0] [lindex $RYp end-1] [lindex $yQb 1]
 
-# A: poly bar from MNA's gate to MN1's gate, above the n diffusion, under the A_N and Q straps
-paint::poly $c2 $abar_lo [expr {$c3 + 0.15}] $abar_hi
+# ---- gate pads (pc + li1) ----------------------------------------------------------------
+# MNX/MPX: on the last finger, 0.205 into the supply slot (0.17 clear of the X strap on its left)
+set xQp [expr {$gQl + 0.205}]
+paint::pcon $xQp $yP
+# A: on the pin column, its poly reaching MNA/MPA's gate
+paint::pcon $xA $yP
+paint::liv $xA 0.425 2.295
+set mn2c [expr {$mn2 + 0.075}]; set mn3c [expr {$mn3 + 0.075}]; set mn4c [expr {$mn4 + 0.075}]
+paint::pcon $mn2c $yP
+paint::pcon $mn3c $yAN
+paint::pcon $mn4c $yBN
+paint::pcon $xBp $yP
+set mp2c [expr {$mp2 + 0.075}]; set mp1c [expr {$mp1 + 0.075}]
+paint::pcon $mp2c $yP
+# MP1's pad takes its li1 enclosure left/right: MP1's drain comes down to 0.2 above it
+paint::pcon $mp1c $yP {0.08 0 0.08 0}
 
-# ---- gate pads -----------------------------------------------------------------------------
-# offsets: a pad beside a full-height strap moves 0.205 into the free slot on its other side
-set off 0.205
-# X inverter (Q), R3, moved right; li drops to R2 for the Q lane
-set xq1 [expr {$c1 + $off}]
-paint::pcon $xq1 $R3
-paint::mcon $xq1 $R3
-paint::m1 [expr {$xq1 - 0.115}] $R2 [expr {$xq1 + 0.115}] $R3   ;# met1 jog down to the Q lane
-# A pin: MNA/MPA gate pad, R1, moved left; li reaches down (clear of the Q drop above)
-set xa [expr {$c2 + 0.15 - $off}]
-paint::pcon $xa $R1
-paint::li [expr {$xa - 0.085}] $R1 [expr {$xa + 0.085}] 1.335        ;# pin spans two met1 tracks
-# MP1 (QB), R3, moved right
-set xqb3 [expr {$c3 + $off}]
-paint::pcon $xqb3 $R3
-paint::mcon $xqb3 $R3
-# MN2 (B), R1, centred
-set xb4 [expr {$c4 + 0.075}]
-paint::pcon $xb4 $R1
-paint::mcon $xb4 $R1
-# MN3 (A_N), R3, moved left; li rises to R4 for the A_N lane
-set xan5 [expr {$c5 + 0.15 - $off}]
-paint::pcon $xan5 $R3
-paint::liv $xan5 $R3 [expr {$R4 + 0.085}]
-paint::mcon $xan5 $R4
-# MN4 (B_N), R1, moved right; li runs right to the B_N strap
-# (0.08 further right than the other offset pads, so its li can take the 0.08 enclosure
-#  left/right and stay 0.17 below the Q drop of MP2's pad)
-set xbn6 [expr {$c6 + $off + 0.08}]
-paint::pcon $xbn6 $R1 {0.08 0 0.08 0}
-paint::lih $xbn6 [cx $nR B_N] $R1
-# MP2 (Q), R3, moved right; li drops to R2
-set xq6 [expr {$c6 + $off}]
-paint::pcon $xq6 $R3
-paint::liv $xq6 [expr {$R2 - 0.085}] [expr {$R3 + 0.165}]
-paint::mcon $xq6 $R2
-# B pin: MNB/MPB gate pad, R1, moved right
-set xb7 [expr {$c7 + $off}]
-paint::pcon $xb7 $R1
-paint::mcon $xb7 $R1
-paint::li [expr {$xb7 - 0.085}] $R1 [expr {$xb7 + 0.085}] 1.335       ;# pin spans two met1 tracks
-# Y inverter (QB), R3, moved left
-set xqb8 [expr {$c8 + 0.15 - $off}]
-paint::pcon $xqb8 $R3
-paint::mcon $xqb8 $R3
+# ---- li1 wiring --------------------------------------------------------------------------
+# B pin: MN2's pad to the B pad along met1 track 1.19 (an mcon fits on it anywhere)
+paint::li $mn2c [expr {$tP - 0.085}] $xBp [expr {$tP + 0.085}]
+# A_N and B_N lanes above the tree
+set xAN [cx $nL A_N]; set xBNs [cx $nRB B_N]
+paint::lih [expr {$xAN - 0.085}] $mn3c $yAN
+paint::lih $mn4c [expr {$xBNs + 0.085}] $yBN
+# QB: MP2's drain (RB's right end) jogs 0.18 right in the p band, comes down to the channel row
+# and runs under MP1's drain to MP1's pad
+set qbc [col $pRB QB]
+set xd [expr {[lindex $qbc 0] + 0.18}]
+paint::li [expr {[lindex $qbc 0] - 0.085}] [lindex $qbc 1] [expr {$xd + 0.085}] [expr {[lindex $qbc 1] + 0.17}]
+paint::liv $xd [expr {$yP - 0.085}] [expr {[lindex $qbc 1] + 0.17}]
+paint::lih $xd $mp1c $yP
+# X and Y pins reach the grid column beside their strap
+foreach {nd net} [list $nL X $nRY Y] {
+    foreach c [dict get $nd $net] {
+        set xc [lindex $c 0]
+        set xg [expr {0.23 + 0.46 * round(($xc - 0.23) / 0.46)}]
+        if {abs($xg - $xc) > 1e-6} { paint::li [expr {min($xc, $xg) - 0.085}] 0.425 [expr {max($xc, $xg) + 0.085}] 2.295 }
+    }
+}
 
-# ---- met1 lanes and strap vias -------------------------------------------------------------
-paint::mcon [cx $nM Q] $R2
-paint::mcon [cx $nM QB] $R3
-paint::mcon [cx $nL A_N] $R4
-paint::m1h $xb4 $xb7 $R1           ;# B
-paint::m1h $xq1 $xq6 $R2           ;# Q
-paint::m1h $xqb3 $xqb8 $R3         ;# QB
-paint::m1h [cx $nL A_N] $xan5 $R4  ;# A_N
+# ---- met1 lanes (0.14 wide, landings 0.29 x 0.23 at each mcon) ----------------------------
+# a lane runs 0.07 past its end points and a jog 0.07 past its ends, so their corners are full
+proc lane {x1 x2 y} { paint::m1 [expr {$x1 - 0.07}] [expr {$y - 0.07}] [expr {$x2 + 0.07}] [expr {$y + 0.07}] }
+proc jog {x y1 y2} { paint::m1 [expr {$x - 0.07}] [expr {min($y1, $y2) - 0.07}] [expr {$x + 0.07}] [expr {max($y1, $y2) + 0.07}] }
+# Q: MNX/MPX pad, the tree's Q contact, MP2's pad (each at 1.19, jogging up), MP1's drain (at 1.53)
+set xMQ [cx $nM Q]
+paint::liv $xMQ [lindex [col $nM Q] 1] [expr {$tP + 0.085}]
+paint::liv $xQ [expr {$tQ - 0.085}] [lindex [col $pRY Q] 2]
+foreach xj [list $xQp $xMQ $mp2c] { paint::mcon $xj $tP; jog $xj $tP $tQ }
+paint::mcon $xQ $tQ
+lane $xQp $xQ $tQ
+# QB: the tree's QB contact (at 0.85), the QB strip in the channel row (jogging up)
+set xMQB [cx $nM QB]
+set xm [expr {[lindex $qbc 0] + 0.27}]
+paint::liv $xMQB [lindex [col $nM QB] 1] [expr {$tQB + 0.085}]
+paint::mcon $xMQB $tQB
+paint::li [expr {$xm - 0.085}] [expr {$yP - 0.085}] [expr {$xm + 0.085}] [expr {$tP + 0.085}]
+paint::mcon $xm $tP
+jog $xm $tQB $tP
+lane $xMQB $xm $tQB
 
 # ---- pins ----------------------------------------------------------------------------------
-paint::pin A 1 locali [expr {$xa - 0.085}] 1.165 [expr {$xa + 0.085}] 1.335 input signal
-paint::pin B 2 locali [expr {$xb7 - 0.085}] 1.165 [expr {$xb7 + 0.085}] 1.335 input signal
+paint::pin A 1 locali [expr {$xA - 0.085}] 0.425 [expr {$xA + 0.085}] 2.295 input signal
+paint::pin B 2 locali $mn2c [expr {$tP - 0.085}] $xBp [expr {$tP + 0.085}] input signal
 paint::frame_pins
-set xx [cx $nL X]; set xy [cx $nR Y]
-paint::pin X 7 locali [expr {$xx - 0.085}] 1.105 [expr {$xx + 0.085}] 1.275 output signal
-paint::pin Y 8 locali [expr {$xy - 0.085}] 1.105 [expr {$xy + 0.085}] 1.275 output signal
-kuplet::log "dcvs_and2_1: $nsites sites ([format %.2f $W] x 2.72 um), island gap [format %.3f $gap] um"
+set cX [col $nL X]; set cY [col $nRY Y]
+paint::pin X 7 locali [expr {[lindex $cX 0] - 0.085}] 0.425 [expr {[lindex $cX 0] + 0.085}] 2.295 output signal
+paint::pin Y 8 locali [expr {[lindex $cY 0] - 0.085}] 0.425 [expr {[lindex $cY 0] + 0.085}] 2.295 output signal
+kuplet::log "dcvs_and2_1: [format %.3f $need] um needed"
+kuplet::log "dcvs_and2_1: $nsites sites ([format %.2f $W] x 2.72 um), X nf $nfX, Y nf $nfY"
 
 # ---- anchors for the planted-fault tests (tests/faults.tcl) -------------------------------
 # Places on this layout where CI damages a copy; derived from the plan above, not typed.
-set xn1 [expr {$c3 + 0.15 + ($c4 - $c3 - 0.15) / 2.0}]
-set ::kuplet_anchor(stack_cut)    [list [expr {$xn1 - 0.035}] 0.2 [expr {$xn1 + 0.035}] 0.7]   ;# MN1-MN2 inner node n1
-set ::kuplet_anchor(only_contact) [list [expr {$xan5 - 0.085}] [expr {$R3 - 0.085}] [expr {$xan5 + 0.085}] [expr {$R3 + 0.085}]] ;# MN3 gate (A_N)
-# DRC probes go in the free column between the A_N strap (island L) and the Q strap (island M):
-# no li1 there but the two straps, no poly above the A bar, met1 only in the R2 and R4 lanes.
-set gapl [expr {[cx $nL A_N] + 0.085}]    ;# right edge of the A_N strap (li1)
-set gapr [expr {[cx $nM Q] - 0.085}]      ;# left edge of the Q strap (li1)
-set gapc [expr {($gapl + $gapr) / 2.0}]
-if {$gapr - $gapl < 0.51} { kuplet::die "dcvs_and2_1 layout: the probe column is [format %.3f [expr {$gapr - $gapl}]] um, < 0.51" }
-# li1 probe: a 0.17 x 0.34 rectangle at a distance d from the A_N strap's right edge
-set ::kuplet_anchor(drc_li)   [list $gapl 1.00 1.34]
-# poly probe: a vertical poly bar of width w from its left edge, 0.21 above the A bar
-set ::kuplet_anchor(drc_poly) [list [expr {round(($gapc - 0.075) * 200) / 200.0}] [expr {$abar_hi + 0.22}] [expr {$abar_hi + 0.72}]]
+set xn1 [expr {($mn1 + $g + $mn2) / 2.0}]
+set ::kuplet_anchor(stack_cut)    [list [expr {$xn1 - 0.035}] 0.2 [expr {$xn1 + 0.035}] 0.9]     ;# MN1-MN2 inner node n1
+set ::kuplet_anchor(only_contact) [list [expr {$mn3c - 0.085}] [expr {$yAN - 0.085}] [expr {$mn3c + 0.085}] [expr {$yAN + 0.085}]] ;# MN3 gate (A_N)
+# DRC probes go above the A_N lane over MN1/MN2, where the tree's top region is free:
+# li1 probe 0.17 x 0.34 at a distance from the A_N strap's right edge (A_N lane 0.215 below it)
+set ::kuplet_anchor(drc_li)   [list [expr {$xAN + 0.085}] 2.00 2.34]
+# poly probe: a vertical bar of width w from its left edge, over n1
+set ::kuplet_anchor(drc_poly) [list [paint::g [expr {$xn1 - 0.075}]] 1.98 2.46]
 # mcon probe: li1 pad, mcon, met1 enclosing by 0.10 left/right, 0.03 on top and e below,
-# centred on the R3 row where met1 is free (0.14 from the R2 and R4 lanes)
-set ::kuplet_anchor(drc_mcon) [list [expr {round($gapc * 200) / 200.0}] $R3]
+# centred over MN2 (the Q lane is 0.44 below, the VPWR rail 0.35 above)
+set ::kuplet_anchor(drc_mcon) [list [paint::g $mn2c] 2.13]

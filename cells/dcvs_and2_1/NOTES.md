@@ -17,6 +17,35 @@ would slow both edges and eat the flip margin (the sim step measures it at ss). 
 inverter per output isolates the pair, gives full-rail outputs that hold without a fight, and a
 drive set by its own widths. The cost is four devices and one more stage in every path.
 
+## Layout plan (layout.tcl) and why it is 15 sites
+The painter takes every W from the table, up to the hd bands (n 0.65, p 1.00 um per finger), and
+any number of fingers on the output inverters; W moves only y, fingers move x.
+
+With both rows at the band, the channel between the n and p diffusions is 0.60 um: one row of gate
+contacts fits (licon 0.19 above the n band, 0.235 below the p band), nothing else. A gate column
+split between an n gate and a p gate of different nets then has no room for its two connections
+(the two poly stubs need 0.51 um of channel and have 0.45), so the plan has none:
+
+| strip | devices, in order | shares |
+|---|---|---|
+| L (n and p) | MNX/MPX fingers, MNA/MPA | X/supply slots of the X inverter; the supply slot of the A inverter |
+| Mn (n only) | MN1 (A), MN2 (B), MN3 (A_N), MN4 (B_N) | Q, n1, VGND, QB, VGND |
+| RB (p; n under MNB) | MNB/MPB, MP2 (Q) | VPWR between MPB and MP2 |
+| RY (p; n under MNY) | MP1 (QB), MNY/MPY fingers | VPWR between MP1 and MPY |
+
+Above the tree, where the p row is empty, sit the pads of MN3 and MN4 and the A_N and B_N lanes;
+below MP1/MP2, where the n row is empty, their pads. Pins: A a vertical li1 strip on a grid
+column (0.17 from the supply contact and from the A_N strap, which is what widens L's middle
+slot), B a li1 strip along met1 track 1.19 over the tree, X and Y the output straps at the cell
+edges. Poly carries A (MNA's gate to MN1, under the A_N strap) and B (MNB's gate to the B pad,
+under the B_N strap), and joins MP1 to the Y inverter's fingers. met1 carries only the two
+internal nodes: Q on track 1.53 (from the X inverter's pad to MP1's drain) and QB on track 0.85
+(from the tree to MP2's drain); the LEF check reports the share of tracks they block.
+
+Ten gate columns instead of the eight of a split layout cost three sites against the spine's 12
+(which could only paint 0.42 um devices): 15 sites with one finger per device, 17 with two
+fingers on both output inverters.
+
 ## Sizing and where the time goes (measured, see reports/dcvs_and2_1.md)
 All n devices sit in a 0.42 um band and the pFETs in 0.42 / 0.475 um bands: the three rows of gate
 pads between the diffusions (R1 0.95, R2 1.32, R3 1.69 um) need that room, and the R3 pads need

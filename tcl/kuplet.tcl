@@ -11,9 +11,11 @@
 #   kuplet::kit REL              path of one kit part (relative to $PDK_ROOT/sky130A); nokit if missing
 #   kuplet::cell_dir CELL        cells/CELL, dies on an unknown cell
 #   kuplet::read_sizing FILE     a sizing table -> dict dev -> {type W L nf model}; load_sizing CELL keeps the cell's
-#   kuplet::w DEV / kuplet::model DEV   lookups after kuplet::load_sizing CELL
+#   kuplet::w DEV / kuplet::model DEV   lookups after kuplet::load_sizing CELL (W per finger)
+#   kuplet::wtotal DEV           the schematic's W: table W x nf (the device's total width)
 #   kuplet::check_devices CELL   the sizing table and the schematic name the same devices
-#   kuplet::netlist_problem F LABEL TABLE  a device of a schematic netlist without numeric W, L, nf (the table's)
+#   kuplet::netlist_problem F LABEL TABLE  a device of a schematic netlist whose W, L, nf, m are not the table's
+#                                (W = table W x nf, nf = table nf, m = 1)
 #
 #   tclsh tcl/kuplet.tcl kitcheck    prints the nokit line (and exits 3) when a kit part is missing
 
@@ -220,6 +222,9 @@ proc kuplet::dev {dev key} {
 proc kuplet::w {dev} { return [dev $dev W] }
 proc kuplet::model {dev} { return [dev $dev model] }
 proc kuplet::nf {dev} { return [dev $dev nf] }
+# The schematic's W: the total width of the device, table W (per finger) x nf, as the sky130
+# xschem symbols take it (W total, nf fingers of W/nf each, mult 1).
+proc kuplet::wtotal {dev} { return [format %.3f [expr {[dev $dev W] * [dev $dev nf]}]] }
 
 # Devices of an xschem schematic: dict name -> nfet|pfet, from the sky130_fd_pr symbols it places.
 proc kuplet::sch_devices {sch} {
@@ -258,9 +263,11 @@ proc kuplet::check_devices {cell} {
     return $table
 }
 
-# A schematic netlist (xschem's) must give every device numeric W, L and nf, and W and L must be
-# the sizing table's: a broken width expression netlists as "W=?" plus a stray line, which netgen
-# does not compare. Returns "" or one line naming LABEL (the schematic) and the device.
+# A schematic netlist (xschem's) must give every device numeric W, L and nf, and they must be the
+# sizing table's in the sky130 xschem convention: W is the device's total width, so W = table W
+# (per finger) x table nf, nf = table nf, and m (mult) = 1 when given. A broken width expression
+# netlists as "W=?" plus a stray line, which netgen does not compare. Returns "" or one line
+# naming LABEL (the schematic) and the device.
 proc kuplet::netlist_problem {file label table} {
     set n 0
     foreach line [split [regsub -all {\n\+} [slurp $file] " "] \n] {
@@ -283,9 +290,19 @@ proc kuplet::netlist_problem {file label table} {
         if {[dict get $p nf] < 1 || [dict get $p nf] != int([dict get $p nf])} {
             return "$label: device $dev: nf '[dict get $p nf]' is not a positive integer"
         }
+        set tnf [dict get $table $dev nf]
+        if {[dict get $p nf] != $tnf} {
+            return "$label: device $dev: nf [dict get $p nf] in the netlist, $tnf in the sizing table"
+        }
+        if {[dict exists $p m] && (![isnum [dict get $p m]] || [dict get $p m] != 1)} {
+            return "$label: device $dev: m '[dict get $p m]', must be 1 (W is the total width, nf the fingers)"
+        }
+        set tw [dict get $table $dev W]
+        set want [dict create w [format %.3f [expr {$tw * $tnf}]] l [dict get $table $dev L]]
         foreach {k K} {w W l L} {
-            if {abs([dict get $p $k] - [dict get $table $dev $K]) > 1e-6} {
-                return "$label: device $dev: $K [dict get $p $k] in the netlist, [dict get $table $dev $K] in the sizing table"
+            if {abs([dict get $p $k] - [dict get $want $k]) > 1e-6} {
+                set why [expr {$k eq "w" ? " ($tw per finger x nf $tnf)" : ""}]
+                return "$label: device $dev: $K [dict get $p $k] in the netlist, [dict get $want $k] in the sizing table$why"
             }
         }
         incr n

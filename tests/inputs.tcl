@@ -7,7 +7,10 @@
 #   1. malformed sizing tables (tests/cases/sizing_*.tsv) into the netlist and layout steps
 #   2. a schematic with a broken width expression (tests/cases/schematic_broken_w/): the netlist
 #      step refuses it; LVS against what xschem writes for it (tests/cases/netlist_broken_w.spice)
-#      fails, in the step and in netgen's own verdict as the library reads it
+#      fails, in the step and in netgen's own verdict as the library reads it; schematic netlists
+#      whose W, nf or m are not the table's (W = table W x nf, the total width; nf the table's;
+#      m 1: netlist_w_5nm_off, netlist_nf_off, netlist_m2, netlist_w_per_finger) fail LVS, and the
+#      netlist made from a table with nf=2 (sizing_mnx_nf2.tsv) is taken
 #   3. every entry point with wrong arguments, an unknown cell, no PYTHON_EXE, no FLOW_HOME, no GDS
 #   4. a kit without each of its parts (tests/cases/kit_parts.txt): every entry point says nokit
 source [file join [file dirname [info script]] .. tcl flow.tcl]
@@ -127,6 +130,22 @@ lassign [lvs_against [file join $root $cases netlist_w_5nm_off.spice]] rc verdic
 expect "netlist_w_5nm_off/lvs: fails ('$verdict')" [expr {$rc && !$stamp && [string match "*FAIL*MNA: W 0.365 in the netlist, 0.360 in the sizing table*" $verdict]}]
 lassign [lvs_against [file join [flow::builddir $cell] $name.spice]] rc verdict stamp
 expect "built netlist/lvs: passes ('$verdict')" [expr {!$rc && $stamp}]
+# nf must be the table's and m 1 (W is the total width): one finger more, or m=2, fails
+lassign [lvs_against [file join $root $cases netlist_nf_off.spice]] rc verdict stamp
+expect "netlist_nf_off/lvs: fails ('$verdict')" [expr {$rc && !$stamp && [string match "*FAIL*MNA: nf 2 in the netlist, 1 in the sizing table*" $verdict]}]
+lassign [lvs_against [file join $root $cases netlist_m2.spice]] rc verdict stamp
+expect "netlist_m2/lvs: fails ('$verdict')" [expr {$rc && !$stamp && [string match "*FAIL*MNA: m '2', must be 1*" $verdict]}]
+# W is table W x nf: against a table with MNX in 2 fingers of 0.42, W=0.420 (per finger) fails,
+# and the netlist the netlist step makes from that table (W=0.840 nf=2) is taken
+set ::env(KUPLET_SIZING) [file join $root $cases sizing_mnx_nf2.tsv]
+lassign [lvs_against [file join $root $cases netlist_w_per_finger.spice]] rc verdict stamp
+unset ::env(KUPLET_SIZING)
+expect "netlist_w_per_finger/lvs (sizing_mnx_nf2.tsv): fails ('$verdict')" [expr {$rc && !$stamp && [string match "*FAIL*MNX: W 0.420 in the netlist, 0.840 in the sizing table (0.420 per finger x nf 2)*" $verdict]}]
+incr ncases
+lassign [run [concat $flowtcl netlist $cell] [list KUPLET_SIZING [file join $root $cases sizing_mnx_nf2.tsv]]] rc lines
+set made [file join $scratch build $cell $name.spice]
+expect "sizing_mnx_nf2.tsv/netlist: passes, MNX W=0.840 nf=2 m=1 ('[lindex $lines end]')" \
+    [expr {!$rc && [file exists $made] && [regexp -line {^XMNX .* W=0\.840 nf=2 m=1$} [kuplet::slurp $made]]}]
 # ... and netgen's own run (no netlist check before it) is read as a mismatch: netgen ends with
 # "Circuits match uniquely" and reports the unreadable W only as a property error
 set d [file join $scratch netgen]; file mkdir $d

@@ -61,7 +61,7 @@ $(VIEWS)/gds/kuplet__$(1).gds: $(call b,$(1),.mag)
 $(BUILD)/$(1)/drc.ok: $(call b,$(1),.mag) tcl/steps/drc.tcl $(CORE)
 	$(FLOW) drc $(1)
 
-$(BUILD)/$(1)/lvs.ok: $(call b,$(1),.mag) $(call b,$(1),.spice) tcl/steps/ext.tcl $(CORE)
+$(BUILD)/$(1)/lvs.ok: $(call b,$(1),.mag) $(call b,$(1),.spice) tcl/steps/ext.tcl tcl/steps/netgen_fingers.tcl $(CORE)
 	$(FLOW) lvs $(1)
 
 $(call b,$(1),_rc.spice): $(call b,$(1),.mag) tcl/steps/pex.tcl $(CORE)

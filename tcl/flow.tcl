@@ -154,8 +154,8 @@ proc flow::netlist {cell} {
     if {$p ne ""} { kuplet::die $p }
     set n [dict size $table]
     install $out [file join $dir $name.spice]
-    note "netlist [rel [file join $dir $name.spice]]: $n devices, W, L and nf as in [rel [kuplet::sizing_file $cell]]"
-    verdict 1 "$n devices, W/L/nf from the sizing table, ports $want"
+    note "netlist [rel [file join $dir $name.spice]]: $n devices, W = table W x nf (total width), nf and L as in [rel [kuplet::sizing_file $cell]], m = 1"
+    verdict 1 "$n devices, W (table W x nf)/L/nf from the sizing table, ports $want"
 }
 
 proc flow::layout {cell} {
@@ -239,19 +239,97 @@ proc flow::run_lvs {cell dir sch} {
     return [netgen_lvs $cell $dir $sch]
 }
 
-# Magic extraction of DIR/<name>.mag and netgen against SCH, read by lvs_verdict: LVS without the
-# netlist check before it (tests/inputs.tcl shows netgen's own verdict on a broken netlist).
+# Magic extraction of DIR/<name>.mag and netgen against SCH (flow::netgen_compare), read by
+# lvs_verdict: LVS without the netlist check before it (tests/inputs.tcl shows netgen's own
+# verdict on a broken netlist).
 proc flow::netgen_lvs {cell dir sch} {
     set name [name $cell]
     file delete -force [file join $dir ${name}_lvs.spice]
     magic ext.tcl $cell $dir [file join $dir ext.log]
     if {![file exists [file join $dir ${name}_lvs.spice]]} { return -code error "Magic extraction wrote no netlist" }
+    return [netgen_compare $dir [file join $dir ${name}_lvs.spice] $sch $name]
+}
+
+# netgen on the layout netlist LAY against the schematic netlist SCH (subckt TOP), in DIR, twice:
+#  1. the kit's setup (lvs.out): parallel devices merge, adding W, and nf is deleted, so this run
+#     compares W (the total: N fingers of W match one device of N x W) and L, and not nf;
+#  2. the finger check (lvs_fingers.out): SCH with every device split into nf devices of W/nf
+#     (expand_fingers), against LAY with the kit's setup plus tcl/steps/netgen_fingers.tcl, which
+#     turns parallel merging off for the MOSFETs on both sides: devices are matched one to one, so
+#     one finger of 2W against two fingers of W is a mismatch, and W is compared per finger.
+# Both must match (lvs_verdict). Returns {ok msg kitok kitmsg fingok fingmsg}: ok and msg are
+# the verdict (the first failing run names itself); the others are each run's own verdict.
+proc flow::netgen_compare {dir lay sch top} {
+    set lay [file normalize $lay]; set sch [file normalize $sch]
     set here [pwd]; cd $dir
-    set setup [kuplet::kit libs.tech/netgen/sky130A_setup.tcl]
-    file delete -force lvs.out lvs.json
-    catch {exec netgen -batch lvs "${name}_lvs.spice $name" "[file normalize $sch] $name" $setup lvs.out -json >& lvs.log}
+    set kitsetup [kuplet::kit libs.tech/netgen/sky130A_setup.tcl]
+    file delete -force lvs.out lvs.json lvs_fingers.out lvs_fingers.json lvs_fingers.log
+    catch {exec netgen -batch lvs "$lay $top" "$sch $top" $kitsetup lvs.out -json >& lvs.log}
+    lassign [lvs_verdict [file join $dir lvs.out]] kitok kitmsg
+    # the finger run: the kit's setup and our lines in one file, read the same way
+    set fsetup [file join $dir netgen_fingers_setup.tcl]
+    kuplet::write_atomic $fsetup "[kuplet::slurp $kitsetup]\n[kuplet::slurp [file join [kuplet::root] tcl steps netgen_fingers.tcl]]"
+    set nfsch [file join $dir [file rootname [file tail $sch]]_fingers.spice]
+    set nsplit [expand_fingers $sch $nfsch]
+    catch {exec netgen -batch lvs "$lay $top" "$nfsch $top" $fsetup lvs_fingers.out -json >& lvs_fingers.log}
     cd $here
-    return [lvs_verdict [file join $dir lvs.out]]
+    set log [kuplet::slurp [file join $dir lvs_fingers.log]]
+    if {![regexp -line {^kuplet fingers: ([1-9][0-9]*) MOSFET classes} $log -> nclass] || [regexp -line {^Error .*\(ignoring\).*$} $log]} {
+        lassign [list 0 "finger check: netgen did not take the setup [file tail $fsetup] (see [rel [file join $dir lvs_fingers.log]])"] fingok fingmsg
+    } else {
+        lassign [lvs_verdict [file join $dir lvs_fingers.out]] fingok fingmsg
+        # name the device classes whose counts differ (netgen's last line only says pin matching failed)
+        if {!$fingok} {
+            set counts {}
+            foreach {- c1 n1 c2 n2} [regexp -all -inline -line {^(\S+) \((\d+)\)\s*\|(\S+) \((\d+)\) \*\*Mismatch\*\*} [kuplet::slurp [file join $dir lvs_fingers.out]]] {
+                lappend counts "$c1 layout $n1, schematic $n2"
+            }
+            if {[llength $counts]} { set fingmsg "[join [lsort -unique $counts] {; }]: $fingmsg" }
+        }
+    }
+    set what "finger check (schematic devices as nf fingers of W/nf, $nsplit split; no parallel merging of MOSFETs)"
+    note "netgen, kit setup (W, L; parallel fingers merged): [rel [file join $dir lvs.out]]: $kitmsg"
+    note "netgen, $what: [rel [file join $dir lvs_fingers.out]]: $fingmsg"
+    if {!$kitok} {
+        set r [list 0 $kitmsg]
+    } elseif {!$fingok} {
+        set r [list 0 "$what: $fingmsg"]
+    } else {
+        set r [list 1 "W, L and nf compared (kit setup and finger check): $kitmsg"]
+    }
+    return [concat $r [list $kitok $kitmsg $fingok $fingmsg]]
+}
+
+# The schematic netlist IN written to OUT with every device of nf > 1 split into nf devices of
+# W/nf and nf=1 each (named <device>_f1 ... _fN), as a layout with nf gate columns of W each
+# extracts. A line whose W or nf is not a plain number is copied as it is (the kit run and the
+# netlist check report it). Returns the number of devices split.
+proc flow::expand_fingers {in out} {
+    set lines {}; set n 0
+    foreach line [split [regsub -all {\n\+} [kuplet::slurp $in] " "] \n] {
+        set f [regexp -all -inline {\S+} $line]
+        set w ""; set nf ""; set wi -1; set nfi -1
+        if {[regexp {^[Xx]} $line]} {
+            for {set i 1} {$i < [llength $f]} {incr i} {
+                if {[regexp {^[Ww]=(.*)$} [lindex $f $i] -> v]} { set w $v; set wi $i }
+                if {[regexp {^[Nn][Ff]=(.*)$} [lindex $f $i] -> v]} { set nf $v; set nfi $i }
+            }
+        }
+        if {$wi < 0 || $nfi < 0 || ![kuplet::isnum $w] || ![string is integer -strict $nf] || $nf <= 1} {
+            lappend lines $line
+            continue
+        }
+        for {set k 1} {$k <= $nf} {incr k} {
+            set g $f
+            lset g 0 [lindex $f 0]_f$k
+            lset g $wi "W=[format %.6g [expr {$w / double($nf)}]]"
+            lset g $nfi "nf=1"
+            lappend lines [join $g " "]
+        }
+        incr n
+    }
+    kuplet::write_atomic $out "[join $lines \n]\n"
+    return $n
 }
 
 proc flow::lvs {cell} {
@@ -262,7 +340,7 @@ proc flow::lvs {cell} {
     with_layout $cell $dir
     if {[catch {run_lvs $cell $dir $sch} r]} { verdict 0 $r }
     lassign $r ok msg
-    note "netgen report [rel [file join $dir lvs.out]]"
+    note "compared: W (total, with the kit's setup) and L of every device, and nf: the schematic's devices split into nf fingers of W/nf each against the layout's devices one to one"
     verdict $ok $msg
 }
 

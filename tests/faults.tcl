@@ -14,6 +14,18 @@
 #                   schematic (1.06-1.39 %, past netgen's 1 % tolerance) fails LVS; painted from the
 #                   same table passes
 #        lvs-swap   the A and B pin labels swapped in the layout fails LVS; the unswapped copy passes
+#        lvs-nf     the layout painted from the table with MNX in nf=2 fingers of W, against the schematic
+#                   netlist made from the table with MNX nf=1 and W doubled (the same total width), fails
+#                   LVS in the finger check (the kit setup alone passes it); against the netlist of its own
+#                   table it passes. Needs a painter that draws nf > 1 (the one of today refuses nf=2).
+#        lvs-fingers  the finger check on hand-made netlists (tests/cases/lvs_fingers_*.spice): two
+#                   fingers of 0.42 against one device of 0.84 (nf=1), and one of 0.84 against nf=2,
+#                   fail it while the kit setup alone passes them; the same finger counts pass
+#        lefaccess  pin access on tiny LEFs (tests/cases/lef_access.lef): the only access point with
+#                   met1 0.135 from its landing, an mcon 0.185 from its mcon, or li1 5 nm short of
+#                   enclosing the mcon fails; at 0.140, 0.190 and exactly enclosing it passes
+#        leftracks  met1 track blockage on tiny LEFs (tests/cases/lef_tracks.lef): met1 0.135 from a
+#                   track's wire blocks it over the shape plus the spacing's reach, 0.140 blocks nothing
 #        lefpin     LEF pin A moved by one 5 nm grid step (either way) fails the LEF check; unmoved passes
 #        libfig     one figure of each Liberty entry type (delay, transition, power, capacitance,
 #                   leakage) moved +1.5 % and -1.5 % fails the Liberty check; +0.5 % passes
@@ -33,7 +45,7 @@
 #                   (either way) fails the power decision (5 %); 4 % off passes
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 
-set faults {drc-li drc-poly drc-mcon contact stack lvs-wider lvs-swap lefpin libfig libcap libleak arc judge stapower shortfall verilog}
+set faults {drc-li drc-poly drc-mcon contact stack lvs-wider lvs-swap lvs-nf lvs-fingers lefaccess leftracks lefpin libfig libcap libleak arc judge stapower shortfall verilog}
 
 # A copy of the cell's built layout (and its anchors) in build/faults/CELL/TAG, emptied first.
 proc fault_dir {cell tag} {
@@ -187,6 +199,72 @@ switch -- $fault {
             expect "[expr {$case eq "past" ? "pins A and B swapped" : "pins as drawn"} ] ($msg)" [expr {$case eq "past"}] [expr {!$lvsok}]
         }
         done "LVS, nets swapped"
+    }
+    lvs-nf {
+        # two copies of the sizing table: A with MNX in nf=2 fingers of its W, B with MNX nf=1 and
+        # W doubled (the same total width). The layout is painted from A; the schematic netlists
+        # are made from A and from B by the netlist step. The finger check must fail A's layout
+        # against B's netlist (the kit setup, which merges parallel fingers, passes it) and pass
+        # it against A's.
+        set dev MNX
+        set table [kuplet::read_sizing [kuplet::sizing_file $cell]]
+        if {![dict exists $table $dev]} { flow::verdict 0 "no device $dev in the sizing table" }
+        if {[dict get $table $dev nf] != 1} { flow::verdict 0 "$dev has nf [dict get $table $dev nf] in the sizing table; this case starts from nf 1" }
+        set w [dict get $table $dev W]
+        set d [file join $fdir lvs-nf]
+        file delete -force $d; file mkdir $d
+        foreach {tab nf wt} [list A 2 $w B 1 [format %.3f [expr {2 * $w}]]] {
+            set sz {}
+            foreach line [split [kuplet::slurp [kuplet::sizing_file $cell]] \n] {
+                if {[lindex $line 0] eq $dev} { lset line 2 $wt; lset line 4 $nf; set line [join $line \t] }
+                lappend sz $line
+            }
+            kuplet::write_atomic [file join $d $tab sizing.tsv] [join $sz \n]
+            set envs [list env KUPLET_BUILD=[file join $d $tab build] KUPLET_VIEWS=[file join $d $tab views] KUPLET_SIZING=[file join $d $tab sizing.tsv]]
+            if {[check_fails "netlist from table $tab" [concat $envs [list tclsh [file join [kuplet::root] tcl flow.tcl] netlist $cell]]]} {
+                flow::verdict 0 "the netlist step refused table $tab ($dev W $wt nf $nf)"
+            }
+            set net($tab) [file join $d $tab build $cell $name.spice]
+            if {$tab eq "A"} {
+                set rc [catch {exec {*}$envs tclsh [file join [kuplet::root] tcl flow.tcl] layout $cell 2>@1} out]
+                if {$rc} {
+                    set why [lsearch -inline -regexp [split $out \n] {kuplet: error:|STEP layout .* FAIL}]
+                    flow::verdict 0 "the painter refused $dev nf=$nf (this case needs a painter that draws nf > 1): [string trim $why]"
+                }
+            }
+        }
+        set ld [file join $d A build $cell]
+        foreach {case tab} {past B inside A} {
+            set r [flow::netgen_lvs $cell $ld $net($tab)]
+            lassign $r lvsok msg kitok kitmsg fingok fingmsg
+            if {$case eq "past"} {
+                expect "layout $dev nf=2 x $w vs schematic nf=1 W [format %.3f [expr {2 * $w}]], finger check ($msg)" 1 [expr {!$lvsok && !$fingok && [string match "finger check*" $msg]}]
+                expect "the same with the kit setup alone ($kitmsg)" 0 [expr {!$kitok}]
+            } else {
+                expect "layout and schematic both $dev nf=2 x $w ($msg)" 0 [expr {!$lvsok}]
+            }
+        }
+        done "LVS, nf compared"
+    }
+    lvs-fingers {
+        # hand-made netlists: flow::netgen_compare runs the kit setup and the finger check on them
+        set cases [file join [kuplet::root] tests cases]
+        set d [file join $fdir lvs-fingers]
+        file delete -force $d
+        foreach {case lay sch what} {
+            past   2x nf1 "two fingers of 0.42 vs one device W 0.84 nf=1"
+            past   1x nf2 "one finger of 0.84 vs W 0.84 nf=2"
+            inside 2x nf2 "two fingers of 0.42 vs W 0.84 nf=2"
+            inside 1x nf1 "one finger of 0.84 vs W 0.84 nf=1"
+        } {
+            set dd [file join $d $lay-$sch]; file mkdir $dd
+            set r [flow::netgen_compare $dd [file join $cases lvs_fingers_layout_$lay.spice] [file join $cases lvs_fingers_sch_$sch.spice] fingers_inv]
+            lassign $r ok msg kitok kitmsg fingok fingmsg
+            expect "$what: finger check ($fingmsg)" [expr {$case eq "past"}] [expr {!$fingok}]
+            # the kit setup alone does not see the finger count: it passes all four
+            expect "$what: kit setup alone ($kitmsg)" 0 [expr {!$kitok}]
+        }
+        done "LVS finger check on hand-made netlists"
     }
     lefpin {
         set lef [kuplet::slurp [file join [kuplet::views_root] lef $name.lef]]

@@ -67,7 +67,7 @@ $(BUILD)/$(1)/lvs.ok: $(call b,$(1),.mag) $(call b,$(1),.spice) tcl/steps/ext.tc
 $(call b,$(1),_rc.spice): $(call b,$(1),.mag) tcl/steps/pex.tcl $(CORE)
 	$(FLOW) pex $(1)
 
-$(VIEWS)/lef/kuplet__$(1).lef: $(call b,$(1),.mag) tcl/steps/lef.tcl $(CORE)
+$(VIEWS)/lef/kuplet__$(1).lef: $(call b,$(1),.mag) tcl/steps/lef.tcl tcl/lefcheck.tcl $(CORE)
 	$(FLOW) lef $(1)
 
 $(BUILD)/lib/tt/$(1).char $(BUILD)/lib/ss/$(1).char: $(BUILD)/lib/%/$(1).char: \

@@ -10,6 +10,7 @@
 # (so that steps of one cell can run in parallel: Magic writes its .ext files next to the .mag it
 # loads) and installs its outputs (build/CELL/..., views/...) by rename only once they are complete.
 source [file join [file dirname [info script]] kuplet.tcl]
+source [file join [file dirname [info script]] lefcheck.tcl]
 
 # The state is set once: a script that sources another step's file (which sources this one
 # again) keeps its step, cell, report, notes and start time.
@@ -382,7 +383,11 @@ proc flow::pex {cell} {
     verdict 1 "$nx devices, $nr R, $nc C"
 }
 
-# LEF: regenerate; 'write' puts it in views/lef, 'check' compares with the committed one.
+# LEF: regenerate; 'write' puts it in views/lef, 'check' compares with the committed one. Both
+# run the router's-eye checks of tcl/lefcheck.tcl on the regenerated LEF (met1 tracks blocked,
+# on-grid pin access; the cell's mcons come from its layout, as Magic's LEF has no cut shapes)
+# and on the kit counterparts named in cells/CELL/cell.tcl, and report them. 'check' fails when
+# the LEF differs or when a signal pin has no clean on-grid access point.
 proc flow::lef {cell {mode write}} {
     if {$mode ni {write check}} { kuplet::die "lef: mode '$mode' is not write or check" }
     set name [name $cell]
@@ -391,19 +396,61 @@ proc flow::lef {cell {mode write}} {
     if {[catch {magic lef.tcl $cell $tmp [file join $tmp lef.log]} err]} { verdict 0 $err }
     set fresh [file join $tmp $name.lef]
     need [list $fresh] "Magic lef write"
+    if {[catch {lef_geometry $cell $fresh [file join $tmp $name.mag]} geo]} { verdict 0 $geo }
+    lassign $geo access_ok geo_detail
     set committed [views lef $name.lef]
     if {$mode eq "check"} {
-        if {![file exists $committed]} { verdict 0 "no committed [rel $committed]" }
-        if {[kuplet::slurp $committed] ne [kuplet::slurp $fresh]} {
+        set same [expr {[file exists $committed] && [kuplet::slurp $committed] eq [kuplet::slurp $fresh]}]
+        if {![file exists $committed]} {
+            set eq "no committed [rel $committed]"
+        } elseif {!$same} {
             catch {exec diff $committed $fresh} d
             foreach line [lrange [split $d \n] 0 20] { note $line }
-            verdict 0 "[rel $committed] differs from the regenerated LEF [rel $fresh]"
+            set eq "[rel $committed] differs from the regenerated LEF [rel $fresh]"
+        } else {
+            set eq "[rel $committed] equals the regenerated one"
         }
-        verdict 1 "[rel $committed] equals the regenerated one"
+        verdict [expr {$same && $access_ok}] "$eq; $geo_detail"
     }
     install $fresh $committed
     note "[rel $committed] written"
-    verdict 1 "[rel $committed] written"
+    verdict 1 "[rel $committed] written; $geo_detail[expr {$access_ok ? "" : " ('lef $cell check' fails on it)"}]"
+}
+
+# tcl/lefcheck.tcl on the cell's LEF (its mcons from MAG) and on its kit counterparts (kit LEF,
+# mcons from the kit's .mag): the report lines become notes. Returns {access_ok detail}:
+# access_ok is 0 when a signal pin of the cell has no clean on-grid access point.
+proc flow::lef_geometry {cell lef mag} {
+    set name [name $cell]
+    set c [lefcheck::read_lef $lef $name]
+    lassign [lefcheck::report $c [lefcheck::mag_cuts $mag]] lines sum
+    note "met1 tracks: y = 0.17 + 0.34k not under the rails; blocked where a 0.14 wire would overlap or come closer than 0.14 (Euclidean) to a met1 shape of the cell (tcl/lefcheck.tcl states the rule)"
+    note "pin access: on-grid points x = 0.23 + 0.46k, y = 0.17 + 0.34k where an mcon fits inside the pin's li1, is 0.19 from every other mcon (LEF and layout), and its met1 landing (0.03/0.06, either orientation) is 0.14 from every met1 shape not of the pin"
+    foreach l $lines { note $l }
+    dict for {pin info} [dict get $c pins] {
+        if {![lefcheck::is_supply $c $pin] && [dict exists $info layers met1]} {
+            note "$name pin $pin also has met1 shapes (reachable by via1 from met2; not counted as access points here)"
+        }
+    }
+    set kits {}
+    set kitlef [kuplet::kit libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef]
+    foreach k [lsort -unique [dict values [dict get [kuplet::cellinfo $cell] kit]]] {
+        set kc [lefcheck::read_lef $kitlef $k]
+        lassign [lefcheck::report $kc [lefcheck::mag_cuts [kuplet::kit libs.ref/sky130_fd_sc_hd/mag/$k.mag]]] klines ksum
+        foreach l $klines { note "kit: $l" }
+        dict set kits [string map {sky130_fd_sc_hd__ ""} $k] $ksum
+    }
+    set none [dict get $sum noaccess]
+    set d "pin access [lefcheck::counts [dict get $sum pins]] clean on-grid points"
+    if {[llength $none]} { append d " (no clean on-grid access point on [join $none {, }])" }
+    set few {}
+    dict for {pin n} [dict get $sum pins] { if {$n > 0 && $n < 2 && [dict get $sum candidates $pin] >= 2} { lappend few $pin } }
+    if {[llength $few]} { append d " (fewer than 2 on [join $few {, }] where the pin allows)" }
+    dict for {k ks} $kits { append d "; kit $k [lefcheck::counts [dict get $ks pins]]" }
+    append d "; met1 tracks blocked [format %.1f [dict get $sum tracks_pct]] %"
+    set kt [lmap k [dict keys $kits] {string cat "$k " [format %.1f [dict get $kits $k tracks_pct]] " %"}]
+    if {[llength $kt]} { append d " (kit [join $kt {, }])" }
+    return [list [expr {[llength $none] == 0}] $d]
 }
 
 # Not a kit cell: scripts/xor_vs_kit.py on the GDS view.

@@ -266,6 +266,61 @@ switch -- $fault {
         }
         done "LVS finger check on hand-made netlists"
     }
+    lefaccess {
+        # tcl/lefcheck.tcl as the lef step runs it, on the tiny LEFs of tests/cases/lef_access.lef:
+        # each *_past macro must fail (no clean access point on A) naming the rule, *_inside pass
+        set lef [file join [kuplet::root] tests cases lef_access.lef]
+        foreach {macro want why} {
+            access_m1_past      1 "met1 landing too close*at 0.135*at 0.135"
+            access_m1_inside    0 ""
+            access_pinm1_past   1 "met1 landing too close: horizontal to Z met1*at 0.135*Z met1*at 0.135"
+            access_pinm1_inside 0 ""
+            access_mcon_past    1 "mcon 0.185 from the mcon*"
+            access_mcon_inside  0 ""
+            access_li_past      1 "pin A: 0 clean on-grid access points of 0 *"
+            access_li_inside    0 ""
+            access_li_union     0 ""
+        } {
+            set rc [catch {exec tclsh [file join [kuplet::root] tcl lefcheck.tcl] $lef $macro 2>@1} out]
+            set v [lsearch -inline [split $out \n] "STEP lefcheck *"]
+            if {$v eq ""} { flow::verdict 0 "lefcheck $macro: no verdict: [lindex [split [string trim $out] \n] end]" }
+            set failed [expr {$rc && [string match "* FAIL *" $v] && [string match "*no clean access point on A" $v]}]
+            set named [expr {$why eq "" || [string match "*$why*" $out]}]
+            # (the label quotes the counts, not the verdict word: run.tcl reads " FAIL " in a detail)
+            regexp {pin access ([^;]*)} $v -> counts
+            expect "$macro (clean points: $counts)" $want [expr {$failed && $named}]
+        }
+        # the layout's mcons: the kit and2_1 .mag has 5 on each rail, centred on x = 0.23 + 0.46k
+        set cuts [lefcheck::mag_cuts [kuplet::kit libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__and2_1.mag]]
+        set want {}
+        foreach yc {0 2720} { foreach k {0 1 2 3 4} { set xc [expr {230 + 460 * $k}]; lappend want [list [expr {$xc - 85}] [expr {$yc - 85}] [expr {$xc + 85}] [expr {$yc + 85}]] } }
+        expect "kit and2_1 .mag: [llength $cuts] mcons read, the 10 rail mcons expected" 0 [expr {[lsort $cuts] ne [lsort $want]}]
+        done "pin access (met1 0.14, mcon 0.19, li1 encloses the mcon)"
+    }
+    leftracks {
+        # lefcheck::tracks on tests/cases/lef_tracks.lef: blocked length per track (nm) against
+        # the rule's figures (0.0371 = sqrt(0.14^2 - 0.135^2))
+        set lef [file join [kuplet::root] tests cases lef_tracks.lef]
+        set r [expr {sqrt(140.0 * 140 - 135 * 135)}]
+        foreach {macro case want} [list \
+            tracks_past   past   [list 510 0 850 0 1190 [expr {400 + 2 * $r}] 1530 680 1870 0 2210 0] \
+            tracks_inside inside [list 510 0 850 0 1190 0 1530 680 1870 0 2210 0] \
+            tracks_clip   inside [list 510 0 850 660 1190 0 1530 0 1870 0 2210 0]] {
+            if {[catch {lefcheck::tracks [lefcheck::read_lef $lef $macro]} t]} { flow::verdict 0 $t }
+            set got {}
+            foreach tr [dict get $t tracks] { lappend got {*}$tr }
+            set same [expr {[llength $got] == [llength $want] && [dict get $t under] eq {170 2550}}]
+            if {$same} { foreach {y b} $want { if {![dict exists $got $y] || abs([dict get $got $y] - $b) > 0.001} { set same 0 } } }
+            set shown [join [lmap {y b} $got {format "%.2f:%.4f" [expr {$y / 1000.0}] [expr {$b / 1000.0}]}] " "]
+            expect "$macro: blocked $shown, expected [join [lmap {y b} $want {format "%.2f:%.4f" [expr {$y / 1000.0}] [expr {$b / 1000.0}]}] " "]" 0 [expr {!$same}]
+        }
+        # the edge itself: track 1.19 is blocked at 0.135 and not at 0.140
+        set b135 [dict get [lefcheck::tracks [lefcheck::read_lef $lef tracks_past]] tracks]
+        set b140 [dict get [lefcheck::tracks [lefcheck::read_lef $lef tracks_inside]] tracks]
+        expect "met1 0.135 from track 1.19's wire blocks it" 1 [expr {[lindex [lsearch -inline -index 0 $b135 1190] 1] > 0}]
+        expect "met1 0.140 from track 1.19's wire blocks nothing" 0 [expr {[lindex [lsearch -inline -index 0 $b140 1190] 1] > 0}]
+        done "met1 track blockage"
+    }
     lefpin {
         set lef [kuplet::slurp [file join [kuplet::views_root] lef $name.lef]]
         foreach {case dx} {past 0.005 past -0.005 inside 0.0} {
@@ -280,7 +335,14 @@ switch -- $fault {
             foreach iv [list $i2 $i1] { set t [string replace $t {*}$iv [format %.3f [expr {[string range $lef {*}$iv] + $dx}]]] }
             kuplet::write_atomic [file join $views lef $name.lef] $t
             file copy -force [file join [flow::builddir $cell] $name.mag] [file join $build $cell]
-            set f [check_fails "LEF check" [list env KUPLET_VIEWS=$views KUPLET_BUILD=$build tclsh [file join [kuplet::root] tcl flow.tcl] lef $cell check]]
+            # the equality gate alone: the same verdict also carries the pin access gate (its own
+            # cases: lefaccess), which may fail on an unmoved LEF; read which part says what
+            set cmd [list env KUPLET_VIEWS=$views KUPLET_BUILD=$build tclsh [file join [kuplet::root] tcl flow.tcl] lef $cell check]
+            catch {exec {*}$cmd 2>@1} out
+            set v [lsearch -inline [split $out \n] "STEP lef *"]
+            if {[string match "* differs from the regenerated LEF *" $v] && [string match "STEP lef * FAIL *" $v]} { set f 1
+            } elseif {[string match "* equals the regenerated one*" $v]} { set f 0
+            } else { flow::verdict 0 "LEF check: no verdict on the equality: [lindex [split [string trim $out] \n] end]" }
             expect "pin A moved [format %.3f $dx] um" [expr {$case eq "past"}] $f
         }
         done "LEF check"

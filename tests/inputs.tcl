@@ -179,6 +179,10 @@ set entries [list \
     "block, no arguments"       [list tclsh tcl/block.tcl]                         "kuplet: error: usage: *" {} \
     "block, no FLOW_HOME"       [list tclsh tcl/block.tcl run]                     "kuplet: error: FLOW_HOME *" {FLOW_HOME - KUPLET_VIEWS views} \
     "faults, unknown fault"     [list tclsh tests/faults.tcl $cell bogus]          "kuplet: error: unknown fault 'bogus'*" {} \
+    "lefcheck, no arguments"    [list tclsh tcl/lefcheck.tcl]                      "kuplet: error: usage: *" {} \
+    "lefcheck, no LEF"          [list tclsh tcl/lefcheck.tcl /no/x.lef $name]      "kuplet: error: no LEF file /no/x.lef" {} \
+    "lefcheck, unknown macro"   [list tclsh tcl/lefcheck.tcl tests/cases/lef_access.lef nosuch] "kuplet: error: no MACRO nosuch in tests/cases/lef_access.lef" {} \
+    "lefcheck, no layout"       [list tclsh tcl/lefcheck.tcl tests/cases/lef_access.lef access_li_inside /no/x.mag] "kuplet: error: no layout file /no/x.mag" {} \
     "xor script, no arguments"  [list $py scripts/xor_vs_kit.py]                   "usage: xor_vs_kit.py *" {} \
     "xor script, no GDS"        [list $py scripts/xor_vs_kit.py /no/x.gds $name]   "xor_vs_kit: no GDS file /no/x.gds" {} \
     "xor script, no PDK_ROOT"   [list $py scripts/xor_vs_kit.py /no/x.gds $name]   "nokit: PDK_ROOT is not set" {PDK_ROOT -} \

@@ -150,7 +150,7 @@ help:
 	@echo "  drc       Magic drc(full) + kit KLayout deck, between taps and in the abutment array -> build/CELL/drc.rpt"
 	@echo "  lvs       Magic extraction + netgen against the netlist (W, L, nf compared) -> build/CELL/lvs.rpt"
 	@echo "  pex       Magic R+C extraction                      -> build/CELL/kuplet__CELL_rc.spice"
-	@echo "  lef       abstract view                             -> views/lef/"
+	@echo "  lef       abstract view, its met1 track blockage and pin access (report) -> views/lef/, build/CELL/lef.rpt"
 	@echo "  lib       characterization, tt and ss (one ngspice session per cell and corner) -> views/lib/"
 	@echo "  verilog   Verilog models, delays from the tt Liberty -> $(VERILOG)"
 	@echo "  sim       ngspice on the R+C extraction vs the Verilog model, tt and ss -> build/CELL/sim.rpt"

@@ -53,6 +53,11 @@ just inside, where it must pass (`tests/faults.tcl`, `tests/spec.tcl`, `tests/li
 | block DRC, both tools | met1.1 0.14 um | met1 strip 0.135 wide | 0.140 | `block/signoff` |
 | cell LVS (W, L, nf compared) | netgen's 1 % | MNA or MPX painted 5 nm wider, MPX 5 nm narrower | painted from the table | `CELL/fault/lvs-wider` |
 | | pins | A and B labels swapped | as drawn | `CELL/fault/lvs-swap` |
+| | fingers (nf), the finger check | MNX painted in nf=2 fingers of W against a schematic with nf=1 and 2W (the kit setup alone passes it) | the same table on both sides | `CELL/fault/lvs-nf` (needs a painter that draws nf > 1) |
+| | | hand-made netlists: two fingers of 0.42 against one device of 0.84 (nf=1), one of 0.84 against nf=2 | the same finger counts | `CELL/fault/lvs-fingers` |
+| schematic netlist against the table | W = table W x nf, nf, m = 1 | MNA W 5 nm wider, nf 2, m 2; MNX W per finger against an nf=2 table | the built netlist; the nf=2 table's netlist | `inputs` |
+| LEF pin access (`lef CELL check`) | a clean on-grid access point per signal pin | only access point with met1 0.135 from both landings (OBS or another pin), an mcon 0.185 away, li1 5 nm short of the mcon | 0.140, 0.190, li1 exactly the mcon | `CELL/fault/lefaccess` |
+| LEF met1 tracks blocked (reported, no bound) | the blocking rule | met1 0.135 from a track's wire blocks 0.40 + 2 x 0.0371 um of it | 0.140 blocks nothing | `CELL/fault/leftracks` |
 | block LVS | | one input moved to another net | the routed netlist | `block/signoff` |
 | LEF equals the regenerated one | equal | pin A moved 5 nm either way | unmoved | `CELL/fault/lefpin` |
 | committed Liberty vs fresh | 1 % (or 0.5 ps) | one delay, transition, power, capacitance, leakage figure +-1.5 % | +0.5 % | `CELL/fault/libfig` |
@@ -78,6 +83,7 @@ just inside, where it must pass (`tests/faults.tcl`, `tests/spec.tcl`, `tests/li
 | `tcl/kuplet.tcl` | the procedure library every step shares (sizing table, schematic and netlist checks, the kit's parts, paths) |
 | `tcl/paint.tcl` | Magic painting procedures on the hd template |
 | `tcl/flow.tcl` | the steps: netlist, layout, gds, drc, lvs, pex, lef, xor, picture |
+| `tcl/lefcheck.tcl` | a LEF as a router sees it: met1 tracks the cell blocks, on-grid pin access points (the lef step's report; `tclsh tcl/lefcheck.tcl LEF MACRO [MAG]` on any LEF) |
 | `tcl/steps/` | the Magic / netgen / OpenROAD scripts the steps run (a few lines each) |
 | `tcl/spice.tcl`, `tcl/sim.tcl`, `tcl/compare.tcl` | ngspice benches: post-extraction simulation, comparison with the kit |
 | `tcl/charz.tcl` | characterization (Liberty, per cell and corner), Verilog model from the Liberty, Liberty checks, OpenSTA check |

@@ -61,13 +61,13 @@ $(VIEWS)/gds/kuplet__$(1).gds: $(call b,$(1),.mag)
 $(BUILD)/$(1)/drc.ok: $(call b,$(1),.mag) tcl/steps/drc.tcl $(CORE)
 	$(FLOW) drc $(1)
 
-$(BUILD)/$(1)/lvs.ok: $(call b,$(1),.mag) $(call b,$(1),.spice) tcl/steps/ext.tcl $(CORE)
+$(BUILD)/$(1)/lvs.ok: $(call b,$(1),.mag) $(call b,$(1),.spice) tcl/steps/ext.tcl tcl/steps/netgen_fingers.tcl $(CORE)
 	$(FLOW) lvs $(1)
 
 $(call b,$(1),_rc.spice): $(call b,$(1),.mag) tcl/steps/pex.tcl $(CORE)
 	$(FLOW) pex $(1)
 
-$(VIEWS)/lef/kuplet__$(1).lef: $(call b,$(1),.mag) tcl/steps/lef.tcl $(CORE)
+$(VIEWS)/lef/kuplet__$(1).lef: $(call b,$(1),.mag) tcl/steps/lef.tcl tcl/lefcheck.tcl $(CORE)
 	$(FLOW) lef $(1)
 
 $(BUILD)/lib/tt/$(1).char $(BUILD)/lib/ss/$(1).char: $(BUILD)/lib/%/$(1).char: \
@@ -150,7 +150,7 @@ help:
 	@echo "  drc       Magic drc(full) + kit KLayout deck, between taps and in the abutment array -> build/CELL/drc.rpt"
 	@echo "  lvs       Magic extraction + netgen against the netlist (W, L, nf compared) -> build/CELL/lvs.rpt"
 	@echo "  pex       Magic R+C extraction                      -> build/CELL/kuplet__CELL_rc.spice"
-	@echo "  lef       abstract view                             -> views/lef/"
+	@echo "  lef       abstract view, its met1 track blockage and pin access (report) -> views/lef/, build/CELL/lef.rpt"
 	@echo "  lib       characterization, tt and ss (one ngspice session per cell and corner) -> views/lib/"
 	@echo "  verilog   Verilog models, delays from the tt Liberty -> $(VERILOG)"
 	@echo "  sim       ngspice on the R+C extraction vs the Verilog model, tt and ss -> build/CELL/sim.rpt"

@@ -10,6 +10,7 @@
 # (so that steps of one cell can run in parallel: Magic writes its .ext files next to the .mag it
 # loads) and installs its outputs (build/CELL/..., views/...) by rename only once they are complete.
 source [file join [file dirname [info script]] kuplet.tcl]
+source [file join [file dirname [info script]] lefcheck.tcl]
 
 # The state is set once: a script that sources another step's file (which sources this one
 # again) keeps its step, cell, report, notes and start time.
@@ -154,8 +155,8 @@ proc flow::netlist {cell} {
     if {$p ne ""} { kuplet::die $p }
     set n [dict size $table]
     install $out [file join $dir $name.spice]
-    note "netlist [rel [file join $dir $name.spice]]: $n devices, W, L and nf as in [rel [kuplet::sizing_file $cell]]"
-    verdict 1 "$n devices, W/L/nf from the sizing table, ports $want"
+    note "netlist [rel [file join $dir $name.spice]]: $n devices, W = table W x nf (total width), nf and L as in [rel [kuplet::sizing_file $cell]], m = 1"
+    verdict 1 "$n devices, W (table W x nf)/L/nf from the sizing table, ports $want"
 }
 
 proc flow::layout {cell} {
@@ -239,19 +240,97 @@ proc flow::run_lvs {cell dir sch} {
     return [netgen_lvs $cell $dir $sch]
 }
 
-# Magic extraction of DIR/<name>.mag and netgen against SCH, read by lvs_verdict: LVS without the
-# netlist check before it (tests/inputs.tcl shows netgen's own verdict on a broken netlist).
+# Magic extraction of DIR/<name>.mag and netgen against SCH (flow::netgen_compare), read by
+# lvs_verdict: LVS without the netlist check before it (tests/inputs.tcl shows netgen's own
+# verdict on a broken netlist).
 proc flow::netgen_lvs {cell dir sch} {
     set name [name $cell]
     file delete -force [file join $dir ${name}_lvs.spice]
     magic ext.tcl $cell $dir [file join $dir ext.log]
     if {![file exists [file join $dir ${name}_lvs.spice]]} { return -code error "Magic extraction wrote no netlist" }
+    return [netgen_compare $dir [file join $dir ${name}_lvs.spice] $sch $name]
+}
+
+# netgen on the layout netlist LAY against the schematic netlist SCH (subckt TOP), in DIR, twice:
+#  1. the kit's setup (lvs.out): parallel devices merge, adding W, and nf is deleted, so this run
+#     compares W (the total: N fingers of W match one device of N x W) and L, and not nf;
+#  2. the finger check (lvs_fingers.out): SCH with every device split into nf devices of W/nf
+#     (expand_fingers), against LAY with the kit's setup plus tcl/steps/netgen_fingers.tcl, which
+#     turns parallel merging off for the MOSFETs on both sides: devices are matched one to one, so
+#     one finger of 2W against two fingers of W is a mismatch, and W is compared per finger.
+# Both must match (lvs_verdict). Returns {ok msg kitok kitmsg fingok fingmsg}: ok and msg are
+# the verdict (the first failing run names itself); the others are each run's own verdict.
+proc flow::netgen_compare {dir lay sch top} {
+    set lay [file normalize $lay]; set sch [file normalize $sch]
     set here [pwd]; cd $dir
-    set setup [kuplet::kit libs.tech/netgen/sky130A_setup.tcl]
-    file delete -force lvs.out lvs.json
-    catch {exec netgen -batch lvs "${name}_lvs.spice $name" "[file normalize $sch] $name" $setup lvs.out -json >& lvs.log}
+    set kitsetup [kuplet::kit libs.tech/netgen/sky130A_setup.tcl]
+    file delete -force lvs.out lvs.json lvs_fingers.out lvs_fingers.json lvs_fingers.log
+    catch {exec netgen -batch lvs "$lay $top" "$sch $top" $kitsetup lvs.out -json >& lvs.log}
+    lassign [lvs_verdict [file join $dir lvs.out]] kitok kitmsg
+    # the finger run: the kit's setup and our lines in one file, read the same way
+    set fsetup [file join $dir netgen_fingers_setup.tcl]
+    kuplet::write_atomic $fsetup "[kuplet::slurp $kitsetup]\n[kuplet::slurp [file join [kuplet::root] tcl steps netgen_fingers.tcl]]"
+    set nfsch [file join $dir [file rootname [file tail $sch]]_fingers.spice]
+    set nsplit [expand_fingers $sch $nfsch]
+    catch {exec netgen -batch lvs "$lay $top" "$nfsch $top" $fsetup lvs_fingers.out -json >& lvs_fingers.log}
     cd $here
-    return [lvs_verdict [file join $dir lvs.out]]
+    set log [kuplet::slurp [file join $dir lvs_fingers.log]]
+    if {![regexp -line {^kuplet fingers: ([1-9][0-9]*) MOSFET classes} $log -> nclass] || [regexp -line {^Error .*\(ignoring\).*$} $log]} {
+        lassign [list 0 "finger check: netgen did not take the setup [file tail $fsetup] (see [rel [file join $dir lvs_fingers.log]])"] fingok fingmsg
+    } else {
+        lassign [lvs_verdict [file join $dir lvs_fingers.out]] fingok fingmsg
+        # name the device classes whose counts differ (netgen's last line only says pin matching failed)
+        if {!$fingok} {
+            set counts {}
+            foreach {- c1 n1 c2 n2} [regexp -all -inline -line {^(\S+) \((\d+)\)\s*\|(\S+) \((\d+)\) \*\*Mismatch\*\*} [kuplet::slurp [file join $dir lvs_fingers.out]]] {
+                lappend counts "$c1 layout $n1, schematic $n2"
+            }
+            if {[llength $counts]} { set fingmsg "[join [lsort -unique $counts] {; }]: $fingmsg" }
+        }
+    }
+    set what "finger check (schematic devices as nf fingers of W/nf, $nsplit split; no parallel merging of MOSFETs)"
+    note "netgen, kit setup (W, L; parallel fingers merged): [rel [file join $dir lvs.out]]: $kitmsg"
+    note "netgen, $what: [rel [file join $dir lvs_fingers.out]]: $fingmsg"
+    if {!$kitok} {
+        set r [list 0 $kitmsg]
+    } elseif {!$fingok} {
+        set r [list 0 "$what: $fingmsg"]
+    } else {
+        set r [list 1 "W, L and nf compared (kit setup and finger check): $kitmsg"]
+    }
+    return [concat $r [list $kitok $kitmsg $fingok $fingmsg]]
+}
+
+# The schematic netlist IN written to OUT with every device of nf > 1 split into nf devices of
+# W/nf and nf=1 each (named <device>_f1 ... _fN), as a layout with nf gate columns of W each
+# extracts. A line whose W or nf is not a plain number is copied as it is (the kit run and the
+# netlist check report it). Returns the number of devices split.
+proc flow::expand_fingers {in out} {
+    set lines {}; set n 0
+    foreach line [split [regsub -all {\n\+} [kuplet::slurp $in] " "] \n] {
+        set f [regexp -all -inline {\S+} $line]
+        set w ""; set nf ""; set wi -1; set nfi -1
+        if {[regexp {^[Xx]} $line]} {
+            for {set i 1} {$i < [llength $f]} {incr i} {
+                if {[regexp {^[Ww]=(.*)$} [lindex $f $i] -> v]} { set w $v; set wi $i }
+                if {[regexp {^[Nn][Ff]=(.*)$} [lindex $f $i] -> v]} { set nf $v; set nfi $i }
+            }
+        }
+        if {$wi < 0 || $nfi < 0 || ![kuplet::isnum $w] || ![string is integer -strict $nf] || $nf <= 1} {
+            lappend lines $line
+            continue
+        }
+        for {set k 1} {$k <= $nf} {incr k} {
+            set g $f
+            lset g 0 [lindex $f 0]_f$k
+            lset g $wi "W=[format %.6g [expr {$w / double($nf)}]]"
+            lset g $nfi "nf=1"
+            lappend lines [join $g " "]
+        }
+        incr n
+    }
+    kuplet::write_atomic $out "[join $lines \n]\n"
+    return $n
 }
 
 proc flow::lvs {cell} {
@@ -262,7 +341,7 @@ proc flow::lvs {cell} {
     with_layout $cell $dir
     if {[catch {run_lvs $cell $dir $sch} r]} { verdict 0 $r }
     lassign $r ok msg
-    note "netgen report [rel [file join $dir lvs.out]]"
+    note "compared: W (total, with the kit's setup) and L of every device, and nf: the schematic's devices split into nf fingers of W/nf each against the layout's devices one to one"
     verdict $ok $msg
 }
 
@@ -304,7 +383,11 @@ proc flow::pex {cell} {
     verdict 1 "$nx devices, $nr R, $nc C"
 }
 
-# LEF: regenerate; 'write' puts it in views/lef, 'check' compares with the committed one.
+# LEF: regenerate; 'write' puts it in views/lef, 'check' compares with the committed one. Both
+# run the router's-eye checks of tcl/lefcheck.tcl on the regenerated LEF (met1 tracks blocked,
+# on-grid pin access; the cell's mcons come from its layout, as Magic's LEF has no cut shapes)
+# and on the kit counterparts named in cells/CELL/cell.tcl, and report them. 'check' fails when
+# the LEF differs or when a signal pin has no clean on-grid access point.
 proc flow::lef {cell {mode write}} {
     if {$mode ni {write check}} { kuplet::die "lef: mode '$mode' is not write or check" }
     set name [name $cell]
@@ -313,19 +396,61 @@ proc flow::lef {cell {mode write}} {
     if {[catch {magic lef.tcl $cell $tmp [file join $tmp lef.log]} err]} { verdict 0 $err }
     set fresh [file join $tmp $name.lef]
     need [list $fresh] "Magic lef write"
+    if {[catch {lef_geometry $cell $fresh [file join $tmp $name.mag]} geo]} { verdict 0 $geo }
+    lassign $geo access_ok geo_detail
     set committed [views lef $name.lef]
     if {$mode eq "check"} {
-        if {![file exists $committed]} { verdict 0 "no committed [rel $committed]" }
-        if {[kuplet::slurp $committed] ne [kuplet::slurp $fresh]} {
+        set same [expr {[file exists $committed] && [kuplet::slurp $committed] eq [kuplet::slurp $fresh]}]
+        if {![file exists $committed]} {
+            set eq "no committed [rel $committed]"
+        } elseif {!$same} {
             catch {exec diff $committed $fresh} d
             foreach line [lrange [split $d \n] 0 20] { note $line }
-            verdict 0 "[rel $committed] differs from the regenerated LEF [rel $fresh]"
+            set eq "[rel $committed] differs from the regenerated LEF [rel $fresh]"
+        } else {
+            set eq "[rel $committed] equals the regenerated one"
         }
-        verdict 1 "[rel $committed] equals the regenerated one"
+        verdict [expr {$same && $access_ok}] "$eq; $geo_detail"
     }
     install $fresh $committed
     note "[rel $committed] written"
-    verdict 1 "[rel $committed] written"
+    verdict 1 "[rel $committed] written; $geo_detail[expr {$access_ok ? "" : " ('lef $cell check' fails on it)"}]"
+}
+
+# tcl/lefcheck.tcl on the cell's LEF (its mcons from MAG) and on its kit counterparts (kit LEF,
+# mcons from the kit's .mag): the report lines become notes. Returns {access_ok detail}:
+# access_ok is 0 when a signal pin of the cell has no clean on-grid access point.
+proc flow::lef_geometry {cell lef mag} {
+    set name [name $cell]
+    set c [lefcheck::read_lef $lef $name]
+    lassign [lefcheck::report $c [lefcheck::mag_cuts $mag]] lines sum
+    note "met1 tracks: y = 0.17 + 0.34k not under the rails; blocked where a 0.14 wire would overlap or come closer than 0.14 (Euclidean) to a met1 shape of the cell (tcl/lefcheck.tcl states the rule)"
+    note "pin access: on-grid points x = 0.23 + 0.46k, y = 0.17 + 0.34k where an mcon fits inside the pin's li1, is 0.19 from every other mcon (LEF and layout), and its met1 landing (0.03/0.06, either orientation) is 0.14 from every met1 shape not of the pin"
+    foreach l $lines { note $l }
+    dict for {pin info} [dict get $c pins] {
+        if {![lefcheck::is_supply $c $pin] && [dict exists $info layers met1]} {
+            note "$name pin $pin also has met1 shapes (reachable by via1 from met2; not counted as access points here)"
+        }
+    }
+    set kits {}
+    set kitlef [kuplet::kit libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef]
+    foreach k [lsort -unique [dict values [dict get [kuplet::cellinfo $cell] kit]]] {
+        set kc [lefcheck::read_lef $kitlef $k]
+        lassign [lefcheck::report $kc [lefcheck::mag_cuts [kuplet::kit libs.ref/sky130_fd_sc_hd/mag/$k.mag]]] klines ksum
+        foreach l $klines { note "kit: $l" }
+        dict set kits [string map {sky130_fd_sc_hd__ ""} $k] $ksum
+    }
+    set none [dict get $sum noaccess]
+    set d "pin access [lefcheck::counts [dict get $sum pins]] clean on-grid points"
+    if {[llength $none]} { append d " (no clean on-grid access point on [join $none {, }])" }
+    set few {}
+    dict for {pin n} [dict get $sum pins] { if {$n > 0 && $n < 2 && [dict get $sum candidates $pin] >= 2} { lappend few $pin } }
+    if {[llength $few]} { append d " (fewer than 2 on [join $few {, }] where the pin allows)" }
+    dict for {k ks} $kits { append d "; kit $k [lefcheck::counts [dict get $ks pins]]" }
+    append d "; met1 tracks blocked [format %.1f [dict get $sum tracks_pct]] %"
+    set kt [lmap k [dict keys $kits] {string cat "$k " [format %.1f [dict get $kits $k tracks_pct]] " %"}]
+    if {[llength $kt]} { append d " (kit [join $kt {, }])" }
+    return [list [expr {[llength $none] == 0}] $d]
 }
 
 # Not a kit cell: scripts/xor_vs_kit.py on the GDS view.

@@ -14,6 +14,18 @@
 #                   schematic (1.06-1.39 %, past netgen's 1 % tolerance) fails LVS; painted from the
 #                   same table passes
 #        lvs-swap   the A and B pin labels swapped in the layout fails LVS; the unswapped copy passes
+#        lvs-nf     the layout painted from the table with MNX in nf=2 fingers of W, against the schematic
+#                   netlist made from the table with MNX nf=1 and W doubled (the same total width), fails
+#                   LVS in the finger check (the kit setup alone passes it); against the netlist of its own
+#                   table it passes. Needs a painter that draws nf > 1 (the one of today refuses nf=2).
+#        lvs-fingers  the finger check on hand-made netlists (tests/cases/lvs_fingers_*.spice): two
+#                   fingers of 0.42 against one device of 0.84 (nf=1), and one of 0.84 against nf=2,
+#                   fail it while the kit setup alone passes them; the same finger counts pass
+#        lefaccess  pin access on tiny LEFs (tests/cases/lef_access.lef): the only access point with
+#                   met1 0.135 from its landing, an mcon 0.185 from its mcon, or li1 5 nm short of
+#                   enclosing the mcon fails; at 0.140, 0.190 and exactly enclosing it passes
+#        leftracks  met1 track blockage on tiny LEFs (tests/cases/lef_tracks.lef): met1 0.135 from a
+#                   track's wire blocks it over the shape plus the spacing's reach, 0.140 blocks nothing
 #        lefpin     LEF pin A moved by one 5 nm grid step (either way) fails the LEF check; unmoved passes
 #        libfig     one figure of each Liberty entry type (delay, transition, power, capacitance,
 #                   leakage) moved +1.5 % and -1.5 % fails the Liberty check; +0.5 % passes
@@ -33,7 +45,7 @@
 #                   (either way) fails the power decision (5 %); 4 % off passes
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 
-set faults {drc-li drc-poly drc-mcon contact stack lvs-wider lvs-swap lefpin libfig libcap libleak arc judge stapower shortfall verilog}
+set faults {drc-li drc-poly drc-mcon contact stack lvs-wider lvs-swap lvs-nf lvs-fingers lefaccess leftracks lefpin libfig libcap libleak arc judge stapower shortfall verilog}
 
 # A copy of the cell's built layout (and its anchors) in build/faults/CELL/TAG, emptied first.
 proc fault_dir {cell tag} {
@@ -188,6 +200,127 @@ switch -- $fault {
         }
         done "LVS, nets swapped"
     }
+    lvs-nf {
+        # two copies of the sizing table: A with MNX in nf=2 fingers of its W, B with MNX nf=1 and
+        # W doubled (the same total width). The layout is painted from A; the schematic netlists
+        # are made from A and from B by the netlist step. The finger check must fail A's layout
+        # against B's netlist (the kit setup, which merges parallel fingers, passes it) and pass
+        # it against A's.
+        set dev MNX
+        set table [kuplet::read_sizing [kuplet::sizing_file $cell]]
+        if {![dict exists $table $dev]} { flow::verdict 0 "no device $dev in the sizing table" }
+        if {[dict get $table $dev nf] != 1} { flow::verdict 0 "$dev has nf [dict get $table $dev nf] in the sizing table; this case starts from nf 1" }
+        set w [dict get $table $dev W]
+        set d [file join $fdir lvs-nf]
+        file delete -force $d; file mkdir $d
+        foreach {tab nf wt} [list A 2 $w B 1 [format %.3f [expr {2 * $w}]]] {
+            set sz {}
+            foreach line [split [kuplet::slurp [kuplet::sizing_file $cell]] \n] {
+                if {[lindex $line 0] eq $dev} { lset line 2 $wt; lset line 4 $nf; set line [join $line \t] }
+                lappend sz $line
+            }
+            kuplet::write_atomic [file join $d $tab sizing.tsv] [join $sz \n]
+            set envs [list env KUPLET_BUILD=[file join $d $tab build] KUPLET_VIEWS=[file join $d $tab views] KUPLET_SIZING=[file join $d $tab sizing.tsv]]
+            if {[check_fails "netlist from table $tab" [concat $envs [list tclsh [file join [kuplet::root] tcl flow.tcl] netlist $cell]]]} {
+                flow::verdict 0 "the netlist step refused table $tab ($dev W $wt nf $nf)"
+            }
+            set net($tab) [file join $d $tab build $cell $name.spice]
+            if {$tab eq "A"} {
+                set rc [catch {exec {*}$envs tclsh [file join [kuplet::root] tcl flow.tcl] layout $cell 2>@1} out]
+                if {$rc} {
+                    set why [lsearch -inline -regexp [split $out \n] {kuplet: error:|STEP layout .* FAIL}]
+                    flow::verdict 0 "the painter refused $dev nf=$nf (this case needs a painter that draws nf > 1): [string trim $why]"
+                }
+            }
+        }
+        set ld [file join $d A build $cell]
+        foreach {case tab} {past B inside A} {
+            set r [flow::netgen_lvs $cell $ld $net($tab)]
+            lassign $r lvsok msg kitok kitmsg fingok fingmsg
+            if {$case eq "past"} {
+                expect "layout $dev nf=2 x $w vs schematic nf=1 W [format %.3f [expr {2 * $w}]], finger check ($msg)" 1 [expr {!$lvsok && !$fingok && [string match "finger check*" $msg]}]
+                expect "the same with the kit setup alone ($kitmsg)" 0 [expr {!$kitok}]
+            } else {
+                expect "layout and schematic both $dev nf=2 x $w ($msg)" 0 [expr {!$lvsok}]
+            }
+        }
+        done "LVS, nf compared"
+    }
+    lvs-fingers {
+        # hand-made netlists: flow::netgen_compare runs the kit setup and the finger check on them
+        set cases [file join [kuplet::root] tests cases]
+        set d [file join $fdir lvs-fingers]
+        file delete -force $d
+        foreach {case lay sch what} {
+            past   2x nf1 "two fingers of 0.42 vs one device W 0.84 nf=1"
+            past   1x nf2 "one finger of 0.84 vs W 0.84 nf=2"
+            inside 2x nf2 "two fingers of 0.42 vs W 0.84 nf=2"
+            inside 1x nf1 "one finger of 0.84 vs W 0.84 nf=1"
+        } {
+            set dd [file join $d $lay-$sch]; file mkdir $dd
+            set r [flow::netgen_compare $dd [file join $cases lvs_fingers_layout_$lay.spice] [file join $cases lvs_fingers_sch_$sch.spice] fingers_inv]
+            lassign $r ok msg kitok kitmsg fingok fingmsg
+            expect "$what: finger check ($fingmsg)" [expr {$case eq "past"}] [expr {!$fingok}]
+            # the kit setup alone does not see the finger count: it passes all four
+            expect "$what: kit setup alone ($kitmsg)" 0 [expr {!$kitok}]
+        }
+        done "LVS finger check on hand-made netlists"
+    }
+    lefaccess {
+        # tcl/lefcheck.tcl as the lef step runs it, on the tiny LEFs of tests/cases/lef_access.lef:
+        # each *_past macro must fail (no clean access point on A) naming the rule, *_inside pass
+        set lef [file join [kuplet::root] tests cases lef_access.lef]
+        foreach {macro want why} {
+            access_m1_past      1 "met1 landing too close*at 0.135*at 0.135"
+            access_m1_inside    0 ""
+            access_pinm1_past   1 "met1 landing too close: horizontal to Z met1*at 0.135*Z met1*at 0.135"
+            access_pinm1_inside 0 ""
+            access_mcon_past    1 "mcon 0.185 from the mcon*"
+            access_mcon_inside  0 ""
+            access_li_past      1 "pin A: 0 clean on-grid access points of 0 *"
+            access_li_inside    0 ""
+            access_li_union     0 ""
+        } {
+            set rc [catch {exec tclsh [file join [kuplet::root] tcl lefcheck.tcl] $lef $macro 2>@1} out]
+            set v [lsearch -inline [split $out \n] "STEP lefcheck *"]
+            if {$v eq ""} { flow::verdict 0 "lefcheck $macro: no verdict: [lindex [split [string trim $out] \n] end]" }
+            set failed [expr {$rc && [string match "* FAIL *" $v] && [string match "*no clean access point on A" $v]}]
+            set named [expr {$why eq "" || [string match "*$why*" $out]}]
+            # (the label quotes the counts, not the verdict word: run.tcl reads " FAIL " in a detail)
+            regexp {pin access ([^;]*)} $v -> counts
+            expect "$macro (clean points: $counts)" $want [expr {$failed && $named}]
+        }
+        # the layout's mcons: the kit and2_1 .mag has 5 on each rail, centred on x = 0.23 + 0.46k
+        set cuts [lefcheck::mag_cuts [kuplet::kit libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__and2_1.mag]]
+        set want {}
+        foreach yc {0 2720} { foreach k {0 1 2 3 4} { set xc [expr {230 + 460 * $k}]; lappend want [list [expr {$xc - 85}] [expr {$yc - 85}] [expr {$xc + 85}] [expr {$yc + 85}]] } }
+        expect "kit and2_1 .mag: [llength $cuts] mcons read, the 10 rail mcons expected" 0 [expr {[lsort $cuts] ne [lsort $want]}]
+        done "pin access (met1 0.14, mcon 0.19, li1 encloses the mcon)"
+    }
+    leftracks {
+        # lefcheck::tracks on tests/cases/lef_tracks.lef: blocked length per track (nm) against
+        # the rule's figures (0.0371 = sqrt(0.14^2 - 0.135^2))
+        set lef [file join [kuplet::root] tests cases lef_tracks.lef]
+        set r [expr {sqrt(140.0 * 140 - 135 * 135)}]
+        foreach {macro case want} [list \
+            tracks_past   past   [list 510 0 850 0 1190 [expr {400 + 2 * $r}] 1530 680 1870 0 2210 0] \
+            tracks_inside inside [list 510 0 850 0 1190 0 1530 680 1870 0 2210 0] \
+            tracks_clip   inside [list 510 0 850 660 1190 0 1530 0 1870 0 2210 0]] {
+            if {[catch {lefcheck::tracks [lefcheck::read_lef $lef $macro]} t]} { flow::verdict 0 $t }
+            set got {}
+            foreach tr [dict get $t tracks] { lappend got {*}$tr }
+            set same [expr {[llength $got] == [llength $want] && [dict get $t under] eq {170 2550}}]
+            if {$same} { foreach {y b} $want { if {![dict exists $got $y] || abs([dict get $got $y] - $b) > 0.001} { set same 0 } } }
+            set shown [join [lmap {y b} $got {format "%.2f:%.4f" [expr {$y / 1000.0}] [expr {$b / 1000.0}]}] " "]
+            expect "$macro: blocked $shown, expected [join [lmap {y b} $want {format "%.2f:%.4f" [expr {$y / 1000.0}] [expr {$b / 1000.0}]}] " "]" 0 [expr {!$same}]
+        }
+        # the edge itself: track 1.19 is blocked at 0.135 and not at 0.140
+        set b135 [dict get [lefcheck::tracks [lefcheck::read_lef $lef tracks_past]] tracks]
+        set b140 [dict get [lefcheck::tracks [lefcheck::read_lef $lef tracks_inside]] tracks]
+        expect "met1 0.135 from track 1.19's wire blocks it" 1 [expr {[lindex [lsearch -inline -index 0 $b135 1190] 1] > 0}]
+        expect "met1 0.140 from track 1.19's wire blocks nothing" 0 [expr {[lindex [lsearch -inline -index 0 $b140 1190] 1] > 0}]
+        done "met1 track blockage"
+    }
     lefpin {
         set lef [kuplet::slurp [file join [kuplet::views_root] lef $name.lef]]
         foreach {case dx} {past 0.005 past -0.005 inside 0.0} {
@@ -202,7 +335,14 @@ switch -- $fault {
             foreach iv [list $i2 $i1] { set t [string replace $t {*}$iv [format %.3f [expr {[string range $lef {*}$iv] + $dx}]]] }
             kuplet::write_atomic [file join $views lef $name.lef] $t
             file copy -force [file join [flow::builddir $cell] $name.mag] [file join $build $cell]
-            set f [check_fails "LEF check" [list env KUPLET_VIEWS=$views KUPLET_BUILD=$build tclsh [file join [kuplet::root] tcl flow.tcl] lef $cell check]]
+            # the equality gate alone: the same verdict also carries the pin access gate (its own
+            # cases: lefaccess), which may fail on an unmoved LEF; read which part says what
+            set cmd [list env KUPLET_VIEWS=$views KUPLET_BUILD=$build tclsh [file join [kuplet::root] tcl flow.tcl] lef $cell check]
+            catch {exec {*}$cmd 2>@1} out
+            set v [lsearch -inline [split $out \n] "STEP lef *"]
+            if {[string match "* differs from the regenerated LEF *" $v] && [string match "STEP lef * FAIL *" $v]} { set f 1
+            } elseif {[string match "* equals the regenerated one*" $v]} { set f 0
+            } else { flow::verdict 0 "LEF check: no verdict on the equality: [lindex [split [string trim $out] \n] end]" }
             expect "pin A moved [format %.3f $dx] um" [expr {$case eq "past"}] $f
         }
         done "LEF check"

@@ -14,7 +14,7 @@
 #                   schematic (1.06-1.39 %, past netgen's 1 % tolerance) fails LVS; painted from the
 #                   same table passes
 #        lvs-swap   the A and B pin labels swapped in the layout fails LVS; the unswapped copy passes
-#        lvs-nf     the layout painted from the table with MNX in nf=2 fingers of W, against the schematic
+#        lvs-nf     the layout painted from the table with MNX (and MPX) in nf=2 fingers of W, against the schematic
 #                   netlist made from the table with MNX nf=1 and W doubled (the same total width), fails
 #                   LVS in the finger check (the kit setup alone passes it); against the netlist of its own
 #                   table it passes. Needs a painter that draws nf > 1 (the one of today refuses nf=2).
@@ -206,7 +206,7 @@ switch -- $fault {
         # are made from A and from B by the netlist step. The finger check must fail A's layout
         # against B's netlist (the kit setup, which merges parallel fingers, passes it) and pass
         # it against A's.
-        set dev MNX
+        set dev MNX; set pdev MPX
         set table [kuplet::read_sizing [kuplet::sizing_file $cell]]
         if {![dict exists $table $dev]} { flow::verdict 0 "no device $dev in the sizing table" }
         if {[dict get $table $dev nf] != 1} { flow::verdict 0 "$dev has nf [dict get $table $dev nf] in the sizing table; this case starts from nf 1" }
@@ -217,6 +217,9 @@ switch -- $fault {
             set sz {}
             foreach line [split [kuplet::slurp [kuplet::sizing_file $cell]] \n] {
                 if {[lindex $line 0] eq $dev} { lset line 2 $wt; lset line 4 $nf; set line [join $line \t] }
+                # the painter draws an inverter's n and p fingers in shared gate columns: its pFET
+                # (MPX) has two fingers in both tables, only MNX differs
+                if {[lindex $line 0] eq $pdev} { lset line 4 2; set line [join $line \t] }
                 lappend sz $line
             }
             kuplet::write_atomic [file join $d $tab sizing.tsv] [join $sz \n]

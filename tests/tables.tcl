@@ -17,11 +17,11 @@ set tag [file rootname [file tail $table]]
 set dir [file join [kuplet::build_root] tables $tag]
 set flow::report [file join $dir tables.rpt]
 file delete -force $dir; file mkdir $dir
-set env [list KUPLET_SIZING [file normalize $table] KUPLET_BUILD $dir KUPLET_VIEWS [file join $dir views]]
+set runenv [list KUPLET_SIZING=[file normalize $table] KUPLET_BUILD=$dir KUPLET_VIEWS=[file join $dir views]]
 set ok 1; set detail {}; set sites ?
 foreach step {netlist layout drc lvs} {
     kuplet::log "$tag: $step"
-    catch {exec env {*}$env tclsh [file join [kuplet::root] tcl flow.tcl] $step $cell 2>@1} out
+    catch {exec env {*}$runenv tclsh [file join [kuplet::root] tcl flow.tcl] $step $cell 2>@1} out
     if {![regexp -line {^STEP \S+ \S+ (PASS|FAIL) \S+ (.*?)(?: \(report .*)?$} $out -> v what]} {
         set v FAIL; set what "no verdict: [lindex [split [string trim $out] \n] end]"
     }

@@ -20,8 +20,8 @@
 #         QB: MP2's drain down to the channel, under MP1's drain, to the pad of MP1 + MNY/MPY.
 #   poly  A bar: MNA/MPA's gate under the A_N strap to MN1. B bar: MNB/MPB's gate under the B_N
 #         strap to the B pad. QB bar: MP1 to every MNY/MPY finger. Q bar: the MNX/MPX fingers.
-#   met1  Q lane (track 1.53): MNX/MPX pad, the tree's Q, MP2's pad, MP1's drain.
-#         QB lane (track 0.85): the tree's QB to the QB strip in RB/RY.
+#   met1  Q lane (track 1.87): MNX/MPX pad, the tree's Q, MP2's pad, MP1's drain.
+#         QB lane (track 0.51): the tree's QB to the QB strip in RB/RY.
 # The cell's width in sites follows from the fingers (and the pin grid); W changes only y.
 
 set site $paint::site
@@ -34,8 +34,8 @@ set yA   [list 0.96 1.11]     ;# poly bars in the channel: 0.075 above the n ban
 set yQb  [list 0.995 1.145]   ;# finger bars: the bottom of the channel pads
 set yAN  1.70                 ;# A_N lane and MN3's pad (pad poly 0.21 above MN2's)
 set yBN  2.24                 ;# B_N lane and MN4's pad (0.21 above MN3's)
-set tQ   1.53                 ;# met1 track of the Q lane
-set tQB  0.85                 ;# met1 track of the QB lane
+set tQ   1.87                 ;# met1 track of the Q lane (clear of the B pin on 1.19)
+set tQB  0.51                 ;# met1 track of the QB lane (clear of the B pin on 1.19)
 set tP   1.19                 ;# met1 track through the channel pads
 set nsup_top  0.825           ;# li1 top of a supply/G contact under a channel pad (pad li 0.995 - 0.17)
 set psup_bot  1.495           ;# li1 bottom of a p contact over a channel pad (pad li 1.325 + 0.17)
@@ -237,14 +237,14 @@ foreach {nd net} [list $nL X $nRY Y] {
 # a lane runs 0.07 past its end points and a jog 0.07 past its ends, so their corners are full
 proc lane {x1 x2 y} { paint::m1 [expr {$x1 - 0.07}] [expr {$y - 0.07}] [expr {$x2 + 0.07}] [expr {$y + 0.07}] }
 proc jog {x y1 y2} { paint::m1 [expr {$x - 0.07}] [expr {min($y1, $y2) - 0.07}] [expr {$x + 0.07}] [expr {max($y1, $y2) + 0.07}] }
-# Q: MNX/MPX pad, the tree's Q contact, MP2's pad (each at 1.19, jogging up), MP1's drain (at 1.53)
+# Q: MNX/MPX pad, the tree's Q contact, MP2's pad (each at 1.19, jogging up), MP1's drain (on the lane)
 set xMQ [cx $nM Q]
 paint::liv $xMQ [lindex [col $nM Q] 1] [expr {$tP + 0.085}]
 paint::liv $xQ [expr {$tQ - 0.085}] [lindex [col $pRY Q] 2]
 foreach xj [list $xQp $xMQ $mp2c] { paint::mcon $xj $tP; jog $xj $tP $tQ }
 paint::mcon $xQ $tQ
 lane $xQp $xQ $tQ
-# QB: the tree's QB contact (at 0.85), the QB strip in the channel row (jogging up)
+# QB: the tree's QB contact (on the lane), the QB strip in the channel row (jogging up to 1.19)
 set xMQB [cx $nM QB]
 set xm [expr {[lindex $qbc 0] + 0.27}]
 paint::liv $xMQB [lindex [col $nM QB] 1] [expr {$tQB + 0.085}]
@@ -275,5 +275,5 @@ set ::kuplet_anchor(drc_li)   [list [expr {$xAN + 0.085}] 2.00 2.34]
 # poly probe: a vertical bar of width w from its left edge, over n1
 set ::kuplet_anchor(drc_poly) [list [paint::g [expr {$xn1 - 0.075}]] 1.98 2.46]
 # mcon probe: li1 pad, mcon, met1 enclosing by 0.10 left/right, 0.03 on top and e below,
-# centred over MN2 (the Q lane is 0.44 below, the VPWR rail 0.35 above)
-set ::kuplet_anchor(drc_mcon) [list [paint::g $mn2c] 2.13]
+# centred over MN2 (0.155 from the Q lane below and the VPWR rail above)
+set ::kuplet_anchor(drc_mcon) [list [paint::g $mn2c] 2.21]

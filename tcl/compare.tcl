@@ -30,6 +30,28 @@ proc compare::lef_width {lef macro} {
 
 proc compare::short {kc} { return [regsub {^sky130_fd_sc_hd__} $kc ""] }
 
+# The kit cells of cells/CELL/cell.tcl (kit {OUT kitcell ...}), each extracted by
+# tcl/steps/kit_pex.tcl into KDIR, as bench DUTs: tag = the kit cell's short name (and2_1),
+# outputs = the pins of ours it stands for. Also the kit side of tcl/size.tcl's bounds.
+proc compare::kit_duts {cell kdir} {
+    set info [kuplet::cellinfo $cell]
+    set ins [dict get $info inputs]; set kit [dict get $info kit]
+    file mkdir $kdir
+    set duts {}
+    foreach kc [lsort -unique [dict values $kit]] {
+        set out [file join $kdir ${kc}_rc.spice]
+        file delete -force $out
+        if {[catch {flow::magic kit_pex.tcl $cell $kdir [file join $kdir pex_$kc.log] KUPLET_KITCELL $kc} err]} { flow::verdict 0 $err }
+        flow::need [list $out] "Magic R+C extraction of $kc"
+        set kouts {}
+        dict for {o k} $kit { if {$k eq $kc} { lappend kouts $o } }
+        set ports [bench::subckt_ports $out $kc]
+        foreach o $kouts { if {$o ni $ports} { flow::verdict 0 "$kc has no output pin $o" } }
+        lappend duts [bench::dut [short $kc] $out $kc $ins $kouts]
+    }
+    return $duts
+}
+
 proc compare::run {cell} {
     variable site
     set flow::step compare; set flow::cell $cell
@@ -46,18 +68,9 @@ proc compare::run {cell} {
     # 1. kit extractions
     set duts [list [bench::dut d $rc $name $ins $outs]]
     set kitdut {}
-    foreach kc [lsort -unique [dict values $kit]] {
-        set out [file join $kdir ${kc}_rc.spice]
-        file delete -force $out
-        if {[catch {flow::magic kit_pex.tcl $cell $kdir [file join $kdir pex_$kc.log] KUPLET_KITCELL $kc} err]} { flow::verdict 0 $err }
-        flow::need [list $out] "Magic R+C extraction of $kc"
-        set kouts {}
-        dict for {o k} $kit { if {$k eq $kc} { lappend kouts $o } }
-        set ports [bench::subckt_ports $out $kc]
-        foreach o $kouts { if {$o ni $ports} { flow::verdict 0 "$kc has no output pin $o" } }
-        set tag [regsub {^sky130_fd_sc_hd__} $kc ""]
-        lappend duts [bench::dut $tag $out $kc $ins $kouts]
-        dict set kitdut $kc $tag
+    foreach d [kit_duts $cell $kdir] {
+        lappend duts $d
+        dict set kitdut [dict get $d subckt] [dict get $d tag]
     }
     kuplet::log "kit cells extracted: [join [dict keys $kitdut] {, }]"
 

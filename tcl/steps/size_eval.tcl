@@ -1,0 +1,53 @@
+# Magic step of the sizing loop (tcl/size.tcl): one session per evaluation for the cell's DRC and
+# its R+C extraction, both on the .mag in KUPLET_DIR (painted by the layout step).
+#   env KUPLET_CELL=dcvs_and2_1 KUPLET_DIR=<eval folder> magic -dnull -noconsole -rcfile $RC tcl/steps/size_eval.tcl
+# 1. R+C extraction of the cell by the commands of tcl/steps/pex.tcl: its lines after 'load' and
+#    before 'quit', read from that file (as tcl/steps/kit_pex.tcl does), not restated here. It
+#    runs first, on a session that holds only the cell, so its netlist is the pex step's byte for
+#    byte (with the tap cells loaded first, Magic numbers the split nodes in another order).
+# 2. drc(full) of the cell between two kit tap cells (<name>_sizetap, not saved): a lone cell
+#    always has the 3 tap rules (nwell.4, LU.2, LU.3), the taps are what makes a zero mean clean.
+#    The array and the KLayout deck stay in the sign-off step (tcl/steps/drc.tcl, make drc).
+# Prints "SIZE drc <count>", "SIZE rule <count> <why>", "SIZE time drc|pex <microseconds>".
+# (Magic's Tcl has no 'clock' here: the times come from 'time'.)
+source [file join [file dirname [info script]] .. kuplet.tcl]
+if {[catch {
+    set name $kuplet::prefix$::env(KUPLET_CELL)
+    cd $::env(KUPLET_DIR)
+    set fh [open [file join [file dirname [info script]] pex.tcl]]; set pex [split [read $fh] \n]; close $fh
+    set body {}; set on 0
+    foreach line $pex {
+        if {[regexp {^\s*quit\M} $line]} { set on 0 }
+        if {$on} { lappend body $line }
+        if {[regexp {^\s*load\M} $line]} { set on 1 }
+    }
+    if {![string match "*ext2spice -o*" [join $body \n]]} { error "could not find the extraction commands in pex.tcl" }
+    set us [lindex [time {
+        load $name -silent
+        eval [join $body \n]
+    }] 0]
+    puts "SIZE time pex $us"
+    set us [lindex [time {
+        addpath [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]
+        load $name -silent
+        set cw [expr {[lindex [property FIXED_BBOX] 2] * 0.005}]  ;# FIXED_BBOX is in internal units
+        load ${name}_sizetap -silent
+        set x 0
+        foreach c [list sky130_fd_sc_hd__tapvpwrvgnd_1 $name sky130_fd_sc_hd__tapvpwrvgnd_1] {
+            box 0 0 0 0
+            getcell $c child 0 0 parent ${x}um 0um
+            set x [expr {$x + ($c eq $name ? $cw : 0.46)}]
+        }
+        select top cell
+        expand
+        drc style drc(full)
+        drc check
+        drc catchup
+        puts "SIZE drc [drc list count total]"
+        foreach {why boxes} [drc listall why] { puts "SIZE rule [llength $boxes] $why" }
+    }] 0]
+    puts "SIZE time drc $us"
+} err]} {
+    puts "kuplet: error: size_eval $::env(KUPLET_CELL): $err"
+}
+quit -noprompt

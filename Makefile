@@ -119,7 +119,7 @@ $(BUILD)/library.ok: $(VIEWFILES) $(CHECKS) $(PEXS) $(NETLISTS)
 	@echo "==== rebuilt: $(sort $(filter $(VIEWFILES),$?) $(patsubst %.ok,%.rpt,$(filter %.ok,$?)))"
 	@mkdir -p $(@D) && touch $@
 
-.PHONY: all library netlist layout drc lvs pex lef lib verilog sim compare xor picture block test help clean
+.PHONY: all library netlist layout drc lvs pex lef lib verilog sim compare xor picture block size test help clean
 all library: $(BUILD)/library.ok
 	@echo "==== library up to date ($(words $(CELLS)) cell(s): $(CELLS))"
 	@echo "  views: $(VIEWS)/gds, $(VIEWS)/lef (LEF), $(VIEWS)/lib (Liberty tt, ss), $(VERILOG)"
@@ -138,6 +138,11 @@ compare: $(call each,$(CELLS),$(BUILD)/%/compare.ok)
 xor:     $(call each,$(CELLS),$(BUILD)/%/xor.ok)
 picture: $(call each,$(CELLS),reports/%.png)
 block:   $(BUILD)/block/signoff.ok
+
+# the sizing loop: rewrites cells/CELL/sizing.tsv from cells/CELL/sizing.start.tsv (not part of all;
+# commit the table it writes, then make rebuilds the cell from it)
+size:
+	$(foreach c,$(CELLS),tclsh tcl/size.tcl $(c) &&) true
 
 test:
 	@tclsh tests/run.tcl --jobs $(JOBS)
@@ -158,6 +163,7 @@ help:
 	@echo "  xor       no cell equals a kit cell (needs PYTHON_EXE) -> build/CELL/xor.rpt"
 	@echo "  picture   PNG of each cell (needs PYTHON_EXE)       -> reports/CELL.png"
 	@echo "  block     the routed ORFS block and its sign-off (needs FLOW_HOME) -> build/block/"
+	@echo "  size      sizing loop from cells/CELL/sizing.start.tsv (not part of all) -> cells/CELL/sizing.tsv, reports/CELL.sizing.md"
 	@echo "  test      everything from source, signed off, planted faults, bad-input cases (what CI runs)"
 	@echo "  clean     remove build/ and views/gds/"
 	@echo "Variables: JOBS=N for make test (default 2). Use make -jN for parallel builds."

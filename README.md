@@ -26,6 +26,7 @@ and a cross-coupled pfet_01v8_hvt pair; `make picture` redraws it from the layou
 make          # the library: every cell from source, DRC and LVS signed off, then its views
 make help     # every target and what it writes
 make test     # rebuild and sign off everything, route the block, plant faults (what CI runs)
+make size     # the sizing loop: cells/CELL/sizing.tsv from cells/CELL/sizing.start.tsv (not part of make)
 ```
 
 `make` is a dependency graph of files: a second `make` with nothing changed does nothing, an
@@ -39,6 +40,28 @@ interrupted build leaves no view newer than its inputs. `make` ends with what it
 `make test` prints every check's verdict and time, then the shortfall list (`SHORTFALLS.md`), and
 as its last line `N passed, N failed`; it fails if any check fails. `.ci/run` installs what is
 missing (above) and runs it, with any HOME (the tools get scratch ones).
+
+## The sizing loop (`make size`)
+
+`tclsh tcl/size.tcl CELL` (`make size CELLS=CELL`) starts from the committed start table
+`cells/CELL/sizing.start.tsv` and shrinks the cell greedily, deterministically: passes over the
+device groups of `cells/CELL/cell.tcl` (`groups`, in their order), first a finger drop (nf -> nf-1)
+on each group, then a shrink by `step` (clamped at nfet 0.36 / pfet 0.42 um); a refused move is
+retired for its group, a move that changes nothing is not evaluated; at most 40 evaluations
+(`--max N`). Each evaluation, in `build/size/CELL/eval_NN/`, repaints the cell through the layout
+step (`KUPLET_SIZING`), runs Magic drc(full) on the cell between two tap cells and the R+C
+extraction of `tcl/steps/pex.tcl` in one Magic session (`tcl/steps/size_eval.tcl`), and simulates
+tt and ss as two parallel ngspice sessions on the bench of `tcl/sim.tcl`. A move is kept when DRC
+is zero, the score (sites, then total gate width sum W x nf) drops, the ss flip margin stays at
+least `flipmargin` (0.20 V for dcvs_and2_1, reason in its cell.tcl), both outputs settle within 5 %
+of the rails, every arc that meets its bound (1.25 x the kit cell, measured once per run on the same
+bench) at the start still meets it and every arc that misses it is no slower than at the start.
+It writes `cells/CELL/sizing.tsv` (the start table with only W and nf changed) and
+`reports/CELL.sizing.md` (every evaluation, the start and end tables, the time per evaluation).
+`--check` reruns it in `build/size/CELL.check/` and fails unless it ends at the committed
+`sizing.tsv`; `--eval TABLE` judges one table against the rules, the start table's figures being
+the reference (kit and start figures cached in `build/size/CELL.eval/`). An evaluation takes about
+16 s (paint 0.5, DRC 1.1, extraction 0.02, simulation 14). Edit the start table, not `sizing.tsv`.
 
 ## How close to its limit each check is shown to fail
 
@@ -73,18 +96,19 @@ just inside, where it must pass (`tests/faults.tcl`, `tests/spec.tcl`, `tests/li
 
 | path | what |
 |---|---|
-| `cells/NAME/` | one folder per cell: xschem schematic, `sizing.tsv` (the only place a width lives; its devices must be the schematic's), `layout.tcl` (Magic painter plan), `cell.tcl` (pins, function, kit counterparts), `NOTES.md` |
+| `cells/NAME/` | one folder per cell: xschem schematic, `sizing.tsv` (the only place a width lives; its devices must be the schematic's; written by `make size` from `sizing.start.tsv`), `layout.tcl` (Magic painter plan), `cell.tcl` (pins, function, kit counterparts, the sizing loop's groups, step and flip margin), `NOTES.md` |
 | `spec.tcl` | the one place the corners (tt 25C 1.80 V, ss 100C 1.60 V: model section, temperature, VDD, Liberty name), the block's RC pairing, clock, IO delays and derates, and the limits (max_transition, max_capacitance ceiling per corner) are written; `tests/spec.tcl` compares every place they end up with it |
 | `tcl/kuplet.tcl` | the procedure library every step shares (sizing table, schematic and netlist checks, the kit's parts, paths) |
 | `tcl/paint.tcl` | Magic painting procedures on the hd template |
 | `tcl/flow.tcl` | the steps: netlist, layout, gds, drc, lvs, pex, lef, xor, picture |
 | `tcl/steps/` | the Magic / netgen / OpenROAD scripts the steps run (a few lines each) |
 | `tcl/spice.tcl`, `tcl/sim.tcl`, `tcl/compare.tcl` | ngspice benches: post-extraction simulation, comparison with the kit |
+| `tcl/size.tcl` | the sizing loop (`make size`), its check (`--check`) and one-table evaluation (`--eval TABLE`) |
 | `tcl/charz.tcl` | characterization (Liberty, per cell and corner), Verilog model from the Liberty, Liberty checks, OpenSTA check |
 | `tcl/block.tcl`, `block/` | the routed block through OpenROAD-flow-scripts and its sign-off |
 | `views/` | generated views: `lef/`, `lib/`, `verilog/` are committed; `gds/` is not |
 | `tests/` | test runner, Makefile-graph test, planted faults and the limits of every gate, bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements) |
-| `reports/` | short generated reports (kit comparison and picture per cell) |
+| `reports/` | short generated reports (kit comparison, sizing loop and picture per cell) |
 | `SHORTFALLS.md` | the one list of figures not yet met |
 
 Run folders go to `build/` (never committed).

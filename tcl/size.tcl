@@ -37,9 +37,13 @@
 # figures in build/size/CELL.eval/, keyed by the sources they depend on.
 #
 # Outputs are written whole (kuplet::write_atomic): the loop writes cells/CELL/sizing.tsv (the start
-# table's text with only W and nf changed) and reports/CELL.sizing.md; --check writes both into
-# build/size/CELL.check/ and compares. Every mode ends with one line
-#   STEP size CELL PASS|FAIL <secs>s <detail>    (report build/CELL/size.rpt, or beside the run)
+# table's text with only W and nf changed; KUPLET_SIZING names another file, as for every step) and
+# reports/CELL.sizing.md; --check writes both into build/size/CELL.check/ and fails unless its table
+# equals that file byte for byte, it ends at no more sites than the start and its end figures meet
+# the rules. Run folders are under KUPLET_BUILD (build/): a test that runs several at once gives each
+# its own. Every mode ends with one line
+#   STEP size CELL PASS|FAIL <secs>s <detail>
+# (report build/CELL/size.rpt; --check build/CELL/size_check.rpt; --eval beside its run folder).
 set here [file dirname [file normalize [info script]]]
 source [file join $here compare.tcl]   ;# sim.tcl's bench, flow.tcl, kuplet.tcl, spice.tcl
 source [file join $here charz.tcl]     ;# the reader of cell.tcl functions (charz::fexpr)
@@ -181,6 +185,8 @@ proc size::sources_key {cell} {
 }
 
 # The value stored in DIR under KEY, or the result of SCRIPT (evaluated by the caller) stored there.
+# SCRIPT works in DIR/run<pid>, renamed to DIR/run when done: two runs that miss the cache at once
+# do not share a folder (the last one's figures stay, equal to the other's).
 proc size::cached {dir key script} {
     set kf [file join $dir key.txt]; set vf [file join $dir value.txt]
     if {[file exists $kf] && [file exists $vf] && [kuplet::slurp $kf] eq $key} {
@@ -191,6 +197,7 @@ proc size::cached {dir key script} {
     file mkdir $dir
     kuplet::write_atomic $vf $v
     kuplet::write_atomic $kf $key
+    catch { file delete -force [file join $dir run]; file rename [file join $dir run[pid]] [file join $dir run] }
     return $v
 }
 
@@ -596,7 +603,7 @@ proc size::loop {cell mode limit} {
         if {$stop eq "" && !$tried} { set stop "no move left" }
     }
     set text [render $starttext $cur]
-    set out [expr {$mode eq "check" ? [file join $wd sizing.tsv] : [file join [kuplet::cell_dir $cell] sizing.tsv]}]
+    set out [expr {$mode eq "check" ? [file join $wd sizing.tsv] : [kuplet::sizing_file $cell]}]
     set run [dict create cell $cell cfg $cfg startfile $startfile start $start kit $kit evals $evals stop $stop \
         end $cur limit $limit mode $mode out $out unmoved $unmoved endeval $endeval kittime $kittime]
     set md [report $run]
@@ -609,10 +616,15 @@ proc size::loop {cell mode limit} {
     if {$mode eq "check"} {
         kuplet::write_atomic $out $text
         kuplet::write_atomic $rpt [join $md \n]\n
-        set committed [file join [kuplet::cell_dir $cell] sizing.tsv]
+        set committed [kuplet::sizing_file $cell]
         set bad {}
-        if {![file exists $committed] || [kuplet::slurp $committed] ne $text} {
-            lappend bad "the loop ends at [kuplet::rel $out], which differs from the committed [kuplet::rel $committed] (run make size CELLS=$cell)"
+        if {![file exists $committed]} {
+            lappend bad "no [kuplet::rel $committed] to compare with (run make size CELLS=$cell)"
+        } elseif {[kuplet::slurp $committed] ne $text} {
+            set a [split [kuplet::slurp $committed] \n]; set b [split $text \n]
+            set nl [expr {max([llength $a], [llength $b])}]
+            for {set i 0} {$i < $nl && [lindex $a $i] eq [lindex $b $i]} {incr i} {}
+            lappend bad "the loop ends at [kuplet::rel $out], not at [kuplet::rel $committed] (line [expr {$i + 1}]: '[lindex $b $i]', committed '[lindex $a $i]'; run make size CELLS=$cell)"
         }
         if {[dict get $endfig sites] > [dict get $ref sites]} { lappend bad "the end table has [dict get $endfig sites] sites, the start [dict get $ref sites]" }
         set fails [judge $endfig $ref $kit $cfg]
@@ -638,10 +650,10 @@ proc size::eval_one {cell file} {
     set tag [regsub -all {[^A-Za-z0-9_.-]} [file rootname [file tail $file]] _]
     set flow::report [file join $wd $tag size.rpt]
     set key [sources_key $cell]
-    set kit [cached [file join $wd kit] $key { kit_figures $cell [file join $wd kit run] $cfg }]
+    set kit [cached [file join $wd kit] $key { kit_figures $cell [file join $wd kit run[pid]] $cfg }]
     set ref [cached [file join $wd start] [concat $key [list start [zlib crc32 $starttext]]] {
         kuplet::log "size $cell: evaluating the start table [kuplet::rel $startfile] (the reference)"
-        evaluate $cell $starttext $start [file join $wd start run] $cfg
+        evaluate $cell $starttext $start [file join $wd start run[pid]] $cfg
     }]
     if {[dict get $ref stage] ne "done"} { flow::verdict 0 "the start table [kuplet::rel $startfile] stops at [dict get $ref stage]: [dict get $ref why]" }
     kuplet::log "size $cell: evaluating [kuplet::rel $file]"

@@ -184,8 +184,9 @@ proc bench::deck {corner duts inputs set {extra {}}} {
 }
 
 # Run several decks, one ngspice process each, concurrently (one thread each). JOBS: tag -> deck.
-# Returns tag -> measures dict. Dies on a model or netlist error.
-proc bench::run_parallel {dir jobs} {
+# Returns tag -> measures dict. On a model or netlist error ONERR is called with the message
+# (default: die; tcl/size.tcl passes 'return -code error' to refuse a table it cannot simulate).
+proc bench::run_parallel {dir jobs {onerr kuplet::die}} {
     file mkdir $dir
     spice::spiceinit $dir
     set ::env(OMP_NUM_THREADS) 1
@@ -202,7 +203,7 @@ proc bench::run_parallel {dir jobs} {
     dict for {tag deck} $jobs {
         set log [kuplet::slurp [file join $dir $tag.log]]
         if {[regexp -line {could not find a valid modelname.*|^Error on line.*|.*[Uu]nknown subckt.*|^Error: .*(?:singular|not found|undefined).*} $log m]} {
-            kuplet::die "ngspice [file join $dir $tag.cir]: $m"
+            {*}$onerr "ngspice [file join $dir $tag.cir]: $m"
         }
         dict set out $tag [spice::measures $log]
     }

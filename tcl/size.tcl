@@ -233,10 +233,14 @@ proc size::kit_figures {cell dir cfg} {
 
 # ---- one evaluation --------------------------------------------------------------------------
 
-# Evaluate the table DEVS (written as TEXT) in DIR (emptied). MAXSITES: a table painted wider is not
-# simulated. Returns a dict: table gw sites stage (done, or where it stopped: layout drc sites)
-# why drc arcs{corner {key d}} flip{corner rows} swing{rows} times{paint drc pex sim total}.
-proc size::evaluate {cell text devs dir cfg {maxsites ""}} {
+# Evaluate the table DEVS (written as TEXT) in DIR (emptied). Options: -maxsites N, a table painted
+# wider is not simulated; -reference 1, the start table: a simulation error stops the run (for any
+# other table it is the table's failure). Returns a dict: table gw sites stage (done, or where it
+# stopped: layout drc sites extraction sim) why drc arcs{corner {key d}} flip{corner rows}
+# swing{rows} times{paint drc pex sim total}.
+proc size::evaluate {cell text devs dir cfg args} {
+    set opt [dict merge {-maxsites "" -reference 0} $args]
+    set maxsites [dict get $opt -maxsites]
     set t0 [clock milliseconds]
     set name [dict get $cfg name]
     file delete -force $dir
@@ -288,10 +292,23 @@ proc size::evaluate {cell text devs dir cfg {maxsites ""}} {
         return $fig
     }
 
-    # simulation: tt and ss in parallel, each with the flip margin section
-    set t [clock milliseconds]
+    # the extraction must name each device by its width as the sizing rules do (kuplet::read_sizing:
+    # special_* below 0.42 um, the plain models from 0.42): the models have no bin for a plain
+    # nfet_01v8 below 0.42 (TOOLNOTES trap 2), and LVS would call it another device class
     set rc [file join $mdir ${name}_rc.spice]
     flow::need [list $rc] "Magic R+C extraction ([kuplet::rel [file join $mdir size_eval.log]])"
+    foreach line [split [regsub -all {\n\+} [kuplet::slurp $rc] " "] \n] {
+        if {![regexp {^X(\S+)\s.*\msky130_fd_pr__(\S+)\s.*\mw=([0-9.eE+-]+)} $line -> inst model w]} continue
+        set want [expr {$w < 0.42 - 1e-9 ? "special_" : ""}][regsub {^special_} $model ""]
+        if {$model ne $want} {
+            dict set fig stage extraction
+            dict set fig why "extraction: X$inst is sky130_fd_pr__$model at W $w um, where the sizing rules and the models want $want"
+            return $fig
+        }
+    }
+
+    # simulation: tt and ss in parallel, each with the flip margin section
+    set t [clock milliseconds]
     set ins [dict get $cfg inputs]; set outs [dict get $cfg outputs]; set n [llength $ins]
     set sdir [file join $dir sim]
     file mkdir $sdir
@@ -310,7 +327,15 @@ proc size::evaluate {cell text devs dir cfg {maxsites ""}} {
         dict set built $corner $b; dict set fsec $corner $fs
         dict set jobs $corner [dict get $b deck]
     }
-    set meas [bench::run_parallel $sdir $jobs]
+    # the start's simulation must run (a failure stops the run); a candidate's is refused
+    if {[dict get $opt -reference]} {
+        set meas [bench::run_parallel $sdir $jobs]
+    } elseif {[catch {bench::run_parallel $sdir $jobs {return -code error}} meas]} {
+        dict set fig times sim [expr {([clock milliseconds] - $t) / 1000.0}]
+        dict set fig stage sim
+        dict set fig why "simulation: $meas"
+        return $fig
+    }
     set swing {}
     foreach corner $size::corners {
         set b [dict get $built $corner]; set m [dict get $meas $corner]; set vdd [dict get $b vdd]
@@ -388,17 +413,21 @@ proc size::judge {fig ref kit cfg} {
     if {$bad ne ""} {
         lappend fails [format "ss flip margin %.0f mV < %.0f mV (inputs %s, node of %s)" [expr {[dict get $bad margin] * 1000}] [expr {$fm * 1000}] [dict get $bad vec] [dict get $bad out]]
     }
-    # swing: every settled level within 5 % of the rail the function puts it at, tt and ss
+    # swing: every settled level within 5 % of the rail the function puts it at, tt and ss; the
+    # farthest outside its band is named
+    set bad ""
     foreach row [dict get $fig swing] {
-        lassign $row - key v level
-        if {$v eq ""} { lappend fails "[string map {/ { }} $key]: no settled level"; break }
+        lassign $row - key v level - band
+        if {$v eq ""} { set bad [list inf "[string map {/ { }} $key]: no settled level"]; break }
         lassign [bench::judge $row] met x lim
-        if {!$met} {
-            lassign [split $key /] corner o vec
-            lappend fails [format "%s %s at %s settles at %.3f V, must be %s %.3f V (within 5%% of the rails)" $corner $o $vec $x [expr {$level ? "above" : "below"}] $lim]
-            break
+        if {$met} continue
+        lassign [split $key /] corner o vec
+        set out [expr {abs($x - $lim)}]
+        if {$bad eq "" || $out > [lindex $bad 0]} {
+            set bad [list $out [format "%s %s at %s settles at %.3f V, must be %s %.3f V (within %g%% of the rails)" $corner $o $vec $x [expr {$level ? "above" : "below"}] $lim [expr {$band * 100}]]]
         }
     }
+    if {$bad ne ""} { lappend fails [lindex $bad 1] }
     # delays: per arc, the bound if the start met it, else the start's delay; the worst first
     set bound [dict get $cfg bound]
     set slow {}
@@ -562,7 +591,7 @@ proc size::loop {cell mode limit} {
     set kittime [expr {([clock milliseconds] - $t) / 1000.0}]
 
     # the start
-    set fig [evaluate $cell $starttext $start [file join $wd [label 0]] $cfg]
+    set fig [evaluate $cell $starttext $start [file join $wd [label 0]] $cfg -reference 1]
     set ref $fig
     set evals [list [dict create n 0 move start fig $fig result reference]]
     set fails [judge $fig $fig $kit $cfg]
@@ -584,7 +613,7 @@ proc size::loop {cell mode limit} {
             if {$n + 1 >= $limit} { set stop "evaluation limit $limit reached"; break }
             incr n; set tried 1
             set text [render $starttext $cand]
-            set fig [evaluate $cell $text $cand [file join $wd [label $n]] $cfg [dict get $curfig sites]]
+            set fig [evaluate $cell $text $cand [file join $wd [label $n]] $cfg -maxsites [dict get $curfig sites]]
             set fails [judge $fig $ref $kit $cfg]
             # the score: fewer sites, else less gate width (a shrink or a drop always has less)
             if {![llength $fails] && !([dict get $fig sites] < [dict get $curfig sites] || [dict get $fig gw] < [dict get $curfig gw])} {
@@ -613,6 +642,7 @@ proc size::loop {cell mode limit} {
     set detail [format "%d evaluation(s), %d kept, %s; %s -> %s sites, gate width %s -> %s um; mean s/eval: %s" \
         [llength $evals] $kept $stop [dict get $ref sites] [dict get $endfig sites] [dict get $ref gw] [dict get $endfig gw] [mean_times $evals]]
     set flow::notes $md
+    kuplet::log "size $cell: [llength $evals] evaluation(s) ($stop); mean seconds per evaluation: [mean_times $evals]; kit delays [format %.1f $kittime] s"
     if {$mode eq "check"} {
         kuplet::write_atomic $out $text
         kuplet::write_atomic $rpt [join $md \n]\n
@@ -653,7 +683,7 @@ proc size::eval_one {cell file} {
     set kit [cached [file join $wd kit] $key { kit_figures $cell [file join $wd kit run[pid]] $cfg }]
     set ref [cached [file join $wd start] [concat $key [list start [zlib crc32 $starttext]]] {
         kuplet::log "size $cell: evaluating the start table [kuplet::rel $startfile] (the reference)"
-        evaluate $cell $starttext $start [file join $wd start run[pid]] $cfg
+        evaluate $cell $starttext $start [file join $wd start run[pid]] $cfg -reference 1
     }]
     if {[dict get $ref stage] ne "done"} { flow::verdict 0 "the start table [kuplet::rel $startfile] stops at [dict get $ref stage]: [dict get $ref why]" }
     kuplet::log "size $cell: evaluating [kuplet::rel $file]"

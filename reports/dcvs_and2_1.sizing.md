@@ -65,9 +65,9 @@ Sites 12 -> 12; total gate width 5.860 -> 5.860 um.
 
 ## Time per evaluation
 
-Mean seconds (number of evaluations that ran the stage). Paint: the layout step (tclsh + Magic); DRC: the Magic session's start and the drc(full) run; extraction: the R+C extraction inside that session; simulation: tt and ss as two parallel ngspice processes (one thread each); total: a fully simulated evaluation. Kit delays (once per run): 6.0 s.
+Mean seconds (number of evaluations that ran the stage). Paint: the layout step (tclsh + Magic); DRC: the Magic session's start and the drc(full) run; extraction: the R+C extraction inside that session; simulation: tt and ss as two parallel ngspice processes (one thread each); total: a fully simulated evaluation. Kit delays (once per run): 5.9 s.
 
 | paint | DRC | extraction | simulation | total |
 |---|---|---|---|---|
-| 0.42 (4) | 1.08 (4) | 0.02 (4) | 13.40 (4) | 14.92 (4) |
+| 0.48 (4) | 1.24 (4) | 0.02 (4) | 14.35 (4) | 16.10 (4) |
 

@@ -14,6 +14,10 @@
 #                   schematic (1.06-1.39 %, past netgen's 1 % tolerance) fails LVS; painted from the
 #                   same table passes
 #        lvs-swap   the A and B pin labels swapped in the layout fails LVS; the unswapped copy passes
+#        size-margin the sizing loop's margin rule (tcl/size.tcl --eval): a table whose tree (at minimum)
+#                   is too weak to flip a pair 2.8x wider, and one just past cell.tcl's flipmargin (tree
+#                   0.36 under a pair of 0.54: 180 mV of 200), are refused with a line naming the ss
+#                   margin; one just inside (pair 0.52: 219 mV) is not
 #        lvs-nf     the layout painted from the table with MNX (and MPX) in nf=2 fingers of W, against the schematic
 #                   netlist made from the table with MNX nf=1 and W doubled (the same total width), fails
 #                   LVS in the finger check (the kit setup alone passes it); against the netlist of its own
@@ -45,7 +49,7 @@
 #                   (either way) fails the power decision (5 %); 4 % off passes
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 
-set faults {drc-li drc-poly drc-mcon contact stack lvs-wider lvs-swap lvs-nf lvs-fingers lefaccess leftracks lefpin libfig libcap libleak arc judge stapower shortfall verilog}
+set faults {drc-li drc-poly drc-mcon contact stack lvs-wider lvs-swap lvs-nf size-margin lvs-fingers lefaccess leftracks lefpin libfig libcap libleak arc judge stapower shortfall verilog}
 
 # A copy of the cell's built layout (and its anchors) in build/faults/CELL/TAG, emptied first.
 proc fault_dir {cell tag} {
@@ -248,6 +252,23 @@ switch -- $fault {
             }
         }
         done "LVS, nf compared"
+    }
+    size-margin {
+        # the sizing loop's margin rule (tcl/size.tcl --eval, against the start table): tables of
+        # tests/cases with the tree at minimum under a wider cross-coupled pair. The one too weak to
+        # flip the pair, and the one just past cell.tcl's flipmargin, must be refused by the margin
+        # rule with a line naming the corner and the margin; the one just inside must not be (its
+        # other rules, e.g. the delay ones, are not this case's business).
+        set fm [dict get [kuplet::cellinfo $cell] flipmargin]
+        foreach {tab want} {size_weak_tree.tsv 1 size_margin_past.tsv 1 size_margin_inside.tsv 0} {
+            set t [file join [kuplet::root] tests cases $tab]
+            catch {exec tclsh [file join [kuplet::root] tcl size.tcl] $cell --eval $t 2>@1} out
+            if {![regexp -line {^STEP size \S+ (PASS|FAIL) } $out]} { flow::verdict 0 "$tab: no verdict: [lindex [split [string trim $out] \n] end]" }
+            set line ""
+            regexp -line {FAIL (ss flip margin -?[0-9]+ mV < [0-9]+ mV[^\n]*)} $out -> line
+            expect "[file rootname $tab]: [expr {$line ne "" ? $line : "margin rule met (limit [format %.0f [expr {$fm * 1000}]] mV)"}]" $want [expr {$line ne ""}]
+        }
+        done "sizing loop margin rule"
     }
     lvs-fingers {
         # hand-made netlists: flow::netgen_compare runs the kit setup and the finger check on them

@@ -116,6 +116,31 @@ foreach c $cells {
     job $c/fault/judge     [list $c/sim $c/compare] "$tcl tests/faults.tcl $c judge"
     job $c/fault/shortfall [list $c/compare]        "$tcl tests/faults.tcl $c shortfall"
     job $c/fault/verilog   [list $c/pex]            "$tcl tests/faults.tcl $c verilog"
+    job $c/fault/lvs-fingers {}                     "$tcl tests/faults.tcl $c lvs-fingers"
+    job $c/fault/lvs-nf    [list $c/lvs]            "$tcl tests/faults.tcl $c lvs-nf"
+    job $c/fault/lefaccess {}                       "$tcl tests/faults.tcl $c lefaccess"
+    job $c/fault/leftracks {}                       "$tcl tests/faults.tcl $c leftracks"
+}
+# ---- the sizing loop (tcl/size.tcl) ----
+# CI reruns the loop from the committed start table (in build/size/CELL.check) and must end at the
+# committed sizing.tsv byte for byte, at no more sites than the start, meeting its rules. Its
+# comparison at its edge (the start table alone, --max 1, in build roots of their own): a table
+# 5 nm off the committed one must fail, the start table against itself must pass. The margin rule's
+# planted tables are tests/faults.tcl size-margin.
+foreach c $cells {
+    if {![file exists [file join $root cells $c sizing.start.tsv]]} continue
+    job $c/size/check {} "$tcl tcl/size.tcl $c --check"
+    job $c/fault/size-margin {} "$tcl tests/faults.tcl $c size-margin"
+}
+mustfail size/plant/handedit {} "env KUPLET_BUILD=build/size-plant/handedit KUPLET_SIZING=tests/cases/size_hand_edit.tsv $tcl tcl/size.tcl dcvs_and2_1 --check --max 1"
+job      size/plant/asstart  {} "env KUPLET_BUILD=build/size-plant/asstart KUPLET_SIZING=cells/dcvs_and2_1/sizing.start.tsv $tcl tcl/size.tcl dcvs_and2_1 --check --max 1"
+# the painter follows the table: every table of tests/cases/CELL_table_*.tsv painted, signed off
+# (both DRC tools, LVS with W, L and nf) in a build folder of its own, its width in sites printed
+foreach c $cells {
+    foreach t [lsort [glob -nocomplain [file join $root tests cases ${c}_table_*.tsv]]] {
+        set tag [string range [file rootname [file tail $t]] [string length ${c}_table_] end]
+        job $c/table/$tag {} "$tcl tests/tables.tcl $c [kuplet::rel $t]"
+    }
 }
 
 # ---- spec (tests/spec.tcl) ----

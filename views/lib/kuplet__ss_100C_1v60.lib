@@ -76,22 +76,22 @@ library ("kuplet__ss_100C_1v60") {
         index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
     }
     cell ("kuplet__dcvs_and2_1") {
-        area : 15.0144;
-        cell_leakage_power : 0.0137840;
+        area : 18.7680;
+        cell_leakage_power : 0.0272940;
         leakage_power () {
-            value : 0.0127801;
+            value : 0.0236426;
             when : "!A&!B";
         }
         leakage_power () {
-            value : 0.0135918;
+            value : 0.0270268;
             when : "!A&B";
         }
         leakage_power () {
-            value : 0.0146690;
+            value : 0.0273223;
             when : "A&!B";
         }
         leakage_power () {
-            value : 0.0140951;
+            value : 0.0311841;
             when : "A&B";
         }
         pg_pin ("VGND") {
@@ -116,9 +116,9 @@ library ("kuplet__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.002457;
-            rise_capacitance : 0.002457;
-            fall_capacitance : 0.002457;
+            capacitance : 0.003642;
+            rise_capacitance : 0.003642;
+            fall_capacitance : 0.003642;
             max_transition : 1.50000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -126,19 +126,19 @@ library ("kuplet__ss_100C_1v60") {
                 when : "!B";
                 rise_power ("energy_in_5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
-                    values("-0.000054, -0.000120, -0.000217, -0.000312, -0.000280");
+                    values("-0.000199, -0.000404, -0.000601, -0.000657, -0.000283");
                 }
                 fall_power ("energy_in_5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
-                    values("0.006911, 0.006781, 0.006696, 0.006651, 0.006695");
+                    values("0.008808, 0.008568, 0.008459, 0.008492, 0.008884");
                 }
             }
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.003024;
-            rise_capacitance : 0.003032;
-            fall_capacitance : 0.003016;
+            capacitance : 0.003546;
+            rise_capacitance : 0.003560;
+            fall_capacitance : 0.003532;
             max_transition : 1.50000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -146,18 +146,18 @@ library ("kuplet__ss_100C_1v60") {
                 when : "!A";
                 rise_power ("energy_in_5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
-                    values("-0.000434, -0.000521, -0.000627, -0.000710, -0.000670");
+                    values("-0.000564, -0.000777, -0.000973, -0.001027, -0.000664");
                 }
                 fall_power ("energy_in_5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
-                    values("0.005265, 0.005119, 0.005047, 0.005016, 0.005076");
+                    values("0.008047, 0.007784, 0.007683, 0.007721, 0.008126");
                 }
             }
         }
         pin ("X") {
             direction : "output";
             function : "(A&B)";
-            max_capacitance : 0.040767;
+            max_capacitance : 0.060000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
@@ -167,38 +167,38 @@ library ("kuplet__ss_100C_1v60") {
                 cell_rise ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.29650, 0.35871, 0.52507, 0.83107, 1.84409", \
-                           "0.31103, 0.37285, 0.53909, 0.84525, 1.85858", \
-                           "0.35407, 0.41483, 0.58045, 0.88677, 1.90055", \
-                           "0.55592, 0.61589, 0.78121, 1.08766, 2.10165", \
-                           "1.15830, 1.21975, 1.38532, 1.69199, 2.70629");
+                    values("0.21136, 0.24578, 0.33341, 0.46851, 0.90688", \
+                           "0.22638, 0.26050, 0.34779, 0.48297, 0.92149", \
+                           "0.27276, 0.30621, 0.39261, 0.52781, 0.96659", \
+                           "0.47554, 0.50835, 0.59428, 0.72965, 1.16861", \
+                           "1.03365, 1.06878, 1.15573, 1.29138, 1.73066");
                 }
                 cell_fall ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.46970, 0.49533, 0.56624, 0.68019, 1.03965", \
-                           "0.48262, 0.50828, 0.57923, 0.69327, 1.05310", \
-                           "0.52573, 0.55131, 0.62222, 0.73632, 1.09637", \
-                           "0.69292, 0.71847, 0.78934, 0.90354, 1.26380", \
-                           "1.04447, 1.07006, 1.14113, 1.25563, 1.61603");
+                    values("0.34437, 0.36067, 0.40656, 0.47699, 0.68921", \
+                           "0.35708, 0.37337, 0.41929, 0.48981, 0.70198", \
+                           "0.40010, 0.41636, 0.46218, 0.53271, 0.74504", \
+                           "0.53314, 0.54936, 0.59512, 0.66569, 0.87824", \
+                           "0.77581, 0.79208, 0.83796, 0.90876, 1.12175");
                 }
                 rise_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.11242, 0.15638, 0.33881, 0.75846, 2.18656", \
-                           "0.11157, 0.15567, 0.33860, 0.75845, 2.18655", \
-                           "0.10923, 0.15370, 0.33813, 0.75842, 2.18656", \
-                           "0.10801, 0.15268, 0.33784, 0.75841, 2.18656", \
-                           "0.11875, 0.15817, 0.33862, 0.75844, 2.18656");
+                    values("0.07747, 0.10059, 0.17348, 0.34304, 0.95790", \
+                           "0.07670, 0.09979, 0.17300, 0.34293, 0.95790", \
+                           "0.07488, 0.09797, 0.17204, 0.34272, 0.95788", \
+                           "0.07464, 0.09741, 0.17156, 0.34259, 0.95786", \
+                           "0.08923, 0.10714, 0.17471, 0.34356, 0.95791");
                 }
                 fall_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.04449, 0.06375, 0.13173, 0.26728, 0.74273", \
-                           "0.04450, 0.06377, 0.13174, 0.26729, 0.74272", \
-                           "0.04452, 0.06380, 0.13177, 0.26729, 0.74271", \
-                           "0.04457, 0.06386, 0.13181, 0.26729, 0.74274", \
-                           "0.04488, 0.06413, 0.13213, 0.26758, 0.74282");
+                    values("0.03472, 0.04645, 0.08730, 0.16635, 0.44220", \
+                           "0.03473, 0.04647, 0.08733, 0.16636, 0.44219", \
+                           "0.03476, 0.04648, 0.08735, 0.16636, 0.44220", \
+                           "0.03484, 0.04657, 0.08744, 0.16642, 0.44223", \
+                           "0.03532, 0.04693, 0.08780, 0.16673, 0.44270");
                 }
             }
             internal_power () {
@@ -206,20 +206,20 @@ library ("kuplet__ss_100C_1v60") {
                 rise_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.013064, 0.013053, 0.013055, 0.013044, 0.013033", \
-                           "0.012920, 0.012908, 0.012914, 0.012910, 0.012880", \
-                           "0.012840, 0.012830, 0.012836, 0.012839, 0.012827", \
-                           "0.014990, 0.014978, 0.014986, 0.014993, 0.014990", \
-                           "0.023017, 0.022985, 0.022980, 0.022994, 0.023003");
+                    values("0.017195, 0.017163, 0.017154, 0.017148, 0.017134", \
+                           "0.016955, 0.016924, 0.016917, 0.016910, 0.016862", \
+                           "0.017124, 0.017098, 0.017094, 0.017095, 0.017084", \
+                           "0.021354, 0.021320, 0.021318, 0.021333, 0.021331", \
+                           "0.034447, 0.034377, 0.034322, 0.034321, 0.034350");
                 }
                 fall_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.014871, 0.014923, 0.014977, 0.014954, 0.014906", \
-                           "0.014553, 0.014605, 0.014659, 0.014633, 0.014575", \
-                           "0.014166, 0.014215, 0.014263, 0.014240, 0.014188", \
-                           "0.014040, 0.014088, 0.014133, 0.014114, 0.014072", \
-                           "0.014688, 0.014732, 0.014781, 0.014774, 0.014735");
+                    values("0.020061, 0.020134, 0.020282, 0.020322, 0.020264", \
+                           "0.019521, 0.019592, 0.019737, 0.019775, 0.019704", \
+                           "0.018995, 0.019063, 0.019197, 0.019234, 0.019184", \
+                           "0.019149, 0.019213, 0.019338, 0.019378, 0.019347", \
+                           "0.020241, 0.020305, 0.020429, 0.020484, 0.020469");
                 }
             }
             timing () {
@@ -229,38 +229,38 @@ library ("kuplet__ss_100C_1v60") {
                 cell_rise ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.31683, 0.38062, 0.54921, 0.85689, 1.87151", \
-                           "0.32979, 0.39287, 0.56104, 0.86874, 1.88381", \
-                           "0.36314, 0.42491, 0.59221, 0.89996, 1.91516", \
-                           "0.52653, 0.58715, 0.75343, 1.06112, 2.07680", \
-                           "1.00559, 1.06960, 1.23685, 1.54404, 2.55971");
+                    values("0.22913, 0.26442, 0.35374, 0.49017, 0.92926", \
+                           "0.24290, 0.27775, 0.36652, 0.50291, 0.94302", \
+                           "0.27748, 0.31142, 0.39892, 0.53522, 0.97533", \
+                           "0.43766, 0.47098, 0.55739, 0.69339, 1.13376", \
+                           "0.86910, 0.90652, 0.99618, 1.13238, 1.57251");
                 }
                 cell_fall ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.45899, 0.48503, 0.55717, 0.67265, 1.03286", \
-                           "0.47373, 0.49977, 0.57194, 0.68750, 1.04905", \
-                           "0.52095, 0.54698, 0.61914, 0.73473, 1.09653", \
-                           "0.68192, 0.70795, 0.78011, 0.89571, 1.25760", \
-                           "0.99667, 1.02274, 1.09499, 1.21073, 1.57288");
+                    values("0.36537, 0.38195, 0.42864, 0.50027, 0.71394", \
+                           "0.38007, 0.39666, 0.44337, 0.51508, 0.72903", \
+                           "0.42617, 0.44275, 0.48944, 0.56117, 0.77527", \
+                           "0.55980, 0.57638, 0.62306, 0.69479, 0.90903", \
+                           "0.80204, 0.81862, 0.86538, 0.93720, 1.15165");
                 }
                 rise_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.11527, 0.15849, 0.33890, 0.75844, 2.18655", \
-                           "0.11360, 0.15707, 0.33856, 0.75843, 2.18656", \
-                           "0.11068, 0.15462, 0.33800, 0.75839, 2.18655", \
-                           "0.10935, 0.15355, 0.33788, 0.75839, 2.18656", \
-                           "0.12424, 0.16248, 0.33980, 0.75862, 2.18657");
+                    values("0.07924, 0.10204, 0.17354, 0.34287, 0.95787", \
+                           "0.07812, 0.10090, 0.17292, 0.34273, 0.95787", \
+                           "0.07582, 0.09864, 0.17182, 0.34253, 0.95786", \
+                           "0.07701, 0.09870, 0.17167, 0.34251, 0.95783", \
+                           "0.09354, 0.11198, 0.17719, 0.34431, 0.95811");
                 }
                 fall_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.04578, 0.06507, 0.13297, 0.26848, 0.74381", \
-                           "0.04578, 0.06508, 0.13298, 0.26849, 0.74380", \
-                           "0.04579, 0.06510, 0.13300, 0.26849, 0.74379", \
-                           "0.04582, 0.06513, 0.13301, 0.26851, 0.74380", \
-                           "0.04619, 0.06544, 0.13328, 0.26879, 0.74407");
+                    values("0.03608, 0.04783, 0.08866, 0.16762, 0.44337", \
+                           "0.03609, 0.04785, 0.08868, 0.16763, 0.44337", \
+                           "0.03610, 0.04786, 0.08869, 0.16764, 0.44334", \
+                           "0.03616, 0.04792, 0.08872, 0.16767, 0.44337", \
+                           "0.03659, 0.04824, 0.08901, 0.16794, 0.44373");
                 }
             }
             internal_power () {
@@ -268,27 +268,27 @@ library ("kuplet__ss_100C_1v60") {
                 rise_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.013606, 0.013599, 0.013642, 0.013678, 0.013696", \
-                           "0.013322, 0.013316, 0.013360, 0.013399, 0.013407", \
-                           "0.012990, 0.012987, 0.013030, 0.013070, 0.013100", \
-                           "0.014387, 0.014377, 0.014403, 0.014443, 0.014485", \
-                           "0.020215, 0.020187, 0.020188, 0.020212, 0.020260");
+                    values("0.018003, 0.017975, 0.018023, 0.018098, 0.018096", \
+                           "0.017621, 0.017596, 0.017643, 0.017712, 0.017757", \
+                           "0.017288, 0.017266, 0.017310, 0.017380, 0.017452", \
+                           "0.020137, 0.020103, 0.020115, 0.020166, 0.020254", \
+                           "0.029704, 0.029642, 0.029598, 0.029611, 0.029659");
                 }
                 fall_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.014395, 0.014446, 0.014531, 0.014576, 0.014560", \
-                           "0.014177, 0.014228, 0.014311, 0.014352, 0.014377", \
-                           "0.013994, 0.014042, 0.014123, 0.014163, 0.014192", \
-                           "0.014082, 0.014129, 0.014204, 0.014242, 0.014270", \
-                           "0.014737, 0.014782, 0.014852, 0.014887, 0.014914");
+                    values("0.020704, 0.020771, 0.020928, 0.021045, 0.021098", \
+                           "0.020339, 0.020405, 0.020560, 0.020671, 0.020740", \
+                           "0.020088, 0.020151, 0.020302, 0.020411, 0.020496", \
+                           "0.020444, 0.020504, 0.020647, 0.020752, 0.020840", \
+                           "0.021706, 0.021763, 0.021897, 0.021995, 0.022074");
                 }
             }
         }
         pin ("Y") {
             direction : "output";
             function : "(!(A&B))";
-            max_capacitance : 0.040800;
+            max_capacitance : 0.060000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
@@ -298,38 +298,38 @@ library ("kuplet__ss_100C_1v60") {
                 cell_rise ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.30236, 0.35104, 0.51031, 0.81679, 1.83113", \
-                           "0.31833, 0.36658, 0.52561, 0.83213, 1.84691", \
-                           "0.36561, 0.41329, 0.57199, 0.87850, 1.89343", \
-                           "0.53601, 0.58319, 0.74158, 1.04817, 2.06336", \
-                           "0.88871, 0.93582, 1.09395, 1.40065, 2.41611");
+                    values("0.18808, 0.21386, 0.29381, 0.43141, 0.87236", \
+                           "0.20427, 0.22971, 0.30905, 0.44662, 0.88742", \
+                           "0.25123, 0.27628, 0.35495, 0.49244, 0.93332", \
+                           "0.38667, 0.41148, 0.48970, 0.62723, 1.06839", \
+                           "0.63130, 0.65610, 0.73389, 0.87139, 1.31280");
                 }
                 cell_fall ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.49139, 0.51778, 0.59028, 0.70570, 1.06622", \
-                           "0.50450, 0.53089, 0.60342, 0.71890, 1.07967", \
-                           "0.54365, 0.56996, 0.64245, 0.75798, 1.11919", \
-                           "0.74304, 0.76930, 0.84175, 0.95731, 1.31857", \
-                           "1.34879, 1.37505, 1.44751, 1.56314, 1.92443");
+                    values("0.37772, 0.39430, 0.44004, 0.51061, 0.72544", \
+                           "0.39119, 0.40766, 0.45338, 0.52400, 0.73894", \
+                           "0.43414, 0.45050, 0.49613, 0.56685, 0.78204", \
+                           "0.63478, 0.65109, 0.69663, 0.76726, 0.98201", \
+                           "1.19704, 1.21336, 1.25900, 1.32966, 1.54349");
                 }
                 rise_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.07774, 0.12749, 0.33003, 0.75635, 2.18576", \
-                           "0.07695, 0.12668, 0.32983, 0.75633, 2.18575", \
-                           "0.07591, 0.12563, 0.32959, 0.75631, 2.18575", \
-                           "0.07529, 0.12493, 0.32944, 0.75630, 2.18576", \
-                           "0.07651, 0.12550, 0.32952, 0.75632, 2.18576");
+                    values("0.04995, 0.07532, 0.16406, 0.34310, 0.95880", \
+                           "0.04927, 0.07445, 0.16337, 0.34288, 0.95877", \
+                           "0.04854, 0.07351, 0.16264, 0.34264, 0.95874", \
+                           "0.04873, 0.07340, 0.16236, 0.34251, 0.95872", \
+                           "0.05007, 0.07411, 0.16239, 0.34253, 0.95876");
                 }
                 fall_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.04702, 0.06619, 0.13383, 0.26898, 0.74397", \
-                           "0.04702, 0.06620, 0.13384, 0.26898, 0.74398", \
-                           "0.04704, 0.06621, 0.13384, 0.26898, 0.74399", \
-                           "0.04707, 0.06626, 0.13386, 0.26899, 0.74399", \
-                           "0.04742, 0.06651, 0.13400, 0.26902, 0.74402");
+                    values("0.03561, 0.04720, 0.08836, 0.16897, 0.45061", \
+                           "0.03562, 0.04721, 0.08836, 0.16898, 0.45058", \
+                           "0.03563, 0.04722, 0.08839, 0.16899, 0.45059", \
+                           "0.03569, 0.04730, 0.08843, 0.16905, 0.45062", \
+                           "0.03624, 0.04780, 0.08877, 0.16924, 0.45075");
                 }
             }
             internal_power () {
@@ -337,20 +337,20 @@ library ("kuplet__ss_100C_1v60") {
                 rise_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.014850, 0.014875, 0.014935, 0.014976, 0.015000", \
-                           "0.014533, 0.014559, 0.014620, 0.014656, 0.014665", \
-                           "0.014148, 0.014176, 0.014237, 0.014274, 0.014291", \
-                           "0.014024, 0.014050, 0.014110, 0.014150, 0.014181", \
-                           "0.014669, 0.014690, 0.014742, 0.014787, 0.014828");
+                    values("0.020048, 0.020094, 0.020202, 0.020271, 0.020330", \
+                           "0.019510, 0.019557, 0.019666, 0.019732, 0.019762", \
+                           "0.018986, 0.019034, 0.019145, 0.019214, 0.019265", \
+                           "0.019137, 0.019178, 0.019279, 0.019356, 0.019409", \
+                           "0.020226, 0.020255, 0.020340, 0.020421, 0.020511");
                 }
                 fall_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.013109, 0.013158, 0.013236, 0.013262, 0.013279", \
-                           "0.012962, 0.013011, 0.013090, 0.013121, 0.013118", \
-                           "0.012879, 0.012925, 0.013000, 0.013033, 0.013045", \
-                           "0.015029, 0.015073, 0.015147, 0.015181, 0.015194", \
-                           "0.023068, 0.023109, 0.023181, 0.023220, 0.023234");
+                    values("0.017257, 0.017329, 0.017435, 0.017438, 0.017361", \
+                           "0.017011, 0.017076, 0.017180, 0.017177, 0.017069", \
+                           "0.017174, 0.017231, 0.017329, 0.017329, 0.017246", \
+                           "0.021406, 0.021460, 0.021550, 0.021536, 0.021385", \
+                           "0.034518, 0.034570, 0.034653, 0.034630, 0.034357");
                 }
             }
             timing () {
@@ -360,38 +360,38 @@ library ("kuplet__ss_100C_1v60") {
                 cell_rise ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.26513, 0.31439, 0.47559, 0.78245, 1.79681", \
-                           "0.28207, 0.33107, 0.49204, 0.79892, 1.81422", \
-                           "0.33143, 0.38017, 0.54090, 0.84771, 1.86319", \
-                           "0.49433, 0.54277, 0.70323, 1.01008, 2.02549", \
-                           "0.81014, 0.85861, 1.01899, 1.32621, 2.34174");
+                    values("0.18327, 0.20912, 0.29116, 0.42990, 0.87121", \
+                           "0.20034, 0.22601, 0.30766, 0.44639, 0.88775", \
+                           "0.24851, 0.27401, 0.35531, 0.49403, 0.93551", \
+                           "0.38336, 0.40875, 0.48982, 0.62864, 1.07047", \
+                           "0.62701, 0.65250, 0.73325, 0.87208, 1.31419");
                 }
                 cell_fall ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.51619, 0.54240, 0.61462, 0.73007, 1.09100", \
-                           "0.52662, 0.55308, 0.62556, 0.74111, 1.10249", \
-                           "0.55515, 0.58152, 0.65412, 0.76979, 1.13130", \
-                           "0.71551, 0.74178, 0.81430, 0.92998, 1.29147", \
-                           "1.20061, 1.22693, 1.29950, 1.41522, 1.77664");
+                    values("0.39848, 0.41530, 0.46131, 0.53204, 0.74616", \
+                           "0.40999, 0.42661, 0.47260, 0.54340, 0.75870", \
+                           "0.44017, 0.45657, 0.50232, 0.57315, 0.78845", \
+                           "0.59801, 0.61432, 0.65988, 0.73054, 0.94547", \
+                           "1.03768, 1.05405, 1.09976, 1.17045, 1.38457");
                 }
                 rise_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.07680, 0.12886, 0.33158, 0.75662, 2.18584", \
-                           "0.07637, 0.12834, 0.33140, 0.75661, 2.18583", \
-                           "0.07596, 0.12786, 0.33124, 0.75660, 2.18584", \
-                           "0.07590, 0.12758, 0.33112, 0.75659, 2.18583", \
-                           "0.07732, 0.12845, 0.33167, 0.75693, 2.18584");
+                    values("0.04955, 0.07580, 0.16722, 0.34543, 0.95938", \
+                           "0.04918, 0.07531, 0.16672, 0.34522, 0.95936", \
+                           "0.04890, 0.07492, 0.16632, 0.34504, 0.95933", \
+                           "0.04943, 0.07516, 0.16626, 0.34495, 0.95932", \
+                           "0.05120, 0.07634, 0.16641, 0.34494, 0.95936");
                 }
                 fall_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.04701, 0.06618, 0.13379, 0.26894, 0.74398", \
-                           "0.04701, 0.06619, 0.13380, 0.26894, 0.74397", \
-                           "0.04703, 0.06621, 0.13381, 0.26895, 0.74399", \
-                           "0.04707, 0.06626, 0.13385, 0.26897, 0.74398", \
-                           "0.04749, 0.06655, 0.13409, 0.26910, 0.74403");
+                    values("0.03560, 0.04720, 0.08836, 0.16898, 0.45061", \
+                           "0.03561, 0.04721, 0.08835, 0.16897, 0.45059", \
+                           "0.03563, 0.04723, 0.08837, 0.16897, 0.45060", \
+                           "0.03568, 0.04726, 0.08844, 0.16903, 0.45063", \
+                           "0.03644, 0.04782, 0.08881, 0.16928, 0.45074");
                 }
             }
             internal_power () {
@@ -399,20 +399,20 @@ library ("kuplet__ss_100C_1v60") {
                 rise_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.014383, 0.014421, 0.014502, 0.014560, 0.014562", \
-                           "0.014166, 0.014203, 0.014283, 0.014336, 0.014378", \
-                           "0.013983, 0.014019, 0.014096, 0.014147, 0.014192", \
-                           "0.014070, 0.014102, 0.014173, 0.014223, 0.014268", \
-                           "0.014723, 0.014745, 0.014805, 0.014856, 0.014907");
+                    values("0.020707, 0.020775, 0.020915, 0.021003, 0.021046", \
+                           "0.020341, 0.020409, 0.020548, 0.020631, 0.020682", \
+                           "0.020090, 0.020155, 0.020291, 0.020379, 0.020448", \
+                           "0.020442, 0.020495, 0.020616, 0.020710, 0.020788", \
+                           "0.021696, 0.021735, 0.021834, 0.021924, 0.022013");
                 }
                 fall_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.013652, 0.013695, 0.013766, 0.013802, 0.013826", \
-                           "0.013369, 0.013421, 0.013499, 0.013540, 0.013553", \
-                           "0.013030, 0.013078, 0.013161, 0.013205, 0.013238", \
-                           "0.014427, 0.014471, 0.014549, 0.014592, 0.014621", \
-                           "0.020266, 0.020307, 0.020382, 0.020424, 0.020450");
+                    values("0.018073, 0.018160, 0.018287, 0.018297, 0.018144", \
+                           "0.017681, 0.017755, 0.017876, 0.017883, 0.017776", \
+                           "0.017338, 0.017398, 0.017504, 0.017513, 0.017428", \
+                           "0.020188, 0.020243, 0.020334, 0.020325, 0.020192", \
+                           "0.029773, 0.029821, 0.029906, 0.029886, 0.029649");
                 }
             }
         }

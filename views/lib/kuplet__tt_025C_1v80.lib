@@ -76,22 +76,22 @@ library ("kuplet__tt_025C_1v80") {
         index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
     }
     cell ("kuplet__dcvs_and2_1") {
-        area : 15.0144;
-        cell_leakage_power : 0.0117802;
+        area : 18.7680;
+        cell_leakage_power : 0.0084711;
         leakage_power () {
-            value : 0.0077518;
+            value : 0.0057638;
             when : "!A&!B";
         }
         leakage_power () {
-            value : 0.0117842;
+            value : 0.0084839;
             when : "!A&B";
         }
         leakage_power () {
-            value : 0.0117714;
+            value : 0.0084327;
             when : "A&!B";
         }
         leakage_power () {
-            value : 0.0158134;
+            value : 0.0112039;
             when : "A&B";
         }
         pg_pin ("VGND") {
@@ -116,9 +116,9 @@ library ("kuplet__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.002555;
-            rise_capacitance : 0.002555;
-            fall_capacitance : 0.002555;
+            capacitance : 0.003724;
+            rise_capacitance : 0.003724;
+            fall_capacitance : 0.003724;
             max_transition : 1.50000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -126,19 +126,19 @@ library ("kuplet__tt_025C_1v80") {
                 when : "!B";
                 rise_power ("energy_in_5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
-                    values("-0.000236, -0.000351, -0.000457, -0.000342, 0.000586");
+                    values("-0.000524, -0.000827, -0.001027, -0.000846, 0.000544");
                 }
                 fall_power ("energy_in_5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
-                    values("0.008767, 0.008549, 0.008505, 0.008687, 0.009534");
+                    values("0.011072, 0.010762, 0.010713, 0.011030, 0.012452");
                 }
             }
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.003124;
-            rise_capacitance : 0.003131;
-            fall_capacitance : 0.003118;
+            capacitance : 0.003627;
+            rise_capacitance : 0.003638;
+            fall_capacitance : 0.003616;
             max_transition : 1.50000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -146,11 +146,11 @@ library ("kuplet__tt_025C_1v80") {
                 when : "!A";
                 rise_power ("energy_in_5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
-                    values("-0.000670, -0.000808, -0.000906, -0.000747, 0.000245");
+                    values("-0.000913, -0.001224, -0.001414, -0.001220, 0.000177");
                 }
                 fall_power ("energy_in_5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
-                    values("0.006643, 0.006448, 0.006430, 0.006647, 0.007568");
+                    values("0.010064, 0.009762, 0.009724, 0.010057, 0.011522");
                 }
             }
         }
@@ -167,38 +167,38 @@ library ("kuplet__tt_025C_1v80") {
                 cell_rise ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.14871, 0.18687, 0.29577, 0.49912, 1.17408", \
-                           "0.16353, 0.20139, 0.31018, 0.51366, 1.18966", \
-                           "0.21142, 0.24896, 0.35784, 0.56148, 1.23710", \
-                           "0.39195, 0.42979, 0.53870, 0.74296, 1.41893", \
-                           "0.84461, 0.88421, 0.99307, 1.19724, 1.87398");
+                    values("0.11545, 0.13732, 0.19768, 0.29549, 0.61507", \
+                           "0.13086, 0.15252, 0.21258, 0.31054, 0.63136", \
+                           "0.18019, 0.20158, 0.26142, 0.35945, 0.68021", \
+                           "0.35413, 0.37638, 0.43668, 0.53498, 0.85585", \
+                           "0.78317, 0.80763, 0.86861, 0.96663, 1.28813");
                 }
                 cell_fall ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.27507, 0.29151, 0.33605, 0.40655, 0.62705", \
-                           "0.28714, 0.30357, 0.34815, 0.41880, 0.63949", \
-                           "0.33030, 0.34669, 0.39125, 0.46196, 0.68279", \
-                           "0.46206, 0.47842, 0.52303, 0.59382, 0.81477", \
-                           "0.71359, 0.73001, 0.77482, 0.84576, 1.06681");
+                    values("0.22540, 0.23685, 0.26851, 0.31639, 0.45973", \
+                           "0.23805, 0.24948, 0.28112, 0.32914, 0.47229", \
+                           "0.27909, 0.29049, 0.32208, 0.37013, 0.51356", \
+                           "0.38227, 0.39368, 0.42536, 0.47353, 0.61692", \
+                           "0.57500, 0.58644, 0.61815, 0.66643, 0.80996");
                 }
                 rise_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.06441, 0.09755, 0.22727, 0.51405, 1.48561", \
-                           "0.06375, 0.09686, 0.22704, 0.51404, 1.48561", \
-                           "0.06314, 0.09624, 0.22680, 0.51402, 1.48561", \
-                           "0.06730, 0.09825, 0.22692, 0.51401, 1.48562", \
-                           "0.07912, 0.10473, 0.22845, 0.51472, 1.48573");
+                    values("0.04635, 0.06467, 0.12377, 0.25293, 0.71226", \
+                           "0.04581, 0.06403, 0.12332, 0.25283, 0.71224", \
+                           "0.04523, 0.06339, 0.12284, 0.25271, 0.71226", \
+                           "0.05149, 0.06750, 0.12389, 0.25279, 0.71225", \
+                           "0.06488, 0.07693, 0.12685, 0.25391, 0.71288");
                 }
                 fall_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.02779, 0.03985, 0.08171, 0.16396, 0.45246", \
-                           "0.02781, 0.03988, 0.08174, 0.16396, 0.45249", \
-                           "0.02784, 0.03991, 0.08174, 0.16396, 0.45250", \
-                           "0.02797, 0.04002, 0.08181, 0.16399, 0.45253", \
-                           "0.02841, 0.04042, 0.08202, 0.16417, 0.45292");
+                    values("0.02386, 0.03186, 0.05939, 0.11212, 0.29542", \
+                           "0.02388, 0.03188, 0.05941, 0.11212, 0.29543", \
+                           "0.02391, 0.03191, 0.05946, 0.11216, 0.29544", \
+                           "0.02406, 0.03215, 0.05967, 0.11227, 0.29544", \
+                           "0.02465, 0.03247, 0.05981, 0.11245, 0.29576");
                 }
             }
             internal_power () {
@@ -206,20 +206,20 @@ library ("kuplet__tt_025C_1v80") {
                 rise_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.014592, 0.014582, 0.014566, 0.014525, 0.014437", \
-                           "0.014466, 0.014459, 0.014452, 0.014426, 0.014413", \
-                           "0.015354, 0.015349, 0.015358, 0.015342, 0.015308", \
-                           "0.020780, 0.020751, 0.020756, 0.020772, 0.020744", \
-                           "0.035083, 0.035012, 0.034956, 0.034949, 0.034946");
+                    values("0.019089, 0.019057, 0.019027, 0.018971, 0.018745", \
+                           "0.018920, 0.018893, 0.018872, 0.018835, 0.018806", \
+                           "0.020497, 0.020473, 0.020469, 0.020449, 0.020428", \
+                           "0.028728, 0.028666, 0.028635, 0.028649, 0.028632", \
+                           "0.049874, 0.049757, 0.049616, 0.049577, 0.049581");
                 }
                 fall_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.018336, 0.018402, 0.018445, 0.018387, 0.018317", \
-                           "0.017766, 0.017829, 0.017867, 0.017811, 0.017723", \
-                           "0.017390, 0.017448, 0.017482, 0.017431, 0.017361", \
-                           "0.017827, 0.017880, 0.017917, 0.017878, 0.017811", \
-                           "0.019298, 0.019351, 0.019400, 0.019379, 0.019306");
+                    values("0.024697, 0.024789, 0.024966, 0.024988, 0.024905", \
+                           "0.023859, 0.023946, 0.024112, 0.024127, 0.024014", \
+                           "0.023501, 0.023584, 0.023739, 0.023757, 0.023698", \
+                           "0.024159, 0.024236, 0.024384, 0.024418, 0.024348", \
+                           "0.026330, 0.026408, 0.026557, 0.026615, 0.026567");
                 }
             }
             timing () {
@@ -229,38 +229,38 @@ library ("kuplet__tt_025C_1v80") {
                 cell_rise ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.15864, 0.19790, 0.30898, 0.51403, 1.19071", \
-                           "0.17014, 0.20878, 0.31942, 0.52461, 1.20179", \
-                           "0.20613, 0.24415, 0.35421, 0.55940, 1.23694", \
-                           "0.34094, 0.37977, 0.48953, 0.69443, 1.37225", \
-                           "0.67853, 0.71996, 0.83055, 1.03501, 1.71252");
+                    values("0.12533, 0.14801, 0.21016, 0.30926, 0.63060", \
+                           "0.13774, 0.16004, 0.22157, 0.32076, 0.64296", \
+                           "0.17514, 0.19692, 0.25765, 0.35676, 0.67900", \
+                           "0.30783, 0.33092, 0.39225, 0.49112, 0.81329", \
+                           "0.63428, 0.65999, 0.72333, 0.82203, 1.14376");
                 }
                 cell_fall ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.26988, 0.28673, 0.33239, 0.40402, 0.62520", \
-                           "0.28469, 0.30155, 0.34724, 0.41900, 0.64080", \
-                           "0.32936, 0.34621, 0.39190, 0.46368, 0.68564", \
-                           "0.44883, 0.46569, 0.51138, 0.58318, 0.80519", \
-                           "0.67878, 0.69569, 0.74145, 0.81330, 1.03543");
+                    values("0.24036, 0.25212, 0.28452, 0.33333, 0.47781", \
+                           "0.25516, 0.26692, 0.29934, 0.34834, 0.49273", \
+                           "0.29769, 0.30945, 0.34187, 0.39089, 0.53557", \
+                           "0.40113, 0.41291, 0.44537, 0.49442, 0.63900", \
+                           "0.59616, 0.60794, 0.64042, 0.68949, 0.83410");
                 }
                 rise_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.06583, 0.09872, 0.22723, 0.51402, 1.48561", \
-                           "0.06464, 0.09751, 0.22690, 0.51401, 1.48561", \
-                           "0.06380, 0.09675, 0.22674, 0.51400, 1.48561", \
-                           "0.06880, 0.09965, 0.22723, 0.51401, 1.48562", \
-                           "0.07993, 0.10713, 0.22930, 0.51468, 1.48583");
+                    values("0.04761, 0.06581, 0.12386, 0.25279, 0.71224", \
+                           "0.04675, 0.06481, 0.12323, 0.25266, 0.71223", \
+                           "0.04595, 0.06398, 0.12285, 0.25260, 0.71224", \
+                           "0.05235, 0.06884, 0.12462, 0.25300, 0.71222", \
+                           "0.06449, 0.07857, 0.12883, 0.25437, 0.71278");
                 }
                 fall_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.02903, 0.04098, 0.08253, 0.16464, 0.45305", \
-                           "0.02904, 0.04099, 0.08254, 0.16463, 0.45305", \
-                           "0.02906, 0.04100, 0.08256, 0.16465, 0.45301", \
-                           "0.02914, 0.04110, 0.08261, 0.16465, 0.45307", \
-                           "0.02937, 0.04144, 0.08285, 0.16490, 0.45341");
+                    values("0.02524, 0.03316, 0.06047, 0.11298, 0.29609", \
+                           "0.02524, 0.03317, 0.06049, 0.11302, 0.29611", \
+                           "0.02527, 0.03317, 0.06049, 0.11302, 0.29612", \
+                           "0.02537, 0.03335, 0.06065, 0.11314, 0.29612", \
+                           "0.02564, 0.03374, 0.06090, 0.11328, 0.29636");
                 }
             }
             internal_power () {
@@ -268,20 +268,20 @@ library ("kuplet__tt_025C_1v80") {
                 rise_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.015184, 0.015186, 0.015258, 0.015314, 0.015285", \
-                           "0.014779, 0.014783, 0.014857, 0.014923, 0.014937", \
-                           "0.015154, 0.015154, 0.015213, 0.015276, 0.015343", \
-                           "0.018889, 0.018868, 0.018889, 0.018941, 0.019010", \
-                           "0.029496, 0.029444, 0.029410, 0.029422, 0.029476");
+                    values("0.020113, 0.020097, 0.020186, 0.020288, 0.020272", \
+                           "0.019583, 0.019572, 0.019661, 0.019763, 0.019847", \
+                           "0.020278, 0.020259, 0.020320, 0.020417, 0.020548", \
+                           "0.026082, 0.026029, 0.026024, 0.026079, 0.026183", \
+                           "0.042044, 0.041940, 0.041852, 0.041820, 0.041877");
                 }
                 fall_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.017888, 0.017949, 0.018049, 0.018097, 0.018089", \
-                           "0.017572, 0.017632, 0.017731, 0.017777, 0.017807", \
-                           "0.017441, 0.017499, 0.017596, 0.017643, 0.017672", \
-                           "0.017973, 0.018030, 0.018122, 0.018168, 0.018201", \
-                           "0.019409, 0.019464, 0.019553, 0.019595, 0.019614");
+                    values("0.025632, 0.025709, 0.025897, 0.026022, 0.026123", \
+                           "0.025124, 0.025199, 0.025386, 0.025517, 0.025597", \
+                           "0.025048, 0.025121, 0.025305, 0.025435, 0.025564", \
+                           "0.025912, 0.025981, 0.026156, 0.026284, 0.026380", \
+                           "0.028394, 0.028464, 0.028633, 0.028755, 0.028841");
                 }
             }
         }
@@ -298,38 +298,38 @@ library ("kuplet__tt_025C_1v80") {
                 cell_rise ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.17893, 0.21080, 0.31714, 0.52167, 1.19864", \
-                           "0.19427, 0.22577, 0.33187, 0.53650, 1.21370", \
-                           "0.24002, 0.27122, 0.37712, 0.58176, 1.25910", \
-                           "0.37296, 0.40398, 0.50966, 0.71439, 1.39200", \
-                           "0.62559, 0.65658, 0.76199, 0.96673, 1.64455");
+                    values("0.12388, 0.14189, 0.19990, 0.30075, 0.62389", \
+                           "0.13992, 0.15769, 0.21517, 0.31603, 0.63896", \
+                           "0.18342, 0.20098, 0.25805, 0.35889, 0.68208", \
+                           "0.28797, 0.30543, 0.36213, 0.46298, 0.78624", \
+                           "0.48205, 0.49961, 0.55607, 0.65680, 0.98014");
                 }
                 cell_fall ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.25592, 0.27286, 0.31855, 0.39014, 0.61052", \
-                           "0.26913, 0.28606, 0.33179, 0.40348, 0.62539", \
-                           "0.31549, 0.33239, 0.37813, 0.44984, 0.67133", \
-                           "0.49641, 0.51330, 0.55905, 0.63080, 0.85236", \
-                           "0.95153, 0.96854, 1.01443, 1.08629, 1.30786");
+                    values("0.21861, 0.23018, 0.26159, 0.30967, 0.45387", \
+                           "0.23242, 0.24392, 0.27535, 0.32358, 0.46950", \
+                           "0.28015, 0.29161, 0.32301, 0.37120, 0.51692", \
+                           "0.45537, 0.46683, 0.49822, 0.54629, 0.69124", \
+                           "0.88780, 0.89937, 0.93087, 0.97900, 1.12303");
                 }
                 rise_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.04904, 0.08383, 0.22284, 0.51300, 1.48527", \
-                           "0.04844, 0.08311, 0.22265, 0.51298, 1.48527", \
-                           "0.04798, 0.08257, 0.22252, 0.51297, 1.48527", \
-                           "0.04827, 0.08259, 0.22251, 0.51297, 1.48527", \
-                           "0.04960, 0.08317, 0.22265, 0.51298, 1.48526");
+                    values("0.03352, 0.05274, 0.12049, 0.25439, 0.71347", \
+                           "0.03304, 0.05207, 0.11987, 0.25416, 0.71343", \
+                           "0.03276, 0.05164, 0.11946, 0.25401, 0.71340", \
+                           "0.03334, 0.05186, 0.11937, 0.25398, 0.71342", \
+                           "0.03539, 0.05306, 0.11961, 0.25403, 0.71347");
                 }
                 fall_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.02944, 0.04137, 0.08290, 0.16499, 0.45338", \
-                           "0.02945, 0.04139, 0.08290, 0.16500, 0.45337", \
-                           "0.02947, 0.04140, 0.08292, 0.16501, 0.45339", \
-                           "0.02957, 0.04148, 0.08298, 0.16502, 0.45339", \
-                           "0.02998, 0.04198, 0.08332, 0.16517, 0.45347");
+                    values("0.02453, 0.03239, 0.06012, 0.11413, 0.30242", \
+                           "0.02454, 0.03240, 0.06014, 0.11412, 0.30244", \
+                           "0.02457, 0.03242, 0.06013, 0.11414, 0.30244", \
+                           "0.02477, 0.03262, 0.06027, 0.11429, 0.30243", \
+                           "0.02538, 0.03331, 0.06078, 0.11448, 0.30256");
                 }
             }
             internal_power () {
@@ -337,20 +337,20 @@ library ("kuplet__tt_025C_1v80") {
                 rise_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.018310, 0.018345, 0.018435, 0.018499, 0.018556", \
-                           "0.017744, 0.017781, 0.017871, 0.017931, 0.017973", \
-                           "0.017370, 0.017408, 0.017500, 0.017560, 0.017595", \
-                           "0.017806, 0.017836, 0.017921, 0.017987, 0.018041", \
-                           "0.019268, 0.019290, 0.019360, 0.019420, 0.019481");
+                    values("0.024687, 0.024759, 0.024922, 0.025032, 0.025157", \
+                           "0.023853, 0.023926, 0.024089, 0.024195, 0.024237", \
+                           "0.023495, 0.023565, 0.023725, 0.023838, 0.023976", \
+                           "0.024148, 0.024203, 0.024343, 0.024461, 0.024585", \
+                           "0.026317, 0.026351, 0.026449, 0.026553, 0.026690");
                 }
                 fall_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.014637, 0.014697, 0.014792, 0.014817, 0.014765", \
-                           "0.014508, 0.014568, 0.014664, 0.014702, 0.014746", \
-                           "0.015395, 0.015452, 0.015548, 0.015588, 0.015600", \
-                           "0.020834, 0.020888, 0.020983, 0.021027, 0.021043", \
-                           "0.035157, 0.035208, 0.035300, 0.035349, 0.035362");
+                    values("0.019151, 0.019229, 0.019332, 0.019296, 0.019037", \
+                           "0.018973, 0.019043, 0.019146, 0.019121, 0.019054", \
+                           "0.020549, 0.020613, 0.020709, 0.020672, 0.020562", \
+                           "0.028799, 0.028858, 0.028941, 0.028865, 0.028564", \
+                           "0.049979, 0.050030, 0.050103, 0.050010, 0.049492");
                 }
             }
             timing () {
@@ -360,38 +360,38 @@ library ("kuplet__tt_025C_1v80") {
                 cell_rise ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.15746, 0.18959, 0.29706, 0.50193, 1.17923", \
-                           "0.17406, 0.20603, 0.31333, 0.51826, 1.19600", \
-                           "0.22011, 0.25192, 0.35907, 0.56396, 1.24177", \
-                           "0.34049, 0.37227, 0.47933, 0.68424, 1.36196", \
-                           "0.57136, 0.60315, 0.71000, 0.91510, 1.59311");
+                    values("0.12128, 0.13938, 0.19869, 0.30042, 0.62384", \
+                           "0.13807, 0.15605, 0.21509, 0.31689, 0.64019", \
+                           "0.18194, 0.19980, 0.25862, 0.36046, 0.68407", \
+                           "0.28610, 0.30392, 0.36247, 0.46433, 0.78804", \
+                           "0.48196, 0.50002, 0.55844, 0.66023, 0.98404");
                 }
                 cell_fall ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.26913, 0.28597, 0.33159, 0.40317, 0.62404", \
-                           "0.27780, 0.29478, 0.34057, 0.41238, 0.63386", \
-                           "0.31165, 0.32859, 0.37441, 0.44623, 0.66795", \
-                           "0.44734, 0.46425, 0.51008, 0.58189, 0.80359", \
-                           "0.78881, 0.80580, 0.85176, 0.92368, 1.14533");
+                    values("0.23151, 0.24319, 0.27474, 0.32279, 0.46768", \
+                           "0.24134, 0.25290, 0.28446, 0.33273, 0.47879", \
+                           "0.27642, 0.28788, 0.31932, 0.36757, 0.51335", \
+                           "0.41112, 0.42259, 0.45404, 0.50216, 0.64732", \
+                           "0.74267, 0.75428, 0.78584, 0.83399, 0.97825");
                 }
                 rise_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.04846, 0.08453, 0.22382, 0.51319, 1.48535", \
-                           "0.04821, 0.08418, 0.22368, 0.51319, 1.48535", \
-                           "0.04802, 0.08394, 0.22359, 0.51318, 1.48534", \
-                           "0.04867, 0.08437, 0.22370, 0.51319, 1.48535", \
-                           "0.05002, 0.08501, 0.22405, 0.51380, 1.48565");
+                    values("0.03344, 0.05311, 0.12267, 0.25614, 0.71386", \
+                           "0.03323, 0.05280, 0.12227, 0.25596, 0.71382", \
+                           "0.03316, 0.05263, 0.12204, 0.25584, 0.71381", \
+                           "0.03392, 0.05305, 0.12205, 0.25581, 0.71381", \
+                           "0.03635, 0.05455, 0.12239, 0.25585, 0.71386");
                 }
                 fall_transition ("delay_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.02943, 0.04135, 0.08285, 0.16494, 0.45337", \
-                           "0.02945, 0.04137, 0.08286, 0.16496, 0.45338", \
-                           "0.02946, 0.04139, 0.08288, 0.16497, 0.45337", \
-                           "0.02960, 0.04148, 0.08294, 0.16501, 0.45340", \
-                           "0.03040, 0.04222, 0.08339, 0.16524, 0.45351");
+                    values("0.02452, 0.03238, 0.06010, 0.11411, 0.30240", \
+                           "0.02452, 0.03238, 0.06011, 0.11411, 0.30244", \
+                           "0.02454, 0.03239, 0.06014, 0.11414, 0.30240", \
+                           "0.02477, 0.03264, 0.06034, 0.11431, 0.30249", \
+                           "0.02568, 0.03344, 0.06084, 0.11454, 0.30256");
                 }
             }
             internal_power () {
@@ -399,20 +399,20 @@ library ("kuplet__tt_025C_1v80") {
                 rise_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.017876, 0.017924, 0.018033, 0.018115, 0.018146", \
-                           "0.017561, 0.017608, 0.017716, 0.017793, 0.017885", \
-                           "0.017430, 0.017475, 0.017581, 0.017656, 0.017720", \
-                           "0.017959, 0.017996, 0.018090, 0.018165, 0.018242", \
-                           "0.019387, 0.019410, 0.019492, 0.019562, 0.019627");
+                    values("0.025643, 0.025737, 0.025929, 0.026037, 0.026132", \
+                           "0.025135, 0.025228, 0.025420, 0.025539, 0.025624", \
+                           "0.025056, 0.025143, 0.025331, 0.025458, 0.025591", \
+                           "0.025914, 0.025982, 0.026144, 0.026275, 0.026391", \
+                           "0.028390, 0.028430, 0.028549, 0.028665, 0.028869");
                 }
                 fall_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.015229, 0.015282, 0.015377, 0.015423, 0.015392", \
-                           "0.014823, 0.014886, 0.014993, 0.015053, 0.015055", \
-                           "0.015195, 0.015256, 0.015363, 0.015420, 0.015458", \
-                           "0.018941, 0.018996, 0.019099, 0.019153, 0.019184", \
-                           "0.029564, 0.029615, 0.029709, 0.029765, 0.029786");
+                    values("0.020182, 0.020277, 0.020402, 0.020379, 0.020170", \
+                           "0.019637, 0.019716, 0.019839, 0.019821, 0.019724", \
+                           "0.020328, 0.020395, 0.020499, 0.020474, 0.020362", \
+                           "0.026146, 0.026207, 0.026292, 0.026228, 0.025980", \
+                           "0.042135, 0.042185, 0.042259, 0.042170, 0.041709");
                 }
             }
         }

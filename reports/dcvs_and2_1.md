@@ -8,75 +8,75 @@ Bench: Magic R+C extraction of every cell (same commands, tcl/steps/pex.tcl), on
 
 | cell | width (um) | sites |
 |---|---|---|
-| kuplet__dcvs_and2_1 | 5.52 | 12 |
+| kuplet__dcvs_and2_1 | 6.90 | 15 |
 | sky130_fd_sc_hd__and2_1 | 2.30 | 5 |
 | sky130_fd_sc_hd__nand2_1 | 1.38 | 3 |
 
-Ours: 12 sites; kit pair (sky130_fd_sc_hd__and2_1 + sky130_fd_sc_hd__nand2_1): 8 sites; ratio 1.50.
+Ours: 15 sites; kit pair (sky130_fd_sc_hd__and2_1 + sky130_fd_sc_hd__nand2_1): 8 sites; ratio 1.88.
 
 ## Delay, tt (25C, 1.80 V)
 
 | arc | edge | ours (ps) | kit cell | kit (ps) | ratio | bound 1.25x |
 |---|---|---|---|---|---|---|
-| A-X | fall | 330.3 | and2_1 | 161.5 | 2.05 | **missed** (shortfall) |
-| A-X | rise | 262.9 | and2_1 | 142.1 | 1.85 | **missed** (shortfall) |
-| A-Y | fall | 311.9 | nand2_1 | 69.3 | 4.50 | **missed** (shortfall) |
-| A-Y | rise | 284.3 | nand2_1 | 93.2 | 3.05 | **missed** (shortfall) |
-| B-X | fall | 329.4 | and2_1 | 176.1 | 1.87 | **missed** (shortfall) |
-| B-X | rise | 269.5 | and2_1 | 144.4 | 1.87 | **missed** (shortfall) |
-| B-Y | fall | 318.7 | nand2_1 | 71.6 | 4.45 | **missed** (shortfall) |
-| B-Y | rise | 265.9 | nand2_1 | 102.8 | 2.59 | **missed** (shortfall) |
+| A-X | fall | 272.8 | and2_1 | 161.5 | 1.69 | **missed** (shortfall) |
+| A-X | rise | 190.0 | and2_1 | 142.1 | 1.34 | **missed** (shortfall) |
+| A-Y | fall | 262.3 | nand2_1 | 69.3 | 3.78 | **missed** (shortfall) |
+| A-Y | rise | 192.5 | nand2_1 | 93.2 | 2.07 | **missed** (shortfall) |
+| B-X | fall | 291.9 | and2_1 | 176.1 | 1.66 | **missed** (shortfall) |
+| B-X | rise | 196.4 | and2_1 | 144.4 | 1.36 | **missed** (shortfall) |
+| B-Y | fall | 269.0 | nand2_1 | 71.6 | 3.76 | **missed** (shortfall) |
+| B-Y | rise | 191.8 | nand2_1 | 102.8 | 1.86 | **missed** (shortfall) |
 
 ## Energy per transition, tt (fJ)
 
 | transition | input | ours | and2_1 | nand2_1 | kit sum | ratio |
 |---|---|---|---|---|---|---|
-| 00->01 | B | -0.82 | -1.63 | -3.70 | -5.33 | 0.15 |
-| 01->00 | B | 6.43 | 1.63 | 3.69 | 5.32 | 1.21 |
-| 00->10 | A | -0.12 | -1.18 | -2.90 | -4.08 | 0.03 |
-| 10->00 | A | 8.53 | 2.12 | 4.33 | 6.45 | 1.32 |
-| 00->11 | AB | 46.37 | 21.61 | -2.98 | 18.63 | 2.49 |
-| 11->01 | A | 51.98 | 12.37 | 25.40 | 37.77 | 1.38 |
-| 01->10 | AB | 6.73 | 0.85 | 1.44 | 2.28 | 2.95 |
-| 10->01 | AB | 7.72 | 0.48 | 0.64 | 1.12 | 6.91 |
-| 01->11 | A | 45.47 | 22.99 | -0.04 | 22.95 | 1.98 |
-| 11->10 | B | 51.76 | 13.81 | 28.07 | 41.88 | 1.24 |
-| 10->11 | B | 46.15 | 23.14 | 0.04 | 23.18 | 1.99 |
-| 11->00 | AB | 57.00 | 14.34 | 29.53 | 43.87 | 1.30 |
-| **mean** | | **27.27** | | | **16.17** | **1.69** |
+| 00->01 | B | -1.26 | -1.63 | -3.70 | -5.33 | 0.24 |
+| 01->00 | B | 9.74 | 1.63 | 3.69 | 5.32 | 1.83 |
+| 00->10 | A | -0.46 | -1.18 | -2.90 | -4.08 | 0.11 |
+| 10->00 | A | 10.74 | 2.12 | 4.33 | 6.45 | 1.66 |
+| 00->11 | AB | 56.06 | 21.61 | -2.98 | 18.63 | 3.01 |
+| 11->01 | A | 64.49 | 12.37 | 25.40 | 37.77 | 1.71 |
+| 01->10 | AB | 9.95 | 0.85 | 1.44 | 2.28 | 4.36 |
+| 10->01 | AB | 9.51 | 0.48 | 0.64 | 1.12 | 8.51 |
+| 01->11 | A | 54.42 | 22.99 | -0.04 | 22.95 | 2.37 |
+| 11->10 | B | 67.17 | 13.81 | 28.07 | 41.88 | 1.60 |
+| 10->11 | B | 55.75 | 23.14 | 0.04 | 23.18 | 2.41 |
+| 11->00 | AB | 72.86 | 14.34 | 29.53 | 43.87 | 1.66 |
+| **mean** | | **34.08** | | | **16.17** | **2.11** |
 
 ## Delay, ss (100C, 1.60 V)
 
 | arc | edge | ours (ps) | kit cell | kit (ps) | ratio | bound 1.25x |
 |---|---|---|---|---|---|---|
-| A-X | fall | 548.1 | and2_1 | 247.2 | 2.22 | **missed** (shortfall) |
-| A-X | rise | 465.0 | and2_1 | 217.8 | 2.13 | **missed** (shortfall) |
-| A-Y | fall | 567.5 | nand2_1 | 102.7 | 5.53 | **missed** (shortfall) |
-| A-Y | rise | 452.4 | nand2_1 | 121.4 | 3.73 | **missed** (shortfall) |
-| B-X | fall | 541.1 | and2_1 | 269.8 | 2.01 | **missed** (shortfall) |
-| B-X | rise | 483.4 | and2_1 | 224.9 | 2.15 | **missed** (shortfall) |
-| B-Y | fall | 586.5 | nand2_1 | 108.2 | 5.42 | **missed** (shortfall) |
-| B-Y | rise | 418.9 | nand2_1 | 134.2 | 3.12 | **missed** (shortfall) |
+| A-X | fall | 404.6 | and2_1 | 247.2 | 1.64 | **missed** (shortfall) |
+| A-X | rise | 313.5 | and2_1 | 217.8 | 1.44 | **missed** (shortfall) |
+| A-Y | fall | 430.8 | nand2_1 | 102.7 | 4.19 | **missed** (shortfall) |
+| A-Y | rise | 276.5 | nand2_1 | 121.4 | 2.28 | **missed** (shortfall) |
+| B-X | fall | 429.9 | and2_1 | 269.8 | 1.59 | **missed** (shortfall) |
+| B-X | rise | 328.6 | and2_1 | 224.9 | 1.46 | **missed** (shortfall) |
+| B-Y | fall | 446.3 | nand2_1 | 108.2 | 4.13 | **missed** (shortfall) |
+| B-Y | rise | 274.1 | nand2_1 | 134.2 | 2.04 | **missed** (shortfall) |
 
 ## Energy per transition, ss (fJ)
 
 | transition | input | ours | and2_1 | nand2_1 | kit sum | ratio |
 |---|---|---|---|---|---|---|
-| 00->01 | B | -0.54 | -1.24 | -2.89 | -4.13 | 0.13 |
-| 01->00 | B | 5.10 | 1.24 | 2.88 | 4.12 | 1.24 |
-| 00->10 | A | 0.09 | -0.81 | -2.12 | -2.93 | -0.03 |
-| 10->00 | A | 6.77 | 1.62 | 3.38 | 5.00 | 1.35 |
-| 00->11 | AB | 41.14 | 17.48 | -1.98 | 15.50 | 2.65 |
-| 11->01 | A | 42.12 | 9.95 | 20.31 | 30.26 | 1.39 |
-| 01->10 | AB | 5.39 | 0.61 | 1.10 | 1.71 | 3.15 |
-| 10->01 | AB | 6.24 | 0.37 | 0.49 | 0.87 | 7.19 |
-| 01->11 | A | 38.79 | 18.47 | 0.21 | 18.68 | 2.08 |
-| 11->10 | B | 41.48 | 11.05 | 22.37 | 33.42 | 1.24 |
-| 10->11 | B | 39.60 | 18.59 | 0.26 | 18.84 | 2.10 |
-| 11->00 | AB | 45.66 | 11.51 | 23.56 | 35.07 | 1.30 |
-| **mean** | | **22.65** | | | **13.03** | **1.74** |
+| 00->01 | B | -0.81 | -1.24 | -2.89 | -4.13 | 0.20 |
+| 01->00 | B | 7.76 | 1.24 | 2.88 | 4.12 | 1.88 |
+| 00->10 | A | -0.05 | -0.81 | -2.12 | -2.93 | 0.02 |
+| 10->00 | A | 8.54 | 1.62 | 3.38 | 5.00 | 1.71 |
+| 00->11 | AB | 50.13 | 17.48 | -1.98 | 15.50 | 3.23 |
+| 11->01 | A | 52.25 | 9.95 | 20.31 | 30.26 | 1.73 |
+| 01->10 | AB | 8.08 | 0.61 | 1.10 | 1.71 | 4.73 |
+| 10->01 | AB | 7.76 | 0.37 | 0.49 | 0.87 | 8.94 |
+| 01->11 | A | 46.85 | 18.47 | 0.21 | 18.68 | 2.51 |
+| 11->10 | B | 54.02 | 11.05 | 22.37 | 33.42 | 1.62 |
+| 10->11 | B | 48.17 | 18.59 | 0.26 | 18.84 | 2.56 |
+| 11->00 | AB | 58.49 | 11.51 | 23.56 | 35.07 | 1.67 |
+| **mean** | | **28.43** | | | **13.03** | **2.18** |
 
 ## Bound
 
 Every arc no slower than 1.25 x the kit cell with the same output (ids `dcvs_and2_1/delay/CORNER/IN-OUT/EDGE`, edge = output edge).
-16 of 16 figures missed (listed in SHORTFALLS.md); worst dcvs_and2_1/delay/ss/A-Y/fall at 5.53x.
+16 of 16 figures missed (listed in SHORTFALLS.md); worst dcvs_and2_1/delay/ss/A-Y/fall at 4.19x.

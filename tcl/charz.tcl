@@ -1242,6 +1242,7 @@ proc charz::cmd_limits {lib} {
             if {$mt eq ""} { set mt $dmt }
             if {![string is double -strict $mc]} { lappend bad "$cn $pn: no max_capacitance"; continue }
             if {![string is double -strict $mt]} { lappend bad "$cn $pn: no max_transition and no default_max_transition"; continue }
+            set lastload ""
             foreach t [lib_groups $p timing] {
                 set rp [lib_attr $t related_pin]
                 foreach tb [dict get $t groups] {
@@ -1251,6 +1252,8 @@ proc charz::cmd_limits {lib} {
                     # rows are slews unless the template says the first variable is the load
                     set swap [expr {$v1 eq "total_output_net_capacitance"}]
                     set srows [expr {$swap ? $i2 : $i1}]
+                    set ll [lindex [expr {$swap ? $i1 : $i2}] end]
+                    if {$lastload eq "" || $ll < $lastload} { set lastload $ll }
                     foreach s $srows {
                         set v [expr {$swap ? [bilin $i1 $i2 $m $mc $s] : [bilin $i1 $i2 $m $s $mc]}]
                         incr npt
@@ -1263,6 +1266,11 @@ proc charz::cmd_limits {lib} {
                         }
                     }
                 }
+            }
+            # a max_capacitance past the last load of its tables is not measured: an extrapolation
+            # (charz stops it there, and at spec.tcl's ceiling, below the last load)
+            if {$lastload ne "" && $mc > $lastload * (1.0 + 1e-6)} {
+                lappend bad "$cn $pn: max_capacitance $mc beyond the last load $lastload of its transition tables"
             }
         }
         # 2. input internal power for every toggle that switches no output

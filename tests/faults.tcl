@@ -10,9 +10,9 @@
 #                   both tools; 0.030 passes both
 #        contact    MN3's only gate contact removed                       -> LVS fails
 #        stack      inner node of the series stack cut                    -> LVS and simulation fail
-#        lvs-wider  the layout painted with MNA or MPX 5 nm wider, or MPX 5 nm narrower, than the
-#                   schematic (1.06-1.39 %, past netgen's 1 % tolerance) fails LVS; painted from the
-#                   same table passes
+#        lvs-wider  the layout painted with MNA or MPA wider, or MPX narrower, than the schematic by the
+#                   first 5 nm grid step past netgen's 1 % of W fails LVS; by the last step inside 1 %,
+#                   and from the same table, passes (MNA 0.52: +10 nm 1.9 % fails, +5 nm 0.96 % passes)
 #        lvs-swap   the A and B pin labels swapped in the layout fails LVS; the unswapped copy passes
 #        size-margin the sizing loop's margin rule (tcl/size.tcl --eval): a table whose tree (at minimum)
 #                   is too weak to flip a pair 2.8x wider, and one just past cell.tcl's flipmargin (tree
@@ -33,7 +33,8 @@
 #        lefpin     LEF pin A moved by one 5 nm grid step (either way) fails the LEF check; unmoved passes
 #        libfig     one figure of each Liberty entry type (delay, transition, power, capacitance,
 #                   leakage) moved +1.5 % and -1.5 % fails the Liberty check; +0.5 % passes
-#        libcap     max_capacitance of every output 1 % past what max_transition allows (ss)
+#        libcap     max_capacitance of every output 1 % past what max_transition (or the last load of
+#                   its tables) allows (ss)
 #                   fails the limits check; the committed file, at it, passes
 #        libleak    one leakage value 3 % off fails the leakage check (2 %); 1 % off passes
 #        arc        the re-simulated table value 6 % off (either way) fails the arc check (5 %);
@@ -164,11 +165,19 @@ switch -- $fault {
     }
     lvs-wider {
         # the painter, fed a copy of the sizing table, in a build folder of its own; LVS against
-        # the schematic netlist of the real table. Both sides: an nfet and a pfet 5 nm wider, a
-        # pfet 5 nm narrower (1.06-1.39 %, past netgen's 1 %); the same table must pass.
+        # the schematic netlist of the real table. netgen's limit is 1 % of W: an nfet and a pfet
+        # painted wider and a pfet narrower by the first 5 nm grid step past 1 % of their W must
+        # fail, by the last step inside it must pass, and the same table must pass.
         set table [kuplet::read_sizing [kuplet::sizing_file $cell]]
-        foreach {case dev dw} {past MNA 0.005 past MPX 0.005 past MPX -0.005 inside MNA 0.0} {
+        set steps {}
+        foreach {dev sign} {MNA 1 MPA 1 MPX -1} {
             if {![dict exists $table $dev]} { flow::verdict 0 "no device $dev in the sizing table" }
+            set g [expr {0.01 * [dict get $table $dev W] / 0.005}]   ;# 1 % of W in grid steps
+            lappend steps past $dev [expr {$sign * 0.005 * (floor($g + 1e-9) + 1)}]
+            if {floor($g - 1e-9) >= 1} { lappend steps inside $dev [expr {$sign * 0.005 * floor($g - 1e-9)}] }
+        }
+        lappend steps inside MNA 0.0
+        foreach {case dev dw} $steps {
             set w [dict get $table $dev W]
             set w2 [format %.3f [expr {$w + $dw}]]
             set d [file join $fdir lvs-wider-$dev$dw]
@@ -185,7 +194,7 @@ switch -- $fault {
             }
             set ld [file join $d build $cell]
             lassign [flow::run_lvs $cell $ld $sch] lvsok msg
-            expect "$dev painted $w2 vs schematic $w ($msg)" [expr {$case eq "past"}] [expr {!$lvsok}]
+            expect "$dev painted $w2 vs schematic $w ([format %.2f [expr {100.0 * abs($dw) / $w}]] %: $msg)" [expr {$case eq "past"}] [expr {!$lvsok}]
         }
         done "LVS, W compared"
     }
@@ -387,8 +396,13 @@ switch -- $fault {
         }
         file mkdir [file join $fdir libfig]
         foreach {type pat} $pats {
-            if {![regexp -indices $pat $t -> iv]} { flow::verdict 0 "no $type figure in $lib" }
-            set v [string range $t {*}$iv]
+            # the largest figure of the type: there 1 % is above the unit's floor of the check
+            set iv ""; set v ""
+            foreach {- jv} [regexp -all -indices -inline $pat $t] {
+                set x [string range $t {*}$jv]
+                if {$v eq "" || $x > $v} { set iv $jv; set v $x }
+            }
+            if {$iv eq ""} { flow::verdict 0 "no $type figure in $lib" }
             foreach {case k} {past +1.5 past -1.5 inside +0.5} {
                 set bad [file join $fdir libfig $type$k.lib]
                 kuplet::write_atomic $bad [scale_at $t $iv [expr {1.0 + $k / 100.0}]]
@@ -407,7 +421,8 @@ switch -- $fault {
         file delete -force $d; file mkdir $d
         if {$fault eq "libcap"} {
             # the committed max_capacitance is the last load at which the transition stays within
-            # max_transition (to 1e-6 pF); 1 % more must be refused
+            # max_transition (to 1e-6 pF), or the last load of the tables when the transition stays
+            # within it up to there; 1 % more must be refused
             set cases [list past 1.01 [list limits] inside 1.0 [list limits]]
             set pat {(max_capacitance : )([0-9.]+)}
         } else {

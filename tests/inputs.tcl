@@ -127,7 +127,9 @@ expect "netlist_broken_w/lvs: fails ('$verdict')" [expr {$rc && [string match "*
 expect "netlist_broken_w/lvs: no lvs.ok stamp" [expr {!$stamp}]
 # W and L must be the table's: MNA 5 nm wider fails, the netlist as built passes
 lassign [lvs_against [file join $root $cases netlist_w_5nm_off.spice]] rc verdict stamp
-expect "netlist_w_5nm_off/lvs: fails ('$verdict')" [expr {$rc && !$stamp && [string match "*FAIL*MNA: W 0.365 in the netlist, 0.360 in the sizing table*" $verdict]}]
+# (the case is the built netlist with MNA 5 nm wider: it follows the committed table)
+set wMNA [dict get [kuplet::read_sizing [kuplet::sizing_file $cell]] MNA W]
+expect "netlist_w_5nm_off/lvs: fails ('$verdict')" [expr {$rc && !$stamp && [string match "*FAIL*MNA: W [format %.3f [expr {$wMNA + 0.005}]] in the netlist, $wMNA in the sizing table*" $verdict]}]
 lassign [lvs_against [file join [flow::builddir $cell] $name.spice]] rc verdict stamp
 expect "built netlist/lvs: passes ('$verdict')" [expr {!$rc && $stamp}]
 # nf must be the table's and m 1 (W is the total width): one finger more, or m=2, fails

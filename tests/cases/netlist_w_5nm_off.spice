@@ -1,18 +1,18 @@
-* bad input (tests/cases): the schematic netlist with MNA 5 nm wider than the sizing table (0.365 vs 0.36).
+* bad input (tests/cases): the schematic netlist with MNA 5 nm wider than the sizing table (0.525 vs 0.52).
 .subckt kuplet__dcvs_and2_1 A B VGND VNB VPB VPWR X Y
 *.PININFO A:I B:I VGND:B VNB:B VPB:B VPWR:B X:O Y:O
-XMNA A_N A VGND VNB sky130_fd_pr__special_nfet_01v8 L=0.15 W=0.365 nf=1 m=1
-XMPA VPWR A A_N VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.420 nf=1 m=1
-XMNB B_N B VGND VNB sky130_fd_pr__special_nfet_01v8 L=0.15 W=0.360 nf=1 m=1
-XMPB VPWR B B_N VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.420 nf=1 m=1
-XMN1 Q A n1 VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.420 nf=1 m=1
-XMN2 n1 B VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.420 nf=1 m=1
-XMN3 QB A_N VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.420 nf=1 m=1
-XMN4 QB B_N VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.420 nf=1 m=1
-XMP1 VPWR QB Q VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.420 nf=1 m=1
-XMP2 VPWR Q QB VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.420 nf=1 m=1
-XMNX X Q VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.420 nf=1 m=1
-XMPX VPWR Q X VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.470 nf=1 m=1
-XMNY Y QB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.420 nf=1 m=1
-XMPY VPWR QB Y VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.470 nf=1 m=1
+XMNA A_N A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.525 nf=1 m=1
+XMPA VPWR A A_N VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.840 nf=1 m=1
+XMNB B_N B VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.520 nf=1 m=1
+XMPB VPWR B B_N VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.840 nf=1 m=1
+XMN1 Q A n1 VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.650 nf=1 m=1
+XMN2 n1 B VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.650 nf=1 m=1
+XMN3 QB A_N VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.650 nf=1 m=1
+XMN4 QB B_N VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.650 nf=1 m=1
+XMP1 VPWR QB Q VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.640 nf=1 m=1
+XMP2 VPWR Q QB VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.640 nf=1 m=1
+XMNX X Q VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.650 nf=1 m=1
+XMPX VPWR Q X VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.000 nf=1 m=1
+XMNY Y QB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.650 nf=1 m=1
+XMPY VPWR QB Y VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.000 nf=1 m=1
 .ends

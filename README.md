@@ -7,8 +7,12 @@ register but are short of area. Cells abut `sky130_fd_sc_hd` (2.72 um rows on th
 
 ![kuplet__dcvs_and2_1: poly red, diffusion green, li1 blue, met1 grey, contacts black and magenta](reports/dcvs_and2_1.png)
 
-`kuplet__dcvs_and2_1` (12 sites, 5.52 x 2.72 um): X = A&B and Y = !(A&B) from one DCVS pull-down
-and a cross-coupled pfet_01v8_hvt pair; `make picture` redraws it from the layout.
+`kuplet__dcvs_and2_1` (15 sites, 6.90 x 2.72 um): X = A&B and Y = !(A&B) from one DCVS pull-down
+and a cross-coupled pfet_01v8_hvt pair; `make picture` redraws it from the layout. Its painter
+(`cells/dcvs_and2_1/layout.tcl`) takes every width from the sizing table, up to the hd bands (n 0.65,
+p 1.00 um per finger), and any finger count on the output inverters; pins A, B, X, Y have 5, 2, 3
+and 6 clean on-grid access points, and met1 inside it (the two internal nodes) blocks 29 % of the
+met1 tracks over it (the LEF step's report). Its widths come out of the sizing loop (below).
 
 ## What it needs
 
@@ -61,7 +65,16 @@ It writes `cells/CELL/sizing.tsv` (the start table with only W and nf changed) a
 `--check` reruns it in `build/size/CELL.check/` and fails unless it ends at the committed
 `sizing.tsv`; `--eval TABLE` judges one table against the rules, the start table's figures being
 the reference (kit and start figures cached in `build/size/CELL.eval/`). An evaluation takes about
-16 s (paint 0.5, DRC 1.1, extraction 0.02, simulation 14). Edit the start table, not `sizing.tsv`.
+19 s on 2 cores (paint 0.5, DRC 1.3, extraction 0.03, simulation 17). Edit the start table, not
+`sizing.tsv`. `make test` reruns the loop (`--check`).
+
+On dcvs_and2_1 the loop starts from the pre-layout study's sizing (input inverters n 0.52 /
+p 0.84, tree 0.65, pair 0.64, output inverters n 0.65 / p 1.00: 15 sites, X 1.69x and2_1 and Y
+4.19x nand2_1 at worst, ss flip margin 440 mV) and keeps nothing: every arc misses its 1.25x bound,
+and each group shrink slows one of them (`reports/dcvs_and2_1.sizing.md` gives the arc and by how
+much). `make test` also paints the cell from three tables of `tests/cases` (every device at its
+minimum, every device at the hd band, two fingers on each output device): 15, 15 and 17 sites,
+each clean in both DRC tools and in LVS with W, L and nf compared (`CELL/table/*`).
 
 ## How close to its limit each check is shown to fail
 
@@ -74,17 +87,17 @@ just inside, where it must pass (`tests/faults.tcl`, `tests/spec.tcl`, `tests/li
 | | poly.1a 0.15 um | poly 0.145 wide | 0.150 | `CELL/fault/drc-poly` |
 | | met1.4 0.03 um | met1 enclosing an mcon by 0.025 | 0.030 | `CELL/fault/drc-mcon` |
 | block DRC, both tools | met1.1 0.14 um | met1 strip 0.135 wide | 0.140 | `block/signoff` |
-| cell LVS (W, L, nf compared) | netgen's 1 % | MNA or MPX painted 5 nm wider, MPX 5 nm narrower | painted from the table | `CELL/fault/lvs-wider` |
+| cell LVS (W, L, nf compared) | netgen's 1 % | MNA, MPA painted wider, MPX narrower, by the first 5 nm step past 1 % of W (MNA +10 nm 1.9 %, MPA +10 nm 1.2 %, MPX -15 nm 1.5 %) | by the last step inside (+5 nm 0.96 %, 0.6 %; -5 nm 0.5 %); painted from the table | `CELL/fault/lvs-wider` |
 | | pins | A and B labels swapped | as drawn | `CELL/fault/lvs-swap` |
-| | fingers (nf), the finger check | MNX painted in nf=2 fingers of W against a schematic with nf=1 and 2W (the kit setup alone passes it) | the same table on both sides | `CELL/fault/lvs-nf` (needs a painter that draws nf > 1) |
+| | fingers (nf), the finger check | MNX painted in nf=2 fingers of W against a schematic with nf=1 and 2W (the kit setup alone passes it) | the same table on both sides | `CELL/fault/lvs-nf` |
 | | | hand-made netlists: two fingers of 0.42 against one device of 0.84 (nf=1), one of 0.84 against nf=2 | the same finger counts | `CELL/fault/lvs-fingers` |
 | schematic netlist against the table | W = table W x nf, nf, m = 1 | MNA W 5 nm wider, nf 2, m 2; MNX W per finger against an nf=2 table | the built netlist; the nf=2 table's netlist | `inputs` |
 | LEF pin access (`lef CELL check`) | a clean on-grid access point per signal pin | only access point with met1 0.135 from both landings (OBS or another pin), an mcon 0.185 away, li1 5 nm short of the mcon | 0.140, 0.190, li1 exactly the mcon | `CELL/fault/lefaccess` |
 | LEF met1 tracks blocked (reported, no bound) | the blocking rule | met1 0.135 from a track's wire blocks 0.40 + 2 x 0.0371 um of it | 0.140 blocks nothing | `CELL/fault/leftracks` |
 | block LVS | | one input moved to another net | the routed netlist | `block/signoff` |
 | LEF equals the regenerated one | equal | pin A moved 5 nm either way | unmoved | `CELL/fault/lefpin` |
-| committed Liberty vs fresh | 1 % (or 0.5 ps) | one delay, transition, power, capacitance, leakage figure +-1.5 % | +0.5 % | `CELL/fault/libfig` |
-| max_capacitance vs max_transition | the tables | x1.01 | the committed file | `CELL/fault/libcap` |
+| committed Liberty vs fresh | 1 % (or 0.5 ps) | the largest delay, transition, power, capacitance, leakage figure +-1.5 % | +0.5 % | `CELL/fault/libfig` |
+| max_capacitance vs max_transition and the last load of the tables | the tables | x1.01 | the committed file | `CELL/fault/libcap` |
 | Verilog model equals the one made from the Liberty | equal | one specify delay moved by its last digit (10 fs) | as committed | `CELL/fault/verilog` |
 | simulation after extraction vs the Verilog truth table | equal | the model with X = A \| B | the model as committed | `CELL/fault/verilog`, `CELL/sim` |
 | leakage, own DC deck | 2 % | 3 % | 1 % | `CELL/fault/libleak` |
@@ -92,6 +105,8 @@ just inside, where it must pass (`tests/faults.tcl`, `tests/spec.tcl`, `tests/li
 | OpenSTA limits | max_capacitance | loads at 1.02 x | at it | `sta` |
 | OpenSTA input internal power | 5 % | +-6 % | +-4 % | `fault/stapower` |
 | delay bound (1.25 x the kit), swing (5 % of the rails), ss flip (node below VM) | each limit | a measured figure 1 % past | 1 % inside | `CELL/fault/judge` |
+| sizing loop, ss flip margin rule (`size.tcl --eval`) | cell.tcl flipmargin (200 mV) | tree at minimum under a pair 2.8x wider (-545 mV); under a pair of 0.54 (180 mV) | under a pair of 0.52 (219 mV) | `CELL/fault/size-margin` |
+| sizing loop reproduces the committed table (`size.tcl --check`) | byte for byte | the committed table with MNX 5 nm narrower | the start table against itself | `size/plant/*`, `CELL/size/check` |
 | the shortfall list | listed iff missed | a missed figure unlisted, a met one listed | the others | `CELL/fault/shortfall` |
 | spec.tcl against every place | equal | ss Liberty at 25 C, clock period 10.5 ns, max_capacitance 1 % over its ceiling, an ss characterization deck at .temp 101 | at the ceiling; the deck at .temp 100 | `spec/plant/*` |
 | independent Liberty bench | per entry type, `tests/libbench.tcl` | x2, rise/fall swapped, index_1/index_2 swapped, values transposed, wrong unateness, & and \| exchanged in a function, ss taken from tt | the committed files | `libbench/plant/*` |

@@ -46,25 +46,27 @@ Ten gate columns instead of the eight of a split layout cost three sites against
 (which could only paint 0.42 um devices): 15 sites with one finger per device, 17 with two
 fingers on both output inverters.
 
-## Sizing and where the time goes (measured, see reports/dcvs_and2_1.md)
-All n devices sit in a 0.42 um band and the pFETs in 0.42 / 0.475 um bands: the three rows of gate
-pads between the diffusions (R1 0.95, R2 1.32, R3 1.69 um) need that room, and the R3 pads need
-0.235 um to any p diffusion (licon.9 + psdm.5a). The table is at the band limits today except
-the input inverters.
+## Sizing (the loop, reports/dcvs_and2_1.sizing.md) and where the time goes
+`sizing.tsv` is written by `make size` from `sizing.start.tsv`. The start is the pre-layout study's
+sizing for this topology (input inverters n 0.52 / p 0.84, tree 0.65, pair 0.64, output inverters
+n 0.65 / p 1.00). After extraction it gives, worst arc over both edges:
+
+| | X vs and2_1 | Y vs nand2_1 | ss flip margin |
+|---|---|---|---|
+| the 12-site cell of issue 6 (all 0.42, pfet outputs 0.47) | 2.05x tt, 2.22x ss | 4.50x tt, 5.53x ss | |
+| start = end of the loop (15 sites) | 1.69x tt, 1.63x ss | 3.78x tt, 4.19x ss | 440 mV |
+
+Every arc misses its 1.25x bound at the start, so the loop may keep only a move that slows no arc,
+and each group shrink slows one: the input inverters (ss A-Y rise +0.9 %), the tree (ss A-X rise
++13 %), the pair (tt B-X fall +6 %; it does speed up Y), each output stage (+0.4 %, +0.7 %). The
+sizing is the start table.
 
 The delay is set by the rising internal node: after the pull-down wins, the node on the other
-side rises through a 0.42 um hvt pFET, loaded by the output inverter, the other pFET's gate and
-the junctions. A pre-layout sweep (schematic netlist, tt, 5 fF, 100 ps ramp; the extraction adds
-about 35%, mostly junction capacitance) showed:
+side rises through one hvt pFET that was fighting it, loaded by its output inverter, the other
+pFET's gate and the junctions; Y waits on that and on an inverter, four stages against nand2_1's
+one. Wider pull-ups only fight the tree (the pair shrink makes Y faster and X slower). Every miss is
+a row of SHORTFALLS.md.
 
-| MP1/2 | pull-down | inv n/p | out n/p | A-X rise | A-X fall | A-Y rise | A-Y fall |
-|---|---|---|---|---|---|---|---|
-| 0.42 | 0.42 | 0.36/0.42 | 0.42/0.47 | 191 | 185 | 185 | 197 |
-| 0.84 | 0.84 | 0.36/0.42 | 0.42/0.47 | 165 | 177 | 192 | 153 |
-| 0.84 | 0.84 | 0.42/0.84 | 0.65/1.00 | 128 | 163 | 132 | 163 |
-| 1.26 | 1.26 | 0.42/0.84 | 0.65/1.00 | 116 | 157 | 135 | 141 |
-
-(ps). Even at three times the widths (about 1.6x the area) the X fall stays above the 1.25x
-and2_1 bound after extraction, and Y, one stage in nand2_1 against four here, stays far above
-its bound. Kuplet's aim is area, so the cell keeps the small sizing; every missed delay figure
-is a row of SHORTFALLS.md.
+The flip margin limit of the loop is 200 mV at ss (cell.tcl says why: the fs skew costs about
+170 mV of it); a tree at minimum flips a pair of 0.52 with 219 mV and a pair of 0.54 with only
+180 mV (tests/faults.tcl size-margin).

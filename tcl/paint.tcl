@@ -130,6 +130,8 @@ proc paint::island {kind items xs} {
             set xc [expr {($x1 + $x2) / 2.0}]
         }
         if {$name eq ""} continue
+        # on the 5 nm grid: a centre between two grid lines would round the cut's edges apart
+        set xc [expr {round($xc * 200.0) / 200.0}]
         # cuts inside the narrower half (0.06 from its ends), their li1 (cuts +0.08) inside LIMITS
         set supply [expr {$name in {VGND VPWR}}]
         if {$lim eq ""} {
@@ -150,6 +152,8 @@ proc paint::island {kind items xs} {
         } else {
             set yc0 [expr {($lo + $hi) / 2.0 - $span / 2.0}]
         }
+        # on the 5 nm grid, inside [lo, hi - span] (both on it: W, limits and enclosures are)
+        set yc0 [expr {min(max(round($yc0 * 200.0) / 200.0, ceil($lo * 200.0 - 1e-6) / 200.0), floor(($hi - $span) * 200.0 + 1e-6) / 200.0)}]
         for {set k 0} {$k < $nc} {incr k} {
             set yb [expr {$yc0 + $k * 0.34}]
             r $contlayer [expr {$xc - 0.085}] $yb [expr {$xc + 0.085}] [expr {$yb + 0.17}]

@@ -224,13 +224,15 @@ set xd [expr {[lindex $qbc 0] + 0.18}]
 paint::li [expr {[lindex $qbc 0] - 0.085}] [lindex $qbc 1] [expr {$xd + 0.085}] [expr {[lindex $qbc 1] + 0.17}]
 paint::liv $xd [expr {$yP - 0.085}] [expr {[lindex $qbc 1] + 0.17}]
 paint::lih $xd $mp1c $yP
-# X and Y pins reach the grid column beside their strap
-foreach {nd net} [list $nL X $nRY Y] {
-    foreach c [dict get $nd $net] {
-        set xc [lindex $c 0]
-        set xg [expr {0.23 + 0.46 * round(($xc - 0.23) / 0.46)}]
-        if {abs($xg - $xc) > 1e-6} { paint::li [expr {min($xc, $xg) - 0.085}] 0.425 [expr {max($xc, $xg) + 0.085}] 2.295 }
-    }
+# X and Y pins: the output strap nearest the cell's edge. With an even nf it is inside the island,
+# which was placed to put it on a grid column; with an odd nf it is at the edge, 0.03 off the
+# grid column, and reaches it outward (nothing lies between it and the edge).
+set cX [col $nL X 0]; set cY [lindex [dict get $nRY Y] end]
+foreach c [list $cX $cY] {
+    set xc [lindex $c 0]
+    set xg [expr {0.23 + 0.46 * round(($xc - 0.23) / 0.46)}]
+    if {abs($xg - $xc) > 0.03 + 1e-6} { kuplet::die "dcvs_and2_1 layout: output strap at x [format %.3f $xc] is [format %.3f [expr {abs($xg - $xc)}]] um off its grid column" }
+    if {abs($xg - $xc) > 1e-6} { paint::li [expr {min($xc, $xg) - 0.085}] 0.425 [expr {max($xc, $xg) + 0.085}] 2.295 }
 }
 
 # ---- met1 lanes (0.14 wide, landings 0.29 x 0.23 at each mcon) ----------------------------
@@ -258,7 +260,6 @@ lane $xMQB $xm $tQB
 paint::pin A 1 locali [expr {$xA - 0.085}] 0.425 [expr {$xA + 0.085}] 2.295 input signal
 paint::pin B 2 locali $mn2c [expr {$tP - 0.085}] $xBp [expr {$tP + 0.085}] input signal
 paint::frame_pins
-set cX [col $nL X]; set cY [col $nRY Y]
 paint::pin X 7 locali [expr {[lindex $cX 0] - 0.085}] 0.425 [expr {[lindex $cX 0] + 0.085}] 2.295 output signal
 paint::pin Y 8 locali [expr {[lindex $cY 0] - 0.085}] 0.425 [expr {[lindex $cY 0] + 0.085}] 2.295 output signal
 kuplet::log "dcvs_and2_1: [format %.3f $need] um needed"

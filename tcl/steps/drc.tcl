@@ -2,8 +2,10 @@
 #   env KUPLET_CELL=dcvs_and2_1 KUPLET_DIR=build/dcvs_and2_1 magic ... tcl/steps/drc.tcl
 # Assemblies (written as .mag and .gds into KUPLET_DIR for the KLayout deck):
 #   <name>_tapped : tapvpwrvgnd_1 | cell | tapvpwrvgnd_1
-#   <name>_array  : tap | and2_1 | cell | cell | cell | nand2_1 | tap, and the same row flipped
-#                   above it sharing VPWR (kit cells abut the cell on both sides)
+#   <name>_array  : tap | and2_1 | cell | cell | tap | cell | nand2_1 | tap, and the same row
+#                   flipped above it sharing VPWR (kit cells abut the cell on both sides, the cell
+#                   abuts itself and a tap; the middle tap keeps every diffusion of a wide cell
+#                   within the 15 um latch-up distance of a tap, as a placer's tap rows do)
 # Prints one line per assembly: "DRC <assembly> <count>" and "RULE <assembly> <count> <why>".
 source [file join [file dirname [info script]] .. kuplet.tcl]
 set cell $::env(KUPLET_CELL)
@@ -27,7 +29,7 @@ proc place {c x y {orient ""}} {
 proc row {y orient} {
     global tap kitL kitR name cw
     set x 0
-    foreach c [list $tap $kitL $name $name $name $kitR $tap] {
+    foreach c [list $tap $kitL $name $name $tap $name $kitR $tap] {
         place $c $x $y $orient
         set bb [cellname list filepath $c]
         switch -- $c [list $tap {set w 0.46} $kitL {set w 2.30} $kitR {set w 1.38} default {set w $cw}]

@@ -72,9 +72,10 @@ On dcvs_and2_1 the loop starts from the pre-layout study's sizing (input inverte
 p 0.84, tree 0.65, pair 0.64, output inverters n 0.65 / p 1.00: 15 sites, X 1.69x and2_1 and Y
 4.19x nand2_1 at worst, ss flip margin 440 mV) and keeps nothing: every arc misses its 1.25x bound,
 and each group shrink slows one of them (`reports/dcvs_and2_1.sizing.md` gives the arc and by how
-much). `make test` also paints the cell from three tables of `tests/cases` (every device at its
-minimum, every device at the hd band, two fingers on each output device): 15, 15 and 17 sites,
-each clean in both DRC tools and in LVS with W, L and nf compared (`CELL/table/*`).
+much). `make test` also paints the cell from four tables of `tests/cases` (every device at its
+minimum, every device at the hd band, two fingers on each output device, and mixed widths with
+three fingers on X and two on Y): 15, 15, 17 and 19 sites, each clean in both DRC tools between
+taps and in the abutment array and in LVS with W, L and nf compared (`CELL/table/*`).
 
 ## How close to its limit each check is shown to fail
 

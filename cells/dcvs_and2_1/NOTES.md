@@ -39,7 +39,7 @@ column (0.17 from the supply contact and from the A_N strap, which is what widen
 slot), B a li1 strip along met1 track 1.19 over the tree, X and Y the output straps at the cell
 edges. Poly carries A (MNA's gate to MN1, under the A_N strap) and B (MNB's gate to the B pad,
 under the B_N strap), and joins MP1 to the Y inverter's fingers. met1 carries only the two
-internal nodes: Q on track 1.53 (from the X inverter's pad to MP1's drain) and QB on track 0.85
+internal nodes: Q on track 1.87 (from the X inverter's pad to MP1's drain) and QB on track 0.51
 (from the tree to MP2's drain); the LEF check reports the share of tracks they block.
 
 Ten gate columns instead of the eight of a split layout cost three sites against the spine's 12

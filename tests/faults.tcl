@@ -21,7 +21,7 @@
 #        lvs-nf     the layout painted from the table with MNX (and MPX) in nf=2 fingers of W, against the schematic
 #                   netlist made from the table with MNX nf=1 and W doubled (the same total width), fails
 #                   LVS in the finger check (the kit setup alone passes it); against the netlist of its own
-#                   table it passes. Needs a painter that draws nf > 1 (the one of today refuses nf=2).
+#                   table it passes.
 #        lvs-fingers  the finger check on hand-made netlists (tests/cases/lvs_fingers_*.spice): two
 #                   fingers of 0.42 against one device of 0.84 (nf=1), and one of 0.84 against nf=2,
 #                   fail it while the kit setup alone passes them; the same finger counts pass

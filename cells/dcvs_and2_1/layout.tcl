@@ -7,14 +7,19 @@
 # is split between an n gate and a p gate of different nets; the pull-down tree stands alone in
 # the n row (the space above it carries its gate pads and wiring) and the cross-coupled pFETs
 # stand where the n row is empty.
-#   L   n: [X|MNX|VGND|MNX|X ... VGND|MNA|A_N]   p: [X|MPX|VPWR ... VPWR|MPA|A_N]
+#   L   n: [X|MNX|VGND|MNX|X ... VGND|MNA|A_N ...]   p: [X|MPX|VPWR ... VPWR|MPA|A_N ...]
 #       output inverter X (nf fingers, X at the cell edge when nf is odd) sharing its inner supply
-#       slot with the input inverter A; A_N strap at the right end.
+#       slot with the input inverter A (nf fingers, the first A_N strap after its first gate).
 #   Mn  n: [Q|MN1 (A)|n1|MN2 (B)|VGND|MN3 (A_N)|QB|MN4 (B_N)|VGND]             (n row only)
-#   RB  n: [B_N|MNB|VGND]   p: [B_N|MPB|VPWR|MP2 (Q)|QB]     input inverter B; MP2 beside it
+#   RB  n: [B_N|MNB|VGND ...]   p: [B_N|MPB|VPWR ...|MP2 (Q)|QB]   input inverter B (nf fingers,
+#       the B_N strap facing the tree); MP2 shares its last supply slot (nf odd) or stands in an
+#       island of its own, [VPWR|MP2|QB] (nf even)
 #   RY  n: [VGND|MNY|Y ...] p: [Q|MP1 (QB)|VPWR|MPY|Y ...]  MP1 beside output inverter Y (nf)
+# The tree and the cross-coupled pair have one finger each (a finger plan of their own would have
+# to split the series stack and the pair's drains); the four inverters take any nf.
 # Wiring:
-#   li1   A pin: a vertical strip on a grid column in L's supply slot, pad on MNA/MPA.
+#   li1   A pin: a vertical strip on a grid column in L's supply slot, pad on MNA/MPA's first gate.
+#         The output straps of one inverter (X, Y, A_N, B_N) are joined along the channel row.
 #         B pin: a horizontal strip over the tree's channel from MN2's pad to the B pad.
 #         A_N (y 1.70) and B_N (y 2.24) run above the tree to the pads of MN3 and MN4.
 #         QB: MP2's drain down to the channel, under MP1's drain, to the pad of MP1 + MNY/MPY.
@@ -22,7 +27,8 @@
 #         strap to the B pad. QB bar: MP1 to every MNY/MPY finger. Q bar: the MNX/MPX fingers.
 #   met1  Q lane (track 1.87): MNX/MPX pad, the tree's Q, MP2's pad, MP1's drain.
 #         QB lane (track 0.51): the tree's QB to the QB strip in RB/RY.
-# The cell's width in sites follows from the fingers (and the pin grid); W changes only y.
+# The cell's width in sites follows from the fingers (and the pin grid, and a W step between
+# neighbouring gates of different width); W changes only y.
 
 set site $paint::site
 set g    $paint::gate
@@ -53,14 +59,14 @@ proc slotw {base dl dr} {
 foreach {n p} {MNX MPX MNY MPY MNA MPA MNB MPB} {
     if {[kuplet::nf $n] != [kuplet::nf $p]} { kuplet::die "dcvs_and2_1 layout: $n has nf=[kuplet::nf $n] and $p nf=[kuplet::nf $p]; an inverter's fingers share their gate columns, so they must be equal" }
 }
-foreach d {MNA MPA MNB MPB MN1 MN2 MN3 MN4 MP1 MP2} {
-    if {[kuplet::nf $d] != 1} { kuplet::die "dcvs_and2_1 layout: $d has nf=[kuplet::nf $d]; this plan draws the input inverters, the tree and the cross-coupled pair with one finger each (the output inverters take any nf)" }
+foreach d {MN1 MN2 MN3 MN4 MP1 MP2} {
+    if {[kuplet::nf $d] != 1} { kuplet::die "dcvs_and2_1 layout: $d has nf=[kuplet::nf $d]; this plan draws the tree and the cross-coupled pair with one finger each (the inverters take any nf)" }
 }
 foreach d [dict keys $kuplet::size] {
     set lim [expr {[kuplet::dev $d type] eq "nfet" ? 0.65 : 1.00}]
     if {[kuplet::w $d] > $lim + 1e-9} { kuplet::die "dcvs_and2_1 layout: $d W [kuplet::w $d] is beyond the hd band ($lim um per finger); use fingers" }
 }
-set nfX [kuplet::nf MNX]; set nfY [kuplet::nf MNY]
+set nfX [kuplet::nf MNX]; set nfY [kuplet::nf MNY]; set nfA [kuplet::nf MNA]; set nfB [kuplet::nf MNB]
 
 # ---- x plan ------------------------------------------------------------------------------
 # L: the X inverter's slots from the cell edge alternate X / supply and end with the supply slot
@@ -87,11 +93,18 @@ set xs [plan_row $x $wl]
 set gQl [expr {[lindex $xs end] - $g}]; set gQr [lindex $xs end]
 set xA  [grid_x [expr {$gQr + 0.135 + 0.34}]]
 set gAl [expr {$xA + 0.055}]
-lappend wl [expr {$gAl - $gQr}] $g $endw
-lappend itn {gate MNA} {slot A_N}
-lappend itp {gate MPA} {slot A_N}
+# the A inverter's fingers: A_N and supply slots alternate from the first A_N; the A_N straps are
+# joined in the channel row, the A_N lane leaves from the last one, and a supply slot after it
+# (nf even) keeps its p contact above the lane
+lappend wl [expr {$gAl - $gQr}]
+for {set i 1} {$i <= $nfA} {incr i} {
+    set out [expr {$i % 2 == 1}]
+    lappend wl $g [expr {$i == $nfA ? $endw : $midw}]
+    lappend itn {gate MNA} [list slot [expr {$out ? "A_N" : "VGND"}] [expr {$out ? "" : [list -1 $nsup_top]}]]
+    set plim [expr {$i == $nfA ? [list [expr {$yAN + 0.085 + 0.17}] 9] : [list $psup_bot 9]}]
+    lappend itp {gate MPA} [list slot [expr {$out ? "A_N" : "VPWR"}] [expr {$out ? "" : $plim}]]
+}
 set Lxs [plan_row $x $wl]
-set gAr [expr {$gAl + $g}]
 set Lend [lindex $Lxs end]
 
 # Mn: the pull-down tree
@@ -105,10 +118,31 @@ set xBp [expr {$mn4 + $g + 0.21 + 0.135}]
 set xBN [expr {$xBp + 0.085 + 0.17 + 0.085}]
 set x [expr {$xBN - 0.125}]
 if {$x < $Mend + $gapd - 1e-9} { set x [expr {$Mend + $gapd}] }
-set RBp [plan_row $x [list $endw $g [slotw $midw MPB MP2] $g $endw]]
-set RBn [plan_row $x [list $endw $g $endw]]
-set gBl [lindex $RBp 1]; set mp2 [lindex $RBp 3]
-set xQB [expr {[lindex $RBp end] - 0.125}]
+# the B inverter's fingers from the B_N strap facing the tree: B_N and supply slots alternate;
+# with nf odd MP2 shares the last supply slot, with nf even (a B_N slot last) it gets an island
+# of its own, [VPWR|MP2|QB], beyond a diffusion gap
+set wbp [list $endw]; set itpB [list {slot B_N}]; set itnB [list {slot B_N}]
+for {set i 1} {$i <= $nfB} {incr i} {
+    set out [expr {$i % 2 == 0}]
+    set last [expr {$i == $nfB}]
+    lappend wbp $g
+    lappend itpB {gate MPB} [list slot [expr {$out ? "B_N" : "VPWR"}] [expr {$out ? "" : [list $psup_bot 9]}]]
+    lappend itnB {gate MNB} [list slot [expr {$out ? "B_N" : "VGND"}] [expr {$out ? "" : [list -1 $nsup_top]}]]
+    lappend wbp [expr {$last ? ($out ? $endw : [slotw $midw MPB MP2]) : $midw}]
+}
+set RBn [plan_row $x [lreplace $wbp end end $endw]]
+set gBl [lindex $RBn 1]
+if {$nfB % 2 == 1} {
+    lappend wbp $g $endw
+    lappend itpB {gate MP2} [list slot QB [list $psup_bot [expr {$paint::H - 0.255}]]]
+    set RBp [plan_row $x $wbp]
+    set RB2p {}
+} else {
+    set RBp [plan_row $x $wbp]
+    set RB2p [plan_row [expr {[lindex $RBp end] + $gapd}] [list $endw $g $endw]]
+}
+set mp2 [expr {$nfB % 2 == 1 ? [lindex $RBp end-2] : [lindex $RB2p 1]}]
+set xQB [expr {($nfB % 2 == 1 ? [lindex $RBp end] : [lindex $RB2p end]) - 0.125}]
 
 # RY: MP1 then the Y inverter's fingers; right-aligned to the cell edge (the slack between RB
 # and RY, the QB strip's diffusion gap, takes the rounding to whole sites)
@@ -147,8 +181,11 @@ paint::frame kuplet__dcvs_and2_1 $nsites [list [list 0 [expr {$Lend + 0.125}]] [
 set nL  [paint::island n $itn $Lxs]
 set pL  [paint::island p $itp $Lxs]
 set nM  [paint::island n [list {slot Q {0.255 1.275}} {gate MN1} {slot ""} {gate MN2} [list slot VGND [list -1 $nsup_top]] {gate MN3} {slot QB {0.255 0.935}} {gate MN4} [list slot VGND [list -1 $nsup_top]]] $Mxs]
-set nRB [paint::island n [list {slot B_N} {gate MNB} [list slot VGND [list -1 $nsup_top]]] $RBn]
-set pRB [paint::island p [list {slot B_N} {gate MPB} [list slot VPWR [list $psup_bot 9]] {gate MP2} [list slot QB [list $psup_bot [expr {$paint::H - 0.255}]]]] $RBp]
+set nRB [paint::island n $itnB $RBn]
+set pRB [paint::island p $itpB $RBp]
+if {[llength $RB2p]} {
+    set pRB [dict merge $pRB [paint::island p [list [list slot VPWR [list $psup_bot 9]] {gate MP2} [list slot QB [list $psup_bot [expr {$paint::H - 0.255}]]]] $RB2p]]
+}
 set pRY [paint::island p $itp2 $RYp]
 set nRY [paint::island n $itn2 $RYn]
 
@@ -165,7 +202,7 @@ foreach {nd pd net} [list $nL $pL X $nL $pL A_N $nRB $pRB B_N $nRY $pRY Y] {
     }
 }
 # several output straps of one inverter: joined in li1 along the channel row
-foreach {nd net} [list $nL X $nRY Y] {
+foreach {nd net} [list $nL X $nRY Y $nL A_N $nRB B_N] {
     set xsn [lmap c [dict get $nd $net] {lindex $c 0}]
     if {[llength $xsn] > 1} { paint::lih [lindex $xsn 0] [lindex $xsn end] $yP }
 }
@@ -176,7 +213,7 @@ set phi [expr {$paint::pdiff1 + 0.13}]
 proc gatecol {xl ylo yhi} { paint::poly $xl $ylo [expr {$xl + 0.15}] $yhi }
 # full columns of the inverters
 for {set k 1} {$k < [llength $Lxs] - 1} {incr k 2} { gatecol [lindex $Lxs $k] $nlo $phi }
-gatecol $gBl $nlo $phi
+for {set k 1} {$k < [llength $RBn] - 1} {incr k 2} { gatecol [lindex $RBn $k] $nlo $phi }
 for {set k 3} {$k < [llength $RYp] - 1} {incr k 2} { gatecol [lindex $RYp $k] $nlo $phi }
 # the tree's gates rise to their pads; the pFETs' gates come down to theirs
 gatecol $mn1 $nlo [lindex $yA 1]
@@ -188,7 +225,7 @@ gatecol $mp1 [expr {$yP - 0.165}] $phi
 # A bar: MNA/MPA's gate under the A_N strap and the tree's Q contact to MN1
 paint::poly $gAl [lindex $yA 0] [expr {$mn1 + $g}] [lindex $yA 1]
 # B bar: MNB/MPB's gate under the B_N strap to the B pad
-paint::poly $xBp [lindex $yA 0] [expr {$gBl + $g}] [lindex $yA 1]
+paint::poly $xBp [lindex $yA 0] [expr {[lindex $RBn end-1]}] [lindex $yA 1]
 # Q bar: every MNX/MPX finger; QB bar: MP1 and every MNY/MPY finger
 if {$nfX > 1} { paint::poly [lindex $Lxs 1] [lindex $yQb 0] $gQr [lindex $yQb 1] }
 paint::poly $mp1 [lindex $yQb 0] [lindex $RYp end-1] [lindex $yQb 1]
@@ -214,7 +251,7 @@ paint::pcon $mp1c $yP {0.08 0 0.08 0}
 # B pin: MN2's pad to the B pad along met1 track 1.19 (an mcon fits on it anywhere)
 paint::li $mn2c [expr {$tP - 0.085}] $xBp [expr {$tP + 0.085}]
 # A_N and B_N lanes above the tree
-set xAN [cx $nL A_N]; set xBNs [cx $nRB B_N]
+set xAN [lindex [dict get $nL A_N] end 0]; set xBNs [cx $nRB B_N]
 paint::lih [expr {$xAN - 0.085}] $mn3c $yAN
 paint::lih $mn4c [expr {$xBNs + 0.085}] $yBN
 # QB: MP2's drain (RB's right end) jogs 0.18 right in the p band, comes down to the channel row
@@ -271,8 +308,9 @@ set xn1 [expr {($mn1 + $g + $mn2) / 2.0}]
 set ::kuplet_anchor(stack_cut)    [list [expr {$xn1 - 0.035}] 0.2 [expr {$xn1 + 0.035}] 0.9]     ;# MN1-MN2 inner node n1
 set ::kuplet_anchor(only_contact) [list [expr {$mn3c - 0.085}] [expr {$yAN - 0.085}] [expr {$mn3c + 0.085}] [expr {$yAN + 0.085}]] ;# MN3 gate (A_N)
 # DRC probes go above the A_N lane over MN1/MN2, where the tree's top region is free:
-# li1 probe 0.17 x 0.34 at a distance from the A_N strap's right edge (A_N lane 0.215 below it)
-set ::kuplet_anchor(drc_li)   [list [expr {$xAN + 0.085}] 2.00 2.34]
+# li1 probe 0.17 x 0.34 at a distance from the right edge of L's last contact column (the A_N
+# strap, or with an even A finger count its supply contact), the A_N lane 0.215 below it
+set ::kuplet_anchor(drc_li)   [list [expr {$Lend - 0.125 + 0.085}] 2.00 2.34]
 # poly probe: a vertical bar of width w from its left edge, over n1
 set ::kuplet_anchor(drc_poly) [list [paint::g [expr {$xn1 - 0.075}]] 1.98 2.46]
 # mcon probe: li1 pad, mcon, met1 enclosing by 0.10 left/right, 0.03 on top and e below,

@@ -10,7 +10,7 @@ register but are short of area. Cells abut `sky130_fd_sc_hd` (2.72 um rows on th
 `kuplet__dcvs_and2_1` (15 sites, 6.90 x 2.72 um): X = A&B and Y = !(A&B) from one DCVS pull-down
 and a cross-coupled pfet_01v8_hvt pair; `make picture` redraws it from the layout. Its painter
 (`cells/dcvs_and2_1/layout.tcl`) takes every width from the sizing table, up to the hd bands (n 0.65,
-p 1.00 um per finger), and any finger count on the output inverters; pins A, B, X, Y have 5, 2, 3
+p 1.00 um per finger), and any finger count on its four inverters; pins A, B, X, Y have 5, 2, 3
 and 6 clean on-grid access points, and met1 inside it (the two internal nodes) blocks 29 % of the
 met1 tracks over it (the LEF step's report). Its widths come out of the sizing loop (below).
 
@@ -74,7 +74,7 @@ p 0.84, tree 0.65, pair 0.64, output inverters n 0.65 / p 1.00: 15 sites, X 1.69
 and each group shrink slows one of them (`reports/dcvs_and2_1.sizing.md` gives the arc and by how
 much). `make test` also paints the cell from four tables of `tests/cases` (every device at its
 minimum, every device at the hd band, two fingers on each output device, and mixed widths with
-three fingers on X and two on Y): 15, 15, 17 and 19 sites, each clean in both DRC tools between
+fingers on every inverter, X 3, Y 2, A 2, B 3): 15, 15, 17 and 21 sites, each clean in both DRC tools between
 taps and in the abutment array and in LVS with W, L and nf compared (`CELL/table/*`).
 
 ## How close to its limit each check is shown to fail

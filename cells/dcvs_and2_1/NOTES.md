@@ -19,7 +19,8 @@ drive set by its own widths. The cost is four devices and one more stage in ever
 
 ## Layout plan (layout.tcl) and why it is 15 sites
 The painter takes every W from the table, up to the hd bands (n 0.65, p 1.00 um per finger), and
-any number of fingers on the output inverters; W moves only y, fingers move x.
+any number of fingers on the four inverters (the tree and the pair have one each); W moves only y,
+fingers move x.
 
 With both rows at the band, the channel between the n and p diffusions is 0.60 um: one row of gate
 contacts fits (licon 0.19 above the n band, 0.235 below the p band), nothing else. A gate column

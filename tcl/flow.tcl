@@ -62,6 +62,13 @@ proc flow::verdict {ok detail} {
     exit [expr {$ok ? 0 : 1}]
 }
 
+# The verdict line of step STEP (any step by default) in a step's output TEXT, as {PASS|FAIL
+# detail} with the "(report ...)" suffix taken off; "" when the text has none.
+proc flow::read_verdict {text {step {\S+}}} {
+    if {![regexp -line "^STEP $step \\S+ (PASS|FAIL) \\S+ (.*)\$" $text -> v detail]} { return "" }
+    return [list $v [regsub { \(report [^)]*\)$} $detail ""]]
+}
+
 # The scratch folder of one step of one cell, emptied.
 proc flow::scratch {cell what} {
     set d [file join [builddir $cell] $what]

@@ -13,6 +13,7 @@
 #   kuplet::read_sizing FILE     a sizing table -> dict dev -> {type W L nf model}; load_sizing CELL keeps the cell's
 #   kuplet::w DEV / kuplet::model DEV   lookups after kuplet::load_sizing CELL (W per finger)
 #   kuplet::wtotal DEV           the schematic's W: table W x nf (the device's total width)
+#   kuplet::pex_commands         the R+C extraction commands of tcl/steps/pex.tcl (kit cells, the sizing loop)
 #   kuplet::check_devices CELL   the sizing table and the schematic name the same devices
 #   kuplet::netlist_problem F LABEL TABLE  a device of a schematic netlist whose W, L, nf, m are not the table's
 #                                (W = table W x nf, nf = table nf, m = 1)
@@ -336,6 +337,20 @@ proc kuplet::rows {path} {
 proc kuplet::libname {corner} {
     variable prefix
     return $prefix[spec corners $corner libname]
+}
+
+# The R+C extraction commands of tcl/steps/pex.tcl: its lines after 'load' and before 'quit', as
+# one script. The kit cells (tcl/steps/kit_pex.tcl) and the sizing loop (tcl/steps/size_eval.tcl)
+# run them, so every extraction is made by the same procedure. An error if they are not there.
+proc kuplet::pex_commands {} {
+    set body {}; set on 0
+    foreach line [split [slurp [file join [root] tcl steps pex.tcl]] \n] {
+        if {[regexp {^\s*quit\M} $line]} { set on 0 }
+        if {$on} { lappend body $line }
+        if {[regexp {^\s*load\M} $line]} { set on 1 }
+    }
+    if {![string match "*ext2spice -o*" [join $body \n]]} { error "could not find the extraction commands in tcl/steps/pex.tcl" }
+    return [join $body \n]
 }
 
 proc kuplet::slurp {path} {

@@ -513,6 +513,28 @@ proc bench::judge_file {file} {
     flow::verdict [expr {![llength $missed]}] "[llength $missed] of $n figure(s) missed[expr {[llength $missed] ? ": [lindex $missed 0]" : ""}]"
 }
 
+# The decks of the sim step and of the sizing loop (tcl/size.tcl): the cell's R+C extraction RC
+# (subckt NAME) as DUT on the bench, one deck per corner of CORNERS, each with the flip section of
+# TABLE (vector -> {out bit}) on a loop-broken copy written to DIR. Returns a dict: lb (the
+# loop-broken copy), dut, built and fsec (corner -> deck plan, flip section), jobs (corner -> deck
+# text, for run_parallel). An error names the flip margin when the copy cannot be made.
+proc bench::flip_decks {rc name ins outs table dir set corners} {
+    set broken [file join $dir ${name}_broken.spice]
+    if {[catch {loop_broken $rc $name $broken} lb]} { return -code error "flip margin: $lb" }
+    dict set lb file $broken
+    set dut [dut d $rc $name $ins $outs]
+    set built {}; set fsec {}; set jobs {}
+    foreach corner $corners {
+        set vdd [dict get [spice::corner $corner] vdd]
+        if {[catch {flip_section $lb $ins $table $vdd} fs]} { return -code error "flip margin: $fs" }
+        set extra [dict create netlist [concat [list ".include $broken"] [dict get $fs netlist]] control [dict get $fs control]]
+        set b [deck $corner [list $dut] $ins $set $extra]
+        dict set built $corner $b; dict set fsec $corner $fs
+        dict set jobs $corner [dict get $b deck]
+    }
+    return [dict create lb $lb dut $dut built $built fsec $fsec jobs $jobs]
+}
+
 # ---- the sim step --------------------------------------------------------------------------
 
 proc bench::sim {cell args} {
@@ -546,20 +568,10 @@ proc bench::sim {cell args} {
     if {[catch {verilog_table $cell $vfile $dir} table]} { flow::verdict 0 $table }
     kuplet::log "truth table from [file tail $vfile]: [join [lmap v [lsort -integer [dict keys $table]] {set _ "[vecname $v $n]->[join [dict values [dict get $table $v]] {}]"}] { }] ([join $outs {}])"
 
-    # loop-broken copy for the flip margin
-    if {[catch {loop_broken $rc $name [file join $dir ${name}_broken.spice]} lb]} { flow::verdict 0 "flip margin: $lb" }
+    # one deck per corner, with the flip margin section on a loop-broken copy
+    if {[catch {flip_decks $rc $name $ins $outs $table $dir $set {tt ss}} fd]} { flow::verdict 0 $fd }
+    foreach k {lb dut built fsec jobs} { set $k [dict get $fd $k] }
     kuplet::log "internal nodes: [join [lmap {o N} [dict get $lb nodes] {set _ "$o<-$N (keeper [dict get $lb keeper $o])"}] {, }]"
-
-    set dut [dut d $rc $name $ins $outs]
-    set jobs {}; set built {}; set fsec {}
-    foreach corner {tt ss} {
-        set vdd [dict get [spice::corner $corner] vdd]
-        if {[catch {flip_section [dict set lb file [file join $dir ${name}_broken.spice]] $ins $table $vdd} fs]} { flow::verdict 0 "flip margin: $fs" }
-        set extra [dict create netlist [concat [list ".include [file join $dir ${name}_broken.spice]"] [dict get $fs netlist]] control [dict get $fs control]]
-        set b [deck $corner [list $dut] $ins $set $extra]
-        dict set built $corner $b; dict set fsec $corner $fs
-        dict set jobs $corner [dict get $b deck]
-    }
     kuplet::log "ngspice: tt and ss in parallel, [expr {(1<<$n)*((1<<$n)-1)}] transitions each, load [dict get $set load_ff] fF, ramp [dict get $set ramp_ps] ps"
     set meas [run_parallel $dir $jobs]
 

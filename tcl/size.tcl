@@ -255,12 +255,13 @@ proc size::evaluate {cell text devs dir cfg args} {
     catch {exec env KUPLET_SIZING=$tsv KUPLET_BUILD=$bdir tclsh [file join [kuplet::root] tcl flow.tcl] layout $cell \
         2> [file join $dir layout.err]} out
     dict set fig times paint [expr {([clock milliseconds] - $t) / 1000.0}]
-    if {![regexp -line {^STEP layout \S+ (PASS|FAIL) \S+ (.*)$} $out -> v detail]} {
+    set r [flow::read_verdict $out layout]
+    if {$r eq ""} {
         set err [kuplet::slurp [file join $dir layout.err]]
         if {[regexp -line {^kuplet: error: (.*)$} $err -> m]} { dict set fig why "layout: $m"; return $fig }
         flow::verdict 0 "layout step printed no verdict for [kuplet::rel $tsv] ([kuplet::rel [file join $dir layout.err]])"
     }
-    set detail [regsub { \(report [^)]*\)$} $detail ""]
+    lassign $r v detail
     if {$v ne "PASS"} { dict set fig why "layout: $detail"; return $fig }
     if {![regexp {^(\d+) sites} $detail -> sites]} { flow::verdict 0 "layout verdict without sites: $detail" }
     dict set fig sites $sites
@@ -314,19 +315,8 @@ proc size::evaluate {cell text devs dir cfg args} {
     file mkdir $sdir
     set set [bench::settings $cell]
     set table [truth $cfg]
-    set broken [file join $sdir ${name}_broken.spice]
-    if {[catch {bench::loop_broken $rc $name $broken} lb]} { flow::verdict 0 "[kuplet::rel $rc]: flip margin: $lb" }
-    dict set lb file $broken
-    set dut [bench::dut d $rc $name $ins $outs]
-    set jobs {}; set built {}; set fsec {}
-    foreach corner $size::corners {
-        set vdd [dict get [spice::corner $corner] vdd]
-        if {[catch {bench::flip_section $lb $ins $table $vdd} fs]} { flow::verdict 0 "flip margin: $fs" }
-        set extra [dict create netlist [concat [list ".include $broken"] [dict get $fs netlist]] control [dict get $fs control]]
-        set b [bench::deck $corner [list $dut] $ins $set $extra]
-        dict set built $corner $b; dict set fsec $corner $fs
-        dict set jobs $corner [dict get $b deck]
-    }
+    if {[catch {bench::flip_decks $rc $name $ins $outs $table $sdir $set $size::corners} fd]} { flow::verdict 0 "[kuplet::rel $rc]: $fd" }
+    foreach k {dut built fsec jobs} { set $k [dict get $fd $k] }
     # the start's simulation must run (a failure stops the run); a candidate's is refused
     if {[dict get $opt -reference]} {
         set meas [bench::run_parallel $sdir $jobs]

@@ -1271,12 +1271,13 @@ proc lb::twin_check {ln cn twinpath u} {
 }
 
 # ---- report --------------------------------------------------------------------------------------
-proc lb::show {kind x} {
+# A figure in the unit a designer reads it in; EXTRA more decimals (the edge cases print one more).
+proc lb::show {kind x {extra 0}} {
     switch -- $kind {
-        delay - transition { return [format "%.2f ps" [expr {$x * 1e12}]] }
-        power - inpower    { return [format "%.3f fJ" [expr {$x * 1e15}]] }
-        cap                { return [format "%.4f fF" [expr {$x * 1e15}]] }
-        leakage            { return [format "%.4f pW" [expr {$x * 1e12}]] }
+        delay - transition { return [format "%.*f ps" [expr {2 + $extra}] [expr {$x * 1e12}]] }
+        power - inpower    { return [format "%.*f fJ" [expr {3 + $extra}] [expr {$x * 1e15}]] }
+        cap                { return [format "%.*f fF" [expr {4 + $extra}] [expr {$x * 1e15}]] }
+        leakage            { return [format "%.*f pW" [expr {4 + $extra}] [expr {$x * 1e12}]] }
     }
     return $x
 }
@@ -1600,16 +1601,6 @@ proc lb::check {argv} {
 # (not strictly larger: must FAIL, by the twin rule alone) and to the twin x 1.001 (must PASS).
 # Every copy is read, planned and judged as a check would, from the cached measurements of the
 # committed file's check (its deck must be the copy's deck line for line).
-proc lb::showx {kind x} {
-    switch -- $kind {
-        delay - transition { return [format "%.3f ps" [expr {$x * 1e12}]] }
-        power - inpower    { return [format "%.4f fJ" [expr {$x * 1e15}]] }
-        cap                { return [format "%.5f fF" [expr {$x * 1e15}]] }
-        leakage            { return [format "%.5f pW" [expr {$x * 1e12}]] }
-    }
-    return $x
-}
-
 # T (SI) on side SIDE (+1 above, -1 below) of SIM with |T - SIM| = F x (rel |T| + abs)
 proc lb::edge_value {kind sim f side} {
     variable tol
@@ -1789,8 +1780,8 @@ proc lb::edge {argv} {
             set desc "[dict get $c where]: table [dict get $c value]"
             if {$target ne "" && [dict exists $target dev]} {
                 set dev [dict get $target dev]; set lim [dict get $target lim]
-                append desc " ([showx $kind [expr {[dict get $target table] * [dict get $target scale]}]]) vs sim [showx $kind [dict get $target sim]]:\
- |dev| [showx $kind [expr {abs($dev)}]] = [format %.4f [expr {abs($dev) / $lim}]] x limit [showx $kind $lim]"
+                append desc " ([show $kind [expr {[dict get $target table] * [dict get $target scale]}] 1]) vs sim [show $kind [dict get $target sim] 1]:\
+ |dev| [show $kind [expr {abs($dev)}] 1] = [format %.4f [expr {abs($dev) / $lim}]] x limit [show $kind $lim 1]"
             }
             append desc [dict get $c extra]
         }

@@ -22,9 +22,9 @@ set ok 1; set detail {}; set sites ?
 foreach step {netlist layout drc lvs} {
     kuplet::log "$tag: $step"
     catch {exec env {*}$runenv tclsh [file join [kuplet::root] tcl flow.tcl] $step $cell 2>@1} out
-    if {![regexp -line {^STEP \S+ \S+ (PASS|FAIL) \S+ (.*?)(?: \(report .*)?$} $out -> v what]} {
-        set v FAIL; set what "no verdict: [lindex [split [string trim $out] \n] end]"
-    }
+    set r [flow::read_verdict $out]
+    if {$r eq ""} { set r [list FAIL "no verdict: [lindex [split [string trim $out] \n] end]"] }
+    lassign $r v what
     flow::note "$step: $v $what"
     if {$step eq "layout"} { regexp {(\d+) sites} $what -> sites }
     if {$v ne "PASS"} { set ok 0; lappend detail "$step FAIL: $what"; break }

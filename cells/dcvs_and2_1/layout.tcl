@@ -45,10 +45,19 @@ set tQB  0.51                 ;# met1 track of the QB lane (clear of the B pin o
 set tP   1.19                 ;# met1 track through the channel pads
 set nsup_top  0.825           ;# li1 top of a supply/G contact under a channel pad (pad li 0.995 - 0.17)
 set psup_bot  1.495           ;# li1 bottom of a p contact over a channel pad (pad li 1.325 + 0.17)
+set pinY [list 0.425 2.295]   ;# vertical pin strips: an mcon on every track from 0.51 to 2.21
 
 proc grid_x {x} { return [expr {0.23 + 0.46 * ceil(($x - 0.23) / 0.46 - 1e-9)}] }
 # bounds of item k of an island (xs from plan_row)
 proc plan_row {x0 widths} { set xs [list $x0]; foreach w $widths { set x0 [expr {$x0 + $w}]; lappend xs $x0 }; return $xs }
+# A slot item of an inverter's island in ROW (n/p): its output NET when OUT, else the supply,
+# whose contact keeps below the channel pads (n) or above them (p, or above PLO when given).
+proc islot {row out net {plo ""} {at ""}} {
+    global nsup_top psup_bot
+    if {$out} { return [list slot $net "" $at] }
+    if {$row eq "n"} { return [list slot VGND [list -1 $nsup_top] $at] }
+    return [list slot VPWR [list [expr {$plo eq "" ? $psup_bot : $plo}] 9] $at]
+}
 # a slot between gates of different W needs room for the diffusion step (0.25 + 0.075)
 proc slotw {base dl dr} {
     if {abs([kuplet::w $dl] - [kuplet::w $dr]) > 1e-9} { return [expr {max($base, 0.325)}] }
@@ -75,13 +84,11 @@ set itn {}; set itp {}; set wl {}
 for {set i 0} {$i <= $nfX} {incr i} {
     set out [expr {($nfX - $i) % 2 == 1}]
     set at [expr {$i == $nfX ? "left" : ""}]
-    lappend itn [list slot [expr {$out ? "X" : "VGND"}] [expr {$out ? "" : [list -1 $nsup_top]}] $at]
-    lappend itp [list slot [expr {$out ? "X" : "VPWR"}] [expr {$out ? "" : [list $psup_bot 9]}] $at]
+    lappend itn [islot n $out X "" $at]
+    lappend itp [islot p $out X "" $at]
     if {$i == 0} { lappend wl $endw } elseif {$i < $nfX} { lappend wl $midw }
     if {$i < $nfX} { lappend itn {gate MNX}; lappend itp {gate MPX}; lappend wl $g }
 }
-# the A pin: a vertical li1 strip on a grid column in the shared supply slot, 0.17 from the
-# supply contact (at 0.135 past the last X gate) and from the A_N strap (0.05 past MNA's gate)
 # an X strap inside the island (nf even) is put on a grid column by moving the island right;
 # one at the cell edge (nf odd) reaches the grid column outward instead (below)
 set x 0.135
@@ -91,6 +98,8 @@ if {$nfX % 2 == 0} {
 }
 set xs [plan_row $x $wl]
 set gQl [expr {[lindex $xs end] - $g}]; set gQr [lindex $xs end]
+# the A pin: a vertical li1 strip on a grid column in the shared supply slot, 0.17 from the
+# supply contact (at 0.135 past the last X gate) and from the A_N strap (0.05 past MNA's gate)
 set xA  [grid_x [expr {$gQr + 0.135 + 0.34}]]
 set gAl [expr {$xA + 0.055}]
 # the A inverter's fingers: A_N and supply slots alternate from the first A_N; the A_N straps are
@@ -100,9 +109,8 @@ lappend wl [expr {$gAl - $gQr}]
 for {set i 1} {$i <= $nfA} {incr i} {
     set out [expr {$i % 2 == 1}]
     lappend wl $g [expr {$i == $nfA ? $endw : $midw}]
-    lappend itn {gate MNA} [list slot [expr {$out ? "A_N" : "VGND"}] [expr {$out ? "" : [list -1 $nsup_top]}]]
-    set plim [expr {$i == $nfA ? [list [expr {$yAN + 0.085 + 0.17}] 9] : [list $psup_bot 9]}]
-    lappend itp {gate MPA} [list slot [expr {$out ? "A_N" : "VPWR"}] [expr {$out ? "" : $plim}]]
+    lappend itn {gate MNA} [islot n $out A_N]
+    lappend itp {gate MPA} [islot p $out A_N [expr {$i == $nfA ? $yAN + 0.085 + 0.17 : ""}]]
 }
 set Lxs [plan_row $x $wl]
 set Lend [lindex $Lxs end]
@@ -126,15 +134,15 @@ for {set i 1} {$i <= $nfB} {incr i} {
     set out [expr {$i % 2 == 0}]
     set last [expr {$i == $nfB}]
     lappend wbp $g
-    lappend itpB {gate MPB} [list slot [expr {$out ? "B_N" : "VPWR"}] [expr {$out ? "" : [list $psup_bot 9]}]]
-    lappend itnB {gate MNB} [list slot [expr {$out ? "B_N" : "VGND"}] [expr {$out ? "" : [list -1 $nsup_top]}]]
+    lappend itpB {gate MPB} [islot p $out B_N]
+    lappend itnB {gate MNB} [islot n $out B_N]
     lappend wbp [expr {$last ? ($out ? $endw : [slotw $midw MPB MP2]) : $midw}]
 }
 set RBn [plan_row $x [lreplace $wbp end end $endw]]
-set gBl [lindex $RBn 1]
+set itpMP2 [list {gate MP2} [list slot QB [list $psup_bot [expr {$paint::H - 0.255}]]]]
 if {$nfB % 2 == 1} {
     lappend wbp $g $endw
-    lappend itpB {gate MP2} [list slot QB [list $psup_bot [expr {$paint::H - 0.255}]]]
+    lappend itpB {*}$itpMP2
     set RBp [plan_row $x $wbp]
     set RB2p {}
 } else {
@@ -147,14 +155,14 @@ set xQB [expr {($nfB % 2 == 1 ? [lindex $RBp end] : [lindex $RB2p end]) - 0.125}
 # RY: MP1 then the Y inverter's fingers; right-aligned to the cell edge (the slack between RB
 # and RY, the QB strip's diffusion gap, takes the rounding to whole sites)
 set wry [list $endw $g [slotw $midw MP1 MPY]]
-set itp2 [list [list slot Q [list 1.445 [expr {$paint::H - 0.255}]]] {gate MP1} [list slot VPWR [list $psup_bot 9]]]
+set itp2 [list [list slot Q [list 1.445 [expr {$paint::H - 0.255}]]] {gate MP1} [islot p 0 Y]]
 set wrn [list $endw]
-set itn2 [list [list slot VGND [list -1 $nsup_top]]]
+set itn2 [list [islot n 0 Y]]
 for {set i 1} {$i <= $nfY} {incr i} {
     set out [expr {$i % 2 == 1}]
     lappend wry $g; lappend wrn $g
-    lappend itp2 {gate MPY} [list slot [expr {$out ? "Y" : "VPWR"}] [expr {$out ? "" : [list $psup_bot 9]}]]
-    lappend itn2 {gate MNY} [list slot [expr {$out ? "Y" : "VGND"}] [expr {$out ? "" : [list -1 $nsup_top]}]]
+    lappend itp2 {gate MPY} [islot p $out Y]
+    lappend itn2 {gate MNY} [islot n $out Y]
     set w [expr {$i == $nfY ? $endw : $midw}]
     lappend wry $w; lappend wrn $w
 }
@@ -163,7 +171,7 @@ set ry_len 0; foreach w $wry { set ry_len [expr {$ry_len + $w}] }
 set shiftY 0
 if {$nfY % 2 == 0} {
     set d [expr {0.135 + $endw + $g + 0.135}]   ;# the last Y strap from the cell's right edge
-    set shiftY [expr {0.23 + 0.46 * ceil(($d - 0.23) / 0.46 - 1e-9) - $d}]
+    set shiftY [expr {[grid_x $d] - $d}]         ;# grid columns lie 0.23 + 0.46k from either edge
 }
 set need [expr {$xQB + 0.125 + $gapd + $ry_len + 0.135 + $shiftY}]
 set nsites [expr {int(ceil($need / $site - 1e-9))}]
@@ -173,18 +181,17 @@ set RYp [plan_row $x $wry]
 set mp1 [lindex $RYp 1]
 set xQ  [expr {$x + 0.125}]
 set RYn [plan_row [expr {[lindex $RYp 3] - $endw}] $wrn]
-set gYl [lindex $RYp 3]
 
 paint::frame kuplet__dcvs_and2_1 $nsites [list [list 0 [expr {$Lend + 0.125}]] [list [expr {[lindex $RBp 0] - 0.125}] $W]]
 
 # ---- diffusion islands -------------------------------------------------------------------
 set nL  [paint::island n $itn $Lxs]
 set pL  [paint::island p $itp $Lxs]
-set nM  [paint::island n [list {slot Q {0.255 1.275}} {gate MN1} {slot ""} {gate MN2} [list slot VGND [list -1 $nsup_top]] {gate MN3} {slot QB {0.255 0.935}} {gate MN4} [list slot VGND [list -1 $nsup_top]]] $Mxs]
+set nM  [paint::island n [list {slot Q {0.255 1.275}} {gate MN1} {slot ""} {gate MN2} [islot n 0 ""] {gate MN3} {slot QB {0.255 0.935}} {gate MN4} [islot n 0 ""]] $Mxs]
 set nRB [paint::island n $itnB $RBn]
 set pRB [paint::island p $itpB $RBp]
 if {[llength $RB2p]} {
-    set pRB [dict merge $pRB [paint::island p [list [list slot VPWR [list $psup_bot 9]] {gate MP2} [list slot QB [list $psup_bot [expr {$paint::H - 0.255}]]]] $RB2p]]
+    set pRB [dict merge $pRB [paint::island p [list [islot p 0 ""] {*}$itpMP2] $RB2p]]
 }
 set pRY [paint::island p $itp2 $RYp]
 set nRY [paint::island n $itn2 $RYn]
@@ -236,7 +243,7 @@ set xQp [expr {$gQl + 0.205}]
 paint::pcon $xQp $yP
 # A: on the pin column, its poly reaching MNA/MPA's gate
 paint::pcon $xA $yP
-paint::liv $xA 0.425 2.295
+paint::liv $xA {*}$pinY
 set mn2c [expr {$mn2 + 0.075}]; set mn3c [expr {$mn3 + 0.075}]; set mn4c [expr {$mn4 + 0.075}]
 paint::pcon $mn2c $yP
 paint::pcon $mn3c $yAN
@@ -269,7 +276,7 @@ foreach c [list $cX $cY] {
     set xc [lindex $c 0]
     set xg [expr {0.23 + 0.46 * round(($xc - 0.23) / 0.46)}]
     if {abs($xg - $xc) > 0.03 + 1e-6} { kuplet::die "dcvs_and2_1 layout: output strap at x [format %.3f $xc] is [format %.3f [expr {abs($xg - $xc)}]] um off its grid column" }
-    if {abs($xg - $xc) > 1e-6} { paint::li [expr {min($xc, $xg) - 0.085}] 0.425 [expr {max($xc, $xg) + 0.085}] 2.295 }
+    if {abs($xg - $xc) > 1e-6} { paint::li [expr {min($xc, $xg) - 0.085}] [lindex $pinY 0] [expr {max($xc, $xg) + 0.085}] [lindex $pinY 1] }
 }
 
 # ---- met1 lanes (0.14 wide, landings 0.29 x 0.23 at each mcon) ----------------------------
@@ -294,11 +301,11 @@ jog $xm $tQB $tP
 lane $xMQB $xm $tQB
 
 # ---- pins ----------------------------------------------------------------------------------
-paint::pin A 1 locali [expr {$xA - 0.085}] 0.425 [expr {$xA + 0.085}] 2.295 input signal
+paint::pin A 1 locali [expr {$xA - 0.085}] [lindex $pinY 0] [expr {$xA + 0.085}] [lindex $pinY 1] input signal
 paint::pin B 2 locali $mn2c [expr {$tP - 0.085}] $xBp [expr {$tP + 0.085}] input signal
 paint::frame_pins
-paint::pin X 7 locali [expr {[lindex $cX 0] - 0.085}] 0.425 [expr {[lindex $cX 0] + 0.085}] 2.295 output signal
-paint::pin Y 8 locali [expr {[lindex $cY 0] - 0.085}] 0.425 [expr {[lindex $cY 0] + 0.085}] 2.295 output signal
+paint::pin X 7 locali [expr {[lindex $cX 0] - 0.085}] [lindex $pinY 0] [expr {[lindex $cX 0] + 0.085}] [lindex $pinY 1] output signal
+paint::pin Y 8 locali [expr {[lindex $cY 0] - 0.085}] [lindex $pinY 0] [expr {[lindex $cY 0] + 0.085}] [lindex $pinY 1] output signal
 kuplet::log "dcvs_and2_1: [format %.3f $need] um needed"
 kuplet::log "dcvs_and2_1: $nsites sites ([format %.2f $W] x 2.72 um), X nf $nfX, Y nf $nfY"
 

@@ -7,20 +7,11 @@ source [file join [file dirname [info script]] .. kuplet.tcl]
 set name $::env(KUPLET_KITCELL)
 set magdir [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]
 if {![file exists [file join $magdir $name.mag]]} { puts "kuplet: error: no kit layout $magdir/$name.mag"; quit -noprompt }
-set fh [open [file join [file dirname [info script]] pex.tcl]]; set pex [split [read $fh] \n]; close $fh
-set body {}; set on 0
-foreach line $pex {
-    if {[regexp {^\s*quit\M} $line]} { set on 0 }
-    if {$on} { lappend body $line }
-    if {[regexp {^\s*load\M} $line]} { set on 1 }
-}
-if {![string match "*ext2spice -o*" [join $body \n]]} {
-    puts "kuplet: error: could not find the extraction commands in pex.tcl"; quit -noprompt
-}
+if {[catch {kuplet::pex_commands} pex]} { puts "kuplet: error: $pex"; quit -noprompt }
 # Magic writes the .ext next to the .mag it loaded ('extract path' did not change that here), and the
 # kit folder is not ours: work on a scratch copy in KUPLET_DIR (build/kit, gitignored, never committed).
 cd $::env(KUPLET_DIR)
 file copy -force [file join $magdir $name.mag] $name.mag
 load $name -silent
-eval [join $body \n]
+eval $pex
 quit -noprompt

@@ -2,7 +2,7 @@
 # its R+C extraction, both on the .mag in KUPLET_DIR (painted by the layout step).
 #   env KUPLET_CELL=dcvs_and2_1 KUPLET_DIR=<eval folder> magic -dnull -noconsole -rcfile $RC tcl/steps/size_eval.tcl
 # 1. R+C extraction of the cell by the commands of tcl/steps/pex.tcl: its lines after 'load' and
-#    before 'quit', read from that file (as tcl/steps/kit_pex.tcl does), not restated here. It
+#    before 'quit' (kuplet::pex_commands, as for the kit cells), not restated here. It
 #    runs first, on a session that holds only the cell, so its netlist is the pex step's byte for
 #    byte (with the tap cells loaded first, Magic numbers the split nodes in another order).
 # 2. drc(full) of the cell between two kit tap cells (<name>_sizetap, not saved): a lone cell
@@ -14,17 +14,10 @@ source [file join [file dirname [info script]] .. kuplet.tcl]
 if {[catch {
     set name $kuplet::prefix$::env(KUPLET_CELL)
     cd $::env(KUPLET_DIR)
-    set fh [open [file join [file dirname [info script]] pex.tcl]]; set pex [split [read $fh] \n]; close $fh
-    set body {}; set on 0
-    foreach line $pex {
-        if {[regexp {^\s*quit\M} $line]} { set on 0 }
-        if {$on} { lappend body $line }
-        if {[regexp {^\s*load\M} $line]} { set on 1 }
-    }
-    if {![string match "*ext2spice -o*" [join $body \n]]} { error "could not find the extraction commands in pex.tcl" }
+    set pex [kuplet::pex_commands]
     set us [lindex [time {
         load $name -silent
-        eval [join $body \n]
+        eval $pex
     }] 0]
     puts "SIZE time pex $us"
     set us [lindex [time {

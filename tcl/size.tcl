@@ -658,6 +658,24 @@ proc size::loop {cell mode limit} {
 }
 
 # One table against the rules, the start table's figures as the reference.
+# The folder of --eval's runs and caches.
+proc size::evaldir {cell} { return [file join [kuplet::build_root] size $cell.eval] }
+
+# {kit ref}: the kit's delays and the start table's figures, the reference every single-table
+# judgement is made against (--eval, tests/faults.tcl size-rules), cached in evaldir by the
+# sources they depend on. A start table that does not simulate stops the step.
+proc size::reference {cell cfg startfile start starttext} {
+    set wd [evaldir $cell]
+    set key [sources_key $cell]
+    set kit [cached [file join $wd kit] $key { kit_figures $cell [file join $wd kit run[pid]] $cfg }]
+    set ref [cached [file join $wd start] [concat $key [list start [zlib crc32 $starttext]]] {
+        kuplet::log "size $cell: evaluating the start table [kuplet::rel $startfile] (the reference)"
+        evaluate $cell $starttext $start [file join $wd start run[pid]] $cfg -reference 1
+    }]
+    if {[dict get $ref stage] ne "done"} { flow::verdict 0 "the start table [kuplet::rel $startfile] stops at [dict get $ref stage]: [dict get $ref why]" }
+    return [list $kit $ref]
+}
+
 proc size::eval_one {cell file} {
     set cfg [config $cell]
     lassign [start_table $cell $cfg] startfile start starttext
@@ -666,16 +684,10 @@ proc size::eval_one {cell file} {
     set devs [kuplet::read_sizing $file]
     foreach d [dict keys $start] { if {![dict exists $devs $d]} { kuplet::die "[kuplet::rel $file]: no row $d (the start table has one)" } }
     foreach d [dict keys $devs] { if {![dict exists $start $d]} { kuplet::die "[kuplet::rel $file]: row $d is not in the start table" } }
-    set wd [file join [kuplet::build_root] size $cell.eval]
+    set wd [evaldir $cell]
     set tag [regsub -all {[^A-Za-z0-9_.-]} [file rootname [file tail $file]] _]
     set flow::report [file join $wd $tag size.rpt]
-    set key [sources_key $cell]
-    set kit [cached [file join $wd kit] $key { kit_figures $cell [file join $wd kit run[pid]] $cfg }]
-    set ref [cached [file join $wd start] [concat $key [list start [zlib crc32 $starttext]]] {
-        kuplet::log "size $cell: evaluating the start table [kuplet::rel $startfile] (the reference)"
-        evaluate $cell $starttext $start [file join $wd start run[pid]] $cfg -reference 1
-    }]
-    if {[dict get $ref stage] ne "done"} { flow::verdict 0 "the start table [kuplet::rel $startfile] stops at [dict get $ref stage]: [dict get $ref why]" }
+    lassign [reference $cell $cfg $startfile $start $starttext] kit ref
     kuplet::log "size $cell: evaluating [kuplet::rel $file]"
     set fig [evaluate $cell [kuplet::slurp $file] $devs [file join $wd $tag] $cfg]
     set fails [judge $fig $ref $kit $cfg]

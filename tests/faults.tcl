@@ -18,6 +18,11 @@
 #                   is too weak to flip a pair 2.8x wider, and one just past cell.tcl's flipmargin (tree
 #                   0.36 under a pair of 0.54: 180 mV of 200), are refused with a line naming the ss
 #                   margin; one just inside (pair 0.52: 219 mV) is not
+#        size-rules the sizing loop's other rules (size::judge) on the start table's own figures: an
+#                   arc that misses its bound at the start 1 % slower than there is refused, 1 %
+#                   faster not; the same arc, the kit made slower so that it meets the bound, 1 %
+#                   over the bound refused, 1 % under not; a high and a low settled level 1 % past
+#                   their 5 % band refused, 1 % inside not
 #        lvs-nf     the layout painted from the table with MNX (and MPX) in nf=2 fingers of W, against the schematic
 #                   netlist made from the table with MNX nf=1 and W doubled (the same total width), fails
 #                   LVS in the finger check (the kit setup alone passes it); against the netlist of its own
@@ -50,7 +55,7 @@
 #                   (either way) fails the power decision (5 %); 4 % off passes
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 
-set faults {drc-li drc-poly drc-mcon contact stack lvs-wider lvs-swap lvs-nf size-margin lvs-fingers lefaccess leftracks lefpin libfig libcap libleak arc judge stapower shortfall verilog}
+set faults {drc-li drc-poly drc-mcon contact stack lvs-wider lvs-swap lvs-nf size-margin size-rules lvs-fingers lefaccess leftracks lefpin libfig libcap libleak arc judge stapower shortfall verilog}
 
 # A copy of the cell's built layout (and its anchors) in build/faults/CELL/TAG, emptied first.
 proc fault_dir {cell tag} {
@@ -278,6 +283,53 @@ switch -- $fault {
             expect "[file rootname $tab]: [expr {$line ne "" ? $line : "margin rule met (limit [format %.0f [expr {$fm * 1000}]] mV)"}]" $want [expr {$line ne ""}]
         }
         done "sizing loop margin rule"
+    }
+    size-rules {
+        # the sizing loop's other rules (size::judge), at their edges: the start table's own
+        # figures (the reference of size.tcl --eval) with one figure moved 1 % past and 1 % inside
+        # the rule's limit. The start judged against itself must pass.
+        source [file join [kuplet::root] tcl size.tcl]
+        set cfg [size::config $cell]
+        lassign [size::start_table $cell $cfg] startfile start starttext
+        lassign [size::reference $cell $cfg $startfile $start $starttext] kit ref
+        set own [size::judge $ref $ref $kit $cfg]
+        if {[llength $own]} { flow::verdict 0 "the start table fails its own rules: [lindex $own 0]" }
+        set bound [dict get $cfg bound]
+        # the first arc that misses its bound at the start, and the same arc as if the kit cell
+        # were slower, so that it met the bound (ours at 0.98 of it)
+        set arc ""
+        foreach corner $size::corners {
+            dict for {key d0} [dict get $ref arcs $corner] {
+                if {$arc eq "" && $d0 > $bound * [dict get $kit $corner $key]} { set arc [list $corner $key $d0] }
+            }
+        }
+        if {$arc eq ""} { flow::verdict 0 "no arc misses its bound at the start (the no-slower rule has nothing to judge)" }
+        lassign $arc corner key d0
+        set name "$corner [string map {/ " "} $key]"
+        set kmet $kit; dict set kmet $corner $key [expr {$d0 / (0.98 * $bound)}]
+        foreach {rule kitx lim what} [list \
+                "missed at the start: no slower than it" $kit $d0 "slower than start" \
+                "met at the start: within ${bound}x the kit" $kmet [expr {$d0 / 0.98}] "bound it met"] {
+            foreach {case k} {past 1.01 inside 0.99} {
+                set fig $ref; dict set fig arcs $corner $key [expr {$lim * $k}]
+                set hit [lsearch -inline -glob [size::judge $fig $ref $kitx $cfg] "$name *$what*"]
+                expect "$rule, $name at ${k}x [format %.1f [expr {$lim * 1e12}]] ps[expr {$hit ne "" ? " ($hit)" : ""}]" [expr {$case eq "past"}] [expr {$hit ne ""}]
+            }
+        }
+        # swing: the first settled level of each kind 1 % past / inside its band
+        foreach level {1 0} {
+            set i [lsearch -index 3 [dict get $ref swing] $level]
+            set row [lindex [dict get $ref swing] $i]
+            lassign [bench::judge $row] - - lim sense
+            set dir [expr {$sense eq "max" ? 1 : -1}]
+            foreach {case k} [list past [expr {1 + 0.01 * $dir}] inside [expr {1 - 0.01 * $dir}]] {
+                set r $row; lset r 2 [expr {$lim * $k}]
+                set fig $ref; dict set fig swing [lreplace [dict get $ref swing] $i $i $r]
+                set hit [lsearch -inline -glob [size::judge $fig $ref $kit $cfg] "*settles at*"]
+                expect "swing [lindex $row 1] at [format %.4f [lindex $r 2]] V (limit [format %.4f $lim])" [expr {$case eq "past"}] [expr {$hit ne ""}]
+            }
+        }
+        done "sizing loop rules"
     }
     lvs-fingers {
         # hand-made netlists: flow::netgen_compare runs the kit setup and the finger check on them

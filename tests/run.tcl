@@ -126,11 +126,12 @@ foreach c $cells {
 # committed sizing.tsv byte for byte, at no more sites than the start, meeting its rules. Its
 # comparison at its edge (the start table alone, --max 1, in build roots of their own): a table
 # 5 nm off the committed one must fail, the start table against itself must pass. The margin rule's
-# planted tables are tests/faults.tcl size-margin.
+# planted tables are tests/faults.tcl size-margin, its other rules' edges size-rules.
 foreach c $cells {
     if {![file exists [file join $root cells $c sizing.start.tsv]]} continue
     job $c/size/check {} "$tcl tcl/size.tcl $c --check"
     job $c/fault/size-margin {} "$tcl tests/faults.tcl $c size-margin"
+    job $c/fault/size-rules {} "$tcl tests/faults.tcl $c size-rules"
 }
 mustfail size/plant/handedit {} "env KUPLET_BUILD=build/size-plant/handedit KUPLET_SIZING=tests/cases/size_hand_edit.tsv $tcl tcl/size.tcl dcvs_and2_1 --check --max 1"
 job      size/plant/asstart  {} "env KUPLET_BUILD=build/size-plant/asstart KUPLET_SIZING=cells/dcvs_and2_1/sizing.start.tsv $tcl tcl/size.tcl dcvs_and2_1 --check --max 1"

@@ -107,6 +107,7 @@ just inside, where it must pass (`tests/faults.tcl`, `tests/spec.tcl`, `tests/li
 | OpenSTA input internal power | 5 % | +-6 % | +-4 % | `fault/stapower` |
 | delay bound (1.25 x the kit), swing (5 % of the rails), ss flip (node below VM) | each limit | a measured figure 1 % past | 1 % inside | `CELL/fault/judge` |
 | sizing loop, ss flip margin rule (`size.tcl --eval`) | cell.tcl flipmargin (200 mV) | tree at minimum under a pair 2.8x wider (-545 mV); under a pair of 0.54 (180 mV) | under a pair of 0.52 (219 mV) | `CELL/fault/size-margin` |
+| sizing loop, delay and swing rules (`size::judge`, on the start table's own figures) | no slower than the start (an arc that missed its bound); within the bound (one that met it); 5 % of the rails | an arc 1 % slower than the start; 1 % over the bound it met (kit made slower so it meets); a high and a low level 1 % past the band | 1 % faster; 1 % under; 1 % inside | `CELL/fault/size-rules` |
 | sizing loop reproduces the committed table (`size.tcl --check`) | byte for byte | the committed table with MNX 5 nm narrower | the start table against itself | `size/plant/*`, `CELL/size/check` |
 | the shortfall list | listed iff missed | a missed figure unlisted, a met one listed | the others | `CELL/fault/shortfall` |
 | spec.tcl against every place | equal | ss Liberty at 25 C, clock period 10.5 ns, max_capacitance 1 % over its ceiling, an ss characterization deck at .temp 101 | at the ceiling; the deck at .temp 100 | `spec/plant/*` |

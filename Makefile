@@ -19,7 +19,13 @@ VIEWS   := views
 # the Liberty of each corner of spec.tcl (kuplet__<libname>.lib); tests/spec.tcl checks the names
 LIB_tt  := $(VIEWS)/lib/kuplet__tt_025C_1v80.lib
 LIB_ss  := $(VIEWS)/lib/kuplet__ss_100C_1v60.lib
+CORNERS := tt ss
+LIBS    := $(foreach k,$(CORNERS),$(LIB_$(k)))
 VERILOG := $(VIEWS)/verilog/kuplet.v
+# each staged in build/ under the same name; install copies them into views/
+STAGED_LIB_tt := $(BUILD)/lib/$(notdir $(LIB_tt))
+STAGED_LIB_ss := $(BUILD)/lib/$(notdir $(LIB_ss))
+STAGED_VERILOG := $(BUILD)/verilog/kuplet.v
 FLOW    := tclsh tcl/flow.tcl
 CHARZ   := tclsh tcl/charz.tcl
 CORE    := tcl/kuplet.tcl tcl/flow.tcl
@@ -47,16 +53,16 @@ endif
 b = $(BUILD)/$(1)/kuplet__$(1)$(2)
 
 # ---- per cell ------------------------------------------------------------------------------
+# Sign-off comes first: nothing is made from a layout (extraction, LEF, characterization) before
+# its DRC and LVS have passed on it (order-only: a re-run check does not redo what followed it),
+# and views/ is written by one step, 'install', from signed-off cells only.
 define cell_rules
 $(call b,$(1),.spice): cells/$(1)/kuplet__$(1).sch cells/$(1)/sizing.tsv cells/$(1)/cell.tcl $(CORE)
 	$(FLOW) netlist $(1)
 
 # the layout step writes build/CELL/kuplet__CELL.{gds,anchors.tcl} and installs the .mag last
-$(call b,$(1),.mag): cells/$(1)/sizing.tsv cells/$(1)/layout.tcl cells/$(1)/kuplet__$(1).sch tcl/paint.tcl tcl/steps/layout.tcl $(CORE)
+$(call b,$(1),.mag): cells/$(1)/sizing.tsv cells/$(1)/layout.tcl cells/$(1)/cell.tcl cells/$(1)/kuplet__$(1).sch tcl/paint.tcl tcl/steps/layout.tcl $(CORE)
 	$(FLOW) layout $(1)
-
-$(VIEWS)/gds/kuplet__$(1).gds: $(call b,$(1),.mag)
-	$(FLOW) gds $(1)
 
 $(BUILD)/$(1)/drc.ok: $(call b,$(1),.mag) tcl/steps/drc.tcl $(CORE)
 	$(FLOW) drc $(1)
@@ -64,10 +70,10 @@ $(BUILD)/$(1)/drc.ok: $(call b,$(1),.mag) tcl/steps/drc.tcl $(CORE)
 $(BUILD)/$(1)/lvs.ok: $(call b,$(1),.mag) $(call b,$(1),.spice) tcl/steps/ext.tcl tcl/steps/netgen_fingers.tcl $(CORE)
 	$(FLOW) lvs $(1)
 
-$(call b,$(1),_rc.spice): $(call b,$(1),.mag) tcl/steps/pex.tcl $(CORE)
+$(call b,$(1),_rc.spice): $(call b,$(1),.mag) tcl/steps/pex.tcl $(CORE) | $(BUILD)/$(1)/drc.ok $(BUILD)/$(1)/lvs.ok
 	$(FLOW) pex $(1)
 
-$(VIEWS)/lef/kuplet__$(1).lef: $(call b,$(1),.mag) tcl/steps/lef.tcl tcl/lefcheck.tcl $(CORE)
+$(call b,$(1),.lef): $(call b,$(1),.mag) tcl/steps/lef.tcl tcl/lefcheck.tcl $(CORE) | $(BUILD)/$(1)/drc.ok $(BUILD)/$(1)/lvs.ok
 	$(FLOW) lef $(1)
 
 $(BUILD)/lib/tt/$(1).char $(BUILD)/lib/ss/$(1).char: $(BUILD)/lib/%/$(1).char: \
@@ -93,18 +99,29 @@ $(foreach c,$(ALLCELLS),$(eval $(call cell_rules,$(c))))
 # $(call each,CELLS,pattern with %): one file per cell
 each     = $(foreach c,$(1),$(subst %,$(c),$(2)))
 NETLISTS := $(call each,$(ALLCELLS),$(BUILD)/%/kuplet__%.spice)
-GDSVIEWS := $(call each,$(ALLCELLS),$(VIEWS)/gds/kuplet__%.gds)
+LAYOUTS  := $(call each,$(ALLCELLS),$(BUILD)/%/kuplet__%.mag)
 PEXS     := $(call each,$(ALLCELLS),$(BUILD)/%/kuplet__%_rc.spice)
+STAGEDLEFS := $(call each,$(ALLCELLS),$(BUILD)/%/kuplet__%.lef)
+CHECKS   := $(call each,$(ALLCELLS),$(BUILD)/%/drc.ok $(BUILD)/%/lvs.ok)
+GDSVIEWS := $(call each,$(ALLCELLS),$(VIEWS)/gds/kuplet__%.gds $(VIEWS)/gds/kuplet__%.layout)
 LEFS     := $(call each,$(ALLCELLS),$(VIEWS)/lef/kuplet__%.lef)
 
-# ---- library views -------------------------------------------------------------------------
-$(LIB_tt): $(foreach c,$(ALLCELLS),$(BUILD)/lib/tt/$(c).char) tcl/charz.tcl tcl/spice.tcl $(SPEC)
+# ---- the library, staged in build/ ------------------------------------------------------------
+$(STAGED_LIB_tt): $(foreach c,$(ALLCELLS),$(BUILD)/lib/tt/$(c).char) tcl/charz.tcl tcl/spice.tcl $(SPEC)
 	$(CHARZ) assemble tt $@ $(filter %.char,$^)
-$(LIB_ss): $(foreach c,$(ALLCELLS),$(BUILD)/lib/ss/$(c).char) tcl/charz.tcl tcl/spice.tcl $(SPEC)
+$(STAGED_LIB_ss): $(foreach c,$(ALLCELLS),$(BUILD)/lib/ss/$(c).char) tcl/charz.tcl tcl/spice.tcl $(SPEC)
 	$(CHARZ) assemble ss $@ $(filter %.char,$^)
+STAGEDLIBS := $(foreach k,$(CORNERS),$(STAGED_LIB_$(k)))
+$(STAGED_VERILOG): $(STAGED_LIB_tt) $(foreach c,$(ALLCELLS),cells/$(c)/cell.tcl) tcl/charz.tcl
+	$(CHARZ) verilog $@ $(STAGED_LIB_tt)
 
-$(VERILOG): $(LIB_tt) $(foreach c,$(ALLCELLS),cells/$(c)/cell.tcl) tcl/charz.tcl
-	$(CHARZ) verilog $@ $(LIB_tt)
+# ---- the views: installed together, from signed-off cells only --------------------------------
+# Every cell's DRC and LVS first (listed first, so a serial make stops at the first failing check
+# before characterizing anything), then what install copies; install itself checks that every
+# staged file records the signed-off layout's id, and copies nothing otherwise.
+VIEWFILES := $(GDSVIEWS) $(LEFS) $(LIBS) $(VERILOG)
+$(VIEWFILES) &: $(CHECKS) $(LAYOUTS) $(STAGEDLEFS) $(STAGEDLIBS) $(STAGED_VERILOG) tcl/flow.tcl
+	$(FLOW) install
 
 # ---- the routed block ----------------------------------------------------------------------
 $(BUILD)/block/run.ok: $(LEFS) $(GDSVIEWS) $(LIB_tt) block/kuplet_block.v block/config.mk block/constraint.sdc tcl/block.tcl $(SPEC) $(CORE)
@@ -113,26 +130,27 @@ $(BUILD)/block/signoff.ok: $(BUILD)/block/run.ok $(NETLISTS) block/pin16to20.py 
 	tclsh tcl/block.tcl signoff
 
 # ---- the library: what `make` builds, then says what it built and where -----------------------
-VIEWFILES := $(GDSVIEWS) $(LEFS) $(LIB_tt) $(LIB_ss) $(VERILOG)
-CHECKS    := $(call each,$(ALLCELLS),$(BUILD)/%/drc.ok $(BUILD)/%/lvs.ok)
-$(BUILD)/library.ok: $(VIEWFILES) $(CHECKS) $(PEXS) $(NETLISTS)
+$(BUILD)/library.ok: $(NETLISTS) $(CHECKS) $(VIEWFILES) $(PEXS)
 	@echo "==== rebuilt: $(sort $(filter $(VIEWFILES),$?) $(patsubst %.ok,%.rpt,$(filter %.ok,$?)))"
 	@mkdir -p $(@D) && touch $@
 
 .PHONY: all library netlist layout drc lvs pex lef lib verilog sim compare xor picture block size test help clean
-all library: $(BUILD)/library.ok
-	@echo "==== library up to date ($(words $(CELLS)) cell(s): $(CELLS))"
-	@echo "  views: $(VIEWS)/gds, $(VIEWS)/lef (LEF), $(VIEWS)/lib (Liberty tt, ss), $(VERILOG)"
-	@echo "  reports: $(BUILD)/CELL/{netlist,layout,drc,lvs,pex,lef}.rpt; characterization in $(BUILD)/lib/CORNER/CELL.char"
+# make's last lines say which cell failed which step (flow.tcl failures reads the reports this
+# run wrote); views/ is then as the last signed-off build left it
+all library:
+	@t=$$(date +%s); $(MAKE) --no-print-directory $(BUILD)/library.ok || { tclsh tcl/flow.tcl failures $$t; exit 2; }
+	@echo "==== library up to date ($(words $(ALLCELLS)) cell(s): $(ALLCELLS))"
+	@echo "  views: $(VIEWS)/gds, $(VIEWS)/lef (LEF), $(VIEWS)/lib (Liberty $(CORNERS)), $(VERILOG)"
+	@echo "  reports: $(BUILD)/CELL/{netlist,layout,drc,lvs,pex,lef}.rpt, $(BUILD)/install/install.rpt; characterization in $(BUILD)/lib/CORNER/CELL.char"
 
 netlist: $(call each,$(CELLS),$(BUILD)/%/kuplet__%.spice)
-layout:  $(call each,$(CELLS),$(BUILD)/%/kuplet__%.mag $(VIEWS)/gds/kuplet__%.gds)
+layout:  $(call each,$(CELLS),$(BUILD)/%/kuplet__%.mag)
 drc:     $(call each,$(CELLS),$(BUILD)/%/drc.ok)
 lvs:     $(call each,$(CELLS),$(BUILD)/%/lvs.ok)
 pex:     $(call each,$(CELLS),$(BUILD)/%/kuplet__%_rc.spice)
-lef:     $(call each,$(CELLS),$(VIEWS)/lef/kuplet__%.lef)
-lib:     $(LIB_tt) $(LIB_ss)
-verilog: $(VERILOG)
+lef:     $(call each,$(CELLS),$(BUILD)/%/kuplet__%.lef)
+lib:     $(STAGEDLIBS)
+verilog: $(STAGED_VERILOG)
 sim:     $(call each,$(CELLS),$(BUILD)/%/sim.ok)
 compare: $(call each,$(CELLS),$(BUILD)/%/compare.ok)
 xor:     $(call each,$(CELLS),$(BUILD)/%/xor.ok)
@@ -149,24 +167,29 @@ test:
 
 help:
 	@echo "Kuplet make targets (each builds what it needs first; PDK_ROOT needed for all but help/clean):"
-	@echo "  all       (default) the library: netlist layout drc lvs pex lef lib verilog, then what was rebuilt"
+	@echo "  all       (default) the library: every cell signed off (netlist layout drc lvs), then pex lef lib"
+	@echo "            verilog in build/, then installed into views/ together; its last lines name what was"
+	@echo "            rebuilt, or which cell failed which step (views/ is then left as it was)"
 	@echo "  netlist   xschem netlist of every cell             -> build/CELL/kuplet__CELL.spice"
-	@echo "  layout    Magic layout painted from sizing.tsv      -> build/CELL/kuplet__CELL.mag, views/gds/"
+	@echo "  layout    Magic layout painted from sizing.tsv      -> build/CELL/kuplet__CELL.mag, .gds"
 	@echo "  drc       Magic drc(full) + kit KLayout deck, between taps and in the abutment array -> build/CELL/drc.rpt"
 	@echo "  lvs       Magic extraction + netgen against the netlist (W, L, nf compared) -> build/CELL/lvs.rpt"
-	@echo "  pex       Magic R+C extraction                      -> build/CELL/kuplet__CELL_rc.spice"
-	@echo "  lef       abstract view, its met1 track blockage and pin access (report) -> views/lef/, build/CELL/lef.rpt"
-	@echo "  lib       characterization, tt and ss (one ngspice session per cell and corner) -> views/lib/"
-	@echo "  verilog   Verilog models, delays from the tt Liberty -> $(VERILOG)"
+	@echo "  pex       Magic R+C extraction (after drc and lvs)  -> build/CELL/kuplet__CELL_rc.spice"
+	@echo "  lef       abstract view, its met1 track blockage and pin access (report) -> build/CELL/kuplet__CELL.lef, lef.rpt"
+	@echo "  lib       characterization, tt and ss (one ngspice session per cell and corner) -> build/lib/"
+	@echo "  verilog   Verilog models, delays from the tt Liberty -> build/verilog/kuplet.v"
+	@echo "            (all installs GDS, LEF, Liberty and Verilog into views/ once every cell is signed off)"
 	@echo "  sim       ngspice on the R+C extraction vs the Verilog model, tt and ss -> build/CELL/sim.rpt"
 	@echo "  compare   side by side with the kit cells on one bench -> reports/CELL.md"
 	@echo "  xor       no cell equals a kit cell (needs PYTHON_EXE) -> build/CELL/xor.rpt"
 	@echo "  picture   PNG of each cell (needs PYTHON_EXE)       -> reports/CELL.png"
 	@echo "  block     the routed ORFS block and its sign-off (needs FLOW_HOME) -> build/block/"
 	@echo "  size      sizing loop from cells/CELL/sizing.start.tsv (not part of all) -> cells/CELL/sizing.tsv, reports/CELL.sizing.md"
-	@echo "  test      everything from source, signed off, planted faults, bad-input cases (what CI runs)"
+	@echo "  test      everything from source, signed off, planted faults, bad-input cases, the unmet"
+	@echo "            list and the job-seconds per cell (what CI runs)"
 	@echo "  clean     remove build/ and views/gds/"
-	@echo "Variables: JOBS=N for make test (default 2). Use make -jN for parallel builds."
+	@echo "Variables: CELLS=name[ name...] restricts a step target to some cells (make drc CELLS=$(firstword $(ALLCELLS)));"
+	@echo "  JOBS=N for make test (default 2). Use make -jN for parallel builds."
 
 clean:
 	rm -rf $(BUILD) $(VIEWS)/gds

@@ -83,7 +83,7 @@ namespace eval charz {
     # With 3 ns, 2000 steps agree with 8000 and 16000 within 0.01 fJ.
     variable ipsettle 3e-9
     # Fragment format: a plain-text Tcl dict; 'kuplet_char' holds this version.
-    variable charversion 1
+    variable charversion 2
     # limits/sta: table slack allowed above max_transition (ns), sta's control load factor,
     # sta's power check tolerance, toggle density (transitions per ns) set on the toggling input
     variable slewtol 0.0005
@@ -101,6 +101,16 @@ proc charz::rcnet {cell} {
     set f [file join [flow::builddir $cell] [flow::name $cell]_rc.spice]
     if {![file exists $f]} { fail "no R+C extraction [file tail $f]: run make pex (tclsh tcl/flow.tcl pex $cell)" }
     return $f
+}
+
+# The id of the layout an R+C extraction was made from (the comment 'flow.tcl pex' writes), so a
+# fragment, and the Liberty assembled from it, says which layout it characterizes.
+proc charz::rclayout {cell} {
+    set f [rcnet $cell]
+    if {![regexp -line {^\* kuplet layout ([0-9a-f]+)$} [kuplet::slurp $f] -> id]} {
+        fail "[file tail $f] names no layout: re-run make pex (tclsh tcl/flow.tcl pex $cell)"
+    }
+    return $id
 }
 
 # Cell area in um^2 from the built layout (build/CELL/kuplet__CELL.mag, FIXED_BBOX), so that a
@@ -462,7 +472,7 @@ proc charz::characterize {cell corner} {
     set res [parse $log $vdd $arcs $ipw [dict get $info outputs]]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     kuplet::log [format "%s %s: simulated in %.1f s" $cell $corner $dt]
-    set out [dict create kuplet_char $charversion cell $cell corner $corner info $info area $area \
+    set out [dict create kuplet_char $charversion cell $cell layout [rclayout $cell] corner $corner info $info area $area \
                  slews $slews loads $loads arcs $arcs supplypins $supplypins gmin $gmin]
     # leakage per state and supply pin: P = VDD * DC current drawn from the pin's source, in nW
     set k 0
@@ -600,7 +610,10 @@ proc charz::liberty {corner chars} {
         " *   table of every arc of the pin, at every slew of the index, stays <= max_transition (the pin's," \
         " *   else default_max_transition $dmt); linear along the load axis, rounded down to [num cap [capres]] pF," \
         " *   $capend" \
-        " */" \
+        " * The layout each cell was characterized from (its id, tcl/kuplet.tcl layout_id; the LEF and the" \
+        " *   GDS stamp of the same cell carry the same id):"
+    dict for {cell ch} $chars { lappend L " * layout [dict get $ch info name] [dict get $ch layout]" }
+    lappend L " */" \
         "library (\"$lib\") \{" \
         "    technology(\"cmos\");" \
         "    delay_model : \"table_lookup\";" \
@@ -821,7 +834,7 @@ proc charz::cellgroup {cell ch tmpl dmt ceil} {
 # Fragment text: one "key value" Tcl list per line, a plain-text Tcl dict read without eval.
 proc charz::char_text {ch} {
     set L {}
-    foreach k {kuplet_char cell corner area supplypins gmin slews loads info arcs cap leak inpower tables} {
+    foreach k {kuplet_char cell layout corner area supplypins gmin slews loads info arcs cap leak inpower tables} {
         lappend L [list $k [dict get $ch $k]]
     }
     return [join $L \n]\n
@@ -846,9 +859,10 @@ proc charz::char_check {text corner} {
     variable charversion; variable supplypins; variable gmin
     if {[catch {llength $text} n] || $n % 2} { error "not a Tcl dict" }
     set ch [dict create {*}$text]
-    foreach k {kuplet_char cell corner area supplypins gmin slews loads info arcs cap leak inpower tables} {
+    foreach k {kuplet_char cell layout corner area supplypins gmin slews loads info arcs cap leak inpower tables} {
         if {![dict exists $ch $k]} { error "no '$k'" }
     }
+    if {![regexp {^[0-9a-f]{16}$} [dict get $ch layout]]} { error "bad layout id '[dict get $ch layout]'" }
     if {[dict get $ch kuplet_char] ne $charversion} { error "format [dict get $ch kuplet_char], this charz.tcl writes $charversion: re-run char" }
     if {[dict get $ch corner] ne $corner} { error "it is a [dict get $ch corner] fragment, not $corner" }
     if {![regexp {^[A-Za-z0-9_]+$} [dict get $ch cell]]} { error "bad cell name '[dict get $ch cell]'" }

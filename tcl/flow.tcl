@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # flow.tcl -- the library's tool steps, one procedure each. Called by the Makefile:
-#   tclsh tcl/flow.tcl STEP CELL        STEP: netlist layout gds drc lvs pex lef xor picture
+#   tclsh tcl/flow.tcl STEP CELL        STEP: netlist layout drc lvs pex lef gds views xor picture
+#   tclsh tcl/flow.tcl install          the library's views, from signed-off cells only
+#   tclsh tcl/flow.tcl failures [SINCE] what failed, for make's last lines
 # Every step prints progress on stderr and ends with one verdict line on stdout:
 #   STEP <step> <cell> PASS|FAIL <seconds>s <detail> (report build/<cell>/<step>.rpt)
 # writes that report (the verdict and the step's findings), on PASS a stamp <step>.ok beside it
@@ -8,7 +10,9 @@
 #
 # Outputs are never half-written: each step works in its own scratch folder build/CELL/<step>/
 # (so that steps of one cell can run in parallel: Magic writes its .ext files next to the .mag it
-# loads) and installs its outputs (build/CELL/..., views/...) by rename only once they are complete.
+# loads) and installs its outputs by rename only once they are complete. The steps write into
+# build/; views/ is written only by 'gds' and 'install', and only from a layout whose DRC and LVS
+# stamps carry its id (kuplet::layout_id): a cell that fails sign-off keeps the views it had.
 source [file join [file dirname [info script]] kuplet.tcl]
 source [file join [file dirname [info script]] lefcheck.tcl]
 
@@ -21,6 +25,7 @@ namespace eval flow {
         variable cell ""
         variable report ""    ;# report path; "" = build/<cell>/<step>.rpt for a library cell
         variable notes {}     ;# findings that go into the report
+        variable layout ""    ;# id of the layout the step judged: written into its report and stamp
     }
 }
 
@@ -47,14 +52,15 @@ proc flow::report_path {} {
 }
 
 proc flow::verdict {ok detail} {
-    variable t0; variable step; variable cell; variable notes
+    variable t0; variable step; variable cell; variable notes; variable layout
     set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
     set line "STEP $step $cell [expr {$ok ? "PASS" : "FAIL"}] ${dt}s $detail"
     set rpt [report_path]
     if {$rpt ne ""} {
-        kuplet::write_atomic $rpt "$line\n[join $notes \n]\n"
+        set lid [expr {$layout ne "" ? "layout $layout\n" : ""}]
+        kuplet::write_atomic $rpt "$line\n$lid[join $notes \n]\n"
         set stamp [file rootname $rpt].ok
-        if {$ok} { kuplet::write_atomic $stamp "$line\n" } else { file delete -force $stamp }
+        if {$ok} { kuplet::write_atomic $stamp "$line\n$lid" } else { file delete -force $stamp }
         append line " (report [rel $rpt])"
     }
     puts $line
@@ -95,11 +101,40 @@ proc flow::publish {src dst} {
     file rename -force $tmp $dst
 }
 
-# The built layout of CELL copied into DIR, for a step that loads it there.
+# The built layout of CELL copied into DIR, for a step that loads it there; the step's report
+# and stamp name the copy's id.
 proc flow::with_layout {cell dir} {
+    variable layout
     set mag [file join [builddir $cell] [name $cell].mag]
     have [list $mag] "make layout CELLS=$cell"
     file copy -force $mag $dir
+    set layout [kuplet::layout_id [file join $dir [file tail $mag]]]
+}
+
+# The id a stamp (drc.ok, lvs.ok), a report or a characterization fragment records, "" when it
+# records none.
+proc flow::stamp_id {file} {
+    if {![file exists $file] || ![regexp -line {^layout ([0-9a-f]+)$} [kuplet::slurp $file] -> id]} { return "" }
+    return $id
+}
+
+# The id of CELL's built layout when both its DRC and its LVS passed on that very layout; an
+# error naming the first check that did not (no stamp, a FAIL, or a stamp of another layout).
+proc flow::signed_off {cell} {
+    set mag [file join [builddir $cell] [name $cell].mag]
+    if {![file exists $mag]} { error "$cell has no layout ([rel $mag]; run: make layout CELLS=$cell)" }
+    set id [kuplet::layout_id $mag]
+    foreach s {drc lvs} {
+        set ok [file join [builddir $cell] $s.ok]
+        if {![file exists $ok]} {
+            set r [file join [builddir $cell] $s.rpt]
+            set why [expr {[file exists $r] ? "failed ([rel $r])" : "has not run (make $s CELLS=$cell)"}]
+            error "$cell is not signed off: its [string toupper $s] $why"
+        }
+        set sid [stamp_id $ok]
+        if {$sid ne $id} { error "$cell is not signed off: its [string toupper $s] stamp is for layout '$sid', the layout is $id (make $s CELLS=$cell)" }
+    }
+    return $id
 }
 
 # PYTHON_EXE: a Python with the klayout module (the kit's DRC/XOR tools need it).
@@ -142,6 +177,7 @@ proc flow::have {files how} {
 
 proc flow::netlist {cell} {
     set dir [builddir $cell]; set name [name $cell]
+    set info [kuplet::cellinfo $cell]          ;# its name must be the folder's: one line if not
     set sch [kuplet::schematic_file $cell]
     set table [kuplet::check_devices $cell]   ;# one line naming the file and the device, or on
     set tmp [scratch $cell netlist]
@@ -155,7 +191,7 @@ proc flow::netlist {cell} {
     need [list $out] "xschem ([rel [file join $tmp netlist.log]])"
     set t [kuplet::slurp $out]
     if {![regexp -line "^\\.subckt $name (.*)$" $t -> ports]} { verdict 0 "no .subckt $name in the netlist" }
-    set want [dict get [kuplet::cellinfo $cell] ports]
+    set want [dict get $info ports]
     if {[string trim $ports] ne $want} { verdict 0 "port order '$ports' is not '$want'" }
     if {[regexp {tcleval|@} $t]} { verdict 0 "unexpanded attribute in the netlist" }
     set p [kuplet::netlist_problem $out [rel [file normalize $sch]] $table]
@@ -168,6 +204,7 @@ proc flow::netlist {cell} {
 
 proc flow::layout {cell} {
     set dir [builddir $cell]; set name [name $cell]
+    kuplet::cellinfo $cell                     ;# its name must be the folder's
     kuplet::check_devices $cell
     set tmp [scratch $cell layout]
     if {[catch {magic layout.tcl $cell $tmp [file join $tmp layout.log]} err]} { verdict 0 $err }
@@ -180,14 +217,76 @@ proc flow::layout {cell} {
     verdict 1 "$sites sites, $w x 2.72 um"
 }
 
-# The GDS view: the built layout's stream, copied into views/gds once it is complete.
+# The GDS view: the built layout's stream, copied into views/gds only once the layout is signed
+# off (its DRC and LVS stamps carry its id), with the id in a stamp beside it (a GDS has no
+# comment). The stamp goes first and comes back last, so an interrupted copy leaves a GDS
+# without a stamp, which 'views' reports, never a stamp beside another layout's GDS.
 proc flow::gds {cell} {
+    variable layout
     set name [name $cell]
     set src [file join [builddir $cell] $name.gds]
     have [list $src] "make layout CELLS=$cell"
-    publish $src [views gds $name.gds]
-    note "[rel [views gds $name.gds]] from [rel $src]"
-    verdict 1 "[rel [views gds $name.gds]] written"
+    if {[catch {signed_off $cell} layout]} { set why $layout; set layout ""; verdict 0 "not installed: $why" }
+    install_gds $cell $layout
+    note "[rel [views gds $name.gds]] from [rel $src], layout $layout"
+    verdict 1 "[rel [views gds $name.gds]] written (layout $layout, signed off)"
+}
+proc flow::install_gds {cell id} {
+    set name [name $cell]
+    set stamp [views gds $name.layout]
+    file delete -force $stamp
+    publish [file join [builddir $cell] $name.gds] [views gds $name.gds]
+    kuplet::write_atomic $stamp "layout $id\n"
+}
+
+# The layout ids the installed views of CELL record: dict view -> id ("" when the view records
+# none, "missing" when there is no view). Views: lef, gds (its stamp), lib/CORNER for every corner
+# of spec.tcl (the Liberty header's 'layout' line of the cell).
+proc flow::view_ids {cell} {
+    set name [name $cell]
+    set out [dict create]
+    set lef [views lef $name.lef]
+    dict set out lef [expr {[file exists $lef] ? [lef_id $lef] : "missing"}]
+    set g [views gds $name.gds]
+    dict set out gds [expr {![file exists $g] ? "missing" : [stamp_id [views gds $name.layout]]}]
+    foreach corner [dict keys [kuplet::spec corners]] {
+        set lib [views lib [kuplet::libname $corner].lib]
+        dict set out lib/$corner [expr {[file exists $lib] ? [lib_id $lib $name] : "missing"}]
+    }
+    return $out
+}
+# The id in a LEF's first line ("# layout ID ..."), in a Liberty header (" * layout CELL ID").
+proc flow::lef_id {lef} {
+    if {![regexp {^# layout ([0-9a-f]+)} [kuplet::slurp $lef] -> id]} { return "" }
+    return $id
+}
+proc flow::lib_id {lib name} {
+    if {![regexp -line "^ \\* layout $name (\\S+)\$" [kuplet::slurp $lib] -> id]} { return "" }
+    return $id
+}
+
+# The installed views of CELL come from one layout: the LEF, the GDS stamp and every corner's
+# Liberty record the same id, and it is the id of the layout built from the sources now (make
+# test builds it from source). With 'among', only the first half (after an interrupted make the
+# views may lag the build, but never disagree among themselves).
+proc flow::views_agree {cell {mode built}} {
+    variable layout
+    if {$mode ni {built among}} { kuplet::die "views: mode '$mode' is not built or among" }
+    variable notes
+    set ids [view_ids $cell]
+    # for the report only: the verdict line says it all
+    dict for {v id} $ids { lappend notes "$v: [expr {$id eq "" ? "records no layout" : $id}]" }
+    set distinct [lsort -unique [dict values $ids]]
+    if {[llength $distinct] != 1 || [lindex $distinct 0] in {"" missing}} {
+        verdict 0 "the views of $cell do not come from one layout: [join [lmap {v id} $ids {string cat "$v " [expr {$id eq "" ? "(none)" : $id}]}] {, }]"
+    }
+    set id [lindex $distinct 0]
+    if {$mode eq "among"} { verdict 1 "LEF, GDS and Liberty ([join [dict keys $ids] {, }]) all from layout $id" }
+    set mag [file join [builddir $cell] [name $cell].mag]
+    have [list $mag] "make layout CELLS=$cell"
+    set layout [kuplet::layout_id $mag]
+    if {$id ne $layout} { verdict 0 "the views of $cell are of layout $id, the layout built from the sources is $layout" }
+    verdict 1 "LEF, GDS and Liberty ([join [dict keys $ids] {, }]) all from layout $id, the one built from the sources"
 }
 
 # Full-style Magic DRC and the KLayout deck on the tapped cell and the abutment array, in DIR
@@ -376,6 +475,7 @@ proc flow::lvs_verdict {out} {
 }
 
 proc flow::pex {cell} {
+    variable layout
     set dir [builddir $cell]; set name [name $cell]
     set tmp [scratch $cell pex]
     with_layout $cell $tmp
@@ -385,6 +485,10 @@ proc flow::pex {cell} {
     set t [kuplet::slurp $out]
     set nr [regexp -all -line {^R} $t]; set nc [regexp -all -line {^C} $t]; set nx [regexp -all -line {^X} $t]
     if {$nr == 0 || $nc == 0} { verdict 0 "extraction has $nr R and $nc C" }
+    # the layout's id as a comment after ext2spice's title line: characterization copies it into
+    # its fragment, and from there into the Liberty
+    set lines [split $t \n]
+    kuplet::write_atomic $out [join [linsert $lines 1 "* kuplet layout $layout"] \n]
     install $out [file join $dir ${name}_rc.spice]
     note "[rel [file join $dir ${name}_rc.spice]]: $nx devices, $nr R, $nc C"
     verdict 1 "$nx devices, $nr R, $nc C"
@@ -396,6 +500,7 @@ proc flow::pex {cell} {
 # and on the kit counterparts named in cells/CELL/cell.tcl, and report them. 'check' fails when
 # the LEF differs or when a signal pin has no clean on-grid access point.
 proc flow::lef {cell {mode write}} {
+    variable layout
     if {$mode ni {write check}} { kuplet::die "lef: mode '$mode' is not write or check" }
     set name [name $cell]
     set tmp [scratch $cell lef]
@@ -403,6 +508,8 @@ proc flow::lef {cell {mode write}} {
     if {[catch {magic lef.tcl $cell $tmp [file join $tmp lef.log]} err]} { verdict 0 $err }
     set fresh [file join $tmp $name.lef]
     need [list $fresh] "Magic lef write"
+    # the layout's id as the LEF's first line (a LEF comment), so the view says what it came from
+    kuplet::write_atomic $fresh "# layout $layout of $name.mag\n[kuplet::slurp $fresh]"
     if {[catch {lef_geometry $cell $fresh [file join $tmp $name.mag]} geo]} { verdict 0 $geo }
     lassign $geo access_ok geo_detail
     set committed [views lef $name.lef]
@@ -419,9 +526,11 @@ proc flow::lef {cell {mode write}} {
         }
         verdict [expr {$same && $access_ok}] "$eq; $geo_detail"
     }
-    install $fresh $committed
-    note "[rel $committed] written"
-    verdict 1 "[rel $committed] written; $geo_detail[expr {$access_ok ? "" : " ('lef $cell check' fails on it)"}]"
+    # staged in build/; 'install' puts it in views/lef once the cell is signed off
+    set staged [file join [builddir $cell] $name.lef]
+    install $fresh $staged
+    note "[rel $staged] written"
+    verdict 1 "[rel $staged] written; $geo_detail[expr {$access_ok ? "" : " ('lef $cell check' fails on it)"}]"
 }
 
 # tcl/lefcheck.tcl on the cell's LEF (its mcons from MAG) and on its kit counterparts (kit LEF,
@@ -464,7 +573,7 @@ proc flow::lef_geometry {cell lef mag} {
 proc flow::xor {cell} {
     set name [name $cell]
     set gds [views gds $name.gds]
-    have [list $gds] "make layout CELLS=$cell"
+    have [list $gds] "make: views are installed once every cell is signed off"
     set rc [catch {exec [python] [file join [kuplet::root] scripts xor_vs_kit.py] $gds $name 2>@1} out]
     set out [string trim $out]
     foreach line [split $out \n] { note $line }
@@ -477,7 +586,7 @@ proc flow::picture {cell {mode write}} {
     if {$mode ni {write check}} { kuplet::die "picture: mode '$mode' is not write or check" }
     set name [name $cell]
     set gds [views gds $name.gds]
-    have [list $gds] "make layout CELLS=$cell"
+    have [list $gds] "make: views are installed once every cell is signed off"
     set tmp [scratch $cell picture]
     set png [file join $tmp $name.png]
     if {[catch {exec env HOME=$tmp [python] [file join [kuplet::root] scripts render.py] $gds $name $png 2>@1} out]} {
@@ -494,17 +603,103 @@ proc flow::picture {cell {mode write}} {
     verdict 1 "[rel $dst] written"
 }
 
+# ---- the library's views ---------------------------------------------------------------------
+
+# Every view of the library, installed from build/ in one step and only from signed-off cells:
+# for each cell, its DRC and LVS stamps carry the id of its built layout, and its staged LEF and
+# every characterization fragment record that same id; then its GDS (with its stamp) and LEF are
+# installed, then each corner's Liberty (whose header must name those ids) and the Verilog model.
+# Any disagreement stops the step before it writes a view. Everything it reads is what make
+# built: build/CELL/{kuplet__CELL.gds,.lef}, build/lib/CORNER/CELL.char, build/lib/*.lib, build/verilog.
+proc flow::install_views {} {
+    variable cell
+    set cells [kuplet::cells]
+    set corners [dict keys [kuplet::spec corners]]
+    set ids [dict create]
+    foreach c $cells {
+        set cell $c
+        if {[catch {signed_off $c} id]} { verdict 0 "nothing installed: $id" }
+        set lef [file join [builddir $c] [name $c].lef]
+        have [list $lef] "make lef CELLS=$c"
+        if {[lef_id $lef] ne $id} { verdict 0 "nothing installed: [rel $lef] is of layout '[lef_id $lef]', the signed-off layout of $c is $id" }
+        foreach corner $corners {
+            set ch [file join [kuplet::build_root] lib $corner $c.char]
+            have [list $ch] "make lib"
+            set cid [stamp_id $ch]
+            if {$cid ne $id} { verdict 0 "nothing installed: [rel $ch] is of layout '$cid', the signed-off layout of $c is $id" }
+        }
+        dict set ids $c $id
+    }
+    set cell library
+    foreach corner $corners {
+        set lib [file join [kuplet::build_root] lib [kuplet::libname $corner].lib]
+        have [list $lib] "make lib"
+        dict for {c id} $ids {
+            if {[lib_id $lib [name $c]] ne $id} { verdict 0 "nothing installed: [rel $lib] names layout '[lib_id $lib [name $c]]' for $c, its signed-off layout is $id" }
+        }
+    }
+    set verilog [file join [kuplet::build_root] verilog kuplet.v]
+    have [list $verilog] "make verilog"
+    dict for {c id} $ids {
+        install_gds $c $id
+        publish [file join [builddir $c] [name $c].lef] [views lef [name $c].lef]
+        note "$c: views/gds, views/lef from layout $id"
+    }
+    foreach corner $corners {
+        set f [kuplet::libname $corner].lib
+        publish [file join [kuplet::build_root] lib $f] [views lib $f]
+        note "views/lib/$f"
+    }
+    publish $verilog [views verilog kuplet.v]
+    note "views/verilog/kuplet.v"
+    verdict 1 "[llength $cells] cell(s) signed off and installed: GDS, LEF, Liberty ([join $corners {, }]), Verilog"
+}
+
+# For make's last lines: every step report written since SINCE (seconds; 0: any) whose verdict is
+# FAIL, one line each, naming the cell, the step and the report; and what that means for views/.
+proc flow::failures {since} {
+    set out {}
+    foreach rpt [lsort [glob -nocomplain [file join [kuplet::build_root] * *.rpt]]] {
+        if {[file mtime $rpt] < $since} continue
+        set first [lindex [split [kuplet::slurp $rpt] \n] 0]
+        if {[regexp {^STEP (\S+) (\S+) FAIL \S+ (.*)$} $first -> st c detail]} {
+            lappend out "==== FAILED: $c, step $st: [string range $detail 0 200] ([rel $rpt])"
+        }
+    }
+    if {![llength $out]} { lappend out "==== FAILED: see the error above" }
+    lappend out "==== nothing was installed: views/ holds the views of the last signed-off build"
+    puts [join $out \n]
+}
+
 # ---- dispatch ------------------------------------------------------------------------------
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set steps {netlist layout gds drc lvs pex lef xor picture}
+    set steps {netlist layout drc lvs pex lef gds views xor picture}
+    switch -- [lindex $argv 0] {
+        install {
+            if {[llength $argv] != 1} { kuplet::die "usage: tclsh tcl/flow.tcl install" }
+            set flow::step install
+            set flow::cell library
+            set flow::report [file join [kuplet::build_root] install install.rpt]
+            kuplet::require_kit
+            flow::install_views
+        }
+        failures {
+            set since [expr {[llength $argv] > 1 ? [lindex $argv 1] : 0}]
+            if {![string is integer -strict $since]} { kuplet::die "usage: tclsh tcl/flow.tcl failures \[SINCE\]" }
+            flow::failures $since
+            exit 0
+        }
+    }
     lassign $argv flow::step flow::cell
     set rest [lrange $argv 2 end]
     if {$flow::step eq "" || $flow::cell eq ""} { kuplet::die "usage: tclsh tcl/flow.tcl STEP CELL (STEP: [join $steps { }])" }
     if {$flow::step ni $steps} { kuplet::die "unknown step '$flow::step' (steps: [join $steps { }])" }
-    set moded [expr {$flow::step in {lef picture}}]
-    if {[llength $rest] > $moded} { kuplet::die "usage: tclsh tcl/flow.tcl $flow::step CELL[expr {$moded ? " \[write|check\]" : ""}]" }
+    set moded [expr {$flow::step in {lef picture views}}]
+    set modes [expr {$flow::step eq "views" ? "built|among" : "write|check"}]
+    if {[llength $rest] > $moded} { kuplet::die "usage: tclsh tcl/flow.tcl $flow::step CELL[expr {$moded ? " \[$modes\]" : ""}]" }
     kuplet::require_kit
     kuplet::cell_dir $flow::cell
     kuplet::log "$flow::step $flow::cell"
-    flow::$flow::step $flow::cell {*}$rest
+    # the step 'views' is flow::views_agree (flow::views names a path under views/)
+    flow::[string map {views views_agree} $flow::step] $flow::cell {*}$rest
 }

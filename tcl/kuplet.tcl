@@ -17,6 +17,7 @@
 #   kuplet::check_devices CELL   the sizing table and the schematic name the same devices
 #   kuplet::netlist_problem F LABEL TABLE  a device of a schematic netlist whose W, L, nf, m are not the table's
 #                                (W = table W x nf, nf = table nf, m = 1)
+#   kuplet::layout_id MAG        the identity of a layout (a hash of its .mag), which every stamp and view records
 #
 #   tclsh tcl/kuplet.tcl kitcheck    prints the nokit line (and exits 3) when a kit part is missing
 
@@ -108,7 +109,7 @@ proc kuplet::kit_problem {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { return "PDK_ROOT is not set" }
     if {![file isdirectory $::env(PDK_ROOT)]} { return "PDK_ROOT=$::env(PDK_ROOT) is not a folder" }
     set pdk [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "sky130A"}]
-    if {$pdk ne "sky130A"} { return "PDK=$pdk, Kuplet is built for sky130A only" }
+    if {$pdk ne "sky130A"} { return "PDK=$pdk is not sky130A, the one kit Kuplet is built for" }
     foreach f $kit_parts {
         if {![file readable [file join $::env(PDK_ROOT) sky130A $f]]} { return "$::env(PDK_ROOT)/sky130A/$f is missing" }
     }
@@ -357,13 +358,30 @@ proc kuplet::slurp {path} {
     set fh [open $path]; set t [read $fh]; close $fh; return $t
 }
 
-# Cell metadata (pins, function) lives in cells/CELL/cell.tcl as a dict named 'cell'.
+# Cell metadata (pins, function) lives in cells/CELL/cell.tcl as a dict named 'cellspec'. Its
+# name must be the folder's (kuplet__CELL): a cell copied from another and not renamed stops here,
+# in one line, at the first step that reads it (the netlist).
 proc kuplet::cellinfo {cell} {
+    variable prefix
     set f [file join [cell_dir $cell] cell.tcl]
-    if {![file exists $f]} { die "$f missing" }
+    if {![file exists $f]} { die "[rel $f] missing" }
     set cellspec {}
-    source $f
+    if {[catch {source $f} err]} { die "[rel $f]: $err" }
+    if {![dict exists $cellspec name]} { die "[rel $f] gives no name" }
+    if {[dict get $cellspec name] ne "$prefix$cell"} {
+        die "[rel $f] names the cell [dict get $cellspec name], but its folder is cells/$cell: rename it $prefix$cell"
+    }
     return $cellspec
+}
+
+# The identity of a layout: the first 16 hex digits of the SHA-256 of its .mag without Magic's
+# 'timestamp' line (the painter is deterministic, so the same sources give the same id). The DRC
+# and LVS stamps, the extraction, the characterization fragments and every view (LEF, GDS,
+# Liberty) record the id of the layout they were made from; tcl/flow.tcl views compares them.
+proc kuplet::layout_id {mag} {
+    if {![file readable $mag]} { error "no layout [rel $mag]" }
+    set text [regsub -all -line {^timestamp [0-9]+\n} [slurp $mag] ""]
+    return [string range [exec sha256sum << $text] 0 15]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -9,7 +9,10 @@
 #        drc-mcon   met1 enclosing an mcon by 0.025 on one side fails met1.4 (KLayout m1.4) in
 #                   both tools; 0.030 passes both
 #        contact    MN3's only gate contact removed                       -> LVS fails
-#        stack      inner node of the series stack cut                    -> LVS and simulation fail
+#        stack-lvs  inner node of the series stack cut                    -> LVS fails
+#        stack      the same cut                                          -> LVS and simulation fail
+#                   (the simulation's judge is shared by every cell: make test runs this once, on
+#                   the reference cell; every cell gets contact, stack-lvs and lvs-swap)
 #        lvs-wider  the layout painted with MNA or MPA wider, or MPX narrower, than the schematic by the
 #                   first 5 nm grid step past netgen's 1 % of W fails LVS; by the last step inside 1 %,
 #                   and from the same table, passes (MNA 0.52: +10 nm 1.9 % fails, +5 nm 0.96 % passes)
@@ -55,7 +58,7 @@
 #                   (either way) fails the power decision (5 %); 4 % off passes
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 
-set faults {drc-li drc-poly drc-mcon contact stack lvs-wider lvs-swap lvs-nf size-margin size-rules lvs-fingers lefaccess leftracks lefpin libfig libcap libleak arc judge stapower shortfall verilog}
+set faults {drc-li drc-poly drc-mcon contact stack stack-lvs lvs-wider lvs-swap lvs-nf size-margin size-rules lvs-fingers lefaccess leftracks lefpin libfig libcap libleak arc judge stapower shortfall verilog}
 
 # A copy of the cell's built layout (and its anchors) in build/faults/CELL/TAG, emptied first.
 proc fault_dir {cell tag} {
@@ -150,7 +153,7 @@ switch -- $fault {
         }
         done "$rule"
     }
-    contact - stack {
+    contact - stack - stack-lvs {
         set d [fault_dir $cell $fault]
         damage $cell $d [expr {$fault eq "contact" ? "only_contact" : "stack_cut"}]
         lassign [flow::run_lvs $cell $d $sch] lvsok msg

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # inputs.tcl -- bad input gets one clear line and leaves nothing half-built.
-#   tclsh tests/inputs.tcl          (needs the cell's built layout and netlist: make layout netlist)
+#   tclsh tests/inputs.tcl          (needs every cell's built layout, netlist, DRC and LVS stamps and
+#                                   characterization fragments: make test's jobs before it)
 # Every case runs with KUPLET_BUILD and KUPLET_VIEWS pointed at an empty scratch folder; it must
 # fail, print exactly one line that is not a progress line ("[kuplet] ...") with the expected
 # text and no stack trace, and leave the scratch folders without the step's outputs.
@@ -11,6 +12,9 @@
 #      whose W, nf or m are not the table's (W = table W x nf, the total width; nf the table's;
 #      m 1: netlist_w_5nm_off, netlist_nf_off, netlist_m2, netlist_w_per_finger) fail LVS, and the
 #      netlist made from a table with nf=2 (sizing_mnx_nf2.tsv) is taken
+#      views only from a signed-off layout: the GDS view with no stamps, a DRC stamp of another
+#      layout, no LVS stamp (refused) and both stamps of this layout (installed); install with a
+#      staged LEF, fragment or Liberty of another layout (refused) and all of this one (installed)
 #   3. every entry point with wrong arguments, an unknown cell, no PYTHON_EXE, no FLOW_HOME, no GDS
 #   4. a kit without each of its parts (tests/cases/kit_parts.txt): every entry point says nokit
 source [file join [file dirname [info script]] .. tcl flow.tcl]
@@ -148,6 +152,38 @@ lassign [run [concat $flowtcl netlist $cell] [list KUPLET_SIZING [file join $roo
 set made [file join $scratch build $cell $name.spice]
 expect "sizing_mnx_nf2.tsv/netlist: passes, MNX W=0.840 nf=2 m=1 ('[lindex $lines end]')" \
     [expr {!$rc && [file exists $made] && [regexp -line {^XMNX .* W=0\.840 nf=2 m=1$} [kuplet::slurp $made]]}]
+# The GDS view is installed only from a signed-off layout: its DRC and LVS stamps must carry the
+# id of the built layout. No stamps, a DRC stamp of another layout (one character of the id off),
+# and an LVS stamp missing: refused, nothing in views/gds; both stamps of this layout: installed.
+proc gds_with_stamps {stamps} {
+    global scratch mag cell name flowtcl ncases
+    incr ncases
+    file delete -force $scratch
+    set sb [file join $scratch build $cell]; file mkdir $sb [file join $scratch views]
+    file copy $mag $sb
+    file copy [file join [file dirname $mag] $name.gds] $sb
+    set id [kuplet::layout_id $mag]
+    foreach {s how} $stamps {
+        set sid [expr {$how eq "this" ? $id : [string replace $id end end [expr {[string index $id end] eq "0" ? "1" : "0"}]]}]
+        kuplet::write_atomic [file join $sb $s.ok] "STEP $s $cell PASS 0.0s planted\nlayout $sid\n"
+    }
+    set ::env(KUPLET_BUILD) [file join $scratch build]; set ::env(KUPLET_VIEWS) [file join $scratch views]
+    set rc [catch {exec {*}$flowtcl gds $cell 2>@1} out]
+    unset ::env(KUPLET_BUILD) ::env(KUPLET_VIEWS)
+    return [list $rc [lsearch -inline [split $out \n] "STEP gds *"] [file exists [file join $scratch views gds $name.gds]]]
+}
+foreach {label stamps want} {
+    "no stamps"                      {}                      "*FAIL*not signed off: its DRC has not run*"
+    "DRC stamp of another layout"    {drc other lvs this}    "*FAIL*not signed off: its DRC stamp is for layout*"
+    "no LVS stamp"                   {drc this}              "*FAIL*not signed off: its LVS has not run*"
+    "both stamps of this layout"     {drc this lvs this}     "*PASS*signed off*"
+} {
+    lassign [gds_with_stamps $stamps] rc verdict made
+    set pass [string match *PASS* $want]
+    expect "gds view, $label: [expr {$pass ? "installed" : "refused, nothing installed"}] ('$verdict')" \
+        [expr {[string match $want $verdict] && ($pass ? !$rc && $made : $rc && !$made)}]
+}
+
 # ... and netgen's own run (no netlist check before it) is read as a mismatch: netgen ends with
 # "Circuits match uniquely" and reports the unreadable W only as a property error
 set d [file join $scratch netgen]; file mkdir $d
@@ -157,6 +193,55 @@ set last [lindex [regexp -all -inline -line {^Final result: .*$} [kuplet::slurp 
 expect "netlist_broken_w/netgen: netgen's last line '$last', read as: [expr {$ok ? "MATCH" : "mismatch"}] ($msg)" \
     [expr {!$ok && [string match "*match uniquely*" $last] && [string match "*propert*" $msg]}]
 
+# 'install' writes the views only when every staged file records the signed-off layout: a scratch
+# build of every cell (layout, GDS, the DRC and LVS stamps and characterization fragments of this
+# run, the committed LEF, Liberty and Verilog as the staged ones) installs; the same with the
+# staged LEF, one fragment, or the staged Liberty header of the first cell naming another layout
+# (one character of the id off) installs nothing.
+proc install_case {label damage want} {
+    global scratch ncases flowtcl
+    incr ncases
+    file delete -force $scratch
+    set b [file join $scratch build]; set v [file join $scratch views]
+    file mkdir $v [file join $b verilog]
+    set first [lindex [kuplet::cells] 0]
+    foreach c [kuplet::cells] {
+        set n [flow::name $c]
+        file mkdir [file join $b $c]
+        foreach f [list $n.mag $n.gds drc.ok lvs.ok] { file copy [file join [flow::builddir $c] $f] [file join $b $c] }
+        file copy [file join [kuplet::views_root] lef $n.lef] [file join $b $c]
+        foreach corner [dict keys [kuplet::spec corners]] {
+            file mkdir [file join $b lib $corner]
+            file copy [file join [kuplet::build_root] lib $corner $c.char] [file join $b lib $corner]
+        }
+    }
+    foreach corner [dict keys [kuplet::spec corners]] { file copy [file join [kuplet::views_root] lib [kuplet::libname $corner].lib] [file join $b lib] }
+    file copy [file join [kuplet::views_root] verilog kuplet.v] [file join $b verilog]
+    # the damage: the first cell's id, one character off, in one staged file
+    set id [kuplet::layout_id [file join $b $first [flow::name $first].mag]]
+    set other [string replace $id end end [expr {[string index $id end] eq "0" ? "1" : "0"}]]
+    set names [list CELL $first NAME [flow::name $first] CORNER [lindex [dict keys [kuplet::spec corners]] 0]]
+    set f [file join $b {*}[string map $names $damage]]
+    set want [string map $names $want]
+    if {$damage ne ""} {
+        set t [kuplet::slurp $f]
+        if {![string match *$id* $t]} { kuplet::die "install case: no layout id in [kuplet::rel $f]" }
+        kuplet::write_atomic $f [string map [list $id $other] $t]
+    }
+    set ::env(KUPLET_BUILD) $b; set ::env(KUPLET_VIEWS) $v
+    set rc [catch {exec {*}$flowtcl install 2>@1} out]
+    unset ::env(KUPLET_BUILD) ::env(KUPLET_VIEWS)
+    set verdict [lsearch -inline [split $out \n] "STEP install *"]
+    set written [llength [glob -nocomplain -directory $v */*]]
+    set pass [string match *PASS* $want]
+    expect "install, $label: [expr {$pass ? "views written" : "nothing written"}] ($written files; '[string range $verdict 0 220]')" \
+        [expr {[string match $want $verdict] && ($pass ? !$rc && $written : $rc && !$written)}]
+}
+install_case "every staged file of the signed-off layout" {} "*PASS*signed off and installed*"
+install_case "the staged LEF of another layout"   {CELL NAME.lef}        "*FAIL*nothing installed: *NAME.lef is of layout*"
+install_case "a fragment of another layout"       {lib CORNER CELL.char} "*FAIL*nothing installed: *CELL.char is of layout*"
+install_case "a staged Liberty naming another layout" [list lib [kuplet::libname [lindex [dict keys [kuplet::spec corners]] 0]].lib] "*FAIL*nothing installed: *names layout*"
+
 # ---- 3. entry points: arguments, unknown cell, missing tools and inputs -----------------------
 set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 set entries [list \
@@ -165,8 +250,17 @@ set entries [list \
     "flow, unknown cell"        [list tclsh tcl/flow.tcl layout no_such_cell]      "kuplet: error: no cell named 'no_such_cell'*" {} \
     "flow, extra argument"      [list tclsh tcl/flow.tcl drc $cell extra]          "kuplet: error: usage: *" {} \
     "flow lef, bad mode"        [list tclsh tcl/flow.tcl lef $cell verify]         "kuplet: error: lef: mode 'verify'*" {} \
+    "flow views, bad mode"      [list tclsh tcl/flow.tcl views $cell all]          "kuplet: error: views: mode 'all'*" {} \
+    "flow views, no views"      [list tclsh tcl/flow.tcl views $cell]              "STEP views $cell FAIL *do not come from one layout: lef missing*" {} \
+    "flow install, extra arg"   [list tclsh tcl/flow.tcl install $cell]            "kuplet: error: usage: tclsh tcl/flow.tcl install" {} \
+    "flow install, nothing built" [list tclsh tcl/flow.tcl install]                "STEP install * FAIL *nothing installed: $cell has no layout*" {} \
+    "brief, no arguments"       [list tclsh tcl/brief.tcl]                         "kuplet: error: usage: *" {} \
+    "brief, no results"         [list tclsh tcl/brief.tcl check /no/results.tsv]   "kuplet: error: no results file /no/results.tsv*" {} \
+    "brief, bad plant"          [list tclsh tcl/brief.tcl check x --plant some]    "kuplet: error: usage: *" {} \
+    "kits, bad argument"        [list tclsh tests/kits.tcl --all]                  "kuplet: error: usage: *" {} \
+    "make test, no cell"        [list tclsh tests/make.tcl]                        "kuplet: error: usage: *" {} \
     "flow drc, no layout"       [list tclsh tcl/flow.tcl drc $cell]                "STEP drc $cell FAIL *no build/inputs/build/$cell/$name.mag (run: make layout*" {} \
-    "flow xor, no GDS view"     [list tclsh tcl/flow.tcl xor $cell]                "STEP xor $cell FAIL *no build/inputs/views/gds/$name.gds (run: make layout*" {} \
+    "flow xor, no GDS view"     [list tclsh tcl/flow.tcl xor $cell]                "STEP xor $cell FAIL *no build/inputs/views/gds/$name.gds (run: make: views are installed*" {} \
     "flow xor, no PYTHON_EXE"   [list tclsh tcl/flow.tcl xor $cell]                "kuplet: error: PYTHON_EXE is not set*" {PYTHON_EXE - KUPLET_VIEWS views} \
     "flow xor, bad PYTHON_EXE"  [list tclsh tcl/flow.tcl xor $cell]                "kuplet: error: PYTHON_EXE=/no/python is not an executable" {PYTHON_EXE /no/python KUPLET_VIEWS views} \
     "sim, no arguments"         [list tclsh tcl/sim.tcl]                           "kuplet: error: usage: *" {} \
@@ -232,7 +326,7 @@ foreach part $parts {
 }
 case "PDK_ROOT unset/tests" [list tclsh tests/run.tcl --dry] "nokit: PDK_ROOT is not set" {PDK_ROOT -}
 case "PDK_ROOT unset/make" [list make -s -n] "*nokit: PDK_ROOT is not set*" {PDK_ROOT -}
-case "PDK=gf180mcuD/flow" [list tclsh tcl/flow.tcl netlist $cell] "nokit: PDK=gf180mcuD*" {PDK gf180mcuD}
+case "PDK=nokit/flow" [list tclsh tcl/flow.tcl netlist $cell] "nokit: PDK=nokit is not sky130A*" {PDK nokit}
 file delete -force $kits $scratch
 
 set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]

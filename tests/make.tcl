@@ -1,22 +1,35 @@
 #!/usr/bin/env tclsh
-# make.tcl -- the Makefile is a real dependency graph of files.
-#   tclsh tests/make.tcl
+# make.tcl -- the Makefile is a real dependency graph of files, and views come only from signed-off
+# cells.
+#   tclsh tests/make.tcl CELL
 # Works in a copy of the repository's sources (git ls-files: tracked and new files, nothing
-# ignored, so no build/ and no views/gds) under build/make/tree, with an empty HOME:
+# ignored, so no build/ and no views/gds) under build/make/tree, with an empty HOME, holding the
+# one cell CELL (the other cells' folders are left out, so the cost does not grow with the library):
 #   1. make help lists every step target
 #   2. on the fresh copy, make -n of each step target lists the steps it needs first
 #   3. make -j4 builds the library from nothing; the views it writes equal the committed ones
-#      (LEF and Verilog byte for byte, Liberty within the characterizer's tolerance); then
-#      make sim compare xor picture builds on it, and the committed reports equal the fresh ones
-#   4. a second make runs no step (make -q build/library.ok agrees), and its time is printed
-#   5. a second cell (a copy of dcvs_and2_1) is added: make builds that cell and re-assembles
-#      the Liberty and Verilog views, nothing of the first cell
-#   6. the sizing table of dcvs_and2_1 is edited: make -n lists exactly the steps of
+#      (LEF byte for byte; the cell's Verilog module byte for byte and its Liberty groups within
+#      the characterizer's tolerance); its views record one layout, the one built; then make sim
+#      compare xor picture builds on it, and the committed reports equal the fresh ones
+#   4. sign-off before views, each in a copy of the built tree (cp -a): a layout.tcl painting one
+#      extra li1 strip 0.10 um from another fails make naming the cell and DRC; a schematic with a
+#      wire label moved from A to B fails naming LVS; both leave every file of views/ byte for byte
+#      as it was; a cell.tcl naming another cell (a copied cell not renamed) stops make at the
+#      netlist step, in one line
+#   5. a second make runs no step (make -q build/library.ok agrees), and its time is printed
+#   6. a second cell (a copy of CELL) is added: make builds that cell and re-assembles the
+#      Liberty and Verilog views, nothing of the first cell
+#   7. the sizing table of CELL is edited: make -n lists exactly the steps of
 #      tests/cases/make_sizing_edit.txt; make is interrupted (SIGINT to its process group, as
-#      Ctrl-C does) once the first characterization has started: no partial file is left, no
-#      view is newer than its inputs claim (make -q build/library.ok fails, the stale views are
-#      rebuilt); a second make finishes the job; the steps of both runs are exactly that list.
+#      Ctrl-C does) once the first characterization has started: no partial file is left, every
+#      view is as before and they record one layout (flow.tcl views CELL among), make -q
+#      build/library.ok fails, the stale views are rebuilt; a second make finishes the job; the
+#      steps of both runs are exactly that list.
 source [file join [file dirname [info script]] .. tcl flow.tcl]
+if {[llength $argv] != 1} { kuplet::die "usage: tclsh tests/make.tcl CELL" }
+set cell [lindex $argv 0]
+kuplet::cell_dir $cell
+set name [flow::name $cell]
 set root [kuplet::root]
 set work [file join [kuplet::build_root] make]
 set tree [file join $work tree]
@@ -60,6 +73,7 @@ proc make {args} {
         if {[regexp {^tclsh tcl/(flow\.tcl \S+ \S+)$} $line -> s]} { lappend steps $s }
         if {[regexp {^tclsh tcl/(charz\.tcl char \S+ \S+) } $line -> s]} { lappend steps $s }
         if {[regexp {^tclsh tcl/(charz\.tcl (?:assemble \S+|verilog))} $line -> s]} { lappend steps $s }
+        if {[regexp {^tclsh tcl/(flow\.tcl install)$} $line -> s]} { lappend steps $s }
         if {[regexp {^tclsh tcl/((?:sim|compare|block)\.tcl \S+)$} $line -> s]} { lappend steps $s }
     }
     return [list $rc $out [lsort -unique $steps] [secs $t] $sent]
@@ -82,6 +96,7 @@ set files [split [string trim [exec git ls-files --cached --others --exclude-sta
 set n 0
 foreach f $files {
     if {![file exists $f]} continue      ;# deleted in the work tree, not yet committed
+    if {[regexp {^cells/([^/]+)/} $f -> c] && $c ne $cell} continue
     file mkdir [file join $tree [file dirname $f]]
     file copy $f [file join $tree $f]
     incr n
@@ -97,17 +112,18 @@ expect "make help lists the targets ([llength $targets]; missing: [join $missing
 
 # ---- 2. fresh: each step target knows what it needs ------------------------------------------
 set needs {
-    drc     {{flow.tcl layout dcvs_and2_1}}
-    lvs     {{flow.tcl layout dcvs_and2_1} {flow.tcl netlist dcvs_and2_1}}
-    pex     {{flow.tcl layout dcvs_and2_1}}
-    lef     {{flow.tcl layout dcvs_and2_1}}
-    lib     {{flow.tcl pex dcvs_and2_1} {charz.tcl char tt dcvs_and2_1} {charz.tcl assemble ss}}
-    sim     {{flow.tcl pex dcvs_and2_1} {charz.tcl verilog} {sim.tcl dcvs_and2_1}}
-    compare {{flow.tcl pex dcvs_and2_1} {flow.tcl lef dcvs_and2_1} {compare.tcl dcvs_and2_1}}
-    xor     {{flow.tcl gds dcvs_and2_1} {flow.tcl xor dcvs_and2_1}}
-    picture {{flow.tcl gds dcvs_and2_1} {flow.tcl picture dcvs_and2_1}}
-    block   {{flow.tcl lef dcvs_and2_1} {flow.tcl gds dcvs_and2_1} {charz.tcl assemble tt} {flow.tcl netlist dcvs_and2_1} {block.tcl run} {block.tcl signoff}}
+    drc     {{flow.tcl layout C}}
+    lvs     {{flow.tcl layout C} {flow.tcl netlist C}}
+    pex     {{flow.tcl layout C} {flow.tcl drc C} {flow.tcl lvs C}}
+    lef     {{flow.tcl layout C} {flow.tcl drc C} {flow.tcl lvs C}}
+    lib     {{flow.tcl pex C} {charz.tcl char tt C} {charz.tcl assemble ss}}
+    sim     {{flow.tcl pex C} {charz.tcl verilog} {flow.tcl install} {sim.tcl C}}
+    compare {{flow.tcl pex C} {flow.tcl lef C} {flow.tcl install} {compare.tcl C}}
+    xor     {{flow.tcl drc C} {flow.tcl lvs C} {flow.tcl install} {flow.tcl xor C}}
+    picture {{flow.tcl install} {flow.tcl picture C}}
+    block   {{flow.tcl lef C} {flow.tcl install} {charz.tcl assemble tt} {flow.tcl netlist C} {block.tcl run} {block.tcl signoff}}
 }
+set needs [string map [list " C\}" " $cell\}"] $needs]
 foreach {t want} $needs {
     lassign [make -n $t] rc out steps
     set miss [lmap w $want { if {$w in $steps} continue; set w }]
@@ -116,60 +132,154 @@ foreach {t want} $needs {
 }
 
 # ---- 3. make -j4 from nothing -----------------------------------------------------------------
+# The committed views hold every cell of the library; the tree's hold CELL only: compare CELL's part.
+# The cell's Liberty groups (and the templates they use) cut out of a Liberty file, as a new file.
+proc lib_only {cell src dst} {
+    set keep {}; set drop 0; set body {}
+    foreach line [split [kuplet::slurp $src] \n] {
+        if {[regexp {^    (cell|lu_table_template|power_lut_template) \("([^"]+)"\) \{$} $line -> kind nm]} {
+            set drop [expr {$kind eq "cell" && $nm ne $cell}]
+        }
+        if {!$drop} { lappend keep $line }
+        if {$drop && $line eq "    \}"} { set drop 0 }
+    }
+    kuplet::write_atomic $dst [join $keep \n]
+}
+# The cell's module in a Verilog model file.
+proc module_of {cell file} {
+    if {![regexp "`celldefine\nmodule $cell \\(.*?\nendmodule\n`endcelldefine" [kuplet::slurp $file] m]} { return "" }
+    return $m
+}
 lassign [make -j4] rc out steps dt
 set built $dt
 expect "fresh copy: make -j4 builds the library (${dt}s, [llength $steps] steps)" [expr {!$rc}]
 if {$rc} { puts stderr [join [lrange [split $out \n] end-30 end] \n] }
 expect "make ends with what it built and where" [regexp -line {^==== rebuilt: .*views/lib/kuplet__tt_025C_1v80\.lib} $out]
-foreach f [list views/lef/kuplet__dcvs_and2_1.lef views/verilog/kuplet.v] {
-    expect "fresh $f equals the committed one" [expr {[file exists $tree/$f] && [kuplet::slurp $tree/$f] eq [kuplet::slurp $root/$f]}]
+set f views/lef/$name.lef
+expect "fresh $f equals the committed one" [expr {[file exists $tree/$f] && [kuplet::slurp $tree/$f] eq [kuplet::slurp $root/$f]}]
+set m [module_of $name $tree/views/verilog/kuplet.v]
+expect "fresh views/verilog/kuplet.v: module $name equals the committed one" [expr {$m ne "" && $m eq [module_of $name $root/views/verilog/kuplet.v]}]
+foreach corner [dict keys [kuplet::spec corners]] {
+    set lib [kuplet::libname $corner]
+    set part [file join $work committed_$lib.lib]
+    lib_only $name $root/views/lib/$lib.lib $part
+    set rc [catch {exec tclsh tcl/charz.tcl compare $part $tree/views/lib/$lib.lib 2>@1} o]
+    expect "fresh views/lib/$lib.lib agrees with the committed one's $name ([lindex [split [string trim $o] \n] end])" [expr {!$rc}]
 }
-foreach lib {kuplet__tt_025C_1v80 kuplet__ss_100C_1v60} {
-    set rc [catch {exec tclsh tcl/charz.tcl compare $root/views/lib/$lib.lib $tree/views/lib/$lib.lib 2>@1} o]
-    expect "fresh views/lib/$lib.lib agrees with the committed one ([lindex [split [string trim $o] \n] end])" [expr {!$rc}]
-}
+set rc [catch {exec tclsh $tree/tcl/flow.tcl views $cell 2>@1} o]
+expect "the views record one layout, the one built ([lindex [split [string trim $o] \n] end])" [expr {!$rc}]
 lassign [make sim compare xor picture] rc out steps dt
 expect "make sim compare xor picture on the fresh library (${dt}s: [join $steps {, }])" [expr {!$rc}]
 if {$rc} { puts stderr [join [lrange [split $out \n] end-20 end] \n] }
-foreach f {reports/dcvs_and2_1.md reports/dcvs_and2_1.png} {
+foreach f [list reports/$cell.md reports/$cell.png] {
     expect "fresh $f equals the committed one" [expr {[file exists $tree/$f] && [kuplet::slurp $tree/$f] eq [kuplet::slurp $root/$f]}]
 }
 
-# ---- 4. no-op ---------------------------------------------------------------------------------
+# ---- 4. sign-off before views -------------------------------------------------------------------
+# Each case in a copy of the built tree (cp -a keeps the dates, so make sees only the damage),
+# deleted afterwards. Every file under views/ as bytes, to compare before and after.
+proc views_of {dir} {
+    set out [dict create]
+    foreach f [lsort [exec find $dir/views -type f]] { dict set out [string range $f [string length $dir/] end] [kuplet::slurp $f] }
+    return $out
+}
+proc damaged_copy {} {
+    global work tree
+    set d [file join $work damaged]
+    file delete -force $d
+    exec cp -a $tree $d
+    return $d
+}
+# make (serial) in DIR; {rc output}
+proc make_in {dir args} {
+    global work
+    set here [pwd]; cd $dir
+    set rc [catch {exec env HOME=[file join $work home] make {*}$args 2>@1} out]
+    cd $here
+    regsub {\nchild process exited abnormally$} $out "" out
+    return [list $rc $out]
+}
+proc sed_file {f pat rep} {
+    set t [kuplet::slurp $f]
+    if {![regsub -line $pat $t $rep t]} { error "make.tcl: '$pat' not found in $f" }
+    set fh [open $f w]; puts -nonewline $fh $t; close $fh
+}
+# A damage in the copy D that make must refuse at STEP: make fails, its last lines name the cell
+# and the step (the detail matching DETAIL), and every view is byte for byte as before.
+proc refused_at {label d step detail} {
+    global cell
+    set vb [views_of $d]
+    lassign [make_in $d] rc out
+    set tail [join [lrange [split [string trim $out] \n] end-2 end] " | "]
+    expect "$label: make fails naming $cell and $step ('[string range $tail 0 300]')" [expr {$rc && [regexp "==== FAILED: $cell, step $step: $detail" $tail]}]
+    expect "$label: every view byte for byte as before ([dict size $vb] files)" [expr {[views_of $d] eq $vb}]
+}
+#  a. one extra li1 strip 0.10 um from the li1 edge at the layout's drc_li anchor: Magic li.3 and
+#     the KLayout deck between taps
+set d [damaged_copy]
+set fh [open [file join $d cells $cell layout.tcl] a]
+puts $fh "# planted by tests/make.tcl: one li1 strip 0.10 um from another\nlassign \$::kuplet_anchor(drc_li) xe y1 y2\npaint::li \[expr {\$xe + 0.10}\] \$y1 \[expr {\$xe + 0.27}\] \$y2"
+close $fh
+refused_at "li1 strip 0.10 um from another" $d drc {tapped: magic drc\(full\) [1-9]}
+#  b. a wire label moved from A to B in the schematic: LVS fails
+set d [damaged_copy]
+sed_file [file join $d cells $cell $name.sch] {^(C \{devices/lab_pin\.sym\} [^\n]* lab=)A\}$} "\\1B\}"
+refused_at "a wire label moved from A to B" $d lvs {}
+#  c. cell.tcl naming another cell, as a copy of a cell that was not renamed: one line at netlist
+set d [damaged_copy]
+sed_file [file join $d cells $cell cell.tcl] "^(    name +)$name " "\\1kuplet__other_cell "
+set vb [views_of $d]
+lassign [make_in $d] rc out
+set errs [lsearch -all -inline [split $out \n] "kuplet: error: *"]
+set steps [regexp -all -inline -line {^tclsh tcl/\S+ \S+} $out]
+expect "cell.tcl naming kuplet__other_cell: make stops at the netlist step ([join $steps {, }]) in one line ('[lindex $errs 0]')" \
+    [expr {$rc && [llength $errs] == 1 && [string match "*cells/$cell/cell.tcl names the cell kuplet__other_cell, but its folder is cells/$cell*" [lindex $errs 0]] && $steps eq [list "tclsh tcl/flow.tcl netlist"]}]
+expect "name mismatch: every view as before" [expr {[views_of $d] eq $vb}]
+file delete -force [file join $work damaged]
+
+# ---- 5. no-op ---------------------------------------------------------------------------------
 lassign [make] rc out steps dt
 set noop $dt
 expect "second make runs no step (${dt}s; ran: [join $steps {, }])" [expr {!$rc && ![llength $steps]}]
 lassign [make -q build/library.ok] rc
 expect "make -q build/library.ok: up to date" [expr {!$rc}]
 
-# ---- 5. a second cell -------------------------------------------------------------------------
-set twin [file join $tree cells twin_and2_1]
+# ---- 6. a second cell -------------------------------------------------------------------------
+# every file renamed and its text mapped to the new name, but layout.tcl copied as it is: a
+# painter names the cell it paints from the step, so its messages name the copy
+set twin [file join $tree cells twin_$cell]
 file mkdir $twin
-foreach f [glob -directory [file join $tree cells dcvs_and2_1] *] {
-    set to [file join $twin [string map {dcvs_and2_1 twin_and2_1} [file tail $f]]]
-    set fh [open $to w]; puts -nonewline $fh [string map {dcvs_and2_1 twin_and2_1} [kuplet::slurp $f]]; close $fh
+foreach f [glob -directory [file join $tree cells $cell] *] {
+    set to [file join $twin [string map [list $cell twin_$cell] [file tail $f]]]
+    set t [kuplet::slurp $f]
+    if {[file tail $f] ne "layout.tcl"} { set t [string map [list $cell twin_$cell] $t] }
+    set fh [open $to w]; puts -nonewline $fh $t; close $fh
 }
 lassign [make -j4] rc out steps dt
-set other [lsearch -all -inline $steps *dcvs_and2_1*]
-expect "a new cell: make builds it (${dt}s) and no step of dcvs_and2_1 (ran: [join $other {, }])" [expr {!$rc && ![llength $other]}]
+set other [lsearch -all -inline $steps "* $cell"]
+lappend other {*}[lsearch -all -inline $steps "* $cell *"]
+expect "a new cell: make builds it (${dt}s) and no step of $cell (ran: [join $other {, }])" [expr {!$rc && ![llength $other]}]
 if {$rc} { puts stderr [join [lrange [split $out \n] end-20 end] \n] }
-foreach s {{flow.tcl layout twin_and2_1} {charz.tcl char tt twin_and2_1} {charz.tcl assemble tt} {charz.tcl verilog}} {
+foreach s [list "flow.tcl layout twin_$cell" "charz.tcl char tt twin_$cell" {charz.tcl assemble tt} {charz.tcl verilog} {flow.tcl install}] {
     expect "a new cell: make ran $s" [expr {$s in $steps}]
 }
+set log [file join $tree build twin_$cell layout layout.log]
+set said [expr {[file exists $log] ? [regexp -all -inline -line {^\[kuplet\] [a-z0-9_]+: .*$} [kuplet::slurp $log]] : {}}]
+expect "the copied layout.tcl's messages name the copy ([join $said { / }])" \
+    [expr {[llength $said] && [llength [lsearch -all $said "\\\[kuplet\\\] twin_$cell: *"]] == [llength $said]}]
 
-# ---- 6. an edited sizing table, an interrupted build ------------------------------------------
-set tsv [file join $tree cells dcvs_and2_1 sizing.tsv]
+# ---- 7. an edited sizing table, an interrupted build ------------------------------------------
+set tsv [file join $tree cells $cell sizing.tsv]
 set t [kuplet::slurp $tsv]
 if {![regexp -line {^MNA\s+nfet\s+(\S+)} $t -> w]} { kuplet::die "no MNA row in [kuplet::rel $tsv]" }
 set w2 [expr {$w == 0.40 ? "0.36" : "0.40"}]
 set fh [open $tsv w]; puts -nonewline $fh [regsub -line {^(MNA\s+nfet\s+)\S+} $t "\\1$w2"]; close $fh
 kuplet::log "edited: MNA W $w -> $w2 in [kuplet::rel $tsv]"
-set want [lsort [lines_of [file join $root tests cases make_sizing_edit.txt]]]
+set want [lsort [string map [list dcvs_and2_1 $cell] [lines_of [file join $root tests cases make_sizing_edit.txt]]]]
 lassign [make -n] rc out planned
 expect "after the edit, make -n plans exactly tests/cases/make_sizing_edit.txt ([llength $planned] steps[expr {$planned ne $want ? "; planned: [join $planned {, }]" : ""}])" \
     [expr {!$rc && $planned eq $want}]
-set views {views/lef/kuplet__dcvs_and2_1.lef views/lib/kuplet__tt_025C_1v80.lib views/lib/kuplet__ss_100C_1v60.lib views/verilog/kuplet.v views/gds/kuplet__dcvs_and2_1.gds}
-foreach v $views { set before($v) [kuplet::slurp $tree/$v] }
+set vb [views_of $tree]
 lassign [make -interrupt {tclsh tcl/charz.tcl char *} -j2] rc out steps1 dt sent
 expect "make interrupted once characterization started (${dt}s, after [llength $steps1] steps) exits non-zero" \
     [expr {$rc && $sent && [llength [lsearch -all $steps1 {charz.tcl char*}]] && [regexp {Interrupt} $out]}]
@@ -177,14 +287,14 @@ if {!$sent} { puts stderr [join [lrange [split $out \n] 0 10] \n] }
 set tmps [split [string trim [exec find $tree/views $tree/build -name *.tmp* -type f]] \n]
 set tmps [lsearch -all -inline -not $tmps ""]
 expect "no partial view or build file left ([llength $tmps]: [join [lrange $tmps 0 3] { }])" [expr {![llength $tmps]}]
+expect "after the interruption every view is as before ([dict size $vb] files: none of the new layout)" [expr {[views_of $tree] eq $vb}]
+set rc [catch {exec tclsh $tree/tcl/flow.tcl views $cell among 2>@1} o]
+expect "after the interruption the views of $cell record one layout ([lindex [split [string trim $o] \n] end])" [expr {!$rc}]
 lassign [make -q build/library.ok] rc
 expect "after the interruption make -q build/library.ok says not up to date" [expr {$rc != 0}]
 lassign [make -n] rc out pending
-foreach s {{charz.tcl char tt dcvs_and2_1} {charz.tcl assemble tt} {charz.tcl verilog}} {
+foreach s [list "charz.tcl char tt $cell" {charz.tcl assemble tt} {charz.tcl verilog} {flow.tcl install}] {
     expect "the stale views are planned again after the interruption: $s" [expr {$s in $pending}]
-}
-foreach v {views/lib/kuplet__tt_025C_1v80.lib views/verilog/kuplet.v} {
-    expect "$v still the old one (not rewritten from partial results)" [expr {[kuplet::slurp $tree/$v] eq $before($v)}]
 }
 lassign [make -j2] rc out steps2 dt
 expect "make after the interruption finishes (${dt}s)" [expr {!$rc}]
@@ -193,7 +303,9 @@ set all [lsort -unique [concat $steps1 $steps2]]
 expect "the two runs ran exactly tests/cases/make_sizing_edit.txt[expr {$all ne $want ? " (ran: [join $all {, }])" : ""}]" [expr {$all eq $want}]
 lassign [make -q build/library.ok] rc
 expect "then make -q build/library.ok: up to date" [expr {!$rc}]
-expect "the edited cell's GDS view changed" [expr {[kuplet::slurp $tree/views/gds/kuplet__dcvs_and2_1.gds] ne $before(views/gds/kuplet__dcvs_and2_1.gds)}]
+expect "the edited cell's GDS view changed" [expr {[kuplet::slurp $tree/views/gds/$name.gds] ne [dict get $vb views/gds/$name.gds]}]
+set rc [catch {exec tclsh $tree/tcl/flow.tcl views $cell 2>@1} o]
+expect "then the views record the new layout ([lindex [split [string trim $o] \n] end])" [expr {!$rc}]
 
 set detail "fresh make -j4 ${built}s, no-op make ${noop}s"
 puts "STEP make graph [expr {$failures ? "FAIL" : "PASS"}] [secs $t0]s [expr {$failures ? "$failures of $nchecks checks failed; " : "$nchecks checks; "}]$detail"

@@ -47,35 +47,52 @@ set buildlib [file join [kuplet::build_root] lib]
 # A job passes when its command exits 0 and prints no "STEP ... FAIL". A 'must fail' job (a check
 # run on a damaged or landed-with-a-fault input) passes only when its command prints a
 # "STEP ... FAIL" verdict: a crash or a usage error does not count as the fault being caught.
+# A 'final' job starts once every other job has ended, passed or not (it judges their verdicts).
 set graph {}
 proc job {name deps cmd} { global graph; lappend graph [list $name $deps $cmd 0] }
 proc mustfail {name deps cmd} { global graph; lappend graph [list $name $deps $cmd 1] }
+proc final {name cmd {inverted 0}} { global graph; lappend graph [list $name * $cmd $inverted] }
 
 set py $::env(PYTHON_EXE)
+# The reference cell: the gates every cell shares (a DRC rule, netgen's tolerance, the LEF and
+# Liberty checks, the simulation judge, the bench tolerances, the sizing loop's rules) get their
+# just-past and just-inside cases once, on it (jobs gate/...). Every cell, this one too, gets its
+# own sign-off and the gross damages (jobs CELL/...): what a new cell adds to CI.
+set ref dcvs_and2_1
+if {$ref ni $cells} { kuplet::die "the reference cell $ref of tests/run.tcl is not a cell of the library" }
 set allpex {}; set builtcells {}
 foreach c $cells {
     job $c/netlist {}                 "$tcl tcl/flow.tcl netlist $c"
     job $c/layout  {}                 "$tcl tcl/flow.tcl layout $c"
-    job $c/gds     [list $c/layout]   "$tcl tcl/flow.tcl gds $c"
     job $c/drc     [list $c/layout]   "$tcl tcl/flow.tcl drc $c"
     job $c/lvs     [list $c/layout $c/netlist] "$tcl tcl/flow.tcl lvs $c"
+    # the GDS view is installed only once the layout is signed off (its stamps carry its id)
+    job $c/gds     [list $c/drc $c/lvs] "$tcl tcl/flow.tcl gds $c"
     job $c/pex     [list $c/layout]   "$tcl tcl/flow.tcl pex $c"
     job $c/lef     [list $c/layout]   "$tcl tcl/flow.tcl lef $c check"
+    # the committed LEF and Liberty and the GDS view record one layout, the one built from source
+    job $c/views   [list $c/gds]      "$tcl tcl/flow.tcl views $c"
     job $c/xor     [list $c/gds]      "$tcl tcl/flow.tcl xor $c"
     job $c/picture [list $c/gds]      "$tcl tcl/flow.tcl picture $c check"
     job $c/sim     [list $c/pex]      "$tcl tcl/sim.tcl $c"
     job $c/compare [list $c/pex]      "$tcl tcl/compare.tcl $c"
     lappend allpex $c/pex; lappend builtcells $c/gds $c/netlist
 }
-job inputs $builtcells "$tcl tests/inputs.tcl"
+# (the install cases copy every cell's stamps and characterization fragments of this run)
+set inputdeps {}
+foreach c $cells { lappend inputdeps $c/gds $c/netlist {*}[lmap k [dict keys $libs] {string cat $c/char/$k}] }
+job inputs $inputdeps "$tcl tests/inputs.tcl"
 # the routed block goes first after the cells it needs: it is the longest job
 set celljobs {}
 foreach c $cells { lappend celljobs $c/lvs $c/lef $c/gds }
 job block/run $celljobs "$tcl tcl/block.tcl run"
 job block/signoff {block/run} "$tcl tcl/block.tcl signoff"
-# the Makefile as a dependency graph, in a copy of the sources (its own build)
-job make/graph {} "$tcl tests/make.tcl"
+# the Makefile as a dependency graph, in a copy of the sources holding the reference cell only
+job make/graph {} "$tcl tests/make.tcl $ref"
 job xor/control {} "$py scripts/xor_vs_kit.py --control sky130_fd_sc_hd__and2_1"
+# no file names a kit that is not under PDK_ROOT; a copy naming one must fail
+job kits {} "$tcl tests/kits.tcl"
+mustfail kits/plant {} "$tcl tests/kits.tcl --plant"
 # characterization: one job per cell and corner, as make does, then the library per corner
 foreach {corner lib} $libs {
     set chars {}
@@ -87,54 +104,61 @@ foreach {corner lib} $libs {
     job lib/$corner/check [list lib/$corner] "$tcl tcl/charz.tcl compare views/lib/$lib.lib $buildlib/$lib.lib"
     job lib/$corner/limits [list lib/$corner] "$tcl tcl/charz.tcl limits $buildlib/$lib.lib"
     job views/lib/$corner/limits {} "$tcl tcl/charz.tcl limits views/lib/$lib.lib"
-    foreach c $cells {
-        job $c/arc/$corner $allpex "$tcl tcl/charz.tcl arccheck $corner views/lib/$lib.lib $c"
-        job $c/leak/$corner [list $c/pex] "$tcl tcl/charz.tcl leakcheck $corner views/lib/$lib.lib $c"
-    }
+    # the characterizer's own re-simulations (one table point per arc at a 4x finer step; leakage
+    # from its own DC deck): checks of its step and bookkeeping, which every cell shares, so once,
+    # on the reference cell; every cell's Liberty is re-simulated by the independent bench below
+    job gate/arccheck/$corner $allpex "$tcl tcl/charz.tcl arccheck $corner views/lib/$lib.lib $ref"
+    job gate/leakcheck/$corner [list $ref/pex] "$tcl tcl/charz.tcl leakcheck $corner views/lib/$lib.lib $ref"
     # the Liberty as it landed in issue 2 (tests/cases): its faults must be caught
     mustfail cases/liberty_landed_$corner/limits {} "$tcl tcl/charz.tcl limits tests/cases/liberty_landed_$corner.lib"
-    mustfail cases/liberty_landed_$corner/leak [list dcvs_and2_1/pex] "$tcl tcl/charz.tcl leakcheck $corner tests/cases/liberty_landed_$corner.lib dcvs_and2_1"
+    mustfail cases/liberty_landed_$corner/leak [list $ref/pex] "$tcl tcl/charz.tcl leakcheck $corner tests/cases/liberty_landed_$corner.lib $ref"
 }
 job verilog {} "$tcl tcl/charz.tcl verilogcheck views/verilog/kuplet.v views/lib/[dict get $libs tt].lib"
 job sta {} "$tcl tcl/charz.tcl sta views/lib/[dict get $libs tt].lib views/lib/[dict get $libs ss].lib"
 mustfail cases/liberty_landed/sta {} "$tcl tcl/charz.tcl sta tests/cases/liberty_landed_tt.lib tests/cases/liberty_landed_ss.lib"
-job fault/stapower {sta} "$tcl tests/faults.tcl [lindex $cells 0] stapower"
-# planted faults and the limits of every gate (tests/faults.tcl): just past fails, just inside passes
+# ---- planted faults (tests/faults.tcl) ----
+# Per cell, the gross damages: a gate contact cut, the series stack cut, two input pins swapped,
+# each caught by LVS. Once, on the reference cell, the limits of every shared gate (just past
+# fails, just inside passes), and the stack cut caught by simulation too (the judge is shared).
 foreach c $cells {
-    job $c/fault/drc-li    [list $c/drc]            "$tcl tests/faults.tcl $c drc-li"
-    job $c/fault/drc-poly  [list $c/drc]            "$tcl tests/faults.tcl $c drc-poly"
-    job $c/fault/drc-mcon  [list $c/drc]            "$tcl tests/faults.tcl $c drc-mcon"
-    job $c/fault/contact   [list $c/lvs]            "$tcl tests/faults.tcl $c contact"
-    job $c/fault/stack     [list $c/lvs $c/sim]     "$tcl tests/faults.tcl $c stack"
-    job $c/fault/lvs-wider [list $c/lvs]            "$tcl tests/faults.tcl $c lvs-wider"
-    job $c/fault/lvs-swap  [list $c/lvs]            "$tcl tests/faults.tcl $c lvs-swap"
-    job $c/fault/lefpin    [list $c/lef]            "$tcl tests/faults.tcl $c lefpin"
-    job $c/fault/libfig    [list lib/tt/check]      "$tcl tests/faults.tcl $c libfig"
-    job $c/fault/libcap    {}                       "$tcl tests/faults.tcl $c libcap"
-    job $c/fault/libleak   [list $c/pex]            "$tcl tests/faults.tcl $c libleak"
-    job $c/fault/arc       [list $c/pex]            "$tcl tests/faults.tcl $c arc"
-    job $c/fault/judge     [list $c/sim $c/compare] "$tcl tests/faults.tcl $c judge"
-    job $c/fault/shortfall [list $c/compare]        "$tcl tests/faults.tcl $c shortfall"
-    job $c/fault/verilog   [list $c/pex]            "$tcl tests/faults.tcl $c verilog"
-    job $c/fault/lvs-fingers {}                     "$tcl tests/faults.tcl $c lvs-fingers"
-    job $c/fault/lvs-nf    [list $c/lvs]            "$tcl tests/faults.tcl $c lvs-nf"
-    job $c/fault/lefaccess {}                       "$tcl tests/faults.tcl $c lefaccess"
-    job $c/fault/leftracks {}                       "$tcl tests/faults.tcl $c leftracks"
+    job $c/fault/contact   [list $c/lvs]        "$tcl tests/faults.tcl $c contact"
+    job $c/fault/stack-lvs [list $c/lvs]        "$tcl tests/faults.tcl $c stack-lvs"
+    job $c/fault/lvs-swap  [list $c/lvs]        "$tcl tests/faults.tcl $c lvs-swap"
 }
+job gate/stack       [list $ref/lvs $ref/sim]     "$tcl tests/faults.tcl $ref stack"
+job gate/drc-li      [list $ref/drc]              "$tcl tests/faults.tcl $ref drc-li"
+job gate/drc-poly    [list $ref/drc]              "$tcl tests/faults.tcl $ref drc-poly"
+job gate/drc-mcon    [list $ref/drc]              "$tcl tests/faults.tcl $ref drc-mcon"
+job gate/lvs-wider   [list $ref/lvs]              "$tcl tests/faults.tcl $ref lvs-wider"
+job gate/lvs-nf      [list $ref/lvs]              "$tcl tests/faults.tcl $ref lvs-nf"
+job gate/lvs-fingers {}                           "$tcl tests/faults.tcl $ref lvs-fingers"
+job gate/lefpin      [list $ref/lef]              "$tcl tests/faults.tcl $ref lefpin"
+job gate/lefaccess   {}                           "$tcl tests/faults.tcl $ref lefaccess"
+job gate/leftracks   {}                           "$tcl tests/faults.tcl $ref leftracks"
+job gate/libfig      [list lib/tt/check]          "$tcl tests/faults.tcl $ref libfig"
+job gate/libcap      {}                           "$tcl tests/faults.tcl $ref libcap"
+job gate/libleak     [list $ref/pex]              "$tcl tests/faults.tcl $ref libleak"
+job gate/arc         [list $ref/pex]              "$tcl tests/faults.tcl $ref arc"
+job gate/judge       [list $ref/sim $ref/compare] "$tcl tests/faults.tcl $ref judge"
+job gate/shortfall   [list $ref/compare]          "$tcl tests/faults.tcl $ref shortfall"
+job gate/verilog     [list $ref/pex]              "$tcl tests/faults.tcl $ref verilog"
+job gate/stapower    {sta}                        "$tcl tests/faults.tcl $ref stapower"
 # ---- the sizing loop (tcl/size.tcl) ----
-# CI reruns the loop from the committed start table (in build/size/CELL.check) and must end at the
-# committed sizing.tsv byte for byte, at no more sites than the start, meeting its rules. Its
-# comparison at its edge (the start table alone, --max 1, in build roots of their own): a table
-# 5 nm off the committed one must fail, the start table against itself must pass. The margin rule's
-# planted tables are tests/faults.tcl size-margin, its other rules' edges size-rules.
+# On the reference cell CI reruns the loop from the committed start table (in build/size/CELL.check)
+# and must end at the committed sizing.tsv byte for byte, at no more sites than the start, meeting
+# its rules; its edges: a table 5 nm off the committed one must fail, the start table against itself
+# must pass; the margin rule's planted tables (size-margin), its other rules' edges (size-rules).
+# Every other cell with a start table: its committed table judged against the loop's rules in one
+# evaluation (--eval).
 foreach c $cells {
     if {![file exists [file join $root cells $c sizing.start.tsv]]} continue
-    job $c/size/check {} "$tcl tcl/size.tcl $c --check"
-    job $c/fault/size-margin {} "$tcl tests/faults.tcl $c size-margin"
-    job $c/fault/size-rules {} "$tcl tests/faults.tcl $c size-rules"
+    if {$c ne $ref} { job $c/size/eval {} "$tcl tcl/size.tcl $c --eval [kuplet::rel [file join $root cells $c sizing.tsv]]" }
 }
-mustfail size/plant/handedit {} "env KUPLET_BUILD=build/size-plant/handedit KUPLET_SIZING=tests/cases/size_hand_edit.tsv $tcl tcl/size.tcl dcvs_and2_1 --check --max 1"
-job      size/plant/asstart  {} "env KUPLET_BUILD=build/size-plant/asstart KUPLET_SIZING=cells/dcvs_and2_1/sizing.start.tsv $tcl tcl/size.tcl dcvs_and2_1 --check --max 1"
+job gate/size-loop    {} "$tcl tcl/size.tcl $ref --check"
+job gate/size-margin  {} "$tcl tests/faults.tcl $ref size-margin"
+job gate/size-rules   {} "$tcl tests/faults.tcl $ref size-rules"
+mustfail size/plant/handedit {} "env KUPLET_BUILD=build/size-plant/handedit KUPLET_SIZING=tests/cases/size_hand_edit.tsv $tcl tcl/size.tcl $ref --check --max 1"
+job      size/plant/asstart  {} "env KUPLET_BUILD=build/size-plant/asstart KUPLET_SIZING=cells/$ref/sizing.start.tsv $tcl tcl/size.tcl $ref --check --max 1"
 # the painter follows the table: every table of tests/cases/CELL_table_*.tsv painted, signed off
 # (both DRC tools, LVS with W, L and nf) in a build folder of its own, its width in sites printed
 foreach c $cells {
@@ -159,8 +183,8 @@ mustfail spec/plant/period  {} "$tcl tests/spec.tcl plant period"
 mustfail spec/plant/capover {} "$tcl tests/spec.tcl plant capover"
 job      spec/plant/capat   {} "$tcl tests/spec.tcl plant capat"
 # a characterization deck 1 C off its corner must fail, as written must pass
-mustfail spec/plant/decktemp [list [lindex $cells 0]/char/ss] "$tcl tests/spec.tcl plant decktemp"
-job      spec/plant/deckat   [list [lindex $cells 0]/char/ss] "$tcl tests/spec.tcl plant deckat"
+mustfail spec/plant/decktemp [list $ref/char/ss] "$tcl tests/spec.tcl plant decktemp"
+job      spec/plant/deckat   [list $ref/char/ss] "$tcl tests/spec.tcl plant deckat"
 # ---- end of spec ----
 
 # ---- independent Liberty bench (tests/libbench.tcl) ----
@@ -181,7 +205,7 @@ foreach c $cells {
     job $c/libbench/ss     [list $c/pex]     "$tcl tests/libbench.tcl check ss $lb_ss $c --twin $lb_tt"
     job $c/libbench/report [list $c/compare] "$tcl tests/libbench.tcl report $c"
 }
-set lb_c [lindex $cells 0]
+set lb_c $ref
 # damages that leave the simulated points as they are are judged from the check's measurements
 # (ngspice is deterministic here: the same deck gives the same numbers); the swapped index asks
 # for other points, and a changed function for other side inputs: both are simulated afresh
@@ -193,9 +217,19 @@ foreach k {indexswap function} {
     mustfail libbench/plant/$k [list $lb_c/pex] "$tcl tests/libbench.tcl check tt $lb_tt $lb_c --plant $k"
 }
 mustfail libbench/plant/minmax [list $lb_c/libbench/ss] "$tcl tests/libbench.tcl check ss $lb_ss $lb_c --twin $lb_tt --plant minmax --reuse ${lb_cache}_ss.meas"
-job $lb_c/libbench/edge/tt [list $lb_c/libbench/tt] "$tcl tests/libbench.tcl edge tt $lb_tt $lb_c"
-job $lb_c/libbench/edge/ss [list $lb_c/libbench/ss] "$tcl tests/libbench.tcl edge ss $lb_ss $lb_c --twin $lb_tt"
+job gate/libbench-edge/tt [list $lb_c/libbench/tt] "$tcl tests/libbench.tcl edge tt $lb_tt $lb_c"
+job gate/libbench-edge/ss [list $lb_c/libbench/ss] "$tcl tests/libbench.tcl edge ss $lb_ss $lb_c --twin $lb_tt"
 # ---- end of the independent Liberty bench ----
+
+# ---- the brief (tcl/brief.tcl), after every other job ----
+# Every part of brief.tcl judged on this run's verdicts (build/test/results.tsv): a part not built
+# and passing must be a row of SHORTFALLS.md, a built and passing one must not. Its cases on both
+# sides, on the same verdicts: SHORTFALLS.md with a row for a part that is built and passing (the
+# reference cell), and without the row of one that is not, must each fail.
+set results_file [file join [kuplet::build_root] test results.tsv]
+final    brief/check            "$tcl tcl/brief.tcl check $results_file"
+final    brief/plant/listed     "$tcl tcl/brief.tcl check $results_file --plant listed" 1
+final    brief/plant/unlisted   "$tcl tcl/brief.tcl check $results_file --plant unlisted" 1
 
 # ---- scheduler -----------------------------------------------------------------------------
 set logdir [file join [kuplet::build_root] test]
@@ -205,6 +239,20 @@ file delete -force [shortfall::seenfile]
 set t0 [clock milliseconds]
 proc now {} { global t0; return [format %6.1fs [expr {([clock milliseconds] - $t0) / 1000.0}]] }
 proc fname {job} { return [string map {/ _} $job] }
+# CPU seconds (user + system) of a job's children from sh's 'times' output (its second line)
+proc cpu_seconds {file} {
+    if {![file exists $file]} { return 0.0 }
+    set t 0.0
+    foreach {- m s} [regexp -all -inline {(\d+)m([0-9.]+)s} [lindex [split [kuplet::slurp $file] \n] 1]] { set t [expr {$t + 60 * $m + $s}] }
+    return $t
+}
+
+# every verdict as it comes, for the final jobs: job, PASS|FAIL, seconds
+kuplet::write_atomic $results_file "# job\tverdict\tseconds (tests/run.tcl)\n"
+proc record {name v dt} {
+    global results_file
+    set fh [open $results_file a]; puts $fh "$name\t$v\t[format %.1f $dt]"; close $fh
+}
 
 array set state {}
 foreach j $graph { set state([lindex $j 0]) waiting; set inverted([lindex $j 0]) [lindex $j 3] }
@@ -213,10 +261,12 @@ set running 0
 cd $root
 while 1 {
     # start every job whose dependencies passed, up to the limit; skip those whose deps failed
+    set others_done [expr {![llength [lmap j $graph {expr {[lindex $j 1] ne "*" && $state([lindex $j 0]) in {waiting running} ? 1 : [continue]}}]]}]
     foreach j $graph {
         lassign $j name deps cmd
         if {$state($name) ne "waiting"} continue
         set ready 1; set broken ""
+        if {$deps eq "*"} { set ready $others_done; set deps {} }
         foreach d $deps {
             if {$state($d) eq "fail" || $state($d) eq "blocked"} { set broken $d }
             if {$state($d) ne "pass"} { set ready 0 }
@@ -224,12 +274,14 @@ while 1 {
         if {$broken ne ""} {
             set state($name) blocked
             lappend results [list $name FAIL 0 "not run: $broken failed"]
+            record $name FAIL 0
             puts "[now] FAIL  $name (not run: $broken failed)"
             continue
         }
         if {!$ready || $running >= $jobs_max} continue
         set f [file join $logdir [fname $name]]
-        exec sh -c "$cmd > $f.out 2> $f.err; echo \$? > $f.rc" &
+        # the shell's 'times' (CPU of the job and everything it waited for) before the exit code
+        exec sh -c "$cmd > $f.out 2> $f.err; r=\$?; times > $f.cpu; echo \$r > $f.rc" &
         set state($name) running
         set started($name) [clock milliseconds]
         incr running
@@ -249,12 +301,14 @@ while 1 {
         set ok [expr {$rc eq "0" && ![string match "* FAIL *" $step]}]
         if {$inverted($name)} { set ok [expr {$rc ne "0" && [string match "* FAIL *" $step]}] }
         set dt [expr {([clock milliseconds] - $started($name)) / 1000.0}]
+        set cpu($name) [cpu_seconds $f.cpu]
         set state($name) [expr {$ok ? "pass" : "fail"}]
         incr running -1
         set detail [join [lmap s $step {regsub {^STEP \S+ \S+ (PASS|FAIL) \S+ } $s ""}] "; "]
         if {$detail eq ""} { set detail [string trim [lindex [split [string trim $out] \n] end]] }
         if {$inverted($name)} { set detail "[expr {$ok ? "caught, as it must be" : "NOT CAUGHT"}]: $detail" }
         lappend results [list $name [expr {$ok ? "PASS" : "FAIL"}] $dt $detail]
+        record $name [expr {$ok ? "PASS" : "FAIL"}] $dt
         puts "[now] [expr {$ok ? "PASS " : "FAIL "}] $name ([format %.1f $dt]s) $detail"
         if {!$ok} {
             puts "---- $name: last lines of its log ($f.err)"
@@ -280,6 +334,36 @@ set stale [shortfall::unseen]
 foreach id $stale { puts "FAIL shortfall row '$id' was not evaluated by any check: stale, delete or fix it"; incr nfail }
 set nchecks [expr {[llength $results] + [llength $stale]}]
 puts "==== ${total}s wall, $jobs_max parallel jobs, [exec nproc] cores on this host"
+# What CI costs per cell: the job-seconds (each job's wall time, summed) and the CPU seconds (of
+# the job and all it ran) of the jobs named CELL/... (its sign-off, its views, its gross damages,
+# its painter tables, its sizing check), and of everything else (the gates tested once on the
+# reference cell, the library, the block, the Makefile graph, the spec and the brief), which a new
+# cell does not repeat. The projection: the shared CPU plus 20 cells like the reference one, spread
+# over the jobs run at once (a bound from below: the longest chain of jobs may add to it).
+set cost [dict create]; set njobs [dict create]; set cpus [dict create]
+foreach r $results {
+    lassign $r name v dt
+    set who [lindex [split $name /] 0]
+    if {$who ni $cells} { set who shared }
+    dict incr njobs $who
+    dict set cost $who [expr {([dict exists $cost $who] ? [dict get $cost $who] : 0.0) + $dt}]
+    set c [expr {[info exists cpu($name)] ? $cpu($name) : 0.0}]
+    dict set cpus $who [expr {([dict exists $cpus $who] ? [dict get $cpus $who] : 0.0) + $c}]
+}
+set sum 0.0; set csum 0.0
+puts "==== what CI costs: job-seconds (each job's wall time, summed) and CPU seconds, $jobs_max jobs at a time"
+foreach who [concat $cells shared] {
+    if {![dict exists $cost $who]} continue
+    set s [dict get $cost $who]; set c [dict get $cpus $who]
+    set sum [expr {$sum + $s}]; set csum [expr {$csum + $c}]
+    puts [format "  %-16s %8.1f job-s %8.1f CPU-s in %3d jobs  %s" $who $s $c [dict get $njobs $who] [expr {$who eq "shared" ? "(gates on $ref, library, block, make graph, spec, brief)" : "(sign-off, views, gross damages, tables, sizing)"}]]
+}
+puts [format "  %-16s %8.1f job-s %8.1f CPU-s in %3d jobs, %.1f s wall" total $sum $csum [llength $results] $total]
+if {[dict exists $cpus $ref]} {
+    set p20 [expr {([dict get $cpus shared] + 20 * [dict get $cpus $ref]) / $jobs_max}]
+    puts [format "  at 20 cells like %s: %.0f CPU-s shared + 20 x %.0f = %.0f CPU-s, at least %.1f min on %d cores" \
+        $ref [dict get $cpus shared] [dict get $cpus $ref] [expr {$p20 * $jobs_max}] [expr {$p20 / 60.0}] $jobs_max]
+}
 shortfall::print
 puts "[expr {$nchecks - $nfail}] passed, $nfail failed"
 exit [expr {$nfail ? 1 : 0}]

@@ -611,7 +611,8 @@ proc spec::check_names {} {
     dict for {c n} $libnames {
         str "Makefile: LIB_$c" $mk $kuplet::prefix$n.lib [expr {[dict exists $have $c] ? [dict get $have $c] : ""}]
         set rule ""
-        regexp "(?n)^\\\$\\(LIB_$c\\):(.*)\\n\\t\\\$\\(CHARZ\\) assemble (\\S+)" $t -> pre ac
+        # assembled in build/ (STAGED_LIB_<corner>), installed by 'flow.tcl install'
+        regexp "(?n)^\\\$\\(STAGED_LIB_$c\\):(.*)\\n\\t\\\$\\(CHARZ\\) assemble (\\S+)" $t -> pre ac
         str "Makefile: LIB_$c assembled at" $mk $c [expr {[info exists ac] ? $ac : ""}]
         place [expr {[info exists pre] && [string match {*$(SPEC)*} $pre]}] "Makefile: LIB_$c rebuilt on a spec.tcl edit" $mk "\$(SPEC) a prerequisite" [expr {[info exists pre] && [string match {*$(SPEC)*} $pre] ? "yes" : "no"}]
         unset -nocomplain ac pre

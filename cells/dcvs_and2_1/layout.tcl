@@ -66,14 +66,14 @@ proc slotw {base dl dr} {
 
 # ---- the table, as this plan reads it ----------------------------------------------------
 foreach {n p} {MNX MPX MNY MPY MNA MPA MNB MPB} {
-    if {[kuplet::nf $n] != [kuplet::nf $p]} { kuplet::die "dcvs_and2_1 layout: $n has nf=[kuplet::nf $n] and $p nf=[kuplet::nf $p]; an inverter's fingers share their gate columns, so they must be equal" }
+    if {[kuplet::nf $n] != [kuplet::nf $p]} { kuplet::die "$cell layout: $n has nf=[kuplet::nf $n] and $p nf=[kuplet::nf $p]; an inverter's fingers share their gate columns, so they must be equal" }
 }
 foreach d {MN1 MN2 MN3 MN4 MP1 MP2} {
-    if {[kuplet::nf $d] != 1} { kuplet::die "dcvs_and2_1 layout: $d has nf=[kuplet::nf $d]; this plan draws the tree and the cross-coupled pair with one finger each (the inverters take any nf)" }
+    if {[kuplet::nf $d] != 1} { kuplet::die "$cell layout: $d has nf=[kuplet::nf $d]; this plan draws the tree and the cross-coupled pair with one finger each (the inverters take any nf)" }
 }
 foreach d [dict keys $kuplet::size] {
     set lim [expr {[kuplet::dev $d type] eq "nfet" ? 0.65 : 1.00}]
-    if {[kuplet::w $d] > $lim + 1e-9} { kuplet::die "dcvs_and2_1 layout: $d W [kuplet::w $d] is beyond the hd band ($lim um per finger); use fingers" }
+    if {[kuplet::w $d] > $lim + 1e-9} { kuplet::die "$cell layout: $d W [kuplet::w $d] is beyond the hd band ($lim um per finger); use fingers" }
 }
 set nfX [kuplet::nf MNX]; set nfY [kuplet::nf MNY]; set nfA [kuplet::nf MNA]; set nfB [kuplet::nf MNB]
 
@@ -182,7 +182,7 @@ set mp1 [lindex $RYp 1]
 set xQ  [expr {$x + 0.125}]
 set RYn [plan_row [expr {[lindex $RYp 3] - $endw}] $wrn]
 
-paint::frame kuplet__dcvs_and2_1 $nsites [list [list 0 [expr {$Lend + 0.125}]] [list [expr {[lindex $RBp 0] - 0.125}] $W]]
+paint::frame $name $nsites [list [list 0 [expr {$Lend + 0.125}]] [list [expr {[lindex $RBp 0] - 0.125}] $W]]
 
 # ---- diffusion islands -------------------------------------------------------------------
 set nL  [paint::island n $itn $Lxs]
@@ -204,7 +204,7 @@ foreach {nd pd net} [list $nL $pL X $nL $pL A_N $nRB $pRB B_N $nRY $pRY Y] {
     if {![dict exists $nd $net]} continue
     foreach cn [dict get $nd $net] cp [dict get $pd $net] {
         lassign $cn xn nlo nhi; lassign $cp xp plo phi
-        if {abs($xn - $xp) > 1e-6} { kuplet::die "dcvs_and2_1 layout: $net n and p contacts are not aligned" }
+        if {abs($xn - $xp) > 1e-6} { kuplet::die "$cell layout: $net n and p contacts are not aligned" }
         paint::liv $xn $nlo $phi
     }
 }
@@ -275,7 +275,7 @@ set cX [col $nL X 0]; set cY [lindex [dict get $nRY Y] end]
 foreach c [list $cX $cY] {
     set xc [lindex $c 0]
     set xg [expr {0.23 + 0.46 * round(($xc - 0.23) / 0.46)}]
-    if {abs($xg - $xc) > 0.03 + 1e-6} { kuplet::die "dcvs_and2_1 layout: output strap at x [format %.3f $xc] is [format %.3f [expr {abs($xg - $xc)}]] um off its grid column" }
+    if {abs($xg - $xc) > 0.03 + 1e-6} { kuplet::die "$cell layout: output strap at x [format %.3f $xc] is [format %.3f [expr {abs($xg - $xc)}]] um off its grid column" }
     if {abs($xg - $xc) > 1e-6} { paint::li [expr {min($xc, $xg) - 0.085}] [lindex $pinY 0] [expr {max($xc, $xg) + 0.085}] [lindex $pinY 1] }
 }
 
@@ -306,8 +306,8 @@ paint::pin B 2 locali $mn2c [expr {$tP - 0.085}] $xBp [expr {$tP + 0.085}] input
 paint::frame_pins
 paint::pin X 7 locali [expr {[lindex $cX 0] - 0.085}] [lindex $pinY 0] [expr {[lindex $cX 0] + 0.085}] [lindex $pinY 1] output signal
 paint::pin Y 8 locali [expr {[lindex $cY 0] - 0.085}] [lindex $pinY 0] [expr {[lindex $cY 0] + 0.085}] [lindex $pinY 1] output signal
-kuplet::log "dcvs_and2_1: [format %.3f $need] um needed"
-kuplet::log "dcvs_and2_1: $nsites sites ([format %.2f $W] x 2.72 um), X nf $nfX, Y nf $nfY"
+kuplet::log "$cell: [format %.3f $need] um needed"
+kuplet::log "$cell: $nsites sites ([format %.2f $W] x 2.72 um), X nf $nfX, Y nf $nfY"
 
 # ---- anchors for the planted-fault tests (tests/faults.tcl) -------------------------------
 # Places on this layout where CI damages a copy; derived from the plan above, not typed.

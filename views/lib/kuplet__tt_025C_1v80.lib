@@ -20,6 +20,9 @@
  *   table of every arc of the pin, at every slew of the index, stays <= max_transition (the pin's,
  *   else default_max_transition 1.50000); linear along the load axis, rounded down to 0.000001 pF,
  *   never beyond the last load of the axis.
+ * The layout each cell was characterized from (its id, tcl/kuplet.tcl layout_id; the LEF and the
+ *   GDS stamp of the same cell carry the same id):
+ * layout kuplet__dcvs_and2_1 0d3a0a69d7efab18
  */
 library ("kuplet__tt_025C_1v80") {
     technology("cmos");

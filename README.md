@@ -34,16 +34,76 @@ make size     # the sizing loop: cells/CELL/sizing.tsv from cells/CELL/sizing.st
 ```
 
 `make` is a dependency graph of files: a second `make` with nothing changed does nothing, an
-edited `cells/CELL/sizing.tsv` rebuilds that cell's netlist, layout, extraction, LEF and Liberty
-(and re-checks DRC and LVS on the new layout), `make -j4` works from a fresh clone, and a step
-target (`make drc`, `lvs`, `pex`, `sim`, `compare`, `xor`, `picture`, `block`) builds what it
-needs first. `CELLS=name` restricts a step target to some cells. Every step ends with one verdict
-line naming its report (`build/CELL/STEP.rpt`); views are installed only once complete, so an
-interrupted build leaves no view newer than its inputs. `make` ends with what it rebuilt and where.
+edited `cells/CELL/sizing.tsv` rebuilds that cell's netlist, layout, DRC and LVS, then its
+extraction, LEF and Liberty, `make -j4` works from a fresh clone, and a step target (`make drc`,
+`lvs`, `pex`, `lef`, `lib`, `sim`, `compare`, `xor`, `picture`, `block`) builds what it needs
+first. `CELLS=name` restricts a step target to some cells. Every step ends with one verdict line
+naming its report (`build/CELL/STEP.rpt`).
 
-`make test` prints every check's verdict and time, then the shortfall list (`SHORTFALLS.md`), and
-as its last line `N passed, N failed`; it fails if any check fails. `.ci/run` installs what is
-missing (above) and runs it, with any HOME (the tools get scratch ones).
+Sign-off comes before views. Every step writes into `build/`; nothing is made from a layout
+(extraction, LEF, characterization) until its DRC (Magic drc(full) and the kit's KLayout deck,
+between taps and in the abutment array) and its LVS have passed on it, and `views/` is written by
+one step, `tclsh tcl/flow.tcl install`, which copies the GDS, LEF, Liberty and Verilog of every cell
+only once every cell is signed off and characterized. Each layout has an id (a hash of its `.mag`,
+`kuplet::layout_id`): the DRC and LVS stamps, the extraction, the characterization fragments, the
+LEF (its first line), the Liberty (its header, one line per cell) and the GDS (its stamp
+`views/gds/kuplet__CELL.layout`) record the id of the layout they come from, and `install` copies
+nothing unless they all name the signed-off one. So a cell that fails DRC or LVS leaves `views/` as
+it was, and make's last lines name the cell and the step (`==== FAILED: dcvs_and2_1, step drc:
+...`); an interrupted build leaves the old views, all of one layout (`tclsh tcl/flow.tcl views
+CELL` checks it, and `make test` runs it on every cell); a cell copied from another whose
+`cell.tcl` still names the old cell stops at its netlist step, in one line. `make` ends with what
+it rebuilt and where.
+
+`make test` prints every check's verdict and time, then the job-seconds per cell (below), the
+unmet list (`SHORTFALLS.md`), and as its last line `N passed, N failed`; it fails if any check
+fails. `.ci/run` installs what is missing (above) and runs it, with any HOME (the tools get
+scratch ones).
+
+## The unmet list
+
+`SHORTFALLS.md` holds every figure not yet met (a check that measures a figure adds its row, and
+fails on a miss that is not listed or a listed figure now met) and every part of the brief not
+yet built and passing: the release-1 cells, the scan register, sequential cells in the block, the
+release-2 cells and Monte Carlo target, the chain and energy proofs, the planted faults.
+`brief.tcl` names each part and the jobs of `make test` that prove it (for a cell: every sign-off
+job of that cell, and the routed block); after every other job, `tcl/brief.tcl check` judges each
+part on this run's verdicts (`build/test/results.tsv`): a part whose jobs all ran and passed must
+not be listed, any other must be. Its cases on both sides are `brief/plant/listed` (a row added for
+dcvs_and2_1, which is built and passing) and `brief/plant/unlisted` (the row of an unbuilt part
+taken out): each must fail. No release is cut while the list holds a row.
+
+## What CI costs per cell
+
+A gate that every cell shares (a DRC rule, netgen's tolerance, the LEF and Liberty checks, the
+simulation judge, the bench tolerances, the sizing loop's rules, the spec check, the Makefile
+graph) gets its just-past and just-inside cases once, on the reference cell dcvs_and2_1 (jobs
+`gate/...`, and the shared jobs of `tests/run.tcl`); the Makefile graph test works on a copy of
+the repository holding that one cell. The characterizer's own re-simulations (`arccheck`
+at a 4x finer step, `leakcheck` with its DC deck) check code every cell shares, so they run on
+dcvs_and2_1 only (`gate/arccheck/*`, `gate/leakcheck/*`), and so does the stack cut caught by simulation
+(`gate/stack`). Per cell (jobs `CELL/...`), CI keeps the sign-off itself (netlist, layout, both
+DRCs, LVS, extraction, LEF equal to the committed one, the GDS view and the views of one layout,
+not a kit cell, picture, simulation against the Verilog model, the kit comparison,
+characterization and the independent bench, which re-simulates every timing, power, capacitance
+and leakage group of the cell's Liberty, at every corner, and the kit report's delays), the gross
+damages (a gate contact cut, the series stack cut, two input pins swapped, each caught by LVS), its
+painter tables and, for a cell with a start table other than dcvs_and2_1, one evaluation of its
+committed table by the sizing loop's rules. `make test` prints, at its end, the job-seconds (each
+job's wall time, summed) and the CPU seconds per cell, shared and in total, and what 20 cells like
+dcvs_and2_1 would take on the cores it ran on.
+
+Measured on a fresh clone pinned to 2 cores (CI's size), 2026-12-17:
+
+| | dcvs_and2_1's jobs | shared jobs | total | wall |
+|---|---|---|---|---|
+| before (every gate on every cell) | 830 job-s | 646 job-s | 1476 job-s | 765 s |
+| now | 287 job-s (259 CPU-s, 24 jobs) | 1039 job-s (1055 CPU-s) | 1326 job-s (1314 CPU-s) | 686 s |
+
+A new row cell costs about 260 CPU-s (its four painter tables are 32 of them; a cell with one
+table, about 235). At 20 cells like dcvs_and2_1: 1055 + 20 x 259 = 6232 CPU-s, at least 52 minutes
+on 2 cores, inside the 60 but with little room left for the routed register, the scan-inserted
+design and the flops' sequential characterization: those are to be measured as they land.
 
 ## The sizing loop (`make size`)
 
@@ -80,39 +140,47 @@ taps and in the abutment array and in LVS with W, L and nf compared (`CELL/table
 ## How close to its limit each check is shown to fail
 
 Every gate of `make test` is run on damaged copies just past its limit, where it must fail, and
-just inside, where it must pass (`tests/faults.tcl`, `tests/spec.tcl`, `tests/libbench.tcl`).
+just inside, where it must pass (`tests/faults.tcl`, `tests/spec.tcl`, `tests/libbench.tcl`,
+`tests/make.tcl`, `tests/inputs.tcl`, `tcl/brief.tcl`, `tests/kits.tcl`). A gate every cell shares is
+tested once, on dcvs_and2_1 (`gate/...`); the gross damages run on every cell (`CELL/fault/...`).
 
 | gate | limit | just past: fails | just inside: passes | job |
 |---|---|---|---|---|
-| cell DRC, Magic drc(full) and the KLayout deck | li.3 0.17 um | li1 0.165 from an li1 edge | 0.170 | `CELL/fault/drc-li` |
-| | poly.1a 0.15 um | poly 0.145 wide | 0.150 | `CELL/fault/drc-poly` |
-| | met1.4 0.03 um | met1 enclosing an mcon by 0.025 | 0.030 | `CELL/fault/drc-mcon` |
+| cell DRC, Magic drc(full) and the KLayout deck | li.3 0.17 um | li1 0.165 from an li1 edge | 0.170 | `gate/drc-li` |
+| | poly.1a 0.15 um | poly 0.145 wide | 0.150 | `gate/drc-poly` |
+| | met1.4 0.03 um | met1 enclosing an mcon by 0.025 | 0.030 | `gate/drc-mcon` |
+| views only from a signed-off layout (`flow.tcl gds`, `install`) | DRC and LVS stamps carrying the built layout's id | no stamps; a DRC stamp of a layout one character of id off; no LVS stamp | both stamps of this layout | `inputs` |
+| | make: nothing installed before sign-off | a layout.tcl painting one li1 strip 0.10 um from another (DRC), a schematic label moved from A to B (LVS): make fails naming the cell and the step, every view byte for byte as before; make interrupted during characterization: every view as before, of one layout | the library built from source, its views of the layout built | `make/graph` |
+| | a cell's name is its folder's | cell.tcl naming another cell: make stops at the netlist, one line | as committed | `make/graph` |
+| | the committed views record one layout, the one built | (the two cases above) | LEF, GDS stamp, Liberty tt and ss | `CELL/views` |
 | block DRC, both tools | met1.1 0.14 um | met1 strip 0.135 wide | 0.140 | `block/signoff` |
-| cell LVS (W, L, nf compared) | netgen's 1 % | MNA, MPA painted wider, MPX narrower, by the first 5 nm step past 1 % of W (MNA +10 nm 1.9 %, MPA +10 nm 1.2 %, MPX -15 nm 1.5 %) | by the last step inside (+5 nm 0.96 %, 0.6 %; -5 nm 0.5 %); painted from the table | `CELL/fault/lvs-wider` |
+| cell LVS (W, L, nf compared) | netgen's 1 % | MNA, MPA painted wider, MPX narrower, by the first 5 nm step past 1 % of W (MNA +10 nm 1.9 %, MPA +10 nm 1.2 %, MPX -15 nm 1.5 %) | by the last step inside (+5 nm 0.96 %, 0.6 %; -5 nm 0.5 %); painted from the table | `gate/lvs-wider` |
 | | pins | A and B labels swapped | as drawn | `CELL/fault/lvs-swap` |
-| | fingers (nf), the finger check | MNX painted in nf=2 fingers of W against a schematic with nf=1 and 2W (the kit setup alone passes it) | the same table on both sides | `CELL/fault/lvs-nf` |
-| | | hand-made netlists: two fingers of 0.42 against one device of 0.84 (nf=1), one of 0.84 against nf=2 | the same finger counts | `CELL/fault/lvs-fingers` |
+| | fingers (nf), the finger check | MNX painted in nf=2 fingers of W against a schematic with nf=1 and 2W (the kit setup alone passes it) | the same table on both sides | `gate/lvs-nf` |
+| | | hand-made netlists: two fingers of 0.42 against one device of 0.84 (nf=1), one of 0.84 against nf=2 | the same finger counts | `gate/lvs-fingers` |
 | schematic netlist against the table | W = table W x nf, nf, m = 1 | MNA W 5 nm wider, nf 2, m 2; MNX W per finger against an nf=2 table | the built netlist; the nf=2 table's netlist | `inputs` |
-| LEF pin access (`lef CELL check`) | a clean on-grid access point per signal pin | only access point with met1 0.135 from both landings (OBS or another pin), an mcon 0.185 away, li1 5 nm short of the mcon | 0.140, 0.190, li1 exactly the mcon | `CELL/fault/lefaccess` |
-| LEF met1 tracks blocked (reported, no bound) | the blocking rule | met1 0.135 from a track's wire blocks 0.40 + 2 x 0.0371 um of it | 0.140 blocks nothing | `CELL/fault/leftracks` |
+| LEF pin access (`lef CELL check`) | a clean on-grid access point per signal pin | only access point with met1 0.135 from both landings (OBS or another pin), an mcon 0.185 away, li1 5 nm short of the mcon | 0.140, 0.190, li1 exactly the mcon | `gate/lefaccess` |
+| LEF met1 tracks blocked (reported, no bound) | the blocking rule | met1 0.135 from a track's wire blocks 0.40 + 2 x 0.0371 um of it | 0.140 blocks nothing | `gate/leftracks` |
 | block LVS | | one input moved to another net | the routed netlist | `block/signoff` |
-| LEF equals the regenerated one | equal | pin A moved 5 nm either way | unmoved | `CELL/fault/lefpin` |
-| committed Liberty vs fresh | 1 % (or 0.5 ps) | the largest delay, transition, power, capacitance, leakage figure +-1.5 % | +0.5 % | `CELL/fault/libfig` |
-| max_capacitance vs max_transition and the last load of the tables | the tables | x1.01 | the committed file | `CELL/fault/libcap` |
-| Verilog model equals the one made from the Liberty | equal | one specify delay moved by its last digit (10 fs) | as committed | `CELL/fault/verilog` |
-| simulation after extraction vs the Verilog truth table | equal | the model with X = A \| B | the model as committed | `CELL/fault/verilog`, `CELL/sim` |
-| leakage, own DC deck | 2 % | 3 % | 1 % | `CELL/fault/libleak` |
-| arc re-simulation | 5 % | +-6 % | +-4 % | `CELL/fault/arc` |
+| LEF equals the regenerated one | equal | pin A moved 5 nm either way | unmoved | `gate/lefpin` |
+| committed Liberty vs fresh | 1 % (or 0.5 ps) | the largest delay, transition, power, capacitance, leakage figure +-1.5 % | +0.5 % | `gate/libfig` |
+| max_capacitance vs max_transition and the last load of the tables | the tables | x1.01 | the committed file | `gate/libcap` |
+| Verilog model equals the one made from the Liberty | equal | one specify delay moved by its last digit (10 fs) | as committed | `gate/verilog` |
+| simulation after extraction vs the Verilog truth table | equal | the model with X = A \| B | the model as committed | `gate/verilog`, `CELL/sim` |
+| leakage, own DC deck | 2 % | 3 % | 1 % | `gate/libleak` |
+| arc re-simulation | 5 % | +-6 % | +-4 % | `gate/arc` |
 | OpenSTA limits | max_capacitance | loads at 1.02 x | at it | `sta` |
-| OpenSTA input internal power | 5 % | +-6 % | +-4 % | `fault/stapower` |
-| delay bound (1.25 x the kit), swing (5 % of the rails), ss flip (node below VM) | each limit | a measured figure 1 % past | 1 % inside | `CELL/fault/judge` |
-| sizing loop, ss flip margin rule (`size.tcl --eval`) | cell.tcl flipmargin (200 mV) | tree at minimum under a pair 2.8x wider (-545 mV); under a pair of 0.54 (180 mV) | under a pair of 0.52 (219 mV) | `CELL/fault/size-margin` |
-| sizing loop, delay and swing rules (`size::judge`, on the start table's own figures) | no slower than the start (an arc that missed its bound); within the bound (one that met it); 5 % of the rails | an arc 1 % slower than the start; 1 % over the bound it met (kit made slower so it meets); a high and a low level 1 % past the band | 1 % faster; 1 % under; 1 % inside | `CELL/fault/size-rules` |
-| sizing loop reproduces the committed table (`size.tcl --check`) | byte for byte | the committed table with MNX 5 nm narrower | the start table against itself | `size/plant/*`, `CELL/size/check` |
-| the shortfall list | listed iff missed | a missed figure unlisted, a met one listed | the others | `CELL/fault/shortfall` |
+| OpenSTA input internal power | 5 % | +-6 % | +-4 % | `gate/stapower` |
+| delay bound (1.25 x the kit), swing (5 % of the rails), ss flip (node below VM) | each limit | a measured figure 1 % past | 1 % inside | `gate/judge` |
+| sizing loop, ss flip margin rule (`size.tcl --eval`) | cell.tcl flipmargin (200 mV) | tree at minimum under a pair 2.8x wider (-545 mV); under a pair of 0.54 (180 mV) | under a pair of 0.52 (219 mV) | `gate/size-margin` |
+| sizing loop, delay and swing rules (`size::judge`, on the start table's own figures) | no slower than the start (an arc that missed its bound); within the bound (one that met it); 5 % of the rails | an arc 1 % slower than the start; 1 % over the bound it met (kit made slower so it meets); a high and a low level 1 % past the band | 1 % faster; 1 % under; 1 % inside | `gate/size-rules` |
+| sizing loop reproduces the committed table (`size.tcl --check`) | byte for byte | the committed table with MNX 5 nm narrower | the start table against itself | `size/plant/*`, `gate/size-loop` |
+| the shortfall list | listed iff missed | a missed figure unlisted, a met one listed | the others | `gate/shortfall` |
+| the unmet list holds the brief | listed iff not built and passing | a row for dcvs_and2_1 (built and passing); no row for an unbuilt part | the committed list | `brief/plant/*`, `brief/check` |
+| kits named | every kit a file names is under PDK_ROOT (a wrong one is `nokit`) | a copy of tests/inputs.tcl whose wrong-kit case names a kit made up from one under PDK_ROOT | the files as committed | `kits/plant`, `kits` |
 | spec.tcl against every place | equal | ss Liberty at 25 C, clock period 10.5 ns, max_capacitance 1 % over its ceiling, an ss characterization deck at .temp 101 | at the ceiling; the deck at .temp 100 | `spec/plant/*` |
 | independent Liberty bench | per entry type, `tests/libbench.tcl` | x2, rise/fall swapped, index_1/index_2 swapped, values transposed, wrong unateness, & and \| exchanged in a function, ss taken from tt | the committed files | `libbench/plant/*` |
-| | its tolerance per entry type (delay, transition 2 % + 1 ps; power 2 % + 0.1 fJ; input energy 5 % + 0.05 fJ; capacitance 1 % + 0.005 fF; leakage 2 %); ss slower than tt | one value at 1.05 x its tolerance from the simulation, either side; an ss value equal to its tt twin | 0.95 x, either side; x 1.001 of the twin | `CELL/libbench/edge/*` |
+| | its tolerance per entry type (delay, transition 2 % + 1 ps; power 2 % + 0.1 fJ; input energy 5 % + 0.05 fJ; capacitance 1 % + 0.005 fF; leakage 2 %); ss slower than tt | one value at 1.05 x its tolerance from the simulation, either side; an ss value equal to its tt twin | 0.95 x, either side; x 1.001 of the twin | `gate/libbench-edge/*` |
 
 ## Layout of the repository
 
@@ -122,16 +190,17 @@ just inside, where it must pass (`tests/faults.tcl`, `tests/spec.tcl`, `tests/li
 | `spec.tcl` | the one place the corners (tt 25C 1.80 V, ss 100C 1.60 V: model section, temperature, VDD, Liberty name), the block's RC pairing, clock, IO delays and derates, and the limits (max_transition, max_capacitance ceiling per corner) are written; `tests/spec.tcl` compares every place they end up with it |
 | `tcl/kuplet.tcl` | the procedure library every step shares (sizing table, schematic and netlist checks, the kit's parts, paths) |
 | `tcl/paint.tcl` | Magic painting procedures on the hd template |
-| `tcl/flow.tcl` | the steps: netlist, layout, gds, drc, lvs, pex, lef, xor, picture |
+| `tcl/flow.tcl` | the steps: netlist, layout, drc, lvs, pex, lef, gds, views, xor, picture; `install` (the views, from signed-off cells only); `failures` (make's last lines) |
+| `brief.tcl`, `tcl/brief.tcl` | every part of the brief with the jobs that prove it; the judge that holds SHORTFALLS.md to it |
 | `tcl/lefcheck.tcl` | a LEF as a router sees it: met1 tracks the cell blocks, on-grid pin access points (the lef step's report; `tclsh tcl/lefcheck.tcl LEF MACRO [MAG]` on any LEF) |
 | `tcl/steps/` | the Magic / netgen / OpenROAD scripts the steps run (a few lines each) |
 | `tcl/spice.tcl`, `tcl/sim.tcl`, `tcl/compare.tcl` | ngspice benches: post-extraction simulation, comparison with the kit |
 | `tcl/size.tcl` | the sizing loop (`make size`), its check (`--check`) and one-table evaluation (`--eval TABLE`) |
 | `tcl/charz.tcl` | characterization (Liberty, per cell and corner), Verilog model from the Liberty, Liberty checks, OpenSTA check |
 | `tcl/block.tcl`, `block/` | the routed block through OpenROAD-flow-scripts and its sign-off |
-| `views/` | generated views: `lef/`, `lib/`, `verilog/` are committed; `gds/` is not |
-| `tests/` | test runner, Makefile-graph test, planted faults and the limits of every gate, bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements) |
+| `views/` | generated views, written only by `install`: `lef/`, `lib/`, `verilog/` are committed; `gds/` (with each cell's layout stamp) is not |
+| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate, bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements) |
 | `reports/` | short generated reports (kit comparison, sizing loop and picture per cell) |
-| `SHORTFALLS.md` | the one list of figures not yet met |
+| `SHORTFALLS.md` | the one unmet list: figures not yet met, parts of the brief not yet built and passing |
 
 Run folders go to `build/` (never committed).

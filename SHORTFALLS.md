@@ -1,9 +1,12 @@
 # Shortfall list
 
-The one list of figures Kuplet has not yet met. CI prints it at the end of every run; no release
-is cut while it holds a row. A row is added only by the check that measured the miss (its id is
-the check's), and deleted when the figure is met: the checks fail on a missed figure that is not
-listed and on a listed figure that is now met.
+The one list of what Kuplet has not yet met: every missed figure, and every part of the brief
+(cell, proof, planted fault) not yet built and passing. CI prints it at the end of every run; no
+release is cut while it holds a row. A row is added only by the check that measured the miss (its
+id is the check's), and deleted when the figure is met: the checks fail on a missed figure that
+is not listed and on a listed figure that is now met. The `brief/` rows are the parts of
+`brief.tcl`, judged by `tcl/brief.tcl` after every other job of `make test`: a part is met when
+every job that proves it ran and passed.
 
 | id | figure | measured | since |
 |----|--------|----------|-------|
@@ -23,3 +26,29 @@ listed and on a listed figure that is now met.
 | dcvs_and2_1/delay/ss/B-X/rise | X no slower than 1.25x and2_1 (B-X rise, ss, 5 fF, 100 ps ramp) | 328.6 ps vs 281.1 ps bound (1.46x of 224.9 ps) | 2026-12-16 |
 | dcvs_and2_1/delay/ss/B-Y/fall | Y no slower than 1.25x nand2_1 (B-Y fall, ss, 5 fF, 100 ps ramp) | 446.3 ps vs 135.2 ps bound (4.13x of 108.2 ps) | 2026-12-16 |
 | dcvs_and2_1/delay/ss/B-Y/rise | Y no slower than 1.25x nand2_1 (B-Y rise, ss, 5 fF, 100 ps ramp) | 274.1 ps vs 167.8 ps bound (2.04x of 134.2 ps) | 2026-12-16 |
+| brief/dcvs_mux2_1 | release-1 cell dcvs_mux2_1 (asymmetric select: X = S ? A1 : A0, Y = !X) | not built | 2026-12-17 |
+| brief/dcvs_xor2_1 | release-1 cell dcvs_xor2_1 (X = A^B, Y = !(A^B)) | not built | 2026-12-17 |
+| brief/sdff_1 | release-1 cell sdff_1: mux-D scan flip-flop, double height (5.44 um, unithddbl) | not built | 2026-12-17 |
+| brief/dcvs_and2_2 | release-1 cell dcvs_and2_2 | not built | 2026-12-17 |
+| brief/dcvs_and3_1 | release-1 cell dcvs_and3_1 | not built | 2026-12-17 |
+| brief/dcvs_ao21_1 | release-1 cell dcvs_ao21_1 | not built | 2026-12-17 |
+| brief/dcvs_xor2_2 | release-1 cell dcvs_xor2_2 | not built | 2026-12-17 |
+| brief/dcvs_xor3_1 | release-1 cell dcvs_xor3_1 | not built | 2026-12-17 |
+| brief/dcvs_maj3_1 | release-1 cell dcvs_maj3_1 | not built | 2026-12-17 |
+| brief/dcvs_mux2_2 | release-1 cell dcvs_mux2_2 | not built | 2026-12-17 |
+| brief/dcvs_mux4_1 | release-1 cell dcvs_mux4_1 | not built | 2026-12-17 |
+| brief/sdff_2 | release-1 cell sdff_2 (double height) | not built | 2026-12-17 |
+| brief/sdffr_1 | release-1 cell sdffr_1: scan flop with reset (double height) | not built | 2026-12-17 |
+| brief/register | 8-bit scan-chained register with xor2 parity, routed in OpenROAD and signed off (both DRCs, LVS), gate-level simulation | not built | 2026-12-17 |
+| brief/block/sequential | sequential cells in the routed block, with their Liberty arcs (rails check, post-route STA) | not built | 2026-12-17 |
+| brief/release2/clocked-scan-flop | release 2: clocked-scan flop (system and scan clocks) | not built | 2026-12-17 |
+| brief/release2/lssd-latch | release 2: LSSD double latch (system, A and B clocks) | not built | 2026-12-17 |
+| brief/release2/enhanced-scan-flop | release 2: enhanced-scan flop (an extra latch holding a second vector) | not built | 2026-12-17 |
+| brief/release2/current-mode-mux | release 2: current-mode mux (tail bias on met2, never on the shared rails) | not built | 2026-12-17 |
+| brief/release2/current-mode-xor | release 2: current-mode xor (tail bias on met2, never on the shared rails) | not built | 2026-12-17 |
+| brief/release2/monte-carlo | release 2: make target running 200-sample Monte Carlo of Tcq+Tsu (mean and sigma reported and compared, never a pass mark) | not built | 2026-12-17 |
+| brief/proof/chain-111 | three extracted sdff_1 shift in 111, capture once, shift out, at tt and ss; Icarus agrees on the Verilog model | not built | 2026-12-17 |
+| brief/proof/energy | switching energy compared with C*Vdd^2*f*alpha from the extracted capacitance | not built | 2026-12-17 |
+| brief/fault/sdff_1-d-si-swap | planted fault: D and SI swapped on sdff_1, caught by LVS and by the chain | not built | 2026-12-17 |
+| brief/fault/dcvs_xor2_1-pair-gate-cut | planted fault: the gate tie of one cross-coupled pfet cut in dcvs_xor2_1 | not built | 2026-12-17 |
+| brief/fault/dcvs_mux2_1-a0-a1-swap | planted fault: the two data inputs of an asymmetric cell swapped (A0/A1 of dcvs_mux2_1) | not built | 2026-12-17 |

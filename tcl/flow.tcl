@@ -659,7 +659,8 @@ proc flow::install_views {} {
 # FAIL, one line each, naming the cell, the step and the report; and what that means for views/.
 proc flow::failures {since} {
     set out {}
-    foreach rpt [lsort [glob -nocomplain [file join [kuplet::build_root] * *.rpt]]] {
+    set b [kuplet::build_root]
+    foreach rpt [lsort [glob -nocomplain [file join $b * *.rpt] [file join $b charz * *.rpt]]] {
         if {[file mtime $rpt] < $since} continue
         set first [lindex [split [kuplet::slurp $rpt] \n] 0]
         if {[regexp {^STEP (\S+) (\S+) FAIL \S+ (.*)$} $first -> st c detail]} {

@@ -70,11 +70,13 @@ proc make {args} {
     set rc [catch {close $fh}]
     set steps {}
     foreach line [split $out \n] {
-        if {[regexp {^tclsh tcl/(flow\.tcl \S+ \S+)$} $line -> s]} { lappend steps $s }
-        if {[regexp {^tclsh tcl/(charz\.tcl char \S+ \S+) } $line -> s]} { lappend steps $s }
-        if {[regexp {^tclsh tcl/(charz\.tcl (?:assemble \S+|verilog))} $line -> s]} { lappend steps $s }
-        if {[regexp {^tclsh tcl/(flow\.tcl install)$} $line -> s]} { lappend steps $s }
-        if {[regexp {^tclsh tcl/((?:sim|compare|block)\.tcl \S+)$} $line -> s]} { lappend steps $s }
+        # make echoes a command in one write, but with -j another job's unfinished line may stand
+        # before it on the same line: the command is matched where it ends its line
+        if {[regexp {tclsh tcl/(flow\.tcl [a-z]+ [A-Za-z0-9_]+)$} $line -> s]} { lappend steps $s }
+        if {[regexp {tclsh tcl/(charz\.tcl char [a-z]+ [A-Za-z0-9_]+) \S+\.char$} $line -> s]} { lappend steps $s }
+        if {[regexp {tclsh tcl/(charz\.tcl (?:assemble [a-z]+|verilog)) \S+\.(?:lib|v) } $line -> s]} { lappend steps $s }
+        if {[regexp {tclsh tcl/(flow\.tcl install)$} $line -> s]} { lappend steps $s }
+        if {[regexp {tclsh tcl/((?:sim|compare|block)\.tcl [A-Za-z0-9_]+)$} $line -> s]} { lappend steps $s }
     }
     return [list $rc $out [lsort -unique $steps] [secs $t] $sent]
 }
@@ -280,7 +282,7 @@ lassign [make -n] rc out planned
 expect "after the edit, make -n plans exactly tests/cases/make_sizing_edit.txt ([llength $planned] steps[expr {$planned ne $want ? "; planned: [join $planned {, }]" : ""}])" \
     [expr {!$rc && $planned eq $want}]
 set vb [views_of $tree]
-lassign [make -interrupt {tclsh tcl/charz.tcl char *} -j2] rc out steps1 dt sent
+lassign [make -interrupt {*tclsh tcl/charz.tcl char *} -j2] rc out steps1 dt sent
 expect "make interrupted once characterization started (${dt}s, after [llength $steps1] steps) exits non-zero" \
     [expr {$rc && $sent && [llength [lsearch -all $steps1 {charz.tcl char*}]] && [regexp {Interrupt} $out]}]
 if {!$sent} { puts stderr [join [lrange [split $out \n] 0 10] \n] }

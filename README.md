@@ -98,12 +98,12 @@ Measured on a fresh clone pinned to 2 cores (CI's size), 2026-12-17:
 | | dcvs_and2_1's jobs | shared jobs | total | wall |
 |---|---|---|---|---|
 | before (every gate on every cell) | 830 job-s | 646 job-s | 1476 job-s | 765 s |
-| now | 287 job-s (259 CPU-s, 24 jobs) | 1039 job-s (1055 CPU-s) | 1326 job-s (1314 CPU-s) | 686 s |
+| now (two runs) | 264-287 job-s (225-259 CPU-s, 24 jobs) | 1026-1039 job-s (1055-1057 CPU-s) | 1290-1326 job-s | 674-686 s |
 
-A new row cell costs about 260 CPU-s (its four painter tables are 32 of them; a cell with one
-table, about 235). At 20 cells like dcvs_and2_1: 1055 + 20 x 259 = 6232 CPU-s, at least 52 minutes
-on 2 cores, inside the 60 but with little room left for the routed register, the scan-inserted
-design and the flops' sequential characterization: those are to be measured as they land.
+A new row cell costs about 225-260 CPU-s (its four painter tables are about 32 of them). At 20
+cells like dcvs_and2_1: 1056 + 20 x (225 to 259) = 5550 to 6240 CPU-s, at least 46 to 52 minutes
+on 2 cores: inside the 60, with little room left for the routed register, the scan-inserted design
+and the flops' sequential characterization, which are to be measured as they land.
 
 ## The sizing loop (`make size`)
 

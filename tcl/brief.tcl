@@ -14,7 +14,8 @@ source [file join [file dirname [info script]] shortfall.tcl]
 
 namespace eval brief {}
 
-# The parts of brief.tcl: a list of dicts {id kind what jobs}; one line on a malformed file.
+# The parts of brief.tcl: a list of dicts {id kind what jobs cell} (cell: the folder of a cell
+# part, else ""); one line on a malformed file.
 proc brief::parts {} {
     set f [file join [kuplet::root] brief.tcl]
     if {![file readable $f]} { kuplet::die "brief.tcl missing" }

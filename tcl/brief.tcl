@@ -142,7 +142,7 @@ proc brief::plant {kind file} {
         lappend lines "| $target | $what | (planted: built and passing in this run) | - |"
     } else {
         set n [llength $lines]
-        set lines [lsearch -all -inline -not -regexp $lines "^\\|\\s*[string map {/ \\/ . \\.} $target]\\s*\\|"]
+        set lines [lmap line $lines {expr {[shortfall::row_id $line] eq $target ? [continue] : $line}}]
         if {[llength $lines] == $n} { kuplet::die "plant unlisted: $target has no row in [kuplet::rel $src]" }
     }
     set dir [file join [kuplet::build_root] brief plant-$kind]

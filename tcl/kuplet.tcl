@@ -354,6 +354,25 @@ proc kuplet::pex_commands {} {
     return [join $body \n]
 }
 
+# The repository's text files, as absolute paths: git's list (tracked and new, nothing ignored),
+# else every file but those under .git/ and build/; a file with a NUL byte in its first 4 kB is
+# binary and left out. (tests/spec.tcl reads them for names and statements, tests/kits.tcl for kits.)
+proc kuplet::text_files {} {
+    set root [root]
+    if {![catch {exec git -C $root ls-files -co --exclude-standard} out]} {
+        set fs [lmap f [split $out \n] {expr {$f eq "" ? [continue] : [file join $root $f]}}]
+    } else {
+        set fs [split [exec find $root -type f -not -path */.git/* -not -path */build/*] \n]
+    }
+    set out {}
+    foreach f [lsort -unique $fs] {
+        if {![file isfile $f]} continue
+        set fh [open $f rb]; set head [read $fh 4096]; close $fh
+        if {[string first \x00 $head] < 0} { lappend out $f }
+    }
+    return $out
+}
+
 proc kuplet::slurp {path} {
     set fh [open $path]; set t [read $fh]; close $fh; return $t
 }

@@ -13,11 +13,18 @@ namespace eval shortfall {}
 # KUPLET_SHORTFALLS points a test at a copy.
 proc shortfall::file {} { return [kuplet::env_or KUPLET_SHORTFALLS [::file join [kuplet::root] SHORTFALLS.md]] }
 
+# The id of a row of the list ("" for any other line).
+proc shortfall::row_id {line} {
+    if {[regexp {^\|\s*([A-Za-z0-9_./-]+/[A-Za-z0-9_./-]+)\s*\|} $line -> id]} { return $id }
+    return ""
+}
+
 proc shortfall::ids {} {
     set ids {}
     if {![::file exists [file]]} { return $ids }
     foreach line [split [kuplet::slurp [file]] \n] {
-        if {[regexp {^\|\s*([A-Za-z0-9_./-]+/[A-Za-z0-9_./-]+)\s*\|} $line -> id]} { lappend ids $id }
+        set id [row_id $line]
+        if {$id ne ""} { lappend ids $id }
     }
     return $ids
 }

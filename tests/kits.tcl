@@ -19,17 +19,7 @@ set root [kuplet::root]
 set kits [lmap d [glob -nocomplain -type d -tails -directory $::env(PDK_ROOT) *] {set d}]
 set libs [lmap d [glob -nocomplain -type d -tails -directory [file join $pdk libs.ref] *] {set d}]
 
-# the files: git's list, else every file under the root but build/ and .git/
-if {[catch {exec git -C $root ls-files -co --exclude-standard} out]} { set out [exec find $root -type f -not -path */.git/* -not -path */build/*] }
-set files {}
-foreach f [split $out \n] {
-    if {$f eq ""} continue
-    set p [file join $root $f]
-    if {![file isfile $p]} continue
-    set fh [open $p rb]; set head [read $fh 4096]; close $fh
-    if {[string first \x00 $head] >= 0} continue
-    lappend files $p
-}
+set files [kuplet::text_files]
 if {$flow::cell eq "plant"} {
     # a kit name that is no folder of PDK_ROOT, made from one that is
     set made [lindex [lsort $kits] 0]x

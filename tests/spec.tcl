@@ -572,25 +572,14 @@ proc spec::check_block {} {
 
 # ---- names and statements in the repository's files ---------------------------------------------
 
-# The repository's text files: git's list (tracked and new, nothing ignored), else a walk.
+# The repository's text files (kuplet::text_files) but the ones checked elsewhere or frozen.
 proc spec::repo_files {} {
-    set root [kuplet::root]
-    if {![catch {exec git -C $root ls-files -co --exclude-standard} out]} {
-        set fs [lmap f [split $out \n] {expr {$f eq "" ? [continue] : [file join $root $f]}}]
-    } else {
-        set fs {}
-        foreach d {. block cells/* reports scripts tcl tcl/steps tests views/verilog} {
-            lappend fs {*}[glob -nocomplain -type f [file join $root $d *]]
-        }
-    }
     set out {}
-    foreach f [lsort -unique $fs] {
+    foreach f [kuplet::text_files] {
         set r [rel $f]
         # spec.tcl is the source and tests/spec.tcl the check; views/lib is checked in full;
         # tests/cases are frozen fixtures
-        if {$r in {spec.tcl tests/spec.tcl} || [string match views/lib/* $r] || [string match tests/cases/* $r] || ![file isfile $f]} continue
-        set fh [open $f rb]; set head [read $fh 4096]; close $fh
-        if {[string first \x00 $head] >= 0} continue
+        if {$r in {spec.tcl tests/spec.tcl} || [string match views/lib/* $r] || [string match tests/cases/* $r]} continue
         lappend out $f
     }
     return $out

@@ -16,15 +16,24 @@ $(error no cell named $(filter-out $(ALLCELLS),$(CELLS)) (cells are: $(ALLCELLS)
 endif
 BUILD   := build
 VIEWS   := views
-# the Liberty of each corner of spec.tcl (kuplet__<libname>.lib); tests/spec.tcl checks the names
-LIB_tt  := $(VIEWS)/lib/kuplet__tt_025C_1v80.lib
-LIB_ss  := $(VIEWS)/lib/kuplet__ss_100C_1v60.lib
-CORNERS := tt ss
+# The corners are spec.tcl's, read from it (a corner added there is characterized, installed and
+# checked with no edit here): CORNERS, LIB_<corner> its Liberty view (kuplet__<libname>.lib),
+# TYPICAL the corner the Verilog model's delays come from. tests/spec.tcl checks what make makes of it.
+SPEC_CORNERS := $(shell tclsh tcl/kuplet.tcl corners 2>&1)
+ifeq ($(filter typical:%,$(SPEC_CORNERS)),)
+$(error spec.tcl: no corners ($(SPEC_CORNERS)))
+endif
+field    = $(word $(2),$(subst :, ,$(1)))
+TYPICAL := $(call field,$(filter typical:%,$(SPEC_CORNERS)),2)
+LIBPAIRS := $(filter-out typical:% block:%,$(SPEC_CORNERS))
+CORNERS := $(foreach p,$(LIBPAIRS),$(call field,$(p),1))
+$(foreach p,$(LIBPAIRS),$(eval LIB_$(call field,$(p),1) := $(VIEWS)/lib/$(call field,$(p),2).lib))
 LIBS    := $(foreach k,$(CORNERS),$(LIB_$(k)))
+# the Liberty the block is timed with (spec.tcl block lib_corners)
+BLOCK_LIBS := $(foreach p,$(filter block:%,$(SPEC_CORNERS)),$(LIB_$(call field,$(p),2)))
 VERILOG := $(VIEWS)/verilog/kuplet.v
 # each staged in build/ under the same name; install copies them into views/
-STAGED_LIB_tt := $(BUILD)/lib/$(notdir $(LIB_tt))
-STAGED_LIB_ss := $(BUILD)/lib/$(notdir $(LIB_ss))
+$(foreach k,$(CORNERS),$(eval STAGED_LIB_$(k) := $(BUILD)/lib/$(notdir $(LIB_$(k)))))
 STAGED_VERILOG := $(BUILD)/verilog/kuplet.v
 FLOW    := tclsh tcl/flow.tcl
 CHARZ   := tclsh tcl/charz.tcl
@@ -76,7 +85,7 @@ $(call b,$(1),_rc.spice): $(call b,$(1),.mag) tcl/steps/pex.tcl $(CORE) | $(BUIL
 $(call b,$(1),.lef): $(call b,$(1),.mag) tcl/steps/lef.tcl tcl/lefcheck.tcl $(CORE) | $(BUILD)/$(1)/drc.ok $(BUILD)/$(1)/lvs.ok
 	$(FLOW) lef $(1)
 
-$(BUILD)/lib/tt/$(1).char $(BUILD)/lib/ss/$(1).char: $(BUILD)/lib/%/$(1).char: \
+$(foreach k,$(CORNERS),$(BUILD)/lib/$(k)/$(1).char): $(BUILD)/lib/%/$(1).char: \
 		$(call b,$(1),_rc.spice) $(call b,$(1),.mag) cells/$(1)/cell.tcl tcl/charz.tcl tcl/spice.tcl $(SPEC) $(CORE)
 	$(CHARZ) char $$* $(1) $$@
 
@@ -107,13 +116,15 @@ GDSVIEWS := $(call each,$(ALLCELLS),$(VIEWS)/gds/kuplet__%.gds $(VIEWS)/gds/kupl
 LEFS     := $(call each,$(ALLCELLS),$(VIEWS)/lef/kuplet__%.lef)
 
 # ---- the library, staged in build/ ------------------------------------------------------------
-$(STAGED_LIB_tt): $(foreach c,$(ALLCELLS),$(BUILD)/lib/tt/$(c).char) tcl/charz.tcl tcl/spice.tcl $(SPEC)
-	$(CHARZ) assemble tt $@ $(filter %.char,$^)
-$(STAGED_LIB_ss): $(foreach c,$(ALLCELLS),$(BUILD)/lib/ss/$(c).char) tcl/charz.tcl tcl/spice.tcl $(SPEC)
-	$(CHARZ) assemble ss $@ $(filter %.char,$^)
+# one Liberty per corner, assembled from the cells' fragments
+define lib_rules
+$(STAGED_LIB_$(1)): $(foreach c,$(ALLCELLS),$(BUILD)/lib/$(1)/$(c).char) tcl/charz.tcl tcl/spice.tcl $(SPEC)
+	$(CHARZ) assemble $(1) $$@ $$(filter %.char,$$^)
+endef
+$(foreach k,$(CORNERS),$(eval $(call lib_rules,$(k))))
 STAGEDLIBS := $(foreach k,$(CORNERS),$(STAGED_LIB_$(k)))
-$(STAGED_VERILOG): $(STAGED_LIB_tt) $(foreach c,$(ALLCELLS),cells/$(c)/cell.tcl) tcl/charz.tcl
-	$(CHARZ) verilog $@ $(STAGED_LIB_tt)
+$(STAGED_VERILOG): $(STAGED_LIB_$(TYPICAL)) $(foreach c,$(ALLCELLS),cells/$(c)/cell.tcl) tcl/charz.tcl
+	$(CHARZ) verilog $@ $(STAGED_LIB_$(TYPICAL))
 
 # ---- the views: installed together, from signed-off cells only --------------------------------
 # Every cell's DRC and LVS first (listed first, so a serial make stops at the first failing check
@@ -124,7 +135,7 @@ $(VIEWFILES) &: $(CHECKS) $(LAYOUTS) $(STAGEDLEFS) $(STAGEDLIBS) $(STAGED_VERILO
 	$(FLOW) install
 
 # ---- the routed block ----------------------------------------------------------------------
-$(BUILD)/block/run.ok: $(LEFS) $(GDSVIEWS) $(LIB_tt) block/kuplet_block.v block/config.mk block/constraint.sdc tcl/block.tcl $(SPEC) $(CORE)
+$(BUILD)/block/run.ok: $(LEFS) $(GDSVIEWS) $(BLOCK_LIBS) block/kuplet_block.v block/config.mk block/constraint.sdc tcl/block.tcl $(SPEC) $(CORE)
 	tclsh tcl/block.tcl run
 $(BUILD)/block/signoff.ok: $(BUILD)/block/run.ok $(NETLISTS) block/pin16to20.py $(wildcard tcl/steps/block_*.tcl)
 	tclsh tcl/block.tcl signoff
@@ -176,10 +187,10 @@ help:
 	@echo "  lvs       Magic extraction + netgen against the netlist (W, L, nf compared) -> build/CELL/lvs.rpt"
 	@echo "  pex       Magic R+C extraction (after drc and lvs)  -> build/CELL/kuplet__CELL_rc.spice"
 	@echo "  lef       abstract view, its met1 track blockage and pin access (report) -> build/CELL/kuplet__CELL.lef, lef.rpt"
-	@echo "  lib       characterization, tt and ss (one ngspice session per cell and corner) -> build/lib/"
-	@echo "  verilog   Verilog models, delays from the tt Liberty -> build/verilog/kuplet.v"
+	@echo "  lib       characterization at every corner of spec.tcl ($(CORNERS); one ngspice session per cell and corner) -> build/lib/"
+	@echo "  verilog   Verilog models, delays from the $(TYPICAL) Liberty -> build/verilog/kuplet.v"
 	@echo "            (all installs GDS, LEF, Liberty and Verilog into views/ once every cell is signed off)"
-	@echo "  sim       ngspice on the R+C extraction vs the Verilog model, tt and ss -> build/CELL/sim.rpt"
+	@echo "  sim       ngspice on the R+C extraction vs the Verilog model, every corner -> build/CELL/sim.rpt"
 	@echo "  compare   side by side with the kit cells on one bench -> reports/CELL.md"
 	@echo "  xor       no cell equals a kit cell (needs PYTHON_EXE) -> build/CELL/xor.rpt"
 	@echo "  picture   PNG of each cell (needs PYTHON_EXE)       -> reports/CELL.png"
@@ -193,3 +204,9 @@ help:
 
 clean:
 	rm -rf $(BUILD) $(VIEWS)/gds
+
+# a target make has no rule for: one line that points to the list (a missing source file, a name
+# with a '/', is said as such); an existing file with no rule (a source, under make -B) is as it is
+.DEFAULT:
+	@test -e "$@" || { case "$@" in */*) echo "make: no file $@ and no rule to make it" ;; \
+	  *) echo "make: no target '$@' (make help lists the targets)" ;; esac >&2; exit 2; }

@@ -4,12 +4,17 @@
 # decks, the block's SDC and config) against this file.
 set spec [dict create \
     corners [dict create \
-        tt [dict create model_section tt temp 25  vdd 1.80 libname tt_025C_1v80] \
-        ss [dict create model_section ss temp 100 vdd 1.60 libname ss_100C_1v60] \
+        tt [dict create model_section tt temp 25  vdd 1.80 libname tt_025C_1v80 speed typical] \
+        ss [dict create model_section ss temp 100 vdd 1.60 libname ss_100C_1v60 speed slow] \
+        ff [dict create model_section ff temp -40 vdd 1.95 libname ff_n40C_1v95 speed fast] \
+    ] \
+    sizing [dict create \
+        corners {tt ss} \
+        flip    ss \
     ] \
     block [dict create \
         lib_corners    {tt} \
-        rc_corner      {tt sky130hd ss none} \
+        rc_corner      {tt sky130hd ss none ff none} \
         clock_port     clk \
         clock_period_ns 10.0 \
         input_delay_ns  2.0 \
@@ -17,8 +22,8 @@ set spec [dict create \
         derates        none \
     ] \
     limits [dict create \
-        max_transition_ns  {tt 1.5 ss 1.5} \
-        max_capacitance_pf {tt 0.06 ss 0.06} \
+        max_transition_ns  {tt 1.5 ss 1.5 ff 1.5} \
+        max_capacitance_pf {tt 0.06 ss 0.06 ff 0.06} \
     ] \
 ]
 # Notes on the values (who reads them):
@@ -27,7 +32,18 @@ set spec [dict create \
 #               nom_temperature/nom_voltage, voltage_map. model_section is the section of
 #               libs.tech/combined/sky130.lib.spice; libname names the Liberty (kuplet__<libname>.lib,
 #               Makefile LIB_<corner>) and its operating_conditions, and is made of the process,
-#               the temperature and VDD as hd names them (tt_025C_1v80).
+#               the temperature and VDD as hd names them (tt_025C_1v80). Every tool takes the
+#               list of corners from here (kuplet::corners): the Makefile characterizes and
+#               installs one Liberty per corner, the simulation, the kit comparison, the OpenSTA
+#               check and the independent bench run at each; adding a corner is adding a line.
+#               speed: typical is the one corner the Verilog model's delays come from and the
+#               twin of every other in the independent bench, where every delay and transition of
+#               a slow corner must be larger than its typical twin's, of a fast one smaller.
+#  sizing       the sizing loop (tcl/size.tcl) simulates its corners only, and judges the flip
+#               margin (the pull-down flips the hvt cross-coupled pair) at flip, the slow corner;
+#               the simulation step (tcl/sim.tcl) judges the flip margin there too and prints it
+#               at the others. ff (-40 C, 1.95 V: the fast corner hd ships) is for hold and
+#               power, not for sizing.
 #  lib_corners  the library corners the block is timed at: tcl/block.tcl passes their Liberty to
 #               ORFS (KUPLET_LIBS -> ADDITIONAL_LIBS of block/config.mk). The sky130hd platform
 #               has one hd Liberty (tt_025C_1v80), so one corner, at the same name.

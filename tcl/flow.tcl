@@ -569,13 +569,15 @@ proc flow::lef_geometry {cell lef mag} {
     return [list [expr {[llength $none] == 0}] $d]
 }
 
-# Not a kit cell: scripts/xor_vs_kit.py on the GDS view.
+# Not a kit cell: scripts/xor_vs_kit.py on the GDS view, its one line (the nearest kit cell of the
+# same width and its share of differing area per layer) the verdict. Exit 1: a copy of a kit cell
+# (under COPY_SHARE on diff, poly and li1); 2, 3: bad input, no kit (one line).
 proc flow::xor {cell} {
     set name [name $cell]
     set gds [views gds $name.gds]
     have [list $gds] "make: views are installed once every cell is signed off"
     set rc [catch {exec [python] [file join [kuplet::root] scripts xor_vs_kit.py] $gds $name 2>@1} out]
-    set out [string trim $out]
+    set out [string trim [regsub {\n?child process exited abnormally$} $out ""]]
     foreach line [split $out \n] { note $line }
     verdict [expr {!$rc && [string match "XOR *" $out]}] [lindex [split $out \n] end]
 }

@@ -3,6 +3,8 @@
 #
 #   kuplet::root                 repository root
 #   kuplet::spec KEY...          a value of spec.tcl (corners, block constraints, limits)
+#   kuplet::corners [ROLE]       the corners of spec.tcl (every tool's list); typical, sizing, flip
+#   kuplet::speed CORNER         typical, slow or fast (spec.tcl): the independent bench's twin rule
 #   kuplet::libname CORNER       the Liberty name of a corner (kuplet__<libname>)
 #   kuplet::rows FILE / write_rows FILE COMMENT ROWS   figure-row files (figures.tsv, power.tsv)
 #   kuplet::die MSG              one-line error on stderr, exit 2
@@ -20,6 +22,7 @@
 #   kuplet::layout_id MAG        the identity of a layout (a hash of its .mag), which every stamp and view records
 #
 #   tclsh tcl/kuplet.tcl kitcheck    prints the nokit line (and exits 3) when a kit part is missing
+#   tclsh tcl/kuplet.tcl corners     CORNER:LIBNAME of each corner of spec.tcl, typical:CORNER, block:CORNER (the Makefile's)
 
 namespace eval kuplet {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -39,7 +42,7 @@ proc kuplet::spec {args} {
     if {![file exists $f]} { die "spec file $f missing" }
     set spec {}
     if {[catch {source $f} err] || ![dict exists $spec corners]} { die "spec file $f unreadable: $err" }
-    if {![dict exists $spec {*}$args]} { die "spec file $f has no '[join $args { }]'" }
+    if {[llength $args] && ![dict exists $spec {*}$args]} { die "spec file $f has no '[join $args { }]'" }
     return [dict get $spec {*}$args]
 }
 
@@ -334,6 +337,35 @@ proc kuplet::rows {path} {
     return $out
 }
 
+# The corners of spec.tcl, in its order: every tool's list of them (adding a corner is a line of
+# spec.tcl). ROLE: all; typical (the one corner of speed typical: the Verilog model's delays, the
+# independent bench's twin); sizing (what the sizing loop simulates); flip (where the flip margin
+# is judged).
+proc kuplet::corners {{role all}} {
+    set all [dict keys [spec corners]]
+    switch -- $role {
+        all     { return $all }
+        typical {
+            set t [lmap c $all { expr {[spec corners $c speed] eq "typical" ? $c : [continue]} }]
+            if {[llength $t] != 1} { die "spec.tcl: [llength $t] corners of speed typical ([join $t {, }]): there must be one" }
+            return [lindex $t 0]
+        }
+        sizing - flip {
+            set v [spec sizing [expr {$role eq "flip" ? "flip" : "corners"}]]
+            foreach c $v { if {$c ni $all} { die "spec.tcl: sizing $role names '$c', which is no corner ([join $all {, }])" } }
+            return $v
+        }
+        default { die "kuplet::corners: no role '$role' (all typical sizing flip)" }
+    }
+}
+
+# A corner's speed against the typical one (spec.tcl): typical, slow or fast.
+proc kuplet::speed {corner} {
+    set s [spec corners $corner speed]
+    if {$s ni {typical slow fast}} { die "spec.tcl: corner $corner has speed '$s' (typical, slow or fast)" }
+    return $s
+}
+
 # The Liberty file name of a library corner of spec.tcl, without .lib: kuplet__<libname>.
 proc kuplet::libname {corner} {
     variable prefix
@@ -409,6 +441,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             set p [kuplet::kit_problem]
             if {$p ne ""} { puts "nokit: $p"; exit 3 }
         }
-        default { kuplet::die "usage: tclsh tcl/kuplet.tcl kitcheck" }
+        corners {
+            # for the Makefile: CORNER:LIBNAME of every corner, typical:CORNER, block:CORNER of each
+            # corner the block is timed at
+            puts [join [concat [lmap c [kuplet::corners] {string cat $c : [kuplet::libname $c]}] \
+                [list typical:[kuplet::corners typical]] [lmap c [kuplet::spec block lib_corners] {string cat block: $c}]]]
+        }
+        default { kuplet::die "usage: tclsh tcl/kuplet.tcl kitcheck | corners" }
     }
 }

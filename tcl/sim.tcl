@@ -16,10 +16,10 @@
 #     output value 10 ps before the next edge.
 # Settings: defaults below, overridable by cells/CELL/bench.tcl (a dict named benchspec).
 #
-# sim checks (the corners tt and ss of spec.tcl, two ngspice processes in parallel):
+# sim checks (every corner of spec.tcl, one ngspice process each, in parallel):
 #   1. settled outputs == truth table of the Verilog model views/verilog/kuplet.v (run with iverilog)
 #   2. every settled output within 5% of the rails (worst VOL/VOH margins printed in mV)
-#   3. flip margin at ss > 0 (definition at bench::flip_section)
+#   3. flip margin at the flip corner of spec.tcl (ss) > 0 (definition at bench::flip_section)
 #   (2 and 3, and compare's delay bound, are decided by bench::judge; see "limits" below)
 #   4. delay per arc and energy per transition, printed as tables
 # Verdict: one stdout line  STEP sim CELL PASS|FAIL <secs>s <detail>; exit 1 on FAIL.
@@ -155,7 +155,9 @@ proc bench::deck {corner duts inputs set {extra {}}} {
     if {[dict exists $extra netlist]} { lappend L {*}[dict get $extra netlist] }
     set m [llength $seq]
     set tstop [expr {$m * $P}]
-    lappend L .control "tran [ps [dict get $set tstep_ps]] [ps $tstop] 0 [ps [dict get $set tmax_ps]]"
+    # KLU, the sparse solver: the R+C extractions make large sparse matrices (a fifth less time,
+    # delays equal to 1e-6)
+    lappend L .control "option klu" "tran [ps [dict get $set tstep_ps]] [ps $tstop] 0 [ps [dict get $set tmax_ps]]"
     set half [format %.4g [expr {$vdd / 2.0}]]
     set plan {}
     for {set k 0} {$k < $m} {incr k} {
@@ -319,7 +321,7 @@ proc bench::verilog_table {cell vfile dir} {
 #   ratio fight only if it drags N below the switching threshold VM of the gate that reads N, the
 #   output inverter, before the other half of the pair helps. So
 #       margin(v) = VM(output inverter) - V(N) with keeper gate at 0 V and the inputs at v,
-#   and the flip margin is the minimum over all vectors. It must be > 0 (ss is the check).
+#   and the flip margin is the minimum over all vectors. It must be > 0 (judged at the flip corner of spec.tcl, ss).
 # Measured on a loop-broken copy of the same R+C extraction: the keepers' gates and the output
 # inverters' inputs become ports; N is read at the output inverter's gate terminal (no DC current
 # flows there, so it is the voltage the inverter sees). VM: DC sweep of the inverter inputs.
@@ -569,16 +571,17 @@ proc bench::sim {cell args} {
     kuplet::log "truth table from [file tail $vfile]: [join [lmap v [lsort -integer [dict keys $table]] {set _ "[vecname $v $n]->[join [dict values [dict get $table $v]] {}]"}] { }] ([join $outs {}])"
 
     # one deck per corner, with the flip margin section on a loop-broken copy
-    if {[catch {flip_decks $rc $name $ins $outs $table $dir $set {tt ss}} fd]} { flow::verdict 0 $fd }
+    set corners [kuplet::corners]; set fc [kuplet::corners flip]
+    if {[catch {flip_decks $rc $name $ins $outs $table $dir $set $corners} fd]} { flow::verdict 0 $fd }
     foreach k {lb dut built fsec jobs} { set $k [dict get $fd $k] }
     kuplet::log "internal nodes: [join [lmap {o N} [dict get $lb nodes] {set _ "$o<-$N (keeper [dict get $lb keeper $o])"}] {, }]"
-    kuplet::log "ngspice: tt and ss in parallel, [expr {(1<<$n)*((1<<$n)-1)}] transitions each, load [dict get $set load_ff] fF, ramp [dict get $set ramp_ps] ps"
+    kuplet::log "ngspice: [join $corners {, }] in parallel, [expr {(1<<$n)*((1<<$n)-1)}] transitions each, load [dict get $set load_ff] fF, ramp [dict get $set ramp_ps] ps"
     set meas [run_parallel $dir $jobs]
 
     set ok 1; set fails {}; set txt {}; set figures {}
     set worst_ol ""; set worst_oh ""
     set fm {}
-    foreach corner {tt ss} {
+    foreach corner $corners {
         set b [dict get $built $corner]; set m [dict get $meas $corner]; set vdd [dict get $b vdd]
         set steps [results $m $b $dut]
         set prevgot {}
@@ -639,27 +642,29 @@ proc bench::sim {cell args} {
         }
         lappend txt ""
     }
-    # the ss flip margin is the check (tt is printed): the worst vector's node against VM
-    set ssw [dict get $fm ss]
+    # the flip margin at the flip corner (spec.tcl sizing flip, the slow one) is the check (the
+    # others are printed): the worst vector's node against VM
+    set ssw [dict get $fm $fc]
     if {$ssw ne ""} {
-        set frow [list flip ss/[dict get $ssw out]/[dict get $ssw vec] [dict get $ssw vn] [dict get $ssw vm]]
+        set frow [list flip $fc/[dict get $ssw out]/[dict get $ssw vec] [dict get $ssw vn] [dict get $ssw vm]]
         lappend figures $frow
-        if {![lindex [judge $frow] 0]} { set ok 0; lappend fails "ss flip margin [format %.1f [expr {[dict get $ssw margin]*1000}]] mV <= 0" }
+        if {![lindex [judge $frow] 0]} { set ok 0; lappend fails "$fc flip margin [format %.1f [expr {[dict get $ssw margin]*1000}]] mV <= 0" }
     }
     kuplet::write_rows [file join $dir figures.tsv] "figures judged by tcl/sim.tcl sim $cell (bench::judge)" $figures
     lappend txt [format "worst VOH margin %.1f mV (%s %s at %s, %.4f V); worst VOL margin %.1f mV (%s %s at %s, %.4f V)" {*}$worst_oh {*}$worst_ol]
-    foreach c {tt ss} {
+    foreach c $corners {
         set w [dict get $fm $c]
         if {$w ne ""} { lappend txt [format "flip margin %s: %.1f mV (inputs %s, node of %s)" $c [expr {[dict get $w margin]*1000}] [dict get $w vec] [dict get $w out]] }
     }
     kuplet::write_atomic [file join $dir sim.txt] [join $txt \n]\n
     puts stderr [join $txt \n]
     foreach f $fails { puts stderr "  FAIL $f" }
-    set detail [format "truth table %s; swing VOH %+.0f mV VOL %+.0f mV; flip margin ss %s mV tt %s mV" \
+    set flips [lmap c [concat [list $fc] [lsearch -all -inline -not -exact $corners $fc]] {
+        set w [dict get $fm $c]; string cat "$c " [expr {$w ne "" ? [format %.0f [expr {[dict get $w margin]*1000}]] : "n/a"}]
+    }]
+    set detail [format "truth table %s; swing VOH %+.0f mV VOL %+.0f mV; flip margin %s mV" \
         [expr {[llength [lsearch -all -glob $fails "*Verilog says*"]] ? "MISMATCH" : "ok"}] \
-        [lindex $worst_oh 0] [lindex $worst_ol 0] \
-        [expr {$ssw ne "" ? [format %.0f [expr {[dict get $ssw margin]*1000}]] : "n/a"}] \
-        [expr {[dict get $fm tt] ne "" ? [format %.0f [expr {[dict get $fm tt margin]*1000}]] : "n/a"}]]
+        [lindex $worst_oh 0] [lindex $worst_ol 0] [join $flips " mV "]]
     if {!$ok} { append detail "; [llength $fails] failure(s): [lindex $fails 0]" }
     flow::verdict $ok $detail
 }

@@ -21,14 +21,14 @@
 #   DRC+ext  one Magic session (tcl/steps/size_eval.tcl): the R+C extraction by tcl/steps/pex.tcl's
 #            commands, then drc(full) of the cell between two tap cells, which must be zero (the
 #            array and the KLayout deck stay in make drc)
-#   sim      tcl/sim.tcl's bench: one ngspice session per corner, tt and ss as two parallel
-#            processes, every arc with both edges, the settled levels, the flip margin section
+#   sim      tcl/sim.tcl's bench: one ngspice session per corner of spec.tcl's sizing corners, in
+#            parallel, every arc with both edges, the settled levels, the flip margin section
 # A move is kept only when (bench::judge decides each figure):
 #   - DRC is zero and the sites do not grow, and the score (sites, then total gate width
 #     sum W*nf) is lower than the current table's;
-#   - the ss flip margin (bench's definition: VM of the output inverter minus the falling node
+#   - the flip margin at spec.tcl's sizing flip corner (bench's definition: VM of the output inverter minus the falling node
 #     with its keeper fully on, worst input vector) is at least cell.tcl's flipmargin;
-#   - every output settles within 5 % of the rail it must be at, at tt and ss (swing);
+#   - every output settles within 5 % of the rail it must be at, at every sizing corner (swing);
 #   - every arc (corner, input-output, edge) that meets its bound at the start (cell.tcl bound x
 #     the kit cell of its output, cell.tcl kit, on this bench) still meets it; every arc that
 #     misses it at the start is no slower than at the start.
@@ -53,8 +53,11 @@ namespace eval size {
     # an arc this much (seconds) above its start delay is still "no slower": below what the
     # bench resolves (ngspice prints 7 digits; reordered but equal extractions gave equal delays)
     variable dtol 1e-15
-    variable corners {tt ss}
 }
+# the corners the loop simulates and the one its flip margin is judged at (spec.tcl sizing)
+proc size::corners {} { return [kuplet::corners sizing] }
+proc size::flipc {} { return [kuplet::corners flip] }
+proc size::cornertext {} { return [join [corners] " and "] }
 
 # ---- configuration and tables ----------------------------------------------------------------
 
@@ -211,13 +214,13 @@ proc size::kit_figures {cell dir cfg} {
     file delete -force $dir
     set duts [compare::kit_duts $cell $dir]
     set jobs {}; set built {}
-    foreach corner $size::corners {
+    foreach corner [corners] {
         set b [bench::deck $corner $duts $ins $set]
         dict set built $corner $b; dict set jobs $corner [dict get $b deck]
     }
     set meas [bench::run_parallel [file join $dir sim] $jobs]
     set kit {}
-    foreach corner $size::corners {
+    foreach corner [corners] {
         set b [dict get $built $corner]
         foreach d $duts {
             set arcs [bench::arcs [bench::results [dict get $meas $corner] $b $d] [dict get $b vdd]]
@@ -308,14 +311,14 @@ proc size::evaluate {cell text devs dir cfg args} {
         }
     }
 
-    # simulation: tt and ss in parallel, each with the flip margin section
+    # simulation: the sizing corners in parallel, each with the flip margin section
     set t [clock milliseconds]
     set ins [dict get $cfg inputs]; set outs [dict get $cfg outputs]; set n [llength $ins]
     set sdir [file join $dir sim]
     file mkdir $sdir
     set set [bench::settings $cell]
     set table [truth $cfg]
-    if {[catch {bench::flip_decks $rc $name $ins $outs $table $sdir $set $size::corners} fd]} { flow::verdict 0 "[kuplet::rel $rc]: $fd" }
+    if {[catch {bench::flip_decks $rc $name $ins $outs $table $sdir $set [corners]} fd]} { flow::verdict 0 "[kuplet::rel $rc]: $fd" }
     foreach k {dut built fsec jobs} { set $k [dict get $fd $k] }
     # the start's simulation must run (a failure stops the run); a candidate's is refused
     if {[dict get $opt -reference]} {
@@ -327,7 +330,7 @@ proc size::evaluate {cell text devs dir cfg args} {
         return $fig
     }
     set swing {}
-    foreach corner $size::corners {
+    foreach corner [corners] {
         set b [dict get $built $corner]; set m [dict get $meas $corner]; set vdd [dict get $b vdd]
         set steps [bench::results $m $b $dut]
         dict set fig arcs $corner [bench::arcs $steps $vdd]
@@ -349,7 +352,7 @@ proc size::evaluate {cell text devs dir cfg args} {
 
 # ---- the rules -------------------------------------------------------------------------------
 
-# Worst ss flip row: {margin(V) vec out} or "" when a vector was not measured.
+# Worst flip row of a corner: {margin(V) vec out} or "" when a vector was not measured.
 proc size::worst_flip {fig corner} {
     set w ""
     foreach r [dict get $fig flip $corner] {
@@ -374,7 +377,7 @@ proc size::worst_swing {fig} {
 # Worst delay ratio (ours / kit) of output O over both corners: {ratio corner arc edge}.
 proc size::worst_ratio {fig kit o} {
     set w ""
-    foreach corner $size::corners {
+    foreach corner [corners] {
         dict for {key d} [dict get $fig arcs $corner] {
             lassign [split $key /] arc edge
             if {[lindex [split $arc -] 1] ne $o || $d eq "" || ![dict exists $kit $corner $key]} continue
@@ -391,19 +394,20 @@ proc size::judge {fig ref kit cfg} {
     variable dtol
     if {[dict get $fig stage] ne "done"} { return [list [dict get $fig why]] }
     set fails {}
-    # ss flip margin: the node with its keeper on must fall flipmargin below VM (bench::judge flip
+    # flip margin at the flip corner: the node with its keeper on must fall flipmargin below VM (bench::judge flip
     # against VM - flipmargin), every vector; the worst one is named
     set fm [dict get $cfg flipmargin]
     set bad ""
-    foreach r [dict get $fig flip ss] {
-        if {[dict get $r margin] eq ""} { lappend fails "ss flip margin not measured (inputs [dict get $r vec], node of [dict get $r out])"; continue }
-        set row [list flip ss/[dict get $r out]/[dict get $r vec] [dict get $r vn] [expr {[dict get $r vm] - $fm}]]
+    set fc [flipc]
+    foreach r [dict get $fig flip $fc] {
+        if {[dict get $r margin] eq ""} { lappend fails "$fc flip margin not measured (inputs [dict get $r vec], node of [dict get $r out])"; continue }
+        set row [list flip $fc/[dict get $r out]/[dict get $r vec] [dict get $r vn] [expr {[dict get $r vm] - $fm}]]
         if {![lindex [bench::judge $row] 0] && ($bad eq "" || [dict get $r margin] < [dict get $bad margin])} { set bad $r }
     }
     if {$bad ne ""} {
-        lappend fails [format "ss flip margin %.0f mV < %.0f mV (inputs %s, node of %s)" [expr {[dict get $bad margin] * 1000}] [expr {$fm * 1000}] [dict get $bad vec] [dict get $bad out]]
+        lappend fails [format "%s flip margin %.0f mV < %.0f mV (inputs %s, node of %s)" $fc [expr {[dict get $bad margin] * 1000}] [expr {$fm * 1000}] [dict get $bad vec] [dict get $bad out]]
     }
-    # swing: every settled level within 5 % of the rail the function puts it at, tt and ss; the
+    # swing: every settled level within 5 % of the rail the function puts it at, every sizing corner; the
     # farthest outside its band is named
     set bad ""
     foreach row [dict get $fig swing] {
@@ -421,7 +425,7 @@ proc size::judge {fig ref kit cfg} {
     # delays: per arc, the bound if the start met it, else the start's delay; the worst first
     set bound [dict get $cfg bound]
     set slow {}
-    foreach corner $size::corners {
+    foreach corner [corners] {
         dict for {key d0} [dict get $ref arcs $corner] {
             lassign [split $key /] arc edge
             set d [expr {[dict exists $fig arcs $corner $key] ? [dict get $fig arcs $corner $key] : ""}]
@@ -450,8 +454,8 @@ proc size::summary {fig kit cfg} {
         set w [worst_ratio $fig $kit $o]
         if {$w ne ""} { append s [format ", %s %.2fx" $o [lindex $w 0]] }
     }
-    set f [worst_flip $fig ss]
-    if {$f ne ""} { append s [format ", ss margin %.0f mV" [expr {[lindex $f 0] * 1000}]] }
+    set f [worst_flip $fig [flipc]]
+    if {$f ne ""} { append s [format ", %s margin %.0f mV" [flipc] [expr {[lindex $f 0] * 1000}]] }
     set w [worst_swing $fig]
     if {$w ne ""} { append s [format ", swing %.0f mV" [lindex $w 0]] }
     return $s
@@ -484,12 +488,12 @@ proc size::report {run} {
     lappend md "## Setting" "" \
         "- Start table: `[kuplet::rel $startfile]`, [dict get $ref sites] sites, total gate width (sum W x nf) [dict get $ref gw] um. Output: `[kuplet::rel $out]`." \
         "- Moves, in this order every pass: a finger drop on each group, then a shrink of each group by [dict get $cfg step] um (clamped at nfet [dict get $kuplet::wmin nfet] / pfet [dict get $kuplet::wmin pfet] um, on the 0.005 um grid); groups $gtxt[expr {[llength $unmoved] ? "; never moved: [join $unmoved { }]" : ""}]. A move that changes nothing is not evaluated; a refused move is retired for its group." \
-        "- Kept only if: Magic drc(full) of the cell between two tap cells is zero; the sites do not grow and the score (sites, then total gate width) drops; the ss flip margin (VM of the output inverter minus the falling node with its keeper fully on, worst vector) is at least [format %.0f [expr {[dict get $cfg flipmargin] * 1000}]] mV; every output settles within [format %.0f [expr {[dict get $set swing] * 100}]] % of its rail at tt and ss; every arc that meets its bound at the start still meets it, every arc that misses it is no slower than at the start." \
-        "- Bounds: [dict get $cfg bound] x the kit cell of each output ($kittxt), kit cells extracted by tcl/steps/kit_pex.tcl and simulated once per run on the same bench: [dict get $set load_ff] fF per output, input ramp 0-100 % in [dict get $set ramp_ps] ps, corners [join [lmap c $size::corners {format "%s %sC %.2f V" $c [dict get [spice::corner $c] temp] [dict get [spice::corner $c] vdd]}] {, }]." \
+        "- Kept only if: Magic drc(full) of the cell between two tap cells is zero; the sites do not grow and the score (sites, then total gate width) drops; the [flipc] flip margin (VM of the output inverter minus the falling node with its keeper fully on, worst vector) is at least [format %.0f [expr {[dict get $cfg flipmargin] * 1000}]] mV; every output settles within [format %.0f [expr {[dict get $set swing] * 100}]] % of its rail at [cornertext]; every arc that meets its bound at the start still meets it, every arc that misses it is no slower than at the start." \
+        "- Bounds: [dict get $cfg bound] x the kit cell of each output ($kittxt), kit cells extracted by tcl/steps/kit_pex.tcl and simulated once per run on the same bench: [dict get $set load_ff] fF per output, input ramp 0-100 % in [dict get $set ramp_ps] ps, corners [join [lmap c [corners] {format "%s %sC %.2f V" $c [dict get [spice::corner $c] temp] [dict get [spice::corner $c] vdd]}] {, }]." \
         "- Limit: $limit evaluations (the start's included). Stop: $stop." ""
     # per arc: kit, bound, start, the rule that applies
     set rows {}
-    foreach corner $size::corners {
+    foreach corner [corners] {
         dict for {key d0} [dict get $ref arcs $corner] {
             lassign [split $key /] arc edge
             set k [dict get $kit $corner $key]
@@ -509,14 +513,14 @@ proc size::report {run} {
             set w [expr {[dict get $f stage] eq "done" ? [worst_ratio $f $kit $o] : ""}]
             lappend ratios [expr {$w eq "" ? "-" : [format "%.2f (%s %s %s)" {*}$w]}]
         }
-        set fl [expr {[dict get $f stage] eq "done" ? [worst_flip $f ss] : ""}]
+        set fl [expr {[dict get $f stage] eq "done" ? [worst_flip $f [flipc]] : ""}]
         set sw [expr {[dict get $f stage] eq "done" ? [worst_swing $f] : ""}]
         lappend rows [list [dict get $e n] [dict get $e move] [expr {[dict get $f sites] eq "" ? "-" : [dict get $f sites]}] [dict get $f gw] {*}$ratios \
             [expr {$fl eq "" ? "-" : [format %.0f [expr {[lindex $fl 0] * 1000}]]}] [expr {$sw eq "" ? "-" : [format %.0f [lindex $sw 0]]}] [dict get $e result]]
     }
     lappend md "## Evaluations" "" \
-        "Delay ratio: ours / kit, the worst arc over tt and ss. Swing margin: the worst settled level's distance inside its 5 % band." "" \
-        {*}[md_table [concat {n move sites "gate width (um)"} [lmap o [dict get $cfg outputs] {string cat "$o ratio"}] {"ss margin (mV)" "swing margin (mV)" result}] $rows] ""
+        "Delay ratio: ours / kit, the worst arc over [cornertext]. Swing margin: the worst settled level's distance inside its 5 % band." "" \
+        {*}[md_table [concat {n move sites "gate width (um)"} [lmap o [dict get $cfg outputs] {string cat "$o ratio"}] [list "[flipc] margin (mV)" "swing margin (mV)" result]] $rows] ""
     # tables side by side
     set rows {}
     dict for {d v} $start {
@@ -538,7 +542,7 @@ proc size::report {run} {
         lappend row [expr {[dict exists $sums $k] ? [format "%.2f (%d)" [expr {[dict get $sums $k] / [dict get $cnt $k]}] [dict get $cnt $k]] : "-"}]
     }
     lappend md "## Time per evaluation" "" \
-        "Mean seconds (number of evaluations that ran the stage). Paint: the layout step (tclsh + Magic); DRC: the Magic session's start and the drc(full) run; extraction: the R+C extraction inside that session; simulation: tt and ss as two parallel ngspice processes (one thread each); total: a fully simulated evaluation. Kit delays (once per run): [format %.1f $kittime] s." "" \
+        "Mean seconds (number of evaluations that ran the stage). Paint: the layout step (tclsh + Magic); DRC: the Magic session's start and the drc(full) run; extraction: the R+C extraction inside that session; simulation: [cornertext] as [llength [corners]] parallel ngspice processes (one thread each); total: a fully simulated evaluation. Kit delays (once per run): [format %.1f $kittime] s." "" \
         {*}[md_table {paint DRC extraction simulation total} [list $row]] ""
     return $md
 }

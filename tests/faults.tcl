@@ -282,7 +282,7 @@ switch -- $fault {
             catch {exec tclsh [file join [kuplet::root] tcl size.tcl] $cell --eval $t 2>@1} out
             if {![regexp -line {^STEP size \S+ (PASS|FAIL) } $out]} { flow::verdict 0 "$tab: no verdict: [lindex [split [string trim $out] \n] end]" }
             set line ""
-            regexp -line {FAIL (ss flip margin -?[0-9]+ mV < [0-9]+ mV[^\n]*)} $out -> line
+            regexp -line {FAIL (\w+ flip margin -?[0-9]+ mV < [0-9]+ mV[^\n]*)} $out -> line
             expect "[file rootname $tab]: [expr {$line ne "" ? $line : "margin rule met (limit [format %.0f [expr {$fm * 1000}]] mV)"}]" $want [expr {$line ne ""}]
         }
         done "sizing loop margin rule"
@@ -301,7 +301,7 @@ switch -- $fault {
         # the first arc that misses its bound at the start, and the same arc as if the kit cell
         # were slower, so that it met the bound (ours at 0.98 of it)
         set arc ""
-        foreach corner $size::corners {
+        foreach corner [size::corners] {
             dict for {key d0} [dict get $ref arcs $corner] {
                 if {$arc eq "" && $d0 > $bound * [dict get $kit $corner $key]} { set arc [list $corner $key $d0] }
             }
@@ -438,8 +438,8 @@ switch -- $fault {
     libfig {
         # copies of the committed tt Liberty, compared with the fresh one (tolerance 1 % or the
         # unit's floor): the figure chosen per type is large enough that 1.5 % is past the floor
-        set lib [file join [kuplet::views_root] lib [libname tt]]
-        set fresh [file join [kuplet::build_root] lib [libname tt]]
+        set lib [file join [kuplet::views_root] lib [libname [kuplet::corners typical]]]
+        set fresh [file join [kuplet::build_root] lib [libname [kuplet::corners typical]]]
         foreach f [list $lib $fresh] { if {![file exists $f]} { flow::verdict 0 "missing $f (run the Liberty check first)" } }
         set t [kuplet::slurp $lib]
         set pats {
@@ -467,9 +467,10 @@ switch -- $fault {
         done "Liberty check (1 %)"
     }
     libcap - libleak {
-        # copies of the committed ss Liberty, one just past the check's limit, one just inside
-        set corner ss
-        set lib [file join [kuplet::views_root] lib [libname ss]]
+        # copies of the committed Liberty of the slow corner (ss, spec.tcl's flip corner), one just
+        # past the check's limit, one just inside
+        set corner [kuplet::corners flip]
+        set lib [file join [kuplet::views_root] lib [libname $corner]]
         if {![file exists $lib]} { flow::verdict 0 "missing $lib" }
         set t [kuplet::slurp $lib]
         set d [file join $fdir $fault]
@@ -495,7 +496,7 @@ switch -- $fault {
                 if {$fault eq "libleak"} break
             }
             if {!$n} { flow::verdict 0 "nothing to damage in $lib" }
-            set bad [file join $d [file rootname [libname ss]].$what.lib]
+            set bad [file join $d [file rootname [libname $corner]].$what.lib]
             kuplet::write_atomic $bad "$out$rest"
             set args [concat $sub [list $bad]]
             if {$fault eq "libleak"} { lappend args $cell }
@@ -506,7 +507,7 @@ switch -- $fault {
     arc {
         # the arc check re-simulates the first arc's cell_rise and cell_fall at charz's checkpt
         # (index 3,3); copies of the committed tt Liberty with that cell_rise value moved
-        set lib [file join [kuplet::views_root] lib [libname tt]]
+        set lib [file join [kuplet::views_root] lib [libname [kuplet::corners typical]]]
         if {![file exists $lib]} { flow::verdict 0 "missing $lib" }
         set t [kuplet::slurp $lib]
         if {![regexp -indices {cell_rise\s*\([^)]*\)\s*\{[^\}]*?values\s*\(([^)]*)\)} $t -> vi]} { flow::verdict 0 "no cell_rise table in $lib" }
@@ -521,10 +522,11 @@ switch -- $fault {
         set iv [lmap x [lindex $nums 3] {expr {$x + $off}}]
         set v [string range $t {*}$iv]
         file mkdir [file join $fdir arc]
+        set tc [kuplet::corners typical]
         foreach {case k} {past +6 past -6 inside +4 inside -4} {
-            set bad [file join $fdir arc tt$k.lib]
+            set bad [file join $fdir arc $tc$k.lib]
             kuplet::write_atomic $bad [scale_at $t $iv [expr {1.0 + $k / 100.0}]]
-            expect "cell_rise $v $k %" [expr {$case eq "past"}] [check_fails "arc check" [concat $charz [list arccheck tt $bad $cell]]]
+            expect "cell_rise $v $k %" [expr {$case eq "past"}] [check_fails "arc check" [concat $charz [list arccheck $tc $bad $cell]]]
         }
         done "arc re-simulation (5 %)"
     }
@@ -583,7 +585,7 @@ switch -- $fault {
     }
     verilog {
         set v [file join [kuplet::views_root] verilog kuplet.v]
-        set lib [file join [kuplet::views_root] lib [libname tt]]
+        set lib [file join [kuplet::views_root] lib [libname [kuplet::corners typical]]]
         if {![file exists $v]} { flow::verdict 0 "missing $v" }
         set t [kuplet::slurp $v]
         set d [file join $fdir verilog]; file delete -force $d; file mkdir $d
@@ -611,7 +613,7 @@ switch -- $fault {
     stapower {
         # the first row of the sta check's power.tsv (views/lib, as the sta job runs it), copied
         # alone with OpenSTA's figure moved against the Liberty's
-        set libs [list [file join [kuplet::views_root] lib [libname tt]] [file join [kuplet::views_root] lib [libname ss]]]
+        set libs [lmap c [kuplet::corners] {file join [kuplet::views_root] lib [libname $c]}]
         source [file join [kuplet::root] tcl charz.tcl]
         set pf [file join [charz::scratch_for sta {*}$libs] sta power.tsv]
         if {![file exists $pf]} { flow::verdict 0 "missing $pf (run the sta check first)" }

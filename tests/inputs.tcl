@@ -269,8 +269,8 @@ set entries [list \
     "compare, no arguments"     [list tclsh tcl/compare.tcl]                       "kuplet: error: usage: *" {} \
     "compare, no extraction"    [list tclsh tcl/compare.tcl $cell]                 "STEP compare $cell FAIL *no R+C extraction*" {} \
     "charz, no arguments"       [list tclsh tcl/charz.tcl]                         "kuplet: error: usage: *" {} \
-    "charz, unknown corner"     [list tclsh tcl/charz.tcl char ff $cell x.char]    "kuplet: error: unknown corner 'ff'*" {} \
-    "charz, no extraction"      [list tclsh tcl/charz.tcl char tt $cell x.char]    "STEP charz-char* FAIL *no R+C extraction*" {} \
+    "charz, unknown corner"     [list tclsh tcl/charz.tcl char fs $cell x.char]    "kuplet: error: unknown corner 'fs'*" {} \
+    "charz, no extraction"      [list tclsh tcl/charz.tcl char [kuplet::corners typical] $cell x.char]    "STEP charz-char* FAIL *no R+C extraction*" {} \
     "charz, missing Liberty"    [list tclsh tcl/charz.tcl compare /no/a.lib /no/b.lib] "STEP charz-compare * FAIL *no such file*" {} \
     "block, no arguments"       [list tclsh tcl/block.tcl]                         "kuplet: error: usage: *" {} \
     "block, no FLOW_HOME"       [list tclsh tcl/block.tcl run]                     "kuplet: error: FLOW_HOME *" {FLOW_HOME - KUPLET_VIEWS views} \

@@ -4,7 +4,7 @@
 #   tclsh tests/libbench.tcl check CORNER LIB.lib CELL [--twin TT.lib] [--plant KIND] [--tag NAME] [--reuse CACHE] [--keep]
 #   tclsh tests/libbench.tcl edge CORNER LIB.lib CELL [--twin TT.lib] [--reuse CACHE | --fresh]
 #   tclsh tests/libbench.tcl plant KIND IN.lib OUT.lib [--from TT.lib] [--cell CELL] [--at WHERE]
-#   tclsh tests/libbench.tcl report CELL [--corner tt|ss|all] [--md COPY.md]
+#   tclsh tests/libbench.tcl report CELL [--corner CORNER|all] [--md COPY.md]
 #
 # It shares no code with the characterizer: it sources only tcl/kuplet.tcl (paths, the corners of
 # spec.tcl, cell metadata, logging, atomic writes). It reads the Liberty with its own tokenizer, writes
@@ -23,7 +23,8 @@
 #   every input internal_power group (first, middle and last slew), pin capacitances, leakage per
 #   'when' and cell_leakage_power, the timing_sense of every group (from the simulated edge
 #   directions), every output function (DC truth table over all input vectors); with --twin, every
-#   delay and transition value of the (ss) file must be larger than its twin's (tt) at the same index.
+#   delay and transition value of a slow corner's file (ss) must be larger than its typical twin's
+#   (tt) at the same index, of a fast corner's (ff) smaller (the corner's speed in spec.tcl).
 #   Ends with one line 'STEP libbench CELL/CORNER PASS|FAIL <secs>s <detail>'; the full report (every
 #   point: table, simulated, deviation, tolerance) goes to build/libbench/CELL_CORNER[_TAG].rpt.
 #   A check that simulates leaves its measurements in build/libbench/cache/CELL_CORNER[_TAG].meas,
@@ -40,11 +41,11 @@
 #   and writes copies under build/libbench/edge/ with that number at sim +/- 1.05 x its limit (each
 #   must FAIL, by that entry alone) and at sim +/- 0.95 x (each must PASS); the number is solved for
 #   |T - sim| = f x (rel |T| + abs) at the value as written, and the ratio reached is printed. With
-#   --twin: one ss delay set to its tt twin (not strictly larger: must FAIL by the twin rule alone)
-#   and to twin x 1.001 (must PASS), at a checked point where twin x 1.001 is within the simulation's
-#   tolerance if there is one; there is none at dcvs_and2_1 (ss >= 1.37 x tt: twin x 1.001 is >= 10
-#   limits from the ss simulation at every checked point), so the case stands at the first point of
-#   the table that the simulation does not read, and the line says why. One line per case (ok/WRONG,
+#   --twin: one ss (ff) delay set to its tt twin (not strictly larger / smaller: must FAIL by the twin
+#   rule alone) and to twin x 1.001 (ff: x 0.999; must PASS), at a checked point where that value is
+#   within the simulation's tolerance if there is one; there is none at dcvs_and2_1 (ss >= 1.37 x tt:
+#   twin x 1.001 is >= 10 limits from the ss simulation at every checked point), so the case stands
+#   at the first point of the table that the simulation does not read, and the line says why. One line per case (ok/WRONG,
 #   what, value, deviation vs limit) and 'STEP libbench-edge CELL/CORNER PASS|FAIL <secs>s <detail>',
 #   PASS only if every past case failed and every inside case passed; report build/libbench/edge/.
 # plant: writes a damaged copy of a Liberty file (only under build/): factor2, risefall, indexswap,
@@ -62,7 +63,11 @@ source [file join [file dirname [info script]] .. tcl kuplet.tcl]
 namespace eval lb {
     # Tolerances: |sim - table| <= rel * |table| + abs (abs in SI: s, J, F, W). Why these numbers:
     # - this bench's own error, against a 0.5 ps fixed-step reference, is < 0.05 % on delays,
-    #   < 0.2 % on transitions, < 0.1 % on energies and charges; leakage is a DC solution;
+    #   < 0.2 % on transitions, < 0.1 % on energies and charges with trtol=1; at ngspice's default
+    #   trtol (7), which the deck uses since issue 17 (40 % less time: the third corner), every
+    #   figure of dcvs_and2_1 at tt moved by at most 0.02 % (delay), 0.12 % (transition, 0.04 ps),
+    #   0.03 % (power), 0.001 fJ (input-pin energy), 0.03 % (capacitance): < 1/15 of each tolerance;
+    #   leakage is a DC solution;
     # - the committed files agree with it to (worst tt / ss): delay 0.23 / 0.17 %, transition
     #   1.7 / 0.7 % (0.5 ps on a 28 ps edge under a 2.5 ns input ramp, where the reference sides
     #   with this bench), internal power 0.6 / 0.4 %, input-pin energy 0.02 / 0.02 fJ, capacitance
@@ -92,7 +97,7 @@ namespace eval lb {
 proc lb::usage {} {
     return "usage: tclsh tests/libbench.tcl check CORNER LIB.lib CELL \[--twin TT.lib\] \[--plant KIND\] \[--tag NAME\] \[--reuse CACHE\] \[--keep\]\
  | edge CORNER LIB.lib CELL \[--twin TT.lib\] \[--reuse CACHE | --fresh\]\
- | plant KIND IN.lib OUT.lib \[--from TT.lib\] \[--cell CELL\] \[--at WHERE\] | report CELL \[--corner tt|ss|all\] \[--md COPY.md\]"
+ | plant KIND IN.lib OUT.lib \[--from TT.lib\] \[--cell CELL\] \[--at WHERE\] | report CELL \[--corner CORNER|all\] \[--md COPY.md\]"
 }
 
 # options after the positional arguments: --name value pairs (--keep is a flag)
@@ -914,7 +919,7 @@ proc lb::deck_text {corner cspec rc sub ports pg} {
     lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option klu" \
         "* DC: truth table and leakage at gmin 1e-15 S" "option gmin=1e-15" "op" {*}$dcw \
         "* transient: LTE step control made effective on fF nodes (chgtol), tight reltol" \
-        "option gmin=1e-12 reltol=1e-4 chgtol=1e-18 trtol=1" \
+        "option gmin=1e-12 reltol=1e-4 chgtol=1e-18" \
         "tran 1p [num [dict get $tm tstop]] 0 [num $tmax]" {*}$trw "quit" ".endc" ".end"
     return [list "[join $L \n]\n" $tm]
 }
@@ -1213,8 +1218,21 @@ proc lb::judge {en sim} {
     return $en
 }
 
-# ---- the ss/tt twin check (static): every delay and transition of FILE slower than TWIN's --------
-proc lb::twin_check {ln cn twinpath u} {
+# ---- the twin check (static): every delay and transition of FILE slower than its typical TWIN's at a
+# slow corner (ss), faster at a fast one (ff); the sense is the corner's speed in spec.tcl ---------
+# twin_sense CORNER: 1 when the corner's values must be larger than the twin's, -1 smaller.
+proc lb::twin_sense {corner} {
+    switch -- [kuplet::speed $corner] {
+        slow { return 1 }
+        fast { return -1 }
+        default { kuplet::die "corner $corner is the typical corner (spec.tcl speed): it has no twin" }
+    }
+}
+# the factor a value a hair past its twin carries (twin x 1.001 at a slow corner, x 0.999 at a fast one)
+proc lb::twin_hair {sense} { return [expr {$sense > 0 ? 1.001 : 0.999}] }
+proc lb::twin_word {sense} { return [expr {$sense > 0 ? "slower" : "faster"}] }
+proc lb::twin_check {ln cn twinpath u corner} {
+    set sense [twin_sense $corner]
     set mine_file $lib::file; set mine_text $lib::text
     set tl [lib::parse_file $twinpath]
     set twin_file $lib::file; set twin_text $lib::text
@@ -1249,21 +1267,22 @@ proc lb::twin_check {ln cn twinpath u} {
                 if {[dict get $ta idx1] ne [dict get $tb idx1] || [dict get $ta idx2] ne [dict get $tb idx2]} {
                     entry kind twin ok 0 where "$gl $tt twin" msg "axes differ from the twin's: no value to compare at the same index"; continue
                 }
-                set worst Inf; set wpt ""; set nbad 0; set n 0
+                # the ratio nearest the rule: the smallest at a slow corner, the largest at a fast one
+                set worst [expr {$sense > 0 ? Inf : -Inf}]; set wpt ""; set nbad 0; set n 0
                 set i 0
                 foreach ra [dict get $ta values] rb [dict get $tb values] {
                     set j 0
                     foreach x $ra y $rb {
                         incr n
                         set q [expr {$y > 0 ? $x / $y : Inf}]
-                        if {$q < $worst} { set worst $q; set wpt "($i,$j) [fmt $x] vs twin [fmt $y]" }
-                        if {!($x > $y)} { incr nbad }
+                        if {$sense * $q < $sense * $worst} { set worst $q; set wpt "($i,$j) [fmt $x] vs twin [fmt $y]" }
+                        if {!($sense * $x > $sense * $y)} { incr nbad }
                         incr j
                     }
                     incr i
                 }
                 entry kind twin ok [expr {$nbad == 0}] where "$gl $tt vs twin" \
-                    msg "$n values, [expr {$nbad ? "$nbad NOT slower than the twin's" : "all slower"}]; smallest ratio [format %.3f $worst] at $wpt" \
+                    msg "$n values, [expr {$nbad ? "$nbad NOT [twin_word $sense] than the twin's" : "all [twin_word $sense]"}]; [expr {$sense > 0 ? "smallest" : "largest"}] ratio [format %.3f $worst] at $wpt" \
                     ratio $worst what $tt src [lrange [src_values $ta 0 0] 0 2] twinrows [rows_of $twin_text {*}[lrange [src_values $tb 0 0] 1 2]]
             }
         }
@@ -1369,7 +1388,7 @@ proc lb::prepare {corner libpath cell twin} {
         entry kind static ok [expr {[kuplet::isnum $v] && abs($v - $want) < 1e-6}] where "library $a" msg "'$v', corner $corner is $want"
     }
     plan $ln $cn $u
-    if {$twin ne ""} { twin_check $ln $cn $twin $u }
+    if {$twin ne ""} { twin_check $ln $cn $twin $u $corner }
     set pg [pgpins $cn]
     set rc [file join [kuplet::build_root] $cell ${sub}_rc.spice]
     set ports [subckt_ports $rc $sub]
@@ -1563,7 +1582,7 @@ proc lb::check {argv} {
         "  side inputs: the LAST sensitizing assignment (binary order, inputs in Liberty order) of the group's stated sense; non_unate: the last of each sense" \
         "  several contexts: delays/transitions take the worst, energies the mean" \
         "  timing_sense: direction of the output on the input's rising edge, over every fixture of the group" \
-        "Tolerances (|sim - table| <= rel x |table| + abs): [toltext]; twin: every value strictly larger than the twin's" \
+        "Tolerances (|sim - table| <= rel x |table| + abs): [toltext]; twin: every value strictly [expr {$twin eq "" ? "larger (slow corner) or smaller (fast)" : [expr {[twin_sense $corner] > 0 ? "larger" : "smaller"}]}] than the twin's" \
         "" "Worst deviation per entry type"
     dict for {k w} $worst { lappend R "  [format %-10s $k] [entry_line $w]" }
     lappend R "" "Catch margins (how many tolerances a damage would move the best checked point)"
@@ -1597,8 +1616,9 @@ proc lb::check {argv} {
 # state, see below): four copies of the Liberty with that one number set to sim +/- 1.05 x its limit
 # (each must FAIL, by that entry alone) and sim +/- 0.95 x its limit (each must PASS). The number T is
 # solved so that |T - sim| = f x (rel |T| + abs) holds for the number as written (7 significant
-# digits; the ratio it reaches is printed). With --twin (ss): one ss delay set to its tt twin x 1.00
-# (not strictly larger: must FAIL, by the twin rule alone) and to the twin x 1.001 (must PASS).
+# digits; the ratio it reaches is printed). With --twin (ss, ff): one delay set to its tt twin x 1.00
+# (not strictly larger / smaller: must FAIL, by the twin rule alone) and to the twin x 1.001 at a slow
+# corner, x 0.999 at a fast one (must PASS).
 # Every copy is read, planned and judged as a check would, from the cached measurements of the
 # committed file's check (its deck must be the copy's deck line for line).
 # T (SI) on side SIDE (+1 above, -1 below) of SIM with |T - SIM| = F x (rel |T| + abs)
@@ -1707,14 +1727,16 @@ proc lb::edge {argv} {
     }
     if {$twin ne ""} {
         set twins [lmap en $base { if {[dict get $en kind] eq "twin" && [dict exists $en src]} { set en } else continue }]
-        # the checked points of each twin table, and whether tt x 1.001 there is within the simulation's tolerance
+        # the checked points of each twin table, and whether tt x 1.001 (ff: x 0.999) there is within
+        # the simulation's tolerance
+        set hair [twin_hair [twin_sense $corner]]
         set best ""; set bu Inf
         foreach tw $twins {
             lassign [dict get $tw src] - s e
             foreach en $base {
                 if {[dict get $en kind] ni {delay transition} || ![dict exists $en src] || [lrange [dict get $en src] 1 2] ne [list $s $e]} continue
                 lassign [lrange [dict get $en src] 3 4] i j
-                set v [expr {[format %.7g [expr {[lindex [dict get $tw twinrows] $i $j] * 1.001}]] * [dict get $en scale]}]
+                set v [expr {[format %.7g [expr {[lindex [dict get $tw twinrows] $i $j] * $hair}]] * [dict get $en scale]}]
                 lassign [dict get $tol [dict get $en kind]] rel abs
                 set u [expr {abs([dict get $en sim] - $v) / ($rel * abs($v) + $abs)}]
                 if {$u < $bu} { set bu $u; set best [list $tw $i $j "[dict get $en where]"] }
@@ -1722,9 +1744,9 @@ proc lb::edge {argv} {
         }
         if {$best ne "" && $bu <= 1.0} {
             lassign $best tw i j
-            set why "a checked point: tt x 1.001 is [format %.3f $bu] x its limit from the simulation"
+            set why "a checked point: tt x $hair is [format %.3f $bu] x its limit from the simulation"
         } elseif {[llength $twins]} {
-            # no checked point can: ss is far slower than tt everywhere this bench simulates; a point the
+            # no checked point can: ss is far slower (ff far faster) than tt everywhere this bench simulates; a point the
             # simulation does not read carries the twin rule alone (the first one of the first table)
             set tw [lindex $twins 0]
             lassign [dict get $tw src] - s e
@@ -1736,14 +1758,14 @@ proc lb::edge {argv} {
             }
             if {$pt eq ""} { kuplet::die "edge: every point of [dict get $tw where] is checked by simulation and none can carry the twin case" }
             lassign $pt i j
-            set why "a point the simulation does not read: at every checked point tt x 1.001 would be >= [format %.1f $bu] x its limit from the ss simulation (nearest: [lindex $best 3]), so the twin rule is judged alone here"
+            set why "a point the simulation does not read: at every checked point tt x $hair would be >= [format %.1f $bu] x its limit from the $corner simulation (nearest: [lindex $best 3]), so the twin rule is judged alone here"
         }
         if {[llength $twins]} {
             set tv [lindex [dict get $tw twinrows] $i $j]
-            set above [format %.7g [expr {$tv * 1.001}]]
-            if {!($above > $tv)} { kuplet::die "edge: tt $tv x 1.001 prints as $above, not larger" }
+            set above [format %.7g [expr {$tv * $hair}]]
+            if {!([twin_sense $corner] * $above > [twin_sense $corner] * $tv)} { kuplet::die "edge: tt $tv x $hair prints as $above, not [twin_word [twin_sense $corner]]" }
             set src [concat [dict get $tw src] [list $i $j]]
-            foreach {cname val must} [list twin_eq $tv FAIL twin_above $above PASS] {
+            foreach {cname val must} [list twin_eq $tv FAIL twin_past $above PASS] {
                 lappend cases [dict create name $cname kind twin where [dict get $tw where] what twin must $must value $val twinvalue $tv \
                     point "($i,$j)" edits [list [list $src $val]] extra "" why $why]
             }
@@ -1774,8 +1796,9 @@ proc lb::edge {argv} {
         set ok [expr {$got eq [dict get $c must] && $reason eq ""}]
         set kind [dict get $c kind]
         if {$kind eq "twin"} {
-            set rel [expr {[dict get $c name] eq "twin_eq" ? "= tt twin [dict get $c twinvalue] (x 1.00)" : "> tt twin [dict get $c twinvalue] (x [format %.6f [expr {[dict get $c value] / [dict get $c twinvalue]}]])"}]
-            set desc "[dict get $c where] [dict get $c point]: ss value [dict get $c value] $rel; limit: strictly larger than the twin ([dict get $c why])"
+            set sn [twin_sense $corner]
+            set rel [expr {[dict get $c name] eq "twin_eq" ? "= tt twin [dict get $c twinvalue] (x 1.00)" : "[expr {$sn > 0 ? ">" : "<"}] tt twin [dict get $c twinvalue] (x [format %.6f [expr {[dict get $c value] / [dict get $c twinvalue]}]])"}]
+            set desc "[dict get $c where] [dict get $c point]: $corner value [dict get $c value] $rel; limit: strictly [expr {$sn > 0 ? "larger" : "smaller"}] than the twin ([dict get $c why])"
         } else {
             set desc "[dict get $c where]: table [dict get $c value]"
             if {$target ne "" && [dict exists $target dev]} {
@@ -1801,7 +1824,7 @@ proc lb::edge {argv} {
     kuplet::write_atomic $rpt [join [concat $head $R] \n]\n
     set missing [lmap k $kinds { if {[lsearch -exact [lmap c $cases { dict get $c kind }] $k] >= 0} continue; set k }]
     if {$verdict eq "PASS"} {
-        set detail "$n of $n cases as they must be ([join [lmap k $kinds { if {$k in $missing} continue; set k }] {, }]: 1.05 x limit fails, 0.95 x passes, both sides[expr {$twin ne "" ? "; twin: = tt fails, tt x 1.001 passes" : ""}]); $how; report [kuplet::rel $rpt]"
+        set detail "$n of $n cases as they must be ([join [lmap k $kinds { if {$k in $missing} continue; set k }] {, }]: 1.05 x limit fails, 0.95 x passes, both sides[expr {$twin ne "" ? "; twin: = tt fails, tt x [twin_hair [twin_sense $corner]] passes" : ""}]); $how; report [kuplet::rel $rpt]"
     } else {
         set detail "[expr {$n ? "$nwrong of $n cases WRONG; first: $firstwrong" : "no case"}]; report [kuplet::rel $rpt]"
     }
@@ -1819,7 +1842,7 @@ proc lb::edge {argv} {
 # indexswap  the index_1 and index_2 attributes of one table exchanged (default: the first cell_rise)
 # transpose  the values of one table transposed, axes kept (values read at the mirrored points)
 # unate      timing_sense of one timing group flipped (positive <-> negative; non_unate -> positive)
-# minmax     every delay and transition table replaced by the --from file's (ss values -> tt values)
+# minmax     every delay and transition table replaced by the --from file's (ss or ff values -> tt values)
 proc lb::plant {kind in out opts} {
     set out [file normalize $out]
     set broot [file normalize [kuplet::build_root]]
@@ -2124,7 +2147,7 @@ proc lb::report {argv} {
                 }
             }
         }
-        lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option klu" "option reltol=1e-4 chgtol=1e-18 trtol=1" \
+        lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option klu" "option reltol=1e-4 chgtol=1e-18" \
             "tran 1p [num [dict get $tm tstop]] 0 [num [expr {[dict get $tm tstop] / 200.0}]]" {*}$W "quit" ".endc" ".end"
         kuplet::write_atomic [file join $dir deck.cir] [join $L \n]\n
         kuplet::write_atomic [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"

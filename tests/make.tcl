@@ -111,20 +111,24 @@ lassign [make help] rc out
 set targets {all netlist layout drc lvs pex lef lib verilog sim compare xor picture block test clean}
 set missing [lmap t $targets { if {[regexp -line "^  $t\\M" $out]} continue; set t }]
 expect "make help lists the targets ([llength $targets]; missing: [join $missing { }])" [expr {!$rc && ![llength $missing]}]
+expect "make help names CELLS=" [regexp {CELLS=} $out]
+lassign [make nosuchtarget] rc out
+expect "an unknown target fails in one line pointing to make help ([string trim [lindex [split [string trim $out] \n] 0]])" \
+    [expr {$rc && [regexp -line {^make: no target 'nosuchtarget' \(make help lists the targets\)$} $out]}]
 
 # ---- 2. fresh: each step target knows what it needs ------------------------------------------
-set needs {
-    drc     {{flow.tcl layout C}}
-    lvs     {{flow.tcl layout C} {flow.tcl netlist C}}
-    pex     {{flow.tcl layout C} {flow.tcl drc C} {flow.tcl lvs C}}
-    lef     {{flow.tcl layout C} {flow.tcl drc C} {flow.tcl lvs C}}
-    lib     {{flow.tcl pex C} {charz.tcl char tt C} {charz.tcl assemble ss}}
-    sim     {{flow.tcl pex C} {charz.tcl verilog} {flow.tcl install} {sim.tcl C}}
-    compare {{flow.tcl pex C} {flow.tcl lef C} {flow.tcl install} {compare.tcl C}}
-    xor     {{flow.tcl drc C} {flow.tcl lvs C} {flow.tcl install} {flow.tcl xor C}}
-    picture {{flow.tcl install} {flow.tcl picture C}}
-    block   {{flow.tcl lef C} {flow.tcl install} {charz.tcl assemble tt} {flow.tcl netlist C} {block.tcl run} {block.tcl signoff}}
-}
+set needs [list \
+    drc     {{flow.tcl layout C}} \
+    lvs     {{flow.tcl layout C} {flow.tcl netlist C}} \
+    pex     {{flow.tcl layout C} {flow.tcl drc C} {flow.tcl lvs C}} \
+    lef     {{flow.tcl layout C} {flow.tcl drc C} {flow.tcl lvs C}} \
+    lib     [concat {{flow.tcl pex C}} [lmap k [kuplet::corners] {list charz.tcl char $k C}] [lmap k [kuplet::corners] {list charz.tcl assemble $k}]] \
+    sim     {{flow.tcl pex C} {charz.tcl verilog} {flow.tcl install} {sim.tcl C}} \
+    compare {{flow.tcl pex C} {flow.tcl lef C} {flow.tcl install} {compare.tcl C}} \
+    xor     {{flow.tcl drc C} {flow.tcl lvs C} {flow.tcl install} {flow.tcl xor C}} \
+    picture {{flow.tcl install} {flow.tcl picture C}} \
+    block   [concat {{flow.tcl lef C} {flow.tcl install}} [lmap k [kuplet::spec block lib_corners] {list charz.tcl assemble $k}] {{flow.tcl netlist C} {block.tcl run} {block.tcl signoff}}] \
+]
 set needs [string map [list " C\}" " $cell\}"] $needs]
 foreach {t want} $needs {
     lassign [make -n $t] rc out steps
@@ -262,7 +266,8 @@ set other [lsearch -all -inline $steps "* $cell"]
 lappend other {*}[lsearch -all -inline $steps "* $cell *"]
 expect "a new cell: make builds it (${dt}s) and no step of $cell (ran: [join $other {, }])" [expr {!$rc && ![llength $other]}]
 if {$rc} { puts stderr [join [lrange [split $out \n] end-20 end] \n] }
-foreach s [list "flow.tcl layout twin_$cell" "charz.tcl char tt twin_$cell" {charz.tcl assemble tt} {charz.tcl verilog} {flow.tcl install}] {
+set tc [kuplet::corners typical]
+foreach s [list "flow.tcl layout twin_$cell" "charz.tcl char $tc twin_$cell" "charz.tcl assemble $tc" {charz.tcl verilog} {flow.tcl install}] {
     expect "a new cell: make ran $s" [expr {$s in $steps}]
 }
 set log [file join $tree build twin_$cell layout layout.log]
@@ -277,7 +282,11 @@ if {![regexp -line {^MNA\s+nfet\s+(\S+)} $t -> w]} { kuplet::die "no MNA row in 
 set w2 [expr {$w == 0.40 ? "0.36" : "0.40"}]
 set fh [open $tsv w]; puts -nonewline $fh [regsub -line {^(MNA\s+nfet\s+)\S+} $t "\\1$w2"]; close $fh
 kuplet::log "edited: MNA W $w -> $w2 in [kuplet::rel $tsv]"
-set want [lsort [string map [list dcvs_and2_1 $cell] [lines_of [file join $root tests cases make_sizing_edit.txt]]]]
+set want {}
+foreach l [string map [list dcvs_and2_1 $cell] [lines_of [file join $root tests cases make_sizing_edit.txt]]] {
+    if {[string match *CORNER* $l]} { foreach k [kuplet::corners] { lappend want [string map [list CORNER $k] $l] } } else { lappend want $l }
+}
+set want [lsort $want]
 lassign [make -n] rc out planned
 expect "after the edit, make -n plans exactly tests/cases/make_sizing_edit.txt ([llength $planned] steps[expr {$planned ne $want ? "; planned: [join $planned {, }]" : ""}])" \
     [expr {!$rc && $planned eq $want}]
@@ -295,7 +304,7 @@ expect "after the interruption the views of $cell record one layout ([lindex [sp
 lassign [make -q build/library.ok] rc
 expect "after the interruption make -q build/library.ok says not up to date" [expr {$rc != 0}]
 lassign [make -n] rc out pending
-foreach s [list "charz.tcl char tt $cell" {charz.tcl assemble tt} {charz.tcl verilog} {flow.tcl install}] {
+foreach s [list "charz.tcl char $tc $cell" "charz.tcl assemble $tc" {charz.tcl verilog} {flow.tcl install}] {
     expect "the stale views are planned again after the interruption: $s" [expr {$s in $pending}]
 }
 lassign [make -j2] rc out steps2 dt

@@ -36,11 +36,11 @@ if {$dry} { puts "dry run: kit, tools, PYTHON_EXE and FLOW_HOME present"; exit 0
 set root [kuplet::root]
 set tcl "tclsh"
 set cells [kuplet::cells]
-# the Liberty of every corner of spec.tcl: corner -> kuplet__<libname>
+# the Liberty of every corner of spec.tcl: corner -> kuplet__<libname>; the typical corner (the
+# Verilog model's delays, every other corner's twin in the independent bench)
 set libs {}
-foreach corner [dict keys [kuplet::spec corners]] { lappend libs $corner [kuplet::libname $corner] }
-# the Verilog model and the STA check read the tt and ss Liberty by name
-foreach corner {tt ss} { if {![dict exists $libs $corner]} { kuplet::die "spec.tcl has no corner $corner (the Verilog model and the STA check read tt and ss)" } }
+foreach corner [kuplet::corners] { lappend libs $corner [kuplet::libname $corner] }
+set typical [kuplet::corners typical]
 set buildlib [file join [kuplet::build_root] lib]
 
 # ---- the job graph: name {deps} command ---------------------------------------------------
@@ -90,6 +90,12 @@ job block/signoff {block/run} "$tcl tcl/block.tcl signoff"
 # the Makefile as a dependency graph, in a copy of the sources holding the reference cell only
 job make/graph {} "$tcl tests/make.tcl $ref"
 job xor/control {} "$py scripts/xor_vs_kit.py --control sky130_fd_sc_hd__and2_1"
+# the copy limit (xor_vs_kit.py COPY_SHARE) at its edge, on and2_1: patched to differ by 0.98 x it
+# on diff, poly and li1, a copy; 1.02 x on one of them (each in turn), not; one shape moved 5 nm,
+# a copy. Each run asserts its verdict (exit 0 iff as stated): a bad input's exit 2 or 3 fails it
+job xor/plant/under {} "$py scripts/xor_vs_kit.py --plant under sky130_fd_sc_hd__and2_1"
+job xor/plant/over  {} "$py scripts/xor_vs_kit.py --plant over sky130_fd_sc_hd__and2_1"
+job xor/plant/moved {} "$py scripts/xor_vs_kit.py --plant moved sky130_fd_sc_hd__and2_1"
 # no file names a kit that is not under PDK_ROOT; a copy naming one must fail
 job kits {} "$tcl tests/kits.tcl"
 mustfail kits/plant {} "$tcl tests/kits.tcl --plant"
@@ -109,12 +115,14 @@ foreach {corner lib} $libs {
     # on the reference cell; every cell's Liberty is re-simulated by the independent bench below
     job gate/arccheck/$corner $allpex "$tcl tcl/charz.tcl arccheck $corner views/lib/$lib.lib $ref"
     job gate/leakcheck/$corner [list $ref/pex] "$tcl tcl/charz.tcl leakcheck $corner views/lib/$lib.lib $ref"
-    # the Liberty as it landed in issue 2 (tests/cases): its faults must be caught
-    mustfail cases/liberty_landed_$corner/limits {} "$tcl tcl/charz.tcl limits tests/cases/liberty_landed_$corner.lib"
-    mustfail cases/liberty_landed_$corner/leak [list $ref/pex] "$tcl tcl/charz.tcl leakcheck $corner tests/cases/liberty_landed_$corner.lib $ref"
+    # the Liberty as it landed in issue 2 (tests/cases, the corners it had): its faults must be caught
+    if {[file exists tests/cases/liberty_landed_$corner.lib]} {
+        mustfail cases/liberty_landed_$corner/limits {} "$tcl tcl/charz.tcl limits tests/cases/liberty_landed_$corner.lib"
+        mustfail cases/liberty_landed_$corner/leak [list $ref/pex] "$tcl tcl/charz.tcl leakcheck $corner tests/cases/liberty_landed_$corner.lib $ref"
+    }
 }
-job verilog {} "$tcl tcl/charz.tcl verilogcheck views/verilog/kuplet.v views/lib/[dict get $libs tt].lib"
-job sta {} "$tcl tcl/charz.tcl sta views/lib/[dict get $libs tt].lib views/lib/[dict get $libs ss].lib"
+job verilog {} "$tcl tcl/charz.tcl verilogcheck views/verilog/kuplet.v views/lib/[dict get $libs $typical].lib"
+job sta {} "$tcl tcl/charz.tcl sta [lmap {c l} $libs {string cat views/lib/ $l .lib}]"
 mustfail cases/liberty_landed/sta {} "$tcl tcl/charz.tcl sta tests/cases/liberty_landed_tt.lib tests/cases/liberty_landed_ss.lib"
 # ---- planted faults (tests/faults.tcl) ----
 # Per cell, the gross damages: a gate contact cut, the series stack cut, two input pins swapped,
@@ -135,7 +143,7 @@ job gate/lvs-fingers {}                           "$tcl tests/faults.tcl $ref lv
 job gate/lefpin      [list $ref/lef]              "$tcl tests/faults.tcl $ref lefpin"
 job gate/lefaccess   {}                           "$tcl tests/faults.tcl $ref lefaccess"
 job gate/leftracks   {}                           "$tcl tests/faults.tcl $ref leftracks"
-job gate/libfig      [list lib/tt/check]          "$tcl tests/faults.tcl $ref libfig"
+job gate/libfig      [list lib/$typical/check]    "$tcl tests/faults.tcl $ref libfig"
 job gate/libcap      {}                           "$tcl tests/faults.tcl $ref libcap"
 job gate/libleak     [list $ref/pex]              "$tcl tests/faults.tcl $ref libleak"
 job gate/arc         [list $ref/pex]              "$tcl tests/faults.tcl $ref arc"
@@ -182,6 +190,10 @@ mustfail spec/plant/ss25C   {} "$tcl tests/spec.tcl plant ss25C"
 mustfail spec/plant/period  {} "$tcl tests/spec.tcl plant period"
 mustfail spec/plant/capover {} "$tcl tests/spec.tcl plant capover"
 job      spec/plant/capat   {} "$tcl tests/spec.tcl plant capat"
+# the corners are read from spec.tcl, not written in a tool: a list of them in a copy of a tool, and
+# a Makefile with its corners written in (a corner added to a copy of spec.tcl is not planned)
+mustfail spec/plant/cornerlist  {} "$tcl tests/spec.tcl plant cornerlist"
+mustfail spec/plant/makecorners {} "$tcl tests/spec.tcl plant makecorners"
 # a characterization deck 1 C off its corner must fail, as written must pass
 mustfail spec/plant/decktemp [list $ref/char/ss] "$tcl tests/spec.tcl plant decktemp"
 job      spec/plant/deckat   [list $ref/char/ss] "$tcl tests/spec.tcl plant deckat"
@@ -191,18 +203,24 @@ job      spec/plant/deckat   [list $ref/char/ss] "$tcl tests/spec.tcl plant deck
 # A second opinion on the committed Liberty that shares no code with tcl/charz.tcl: its own reader,
 # deck (PWL inputs, one fixture per context, one ngspice session per cell and corner) and measurement
 # (wrdata + Tcl). Per cell and corner: every timing group at the 4 corners and the middle of each
-# table, internal power, pin capacitance, leakage, timing_sense, function; ss also against its tt
-# twin (every ss delay slower). The kit comparison report's delay tables re-measured on its bench.
+# table, internal power, pin capacitance, leakage, timing_sense, function; every corner but the
+# typical one also against its typical twin (every ss delay slower than tt's, every ff one faster). The kit comparison report's delay tables re-measured on its bench.
 # The damages, planted in copies under build/libbench/plant/, must be caught (STEP ... FAIL).
 # The limits of every tolerance (edge): for the first cell and each corner, after its check, which
 # leaves its measurements in build/libbench/cache/CELL_CORNER.meas: one number per entry type at
-# sim +/- 1.05 x its limit must fail, at +/- 0.95 x must pass; ss: = tt twin fails, x 1.001 passes.
+# sim +/- 1.05 x its limit must fail, at +/- 0.95 x must pass; ss: = tt twin fails, x 1.001 passes;
+# ff: = tt twin fails, x 0.999 passes.
 # Judged from those measurements (no simulation, ~1 s); a missing or mismatched cache fails in one line.
-set lb_tt views/lib/[dict get $libs tt].lib
-set lb_ss views/lib/[dict get $libs ss].lib
+set lb_tt views/lib/[dict get $libs $typical].lib
+# every other corner is checked against its typical twin (slower at a slow corner, faster at a fast one)
+proc lb_twin {corner} {
+    global typical lb_tt
+    return [expr {$corner eq $typical ? "" : " --twin $lb_tt"}]
+}
 foreach c $cells {
-    job $c/libbench/tt     [list $c/pex]     "$tcl tests/libbench.tcl check tt $lb_tt $c"
-    job $c/libbench/ss     [list $c/pex]     "$tcl tests/libbench.tcl check ss $lb_ss $c --twin $lb_tt"
+    foreach {corner lib} $libs {
+        job $c/libbench/$corner [list $c/pex] "$tcl tests/libbench.tcl check $corner views/lib/$lib.lib $c[lb_twin $corner]"
+    }
     job $c/libbench/report [list $c/compare] "$tcl tests/libbench.tcl report $c"
 }
 set lb_c $ref
@@ -211,14 +229,18 @@ set lb_c $ref
 # for other points, and a changed function for other side inputs: both are simulated afresh
 set lb_cache [file join [kuplet::build_root] libbench cache $lb_c]
 foreach k {factor2 risefall transpose unate} {
-    mustfail libbench/plant/$k [list $lb_c/libbench/tt] "$tcl tests/libbench.tcl check tt $lb_tt $lb_c --plant $k --reuse ${lb_cache}_tt.meas"
+    mustfail libbench/plant/$k [list $lb_c/libbench/$typical] "$tcl tests/libbench.tcl check $typical $lb_tt $lb_c --plant $k --reuse ${lb_cache}_$typical.meas"
 }
 foreach k {indexswap function} {
-    mustfail libbench/plant/$k [list $lb_c/pex] "$tcl tests/libbench.tcl check tt $lb_tt $lb_c --plant $k"
+    mustfail libbench/plant/$k [list $lb_c/pex] "$tcl tests/libbench.tcl check $typical $lb_tt $lb_c --plant $k"
 }
-mustfail libbench/plant/minmax [list $lb_c/libbench/ss] "$tcl tests/libbench.tcl check ss $lb_ss $lb_c --twin $lb_tt --plant minmax --reuse ${lb_cache}_ss.meas"
-job gate/libbench-edge/tt [list $lb_c/libbench/tt] "$tcl tests/libbench.tcl edge tt $lb_tt $lb_c"
-job gate/libbench-edge/ss [list $lb_c/libbench/ss] "$tcl tests/libbench.tcl edge ss $lb_ss $lb_c --twin $lb_tt"
+foreach {corner lib} $libs {
+    # the typical file's delays and transitions planted as another corner's (ss from tt, ff from tt)
+    if {$corner ne $typical} {
+        mustfail libbench/plant/minmax-$corner [list $lb_c/libbench/$corner] "$tcl tests/libbench.tcl check $corner views/lib/$lib.lib $lb_c[lb_twin $corner] --plant minmax --reuse ${lb_cache}_$corner.meas"
+    }
+    job gate/libbench-edge/$corner [list $lb_c/libbench/$corner] "$tcl tests/libbench.tcl edge $corner views/lib/$lib.lib $lb_c[lb_twin $corner]"
+}
 # ---- end of the independent Liberty bench ----
 
 # ---- the brief (tcl/brief.tcl), after every other job ----

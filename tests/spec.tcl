@@ -20,14 +20,20 @@
 #         block    block/config.mk evaluated by make as tcl/block.tcl runs it (ADDITIONAL_LIBS = the
 #                  corners paired with an RC corner, SDC_FILE, no RC override), tcl/block.tcl's
 #                  choice, the platform's hd Liberty corner and RC files (and its copy), the run's logs
-#         names    the Makefile's Liberty names and corners, tests/run.tcl, and every literal Liberty
-#                  name or corner statement ("tt 25C 1.80 V") in the repository's text files
+#         names    the Makefile as make reads it (its corners, each one's Liberty characterized,
+#                  assembled, installed; the Verilog model's and the block's Liberty), under spec.tcl
+#                  and under a copy with one corner more; tests/run.tcl; every literal Liberty name
+#                  or corner statement ("tt 25C 1.80 V") in the repository's text files; no list of
+#                  corners, LIB_<corner> or lib/<corner>/ in a code line outside spec.tcl
 # KIND    ss25C    the ss Liberty written at 25 C                          -> must FAIL
 #         period   the SDC's clock period edited 10.0 -> 10.5              -> must FAIL
 #         capover  every max_capacitance of the tt Liberty 1 % over the ceiling -> must FAIL
 #         capat    every max_capacitance of the tt Liberty at the ceiling  -> must PASS
 #         decktemp a copy of the ss characterization deck at .temp 101     -> must FAIL
 #         deckat   the same copy at .temp 100, as written                  -> must PASS
+#         cornerlist a copy of tcl/compare.tcl with its corners written in it ({tt ss ff}) -> must FAIL
+#         makecorners a copy of the Makefile with CORNERS := tt ss ff written in it: a corner added
+#                  to (a copy of) spec.tcl is not planned                  -> must FAIL
 # One line per place on stderr (and in the report): ok|BAD, what, file, expected, found. Verdict:
 #   STEP spec <scope|plant-KIND> PASS|FAIL <secs>s <detail>     (exit 1 on FAIL)
 source [file join [file dirname [info script]] .. tcl charz.tcl]   ;# kuplet, spice, flow; Liberty reader
@@ -41,7 +47,7 @@ namespace eval spec {
     variable groups {spec liberty decks sdc block names}
     variable scope all
     variable only {}
-    variable over [dict create lib {} sdc "" config ""]
+    variable over [dict create lib {} sdc "" config "" makefile "" code ""]
     variable ports {}     ;# block ports: dict input|output -> names
     variable rc sky130hd  ;# the one RC corner the flow knows (the platform's setRC.tcl, rcx_patterns.rules)
 }
@@ -97,6 +103,24 @@ proc spec::check_spec {} {
                 str "corner $c: libname (process, temp, VDD)" $f [libname_of $model_section $temp $vdd] $libname
             }
         }
+    }
+    # speeds: one typical corner (the Verilog model's, every other's twin), the others slow or fast
+    set speeds [lmap {c v} $corners {expr {[dict exists $v speed] ? [dict get $v speed] : ""}}]
+    dict for {c v} $corners {
+        set sp [expr {[dict exists $v speed] ? [dict get $v speed] : ""}]
+        place [expr {$sp in {typical slow fast}}] "corner $c: speed" $f "typical, slow or fast" [expr {$sp eq "" ? "(none)" : $sp}]
+    }
+    place [expr {[llength [lsearch -all -exact $speeds typical]] == 1}] "corners: one of speed typical" $f 1 [llength [lsearch -all -exact $speeds typical]]
+    # the sizing loop's corners are corners; its flip corner is among them, and slow
+    foreach k {corners flip} {
+        if {![dict exists [kuplet::spec] sizing $k]} { place 0 "sizing: $k" $f "a value" "(none)"; continue }
+    }
+    if {[dict exists [kuplet::spec] sizing corners] && [dict exists [kuplet::spec] sizing flip]} {
+        set sc [kuplet::spec sizing corners]; set fc [kuplet::spec sizing flip]
+        foreach c $sc { place [dict exists $corners $c] "sizing: corner $c" $f "a corner of spec.tcl" $c }
+        place [expr {$fc in $sc}] "sizing: flip corner among the sizing corners" $f [join $sc " or "] $fc
+        place [expr {[dict exists $corners $fc speed] && [dict get $corners $fc speed] eq "slow"}] "sizing: flip corner is slow" $f slow \
+            [expr {[dict exists $corners $fc speed] ? [dict get $corners $fc speed] : "(none)"}]
     }
     set lcs [kuplet::spec block lib_corners]
     set pair [kuplet::spec block rc_corner]
@@ -585,36 +609,72 @@ proc spec::repo_files {} {
     return $out
 }
 
+# What make makes of CORNERS (spec.tcl's, or a copy's through KUPLET_SPEC), from its database
+# (make -pn) and its plan (make -n -B lib verilog): one Liberty view per corner, staged and
+# assembled at that corner from every cell's fragment characterized at it, spec.tcl a prerequisite of
+# each, the Verilog model from the typical corner's, the block from its lib_corners' Liberty.
+proc spec::make_corners {corners why} {
+    variable over
+    set root [kuplet::root]
+    set mk [expr {[dict get $over makefile] ne "" ? [dict get $over makefile] : [file join $root Makefile]}]
+    if {[catch {exec make -C $root -f $mk --no-print-directory -pn help 2>@1} db]} { place 0 "make -pn help$why" $mk "the database" [lindex [split $db \n] end]; return }
+    if {[catch {exec make -C $root -f $mk --no-print-directory -n -B lib verilog 2>@1} plan]} { place 0 "make -n -B lib verilog$why" $mk "a plan" [lindex [split $plan \n] end]; return }
+    set var [dict create]
+    foreach line [split $db \n] { if {[regexp {^([A-Z_a-z]+) :?= (.*)$} $line -> k v]} { dict set var $k $v } }
+    set rule [dict create]
+    foreach line [split $db \n] { if {[regexp {^([^#\s][^:=]*): (.*)$} $line -> tg pre] && ![dict exists $rule $tg]} { dict set rule $tg $pre } }
+    set cells [kuplet::cells]
+    str "Makefile: CORNERS$why" $mk [dict keys $corners] [expr {[dict exists $var CORNERS] ? [dict get $var CORNERS] : ""}]
+    set views {}
+    dict for {c v} $corners {
+        set lib $kuplet::prefix[dict get $v libname].lib
+        lappend views views/lib/$lib
+        set staged build/lib/$lib
+        set pre [expr {[dict exists $rule $staged] ? [dict get $rule $staged] : ""}]
+        str "Makefile: $staged from the $c fragments$why" $mk [lmap x $cells {string cat build/lib/$c/ $x .char}] [lsearch -all -inline -glob $pre build/lib/*.char]
+        place [expr {"spec.tcl" in $pre}] "Makefile: $staged rebuilt on a spec.tcl edit$why" $mk "spec.tcl a prerequisite" [expr {"spec.tcl" in $pre ? "yes" : "no"}]
+        set want [concat [lmap x $cells {string cat "tclsh tcl/charz.tcl char $c $x build/lib/$c/$x.char"}] [list "tclsh tcl/charz.tcl assemble $c $staged [lmap x $cells {string cat build/lib/$c/ $x .char}]"]]
+        set miss [lmap w $want { expr {$w in [split $plan \n] ? [continue] : $w} }]
+        place [expr {![llength $miss]}] "Makefile: $c characterized and assembled$why" $mk "[llength $want] steps planned" [expr {[llength $miss] ? "missing: [lindex $miss 0]" : "all planned"}]
+    }
+    str "Makefile: Liberty views (LIBS)$why" $mk $views [expr {[dict exists $var LIBS] ? [dict get $var LIBS] : ""}]
+    set tc [kuplet::corners typical]
+    set tl build/lib/$kuplet::prefix[dict get $corners $tc libname].lib
+    place [expr {"tclsh tcl/charz.tcl verilog build/verilog/kuplet.v $tl" in [split $plan \n]}] "Makefile: Verilog model from the typical ($tc) Liberty$why" $mk $tl \
+        [lindex [lsearch -all -inline -glob [split $plan \n] "*charz.tcl verilog*"] 0]
+    set pre [expr {[dict exists $rule build/block/run.ok] ? [dict get $rule build/block/run.ok] : ""}]
+    str "Makefile: Liberty of the block run$why" $mk [lmap c [kuplet::spec block lib_corners] {string cat views/lib/ $kuplet::prefix [dict get $corners $c libname] .lib}] [lsearch -all -inline -glob $pre views/lib/*.lib]
+    place [expr {"spec.tcl" in $pre}] "Makefile: block rerun on a spec.tcl edit$why" $mk "spec.tcl a prerequisite" [expr {"spec.tcl" in $pre ? "yes" : "no"}]
+}
+
 proc spec::check_names {} {
     set root [kuplet::root]
     set corners [kuplet::spec corners]
     set libnames [dict create]
     dict for {c v} $corners { dict set libnames $c [dict get $v libname] }
-    # the Makefile: LIB_<corner> for every corner, each assembled at its corner, the fragments'
-    # corners, the block's Liberty, and spec.tcl a prerequisite of what reads it
-    set mk [file join $root Makefile]
-    set t [kuplet::slurp $mk]
-    set have [dict create]
-    foreach {- c f} [regexp -all -inline -line {^LIB_(\w+)\s*:=\s*\$\(VIEWS\)/lib/(\S+)\s*$} $t] { dict set have $c $f }
-    str "Makefile: corners of LIB_<corner>" $mk [lsort [dict keys $corners]] [lsort [dict keys $have]]
-    dict for {c n} $libnames {
-        str "Makefile: LIB_$c" $mk $kuplet::prefix$n.lib [expr {[dict exists $have $c] ? [dict get $have $c] : ""}]
-        set rule ""
-        # assembled in build/ (STAGED_LIB_<corner>), installed by 'flow.tcl install'
-        regexp "(?n)^\\\$\\(STAGED_LIB_$c\\):(.*)\\n\\t\\\$\\(CHARZ\\) assemble (\\S+)" $t -> pre ac
-        str "Makefile: LIB_$c assembled at" $mk $c [expr {[info exists ac] ? $ac : ""}]
-        place [expr {[info exists pre] && [string match {*$(SPEC)*} $pre]}] "Makefile: LIB_$c rebuilt on a spec.tcl edit" $mk "\$(SPEC) a prerequisite" [expr {[info exists pre] && [string match {*$(SPEC)*} $pre] ? "yes" : "no"}]
-        unset -nocomplain ac pre
-    }
-    str "Makefile: SPEC" $mk spec.tcl [expr {[regexp -line {^SPEC\s*:=\s*(\S+)\s*$} $t -> s] ? $s : ""}]
-    set fc [lsort -unique [lmap {- c} [regexp -all -inline {\$\(BUILD\)/lib/(\w+)/\$\(1\)\.char} $t] {set c}]]
-    str "Makefile: corners characterized" $mk [lsort [dict keys $corners]] $fc
-    if {[regexp -line {^\$\(BUILD\)/block/run\.ok:(.*)$} $t -> pre]} {
-        set bl [lsort [lmap {- c} [regexp -all -inline {\$\(LIB_(\w+)\)} $pre] {set c}]]
-        str "Makefile: Liberty of the block run" $mk [lsort [kuplet::spec block lib_corners]] $bl
-        place [string match {*$(SPEC)*} $pre] "Makefile: block rerun on a spec.tcl edit" $mk "\$(SPEC) a prerequisite" [expr {[string match {*$(SPEC)*} $pre] ? "yes" : "no"}]
+    # the Makefile, as make reads it (it takes the corners from spec.tcl: tcl/kuplet.tcl corners)
+    make_corners $corners ""
+    # and under a copy of spec.tcl with one corner more: planned with no edit of the Makefile
+    set probe [file join [kuplet::build_root] spec probe spec.tcl]
+    set t [kuplet::slurp [expr {[info exists ::env(KUPLET_SPEC)] ? $::env(KUPLET_SPEC) : [file join $root spec.tcl]}]]
+    set tc [kuplet::corners typical]
+    set line [lsearch -inline -regexp [split $t \n] "^\\s*$tc \\\[dict create "]
+    if {$line eq ""} {
+        place 0 "spec.tcl: the typical corner's line (to add a corner to a copy)" $probe "$tc \[dict create ...\]" "(none)"
     } else {
-        place 0 "Makefile: block run rule" $mk "\$(BUILD)/block/run.ok: ..." "(none)"
+        # a fourth process corner hd names too: sf at 25 C, 1.80 V
+        set extra [string map [list "$tc \[" "sf \[" "model_section $tc " "model_section sf " "libname [dict get $corners $tc libname]" "libname sf_025C_1v80" "speed typical" "speed slow"] $line]
+        set i [string first $line $t]
+        set t [string replace $t $i [expr {$i + [string length $line] - 1}] "$line\n$extra"]
+        foreach k {max_transition_ns max_capacitance_pf} { regsub "($k +\[\u007b\])" $t "\\1sf [kuplet::spec limits $k $tc] " t }
+        regsub {(rc_corner +\{)} $t {\1sf none } t
+        file mkdir [file dirname $probe]
+        kuplet::write_atomic $probe $t
+        set saved [expr {[info exists ::env(KUPLET_SPEC)] ? $::env(KUPLET_SPEC) : ""}]
+        set ::env(KUPLET_SPEC) $probe
+        set pc [kuplet::spec corners]
+        if {[dict exists $pc sf]} { make_corners $pc " (a copy of spec.tcl with corner sf added)" }
+        if {$saved eq ""} { unset ::env(KUPLET_SPEC) } else { set ::env(KUPLET_SPEC) $saved }
     }
     # tests/run.tcl: its Liberty list, literal or read from spec.tcl
     set rt [file join $root tests run.tcl]
@@ -652,6 +712,24 @@ proc spec::check_names {} {
         }
     }
     if {!$readme} { flow::note "--  README.md states no corner (nothing to compare)" }
+    # no code names the corners itself: a list of two or more corners ({tt ss}, "tt ss ff"), a
+    # corner's variable (LIB_tt) or folder (lib/tt/) outside spec.tcl, each in a line that is not a
+    # comment, in every text file but the prose (.md) -- each tool reads kuplet::corners
+    set cw "(?:[join $procs |])"
+    set lit "\\m$cw\\M\[ ,\]+\\m$cw\\M|LIB_$cw\\M|lib/$cw/"
+    set nlit 0
+    variable over
+    foreach f [expr {[dict get $over code] ne "" ? [list [dict get $over code]] : [repo_files]}] {
+        if {[string match *.md $f]} continue
+        set k 0
+        foreach line [split [kuplet::slurp $f] \n] {
+            incr k
+            if {[regexp {^\s*(#|//|$)} $line] || ![regexp -- $lit $line m]} continue
+            incr nlit
+            place 0 "corners named in code, line $k" $f "read from spec.tcl (kuplet::corners)" "'$m': [string trim $line]"
+        }
+    }
+    if {!$nlit} { place 1 "corners named in code (lists, LIB_<corner>, lib/<corner>/)" [kuplet::root] "none outside spec.tcl" "none" }
 }
 
 # ---- planted mismatches -------------------------------------------------------------------------
@@ -730,7 +808,34 @@ proc spec::plant {kind} {
             set scope build
             set what "a copy of [rel $src] at .temp $new"
         }
-        default { kuplet::die "unknown plant '$kind' (ss25C period capover capat decktemp deckat)" }
+        cornerlist {
+            # a copy of tcl/compare.tcl whose bench loop names the corners itself ({tt ss ff})
+            set src [file join [kuplet::root] tcl compare.tcl]
+            set t [kuplet::slurp $src]
+            set lst "\{[join [kuplet::corners] { }]\}"
+            set i [string first {foreach corner [kuplet::corners]} $t]
+            if {$i < 0} { set i [string first {set corners [kuplet::corners]} $t] }
+            if {$i < 0} { flow::verdict 0 "no 'kuplet::corners' loop in [rel $src]" }
+            set t [string replace $t $i [expr {[string first \n $t $i] - 1}] "set corners $lst"]
+            set bad [file join $dir compare.tcl]
+            kuplet::write_atomic $bad $t
+            dict set over code $bad
+            set only {names}
+            set what "set corners $lst in a copy of tcl/compare.tcl"
+        }
+        makecorners {
+            # a copy of the Makefile whose corners are written in it, as they are today
+            set src [file join [kuplet::root] Makefile]
+            set t [kuplet::slurp $src]
+            if {![regexp -line -indices {^CORNERS\s*:=.*$} $t iv]} { flow::verdict 0 "no CORNERS line in [rel $src]" }
+            set t [string replace $t {*}$iv "CORNERS := [join [kuplet::corners] { }]"]
+            set bad [file join $dir Makefile]
+            kuplet::write_atomic $bad $t
+            dict set over makefile $bad
+            set only {names}
+            set what "CORNERS := [join [kuplet::corners] { }] in a copy of the Makefile"
+        }
+        default { kuplet::die "unknown plant '$kind' (ss25C period capover capat decktemp deckat cornerlist makecorners)" }
     }
     kuplet::log "planted in [rel $bad]: $what"
     return "planted $what in [rel $bad]"
@@ -740,7 +845,7 @@ proc spec::plant {kind} {
 
 proc spec::main {argv} {
     variable scope; variable only; variable over; variable groups; variable n; variable bad
-    set usage "usage: tclsh tests/spec.tcl \[all|sources|build\] \[--only GROUP,...\] \[--spec FILE\] \[--lib CORNER=FILE\]... \[--sdc FILE\] \[--config FILE\] \[--build DIR\] | plant ss25C|period|capover|capat|decktemp|deckat"
+    set usage "usage: tclsh tests/spec.tcl \[all|sources|build\] \[--only GROUP,...\] \[--spec FILE\] \[--lib CORNER=FILE\]... \[--sdc FILE\] \[--config FILE\] \[--build DIR\] | plant ss25C|period|capover|capat|decktemp|deckat|cornerlist|makecorners"
     set plant ""
     set what ""
     for {set i 0} {$i < [llength $argv]} {incr i} {

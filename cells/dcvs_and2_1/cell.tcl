@@ -17,7 +17,7 @@ set cellspec [dict create \
 # The sizing loop (tcl/size.tcl, make size) moves the devices of each group together, in the
 # order above (finger drops, then shrinks by 'step' um), and keeps a move only if, besides the
 # delay and swing rules, the ss flip margin stays at least 'flipmargin' volts.
-# Why 0.20 V and not less: the library simulates tt and ss only, where nfet and pfet move
+# Why 0.20 V and not less: the library's corners (tt, ss, ff in spec.tcl) move nfet and pfet
 # together, but the flip is a ratio fight of the pull-down against the keeper pfet, worst when
 # the pfet is strong and the nfet weak. On the start table the fs section of the combined models
 # (same 100 C, 1.60 V; VM rises from 0.729 to 0.855 V) leaves 279 mV where ss leaves 446 mV:

@@ -80,21 +80,21 @@ library ("kuplet__ss_100C_1v60") {
     }
     cell ("kuplet__dcvs_and2_1") {
         area : 18.7680;
-        cell_leakage_power : 0.0272940;
+        cell_leakage_power : 0.0273075;
         leakage_power () {
             value : 0.0236426;
             when : "!A&!B";
         }
         leakage_power () {
-            value : 0.0270268;
+            value : 0.0270446;
             when : "!A&B";
         }
         leakage_power () {
-            value : 0.0273223;
+            value : 0.0273429;
             when : "A&!B";
         }
         leakage_power () {
-            value : 0.0311841;
+            value : 0.0312000;
             when : "A&B";
         }
         pg_pin ("VGND") {

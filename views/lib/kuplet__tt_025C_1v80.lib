@@ -80,21 +80,21 @@ library ("kuplet__tt_025C_1v80") {
     }
     cell ("kuplet__dcvs_and2_1") {
         area : 18.7680;
-        cell_leakage_power : 0.0084711;
+        cell_leakage_power : 0.0084993;
         leakage_power () {
-            value : 0.0057638;
+            value : 0.0057898;
             when : "!A&!B";
         }
         leakage_power () {
-            value : 0.0084839;
+            value : 0.0085037;
             when : "!A&B";
         }
         leakage_power () {
-            value : 0.0084327;
+            value : 0.0084684;
             when : "A&!B";
         }
         leakage_power () {
-            value : 0.0112039;
+            value : 0.0112354;
             when : "A&B";
         }
         pg_pin ("VGND") {
@@ -340,7 +340,7 @@ library ("kuplet__tt_025C_1v80") {
                 rise_power ("energy_5x5_0") {
                     index_1("0.01000, 0.05000, 0.15000, 0.50000, 1.50000");
                     index_2("0.000500, 0.002000, 0.008000, 0.020000, 0.060000");
-                    values("0.024687, 0.024759, 0.024922, 0.025032, 0.025157", \
+                    values("0.024687, 0.024759, 0.024922, 0.025032, 0.025158", \
                            "0.023853, 0.023926, 0.024089, 0.024195, 0.024237", \
                            "0.023495, 0.023565, 0.023725, 0.023838, 0.023976", \
                            "0.024148, 0.024203, 0.024343, 0.024461, 0.024585", \

@@ -55,10 +55,107 @@ CELL` checks it, and `make test` runs it on every cell); a cell copied from anot
 `cell.tcl` still names the old cell stops at its netlist step, in one line. `make` ends with what
 it rebuilt and where.
 
+The corners are `spec.tcl`'s, and only there: tt (25 C, 1.80 V), ss (100 C, 1.60 V) and ff
+(-40 C, 1.95 V, the fast corner hd ships, for hold and power), each a section of the kit's combined
+models with a Liberty named as hd names its own (`views/lib/kuplet__tt_025C_1v80.lib`,
+`kuplet__ss_100C_1v60.lib`, `kuplet__ff_n40C_1v95.lib`). The Makefile (`tclsh tcl/kuplet.tcl
+corners`), the simulation, the kit comparison, the OpenSTA check and the independent bench read
+the list from it (`kuplet::corners`), so a corner is added by adding its line there (and its
+limits and block pairing); `tests/spec.tcl` checks that make plans a corner added to a copy of
+`spec.tcl` and that no tool lists corners itself. The Verilog model's delays come from the
+typical corner (tt); the sizing loop simulates tt and ss only (`sizing` in `spec.tcl`) and judges
+the flip margin at ss.
+
 `make test` prints every check's verdict and time, then the job-seconds per cell (below), the
 unmet list (`SHORTFALLS.md`), and as its last line `N passed, N failed`; it fails if any check
 fails. `.ci/run` installs what is missing (above) and runs it, with any HOME (the tools get
 scratch ones).
+
+## Using Kuplet in a flow
+
+In your own OpenROAD-flow-scripts design on the `sky130hd` platform, four variables of its
+`config.mk` bring the library in. `block/config.mk` is the library's own working example.
+
+```
+KUPLET       = /path/to/kuplet
+KUPLET_CELLS = dcvs_and2_1
+export ADDITIONAL_LEFS += $(foreach c,$(KUPLET_CELLS),$(KUPLET)/views/lef/kuplet__$(c).lef)
+export ADDITIONAL_GDS  += $(foreach c,$(KUPLET_CELLS),$(KUPLET)/views/gds/kuplet__$(c).gds)
+export ADDITIONAL_LIBS += $(KUPLET)/views/lib/kuplet__tt_025C_1v80.lib
+export DONT_USE_CELLS  += kuplet__*
+```
+
+`views/lef` and `views/lib` are committed; `views/gds` is not: run `make` in the Kuplet checkout
+first (it needs what is listed above). Put no `# comment` at the end of a value line: make keeps
+the spaces before it in the value.
+
+Use the tt Liberty, `kuplet__tt_025C_1v80.lib`. The platform times hd cells with
+`sky130_fd_sc_hd__tt_025C_1v80` and has one RC corner (its `setRC.tcl` and
+`rcx_patterns.rules`); `tcl/block.tcl` checks that the block's Liberty is at the same corner. The
+library also ships `kuplet__ss_100C_1v60.lib` (100 C, 1.60 V) and `kuplet__ff_n40C_1v95.lib`
+(-40 C, 1.95 V, the `ff` section of the combined models; for hold and power). The block's flow
+reads neither (`spec.tcl` pairs them with no RC corner). Each is named as hd names its Liberty of
+that corner (`sky130_fd_sc_hd__ss_100C_1v60.lib`, `sky130_fd_sc_hd__ff_n40C_1v95.lib`): read the
+two together.
+
+Write the cells into your RTL as instances, as `block/kuplet_block.v` does:
+`kuplet__dcvs_and2_1 u0 (.A(a), .B(b), .X(x), .Y(y));`, with no module declared (synthesis takes
+the cell from the Liberty). `views/verilog/kuplet.v` models every cell for simulation, its delays
+from the tt Liberty.
+
+Why `DONT_USE_CELLS`: a Kuplet cell goes only where a designer puts it. A DCVS cell gives both
+polarities from one pull-down tree (X = A&B and Y = !(A&B) from dcvs_and2_1), so it pays for its
+area where both outputs are used, which the designer knows and a mapper does not. The scan flop
+(sdff_1, not built yet: `SHORTFALLS.md`) is meant for the registers that are to get scan, placed
+by instance or by scan insertion. Without the entry, yosys/ABC maps ordinary logic onto a custom
+cell it finds in `ADDITIONAL_LIBS`: in the trial behind ../shared/TOOLNOTES.md (trap 6) it mapped
+two ordinary inverters onto a probe inverter. So neither yosys/ABC nor the resizer may choose a
+Kuplet cell. The block holds to it: `tcl/block.tcl` fails unless its synthesized and final
+netlists hold exactly the Kuplet instances written in `block/kuplet_block.v`, each with every
+signal pin connected.
+
+## Adding a cell
+
+A cell is a folder `cells/NAME/`, NAME being the cell's name without `kuplet__`. Every folder
+holding a `sizing.tsv` is a cell: the Makefile and `make test` (`tests/run.tcl`, which gives it
+every per-cell job) find it by that file alone.
+
+1. Copy a cell and name its schematic after the new one:
+   ```
+   cp -r cells/dcvs_and2_1 cells/NAME
+   mv cells/NAME/kuplet__dcvs_and2_1.sch cells/NAME/kuplet__NAME.sch
+   ```
+2. Draw the devices in `kuplet__NAME.sch`. Each takes W, nf and model from the sizing table, as
+   the copied ones do (`W="tcleval([kuplet::wtotal MNA])"`).
+3. Edit `cell.tcl`: `name kuplet__NAME` (a `cell.tcl` naming another cell stops the netlist step,
+   in one line), `inputs`, `outputs`, `supplies`, `ports` (the schematic's port order), `function`
+   (for the Liberty), `verilog` (for the model), `kit` (the hd cell each output is compared with),
+   `bound` (no output slower than this times its kit cell), and for the sizing loop `groups` (the
+   device groups, in order), `step` (the shrink, um) and `flipmargin` (V, with its reason, as
+   dcvs_and2_1's gives). `bench.tcl` holds the bench's load and input ramp. Rewrite `NOTES.md`.
+4. Write `sizing.start.tsv`, one row per device of the schematic (`device type W L nf`, W per
+   finger in um, L 0.15), and start `sizing.tsv` from it:
+   `cp cells/NAME/sizing.start.tsv cells/NAME/sizing.tsv`.
+5. Write `layout.tcl`, the painter plan: every width and finger count from the table, with the
+   procedures of `tcl/paint.tcl`. It also sets the anchors `only_contact` and `stack_cut`, where
+   `make test` damages a copy (`tests/faults.tcl`), which also swaps the pins A and B
+   (`NAME/fault/lvs-swap`). Paint until both sign-offs pass: `make drc lvs CELLS=NAME`
+   (`build/NAME/drc.rpt`, `lvs.rpt`). Tables `tests/cases/NAME_table_*.tsv`, if you add any, are
+   painted and signed off by `make test` too.
+6. Size it: `make size CELLS=NAME` writes `sizing.tsv` and `reports/NAME.sizing.md`. `sizing.tsv`
+   is the only place a width lives: commit it, and to change it edit the start table and run the
+   loop again.
+7. Put it in the block: a line `KUPLET_CELLS += NAME` in `block/config.mk`, and an instance with
+   every output used in `block/kuplet_block.v`. `tcl/block.tcl` fails when a cell is missing from
+   either.
+8. Build: `make`, then `make sim compare picture CELLS=NAME`. Commit `views/lef/kuplet__NAME.lef`,
+   `views/lib/`, `views/verilog/kuplet.v`, `reports/NAME.md` and `reports/NAME.png` with the
+   folder.
+9. In `SHORTFALLS.md`, delete the cell's part of the brief, row `brief/NAME`
+   (`tclsh tcl/brief.tcl parts` lists the parts and their jobs; a release-2 cell's part has an id
+   of its own, `brief/release2/lssd-latch` for lssd_1), and add a row for each figure
+   `make compare` names as missed (`FAIL <id>: ... -- not met and not in SHORTFALLS.md`).
+10. `make test`: its last line must read `N passed, 0 failed`.
 
 ## The unmet list
 
@@ -105,6 +202,24 @@ cells like dcvs_and2_1: 1056 + 20 x (225 to 259) = 5550 to 6240 CPU-s, at least 
 on 2 cores: inside the 60, with little room left for the routed register, the scan-inserted design
 and the flops' sequential characterization, which are to be measured as they land.
 
+The third corner (ff), measured the same day on one machine, each run alone on a fresh clone
+pinned to 2 cores (this machine ran about 30 % slower than the one above: the same two-corner
+tree took 893 s, not 686):
+
+| | dcvs_and2_1's jobs | shared jobs | total | wall | 20 cells |
+|---|---|---|---|---|---|
+| tt, ss (before) | 367 job-s (326 CPU-s, 24 jobs) | 1369 job-s (1397 CPU-s, 69 jobs) | 1736 job-s | 893 s | 66.0 min |
+| tt, ss, ff | 433 job-s (372 CPU-s, 26 jobs) | 1389 job-s (1436 CPU-s, 82 jobs) | 1822 job-s | 926 s | 73.9 min |
+
+Per cell the corner adds a characterization (43 CPU-s), an independent bench (35), a third
+ngspice process in the simulation, the kit comparison and the report re-measure (about 25 in
+all); the sparse solver (KLU) in the characterizer and the bench, and the independent bench at
+ngspice's default trtol (its figures move by under 1/15 of each tolerance, `tests/libbench.tcl`),
+take back about 60. At 20 cells that is over the 60 minutes on this machine (about 57 at the
+speed of the first table). Every ngspice session spends 5.3 s loading the combined models, and a
+cell now has 15 (5 per corner): merging the kit comparison into the simulation's session and the
+report re-measure into the independent bench's would save about 35 CPU-s per cell.
+
 ## The sizing loop (`make size`)
 
 `tclsh tcl/size.tcl CELL` (`make size CELLS=CELL`) starts from the committed start table
@@ -137,6 +252,29 @@ minimum, every device at the hd band, two fingers on each output device, and mix
 fingers on every inverter, X 3, Y 2, A 2, B 3): 15, 15, 17 and 21 sites, each clean in both DRC tools between
 taps and in the abutment array and in LVS with W, L and nf compared (`CELL/table/*`).
 
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `cells/NAME/` | one folder per cell: xschem schematic, `sizing.tsv` (the only place a width lives; its devices must be the schematic's; written by `make size` from `sizing.start.tsv`), `layout.tcl` (Magic painter plan), `cell.tcl` (pins, function, kit counterparts, the sizing loop's groups, step and flip margin), `NOTES.md` |
+| `spec.tcl` | the one place the corners (tt 25C 1.80 V, ss 100C 1.60 V, ff -40C 1.95 V: model section, temperature, VDD, Liberty name, speed), the sizing loop's corners, the block's RC pairing, clock, IO delays and derates, and the limits (max_transition, max_capacitance ceiling per corner) are written; `tests/spec.tcl` compares every place they end up with it |
+| `tcl/kuplet.tcl` | the procedure library every step shares (sizing table, schematic and netlist checks, the kit's parts, paths) |
+| `tcl/paint.tcl` | Magic painting procedures on the hd template |
+| `tcl/flow.tcl` | the steps: netlist, layout, drc, lvs, pex, lef, gds, views, xor, picture; `install` (the views, from signed-off cells only); `failures` (make's last lines) |
+| `brief.tcl`, `tcl/brief.tcl` | every part of the brief with the jobs that prove it; the judge that holds SHORTFALLS.md to it |
+| `tcl/lefcheck.tcl` | a LEF as a router sees it: met1 tracks the cell blocks, on-grid pin access points (the lef step's report; `tclsh tcl/lefcheck.tcl LEF MACRO [MAG]` on any LEF) |
+| `tcl/steps/` | the Magic / netgen / OpenROAD scripts the steps run (a few lines each) |
+| `tcl/spice.tcl`, `tcl/sim.tcl`, `tcl/compare.tcl` | ngspice benches: post-extraction simulation, comparison with the kit |
+| `tcl/size.tcl` | the sizing loop (`make size`), its check (`--check`) and one-table evaluation (`--eval TABLE`) |
+| `tcl/charz.tcl` | characterization (Liberty, per cell and corner), Verilog model from the Liberty, Liberty checks, OpenSTA check |
+| `tcl/block.tcl`, `block/` | the routed block through OpenROAD-flow-scripts and its sign-off |
+| `views/` | generated views, written only by `install`: `lef/`, `lib/`, `verilog/` are committed; `gds/` (with each cell's layout stamp) is not |
+| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate, bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements) |
+| `reports/` | short generated reports (kit comparison, sizing loop and picture per cell) |
+| `SHORTFALLS.md` | the one unmet list: figures not yet met, parts of the brief not yet built and passing |
+
+Run folders go to `build/` (never committed).
+
 ## How close to its limit each check is shown to fail
 
 Every gate of `make test` is run on damaged copies just past its limit, where it must fail, and
@@ -152,7 +290,7 @@ tested once, on dcvs_and2_1 (`gate/...`); the gross damages run on every cell (`
 | views only from a signed-off layout (`flow.tcl gds`, `install`) | DRC and LVS stamps carrying the built layout's id | no stamps; a DRC stamp of a layout one character of id off; no LVS stamp | both stamps of this layout | `inputs` |
 | | make: nothing installed before sign-off | a layout.tcl painting one li1 strip 0.10 um from another (DRC), a schematic label moved from A to B (LVS): make fails naming the cell and the step, every view byte for byte as before; make interrupted during characterization: every view as before, of one layout | the library built from source, its views of the layout built | `make/graph` |
 | | a cell's name is its folder's | cell.tcl naming another cell: make stops at the netlist, one line | as committed | `make/graph` |
-| | the committed views record one layout, the one built | (the two cases above) | LEF, GDS stamp, Liberty tt and ss | `CELL/views` |
+| | the committed views record one layout, the one built | (the two cases above) | LEF, GDS stamp, the Liberty of every corner | `CELL/views` |
 | block DRC, both tools | met1.1 0.14 um | met1 strip 0.135 wide | 0.140 | `block/signoff` |
 | cell LVS (W, L, nf compared) | netgen's 1 % | MNA, MPA painted wider, MPX narrower, by the first 5 nm step past 1 % of W (MNA +10 nm 1.9 %, MPA +10 nm 1.2 %, MPX -15 nm 1.5 %) | by the last step inside (+5 nm 0.96 %, 0.6 %; -5 nm 0.5 %); painted from the table | `gate/lvs-wider` |
 | | pins | A and B labels swapped | as drawn | `CELL/fault/lvs-swap` |
@@ -179,28 +317,8 @@ tested once, on dcvs_and2_1 (`gate/...`); the gross damages run on every cell (`
 | the unmet list holds the brief | listed iff not built and passing | a row for dcvs_and2_1 (built and passing); no row for an unbuilt part | the committed list | `brief/plant/*`, `brief/check` |
 | kits named | every kit a file names is under PDK_ROOT (a wrong one is `nokit`) | a copy of tests/inputs.tcl whose wrong-kit case names a kit made up from one under PDK_ROOT | the files as committed | `kits/plant`, `kits` |
 | spec.tcl against every place | equal | ss Liberty at 25 C, clock period 10.5 ns, max_capacitance 1 % over its ceiling, an ss characterization deck at .temp 101 | at the ceiling; the deck at .temp 100 | `spec/plant/*` |
-| independent Liberty bench | per entry type, `tests/libbench.tcl` | x2, rise/fall swapped, index_1/index_2 swapped, values transposed, wrong unateness, & and \| exchanged in a function, ss taken from tt | the committed files | `libbench/plant/*` |
-| | its tolerance per entry type (delay, transition 2 % + 1 ps; power 2 % + 0.1 fJ; input energy 5 % + 0.05 fJ; capacitance 1 % + 0.005 fF; leakage 2 %); ss slower than tt | one value at 1.05 x its tolerance from the simulation, either side; an ss value equal to its tt twin | 0.95 x, either side; x 1.001 of the twin | `gate/libbench-edge/*` |
-
-## Layout of the repository
-
-| path | what |
-|---|---|
-| `cells/NAME/` | one folder per cell: xschem schematic, `sizing.tsv` (the only place a width lives; its devices must be the schematic's; written by `make size` from `sizing.start.tsv`), `layout.tcl` (Magic painter plan), `cell.tcl` (pins, function, kit counterparts, the sizing loop's groups, step and flip margin), `NOTES.md` |
-| `spec.tcl` | the one place the corners (tt 25C 1.80 V, ss 100C 1.60 V: model section, temperature, VDD, Liberty name), the block's RC pairing, clock, IO delays and derates, and the limits (max_transition, max_capacitance ceiling per corner) are written; `tests/spec.tcl` compares every place they end up with it |
-| `tcl/kuplet.tcl` | the procedure library every step shares (sizing table, schematic and netlist checks, the kit's parts, paths) |
-| `tcl/paint.tcl` | Magic painting procedures on the hd template |
-| `tcl/flow.tcl` | the steps: netlist, layout, drc, lvs, pex, lef, gds, views, xor, picture; `install` (the views, from signed-off cells only); `failures` (make's last lines) |
-| `brief.tcl`, `tcl/brief.tcl` | every part of the brief with the jobs that prove it; the judge that holds SHORTFALLS.md to it |
-| `tcl/lefcheck.tcl` | a LEF as a router sees it: met1 tracks the cell blocks, on-grid pin access points (the lef step's report; `tclsh tcl/lefcheck.tcl LEF MACRO [MAG]` on any LEF) |
-| `tcl/steps/` | the Magic / netgen / OpenROAD scripts the steps run (a few lines each) |
-| `tcl/spice.tcl`, `tcl/sim.tcl`, `tcl/compare.tcl` | ngspice benches: post-extraction simulation, comparison with the kit |
-| `tcl/size.tcl` | the sizing loop (`make size`), its check (`--check`) and one-table evaluation (`--eval TABLE`) |
-| `tcl/charz.tcl` | characterization (Liberty, per cell and corner), Verilog model from the Liberty, Liberty checks, OpenSTA check |
-| `tcl/block.tcl`, `block/` | the routed block through OpenROAD-flow-scripts and its sign-off |
-| `views/` | generated views, written only by `install`: `lef/`, `lib/`, `verilog/` are committed; `gds/` (with each cell's layout stamp) is not |
-| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate, bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements) |
-| `reports/` | short generated reports (kit comparison, sizing loop and picture per cell) |
-| `SHORTFALLS.md` | the one unmet list: figures not yet met, parts of the brief not yet built and passing |
-
-Run folders go to `build/` (never committed).
+| the corners are read from spec.tcl alone (`tests/spec.tcl` names) | make plans every corner of spec.tcl, and of a copy with a corner added (sf); no code line lists corners | a copy of the Makefile with `CORNERS := tt ss ff` written in (the added corner is not characterized); a copy of tcl/compare.tcl with `set corners {tt ss ff}` | the Makefile and the tools as committed | `spec/plant/makecorners`, `spec/plant/cornerlist`, `spec/sources` |
+| independent Liberty bench | per entry type, `tests/libbench.tcl` | x2, rise/fall swapped, index_1/index_2 swapped, values transposed, wrong unateness, & and \| exchanged in a function, ss taken from tt, ff taken from tt | the committed files | `libbench/plant/*` |
+| | its tolerance per entry type (delay, transition 2 % + 1 ps; power 2 % + 0.1 fJ; input energy 5 % + 0.05 fJ; capacitance 1 % + 0.005 fF; leakage 2 %); ss slower than tt, ff faster | one value at 1.05 x its tolerance from the simulation, either side; an ss or ff value equal to its tt twin | 0.95 x, either side; x 1.001 of the twin (ss), x 0.999 (ff) | `gate/libbench-edge/*` |
+| not a kit cell (`flow.tcl xor`, `scripts/xor_vs_kit.py`) | a copy differs from a kit cell of its width by under 0.20 of the union area (XOR / OR) on diff, poly and li1, best of the 4 row orientations | and2_1 patched to differ by 0.98 x on all three (0.1960, 0.1956, 0.1958): a copy; its largest diff, poly, li1 shape moved 5 nm (0.0046, 0.0201, 0.0059): a copy | 1.02 x on diff, poly or li1 in turn, the other two at 0.98 x (0.2043, 0.2046, 0.2042): not a copy | `xor/plant/under`, `xor/plant/moved`, `xor/plant/over` |
+| | equal | and2_1 as it is: a copy of itself | dcvs_and2_1: nearest kit cell sdlclkp_1 at 0.739 (diff 0.471, poly 0.739, li1 0.586): not a copy | `xor/control`, `CELL/xor` |

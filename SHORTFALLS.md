@@ -26,6 +26,13 @@ every job that proves it ran and passed.
 | dcvs_and2_1/delay/ss/B-X/rise | X no slower than 1.25x and2_1 (B-X rise, ss, 5 fF, 100 ps ramp) | 328.6 ps vs 281.1 ps bound (1.46x of 224.9 ps) | 2026-12-16 |
 | dcvs_and2_1/delay/ss/B-Y/fall | Y no slower than 1.25x nand2_1 (B-Y fall, ss, 5 fF, 100 ps ramp) | 446.3 ps vs 135.2 ps bound (4.13x of 108.2 ps) | 2026-12-16 |
 | dcvs_and2_1/delay/ss/B-Y/rise | Y no slower than 1.25x nand2_1 (B-Y rise, ss, 5 fF, 100 ps ramp) | 274.1 ps vs 167.8 ps bound (2.04x of 134.2 ps) | 2026-12-16 |
+| dcvs_and2_1/delay/ff/A-X/fall | X no slower than 1.25x and2_1 (A-X fall, ff, 5 fF, 100 ps ramp) | 201.0 ps vs 149.8 ps bound (1.68x of 119.8 ps) | 2026-12-17 |
+| dcvs_and2_1/delay/ff/A-Y/fall | Y no slower than 1.25x nand2_1 (A-Y fall, ff, 5 fF, 100 ps ramp) | 179.0 ps vs 63.6 ps bound (3.52x of 50.9 ps) | 2026-12-17 |
+| dcvs_and2_1/delay/ff/A-Y/rise | Y no slower than 1.25x nand2_1 (A-Y rise, ff, 5 fF, 100 ps ramp) | 152.0 ps vs 101.9 ps bound (1.87x of 81.5 ps) | 2026-12-17 |
+| dcvs_and2_1/delay/ff/B-X/fall | X no slower than 1.25x and2_1 (B-X fall, ff, 5 fF, 100 ps ramp) | 215.9 ps vs 163.0 ps bound (1.66x of 130.4 ps) | 2026-12-17 |
+| dcvs_and2_1/delay/ff/B-X/rise | X no slower than 1.25x and2_1 (B-X rise, ff, 5 fF, 100 ps ramp) | 137.8 ps vs 137.0 ps bound (1.26x of 109.6 ps) | 2026-12-17 |
+| dcvs_and2_1/delay/ff/B-Y/fall | Y no slower than 1.25x nand2_1 (B-Y fall, ff, 5 fF, 100 ps ramp) | 181.7 ps vs 64.9 ps bound (3.50x of 51.9 ps) | 2026-12-17 |
+| dcvs_and2_1/delay/ff/B-Y/rise | Y no slower than 1.25x nand2_1 (B-Y rise, ff, 5 fF, 100 ps ramp) | 151.8 ps vs 112.8 ps bound (1.68x of 90.2 ps) | 2026-12-17 |
 | brief/dcvs_mux2_1 | release-1 cell dcvs_mux2_1 (asymmetric select: X = S ? A1 : A0, Y = !X) | not built | 2026-12-17 |
 | brief/dcvs_xor2_1 | release-1 cell dcvs_xor2_1 (X = A^B, Y = !(A^B)) | not built | 2026-12-17 |
 | brief/sdff_1 | release-1 cell sdff_1: mux-D scan flip-flop, double height (5.44 um, unithddbl) | not built | 2026-12-17 |

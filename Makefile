@@ -73,7 +73,8 @@ $(call b,$(1),.spice): cells/$(1)/kuplet__$(1).sch cells/$(1)/sizing.tsv cells/$
 $(call b,$(1),.mag): cells/$(1)/sizing.tsv cells/$(1)/layout.tcl cells/$(1)/cell.tcl cells/$(1)/kuplet__$(1).sch tcl/paint.tcl tcl/steps/layout.tcl $(CORE)
 	$(FLOW) layout $(1)
 
-$(BUILD)/$(1)/drc.ok: $(call b,$(1),.mag) tcl/steps/drc.tcl $(CORE)
+# the abutment array places every other cell of the library beside this one: their layouts too
+$(BUILD)/$(1)/drc.ok: $(call b,$(1),.mag) $(foreach o,$(filter-out $(1),$(ALLCELLS)),$(call b,$(o),.mag)) tcl/steps/drc.tcl $(CORE)
 	$(FLOW) drc $(1)
 
 $(BUILD)/$(1)/lvs.ok: $(call b,$(1),.mag) $(call b,$(1),.spice) tcl/steps/ext.tcl tcl/steps/netgen_fingers.tcl $(CORE)

@@ -9,14 +9,17 @@
 #   tclsh tcl/charz.tcl verilog   OUT.v TT.lib              Verilog models, specify delays from the Liberty
 #                                                           (the typical corner's: spec.tcl speed)
 #   tclsh tcl/charz.tcl arccheck  CORNER LIB CELL           fresh re-simulation of one table point
+#                                                           (the first group's; a non-unate input's
+#                                                           two groups too)
 #   tclsh tcl/charz.tcl limits    LIB                       max_capacitance vs the transition tables,
 #                                                           input internal power present
 #   tclsh tcl/charz.tcl leakcheck CORNER LIB CELL           own DC deck vs the leakage the header states
 #   tclsh tcl/charz.tcl sta       LIB.lib...                OpenSTA, every corner given (each file's
 #                                                           library named as spec.tcl names it):
-#                                                           paths, slew/cap limits (with a control),
-#                                                           input internal power (rows in its
-#                                                           scratch power.tsv)
+#                                                           paths (each edge of a non-unate input
+#                                                           by its sense's group), slew/cap limits
+#                                                           (with a control), input internal
+#                                                           power (rows in its scratch power.tsv)
 #   tclsh tcl/charz.tcl powerjudge POWER.tsv                the power decision on such rows
 #
 # Every subcommand ends with one line "STEP charz-<sub> <cell-or-lib> PASS|FAIL <secs>s <detail>" on
@@ -29,6 +32,9 @@
 #    ramp of s/0.6; delays at 50 %/50 %; output transitions are the 20-80 % times, not derated;
 #  - an arc IN->OUT is simulated with the side inputs at the first sensitizing assignment of OUT's
 #    function (binary order), only OUT loaded (other outputs open), IN rising then falling;
+#    a non-unate IN (a mux's S) has two arcs, one per sense (two timing groups, positive_unate and
+#    negative_unate, as hd's mux2_1), each at the first sensitizing assignment of its sense, and
+#    its output internal_power groups carry a 'when' of their sense's condition;
 #  - every pin of 'supplypins' (VPWR, VPB) has its own ideal source at VDD; energies and leakage
 #    are summed over them;
 #  - internal energy (pJ) = VDD * supply charge over the edge's window (each window runs until
@@ -181,41 +187,65 @@ proc charz::when {assign} {
 }
 
 # Arcs of a cell, derived from the functions: for each output and input, the side assignments
-# under which the output follows the input. The first one (binary order) is simulated; the
-# sense is positive/negative when every sensitizing assignment agrees, else non_unate.
+# under which the output follows the input. A unate input (every sensitizing assignment agrees)
+# gets one arc, positive_unate or negative_unate, simulated at the first sensitizing assignment
+# (binary order). A non-unate input (a mux's S, an xor's inputs) gets one arc per sense, as hd's
+# mux2_1 has one timing group of each sense on S: positive_unate first, then negative_unate, each
+# simulated at the first sensitizing assignment of its sense, each with a 'when': the condition of
+# its sense (the OR of its sensitizing assignments, as a Liberty expression), which its output
+# internal_power group and its Verilog path carry. A unate arc has no 'when' key.
 proc charz::arcs {info {onerr kuplet::die}} {
     set inputs [dict get $info inputs]
+    set es {}
+    foreach o [dict get $info outputs] { dict set es $o [fexpr [dict get $info function $o] $inputs $onerr] }
     set out {}
     foreach o [dict get $info outputs] {
-        set e [fexpr [dict get $info function $o] $inputs $onerr]
+        set e [dict get $es $o]
         foreach i $inputs {
             set others [lsearch -all -inline -not -exact $inputs $i]
-            set side {}; set senses {}
+            # sensitizing assignments of the others, per sense, in binary order
+            set bysense [dict create positive_unate {} negative_unate {}]
             foreach a [states $others] {
                 set f0 [feval $e [concat $a [list $i 0]]]
                 set f1 [feval $e [concat $a [list $i 1]]]
                 if {$f0 == $f1} continue
-                if {$side eq ""} { set side $a }
-                lappend senses [expr {$f1 ? "positive_unate" : "negative_unate"}]
+                dict lappend bysense [expr {$f1 ? "positive_unate" : "negative_unate"}] $a
             }
-            if {$side eq ""} continue
-            set senses [lsort -unique $senses]
-            set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
-            # the simulated assignment decides which way the output moves when the input rises
-            set rises [feval $e [concat $side [list $i 1]]]
-            # outputs that switch on this input edge under this assignment: the cell's energy
-            # for the edge is shared among their arcs, so STA, which adds internal power per
-            # switching output, counts it once (X and Y of a dual-rail cell switch together)
-            set nsw 0
-            foreach o2 [dict get $info outputs] {
-                set e2 [fexpr [dict get $info function $o2] $inputs $onerr]
-                if {[feval $e2 [concat $side [list $i 0]]] != [feval $e2 [concat $side [list $i 1]]]} { incr nsw }
+            set senses [lmap s {positive_unate negative_unate} { expr {[llength [dict get $bysense $s]] ? $s : [continue]} }]
+            foreach sense $senses {
+                set side [lindex [dict get $bysense $sense] 0]
+                # the simulated assignment decides which way the output moves when the input rises
+                set rises [feval $e [concat $side [list $i 1]]]
+                # outputs that switch on this input edge under this assignment: the cell's energy
+                # for the edge is shared among their arcs, so STA, which adds internal power per
+                # switching output, counts it once (X and Y of a dual-rail cell switch together)
+                set nsw 0
+                dict for {o2 e2} $es {
+                    if {[feval $e2 [concat $side [list $i 0]]] != [feval $e2 [concat $side [list $i 1]]]} { incr nsw }
+                }
+                set arc [dict create in $i out $o side $side sense $sense rises $rises share $nsw]
+                if {[llength $senses] > 1} { dict set arc when [whenor [dict get $bysense $sense]] }
+                lappend out $arc
             }
-            lappend out [dict create in $i out $o side $side sense $sense rises $rises share $nsw]
         }
     }
     if {$out eq ""} { {*}$onerr "no input controls any output: check the functions in cell.tcl" }
     return $out
+}
+
+# Liberty expression of a list of assignments (OR of their conjunctions): "!A0&A1",
+# "(!B&!C)|(B&C)".
+proc charz::whenor {assigns} {
+    if {[llength $assigns] == 1} { return [when [lindex $assigns 0]] }
+    return [join [lmap a $assigns {string cat ( [when $a] )}] |]
+}
+
+# A timing group's name in messages: "S->X", and "S->X (positive_unate)" for one of the two
+# groups of a non-unate input.
+proc charz::arcname {arc} {
+    set n "[dict get $arc in]->[dict get $arc out]"
+    if {[dict exists $arc when]} { append n " ([dict get $arc sense])" }
+    return $n
 }
 
 # Toggles that switch no output: for each input, the assignments of the other inputs (binary
@@ -598,8 +628,17 @@ proc charz::liberty {corner chars} {
         " * Input: linear ramp 0-100 %; a slew s (20-80 %) is a ramp of s/0.6 (slew_derate_from_library 1.0)." \
         " * Delay 50 % in -> 50 % out. Output transition: 20-80 % time, not derated." \
         " * Arc: side inputs at the first sensitizing assignment of the function (binary order); only the" \
-        " *   measured output loaded, other outputs open." \
-        " * Internal energy (pJ): VDD x supply $sup charge over the edge's settled window, minus" \
+        " *   measured output loaded, other outputs open."
+    # only a library with a non-unate input says how its two groups are made (a library of unate
+    # cells keeps its text)
+    set nonunate 0
+    dict for {cell ch} $chars { foreach arc [dict get $ch arcs] { if {[dict exists $arc when]} { set nonunate 1 } } }
+    if {$nonunate} {
+        lappend L " * Non-unate input (a mux's S): one timing group per sense, positive_unate then negative_unate," \
+            " *   each at the first sensitizing assignment of its sense; the output internal_power group of each" \
+            " *   has a 'when': its sense's condition (the assignments of the other inputs that give that sense)."
+    }
+    lappend L " * Internal energy (pJ): VDD x supply $sup charge over the edge's settled window, minus" \
         " *   C_load x VDD^2 on an output rise (the load's share, counted by STA as switching power)," \
         " *   divided among the outputs that switch on that edge (X and Y of a dual-rail cell), so a" \
         " *   tool that adds internal power per switching output counts the cell's energy once." \
@@ -723,7 +762,7 @@ proc charz::maxcap {ch o mt ceil} {
             foreach n {rise_transition fall_transition} {
                 foreach row [dict get $ch tables $a $n] s $slews {
                     if {[lindex $row 0] > $mt} {
-                        fail "[dict get $ch info name] $o: $n of [dict get $arc in] at slew $s is [lindex $row 0] ns > max_transition $mt ns already at the first load"
+                        fail "[dict get $ch info name] $o: $n of [arcname $arc] at slew $s is [lindex $row 0] ns > max_transition $mt ns already at the first load"
                     }
                     for {set j 1} {$j < [llength $loads]} {incr j} {
                         set r1 [lindex $row $j]
@@ -731,7 +770,7 @@ proc charz::maxcap {ch o mt ceil} {
                         set r0 [lindex $row [expr {$j - 1}]]
                         set l0 [lindex $loads [expr {$j - 1}]]; set l1 [lindex $loads $j]
                         set c [expr {$l0 + ($mt - $r0) * ($l1 - $l0) / ($r1 - $r0)}]
-                        if {$c < $lim} { set lim $c; set why "$n of [dict get $arc in] at slew $s" }
+                        if {$c < $lim} { set lim $c; set why "$n of [arcname $arc] at slew $s" }
                         break
                     }
                 }
@@ -820,6 +859,8 @@ proc charz::cellgroup {cell ch tmpl dmt ceil} {
                 }
                 lappend L "            \}" "            internal_power () \{" \
                     "                related_pin : \"[dict get $arc in]\";"
+                # one of the two groups of a non-unate input: its table holds when its sense's does
+                if {[dict exists $arc when]} { lappend L "                when : \"[dict get $arc when]\";" }
                 foreach n {rise_power fall_power} {
                     lappend L [table $ind $n $ptmpl energy $slews $loads [dict get $t $n]]
                 }
@@ -1013,12 +1054,21 @@ proc charz::lib_child {g key} {
     return ""
 }
 
-# Flatten into an ordered list of path -> value: every attribute at its group path.
-proc charz::lib_flat {g {path ""}} {
-    set p "$path/[lib_key $g]"
+# Flatten into an ordered list of path -> value: every attribute at its group path. Siblings
+# with the same key (which lib_key cannot tell apart) are numbered in their order, "#2", "#3", ...,
+# so that none hides another (the two timing groups of a non-unate input differ by timing_sense,
+# their internal_power groups by 'when').
+proc charz::lib_flat {g {path ""} {key ""}} {
+    set p "$path/[expr {$key eq "" ? [lib_key $g] : $key}]"
     set out [list "$p/" ""]   ;# the group itself, so that an empty group is structure too
     foreach av [dict get $g attrs] { lappend out "$p/[lindex $av 0]" [lindex $av 1] }
-    foreach c [dict get $g groups] { lappend out {*}[lib_flat $c $p] }
+    set seen [dict create]
+    foreach c [dict get $g groups] {
+        set k [lib_key $c]
+        dict incr seen $k
+        set n [dict get $seen $k]
+        lappend out {*}[lib_flat $c $p [expr {$n > 1 ? "$k#$n" : $k}]]
+    }
     return $out
 }
 
@@ -1261,8 +1311,11 @@ proc charz::cmd_limits {lib} {
             if {![string is double -strict $mc]} { lappend bad "$cn $pn: no max_capacitance"; continue }
             if {![string is double -strict $mt]} { lappend bad "$cn $pn: no max_transition and no default_max_transition"; continue }
             set lastload ""
+            set rps [lmap t [lib_groups $p timing] {lib_attr $t related_pin}]
             foreach t [lib_groups $p timing] {
                 set rp [lib_attr $t related_pin]
+                # a pin with two groups (one per sense of a non-unate input) is named with the sense
+                if {[llength [lsearch -all -exact $rps $rp]] > 1} { append rp ", [lib_attr $t timing_sense]" }
                 foreach tb [dict get $t groups] {
                     set tn [dict get $tb type]
                     if {$tn ni {rise_transition fall_transition}} continue
@@ -1457,14 +1510,34 @@ proc charz::cmd_compare {fa fb} {
 
 # Verilog: one module per library cell, port order from cell.tcl, power pins under
 # USE_POWER_PINS, function from the verilog exprs, specify delays = Liberty tables at vref.
+# A non-unate input's two timing groups (one per sense) become two state-dependent paths, as in
+# hd's own models (mux2_1: "if ((!A0&A1)) (S +=> X)", "if ((A0&!A1)) (S -=> X)"): each path
+# carries its own group's delays under its sense's condition, read from the Liberty's function
+# (charz::arcs), so a simulator with specify (iverilog -gspecify) delays each S edge by the
+# group that describes it. Two unconditional paths S => X would be the same path twice (IEEE
+# 1364 allows a path more than once only under different conditions), and one path with the
+# larger delays would be wrong for the other sense.
 proc charz::verilog_text {lib} {
     variable vref
     set tree [lib_read $lib]
     set arcs [lib_arcs $tree]
+    # conditions of the sense-split groups: {cell out in sense} -> Liberty expression
+    set conds [dict create]
+    foreach c [lib_groups $tree cell] {
+        foreach arc [arcs [lib_cellinfo $c] charz::fail] {
+            if {[dict exists $arc when]} {
+                dict set conds [list [lib_name $c] [dict get $arc out] [dict get $arc in] [dict get $arc sense]] [dict get $arc when]
+            }
+        }
+    }
     set L [list "// kuplet.v -- Verilog models of the Kuplet cells, written by tcl/charz.tcl from [file tail $lib]." \
                "// Specify delays: single (typical) values, rise and fall, in ns, read from the Liberty" \
-               "// cell_rise/cell_fall tables at index_1\[[lindex $vref 0]\] x index_2\[[lindex $vref 1]\] (0-based; middle slew, middle load)." \
-               "`timescale 1ns / 1ps" ""]
+               "// cell_rise/cell_fall tables at index_1\[[lindex $vref 0]\] x index_2\[[lindex $vref 1]\] (0-based; middle slew, middle load)."]
+    if {[dict size $conds]} {
+        lappend L "// A non-unate input has one path per sense (its two timing groups), each under the condition of" \
+                  "// its sense, as hd's models write them."
+    }
+    lappend L "`timescale 1ns / 1ps" ""
     set ncell 0
     foreach c [dict get $tree groups] {
         if {[dict get $c type] ne "cell"} continue
@@ -1485,13 +1558,18 @@ proc charz::verilog_text {lib} {
         foreach a $arcs {
             lassign $a cn o i sense tabs
             if {$cn ne $name} continue
+            if {![dict exists {positive_unate + negative_unate - non_unate ""} $sense]} { fail "$name $i->$o: timing_sense '$sense'" }
             set pol [dict get {positive_unate + negative_unate - non_unate ""} $sense]
             set d {}
             foreach t {cell_rise cell_fall} {
                 if {![dict exists $tabs $t]} { fail "$name $i->$o has no $t table" }
                 lappend d [format %.5f [lindex [dict get $tabs $t] 2 {*}$vref]]
             }
-            lappend L "        ($i ${pol}=> $o) = ([join $d {, }]);"
+            set cond ""
+            if {[dict exists $conds [list $cn $o $i $sense]]} {
+                set cond "if (([string map {* & + |} [dict get $conds [list $cn $o $i $sense]]])) "
+            }
+            lappend L "        ${cond}($i ${pol}=> $o) = ([join $d {, }]);"
         }
         lappend L "    endspecify" "endmodule" "`endcelldefine" ""
         incr ncell
@@ -1506,13 +1584,16 @@ proc charz::cmd_verilog {out lib} {
     set dir [file join $charz::scratch verilog]; file mkdir $dir
     set tmp [file join $dir check.v]
     kuplet::write_atomic $tmp $text
+    # -gspecify: the specify paths elaborated too (their pins, conditions and polarities)
     foreach def {{} {-DUSE_POWER_PINS}} {
-        if {[catch {exec iverilog -g2012 {*}$def -o [file join $dir check.vvp] $tmp 2>@1} msg]} {
-            fail "iverilog -g2012 $def: [lindex [split $msg \n] 0]"
+        foreach sp {{} -gspecify} {
+            if {[catch {exec iverilog -g2012 {*}$sp {*}$def -o [file join $dir check.vvp] $tmp 2>@1} msg]} {
+                fail "iverilog -g2012 $sp $def: [lindex [split $msg \n] 0]"
+            }
         }
     }
     kuplet::write_atomic $out $text
-    flow::verdict 1 "[file tail $out]: $ncell modules, iverilog -g2012 ok with and without USE_POWER_PINS"
+    flow::verdict 1 "[file tail $out]: $ncell modules, iverilog -g2012 ok with and without USE_POWER_PINS, with and without -gspecify"
 }
 
 # The committed Verilog model must be exactly what the committed Liberty generates: its delays
@@ -1531,7 +1612,10 @@ proc charz::cmd_verilogcheck {committed lib} {
 }
 
 # Re-simulate the first arc of the cell at checkpt, in a fresh ngspice run with a 4x finer step;
-# the table value must agree within 5 % or 2 ps, for cell_rise and cell_fall.
+# the table value must agree within 5 % or 2 ps, for cell_rise and cell_fall. A cell with a
+# non-unate input has its first such input's two groups (one per sense, on the first output that
+# has them) re-simulated too, in the same run, each at its own sense's assignment: a writer that
+# gave one sense's tables to the other group fails here.
 proc charz::cmd_arccheck {corner lib cell} {
     variable checkpt; variable tdiv
     spice::corner $corner
@@ -1540,32 +1624,66 @@ proc charz::cmd_arccheck {corner lib cell} {
     set tree [lib_read $lib]
     set mine [lsearch -all -inline -index 0 [lib_arcs $tree] [dict get $info name]]
     if {$mine eq ""} { fail "$lib has no timing arc of [dict get $info name]" }
-    lassign [lindex $mine 0] - o i sense tabs
-    set arc ""
-    foreach x [arcs $info] { if {[dict get $x in] eq $i && [dict get $x out] eq $o} { set arc $x } }
-    if {$arc eq ""} { fail "$i->$o is not an arc of the function of $o" }
-    lassign [dict get $tabs cell_rise] i1 i2 m
+    set fa [arcs $info]
+    # the Liberty groups to check: the first one, then both groups of the first split pair
+    set picks [list [lindex $mine 0]]
+    foreach x $fa {
+        if {![dict exists $x when]} continue
+        foreach g $mine {
+            lassign $g - o i sense
+            if {$o eq [dict get $x out] && $i eq [dict get $x in] && $g ni $picks} { lappend picks $g }
+        }
+        break
+    }
+    # each group's arc: the one of its pins (and, for a split pair, of its sense)
+    set sim {}
+    foreach g $picks {
+        lassign $g - o i sense tabs
+        set arc ""
+        foreach x $fa {
+            if {[dict get $x in] ne $i || [dict get $x out] ne $o} continue
+            if {[dict exists $x when] && [dict get $x sense] ne $sense} continue
+            set arc $x
+        }
+        if {$arc eq ""} {
+            fail "$i->$o[expr {$sense ne "" ? " ($sense)" : ""}] is not an arc of the function of $o"
+        }
+        lappend sim [list $arc $tabs]
+    }
+    lassign [dict get [lindex $sim 0 1] cell_rise] i1 i2 m
     lassign $checkpt si li
     set s [lindex $i1 $si]; set c [lindex $i2 $li]
     set vdd [dict get [spice::corner $corner] vdd]
-    kuplet::log "arccheck $cell $corner: $i->$o at slew $s ns, load $c pF (index $si,$li)"
-    set log [ngspice [deck $cell $corner [list $arc] [list $s] [list $c] 0 [expr {4 * $tdiv}]] \
+    set sarcs [lmap x $sim {lindex $x 0}]
+    kuplet::log "arccheck $cell $corner: [join [lmap x $sarcs {arcname $x}] {, }] at slew $s ns, load $c pF (index $si,$li)"
+    set log [ngspice [deck $cell $corner $sarcs [list $s] [list $c] 0 [expr {4 * $tdiv}]] \
                  [file join $charz::scratch arccheck_$corner] $cell]
-    set res [parse $log $vdd [list $arc]]
-    lassign [dict get $res pt [list 0 $s $c]] d1 d2
-    set sim [dict create cell_rise [expr {1e9 * ([dict get $arc rises] ? $d1 : $d2)}] \
-                         cell_fall [expr {1e9 * ([dict get $arc rises] ? $d2 : $d1)}]]
+    set res [parse $log $vdd $sarcs]
     set ok 1; set detail {}
-    foreach t {cell_rise cell_fall} {
-        set tab [lindex [dict get $tabs $t] 2 $si $li]
-        set x [dict get $sim $t]
-        set good [expr {abs($x - $tab) <= max(0.05 * abs($tab), 0.002)}]
-        if {!$good} { set ok 0 }
-        puts stderr [format "  %s %s->%s: table %.5f ns, simulated %.5f ns, %+.2f %% %s" $t $i $o $tab $x \
-                         [expr {100.0 * ($x - $tab) / $tab}] [expr {$good ? "ok" : "OUT OF TOLERANCE"}]]
-        lappend detail [format "%s table %.5f sim %.5f ns" $t $tab $x]
+    set a 0
+    foreach x $sim {
+        lassign $x arc tabs
+        set d {}
+        lassign [dict get $res pt [list $a $s $c]] d1 d2
+        set sv [dict create cell_rise [expr {1e9 * ([dict get $arc rises] ? $d1 : $d2)}] \
+                           cell_fall [expr {1e9 * ([dict get $arc rises] ? $d2 : $d1)}]]
+        foreach t {cell_rise cell_fall} {
+            lassign [dict get $tabs $t] t1 t2
+            if {[lindex $t1 $si] != $s || [lindex $t2 $li] != $c} {
+                set ok 0; lappend d "$t: index ([lindex $t1 $si], [lindex $t2 $li]) is not ($s, $c)"; continue
+            }
+            set tab [lindex [dict get $tabs $t] 2 $si $li]
+            set v [dict get $sv $t]
+            set good [expr {abs($v - $tab) <= max(0.05 * abs($tab), 0.002)}]
+            if {!$good} { set ok 0 }
+            puts stderr [format "  %s %s: table %.5f ns, simulated %.5f ns, %+.2f %% %s" $t [arcname $arc] $tab $v \
+                             [expr {100.0 * ($v - $tab) / $tab}] [expr {$good ? "ok" : "OUT OF TOLERANCE"}]]
+            lappend d [format "%s table %.5f sim %.5f ns" $t $tab $v]
+        }
+        lappend detail "[arcname $arc][expr {$a == 0 ? " @($s ns, $c pF)" : ""}]: [join $d {; }]"
+        incr a
     }
-    flow::verdict $ok "$corner $i->$o @($s ns, $c pF): [join $detail {; }]"
+    flow::verdict $ok "$corner [join $detail {; }]"
 }
 
 # Rows of OpenSTA's report_check_types text: list of {section pin limit value slack status}.
@@ -1664,11 +1782,38 @@ proc charz::cmd_sta {args} {
                   "set_output_delay 0.1 -clock vclk \[all_outputs\]"]
 
     # 1. paths
+    set pslew 0.15; set pload 0.01
     set S [list "define_corners $corners" {*}[lmap c $corners {string cat "read_liberty -corner $c " [dict get $files $c]}] {*}$head \
-               "set_input_transition 0.15 \[all_inputs\]" "set_load 0.01 \[all_outputs\]"]
+               "set_input_transition $pslew \[all_inputs\]" "set_load $pload \[all_outputs\]"]
+    # the two groups of a non-unate input (one per sense): each edge pair they describe, as a
+    # path from that input edge through that output edge; OpenSTA must time it by the group of
+    # its sense (positive: rise->rise cell_rise, fall->fall cell_fall; negative: rise->fall
+    # cell_fall, fall->rise cell_rise), at this script's input transition and load
+    set splits {}
+    foreach cell $cells {
+        set k [dict get $cell k]
+        set c ""
+        foreach x [lib_groups [dict get $trees $tt] cell] { if {[lib_name $x] eq [dict get $cell name]} { set c $x } }
+        foreach p [lib_groups $c pin] {
+            set rps [lmap t [lib_groups $p timing] {lib_attr $t related_pin}]
+            foreach t [lib_groups $p timing] {
+                set i [lib_attr $t related_pin]; set sense [lib_attr $t timing_sense]
+                if {[llength [lsearch -all -exact $rps $i]] < 2} continue
+                set edges [dict get {positive_unate {rise rise cell_rise fall fall cell_fall} negative_unate {rise fall cell_fall fall rise cell_rise}} $sense]
+                foreach {fe te tab} $edges {
+                    lappend splits [list $k [dict get $cell name] [lib_name $p] $i $sense $fe $te $tab]
+                }
+            }
+        }
+    }
     foreach corner $corners {
         foreach p $through {
             lappend S "puts \"CHECK $corner $p\"" "report_checks -corner $corner -through $p -format full -digits 4"
+        }
+        foreach sp $splits {
+            lassign $sp k - o i - fe te
+            lappend S "puts \"CHECK $corner split [join $sp { }]\"" \
+                "report_checks -corner $corner -${fe}_from \[get_ports u${k}_$i\] -${te}_through \[get_pins u$k/$o\] -format full -digits 4"
         }
     }
     set parts [sta_run $dir paths $S]
@@ -1687,6 +1832,38 @@ proc charz::cmd_sta {args} {
             lappend d "$p +${incr}"; incr npath
         }
         lappend detail "$corner paths [join $d {, }] ns"
+        set d {}
+        foreach sp $splits {
+            lassign $sp k name o i sense fe te tab
+            set what "$i [expr {$fe eq "rise" ? "^" : "v"}] -> $o [expr {$te eq "rise" ? "^" : "v"}]"
+            set rep [expr {[dict exists $parts "$corner split $sp"] ? [dict get $parts "$corner split $sp"] : ""}]
+            set mark [expr {$te eq "rise" ? "\\^" : "v"}]
+            if {![regexp -line "^\\s*(\[-0-9.\]+)\\s+(\[-0-9.\]+) $mark u$k/$o \\(" $rep -> incr at]} {
+                set ok 0; lappend d "no path $what"; continue
+            }
+            # the table OpenSTA must have used: the group of this sense in this corner's file
+            set want ""
+            foreach x [lib_groups [dict get $trees $corner] cell] {
+                if {[lib_name $x] ne $name} continue
+                foreach p [lib_groups $x pin] {
+                    if {[lib_name $p] ne $o} continue
+                    foreach t [lib_groups $p timing] {
+                        if {[lib_attr $t related_pin] ne $i || [lib_attr $t timing_sense] ne $sense} continue
+                        foreach tb [lib_groups $t $tab] {
+                            lassign [lib_table [dict get $trees $corner] $tb] i1 i2 m
+                            set want [bilin $i1 $i2 $m $pslew $pload]
+                        }
+                    }
+                }
+            }
+            if {$want eq ""} { set ok 0; lappend d "$what: no $sense $tab table"; continue }
+            set good [expr {abs($incr - $want) <= max(0.005 * abs($want), 0.0002)}]
+            if {!$good} { set ok 0 }
+            puts stderr [format "  sta %s: %s %s: cell delay %s ns, %s %s at (%g ns, %g pF) %.4f ns %s" $name $corner $what $incr \
+                             $sense $tab $pslew $pload $want [expr {$good ? "ok" : "WRONG GROUP OR VALUE"}]]
+            lappend d [format "%s %s (%s %.4f)" $what $incr [string range $sense 0 2] $want]
+        }
+        if {$d ne ""} { lappend detail "$corner non-unate edges [join $d {, }] ns" }
     }
 
     # 2. limits with a control, and input internal power, one session per corner

@@ -289,13 +289,72 @@ proc flow::views_agree {cell {mode built}} {
     verdict 1 "LEF, GDS and Liberty ([join [dict keys $ids] {, }]) all from layout $id, the one built from the sources"
 }
 
+# The built layouts of the library's other cells, which the abutment array places beside CELL:
+# a dict NEIGHBOUR -> .mag (build/N/kuplet__N.mag; under a scratch build root, KUPLET_BUILD, that
+# holds no layout of N, the library's own build/N). An error naming the first one missing.
+proc flow::neighbour_layouts {cell} {
+    set out [dict create]
+    foreach n [kuplet::cells] {
+        if {$n eq $cell} continue
+        set mag [file join [builddir $n] [name $n].mag]
+        if {![file exists $mag]} {
+            set lib [file join [kuplet::root] build $n [name $n].mag]
+            if {[file exists $lib]} { set mag $lib }
+        }
+        if {![file exists $mag]} { return -code error "no [rel $mag] for the abutment array (run: make layout CELLS=$n)" }
+        dict set out $n $mag
+    }
+    return $out
+}
+
+# What the cell abuts in the array row drc.tcl printed (its ROW line: cells left to right, /h for
+# mirrored), for the verdict: "and2_1 (left), itself, nand2_1 (right), N (both sides, upright and
+# mirrored)", each neighbour with the side of the cell it meets.
+proc flow::abutted {name plan} {
+    set seen [dict create]
+    for {set i 0} {$i < [llength $plan]} {incr i} {
+        if {[lindex $plan $i] ne $name} continue
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            set nb [lindex $plan $j]
+            if {$nb eq "" || [string match *tapvpwrvgnd* $nb]} continue
+            lassign [split $nb /] n m
+            dict lappend seen $n [expr {$m eq "h" ? "mirrored" : "upright"}] [expr {$j < $i ? "left" : "right"}]
+        }
+    }
+    set out {}
+    dict for {n sides} $seen {
+        if {$n eq $name} { lappend out itself; continue }
+        set short [regsub {^(sky130_fd_sc_hd__|kuplet__)} $n ""]
+        set s [dict create upright {} mirrored {}]
+        foreach {o side} $sides { dict set s $o [lsort -unique [concat [dict get $s $o] $side]] }
+        set txt [dict map {o l} $s { expr {[llength $l] == 2 ? "both sides" : $l} }]
+        dict with txt {
+            if {$upright eq $mirrored} { lappend out "$short ($upright, upright and mirrored)"
+            } elseif {$mirrored eq ""} { lappend out "$short ($upright)"
+            } elseif {$upright eq ""} { lappend out "$short (mirrored, $mirrored)"
+            } else { lappend out "$short ($upright; mirrored: $mirrored)" }
+        }
+    }
+    return [join $out {, }]
+}
+
 # Full-style Magic DRC and the KLayout deck on the tapped cell and the abutment array, in DIR
-# (which holds the cell's .mag). Returns a dict: ok, detail, rules (list of "tool assembly count why").
+# (which holds the cell's .mag); the array also places every other cell of the library (its built
+# layout, copied into DIR) on both sides of the cell, upright and mirrored. Returns a dict: ok,
+# detail, rules (list of "tool assembly count why"), neighbours (N -> {layout id, .mag}), row
+# (the array's row 0 as drc.tcl printed it).
 proc flow::run_drc {cell dir} {
     set name [name $cell]
     foreach a {tapped array} { file delete -force [file join $dir ${name}_$a.gds] }
-    magic drc.tcl $cell $dir [file join $dir drc_magic.log]
+    set nbs [neighbour_layouts $cell]
+    set ids [dict create]
+    dict for {n mag} $nbs {
+        file copy -force $mag [file join $dir [name $n].mag]
+        dict set ids $n [list [kuplet::layout_id $mag] [rel $mag]]
+    }
+    magic drc.tcl $cell $dir [file join $dir drc_magic.log] KUPLET_NEIGHBOURS [dict keys $nbs]
     set log [kuplet::slurp [file join $dir drc_magic.log]]
+    if {![regexp -line "^ROW ${name}_array (.*)$" $log -> plan]} { return -code error "Magic printed no array row" }
     set ok 1; set detail {}; set rules {}
     foreach a {tapped array} {
         set asm ${name}_$a
@@ -306,9 +365,10 @@ proc flow::run_drc {cell dir} {
         lassign [klayout_drc $dir $asm] k cats
         foreach c $cats { lappend rules [list klayout $a {} $c] }
         if {$n != 0 || $k != 0} { set ok 0 }
-        lappend detail "$a: magic drc(full) $n, klayout $k"
+        set what [expr {$a eq "array" ? "array abutting [abutted $name $plan]" : $a}]
+        lappend detail "$what: magic drc(full) $n, klayout $k"
     }
-    return [dict create ok $ok detail [join $detail {; }] rules $rules]
+    return [dict create ok $ok detail [join $detail {; }] rules $rules neighbours $ids row $plan]
 }
 
 proc flow::drc {cell} {
@@ -316,6 +376,8 @@ proc flow::drc {cell} {
     with_layout $cell $dir
     if {[catch {run_drc $cell $dir} r]} { verdict 0 $r }
     foreach rule [dict get $r rules] { note $rule }
+    note "array row 0 (row 1 is it flipped upside down): [dict get $r row]"
+    dict for {n id} [dict get $r neighbours] { note "neighbour $n: layout [lindex $id 0] ([lindex $id 1])" }
     note "logs and assemblies in [rel $dir]"
     verdict [dict get $r ok] [dict get $r detail]
 }

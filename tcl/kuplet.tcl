@@ -19,6 +19,7 @@
 #   kuplet::check_devices CELL   the sizing table and the schematic name the same devices
 #   kuplet::netlist_problem F LABEL TABLE  a device of a schematic netlist whose W, L, nf, m are not the table's
 #                                (W = table W x nf, nf = table nf, m = 1)
+#   kuplet::bound INFO OUT       the delay bound (x the kit cell) of an output, from cell.tcl's bound
 #   kuplet::layout_id MAG        the identity of a layout (a hash of its .mag), which every stamp and view records
 #
 #   tclsh tcl/kuplet.tcl kitcheck    prints the nokit line (and exits 3) when a kit part is missing
@@ -412,6 +413,15 @@ proc kuplet::slurp {path} {
 # Cell metadata (pins, function) lives in cells/CELL/cell.tcl as a dict named 'cellspec'. Its
 # name must be the folder's (kuplet__CELL): a cell copied from another and not renamed stops here,
 # in one line, at the first step that reads it (the netlist).
+# The delay bound of output OUT of a cell (cell.tcl 'bound': one number for every output, or
+# {OUT number ...}): an arc of OUT may take at most that many times the kit cell of OUT.
+proc kuplet::bound {info out} {
+    set b [dict get $info bound]
+    if {[llength $b] == 1} { set v $b } elseif {[catch {dict get $b $out} v]} { die "[dict get $info name]: cell.tcl bound '$b' gives no bound for output $out" }
+    if {![isnum $v] || $v <= 0} { die "[dict get $info name]: cell.tcl bound of $out '$v' is not a positive number" }
+    return $v
+}
+
 proc kuplet::cellinfo {cell} {
     variable prefix
     set f [file join [cell_dir $cell] cell.tcl]

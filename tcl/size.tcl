@@ -73,8 +73,7 @@ proc size::config {cell} {
     if {abs(round($step * 200) - $step * 200) > 1e-6} { kuplet::die "$f: step $step is off the 0.005 um grid" }
     set fm [dict get $info flipmargin]
     if {![kuplet::isnum $fm] || $fm < 0} { kuplet::die "$f: flipmargin '$fm' is not a voltage >= 0" }
-    set b [dict get $info bound]
-    if {![kuplet::isnum $b] || $b <= 0} { kuplet::die "$f: bound '$b' is not a positive number" }
+    foreach o [dict get $info outputs] { kuplet::bound $info $o }
     set g [dict get $info groups]
     if {[catch {dict size $g} ng] || $ng == 0} { kuplet::die "$f: groups must be 'NAME {DEVICE ...} ...', found '$g'" }
     dict for {name devs} $g {
@@ -423,11 +422,11 @@ proc size::judge {fig ref kit cfg} {
     }
     if {$bad ne ""} { lappend fails [lindex $bad 1] }
     # delays: per arc, the bound if the start met it, else the start's delay; the worst first
-    set bound [dict get $cfg bound]
     set slow {}
     foreach corner [corners] {
         dict for {key d0} [dict get $ref arcs $corner] {
             lassign [split $key /] arc edge
+            set bound [kuplet::bound $cfg [lindex [split $arc -] 1]]
             set d [expr {[dict exists $fig arcs $corner $key] ? [dict get $fig arcs $corner $key] : ""}]
             if {$d eq ""} { lappend slow [list inf "$corner $arc $edge not measured"]; continue }
             set k [dict get $kit $corner $key]
@@ -489,7 +488,7 @@ proc size::report {run} {
         "- Start table: `[kuplet::rel $startfile]`, [dict get $ref sites] sites, total gate width (sum W x nf) [dict get $ref gw] um. Output: `[kuplet::rel $out]`." \
         "- Moves, in this order every pass: a finger drop on each group, then a shrink of each group by [dict get $cfg step] um (clamped at nfet [dict get $kuplet::wmin nfet] / pfet [dict get $kuplet::wmin pfet] um, on the 0.005 um grid); groups $gtxt[expr {[llength $unmoved] ? "; never moved: [join $unmoved { }]" : ""}]. A move that changes nothing is not evaluated; a refused move is retired for its group." \
         "- Kept only if: Magic drc(full) of the cell between two tap cells is zero; the sites do not grow and the score (sites, then total gate width) drops; the [flipc] flip margin (VM of the output inverter minus the falling node with its keeper fully on, worst vector) is at least [format %.0f [expr {[dict get $cfg flipmargin] * 1000}]] mV; every output settles within [format %.0f [expr {[dict get $set swing] * 100}]] % of its rail at [cornertext]; every arc that meets its bound at the start still meets it, every arc that misses it is no slower than at the start." \
-        "- Bounds: [dict get $cfg bound] x the kit cell of each output ($kittxt), kit cells extracted by tcl/steps/kit_pex.tcl and simulated once per run on the same bench: [dict get $set load_ff] fF per output, input ramp 0-100 % in [dict get $set ramp_ps] ps, corners [join [lmap c [corners] {format "%s %sC %.2f V" $c [dict get [spice::corner $c] temp] [dict get [spice::corner $c] vdd]}] {, }]." \
+        "- Bounds: [join [lmap o [dict get $cfg outputs] {format "%s %.2f" $o [kuplet::bound $cfg $o]}] {, }] x the kit cell of each output ($kittxt), kit cells extracted by tcl/steps/kit_pex.tcl and simulated once per run on the same bench: [dict get $set load_ff] fF per output, input ramp 0-100 % in [dict get $set ramp_ps] ps, corners [join [lmap c [corners] {format "%s %sC %.2f V" $c [dict get [spice::corner $c] temp] [dict get [spice::corner $c] vdd]}] {, }]." \
         "- Limit: $limit evaluations (the start's included). Stop: $stop." ""
     # per arc: kit, bound, start, the rule that applies
     set rows {}
@@ -497,9 +496,10 @@ proc size::report {run} {
         dict for {key d0} [dict get $ref arcs $corner] {
             lassign [split $key /] arc edge
             set k [dict get $kit $corner $key]
-            set met [lindex [bench::judge [list delay $corner/$key $d0 $k [dict get $cfg bound]]] 0]
+            set bound [kuplet::bound $cfg [lindex [split $arc -] 1]]
+            set met [lindex [bench::judge [list delay $corner/$key $d0 $k $bound]] 0]
             set dend [dict get [dict get [lindex $evals $endeval] fig] arcs $corner $key]
-            lappend rows [list $corner $arc $edge [format %.1f [expr {$k * 1e12}]] [format %.1f [expr {$k * [dict get $cfg bound] * 1e12}]] \
+            lappend rows [list $corner $arc $edge [format %.1f [expr {$k * 1e12}]] [format %.1f [expr {$k * $bound * 1e12}]] \
                 [format %.1f [expr {$d0 * 1e12}]] [format %.2f [expr {$d0 / $k}]] [expr {$met ? "meet the bound" : "no slower than start"}] [format %.1f [expr {$dend * 1e12}]]]
         }
     }

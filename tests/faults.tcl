@@ -12,11 +12,18 @@
 #        stack-lvs  inner node of the series stack cut                    -> LVS fails
 #        stack      the same cut                                          -> LVS and simulation fail
 #                   (the simulation's judge is shared by every cell: make test runs this once, on
-#                   the reference cell; every cell gets contact, stack-lvs and lvs-swap)
+#                   the reference cell; every cell gets contact, stack-lvs and lvs-swap, and an
+#                   asymmetric cell its P-Q-swap)
 #        lvs-wider  the layout painted with MNA or MPA wider, or MPX narrower, than the schematic by the
 #                   first 5 nm grid step past netgen's 1 % of W fails LVS; by the last step inside 1 %,
 #                   and from the same table, passes (MNA 0.52: +10 nm 1.9 % fails, +5 nm 0.96 % passes)
-#        lvs-swap   the A and B pin labels swapped in the layout fails LVS; the unswapped copy passes
+#        lvs-swap   the pin labels of the first two inputs of cell.tcl (A and B of dcvs_and2_1)
+#                   swapped in the layout fails LVS; the unswapped copy passes
+#        P-Q-swap   (a cell whose cell.tcl has 'swap {P Q}', two of its inputs whose exchange changes
+#                   its function; the fault is named by them in lower case: swap {A0 A1} ->
+#                   a0-a1-swap) the labels of P and Q swapped in a copy of the layout: caught only
+#                   when LVS fails and the simulation of the copy's R+C extraction fails on the
+#                   truth table (MISMATCH); the unswapped copy passes LVS
 #        size-margin the sizing loop's margin rule (tcl/size.tcl --eval): a table whose tree (at minimum)
 #                   is too weak to flip a pair 2.8x wider, and one just past cell.tcl's flipmargin (tree
 #                   0.36 under a pair of 0.54: 180 mV of 200), are refused with a line naming the ss
@@ -59,6 +66,34 @@
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 
 set faults {drc-li drc-poly drc-mcon contact stack stack-lvs lvs-wider lvs-swap lvs-nf size-margin size-rules lvs-fingers lefaccess leftracks lefpin libfig libcap libleak arc judge stapower shortfall verilog}
+
+# The two inputs of cell.tcl's 'swap' key ("" when it has none) and the name of their fault.
+proc swap_pins {cell} {
+    set info [kuplet::cellinfo $cell]
+    if {![dict exists $info swap]} { return "" }
+    set sw [dict get $info swap]
+    set ins [dict get $info inputs]
+    if {[llength $sw] != 2 || [lindex $sw 0] eq [lindex $sw 1] || [lindex $sw 0] ni $ins || [lindex $sw 1] ni $ins} {
+        kuplet::die "cells/$cell/cell.tcl: swap {$sw} must name two different inputs of the cell ([join $ins { }])"
+    }
+    return $sw
+}
+proc swap_name {pins} { return [string tolower [join $pins -]]-swap }
+
+# Swap the pin labels P and Q (their layer, box and text attributes; each keeps its name and port
+# line) in the .mag file MAG.
+proc swap_labels {mag p q} {
+    set t [kuplet::slurp $mag]
+    foreach v {p q} {
+        set pin [set $v]
+        if {![regexp {^\w+$} $pin]} { flow::verdict 0 "pin name '$pin' is not a plain name" }
+        set re "^flabel (\\S+ -?\\d+ -?\\d+ -?\\d+ -?\\d+) (.*) $pin\$"
+        set n [llength [regexp -all -line -inline $re $t]]
+        if {$n != 3} { flow::verdict 0 "pin $pin has [expr {$n / 3}] labels in [file tail $mag], not one" }
+        regexp -line $re $t m$v g$v a$v
+    }
+    kuplet::write_atomic $mag [string map [list $mp "flabel $gq $aq $p" $mq "flabel $gp $ap $q"] $t]
+}
 
 # A copy of the cell's built layout (and its anchors) in build/faults/CELL/TAG, emptied first.
 proc fault_dir {cell tag} {
@@ -114,17 +149,24 @@ proc scale_at {text iv k} {
 }
 
 lassign $argv cell fault
-if {$cell eq "" || $fault eq "" || [llength $argv] != 2} { kuplet::die "usage: tclsh tests/faults.tcl CELL FAULT ([join $faults { }])" }
-if {$fault ni $faults} { kuplet::die "unknown fault '$fault' ([join $faults { }])" }
+if {$cell eq "" || $fault eq "" || [llength $argv] != 2} { kuplet::die "usage: tclsh tests/faults.tcl CELL FAULT ([join $faults { }] P-Q-swap)" }
+# the faults of this cell: the fixed ones, and P-Q-swap when its cell.tcl names a pair to swap
+kuplet::cell_dir $cell
+set swap [swap_pins $cell]
+set kind $fault
+if {$swap ne "" && $fault eq [swap_name $swap]} {
+    set kind swap
+} elseif {$fault ni $faults} {
+    kuplet::die "unknown fault '$fault' for $cell ([join $faults { }][expr {$swap ne "" ? " [swap_name $swap]" : ""}])"
+}
 set flow::step "fault-$fault"; set flow::cell $cell
 kuplet::require_kit
-kuplet::cell_dir $cell
 set name [flow::name $cell]
 set sch [file join [flow::builddir $cell] $name.spice]
 set fdir [file join [kuplet::build_root] faults $cell]
 set charz [list tclsh [file join [kuplet::root] tcl charz.tcl]]
 
-switch -- $fault {
+switch -- $kind {
     drc-li - drc-poly - drc-mcon {
         # rule, the amount just past it and at it (um), what the amount is
         set spec [dict get {
@@ -207,19 +249,41 @@ switch -- $fault {
         done "LVS, W compared"
     }
     lvs-swap {
+        # the first two inputs of cell.tcl
+        set ins [dict get [kuplet::cellinfo $cell] inputs]
+        if {[llength $ins] < 2} { flow::verdict 0 "$cell has [llength $ins] input(s): nothing to swap" }
+        lassign $ins p q
         foreach case {past inside} {
             set d [fault_dir $cell lvs-swap-$case]
-            set mag [file join $d $name.mag]
-            if {$case eq "past"} {
-                set t [kuplet::slurp $mag]
-                if {![regexp -line {^flabel (\S+ -?\d+ -?\d+ -?\d+ -?\d+) (.*) A$} $t ma ga] ||
-                    ![regexp -line {^flabel (\S+ -?\d+ -?\d+ -?\d+ -?\d+) (.*) B$} $t mb gb]} { flow::verdict 0 "no A/B pin labels in $mag" }
-                kuplet::write_atomic $mag [string map [list $ma "flabel $gb $ga A" $mb "flabel $ga $gb B"] $t]
-            }
+            if {$case eq "past"} { swap_labels [file join $d $name.mag] $p $q }
             lassign [flow::run_lvs $cell $d $sch] lvsok msg
-            expect "[expr {$case eq "past" ? "pins A and B swapped" : "pins as drawn"} ] ($msg)" [expr {$case eq "past"}] [expr {!$lvsok}]
+            expect "[expr {$case eq "past" ? "pins $p and $q swapped" : "pins as drawn"} ] ($msg)" [expr {$case eq "past"}] [expr {!$lvsok}]
         }
         done "LVS, nets swapped"
+    }
+    swap {
+        # cell.tcl's pair of inputs whose exchange changes the function (dcvs_mux2_1: A0 A1).
+        # Swapped in a copy: LVS must fail, and the copy extracted with parasitics must fail
+        # simulation on the truth table (a MISMATCH, not a weak or missing output); the copy as
+        # drawn must pass LVS.
+        lassign $swap p q
+        set d [fault_dir $cell $fault-past]
+        swap_labels [file join $d $name.mag] $p $q
+        lassign [flow::run_lvs $cell $d $sch] lvsok msg
+        set lvs [expr {$lvsok ? "PASSES ($msg)" : "fails ($msg)"}]
+        file delete -force [file join $d ${name}_rc.spice]
+        flow::magic pex.tcl $cell $d [file join $d pex.log]
+        if {![file exists [file join $d ${name}_rc.spice]]} { flow::verdict 0 "Magic extraction of the swapped copy wrote no netlist" }
+        set rc [catch {exec tclsh [file join [kuplet::root] tcl sim.tcl] $cell -netlist [file join $d ${name}_rc.spice] -dir [file join $d sim] 2> [file join $d sim.err]} out]
+        set simcaught [expr {$rc != 0 && [regexp {STEP sim \S+ FAIL .*MISMATCH} $out]}]
+        set v [flow::read_verdict $out sim]
+        set sim [expr {$simcaught ? "fails on the truth table" : "PASSES the truth table"}]
+        if {$v ne ""} { append sim " ([lindex $v 0] [lindex $v 1])" } else { append sim " (no verdict: [lindex [split [string trim $out] \n] end])" }
+        set d [fault_dir $cell $fault-inside]
+        lassign [flow::run_lvs $cell $d $sch] drawnok dmsg
+        set caught [expr {!$lvsok && $simcaught}]
+        set drawn [expr {$drawnok ? "passes" : "FAILS (WRONG)"}]
+        flow::verdict [expr {$caught && $drawnok}] "[expr {$caught ? "caught" : "NOT caught"}] (pins $p and $q swapped: LVS $lvs, simulation $sim; pins as drawn: LVS $drawn ($dmsg))"
     }
     lvs-nf {
         # two copies of the sizing table: A with MNX in nf=2 fingers of its W, B with MNX nf=1 and
@@ -297,17 +361,17 @@ switch -- $fault {
         lassign [size::reference $cell $cfg $startfile $start $starttext] kit ref
         set own [size::judge $ref $ref $kit $cfg]
         if {[llength $own]} { flow::verdict 0 "the start table fails its own rules: [lindex $own 0]" }
-        set bound [dict get $cfg bound]
         # the first arc that misses its bound at the start, and the same arc as if the kit cell
         # were slower, so that it met the bound (ours at 0.98 of it)
         set arc ""
         foreach corner [size::corners] {
             dict for {key d0} [dict get $ref arcs $corner] {
-                if {$arc eq "" && $d0 > $bound * [dict get $kit $corner $key]} { set arc [list $corner $key $d0] }
+                set bd [kuplet::bound $cfg [lindex [split [lindex [split $key /] 0] -] 1]]
+                if {$arc eq "" && $d0 > $bd * [dict get $kit $corner $key]} { set arc [list $corner $key $d0 $bd] }
             }
         }
         if {$arc eq ""} { flow::verdict 0 "no arc misses its bound at the start (the no-slower rule has nothing to judge)" }
-        lassign $arc corner key d0
+        lassign $arc corner key d0 bound
         set name "$corner [string map {/ " "} $key]"
         set kmet $kit; dict set kmet $corner $key [expr {$d0 / (0.98 * $bound)}]
         foreach {rule kitx lim what} [list \

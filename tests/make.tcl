@@ -18,7 +18,8 @@
 #      netlist step, in one line
 #   5. a second make runs no step (make -q build/library.ok agrees), and its time is printed
 #   6. a second cell (a copy of CELL) is added: make builds that cell and re-assembles the
-#      Liberty and Verilog views, nothing of the first cell
+#      Liberty and Verilog views, and of the first cell only its DRC (its abutment array now holds
+#      the new cell)
 #   7. the sizing table of CELL is edited: make -n lists exactly the steps of
 #      tests/cases/make_sizing_edit.txt; make is interrupted (SIGINT to its process group, as
 #      Ctrl-C does) once the first characterization has started: no partial file is left, every
@@ -264,7 +265,10 @@ foreach f [glob -directory [file join $tree cells $cell] *] {
 lassign [make -j4] rc out steps dt
 set other [lsearch -all -inline $steps "* $cell"]
 lappend other {*}[lsearch -all -inline $steps "* $cell *"]
-expect "a new cell: make builds it (${dt}s) and no step of $cell (ran: [join $other {, }])" [expr {!$rc && ![llength $other]}]
+# of the first cell only its DRC: its abutment array now places the new cell beside it
+set redrc [expr {"flow.tcl drc $cell" in $other}]
+set other [lsearch -all -inline -not -exact $other "flow.tcl drc $cell"]
+expect "a new cell: make builds it (${dt}s), re-checks the DRC of $cell (its abutment array holds the new cell) and runs no other step of $cell[expr {[llength $other] ? " (ran: [join $other {, }])" : ""}]" [expr {!$rc && $redrc && ![llength $other]}]
 if {$rc} { puts stderr [join [lrange [split $out \n] end-20 end] \n] }
 set tc [kuplet::corners typical]
 foreach s [list "flow.tcl layout twin_$cell" "charz.tcl char $tc twin_$cell" "charz.tcl assemble $tc" {charz.tcl verilog} {flow.tcl install}] {

@@ -64,7 +64,8 @@ set allpex {}; set builtcells {}
 foreach c $cells {
     job $c/netlist {}                 "$tcl tcl/flow.tcl netlist $c"
     job $c/layout  {}                 "$tcl tcl/flow.tcl layout $c"
-    job $c/drc     [list $c/layout]   "$tcl tcl/flow.tcl drc $c"
+    # the abutment array places every other cell's layout beside this one
+    job $c/drc     [lmap o $cells {string cat $o/layout}] "$tcl tcl/flow.tcl drc $c"
     job $c/lvs     [list $c/layout $c/netlist] "$tcl tcl/flow.tcl lvs $c"
     # the GDS view is installed only once the layout is signed off (its stamps carry its id)
     job $c/gds     [list $c/drc $c/lvs] "$tcl tcl/flow.tcl gds $c"
@@ -132,6 +133,13 @@ foreach c $cells {
     job $c/fault/contact   [list $c/lvs]        "$tcl tests/faults.tcl $c contact"
     job $c/fault/stack-lvs [list $c/lvs]        "$tcl tests/faults.tcl $c stack-lvs"
     job $c/fault/lvs-swap  [list $c/lvs]        "$tcl tests/faults.tcl $c lvs-swap"
+    # an asymmetric cell (cell.tcl swap {P Q}): P and Q swapped, caught by LVS and by simulation
+    # against the truth table (after its own simulation passed); named as tests/faults.tcl names it
+    set info [kuplet::cellinfo $c]
+    if {[dict exists $info swap]} {
+        set f [string tolower [join [dict get $info swap] -]]-swap
+        job $c/fault/$f [list $c/lvs $c/sim] "$tcl tests/faults.tcl $c $f"
+    }
 }
 job gate/stack       [list $ref/lvs $ref/sim]     "$tcl tests/faults.tcl $ref stack"
 job gate/drc-li      [list $ref/drc]              "$tcl tests/faults.tcl $ref drc-li"
@@ -172,7 +180,7 @@ job      size/plant/asstart  {} "env KUPLET_BUILD=build/size-plant/asstart KUPLE
 foreach c $cells {
     foreach t [lsort [glob -nocomplain [file join $root tests cases ${c}_table_*.tsv]]] {
         set tag [string range [file rootname [file tail $t]] [string length ${c}_table_] end]
-        job $c/table/$tag {} "$tcl tests/tables.tcl $c [kuplet::rel $t]"
+        job $c/table/$tag [lmap o $cells {string cat $o/layout}] "$tcl tests/tables.tcl $c [kuplet::rel $t]"
     }
 }
 

@@ -1,39 +1,82 @@
 # Magic step: full-style DRC of a cell between two kit tap cells and in an abutment array.
-#   env KUPLET_CELL=dcvs_and2_1 KUPLET_DIR=build/dcvs_and2_1 magic ... tcl/steps/drc.tcl
+#   env KUPLET_CELL=dcvs_and2_1 KUPLET_DIR=build/dcvs_and2_1 [KUPLET_NEIGHBOURS="n1 n2"] magic ... tcl/steps/drc.tcl
+# KUPLET_NEIGHBOURS: the library's other cells (names without kuplet__), whose layouts
+# kuplet__N.mag are in KUPLET_DIR beside the cell's (flow::run_drc copies them there).
 # Assemblies (written as .mag and .gds into KUPLET_DIR for the KLayout deck):
 #   <name>_tapped : tapvpwrvgnd_1 | cell | tapvpwrvgnd_1
-#   <name>_array  : tap | and2_1 | cell | cell | tap | cell | nand2_1 | tap, and the same row
-#                   flipped above it sharing VPWR (kit cells abut the cell on both sides, the cell
-#                   abuts itself and a tap; the middle tap keeps every diffusion of a wide cell
-#                   within the 15 um latch-up distance of a tap, as a placer's tap rows do)
-# Prints one line per assembly: "DRC <assembly> <count>" and "RULE <assembly> <count> <why>".
+#   <name>_array  : tap | and2_1 | cell | cell | tap | cell | nand2_1 | tap, then for every
+#                   neighbour N:  N | cell | N | tap | N' | cell | N' | tap  (N' = N mirrored
+#                   left-right, getcell h), so that the cell meets each of N's two edges with each
+#                   of its own; a run N | cell | N wider than the tap budget below is split at a
+#                   tap into N | cell | tap | cell | N. The same row flipped upside down above it,
+#                   sharing VPWR. Kit cells abut the cell on both sides, the cell abuts itself and
+#                   a tap; the taps keep every diffusion within the 15 um latch-up distance (LU.2,
+#                   LU.3: from a tap's licon centre) of a tap, as a placer's tap rows do.
+# Prints one line per assembly: "DRC <assembly> <count>" and "RULE <assembly> <count> <why>",
+# and for the array "ROW <assembly> <cell[/h]> ..." (row 0, left to right; /h: mirrored).
 source [file join [file dirname [info script]] .. kuplet.tcl]
 set cell $::env(KUPLET_CELL)
 set name $kuplet::prefix$cell
 set dir  $::env(KUPLET_DIR)
+set neighbours [expr {[info exists ::env(KUPLET_NEIGHBOURS)] ? $::env(KUPLET_NEIGHBOURS) : {}}]
 cd $dir
 addpath [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]
-load $name -silent
-set cw [expr {[lindex [property FIXED_BBOX] 2] * 0.005}]  ;# FIXED_BBOX is in internal units
 set tap sky130_fd_sc_hd__tapvpwrvgnd_1
 set kitL sky130_fd_sc_hd__and2_1
 set kitR sky130_fd_sc_hd__nand2_1
+# The placement box (FIXED_BBOX, internal units of 0.005 um) of each library cell, in um: {x0 x1}
+# (kit cells: their width from the hd site count).
+set fb [dict create $tap {0 0.46} $kitL {0 2.30} $kitR {0 1.38}]
+foreach c [concat [list $name] [lmap n $neighbours {string cat $kuplet::prefix $n}]] {
+    if {$c ne $name && ![file exists $c.mag]} { puts "kuplet: error: no layout $c.mag in $dir"; quit -noprompt }
+    load $c -silent
+    lassign [property FIXED_BBOX] x0 - x1
+    dict set fb $c [list [expr {$x0 * 0.005}] [expr {$x1 * 0.005}]]
+}
+proc width {c} { global fb; lassign [dict get $fb $c] x0 x1; return [expr {$x1 - $x0}] }
+set cw [width $name]
+# The longest run of cells between two taps (um): a diffusion at its middle is then 29/2 + 0.23 =
+# 14.73 um from the nearer tap's licon centre (0.23 um into the tap), inside LU.2/LU.3's 15 um.
+set maxrun 29.0
+
+# Place cell C with its placement box's lower left corner at (x, y) um. ORIENT: "" upright, h
+# mirrored left-right, v upside down, 180 both. Magic puts the child's (0,0) at the parent point
+# and transforms about it, so a mirrored cell's origin goes to its right edge.
 proc place {c x y {orient ""}} {
+    global fb
+    lassign [dict get $fb $c] x0 x1
+    set px [expr {$orient in {h 180} ? $x + $x1 : $x - $x0}]
     box 0 0 0 0
     if {$orient eq ""} {
-        getcell $c child 0 0 parent ${x}um ${y}um
+        getcell $c child 0 0 parent ${px}um ${y}um
     } else {
-        getcell $c $orient child 0 0 parent ${x}um ${y}um
+        getcell $c $orient child 0 0 parent ${px}um ${y}um
     }
 }
-proc row {y orient} {
-    global tap kitL kitR name cw
+# Row 0 as a list of {cell mirrored} items.
+proc rowplan {} {
+    global tap kitL kitR name neighbours maxrun cw
+    set plan {}
+    foreach c [list $tap $kitL $name $name $tap $name $kitR $tap] { lappend plan [list $c 0] }
+    foreach n $neighbours {
+        set n $kuplet::prefix$n
+        foreach m {0 1} {
+            if {2 * [width $n] + $cw <= $maxrun} {
+                lappend plan [list $n $m] [list $name 0] [list $n $m] [list $tap 0]
+            } else {
+                lappend plan [list $n $m] [list $name 0] [list $tap 0] [list $name 0] [list $n $m] [list $tap 0]
+            }
+        }
+    }
+    return $plan
+}
+proc row {plan y flip} {
     set x 0
-    foreach c [list $tap $kitL $name $name $tap $name $kitR $tap] {
+    foreach item $plan {
+        lassign $item c m
+        set orient [lindex {"" h v 180} [expr {$m + 2 * $flip}]]
         place $c $x $y $orient
-        set bb [cellname list filepath $c]
-        switch -- $c [list $tap {set w 0.46} $kitL {set w 2.30} $kitR {set w 1.38} default {set w $cw}]
-        set x [expr {$x + $w}]
+        set x [expr {$x + [width $c]}]
     }
 }
 proc check {asm} {
@@ -56,8 +99,10 @@ place $name 0.46 0
 place $tap [expr {0.46 + $cw}] 0
 check ${name}_tapped
 # abutment array: row 0 upright, row 1 flipped upside down above it (shares the VPWR rail)
+set plan [rowplan]
+puts "ROW ${name}_array [join [lmap item $plan {lassign $item c m; string cat $c [expr {$m ? "/h" : ""}]}] { }]"
 load ${name}_array -silent
-row 0 ""
-row 5.44 v
+row $plan 0 0
+row $plan 5.44 1
 check ${name}_array
 quit -noprompt

@@ -42,9 +42,10 @@ naming its report (`build/CELL/STEP.rpt`).
 
 Sign-off comes before views. Every step writes into `build/`; nothing is made from a layout
 (extraction, LEF, characterization) until its DRC (Magic drc(full) and the kit's KLayout deck,
-between taps and in the abutment array) and its LVS have passed on it, and `views/` is written by
-one step, `tclsh tcl/flow.tcl install`, which copies the GDS, LEF, Liberty and Verilog of every cell
-only once every cell is signed off and characterized. Each layout has an id (a hash of its `.mag`,
+between taps and in an abutment array beside the kit cells and every other library cell, both
+sides, upright and mirrored) and its LVS have passed on it, and `views/` is written by one step,
+`tclsh tcl/flow.tcl install`, which copies the GDS, LEF, Liberty and Verilog of every cell only
+once every cell is signed off and characterized. Each layout has an id (a hash of its `.mag`,
 `kuplet::layout_id`): the DRC and LVS stamps, the extraction, the characterization fragments, the
 LEF (its first line), the Liberty (its header, one line per cell) and the GDS (its stamp
 `views/gds/kuplet__CELL.layout`) record the id of the layout they come from, and `install` copies
@@ -130,17 +131,22 @@ every per-cell job) find it by that file alone.
 3. Edit `cell.tcl`: `name kuplet__NAME` (a `cell.tcl` naming another cell stops the netlist step,
    in one line), `inputs`, `outputs`, `supplies`, `ports` (the schematic's port order), `function`
    (for the Liberty), `verilog` (for the model), `kit` (the hd cell each output is compared with),
-   `bound` (no output slower than this times its kit cell), and for the sizing loop `groups` (the
-   device groups, in order), `step` (the shrink, um) and `flipmargin` (V, with its reason, as
-   dcvs_and2_1's gives). `bench.tcl` holds the bench's load and input ramp. Rewrite `NOTES.md`.
+   `bound` (no output slower than this times its kit cell: one number, or one per output as
+   `{X 1.00 Y 1.25}`), `sites` (optional: an area bound, a figure of the unmet list), `swap` (only
+   for a cell whose function changes when two inputs are exchanged, e.g. `swap {A0 A1}`: `make
+   test` swaps their labels in a copy, which LVS and the simulation of its extraction must both
+   catch, job `NAME/fault/a0-a1-swap`), and for the sizing loop `groups` (the device groups, in
+   order), `step` (the shrink, um) and `flipmargin` (V, with its reason, as dcvs_and2_1's gives). `bench.tcl` holds the bench's load and input ramp. Rewrite `NOTES.md`.
 4. Write `sizing.start.tsv`, one row per device of the schematic (`device type W L nf`, W per
    finger in um, L 0.15), and start `sizing.tsv` from it:
    `cp cells/NAME/sizing.start.tsv cells/NAME/sizing.tsv`.
 5. Write `layout.tcl`, the painter plan: every width and finger count from the table, with the
    procedures of `tcl/paint.tcl`. It also sets the anchors `only_contact` and `stack_cut`, where
-   `make test` damages a copy (`tests/faults.tcl`), which also swaps the pins A and B
+   `make test` damages a copy (`tests/faults.tcl`), which also swaps its first two inputs
    (`NAME/fault/lvs-swap`). Paint until both sign-offs pass: `make drc lvs CELLS=NAME`
-   (`build/NAME/drc.rpt`, `lvs.rpt`). Tables `tests/cases/NAME_table_*.tsv`, if you add any, are
+   (`build/NAME/drc.rpt`, `lvs.rpt`). The DRC places the cell beside every other cell of the
+   library, on both sides, upright and mirrored, so it builds their layouts too, and adding a cell
+   re-runs every other cell's DRC. Tables `tests/cases/NAME_table_*.tsv`, if you add any, are
    painted and signed off by `make test` too.
 6. Size it: `make size CELLS=NAME` writes `sizing.tsv` and `reports/NAME.sizing.md`. `sizing.tsv`
    is the only place a width lives: commit it, and to change it edit the start table and run the
@@ -293,7 +299,8 @@ tested once, on dcvs_and2_1 (`gate/...`); the gross damages run on every cell (`
 | | the committed views record one layout, the one built | (the two cases above) | LEF, GDS stamp, the Liberty of every corner | `CELL/views` |
 | block DRC, both tools | met1.1 0.14 um | met1 strip 0.135 wide | 0.140 | `block/signoff` |
 | cell LVS (W, L, nf compared) | netgen's 1 % | MNA, MPA painted wider, MPX narrower, by the first 5 nm step past 1 % of W (MNA +10 nm 1.9 %, MPA +10 nm 1.2 %, MPX -15 nm 1.5 %) | by the last step inside (+5 nm 0.96 %, 0.6 %; -5 nm 0.5 %); painted from the table | `gate/lvs-wider` |
-| | pins | A and B labels swapped | as drawn | `CELL/fault/lvs-swap` |
+| | pins | the labels of the first two inputs of cell.tcl swapped (A and B of dcvs_and2_1) | as drawn | `CELL/fault/lvs-swap` |
+| | pins whose exchange changes the function (cell.tcl `swap {P Q}`): LVS, and simulation after extraction against the truth table | P and Q labels swapped (A0/A1 of dcvs_mux2_1): LVS fails and the swapped copy's simulation mismatches | as drawn: LVS passes | `CELL/fault/p-q-swap` (`dcvs_mux2_1/fault/a0-a1-swap`) |
 | | fingers (nf), the finger check | MNX painted in nf=2 fingers of W against a schematic with nf=1 and 2W (the kit setup alone passes it) | the same table on both sides | `gate/lvs-nf` |
 | | | hand-made netlists: two fingers of 0.42 against one device of 0.84 (nf=1), one of 0.84 against nf=2 | the same finger counts | `gate/lvs-fingers` |
 | schematic netlist against the table | W = table W x nf, nf, m = 1 | MNA W 5 nm wider, nf 2, m 2; MNX W per finger against an nf=2 table | the built netlist; the nf=2 table's netlist | `inputs` |

@@ -6,26 +6,26 @@ Bench: Magic R+C extraction of every cell (same commands, tcl/steps/pex.tcl), on
 
 ## Area
 
-| cell | width (um) | sites |
-|---|---|---|
-| kuplet__dcvs_and2_1 | 6.90 | 15 |
-| sky130_fd_sc_hd__and2_1 | 2.30 | 5 |
-| sky130_fd_sc_hd__nand2_1 | 1.38 | 3 |
+| cell | width (um) | sites | devices | devices per site |
+|---|---|---|---|---|
+| kuplet__dcvs_and2_1 | 6.90 | 15 | 14 | 0.93 |
+| sky130_fd_sc_hd__and2_1 | 2.30 | 5 | 6 | 1.20 |
+| sky130_fd_sc_hd__nand2_1 | 1.38 | 3 | 4 | 1.33 |
 
-Ours: 15 sites; kit pair (sky130_fd_sc_hd__and2_1 + sky130_fd_sc_hd__nand2_1): 8 sites; ratio 1.88.
+Ours: 15 sites, 14 devices (0.93 per site); kit pair (sky130_fd_sc_hd__and2_1 + sky130_fd_sc_hd__nand2_1): 8 sites, 10 devices (1.25 per site); area ratio 1.88.
 
 ## Delay, tt (25C, 1.80 V)
 
-| arc | edge | ours (ps) | kit cell | kit (ps) | ratio | bound 1.25x |
+| arc | edge | ours (ps) | kit cell | kit (ps) | ratio | bound |
 |---|---|---|---|---|---|---|
-| A-X | fall | 272.8 | and2_1 | 161.5 | 1.69 | **missed** (shortfall) |
-| A-X | rise | 190.0 | and2_1 | 142.1 | 1.34 | **missed** (shortfall) |
-| A-Y | fall | 262.3 | nand2_1 | 69.3 | 3.78 | **missed** (shortfall) |
-| A-Y | rise | 192.5 | nand2_1 | 93.2 | 2.07 | **missed** (shortfall) |
-| B-X | fall | 291.9 | and2_1 | 176.1 | 1.66 | **missed** (shortfall) |
-| B-X | rise | 196.4 | and2_1 | 144.4 | 1.36 | **missed** (shortfall) |
-| B-Y | fall | 269.0 | nand2_1 | 71.6 | 3.76 | **missed** (shortfall) |
-| B-Y | rise | 191.8 | nand2_1 | 102.8 | 1.86 | **missed** (shortfall) |
+| A-X | fall | 272.8 | and2_1 | 161.5 | 1.69 | 1.25x: **missed** (shortfall) |
+| A-X | rise | 190.0 | and2_1 | 142.1 | 1.34 | 1.25x: **missed** (shortfall) |
+| A-Y | fall | 262.3 | nand2_1 | 69.3 | 3.78 | 1.25x: **missed** (shortfall) |
+| A-Y | rise | 192.5 | nand2_1 | 93.2 | 2.07 | 1.25x: **missed** (shortfall) |
+| B-X | fall | 291.9 | and2_1 | 176.1 | 1.66 | 1.25x: **missed** (shortfall) |
+| B-X | rise | 196.4 | and2_1 | 144.4 | 1.36 | 1.25x: **missed** (shortfall) |
+| B-Y | fall | 269.0 | nand2_1 | 71.6 | 3.76 | 1.25x: **missed** (shortfall) |
+| B-Y | rise | 191.8 | nand2_1 | 102.8 | 1.86 | 1.25x: **missed** (shortfall) |
 
 ## Energy per transition, tt (fJ)
 
@@ -47,16 +47,16 @@ Ours: 15 sites; kit pair (sky130_fd_sc_hd__and2_1 + sky130_fd_sc_hd__nand2_1): 8
 
 ## Delay, ss (100C, 1.60 V)
 
-| arc | edge | ours (ps) | kit cell | kit (ps) | ratio | bound 1.25x |
+| arc | edge | ours (ps) | kit cell | kit (ps) | ratio | bound |
 |---|---|---|---|---|---|---|
-| A-X | fall | 404.6 | and2_1 | 247.2 | 1.64 | **missed** (shortfall) |
-| A-X | rise | 313.5 | and2_1 | 217.8 | 1.44 | **missed** (shortfall) |
-| A-Y | fall | 430.8 | nand2_1 | 102.7 | 4.19 | **missed** (shortfall) |
-| A-Y | rise | 276.5 | nand2_1 | 121.4 | 2.28 | **missed** (shortfall) |
-| B-X | fall | 429.9 | and2_1 | 269.8 | 1.59 | **missed** (shortfall) |
-| B-X | rise | 328.6 | and2_1 | 224.9 | 1.46 | **missed** (shortfall) |
-| B-Y | fall | 446.3 | nand2_1 | 108.2 | 4.13 | **missed** (shortfall) |
-| B-Y | rise | 274.1 | nand2_1 | 134.2 | 2.04 | **missed** (shortfall) |
+| A-X | fall | 404.6 | and2_1 | 247.2 | 1.64 | 1.25x: **missed** (shortfall) |
+| A-X | rise | 313.5 | and2_1 | 217.8 | 1.44 | 1.25x: **missed** (shortfall) |
+| A-Y | fall | 430.8 | nand2_1 | 102.7 | 4.19 | 1.25x: **missed** (shortfall) |
+| A-Y | rise | 276.5 | nand2_1 | 121.4 | 2.28 | 1.25x: **missed** (shortfall) |
+| B-X | fall | 429.9 | and2_1 | 269.8 | 1.59 | 1.25x: **missed** (shortfall) |
+| B-X | rise | 328.6 | and2_1 | 224.9 | 1.46 | 1.25x: **missed** (shortfall) |
+| B-Y | fall | 446.3 | nand2_1 | 108.2 | 4.13 | 1.25x: **missed** (shortfall) |
+| B-Y | rise | 274.1 | nand2_1 | 134.2 | 2.04 | 1.25x: **missed** (shortfall) |
 
 ## Energy per transition, ss (fJ)
 
@@ -78,16 +78,16 @@ Ours: 15 sites; kit pair (sky130_fd_sc_hd__and2_1 + sky130_fd_sc_hd__nand2_1): 8
 
 ## Delay, ff (-40C, 1.95 V)
 
-| arc | edge | ours (ps) | kit cell | kit (ps) | ratio | bound 1.25x |
+| arc | edge | ours (ps) | kit cell | kit (ps) | ratio | bound |
 |---|---|---|---|---|---|---|
-| A-X | fall | 201.0 | and2_1 | 119.8 | 1.68 | **missed** (shortfall) |
-| A-X | rise | 135.4 | and2_1 | 109.3 | 1.24 | met |
-| A-Y | fall | 179.0 | nand2_1 | 50.9 | 3.52 | **missed** (shortfall) |
-| A-Y | rise | 152.0 | nand2_1 | 81.5 | 1.86 | **missed** (shortfall) |
-| B-X | fall | 215.9 | and2_1 | 130.4 | 1.66 | **missed** (shortfall) |
-| B-X | rise | 137.8 | and2_1 | 109.6 | 1.26 | **missed** (shortfall) |
-| B-Y | fall | 181.7 | nand2_1 | 51.9 | 3.50 | **missed** (shortfall) |
-| B-Y | rise | 151.8 | nand2_1 | 90.2 | 1.68 | **missed** (shortfall) |
+| A-X | fall | 201.0 | and2_1 | 119.8 | 1.68 | 1.25x: **missed** (shortfall) |
+| A-X | rise | 135.4 | and2_1 | 109.3 | 1.24 | 1.25x: met |
+| A-Y | fall | 179.0 | nand2_1 | 50.9 | 3.52 | 1.25x: **missed** (shortfall) |
+| A-Y | rise | 152.0 | nand2_1 | 81.5 | 1.86 | 1.25x: **missed** (shortfall) |
+| B-X | fall | 215.9 | and2_1 | 130.4 | 1.66 | 1.25x: **missed** (shortfall) |
+| B-X | rise | 137.8 | and2_1 | 109.6 | 1.26 | 1.25x: **missed** (shortfall) |
+| B-Y | fall | 181.7 | nand2_1 | 51.9 | 3.50 | 1.25x: **missed** (shortfall) |
+| B-Y | rise | 151.8 | nand2_1 | 90.2 | 1.68 | 1.25x: **missed** (shortfall) |
 
 ## Energy per transition, ff (fJ)
 
@@ -109,5 +109,5 @@ Ours: 15 sites; kit pair (sky130_fd_sc_hd__and2_1 + sky130_fd_sc_hd__nand2_1): 8
 
 ## Bound
 
-Every arc no slower than 1.25 x the kit cell with the same output (ids `dcvs_and2_1/delay/CORNER/IN-OUT/EDGE`, edge = output edge).
+Every arc no slower than X 1.25, Y 1.25 x the kit cell with the same output (ids `dcvs_and2_1/delay/CORNER/IN-OUT/EDGE`, edge = output edge).
 23 of 24 figures missed (listed in SHORTFALLS.md); worst dcvs_and2_1/delay/ss/A-Y/fall at 4.19x.

@@ -2,6 +2,7 @@
 // routed ORFS block (issue item 10).
 //
 //   a, b   -> input register (kit flops) -> 8 x kuplet__dcvs_and2_1 (X = a&b, Y = !(a&b))
+//          -> 8 x kuplet__dcvs_mux2_1 (X = op[0] ? b : a&b, Y = !X)
 //          -> ordinary logic (adder / xor / mux, mapped by yosys+ABC onto kit cells)
 //          -> output register (kit flops) -> q, p
 //
@@ -37,14 +38,22 @@ module kuplet_block (
         end
     endgenerate
 
+    // ---- kuplet__dcvs_mux2_1: 8 instances (S = op_r[0]), both outputs used ------------
+    wire [7:0] mux_x, mux_y;
+    generate
+        for (i = 0; i < 8; i = i + 1) begin : g_dcvs_mux2
+            kuplet__dcvs_mux2_1 u_mux2 (.A0(and_x[i]), .A1(b_r[i]), .S(op_r[0]), .X(mux_x[i]), .Y(mux_y[i]));
+        end
+    endgenerate
+
     // ---- ordinary logic, synthesized onto kit cells ---------------------------------
-    wire [7:0] sum  = and_x + a_r;
+    wire [7:0] sum  = mux_x + a_r;
     wire [7:0] mix  = and_y ^ {b_r[6:0], b_r[7]};
-    wire [7:0] next = op_r[1] ? (op_r[0] ? sum : mix) : (op_r[0] ? (and_x | b_r) : ~(and_y & a_r));
+    wire [7:0] next = op_r[1] ? (op_r[0] ? sum : mix) : (op_r[0] ? (and_x | b_r) : ~(mux_y & a_r));
 
     always @(posedge clk) begin
         q <= next;
-        p <= ^and_x ^ (&and_y);
+        p <= ^and_x ^ (&and_y) ^ (^mux_y);
     end
 endmodule
 

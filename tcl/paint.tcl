@@ -168,6 +168,36 @@ proc paint::island {kind items xs} {
     return $out
 }
 
+# ---- plan helpers: what every cell's plan shares ----------------------------------------
+# Slot widths of an island (um): a contacted slot at an island end (0.04 + 0.17 + 0.05), one
+# between two gates (0.05 + 0.17 + 0.05), the diffusion gap between islands (difftap.3), and the
+# channel row where a gate contact fits beside the hd bands (0.19 above an n band of 0.65,
+# licon.14; 0.235 below a p band of 1.00, licon.9 + psdm).
+namespace eval paint {
+    variable endw 0.26
+    variable midw 0.27
+    variable gapd 0.27
+    variable ypad 1.16
+}
+# the first pin grid column (0.23 + 0.46 k) at or right of x
+proc paint::grid_x {x} { return [expr {0.23 + 0.46 * ceil(($x - 0.23) / 0.46 - 1e-9)}] }
+# the item boundaries of an island from x0 and its item widths (k-th item: xs k .. k+1)
+proc paint::plan_row {x0 widths} { set xs [list $x0]; foreach w $widths { set x0 [expr {$x0 + $w}]; lappend xs $x0 }; return $xs }
+# a slot between gates of different W needs room for the diffusion step (0.25 + 0.075)
+proc paint::slotw {base dl dr} {
+    if {abs([kuplet::w $dl] - [kuplet::w $dr]) > 1e-9} { return [expr {max($base, 0.325)}] }
+    return $base
+}
+# contact columns of an island (paint::island's result): the K-th of NET, and its x
+proc paint::col {d net {k 0}} { return [lindex [dict get $d $net] $k] }
+proc paint::cx {d net {k 0}} { return [lindex [col $d $net $k] 0] }
+# a gate's poly column from its left edge XL, YLO to YHI
+proc paint::gatecol {xl ylo yhi} { poly $xl $ylo [expr {$xl + 0.15}] $yhi }
+# met1 lanes 0.14 wide: a lane runs 0.07 past its end points and a jog 0.07 past its ends, so their
+# corners are full
+proc paint::lane {x1 x2 y} { m1 [expr {$x1 - 0.07}] [expr {$y - 0.07}] [expr {$x2 + 0.07}] [expr {$y + 0.07}] }
+proc paint::jog {x y1 y2} { m1 [expr {$x - 0.07}] [expr {min($y1, $y2) - 0.07}] [expr {$x + 0.07}] [expr {max($y1, $y2) + 0.07}] }
+
 # ---- cell frame --------------------------------------------------------------------------
 # Rails, wells, implant hints, boundary and the hd LEF properties for a cell 'nsites' wide.
 proc paint::frame {name nsites {psdm_x {}}} {
@@ -213,10 +243,11 @@ proc paint::pin {name idx layer x1 y1 x2 y2 class use} {
     port $name use $use
 }
 
-proc paint::frame_pins {} {
+# the supply pins, VGND VNB VPB VPWR, at port indices FIRST.. (after the cell's inputs)
+proc paint::frame_pins {{first 3}} {
     variable H; variable width
-    pin VGND 3 metal1 0.145 -0.085 0.315 0.085 bidirectional ground
-    pin VNB  4 pwell  0.145 -0.085 0.315 0.085 bidirectional ground
-    pin VPB  5 nwell  0.145 [expr {$H - 0.085}] 0.315 [expr {$H + 0.085}] bidirectional power
-    pin VPWR 6 metal1 0.145 [expr {$H - 0.085}] 0.315 [expr {$H + 0.085}] bidirectional power
+    pin VGND $first metal1 0.145 -0.085 0.315 0.085 bidirectional ground
+    pin VNB  [expr {$first + 1}] pwell  0.145 -0.085 0.315 0.085 bidirectional ground
+    pin VPB  [expr {$first + 2}] nwell  0.145 [expr {$H - 0.085}] 0.315 [expr {$H + 0.085}] bidirectional power
+    pin VPWR [expr {$first + 3}] metal1 0.145 [expr {$H - 0.085}] 0.315 [expr {$H + 0.085}] bidirectional power
 }

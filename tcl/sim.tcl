@@ -542,14 +542,19 @@ proc bench::flip_decks {rc name ins outs table dir set corners} {
 proc bench::sim {cell args} {
     set flow::step sim; set flow::cell $cell
     set vfile [file join [kuplet::views_root] verilog kuplet.v]
-    set rc ""; set dir ""
-    # -netlist and -dir let the fault tests simulate a damaged extraction in their own folder
+    set rc ""; set dir ""; set corners [kuplet::corners]
+    # -netlist and -dir let the fault tests simulate a damaged extraction in their own folder;
+    # -corners a subset of spec.tcl's corners (a swapped pin shows at any corner)
     foreach {k v} $args {
         switch -- $k {
             -verilog { set vfile $v }
             -netlist { set rc [file normalize $v] }
             -dir     { set dir [file normalize $v] }
-            default  { kuplet::die "sim: unknown option $k (-verilog FILE, -netlist FILE, -dir DIR)" }
+            -corners {
+                foreach c $v { if {$c ni [kuplet::corners]} { kuplet::die "sim: no corner '$c' in spec.tcl ([join [kuplet::corners] {, }])" } }
+                set corners $v
+            }
+            default  { kuplet::die "sim: unknown option $k (-verilog FILE, -netlist FILE, -dir DIR, -corners LIST)" }
         }
     }
     set info [kuplet::cellinfo $cell]
@@ -571,7 +576,7 @@ proc bench::sim {cell args} {
     kuplet::log "truth table from [file tail $vfile]: [join [lmap v [lsort -integer [dict keys $table]] {set _ "[vecname $v $n]->[join [dict values [dict get $table $v]] {}]"}] { }] ([join $outs {}])"
 
     # one deck per corner, with the flip margin section on a loop-broken copy
-    set corners [kuplet::corners]; set fc [kuplet::corners flip]
+    set fc [kuplet::corners flip]
     if {[catch {flip_decks $rc $name $ins $outs $table $dir $set $corners} fd]} { flow::verdict 0 $fd }
     foreach k {lb dut built fsec jobs} { set $k [dict get $fd $k] }
     kuplet::log "internal nodes: [join [lmap {o N} [dict get $lb nodes] {set _ "$o<-$N (keeper [dict get $lb keeper $o])"}] {, }]"
@@ -644,7 +649,7 @@ proc bench::sim {cell args} {
     }
     # the flip margin at the flip corner (spec.tcl sizing flip, the slow one) is the check (the
     # others are printed): the worst vector's node against VM
-    set ssw [dict get $fm $fc]
+    set ssw [expr {[dict exists $fm $fc] ? [dict get $fm $fc] : ""}]
     if {$ssw ne ""} {
         set frow [list flip $fc/[dict get $ssw out]/[dict get $ssw vec] [dict get $ssw vn] [dict get $ssw vm]]
         lappend figures $frow
@@ -659,7 +664,7 @@ proc bench::sim {cell args} {
     kuplet::write_atomic [file join $dir sim.txt] [join $txt \n]\n
     puts stderr [join $txt \n]
     foreach f $fails { puts stderr "  FAIL $f" }
-    set flips [lmap c [concat [list $fc] [lsearch -all -inline -not -exact $corners $fc]] {
+    set flips [lmap c [concat [expr {$fc in $corners ? [list $fc] : {}}] [lsearch -all -inline -not -exact $corners $fc]] {
         set w [dict get $fm $c]; string cat "$c " [expr {$w ne "" ? [format %.0f [expr {[dict get $w margin]*1000}]] : "n/a"}]
     }]
     set detail [format "truth table %s; swing VOH %+.0f mV VOL %+.0f mV; flip margin %s mV" \

@@ -692,8 +692,18 @@ proc size::eval_one {cell file} {
     set tag [regsub -all {[^A-Za-z0-9_.-]} [file rootname [file tail $file]] _]
     set flow::report [file join $wd $tag size.rpt]
     lassign [reference $cell $cfg $startfile $start $starttext] kit ref
-    kuplet::log "size $cell: evaluating [kuplet::rel $file]"
-    set fig [evaluate $cell [kuplet::slurp $file] $devs [file join $wd $tag] $cfg]
+    # a table with the start table's widths and fingers paints the start's layout: its figures
+    set same [expr {[lsort [dict keys $devs]] eq [lsort [dict keys $start]]}]
+    foreach d [dict keys $start] {
+        foreach k {W nf} { if {$same && [dict get $devs $d $k] != [dict get $start $d $k]} { set same 0 } }
+    }
+    if {$same} {
+        kuplet::log "size $cell: [kuplet::rel $file] has the start table's widths and fingers: the start's figures"
+        set fig $ref
+    } else {
+        kuplet::log "size $cell: evaluating [kuplet::rel $file]"
+        set fig [evaluate $cell [kuplet::slurp $file] $devs [file join $wd $tag] $cfg]
+    }
     set fails [judge $fig $ref $kit $cfg]
     set s [summary $fig $kit $cfg]
     set flow::notes [list "table [kuplet::rel $file]: $s" "reference: the start table [kuplet::rel $startfile]: [summary $ref $kit $cfg]" \

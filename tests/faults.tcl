@@ -274,7 +274,8 @@ switch -- $kind {
         file delete -force [file join $d ${name}_rc.spice]
         flow::magic pex.tcl $cell $d [file join $d pex.log]
         if {![file exists [file join $d ${name}_rc.spice]]} { flow::verdict 0 "Magic extraction of the swapped copy wrote no netlist" }
-        set rc [catch {exec tclsh [file join [kuplet::root] tcl sim.tcl] $cell -netlist [file join $d ${name}_rc.spice] -dir [file join $d sim] 2> [file join $d sim.err]} out]
+        # at the typical corner: a swapped pin changes the function at every corner
+        set rc [catch {exec tclsh [file join [kuplet::root] tcl sim.tcl] $cell -netlist [file join $d ${name}_rc.spice] -dir [file join $d sim] -corners [kuplet::corners typical] 2> [file join $d sim.err]} out]
         set simcaught [expr {$rc != 0 && [regexp {STEP sim \S+ FAIL .*MISMATCH} $out]}]
         set v [flow::read_verdict $out sim]
         set sim [expr {$simcaught ? "fails on the truth table" : "PASSES the truth table"}]

@@ -23,8 +23,9 @@
 #   every input internal_power group (first, middle and last slew), pin capacitances, leakage per
 #   'when' and cell_leakage_power, the timing_sense of every group (from the simulated edge
 #   directions), every output function (DC truth table over all input vectors); with --twin, every
-#   delay and transition value of a slow corner's file (ss) must be larger than its typical twin's
-#   (tt) at the same index, of a fast corner's (ff) smaller (the corner's speed in spec.tcl).
+#   delay (cell_rise, cell_fall) of a slow corner's file (ss) must be larger than its typical twin's
+#   (tt) at the same index, of a fast corner's (ff) smaller (the corner's speed in spec.tcl); output
+#   transitions need not follow the corner (see lb::twin_check) and are held to the simulation.
 #   Ends with one line 'STEP libbench CELL/CORNER PASS|FAIL <secs>s <detail>'; the full report (every
 #   point: table, simulated, deviation, tolerance) goes to build/libbench/CELL_CORNER[_TAG].rpt.
 #   A check that simulates leaves its measurements in build/libbench/cache/CELL_CORNER[_TAG].meas,
@@ -1218,7 +1219,7 @@ proc lb::judge {en sim} {
     return $en
 }
 
-# ---- the twin check (static): every delay and transition of FILE slower than its typical TWIN's at a
+# ---- the twin check (static): every delay of FILE slower than its typical TWIN's at a
 # slow corner (ss), faster at a fast one (ff); the sense is the corner's speed in spec.tcl ---------
 # twin_sense CORNER: 1 when the corner's values must be larger than the twin's, -1 smaller.
 proc lb::twin_sense {corner} {
@@ -1257,7 +1258,11 @@ proc lb::twin_check {ln cn twinpath u corner} {
             }
             set gl "$o<-[lib::attr $g related_pin][expr {[lib::attr $g when] ne "" ? " when [lib::attr $g when]" : ""}]"
             if {$tg eq ""} { entry kind twin ok 0 where "$gl twin" msg "no twin timing group in $twin_file"; continue }
-            foreach tt {cell_rise cell_fall rise_transition fall_transition} {
+            # delays only: an output transition need not follow the corner's speed (dcvs_mux2_1's X
+            # fall at a 1.5 ns input slew is 71 ps at ss and 102 ps at tt, both confirmed by this
+            # bench's simulation: its Q node rises with the keeper's help, which is sharper at ss);
+            # every transition is held to the simulation instead
+            foreach tt {cell_rise cell_fall} {
                 set a [lindex [lib::groups $g $tt] 0]; set b [lindex [lib::groups $tg $tt] 0]
                 if {$a eq "" && $b eq ""} continue
                 if {$a eq "" || $b eq ""} { entry kind twin ok 0 where "$gl $tt twin" msg "present in only one of the two files"; continue }
@@ -1582,7 +1587,7 @@ proc lb::check {argv} {
         "  side inputs: the LAST sensitizing assignment (binary order, inputs in Liberty order) of the group's stated sense; non_unate: the last of each sense" \
         "  several contexts: delays/transitions take the worst, energies the mean" \
         "  timing_sense: direction of the output on the input's rising edge, over every fixture of the group" \
-        "Tolerances (|sim - table| <= rel x |table| + abs): [toltext]; twin: every value strictly [expr {$twin eq "" ? "larger (slow corner) or smaller (fast)" : [expr {[twin_sense $corner] > 0 ? "larger" : "smaller"}]}] than the twin's" \
+        "Tolerances (|sim - table| <= rel x |table| + abs): [toltext]; twin: every delay strictly [expr {$twin eq "" ? "larger (slow corner) or smaller (fast)" : [expr {[twin_sense $corner] > 0 ? "larger" : "smaller"}]}] than the twin's" \
         "" "Worst deviation per entry type"
     dict for {k w} $worst { lappend R "  [format %-10s $k] [entry_line $w]" }
     lappend R "" "Catch margins (how many tolerances a damage would move the best checked point)"

@@ -32,10 +32,10 @@
 
 set site $paint::site
 set g    $paint::gate
-set endw 0.26                 ;# contacted slot at an island end: 0.04 + 0.17 + 0.05
-set midw 0.27                 ;# contacted slot between two gates: 0.05 + 0.17 + 0.05
-set gapd 0.27                 ;# diffusion to diffusion (difftap.3)
-set yP   1.16                 ;# channel gate contacts: 0.19 above an n band of 0.65 (licon.14), 0.235 below a p band of 1.00 (licon.9 + psdm)
+set endw $paint::endw         ;# slot widths and the channel pad row: tcl/paint.tcl
+set midw $paint::midw
+set gapd $paint::gapd
+set yP   $paint::ypad
 set yA   [list 0.96 1.11]     ;# poly bars in the channel: 0.075 above the n band (poly.4)
 set yQb  [list 0.995 1.145]   ;# finger bars: the bottom of the channel pads
 set yAN  1.70                 ;# A_N lane and MN3's pad (pad poly 0.21 above MN2's)
@@ -47,9 +47,6 @@ set nsup_top  0.825           ;# li1 top of a supply/G contact under a channel p
 set psup_bot  1.495           ;# li1 bottom of a p contact over a channel pad (pad li 1.325 + 0.17)
 set pinY [list 0.425 2.295]   ;# vertical pin strips: an mcon on every track from 0.51 to 2.21
 
-proc grid_x {x} { return [expr {0.23 + 0.46 * ceil(($x - 0.23) / 0.46 - 1e-9)}] }
-# bounds of item k of an island (xs from plan_row)
-proc plan_row {x0 widths} { set xs [list $x0]; foreach w $widths { set x0 [expr {$x0 + $w}]; lappend xs $x0 }; return $xs }
 # A slot item of an inverter's island in ROW (n/p): its output NET when OUT, else the supply,
 # whose contact keeps below the channel pads (n) or above them (p, or above PLO when given).
 proc islot {row out net {plo ""} {at ""}} {
@@ -57,11 +54,6 @@ proc islot {row out net {plo ""} {at ""}} {
     if {$out} { return [list slot $net "" $at] }
     if {$row eq "n"} { return [list slot VGND [list -1 $nsup_top] $at] }
     return [list slot VPWR [list [expr {$plo eq "" ? $psup_bot : $plo}] 9] $at]
-}
-# a slot between gates of different W needs room for the diffusion step (0.25 + 0.075)
-proc slotw {base dl dr} {
-    if {abs([kuplet::w $dl] - [kuplet::w $dr]) > 1e-9} { return [expr {max($base, 0.325)}] }
-    return $base
 }
 
 # ---- the table, as this plan reads it ----------------------------------------------------
@@ -94,13 +86,13 @@ for {set i 0} {$i <= $nfX} {incr i} {
 set x 0.135
 if {$nfX % 2 == 0} {
     set xc [expr {$x + $endw + $g + 0.135}]
-    set x [expr {$x + [grid_x $xc] - $xc}]
+    set x [expr {$x + [paint::grid_x $xc] - $xc}]
 }
-set xs [plan_row $x $wl]
+set xs [paint::plan_row $x $wl]
 set gQl [expr {[lindex $xs end] - $g}]; set gQr [lindex $xs end]
 # the A pin: a vertical li1 strip on a grid column in the shared supply slot, 0.17 from the
 # supply contact (at 0.135 past the last X gate) and from the A_N strap (0.05 past MNA's gate)
-set xA  [grid_x [expr {$gQr + 0.135 + 0.34}]]
+set xA  [paint::grid_x [expr {$gQr + 0.135 + 0.34}]]
 set gAl [expr {$xA + 0.055}]
 # the A inverter's fingers: A_N and supply slots alternate from the first A_N; the A_N straps are
 # joined in the channel row, the A_N lane leaves from the last one, and a supply slot after it
@@ -112,12 +104,12 @@ for {set i 1} {$i <= $nfA} {incr i} {
     lappend itn {gate MNA} [islot n $out A_N]
     lappend itp {gate MPA} [islot p $out A_N [expr {$i == $nfA ? $yAN + 0.085 + 0.17 : ""}]]
 }
-set Lxs [plan_row $x $wl]
+set Lxs [paint::plan_row $x $wl]
 set Lend [lindex $Lxs end]
 
 # Mn: the pull-down tree
 set x [expr {$Lend + $gapd}]
-set Mxs [plan_row $x [list $endw $g [slotw $midw MN1 MN2] $g [slotw $midw MN2 MN3] $g [slotw $midw MN3 MN4] $g $endw]]
+set Mxs [paint::plan_row $x [list $endw $g [paint::slotw $midw MN1 MN2] $g [paint::slotw $midw MN2 MN3] $g [paint::slotw $midw MN3 MN4] $g $endw]]
 lassign [lmap k {1 3 5 7} {lindex $Mxs $k}] mn1 mn2 mn3 mn4
 set Mend [lindex $Mxs end]
 
@@ -136,25 +128,25 @@ for {set i 1} {$i <= $nfB} {incr i} {
     lappend wbp $g
     lappend itpB {gate MPB} [islot p $out B_N]
     lappend itnB {gate MNB} [islot n $out B_N]
-    lappend wbp [expr {$last ? ($out ? $endw : [slotw $midw MPB MP2]) : $midw}]
+    lappend wbp [expr {$last ? ($out ? $endw : [paint::slotw $midw MPB MP2]) : $midw}]
 }
-set RBn [plan_row $x [lreplace $wbp end end $endw]]
+set RBn [paint::plan_row $x [lreplace $wbp end end $endw]]
 set itpMP2 [list {gate MP2} [list slot QB [list $psup_bot [expr {$paint::H - 0.255}]]]]
 if {$nfB % 2 == 1} {
     lappend wbp $g $endw
     lappend itpB {*}$itpMP2
-    set RBp [plan_row $x $wbp]
+    set RBp [paint::plan_row $x $wbp]
     set RB2p {}
 } else {
-    set RBp [plan_row $x $wbp]
-    set RB2p [plan_row [expr {[lindex $RBp end] + $gapd}] [list $endw $g $endw]]
+    set RBp [paint::plan_row $x $wbp]
+    set RB2p [paint::plan_row [expr {[lindex $RBp end] + $gapd}] [list $endw $g $endw]]
 }
 set mp2 [expr {$nfB % 2 == 1 ? [lindex $RBp end-2] : [lindex $RB2p 1]}]
 set xQB [expr {($nfB % 2 == 1 ? [lindex $RBp end] : [lindex $RB2p end]) - 0.125}]
 
 # RY: MP1 then the Y inverter's fingers; right-aligned to the cell edge (the slack between RB
 # and RY, the QB strip's diffusion gap, takes the rounding to whole sites)
-set wry [list $endw $g [slotw $midw MP1 MPY]]
+set wry [list $endw $g [paint::slotw $midw MP1 MPY]]
 set itp2 [list [list slot Q [list 1.445 [expr {$paint::H - 0.255}]]] {gate MP1} [islot p 0 Y]]
 set wrn [list $endw]
 set itn2 [list [islot n 0 Y]]
@@ -171,16 +163,16 @@ set ry_len 0; foreach w $wry { set ry_len [expr {$ry_len + $w}] }
 set shiftY 0
 if {$nfY % 2 == 0} {
     set d [expr {0.135 + $endw + $g + 0.135}]   ;# the last Y strap from the cell's right edge
-    set shiftY [expr {[grid_x $d] - $d}]         ;# grid columns lie 0.23 + 0.46k from either edge
+    set shiftY [expr {[paint::grid_x $d] - $d}]         ;# grid columns lie 0.23 + 0.46k from either edge
 }
 set need [expr {$xQB + 0.125 + $gapd + $ry_len + 0.135 + $shiftY}]
 set nsites [expr {int(ceil($need / $site - 1e-9))}]
 set W [expr {$nsites * $site}]
 set x [expr {$W - 0.135 - $ry_len - $shiftY}]
-set RYp [plan_row $x $wry]
+set RYp [paint::plan_row $x $wry]
 set mp1 [lindex $RYp 1]
 set xQ  [expr {$x + 0.125}]
-set RYn [plan_row [expr {[lindex $RYp 3] - $endw}] $wrn]
+set RYn [paint::plan_row [expr {[lindex $RYp 3] - $endw}] $wrn]
 
 paint::frame $name $nsites [list [list 0 [expr {$Lend + 0.125}]] [list [expr {[lindex $RBp 0] - 0.125}] $W]]
 
@@ -196,8 +188,6 @@ if {[llength $RB2p]} {
 set pRY [paint::island p $itp2 $RYp]
 set nRY [paint::island n $itn2 $RYn]
 
-proc col {d net {k 0}} { return [lindex [dict get $d $net] $k] }
-proc cx {d net {k 0}} { return [lindex [col $d $net $k] 0] }
 
 # n-to-p straps in li1: X, A_N, B_N, Y (every finger's output slot)
 foreach {nd pd net} [list $nL $pL X $nL $pL A_N $nRB $pRB B_N $nRY $pRY Y] {
@@ -217,18 +207,17 @@ foreach {nd net} [list $nL X $nRY Y $nL A_N $nRB B_N] {
 # ---- poly: gate columns ------------------------------------------------------------------
 set nlo [expr {$paint::ndiff0 - 0.13}]
 set phi [expr {$paint::pdiff1 + 0.13}]
-proc gatecol {xl ylo yhi} { paint::poly $xl $ylo [expr {$xl + 0.15}] $yhi }
 # full columns of the inverters
-for {set k 1} {$k < [llength $Lxs] - 1} {incr k 2} { gatecol [lindex $Lxs $k] $nlo $phi }
-for {set k 1} {$k < [llength $RBn] - 1} {incr k 2} { gatecol [lindex $RBn $k] $nlo $phi }
-for {set k 3} {$k < [llength $RYp] - 1} {incr k 2} { gatecol [lindex $RYp $k] $nlo $phi }
+for {set k 1} {$k < [llength $Lxs] - 1} {incr k 2} { paint::gatecol [lindex $Lxs $k] $nlo $phi }
+for {set k 1} {$k < [llength $RBn] - 1} {incr k 2} { paint::gatecol [lindex $RBn $k] $nlo $phi }
+for {set k 3} {$k < [llength $RYp] - 1} {incr k 2} { paint::gatecol [lindex $RYp $k] $nlo $phi }
 # the tree's gates rise to their pads; the pFETs' gates come down to theirs
-gatecol $mn1 $nlo [lindex $yA 1]
-gatecol $mn2 $nlo [expr {$yP + 0.165}]
-gatecol $mn3 $nlo [expr {$yAN + 0.165}]
-gatecol $mn4 $nlo [expr {$yBN + 0.165}]
-gatecol $mp2 [expr {$yP - 0.165}] $phi
-gatecol $mp1 [expr {$yP - 0.165}] $phi
+paint::gatecol $mn1 $nlo [lindex $yA 1]
+paint::gatecol $mn2 $nlo [expr {$yP + 0.165}]
+paint::gatecol $mn3 $nlo [expr {$yAN + 0.165}]
+paint::gatecol $mn4 $nlo [expr {$yBN + 0.165}]
+paint::gatecol $mp2 [expr {$yP - 0.165}] $phi
+paint::gatecol $mp1 [expr {$yP - 0.165}] $phi
 # A bar: MNA/MPA's gate under the A_N strap and the tree's Q contact to MN1
 paint::poly $gAl [lindex $yA 0] [expr {$mn1 + $g}] [lindex $yA 1]
 # B bar: MNB/MPB's gate under the B_N strap to the B pad
@@ -258,12 +247,12 @@ paint::pcon $mp1c $yP {0.08 0 0.08 0}
 # B pin: MN2's pad to the B pad along met1 track 1.19 (an mcon fits on it anywhere)
 paint::li $mn2c [expr {$tP - 0.085}] $xBp [expr {$tP + 0.085}]
 # A_N and B_N lanes above the tree
-set xAN [lindex [dict get $nL A_N] end 0]; set xBNs [cx $nRB B_N]
+set xAN [lindex [dict get $nL A_N] end 0]; set xBNs [paint::cx $nRB B_N]
 paint::lih [expr {$xAN - 0.085}] $mn3c $yAN
 paint::lih $mn4c [expr {$xBNs + 0.085}] $yBN
 # QB: MP2's drain (RB's right end) jogs 0.18 right in the p band, comes down to the channel row
 # and runs under MP1's drain to MP1's pad
-set qbc [col $pRB QB]
+set qbc [paint::col $pRB QB]
 set xd [expr {[lindex $qbc 0] + 0.18}]
 paint::li [expr {[lindex $qbc 0] - 0.085}] [lindex $qbc 1] [expr {$xd + 0.085}] [expr {[lindex $qbc 1] + 0.17}]
 paint::liv $xd [expr {$yP - 0.085}] [expr {[lindex $qbc 1] + 0.17}]
@@ -271,7 +260,7 @@ paint::lih $xd $mp1c $yP
 # X and Y pins: the output strap nearest the cell's edge. With an even nf it is inside the island,
 # which was placed to put it on a grid column; with an odd nf it is at the edge, 0.03 off the
 # grid column, and reaches it outward (nothing lies between it and the edge).
-set cX [col $nL X 0]; set cY [lindex [dict get $nRY Y] end]
+set cX [paint::col $nL X 0]; set cY [lindex [dict get $nRY Y] end]
 foreach c [list $cX $cY] {
     set xc [lindex $c 0]
     set xg [expr {0.23 + 0.46 * round(($xc - 0.23) / 0.46)}]
@@ -280,25 +269,22 @@ foreach c [list $cX $cY] {
 }
 
 # ---- met1 lanes (0.14 wide, landings 0.29 x 0.23 at each mcon) ----------------------------
-# a lane runs 0.07 past its end points and a jog 0.07 past its ends, so their corners are full
-proc lane {x1 x2 y} { paint::m1 [expr {$x1 - 0.07}] [expr {$y - 0.07}] [expr {$x2 + 0.07}] [expr {$y + 0.07}] }
-proc jog {x y1 y2} { paint::m1 [expr {$x - 0.07}] [expr {min($y1, $y2) - 0.07}] [expr {$x + 0.07}] [expr {max($y1, $y2) + 0.07}] }
 # Q: MNX/MPX pad, the tree's Q contact, MP2's pad (each at 1.19, jogging up), MP1's drain (on the lane)
-set xMQ [cx $nM Q]
-paint::liv $xMQ [lindex [col $nM Q] 1] [expr {$tP + 0.085}]
-paint::liv $xQ [expr {$tQ - 0.085}] [lindex [col $pRY Q] 2]
-foreach xj [list $xQp $xMQ $mp2c] { paint::mcon $xj $tP; jog $xj $tP $tQ }
+set xMQ [paint::cx $nM Q]
+paint::liv $xMQ [lindex [paint::col $nM Q] 1] [expr {$tP + 0.085}]
+paint::liv $xQ [expr {$tQ - 0.085}] [lindex [paint::col $pRY Q] 2]
+foreach xj [list $xQp $xMQ $mp2c] { paint::mcon $xj $tP; paint::jog $xj $tP $tQ }
 paint::mcon $xQ $tQ
-lane $xQp $xQ $tQ
+paint::lane $xQp $xQ $tQ
 # QB: the tree's QB contact (on the lane), the QB strip in the channel row (jogging up to 1.19)
-set xMQB [cx $nM QB]
+set xMQB [paint::cx $nM QB]
 set xm [expr {[lindex $qbc 0] + 0.27}]
-paint::liv $xMQB [lindex [col $nM QB] 1] [expr {$tQB + 0.085}]
+paint::liv $xMQB [lindex [paint::col $nM QB] 1] [expr {$tQB + 0.085}]
 paint::mcon $xMQB $tQB
 paint::li [expr {$xm - 0.085}] [expr {$yP - 0.085}] [expr {$xm + 0.085}] [expr {$tP + 0.085}]
 paint::mcon $xm $tP
-jog $xm $tQB $tP
-lane $xMQB $xm $tQB
+paint::jog $xm $tQB $tP
+paint::lane $xMQB $xm $tQB
 
 # ---- pins ----------------------------------------------------------------------------------
 paint::pin A 1 locali [expr {$xA - 0.085}] [lindex $pinY 0] [expr {$xA + 0.085}] [lindex $pinY 1] input signal

@@ -33,7 +33,32 @@ every job that proves it ran and passed.
 | dcvs_and2_1/delay/ff/B-X/rise | X no slower than 1.25x and2_1 (B-X rise, ff, 5 fF, 100 ps ramp) | 137.8 ps vs 137.0 ps bound (1.26x of 109.6 ps) | 2026-12-17 |
 | dcvs_and2_1/delay/ff/B-Y/fall | Y no slower than 1.25x nand2_1 (B-Y fall, ff, 5 fF, 100 ps ramp) | 181.7 ps vs 64.9 ps bound (3.50x of 51.9 ps) | 2026-12-17 |
 | dcvs_and2_1/delay/ff/B-Y/rise | Y no slower than 1.25x nand2_1 (B-Y rise, ff, 5 fF, 100 ps ramp) | 151.8 ps vs 112.8 ps bound (1.68x of 90.2 ps) | 2026-12-17 |
-| brief/dcvs_mux2_1 | release-1 cell dcvs_mux2_1 (asymmetric select: X = S ? A1 : A0, Y = !X) | not built | 2026-12-17 |
+| dcvs_mux2_1/area | at most 17 sites, the kit pair's area (mux2_1 9 + mux2i_1 8) | 20 sites | 2026-12-17 |
+| dcvs_mux2_1/delay/tt/A0-X/rise | X no slower than 1.00x mux2_1 (A0-X rise, tt, 5 fF, 100 ps ramp) | 226.6 ps vs 160.0 ps bound (1.42x of 160.0 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/tt/A0-Y/fall | Y no slower than 1.25x mux2i_1 (A0-Y fall, tt, 5 fF, 100 ps ramp) | 283.2 ps vs 105.4 ps bound (3.36x of 84.3 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/tt/A0-Y/rise | Y no slower than 1.25x mux2i_1 (A0-Y rise, tt, 5 fF, 100 ps ramp) | 300.0 ps vs 234.3 ps bound (1.60x of 187.5 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/tt/A1-X/rise | X no slower than 1.00x mux2_1 (A1-X rise, tt, 5 fF, 100 ps ramp) | 225.8 ps vs 160.0 ps bound (1.41x of 160.0 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/tt/A1-Y/fall | Y no slower than 1.25x mux2i_1 (A1-Y fall, tt, 5 fF, 100 ps ramp) | 282.1 ps vs 110.0 ps bound (3.21x of 88.0 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/tt/A1-Y/rise | Y no slower than 1.25x mux2i_1 (A1-Y rise, tt, 5 fF, 100 ps ramp) | 297.6 ps vs 229.9 ps bound (1.62x of 183.9 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/tt/S-X/rise | X no slower than 1.00x mux2_1 (S-X rise, tt, 5 fF, 100 ps ramp) | 266.3 ps vs 240.1 ps bound (1.11x of 240.1 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/tt/S-Y/fall | Y no slower than 1.25x mux2i_1 (S-Y fall, tt, 5 fF, 100 ps ramp) | 309.9 ps vs 186.2 ps bound (2.08x of 148.9 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/ss/A0-X/rise | X no slower than 1.00x mux2_1 (A0-X rise, ss, 5 fF, 100 ps ramp) | 338.6 ps vs 251.6 ps bound (1.35x of 251.6 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/ss/A0-Y/fall | Y no slower than 1.25x mux2i_1 (A0-Y fall, ss, 5 fF, 100 ps ramp) | 458.5 ps vs 154.2 ps bound (3.72x of 123.3 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/ss/A0-Y/rise | Y no slower than 1.25x mux2i_1 (A0-Y rise, ss, 5 fF, 100 ps ramp) | 439.2 ps vs 328.0 ps bound (1.67x of 262.4 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/ss/A1-X/rise | X no slower than 1.00x mux2_1 (A1-X rise, ss, 5 fF, 100 ps ramp) | 339.3 ps vs 251.8 ps bound (1.35x of 251.8 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/ss/A1-Y/fall | Y no slower than 1.25x mux2i_1 (A1-Y fall, ss, 5 fF, 100 ps ramp) | 458.7 ps vs 162.0 ps bound (3.54x of 129.6 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/ss/A1-Y/rise | Y no slower than 1.25x mux2i_1 (A1-Y rise, ss, 5 fF, 100 ps ramp) | 435.5 ps vs 324.4 ps bound (1.68x of 259.5 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/ss/S-X/rise | X no slower than 1.00x mux2_1 (S-X rise, ss, 5 fF, 100 ps ramp) | 393.0 ps vs 382.2 ps bound (1.03x of 382.2 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/ss/S-Y/fall | Y no slower than 1.25x mux2i_1 (S-Y fall, ss, 5 fF, 100 ps ramp) | 499.2 ps vs 269.2 ps bound (2.32x of 215.3 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/ss/S-Y/rise | Y no slower than 1.25x mux2i_1 (S-Y rise, ss, 5 fF, 100 ps ramp) | 395.8 ps vs 394.4 ps bound (1.25x of 315.5 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/ff/A0-X/rise | X no slower than 1.00x mux2_1 (A0-X rise, ff, 5 fF, 100 ps ramp) | 169.5 ps vs 120.2 ps bound (1.41x of 120.2 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/ff/A0-Y/fall | Y no slower than 1.25x mux2i_1 (A0-Y fall, ff, 5 fF, 100 ps ramp) | 195.8 ps vs 78.4 ps bound (3.12x of 62.7 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/ff/A0-Y/rise | Y no slower than 1.25x mux2i_1 (A0-Y rise, ff, 5 fF, 100 ps ramp) | 235.8 ps vs 190.8 ps bound (1.54x of 152.7 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/ff/A1-X/rise | X no slower than 1.00x mux2_1 (A1-X rise, ff, 5 fF, 100 ps ramp) | 168.3 ps vs 120.2 ps bound (1.40x of 120.2 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/ff/A1-Y/fall | Y no slower than 1.25x mux2i_1 (A1-Y fall, ff, 5 fF, 100 ps ramp) | 194.3 ps vs 81.2 ps bound (2.99x of 64.9 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/ff/A1-Y/rise | Y no slower than 1.25x mux2i_1 (A1-Y rise, ff, 5 fF, 100 ps ramp) | 234.8 ps vs 186.8 ps bound (1.57x of 149.4 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/ff/S-X/rise | X no slower than 1.00x mux2_1 (S-X rise, ff, 5 fF, 100 ps ramp) | 202.4 ps vs 179.7 ps bound (1.13x of 179.7 ps) | 2026-12-17 |
+| dcvs_mux2_1/delay/ff/S-Y/fall | Y no slower than 1.25x mux2i_1 (S-Y fall, ff, 5 fF, 100 ps ramp) | 215.3 ps vs 144.5 ps bound (1.86x of 115.6 ps) | 2026-12-17 |
 | brief/dcvs_xor2_1 | release-1 cell dcvs_xor2_1 (X = A^B, Y = !(A^B)) | not built | 2026-12-17 |
 | brief/sdff_1 | release-1 cell sdff_1: mux-D scan flip-flop, double height (5.44 um, unithddbl) | not built | 2026-12-17 |
 | brief/dcvs_and2_2 | release-1 cell dcvs_and2_2 | not built | 2026-12-17 |
@@ -58,4 +83,3 @@ every job that proves it ran and passed.
 | brief/proof/energy | switching energy compared with C*Vdd^2*f*alpha from the extracted capacitance | not built | 2026-12-17 |
 | brief/fault/sdff_1-d-si-swap | planted fault: D and SI swapped on sdff_1, caught by LVS and by the chain | not built | 2026-12-17 |
 | brief/fault/dcvs_xor2_1-pair-gate-cut | planted fault: the gate tie of one cross-coupled pfet cut in dcvs_xor2_1 | not built | 2026-12-17 |
-| brief/fault/dcvs_mux2_1-a0-a1-swap | planted fault: the two data inputs of an asymmetric cell swapped (A0/A1 of dcvs_mux2_1) | not built | 2026-12-17 |

@@ -1,9 +1,12 @@
 # kuplet__dcvs_mux2_1: notes
 
-Status (issue 18, in progress): the schematic, `cell.tcl`, the start table and the pre-layout
-study below are here; the painter (`layout.tcl`) is not yet. Without `sizing.tsv` this folder is
-not a library cell: the Makefile and `make test` take a cell by that file (README, "Adding a
-cell"), and `SHORTFALLS.md` keeps its row `brief/dcvs_mux2_1`.
+Status (issue 18): built, signed off (both DRC tools between taps and beside every other library
+cell, LVS with W, L and nf), characterized at every corner (S has one timing group of each sense),
+simulated after extraction, compared with the kit and routed in the block (8 instances, both
+outputs used). It is the first plan drawn (`layout.tcl`, the second arrangement below). It is
+20 sites wide, 1.00 device per site. The kit pair is 17 sites, 1.29 per site. It misses the area
+bound and most delay bounds: the rows are in `SHORTFALLS.md`, and `reports/dcvs_mux2_1.md` has the
+figures.
 
 ## Topology: the pass-gate DCVS mux (20 devices)
 
@@ -36,60 +39,52 @@ own Magic R+C extraction, at 15 sites:
 - **Wider parts did not close the gap.** Keepers at 0.84 (from 0.42), and the pass devices and true-data inverters at the hd bands, left A0-Y fall at 161 ps, and slowed A0-X rise to 1.00x.
 - **The fix would be the topology, not the widths.** Y's fall bound stays 1.25x; its misses will be rows of the unmet list.
 
-## Layout plan (to paint; 15 sites)
+## Layout plan (a first sketch, 15 sites; not drawn)
 
-Every device has one finger. The p row is the long one: 9 pfets, each with VPWR on one side, so
-at most two share a strip (around their VPWR slot). The n row aligns under it.
-
-p row, left to right, with the item widths in um (slot ends 0.26, slots between gates 0.27, or
-0.325 where the neighbouring widths differ, gaps 0.27):
+This arrangement has split columns (a pass nfet under a keeper). Its pad problem is below.
 
 ```
-P1 [X |MPX Q| VPWR |MPS S| SN]   P2 [A0N |MP0 A0| VPWR |MPQ QB| Q]   P3 [A1N |MP1 A1| VPWR |MP1T A1N| A1T]
-P4 [VPWR |MPR Q| QB]             P5 [A0T |MP0T A0N| VPWR |MPY QB| Y]
+p: [X |MPX Q| VPWR |MPS S| SN] [A0N |MP0 A0| VPWR |MPQ QB| Q] [A1N |MP1 A1| VPWR |MP1T A1N| A1T]
+   [VPWR |MPR Q| QB] [A0T |MP0T A0N| VPWR |MPY QB| Y]
+n: [X |MNX Q| VGND |MNS S| SN]
+   [VGND |MN0 A0| A0N |MNQ0 SN| Q |MNQ1 S| A1N |MN1 A1| VGND |MN1T A1N| A1T |MNR1 S| QB |MNR0 SN| A0T |MN0T A0N| VGND |MNY QB| Y]
 ```
 
-n row:
+### The arrangement drawn (`layout.tcl`), and what the channel row can hold
+
+This arrangement has no split column. The keepers get their own p island over an n gap, and each
+pass nfet stands under a p gap.
 
 ```
-N1 [X |MNX Q| VGND |MNS S| SN]   (under P1, same columns)
-N2 [VGND |MN0 A0| A0N |MNQ0 SN| Q |MNQ1 S| A1N |MN1 A1| VGND |MN1T A1N| A1T |MNR1 S| QB |MNR0 SN| A0T |MN0T A0N| VGND |MNY QB| Y]
+n: [X |MNX| VGND |MNS| SN] gap [QB |MNR0| A0T |MN0T| VGND |MN0| A0N |MNQ0| Q |MNQ1| A1N |MN1| VGND |MN1T| A1T |MNR1| QB] gap [VGND |MNY| Y]
+p: [X |MPX| VPWR |MPS| SN] gap [Q |MPQ| VPWR |MPR| QB] gap [A0T |MP0T| VPWR |MP0| A0N] gap [A1N |MP1| VPWR |MP1T| A1T] gap [VPWR |MPY| Y]
 ```
 
-- **Shared columns** (one poly from n to p): Q (MNX/MPX), S (MNS/MPS), A0 (MN0/MP0), A1 (MN1/MP1), A1N (MN1T/MP1T), A0N (MN0T/MP0T), QB (MNY/MPY).
-- **Split columns:**
-  - MNQ0 (SN) stands under MPQ (QB);
-  - MNR0 (SN) stands under MPR (Q);
-  - MNQ1 and MNR1 (S) stand under the p gaps.
-- **Slack:** at the start widths the p row is 6.275 um and N2's pass regions have 0.155 and 0.62 um of it.
-- **Gate pads:** one channel row at y 1.16 (free for any width up to the bands) for the shared columns. The two split columns put the n pad low (above the pass nfet) and the p pad high (below the keeper), 0.21 apart in poly; that needs the pass nfets and the keepers under about 0.6 and 0.8 um, which the painter must check.
-- **Long nets for met1 lanes:**
-  - S: MNS, MNQ1, MNR1;
-  - SN: MNS/MPS to MNQ0 and MNR0;
-  - A0N: the A0N slots to MN0T/MP0T's gate;
-  - Q: MNX/MPX's gate and MPR's gate from the Q slots;
-  - QB: MPQ's gate and MNY/MPY from the QB slots.
-- **Short nets, on li1:** A1N, A1T, A0T.
+- **Straps.** Each of X, SN, QB (left end), A0T, A0N, A1N, A1T and Y has its n and p contacts on one column, a li1 strap through the channel. Q and QB (right end) go by met1. The QB lane on track 0.51 joins the two QB n contacts and MNY/MPY's pad.
+- **What the channel row holds.** It carries 13 pads and 8 straps. A pad must stay 0.34 (centre to centre) from a strap and 0.48 from another pad. So a pad beside a strap moves 0.13 away from it, and a supply slot between two pads that both moved grows to 0.59 um: MNX/MNS, MN0T/MN0, MN1/MN1T.
+- **Width.** Measured by those rules the row needs about 7.5 um, 16 to 17 sites, before pins.
+- **Pins.** Each pin's vertical li1 strip needs one met1 track free above it. With lanes for QB (0.51), SN (0.85) and S (1.53, its jogs from the pads at 1.19), A0 and A1 keep only 1.87 and 2.21. The supply contacts of their slots come down from the VPWR rail, so the pin strips have to stand in the wide supply slots beside those contacts.
+- **What would make it smaller:**
+  - poly bars that join same-net gates in the channel (li1 straps may cross a poly bar), which needs an order with same-net neighbours;
+  - fewer straps, by taking n-to-p joins on met1 where no lane passes.
 
-### Gate pads: the open problem of this plan
+### What the drawn layout measures, and where it loses
 
-At the start widths the gate column centres are:
-
-| column | x (um) | gate nets (n / p) |
-|---|---|---|
-| MNX/MPX | 0.47 | Q |
-| MNS/MPS | 0.945 | S |
-| MN0/MP0 | 1.885 | A0 |
-| MNQ0/MPQ | 2.36 | SN / QB |
-| MNQ1 | 2.78 | S |
-| MN1/MP1 | 3.30 | A1 |
-| MN1T/MP1T | 3.72 | A1N |
-| MNR1 | 4.14 | S |
-| MNR0/MPR | 4.66 | SN / Q |
-| MN0T/MP0T | 5.60 | A0N |
-| MNY/MPY | 6.075 | QB |
-
-- **Spacing:** a pad next to a neighbour's poly line needs 0.42 between centres (0.135 + 0.21 + 0.075), which every column has. Two pads at the same height need 0.48. So pads alternate between two heights in the channel, or move sideways into a wide slot: MN0/MP0's pad 0.06 to the left, MNQ1's to the right.
-- **Where a pad can go:** next to the hd bands (n 0.65 and p 1.00 on both sides) the only pad height is y = 1.16, as in dcvs_and2_1. Elsewhere the range follows from licon-to-diffusion spacing, to the diffusion above and below and to the corner of a neighbouring wider step. The painter has to compute that range from the table and refuse a table that leaves none.
-- **The split columns hold two pads each,** an n pad low and a p pad high, 0.54 apart. Their neighbours then have no free height within 0.48. Their pads move sideways instead (0.06 to 0.12) or rise to met1. Or the pass nfet moves off the keeper's column into the slack of N2 (0.155 and 0.62 um at the start widths).
+- **Width.** At the start widths the plan needs 9.145 um: 20 sites.
+  - The pins on grid columns cost about 0.75 um: A0 and A1 pads, and S beside the SN strap.
+  - The supply slots between offset pads are 0.59 um.
+  - The Y block holds MPQ, whose drain Q goes back to the left on the Q lane.
+- **Speed, after extraction.** The numbers are against the pre-layout study. The main causes are the
+  two long lanes on the weakly driven nodes (Q on 2.21 and QB on 0.51, each about 7 um) and the
+  wide Q slot (0.79 um of n junction on Q):
+  - X rise went from 0.88x to 1.42x mux2_1 at tt;
+  - A0-Y fall went from 1.89x to 3.36x mux2i_1;
+  - energy went to 1.50x the kit pair's.
+- **The next plan** should put MPQ over the Q slot (a p island [Q |MPQ| VPWR] fits the p gap there
+  at these widths, its Q contact on the Q strap). That drops the Y block to [SN |MPS| VPWR |MPY| Y]
+  (-0.93 um, two sites) and the Q lane to half. It needs MPQ's pad high in the channel, away from
+  MNQ1's riser.
+- **Output transitions and the corners.** X's fall transition at the slowest input slew is faster at
+  ss than at tt (71 ps against 102 ps; ff 101 ps against 94 ps), as the independent bench confirms.
+  Since this cell, the bench's twin rule holds delays only.
 

@@ -234,6 +234,20 @@ speed of the first table). Every ngspice session spends 5.3 s loading the combin
 cell now has 15 (5 per corner): merging the kit comparison into the simulation's session and the
 report re-measure into the independent bench's would save about 35 CPU-s per cell.
 
+A three-input cell costs far more than dcvs_and2_1. With dcvs_mux2_1 in the library, a fresh
+clone on 2 cores passed 134 checks in 1752 s. The CPU seconds were: dcvs_and2_1 424, dcvs_mux2_1
+1605, shared 1417. Most of the mux's cost is benches that walk every input transition (56 per
+corner against 12 for two inputs):
+- the simulation against the Verilog model, 308;
+- the sizing loop's evaluation, 230 (the start table's figures once: a table with the start's
+  widths reuses them);
+- the independent bench, 153 to 176 per corner;
+- characterization, 109 to 117 per corner;
+- the swap fault's simulation, 92, at the typical corner only.
+
+So the 20-cell projection of `make test`, which counts cells like dcvs_and2_1, is a lower bound.
+Cells with three or four inputs need a cheaper bench before twenty of them fit in the hour.
+
 ## The sizing loop (`make size`)
 
 `tclsh tcl/size.tcl CELL` (`make size CELLS=CELL`) starts from the committed start table

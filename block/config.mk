@@ -25,6 +25,7 @@ export SDC_FILE      = $(KUPLET_ROOT)/block/constraint.sdc
 KUPLET_CELLS  =
 KUPLET_CELLS += dcvs_and2_1
 KUPLET_CELLS += dcvs_mux2_1
+KUPLET_CELLS += dcvs_xor2_1
 
 export ADDITIONAL_LEFS = $(foreach c,$(KUPLET_CELLS),$(KUPLET_VIEWS_DIR)/lef/kuplet__$(c).lef)
 export ADDITIONAL_GDS  = $(foreach c,$(KUPLET_CELLS),$(KUPLET_VIEWS_DIR)/gds/kuplet__$(c).gds)

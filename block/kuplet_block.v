@@ -3,6 +3,7 @@
 //
 //   a, b   -> input register (kit flops) -> 8 x kuplet__dcvs_and2_1 (X = a&b, Y = !(a&b))
 //          -> 8 x kuplet__dcvs_mux2_1 (X = op[0] ? b : a&b, Y = !X)
+//          -> 8 x kuplet__dcvs_xor2_1 (X = mux ^ a rotated, Y = !X)
 //          -> ordinary logic (adder / xor / mux, mapped by yosys+ABC onto kit cells)
 //          -> output register (kit flops) -> q, p
 //
@@ -46,14 +47,22 @@ module kuplet_block (
         end
     endgenerate
 
+    // ---- kuplet__dcvs_xor2_1: 8 instances (B = a_r rotated by 3), both outputs used -------
+    wire [7:0] xor_x, xor_y;
+    generate
+        for (i = 0; i < 8; i = i + 1) begin : g_dcvs_xor2
+            kuplet__dcvs_xor2_1 u_xor2 (.A(mux_x[i]), .B(a_r[(i + 3) % 8]), .X(xor_x[i]), .Y(xor_y[i]));
+        end
+    endgenerate
+
     // ---- ordinary logic, synthesized onto kit cells ---------------------------------
-    wire [7:0] sum  = mux_x + a_r;
+    wire [7:0] sum  = xor_x + a_r;
     wire [7:0] mix  = and_y ^ {b_r[6:0], b_r[7]};
     wire [7:0] next = op_r[1] ? (op_r[0] ? sum : mix) : (op_r[0] ? (and_x | b_r) : ~(mux_y & a_r));
 
     always @(posedge clk) begin
         q <= next;
-        p <= ^and_x ^ (&and_y) ^ (^mux_y);
+        p <= ^and_x ^ (&and_y) ^ (^mux_y) ^ (^xor_y);
     end
 endmodule
 

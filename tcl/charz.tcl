@@ -32,9 +32,10 @@
 #    ramp of s/0.6; delays at 50 %/50 %; output transitions are the 20-80 % times, not derated;
 #  - an arc IN->OUT is simulated with the side inputs at the first sensitizing assignment of OUT's
 #    function (binary order), only OUT loaded (other outputs open), IN rising then falling;
-#    a non-unate IN (a mux's S) has two arcs, one per sense (two timing groups, positive_unate and
-#    negative_unate, as hd's mux2_1), each at the first sensitizing assignment of its sense, and
-#    its output internal_power groups carry a 'when' of their sense's condition;
+#    a non-unate IN (a mux's S, an xor's A and B) has two arcs, one per sense (two timing groups,
+#    positive_unate and negative_unate, as hd's mux2_1 and xor2_1), each at the first sensitizing
+#    assignment of its sense; each timing group and its output internal_power group carry a 'when'
+#    of their sense's condition;
 #  - every pin of 'supplypins' (VPWR, VPB) has its own ideal source at VDD; energies and leakage
 #    are summed over them;
 #  - internal energy (pJ) = VDD * supply charge over the edge's window (each window runs until
@@ -634,9 +635,10 @@ proc charz::liberty {corner chars} {
     set nonunate 0
     dict for {cell ch} $chars { foreach arc [dict get $ch arcs] { if {[dict exists $arc when]} { set nonunate 1 } } }
     if {$nonunate} {
-        lappend L " * Non-unate input (a mux's S): one timing group per sense, positive_unate then negative_unate," \
-            " *   each at the first sensitizing assignment of its sense; the output internal_power group of each" \
-            " *   has a 'when': its sense's condition (the assignments of the other inputs that give that sense)."
+        lappend L " * Non-unate input (a mux's S, an xor's inputs): one timing group per sense, positive_unate then" \
+            " *   negative_unate, each at the first sensitizing assignment of its sense; the timing group and the" \
+            " *   output internal_power group of each have a 'when': its sense's condition (the assignments of" \
+            " *   the other inputs that give that sense)."
     }
     lappend L " * Internal energy (pJ): VDD x supply $sup charge over the edge's settled window, minus" \
         " *   C_load x VDD^2 on an output rise (the load's share, counted by STA as switching power)," \
@@ -854,6 +856,9 @@ proc charz::cellgroup {cell ch tmpl dmt ceil} {
                     "                related_pin : \"[dict get $arc in]\";" \
                     "                timing_sense : \"[dict get $arc sense]\";" \
                     "                timing_type : \"combinational\";"
+                # one of the two groups of a non-unate input: it holds when the side inputs give its
+                # sense (an xor's A: positive_unate when !B, negative_unate when B)
+                if {[dict exists $arc when]} { lappend L "                when : \"[dict get $arc when]\";" }
                 foreach n {cell_rise cell_fall rise_transition fall_transition} {
                     lappend L [table $ind $n $dtmpl time $slews $loads [dict get $t $n]]
                 }

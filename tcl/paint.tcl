@@ -179,6 +179,14 @@ namespace eval paint {
     variable gapd 0.27
     variable ypad 1.16
 }
+# The plan's numbers in the caller's variables, under the names the plans use: g (gate length),
+# e, m (end and mid slot widths), gap (diffusion gap), yP (the channel pad row), off (a pad beside
+# a strap sits this far off its gate's centre), dps (pad to strap, centre to centre: li1 0.17 +
+# li.3 0.17), dpp (pad to pad in one row: poly pads 0.27 + poly.2 0.21).
+proc paint::plan_vars {} {
+    variable gate; variable endw; variable midw; variable gapd; variable ypad
+    foreach {v x} [list g $gate e $endw m $midw gap $gapd yP $ypad off 0.13 dps 0.34 dpp 0.48] { upvar $v u; set u $x }
+}
 # the first pin grid column (0.23 + 0.46 k) at or right of x
 proc paint::grid_x {x} { return [expr {0.23 + 0.46 * ceil(($x - 0.23) / 0.46 - 1e-9)}] }
 # the item boundaries of an island from x0 and its item widths (k-th item: xs k .. k+1)
@@ -222,11 +230,16 @@ proc paint::frame {name nsites {psdm_x {}}} {
     r pwell 0.145 -0.085 [expr {$W - 0.145}] 0.9
     property FIXED_BBOX 0um 0um ${W}um ${H}um
     property MASKHINTS_NSDM 0um -0.19um ${W}um 1.015um
-    # psdm as hd (from 1.355) over the x ranges that hold p diffusion (default: all of it); a range
-    # without it leaves room for poly contacts above the channel (licon.9: 0.11 to psdm)
+    # psdm as hd (from 1.355) over the x ranges {XA XB ?YLO?} that hold p diffusion (default: all of
+    # it); a range without it, or one starting higher (YLO), leaves room for poly contacts above the
+    # channel (licon.9: 0.11 to psdm)
     if {![llength $psdm_x]} { set psdm_x [list [list 0 $W]] }
     set hint {}
-    foreach r $psdm_x { lassign $r xa xb; lappend hint [g $xa]um 1.355um [g $xb]um [g [expr {$H + 0.19}]]um }
+    foreach r $psdm_x {
+        lassign $r xa xb ylo
+        if {$ylo eq ""} { set ylo 1.355 }
+        lappend hint [g $xa]um [g $ylo]um [g $xb]um [g [expr {$H + 0.19}]]um
+    }
     property MASKHINTS_PSDM {*}$hint
     property MASKHINTS_HVTP 0um 1.25um ${W}um ${H}um
     property LEFclass CORE

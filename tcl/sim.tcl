@@ -18,7 +18,9 @@
 #
 # sim checks (every corner of spec.tcl, one ngspice process each, in parallel):
 #   1. settled outputs == truth table of the Verilog model views/verilog/kuplet.v (run with iverilog)
-#   2. every settled output within 5% of the rails (worst VOL/VOH margins printed in mV)
+#   2. every settled output within 5% of the rails (worst VOL/VOH margins printed in mV), and the
+#      pair's nodes (each output inverter's input) at the rail opposite their output's, within 5%:
+#      the keeper restores the node the pass or tree devices leave a threshold short
 #   3. flip margin at the flip corner of spec.tcl (ss) > 0 (definition at bench::flip_section)
 #   (2 and 3, and compare's delay bound, are decided by bench::judge; see "limits" below)
 #   4. delay per arc and energy per transition, printed as tables
@@ -97,7 +99,8 @@ proc bench::subckt_ports {file name} {
     return [regexp -all -inline {\S+} $ports]
 }
 
-# A DUT of the bench: dict tag, file, subckt, inputs, outputs (the pins it drives on the bench).
+# A DUT of the bench: dict tag, file, subckt, inputs, outputs (the pins it drives on the bench), and
+# optionally probes (label -> net inside the subckt) whose settled levels bench::results returns.
 proc bench::dut {tag file subckt inputs outputs} {
     if {![file exists $file]} { kuplet::die "$file missing" }
     return [dict create tag $tag file [file normalize $file] subckt $subckt inputs $inputs outputs $outputs]
@@ -177,6 +180,10 @@ proc bench::deck {corner duts inputs set {extra {}}} {
                 }
             }
             if {$k} { lappend L "meas tran q${k}_$tag integ i(vdd_$tag) from=[ps $t0] to=[ps [expr {$t0 + $P}]]" }
+            # internal nodes the DUT names (a DCVS cell's pair nodes): their settled levels
+            if {[dict exists $d probes]} {
+                dict for {label net} [dict get $d probes] { lappend L "meas tran n${k}_${tag}_[string tolower $label] find v(x_$tag.$net) at=[ps $tset]" }
+            }
         }
         lappend plan [dict create k $k from $from to $to changed $changed]
     }
@@ -213,13 +220,19 @@ proc bench::run_parallel {dir jobs {onerr kuplet::die}} {
 }
 
 # Measurements of one DUT from one corner's run:
-#   steps: list of dicts k from to changed settled{out v} delay{out s} energy(J)
+#   steps: list of dicts k from to changed settled{out v} delay{out s} energy(J) nodes{label v}
 proc bench::results {meas built dut} {
     set tag [dict get $dut tag]; set vdd [dict get $built vdd]
     set steps {}
     foreach p [dict get $built plan] {
         set k [dict get $p k]
-        set st {}; set dl {}
+        set st {}; set dl {}; set nd {}
+        if {[dict exists $dut probes]} {
+            foreach label [dict keys [dict get $dut probes]] {
+                set key n${k}_${tag}_[string tolower $label]
+                dict set nd $label [expr {[dict exists $meas $key] ? [dict get $meas $key] : ""}]
+            }
+        }
         foreach o [dict get $dut outputs] {
             set key s${k}_${tag}_[string tolower $o]
             dict set st $o [expr {[dict exists $meas $key] ? [dict get $meas $key] : ""}]
@@ -229,7 +242,7 @@ proc bench::results {meas built dut} {
         }
         set e ""
         if {[dict exists $meas q${k}_$tag]} { set e [expr {-[dict get $meas q${k}_$tag] * $vdd}] }
-        lappend steps [dict merge $p [dict create settled $st delay $dl energy $e]]
+        lappend steps [dict merge $p [dict create settled $st delay $dl energy $e nodes $nd]]
     }
     return $steps
 }
@@ -338,9 +351,11 @@ proc bench::rc_devices {text} {
 }
 proc bench::base {net} { return [regsub {\.[tn]\d+$} $net ""] }
 
-# Finds, programmatically, for each output O: the internal node N_O (the gate net of the devices
-# that drive O) and the pMOS keeper of N_O (gate on the other node). Writes the loop-broken copy.
-proc bench::loop_broken {rcfile subckt outfile} {
+# The pair nodes of a DCVS extraction, found programmatically: for each output O, the internal node
+# N_O (the gate net of the devices that drive O) and a tap (one gate terminal of it, where the output
+# inverter reads it). Returns dict nodes {O N_O} taps {O tap} gates {O {gate terminals}} outs ports
+# devs text; an error when the outputs are not driven from two internal nodes.
+proc bench::dcvs_nodes {rcfile subckt} {
     set text [regsub -all {\n\+} [kuplet::slurp $rcfile] " "]
     set devs [rc_devices $text]
     set outs {}
@@ -355,7 +370,6 @@ proc bench::loop_broken {rcfile subckt outfile} {
             }
         }
     }
-    set res {}
     set nodes {}
     dict for {o ns} $node {
         set ns [lsort -unique $ns]
@@ -364,6 +378,16 @@ proc bench::loop_broken {rcfile subckt outfile} {
         dict set nodes $o [lindex $ns 0]
     }
     if {[dict size $nodes] != 2} { return -code error "expected two outputs driven from internal nodes, found [dict size $nodes]" }
+    set taps {}
+    dict for {o N} $nodes { dict set taps $o [lindex [dict get $gates $o] 0] }
+    return [dict create nodes $nodes taps $taps gates $gates outs $outs ports $ports devs $devs text $text]
+}
+
+# The loop-broken copy of a DCVS extraction for the flip margin: the pMOS keeper of each pair node
+# N_O (gate on the other node) found programmatically; writes the copy to OUTFILE.
+proc bench::loop_broken {rcfile subckt outfile} {
+    set dn [dcvs_nodes $rcfile $subckt]
+    foreach k {nodes taps outs ports devs text} { set $k [dict get $dn $k] }
     lassign [dict keys $nodes] o1 o2
     dict set other $o1 [dict get $nodes $o2]; dict set other $o2 [dict get $nodes $o1]
     set keeper {}
@@ -379,8 +403,7 @@ proc bench::loop_broken {rcfile subckt outfile} {
     }
     # rewrite: keeper gates -> K_<O>, output-inverter gates -> I_<O>; expose the tap T_<O>
     set newports $ports
-    set taps {}
-    foreach o [list $o1 $o2] { lappend newports K_$o I_$o; dict set taps $o [lindex [dict get $gates $o] 0]; lappend newports [dict get $taps $o] }
+    foreach o [list $o1 $o2] { lappend newports K_$o I_$o [dict get $taps $o] }
     set lines {}
     foreach line [split $text \n] {
         if {[regexp -nocase "^\\.subckt\\s+$subckt\\M" $line]} {
@@ -519,12 +542,14 @@ proc bench::judge_file {file} {
 # (subckt NAME) as DUT on the bench, one deck per corner of CORNERS, each with the flip section of
 # TABLE (vector -> {out bit}) on a loop-broken copy written to DIR. Returns a dict: lb (the
 # loop-broken copy), dut, built and fsec (corner -> deck plan, flip section), jobs (corner -> deck
-# text, for run_parallel). An error names the flip margin when the copy cannot be made.
-proc bench::flip_decks {rc name ins outs table dir set corners} {
+# text, for run_parallel). An error names the flip margin when the copy cannot be made. PROBES
+# (label -> net) are internal nodes whose settled levels the transient measures.
+proc bench::flip_decks {rc name ins outs table dir set corners {probes {}}} {
     set broken [file join $dir ${name}_broken.spice]
     if {[catch {loop_broken $rc $name $broken} lb]} { return -code error "flip margin: $lb" }
     dict set lb file $broken
     set dut [dut d $rc $name $ins $outs]
+    if {[dict size $probes]} { dict set dut probes $probes }
     set built {}; set fsec {}; set jobs {}
     foreach corner $corners {
         set vdd [dict get [spice::corner $corner] vdd]
@@ -575,15 +600,30 @@ proc bench::sim {cell args} {
     if {[catch {verilog_table $cell $vfile $dir} table]} { flow::verdict 0 $table }
     kuplet::log "truth table from [file tail $vfile]: [join [lmap v [lsort -integer [dict keys $table]] {set _ "[vecname $v $n]->[join [dict values [dict get $table $v]] {}]"}] { }] ([join $outs {}])"
 
-    # one deck per corner, with the flip margin section on a loop-broken copy
+    # the pair nodes (each output inverter's input), probed in the transient: a keeper that does not
+    # restore its node leaves it short of the rail
+    set ok 1; set fails {}; set txt {}; set figures {}
+    if {[catch {dcvs_nodes $rc $name} dn]} { flow::verdict 0 "pair nodes: $dn" }
+    set probes [dict get $dn taps]
+    # one deck per corner, with the flip margin section on a loop-broken copy; without a
+    # cross-coupled keeper there is no flip margin (a failure), but the transient still runs
     set fc [kuplet::corners flip]
-    if {[catch {flip_decks $rc $name $ins $outs $table $dir $set $corners} fd]} { flow::verdict 0 $fd }
-    foreach k {lb dut built fsec jobs} { set $k [dict get $fd $k] }
-    kuplet::log "internal nodes: [join [lmap {o N} [dict get $lb nodes] {set _ "$o<-$N (keeper [dict get $lb keeper $o])"}] {, }]"
+    if {[catch {flip_decks $rc $name $ins $outs $table $dir $set $corners $probes} fd]} {
+        set ok 0; lappend fails $fd
+        set dut [dut d $rc $name $ins $outs]; dict set dut probes $probes
+        set built {}; set fsec {}; set jobs {}
+        foreach corner $corners {
+            set b [deck $corner [list $dut] $ins $set]
+            dict set built $corner $b; dict set fsec $corner ""; dict set jobs $corner [dict get $b deck]
+        }
+        kuplet::log "pair nodes: [join [lmap {o N} [dict get $dn nodes] {set _ "$o<-$N"}] {, }]; $fd"
+    } else {
+        foreach k {lb dut built fsec jobs} { set $k [dict get $fd $k] }
+        kuplet::log "pair nodes: [join [lmap {o N} [dict get $lb nodes] {set _ "$o<-$N (keeper [dict get $lb keeper $o])"}] {, }]"
+    }
     kuplet::log "ngspice: [join $corners {, }] in parallel, [expr {(1<<$n)*((1<<$n)-1)}] transitions each, load [dict get $set load_ff] fF, ramp [dict get $set ramp_ps] ps"
     set meas [run_parallel $dir $jobs]
 
-    set ok 1; set fails {}; set txt {}; set figures {}
     set worst_ol ""; set worst_oh ""
     set fm {}
     foreach corner $corners {
@@ -622,8 +662,20 @@ proc bench::sim {cell args} {
                     set ok 0; lappend fails "$corner step $k: $o switched but has no 50% crossing"
                 }
             }
+            # 2b. the pair nodes: each settles at the rail opposite its output's (its keeper restores it)
+            set nv ""
+            dict for {o v} [dict get $s nodes] {
+                set want [expr {![dict get $table $to $o]}]
+                append nv [format " N%s=%s" $o [bench::fmt $v 1 %.3f]]
+                if {$v eq ""} { set ok 0; lappend fails "$corner step $k: no settled level of the node of $o"; continue }
+                set frow [list swing $corner/$k/N$o/[vecname [dict get $s from] $n]-[vecname $to $n] $v $want $vdd [dict get $set swing]]
+                lappend figures $frow
+                if {![lindex [judge $frow] 0]} {
+                    set ok 0; lappend fails "$corner [vecname $to $n]: the node of $o ([dict get $probes $o]) settled at [format %.3f $v] V, outside 5% of the rails"
+                }
+            }
             set e [dict get $s energy]
-            lappend txt "$row $sv $ev $dv [format %9s [expr {$k ? [bench::fmt $e 1e15 %.2f] : "-"}]]"
+            lappend txt "$row $sv $ev $dv [format %9s [expr {$k ? [bench::fmt $e 1e15 %.2f] : "-"}]]$nv"
             if {$k && $e eq ""} { set ok 0; lappend fails "$corner step $k: no energy measure" }
         }
         lappend txt "arcs (worst context):"
@@ -632,6 +684,7 @@ proc bench::sim {cell args} {
             if {$d eq ""} { set ok 0; lappend fails "$corner arc $a: no delay" }
         }
         # 3. flip margin
+        if {[dict get $fsec $corner] eq ""} { dict set fm $corner ""; lappend txt "flip margin: none (no cross-coupled keeper)" ""; continue }
         set rows [flip_margins $m [dict get $fsec $corner] $ins]
         lappend txt "flip margin (VM of the output inverter - node voltage with its keeper fully on):"
         set worst ""

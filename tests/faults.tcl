@@ -24,6 +24,12 @@
 #                   a0-a1-swap) the labels of P and Q swapped in a copy of the layout: caught only
 #                   when LVS fails and the simulation of the copy's R+C extraction fails on the
 #                   truth table (MISMATCH); the unswapped copy passes LVS
+#        pair-gate-cut (a cell whose cell.tcl has 'paircut P', P a pfet of its cross-coupled pair, whose
+#                   layout sets the anchor pair_gate_cut on P's gate poly) P's gate cut from its
+#                   node in a copy of the layout, left floating: caught only when LVS fails and
+#                   the simulation of the copy's R+C extraction fails on a pair node's level (the
+#                   node P keeps no longer reaches the rail), not only on the missing keeper; the
+#                   copy as drawn passes LVS
 #        size-margin the sizing loop's margin rule (tcl/size.tcl --eval): a table whose tree (at minimum)
 #                   is too weak to flip a pair 2.8x wider, and one just past cell.tcl's flipmargin (tree
 #                   0.36 under a pair of 0.54: 180 mV of 200), are refused with a line naming the ss
@@ -79,6 +85,18 @@ proc swap_pins {cell} {
     return $sw
 }
 proc swap_name {pins} { return [string tolower [join $pins -]]-swap }
+
+# The keeper of cell.tcl's 'paircut' key ("" when it has none): a pfet of the sizing table.
+proc paircut_dev {cell} {
+    set info [kuplet::cellinfo $cell]
+    if {![dict exists $info paircut]} { return "" }
+    set p [dict get $info paircut]
+    set table [kuplet::read_sizing [kuplet::sizing_file $cell]]
+    if {[llength $p] != 1 || ![dict exists $table $p] || [dict get $table $p type] ne "pfet"} {
+        kuplet::die "cells/$cell/cell.tcl: paircut {$p} must name one pfet of the sizing table (a keeper of the pair)"
+    }
+    return $p
+}
 
 # Swap the pin labels P and Q (their layer, box and text attributes; each keeps its name and port
 # line) in the .mag file MAG.
@@ -139,6 +157,41 @@ proc done {what} {
     flow::verdict $ok "$what: [join $detail {; }]"
 }
 
+# A damaged copy caught by LVS and by the simulation of its R+C extraction at the typical corner,
+# and the copy as drawn passing LVS. DAMAGE: {labels P Q} swaps two pin labels, {anchor NAME} applies
+# the layout's anchor NAME (tcl/steps/fault.tcl); the simulation catches it when its output matches
+# SIMRE and, if given, its error
+# lines match ERRRE (whose first group is reported). Returns {caught text}: caught only when LVS
+# fails and the simulation catches, and the copy as drawn passes LVS.
+proc copy_caught {cell fault damage simre errre} {
+    global name sch
+    set d [fault_dir $cell $fault-past]
+    switch -- [lindex $damage 0] {
+        labels { swap_labels [file join $d $name.mag] {*}[lrange $damage 1 2] }
+        anchor { damage $cell $d [lindex $damage 1] }
+        default { kuplet::die "copy_caught: unknown damage '$damage'" }
+    }
+    lassign [flow::run_lvs $cell $d $sch] lvsok msg
+    set lvs [expr {$lvsok ? "PASSES ($msg)" : "fails ($msg)"}]
+    file delete -force [file join $d ${name}_rc.spice]
+    flow::magic pex.tcl $cell $d [file join $d pex.log]
+    if {![file exists [file join $d ${name}_rc.spice]]} { flow::verdict 0 "Magic extraction of the damaged copy wrote no netlist" }
+    set rc [catch {exec tclsh [file join [kuplet::root] tcl sim.tcl] $cell -netlist [file join $d ${name}_rc.spice] -dir [file join $d sim] -corners [kuplet::corners typical] 2> [file join $d sim.err]} out]
+    set simcaught [expr {$rc != 0 && [regexp $simre $out]}]
+    set what [expr {$errre eq "" ? "on the truth table" : "on a pair node's level"}]
+    if {$simcaught && $errre ne ""} {
+        set simcaught [regexp -line $errre [kuplet::slurp [file join $d sim.err]] -> lvl]
+        if {$simcaught} { append what " (one settles at $lvl V)" }
+    }
+    set sim [expr {$simcaught ? "fails $what" : "does NOT fail $what"}]
+    set v [flow::read_verdict $out sim]
+    if {$v ne ""} { append sim " ([lindex $v 0] [lindex $v 1])" } else { append sim " (no verdict: [lindex [split [string trim $out] \n] end])" }
+    set d [fault_dir $cell $fault-inside]
+    lassign [flow::run_lvs $cell $d $sch] drawnok dmsg
+    set caught [expr {!$lvsok && $simcaught}]
+    return [list [expr {$caught && $drawnok}] "LVS $lvs, simulation $sim; as drawn: LVS [expr {$drawnok ? "passes" : "FAILS (WRONG)"}] ($dmsg)"]
+}
+
 # The Liberty file of a corner, from spec.tcl.
 proc libname {corner} { return [kuplet::libname $corner].lib }
 
@@ -153,11 +206,14 @@ if {$cell eq "" || $fault eq "" || [llength $argv] != 2} { kuplet::die "usage: t
 # the faults of this cell: the fixed ones, and P-Q-swap when its cell.tcl names a pair to swap
 kuplet::cell_dir $cell
 set swap [swap_pins $cell]
+set paircut [paircut_dev $cell]
 set kind $fault
 if {$swap ne "" && $fault eq [swap_name $swap]} {
     set kind swap
+} elseif {$paircut ne "" && $fault eq "pair-gate-cut"} {
+    set kind paircut
 } elseif {$fault ni $faults} {
-    kuplet::die "unknown fault '$fault' for $cell ([join $faults { }][expr {$swap ne "" ? " [swap_name $swap]" : ""}])"
+    kuplet::die "unknown fault '$fault' for $cell ([join $faults { }][expr {$swap ne "" ? " [swap_name $swap]" : ""}][expr {$paircut ne "" ? " pair-gate-cut" : ""}])"
 }
 set flow::step "fault-$fault"; set flow::cell $cell
 kuplet::require_kit
@@ -264,27 +320,22 @@ switch -- $kind {
     swap {
         # cell.tcl's pair of inputs whose exchange changes the function (dcvs_mux2_1: A0 A1).
         # Swapped in a copy: LVS must fail, and the copy extracted with parasitics must fail
-        # simulation on the truth table (a MISMATCH, not a weak or missing output); the copy as
-        # drawn must pass LVS.
+        # simulation on the truth table (a MISMATCH, not a weak or missing output), at the typical
+        # corner (a swapped pin changes the function at every corner); the copy as drawn must pass
+        # LVS.
         lassign $swap p q
-        set d [fault_dir $cell $fault-past]
-        swap_labels [file join $d $name.mag] $p $q
-        lassign [flow::run_lvs $cell $d $sch] lvsok msg
-        set lvs [expr {$lvsok ? "PASSES ($msg)" : "fails ($msg)"}]
-        file delete -force [file join $d ${name}_rc.spice]
-        flow::magic pex.tcl $cell $d [file join $d pex.log]
-        if {![file exists [file join $d ${name}_rc.spice]]} { flow::verdict 0 "Magic extraction of the swapped copy wrote no netlist" }
-        # at the typical corner: a swapped pin changes the function at every corner
-        set rc [catch {exec tclsh [file join [kuplet::root] tcl sim.tcl] $cell -netlist [file join $d ${name}_rc.spice] -dir [file join $d sim] -corners [kuplet::corners typical] 2> [file join $d sim.err]} out]
-        set simcaught [expr {$rc != 0 && [regexp {STEP sim \S+ FAIL .*MISMATCH} $out]}]
-        set v [flow::read_verdict $out sim]
-        set sim [expr {$simcaught ? "fails on the truth table" : "PASSES the truth table"}]
-        if {$v ne ""} { append sim " ([lindex $v 0] [lindex $v 1])" } else { append sim " (no verdict: [lindex [split [string trim $out] \n] end])" }
-        set d [fault_dir $cell $fault-inside]
-        lassign [flow::run_lvs $cell $d $sch] drawnok dmsg
-        set caught [expr {!$lvsok && $simcaught}]
-        set drawn [expr {$drawnok ? "passes" : "FAILS (WRONG)"}]
-        flow::verdict [expr {$caught && $drawnok}] "[expr {$caught ? "caught" : "NOT caught"}] (pins $p and $q swapped: LVS $lvs, simulation $sim; pins as drawn: LVS $drawn ($dmsg))"
+        lassign [copy_caught $cell $fault [list labels $p $q] {STEP sim \S+ FAIL .*MISMATCH} {}] caught text
+        flow::verdict $caught "[expr {$caught ? "caught" : "NOT caught"}] (pins $p and $q swapped: $text)"
+    }
+    paircut {
+        # cell.tcl's keeper P (dcvs_xor2_1: MPQ) with its gate poly cut at the layout's anchor,
+        # left floating. LVS must fail; the copy extracted with parasitics must fail simulation on
+        # a pair node's level at the typical corner (the node P keeps stays a threshold short of
+        # the rail), beyond the missing keeper the flip margin reports; the copy as drawn must pass
+        # LVS.
+        lassign [copy_caught $cell $fault {anchor pair_gate_cut} {STEP sim \S+ FAIL} \
+            {FAIL .*the node of \S+ \(\S+\) settled at ([0-9.]+) V}] caught text
+        flow::verdict $caught "[expr {$caught ? "caught" : "NOT caught"}] ($paircut's gate cut: $text)"
     }
     lvs-nf {
         # two copies of the sizing table: A with MNX in nf=2 fingers of its W, B with MNX nf=1 and

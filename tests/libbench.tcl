@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # libbench.tcl -- an independent bench for the Liberty files (issue 6, part 2).
 #
-#   tclsh tests/libbench.tcl check CORNER LIB.lib CELL [--twin TT.lib] [--plant KIND] [--tag NAME] [--reuse CACHE] [--keep]
+#   tclsh tests/libbench.tcl check CORNER LIB.lib CELL [--twin TT.lib] [--plant KIND] [--tag NAME] [--reuse CACHE] [--keep] [--static]
 #   tclsh tests/libbench.tcl edge CORNER LIB.lib CELL [--twin TT.lib] [--reuse CACHE | --fresh]
 #   tclsh tests/libbench.tcl plant KIND IN.lib OUT.lib [--from TT.lib] [--cell CELL] [--at WHERE]
 #   tclsh tests/libbench.tcl report CELL [--corner CORNER|all] [--md COPY.md]
@@ -50,7 +50,9 @@
 #   what, value, deviation vs limit) and 'STEP libbench-edge CELL/CORNER PASS|FAIL <secs>s <detail>',
 #   PASS only if every past case failed and every inside case passed; report build/libbench/edge/.
 # plant: writes a damaged copy of a Liberty file (only under build/): factor2, risefall, indexswap,
-#   transpose, unate, minmax, function (& and | exchanged in the first output's function); see
+#   transpose, unate, minmax, function (& and | exchanged in the first output's function),
+#   dropsense (one of a non-unate input's two timing groups dropped), whenswap (their 'when's
+#   exchanged); see
 #   lb::plant. `check ... --plant KIND` plants into build/libbench/plant/ and checks the copy (one
 #   command for the test runner's must-fail jobs).
 # report: re-measures every delay row of reports/CELL.md (ours and the kit cell; both corners, one
@@ -96,7 +98,7 @@ namespace eval lb {
 
 # ---- small helpers -----------------------------------------------------------------------------
 proc lb::usage {} {
-    return "usage: tclsh tests/libbench.tcl check CORNER LIB.lib CELL \[--twin TT.lib\] \[--plant KIND\] \[--tag NAME\] \[--reuse CACHE\] \[--keep\]\
+    return "usage: tclsh tests/libbench.tcl check CORNER LIB.lib CELL \[--twin TT.lib\] \[--plant KIND\] \[--tag NAME\] \[--reuse CACHE\] \[--keep\] \[--static\]\
  | edge CORNER LIB.lib CELL \[--twin TT.lib\] \[--reuse CACHE | --fresh\]\
  | plant KIND IN.lib OUT.lib \[--from TT.lib\] \[--cell CELL\] \[--at WHERE\] | report CELL \[--corner CORNER|all\] \[--md COPY.md\]"
 }
@@ -549,6 +551,7 @@ proc lb::plan {ln cn u} {
     foreach p [lib::groups $cn pin] {
         set o [lib::arg0 $p]
         if {$o ni $outputs} continue
+        set cover [dict create]       ;# r -> {sense when} of each timing group of this output
         foreach g [lib::groups $p timing] {
             incr gn
             set sense [lib::attr $g timing_sense non_unate]
@@ -568,6 +571,7 @@ proc lb::plan {ln cn u} {
                 if {$sense ni {positive_unate negative_unate non_unate}} {
                     entry kind static ok 0 where "$gl timing" msg "timing_sense '$sense' is not a Liberty sense"; continue
                 }
+                dict lappend cover $r [list $sense $when]
                 set ctx [contexts [dict get $fn $o] $r $inputs $when]
                 set chosen [pick $ctx $sense]
                 if {![llength $chosen]} {
@@ -632,6 +636,33 @@ proc lb::plan {ln cn u} {
                 }
                 entry kind sense stated $sense keys [lsort -unique $gkeys] out $o pin $r where "$gl timing_sense" \
                     ctx [join [lmap a $chosen {akey $a}] " | "]
+            }
+        }
+        # every assignment of the side inputs under which the output follows an input is covered by a
+        # timing group of that input whose 'when' holds there (none: always) and whose sense is the
+        # function's there (non_unate: either): a dropped group of a non-unate input, or two groups
+        # with their 'when's exchanged, leave assignments uncovered
+        foreach r $inputs {
+            set ctx [contexts [dict get $fn $o] $r $inputs ""]
+            set miss {}
+            foreach {fs senses} {pos {positive_unate non_unate} neg {negative_unate non_unate}} {
+                foreach a [dict get $ctx $fs] {
+                    set hit 0
+                    if {[dict exists $cover $r]} {
+                        foreach sw [dict get $cover $r] {
+                            lassign $sw gs gw
+                            if {$gs ni $senses} continue
+                            if {$gw ne "" && (![feval $gw [concat $a [list $r 0]]] || ![feval $gw [concat $a [list $r 1]]])} continue
+                            set hit 1; break
+                        }
+                    }
+                    if {!$hit} { lappend miss "[akey $a] ([expr {$fs eq "pos" ? "positive" : "negative"}])" }
+                }
+            }
+            if {[llength $miss]} {
+                entry kind static ok 0 where "$o<-$r timing" msg "no timing group covers the side inputs [join $miss {, }]"
+            } elseif {[llength [dict get $ctx pos]] || [llength [dict get $ctx neg]]} {
+                entry kind static ok 1 where "$o<-$r timing" msg "every side-input assignment covered ([llength [dict get $cover $r]] group(s))"
             }
         }
         # internal power of the output: same points, contexts by 'when', else the pair's timing contexts
@@ -1518,7 +1549,7 @@ proc lb::cache_load {path ctx} {
 proc lb::check {argv} {
     variable entries; variable fixtures; variable forder; variable margins
     set t0 [clock milliseconds]
-    lassign [options $argv 3 {twin plant tag reuse} {keep}] pos opts
+    lassign [options $argv 3 {twin plant tag reuse} {keep static}] pos opts
     lassign $pos corner libpath cellarg
     set corners [kuplet::spec corners]
     if {![dict exists $corners $corner]} { kuplet::die "no corner '$corner' in spec.tcl (corners are: [join [dict keys $corners] {, }])" }
@@ -1541,6 +1572,8 @@ proc lb::check {argv} {
     if {$tag eq "" && [file dirname $libpath] ne [file normalize [file join [kuplet::views_root] lib]]} {
         set tag [file rootname [file tail $libpath]]
     }
+    # a --static run reports beside the full check, not over it
+    if {[dict exists $opts static]} { set tag [expr {$tag eq "" ? "static" : "${tag}_static"}] }
     if {![regexp {^[A-Za-z0-9_.-]*$} $tag]} { kuplet::die "--tag '$tag': letters, digits, _ . - only" }
     set name ${cell}_$corner[expr {$tag ne "" ? "_$tag" : ""}]
     set rpt [file join [kuplet::build_root] libbench $name.rpt]
@@ -1550,7 +1583,15 @@ proc lb::check {argv} {
     set ntr 0; set ndc 0
     dict for {k f} $fixtures { if {[dict get $f kind] eq "tran"} { incr ntr } else { incr ndc } }
     set fixtext "$ntr transient + $ndc DC fixtures"
-    if {[dict exists $opts reuse]} {
+    if {[dict exists $opts static]} {
+        # only what needs no simulation: the file's own structure, the coverage of every side-input
+        # assignment by the timing groups, the axes (a damage these catch needs no deck)
+        set entries [lmap en $entries { expr {[dict get $en kind] eq "static" ? $en : [continue]} }]
+        set M {}
+        set simtext "ngspice not run: --static, the [llength $entries] entries that need no simulation"
+        set reused " (--static: no simulation)"
+        kuplet::log "libbench $cell/$corner: --static, [llength $entries] entries"
+    } elseif {[dict exists $opts reuse]} {
         set cpath [file normalize [dict get $opts reuse]]
         set C [cache_load $cpath $ctx]
         set M [dict get $C M]
@@ -1603,7 +1644,8 @@ proc lb::check {argv} {
         if {[llength $all]} { lappend nk "$k [llength [lsearch -all -index 1 $all 1]]/[llength $all]" }
     }
     if {$verdict eq "PASS"} {
-        set detail "worst [worst_text $worst]; [join $nk {, }] ok; report [kuplet::rel $rpt]$reused"
+        if {[dict exists $opts static]} { lappend nk "static [llength $entries]/[llength $entries]" }
+        set detail "[expr {[dict size $worst] ? "worst [worst_text $worst]; " : ""}][join $nk {, }] ok; report [kuplet::rel $rpt]$reused"
     } else {
         set byk [dict create]
         foreach en $fails { dict incr byk [dict get $en kind] }
@@ -1852,8 +1894,8 @@ proc lb::plant {kind in out opts} {
     set out [file normalize $out]
     set broot [file normalize [kuplet::build_root]]
     if {![string match $broot/* $out]} { kuplet::die "plant writes only under [kuplet::rel $broot]/, not [kuplet::rel $out]" }
-    if {$kind ni {factor2 risefall indexswap transpose unate minmax function}} {
-        kuplet::die "unknown damage '$kind' (factor2 risefall indexswap transpose unate minmax function)"
+    if {$kind ni {factor2 risefall indexswap transpose unate minmax function dropsense whenswap}} {
+        kuplet::die "unknown damage '$kind' (factor2 risefall indexswap transpose unate minmax function dropsense whenswap)"
     }
     set ln [lib::parse_file $in]
     set text $lib::text
@@ -1933,6 +1975,36 @@ proc lb::plant {kind in out opts} {
             if {$new eq $old} { kuplet::die "function '$old' of [lib::arg0 $pn] has no & or | to exchange" }
             lappend edits [list [dict get $fnode s] [dict get $fnode e] "function : \"$new\";"]
             set desc "[lib::arg0 $cn] pin [lib::arg0 $pn]: function $old -> $new"
+        }
+        dropsense - whenswap {
+            # the first output pin with two timing groups on one related pin (a non-unate input's
+            # two senses): the second group dropped, or the two groups' 'when's exchanged
+            set pair ""
+            foreach p [lib::groups $cn pin] {
+                set byrel [dict create]
+                foreach g [lib::groups $p timing] { dict lappend byrel [lib::attr $g related_pin] $g }
+                dict for {r gs} $byrel { if {[llength $gs] == 2 && $pair eq ""} { set pair [list $p $r {*}$gs] } }
+                if {$pair ne ""} break
+            }
+            if {$pair eq ""} { kuplet::die "[lib::arg0 $cn] has no input with two timing groups (a non-unate input)" }
+            lassign $pair p r g1 g2
+            set what "[lib::arg0 $cn] pin [lib::arg0 $p] related_pin $r"
+            if {$kind eq "dropsense"} {
+                lappend edits [list [dict get $g2 s] [dict get $g2 e] ""]
+                set desc "$what: its [lib::attr $g2 timing_sense] timing group dropped"
+            } else {
+                set wn {}
+                foreach g [list $g1 $g2] {
+                    set n ""
+                    foreach c [dict get $g body] { if {[dict get $c type] eq "simple" && [dict get $c name] eq "when"} { set n $c } }
+                    if {$n eq ""} { kuplet::die "$what: a timing group without 'when'" }
+                    lappend wn $n
+                }
+                lassign $wn n1 n2
+                lappend edits [list [dict get $n1 s] [dict get $n1 e] "when : \"[lib::attr $g2 when]\";"]
+                lappend edits [list [dict get $n2 s] [dict get $n2 e] "when : \"[lib::attr $g1 when]\";"]
+                set desc "$what: the 'when's of its two timing groups exchanged ([lib::attr $g1 when] <-> [lib::attr $g2 when])"
+            }
         }
         minmax {
             if {![dict exists $opts from] || [dict get $opts from] eq ""} { kuplet::die "plant minmax needs --from TWIN.lib (the tt file whose values replace these)" }

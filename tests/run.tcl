@@ -140,6 +140,11 @@ foreach c $cells {
         set f [string tolower [join [dict get $info swap] -]]-swap
         job $c/fault/$f [list $c/lvs $c/sim] "$tcl tests/faults.tcl $c $f"
     }
+    # a cell whose cell.tcl names a keeper to cut (paircut P): P's gate tie cut, caught by LVS and
+    # by the simulation of the copy (a pair node short of its rail)
+    if {[dict exists $info paircut]} {
+        job $c/fault/pair-gate-cut [list $c/lvs $c/sim] "$tcl tests/faults.tcl $c pair-gate-cut"
+    }
 }
 job gate/stack       [list $ref/lvs $ref/sim]     "$tcl tests/faults.tcl $ref stack"
 job gate/drc-li      [list $ref/drc]              "$tcl tests/faults.tcl $ref drc-li"
@@ -241,6 +246,33 @@ foreach k {factor2 risefall transpose unate} {
 }
 foreach k {indexswap function} {
     mustfail libbench/plant/$k [list $lb_c/pex] "$tcl tests/libbench.tcl check $typical $lb_tt $lb_c --plant $k"
+}
+# a non-unate input's two timing groups: one dropped, or their 'when's exchanged, leaves side-input
+# assignments uncovered (a static check: no simulation), on the first cell with a non-unate input
+proc nonunate {c} {
+    set info [kuplet::cellinfo $c]
+    set ins [dict get $info inputs]; set n [llength $ins]
+    foreach f [dict values [dict get $info function]] {
+        # the Liberty function as a Tcl expression over the array v
+        set e [string map {& " && " | " || "} [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $f {$v(&)}]]
+        foreach r $ins {
+            set seen {}
+            for {set k 0} {$k < (1 << $n)} {incr k} {
+                foreach p $ins i [lrange {0 1 2 3 4 5 6 7} 0 [expr {$n - 1}]] { set v($p) [expr {($k >> ($n - 1 - $i)) & 1}] }
+                if {$v($r)} continue
+                set f0 [expr $e]; set v($r) 1; set f1 [expr $e]
+                if {$f0 != $f1} { dict set seen [expr {$f1 > $f0}] 1 }
+            }
+            if {[dict size $seen] == 2} { return 1 }
+        }
+    }
+    return 0
+}
+set lb_nu [lindex [lmap c $cells { expr {[nonunate $c] ? $c : [continue]} }] 0]
+if {$lb_nu ne ""} {
+    foreach k {dropsense whenswap} {
+        mustfail libbench/plant/$k [list $lb_nu/pex] "$tcl tests/libbench.tcl check $typical $lb_tt $lb_nu --plant $k --static"
+    }
 }
 foreach {corner lib} $libs {
     # the typical file's delays and transitions planted as another corner's (ss from tt, ff from tt)

@@ -21,14 +21,7 @@
 # inverter's pad rises in li1 through the p supply slot to track 1.87 and met1 runs over the A0 / A1
 # pad to the strap, which leaves track 1.19 over the A0 and A1 pads free for their pins.
 
-set g    $paint::gate
-set e    $paint::endw
-set m    $paint::midw
-set gap  $paint::gapd
-set yP   $paint::ypad
-set off  0.13                  ;# a pad beside a strap sits this far off its gate's centre
-set dps  0.34                  ;# pad to strap, centre to centre (li1 0.17 + li.3 0.17)
-set dpp  0.48                  ;# pad to pad in one row (poly pads 0.27, poly.2 0.21)
+paint::plan_vars                ;# g e m gap yP off dps dpp: tcl/paint.tcl
 set nsup_top  0.825            ;# li1 top of a supply contact under the channel pads (pad li1 0.995 - 0.17)
 set psup_bot  1.495            ;# li1 bottom of a supply contact over them (pad li1 1.325 + 0.17)
 set ybar [list [expr {$yP - 0.075}] [expr {$yP + 0.075}]]   ;# poly bars along the channel row

@@ -1,5 +1,6 @@
 # Magic step: damage the copy of a cell in KUPLET_DIR at one of its layout anchors.
-#   KUPLET_FAULT = only_contact | stack_cut              (a fixed damage)
+#   KUPLET_FAULT = only_contact | stack_cut | pair_gate_cut   (a fixed damage: the gate contact,
+#                                                         the stack's diffusion, a keeper's gate poly)
 #                | drc_li | drc_poly | drc_mcon          (a DRC probe sized by KUPLET_AMOUNT, um)
 #   drc_li   anchor {xedge ylo yhi}: li1 0.17 wide at KUPLET_AMOUNT from the li1 edge at xedge
 #   drc_poly anchor {x ylo yhi}:     poly KUPLET_AMOUNT wide from x
@@ -19,10 +20,10 @@ proc setbox {x1 y1 x2 y2} {
 }
 proc rect {layer x1 y1 x2 y2} { setbox $x1 $y1 $x2 $y2; paint $layer }
 switch -- $f {
-    only_contact - stack_cut {
+    only_contact - stack_cut - pair_gate_cut {
         lassign $anchor($f) x1 y1 x2 y2
         setbox $x1 $y1 $x2 $y2
-        erase [dict get {only_contact pc stack_cut ndiff} $f]
+        erase [dict get {only_contact pc stack_cut ndiff pair_gate_cut poly} $f]
     }
     drc_li {
         lassign $anchor($f) xe y1 y2

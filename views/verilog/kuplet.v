@@ -68,3 +68,36 @@ module kuplet__dcvs_mux2_1 (
 endmodule
 `endcelldefine
 
+`celldefine
+module kuplet__dcvs_xor2_1 (
+`ifdef USE_POWER_PINS
+    A, B, VGND, VNB, VPB, VPWR, X, Y
+`else
+    A, B, X, Y
+`endif
+);
+    input  A;
+    input  B;
+    output X;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign X = A ^ B;
+    assign Y = ~(A ^ B);
+    specify
+        if ((!B)) (A +=> X) = (0.28121, 0.36267);
+        if ((B)) (A -=> X) = (0.37876, 0.29445);
+        if ((!A)) (B +=> X) = (0.24702, 0.33908);
+        if ((A)) (B -=> X) = (0.32930, 0.24134);
+        if ((B)) (A +=> Y) = (0.27299, 0.36201);
+        if ((!B)) (A -=> Y) = (0.38468, 0.30298);
+        if ((A)) (B +=> Y) = (0.23343, 0.33767);
+        if ((!A)) (B -=> Y) = (0.33898, 0.25507);
+    endspecify
+endmodule
+`endcelldefine
+

@@ -20,7 +20,18 @@ met1 tracks over it (the LEF step's report). Its widths come out of the sizing l
 DCVS mux of 20 devices: nfets gated by S and its complement pass the inputs' complements into one
 node of a cross-coupled pfet_01v8_hvt pair and the true data into the other. Its first plan misses
 the kit pair's 17 sites and most of its delay bounds (`SHORTFALLS.md`); `cells/dcvs_mux2_1/NOTES.md`
-says where it loses and what the next plan changes. The block routes eight of each cell.
+says where it loses and what the next plan changes.
+
+![kuplet__dcvs_xor2_1](reports/dcvs_xor2_1.png)
+
+`kuplet__dcvs_xor2_1` (15 sites, 6.90 x 2.72 um): X = A ^ B and Y = !X, the parity tree's cell. It
+is a pass-gate DCVS xor of 16 devices: inverters make AN, AT = !AN and BN; nfets gated by BN pass AN
+into Q and AT into QB, nfets gated by B pass AT into Q and AN into QB, and a cross-coupled
+pfet_01v8_hvt pair restores the high node. Both of its inputs are non-unate: each has a
+positive_unate and a negative_unate timing group per output, each with a `when` of the side input.
+It holds 1.07 devices per site against the kit pair's 1.43 (xor2_1 + xnor2_1, 14 sites) and misses
+the area bound by one site and most delay bounds (`SHORTFALLS.md`, `cells/dcvs_xor2_1/NOTES.md`).
+The block routes eight of each cell.
 
 ## What it needs
 
@@ -87,7 +98,7 @@ In your own OpenROAD-flow-scripts design on the `sky130hd` platform, four variab
 
 ```
 KUPLET       = /path/to/kuplet
-KUPLET_CELLS = dcvs_and2_1 dcvs_mux2_1
+KUPLET_CELLS = dcvs_and2_1 dcvs_mux2_1 dcvs_xor2_1
 export ADDITIONAL_LEFS += $(foreach c,$(KUPLET_CELLS),$(KUPLET)/views/lef/kuplet__$(c).lef)
 export ADDITIONAL_GDS  += $(foreach c,$(KUPLET_CELLS),$(KUPLET)/views/gds/kuplet__$(c).gds)
 export ADDITIONAL_LIBS += $(KUPLET)/views/lib/kuplet__tt_025C_1v80.lib
@@ -143,7 +154,10 @@ every per-cell job) find it by that file alone.
    `{X 1.00 Y 1.25}`), `sites` (optional: an area bound, a figure of the unmet list), `swap` (only
    for a cell whose function changes when two inputs are exchanged, e.g. `swap {A0 A1}`: `make
    test` swaps their labels in a copy, which LVS and the simulation of its extraction must both
-   catch, job `NAME/fault/a0-a1-swap`), and for the sizing loop `groups` (the device groups, in
+   catch, job `NAME/fault/a0-a1-swap`), `paircut` (only for a cell whose keeper's gate tie is a
+   fault of the brief, e.g. `paircut MPQ`: `make test` cuts that pfet's gate at the layout's anchor
+   `pair_gate_cut` in a copy, which LVS and the simulation of its extraction, on the pair nodes'
+   levels, must both catch, job `NAME/fault/pair-gate-cut`), and for the sizing loop `groups` (the device groups, in
    order), `step` (the shrink, um) and `flipmargin` (V, with its reason, as dcvs_and2_1's gives). `bench.tcl` holds the bench's load and input ramp. Rewrite `NOTES.md`.
 4. Write `sizing.start.tsv`, one row per device of the schematic (`device type W L nf`, W per
    finger in um, L 0.15), and start `sizing.tsv` from it:
@@ -323,6 +337,7 @@ tested once, on dcvs_and2_1 (`gate/...`); the gross damages run on every cell (`
 | cell LVS (W, L, nf compared) | netgen's 1 % | MNA, MPA painted wider, MPX narrower, by the first 5 nm step past 1 % of W (MNA +10 nm 1.9 %, MPA +10 nm 1.2 %, MPX -15 nm 1.5 %) | by the last step inside (+5 nm 0.96 %, 0.6 %; -5 nm 0.5 %); painted from the table | `gate/lvs-wider` |
 | | pins | the labels of the first two inputs of cell.tcl swapped (A and B of dcvs_and2_1) | as drawn | `CELL/fault/lvs-swap` |
 | | pins whose exchange changes the function (cell.tcl `swap {P Q}`): LVS, and simulation after extraction against the truth table | P and Q labels swapped (A0/A1 of dcvs_mux2_1): LVS fails and the swapped copy's simulation (at the typical corner: a swapped pin shows at every corner) mismatches the truth table | as drawn: LVS passes | `CELL/fault/p-q-swap` (`dcvs_mux2_1/fault/a0-a1-swap`) |
+| | a keeper's gate tie (cell.tcl `paircut P`): LVS, and simulation after extraction on the pair nodes' levels | P's gate poly cut in a copy (MPQ of dcvs_xor2_1), left floating: LVS fails and the copy's simulation at the typical corner finds a pair node a threshold short of its rail (1.33 V of 1.80), not only the missing keeper | as drawn: LVS passes | `CELL/fault/pair-gate-cut` (`dcvs_xor2_1/fault/pair-gate-cut`) |
 | | fingers (nf), the finger check | MNX painted in nf=2 fingers of W against a schematic with nf=1 and 2W (the kit setup alone passes it) | the same table on both sides | `gate/lvs-nf` |
 | | | hand-made netlists: two fingers of 0.42 against one device of 0.84 (nf=1), one of 0.84 against nf=2 | the same finger counts | `gate/lvs-fingers` |
 | schematic netlist against the table | W = table W x nf, nf, m = 1 | MNA W 5 nm wider, nf 2, m 2; MNX W per finger against an nf=2 table | the built netlist; the nf=2 table's netlist | `inputs` |
@@ -348,6 +363,7 @@ tested once, on dcvs_and2_1 (`gate/...`); the gross damages run on every cell (`
 | spec.tcl against every place | equal | ss Liberty at 25 C, clock period 10.5 ns, max_capacitance 1 % over its ceiling, an ss characterization deck at .temp 101 | at the ceiling; the deck at .temp 100 | `spec/plant/*` |
 | the corners are read from spec.tcl alone (`tests/spec.tcl` names) | make plans every corner of spec.tcl, and of a copy with a corner added (sf); no code line lists corners | a copy of the Makefile with `CORNERS := tt ss ff` written in (the added corner is not characterized); a copy of tcl/compare.tcl with `set corners {tt ss ff}` | the Makefile and the tools as committed | `spec/plant/makecorners`, `spec/plant/cornerlist`, `spec/sources` |
 | independent Liberty bench | per entry type, `tests/libbench.tcl` | x2, rise/fall swapped, index_1/index_2 swapped, values transposed, wrong unateness, & and \| exchanged in a function, ss taken from tt, ff taken from tt | the committed files | `libbench/plant/*` |
+| | every side-input assignment under which an output follows an input is covered by a timing group of its sense whose `when` holds there (static, no simulation) | a non-unate input's negative_unate group dropped; its two groups' `when`s exchanged (S of dcvs_mux2_1, the first cell with a non-unate input) | the committed files | `libbench/plant/dropsense`, `libbench/plant/whenswap` |
 | | its tolerance per entry type (delay, transition 2 % + 1 ps; power 2 % + 0.1 fJ; input energy 5 % + 0.05 fJ; capacitance 1 % + 0.005 fF; leakage 2 %); every ss delay slower than tt's, every ff delay faster | one value at 1.05 x its tolerance from the simulation, either side; an ss or ff value equal to its tt twin | 0.95 x, either side; x 1.001 of the twin (ss), x 0.999 (ff) | `gate/libbench-edge/*` |
 | not a kit cell (`flow.tcl xor`, `scripts/xor_vs_kit.py`) | a copy differs from a kit cell of its width by under 0.20 of the union area (XOR / OR) on diff, poly and li1, best of the 4 row orientations | and2_1 patched to differ by 0.98 x on all three (0.1960, 0.1956, 0.1958): a copy; its largest diff, poly, li1 shape moved 5 nm (0.0046, 0.0201, 0.0059): a copy | 1.02 x on diff, poly or li1 in turn, the other two at 0.98 x (0.2043, 0.2046, 0.2042): not a copy | `xor/plant/under`, `xor/plant/moved`, `xor/plant/over` |
 | | equal | and2_1 as it is: a copy of itself | dcvs_and2_1: nearest kit cell sdlclkp_1 at 0.739 (diff 0.471, poly 0.739, li1 0.586): not a copy | `xor/control`, `CELL/xor` |

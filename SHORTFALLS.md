@@ -59,7 +59,30 @@ every job that proves it ran and passed.
 | dcvs_mux2_1/delay/ff/A1-Y/rise | Y no slower than 1.25x mux2i_1 (A1-Y rise, ff, 5 fF, 100 ps ramp) | 234.8 ps vs 186.8 ps bound (1.57x of 149.4 ps) | 2026-12-17 |
 | dcvs_mux2_1/delay/ff/S-X/rise | X no slower than 1.00x mux2_1 (S-X rise, ff, 5 fF, 100 ps ramp) | 202.4 ps vs 179.7 ps bound (1.13x of 179.7 ps) | 2026-12-17 |
 | dcvs_mux2_1/delay/ff/S-Y/fall | Y no slower than 1.25x mux2i_1 (S-Y fall, ff, 5 fF, 100 ps ramp) | 215.3 ps vs 144.5 ps bound (1.86x of 115.6 ps) | 2026-12-17 |
-| brief/dcvs_xor2_1 | release-1 cell dcvs_xor2_1 (X = A^B, Y = !(A^B)) | not built | 2026-12-17 |
+| dcvs_xor2_1/area | at most 14 sites, the kit pair's area (xnor2_1 7 + xor2_1 7) | 15 sites | 2026-12-17 |
+| dcvs_xor2_1/delay/tt/A-X/fall | X no slower than 1.25x xor2_1 (A-X fall, tt, 5 fF, 100 ps ramp) | 301.7 ps vs 228.1 ps bound (1.65x of 182.4 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/tt/A-X/rise | X no slower than 1.25x xor2_1 (A-X rise, tt, 5 fF, 100 ps ramp) | 305.3 ps vs 263.9 ps bound (1.45x of 211.1 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/tt/A-Y/fall | Y no slower than 1.25x xnor2_1 (A-Y fall, tt, 5 fF, 100 ps ramp) | 302.1 ps vs 182.8 ps bound (2.07x of 146.3 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/tt/A-Y/rise | Y no slower than 1.25x xnor2_1 (A-Y rise, tt, 5 fF, 100 ps ramp) | 311.5 ps vs 244.0 ps bound (1.60x of 195.2 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/tt/B-X/fall | X no slower than 1.25x xor2_1 (B-X fall, tt, 5 fF, 100 ps ramp) | 278.8 ps vs 205.6 ps bound (1.70x of 164.5 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/tt/B-X/rise | X no slower than 1.25x xor2_1 (B-X rise, tt, 5 fF, 100 ps ramp) | 256.1 ps vs 250.8 ps bound (1.28x of 200.6 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/tt/B-Y/fall | Y no slower than 1.25x xnor2_1 (B-Y fall, tt, 5 fF, 100 ps ramp) | 279.9 ps vs 185.0 ps bound (1.89x of 148.0 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/tt/B-Y/rise | Y no slower than 1.25x xnor2_1 (B-Y rise, tt, 5 fF, 100 ps ramp) | 266.3 ps vs 224.7 ps bound (1.48x of 179.7 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ss/A-X/fall | X no slower than 1.25x xor2_1 (A-X fall, ss, 5 fF, 100 ps ramp) | 487.9 ps vs 333.0 ps bound (1.83x of 266.4 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ss/A-X/rise | X no slower than 1.25x xor2_1 (A-X rise, ss, 5 fF, 100 ps ramp) | 445.4 ps vs 370.3 ps bound (1.50x of 296.3 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ss/A-Y/fall | Y no slower than 1.25x xnor2_1 (A-Y fall, ss, 5 fF, 100 ps ramp) | 490.0 ps vs 260.2 ps bound (2.35x of 208.1 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ss/A-Y/rise | Y no slower than 1.25x xnor2_1 (A-Y rise, ss, 5 fF, 100 ps ramp) | 454.4 ps vs 343.3 ps bound (1.65x of 274.7 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ss/B-X/fall | X no slower than 1.25x xor2_1 (B-X fall, ss, 5 fF, 100 ps ramp) | 445.4 ps vs 301.7 ps bound (1.85x of 241.3 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ss/B-X/rise | X no slower than 1.25x xor2_1 (B-X rise, ss, 5 fF, 100 ps ramp) | 371.2 ps vs 361.7 ps bound (1.28x of 289.4 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ss/B-Y/fall | Y no slower than 1.25x xnor2_1 (B-Y fall, ss, 5 fF, 100 ps ramp) | 444.1 ps vs 264.5 ps bound (2.10x of 211.6 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ss/B-Y/rise | Y no slower than 1.25x xnor2_1 (B-Y rise, ss, 5 fF, 100 ps ramp) | 390.5 ps vs 316.3 ps bound (1.54x of 253.0 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ff/A-X/fall | X no slower than 1.25x xor2_1 (A-X fall, ff, 5 fF, 100 ps ramp) | 210.1 ps vs 175.8 ps bound (1.49x of 140.6 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ff/A-X/rise | X no slower than 1.25x xor2_1 (A-X rise, ff, 5 fF, 100 ps ramp) | 241.1 ps vs 214.7 ps bound (1.40x of 171.7 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ff/A-Y/fall | Y no slower than 1.25x xnor2_1 (A-Y fall, ff, 5 fF, 100 ps ramp) | 209.7 ps vs 144.9 ps bound (1.81x of 115.9 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ff/A-Y/rise | Y no slower than 1.25x xnor2_1 (A-Y rise, ff, 5 fF, 100 ps ramp) | 245.5 ps vs 199.4 ps bound (1.54x of 159.5 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ff/B-X/fall | X no slower than 1.25x xor2_1 (B-X fall, ff, 5 fF, 100 ps ramp) | 195.3 ps vs 157.4 ps bound (1.55x of 125.9 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ff/B-Y/fall | Y no slower than 1.25x xnor2_1 (B-Y fall, ff, 5 fF, 100 ps ramp) | 196.2 ps vs 144.5 ps bound (1.70x of 115.6 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ff/B-Y/rise | Y no slower than 1.25x xnor2_1 (B-Y rise, ff, 5 fF, 100 ps ramp) | 202.9 ps vs 183.3 ps bound (1.38x of 146.6 ps) | 2026-12-17 |
 | brief/sdff_1 | release-1 cell sdff_1: mux-D scan flip-flop, double height (5.44 um, unithddbl) | not built | 2026-12-17 |
 | brief/dcvs_and2_2 | release-1 cell dcvs_and2_2 | not built | 2026-12-17 |
 | brief/dcvs_and3_1 | release-1 cell dcvs_and3_1 | not built | 2026-12-17 |
@@ -82,4 +105,3 @@ every job that proves it ran and passed.
 | brief/proof/chain-111 | three extracted sdff_1 shift in 111, capture once, shift out, at tt and ss; Icarus agrees on the Verilog model | not built | 2026-12-17 |
 | brief/proof/energy | switching energy compared with C*Vdd^2*f*alpha from the extracted capacitance | not built | 2026-12-17 |
 | brief/fault/sdff_1-d-si-swap | planted fault: D and SI swapped on sdff_1, caught by LVS and by the chain | not built | 2026-12-17 |
-| brief/fault/dcvs_xor2_1-pair-gate-cut | planted fault: the gate tie of one cross-coupled pfet cut in dcvs_xor2_1 | not built | 2026-12-17 |

@@ -17,7 +17,8 @@
 #   allows under the bars (MNR0, MNQ0) and on the n-only columns (MNR1, MNQ1, which rise in li1 to
 #   the B lane). A pad beside a strap sits 0.13 off its gate's centre (0.34 from the strap).
 # met1 lanes (hd tracks): AT 0.51 (t0 to the AT strap); AN 0.85 from MNAT's pad, dropping to 0.51
-#   after the AT lane ends, to the chain's right AN end; BN 1.19 (MNR0, MNQ0 pads, BN strap);
+#   after the AT lane ends, to the chain's right AN end; BN 1.19 (MNR0, MNQ0 pads, the BN strap,
+#   landed on 0.85);
 #   B 1.53 (MNR1, MNQ1 risers, the B pad); QB 1.87 (QB strap, riser of the QB pad on MNY/MPY);
 #   Q 2.21 (the Q pad on MNX/MPX, jogging up from 1.19, to the Q strap). The A pin is reached on
 #   0.85, the B pin on its lane.
@@ -180,14 +181,14 @@ paint::li [expr {$mAN - 0.085}] [expr {$tAN - 0.085}] [expr {$pad5 + 0.085}] [ex
 paint::mcon $mAN $tAN; paint::lane $mAN $xjog $tAN; paint::jog $xjog $tAT $tAN
 paint::mcon $xAN6 $tAT; paint::lane $xjog $xAN6 $tAT
 # BN: MNR0's and MNQ0's pads, the BN strap
-foreach x [list $pad2 $pad7 $xBN] { paint::mcon $x $tBN }
-paint::lane $pad2 $xBN $tBN
+# (on the BN strap the lane drops to 0.85: a landing on 1.19 there would come within 0.14 of the
+# B pad's landing on 1.53, corner to corner)
+foreach x [list $pad2 $pad7] { paint::mcon $x $tBN }
+paint::lane $pad2 $xBN $tBN; paint::jog $xBN $tAN $tBN; paint::mcon $xBN $tAN
 # B: the risers of MNR1 and MNQ1, the B pad
-# (the landing on the B pad 0.05 left of it: its corner keeps 0.14 from the BN lane's on the strap)
-set mB [expr {$pad9 - 0.05}]
-paint::li [expr {$mB - 0.085}] [expr {$tB - 0.085}] [expr {$pad9 + 0.085}] [expr {$tB + 0.085}]
-foreach x [list $pad3 $pad6 $mB] { paint::mcon $x $tB }
-paint::lane $pad3 $mB $tB
+# (the landing on the B pad is on its grid column: the B pin's access point is that cut)
+foreach x [list $pad3 $pad6 $pad9] { paint::mcon $x $tB }
+paint::lane $pad3 $pad9 $tB
 # QB: the QB strap, the riser of the QB pad
 foreach x [list $xQB $pad8] { paint::mcon $x $tQB }
 paint::lane $xQB $pad8 $tQB

@@ -101,13 +101,21 @@ p: [X |MPX| VPWR ........ |MPR| QB]   [AN |MPA| VPWR |MPAT| AT]   [Q |MPQ| VPWR]
 
 The plan needs 6.81 um, which makes 15 sites. 14 sites is 6.44 um.
 
-- **Pin grid (0.515 um of the 0.37 it misses by):**
-  - The A pad must be a grid column, 0.13 to 0.19 right of MNA's centre. That costs 0.29 um.
-  - The B pad must be a grid column, 0.13 to 0.19 left of MNB's centre. That costs 0.225 um.
-- **Without them, 6.30 um (13.7 sites).** The plan's own excess over the 5.34 um of three tight
-  strips is:
+- **Its structure: 6.235 um.** The excess over the 5.34 um of three tight strips is:
   - each n-only column between two straps, 0.2 um twice;
   - the supply slot between the A and AN pads, 0.59 instead of 0.325.
+- **The pin grid: 0.575 um more.**
+  - The A pad must be a grid column, 0.13 to 0.19 right of MNA's centre. That costs 0.29 um, and
+    the slot after it takes 0.06 of that.
+  - The B pad must be a grid column, 0.13 to 0.19 left of MNB's centre. That costs 0.225 um.
+- **Where the pins' phase lands, over the variants worked out:**
+  - the plan mirrored;
+  - the B inverter at the left end;
+  - B reached through a stub of its own lane on a free grid column;
+  - MNB/MPB at MNY/MPY's widths, with no step slot.
+
+  Every one comes to 6.49 to 6.51 um. A 14-site xor needs about 0.05 um less structure as well as
+  a better phase for A.
 
 ### Speed after extraction
 
@@ -142,10 +150,11 @@ that already misses, and no move left. The report is `reports/dcvs_xor2_1.sizing
 
 ## The next plan
 
-- **The B pin:** land the B lane's mcon on a grid column on a short li1 stub. The lane's mcon is
-  then the pin's access point, and the B pad needs no grid column (about -0.2 um).
-- **The A pin:** give the A pad a wider window by moving MNAT's pad to the wire's row. That needs
-  MPAT at or under 0.58 um and a psdm hole.
-- **Shorter lanes on the pair nodes:** put MPQ next to the Q strap's side of the ring, or move the X
-  and Y inverters to the middle, beside the nodes they read. Either would take length off the Q and
-  QB lanes, which cross the cell now.
+- **Drop one strap beside each n-only column (about 0.4 um).** Reach the pair nodes' p drains some
+  other way, for example with the keepers beside the ring's ends. Then MNR1's and MNQ1's pads no
+  longer need 0.68 um between two straps.
+- **Shorter lanes on the pair nodes:** put the X and Y inverters in the middle, beside the nodes
+  they read. The Q and QB lanes cross the cell now, and their wiring is about a third of those
+  nodes' capacitance.
+- **The pins:** B can be reached through a stub of its own lane on a free grid column. That frees
+  B's pad from the grid, and once the structure shrinks, A's phase decides the last site.

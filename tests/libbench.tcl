@@ -55,9 +55,11 @@
 #   exchanged); see
 #   lb::plant. `check ... --plant KIND` plants into build/libbench/plant/ and checks the copy (one
 #   command for the test runner's must-fail jobs).
-# report: re-measures every delay row of reports/CELL.md (ours and the kit cell; both corners, one
-#   ngspice session each) on the bench the report states (ideal 0-100 % ramps of 100 ps, 5 fF on
-#   every output, 50/50, worst context), within the delay tolerance.
+# report: re-measures every delay row of reports/CELL.md (ours and the kit cell; every corner, one
+#   ngspice session each) on the bench the report states: ideal 0-100 % ramps of 100 ps, 5 fF on every
+#   output, 50/50 (the output's first crossing after the edge), worst context, the input vectors in
+#   the order the report lists them (a cell's delay can depend on the vector before it), within the
+#   delay tolerance.
 # Energy windows: an output edge is integrated over its whole window (until the next edge, with the
 #   load's missing charge added when it has not quite reached VDD); input-pin energy over the window
 #   the Liberty header states (3 ns + the ramp), the whole window's value noted beside it.
@@ -1055,6 +1057,22 @@ proc lb::cross {t v th dir t0 t1} {
         if {($fm < 0) == ($fa < 0)} { set a $m; set fa $fm } else { set b $m }
     }
     return [expr {0.5 * ($a + $b)}]
+}
+
+# First crossing of level TH (either way) after T0 and before T1, as the report's bench takes an
+# output's: the bracketing pair of points, interpolated on the straight line between them.
+proc lb::first_cross {t v th t0 t1} {
+    set n [llength $t]
+    for {set i [expr {max([bsearch $t $t0], 0)}]} {$i < $n - 1} {incr i} {
+        set ta [lindex $t $i]
+        if {$ta > $t1} break
+        set va [lindex $v $i]; set vb [lindex $v [expr {$i + 1}]]
+        if {$ta >= $t0 && ($va - $th) * ($vb - $th) <= 0 && $va != $vb} {
+            set tb [lindex $t [expr {$i + 1}]]
+            return [expr {$ta + ($th - $va) * ($tb - $ta) / ($vb - $va)}]
+        }
+    }
+    return ""
 }
 
 # integral of v over [T0, T1] by trapezoids over the simulator's points (ends interpolated)
@@ -2134,6 +2152,12 @@ proc lb::report {argv} {
     if {![regexp {0-100% in ([0-9.]+) ps} $txt -> ramp_ps] || ![regexp {([0-9.]+) fF on every output} $txt -> load_ff]} {
         kuplet::die "[kuplet::rel $md]: its bench line (0-100% in N ps, N fF on every output) is not there"
     }
+    # the input vectors in the order the report's bench applied them (a cell's delay can depend on
+    # the vector before: a stack node charged or not), replayed here as written
+    if {![regexp {input vectors \((\w+)\) in this order, one every ([0-9.]+) ps, [^:]*: ([01 ]+);} $txt -> seqpins period_ps seqtxt]} {
+        kuplet::die "[kuplet::rel $md]: its bench line does not give the input vectors in order (input vectors (PINS) in this order, one every N ps, ...: V V ...;)"
+    }
+    set seq [regexp -all -inline {[01]+} $seqtxt]
     set corners [kuplet::spec corners]
     set want [expr {[dict exists $opts corner] ? [dict get $opts corner] : "all"}]
     if {$want eq "all"} { set want [dict keys $corners] }
@@ -2194,59 +2218,72 @@ proc lb::report {argv} {
         set vdd [dict get $cspec vdd]
         set dir [file join [kuplet::build_root] libbench scratch ${cell}_report_$corner.[pid]]
         file delete -force $dir; file mkdir $dir
-        set t1 0.2e-9; set h [expr {$ramp + 3e-9 + 3e5 * $cl}]
-        set tm [dict create t1 $t1 t2 [expr {$t1 + $h}] tstop [expr {$t1 + 2 * $h}] h $h]
+        # one transient: every cell on the same input sources walking the report's sequence, each
+        # cell with its own supply and its outputs loaded; an output's delay on a single-input step
+        # is its first crossing of VDD/2 after the edge, from the input's (the ramp's middle)
+        set P [expr {$period_ps * 1e-12}]
+        if {[string length [lindex $seq 0]] != [llength $inputs] || $seqpins ne [join $inputs {}]} {
+            kuplet::die "[kuplet::rel $md]: the vectors name $seqpins, the cell's inputs are [join $inputs {, }]"
+        }
         set L [list "* libbench report bench: [kuplet::rel $md], corner $corner (tests/libbench.tcl)" \
             ".lib \"[kuplet::kit libs.tech/combined/sky130.lib.spice]\" [dict get $cspec model_section]"]
         dict for {name c} $cells { lappend L ".include \"[dict get $c rc]\"" }
-        lappend L ".temp [dict get $cspec temp]" "Vhi lb_hi 0 $vdd"
-        set fx {}; set k 0; set W {}
-        dict for {name c} $cells {
-            foreach r $inputs {
-                set side [lmap q $inputs { if {$q eq $r} continue; set q }]
-                foreach a [vectors $side] {
-                    set dep 0
-                    dict for {o e} [dict get $c fn] {
-                        if {[feval $e [concat $a [list $r 0]]] != [feval $e [concat $a [list $r 1]]]} { set dep 1 }
-                    }
-                    if {!$dep} continue
-                    lappend L "* fixture $k: $name, $r toggles, [akey $a]" "VP${k}_VPWR f${k}_VPWR 0 $vdd" "VP${k}_VPB f${k}_VPB 0 $vdd" \
-                        "VI$k f${k}_$r 0 PWL(0 0 [num $t1] 0 [num [expr {$t1 + $ramp}]] $vdd [num [dict get $tm t2]] $vdd [num [expr {[dict get $tm t2] + $ramp}]] 0)"
-                    set nodes [lmap p [dict get $c ports] {
-                        if {$p in {VPWR VPB}} { string cat f${k}_ $p } elseif {$p in {VGND VNB}} { string cat 0 } elseif {$p eq $r} { string cat f${k}_ $p
-                        } elseif {$p in $inputs} { expr {[dict get $a $p] ? "lb_hi" : "0"} } else { string cat f${k}_ $p } }]
-                    lappend L "X$k [join $nodes] $name"
-                    set loads {}
-                    foreach o [dict get $c outs] { lappend L "C${k}_$o f${k}_$o 0 [num $cl]"; lappend loads $o $cl }
-                    lappend W "let s$k = i(vp${k}_vpwr)+i(vp${k}_vpb)" "wrdata tr$k.txt s$k i(vi$k) [join [lmap o [dict get $c outs] {string cat v(f${k}_$o)}]]"
-                    lappend fx [dict create id $k cell $name pin $r assign $a slew [expr {0.6 * $ramp}] loads $loads]
-                    incr k
-                }
+        lappend L ".temp [dict get $cspec temp]"
+        set i 0
+        foreach r $inputs {
+            set b0 [string index [lindex $seq 0] $i]
+            set pw [list 0 [expr {$b0 * $vdd}]]
+            for {set k 1} {$k < [llength $seq]} {incr k} {
+                set a [string index [lindex $seq [expr {$k - 1}]] $i]; set b [string index [lindex $seq $k] $i]
+                if {$a ne $b} { lappend pw [num [expr {$k * $P}]] [expr {$a * $vdd}] [num [expr {$k * $P + $ramp}]] [expr {$b * $vdd}] }
             }
+            lappend L "VI_$r lb_in_$r 0 PWL([join $pw { }])"
+            incr i
         }
+        set W {}; set k 0; set cols {}
+        dict for {name c} $cells {
+            lappend L "VP${k} lb_vp$k 0 $vdd"
+            set nodes [lmap p [dict get $c ports] {
+                if {$p in {VPWR VPB}} { string cat lb_vp $k } elseif {$p in {VGND VNB}} { string cat 0 } elseif {$p in $inputs} { string cat lb_in_ $p } else { string cat lb_c${k}_ $p } }]
+            lappend L "X$k [join $nodes] $name"
+            foreach o [dict get $c outs] { lappend L "C${k}_$o lb_c${k}_$o 0 [num $cl]"; lappend cols [list $name $o] }
+            incr k
+        }
+        set tstop [expr {[llength $seq] * $P}]
         lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option klu" "option reltol=1e-4 chgtol=1e-18" \
-            "tran 1p [num [dict get $tm tstop]] 0 [num [expr {[dict get $tm tstop] / 200.0}]]" {*}$W "quit" ".endc" ".end"
+            "tran 1p [num $tstop] 0 5p" \
+            "wrdata seq.txt [join [lmap cl2 $cols {set name [lindex $cl2 0]; set kk [lsearch [dict keys $cells] $name]; string cat v(lb_c${kk}_ [lindex $cl2 1] )}]]" \
+            "quit" ".endc" ".end"
         kuplet::write_atomic [file join $dir deck.cir] [join $L \n]\n
         kuplet::write_atomic [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-        kuplet::log "libbench report $cell/$corner: $k fixtures ([join [dict keys $cells] {, }]) in one ngspice session, [kuplet::rel $dir]"
+        kuplet::log "libbench report $cell/$corner: [llength $seq] vectors, [dict size $cells] cells ([join [dict keys $cells] {, }]) in one ngspice session, [kuplet::rel $dir]"
         set ts [clock milliseconds]
-        run_ngspice $dir [lmap f $fx { string cat tr [dict get $f id] .txt }]
+        run_ngspice $dir [list seq.txt]
         set tsimall [expr {$tsimall + ([clock milliseconds] - $ts) / 1000.0}]
         # worst context per (cell, input, output, output edge)
+        set wc [readcols [file join $dir seq.txt]]
+        set t [lindex $wc 0]
         set D [dict create]
-        foreach f $fx {
-            set c [dict get $cells [dict get $f cell]]
-            set m [measure_tran $dir $f $tm $vdd [dict get $c outs]]
-            foreach e {1 2} {
-                foreach o [dict get $c outs] {
-                    set ro [dict get $m $e outs $o]
-                    if {[dict get $ro dir] == 0} continue
-                    set key [list [dict get $f cell] [dict get $f pin] $o [expr {[dict get $ro dir] > 0 ? "rise" : "fall"}]]
-                    if {![dict exists $D $key] || [dict get $ro delay] > [dict get $D $key]} { dict set D $key [dict get $ro delay] }
-                }
+        for {set k 1} {$k < [llength $seq]} {incr k} {
+            set a [lindex $seq [expr {$k - 1}]]; set b [lindex $seq $k]
+            set ch {}
+            for {set i 0} {$i < [llength $inputs]} {incr i} { if {[string index $a $i] ne [string index $b $i]} { lappend ch [lindex $inputs $i] } }
+            if {[llength $ch] != 1} continue
+            set w0 [expr {$k * $P}]; set w1 [expr {($k + 1) * $P - 10e-12}]
+            set tin [expr {$w0 + 0.5 * $ramp}]
+            foreach cl2 $cols oc [lrange $wc 1 end] {
+                lassign $cl2 name o
+                set v0 [at $t $oc $w0]; set v1 [at $t $oc $w1]
+                set d [expr {$v0 < 0.5 * $vdd && $v1 > 0.5 * $vdd ? 1 : ($v0 > 0.5 * $vdd && $v1 < 0.5 * $vdd ? -1 : 0)}]
+                if {$d == 0} continue
+                set t50 [first_cross $t $oc [expr {0.5 * $vdd}] $w0 $w1]
+                if {$t50 eq ""} continue
+                set key [list $name [lindex $ch 0] $o [expr {$d > 0 ? "rise" : "fall"}]]
+                set dl [expr {$t50 - $tin}]
+                if {![dict exists $D $key] || $dl > [dict get $D $key]} { dict set D $key $dl }
             }
         }
-        if {![dict exists $opts keep]} { foreach f [glob -nocomplain -directory $dir tr*.txt] { file delete $f } }
+        if {![dict exists $opts keep]} { file delete -force [file join $dir seq.txt] }
         lappend R "Corner $corner ([dict get $cspec model_section], [dict get $cspec temp] C, $vdd V)"
         foreach row $rows {
             if {[dict get $row corner] ne $corner} continue

@@ -4,7 +4,7 @@
 #   tclsh tests/libbench.tcl check CORNER LIB.lib CELL [--twin TT.lib] [--plant KIND] [--tag NAME] [--reuse CACHE] [--keep] [--static]
 #   tclsh tests/libbench.tcl edge CORNER LIB.lib CELL [--twin TT.lib] [--reuse CACHE | --fresh]
 #   tclsh tests/libbench.tcl plant KIND IN.lib OUT.lib [--from TT.lib] [--cell CELL] [--at WHERE]
-#   tclsh tests/libbench.tcl report CELL [--corner CORNER|all] [--md COPY.md]
+#   tclsh tests/libbench.tcl report CELL [--corner CORNER|all] [--md COPY.md] [--plant factor2|risefall]
 #
 # It shares no code with the characterizer: it sources only tcl/kuplet.tcl (paths, the corners of
 # spec.tcl, cell metadata, logging, atomic writes). It reads the Liberty with its own tokenizer, writes
@@ -59,7 +59,8 @@
 #   ngspice session each) on the bench the report states: ideal 0-100 % ramps of 100 ps, 5 fF on every
 #   output, 50/50 (the output's first crossing after the edge), worst context, the input vectors in
 #   the order the report lists them (a cell's delay can depend on the vector before it), within the
-#   delay tolerance.
+#   delay tolerance. --plant factor2|risefall checks a damaged copy instead (our delay of the first
+#   row doubled; our rise and fall delays of the first arc exchanged), which must fail.
 # Energy windows: an output edge is integrated over its whole window (until the next edge, with the
 #   load's missing charge added when it has not quite reached VDD); input-pin energy over the window
 #   the Liberty header states (3 ns + the ramp), the whole window's value noted beside it.
@@ -102,7 +103,7 @@ namespace eval lb {
 proc lb::usage {} {
     return "usage: tclsh tests/libbench.tcl check CORNER LIB.lib CELL \[--twin TT.lib\] \[--plant KIND\] \[--tag NAME\] \[--reuse CACHE\] \[--keep\] \[--static\]\
  | edge CORNER LIB.lib CELL \[--twin TT.lib\] \[--reuse CACHE | --fresh\]\
- | plant KIND IN.lib OUT.lib \[--from TT.lib\] \[--cell CELL\] \[--at WHERE\] | report CELL \[--corner CORNER|all\] \[--md COPY.md\]"
+ | plant KIND IN.lib OUT.lib \[--from TT.lib\] \[--cell CELL\] \[--at WHERE\] | report CELL \[--corner CORNER|all\] \[--md COPY.md\] \[--plant factor2|risefall\]"
 }
 
 # options after the positional arguments: --name value pairs (--keep is a flag)
@@ -2140,14 +2141,47 @@ proc lb::at_node {cn at default} {
 # session per corner, every cell in it, every sensitizing context of every input as a fixture with
 # every output loaded; each delay row of the report (ours and the kit cell's) must agree within the
 # delay tolerance.
+# A damaged copy of report MD in DIR (see lb::report's --plant); returns its path.
+proc lb::report_plant {kind md dir} {
+    if {$kind ni {factor2 risefall}} { kuplet::die "unknown report damage '$kind' (factor2 risefall)" }
+    set lines [split [kuplet::slurp $md] \n]
+    set rows {}
+    set i 0
+    foreach line $lines {
+        set f [lmap x [split [string trim $line |] |] { string trim $x }]
+        if {[llength $f] >= 5 && [regexp {^\w+-\w+$} [lindex $f 0]] && [lindex $f 1] in {rise fall} && [string is double -strict [lindex $f 2]]} { lappend rows [list $i $f] }
+        incr i
+    }
+    if {[llength $rows] < 2} { kuplet::die "[kuplet::rel $md]: fewer than two delay rows" }
+    lassign [lindex $rows 0] i1 f1; lassign [lindex $rows 1] i2 f2
+    set put [list apply {{line old new} { regsub "\\| [string map {. \\.} $old] \\|" $line "| $new |" }}]
+    if {$kind eq "factor2"} {
+        lset lines $i1 [{*}$put [lindex $lines $i1] [lindex $f1 2] [format %.1f [expr {2.0 * [lindex $f1 2]}]]]
+        set desc "[lindex $f1 0] [lindex $f1 1]: [lindex $f1 2] ps -> x2"
+    } else {
+        if {[lindex $f1 0] ne [lindex $f2 0]} { kuplet::die "[kuplet::rel $md]: its first two delay rows are not one arc's rise and fall" }
+        lset lines $i1 [{*}$put [lindex $lines $i1] [lindex $f1 2] [lindex $f2 2]]
+        lset lines $i2 [{*}$put [lindex $lines $i2] [lindex $f2 2] [lindex $f1 2]]
+        set desc "[lindex $f1 0]: our [lindex $f1 1] and [lindex $f2 1] delays exchanged"
+    }
+    file mkdir $dir
+    set out [file join $dir [file rootname [file tail $md]]_$kind.md]
+    kuplet::write_atomic $out [join $lines \n]
+    kuplet::log "planted $kind in [kuplet::rel $out]: $desc"
+    return $out
+}
+
 proc lb::report {argv} {
     variable tol
     set t0 [clock milliseconds]
-    lassign [options $argv 1 {corner md} {keep}] pos opts
+    lassign [options $argv 1 {corner md plant} {keep}] pos opts
     set cell [cellname [lindex $pos 0]]
     # --md: a copy of the report to check instead (a damaged one, to show the check bites)
     set md [expr {[dict exists $opts md] ? [file normalize [dict get $opts md]] : [file join [kuplet::root] reports $cell.md]}]
     if {![file readable $md]} { kuplet::die "[kuplet::rel $md] not found (tclsh tcl/compare.tcl $cell writes it)" }
+    # --plant KIND: check a damaged copy of it instead, written under build/ (factor2: our delay of
+    # its first delay row doubled; risefall: our delays of its first arc's rise and fall rows exchanged)
+    if {[dict exists $opts plant]} { set md [report_plant [dict get $opts plant] $md [file join [kuplet::build_root] libbench plant]] }
     set txt [kuplet::slurp $md]
     if {![regexp {0-100% in ([0-9.]+) ps} $txt -> ramp_ps] || ![regexp {([0-9.]+) fF on every output} $txt -> load_ff]} {
         kuplet::die "[kuplet::rel $md]: its bench line (0-100% in N ps, N fF on every output) is not there"
@@ -2313,7 +2347,7 @@ proc lb::report {argv} {
         }
     }
     set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    set rtag [expr {[dict exists $opts md] ? "_[regsub -all {[^A-Za-z0-9_.-]} [file rootname [file tail $md]] _]" : ""}]
+    set rtag [expr {[dict exists $opts md] || [dict exists $opts plant] ? "_[regsub -all {[^A-Za-z0-9_.-]} [file rootname [file tail $md]] _]" : ""}]
     set rpt [file join [kuplet::build_root] libbench ${cell}_report$rtag.rpt]
     set verdict [expr {$nbad ? "FAIL" : "PASS"}]
     set R [linsert $R 1 "Verdict: $verdict, $nbad of $n delays off; ${secs}s wall (ngspice [format %.1f $tsimall]s, one session per corner)"]

@@ -247,6 +247,11 @@ foreach k {factor2 risefall transpose unate} {
 foreach k {indexswap function} {
     mustfail libbench/plant/$k [list $lb_c/pex] "$tcl tests/libbench.tcl check $typical $lb_tt $lb_c --plant $k"
 }
+# the kit comparison's report re-measured: our delay of its first row doubled, our rise and fall
+# delays of its first arc exchanged (copies under build/libbench/plant/)
+foreach k {factor2 risefall} {
+    mustfail libbench/plant/report-$k [list $lb_c/compare] "$tcl tests/libbench.tcl report $lb_c --plant $k"
+}
 # a non-unate input's two timing groups: one dropped, or their 'when's exchanged, leaves side-input
 # assignments uncovered (a static check: no simulation), on the first cell with a non-unate input
 proc nonunate {c} {

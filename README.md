@@ -262,6 +262,21 @@ corner against 12 for two inputs):
 So the 20-cell projection of `make test`, which counts cells like dcvs_and2_1, is a lower bound.
 Cells with three or four inputs need a cheaper bench before twenty of them fit in the hour.
 
+With dcvs_xor2_1 as well (issue 19), a fresh clone on 2 cores passed 162 checks in 2687 s
+(44.8 min). The CPU seconds were: dcvs_and2_1 478, dcvs_mux2_1 2122, dcvs_xor2_1 792, shared
+1911. The xor, a two-input cell of 16 devices, costs:
+- characterization, 68 to 85 per corner;
+- the independent bench, 97 to 102 per corner;
+- the sizing loop's evaluation, 80;
+- the simulation, 74;
+- the kit comparison and its re-measure, 37 and 33;
+- its painter tables, 15 each;
+- the pair-gate-cut fault, 11.
+
+The library is now three quarters of the hour with three cells. The next cells need the cheaper
+bench named above (one ngspice session per cell and corner for the simulation, the comparison and
+the re-measure) before the flop's sequential characterization lands.
+
 ## The sizing loop (`make size`)
 
 `tclsh tcl/size.tcl CELL` (`make size CELLS=CELL`) starts from the committed start table
@@ -363,6 +378,7 @@ tested once, on dcvs_and2_1 (`gate/...`); the gross damages run on every cell (`
 | spec.tcl against every place | equal | ss Liberty at 25 C, clock period 10.5 ns, max_capacitance 1 % over its ceiling, an ss characterization deck at .temp 101 | at the ceiling; the deck at .temp 100 | `spec/plant/*` |
 | the corners are read from spec.tcl alone (`tests/spec.tcl` names) | make plans every corner of spec.tcl, and of a copy with a corner added (sf); no code line lists corners | a copy of the Makefile with `CORNERS := tt ss ff` written in (the added corner is not characterized); a copy of tcl/compare.tcl with `set corners {tt ss ff}` | the Makefile and the tools as committed | `spec/plant/makecorners`, `spec/plant/cornerlist`, `spec/sources` |
 | independent Liberty bench | per entry type, `tests/libbench.tcl` | x2, rise/fall swapped, index_1/index_2 swapped, values transposed, wrong unateness, & and \| exchanged in a function, ss taken from tt, ff taken from tt | the committed files | `libbench/plant/*` |
+| | the kit comparison's delays re-measured (`report`), replaying the input vectors in the order the report lists them | our delay of the first row doubled; our rise and fall delays of the first arc exchanged | the committed reports (every delay within 0.11 %) | `libbench/plant/report-factor2`, `libbench/plant/report-risefall`, `CELL/libbench/report` |
 | | every side-input assignment under which an output follows an input is covered by a timing group of its sense whose `when` holds there (static, no simulation) | a non-unate input's negative_unate group dropped; its two groups' `when`s exchanged (S of dcvs_mux2_1, the first cell with a non-unate input) | the committed files | `libbench/plant/dropsense`, `libbench/plant/whenswap` |
 | | its tolerance per entry type (delay, transition 2 % + 1 ps; power 2 % + 0.1 fJ; input energy 5 % + 0.05 fJ; capacitance 1 % + 0.005 fF; leakage 2 %); every ss delay slower than tt's, every ff delay faster | one value at 1.05 x its tolerance from the simulation, either side; an ss or ff value equal to its tt twin | 0.95 x, either side; x 1.001 of the twin (ss), x 0.999 (ff) | `gate/libbench-edge/*` |
 | not a kit cell (`flow.tcl xor`, `scripts/xor_vs_kit.py`) | a copy differs from a kit cell of its width by under 0.20 of the union area (XOR / OR) on diff, poly and li1, best of the 4 row orientations | and2_1 patched to differ by 0.98 x on all three (0.1960, 0.1956, 0.1958): a copy; its largest diff, poly, li1 shape moved 5 nm (0.0046, 0.0201, 0.0059): a copy | 1.02 x on diff, poly or li1 in turn, the other two at 0.98 x (0.2043, 0.2046, 0.2042): not a copy | `xor/plant/under`, `xor/plant/moved`, `xor/plant/over` |

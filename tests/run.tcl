@@ -254,23 +254,10 @@ foreach k {factor2 risefall} {
 }
 # a non-unate input's two timing groups: one dropped, or their 'when's exchanged, leaves side-input
 # assignments uncovered (a static check: no simulation), on the first cell with a non-unate input
+# (the characterizer's own reading of a cell's function: an input of two senses is two arcs with a 'when')
+source [file join [kuplet::root] tcl charz.tcl]
 proc nonunate {c} {
-    set info [kuplet::cellinfo $c]
-    set ins [dict get $info inputs]; set n [llength $ins]
-    foreach f [dict values [dict get $info function]] {
-        # the Liberty function as a Tcl expression over the array v
-        set e [string map {& " && " | " || "} [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $f {$v(&)}]]
-        foreach r $ins {
-            set seen {}
-            for {set k 0} {$k < (1 << $n)} {incr k} {
-                foreach p $ins i [lrange {0 1 2 3 4 5 6 7} 0 [expr {$n - 1}]] { set v($p) [expr {($k >> ($n - 1 - $i)) & 1}] }
-                if {$v($r)} continue
-                set f0 [expr $e]; set v($r) 1; set f1 [expr $e]
-                if {$f0 != $f1} { dict set seen [expr {$f1 > $f0}] 1 }
-            }
-            if {[dict size $seen] == 2} { return 1 }
-        }
-    }
+    foreach arc [charz::arcs [kuplet::cellinfo $c]] { if {[dict exists $arc when]} { return 1 } }
     return 0
 }
 set lb_nu [lindex [lmap c $cells { expr {[nonunate $c] ? $c : [continue]} }] 0]

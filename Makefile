@@ -43,7 +43,7 @@ SPEC    := spec.tcl
 JOBS    ?= 2
 
 # the steps read only the repository's own folders: no override from the environment
-unexport KUPLET_BUILD KUPLET_VIEWS KUPLET_SIZING KUPLET_SCHEMATIC
+unexport KUPLET_BUILD KUPLET_VIEWS KUPLET_REPORTS KUPLET_SIZING KUPLET_SCHEMATIC
 .DELETE_ON_ERROR:
 .SUFFIXES:
 MAKEFLAGS += --no-builtin-rules
@@ -146,7 +146,7 @@ $(BUILD)/library.ok: $(NETLISTS) $(CHECKS) $(VIEWFILES) $(PEXS)
 	@echo "==== rebuilt: $(sort $(filter $(VIEWFILES),$?) $(patsubst %.ok,%.rpt,$(filter %.ok,$?)))"
 	@mkdir -p $(@D) && touch $@
 
-.PHONY: all library netlist layout drc lvs pex lef lib verilog sim compare xor picture block size test help clean
+.PHONY: all library netlist layout drc lvs pex lef lib verilog sim compare xor picture block readme size test help clean
 # make's last lines say which cell failed which step (flow.tcl failures reads the reports this
 # run wrote); views/ is then as the last signed-off build left it
 all library:
@@ -168,6 +168,11 @@ compare: $(call each,$(CELLS),$(BUILD)/%/compare.ok)
 xor:     $(call each,$(CELLS),$(BUILD)/%/xor.ok)
 picture: $(call each,$(CELLS),reports/%.png)
 block:   $(BUILD)/block/signoff.ok
+
+# the README's figures, from the reports they come from: every cell's kit comparison (which writes
+# reports/CELL.md), LEF and XOR steps, and the committed reports/CELL.sizing.md (make size)
+readme: $(call each,$(ALLCELLS),$(BUILD)/%/compare.ok $(BUILD)/%/xor.ok $(BUILD)/%/kuplet__%.lef) tcl/readme.tcl tcl/reportdiff.tcl
+	tclsh tcl/readme.tcl write
 
 # the sizing loop: rewrites cells/CELL/sizing.tsv from cells/CELL/sizing.start.tsv (not part of all;
 # commit the table it writes, then make rebuilds the cell from it)
@@ -192,10 +197,11 @@ help:
 	@echo "  verilog   Verilog models, delays from the $(TYPICAL) Liberty -> build/verilog/kuplet.v"
 	@echo "            (all installs GDS, LEF, Liberty and Verilog into views/ once every cell is signed off)"
 	@echo "  sim       ngspice on the R+C extraction vs the Verilog model, every corner -> build/CELL/sim.rpt"
-	@echo "  compare   side by side with the kit cells on one bench -> reports/CELL.md"
+	@echo "  compare   side by side with the kit cells on one bench -> reports/CELL.md (make test compares, never writes)"
 	@echo "  xor       no cell equals a kit cell (needs PYTHON_EXE) -> build/CELL/xor.rpt"
 	@echo "  picture   PNG of each cell (needs PYTHON_EXE)       -> reports/CELL.png"
 	@echo "  block     the routed ORFS block and its sign-off (needs FLOW_HOME) -> build/block/"
+	@echo "  readme    the figures of README.md from the reports (compare, xor, lef, reports/CELL.sizing.md) -> README.md"
 	@echo "  size      sizing loop from cells/CELL/sizing.start.tsv (not part of all) -> cells/CELL/sizing.tsv, reports/CELL.sizing.md"
 	@echo "  test      everything from source, signed off, planted faults, bad-input cases, the unmet"
 	@echo "            list and the job-seconds per cell (what CI runs)"

@@ -1,5 +1,12 @@
 #!/usr/bin/env tclsh
-# compare.tcl -- the cell against the kit:  tclsh tcl/compare.tcl CELL
+# compare.tcl -- the cell against the kit:
+#   tclsh tcl/compare.tcl CELL           measure, judge, write reports/CELL.md (make compare)
+#   tclsh tcl/compare.tcl CELL check     measure and judge; the committed reports/CELL.md must equal
+#                                        the fresh one (make test; writes only under build/)
+#   tclsh tcl/compare.tcl CELL recheck [REPORT]   judge again from the last run's fresh files, no
+#                                        simulation: REPORT (default reports/CELL.md) against the
+#                                        fresh report, SHORTFALLS.md (KUPLET_SHORTFALLS) against the
+#                                        fresh figures (tests/faults.tcl's damaged copies)
 #
 # 1. Magic R+C extraction of the kit cells named in cells/CELL/cell.tcl (kit {OUT kitcell ...}) from
 #    the kit's .mag, by the same commands as our pex step (tcl/steps/kit_pex.tcl), into build/kit/.
@@ -7,13 +14,19 @@
 #    side by side in the same transient, on the same input sources (same slews), same load per output,
 #    same 50% thresholds, same models; every corner of spec.tcl, one ngspice process each, in parallel.
 # 3. Area in sites (LEF SIZE width / 0.46), delay per arc and energy per transition, with ratios,
-#    written to reports/CELL.md (generated) and printed.
+#    written to build/CELL/compare/CELL.md (the fresh report) and printed; with the rows of the
+#    unmet list this run measures in build/CELL/compare/shortfall.tsv.
+# 4. Judged: every figure against SHORTFALLS.md (shortfall::figure: listed iff missed, and a listed
+#    row's figure and measured columns exactly as written from this run); then either the fresh
+#    report is installed as reports/CELL.md (write) or the committed one must equal it, line for
+#    line (check, recheck: tcl/reportdiff.tcl names each differing row).
 # Bound: every arc of output OUT no slower than bound x the kit cell for OUT, per edge and corner.
-# Each is a figure checked with shortfall::figure (id CELL/delay/CORNER/IN-OUT/EDGE).
+# Each is a figure checked with shortfall::figure (id CELL/delay/CORNER/IN-OUT/EDGE; CELL/area).
 # Verdict: one stdout line  STEP compare CELL PASS|FAIL <secs>s <detail>.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here sim.tcl]
+source [file join $here reportdiff.tcl]
 
 namespace eval compare {
     variable site 0.46
@@ -61,7 +74,11 @@ proc compare::kit_duts {cell kdir} {
     return $duts
 }
 
-proc compare::run {cell} {
+# Where a run leaves its fresh report and figure rows.
+proc compare::fresh_dir {cell} { return [file join [flow::builddir $cell] compare] }
+proc compare::committed {cell} { return [file join [kuplet::reports_root] $cell.md] }
+
+proc compare::run {cell mode} {
     variable site
     set flow::step compare; set flow::cell $cell
     set info [kuplet::cellinfo $cell]
@@ -112,14 +129,15 @@ proc compare::run {cell} {
     lappend md "" [format "Ours: %.0f sites, %d devices (%.2f per site); kit pair (%s): %.0f sites, %d devices (%.2f per site); area ratio %.2f." \
         [dict get $area $name] [dict get $ndev $name] [expr {[dict get $ndev $name] / [dict get $area $name]}] [join [dict keys $kitdut] " + "] $ksum $kdev [expr {$kdev / $ksum}] [expr {[dict get $area $name] / $ksum}]] ""
     set term [list [format "area: %.0f sites (%d devices) vs %s" [dict get $area $name] [dict get $ndev $name] [join [lmap c [dict keys $kitdut] {format "%s %.0f (%d)" $c [dict get $area $c] [dict get $ndev $c]}] ", "]]]
-    set ok 1; set fails {}; set misses {}; set nfig 0; set figures {}
+    set ok 1; set fails {}; set nfig 0; set figures {}; set rows {}
     # area bound (cell.tcl sites): at most that many sites, a figure of the unmet list
     if {[dict exists $info sites]} {
         set id $cell/area
         set met [expr {[dict get $area $name] <= [dict get $info sites] + 1e-9}]
-        set what [format "%.0f sites vs a bound of %d (%s)" [dict get $area $name] [dict get $info sites] [join [lmap c [dict keys $kitdut] {format "%s %.0f" [short $c] [dict get $area $c]}] " + "]]
-        if {![shortfall::figure $id $met $what]} { set ok 0; lappend fails $id }
-        if {!$met} { lappend misses [list $id [expr {[dict get $area $name] / double([dict get $info sites])}] 0 0 area] }
+        set kparts [join [lmap c [dict keys $kitdut] {format "%s %.0f" [short $c] [dict get $area $c]}] " + "]
+        set what [format "%.0f sites vs a bound of %d (%s)" [dict get $area $name] [dict get $info sites] $kparts]
+        lappend rows [list $id $met $what [format "at most %d sites (kit pair: %s)" [dict get $info sites] $kparts] \
+            [format "%.0f sites" [dict get $area $name]] [expr {[dict get $area $name] / double([dict get $info sites])}]]
         incr nfig
         lappend md "Area bound: at most [dict get $info sites] sites: [expr {$met ? "met" : "**missed** (shortfall)"}]." ""
     }
@@ -150,8 +168,9 @@ proc compare::run {cell} {
             lappend figures $row
             set met [lindex [bench::judge $row] 0]
             set what [format "%s %s %s: %.1f ps vs %.1f ps %s = %.2fx (bound %.2fx, %.1f ps)" $corner $arc $edge [expr {$d*1e12}] [expr {$k*1e12}] $kc $r $bound [expr {$bound*$k*1e12}]]
-            if {![shortfall::figure $id $met $what]} { set ok 0; lappend fails $id }
-            if {!$met} { lappend misses [list $id $r $d $k $kc] }
+            lappend rows [list $id $met $what \
+                [format "%s no slower than %.2fx %s (%s %s, %s, %g fF, %g ps ramp)" $o $bound [short $kc] $arc $edge $corner [dict get $set load_ff] [dict get $set ramp_ps]] \
+                [format "%.1f ps vs %.1f ps bound (%.2fx of %.1f ps)" [expr {$d*1e12}] [expr {$bound*$k*1e12}] $r [expr {$k*1e12}]] $r]
             incr nfig
             lappend md [format "| %s | %s | %.1f | %s | %.1f | %.2f | %.2fx: %s |" $arc $edge [expr {$d*1e12}] [short $kc] [expr {$k*1e12}] $r $bound [expr {$met ? "met" : "**missed** (shortfall)"}]]
             lappend term [format "  %-6s %-4s %7.1f %7.1f %5.2f %s" $arc $edge [expr {$d*1e12}] [expr {$k*1e12}] $r [expr {$met ? "" : "MISSED"}]]
@@ -183,30 +202,83 @@ proc compare::run {cell} {
         lappend term [format "  mean     %7.2f  kit sum %7.2f ratio %.2f" [expr {$tot_d/$nt*1e15}] [expr {$tot_k/$nt*1e15}] [expr {$tot_d/$tot_k}]]
     }
     lappend md "## Bound" "" "Every arc no slower than [join [lmap o $outs {format "%s %.2f" $o [kuplet::bound $info $o]}] {, }] x the kit cell with the same output (ids `$cell/delay/CORNER/IN-OUT/EDGE`, edge = output edge)."
+    set misses [lmap r $rows {expr {[lindex $r 1] ? [continue] : $r}}]
     if {[llength $misses]} {
-        set worst [lindex [lsort -real -decreasing -index 1 $misses] 0]
-        lappend md "[llength $misses] of $nfig figures missed (listed in SHORTFALLS.md); worst [lindex $worst 0] at [format %.2f [lindex $worst 1]]x."
+        set worst [worst $misses]
+        lappend md "[llength $misses] of $nfig figures missed (listed in SHORTFALLS.md); worst [lindex $worst 0] at [format %.2f [lindex $worst 5]]x."
     } else {
         lappend md "All figures met."
     }
     kuplet::write_rows [file join $sdir figures.tsv] "figures judged by tcl/compare.tcl $cell (bench::judge)" $figures
-    kuplet::write_atomic [file join [kuplet::root] reports $cell.md] [join $md \n]\n
     puts stderr [join $term \n]
-    set detail "[llength $misses] delay figure(s) missed"
-    if {[llength $misses]} {
-        set worst [lindex [lsort -real -decreasing -index 1 $misses] 0]
-        append detail [format " (worst %s %.2fx)" [lindex $worst 0] [lindex $worst 1]]
+    # the fresh report and the rows of the unmet list, then the judgement (which only reads them)
+    set fd [fresh_dir $cell]
+    file delete -force $fd
+    kuplet::write_rows [file join $fd shortfall.tsv] "id met what figure measured ratio: the figures of tcl/compare.tcl $cell" $rows
+    kuplet::write_atomic [file join $fd $cell.md] [join $md \n]\n
+    if {!$ok} { flow::verdict 0 "[lindex $fails 0]" }
+    judge $cell $mode [committed $cell]
+}
+
+# The row of the greatest ratio of ROWS (id met what figure measured ratio); the first of equals.
+proc compare::worst {rows} {
+    set w ""
+    foreach r $rows { if {$w eq "" || [lindex $r 5] > [lindex $w 5]} { set w $r } }
+    return $w
+}
+
+# The judgement of a run of CELL from its fresh files: every figure against SHORTFALLS.md, then
+# (write) the fresh report installed as reports/CELL.md, or (check, recheck) REPORT equal to it.
+proc compare::judge {cell mode report} {
+    set flow::step compare; set flow::cell $cell
+    set fd [fresh_dir $cell]
+    set fresh [file join $fd $cell.md]; set rowsf [file join $fd shortfall.tsv]
+    flow::have [list $fresh $rowsf] "tclsh tcl/compare.tcl $cell check"
+    set rows [kuplet::rows $rowsf]
+    if {![llength $rows]} { flow::verdict 0 "[kuplet::rel $rowsf] holds no figure" }
+    set fails {}
+    foreach r $rows {
+        lassign $r id met what figure measured
+        if {![shortfall::figure $id $met $what [list $figure $measured]]} { lappend fails $id }
     }
-    append detail ", reports/$cell.md"
-    if {!$ok} { append detail "; [llength $fails] check(s) disagree with SHORTFALLS.md: [lindex $fails 0]" }
+    set misses [lmap r $rows {expr {[lindex $r 1] ? [continue] : $r}}]
+    set detail "[llength $misses] of [llength $rows] figure(s) missed"
+    if {[llength $misses]} {
+        set w [worst $misses]
+        append detail [format " (worst %s %.2fx)" [lindex $w 0] [lindex $w 5]]
+    }
+    set ok [expr {![llength $fails]}]
+    if {!$ok} { append detail "; [llength $fails] row(s) of [kuplet::rel [shortfall::file]] disagree with this run: [join [lrange $fails 0 3] {, }][expr {[llength $fails] > 4 ? " ..." : ""}]" }
+    if {$mode eq "write"} {
+        flow::publish $fresh [committed $cell]
+        flow::verdict $ok "$detail, [kuplet::rel [committed $cell]] written"
+    }
+    if {![file exists $report]} { flow::verdict 0 "no committed [kuplet::rel $report] to compare with the fresh [kuplet::rel $fresh]; $detail" }
+    set diffs [reportdiff::differences [kuplet::slurp $report] [kuplet::slurp $fresh]]
+    foreach d $diffs { flow::note "differs: $d" }
+    if {[llength $diffs]} {
+        set ok 0
+        append detail "; [kuplet::rel $report] differs from this run's [kuplet::rel $fresh] in [llength $diffs] place(s): [lindex $diffs 0][expr {[llength $diffs] > 1 ? " (+[expr {[llength $diffs] - 1}] more)" : ""}]"
+    } else {
+        append detail "; [kuplet::rel $report] equals this run's report"
+    }
     flow::verdict $ok $detail
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set cell [lindex $argv 0]
-    if {$cell eq "" || [llength $argv] != 1} { kuplet::die "usage: tclsh tcl/compare.tcl CELL" }
-    kuplet::require_kit
+    set usage "usage: tclsh tcl/compare.tcl CELL \[check | recheck \[REPORT\]\]"
+    lassign $argv cell mode report
+    if {$mode eq ""} { set mode write }
+    if {$cell eq "" || $mode ni {write check recheck} || [llength $argv] > ($mode eq "recheck" ? 3 : 2)} { kuplet::die $usage }
     kuplet::cell_dir $cell
-    kuplet::log "compare $cell"
-    compare::run $cell
+    if {$mode eq "recheck"} {
+        if {$report eq ""} { set report [compare::committed $cell] }
+        set report [file normalize $report]
+        # its report beside the fresh files, not over the run's own (build/CELL/compare.rpt, .ok)
+        set flow::report [file join [compare::fresh_dir $cell] recheck_[regsub -all {[^A-Za-z0-9_.-]} [file tail $report] _].rpt]
+        compare::judge $cell recheck $report
+    }
+    kuplet::require_kit
+    kuplet::log "compare $cell[expr {$mode eq "write" ? "" : " $mode"}]"
+    compare::run $cell $mode
 }

@@ -657,7 +657,7 @@ proc flow::picture {cell {mode write}} {
         verdict 0 "render.py: [lindex [split [string trim $out] \n] end]"
     }
     need [list $png] "scripts/render.py"
-    set dst [file join [kuplet::root] reports $cell.png]
+    set dst [file join [kuplet::reports_root] $cell.png]
     if {$mode eq "check"} {
         if {![file exists $dst]} { verdict 0 "no committed [rel $dst]" }
         set same [expr {[kuplet::slurp $dst] eq [kuplet::slurp $png]}]

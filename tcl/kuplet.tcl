@@ -47,7 +47,8 @@ proc kuplet::spec {args} {
     return [dict get $spec {*}$args]
 }
 
-# Output roots and the sizing table, each replaceable by an environment variable for one run.
+# Output roots, the committed reports and the sizing table, each replaceable by an environment
+# variable for one run.
 # Tests point KUPLET_BUILD and KUPLET_VIEWS at scratch folders, so a run on a damaged or malformed
 # input never touches the library's own views; KUPLET_SIZING feeds a bad table (tests/cases).
 proc kuplet::env_or {var default} {
@@ -56,6 +57,8 @@ proc kuplet::env_or {var default} {
 }
 proc kuplet::build_root {} { return [env_or KUPLET_BUILD [file join [root] build]] }
 proc kuplet::views_root {} { return [env_or KUPLET_VIEWS [file join [root] views]] }
+# the committed reports (reports/): KUPLET_REPORTS points a check at damaged copies
+proc kuplet::reports_root {} { return [env_or KUPLET_REPORTS [file join [root] reports]] }
 proc kuplet::sizing_file {cell} { return [env_or KUPLET_SIZING [file join [cell_dir $cell] sizing.tsv]] }
 # KUPLET_SCHEMATIC feeds a broken schematic (tests/cases); it must carry the cell's file name.
 proc kuplet::schematic_file {cell} {

@@ -4,9 +4,11 @@
 # short calls shortfall::figure with a stable id. The check passes when
 #   - the figure is met and its id is not in the list, or
 #   - the figure is not met and its id is in the list (a known, printed shortfall).
-# It fails when a missed figure is not listed (a new regression) or when a listed figure is now
-# met (a stale row: delete it). Row format (markdown table, first column is the id):
-#   | dcvs_and2_1/delay/tt/A_rise_X | X no slower than 1.25x and2_1 | 141 ps vs 113 ps bound | 2026-12-16 |
+# It fails when a missed figure is not listed (a new regression), when a listed figure is now
+# met (a stale row: delete it), and when a listed row's figure or measured column is not what the
+# check writes from this run's measurement (a check that gives its columns: the kit comparison).
+# Row format (markdown table, first column is the id):
+#   | dcvs_and2_1/delay/tt/A-X/fall | X no slower than 1.25x and2_1 (A-X fall, tt, 5 fF, 100 ps ramp) | 272.8 ps vs 201.9 ps bound (1.69x of 161.5 ps) | 2026-12-16 |
 
 namespace eval shortfall {}
 
@@ -37,14 +39,40 @@ proc shortfall::unseen {} {
     return [lmap id [ids] { if {$id in $seen} continue; set id }]
 }
 
+# The figure and measured columns of the row of ID, as written ("" when it has no row).
+proc shortfall::columns {id} {
+    if {![::file exists [file]]} { return "" }
+    foreach line [split [kuplet::slurp [file]] \n] {
+        if {[row_id $line] ne $id} continue
+        set cells [lmap c [lrange [split $line |] 1 end-1] {string trim $c}]
+        return [lrange $cells 1 2]
+    }
+    return ""
+}
+
 # Returns 1 when the list agrees with the measurement, 0 otherwise; prints one line either way.
-proc shortfall::figure {id met what} {
+# COLUMNS, when a check gives them, are the row's figure and measured columns as that check writes
+# them from this run's measurement ({figure measured}): a listed row must say exactly that, so a
+# figure of the list that is not the one measured fails (equality: one unit of the last digit is
+# a difference), and a missed figure not listed prints the row to add.
+proc shortfall::figure {id met what {columns {}}} {
     set listed [expr {$id in [ids]}]
     ::file mkdir [kuplet::build_root]
     set fh [open [seenfile] a]; puts $fh $id; close $fh
+    set row ""
+    if {[llength $columns] == 2} { set row " (row: | $id | [join $columns { | }] | [clock format [clock seconds] -format %Y-%m-%d] |)" }
     if {$met && !$listed}  { puts stderr "  met       $id: $what"; return 1 }
-    if {!$met && $listed}  { puts stderr "  SHORTFALL $id: $what (listed)"; return 1 }
-    if {!$met && !$listed} { puts stderr "  FAIL      $id: $what -- not met and not in SHORTFALLS.md"; return 0 }
+    if {!$met && $listed}  {
+        if {[llength $columns] == 2} {
+            set have [columns $id]
+            if {$have ne $columns} {
+                puts stderr "  FAIL      $id: $what -- SHORTFALLS.md says '[join $have { | }]', this run measured '[join $columns { | }]'$row"
+                return 0
+            }
+        }
+        puts stderr "  SHORTFALL $id: $what (listed)"; return 1
+    }
+    if {!$met && !$listed} { puts stderr "  FAIL      $id: $what -- not met and not in SHORTFALLS.md$row"; return 0 }
     puts stderr "  FAIL      $id: $what -- met, but SHORTFALLS.md still lists it (delete the row)"
     return 0
 }

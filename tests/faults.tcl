@@ -64,6 +64,23 @@
 #                   this run's figures and set 1 % past its limit, are reported missed; 1 % inside, met
 #        shortfall  a delay figure 1 % past its bound passes only when SHORTFALLS.md lists it, and
 #                   1 % inside only when it does not (a listed figure that is met is a stale row)
+#        report     the kit comparison's committed report and the unmet list against this run's
+#                   (tcl/compare.tcl CELL recheck on copies, no simulation; after CELL/compare): the
+#                   files as committed pass; a copy of reports/CELL.md with our delay of its first
+#                   delay row moved by one unit of its last digit (0.1 ps), or 100 ps lower with its
+#                   ratio made to agree (the stale row of shared/cases/c-stale-report), fails naming
+#                   that row; with that row removed, fails; no report at all fails; a copy of
+#                   SHORTFALLS.md with the first measured figure of the cell's first listed delay row
+#                   moved by 0.1 ps, or by 100 ps, fails naming the row's id
+#        size-report (a cell other than the reference one, with a start table: its CELL/size/eval has
+#                   run and cached the figures) the committed reports/CELL.sizing.md against one
+#                   evaluation of the committed table (tcl/size.tcl --eval, KUPLET_REPORTS at a copy):
+#                   as committed passes; the start row's flip margin moved by 1 mV (its last digit),
+#                   or the first arc's start delay by 0.1 ps, fails naming the row; no report fails
+#        readme     the figures block of README.md against its sources (tcl/readme.tcl check on copies):
+#                   as committed passes; a figure of each of its two tables moved by one unit of its
+#                   last digit fails naming the row; a row removed, and the block's end marker
+#                   removed, fail
 #        verilog    a copy of the Verilog model with one specify delay moved by its last printed digit
 #                   (10 fs) fails the Verilog check (equal to the model made from the Liberty); the copy
 #                   as committed passes; the model with X = A | B fails simulation (truth table)
@@ -71,7 +88,7 @@
 #                   (either way) fails the power decision (5 %); 4 % off passes
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 
-set faults {drc-li drc-poly drc-mcon contact stack stack-lvs lvs-wider lvs-swap lvs-nf size-margin size-rules lvs-fingers lefaccess leftracks lefpin libfig libcap libleak arc judge stapower shortfall verilog}
+set faults {drc-li drc-poly drc-mcon contact stack stack-lvs lvs-wider lvs-swap lvs-nf size-margin size-rules lvs-fingers lefaccess leftracks lefpin libfig libcap libleak arc judge stapower shortfall report size-report readme verilog}
 
 # The two inputs of cell.tcl's 'swap' key ("" when it has none) and the name of their fault.
 proc swap_pins {cell} {
@@ -141,6 +158,20 @@ proc check_fails {what cmd} {
     if {$rc && $failed} { return 1 }
     if {!$rc && $passed} { return 0 }
     flow::verdict 0 "$what: no verdict (exit $rc): [lindex [split [string trim $out] \n] end]"
+}
+
+# Run a check on a damaged copy: 1 when it printed a "STEP STEP ... FAIL" verdict naming NAMED (a
+# regexp; "" names nothing in particular) and exited non-zero; 0 when it passed, or failed naming
+# something else (the damage went unseen). No verdict at all stops the case.
+proc fails_naming {what cmd step named} {
+    set rc [catch {exec {*}$cmd 2>@1} out]
+    set v [flow::read_verdict $out $step]
+    if {$v eq ""} { flow::verdict 0 "$what: no verdict (exit $rc): [lindex [split [string trim $out] \n] end]" }
+    if {[lindex $v 0] eq "PASS" && !$rc} { return 0 }
+    if {!$rc} { flow::verdict 0 "$what: a FAIL verdict with exit 0" }
+    if {$named eq "" || [regexp $named [lindex $v 1]]} { return 1 }
+    puts stderr "  $what fails without naming '$named': [lindex $v 1]"
+    return 0
 }
 
 # Tally of past/inside cases: each case adds one "name: result" and clears ok when wrong.
@@ -698,6 +729,138 @@ switch -- $kind {
         }
         unset ::env(KUPLET_SHORTFALLS) ::env(KUPLET_BUILD)
         done "shortfall list"
+    }
+    report {
+        # recheck: the last compare run's fresh report and figure rows (build/CELL/compare/), judged
+        # against a copy; caught only with a FAIL verdict whose line names what was damaged
+        source [file join [kuplet::root] tcl shortfall.tcl]
+        set committed [file join [kuplet::reports_root] $cell.md]
+        set fresh [file join [flow::builddir $cell] compare $cell.md]
+        foreach f [list $committed $fresh [shortfall::file]] { if {![file exists $f]} { flow::verdict 0 "missing [kuplet::rel $f] (run tclsh tcl/compare.tcl $cell check first)" } }
+        set d [file join $fdir report]; file delete -force $d; file mkdir $d
+        # the recheck of REPORT with SHORTFALLS.md's copy LIST (fails_naming)
+        proc recheck {report list named} {
+            global cell
+            return [fails_naming "the recheck of [kuplet::rel $report]" \
+                [list env KUPLET_SHORTFALLS=$list tclsh [file join [kuplet::root] tcl compare.tcl] $cell recheck $report] compare $named]
+        }
+        set text [kuplet::slurp $committed]
+        set lines [split $text \n]
+        # the first delay row of the report: | IN-OUT | edge | ours | kit cell | kit | ratio | bound |
+        set at -1
+        for {set i 0} {$i < [llength $lines]} {incr i} {
+            set f [lmap c [lrange [split [lindex $lines $i] |] 1 end-1] {string trim $c}]
+            if {[llength $f] == 7 && [regexp {^\w+-\w+$} [lindex $f 0]] && [lindex $f 1] in {rise fall} && [string is double -strict [lindex $f 2]]} { set at $i; break }
+        }
+        if {$at < 0} { flow::verdict 0 "no delay row in [kuplet::rel $committed]" }
+        lassign $f arc edge ours kc kit ratio bound
+        set rowre "row $arc $edge"
+        set put [list apply {{f} { return "| [join $f { | }] |" }}]
+        set copies [dict create]
+        set g $f; lset g 2 [format %.1f [expr {$ours + 0.1}]]
+        dict set copies lastdigit [list [lreplace $lines $at $at [{*}$put $g]] "$arc $edge ours $ours -> [lindex $g 2] ps"]
+        set g $f; lset g 2 [format %.1f [expr {$ours - 100.0}]]; lset g 5 [format %.2f [expr {($ours - 100.0) / $kit}]]
+        dict set copies stale [list [lreplace $lines $at $at [{*}$put $g]] "$arc $edge ours $ours -> [lindex $g 2] ps, ratio $ratio -> [lindex $g 5]"]
+        dict set copies droprow [list [lreplace $lines $at $at] "the row $arc $edge removed"]
+        set sf [shortfall::file]
+        expect "[kuplet::rel $committed] and [kuplet::rel $sf] as committed" 0 [recheck $committed $sf ""]
+        dict for {k c} $copies {
+            lassign $c ls desc
+            set copy [file join $d $cell.$k.md]
+            kuplet::write_atomic $copy [join $ls \n]
+            expect "report copy $k ($desc)" 1 [recheck $copy $sf [string map {. \\.} "$rowre"]]
+        }
+        expect "no report" 1 [recheck [file join $d $cell.none.md] $sf "no committed"]
+        # the unmet list: the first row of the cell's delay figures, its first number moved
+        set sl [split [kuplet::slurp $sf] \n]; set at -1
+        for {set i 0} {$i < [llength $sl]} {incr i} { if {[string match "$cell/delay/*" [shortfall::row_id [lindex $sl $i]]]} { set at $i; break } }
+        if {$at < 0} {
+            # a cell that meets every delay bound lists none: nothing to damage, which this case
+            # cannot show; it says so rather than pass
+            flow::verdict 0 "[kuplet::rel $sf] lists no delay figure of $cell: the measured column's case needs one"
+        }
+        set row [lindex $sl $at]; set id [shortfall::row_id $row]
+        set cells [lrange [split $row |] 1 end-1]
+        if {![regexp -indices {[0-9]+\.[0-9]} [lindex $cells 2] iv]} { flow::verdict 0 "no figure in the measured column of $id" }
+        set x [string range [lindex $cells 2] {*}$iv]
+        foreach {k dx} {lastdigit 0.1 stale -100.0} {
+            set c $cells; lset c 2 [string replace [lindex $cells 2] {*}$iv [format %.1f [expr {$x + $dx}]]]
+            set copy [file join $d SHORTFALLS.$k.md]
+            kuplet::write_atomic $copy [join [lreplace $sl $at $at "|[join $c |]|"] \n]
+            expect "SHORTFALLS.md copy $k ($id: measured $x -> [format %.1f [expr {$x + $dx}]] ps)" 1 [recheck $committed $copy [string map {. \\.} $id]]
+        }
+        done "kit comparison report and unmet list against this run"
+    }
+    size-report {
+        set committed [file join [kuplet::reports_root] $cell.sizing.md]
+        set table [file join [kuplet::cell_dir $cell] sizing.tsv]
+        if {![file exists $committed]} { flow::verdict 0 "missing [kuplet::rel $committed]" }
+        set d [file join $fdir size-report]; file delete -force $d; file mkdir $d
+        set lines [split [kuplet::slurp $committed] \n]
+        # --eval of the committed table, its report taken from folder DIR (fails_naming)
+        proc evalfails {dir named} {
+            global cell table
+            return [fails_naming "--eval with reports from [kuplet::rel $dir]" \
+                [list env KUPLET_REPORTS=$dir tclsh [file join [kuplet::root] tcl size.tcl] $cell --eval $table] size $named]
+        }
+        proc numat {line col dx} {
+            set c [lrange [split $line |] 1 end-1]
+            set x [string trim [lindex $c $col]]
+            if {![regexp {^-?[0-9]+(\.([0-9]+))?} $x num - frac]} { flow::verdict 0 "no number in column $col of '$line'" }
+            set new [format %.[string length $frac]f [expr {$num + $dx}]]
+            lset c $col " [string replace $x 0 [expr {[string length $num] - 1}] $new] "
+            return [list "|[join $c |]|" $num $new]
+        }
+        set as [file join $d committed]; file mkdir $as
+        file copy $committed $as
+        expect "[kuplet::rel $committed] as committed" 0 [evalfails $as ""]
+        # the start's row of the evaluations (n 0): its flip margin column; the first arc's start delay
+        set head [lsearch -inline -regexp $lines {^\| n \| move \|}]
+        set mcol [lsearch -regexp [lmap c [lrange [split $head |] 1 end-1] {string trim $c}] {^\w+ margin \(mV\)$}]
+        set r0 [lsearch -regexp $lines {^\| 0 \| start \|}]
+        set a0 [lsearch -regexp $lines {^\| \w+ \| \w+-\w+ \| (rise|fall) \|}]
+        if {$mcol < 0 || $r0 < 0 || $a0 < 0} { flow::verdict 0 "[kuplet::rel $committed]: no start row with a margin column, or no arc row" }
+        foreach {k at col dx named} [list margin $r0 $mcol 1 "row 0 start" arc $a0 5 0.1 "row [join [lmap c [lrange [split [lindex $lines $a0] |] 1 2] {string trim $c}] { }]"] {
+            lassign [numat [lindex $lines $at] $col $dx] line was now
+            set cd [file join $d $k]; file mkdir $cd
+            kuplet::write_atomic [file join $cd $cell.sizing.md] [join [lreplace $lines $at $at $line] \n]
+            expect "sizing report copy: $k $was -> $now" 1 [evalfails $cd $named]
+        }
+        set cd [file join $d none]; file mkdir $cd
+        expect "no sizing report" 1 [evalfails $cd "no committed"]
+        done "sizing report against one evaluation of the committed table"
+    }
+    readme {
+        set readme [file join [kuplet::root] README.md]
+        set d [file join $fdir readme]; file delete -force $d; file mkdir $d
+        # the check of the README copy COPY (fails_naming)
+        proc readmefails {copy named} {
+            return [fails_naming "the readme check of [kuplet::rel $copy]" [list tclsh [file join [kuplet::root] tcl readme.tcl] check $copy] readme $named]
+        }
+        set lines [split [kuplet::slurp $readme] \n]
+        expect "README.md as committed" 0 [readmefails $readme ""]
+        # the first row of each of the block's two tables: | CELL | ...: its first figure with a decimal point
+        set rows [lsearch -all -regexp $lines "^\\| $cell \\|"]
+        if {[llength $rows] != 2} { flow::verdict 0 "README.md: [llength $rows] rows of $cell in its figures, not 2" }
+        foreach at $rows k {kit layout} {
+            set line [lindex $lines $at]
+            if {![regexp -indices {\| ([0-9]+)\.([0-9]+)} $line - ip fp]} { flow::verdict 0 "README.md: no decimal figure in '$line'" }
+            set x [string range $line [lindex $ip 0] [lindex $fp 1]]
+            set nd [expr {[lindex $fp 1] - [lindex $fp 0] + 1}]
+            set y [format %.${nd}f [expr {$x + pow(10, -$nd)}]]
+            set copy [file join $d README.$k.md]
+            kuplet::write_atomic $copy [join [lreplace $lines $at $at [string replace $line [lindex $ip 0] [lindex $fp 1] $y]] \n]
+            expect "README copy: the $k table's $cell row, $x -> $y" 1 [readmefails $copy "row $cell "]
+        }
+        set copy [file join $d README.droprow.md]
+        kuplet::write_atomic $copy [join [lreplace $lines [lindex $rows 0] [lindex $rows 0]] \n]
+        expect "README copy: the $cell row of the first table removed" 1 [readmefails $copy "row $cell "]
+        set end [lsearch -exact $lines "<!-- end of figures -->"]
+        if {$end < 0} { flow::verdict 0 "README.md: no end of its figures block" }
+        set copy [file join $d README.noend.md]
+        kuplet::write_atomic $copy [join [lreplace $lines $end $end] \n]
+        expect "README copy: the block's end marker removed" 1 [readmefails $copy "figures block"]
+        done "README figures against their sources"
     }
     verilog {
         set v [file join [kuplet::views_root] verilog kuplet.v]

@@ -2177,7 +2177,7 @@ proc lb::report {argv} {
     lassign [options $argv 1 {corner md plant} {keep}] pos opts
     set cell [cellname [lindex $pos 0]]
     # --md: a copy of the report to check instead (a damaged one, to show the check bites)
-    set md [expr {[dict exists $opts md] ? [file normalize [dict get $opts md]] : [file join [kuplet::root] reports $cell.md]}]
+    set md [expr {[dict exists $opts md] ? [file normalize [dict get $opts md]] : [file join [kuplet::reports_root] $cell.md]}]
     if {![file readable $md]} { kuplet::die "[kuplet::rel $md] not found (tclsh tcl/compare.tcl $cell writes it)" }
     # --plant KIND: check a damaged copy of it instead, written under build/ (factor2: our delay of
     # its first delay row doubled; risefall: our delays of its first arc's rise and fall rows exchanged)

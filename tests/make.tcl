@@ -78,6 +78,7 @@ proc make {args} {
         if {[regexp {tclsh tcl/(charz\.tcl (?:assemble [a-z]+|verilog)) \S+\.(?:lib|v) } $line -> s]} { lappend steps $s }
         if {[regexp {tclsh tcl/(flow\.tcl install)$} $line -> s]} { lappend steps $s }
         if {[regexp {tclsh tcl/((?:sim|compare|block)\.tcl [A-Za-z0-9_]+)$} $line -> s]} { lappend steps $s }
+        if {[regexp {tclsh tcl/(readme\.tcl write)$} $line -> s]} { lappend steps $s }
     }
     return [list $rc $out [lsort -unique $steps] [secs $t] $sent]
 }
@@ -104,12 +105,12 @@ foreach f $files {
     file copy $f [file join $tree $f]
     incr n
 }
-foreach v {KUPLET_BUILD KUPLET_VIEWS KUPLET_SIZING KUPLET_SCHEMATIC MAKEFLAGS MAKELEVEL MFLAGS} { unset -nocomplain ::env($v) }
+foreach v {KUPLET_BUILD KUPLET_VIEWS KUPLET_REPORTS KUPLET_SIZING KUPLET_SCHEMATIC MAKEFLAGS MAKELEVEL MFLAGS} { unset -nocomplain ::env($v) }
 kuplet::log "copied $n source files to [kuplet::rel $tree]"
 
 # ---- 1. help -------------------------------------------------------------------------------
 lassign [make help] rc out
-set targets {all netlist layout drc lvs pex lef lib verilog sim compare xor picture block test clean}
+set targets {all netlist layout drc lvs pex lef lib verilog sim compare xor picture block readme test clean}
 set missing [lmap t $targets { if {[regexp -line "^  $t\\M" $out]} continue; set t }]
 expect "make help lists the targets ([llength $targets]; missing: [join $missing { }])" [expr {!$rc && ![llength $missing]}]
 expect "make help names CELLS=" [regexp {CELLS=} $out]
@@ -128,6 +129,7 @@ set needs [list \
     compare {{flow.tcl pex C} {flow.tcl lef C} {flow.tcl install} {compare.tcl C}} \
     xor     {{flow.tcl drc C} {flow.tcl lvs C} {flow.tcl install} {flow.tcl xor C}} \
     picture {{flow.tcl install} {flow.tcl picture C}} \
+    readme  {{flow.tcl pex C} {flow.tcl lef C} {compare.tcl C} {flow.tcl xor C} {readme.tcl write}} \
     block   [concat {{flow.tcl lef C} {flow.tcl install}} [lmap k [kuplet::spec block lib_corners] {list charz.tcl assemble $k}] {{flow.tcl netlist C} {block.tcl run} {block.tcl signoff}}] \
 ]
 set needs [string map [list " C\}" " $cell\}"] $needs]

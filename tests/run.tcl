@@ -76,7 +76,9 @@ foreach c $cells {
     job $c/xor     [list $c/gds]      "$tcl tcl/flow.tcl xor $c"
     job $c/picture [list $c/gds]      "$tcl tcl/flow.tcl picture $c check"
     job $c/sim     [list $c/pex]      "$tcl tcl/sim.tcl $c"
-    job $c/compare [list $c/pex]      "$tcl tcl/compare.tcl $c"
+    # the kit comparison measured afresh into build/CELL/compare/; the committed reports/CELL.md and
+    # SHORTFALLS.md's rows of the cell must say what it measured (check: nothing written outside build/)
+    job $c/compare [list $c/pex]      "$tcl tcl/compare.tcl $c check"
     lappend allpex $c/pex; lappend builtcells $c/gds $c/netlist
 }
 # (the install cases copy every cell's stamps and characterization fragments of this run)
@@ -133,6 +135,9 @@ foreach c $cells {
     job $c/fault/contact   [list $c/lvs]        "$tcl tests/faults.tcl $c contact"
     job $c/fault/stack-lvs [list $c/lvs]        "$tcl tests/faults.tcl $c stack-lvs"
     job $c/fault/lvs-swap  [list $c/lvs]        "$tcl tests/faults.tcl $c lvs-swap"
+    # the committed report and the unmet list's rows of the cell, damaged copies judged against this
+    # run's comparison (no simulation): a figure moved by its last digit or 100 ps, a row removed
+    job $c/fault/report    [list $c/compare]    "$tcl tests/faults.tcl $c report"
     # an asymmetric cell (cell.tcl swap {P Q}): P and Q swapped, caught by LVS and by simulation
     # against the truth table (after its own simulation passed); named as tests/faults.tcl names it
     set info [kuplet::cellinfo $c]
@@ -176,6 +181,10 @@ foreach c $cells {
     if {$c ne $ref} { job $c/size/eval {} "$tcl tcl/size.tcl $c --eval [kuplet::rel [file join $root cells $c sizing.tsv]]" }
 }
 job gate/size-loop    {} "$tcl tcl/size.tcl $ref --check"
+# the committed sizing report against one evaluation (--eval), on the first other cell with a start
+# table, from its evaluation's cached figures: a figure moved by its last digit must fail
+set sz_c [lindex [lmap c $cells { expr {$c ne $ref && [file exists [file join $root cells $c sizing.start.tsv]] ? $c : [continue]} }] 0]
+if {$sz_c ne ""} { job gate/size-report [list $sz_c/size/eval] "$tcl tests/faults.tcl $sz_c size-report" }
 job gate/size-margin  {} "$tcl tests/faults.tcl $ref size-margin"
 job gate/size-rules   {} "$tcl tests/faults.tcl $ref size-rules"
 mustfail size/plant/handedit {} "env KUPLET_BUILD=build/size-plant/handedit KUPLET_SIZING=tests/cases/size_hand_edit.tsv $tcl tcl/size.tcl $ref --check --max 1"
@@ -275,6 +284,13 @@ foreach {corner lib} $libs {
 }
 # ---- end of the independent Liberty bench ----
 
+# ---- the README's figures (tcl/readme.tcl) ----
+# The figures README.md gives of every cell, against the reports they come from: the committed
+# reports (which CELL/compare, CELL/size/eval and gate/size-loop hold to this run) and this run's
+# LEF and XOR reports; damaged copies of README.md must fail (on the reference cell's rows).
+job readme [concat [lmap c $cells {string cat $c/lef}] [lmap c $cells {string cat $c/xor}]] "$tcl tcl/readme.tcl check"
+job gate/readme [list readme] "$tcl tests/faults.tcl $ref readme"
+
 # ---- the brief (tcl/brief.tcl), after every other job ----
 # Every part of brief.tcl judged on this run's verdicts (build/test/results.tsv): a part not built
 # and passing must be a row of SHORTFALLS.md, a built and passing one must not. Its cases on both
@@ -284,12 +300,20 @@ set results_file [file join [kuplet::build_root] test results.tsv]
 final    brief/check            "$tcl tcl/brief.tcl check $results_file"
 final    brief/plant/listed     "$tcl tcl/brief.tcl check $results_file --plant listed" 1
 final    brief/plant/unlisted   "$tcl tcl/brief.tcl check $results_file --plant unlisted" 1
+# ---- the work tree, after every other job: no check wrote outside build/ ----
+# Every file git does not ignore, as it was at the run's start (tests/tree.tcl); a snapshot with one
+# file's hash altered, and one without a file, must fail.
+set tree_snapshot [file join [kuplet::build_root] test tree.snapshot]
+final    tree/unchanged         "$tcl tests/tree.tcl same $tree_snapshot"
+final    tree/plant/changed     "$tcl tests/tree.tcl same $tree_snapshot --plant changed" 1
+final    tree/plant/added       "$tcl tests/tree.tcl same $tree_snapshot --plant added" 1
 
 # ---- scheduler -----------------------------------------------------------------------------
 set logdir [file join [kuplet::build_root] test]
 file delete -force $logdir
 file mkdir $logdir
 file delete -force [shortfall::seenfile]
+if {[catch {exec $tcl [file join $root tests tree.tcl] snapshot $tree_snapshot 2>@1} err]} { kuplet::die "the work tree's snapshot: $err" }
 set t0 [clock milliseconds]
 proc now {} { global t0; return [format %6.1fs [expr {([clock milliseconds] - $t0) / 1000.0}]] }
 proc fname {job} { return [string map {/ _} $job] }

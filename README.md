@@ -7,31 +7,52 @@ register but are short of area. Cells abut `sky130_fd_sc_hd` (2.72 um rows on th
 
 ![kuplet__dcvs_and2_1: poly red, diffusion green, li1 blue, met1 grey, contacts black and magenta](reports/dcvs_and2_1.png)
 
-`kuplet__dcvs_and2_1` (15 sites, 6.90 x 2.72 um): X = A&B and Y = !(A&B) from one DCVS pull-down
-and a cross-coupled pfet_01v8_hvt pair; `make picture` redraws it from the layout. Its painter
+`kuplet__dcvs_and2_1`: X = A&B and Y = !(A&B) from one DCVS pull-down and a cross-coupled
+pfet_01v8_hvt pair; `make picture` redraws it from the layout. Its painter
 (`cells/dcvs_and2_1/layout.tcl`) takes every width from the sizing table, up to the hd bands (n 0.65,
-p 1.00 um per finger), and any finger count on its four inverters; pins A, B, X, Y have 5, 2, 3
-and 6 clean on-grid access points, and met1 inside it (the two internal nodes) blocks 29 % of the
-met1 tracks over it (the LEF step's report). Its widths come out of the sizing loop (below).
+p 1.00 um per finger), and any finger count on its four inverters. Its widths come out of the sizing
+loop (below).
 
 ![kuplet__dcvs_mux2_1](reports/dcvs_mux2_1.png)
 
-`kuplet__dcvs_mux2_1` (20 sites, 9.20 x 2.72 um): X = S ? A1 : A0 and Y = !X. It is a pass-gate
-DCVS mux of 20 devices: nfets gated by S and its complement pass the inputs' complements into one
-node of a cross-coupled pfet_01v8_hvt pair and the true data into the other. Its first plan misses
-the kit pair's 17 sites and most of its delay bounds (`SHORTFALLS.md`); `cells/dcvs_mux2_1/NOTES.md`
-says where it loses and what the next plan changes.
+`kuplet__dcvs_mux2_1`: X = S ? A1 : A0 and Y = !X. It is a pass-gate DCVS mux of 20 devices: nfets
+gated by S and its complement pass the inputs' complements into one node of a cross-coupled
+pfet_01v8_hvt pair and the true data into the other. Its first plan misses the kit pair's area and
+most of its delay bounds (`SHORTFALLS.md`); `cells/dcvs_mux2_1/NOTES.md` says where it loses and what
+the next plan changes.
 
 ![kuplet__dcvs_xor2_1](reports/dcvs_xor2_1.png)
 
-`kuplet__dcvs_xor2_1` (15 sites, 6.90 x 2.72 um): X = A ^ B and Y = !X, the parity tree's cell. It
-is a pass-gate DCVS xor of 16 devices: inverters make AN, AT = !AN and BN; nfets gated by BN pass AN
-into Q and AT into QB, nfets gated by B pass AT into Q and AN into QB, and a cross-coupled
-pfet_01v8_hvt pair restores the high node. Both of its inputs are non-unate: each has a
-positive_unate and a negative_unate timing group per output, each with a `when` of the side input.
-It holds 1.07 devices per site against the kit pair's 1.43 (xor2_1 + xnor2_1, 14 sites) and misses
-the area bound by one site and most delay bounds (`SHORTFALLS.md`, `cells/dcvs_xor2_1/NOTES.md`).
-The block routes eight of each cell.
+`kuplet__dcvs_xor2_1`: X = A ^ B and Y = !X, the parity tree's cell. It is a pass-gate DCVS xor of 16
+devices: inverters make AN, AT = !AN and BN; nfets gated by BN pass AN into Q and AT into QB, nfets
+gated by B pass AT into Q and AN into QB, and a cross-coupled pfet_01v8_hvt pair restores the high
+node. Both of its inputs are non-unate: each has a positive_unate and a negative_unate timing group per
+output, each with a `when` of the side input. It misses the area bound and most delay bounds
+(`SHORTFALLS.md`, `cells/dcvs_xor2_1/NOTES.md`). The block routes eight of each cell.
+
+Every cell is 2.72 um high. What each measures, copied from the reports that measured it (so the
+figures below are never typed: `tclsh tcl/readme.tcl write` puts them here, and `make test` fails
+when a report or this table says other than the run):
+
+<!-- figures: written by `tclsh tcl/readme.tcl write` from reports/CELL.md, reports/CELL.sizing.md and the LEF and XOR steps' reports (build/CELL/lef.rpt, xor.rpt); make test compares them (job readme). Not edited by hand. -->
+
+Against the kit (`reports/CELL.md`: both cells from Magic's R+C extraction on one bench, every corner, 5 fF on every output, 100 ps input ramps; the flip margin of the sizing loop's start, `reports/CELL.sizing.md`):
+
+| cell | sites | devices | devices per site | kit pair | kit sites | kit devices per site | area ratio | worst delay ratio per output | figures missed | flip margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| dcvs_and2_1 | 15 | 14 | 0.93 | and2_1 + nand2_1 | 8 | 1.25 | 1.88 | X 1.69 (tt A-X fall), Y 4.19 (ss A-Y fall) | 23 of 24 | 440 (ss) |
+| dcvs_mux2_1 | 20 | 20 | 1.00 | mux2_1 + mux2i_1 | 17 | 1.29 | 1.18 | X 1.42 (tt A0-X rise), Y 3.72 (ss A0-Y fall) | 26 of 37 | 508 (ss) |
+| dcvs_xor2_1 | 15 | 16 | 1.07 | xnor2_1 + xor2_1 | 14 | 1.43 | 1.07 | X 1.85 (ss B-X fall), Y 2.35 (ss A-Y fall) | 24 of 25 | 503 (ss) |
+
+As a router sees it (the LEF step: clean on-grid pin access points, met1 tracks the cell blocks) and against every kit cell of its width (the XOR step: the share of the union area that differs):
+
+| cell | pin access points | kit cells' | met1 tracks blocked | kit cells' | nearest kit cell | differs by (diff, poly, li1) |
+|---|---|---|---|---|---|---|
+| dcvs_and2_1 | A 5, B 2, X 3, Y 6 | and2_1: A 3, B 1, X 6; nand2_1: A 1, B 1, Y 4 | 29.3 % | and2_1 0.0 %, nand2_1 0.0 % | sdlclkp_1 | 0.4710, 0.7390, 0.5858 |
+| dcvs_mux2_1 | A0 1, A1 1, S 1, X 6, Y 6 | mux2_1: A0 0, A1 4, S 2, X 3; mux2i_1: A0 1, A1 2, S 3, Y 4 | 57.6 % | mux2_1 0.0 %, mux2i_1 0.0 % | nor4bb_4 | 0.3730, 0.7366, 0.6216 |
+| dcvs_xor2_1 | A 1, B 1, X 3, Y 1 | xnor2_1: A 1, B 3, Y 3; xor2_1: A 1, B 3, X 3 | 63.2 % | xnor2_1 0.0 %, xor2_1 0.0 % | dlxtn_4 | 0.5026, 0.7682, 0.6487 |
+
+<!-- end of figures -->
 
 ## What it needs
 
@@ -182,13 +203,16 @@ every per-cell job) find it by that file alone.
 9. In `SHORTFALLS.md`, delete the cell's part of the brief, row `brief/NAME`
    (`tclsh tcl/brief.tcl parts` lists the parts and their jobs; a release-2 cell's part has an id
    of its own, `brief/release2/lssd-latch` for lssd_1), and add a row for each figure
-   `make compare` names as missed (`FAIL <id>: ... -- not met and not in SHORTFALLS.md`).
+   `make compare` names as missed (`FAIL <id>: ... -- not met and not in SHORTFALLS.md (row: ...)`:
+   the row as the check wants it). Then `make readme` writes the cell's figures into this README.
 10. `make test`: its last line must read `N passed, 0 failed`.
 
 ## The unmet list
 
 `SHORTFALLS.md` holds every figure not yet met (a check that measures a figure adds its row, and
-fails on a miss that is not listed or a listed figure now met) and every part of the brief not
+fails on a miss that is not listed or a listed figure now met; the kit comparison also fails when a
+listed row's figure or measured column is not, to the last digit, what it writes from the run's
+measurement, and prints the row it expects) and every part of the brief not
 yet built and passing: the release-1 cells, the scan register, sequential cells in the block, the
 release-2 cells and Monte Carlo target, the chain and energy proofs, the planted faults.
 `brief.tcl` names each part and the jobs of `make test` that prove it (for a cell: every sign-off
@@ -211,7 +235,8 @@ dcvs_and2_1 only (`gate/arccheck/*`, `gate/leakcheck/*`), and so does the stack 
 DRCs, LVS, extraction, LEF equal to the committed one, the GDS view and the views of one layout,
 not a kit cell, picture, simulation against the Verilog model, the kit comparison,
 characterization and the independent bench, which re-simulates every timing, power, capacitance
-and leakage group of the cell's Liberty, at every corner, and the kit report's delays), the gross
+and leakage group of the cell's Liberty, at every corner, and the kit report's delays; the
+committed report and its rows of the unmet list against the run, with their damaged copies), the gross
 damages (a gate contact cut, the series stack cut, two input pins swapped, each caught by LVS), its
 painter tables and, for a cell with a start table other than dcvs_and2_1, one evaluation of its
 committed table by the sizing loop's rules. `make test` prints, at its end, the job-seconds (each
@@ -296,13 +321,20 @@ It writes `cells/CELL/sizing.tsv` (the start table with only W and nf changed) a
 `reports/CELL.sizing.md` (every evaluation, the start and end tables, the time per evaluation).
 `--check` reruns it in `build/size/CELL.check/` and fails unless it ends at the committed
 `sizing.tsv`; `--eval TABLE` judges one table against the rules, the start table's figures being
-the reference (kit and start figures cached in `build/size/CELL.eval/`). An evaluation takes about
-19 s on 2 cores (paint 0.5, DRC 1.3, extraction 0.03, simulation 17). Edit the start table, not
-`sizing.tsv`. `make test` reruns the loop (`--check`).
+the reference (kit and start figures cached in `build/size/CELL.eval/`). The report's last
+section gives the mean time of each stage of an evaluation in the run that wrote it. Edit the start
+table, not `sizing.tsv`. `make test` reruns the loop (`--check`) on dcvs_and2_1: it must end at the
+committed table, and the committed `reports/dcvs_and2_1.sizing.md` must equal the run's report but
+for its times. On every other cell it evaluates the committed table once (`--eval`), which
+re-measures the committed report's setting (but its limit and stop), its arcs table, the start's row
+of its evaluations and its start and end tables, each equal to what that evaluation writes; the
+report's other rows of evaluations (the moves tried and refused) are measured again only by a run of
+the whole loop (`make size`), which CI does not make on those cells.
 
 On dcvs_and2_1 the loop starts from the pre-layout study's sizing (input inverters n 0.52 /
-p 0.84, tree 0.65, pair 0.64, output inverters n 0.65 / p 1.00: 15 sites, X 1.69x and2_1 and Y
-4.19x nand2_1 at worst, ss flip margin 440 mV) and keeps nothing: every arc misses its 1.25x bound,
+p 0.84, tree 0.65, pair 0.64, output inverters n 0.65 / p 1.00; its sites, ratios and flip margin
+are the first row of the report's evaluations, the margin in the figures table above) and keeps
+nothing: every arc misses its 1.25x bound,
 and each group shrink slows one of them (`reports/dcvs_and2_1.sizing.md` gives the arc and by how
 much). `make test` also paints the cell from four tables of `tests/cases` (every device at its
 minimum, every device at the hd band, two fingers on each output device, and mixed widths with
@@ -322,12 +354,13 @@ taps and in the abutment array and in LVS with W, L and nf compared (`CELL/table
 | `tcl/lefcheck.tcl` | a LEF as a router sees it: met1 tracks the cell blocks, on-grid pin access points (the lef step's report; `tclsh tcl/lefcheck.tcl LEF MACRO [MAG]` on any LEF) |
 | `tcl/steps/` | the Magic / netgen / OpenROAD scripts the steps run (a few lines each) |
 | `tcl/spice.tcl`, `tcl/sim.tcl`, `tcl/compare.tcl` | ngspice benches: post-extraction simulation, comparison with the kit |
+| `tcl/reportdiff.tcl`, `tcl/readme.tcl` | a committed generated text against a fresh one, each difference named by section and row; the README's figures from the reports |
 | `tcl/size.tcl` | the sizing loop (`make size`), its check (`--check`) and one-table evaluation (`--eval TABLE`) |
 | `tcl/charz.tcl` | characterization (Liberty, per cell and corner), Verilog model from the Liberty, Liberty checks, OpenSTA check |
 | `tcl/block.tcl`, `block/` | the routed block through OpenROAD-flow-scripts and its sign-off |
 | `views/` | generated views, written only by `install`: `lef/`, `lib/`, `verilog/` are committed; `gds/` (with each cell's layout stamp) is not |
 | `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate, bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements) |
-| `reports/` | short generated reports (kit comparison, sizing loop and picture per cell) |
+| `reports/` | short generated reports (kit comparison, sizing loop and picture per cell), written by `make compare`, `make size`, `make picture`; `make test` compares each with its run and writes none |
 | `SHORTFALLS.md` | the one unmet list: figures not yet met, parts of the brief not yet built and passing |
 
 Run folders go to `build/` (never committed).
@@ -336,8 +369,15 @@ Run folders go to `build/` (never committed).
 
 Every gate of `make test` is run on damaged copies just past its limit, where it must fail, and
 just inside, where it must pass (`tests/faults.tcl`, `tests/spec.tcl`, `tests/libbench.tcl`,
-`tests/make.tcl`, `tests/inputs.tcl`, `tcl/brief.tcl`, `tests/kits.tcl`). A gate every cell shares is
-tested once, on dcvs_and2_1 (`gate/...`); the gross damages run on every cell (`CELL/fault/...`).
+`tests/make.tcl`, `tests/inputs.tcl`, `tcl/brief.tcl`, `tests/kits.tcl`, `tests/tree.tcl`). A gate every
+cell shares is tested once, on dcvs_and2_1 (`gate/...`); the gross damages run on every cell
+(`CELL/fault/...`).
+
+The committed reports are checked, not rewritten: `make compare` and `make size` write `reports/`,
+`make readme` the figures of this README, but the jobs of `make test` write only under `build/`
+(`tcl/compare.tcl CELL check` measures into `build/CELL/compare/` and compares), and its last job
+(`tree/unchanged`) fails if any file git does not ignore was written, added or removed during the
+run.
 
 | gate | limit | just past: fails | just inside: passes | job |
 |---|---|---|---|---|
@@ -373,13 +413,17 @@ tested once, on dcvs_and2_1 (`gate/...`); the gross damages run on every cell (`
 | sizing loop, delay and swing rules (`size::judge`, on the start table's own figures) | no slower than the start (an arc that missed its bound); within the bound (one that met it); 5 % of the rails | an arc 1 % slower than the start; 1 % over the bound it met (kit made slower so it meets); a high and a low level 1 % past the band | 1 % faster; 1 % under; 1 % inside | `gate/size-rules` |
 | sizing loop reproduces the committed table (`size.tcl --check`) | byte for byte | the committed table with MNX 5 nm narrower | the start table against itself | `size/plant/*`, `gate/size-loop` |
 | the shortfall list | listed iff missed | a missed figure unlisted, a met one listed | the others | `gate/shortfall` |
+| committed kit comparison report and its rows of the unmet list, against this run's (`compare.tcl CELL check`; `recheck` judges copies without simulating) | equal, line for line (`tcl/reportdiff.tcl` names each differing row); a listed row's figure and measured columns as the run writes them | a copy of `reports/CELL.md` with our delay of its first delay row moved by 0.1 ps (its last digit), or 100 ps lower with its ratio made to agree (the rows of ../shared/cases/c-stale-report on dcvs_and2_1 and dcvs_xor2_1), or with that row removed; no report; `SHORTFALLS.md` with that figure's measured delay moved by 0.1 ps or 100 ps: each fails naming the row | the files as committed | `CELL/compare`, `CELL/fault/report` |
+| committed sizing report, against the run's (`size.tcl --check` on dcvs_and2_1: every line but the times; `--eval` of the committed table on the other cells: the setting but its limit and stop, the arcs, the start's row, the start and end tables) | equal | (on dcvs_mux2_1, from its evaluation) the start's flip margin moved by 1 mV, the first arc's start delay by 0.1 ps: fails naming the row; no report | as committed | `gate/size-report`, `CELL/size/eval`, `gate/size-loop` |
+| the README's figures (`tcl/readme.tcl check`), against the committed reports and this run's LEF and XOR reports | equal | dcvs_and2_1's devices per site moved by 0.01, its met1 tracks blocked by 0.1 %: fails naming the row; its row removed; the block's end marker removed | as committed | `gate/readme`, `readme` |
+| checks write only under `build/` (`tests/tree.tcl`) | every file git does not ignore as at the run's start | the start's snapshot with one file's hash altered (as if rewritten); without one file (as if added) | the snapshot as taken | `tree/plant/changed`, `tree/plant/added`, `tree/unchanged` |
 | the unmet list holds the brief | listed iff not built and passing | a row for dcvs_and2_1 (built and passing); no row for an unbuilt part | the committed list | `brief/plant/*`, `brief/check` |
 | kits named | every kit a file names is under PDK_ROOT (a wrong one is `nokit`) | a copy of tests/inputs.tcl whose wrong-kit case names a kit made up from one under PDK_ROOT | the files as committed | `kits/plant`, `kits` |
 | spec.tcl against every place | equal | ss Liberty at 25 C, clock period 10.5 ns, max_capacitance 1 % over its ceiling, an ss characterization deck at .temp 101 | at the ceiling; the deck at .temp 100 | `spec/plant/*` |
 | the corners are read from spec.tcl alone (`tests/spec.tcl` names) | make plans every corner of spec.tcl, and of a copy with a corner added (sf); no code line lists corners | a copy of the Makefile with `CORNERS := tt ss ff` written in (the added corner is not characterized); a copy of tcl/compare.tcl with `set corners {tt ss ff}` | the Makefile and the tools as committed | `spec/plant/makecorners`, `spec/plant/cornerlist`, `spec/sources` |
 | independent Liberty bench | per entry type, `tests/libbench.tcl` | x2, rise/fall swapped, index_1/index_2 swapped, values transposed, wrong unateness, & and \| exchanged in a function, ss taken from tt, ff taken from tt | the committed files | `libbench/plant/*` |
-| | the kit comparison's delays re-measured (`report`), replaying the input vectors in the order the report lists them | our delay of the first row doubled; our rise and fall delays of the first arc exchanged | the committed reports (every delay within 0.11 %) | `libbench/plant/report-factor2`, `libbench/plant/report-risefall`, `CELL/libbench/report` |
+| | the kit comparison's delays re-measured (`report`), replaying the input vectors in the order the report lists them | our delay of the first row doubled; our rise and fall delays of the first arc exchanged | the committed reports | `libbench/plant/report-factor2`, `libbench/plant/report-risefall`, `CELL/libbench/report` |
 | | every side-input assignment under which an output follows an input is covered by a timing group of its sense whose `when` holds there (static, no simulation) | a non-unate input's negative_unate group dropped; its two groups' `when`s exchanged (S of dcvs_mux2_1, the first cell with a non-unate input) | the committed files | `libbench/plant/dropsense`, `libbench/plant/whenswap` |
 | | its tolerance per entry type (delay, transition 2 % + 1 ps; power 2 % + 0.1 fJ; input energy 5 % + 0.05 fJ; capacitance 1 % + 0.005 fF; leakage 2 %); every ss delay slower than tt's, every ff delay faster | one value at 1.05 x its tolerance from the simulation, either side; an ss or ff value equal to its tt twin | 0.95 x, either side; x 1.001 of the twin (ss), x 0.999 (ff) | `gate/libbench-edge/*` |
 | not a kit cell (`flow.tcl xor`, `scripts/xor_vs_kit.py`) | a copy differs from a kit cell of its width by under 0.20 of the union area (XOR / OR) on diff, poly and li1, best of the 4 row orientations | and2_1 patched to differ by 0.98 x on all three (0.1960, 0.1956, 0.1958): a copy; its largest diff, poly, li1 shape moved 5 nm (0.0046, 0.0201, 0.0059): a copy | 1.02 x on diff, poly or li1 in turn, the other two at 0.98 x (0.2043, 0.2046, 0.2042): not a copy | `xor/plant/under`, `xor/plant/moved`, `xor/plant/over` |
-| | equal | and2_1 as it is: a copy of itself | dcvs_and2_1: nearest kit cell sdlclkp_1 at 0.739 (diff 0.471, poly 0.739, li1 0.586): not a copy | `xor/control`, `CELL/xor` |
+| | equal | and2_1 as it is: a copy of itself | every cell as built: not a copy (its nearest kit cell and how much differs: the README's second figures table) | `xor/control`, `CELL/xor` |

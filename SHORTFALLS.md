@@ -28,12 +28,12 @@ every job that proves it ran and passed.
 | dcvs_and2_1/delay/ss/B-Y/rise | Y no slower than 1.25x nand2_1 (B-Y rise, ss, 5 fF, 100 ps ramp) | 274.1 ps vs 167.8 ps bound (2.04x of 134.2 ps) | 2026-12-16 |
 | dcvs_and2_1/delay/ff/A-X/fall | X no slower than 1.25x and2_1 (A-X fall, ff, 5 fF, 100 ps ramp) | 201.0 ps vs 149.8 ps bound (1.68x of 119.8 ps) | 2026-12-17 |
 | dcvs_and2_1/delay/ff/A-Y/fall | Y no slower than 1.25x nand2_1 (A-Y fall, ff, 5 fF, 100 ps ramp) | 179.0 ps vs 63.6 ps bound (3.52x of 50.9 ps) | 2026-12-17 |
-| dcvs_and2_1/delay/ff/A-Y/rise | Y no slower than 1.25x nand2_1 (A-Y rise, ff, 5 fF, 100 ps ramp) | 152.0 ps vs 101.9 ps bound (1.87x of 81.5 ps) | 2026-12-17 |
+| dcvs_and2_1/delay/ff/A-Y/rise | Y no slower than 1.25x nand2_1 (A-Y rise, ff, 5 fF, 100 ps ramp) | 152.0 ps vs 101.9 ps bound (1.86x of 81.5 ps) | 2026-12-17 |
 | dcvs_and2_1/delay/ff/B-X/fall | X no slower than 1.25x and2_1 (B-X fall, ff, 5 fF, 100 ps ramp) | 215.9 ps vs 163.0 ps bound (1.66x of 130.4 ps) | 2026-12-17 |
 | dcvs_and2_1/delay/ff/B-X/rise | X no slower than 1.25x and2_1 (B-X rise, ff, 5 fF, 100 ps ramp) | 137.8 ps vs 137.0 ps bound (1.26x of 109.6 ps) | 2026-12-17 |
-| dcvs_and2_1/delay/ff/B-Y/fall | Y no slower than 1.25x nand2_1 (B-Y fall, ff, 5 fF, 100 ps ramp) | 181.7 ps vs 64.9 ps bound (3.50x of 51.9 ps) | 2026-12-17 |
-| dcvs_and2_1/delay/ff/B-Y/rise | Y no slower than 1.25x nand2_1 (B-Y rise, ff, 5 fF, 100 ps ramp) | 151.8 ps vs 112.8 ps bound (1.68x of 90.2 ps) | 2026-12-17 |
-| dcvs_mux2_1/area | at most 17 sites, the kit pair's area (mux2_1 9 + mux2i_1 8) | 20 sites | 2026-12-17 |
+| dcvs_and2_1/delay/ff/B-Y/fall | Y no slower than 1.25x nand2_1 (B-Y fall, ff, 5 fF, 100 ps ramp) | 181.7 ps vs 64.8 ps bound (3.50x of 51.9 ps) | 2026-12-17 |
+| dcvs_and2_1/delay/ff/B-Y/rise | Y no slower than 1.25x nand2_1 (B-Y rise, ff, 5 fF, 100 ps ramp) | 151.8 ps vs 112.7 ps bound (1.68x of 90.2 ps) | 2026-12-17 |
+| dcvs_mux2_1/area | at most 17 sites (kit pair: mux2_1 9 + mux2i_1 8) | 20 sites | 2026-12-17 |
 | dcvs_mux2_1/delay/tt/A0-X/rise | X no slower than 1.00x mux2_1 (A0-X rise, tt, 5 fF, 100 ps ramp) | 226.6 ps vs 160.0 ps bound (1.42x of 160.0 ps) | 2026-12-17 |
 | dcvs_mux2_1/delay/tt/A0-Y/fall | Y no slower than 1.25x mux2i_1 (A0-Y fall, tt, 5 fF, 100 ps ramp) | 283.2 ps vs 105.4 ps bound (3.36x of 84.3 ps) | 2026-12-17 |
 | dcvs_mux2_1/delay/tt/A0-Y/rise | Y no slower than 1.25x mux2i_1 (A0-Y rise, tt, 5 fF, 100 ps ramp) | 300.0 ps vs 234.3 ps bound (1.60x of 187.5 ps) | 2026-12-17 |
@@ -59,30 +59,30 @@ every job that proves it ran and passed.
 | dcvs_mux2_1/delay/ff/A1-Y/rise | Y no slower than 1.25x mux2i_1 (A1-Y rise, ff, 5 fF, 100 ps ramp) | 234.8 ps vs 186.8 ps bound (1.57x of 149.4 ps) | 2026-12-17 |
 | dcvs_mux2_1/delay/ff/S-X/rise | X no slower than 1.00x mux2_1 (S-X rise, ff, 5 fF, 100 ps ramp) | 202.4 ps vs 179.7 ps bound (1.13x of 179.7 ps) | 2026-12-17 |
 | dcvs_mux2_1/delay/ff/S-Y/fall | Y no slower than 1.25x mux2i_1 (S-Y fall, ff, 5 fF, 100 ps ramp) | 215.3 ps vs 144.5 ps bound (1.86x of 115.6 ps) | 2026-12-17 |
-| dcvs_xor2_1/area | at most 14 sites, the kit pair's area (xnor2_1 7 + xor2_1 7) | 15 sites | 2026-12-17 |
-| dcvs_xor2_1/delay/tt/A-X/fall | X no slower than 1.25x xor2_1 (A-X fall, tt, 5 fF, 100 ps ramp) | 301.7 ps vs 228.1 ps bound (1.65x of 182.4 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/tt/A-X/rise | X no slower than 1.25x xor2_1 (A-X rise, tt, 5 fF, 100 ps ramp) | 305.3 ps vs 263.9 ps bound (1.45x of 211.1 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/tt/A-Y/fall | Y no slower than 1.25x xnor2_1 (A-Y fall, tt, 5 fF, 100 ps ramp) | 302.1 ps vs 182.8 ps bound (2.07x of 146.3 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/tt/A-Y/rise | Y no slower than 1.25x xnor2_1 (A-Y rise, tt, 5 fF, 100 ps ramp) | 311.5 ps vs 244.0 ps bound (1.60x of 195.2 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/tt/B-X/fall | X no slower than 1.25x xor2_1 (B-X fall, tt, 5 fF, 100 ps ramp) | 278.8 ps vs 205.6 ps bound (1.70x of 164.5 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/tt/B-X/rise | X no slower than 1.25x xor2_1 (B-X rise, tt, 5 fF, 100 ps ramp) | 256.1 ps vs 250.8 ps bound (1.28x of 200.6 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/tt/B-Y/fall | Y no slower than 1.25x xnor2_1 (B-Y fall, tt, 5 fF, 100 ps ramp) | 279.9 ps vs 185.0 ps bound (1.89x of 148.0 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/tt/B-Y/rise | Y no slower than 1.25x xnor2_1 (B-Y rise, tt, 5 fF, 100 ps ramp) | 266.3 ps vs 224.7 ps bound (1.48x of 179.7 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/ss/A-X/fall | X no slower than 1.25x xor2_1 (A-X fall, ss, 5 fF, 100 ps ramp) | 487.9 ps vs 333.0 ps bound (1.83x of 266.4 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/ss/A-X/rise | X no slower than 1.25x xor2_1 (A-X rise, ss, 5 fF, 100 ps ramp) | 445.4 ps vs 370.3 ps bound (1.50x of 296.3 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/ss/A-Y/fall | Y no slower than 1.25x xnor2_1 (A-Y fall, ss, 5 fF, 100 ps ramp) | 490.0 ps vs 260.2 ps bound (2.35x of 208.1 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/ss/A-Y/rise | Y no slower than 1.25x xnor2_1 (A-Y rise, ss, 5 fF, 100 ps ramp) | 454.4 ps vs 343.3 ps bound (1.65x of 274.7 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/ss/B-X/fall | X no slower than 1.25x xor2_1 (B-X fall, ss, 5 fF, 100 ps ramp) | 445.4 ps vs 301.7 ps bound (1.85x of 241.3 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/ss/B-X/rise | X no slower than 1.25x xor2_1 (B-X rise, ss, 5 fF, 100 ps ramp) | 371.2 ps vs 361.7 ps bound (1.28x of 289.4 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/ss/B-Y/fall | Y no slower than 1.25x xnor2_1 (B-Y fall, ss, 5 fF, 100 ps ramp) | 444.1 ps vs 264.5 ps bound (2.10x of 211.6 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/ss/B-Y/rise | Y no slower than 1.25x xnor2_1 (B-Y rise, ss, 5 fF, 100 ps ramp) | 390.5 ps vs 316.3 ps bound (1.54x of 253.0 ps) | 2026-12-17 |
+| dcvs_xor2_1/area | at most 14 sites (kit pair: xnor2_1 7 + xor2_1 7) | 15 sites | 2026-12-17 |
+| dcvs_xor2_1/delay/tt/A-X/fall | X no slower than 1.25x xor2_1 (A-X fall, tt, 5 fF, 100 ps ramp) | 301.8 ps vs 228.1 ps bound (1.65x of 182.4 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/tt/A-X/rise | X no slower than 1.25x xor2_1 (A-X rise, tt, 5 fF, 100 ps ramp) | 305.4 ps vs 263.9 ps bound (1.45x of 211.1 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/tt/A-Y/fall | Y no slower than 1.25x xnor2_1 (A-Y fall, tt, 5 fF, 100 ps ramp) | 302.2 ps vs 182.8 ps bound (2.07x of 146.3 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/tt/A-Y/rise | Y no slower than 1.25x xnor2_1 (A-Y rise, tt, 5 fF, 100 ps ramp) | 311.7 ps vs 244.0 ps bound (1.60x of 195.2 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/tt/B-X/fall | X no slower than 1.25x xor2_1 (B-X fall, tt, 5 fF, 100 ps ramp) | 279.3 ps vs 205.6 ps bound (1.70x of 164.5 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/tt/B-X/rise | X no slower than 1.25x xor2_1 (B-X rise, tt, 5 fF, 100 ps ramp) | 256.5 ps vs 250.8 ps bound (1.28x of 200.6 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/tt/B-Y/fall | Y no slower than 1.25x xnor2_1 (B-Y fall, tt, 5 fF, 100 ps ramp) | 280.3 ps vs 185.0 ps bound (1.89x of 148.0 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/tt/B-Y/rise | Y no slower than 1.25x xnor2_1 (B-Y rise, tt, 5 fF, 100 ps ramp) | 266.7 ps vs 224.7 ps bound (1.48x of 179.7 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ss/A-X/fall | X no slower than 1.25x xor2_1 (A-X fall, ss, 5 fF, 100 ps ramp) | 488.0 ps vs 333.0 ps bound (1.83x of 266.4 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ss/A-X/rise | X no slower than 1.25x xor2_1 (A-X rise, ss, 5 fF, 100 ps ramp) | 445.6 ps vs 370.3 ps bound (1.50x of 296.3 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ss/A-Y/fall | Y no slower than 1.25x xnor2_1 (A-Y fall, ss, 5 fF, 100 ps ramp) | 490.1 ps vs 260.2 ps bound (2.35x of 208.1 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ss/A-Y/rise | Y no slower than 1.25x xnor2_1 (A-Y rise, ss, 5 fF, 100 ps ramp) | 454.6 ps vs 343.3 ps bound (1.66x of 274.7 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ss/B-X/fall | X no slower than 1.25x xor2_1 (B-X fall, ss, 5 fF, 100 ps ramp) | 446.0 ps vs 301.7 ps bound (1.85x of 241.3 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ss/B-X/rise | X no slower than 1.25x xor2_1 (B-X rise, ss, 5 fF, 100 ps ramp) | 371.8 ps vs 361.7 ps bound (1.28x of 289.4 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ss/B-Y/fall | Y no slower than 1.25x xnor2_1 (B-Y fall, ss, 5 fF, 100 ps ramp) | 444.7 ps vs 264.5 ps bound (2.10x of 211.6 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ss/B-Y/rise | Y no slower than 1.25x xnor2_1 (B-Y rise, ss, 5 fF, 100 ps ramp) | 391.1 ps vs 316.3 ps bound (1.55x of 253.0 ps) | 2026-12-17 |
 | dcvs_xor2_1/delay/ff/A-X/fall | X no slower than 1.25x xor2_1 (A-X fall, ff, 5 fF, 100 ps ramp) | 210.1 ps vs 175.8 ps bound (1.49x of 140.6 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/ff/A-X/rise | X no slower than 1.25x xor2_1 (A-X rise, ff, 5 fF, 100 ps ramp) | 241.1 ps vs 214.7 ps bound (1.40x of 171.7 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/ff/A-Y/fall | Y no slower than 1.25x xnor2_1 (A-Y fall, ff, 5 fF, 100 ps ramp) | 209.7 ps vs 144.9 ps bound (1.81x of 115.9 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/ff/A-Y/rise | Y no slower than 1.25x xnor2_1 (A-Y rise, ff, 5 fF, 100 ps ramp) | 245.5 ps vs 199.4 ps bound (1.54x of 159.5 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/ff/B-X/fall | X no slower than 1.25x xor2_1 (B-X fall, ff, 5 fF, 100 ps ramp) | 195.3 ps vs 157.4 ps bound (1.55x of 125.9 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/ff/B-Y/fall | Y no slower than 1.25x xnor2_1 (B-Y fall, ff, 5 fF, 100 ps ramp) | 196.2 ps vs 144.5 ps bound (1.70x of 115.6 ps) | 2026-12-17 |
-| dcvs_xor2_1/delay/ff/B-Y/rise | Y no slower than 1.25x xnor2_1 (B-Y rise, ff, 5 fF, 100 ps ramp) | 202.9 ps vs 183.3 ps bound (1.38x of 146.6 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ff/A-X/rise | X no slower than 1.25x xor2_1 (A-X rise, ff, 5 fF, 100 ps ramp) | 241.2 ps vs 214.7 ps bound (1.40x of 171.7 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ff/A-Y/fall | Y no slower than 1.25x xnor2_1 (A-Y fall, ff, 5 fF, 100 ps ramp) | 209.8 ps vs 144.9 ps bound (1.81x of 115.9 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ff/A-Y/rise | Y no slower than 1.25x xnor2_1 (A-Y rise, ff, 5 fF, 100 ps ramp) | 245.6 ps vs 199.4 ps bound (1.54x of 159.5 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ff/B-X/fall | X no slower than 1.25x xor2_1 (B-X fall, ff, 5 fF, 100 ps ramp) | 195.6 ps vs 157.4 ps bound (1.55x of 125.9 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ff/B-Y/fall | Y no slower than 1.25x xnor2_1 (B-Y fall, ff, 5 fF, 100 ps ramp) | 196.6 ps vs 144.5 ps bound (1.70x of 115.6 ps) | 2026-12-17 |
+| dcvs_xor2_1/delay/ff/B-Y/rise | Y no slower than 1.25x xnor2_1 (B-Y rise, ff, 5 fF, 100 ps ramp) | 203.2 ps vs 183.3 ps bound (1.39x of 146.6 ps) | 2026-12-17 |
 | brief/sdff_1 | release-1 cell sdff_1: mux-D scan flip-flop, double height (5.44 um, unithddbl) | not built | 2026-12-17 |
 | brief/dcvs_and2_2 | release-1 cell dcvs_and2_2 | not built | 2026-12-17 |
 | brief/dcvs_and3_1 | release-1 cell dcvs_and3_1 | not built | 2026-12-17 |

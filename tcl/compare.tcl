@@ -2,11 +2,13 @@
 # compare.tcl -- the cell against the kit:
 #   tclsh tcl/compare.tcl CELL           measure, judge, write reports/CELL.md (make compare)
 #   tclsh tcl/compare.tcl CELL check     measure and judge; the committed reports/CELL.md must equal
-#                                        the fresh one (make test; writes only under build/)
-#   tclsh tcl/compare.tcl CELL recheck [REPORT]   judge again from the last run's fresh files, no
-#                                        simulation: REPORT (default reports/CELL.md) against the
-#                                        fresh report, SHORTFALLS.md (KUPLET_SHORTFALLS) against the
-#                                        fresh figures (tests/faults.tcl's damaged copies)
+#                                        the fresh one (writes only under build/)
+#   tclsh tcl/compare.tcl CELL measure   measure; each figure listed in SHORTFALLS.md iff missed
+#                                        (make test's CELL/compare: what the benches after it read)
+#   tclsh tcl/compare.tcl CELL recheck [REPORT]   judge the last run's fresh files, no simulation:
+#                                        REPORT (default reports/CELL.md) against the fresh report,
+#                                        SHORTFALLS.md (KUPLET_SHORTFALLS) against the fresh figures
+#                                        (make test's CELL/report; tests/faults.tcl's damaged copies)
 #
 # 1. Magic R+C extraction of the kit cells named in cells/CELL/cell.tcl (kit {OUT kitcell ...}) from
 #    the kit's .mag, by the same commands as our pex step (tcl/steps/kit_pex.tcl), into build/kit/.
@@ -16,10 +18,10 @@
 # 3. Area in sites (LEF SIZE width / 0.46), delay per arc and energy per transition, with ratios,
 #    written to build/CELL/compare/CELL.md (the fresh report) and printed; with the rows of the
 #    unmet list this run measures in build/CELL/compare/shortfall.tsv.
-# 4. Judged: every figure against SHORTFALLS.md (shortfall::figure: listed iff missed, and a listed
-#    row's figure and measured columns exactly as written from this run); then either the fresh
-#    report is installed as reports/CELL.md (write) or the committed one must equal it, line for
-#    line (check, recheck: tcl/reportdiff.tcl names each differing row).
+# 4. Judged: every figure against SHORTFALLS.md (shortfall::figure: listed iff missed, and but for
+#    measure a listed row's figure and measured columns exactly as written from this run); then
+#    either the fresh report is installed as reports/CELL.md (write) or the committed one must equal
+#    it, line for line (check, recheck: tcl/reportdiff.tcl names each differing row).
 # Bound: every arc of output OUT no slower than bound x the kit cell for OUT, per edge and corner.
 # Each is a figure checked with shortfall::figure (id CELL/delay/CORNER/IN-OUT/EDGE; CELL/area).
 # Verdict: one stdout line  STEP compare CELL PASS|FAIL <secs>s <detail>.
@@ -227,19 +229,20 @@ proc compare::worst {rows} {
     return $w
 }
 
-# The judgement of a run of CELL from its fresh files: every figure against SHORTFALLS.md, then
-# (write) the fresh report installed as reports/CELL.md, or (check, recheck) REPORT equal to it.
+# The judgement of a run of CELL from its fresh files: every figure against SHORTFALLS.md (measure:
+# its listing only), then (write) the fresh report installed as reports/CELL.md, or (check, recheck)
+# REPORT equal to it.
 proc compare::judge {cell mode report} {
     set flow::step compare; set flow::cell $cell
     set fd [fresh_dir $cell]
     set fresh [file join $fd $cell.md]; set rowsf [file join $fd shortfall.tsv]
-    flow::have [list $fresh $rowsf] "tclsh tcl/compare.tcl $cell check"
+    flow::have [list $fresh $rowsf] "tclsh tcl/compare.tcl $cell measure"
     set rows [kuplet::rows $rowsf]
     if {![llength $rows]} { flow::verdict 0 "[kuplet::rel $rowsf] holds no figure" }
     set fails {}
     foreach r $rows {
         lassign $r id met what figure measured
-        if {![shortfall::figure $id $met $what [list $figure $measured]]} { lappend fails $id }
+        if {![shortfall::figure $id $met $what [expr {$mode eq "measure" ? "" : [list $figure $measured]}]]} { lappend fails $id }
     }
     set misses [lmap r $rows {expr {[lindex $r 1] ? [continue] : $r}}]
     set detail "[llength $misses] of [llength $rows] figure(s) missed"
@@ -253,6 +256,7 @@ proc compare::judge {cell mode report} {
         flow::publish $fresh [committed $cell]
         flow::verdict $ok "$detail, [kuplet::rel [committed $cell]] written"
     }
+    if {$mode eq "measure"} { flow::verdict $ok "$detail; this run's report [kuplet::rel $fresh]" }
     if {![file exists $report]} { flow::verdict 0 "no committed [kuplet::rel $report] to compare with the fresh [kuplet::rel $fresh]; $detail" }
     set diffs [reportdiff::differences [kuplet::slurp $report] [kuplet::slurp $fresh]]
     foreach d $diffs { flow::note "differs: $d" }
@@ -266,10 +270,10 @@ proc compare::judge {cell mode report} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh tcl/compare.tcl CELL \[check | recheck \[REPORT\]\]"
+    set usage "usage: tclsh tcl/compare.tcl CELL \[check | measure | recheck \[REPORT\]\]"
     lassign $argv cell mode report
     if {$mode eq ""} { set mode write }
-    if {$cell eq "" || $mode ni {write check recheck} || [llength $argv] > ($mode eq "recheck" ? 3 : 2)} { kuplet::die $usage }
+    if {$cell eq "" || $mode ni {write check measure recheck} || [llength $argv] > ($mode eq "recheck" ? 3 : 2)} { kuplet::die $usage }
     kuplet::cell_dir $cell
     if {$mode eq "recheck"} {
         if {$report eq ""} { set report [compare::committed $cell] }

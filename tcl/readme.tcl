@@ -11,7 +11,7 @@
 #   build/CELL/lef.rpt       the LEF step's verdict: clean on-grid pin access points, met1 tracks
 #                            blocked, ours and the kit cells'
 #   build/CELL/xor.rpt       the XOR step's verdict: the nearest kit cell and its differences
-# The committed reports are themselves compared with this run's (tcl/compare.tcl CELL check, tcl/size.tcl
+# The committed reports are themselves compared with this run's (tcl/compare.tcl CELL recheck, tcl/size.tcl
 # --check and --eval); the build's reports are this run's. A source that is missing or does not read as
 # expected stops the step with a FAIL naming it. Verdict: STEP readme figures PASS|FAIL <secs>s <detail>.
 set here [file dirname [file normalize [info script]]]

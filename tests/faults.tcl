@@ -736,7 +736,7 @@ switch -- $kind {
         source [file join [kuplet::root] tcl shortfall.tcl]
         set committed [file join [kuplet::reports_root] $cell.md]
         set fresh [file join [flow::builddir $cell] compare $cell.md]
-        foreach f [list $committed $fresh [shortfall::file]] { if {![file exists $f]} { flow::verdict 0 "missing [kuplet::rel $f] (run tclsh tcl/compare.tcl $cell check first)" } }
+        foreach f [list $committed $fresh [shortfall::file]] { if {![file exists $f]} { flow::verdict 0 "missing [kuplet::rel $f] (run tclsh tcl/compare.tcl $cell measure first)" } }
         set d [file join $fdir report]; file delete -force $d; file mkdir $d
         # the recheck of REPORT with SHORTFALLS.md's copy LIST (fails_naming)
         proc recheck {report list named} {

@@ -76,9 +76,12 @@ foreach c $cells {
     job $c/xor     [list $c/gds]      "$tcl tcl/flow.tcl xor $c"
     job $c/picture [list $c/gds]      "$tcl tcl/flow.tcl picture $c check"
     job $c/sim     [list $c/pex]      "$tcl tcl/sim.tcl $c"
-    # the kit comparison measured afresh into build/CELL/compare/; the committed reports/CELL.md and
-    # SHORTFALLS.md's rows of the cell must say what it measured (check: nothing written outside build/)
-    job $c/compare [list $c/pex]      "$tcl tcl/compare.tcl $c check"
+    # the kit comparison measured afresh into build/CELL/compare/ (nothing written outside build/),
+    # each figure listed in SHORTFALLS.md iff missed; then the committed reports/CELL.md and the
+    # list's rows of the cell must say what it measured (a stale report fails only that job: the
+    # independent re-measure of the committed report, CELL/libbench/report, still runs)
+    job $c/compare [list $c/pex]      "$tcl tcl/compare.tcl $c measure"
+    job $c/compare/report [list $c/compare] "$tcl tcl/compare.tcl $c recheck"
     lappend allpex $c/pex; lappend builtcells $c/gds $c/netlist
 }
 # (the install cases copy every cell's stamps and characterization fragments of this run)

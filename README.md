@@ -375,7 +375,8 @@ cell shares is tested once, on dcvs_and2_1 (`gate/...`); the gross damages run o
 
 The committed reports are checked, not rewritten: `make compare` and `make size` write `reports/`,
 `make readme` the figures of this README, but the jobs of `make test` write only under `build/`
-(`tcl/compare.tcl CELL check` measures into `build/CELL/compare/` and compares), and its last job
+(`tcl/compare.tcl CELL measure` measures into `build/CELL/compare/`, `recheck` compares the
+committed report and the unmet list's rows with what it measured), and its last job
 (`tree/unchanged`) fails if any file git does not ignore was written, added or removed during the
 run.
 
@@ -413,7 +414,7 @@ run.
 | sizing loop, delay and swing rules (`size::judge`, on the start table's own figures) | no slower than the start (an arc that missed its bound); within the bound (one that met it); 5 % of the rails | an arc 1 % slower than the start; 1 % over the bound it met (kit made slower so it meets); a high and a low level 1 % past the band | 1 % faster; 1 % under; 1 % inside | `gate/size-rules` |
 | sizing loop reproduces the committed table (`size.tcl --check`) | byte for byte | the committed table with MNX 5 nm narrower | the start table against itself | `size/plant/*`, `gate/size-loop` |
 | the shortfall list | listed iff missed | a missed figure unlisted, a met one listed | the others | `gate/shortfall` |
-| committed kit comparison report and its rows of the unmet list, against this run's (`compare.tcl CELL check`; `recheck` judges copies without simulating) | equal, line for line (`tcl/reportdiff.tcl` names each differing row); a listed row's figure and measured columns as the run writes them | a copy of `reports/CELL.md` with our delay of its first delay row moved by 0.1 ps (its last digit), or 100 ps lower with its ratio made to agree (the rows of ../shared/cases/c-stale-report on dcvs_and2_1 and dcvs_xor2_1), or with that row removed; no report; `SHORTFALLS.md` with that figure's measured delay moved by 0.1 ps or 100 ps: each fails naming the row | the files as committed | `CELL/compare`, `CELL/fault/report` |
+| committed kit comparison report and its rows of the unmet list, against this run's (`compare.tcl CELL recheck`, after `measure`; it judges copies without simulating) | equal, line for line (`tcl/reportdiff.tcl` names each differing row); a listed row's figure and measured columns as the run writes them | a copy of `reports/CELL.md` with our delay of its first delay row moved by 0.1 ps (its last digit), or 100 ps lower with its ratio made to agree (the rows of ../shared/cases/c-stale-report on dcvs_and2_1 and dcvs_xor2_1), or with that row removed; no report; `SHORTFALLS.md` with that figure's measured delay moved by 0.1 ps or 100 ps: each fails naming the row | the files as committed | `CELL/compare/report`, `CELL/fault/report` |
 | committed sizing report, against the run's (`size.tcl --check` on dcvs_and2_1: every line but the times; `--eval` of the committed table on the other cells: the setting but its limit and stop, the arcs, the start's row, the start and end tables) | equal | (on dcvs_mux2_1, from its evaluation) the start's flip margin moved by 1 mV, the first arc's start delay by 0.1 ps: fails naming the row; no report | as committed | `gate/size-report`, `CELL/size/eval`, `gate/size-loop` |
 | the README's figures (`tcl/readme.tcl check`), against the committed reports and this run's LEF and XOR reports | equal | dcvs_and2_1's devices per site moved by 0.01, its met1 tracks blocked by 0.1 %: fails naming the row; its row removed; the block's end marker removed | as committed | `gate/readme`, `readme` |
 | checks write only under `build/` (`tests/tree.tcl`) | every file git does not ignore as at the run's start | the start's snapshot with one file's hash altered (as if rewritten); without one file (as if added) | the snapshot as taken | `tree/plant/changed`, `tree/plant/added`, `tree/unchanged` |

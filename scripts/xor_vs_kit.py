@@ -7,14 +7,8 @@ copy measure is the largest share over diff, poly and li1 in its best orientatio
 the nearest kit cell is the one of the smallest copy measure. met1 is reported, not judged.
 
   $PYTHON_EXE scripts/xor_vs_kit.py CELL.gds CELLNAME          check one of ours
-  $PYTHON_EXE scripts/xor_vs_kit.py --control KITCELLNAME      a kit cell must be found a copy of
-                                                               itself (proves the check can fail)
-  $PYTHON_EXE scripts/xor_vs_kit.py --plant CASE KITCELLNAME   the kit cell damaged at the limit;
-                                                               exit 0 iff the verdict is the one stated:
-      under  diff, poly and li1 each patched to differ by 0.98 x COPY_SHARE  a copy
-      over   one of diff, poly, li1 (each in turn) at 1.02 x, the others
-             at 0.98 x                                                       not a copy (3 cases)
-      moved  the largest shape of diff, poly, li1 (each in turn) moved 5 nm  a copy (3 cases)
+
+tests/xor_plants.py shows the check can fail: a kit cell, and damaged copies of it at the limit.
 
 Bad input (no kit, no such GDS or cell, a Python without klayout) gets one line and exit 2 (3: nokit).
 """
@@ -36,13 +30,8 @@ JUDGED = ("diff", "poly", "li1")
 # cell with its li1 or poly widened or a clock inverted; 0.20 catches those, is 10 x the moved
 # shape, and 3.7 x under our cell.
 COPY_SHARE = 0.20
-UNDER, OVER = 0.98, 1.02      # the planted cases' targets, x COPY_SHARE
-BISECT_STEPS = 40             # the planted patch's width: bisected in whole database units, by count
-MOVE_UM = 0.005
 ORIENT = ("N", "FS", "FN", "S")
-PLANTS = ("under", "over", "moved")
-USAGE = ("usage: xor_vs_kit.py CELL.gds CELLNAME | --control KITCELLNAME | "
-         "--plant under|over|moved KITCELLNAME")
+USAGE = "usage: xor_vs_kit.py CELL.gds CELLNAME"
 
 
 class Refused(Exception):
@@ -144,122 +133,32 @@ def judge(near):
                     f"(a copy differs by under {COPY_SHARE} on diff, poly and li1)")
 
 
-# ---- the planted cases ----------------------------------------------------------------------
-
-def grown(base, target):
-    """base (merged) with a patch the height of its box from the box's left edge, the patch's width
-    bisected so the share of the damage, area(added) / area(result), is just under target and
-    just over it: [(share, region, width) under, (...) over]."""
-    bb = base.bbox()
-    a0 = base.area()
-
-    def at(width):
-        r = (base + db.Region(db.Box(bb.left, bb.bottom, bb.left + width, bb.top))).merged()
-        a = r.area()
-        return (a - a0) / a, r
-
-    # past the box the patch adds its own height x width: hi is over the target
-    lo, hi = 0, bb.width() + int(a0 * target / (1 - target) / bb.height()) + 2
-    for _ in range(BISECT_STEPS):
-        if hi - lo <= 1:
-            break
-        mid = (lo + hi) // 2
-        if at(mid)[0] < target:
-            lo = mid
-        else:
-            hi = mid
-    if hi - lo > 1:
-        raise RuntimeError(f"bisection did not converge in {BISECT_STEPS} steps")
-    return [(*at(lo), lo), (*at(hi), hi)]
-
-
-def moved(base, d):
-    """base with its largest polygon moved d database units in x."""
-    polys = sorted(base.each(), key=lambda p: -p.area())
-    if not polys:
-        raise Refused("xor_vs_kit: nothing to move")
-    rest = db.Region()
-    for p in polys[1:]:
-        rest.insert(p)
-    return (rest + db.Region(polys[0].moved(d, 0))).merged()
-
-
-def plants(kit, kc, case):
-    """[(label, damaged regions, expect a copy)] for one case."""
-    dbu = kit.dbu
-    base = regions(kit, kc)
-    if any(base[n].is_empty() for n in JUDGED):
-        raise Refused(f"xor_vs_kit: {kc.name} lacks one of {', '.join(JUDGED)}")
-    out = []
-    if case in ("under", "over"):
-        dmg = {}
-        for n in JUDGED:
-            lo_u = grown(base[n], UNDER * COPY_SHARE)[0]
-            hi_o = grown(base[n], OVER * COPY_SHARE)[1]
-            dmg[n] = {"under": lo_u, "over": hi_o}
-        if case == "under":
-            regs = dict(base, **{n: dmg[n]["under"][1] for n in JUDGED})
-            how = ", ".join(f"{n} {dmg[n]['under'][2] * dbu:.3f}" for n in JUDGED)
-            out.append((f"diff, poly, li1 at {UNDER} x (patch widths, um: {how})", regs, True))
-        else:
-            for over in JUDGED:
-                regs = dict(base, **{n: dmg[n]["over" if n == over else "under"][1] for n in JUDGED})
-                how = ", ".join(f"{n} {dmg[n]['over' if n == over else 'under'][2] * dbu:.3f}"
-                                for n in JUDGED)
-                out.append((f"{over} at {OVER} x, the others at {UNDER} x (patch widths, um: {how})",
-                            regs, False))
-    elif case == "moved":
-        d = int(round(MOVE_UM / dbu))
-        for n in JUDGED:
-            out.append((f"the largest {n} shape moved {MOVE_UM * 1000:.0f} nm",
-                        dict(base, **{n: moved(base[n], d)}), True))
-    else:
-        raise Refused(f"xor_vs_kit: no plant case '{case}' ({USAGE})")
-    return out
-
-
-def main(argv):
-    if not argv or (argv[0] == "--plant" and len(argv) != 3) or (argv[0] != "--plant" and len(argv) != 2):
-        raise Refused(USAGE)
-    kitpath = kit_gds()
-    if not argv[0].startswith("--") and not os.path.isfile(argv[0]):
-        raise Refused(f"xor_vs_kit: no GDS file {argv[0]}")
-    if argv[0].startswith("--") and argv[0] not in ("--control", "--plant"):
-        raise Refused(USAGE)
-    if argv[0] == "--plant" and argv[1] not in PLANTS:
-        raise Refused(f"xor_vs_kit: no plant case '{argv[1]}' ({USAGE})")
+def load_klayout():
+    """klayout.db as this module's db (a test importing the module calls it too)."""
+    global db
     try:
-        global db
         import klayout.db as db
     except ImportError:
         raise Refused(f"xor_vs_kit: {sys.executable} has no klayout module (set PYTHON_EXE to a Python that has it)")
+    return db
+
+
+def read_kit():
+    """The kit's GDS as a layout (after load_klayout)."""
     kit = db.Layout()
-    kit.read(kitpath)
-    if argv[0] in ("--control", "--plant"):
-        name = argv[-1]
-        kc = kit.cell(name)
-        if kc is None:
-            raise Refused(f"xor_vs_kit: no kit cell {name}")
-        size = width_of(kit, kc)
-        if size is None:
-            raise Refused(f"xor_vs_kit: kit cell {name} has no boundary (236/0)")
-        if argv[0] == "--control":
-            cases = [("as it is", regions(kit, kc), True)]
-        else:
-            cases = plants(kit, kc, argv[1])
-        cache, bad = {}, 0
-        for label, regs, expect in cases:
-            near = nearest(regs, size, kit, cache=cache)
-            copies, text = judge(near)
-            own = next(r[0] for r in near if r[1] == name)
-            # a copy of this kit cell (equal to it, for the control), or no copy of any kit cell
-            ok = (name in copies and (own == 0.0 or argv[0] != "--control")) if expect else not copies
-            bad += not ok
-            must = (f"a copy of {name}" if expect else "not a copy")
-            print(f"XOR {argv[0][2:]} {' '.join(argv[1:])}, {label}: {text}: "
-                  f"{'as it must be' if ok else 'WRONG, it must be ' + must + ' (the check is blind)'}")
-        return 0 if bad == 0 else 1
+    kit.read(kit_gds())
+    return kit
+
+
+def main(argv):
+    if len(argv) != 2 or argv[0].startswith("--"):
+        raise Refused(USAGE)
+    kit_gds()
     gds, name = argv
+    if not os.path.isfile(gds):
+        raise Refused(f"xor_vs_kit: no GDS file {gds}")
+    load_klayout()
+    kit = read_kit()
     ly = db.Layout()
     try:
         ly.read(gds)

@@ -3,12 +3,11 @@
 # a part is met when every job that proves it ran and passed. Each part is a figure of the unmet
 # list (tcl/shortfall.tcl) with the id brief/<part>: unmet and listed in SHORTFALLS.md, or met and
 # not listed, agrees; an unmet part that is not listed, or a met one still listed, fails the check.
-#   tclsh tcl/brief.tcl check RESULTS [--plant listed|unlisted]
-#                                         RESULTS: the run's job verdicts (tests/run.tcl writes
-#                                         build/test/results.tsv: job, PASS|FAIL, seconds a line);
-#                                         --plant: the check on a copy of SHORTFALLS.md one row off
+#   tclsh tcl/brief.tcl check RESULTS     RESULTS: the run's job verdicts (tests/run.tcl writes
+#                                         build/test/results.tsv: job, PASS|FAIL, seconds a line)
 #   tclsh tcl/brief.tcl parts             the parts and the jobs that prove each, one a line
-# KUPLET_SHORTFALLS points the check at a copy of SHORTFALLS.md (tests/run.tcl plants two).
+# KUPLET_SHORTFALLS points the check at a copy of SHORTFALLS.md (tests/brief_plants.tcl writes two,
+# one row off, which must fail).
 source [file join [file dirname [info script]] flow.tcl]
 source [file join [file dirname [info script]] shortfall.tcl]
 
@@ -123,52 +122,14 @@ proc brief::check {file} {
     flow::verdict 0 "$d; [kuplet::rel [shortfall::file]] disagrees: [join $bad {; }]"
 }
 
-# A copy of SHORTFALLS.md under build/brief/plant-KIND/ that disagrees with the run by one row,
-# and the check pointed at it (KUPLET_SHORTFALLS): 'listed' adds the row of the first part that is
-# built and passing in RESULTS, 'unlisted' drops the row of the first part that is not. The check
-# must then fail; when the run has no such part there is nothing to plant, which is an error
-# (not a FAIL verdict: the case is then not counted as caught).
-proc brief::plant {kind file} {
-    set res [results $file]
-    set src [shortfall::file]
-    set lines [split [kuplet::slurp $src] \n]
-    set target ""
-    foreach p [parts] {
-        set is [met $p $res]
-        if {($kind eq "listed") == $is} { set target brief/[dict get $p id]; set what [dict get $p what]; break }
-    }
-    if {$target eq ""} { kuplet::die "plant $kind: no part of the brief is [expr {$kind eq "listed" ? "built and passing" : "unbuilt"}] in [kuplet::rel $file]" }
-    if {$kind eq "listed"} {
-        lappend lines "| $target | $what | (planted: built and passing in this run) | - |"
-    } else {
-        set n [llength $lines]
-        set lines [lmap line $lines {expr {[shortfall::row_id $line] eq $target ? [continue] : $line}}]
-        if {[llength $lines] == $n} { kuplet::die "plant unlisted: $target has no row in [kuplet::rel $src]" }
-    }
-    set dir [file join [kuplet::build_root] brief plant-$kind]
-    file mkdir $dir
-    set copy [file join $dir SHORTFALLS.md]
-    kuplet::write_atomic $copy [join $lines \n]
-    set ::env(KUPLET_SHORTFALLS) $copy
-    kuplet::log "planted in [kuplet::rel $copy]: [expr {$kind eq "listed" ? "a row for $target, which is built and passing" : "no row for $target, which is not"}]"
-    return $target
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set flow::step brief
     switch -- [lindex $argv 0] {
         check {
-            set usage "usage: tclsh tcl/brief.tcl check RESULTS \[--plant listed|unlisted\]"
-            lassign $argv - file opt kind
-            if {!([llength $argv] == 2 || ([llength $argv] == 4 && $opt eq "--plant" && $kind in {listed unlisted}))} { kuplet::die $usage }
+            if {[llength $argv] != 2} { kuplet::die "usage: tclsh tcl/brief.tcl check RESULTS" }
             set flow::cell check
             set flow::report [file join [kuplet::build_root] brief check.rpt]
-            if {[llength $argv] == 4} {
-                set flow::cell plant-$kind
-                set flow::report [file join [kuplet::build_root] brief plant-$kind check.rpt]
-                brief::plant $kind $file
-            }
-            brief::check $file
+            brief::check [lindex $argv 1]
         }
         parts {
             foreach p [brief::parts] { puts "[dict get $p id]\t[dict get $p kind]\t[join [dict get $p jobs] { }]" }

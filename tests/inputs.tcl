@@ -256,7 +256,7 @@ set entries [list \
     "flow install, nothing built" [list tclsh tcl/flow.tcl install]                "STEP install * FAIL *nothing installed: $cell has no layout*" {} \
     "brief, no arguments"       [list tclsh tcl/brief.tcl]                         "kuplet: error: usage: *" {} \
     "brief, no results"         [list tclsh tcl/brief.tcl check /no/results.tsv]   "kuplet: error: no results file /no/results.tsv*" {} \
-    "brief, bad plant"          [list tclsh tcl/brief.tcl check x --plant some]    "kuplet: error: usage: *" {} \
+    "brief, extra arguments"    [list tclsh tcl/brief.tcl check x --plant some]    "kuplet: error: usage: *" {} \
     "kits, bad argument"        [list tclsh tests/kits.tcl --all]                  "kuplet: error: usage: *" {} \
     "make test, no cell"        [list tclsh tests/make.tcl]                        "kuplet: error: usage: *" {} \
     "flow drc, no layout"       [list tclsh tcl/flow.tcl drc $cell]                "STEP drc $cell FAIL *no build/inputs/build/$cell/$name.mag (run: make layout*" {} \

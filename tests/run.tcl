@@ -95,13 +95,13 @@ job block/run $celljobs "$tcl tcl/block.tcl run"
 job block/signoff {block/run} "$tcl tcl/block.tcl signoff"
 # the Makefile as a dependency graph, in a copy of the sources holding the reference cell only
 job make/graph {} "$tcl tests/make.tcl $ref"
-job xor/control {} "$py scripts/xor_vs_kit.py --control sky130_fd_sc_hd__and2_1"
-# the copy limit (xor_vs_kit.py COPY_SHARE) at its edge, on and2_1: patched to differ by 0.98 x it
-# on diff, poly and li1, a copy; 1.02 x on one of them (each in turn), not; one shape moved 5 nm,
-# a copy. Each run asserts its verdict (exit 0 iff as stated): a bad input's exit 2 or 3 fails it
-job xor/plant/under {} "$py scripts/xor_vs_kit.py --plant under sky130_fd_sc_hd__and2_1"
-job xor/plant/over  {} "$py scripts/xor_vs_kit.py --plant over sky130_fd_sc_hd__and2_1"
-job xor/plant/moved {} "$py scripts/xor_vs_kit.py --plant moved sky130_fd_sc_hd__and2_1"
+job xor/control {} "$py tests/xor_plants.py control sky130_fd_sc_hd__and2_1"
+# the copy limit (xor_vs_kit.py COPY_SHARE) at its edge, on and2_1 (tests/xor_plants.py, damaged
+# copies in memory): patched to differ by 0.98 x it on diff, poly and li1, a copy; 1.02 x on one of
+# them (each in turn), not; one shape moved 5 nm, a copy. Each run asserts its verdict (exit 0 iff as stated): a bad input's exit 2 or 3 fails it
+job xor/plant/under {} "$py tests/xor_plants.py under sky130_fd_sc_hd__and2_1"
+job xor/plant/over  {} "$py tests/xor_plants.py over sky130_fd_sc_hd__and2_1"
+job xor/plant/moved {} "$py tests/xor_plants.py moved sky130_fd_sc_hd__and2_1"
 # no file names a kit that is not under PDK_ROOT; a copy naming one must fail
 job kits {} "$tcl tests/kits.tcl"
 mustfail kits/plant {} "$tcl tests/kits.tcl --plant"
@@ -301,8 +301,8 @@ job gate/readme [list readme] "$tcl tests/faults.tcl $ref readme"
 # reference cell), and without the row of one that is not, must each fail.
 set results_file [file join [kuplet::build_root] test results.tsv]
 final    brief/check            "$tcl tcl/brief.tcl check $results_file"
-final    brief/plant/listed     "$tcl tcl/brief.tcl check $results_file --plant listed" 1
-final    brief/plant/unlisted   "$tcl tcl/brief.tcl check $results_file --plant unlisted" 1
+final    brief/plant/listed     "$tcl tests/brief_plants.tcl listed $results_file" 1
+final    brief/plant/unlisted   "$tcl tests/brief_plants.tcl unlisted $results_file" 1
 # ---- the work tree, after every other job: no check wrote outside build/ ----
 # Every file git does not ignore, as it was at the run's start (tests/tree.tcl); a snapshot with one
 # file's hash altered, and one without a file, must fail.

@@ -1,14 +1,13 @@
 #!/usr/bin/env tclsh
 # compare.tcl -- the cell against the kit:
 #   tclsh tcl/compare.tcl CELL           measure, judge, write reports/CELL.md (make compare)
-#   tclsh tcl/compare.tcl CELL check     measure and judge; the committed reports/CELL.md must equal
-#                                        the fresh one (writes only under build/)
 #   tclsh tcl/compare.tcl CELL measure   measure; each figure listed in SHORTFALLS.md iff missed
 #                                        (make test's CELL/compare: what the benches after it read)
 #   tclsh tcl/compare.tcl CELL recheck [REPORT]   judge the last run's fresh files, no simulation:
 #                                        REPORT (default reports/CELL.md) against the fresh report,
 #                                        SHORTFALLS.md (KUPLET_SHORTFALLS) against the fresh figures
-#                                        (make test's CELL/report; tests/faults.tcl's damaged copies)
+#                                        (make test's CELL/compare/report; tests/faults.tcl's damaged
+#                                        copies)
 #
 # 1. Magic R+C extraction of the kit cells named in cells/CELL/cell.tcl (kit {OUT kitcell ...}) from
 #    the kit's .mag, by the same commands as our pex step (tcl/steps/kit_pex.tcl), into build/kit/.
@@ -21,7 +20,7 @@
 # 4. Judged: every figure against SHORTFALLS.md (shortfall::figure: listed iff missed, and but for
 #    measure a listed row's figure and measured columns exactly as written from this run); then
 #    either the fresh report is installed as reports/CELL.md (write) or the committed one must equal
-#    it, line for line (check, recheck: tcl/reportdiff.tcl names each differing row).
+#    it, line for line (recheck: tcl/reportdiff.tcl names each differing row).
 # Bound: every arc of output OUT no slower than bound x the kit cell for OUT, per edge and corner.
 # Each is a figure checked with shortfall::figure (id CELL/delay/CORNER/IN-OUT/EDGE; CELL/area).
 # Verdict: one stdout line  STEP compare CELL PASS|FAIL <secs>s <detail>.
@@ -230,8 +229,8 @@ proc compare::worst {rows} {
 }
 
 # The judgement of a run of CELL from its fresh files: every figure against SHORTFALLS.md (measure:
-# its listing only), then (write) the fresh report installed as reports/CELL.md, or (check, recheck)
-# REPORT equal to it.
+# its listing only), then (write) the fresh report installed as reports/CELL.md, or (recheck) REPORT
+# equal to it.
 proc compare::judge {cell mode report} {
     set flow::step compare; set flow::cell $cell
     set fd [fresh_dir $cell]
@@ -262,7 +261,7 @@ proc compare::judge {cell mode report} {
     foreach d $diffs { flow::note "differs: $d" }
     if {[llength $diffs]} {
         set ok 0
-        append detail "; [kuplet::rel $report] differs from this run's [kuplet::rel $fresh] in [llength $diffs] place(s): [lindex $diffs 0][expr {[llength $diffs] > 1 ? " (+[expr {[llength $diffs] - 1}] more)" : ""}]"
+        append detail "; [kuplet::rel $report] differs from this run's [kuplet::rel $fresh] [reportdiff::summary $diffs]"
     } else {
         append detail "; [kuplet::rel $report] equals this run's report"
     }
@@ -270,10 +269,10 @@ proc compare::judge {cell mode report} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh tcl/compare.tcl CELL \[check | measure | recheck \[REPORT\]\]"
+    set usage "usage: tclsh tcl/compare.tcl CELL \[measure | recheck \[REPORT\]\]"
     lassign $argv cell mode report
     if {$mode eq ""} { set mode write }
-    if {$cell eq "" || $mode ni {write check measure recheck} || [llength $argv] > ($mode eq "recheck" ? 3 : 2)} { kuplet::die $usage }
+    if {$cell eq "" || $mode ni {write measure recheck} || [llength $argv] > ($mode eq "recheck" ? 3 : 2)} { kuplet::die $usage }
     kuplet::cell_dir $cell
     if {$mode eq "recheck"} {
         if {$report eq ""} { set report [compare::committed $cell] }

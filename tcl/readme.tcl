@@ -143,7 +143,7 @@ proc readme::run {mode file} {
     set diffs [reportdiff::differences $old $fresh]
     foreach d $diffs { flow::note "differs: $d" }
     if {[llength $diffs]} {
-        flow::verdict 0 "the figures of [kuplet::rel $file] differ from their sources in [llength $diffs] place(s): [lindex $diffs 0][expr {[llength $diffs] > 1 ? " (+[expr {[llength $diffs] - 1}] more)" : ""}] (fresh block: [kuplet::rel [file join [kuplet::build_root] readme figures.md]])"
+        flow::verdict 0 "the figures of [kuplet::rel $file] differ from their sources [reportdiff::summary $diffs] (fresh block: [kuplet::rel [file join [kuplet::build_root] readme figures.md]])"
     }
     flow::verdict 1 "the figures of [kuplet::rel $file] ([llength [kuplet::cells]] cells) are their sources'"
 }

@@ -8,6 +8,7 @@
 #       A section is a markdown heading ("#" lines) and the lines under it; a row of a table is
 #       named by its first two cells. The limit is equality: a figure moved by one unit of its last
 #       printed digit differs.
+#   reportdiff::summary DIFFS   -> "in N place(s): FIRST (+M more)", for a verdict line
 #   reportdiff::sections TEXT   -> list of {heading lines} in order ("" for the lines before the first)
 
 namespace eval reportdiff {}
@@ -110,4 +111,8 @@ proc reportdiff::differences {committed fresh {skip {}}} {
     }
     if {![llength $out] && $heads_a ne $heads_b} { lappend out "the sections are in another order: committed [join $heads_a { / }], fresh [join $heads_b { / }]" }
     return $out
+}
+
+proc reportdiff::summary {diffs} {
+    return "in [llength $diffs] place(s): [lindex $diffs 0][expr {[llength $diffs] > 1 ? " (+[expr {[llength $diffs] - 1}] more)" : ""}]"
 }

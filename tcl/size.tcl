@@ -46,8 +46,9 @@
 # committed sizing.tsv compares what one evaluation re-measures of the committed report: the
 # setting (but its limit and stop line), the arcs table, the start's row of the evaluations and the
 # start and end tables; the other rows of the evaluations (the refused moves) are re-measured only
-# by a run of the whole loop (--check, which make test runs on the reference cell). Run folders are under KUPLET_BUILD (build/): a test that runs several at once gives each
-# its own. Every mode ends with one line
+# by a run of the whole loop (--check, which make test runs on the reference cell). Run folders are
+# under KUPLET_BUILD (build/): a test that runs several at once gives each its own. Every mode ends
+# with one line
 #   STEP size CELL PASS|FAIL <secs>s <detail>
 # (report build/CELL/size.rpt; --check build/CELL/size_check.rpt; --eval beside its run folder).
 set here [file dirname [file normalize [info script]]]
@@ -696,7 +697,7 @@ proc size::report_differences {crpt fresh filter {what "times aside"}} {
     set diffs [reportdiff::differences $a $fresh {"Time per evaluation"}]
     foreach d $diffs { flow::note "differs: $d" }
     if {![llength $diffs]} { return [list "[kuplet::rel $crpt] equals this run's report ($what)" {}] }
-    return [list "[kuplet::rel $crpt] differs from this run's report in [llength $diffs] place(s): [lindex $diffs 0][expr {[llength $diffs] > 1 ? " (+[expr {[llength $diffs] - 1}] more)" : ""}]" $diffs]
+    return [list "[kuplet::rel $crpt] differs from this run's report [reportdiff::summary $diffs]" $diffs]
 }
 
 # What one evaluation of the committed table re-measures of the committed report: all but the
@@ -727,7 +728,7 @@ proc size::reference {cell cfg startfile start starttext} {
 
 proc size::eval_one {cell file} {
     set cfg [config $cell]
-    lassign [start_table $cell $cfg] startfile start starttext
+    lassign [start_table $cell $cfg] startfile start starttext unmoved
     set file [file normalize $file]
     if {![file exists $file]} { kuplet::die "--eval: no table $file" }
     set devs [kuplet::read_sizing $file]
@@ -759,7 +760,7 @@ proc size::eval_one {cell file} {
     if {[file normalize $file] eq [file normalize [file join [kuplet::cell_dir $cell] sizing.tsv]]} {
         set evals [list [dict create n 0 move start fig $ref result reference] [dict create n 1 move committed fig $fig result kept]]
         set run [dict create cell $cell cfg $cfg startfile $startfile start $start kit $kit evals $evals stop "-" \
-            end $devs limit $size::maxdefault mode eval out $file unmoved [check_groups $cfg $start $startfile] endeval 1 kittime 0]
+            end $devs limit $size::maxdefault mode eval unmoved $unmoved endeval 1 kittime 0]
         set md [report $run]
         kuplet::write_atomic [file join $wd $tag $cell.sizing.md] [join $md \n]\n
         lassign [report_differences [file join [kuplet::reports_root] $cell.sizing.md] [join $md \n]\n size::eval_filter \

@@ -84,11 +84,19 @@
 #        verilog    a copy of the Verilog model with one specify delay moved by its last printed digit
 #                   (10 fs) fails the Verilog check (equal to the model made from the Liberty); the copy
 #                   as committed passes; the model with X = A | B fails simulation (truth table)
+#        verilog-delays the model's delays read apart from their writer (tests/verilog_delays.tcl):
+#                   the committed model passes; copies with every path's rise and fall exchanged
+#                   (shared/cases/c-verilog-swap), one path's exchanged, its rise moved up and its
+#                   fall down by one unit of the last digit, one path's values read at the next slew index and at the next load index,
+#                   and a conditional path's 'if' exchanged with its twin's, fail naming the damaged
+#                   paths and no other; the same value re-printed with one more digit passes; a
+#                   path removed, a path garbled, the header's table point moved, no model and no
+#                   Liberty fail
 #        stapower   OpenSTA's input internal power of this run's sta check set 6 % off the Liberty's
 #                   (either way) fails the power decision (5 %); 4 % off passes
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 
-set faults {drc-li drc-poly drc-mcon contact stack stack-lvs lvs-wider lvs-swap lvs-nf size-margin size-rules lvs-fingers lefaccess leftracks lefpin libfig libcap libleak arc judge stapower shortfall report size-report readme verilog}
+set faults {drc-li drc-poly drc-mcon contact stack stack-lvs lvs-wider lvs-swap lvs-nf size-margin size-rules lvs-fingers lefaccess leftracks lefpin libfig libcap libleak arc judge stapower shortfall report size-report readme verilog verilog-delays}
 
 # The two inputs of cell.tcl's 'swap' key ("" when it has none) and the name of their fault.
 proc swap_pins {cell} {
@@ -888,6 +896,127 @@ switch -- $kind {
         set rc [catch {exec tclsh [file join [kuplet::root] tcl sim.tcl] $cell -verilog $f -dir [file join $d sim] 2> [file join $d sim.err]} out]
         expect "simulation against a model with $o = [string map {& |} $expr]" 1 [expr {$rc != 0 && [regexp {STEP sim \S+ FAIL .*MISMATCH} $out]}]
         done "Verilog model"
+    }
+    verilog-delays {
+        # tests/verilog_delays.tcl, the reader apart from the writer, on damaged copies of the
+        # committed model against the committed typical Liberty; each copy's damage is named in
+        # its first lines, and each must fail naming the paths it damaged and no other ("K of N")
+        set v [file join [kuplet::views_root] verilog kuplet.v]
+        set lib [file join [kuplet::views_root] lib [libname [kuplet::corners typical]]]
+        if {![file exists $v]} { flow::verdict 0 "missing $v" }
+        set t [kuplet::slurp $v]
+        set d [file join $fdir verilog-delays]; file delete -force $d; file mkdir $d
+        set vd [list tclsh [file join [kuplet::root] tests verilog_delays.tcl]]
+        # a copy: KIND names it, WHY is its first line (what was damaged, deliberately)
+        proc vcopy {d kind why text} {
+            set f [file join $d kuplet.$kind.v]
+            kuplet::write_atomic $f "// DELIBERATE TEST DAMAGE (tests/faults.tcl verilog-delays): $why\n$text"
+            return $f
+        }
+        proc vrun {vd f lib kind} { return [concat $vd [list $f $lib --tag plant-$kind]] }
+        proc requote {s} { return [regsub -all {[][(){}.*+?^$|\\]} $s {\\&}] }
+        # the committed copy passes, and says how many paths it compared
+        set f [vcopy $d committed "nothing: the committed model" $t]
+        set rc [catch {exec {*}[vrun $vd $f $lib committed] 2>@1} out]
+        set vv [flow::read_verdict $out verilog-delays]
+        if {$rc || [lindex $vv 0] ne "PASS" || ![regexp {^0 of (\d+) paths differ} [lindex $vv 1] -> n]} {
+            flow::verdict 0 "the committed model does not pass the delay check: [lindex [split [string trim $out] \n] end]"
+        }
+        expect "the committed model ($n paths)" 0 0
+        # the specify paths of the model: {start end cell name cond in pol out rise fall} of each
+        set paths {}
+        foreach {mm ms} [regexp -all -indices -inline {\mmodule\s+(\w+)} $t] {
+            set cn [string range $t {*}$ms]
+            set mend [string first endmodule $t [lindex $mm 1]]
+            set at [lindex $mm 1]
+            while {[regexp -indices -start $at {(?:if \(\((\S*)\)\) )?\((\w+) ([-+]?)=> (\w+)\) = \(([0-9.]+), ([0-9.]+)\);} $t all c i p o r f] && [lindex $all 0] < $mend} {
+                set g {}
+                foreach x [list $c $i $p $o $r $f] { lappend g [expr {[lindex $x 0] < 0 ? "" : [string range $t {*}$x]}] }
+                lassign $g gc gi gp go
+                lappend paths [list {*}$all $cn "[expr {$gc eq "" ? "" : "if (($gc)) "}]($gi ${gp}=> $go)" {*}$g $r $f]
+                set at [expr {[lindex $all 1] + 1}]
+            }
+        }
+        if {[llength $paths] != $n} { flow::verdict 0 "[llength $paths] specify paths found in $v, the check compared $n" }
+        # the path line with its two delays replaced
+        proc reline {t p rise fall} {
+            lassign $p s e
+            set line [string range $t $s $e]
+            return [string replace $t $s $e [regsub {= \([0-9.]+, [0-9.]+\);$} $line "= ($rise, $fall);"]]
+        }
+        proc pname {p} { return "[lindex $p 2]: [lindex $p 3]" }
+        # K of N paths differ, naming each of NAMES
+        proc named {n k names} {
+            set re "^$k of $n paths differ"
+            foreach x $names { append re "(?=.*[requote $x])" }
+            return $re
+        }
+        # every path's rise and fall exchanged (shared/cases/c-verilog-swap, as the writer's loop over
+        # {cell_fall cell_rise} landed it)
+        set all $t
+        foreach p [lreverse $paths] { set all [reline $all $p [lindex $p 9] [lindex $p 8]] }
+        set f [vcopy $d swap-all "every path's rise and fall delays exchanged" $all]
+        expect "every path's rise and fall exchanged" 1 [fails_naming "swap-all" [vrun $vd $f $lib swap-all] verilog-delays [named $n $n [lrange [lmap p $paths {pname $p}] 0 0]]]
+        # one path's rise and fall exchanged: the first whose two differ
+        set p1 [lindex [lmap p $paths { expr {[lindex $p 8] != [lindex $p 9] ? $p : [continue]} }] 0]
+        set f [vcopy $d swap-one "rise and fall of [pname $p1] exchanged" [reline $t $p1 [lindex $p1 9] [lindex $p1 8]]]
+        expect "[pname $p1]: rise and fall exchanged" 1 [fails_naming "swap-one" [vrun $vd $f $lib swap-one] verilog-delays [named $n 1 [list [pname $p1]]]]
+        # one path's value moved by one unit of its last printed digit (10 fs); re-printed with one
+        # more digit, the same number (just inside: the check compares numbers, not text)
+        set x [lindex $p1 8]
+        set nd [string length [lindex [split $x .] 1]]
+        set f [vcopy $d digit "[pname $p1] rise $x + 1 in its last digit" [reline $t $p1 [format %.${nd}f [expr {$x + pow(10, -$nd)}]] [lindex $p1 9]]]
+        expect "[pname $p1]: rise $x + 10^-$nd ns" 1 [fails_naming "digit" [vrun $vd $f $lib digit] verilog-delays [named $n 1 [list [pname $p1]]]]
+        set y [lindex $p1 9]
+        set ny [string length [lindex [split $y .] 1]]
+        set f [vcopy $d digit-fall "[pname $p1] fall $y - 1 in its last digit" [reline $t $p1 $x [format %.${ny}f [expr {$y - pow(10, -$ny)}]]]]
+        expect "[pname $p1]: fall $y - 10^-$ny ns" 1 [fails_naming "digit-fall" [vrun $vd $f $lib digit-fall] verilog-delays [named $n 1 [list [pname $p1]]]]
+        set f [vcopy $d reprint "[pname $p1] rise $x written ${x}0 (the same number)" [reline $t $p1 ${x}0 [lindex $p1 9]]]
+        expect "[pname $p1]: rise written ${x}0" 0 [fails_naming "reprint" [vrun $vd $f $lib reprint] verilog-delays ""]
+        # one path's values from another slew index and another load index of its own tables (read
+        # with the characterizer's reader, so that the damage does not depend on the check's)
+        source [file join [kuplet::root] tcl charz.tcl]
+        set pu [lindex [lmap p $paths { expr {[lindex $p 4] eq "" ? $p : [continue]} }] 0]
+        lassign $pu - - cn - - pi pp po
+        set sense [dict get {+ positive_unate - negative_unate {} non_unate} $pp]
+        set arcs [lsearch -all -inline -exact -index 0 [charz::lib_arcs [charz::lib_read $lib]] $cn]
+        set arc [lsearch -all -inline -exact -index 1 [lsearch -all -inline -exact -index 2 [lsearch -all -inline -exact -index 3 $arcs $sense] $pi] $po]
+        if {[llength $arc] != 1} { flow::verdict 0 "[pname $pu]: [llength $arc] timing groups in [file tail $lib]" }
+        set tabs [lindex $arc 0 4]
+        foreach {tag at} {slew {3 2} load {2 3}} {
+            set rise [format %.5f [lindex [dict get $tabs cell_rise] 2 {*}$at]]
+            set fall [format %.5f [lindex [dict get $tabs cell_fall] 2 {*}$at]]
+            set f [vcopy $d index-$tag "[pname $pu] from index_1\[[lindex $at 0]\] x index_2\[[lindex $at 1]\]" [reline $t $pu $rise $fall]]
+            expect "[pname $pu] read at \[[join $at {][}]\]" 1 [fails_naming "index-$tag" [vrun $vd $f $lib index-$tag] verilog-delays [named $n 1 [list [pname $pu]]]]
+        }
+        # a path's condition exchanged with its twin's (the same input and output, the other sense)
+        set pc [lindex [lmap p $paths { expr {[lindex $p 4] ne "" ? $p : [continue]} }] 0]
+        if {$pc eq ""} { flow::verdict 0 "no conditional path in $v" }
+        set twin [lindex [lmap p $paths { expr {[lindex $p 2] eq [lindex $pc 2] && [lindex $p 5] eq [lindex $pc 5] && [lindex $p 7] eq [lindex $pc 7] && [lindex $p 6] ne [lindex $pc 6] ? $p : [continue]} }] 0]
+        if {$twin eq ""} { flow::verdict 0 "[pname $pc] has no twin in $v" }
+        set sw $t
+        foreach {a b} [list $twin $pc $pc $twin] {
+            lassign $a s e
+            set line [string range $sw $s $e]
+            set sw [string replace $sw $s $e [string map [list "if (([lindex $a 4]))" "if (([lindex $b 4]))"] $line]]
+        }
+        # (the twin's text after the swap: the names the verdict must give)
+        set swn [list "[lindex $pc 2]: if (([lindex $twin 4])) ([lindex $pc 5] [lindex $pc 6]=> [lindex $pc 7])" \
+                      "[lindex $twin 2]: if (([lindex $pc 4])) ([lindex $twin 5] [lindex $twin 6]=> [lindex $twin 7])"]
+        set f [vcopy $d when-twin "the conditions of [pname $pc] and [pname $twin] exchanged" $sw]
+        expect "conditions of [pname $pc] and its twin exchanged" 1 [fails_naming "when-twin" [vrun $vd $f $lib when-twin] verilog-delays [named $n 2 $swn]]
+        # garbled and missing input: a path removed (its group has none), a path's arrow garbled (a
+        # statement the check does not parse), the header's table point moved, no model, no Liberty
+        lassign $p1 s e
+        set f [vcopy $d drop "[pname $p1] removed" [string replace $t $s $e ""]]
+        expect "[pname $p1] removed" 1 [fails_naming "drop" [vrun $vd $f $lib drop] verilog-delays "^0 of [expr {$n - 1}] paths differ.*1 timing group has no path"]
+        set f [vcopy $d garble "[pname $p1] with -> for =>" [string replace $t $s $e [string map {=> ->} [string range $t $s $e]]]]
+        expect "[pname $p1] garbled" 1 [fails_naming "garble" [vrun $vd $f $lib garble] verilog-delays "specify statement"]
+        set f [vcopy $d header "the header's table point index_2\[3\]" [regsub {index_2\[2\]} $t {index_2[3]}]]
+        expect "header names index_2\[3\]" 1 [fails_naming "header" [vrun $vd $f $lib header] verilog-delays "not the middle"]
+        expect "no model" 1 [fails_naming "nomodel" [vrun $vd [file join $d none.v] $lib nomodel] verilog-delays "no such model"]
+        expect "no Liberty" 1 [fails_naming "nolib" [vrun $vd $v [file join $d none.lib] nolib] verilog-delays "no such Liberty"]
+        done "Verilog model's delays read apart from their writer"
     }
     stapower {
         # the first row of the sta check's power.tsv (views/lib, as the sta job runs it), copied

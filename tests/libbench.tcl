@@ -7,7 +7,8 @@
 #   tclsh tests/libbench.tcl report CELL [--corner CORNER|all] [--md COPY.md] [--plant factor2|risefall]
 #
 # It shares no code with the characterizer: it sources only tcl/kuplet.tcl (paths, the corners of
-# spec.tcl, cell metadata, logging, atomic writes). It reads the Liberty with its own tokenizer, writes
+# spec.tcl, cell metadata, logging, atomic writes) and tests/libread.tcl (a Liberty tokenizer and
+# reader of the tests' own, which tests/verilog_delays.tcl uses too). It reads the Liberty, writes
 # its own ngspice deck (every cell context is its own fixture: own supply sources, PWL input written
 # for this run, own load; all fixtures of a cell and corner in ONE deck, models loaded once: one `op`
 # at gmin 1e-15 for the DC truth table and leakage, then one `tran`), dumps the raw waveforms with
@@ -65,6 +66,8 @@
 #   load's missing charge added when it has not quite reached VDD); input-pin energy over the window
 #   the Liberty header states (3 ns + the ramp), the whole window's value noted beside it.
 source [file join [file dirname [info script]] .. tcl kuplet.tcl]
+# the Liberty reader and its boolean functions (namespace lib), shared with tests/verilog_delays.tcl
+source [file join [file dirname [info script]] libread.tcl]
 
 namespace eval lb {
     # Tolerances: |sim - table| <= rel * |table| + abs (abs in SI: s, J, F, W). Why these numbers:
@@ -123,258 +126,6 @@ proc lb::options {argv npos allowed flags} {
 }
 
 proc lb::fmt {x} { return [format %.5g $x] }
-
-# ---- Liberty reader ----------------------------------------------------------------------------
-# A node is a dict: type (group|simple|complex), name, args (list of strings, quotes removed),
-# value (simple attributes), body (list of nodes, groups), s/e (character range in the text, so
-# that a damaged copy can be spliced without rewriting the rest of the file).
-namespace eval lib {
-    variable T {}
-    variable P 0
-    variable text ""
-    variable file ""
-}
-
-proc lib::line {offset} {
-    variable text
-    return [expr {[regexp -all \n [string range $text 0 $offset]] + 1}]
-}
-
-proc lib::tokens {txt} {
-    # comment | string | backslash-newline | punctuation | word | anything else (an error)
-    set pat {/\*(?:[^*]|\*+[^*/])*\*+/|"(?:[^"\\\n]|\\.)*"|\\[ \t]*\r?\n|[(){}:;,]|[^\s(){}:;,"\\/]+|/|\S}
-    set out {}
-    foreach m [regexp -all -indices -inline $pat $txt] {
-        lassign $m s e
-        set t [string range $txt $s $e]
-        set c [string index $t 0]
-        if {[string match /\\** $t] && [string length $t] >= 4} continue
-        if {$c eq "\\"} {
-            if {[regexp {^\\[ \t]*\r?\n$} $t]} continue
-        }
-        if {$c eq "\""} {
-            lappend out [list $s $e str [string range $t 1 end-1]]
-        } elseif {[string length $t] == 1 && [string first $c "()\{\}:;,"] >= 0} {
-            lappend out [list $s $e punct $t]
-        } elseif {[regexp {^[^\s(){}:;,"\\/]+$} $t]} {
-            lappend out [list $s $e word $t]
-        } else {
-            return -code error "unexpected '[string range $t 0 20]' at offset $s"
-        }
-    }
-    return $out
-}
-
-proc lib::parse_file {path} {
-    variable T; variable P; variable text; variable file
-    if {![file readable $path]} { kuplet::die "[kuplet::rel $path]: Liberty file not found" }
-    set file [kuplet::rel $path]
-    set text [kuplet::slurp $path]
-    if {[catch {set T [tokens $text]} err]} {
-        regexp {offset (\d+)} $err -> off
-        kuplet::die "$file:[line $off]: not Liberty: $err"
-    }
-    set P 0
-    if {[catch {set body [stmts 0]} err]} { kuplet::die "$file: $err" }
-    if {$P < [llength $T]} { kuplet::die "$file:[line [lindex $T $P 0]]: unexpected '[lindex $T $P 3]'" }
-    set libs [lmap n $body { if {[dict get $n type] eq "group" && [dict get $n name] eq "library"} { set n } else continue }]
-    if {[llength $libs] != 1} { kuplet::die "$file: expected one library group, found [llength $libs]" }
-    return [lindex $libs 0]
-}
-
-proc lib::err {msg} {
-    variable T; variable P
-    set off [expr {$P < [llength $T] ? [lindex $T $P 0] : [string length $lib::text]}]
-    return -code error "line [line $off]: $msg"
-}
-
-# statements until '}' (inside a group) or the end of the tokens
-proc lib::stmts {depth} {
-    variable T; variable P
-    set out {}
-    set n [llength $T]
-    while {$P < $n} {
-        lassign [lindex $T $P] s e kind val
-        if {$kind eq "punct" && $val eq "\}"} {
-            if {$depth == 0} { err "'\}' without a group" }
-            return $out
-        }
-        if {$kind eq "punct" && $val eq ";"} { incr P; continue }
-        if {$kind ne "word"} { err "expected a name, found '$val'" }
-        set name $val
-        incr P
-        if {$P >= $n} { err "'$name' ends the file" }
-        lassign [lindex $T $P] - - k2 v2
-        if {$k2 eq "punct" && $v2 eq ":"} {
-            incr P
-            set parts {}
-            while {$P < $n && !([lindex $T $P 2] eq "punct" && [lindex $T $P 3] in {; \}})} {
-                lappend parts [lindex $T $P 3]; incr P
-            }
-            if {$P >= $n} { err "attribute '$name' has no ';'" }
-            set end [lindex $T $P 1]
-            if {[lindex $T $P 3] eq ";"} { incr P } else { set end [expr {[lindex $T [expr {$P - 1}] 1]}] }
-            lappend out [dict create type simple name $name args {} value [join $parts " "] body {} s $s e $end]
-        } elseif {$k2 eq "punct" && $v2 eq "("} {
-            incr P
-            set args {}; set cur {}; set have 0
-            while {1} {
-                if {$P >= $n} { err "'$name (' is not closed" }
-                lassign [lindex $T $P] - - k3 v3
-                incr P
-                if {$k3 eq "punct" && $v3 eq ")"} break
-                if {$k3 eq "punct" && $v3 eq ","} { lappend args [join $cur " "]; set cur {}; set have 0; continue }
-                if {$k3 eq "punct"} { err "unexpected '$v3' in the arguments of '$name'" }
-                lappend cur $v3; set have 1
-            }
-            if {$have || [llength $args]} { lappend args [join $cur " "] }
-            set end [lindex $T [expr {$P - 1}] 1]
-            if {$P < $n && [lindex $T $P 2] eq "punct" && [lindex $T $P 3] eq "\{"} {
-                incr P
-                set body [stmts [expr {$depth + 1}]]
-                if {$P >= $n} { err "group '$name ([join $args ,])' is not closed" }
-                set end [lindex $T $P 1]
-                incr P
-                lappend out [dict create type group name $name args $args value "" body $body s $s e $end]
-            } else {
-                if {$P < $n && [lindex $T $P 2] eq "punct" && [lindex $T $P 3] eq ";"} { set end [lindex $T $P 1]; incr P }
-                lappend out [dict create type complex name $name args $args value "" body {} s $s e $end]
-            }
-        } else {
-            err "expected ':' or '(' after '$name', found '$v2'"
-        }
-    }
-    if {$depth > 0} { err "a group is not closed at the end of the file" }
-    return $out
-}
-
-# children of a group: groups (or complex attributes) named NAME; the first simple attribute NAME
-proc lib::groups {node name} {
-    return [lmap c [dict get $node body] {
-        if {[dict get $c type] eq "group" && [dict get $c name] eq $name} { set c } else continue }]
-}
-proc lib::complex {node name} {
-    foreach c [dict get $node body] {
-        if {[dict get $c type] eq "complex" && [dict get $c name] eq $name} { return $c }
-    }
-    return ""
-}
-proc lib::attr {node name {default ""}} {
-    foreach c [dict get $node body] {
-        if {[dict get $c type] eq "simple" && [dict get $c name] eq $name} { return [string trim [dict get $c value] "\""] }
-    }
-    return $default
-}
-proc lib::arg0 {node} { return [lindex [dict get $node args] 0] }
-proc lib::nums {str what} {
-    set out {}
-    foreach x [regexp -all -inline {[^,\s]+} $str] {
-        if {![kuplet::isnum $x]} { return -code error "$what: '$x' is not a number" }
-        lappend out [expr {double($x)}]
-    }
-    return $out
-}
-
-# A table group (cell_rise, rise_power, ...) with its template: dict
-#   tmpl, vars {variable_1 variable_2}, idx1, idx2 (the table's own, else the template's),
-#   tidx1, tidx2 (the template's), values (list of rows), node
-proc lib::table {libnode tnode what} {
-    set tname [arg0 $tnode]
-    set tmpl ""
-    foreach kind {lu_table_template power_lut_template} {
-        foreach g [groups $libnode $kind] { if {[arg0 $g] eq $tname} { set tmpl $g } }
-    }
-    if {$tname ne "scalar" && $tmpl eq ""} { return -code error "$what: template '$tname' is not defined" }
-    set vars {}; set tidx {{} {}}
-    if {$tmpl ne ""} {
-        foreach k {1 2 3} {
-            set v [attr $tmpl variable_$k]
-            if {$v ne ""} { lappend vars $v }
-        }
-        foreach k {1 2} {
-            set c [complex $tmpl index_$k]
-            if {$c ne ""} { lset tidx [expr {$k - 1}] [nums [join [dict get $c args] ,] "$what template index_$k"] }
-        }
-    }
-    set idx $tidx
-    foreach k {1 2} {
-        set c [complex $tnode index_$k]
-        if {$c ne ""} { lset idx [expr {$k - 1}] [nums [join [dict get $c args] ,] "$what index_$k"] }
-    }
-    set vc [complex $tnode values]
-    if {$vc eq ""} { return -code error "$what: no values" }
-    set rows [lmap r [dict get $vc args] { nums $r "$what values" }]
-    set n1 [llength [lindex $idx 0]]; set n2 [llength [lindex $idx 1]]
-    if {[llength $vars] >= 2} {
-        if {[llength $rows] != $n1} { return -code error "$what: [llength $rows] rows of values, index_1 has $n1" }
-        foreach r $rows { if {[llength $r] != $n2} { return -code error "$what: a row of [llength $r] values, index_2 has $n2" } }
-    } elseif {[llength $vars] == 1} {
-        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != $n1} { return -code error "$what: [llength [lindex $rows 0]] values, index_1 has $n1" }
-    }
-    return [dict create tmpl $tname vars $vars idx1 [lindex $idx 0] idx2 [lindex $idx 1] \
-        tidx1 [lindex $tidx 0] tidx2 [lindex $tidx 1] values $rows node $tnode]
-}
-
-# ---- Liberty boolean functions -----------------------------------------------------------------
-# Precedence (high to low): postfix ', prefix !, ^, & (also * and juxtaposition), | (also +).
-# Compiled to a Tcl expression over the array v (v(PIN) = 0/1).
-proc lb::fcompile {str pins} {
-    set toks [regexp -all -inline {[A-Za-z_][A-Za-z0-9_\[\]\.]*|[01]|[!'^&*|+()]|\S} $str]
-    set ::lb::ft $toks; set ::lb::fp 0; set ::lb::fpins $pins
-    if {[catch {set e [f_or]} err]} { return -code error "function '$str': $err" }
-    if {$::lb::fp < [llength $toks]} { return -code error "function '$str': unexpected '[lindex $toks $::lb::fp]'" }
-    return $e
-}
-proc lb::f_peek {} { return [lindex $::lb::ft $::lb::fp] }
-proc lb::f_or {} {
-    set e [f_and]
-    while {[f_peek] in {| +}} { incr ::lb::fp; set e "($e || [f_and])" }
-    return $e
-}
-proc lb::f_and {} {
-    set e [f_xor]
-    while 1 {
-        set t [f_peek]
-        if {$t in {& *}} { incr ::lb::fp; set e "($e && [f_xor])"; continue }
-        # juxtaposition: a factor follows directly
-        if {$t ne "" && ($t in {( !} || [regexp {^[A-Za-z_01]} $t])} { set e "($e && [f_xor])"; continue }
-        break
-    }
-    return $e
-}
-proc lb::f_xor {} {
-    set e [f_unary]
-    while {[f_peek] eq "^"} { incr ::lb::fp; set e "($e ^ [f_unary])" }
-    return $e
-}
-proc lb::f_unary {} {
-    if {[f_peek] eq "!"} { incr ::lb::fp; return "(![f_unary])" }
-    set e [f_primary]
-    while {[f_peek] eq "'"} { incr ::lb::fp; set e "(!$e)" }
-    return $e
-}
-proc lb::f_primary {} {
-    set t [f_peek]
-    incr ::lb::fp
-    if {$t eq "("} {
-        set e [f_or]
-        if {[f_peek] ne ")"} { return -code error "')' missing" }
-        incr ::lb::fp
-        return $e
-    }
-    if {$t in {0 1}} { return $t }
-    if {[regexp {^[A-Za-z_]} $t]} {
-        if {$t ni $::lb::fpins} { return -code error "'$t' is not an input pin ([join $::lb::fpins {, }])" }
-        return "\$v($t)"
-    }
-    if {$t eq ""} { return -code error "ends early" }
-    return -code error "unexpected '$t'"
-}
-# value of a compiled function for an assignment (dict pin -> 0/1)
-proc lb::feval {e assign} {
-    array set v $assign
-    return [expr "($e) ? 1 : 0"]
-}
 
 # ---- units of a Liberty file (SI factor of one Liberty unit) -------------------------------------
 proc lb::si {str what} {
@@ -444,10 +195,10 @@ proc lb::contexts {fn r inputs when} {
     set out [dict create pos {} neg {}]
     foreach a [vectors $side] {
         if {$when ne ""} {
-            if {![feval $when [concat $a [list $r 0]]] || ![feval $when [concat $a [list $r 1]]]} continue
+            if {![lib::feval $when [concat $a [list $r 0]]] || ![lib::feval $when [concat $a [list $r 1]]]} continue
         }
-        set f0 [feval $fn [concat $a [list $r 0]]]
-        set f1 [feval $fn [concat $a [list $r 1]]]
+        set f0 [lib::feval $fn [concat $a [list $r 0]]]
+        set f1 [lib::feval $fn [concat $a [list $r 1]]]
         if {$f0 == $f1} continue
         dict lappend out [expr {$f1 ? "pos" : "neg"}] $a
     }
@@ -540,7 +291,7 @@ proc lb::plan {ln cn u} {
         if {$name ni $outputs} continue
         set f [lib::attr $p function]
         if {$f eq ""} { kuplet::die "$lib::file: output $name has no function" }
-        if {[catch {dict set fn $name [fcompile $f $inputs]} err]} { kuplet::die "$lib::file: pin $name: $err" }
+        if {[catch {dict set fn $name [lib::fcompile $f $inputs]} err]} { kuplet::die "$lib::file: pin $name: $err" }
     }
     set cellpins [dict create inputs $inputs outputs $outputs fn $fn]
 
@@ -561,7 +312,7 @@ proc lb::plan {ln cn u} {
             set ttype [lib::attr $g timing_type combinational]
             set whenstr [lib::attr $g when]
             set when ""
-            if {$whenstr ne "" && [catch {set when [fcompile $whenstr $inputs]} err]} { kuplet::die "$lib::file: pin $o timing: when: $err" }
+            if {$whenstr ne "" && [catch {set when [lib::fcompile $whenstr $inputs]} err]} { kuplet::die "$lib::file: pin $o timing: when: $err" }
             set rel [regexp -all -inline {\S+} [lib::attr $g related_pin]]
             if {![llength $rel]} { kuplet::die "$lib::file: pin $o: a timing group without related_pin" }
             foreach r $rel {
@@ -655,7 +406,7 @@ proc lb::plan {ln cn u} {
                         foreach sw [dict get $cover $r] {
                             lassign $sw gs gw
                             if {$gs ni $senses} continue
-                            if {$gw ne "" && (![feval $gw [concat $a [list $r 0]]] || ![feval $gw [concat $a [list $r 1]]])} continue
+                            if {$gw ne "" && (![lib::feval $gw [concat $a [list $r 0]]] || ![lib::feval $gw [concat $a [list $r 1]]])} continue
                             set hit 1; break
                         }
                     }
@@ -673,7 +424,7 @@ proc lb::plan {ln cn u} {
             set rel [regexp -all -inline {\S+} [lib::attr $g related_pin]]
             set whenstr [lib::attr $g when]
             set when ""
-            if {$whenstr ne "" && [catch {set when [fcompile $whenstr $inputs]} err]} { kuplet::die "$lib::file: pin $o internal_power: when: $err" }
+            if {$whenstr ne "" && [catch {set when [lib::fcompile $whenstr $inputs]} err]} { kuplet::die "$lib::file: pin $o internal_power: when: $err" }
             foreach r $rel {
                 set gl "$o<-$r"
                 if {$whenstr ne ""} { append gl " when $whenstr" }
@@ -718,11 +469,11 @@ proc lb::plan {ln cn u} {
         foreach g [lib::groups $p internal_power] {
             set whenstr [lib::attr $g when]
             set when ""
-            if {$whenstr ne "" && [catch {set when [fcompile $whenstr $inputs]} err]} { kuplet::die "$lib::file: pin $r internal_power: when: $err" }
+            if {$whenstr ne "" && [catch {set when [lib::fcompile $whenstr $inputs]} err]} { kuplet::die "$lib::file: pin $r internal_power: when: $err" }
             set side [lmap q $inputs { if {$q eq $r} continue; set q }]
             set cands {}
             foreach a [vectors $side] {
-                if {$when eq "" || ([feval $when [concat $a [list $r 0]]] && [feval $when [concat $a [list $r 1]]])} { lappend cands $a }
+                if {$when eq "" || ([lib::feval $when [concat $a [list $r 0]]] && [lib::feval $when [concat $a [list $r 1]]])} { lappend cands $a }
             }
             set gl "$r[expr {$whenstr ne "" ? " when $whenstr" : ""}]"
             if {![llength $cands]} { entry kind static ok 0 where "$gl internal_power" msg "no input vector satisfies when '$whenstr'"; continue }
@@ -771,9 +522,9 @@ proc lb::plan {ln cn u} {
         set v [lib::attr $g value]
         if {![kuplet::isnum $v]} { entry kind static ok 0 where "leakage_power when $whenstr" msg "value '$v' is not a number"; continue }
         set when 1
-        if {$whenstr ne "" && [catch {set when [fcompile $whenstr $inputs]} err]} { kuplet::die "$lib::file: leakage_power: when: $err" }
+        if {$whenstr ne "" && [catch {set when [lib::fcompile $whenstr $inputs]} err]} { kuplet::die "$lib::file: leakage_power: when: $err" }
         set keys {}
-        foreach a [vectors $inputs] { if {[feval $when $a]} { lappend keys "dc [akey $a]" } }
+        foreach a [vectors $inputs] { if {[lib::feval $when $a]} { lappend keys "dc [akey $a]" } }
         if {![llength $keys]} { entry kind static ok 0 where "leakage_power when $whenstr" msg "no input vector satisfies it"; continue }
         entry kind leakage what state keys $keys table $v scale [dict get $u leak] where "leakage_power when '$whenstr'" load 0 \
             src [src_simple $g value]
@@ -1241,7 +992,7 @@ proc lb::evaluate {M vdd} {
                     set a [dict get $fixtures $key assign]
                     set v [dict get $M $key v $o]
                     set lvl [expr {$v > 0.9 * $vdd ? 1 : ($v < 0.1 * $vdd ? 0 : "X")}]
-                    set f [feval $fn $a]
+                    set f [lib::feval $fn $a]
                     if {$lvl ne $f} { lappend bad "[akey $a]: $o=$lvl ([format %.3f $v] V), function says $f" }
                 }
                 dict set en ok [expr {![llength $bad]}]
@@ -2227,7 +1978,7 @@ proc lb::report {argv} {
     if {![llength $rows]} { kuplet::die "[kuplet::rel $md]: no delay rows" }
     # ports, inputs, outputs and functions of every cell on the bench
     set fn [dict create]
-    dict for {o f} [dict get $info function] { dict set fn $o [fcompile $f $inputs] }
+    dict for {o f} [dict get $info function] { dict set fn $o [lib::fcompile $f $inputs] }
     dict for {name c} $cells {
         set ports [subckt_ports [dict get $c rc] $name]
         set outs [lmap p $ports { if {$p in $inputs || $p in {VPWR VPB VGND VNB}} continue; set p }]

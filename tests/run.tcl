@@ -128,6 +128,10 @@ foreach {corner lib} $libs {
     }
 }
 job verilog {} "$tcl tcl/charz.tcl verilogcheck views/verilog/kuplet.v views/lib/[dict get $libs $typical].lib"
+# the model's delays read apart from their writer: a Liberty reader and a specify parser of the
+# tests' own (tests/verilog_delays.tcl), every path against its timing group's middle table point;
+# its damaged copies (each fails naming the paths damaged, and no other) in gate/verilog-delays
+job verilog/delays {} "$tcl tests/verilog_delays.tcl views/verilog/kuplet.v views/lib/[dict get $libs $typical].lib"
 job sta {} "$tcl tcl/charz.tcl sta [lmap {c l} $libs {string cat views/lib/ $l .lib}]"
 mustfail cases/liberty_landed/sta {} "$tcl tcl/charz.tcl sta tests/cases/liberty_landed_tt.lib tests/cases/liberty_landed_ss.lib"
 # ---- planted faults (tests/faults.tcl) ----
@@ -171,6 +175,7 @@ job gate/arc         [list $ref/pex]              "$tcl tests/faults.tcl $ref ar
 job gate/judge       [list $ref/sim $ref/compare] "$tcl tests/faults.tcl $ref judge"
 job gate/shortfall   [list $ref/compare]          "$tcl tests/faults.tcl $ref shortfall"
 job gate/verilog     [list $ref/pex]              "$tcl tests/faults.tcl $ref verilog"
+job gate/verilog-delays {}                        "$tcl tests/faults.tcl $ref verilog-delays"
 job gate/stapower    {sta}                        "$tcl tests/faults.tcl $ref stapower"
 # ---- the sizing loop (tcl/size.tcl) ----
 # On the reference cell CI reruns the loop from the committed start table (in build/size/CELL.check)

@@ -142,7 +142,9 @@ two together.
 Write the cells into your RTL as instances, as `block/kuplet_block.v` does:
 `kuplet__dcvs_and2_1 u0 (.A(a), .B(b), .X(x), .Y(y));`, with no module declared (synthesis takes
 the cell from the Liberty). `views/verilog/kuplet.v` models every cell for simulation, its delays
-from the tt Liberty.
+from the tt Liberty (each specify path's rise and fall are its timing group's cell_rise and cell_fall
+at the middle slew and load; `make test` reads them back with a parser that shares no code with
+the writer, `tests/verilog_delays.tcl`).
 
 Why `DONT_USE_CELLS`: a Kuplet cell goes only where a designer puts it. A DCVS cell gives both
 polarities from one pull-down tree (X = A&B and Y = !(A&B) from dcvs_and2_1), so it pays for its
@@ -403,7 +405,8 @@ run.
 | LEF equals the regenerated one | equal | pin A moved 5 nm either way | unmoved | `gate/lefpin` |
 | committed Liberty vs fresh | 1 % (or 0.5 ps) | the largest delay, transition, power, capacitance, leakage figure +-1.5 % | +0.5 % | `gate/libfig` |
 | max_capacitance vs max_transition and the last load of the tables | the tables | x1.01 | the committed file | `gate/libcap` |
-| Verilog model equals the one made from the Liberty | equal | one specify delay moved by its last digit (10 fs) | as committed | `gate/verilog` |
+| Verilog model equals the one made from the Liberty (`charz.tcl verilogcheck`: no hand edit; the writer checked against itself) | equal | one specify delay moved by its last digit (10 fs) | as committed | `gate/verilog` |
+| Verilog model's delays against the Liberty, read apart from their writer (`tests/verilog_delays.tcl`: its own specify parser, the tests' Liberty reader `tests/libread.tcl`): each path `[if (C)] (I +=> O) = (R, F)` is the one timing group of O with related_pin I, its sense and a `when` of C's truth table; R its cell_rise, F its cell_fall at the middle slew and load, which the header must name; every group has its path | equal numbers (the model's `timescale against the Liberty's time_unit) | every path's rise and fall exchanged (../shared/cases/c-verilog-swap: every path differs); one path's exchanged; its rise +10 fs, its fall -10 fs; one path read at index_1[3] and at index_2[3]; a conditional path's `if` exchanged with its twin's: each fails naming the paths damaged and no other; a path removed, a path garbled, the header's point moved, no model, no Liberty | as committed; a value re-printed with one more digit | `verilog/delays`, `gate/verilog-delays` |
 | simulation after extraction vs the Verilog truth table | equal | the model with X = A \| B | the model as committed | `gate/verilog`, `CELL/sim` |
 | leakage, own DC deck | 2 % | 3 % | 1 % | `gate/libleak` |
 | arc re-simulation | 5 % | +-6 % | +-4 % | `gate/arc` |

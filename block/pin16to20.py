@@ -1,21 +1,16 @@
 """Copy pin shapes (datatype 16) onto the drawing datatype (20) of the same layer, for the
 kit KLayout deck, which checks drawing layers only.
 
-    $PYTHON_EXE block/pin16to20.py IN.gds OUT.gds TOP [PAST.gds INSIDE.gds]
+    $PYTHON_EXE block/pin16to20.py IN.gds OUT.gds TOP
 
-Prints "PIN16TO20 <shapes copied> <layers>". With PAST.gds and INSIDE.gds it also writes two
-copies with one planted met1 strip 0.70 um long, 2 um right of TOP's bounding box (where
-nothing else is): 0.135 um wide in PAST (5 nm under met1.1, min width 0.14; its area 0.0945
-um2 clears met1.6, 0.083), 0.140 um wide in INSIDE. A caller shows that the deck reports the
-first and not the second on this very layout.
+Prints "PIN16TO20 <shapes copied> <layers>".
 """
 import sys
 import klayout.db as db
 
+if len(sys.argv) != 4:
+    sys.exit("usage: pin16to20.py IN.gds OUT.gds TOP")
 src, dst, top = sys.argv[1:4]
-controls = sys.argv[4:6]
-if len(sys.argv) not in (4, 6):
-    sys.exit("usage: pin16to20.py IN.gds OUT.gds TOP [PAST.gds INSIDE.gds]")
 ly = db.Layout()
 ly.read(src)
 cell = ly.cell(top)
@@ -40,12 +35,3 @@ for li in list(ly.layer_indexes()):
         copied += n
 ly.write(dst)
 print(f"PIN16TO20 {copied} {' '.join(layers)}")
-if controls:
-    bb = cell.dbbox()
-    m1 = ly.layer(68, 20)
-    x, y = bb.right + 2.0, bb.bottom + 1.0
-    for path, w in zip(controls, (0.135, 0.140)):
-        strip = cell.shapes(m1).insert(db.DBox(x, y, x + w, y + 0.70))
-        ly.write(path)
-        cell.shapes(m1).erase(strip)
-        print(f"CONTROL met1 {w:.3f}x0.700 at {x:.2f},{y:.2f} -> {path}")

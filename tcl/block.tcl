@@ -3,9 +3,8 @@
 #
 #   tclsh tcl/block.tcl run       synthesis, floorplan, place, CTS, route, finish (ORFS)
 #   tclsh tcl/block.tcl signoff   KLayout deck DRC + Magic drc(full) of 6_final.gds, Magic
-#                                 extraction + netgen LVS against the powered routed netlist,
-#                                 and a planted LVS fault that must fail
-#   tclsh tcl/block.tcl fault     the planted-fault LVS check alone (after signoff's extraction)
+#                                 extraction + netgen LVS against the powered routed netlist
+#                                 (tests/block_plants.tcl shows each catches a damaged copy)
 #
 # Progress goes to stderr; the last line on stdout is
 #   STEP block <what> PASS|FAIL <secs>s <detail>
@@ -286,34 +285,41 @@ proc block::klayout {gds top rep} {
     return $n
 }
 
-proc block::netgen {pwrv cellspice tag} {
+# netgen LVS of the block's extraction (signoff's) against the powered netlist PWRV and the
+# cells' schematic netlists; its report OUT (.out, with .json and .log beside it). Returns
+# {ok message} (flow::lvs_verdict).
+proc block::netgen {pwrv cellspice out} {
     variable top
-    set out [sdir $tag.out]
-    file delete -force $out [sdir $tag.json]
-    set here [pwd]; cd [sdir]
+    set base [file rootname $out]
+    file delete -force $out $base.json
+    set here [pwd]; cd [file dirname $out]
     catch {exec env KUPLET_CELL=$top KUPLET_EXT=[sdir ${top}_ext.spice] KUPLET_PWRV=$pwrv \
         KUPLET_CELLSPICE=[join $cellspice] KUPLET_OUT=$out \
-        netgen -batch source [root tcl steps block_lvs.tcl] >& [sdir $tag.log]}
+        netgen -batch source [root tcl steps block_lvs.tcl] >& $base.log}
     cd $here
     return [flow::lvs_verdict $out]
 }
 
-# Plant one fault in a copy of the powered netlist: the A pin of the first Kuplet instance
-# is moved onto the net of its B pin. LVS must then fail.
-proc block::fault {cellspice} {
+# Both DRCs of a merged block GDS, run in DIR: the kit's KLayout deck (feol, beol, offgrid) on a
+# copy with the pin shapes copied to drawing (block/pin16to20.py), and Magic drc(full) of the
+# flattened block (tcl/steps/block_drc.tcl). Returns {klayout-items magic-error-tiles}.
+proc block::drc {gds dir} {
     variable top
-    set good [sdir ${top}_pwr.v]
-    set bad [sdir ${top}_pwr_FAULT.v]
-    set t [kuplet::slurp $good]
-    set name $kuplet::prefix[lindex [cells] 0]
-    if {![regexp -indices "\\m$name\\s+(\\S+)\\s*\\(\[^;\]*;" $t span]} { fail "no $name instance in [file tail $good]" }
-    set inst [string range $t {*}$span]
-    if {![regexp {\.A\(([^)]*)\)} $inst -> na] || ![regexp {\.B\(([^)]*)\)} $inst -> nb]} { fail "cannot find .A/.B of $name in the powered netlist" }
-    set badinst [regsub {\.A\([^)]*\)} $inst ".A($nb)"]
-    kuplet::write_atomic $bad [string replace $t {*}$span $badinst]
-    regexp "\\m$name\\s+(\\S+)" $inst -> iname
-    kuplet::log "planted fault: $iname .A moved from [string trim $na] to [string trim $nb] (build/block/signoff/[file tail $bad])"
-    return [netgen $bad $cellspice lvs_FAULT]
+    set t [clock milliseconds]
+    set pins [file join $dir ${top}_pins.gds]
+    if {[catch {exec [flow::python] [root block pin16to20.py] $gds $pins $top 2>@1} msg]} { fail "pin16to20.py: $msg" }
+    kuplet::log "pin copy: [lindex [split $msg \n] 0]"
+    set k [klayout $pins $top [file join $dir $top.lyrdb]]
+    kuplet::log "KLayout sky130A_mr.drc (feol beol offgrid): $k items ([secs $t]s)"
+
+    set t [clock milliseconds]
+    set log [file join $dir drc_magic.log]
+    if {[catch {flow::magic block_drc.tcl $top $dir $log KUPLET_GDS $gds} err]} { fail $err }
+    set text [kuplet::slurp $log]
+    if {![regexp -line "^DRC $top (\\d+)$" $text -> m]} { fail "Magic printed no DRC count (see [kuplet::rel $log])" }
+    foreach line [regexp -all -inline -line {^RULE .*$} $text] { kuplet::log "  magic: [lrange $line 1 end]" }
+    kuplet::log "Magic drc(full): $m error tiles ([secs $t]s)"
+    return [list $k $m]
 }
 
 proc block::extract {} {
@@ -336,64 +342,24 @@ proc block::signoff {} {
     variable top
     lassign [signoff_inputs] cells cellspice
     file delete -force [sdir]; file mkdir [sdir] [bdir home]
-    set py [flow::python]
     set ok 1; set detail {}
 
-    # (a) KLayout deck, pins copied 16 -> 20, with two planted met1 strips: 5 nm under met1.1's
-    #     width (must be reported) and at it (must not)
-    set t [clock milliseconds]
-    set gds [sdir $top.gds]; set ctl [sdir ${top}_control.gds]; set cin [sdir ${top}_inside.gds]
-    if {[catch {exec $py [root block pin16to20.py] [res 6_final.gds] $gds $top $ctl $cin 2>@1} msg]} { fail "pin16to20.py: $msg" }
-    kuplet::log "pin copy: [lindex [split $msg \n] 0]"
-    set k [klayout $gds $top [sdir $top.lyrdb]]
-    set kc [klayout $ctl $top [sdir ${top}_control.lyrdb]]
-    set ki [klayout $cin $top [sdir ${top}_inside.lyrdb]]
-    kuplet::log "KLayout sky130A_mr.drc (feol beol offgrid): $k items; met1 0.135 control: $kc items, 0.140 control: $ki items ([secs $t]s)"
-    if {$k != 0 || $kc == 0 || $ki != $k} { set ok 0 }
-    lappend detail "klayout $k items (met1 0.135: $kc, 0.140: $ki)"
+    # (a) both DRC decks on the merged GDS
+    lassign [drc [res 6_final.gds] [sdir]] k m
+    if {$k != 0 || $m != 0} { set ok 0 }
+    lappend detail "klayout $k items" "magic drc(full) $m"
 
-    # (b) Magic drc(full) of the merged GDS, flattened, with the same two strips
-    set t [clock milliseconds]
-    if {[catch {flow::magic block_drc.tcl $top [sdir] [sdir drc_magic.log] KUPLET_GDS [res 6_final.gds]} err]} { fail $err }
-    set log [kuplet::slurp [sdir drc_magic.log]]
-    if {![regexp -line "^DRC $top (\\d+)$" $log -> m]} { fail "Magic printed no DRC count (see build/block/signoff/drc_magic.log)" }
-    if {![regexp -line "^DRCINSIDE $top (\\d+)$" $log -> mi]} { fail "Magic printed no inside-control count" }
-    if {![regexp -line "^DRCCONTROL $top (\\d+)$" $log -> mc]} { fail "Magic printed no control count" }
-    foreach line [regexp -all -inline -line {^RULE .*$} $log] { kuplet::log "  magic: [lrange $line 1 end]" }
-    kuplet::log "Magic drc(full): $m error tiles; met1 0.140 control: $mi, 0.135 control: $mc ([secs $t]s)"
-    if {$m != 0 || $mi != $m || $mc <= $mi} { set ok 0 }
-    lappend detail "magic drc(full) $m (met1 0.140: $mi, 0.135: $mc)"
-
-    # (c) LVS: Magic extraction of 6_final.gds vs the powered routed netlist
+    # (b) LVS: Magic extraction of 6_final.gds vs the powered routed netlist
     set t [clock milliseconds]
     pwrv
     extract
     kuplet::log "powered netlist + Magic extraction ([secs $t]s)"
     set t [clock milliseconds]
-    lassign [netgen [sdir ${top}_pwr.v] $cellspice lvs] lok lmsg
+    lassign [netgen [sdir ${top}_pwr.v] $cellspice [sdir lvs.out]] lok lmsg
     kuplet::log "netgen LVS: $lmsg ([secs $t]s)"
     if {!$lok} { set ok 0 }
     lappend detail "LVS [expr {$lok ? "match" : "MISMATCH"}]: $lmsg"
-
-    # planted fault must fail
-    set t [clock milliseconds]
-    lassign [fault $cellspice] fok fmsg
-    kuplet::log "planted-fault LVS: $fmsg ([secs $t]s)"
-    if {$fok} { set ok 0 }
-    lappend detail "planted fault [expr {$fok ? "NOT DETECTED" : "detected"}]"
     flow::verdict $ok [join $detail {; }]
-}
-
-proc block::fault_only {} {
-    variable top
-    lassign [signoff_inputs] cells cellspice
-    file mkdir [sdir]
-    if {![file exists [sdir ${top}_pwr.v]]} { pwrv }
-    if {![file exists [sdir ${top}_ext.spice]]} { extract }
-    lassign [netgen [sdir ${top}_pwr.v] $cellspice lvs] lok lmsg
-    lassign [fault $cellspice] fok fmsg
-    kuplet::log "good netlist: $lmsg; faulty netlist: $fmsg"
-    flow::verdict [expr {$lok && !$fok}] "good: $lmsg; planted fault: [expr {$fok ? "NOT DETECTED" : "detected ($fmsg)"}]"
 }
 
 # ---- dispatch ------------------------------------------------------------------------------
@@ -402,13 +368,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set flow::step block
     set flow::cell $what
     set flow::t0 [clock milliseconds]
-    if {[llength $argv] != 1 || $what ni {run signoff fault}} { kuplet::die "usage: tclsh tcl/block.tcl run|signoff|fault" }
+    if {[llength $argv] != 1 || $what ni {run signoff}} { kuplet::die "usage: tclsh tcl/block.tcl run|signoff" }
     set flow::report [block::bdir $what.rpt]
     kuplet::require_kit
     kuplet::log "block $what"
     switch -- $what {
         run     { block::run }
         signoff { block::signoff }
-        fault   { block::fault_only }
     }
 }

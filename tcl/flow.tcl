@@ -147,15 +147,17 @@ proc flow::python {} {
     return $py
 }
 
-# Run a Magic script in batch with the kit's rc file; output to LOG. Magic exits 0 even when a
-# script stops, so every caller checks for the files the script must write.
+# Run a Magic script in batch with the kit's rc file; output to LOG. SCRIPT is a name in
+# tcl/steps/ or a path (the tests' own scripts). Magic exits 0 even when a script stops, so every
+# caller checks for the files the script must write.
 proc flow::magic {script cell dir log args} {
     set rc [kuplet::kit libs.tech/magic/sky130A.magicrc]
     set ::env(KUPLET_CELL) $cell
     set ::env(KUPLET_DIR) $dir
     set ::env(KUPLET_OUT) $dir
     foreach {k v} $args { set ::env($k) $v }
-    catch {exec magic -dnull -noconsole -rcfile $rc [file join [kuplet::root] tcl steps $script] >& $log}
+    if {[file tail $script] eq $script} { set script [file join [kuplet::root] tcl steps $script] }
+    catch {exec magic -dnull -noconsole -rcfile $rc $script >& $log}
     set text [kuplet::slurp $log]
     if {[regexp -line {^kuplet: error: .*$} $text m]} { puts stderr $m; return -code error [string range $m 15 end] }
     return $text

@@ -153,7 +153,7 @@ proc fault_dir {cell tag} {
 }
 
 proc damage {cell dir fault {amount 0}} {
-    flow::magic fault.tcl $cell $dir [file join $dir fault.log] KUPLET_FAULT $fault KUPLET_AMOUNT $amount
+    flow::magic [file join [kuplet::root] tests steps layout_damage.tcl] $cell $dir [file join $dir fault.log] KUPLET_FAULT $fault KUPLET_AMOUNT $amount
     if {![regexp {FAULT \S+ applied} [kuplet::slurp [file join $dir fault.log]]]} { flow::verdict 0 "fault $fault was not applied" }
 }
 
@@ -182,23 +182,11 @@ proc fails_naming {what cmd step named} {
     return 0
 }
 
-# Tally of past/inside cases: each case adds one "name: result" and clears ok when wrong.
-set ok 1; set detail {}
-proc expect {what want_fail failed} {
-    global ok detail
-    set good [expr {$want_fail == $failed}]
-    if {!$good} { set ok 0 }
-    lappend detail "$what [expr {$failed ? "fails" : "passes"}][expr {$good ? "" : " (WRONG)"}]"
-    puts stderr "  [expr {$good ? "ok   " : "WRONG"}] $what: [expr {$failed ? "fails" : "passes"}], must [expr {$want_fail ? "fail" : "pass"}]"
-}
-proc done {what} {
-    global ok detail
-    flow::verdict $ok "$what: [join $detail {; }]"
-}
+source [file join [file dirname [info script]] tally.tcl]
 
 # A damaged copy caught by LVS and by the simulation of its R+C extraction at the typical corner,
 # and the copy as drawn passing LVS. DAMAGE: {labels P Q} swaps two pin labels, {anchor NAME} applies
-# the layout's anchor NAME (tcl/steps/fault.tcl); the simulation catches it when its output matches
+# the layout's anchor NAME (tests/steps/layout_damage.tcl); the simulation catches it when its output matches
 # SIMRE and, if given, its error
 # lines match ERRRE (whose first group is reported). Returns {caught text}: caught only when LVS
 # fails and the simulation catches, and the copy as drawn passes LVS.

@@ -93,6 +93,10 @@ set celljobs {}
 foreach c $cells { lappend celljobs $c/lvs $c/lef $c/gds }
 job block/run $celljobs "$tcl tcl/block.tcl run"
 job block/signoff {block/run} "$tcl tcl/block.tcl signoff"
+# the sign-off's checks on damaged copies of its inputs: a met1 strip 5 nm under met1.1 (both
+# DRCs must report it) and at it (both zero); an input moved to another net (LVS must fail)
+job block/plant/drc {block/signoff} "$tcl tests/block_plants.tcl drc"
+job block/plant/lvs {block/signoff} "$tcl tests/block_plants.tcl lvs"
 # the Makefile as a dependency graph, in a copy of the sources holding the reference cell only
 job make/graph {} "$tcl tests/make.tcl $ref"
 job xor/control {} "$py tests/xor_plants.py control sky130_fd_sc_hd__and2_1"

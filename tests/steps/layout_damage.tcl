@@ -1,4 +1,6 @@
-# Magic step: damage the copy of a cell in KUPLET_DIR at one of its layout anchors.
+# DELIBERATE TEST DAMAGE: this Magic script breaks the copy of a cell that tests/faults.tcl made in
+# KUPLET_DIR, at one of its layout anchors, so that a check can be shown to catch it. The product
+# never runs it.
 #   KUPLET_FAULT = only_contact | stack_cut | pair_gate_cut   (a fixed damage: the gate contact,
 #                                                         the stack's diffusion, a keeper's gate poly)
 #                | drc_li | drc_poly | drc_mcon          (a DRC probe sized by KUPLET_AMOUNT, um)
@@ -6,7 +8,7 @@
 #   drc_poly anchor {x ylo yhi}:     poly KUPLET_AMOUNT wide from x
 #   drc_mcon anchor {xc yc}:         li1 pad, mcon, met1 enclosing it by 0.10 left/right, 0.03 on
 #                                    top and KUPLET_AMOUNT below
-source [file join [file dirname [info script]] .. kuplet.tcl]
+source [file join [file dirname [info script]] .. .. tcl kuplet.tcl]
 set name $kuplet::prefix$::env(KUPLET_CELL)
 cd $::env(KUPLET_DIR)
 source $name.anchors.tcl

@@ -361,7 +361,7 @@ taps and in the abutment array and in LVS with W, L and nf compared (`CELL/table
 | `tcl/charz.tcl` | characterization (Liberty, per cell and corner), Verilog model from the Liberty, Liberty checks, OpenSTA check |
 | `tcl/block.tcl`, `block/` | the routed block through OpenROAD-flow-scripts and its sign-off |
 | `views/` | generated views, written only by `install`: `lef/`, `lib/`, `verilog/` are committed; `gds/` (with each cell's layout stamp) is not |
-| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate, bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements) |
+| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate (the cells' in `faults.tcl`, whose Magic damage is `steps/layout_damage.tcl`; the block sign-off's in `block_plants.tcl`), bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements) |
 | `reports/` | short generated reports (kit comparison, sizing loop and picture per cell), written by `make compare`, `make size`, `make picture`; `make test` compares each with its run and writes none |
 | `SHORTFALLS.md` | the one unmet list: figures not yet met, parts of the brief not yet built and passing |
 
@@ -391,7 +391,7 @@ run.
 | | make: nothing installed before sign-off | a layout.tcl painting one li1 strip 0.10 um from another (DRC), a schematic label moved from A to B (LVS): make fails naming the cell and the step, every view byte for byte as before; make interrupted during characterization: every view as before, of one layout | the library built from source, its views of the layout built | `make/graph` |
 | | a cell's name is its folder's | cell.tcl naming another cell: make stops at the netlist, one line | as committed | `make/graph` |
 | | the committed views record one layout, the one built | (the two cases above) | LEF, GDS stamp, the Liberty of every corner | `CELL/views` |
-| block DRC, both tools | met1.1 0.14 um | met1 strip 0.135 wide | 0.140 | `block/signoff` |
+| block DRC, both tools (`tests/block_plants.tcl drc`: a copy of the merged GDS through the sign-off's DRCs) | met1.1 0.14 um | met1 strip 0.135 wide: each tool reports it | 0.140: both zero | `block/plant/drc` |
 | cell LVS (W, L, nf compared) | netgen's 1 % | MNA, MPA painted wider, MPX narrower, by the first 5 nm step past 1 % of W (MNA +10 nm 1.9 %, MPA +10 nm 1.2 %, MPX -15 nm 1.5 %) | by the last step inside (+5 nm 0.96 %, 0.6 %; -5 nm 0.5 %); painted from the table | `gate/lvs-wider` |
 | | pins | the labels of the first two inputs of cell.tcl swapped (A and B of dcvs_and2_1) | as drawn | `CELL/fault/lvs-swap` |
 | | pins whose exchange changes the function (cell.tcl `swap {P Q}`): LVS, and simulation after extraction against the truth table | P and Q labels swapped (A0/A1 of dcvs_mux2_1): LVS fails and the swapped copy's simulation (at the typical corner: a swapped pin shows at every corner) mismatches the truth table | as drawn: LVS passes | `CELL/fault/p-q-swap` (`dcvs_mux2_1/fault/a0-a1-swap`) |
@@ -401,7 +401,7 @@ run.
 | schematic netlist against the table | W = table W x nf, nf, m = 1 | MNA W 5 nm wider, nf 2, m 2; MNX W per finger against an nf=2 table | the built netlist; the nf=2 table's netlist | `inputs` |
 | LEF pin access (`lef CELL check`) | a clean on-grid access point per signal pin | only access point with met1 0.135 from both landings (OBS or another pin), an mcon 0.185 away, li1 5 nm short of the mcon | 0.140, 0.190, li1 exactly the mcon | `gate/lefaccess` |
 | LEF met1 tracks blocked (reported, no bound) | the blocking rule | met1 0.135 from a track's wire blocks 0.40 + 2 x 0.0371 um of it | 0.140 blocks nothing | `gate/leftracks` |
-| block LVS | | one input moved to another net | the routed netlist | `block/signoff` |
+| block LVS (`tests/block_plants.tcl lvs`: a copy of the powered netlist through the sign-off's LVS) | | one input moved to another net: netgen's final result a mismatch | the routed netlist | `block/plant/lvs`, `block/signoff` |
 | LEF equals the regenerated one | equal | pin A moved 5 nm either way | unmoved | `gate/lefpin` |
 | committed Liberty vs fresh | 1 % (or 0.5 ps) | the largest delay, transition, power, capacitance, leakage figure +-1.5 % | +0.5 % | `gate/libfig` |
 | max_capacitance vs max_transition and the last load of the tables | the tables | x1.01 | the committed file | `gate/libcap` |

@@ -203,7 +203,7 @@ proc compare::run {cell mode} {
         lappend term [format "  mean     %7.2f  kit sum %7.2f ratio %.2f" [expr {$tot_d/$nt*1e15}] [expr {$tot_k/$nt*1e15}] [expr {$tot_d/$tot_k}]]
     }
     lappend md "## Bound" "" "Every arc no slower than [join [lmap o $outs {format "%s %.2f" $o [kuplet::bound $info $o]}] {, }] x the kit cell with the same output (ids `$cell/delay/CORNER/IN-OUT/EDGE`, edge = output edge)."
-    set misses [lmap r $rows {expr {[lindex $r 1] ? [continue] : $r}}]
+    set misses [misses $rows]
     if {[llength $misses]} {
         set worst [worst $misses]
         lappend md "[llength $misses] of $nfig figures missed (listed in SHORTFALLS.md); worst [lindex $worst 0] at [format %.2f [lindex $worst 5]]x."
@@ -220,6 +220,9 @@ proc compare::run {cell mode} {
     if {!$ok} { flow::verdict 0 "[lindex $fails 0]" }
     judge $cell $mode [committed $cell]
 }
+
+# The rows of ROWS (id met what figure measured ratio) whose figure is missed.
+proc compare::misses {rows} { return [lmap r $rows {expr {[lindex $r 1] ? [continue] : $r}}] }
 
 # The row of the greatest ratio of ROWS (id met what figure measured ratio); the first of equals.
 proc compare::worst {rows} {
@@ -243,7 +246,7 @@ proc compare::judge {cell mode report} {
         lassign $r id met what figure measured
         if {![shortfall::figure $id $met $what [expr {$mode eq "measure" ? "" : [list $figure $measured]}]]} { lappend fails $id }
     }
-    set misses [lmap r $rows {expr {[lindex $r 1] ? [continue] : $r}}]
+    set misses [misses $rows]
     set detail "[llength $misses] of [llength $rows] figure(s) missed"
     if {[llength $misses]} {
         set w [worst $misses]

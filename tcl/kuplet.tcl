@@ -341,6 +341,10 @@ proc kuplet::rows {path} {
     return $out
 }
 
+# The cells of a markdown table row ("| a | b |" -> {a b}), trimmed (the reports, the README's
+# figures, SHORTFALLS.md).
+proc kuplet::md_cells {line} { return [lmap c [lrange [split $line |] 1 end-1] {string trim $c}] }
+
 # The corners of spec.tcl, in its order: every tool's list of them (adding a corner is a line of
 # spec.tcl). ROLE: all; typical (the one corner of speed typical: the Verilog model's delays, the
 # independent bench's twin); sizing (what the sizing loop simulates); flip (where the flip margin

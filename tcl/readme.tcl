@@ -23,9 +23,6 @@ namespace eval readme {
     variable end "<!-- end of figures -->"
 }
 
-# The cells of a markdown table row.
-proc readme::cells {line} { return [lmap c [lrange [split $line |] 1 end-1] {string trim $c}] }
-
 proc readme::source_text {file} {
     if {![file exists $file]} { flow::verdict 0 "no [kuplet::rel $file]" }
     return [kuplet::slurp $file]
@@ -50,7 +47,7 @@ proc readme::figures {cell} {
     set t [source_text $f]
     set area ""
     foreach line [split $t \n] {
-        set c [cells $line]
+        set c [kuplet::md_cells $line]
         if {[lindex $c 0] eq $name && [llength $c] == 5} { set area $c }
     }
     if {$area eq ""} { bad $f "no area row of $name" }
@@ -66,7 +63,7 @@ proc readme::figures {cell} {
         if {[regexp {^## Delay, (\S+) } $line -> corner]} continue
         if {[string match "## *" $line]} { set corner ""; continue }
         if {$corner eq ""} continue
-        set c [cells $line]
+        set c [kuplet::md_cells $line]
         if {[llength $c] != 7 || ![regexp {^(\w+)-(\w+)$} [lindex $c 0] -> in out] || ![string is double -strict [lindex $c 5]]} continue
         set r [lindex $c 5]
         if {![dict exists $worst $out] || $r > [lindex [dict get $worst $out] 0]} { dict set worst $out [list $r "$corner [lindex $c 0] [lindex $c 1]"] }
@@ -78,7 +75,7 @@ proc readme::figures {cell} {
     set t [source_text $f]
     set head ""; set start ""
     foreach line [split $t \n] {
-        set c [cells $line]
+        set c [kuplet::md_cells $line]
         if {[lindex $c 0] eq "n" && [lindex $c 1] eq "move"} { set head $c }
         if {$head ne "" && [lindex $c 0] eq "0" && [lindex $c 1] eq "start"} { set start $c; break }
     }

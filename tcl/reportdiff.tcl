@@ -31,8 +31,7 @@ proc reportdiff::sections {text} {
 # first words.
 proc reportdiff::rowname {line} {
     if {[string match "|*" $line]} {
-        set cells [lmap c [lrange [split $line |] 1 end-1] {string trim $c}]
-        return "row [join [lrange $cells 0 1] { }]"
+        return "row [join [lrange [kuplet::md_cells $line] 0 1] { }]"
     }
     set w [lrange [split [string trim $line]] 0 3]
     return "line '[join $w { }]...'"

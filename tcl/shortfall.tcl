@@ -44,8 +44,7 @@ proc shortfall::columns {id} {
     if {![::file exists [file]]} { return "" }
     foreach line [split [kuplet::slurp [file]] \n] {
         if {[row_id $line] ne $id} continue
-        set cells [lmap c [lrange [split $line |] 1 end-1] {string trim $c}]
-        return [lrange $cells 1 2]
+        return [lrange [kuplet::md_cells $line] 1 2]
     }
     return ""
 }

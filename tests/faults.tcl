@@ -745,7 +745,7 @@ switch -- $kind {
         # the first delay row of the report: | IN-OUT | edge | ours | kit cell | kit | ratio | bound |
         set at -1
         for {set i 0} {$i < [llength $lines]} {incr i} {
-            set f [lmap c [lrange [split [lindex $lines $i] |] 1 end-1] {string trim $c}]
+            set f [kuplet::md_cells [lindex $lines $i]]
             if {[llength $f] == 7 && [regexp {^\w+-\w+$} [lindex $f 0]] && [lindex $f 1] in {rise fall} && [string is double -strict [lindex $f 2]]} { set at $i; break }
         }
         if {$at < 0} { flow::verdict 0 "no delay row in [kuplet::rel $committed]" }
@@ -812,11 +812,11 @@ switch -- $kind {
         expect "[kuplet::rel $committed] as committed" 0 [evalfails $as ""]
         # the start's row of the evaluations (n 0): its flip margin column; the first arc's start delay
         set head [lsearch -inline -regexp $lines {^\| n \| move \|}]
-        set mcol [lsearch -regexp [lmap c [lrange [split $head |] 1 end-1] {string trim $c}] {^\w+ margin \(mV\)$}]
+        set mcol [lsearch -regexp [kuplet::md_cells $head] {^\w+ margin \(mV\)$}]
         set r0 [lsearch -regexp $lines {^\| 0 \| start \|}]
         set a0 [lsearch -regexp $lines {^\| \w+ \| \w+-\w+ \| (rise|fall) \|}]
         if {$mcol < 0 || $r0 < 0 || $a0 < 0} { flow::verdict 0 "[kuplet::rel $committed]: no start row with a margin column, or no arc row" }
-        foreach {k at col dx named} [list margin $r0 $mcol 1 "row 0 start" arc $a0 5 0.1 "row [join [lmap c [lrange [split [lindex $lines $a0] |] 1 2] {string trim $c}] { }]"] {
+        foreach {k at col dx named} [list margin $r0 $mcol 1 "row 0 start" arc $a0 5 0.1 "row [join [lrange [kuplet::md_cells [lindex $lines $a0]] 0 1] { }]"] {
             lassign [numat [lindex $lines $at] $col $dx] line was now
             set cd [file join $d $k]; file mkdir $cd
             kuplet::write_atomic [file join $cd $cell.sizing.md] [join [lreplace $lines $at $at $line] \n]

@@ -175,25 +175,13 @@ proc lb::fixture {key spec} {
 
 proc lb::akey {assign} { return [join [lmap {p v} $assign {string cat $p = $v}] ,] }
 
-# every assignment of the pins in PINS (binary order, first pin most significant)
-proc lb::vectors {pins} {
-    set n [llength $pins]
-    set out {}
-    for {set k 0} {$k < (1 << $n)} {incr k} {
-        set a {}
-        for {set i 0} {$i < $n} {incr i} { lappend a [lindex $pins $i] [expr {($k >> ($n - 1 - $i)) & 1}] }
-        lappend out $a
-    }
-    return $out
-}
-
 # Side-input contexts of related pin R for output function FN under WHEN (compiled or ""):
 # assignments of the other inputs under which FN depends on R. Returns dict pos|neg -> list
 # (binary order) of assignments whose function-sense is that.
 proc lb::contexts {fn r inputs when} {
     set side [lmap p $inputs { if {$p eq $r} continue; set p }]
     set out [dict create pos {} neg {}]
-    foreach a [vectors $side] {
+    foreach a [lib::vectors $side] {
         if {$when ne ""} {
             if {![lib::feval $when [concat $a [list $r 0]]] || ![lib::feval $when [concat $a [list $r 1]]]} continue
         }
@@ -296,7 +284,7 @@ proc lb::plan {ln cn u} {
     set cellpins [dict create inputs $inputs outputs $outputs fn $fn]
 
     # DC fixtures: every input vector (function and leakage)
-    foreach a [vectors $inputs] { fixture "dc [akey $a]" [dict create kind dc assign $a] }
+    foreach a [lib::vectors $inputs] { fixture "dc [akey $a]" [dict create kind dc assign $a] }
 
     # timing groups
     set firstarc [dict create]    ;# input pin -> {key} of its first arc's middle point
@@ -472,7 +460,7 @@ proc lb::plan {ln cn u} {
             if {$whenstr ne "" && [catch {set when [lib::fcompile $whenstr $inputs]} err]} { kuplet::die "$lib::file: pin $r internal_power: when: $err" }
             set side [lmap q $inputs { if {$q eq $r} continue; set q }]
             set cands {}
-            foreach a [vectors $side] {
+            foreach a [lib::vectors $side] {
                 if {$when eq "" || ([lib::feval $when [concat $a [list $r 0]]] && [lib::feval $when [concat $a [list $r 1]]])} { lappend cands $a }
             }
             set gl "$r[expr {$whenstr ne "" ? " when $whenstr" : ""}]"
@@ -524,7 +512,7 @@ proc lb::plan {ln cn u} {
         set when 1
         if {$whenstr ne "" && [catch {set when [lib::fcompile $whenstr $inputs]} err]} { kuplet::die "$lib::file: leakage_power: when: $err" }
         set keys {}
-        foreach a [vectors $inputs] { if {[lib::feval $when $a]} { lappend keys "dc [akey $a]" } }
+        foreach a [lib::vectors $inputs] { if {[lib::feval $when $a]} { lappend keys "dc [akey $a]" } }
         if {![llength $keys]} { entry kind static ok 0 where "leakage_power when $whenstr" msg "no input vector satisfies it"; continue }
         entry kind leakage what state keys $keys table $v scale [dict get $u leak] where "leakage_power when '$whenstr'" load 0 \
             src [src_simple $g value]
@@ -535,7 +523,7 @@ proc lb::plan {ln cn u} {
         if {![kuplet::isnum $cl]} {
             entry kind static ok 0 where cell_leakage_power msg "'$cl' is not a number"
         } else {
-            entry kind leakage what mean keys [lmap a [vectors $inputs] {string cat "dc " [akey $a]}] table $cl \
+            entry kind leakage what mean keys [lmap a [lib::vectors $inputs] {string cat "dc " [akey $a]}] table $cl \
                 scale [dict get $u leak] where "cell_leakage_power (mean over every input vector)" load 0 src [src_simple $cn cell_leakage_power]
             if {$nleak} {
                 set mean [expr {$lsum / $nleak}]
@@ -546,7 +534,7 @@ proc lb::plan {ln cn u} {
     }
     # functions: one entry per output
     foreach o $outputs {
-        entry kind function out $o keys [lmap a [vectors $inputs] {string cat "dc " [akey $a]}] where "$o function" \
+        entry kind function out $o keys [lmap a [lib::vectors $inputs] {string cat "dc " [akey $a]}] where "$o function" \
             table [lib::attr [lindex [lmap p [lib::groups $cn pin] { if {[lib::arg0 $p] eq $o} { set p } else continue }] 0] function]
     }
 }

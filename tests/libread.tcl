@@ -5,6 +5,7 @@
 #   lib::parse_file PATH        the library group of a Liberty file as a node tree
 #   lib::groups, complex, attr, arg0, nums, table   reading a node
 #   lib::fcompile STR PINS, lib::feval E ASSIGN       Liberty boolean functions
+#   lib::vectors PINS           every assignment of PINS (binary order)
 # ---- Liberty reader ----------------------------------------------------------------------------
 # A node is a dict: type (group|simple|complex), name, args (list of strings, quotes removed),
 # value (simple attributes), body (list of nodes, groups), s/e (character range in the text, so
@@ -255,4 +256,16 @@ proc lib::f_primary {} {
 proc lib::feval {e assign} {
     array set v $assign
     return [expr "($e) ? 1 : 0"]
+}
+
+# every assignment of the pins in PINS (binary order, first pin most significant)
+proc lib::vectors {pins} {
+    set n [llength $pins]
+    set out {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set a {}
+        for {set i 0} {$i < $n} {incr i} { lappend a [lindex $pins $i] [expr {($k >> ($n - 1 - $i)) & 1}] }
+        lappend out $a
+    }
+    return $out
 }

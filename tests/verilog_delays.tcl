@@ -86,17 +86,10 @@ proc vd::veval {e assign} {
     return [expr "($e) ? 1 : 0"]
 }
 
-# truth table (a list of 0/1 over every assignment of PINS, first pin most significant) of a
-# compiled expression, with EVAL the evaluator of its language; "" is true everywhere
+# truth table (a list of 0/1 over every assignment of PINS, lib::vectors' order) of a compiled
+# expression, with EVAL the evaluator of its language; "" is true everywhere
 proc vd::truth {e eval pins} {
-    set n [llength $pins]
-    set out {}
-    for {set k 0} {$k < (1 << $n)} {incr k} {
-        set a {}
-        for {set b 0} {$b < $n} {incr b} { lappend a [lindex $pins $b] [expr {($k >> ($n - 1 - $b)) & 1}] }
-        lappend out [expr {$e eq "" ? 1 : [$eval $e $a]}]
-    }
-    return $out
+    return [lmap a [lib::vectors $pins] { expr {$e eq "" ? 1 : [$eval $e $a]} }]
 }
 
 # ---- the model --------------------------------------------------------------------------------
@@ -228,9 +221,9 @@ proc vd::read_lib {path} {
                 set w [lib::attr $tg when]
                 if {$type ne "combinational"} { fail "$cn pin $o related_pin $rel: timing_type $type (combinational paths only are read)" }
                 if {$sense ni {positive_unate negative_unate non_unate}} { fail "$cn pin $o related_pin $rel: timing_sense '$sense'" }
-                set truth ""
-                if {$w ne "" && [catch {set truth [truth [lib::fcompile $w $inputs] lib::feval $inputs]} err]} { fail "$cn pin $o related_pin $rel: when: $err" }
-                if {$w eq ""} { set truth [truth "" lib::feval $inputs] }
+                if {[catch {set truth [truth [expr {$w eq "" ? "" : [lib::fcompile $w $inputs]}] lib::feval $inputs]} err]} {
+                    fail "$cn pin $o related_pin $rel: when: $err"
+                }
                 set vals {}
                 foreach t {cell_rise cell_fall} {
                     set tn [lib::groups $tg $t]

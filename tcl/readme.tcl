@@ -63,10 +63,14 @@ proc readme::figures {cell} {
         if {[regexp {^## Delay, (\S+) } $line -> corner]} continue
         if {[string match "## *" $line]} { set corner ""; continue }
         if {$corner eq ""} continue
+        # | arc | edge | timing group | ours | kit cell | kit | ratio | bound |; a group of one of an
+        # input's two senses names its side-input states after a comma
         set c [kuplet::md_cells $line]
-        if {[llength $c] != 7 || ![regexp {^(\w+)-(\w+)$} [lindex $c 0] -> in out] || ![string is double -strict [lindex $c 5]]} continue
-        set r [lindex $c 5]
-        if {![dict exists $worst $out] || $r > [lindex [dict get $worst $out] 0]} { dict set worst $out [list $r "$corner [lindex $c 0] [lindex $c 1]"] }
+        if {[llength $c] != 8 || ![regexp {^(\w+)-(\w+)$} [lindex $c 0] -> in out] || ![string is double -strict [lindex $c 6]]} continue
+        set r [lindex $c 6]
+        set where "$corner [lindex $c 0] [lindex $c 1]"
+        if {[regexp {^\w+, (.+)$} [lindex $c 2] -> side]} { append where ", $side" }
+        if {![dict exists $worst $out] || $r > [lindex [dict get $worst $out] 0]} { dict set worst $out [list $r $where] }
     }
     foreach o [dict get $info outputs] { if {![dict exists $worst $o]} { bad $f "no delay row of output $o" } }
     set wtxt [join [lmap o [dict get $info outputs] {format "%s %s (%s)" $o {*}[dict get $worst $o]}] ", "]

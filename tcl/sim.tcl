@@ -247,31 +247,86 @@ proc bench::results {meas built dut} {
     return $steps
 }
 
-# Arcs: for every single-input transition that switches an output, input->output with the output
-# edge; the worst (largest) delay when an arc occurs in several contexts. Returns dict
-# "IN-OUT/rise|fall" -> seconds. A missing delay measure on a switching output is an error entry "".
-proc bench::arcs {steps vdd} {
-    set arcs {}
+# Contexts: every single-input transition that switches an output, one dict each: in, out, edge
+# (the output's), sense (positive_unate when the output moves the way the input does, else
+# negative_unate), side (the other inputs' values, "PIN=v ..." in INPUTS order) and delay (""
+# when the switching output has no measured crossing).
+proc bench::contexts {steps vdd inputs} {
+    set out {}
     set prev ""
+    set n [llength $inputs]
     foreach s $steps {
         if {[dict get $s k] == 0} { set prev [dict get $s settled]; continue }
         set cur [dict get $s settled]
         if {[llength [dict get $s changed]] == 1} {
             set in [lindex [dict get $s changed] 0]
+            set to [bits [dict get $s to] $n]
+            set inrises [lindex $to [lsearch -exact $inputs $in]]
+            set side [join [lmap p $inputs b $to { expr {$p eq $in ? [continue] : "$p=$b"} }] " "]
             dict for {o v} $cur {
                 set was [dict get $prev $o]
                 if {$v eq "" || $was eq ""} continue
                 if {($v > $vdd / 2.0) == ($was > $vdd / 2.0)} continue   ;# output did not switch
-                set edge [expr {$v > $was ? "rise" : "fall"}]
-                set key $in-$o/$edge
+                set rises [expr {$v > $was}]
                 set d [expr {[dict exists $s delay $o] ? [dict get $s delay $o] : ""}]
-                if {$d eq "" || ([dict exists $arcs $key] && [dict get $arcs $key] eq "")} { dict set arcs $key ""; continue }
-                if {![dict exists $arcs $key] || $d > [dict get $arcs $key]} { dict set arcs $key $d }
+                lappend out [dict create in $in out $o edge [expr {$rises ? "rise" : "fall"}] \
+                    sense [expr {$rises == $inrises ? "positive_unate" : "negative_unate"}] side $side delay $d]
             }
         }
         set prev $cur
     }
+    return $out
+}
+
+# The timing group of a context, as the Liberty has them: "IN-OUT/EDGE" when IN moves OUT one way
+# only, "IN-OUT/EDGE/SENSE" for each sense of an input that moves OUT both ways (an xor's inputs, a
+# mux's select), so that one sense's delay is never hidden behind the other's. TWO: the
+# "IN-OUT" pairs seen with both senses.
+proc bench::group_key {c two} {
+    set key [dict get $c in]-[dict get $c out]/[dict get $c edge]
+    if {"[dict get $c in]-[dict get $c out]" in $two} { append key /[dict get $c sense] }
+    return $key
+}
+
+# The IN-OUT pairs of CONTEXTS (bench::contexts) seen with both senses.
+proc bench::two_senses {contexts} {
+    set seen {}
+    foreach c $contexts { dict set seen [dict get $c in]-[dict get $c out] [dict get $c sense] 1 }
+    return [lmap p [dict keys $seen] { expr {[dict size [dict get $seen $p]] == 2 ? $p : [continue]} }]
+}
+
+# Arcs: per timing group (bench::group_key), the worst (largest) delay over the group's contexts.
+# Returns dict key -> seconds, sorted by key. A missing delay measure on a switching output is an
+# error entry "".
+proc bench::arcs {steps vdd inputs} {
+    set cs [contexts $steps $vdd $inputs]
+    set two [two_senses $cs]
+    set arcs {}
+    foreach c $cs {
+        set key [group_key $c $two]; set d [dict get $c delay]
+        if {$d eq "" || ([dict exists $arcs $key] && [dict get $arcs $key] eq "")} { dict set arcs $key ""; continue }
+        if {![dict exists $arcs $key] || $d > [dict get $arcs $key]} { dict set arcs $key $d }
+    }
     return [dict map {k v} [lsort -stride 2 -index 0 $arcs] {set v}]
+}
+
+# What each timing group of bench::arcs is, for a reader: key -> "positive_unate" for an input with
+# one sense, "negative_unate, B=1" (the side-input states, several joined by " or ") for one of an
+# input's two senses.
+proc bench::arc_groups {steps vdd inputs} {
+    set cs [contexts $steps $vdd $inputs]
+    set two [two_senses $cs]
+    set sides {}
+    foreach c $cs {
+        set key [group_key $c $two]
+        if {![dict exists $sides $key]} { dict set sides $key [list [dict get $c sense]] }
+        if {"[dict get $c in]-[dict get $c out]" in $two && [dict get $c side] ni [lrange [dict get $sides $key] 1 end]} {
+            dict lappend sides $key [dict get $c side]
+        }
+    }
+    return [dict map {k v} [lsort -stride 2 -index 0 $sides] {
+        expr {[llength $v] == 1 ? [lindex $v 0] : "[lindex $v 0], [join [lsort [lrange $v 1 end]] { or }]"}
+    }]
 }
 
 proc bench::fmt {x scale fmt} { if {$x eq ""} { return "n/a" }; return [format $fmt [expr {$x * $scale}]] }
@@ -678,9 +733,10 @@ proc bench::sim {cell args} {
             lappend txt "$row $sv $ev $dv [format %9s [expr {$k ? [bench::fmt $e 1e15 %.2f] : "-"}]]$nv"
             if {$k && $e eq ""} { set ok 0; lappend fails "$corner step $k: no energy measure" }
         }
-        lappend txt "arcs (worst context):"
-        dict for {a d} [arcs $steps $vdd] {
-            lappend txt [format "  %-12s %8s ps" $a [bench::fmt $d 1e12 %.1f]]
+        lappend txt "arcs (worst context of each timing group):"
+        set groups [arc_groups $steps $vdd $ins]
+        dict for {a d} [arcs $steps $vdd $ins] {
+            lappend txt [format "  %-28s %8s ps  %s" $a [bench::fmt $d 1e12 %.1f] [dict get $groups $a]]
             if {$d eq ""} { set ok 0; lappend fails "$corner arc $a: no delay" }
         }
         # 3. flip margin

@@ -29,9 +29,10 @@
 #   - the flip margin at spec.tcl's sizing flip corner (bench's definition: VM of the output inverter minus the falling node
 #     with its keeper fully on, worst input vector) is at least cell.tcl's flipmargin;
 #   - every output settles within 5 % of the rail it must be at, at every sizing corner (swing);
-#   - every arc (corner, input-output, edge) that meets its bound at the start (cell.tcl bound x
-#     the kit cell of its output, cell.tcl kit, on this bench) still meets it; every arc that
-#     misses it at the start is no slower than at the start.
+#   - every arc (corner, input-output, edge; the two senses of an input that moves an output both
+#     ways are two arcs, bench::arcs) that meets its bound at the start (cell.tcl bound x the kit
+#     cell of its output, cell.tcl kit, on this bench, in the same side-input states) still meets
+#     it; every arc that misses it at the start is no slower than at the start.
 # The kit's delays are measured once per run (the kit cells' own Magic R+C extraction,
 # tcl/steps/kit_pex.tcl, the same bench settings); --eval caches them and the start table's
 # figures in build/size/CELL.eval/, keyed by the sources they depend on.
@@ -229,7 +230,7 @@ proc size::kit_figures {cell dir cfg} {
     foreach corner [corners] {
         set b [dict get $built $corner]
         foreach d $duts {
-            set arcs [bench::arcs [bench::results [dict get $meas $corner] $b $d] [dict get $b vdd]]
+            set arcs [bench::arcs [bench::results [dict get $meas $corner] $b $d] [dict get $b vdd] $ins]
             dict for {key v} $arcs {
                 if {$v eq ""} { flow::verdict 0 "kit cell [dict get $d subckt]: $corner arc $key not measured" }
                 dict set kit $corner $key $v
@@ -339,7 +340,8 @@ proc size::evaluate {cell text devs dir cfg args} {
     foreach corner [corners] {
         set b [dict get $built $corner]; set m [dict get $meas $corner]; set vdd [dict get $b vdd]
         set steps [bench::results $m $b $dut]
-        dict set fig arcs $corner [bench::arcs $steps $vdd]
+        dict set fig arcs $corner [bench::arcs $steps $vdd $ins]
+        dict set fig groups $corner [bench::arc_groups $steps $vdd $ins]
         foreach s $steps {
             set to [dict get $s to]
             foreach o $outs {
@@ -380,7 +382,11 @@ proc size::worst_swing {fig} {
     return $w
 }
 
-# Worst delay ratio (ours / kit) of output O over both corners: {ratio corner arc edge}.
+# A timing group's key (bench::arcs) in a message: "A-X rise", "A-X fall negative_unate".
+proc size::arctext {key} { return [join [split $key /] " "] }
+
+# Worst delay ratio (ours / kit) of output O over both corners: {ratio corner group}, the group as
+# size::arctext names it.
 proc size::worst_ratio {fig kit o} {
     set w ""
     foreach corner [corners] {
@@ -388,7 +394,7 @@ proc size::worst_ratio {fig kit o} {
             lassign [split $key /] arc edge
             if {[lindex [split $arc -] 1] ne $o || $d eq "" || ![dict exists $kit $corner $key]} continue
             set r [expr {$d / [dict get $kit $corner $key]}]
-            if {$w eq "" || $r > [lindex $w 0]} { set w [list $r $corner $arc $edge] }
+            if {$w eq "" || $r > [lindex $w 0]} { set w [list $r $corner [arctext $key]] }
         }
     }
     return $w
@@ -432,17 +438,18 @@ proc size::judge {fig ref kit cfg} {
     set slow {}
     foreach corner [corners] {
         dict for {key d0} [dict get $ref arcs $corner] {
-            lassign [split $key /] arc edge
+            lassign [split $key /] arc
+            set at [arctext $key]
             set bound [kuplet::bound $cfg [lindex [split $arc -] 1]]
             set d [expr {[dict exists $fig arcs $corner $key] ? [dict get $fig arcs $corner $key] : ""}]
-            if {$d eq ""} { lappend slow [list inf "$corner $arc $edge not measured"]; continue }
+            if {$d eq ""} { lappend slow [list inf "$corner $at not measured"]; continue }
             set k [dict get $kit $corner $key]
             if {[lindex [bench::judge [list delay $corner/$key $d0 $k $bound]] 0]} {
                 if {![lindex [bench::judge [list delay $corner/$key $d $k $bound]] 0]} {
-                    lappend slow [list [expr {$d / ($k * $bound) - 1}] [format "%s %s %s %.2fx the kit, over the %.2fx bound it met at the start (%.1f ps)" $corner $arc $edge [expr {$d / $k}] $bound [expr {$d * 1e12}]]]
+                    lappend slow [list [expr {$d / ($k * $bound) - 1}] [format "%s %s %.2fx the kit, over the %.2fx bound it met at the start (%.1f ps)" $corner $at [expr {$d / $k}] $bound [expr {$d * 1e12}]]]
                 }
             } elseif {![lindex [bench::judge [list delay $corner/$key $d [expr {$d0 + $dtol}] 1.0]] 0]} {
-                lappend slow [list [expr {$d / $d0 - 1}] [format "%s %s %s %.1f%% slower than start (%.1f ps vs %.1f ps)" $corner $arc $edge [expr {100.0 * ($d / $d0 - 1)}] [expr {$d * 1e12}] [expr {$d0 * 1e12}]]]
+                lappend slow [list [expr {$d / $d0 - 1}] [format "%s %s %.1f%% slower than start (%.1f ps vs %.1f ps)" $corner $at [expr {100.0 * ($d / $d0 - 1)}] [expr {$d * 1e12}] [expr {$d0 * 1e12}]]]
             }
         }
     }
@@ -495,7 +502,7 @@ proc size::report {run} {
     lappend md "## Setting" "" \
         "- Start table: `[kuplet::rel $startfile]`, [dict get $ref sites] sites, total gate width (sum W x nf) [dict get $ref gw] um. Output: `[kuplet::rel [kuplet::sizing_file $cell]]`." \
         "- Moves, in this order every pass: a finger drop on each group, then a shrink of each group by [dict get $cfg step] um (clamped at nfet [dict get $kuplet::wmin nfet] / pfet [dict get $kuplet::wmin pfet] um, on the 0.005 um grid); groups $gtxt[expr {[llength $unmoved] ? "; never moved: [join $unmoved { }]" : ""}]. A move that changes nothing is not evaluated; a refused move is retired for its group." \
-        "- Kept only if: Magic drc(full) of the cell between two tap cells is zero; the sites do not grow and the score (sites, then total gate width) drops; the [flipc] flip margin (VM of the output inverter minus the falling node with its keeper fully on, worst vector) is at least [format %.0f [expr {[dict get $cfg flipmargin] * 1000}]] mV; every output settles within [format %.0f [expr {[dict get $set swing] * 100}]] % of its rail at [cornertext]; every arc that meets its bound at the start still meets it, every arc that misses it is no slower than at the start." \
+        "- Kept only if: Magic drc(full) of the cell between two tap cells is zero; the sites do not grow and the score (sites, then total gate width) drops; the [flipc] flip margin (VM of the output inverter minus the falling node with its keeper fully on, worst vector) is at least [format %.0f [expr {[dict get $cfg flipmargin] * 1000}]] mV; every output settles within [format %.0f [expr {[dict get $set swing] * 100}]] % of its rail at [cornertext]; every arc (each sense of an input of two senses its own) that meets its bound at the start still meets it, every arc that misses it is no slower than at the start." \
         "- Bounds: [join [lmap o [dict get $cfg outputs] {format "%s %.2f" $o [kuplet::bound $cfg $o]}] {, }] x the kit cell of each output ($kittxt), kit cells extracted by tcl/steps/kit_pex.tcl and simulated once per run on the same bench: [dict get $set load_ff] fF per output, input ramp 0-100 % in [dict get $set ramp_ps] ps, corners [join [lmap c [corners] {format "%s %sC %.2f V" $c [dict get [spice::corner $c] temp] [dict get [spice::corner $c] vdd]}] {, }]." \
         "- Limit: $limit evaluations (the start's included). Stop: $stop." ""
     # per arc: kit, bound, start, the rule that applies
@@ -503,15 +510,16 @@ proc size::report {run} {
     foreach corner [corners] {
         dict for {key d0} [dict get $ref arcs $corner] {
             lassign [split $key /] arc edge
+            set grp [dict get $ref groups $corner $key]
             set k [dict get $kit $corner $key]
             set bound [kuplet::bound $cfg [lindex [split $arc -] 1]]
             set met [lindex [bench::judge [list delay $corner/$key $d0 $k $bound]] 0]
             set dend [dict get [dict get [lindex $evals $endeval] fig] arcs $corner $key]
-            lappend rows [list $corner $arc $edge [format %.1f [expr {$k * 1e12}]] [format %.1f [expr {$k * $bound * 1e12}]] \
+            lappend rows [list $corner $arc $edge $grp [format %.1f [expr {$k * 1e12}]] [format %.1f [expr {$k * $bound * 1e12}]] \
                 [format %.1f [expr {$d0 * 1e12}]] [format %.2f [expr {$d0 / $k}]] [expr {$met ? "meet the bound" : "no slower than start"}] [format %.1f [expr {$dend * 1e12}]]]
         }
     }
-    lappend md "## Arcs (ps)" "" {*}[md_table {corner arc edge kit bound start ratio rule end} $rows] ""
+    lappend md "## Arcs (ps)" "" {*}[md_table {corner arc edge "timing group" kit bound start ratio rule end} $rows] ""
     # evaluations
     set rows {}
     foreach e $evals {
@@ -519,7 +527,7 @@ proc size::report {run} {
         set ratios {}
         foreach o [dict get $cfg outputs] {
             set w [expr {[dict get $f stage] eq "done" ? [worst_ratio $f $kit $o] : ""}]
-            lappend ratios [expr {$w eq "" ? "-" : [format "%.2f (%s %s %s)" {*}$w]}]
+            lappend ratios [expr {$w eq "" ? "-" : [format "%.2f (%s %s)" {*}$w]}]
         }
         set fl [expr {[dict get $f stage] eq "done" ? [worst_flip $f [flipc]] : ""}]
         set sw [expr {[dict get $f stage] eq "done" ? [worst_swing $f] : ""}]

@@ -69,7 +69,11 @@
 #                   files as committed pass; a copy of reports/CELL.md with our delay of its first
 #                   delay row moved by one unit of its last digit (0.1 ps), or 100 ps lower with its
 #                   ratio made to agree (the stale row of shared/cases/c-stale-report), fails naming
-#                   that row; with that row removed, fails; no report at all fails; a copy of
+#                   that row; with that row removed, fails; no report at all fails; for a cell with
+#                   an input that moves an output both ways (its function, charz::arcs), the first two
+#                   rows of one arc and edge that differ in sense merged into one row of the worst of
+#                   both without side-input states, and the first of them given the worst of both
+#                   (shared/cases/c-xor-per-sense), each fails naming the row; a copy of
 #                   SHORTFALLS.md with the first measured figure of the cell's first listed delay row
 #                   moved by 0.1 ps, or by 100 ps, fails naming the row's id
 #        size-report (a cell other than the reference one, with a start table: its CELL/size/eval has
@@ -742,29 +746,37 @@ switch -- $kind {
         }
         set text [kuplet::slurp $committed]
         set lines [split $text \n]
-        # the first delay row of the report: | IN-OUT | edge | ours | kit cell | kit | ratio | bound |
-        set at -1
-        for {set i 0} {$i < [llength $lines]} {incr i} {
-            set f [kuplet::md_cells [lindex $lines $i]]
-            if {[llength $f] == 7 && [regexp {^\w+-\w+$} [lindex $f 0]] && [lindex $f 1] in {rise fall} && [string is double -strict [lindex $f 2]]} { set at $i; break }
-        }
-        if {$at < 0} { flow::verdict 0 "no delay row in [kuplet::rel $committed]" }
-        lassign $f arc edge ours kc kit ratio bound
-        set rowre "row $arc $edge"
-        set put [list apply {{f} { return "| [join $f { | }] |" }}]
+        # the delay rows of the report (tests/report_rows.tcl)
+        source [file join [kuplet::root] tests report_rows.tcl]
+        set drows [rrow::delay_rows $lines]
+        if {![llength $drows]} { flow::verdict 0 "no delay row in [kuplet::rel $committed]" }
+        lassign [lindex $drows 0] at f
+        lassign $f arc edge grp ours kc kit ratio bound
         set copies [dict create]
-        set g $f; lset g 2 [format %.1f [expr {$ours + 0.1}]]
-        dict set copies lastdigit [list [lreplace $lines $at $at [{*}$put $g]] "$arc $edge ours $ours -> [lindex $g 2] ps"]
-        set g $f; lset g 2 [format %.1f [expr {$ours - 100.0}]]; lset g 5 [format %.2f [expr {($ours - 100.0) / $kit}]]
-        dict set copies stale [list [lreplace $lines $at $at [{*}$put $g]] "$arc $edge ours $ours -> [lindex $g 2] ps, ratio $ratio -> [lindex $g 5]"]
-        dict set copies droprow [list [lreplace $lines $at $at] "the row $arc $edge removed"]
+        set g $f; lset g 3 [format %.1f [expr {$ours + 0.1}]]
+        dict set copies lastdigit [list [lreplace $lines $at $at [rrow::line $g]] "$arc $edge ours $ours -> [lindex $g 3] ps" "row $arc $edge"]
+        set g $f; lset g 3 [format %.1f [expr {$ours - 100.0}]]; lset g 6 [format %.2f [expr {($ours - 100.0) / $kit}]]
+        dict set copies stale [list [lreplace $lines $at $at [rrow::line $g]] "$arc $edge ours $ours -> [lindex $g 3] ps, ratio $ratio -> [lindex $g 6]" "row $arc $edge"]
+        dict set copies droprow [list [lreplace $lines $at $at] "the row $arc $edge removed" "row $arc $edge"]
+        # an input that moves an output both ways (the cell's function, as the characterizer reads it):
+        # its senses' rows, each on its own; the worst of both in one row must not pass
+        source [file join [kuplet::root] tcl charz.tcl]
+        if {[llength [lmap a [charz::arcs [kuplet::cellinfo $cell]] { expr {[dict exists $a when] ? $a : [continue]} }]]} {
+            set pair [rrow::sense_pair $drows]
+            if {$pair eq ""} { flow::verdict 0 "[kuplet::rel $committed]: $cell has an input of two senses, but no arc has a row per sense" }
+            lassign $pair ia fa ib fb
+            lassign [rrow::worst_of_both $fa $fb] w m
+            set named "row [lindex $fa 0] [lindex $fa 1]"
+            dict set copies senseworst [list [lreplace $lines $ia $ia [rrow::line $w]] "[lindex $fa 0] [lindex $fa 1] [lindex $fa 2]: ours [lindex $fa 3] -> [lindex $w 3] ps, kit [lindex $fa 5] -> [lindex $w 5] ps, the worst of both senses" $named]
+            dict set copies sensemerge [list [lreplace $lines $ia $ib [rrow::line $m]] "[lindex $fa 0] [lindex $fa 1]: '[lindex $fa 2]' and '[lindex $fb 2]' merged into one '[lindex $m 2]' row of the worst of both" $named]
+        }
         set sf [shortfall::file]
         expect "[kuplet::rel $committed] and [kuplet::rel $sf] as committed" 0 [recheck $committed $sf ""]
         dict for {k c} $copies {
-            lassign $c ls desc
+            lassign $c ls desc named
             set copy [file join $d $cell.$k.md]
             kuplet::write_atomic $copy [join $ls \n]
-            expect "report copy $k ($desc)" 1 [recheck $copy $sf [string map {. \\.} "$rowre"]]
+            expect "report copy $k ($desc)" 1 [recheck $copy $sf [string map {. \\.} $named]]
         }
         expect "no report" 1 [recheck [file join $d $cell.none.md] $sf "no committed"]
         # the unmet list: the first row of the cell's delay figures, its first number moved

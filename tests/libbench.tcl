@@ -4,12 +4,13 @@
 #   tclsh tests/libbench.tcl check CORNER LIB.lib CELL [--twin TT.lib] [--plant KIND] [--tag NAME] [--reuse CACHE] [--keep] [--static]
 #   tclsh tests/libbench.tcl edge CORNER LIB.lib CELL [--twin TT.lib] [--reuse CACHE | --fresh]
 #   tclsh tests/libbench.tcl plant KIND IN.lib OUT.lib [--from TT.lib] [--cell CELL] [--at WHERE]
-#   tclsh tests/libbench.tcl report CELL [--corner CORNER|all] [--md COPY.md] [--plant factor2|risefall]
+#   tclsh tests/libbench.tcl report CELL [--corner CORNER|all] [--md COPY.md] [--plant factor2|risefall|sensemerge|senseworst]
 #
 # It shares no code with the characterizer: it sources only tcl/kuplet.tcl (paths, the corners of
-# spec.tcl, cell metadata, logging, atomic writes) and tests/libread.tcl (a Liberty tokenizer and
-# reader of the tests' own, which tests/verilog_delays.tcl uses too). It reads the Liberty, writes
-# its own ngspice deck (every cell context is its own fixture: own supply sources, PWL input written
+# spec.tcl, cell metadata, logging, atomic writes), tests/libread.tcl (a Liberty tokenizer and
+# reader of the tests' own, which tests/verilog_delays.tcl uses too) and tests/report_rows.tcl (the
+# kit comparison report's delay row, as the tests read it). It reads the Liberty, writes its own
+# ngspice deck (every cell context is its own fixture: own supply sources, PWL input written
 # for this run, own load; all fixtures of a cell and corner in ONE deck, models loaded once: one `op`
 # at gmin 1e-15 for the DC truth table and leakage, then one `tran`), dumps the raw waveforms with
 # `wrdata` and measures everything in Tcl: threshold crossings by a cubic through the four nearest
@@ -58,16 +59,22 @@
 #   command for the test runner's must-fail jobs).
 # report: re-measures every delay row of reports/CELL.md (ours and the kit cell; every corner, one
 #   ngspice session each) on the bench the report states: ideal 0-100 % ramps of 100 ps, 5 fF on every
-#   output, 50/50 (the output's first crossing after the edge), worst context, the input vectors in
-#   the order the report lists them (a cell's delay can depend on the vector before it), within the
-#   delay tolerance. --plant factor2|risefall checks a damaged copy instead (our delay of the first
-#   row doubled; our rise and fall delays of the first arc exchanged), which must fail.
+#   output, 50/50 (the output's first crossing after the edge), worst context of the row's timing
+#   group, the input vectors in the order the report lists them (a cell's delay can depend on the
+#   vector before it), within the delay tolerance; the rows must be the cell's timing groups as this
+#   bench finds them, one each (an input that moves an output both ways: one per sense, with its
+#   side-input states). --plant KIND checks a damaged copy instead, which must fail (factor2: our
+#   delay of the first row doubled; risefall: our rise and fall delays of the first arc exchanged;
+#   sensemerge: the two senses' rows of an arc merged into one, the worst of both; senseworst: one
+#   sense's row given the worst of both senses).
 # Energy windows: an output edge is integrated over its whole window (until the next edge, with the
 #   load's missing charge added when it has not quite reached VDD); input-pin energy over the window
 #   the Liberty header states (3 ns + the ramp), the whole window's value noted beside it.
 source [file join [file dirname [info script]] .. tcl kuplet.tcl]
 # the Liberty reader and its boolean functions (namespace lib), shared with tests/verilog_delays.tcl
 source [file join [file dirname [info script]] libread.tcl]
+# the kit comparison report's delay rows, as the tests read and damage them (namespace rrow)
+source [file join [file dirname [info script]] report_rows.tcl]
 
 namespace eval lb {
     # Tolerances: |sim - table| <= rel * |table| + abs (abs in SI: s, J, F, W). Why these numbers:
@@ -106,7 +113,7 @@ namespace eval lb {
 proc lb::usage {} {
     return "usage: tclsh tests/libbench.tcl check CORNER LIB.lib CELL \[--twin TT.lib\] \[--plant KIND\] \[--tag NAME\] \[--reuse CACHE\] \[--keep\] \[--static\]\
  | edge CORNER LIB.lib CELL \[--twin TT.lib\] \[--reuse CACHE | --fresh\]\
- | plant KIND IN.lib OUT.lib \[--from TT.lib\] \[--cell CELL\] \[--at WHERE\] | report CELL \[--corner CORNER|all\] \[--md COPY.md\] \[--plant factor2|risefall\]"
+ | plant KIND IN.lib OUT.lib \[--from TT.lib\] \[--cell CELL\] \[--at WHERE\] | report CELL \[--corner CORNER|all\] \[--md COPY.md\] \[--plant factor2|risefall|sensemerge|senseworst\]"
 }
 
 # options after the positional arguments: --name value pairs (--keep is a flag)
@@ -1875,33 +1882,62 @@ proc lb::at_node {cn at default} {
 
 # ---- report: re-measure the kit comparison report's delay tables ---------------------------------
 # reports/CELL.md states its bench: ideal 0-100 % input ramps of R ps, L fF on every output, delays
-# 50 % -> 50 %, worst context per arc, our cell and the kit cells from the same Magic R+C extraction.
-# This rebuilds that bench from the report's own words (not from tcl/compare.tcl): one ngspice
-# session per corner, every cell in it, every sensitizing context of every input as a fixture with
-# every output loaded; each delay row of the report (ours and the kit cell's) must agree within the
-# delay tolerance.
-# A damaged copy of report MD in DIR (see lb::report's --plant); returns its path.
+# 50 % -> 50 %, worst context per timing group, our cell and the kit cells from the same Magic R+C
+# extraction. This rebuilds that bench from the report's own words (not from tcl/compare.tcl): one
+# ngspice session per corner, every cell in it, every sensitizing context of every input as a fixture
+# with every output loaded; each delay row of the report (ours and the kit cell's) must agree within
+# the delay tolerance, at the worst of the contexts its timing group names.
+# A row's timing group: "positive_unate" or "negative_unate" (every context of that sense), or
+# "SENSE, P=v P=v or P=v P=v" (those side-input states only). This bench finds the senses itself,
+# from the simulated edges: the rows of each corner must be exactly its groups, one row each, and an
+# input that moves an output both ways must have a row per sense with that sense's side-input
+# states, so a row that takes the worst of both senses fails (shared/cases/c-xor-per-sense).
+# A damaged copy of report MD in DIR (see lb::report's --plant); returns its path. Kinds:
+#   factor2      our delay of its first delay row doubled
+#   risefall     our delays of its first row and of the same arc and group's other edge exchanged
+#   sensemerge   the first two rows of one arc and edge with two senses replaced by one row of the
+#                worse sense's group without side-input states, ours and the kit's the worst of both
+#                (the comparison as it was before issue 39)
+#   senseworst   the first of those two rows with ours and the kit's the worst of both senses, its
+#                group as it was
 proc lb::report_plant {kind md dir} {
-    if {$kind ni {factor2 risefall}} { kuplet::die "unknown report damage '$kind' (factor2 risefall)" }
+    if {$kind ni {factor2 risefall sensemerge senseworst}} { kuplet::die "unknown report damage '$kind' (factor2 risefall sensemerge senseworst)" }
     set lines [split [kuplet::slurp $md] \n]
-    set rows {}
-    set i 0
-    foreach line $lines {
-        set f [lmap x [split [string trim $line |] |] { string trim $x }]
-        if {[llength $f] >= 5 && [regexp {^\w+-\w+$} [lindex $f 0]] && [lindex $f 1] in {rise fall} && [string is double -strict [lindex $f 2]]} { lappend rows [list $i $f] }
-        incr i
-    }
+    set rows [rrow::delay_rows $lines]
     if {[llength $rows] < 2} { kuplet::die "[kuplet::rel $md]: fewer than two delay rows" }
-    lassign [lindex $rows 0] i1 f1; lassign [lindex $rows 1] i2 f2
-    set put [list apply {{line old new} { regsub "\\| [string map {. \\.} $old] \\|" $line "| $new |" }}]
-    if {$kind eq "factor2"} {
-        lset lines $i1 [{*}$put [lindex $lines $i1] [lindex $f1 2] [format %.1f [expr {2.0 * [lindex $f1 2]}]]]
-        set desc "[lindex $f1 0] [lindex $f1 1]: [lindex $f1 2] ps -> x2"
-    } else {
-        if {[lindex $f1 0] ne [lindex $f2 0]} { kuplet::die "[kuplet::rel $md]: its first two delay rows are not one arc's rise and fall" }
-        lset lines $i1 [{*}$put [lindex $lines $i1] [lindex $f1 2] [lindex $f2 2]]
-        lset lines $i2 [{*}$put [lindex $lines $i2] [lindex $f2 2] [lindex $f1 2]]
-        set desc "[lindex $f1 0]: our [lindex $f1 1] and [lindex $f2 1] delays exchanged"
+    lassign [lindex $rows 0] i1 f1
+    switch -- $kind {
+        factor2 {
+            lset f1 3 [format %.1f [expr {2.0 * [lindex $f1 3]}]]
+            lset lines $i1 [rrow::line $f1]
+            set desc "[lindex $f1 0] [lindex $f1 1]: our delay x2"
+        }
+        risefall {
+            set other [expr {[lindex $f1 1] eq "rise" ? "fall" : "rise"}]
+            set i2 ""
+            foreach r $rows {
+                lassign $r i f
+                if {[lindex $f 0] eq [lindex $f1 0] && [lindex $f 1] eq $other && [lindex $f 2] eq [lindex $f1 2]} { set i2 $i; set f2 $f; break }
+            }
+            if {$i2 eq ""} { kuplet::die "[kuplet::rel $md]: no $other row of the first row's arc and group" }
+            set a [lindex $f1 3]; lset f1 3 [lindex $f2 3]; lset f2 3 $a
+            lset lines $i1 [rrow::line $f1]; lset lines $i2 [rrow::line $f2]
+            set desc "[lindex $f1 0] [lindex $f1 2]: our rise and fall delays exchanged"
+        }
+        default {
+            # the first arc and edge with a row per sense
+            set pair [rrow::sense_pair $rows]
+            if {$pair eq ""} { kuplet::die "[kuplet::rel $md]: no arc with a row per sense (an input that moves an output both ways)" }
+            lassign $pair ia fa ib fb
+            lassign [rrow::worst_of_both $fa $fb] w m
+            if {$kind eq "sensemerge"} {
+                set lines [lreplace $lines $ia $ib [rrow::line $m]]
+                set desc "[lindex $fa 0] [lindex $fa 1]: the rows '[lindex $fa 2]' and '[lindex $fb 2]' merged into one '[lindex $m 2]' row, [lindex $m 3] ps vs [lindex $m 5] ps"
+            } else {
+                lset lines $ia [rrow::line $w]
+                set desc "[lindex $fa 0] [lindex $fa 1] [lindex $fa 2]: ours [lindex $fa 3] -> [lindex $w 3] ps, kit [lindex $fa 5] -> [lindex $w 5] ps (the worst of both senses)"
+            }
+        }
     }
     file mkdir $dir
     set out [file join $dir [file rootname [file tail $md]]_$kind.md]
@@ -1918,8 +1954,7 @@ proc lb::report {argv} {
     # --md: a copy of the report to check instead (a damaged one, to show the check bites)
     set md [expr {[dict exists $opts md] ? [file normalize [dict get $opts md]] : [file join [kuplet::reports_root] $cell.md]}]
     if {![file readable $md]} { kuplet::die "[kuplet::rel $md] not found (tclsh tcl/compare.tcl $cell writes it)" }
-    # --plant KIND: check a damaged copy of it instead, written under build/ (factor2: our delay of
-    # its first delay row doubled; risefall: our delays of its first arc's rise and fall rows exchanged)
+    # --plant KIND: check a damaged copy of it instead, written under build/ (lb::report_plant)
     if {[dict exists $opts plant]} { set md [report_plant [dict get $opts plant] $md [file join [kuplet::build_root] libbench plant]] }
     set txt [kuplet::slurp $md]
     if {![regexp {0-100% in ([0-9.]+) ps} $txt -> ramp_ps] || ![regexp {([0-9.]+) fF on every output} $txt -> load_ff]} {
@@ -1949,13 +1984,27 @@ proc lb::report {argv} {
             if {$in} { lappend sec $line }
         }
         if {!$found} { kuplet::die "[kuplet::rel $md]: no '## Delay, $corner' table" }
-        foreach line $sec {
-            set f [lmap x [split [string trim $line |] |] { string trim $x }]
-            if {[llength $f] < 5 || ![regexp {^(\w+)-(\w+)$} [lindex $f 0] -> r o] || [lindex $f 1] ni {rise fall}} continue
-            lassign $f arc edge ours kit kitv
+        foreach rr [rrow::delay_rows $sec] {
+            lassign [lindex $rr 1] arc edge grp ours kit kitv
+            regexp {^(\w+)-(\w+)$} $arc -> r o
             if {$r ni $inputs || $o ni $outputs} { kuplet::die "[kuplet::rel $md]: arc $arc is not an arc of $sub" }
+            # the timing group: a sense, and the side-input states it is limited to (none: all)
+            if {![regexp {^(positive_unate|negative_unate)(?:, (.+))?$} $grp -> sense sides]} {
+                kuplet::die "[kuplet::rel $md]: $corner $arc $edge: '$grp' is not a timing group (SENSE or SENSE, P=v ... or ...)"
+            }
+            set sl {}
+            foreach st [split [string map {" or " \x01} $sides] \x01] {
+                if {$sides eq ""} break
+                set v [dict create]
+                foreach pv [split [string trim $st]] {
+                    if {![regexp {^(\w+)=([01])$} $pv -> p b] || $p ni $inputs || $p eq $r} { kuplet::die "[kuplet::rel $md]: $corner $arc $edge: '$st' is not a side-input state of $r" }
+                    dict set v $p $b
+                }
+                if {[lsort [dict keys $v]] ne [lsort [lsearch -all -inline -not -exact $inputs $r]]} { kuplet::die "[kuplet::rel $md]: $corner $arc $edge: '$st' does not give every other input" }
+                lappend sl [join [lmap p $inputs { expr {$p eq $r ? [continue] : "$p=[dict get $v $p]"} }] " "]
+            }
             set kc sky130_fd_sc_hd__$kit
-            lappend rows [dict create corner $corner r $r o $o edge $edge ours $ours kit $kc kitv $kitv]
+            lappend rows [dict create corner $corner r $r o $o edge $edge sense $sense sides [lsort $sl] grp $grp ours $ours kit $kc kitv $kitv]
             if {![dict exists $cells $kc]} {
                 dict set cells $kc [dict create rc [file join [kuplet::build_root] $cell kit ${kc}_rc.spice] map [list $o]]
             } elseif {$o ni [dict get $cells $kc map]} {
@@ -1983,7 +2032,7 @@ proc lb::report {argv} {
         dict set cells $name $c
     }
     set ramp [expr {$ramp_ps * 1e-12}]; set cl [expr {$load_ff * 1e-15}]
-    set R [list "libbench report re-measure: [kuplet::rel $md] (bench from its own text: 0-100 % ramps of $ramp_ps ps, $load_ff fF on every output, 50/50, worst context)" \
+    set R [list "libbench report re-measure: [kuplet::rel $md] (bench from its own text: 0-100 % ramps of $ramp_ps ps, $load_ff fF on every output, 50/50, worst context of each timing group)" \
         "Tolerance: delay [format %g [expr {[lindex [dict get $tol delay] 0] * 100}]]% + [show delay [lindex [dict get $tol delay] 1]]" ""]
     set nbad 0; set n 0; set worst ""; set wu -1; set firstbad ""; set tsimall 0.0
     foreach corner $want {
@@ -2033,15 +2082,20 @@ proc lb::report {argv} {
         set ts [clock milliseconds]
         run_ngspice $dir [list seq.txt]
         set tsimall [expr {$tsimall + ([clock milliseconds] - $ts) / 1000.0}]
-        # worst context per (cell, input, output, output edge)
+        # every context: (cell, input, output, output edge) -> {sense side delay} per single-input
+        # step that moves the output; the sense from the simulated edges (the output moving the way
+        # the input does: positive_unate), the side the other inputs' values
         set wc [readcols [file join $dir seq.txt]]
         set t [lindex $wc 0]
-        set D [dict create]
+        set C [dict create]
         for {set k 1} {$k < [llength $seq]} {incr k} {
             set a [lindex $seq [expr {$k - 1}]]; set b [lindex $seq $k]
             set ch {}
-            for {set i 0} {$i < [llength $inputs]} {incr i} { if {[string index $a $i] ne [string index $b $i]} { lappend ch [lindex $inputs $i] } }
+            for {set i 0} {$i < [llength $inputs]} {incr i} { if {[string index $a $i] ne [string index $b $i]} { lappend ch $i } }
             if {[llength $ch] != 1} continue
+            set ci [lindex $ch 0]
+            set side [join [lmap p $inputs x [split $b ""] { expr {$p eq [lindex $inputs $ci] ? [continue] : "$p=$x"} }] " "]
+            set inrise [string index $b $ci]
             set w0 [expr {$k * $P}]; set w1 [expr {($k + 1) * $P - 10e-12}]
             set tin [expr {$w0 + 0.5 * $ramp}]
             foreach cl2 $cols oc [lrange $wc 1 end] {
@@ -2050,39 +2104,93 @@ proc lb::report {argv} {
                 set d [expr {$v0 < 0.5 * $vdd && $v1 > 0.5 * $vdd ? 1 : ($v0 > 0.5 * $vdd && $v1 < 0.5 * $vdd ? -1 : 0)}]
                 if {$d == 0} continue
                 set t50 [first_cross $t $oc [expr {0.5 * $vdd}] $w0 $w1]
-                if {$t50 eq ""} continue
-                set key [list $name [lindex $ch 0] $o [expr {$d > 0 ? "rise" : "fall"}]]
-                set dl [expr {$t50 - $tin}]
-                if {![dict exists $D $key] || $dl > [dict get $D $key]} { dict set D $key $dl }
+                set dl [expr {$t50 eq "" ? "" : $t50 - $tin}]
+                dict lappend C [list $name [lindex $inputs $ci] $o [expr {$d > 0 ? "rise" : "fall"}]] \
+                    [list [expr {($d > 0) == $inrise ? "positive_unate" : "negative_unate"}] $side $dl]
             }
         }
         if {![dict exists $opts keep]} { file delete -force [file join $dir seq.txt] }
         lappend R "Corner $corner ([dict get $cspec model_section], [dict get $cspec temp] C, $vdd V)"
+        # our cell's timing groups as this bench finds them: an input-output pair seen with both
+        # senses is one group per sense and edge, limited to that sense's side-input states
+        set senses [dict create]
+        dict for {key cs} $C {
+            lassign $key name r o edge
+            if {$name ne $sub} continue
+            foreach c $cs { dict set senses "$r $o" [lindex $c 0] 1 }
+        }
+        set groups [dict create]
+        dict for {key cs} $C {
+            lassign $key name r o edge
+            if {$name ne $sub} continue
+            set two [expr {[dict size [dict get $senses "$r $o"]] == 2}]
+            foreach c $cs {
+                lassign $c sense side
+                set g [list $r $o $edge $sense]
+                if {![dict exists $groups $g]} { dict set groups $g {} }
+                if {$two && $side ni [dict get $groups $g]} { dict set groups $g [lsort [concat [dict get $groups $g] [list $side]]] }
+            }
+        }
+        set listed [dict create]
         foreach row $rows {
             if {[dict get $row corner] ne $corner} continue
+            set g [list [dict get $row r] [dict get $row o] [dict get $row edge] [dict get $row sense]]
+            set label "$corner [dict get $row r]-[dict get $row o] [dict get $row edge] [dict get $row grp]"
+            # the row must be one of the groups, with the side-input states this bench finds for it
+            set why ""
+            if {![dict exists $groups $g]} {
+                set why "$sub has no such timing group here (its output never makes that edge under that sense)"
+            } elseif {[dict get $row sides] ne [dict get $groups $g]} {
+                set gsides [dict get $groups $g]
+                set why [expr {$gsides eq "" ? "it names side-input states, but [dict get $row r] moves [dict get $row o] one way only (one group)" \
+                    : "its side-input states are '[join [dict get $row sides] { or }]', the group's are '[join $gsides { or }]'[expr {[dict get $row sides] eq "" ? ": one row for both senses of [dict get $row r] hides the other's delay" : ""}]"}]
+            } elseif {[dict exists $listed $g]} {
+                set why "a second row of the same group"
+            }
+            dict set listed $g 1
+            if {$why ne ""} {
+                incr n; incr nbad; if {$firstbad eq ""} { set firstbad "$label: $why" }
+                lappend R "  FAIL $label: $why"; continue
+            }
             foreach who {ours kit} {
                 if {$who eq "ours"} {
-                    set key [list $sub [dict get $row r] [dict get $row o] [dict get $row edge]]; set rep [dict get $row ours]
+                    set key [list $sub [dict get $row r] [dict get $row o] [dict get $row edge]]; set rep [dict get $row ours]; set cname $sub
                 } else {
                     set kc [dict get $row kit]
-                    set key [list $kc [dict get $row r] [dict get $cells $kc kitout] [dict get $row edge]]; set rep [dict get $row kitv]
+                    set key [list $kc [dict get $row r] [dict get $cells $kc kitout] [dict get $row edge]]; set rep [dict get $row kitv]; set cname $kc
                 }
-                set label "$corner [dict get $row r]-[dict get $row o] [dict get $row edge] [lindex $key 0]"
+                set lab "$label $cname"
                 incr n
-                if {![dict exists $D $key]} {
-                    incr nbad; if {$firstbad eq ""} { set firstbad "$label: the output never makes that edge" }
-                    lappend R "  FAIL $label: report $rep ps, simulated: no such edge"; continue
+                # the worst delay over the group's contexts (its sense; its side-input states when it names them)
+                set sim ""
+                foreach c [expr {[dict exists $C $key] ? [dict get $C $key] : {}}] {
+                    lassign $c sense side dl
+                    if {$sense ne [dict get $row sense] || ([llength [dict get $row sides]] && $side ni [dict get $row sides])} continue
+                    if {$dl eq ""} { set sim none; break }
+                    if {$sim eq "" || $dl > $sim} { set sim $dl }
                 }
-                set sim [expr {[dict get $D $key] * 1e12}]
+                if {$sim eq "" || $sim eq "none"} {
+                    incr nbad; if {$firstbad eq ""} { set firstbad "$lab: [expr {$sim eq "" ? "the output never makes that edge in that group" : "a context without a 50 % crossing"}]" }
+                    lappend R "  FAIL $lab: report $rep ps, simulated: no such edge"; continue
+                }
+                set sim [expr {$sim * 1e12}]
                 lassign [dict get $tol delay] rel abs
                 set lim [expr {$rel * abs($rep) + $abs * 1e12}]
                 set dev [expr {$sim - $rep}]
                 set ok [expr {abs($dev) <= $lim}]
                 set u [expr {abs($dev) / $lim}]
-                if {$u > $wu} { set wu $u; set worst "[format %+.2f%% [expr {100.0 * $dev / $rep}]] ($label)" }
-                if {!$ok} { incr nbad; if {$firstbad eq ""} { set firstbad "$label: report $rep ps, simulated [format %.1f $sim] ps" } }
-                lappend R "  [expr {$ok ? "ok  " : "FAIL"}] [format %-45s $label] report [format %7.1f $rep] ps  sim [format %8.2f $sim] ps  dev [format %+6.2f $dev] ps [format %+7.3f%% [expr {100.0 * $dev / $rep}]]  limit [format %.2f $lim] ps"
+                if {$u > $wu} { set wu $u; set worst "[format %+.2f%% [expr {100.0 * $dev / $rep}]] ($lab)" }
+                if {!$ok} { incr nbad; if {$firstbad eq ""} { set firstbad "$lab: report $rep ps, simulated [format %.1f $sim] ps" } }
+                lappend R "  [expr {$ok ? "ok  " : "FAIL"}] [format %-60s $lab] report [format %7.1f $rep] ps  sim [format %8.2f $sim] ps  dev [format %+6.2f $dev] ps [format %+7.3f%% [expr {100.0 * $dev / $rep}]]  limit [format %.2f $lim] ps"
             }
+        }
+        # every group of our cell has its row
+        dict for {g sides} $groups {
+            if {[dict exists $listed $g]} continue
+            lassign $g r o edge sense
+            set label "$corner $r-$o $edge $sense[expr {[llength $sides] ? ", [join $sides { or }]" : ""}]"
+            incr n; incr nbad; if {$firstbad eq ""} { set firstbad "$label: no row" }
+            lappend R "  FAIL $label: a timing group of $sub with no row in the report"
         }
     }
     set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
@@ -2092,7 +2200,7 @@ proc lb::report {argv} {
     set R [linsert $R 1 "Verdict: $verdict, $nbad of $n delays off; ${secs}s wall (ngspice [format %.1f $tsimall]s, one session per corner)"]
     kuplet::write_atomic $rpt [join $R \n]\n
     if {$nbad} {
-        set detail "$nbad of $n delays of [kuplet::rel $md] not re-measured within tolerance; first: $firstbad; report [kuplet::rel $rpt]"
+        set detail "$nbad of $n delays and rows of [kuplet::rel $md] wrong (not re-measured within tolerance, or not a row of its own timing group); first: $firstbad; report [kuplet::rel $rpt]"
     } else {
         set detail "$n delays of [kuplet::rel $md] (ours and kit) re-measured, worst $worst; report [kuplet::rel $rpt]"
     }

@@ -287,6 +287,19 @@ if {$lb_nu ne ""} {
         mustfail libbench/plant/$k [list $lb_nu/pex] "$tcl tests/libbench.tcl check $typical $lb_tt $lb_nu --plant $k --static"
     }
 }
+# the kit comparison report's rows, one per sense of such an input: on every cell that has one,
+# the two senses' rows of an arc merged into one of the worst of both, and one sense's row given the
+# worst of both (shared/cases/c-xor-per-sense), must fail the re-measure
+foreach c $cells {
+    if {![nonunate $c]} continue
+    foreach k {sensemerge senseworst} {
+        mustfail $c/libbench/plant/report-$k [list $c/compare] "$tcl tests/libbench.tcl report $c --plant $k"
+    }
+}
+# the per-sense case itself (tests/fixtures/c-xor-per-sense, from an outside bench) against the
+# committed report and unmet list; without its case file it must fail
+job case/xor-per-sense {} "$tcl tests/sense_case.tcl tests/fixtures/c-xor-per-sense/README.md"
+mustfail case/xor-per-sense/nocase {} "$tcl tests/sense_case.tcl tests/fixtures/c-xor-per-sense/MISSING.md"
 foreach {corner lib} $libs {
     # the typical file's delays and transitions planted as another corner's (ss from tt, ff from tt)
     if {$corner ne $typical} {

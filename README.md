@@ -27,7 +27,11 @@ the next plan changes.
 devices: inverters make AN, AT = !AN and BN; nfets gated by BN pass AN into Q and AT into QB, nfets
 gated by B pass AT into Q and AN into QB, and a cross-coupled pfet_01v8_hvt pair restores the high
 node. Both of its inputs are non-unate: each has a positive_unate and a negative_unate timing group per
-output, each with a `when` of the side input. It misses the area bound and most delay bounds
+output, each with a `when` of the side input. STA times each sense on its own, and so does the kit
+comparison: each sense is a row of `reports/CELL.md` with its side-input state, bounded and listed
+on its own (`dcvs_xor2_1/delay/CORNER/A-X/fall/negative_unate`, A rising with B=1). The table
+below gives its worst sense per output, about three times the kit's; one row over both senses had
+hidden it behind the other sense (../shared/cases/c-xor-per-sense). It misses the area bound and most delay bounds
 (`SHORTFALLS.md`, `cells/dcvs_xor2_1/NOTES.md`). The block routes eight of each cell.
 
 Every cell is 2.72 um high. What each measures, copied from the reports that measured it (so the
@@ -41,8 +45,8 @@ Against the kit (`reports/CELL.md`: both cells from Magic's R+C extraction on on
 | cell | sites | devices | devices per site | kit pair | kit sites | kit devices per site | area ratio | worst delay ratio per output | figures missed | flip margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | dcvs_and2_1 | 15 | 14 | 0.93 | and2_1 + nand2_1 | 8 | 1.25 | 1.88 | X 1.69 (tt A-X fall), Y 4.19 (ss A-Y fall) | 23 of 24 | 440 (ss) |
-| dcvs_mux2_1 | 20 | 20 | 1.00 | mux2_1 + mux2i_1 | 17 | 1.29 | 1.18 | X 1.42 (tt A0-X rise), Y 3.72 (ss A0-Y fall) | 26 of 37 | 508 (ss) |
-| dcvs_xor2_1 | 15 | 16 | 1.07 | xnor2_1 + xor2_1 | 14 | 1.43 | 1.07 | X 1.85 (ss B-X fall), Y 2.35 (ss A-Y fall) | 24 of 25 | 503 (ss) |
+| dcvs_mux2_1 | 20 | 20 | 1.00 | mux2_1 + mux2i_1 | 17 | 1.29 | 1.18 | X 1.42 (tt A0-X rise), Y 3.72 (ss A0-Y fall) | 33 of 49 | 508 (ss) |
+| dcvs_xor2_1 | 15 | 16 | 1.07 | xnor2_1 + xor2_1 | 14 | 1.43 | 1.07 | X 3.01 (ss A-X fall, B=1), Y 3.17 (ss A-Y fall, B=0) | 39 of 49 | 503 (ss) |
 
 As a router sees it (the LEF step: clean on-grid pin access points, met1 tracks the cell blocks) and against every kit cell of its width (the XOR step: the share of the union area that differs):
 
@@ -417,7 +421,8 @@ run.
 | sizing loop, delay and swing rules (`size::judge`, on the start table's own figures) | no slower than the start (an arc that missed its bound); within the bound (one that met it); 5 % of the rails | an arc 1 % slower than the start; 1 % over the bound it met (kit made slower so it meets); a high and a low level 1 % past the band | 1 % faster; 1 % under; 1 % inside | `gate/size-rules` |
 | sizing loop reproduces the committed table (`size.tcl --check`) | byte for byte | the committed table with MNX 5 nm narrower | the start table against itself | `size/plant/*`, `gate/size-loop` |
 | the shortfall list | listed iff missed | a missed figure unlisted, a met one listed | the others | `gate/shortfall` |
-| committed kit comparison report and its rows of the unmet list, against this run's (`compare.tcl CELL recheck`, after `measure`; it judges copies without simulating) | equal, line for line (`tcl/reportdiff.tcl` names each differing row); a listed row's figure and measured columns as the run writes them | a copy of `reports/CELL.md` with our delay of its first delay row moved by 0.1 ps (its last digit), or 100 ps lower with its ratio made to agree (the rows of ../shared/cases/c-stale-report on dcvs_and2_1 and dcvs_xor2_1), or with that row removed; no report; `SHORTFALLS.md` with that figure's measured delay moved by 0.1 ps or 100 ps: each fails naming the row | the files as committed | `CELL/compare/report`, `CELL/fault/report` |
+| committed kit comparison report and its rows of the unmet list, against this run's (`compare.tcl CELL recheck`, after `measure`; it judges copies without simulating). A row per timing group: an input that moves an output both ways (the xor's inputs, the mux's S) is a row per sense with its side-input states, each bounded and listed on its own (`bench::arcs` in `tcl/sim.tcl`, which the sizing loop's rules share) | equal, line for line (`tcl/reportdiff.tcl` names each differing row); a listed row's figure and measured columns as the run writes them | a copy of `reports/CELL.md` with our delay of its first delay row moved by 0.1 ps (its last digit), or 100 ps lower with its ratio made to agree (the rows of ../shared/cases/c-stale-report on dcvs_and2_1 and dcvs_xor2_1), or with that row removed; on a cell with an input of two senses, an arc's two sense rows merged into one of the worst of both, and one sense's row given the worst of both; no report; `SHORTFALLS.md` with that figure's measured delay moved by 0.1 ps or 100 ps: each fails naming the row | the files as committed | `CELL/compare/report`, `CELL/fault/report` |
+| the per-sense case from an outside bench (`tests/sense_case.tcl` on `tests/fixtures/c-xor-per-sense/README.md`: dcvs_xor2_1 A -> X falling, each sense against xor2_1 at tt and ss): each of its rows is a row of the committed report with its own timing group, ours and the kit's within the case's 3 %, its ratio, its bound verdict and its own row of the unmet list; the report's worst ratio at least the case's 2.97x | 3 % | ours 1 % past the tolerance; the B=1 row given the worst of both senses (the report as it was); the two senses merged into one row; the group garbled; the unmet list without the row; no report; no case file | the files as committed; ours 1 % inside | `case/xor-per-sense`, `case/xor-per-sense/nocase` |
 | committed sizing report, against the run's (`size.tcl --check` on dcvs_and2_1: every line but the times; `--eval` of the committed table on the other cells: the setting but its limit and stop, the arcs, the start's row, the start and end tables) | equal | (on dcvs_mux2_1, from its evaluation) the start's flip margin moved by 1 mV, the first arc's start delay by 0.1 ps: fails naming the row; no report | as committed | `gate/size-report`, `CELL/size/eval`, `gate/size-loop` |
 | the README's figures (`tcl/readme.tcl check`), against the committed reports and this run's LEF and XOR reports | equal | dcvs_and2_1's devices per site moved by 0.01, its met1 tracks blocked by 0.1 %: fails naming the row; its row removed; the block's end marker removed | as committed | `gate/readme`, `readme` |
 | checks write only under `build/` (`tests/tree.tcl`) | every file git does not ignore as at the run's start | the start's snapshot with one file's hash altered (as if rewritten); without one file (as if added) | the snapshot as taken | `tree/plant/changed`, `tree/plant/added`, `tree/unchanged` |
@@ -426,7 +431,7 @@ run.
 | spec.tcl against every place | equal | ss Liberty at 25 C, clock period 10.5 ns, max_capacitance 1 % over its ceiling, an ss characterization deck at .temp 101 | at the ceiling; the deck at .temp 100 | `spec/plant/*` |
 | the corners are read from spec.tcl alone (`tests/spec.tcl` names) | make plans every corner of spec.tcl, and of a copy with a corner added (sf); no code line lists corners | a copy of the Makefile with `CORNERS := tt ss ff` written in (the added corner is not characterized); a copy of tcl/compare.tcl with `set corners {tt ss ff}` | the Makefile and the tools as committed | `spec/plant/makecorners`, `spec/plant/cornerlist`, `spec/sources` |
 | independent Liberty bench | per entry type, `tests/libbench.tcl` | x2, rise/fall swapped, index_1/index_2 swapped, values transposed, wrong unateness, & and \| exchanged in a function, ss taken from tt, ff taken from tt | the committed files | `libbench/plant/*` |
-| | the kit comparison's delays re-measured (`report`), replaying the input vectors in the order the report lists them | our delay of the first row doubled; our rise and fall delays of the first arc exchanged | the committed reports | `libbench/plant/report-factor2`, `libbench/plant/report-risefall`, `CELL/libbench/report` |
+| | the kit comparison's delays re-measured (`report`), replaying the input vectors in the order the report lists them, each row at the worst of its timing group's contexts; the rows must be the groups this bench finds from the simulated edges, one each (an input that moves an output both ways: a row per sense with that sense's side-input states) | our delay of the first row doubled; our rise and fall delays of the first arc exchanged; on every cell with an input of two senses, an arc's two sense rows merged into one of the worst of both, and one sense's row given the worst of both | the committed reports | `libbench/plant/report-factor2`, `libbench/plant/report-risefall`, `CELL/libbench/plant/report-sensemerge`, `CELL/libbench/plant/report-senseworst`, `CELL/libbench/report` |
 | | every side-input assignment under which an output follows an input is covered by a timing group of its sense whose `when` holds there (static, no simulation) | a non-unate input's negative_unate group dropped; its two groups' `when`s exchanged (S of dcvs_mux2_1, the first cell with a non-unate input) | the committed files | `libbench/plant/dropsense`, `libbench/plant/whenswap` |
 | | its tolerance per entry type (delay, transition 2 % + 1 ps; power 2 % + 0.1 fJ; input energy 5 % + 0.05 fJ; capacitance 1 % + 0.005 fF; leakage 2 %); every ss delay slower than tt's, every ff delay faster | one value at 1.05 x its tolerance from the simulation, either side; an ss or ff value equal to its tt twin | 0.95 x, either side; x 1.001 of the twin (ss), x 0.999 (ff) | `gate/libbench-edge/*` |
 | not a kit cell (`flow.tcl xor`, `scripts/xor_vs_kit.py`; its cases by `tests/xor_plants.py`) | a copy differs from a kit cell of its width by under 0.20 of the union area (XOR / OR) on diff, poly and li1, best of the 4 row orientations | and2_1 patched to differ by 0.98 x on all three (0.1960, 0.1956, 0.1958): a copy; its largest diff, poly, li1 shape moved 5 nm (0.0046, 0.0201, 0.0059): a copy | 1.02 x on diff, poly or li1 in turn, the other two at 0.98 x (0.2043, 0.2046, 0.2042): not a copy | `xor/plant/under`, `xor/plant/moved`, `xor/plant/over` |

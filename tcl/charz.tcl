@@ -234,6 +234,12 @@ proc charz::arcs {info {onerr kuplet::die}} {
     return $out
 }
 
+# Has the list ARCS (charz::arcs) an input of two senses (two arcs with a 'when')?
+proc charz::two_senses {arcs} {
+    foreach arc $arcs { if {[dict exists $arc when]} { return 1 } }
+    return 0
+}
+
 # Liberty expression of a list of assignments (OR of their conjunctions): "!A0&A1",
 # "(!B&!C)|(B&C)".
 proc charz::whenor {assigns} {
@@ -633,7 +639,7 @@ proc charz::liberty {corner chars} {
     # only a library with a non-unate input says how its two groups are made (a library of unate
     # cells keeps its text)
     set nonunate 0
-    dict for {cell ch} $chars { foreach arc [dict get $ch arcs] { if {[dict exists $arc when]} { set nonunate 1 } } }
+    dict for {cell ch} $chars { if {[two_senses [dict get $ch arcs]]} { set nonunate 1 } }
     if {$nonunate} {
         lappend L " * Non-unate input (a mux's S, an xor's inputs): one timing group per sense, positive_unate then" \
             " *   negative_unate, each at the first sensitizing assignment of its sense; the timing group and the" \

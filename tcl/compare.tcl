@@ -146,14 +146,16 @@ proc compare::run {cell mode} {
     }
     foreach corner $corners {
         set b [dict get $built $corner]; set m [dict get $meas $corner]; set vdd [dict get $b vdd]
-        set res {}; set arcs {}
+        set res {}; set arcs {}; set cs {}
         foreach d $duts {
-            dict set res [dict get $d tag] [bench::results $m $b $d]
-            dict set arcs [dict get $d tag] [bench::arcs [dict get $res [dict get $d tag]] $vdd $ins]
+            set tag [dict get $d tag]
+            dict set res $tag [bench::results $m $b $d]
+            dict set cs $tag [bench::contexts [dict get $res $tag] $vdd $ins]
+            dict set arcs $tag [bench::arcs [dict get $cs $tag]]
         }
         # each timing group on its own row: the two senses of an input that moves an output both
         # ways (side-input states named) are two rows, two figures
-        set groups [bench::arc_groups [dict get $res d] $vdd $ins]
+        set groups [bench::arc_groups [dict get $cs d]]
         lappend md "## Delay, $corner ([dict get [spice::corner $corner] temp]C, $vdd V)" "" \
             "| arc | edge | timing group | ours (ps) | kit cell | kit (ps) | ratio | bound |" "|---|---|---|---|---|---|---|---|"
         lappend term "== delay $corner (ps): arc edge group ours kit ratio"

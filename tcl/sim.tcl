@@ -295,11 +295,10 @@ proc bench::two_senses {contexts} {
     return [lmap p [dict keys $seen] { expr {[dict size [dict get $seen $p]] == 2 ? $p : [continue]} }]
 }
 
-# Arcs: per timing group (bench::group_key), the worst (largest) delay over the group's contexts.
-# Returns dict key -> seconds, sorted by key. A missing delay measure on a switching output is an
-# error entry "".
-proc bench::arcs {steps vdd inputs} {
-    set cs [contexts $steps $vdd $inputs]
+# Arcs: per timing group (bench::group_key), the worst (largest) delay over the group's contexts
+# CS (bench::contexts). Returns dict key -> seconds, sorted by key. A missing delay measure on a
+# switching output is an error entry "".
+proc bench::arcs {cs} {
     set two [two_senses $cs]
     set arcs {}
     foreach c $cs {
@@ -310,11 +309,10 @@ proc bench::arcs {steps vdd inputs} {
     return [dict map {k v} [lsort -stride 2 -index 0 $arcs] {set v}]
 }
 
-# What each timing group of bench::arcs is, for a reader: key -> "positive_unate" for an input with
-# one sense, "negative_unate, B=1" (the side-input states, several joined by " or ") for one of an
-# input's two senses.
-proc bench::arc_groups {steps vdd inputs} {
-    set cs [contexts $steps $vdd $inputs]
+# What each timing group of bench::arcs CS is, for a reader: key -> "positive_unate" for an input
+# with one sense, "negative_unate, B=1" (the side-input states, several joined by " or ") for one
+# of an input's two senses.
+proc bench::arc_groups {cs} {
     set two [two_senses $cs]
     set sides {}
     foreach c $cs {
@@ -734,8 +732,9 @@ proc bench::sim {cell args} {
             if {$k && $e eq ""} { set ok 0; lappend fails "$corner step $k: no energy measure" }
         }
         lappend txt "arcs (worst context of each timing group):"
-        set groups [arc_groups $steps $vdd $ins]
-        dict for {a d} [arcs $steps $vdd $ins] {
+        set cs [contexts $steps $vdd $ins]
+        set groups [arc_groups $cs]
+        dict for {a d} [arcs $cs] {
             lappend txt [format "  %-28s %8s ps  %s" $a [bench::fmt $d 1e12 %.1f] [dict get $groups $a]]
             if {$d eq ""} { set ok 0; lappend fails "$corner arc $a: no delay" }
         }

@@ -230,7 +230,7 @@ proc size::kit_figures {cell dir cfg} {
     foreach corner [corners] {
         set b [dict get $built $corner]
         foreach d $duts {
-            set arcs [bench::arcs [bench::results [dict get $meas $corner] $b $d] [dict get $b vdd] $ins]
+            set arcs [bench::arcs [bench::contexts [bench::results [dict get $meas $corner] $b $d] [dict get $b vdd] $ins]]
             dict for {key v} $arcs {
                 if {$v eq ""} { flow::verdict 0 "kit cell [dict get $d subckt]: $corner arc $key not measured" }
                 dict set kit $corner $key $v
@@ -340,8 +340,9 @@ proc size::evaluate {cell text devs dir cfg args} {
     foreach corner [corners] {
         set b [dict get $built $corner]; set m [dict get $meas $corner]; set vdd [dict get $b vdd]
         set steps [bench::results $m $b $dut]
-        dict set fig arcs $corner [bench::arcs $steps $vdd $ins]
-        dict set fig groups $corner [bench::arc_groups $steps $vdd $ins]
+        set cs [bench::contexts $steps $vdd $ins]
+        dict set fig arcs $corner [bench::arcs $cs]
+        dict set fig groups $corner [bench::arc_groups $cs]
         foreach s $steps {
             set to [dict get $s to]
             foreach o $outs {

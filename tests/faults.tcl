@@ -761,7 +761,7 @@ switch -- $kind {
         # an input that moves an output both ways (the cell's function, as the characterizer reads it):
         # its senses' rows, each on its own; the worst of both in one row must not pass
         source [file join [kuplet::root] tcl charz.tcl]
-        if {[llength [lmap a [charz::arcs [kuplet::cellinfo $cell]] { expr {[dict exists $a when] ? $a : [continue]} }]]} {
+        if {[charz::two_senses [charz::arcs [kuplet::cellinfo $cell]]]} {
             set pair [rrow::sense_pair $drows]
             if {$pair eq ""} { flow::verdict 0 "[kuplet::rel $committed]: $cell has an input of two senses, but no arc has a row per sense" }
             lassign $pair ia fa ib fb

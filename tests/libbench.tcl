@@ -1977,14 +1977,9 @@ proc lb::report {argv} {
     set cells [dict create $sub [dict create rc [file join [kuplet::build_root] $cell ${sub}_rc.spice] map {}]]
     set rows {}
     foreach corner $want {
-        # the lines of the section '## Delay, CORNER ...' up to the next '## '
-        set sec {}; set in 0; set found 0
-        foreach line [split $txt \n] {
-            if {[string match "## *" $line]} { set in [string match "## Delay, $corner *" $line]; if {$in} { set found 1 }; continue }
-            if {$in} { lappend sec $line }
-        }
-        if {!$found} { kuplet::die "[kuplet::rel $md]: no '## Delay, $corner' table" }
-        foreach rr [rrow::delay_rows $sec] {
+        # the rows of the section '## Delay, CORNER ...'
+        if {[catch {rrow::corner_rows [split $txt \n] $corner} crows]} { kuplet::die "[kuplet::rel $md]: $crows" }
+        foreach rr $crows {
             lassign [lindex $rr 1] arc edge grp ours kit kitv
             regexp {^(\w+)-(\w+)$} $arc -> r o
             if {$r ni $inputs || $o ni $outputs} { kuplet::die "[kuplet::rel $md]: arc $arc is not an arc of $sub" }
@@ -1993,8 +1988,7 @@ proc lb::report {argv} {
                 kuplet::die "[kuplet::rel $md]: $corner $arc $edge: '$grp' is not a timing group (SENSE or SENSE, P=v ... or ...)"
             }
             set sl {}
-            foreach st [split [string map {" or " \x01} $sides] \x01] {
-                if {$sides eq ""} break
+            foreach st [expr {$sides eq "" ? {} : [split [string map {" or " \x01} $sides] \x01]}] {
                 set v [dict create]
                 foreach pv [split [string trim $st]] {
                     if {![regexp {^(\w+)=([01])$} $pv -> p b] || $p ni $inputs || $p eq $r} { kuplet::die "[kuplet::rel $md]: $corner $arc $edge: '$st' is not a side-input state of $r" }

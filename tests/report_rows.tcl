@@ -25,6 +25,25 @@ proc rrow::delay_rows {lines} {
     return $rows
 }
 
+# The delay rows of the table of CORNER in LINES: those under the heading "## Delay, CORNER ..." up
+# to the next "## " heading, {index cells} each (index into LINES). An error when LINES have no
+# such heading.
+proc rrow::corner_rows {lines corner} {
+    set rows {}; set in 0; set found 0; set i 0
+    foreach line $lines {
+        if {[string match "## *" $line]} {
+            set in [string match "## Delay, $corner *" $line]
+            if {$in} { set found 1 }
+        } elseif {$in} {
+            set c [kuplet::md_cells $line]
+            if {[is_delay $c]} { lappend rows [list $i $c] }
+        }
+        incr i
+    }
+    if {!$found} { return -code error "no '## Delay, $corner' table" }
+    return $rows
+}
+
 # The sense of a row's timing group (its first word).
 proc rrow::sense {cells} { return [lindex [split [lindex $cells 2] ,] 0] }
 

@@ -277,10 +277,7 @@ foreach k {factor2 risefall} {
 # assignments uncovered (a static check: no simulation), on the first cell with a non-unate input
 # (the characterizer's own reading of a cell's function: an input of two senses is two arcs with a 'when')
 source [file join [kuplet::root] tcl charz.tcl]
-proc nonunate {c} {
-    foreach arc [charz::arcs [kuplet::cellinfo $c]] { if {[dict exists $arc when]} { return 1 } }
-    return 0
-}
+proc nonunate {c} { return [charz::two_senses [charz::arcs [kuplet::cellinfo $c]]] }
 set lb_nu [lindex [lmap c $cells { expr {[nonunate $c] ? $c : [continue]} }] 0]
 if {$lb_nu ne ""} {
     foreach k {dropsense whenswap} {

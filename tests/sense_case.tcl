@@ -29,7 +29,7 @@ proc read_case {file} {
     if {![regexp {Arc (\w+) -> (\w+), \w+ (rising|falling)} $t -> in out oe]} { return -code error "[kuplet::rel $file]: no 'Arc IN -> OUT, OUT rising|falling'" }
     if {![regexp {within ([0-9.]+) %} $t -> tol]} { return -code error "[kuplet::rel $file]: no 'within N %'" }
     if {![regexp {worst ratio is at least ([0-9.]+)x} $t -> least]} { return -code error "[kuplet::rel $file]: no 'worst ratio is at least Nx'" }
-    set head ""; set rows {}; set corner ""
+    set head ""; set rows {}
     foreach line [split $t \n] {
         set c [kuplet::md_cells $line]
         if {[lindex $c 0] eq "corner"} { set head $c; continue }
@@ -48,7 +48,7 @@ proc read_case {file} {
 # row ("tt negative_unate B=1") or the report's worst line.
 proc check {case report shortfalls} {
     if {![file readable $report]} { return [list "no report [kuplet::rel $report]"] }
-    set t [kuplet::slurp $report]
+    set t [kuplet::slurp $report]; set lines [split $t \n]
     set cell [dict get $case cell]; set tol [expr {[dict get $case tol] / 100.0}]
     set arc [dict get $case in]-[dict get $case out]; set edge [dict get $case oedge]
     set ::env(KUPLET_SHORTFALLS) $shortfalls
@@ -57,12 +57,11 @@ proc check {case report shortfalls} {
         dict with r {}
         set name "$corner $sense $side"
         # the rows of the corner's delay table with this arc, edge and sense
-        set in 0; set found {}
-        foreach line [split $t \n] {
-            if {[string match "## *" $line]} { set in [string match "## Delay, $corner *" $line]; continue }
-            set c [kuplet::md_cells $line]
-            if {$in && [rrow::is_delay $c] && [lrange $c 0 1] eq [list $arc $edge] && [rrow::sense $c] eq $sense} { lappend found $c }
-        }
+        if {[catch {rrow::corner_rows $lines $corner} crows]} { lappend fails "$name: $crows"; continue }
+        set found [lmap rr $crows {
+            set c [lindex $rr 1]
+            expr {[lrange $c 0 1] eq [list $arc $edge] && [rrow::sense $c] eq $sense ? $c : [continue]}
+        }]
         if {[llength $found] != 1} { lappend fails "$name: [llength $found] rows of $arc $edge $sense in the $corner delay table, 1 expected"; continue }
         lassign [lindex $found 0] - - grp rours rkc rkit rratio rbound
         if {$grp ne "$sense, $side"} { lappend fails "$name: the row's timing group is '$grp', not '$sense, $side' (one sense on its own)"; continue }
@@ -123,16 +122,14 @@ set lines [split [kuplet::slurp $report] \n]
 set r0 [lindex [dict get $case rows] 0]
 set arc [dict get $case in]-[dict get $case out]; set edge [dict get $case oedge]
 set name "[dict get $r0 corner] [dict get $r0 sense] [dict get $r0 side]"
-set at -1; set other -1; set in 0
-for {set i 0} {$i < [llength $lines]} {incr i} {
-    set line [lindex $lines $i]
-    if {[string match "## *" $line]} { set in [string match "## Delay, [dict get $r0 corner] *" $line]; continue }
-    set c [kuplet::md_cells $line]
-    if {!$in || ![rrow::is_delay $c] || [lrange $c 0 1] ne [list $arc $edge]} continue
-    if {[lindex $c 2] eq "[dict get $r0 sense], [dict get $r0 side]"} { set at $i } else { set other $i }
+set at -1; set other -1
+if {[catch {rrow::corner_rows $lines [dict get $r0 corner]} crows]} { set crows {} }
+foreach rr $crows {
+    lassign $rr i c
+    if {[lrange $c 0 1] ne [list $arc $edge]} continue
+    if {[lindex $c 2] eq "[dict get $r0 sense], [dict get $r0 side]"} { set at $i; set f $c } else { set other $i; set g $c }
 }
 if {$at < 0 || $other < 0} { flow::verdict 0 "[kuplet::rel $report]: no row of each sense of $arc $edge at [dict get $r0 corner] to damage" }
-set f [kuplet::md_cells [lindex $lines $at]]; set g [kuplet::md_cells [lindex $lines $other]]
 proc copy {k ls} {
     global d cell
     set p [file join $d $cell.$k.md]

@@ -13,9 +13,11 @@
 # report's worst ratio at least the case's.
 # The check must bite, so it is also run on damaged copies of the report (under
 # build/sense_case/), each of which must fail naming the case row it damaged: the first row's ours
-# 1 % past the tolerance (and 1 % inside it, which passes); its ours and the kit's replaced by the
-# worst of both senses (senseworst); its two senses' rows merged into one (sensemerge); its group
-# text garbled; and a copy of SHORTFALLS.md without the row's id; no report, no case file.
+# 1 % past the tolerance (and 1 % inside it, which passes); its ratio one unit of its last digit
+# up; its ours and the kit's replaced by the worst of both senses (senseworst); its two senses'
+# rows merged into one (sensemerge); its group text garbled; the report's worst ratio 1 % under the
+# case's least (1 % over passes); a copy of SHORTFALLS.md without the row's id; no report, no case
+# file.
 # Verdict: STEP case CELL/per-sense PASS|FAIL <secs>s <detail>.
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 source [file join [kuplet::root] tcl shortfall.tcl]
@@ -148,6 +150,17 @@ foreach {kind x want} [list past [expr {1 + 1.01 * $tol}] 1 inside [expr {1 + 0.
     set p [file join $d SHORTFALLS.$kind.md]
     kuplet::write_atomic $p [join [lreplace $sl $k $k [string map [list "| [lindex $f 3] ps vs " "| $o ps vs "] [lindex $sl $k]]] \n]
     run "report copy: $name ours $o ps ([expr {$want ? "1 % past" : "1 % inside"}] [dict get $case tol] %)" [copy $kind [lreplace $lines $at $at [rrow::line $h]]] $p $want $name
+}
+# the printed ratio one unit of its last digit up (past what its delays allow)
+set h $f; lset h 6 [format %.2f [expr {[lindex $f 6] + 0.01}]]
+run "report copy: $name ratio [lindex $f 6] -> [lindex $h 6]" [copy ratio [lreplace $lines $at $at [rrow::line $h]]] $sf 1 $name
+# the report's worst ratio 1 % under and 1 % over the least the case allows
+set wl [lsearch -regexp $lines {; worst \S+ at [0-9.]+x\.$}]
+if {$wl < 0} { flow::verdict 0 "[kuplet::rel $report] states no worst ratio" }
+foreach {kind x want} {worstpast 0.99 1 worstinside 1.01 0} {
+    set wr [format %.2f [expr {[dict get $case least] * $x}]]
+    set wline [regsub { at [0-9.]+x\.$} [lindex $lines $wl] " at ${wr}x."]
+    run "report copy: worst ratio ${wr}x ([expr {$want ? "1 % under" : "1 % over"}] [dict get $case least]x)" [copy $kind [lreplace $lines $wl $wl $wline]] $sf $want "worst ratio"
 }
 # the worst of both senses in the row of one, and one row for both (as the report made them before
 # a row per sense)

@@ -422,7 +422,7 @@ run.
 | sizing loop reproduces the committed table (`size.tcl --check`) | byte for byte | the committed table with MNX 5 nm narrower | the start table against itself | `size/plant/*`, `gate/size-loop` |
 | the shortfall list | listed iff missed | a missed figure unlisted, a met one listed | the others | `gate/shortfall` |
 | committed kit comparison report and its rows of the unmet list, against this run's (`compare.tcl CELL recheck`, after `measure`; it judges copies without simulating). A row per timing group: an input that moves an output both ways (the xor's inputs, the mux's S) is a row per sense with its side-input states, each bounded and listed on its own (`bench::arcs` in `tcl/sim.tcl`, which the sizing loop's rules share) | equal, line for line (`tcl/reportdiff.tcl` names each differing row); a listed row's figure and measured columns as the run writes them | a copy of `reports/CELL.md` with our delay of its first delay row moved by 0.1 ps (its last digit), or 100 ps lower with its ratio made to agree (the rows of ../shared/cases/c-stale-report on dcvs_and2_1 and dcvs_xor2_1), or with that row removed; on a cell with an input of two senses, an arc's two sense rows merged into one of the worst of both, and one sense's row given the worst of both; no report; `SHORTFALLS.md` with that figure's measured delay moved by 0.1 ps or 100 ps: each fails naming the row | the files as committed | `CELL/compare/report`, `CELL/fault/report` |
-| the per-sense case from an outside bench (`tests/sense_case.tcl` on `tests/fixtures/c-xor-per-sense/README.md`: dcvs_xor2_1 A -> X falling, each sense against xor2_1 at tt and ss): each of its rows is a row of the committed report with its own timing group, ours and the kit's within the case's 3 %, its ratio, its bound verdict and its own row of the unmet list; the report's worst ratio at least the case's 2.97x | 3 % | ours 1 % past the tolerance; the B=1 row given the worst of both senses (the report as it was); the two senses merged into one row; the group garbled; the unmet list without the row; no report; no case file | the files as committed; ours 1 % inside | `case/xor-per-sense`, `case/xor-per-sense/nocase` |
+| the per-sense case from an outside bench (`tests/sense_case.tcl` on `tests/fixtures/c-xor-per-sense/README.md`: dcvs_xor2_1 A -> X falling, each sense against xor2_1 at tt and ss): each of its rows is a row of the committed report with its own timing group, ours and the kit's within the case's 3 %, its ratio, its bound verdict and its own row of the unmet list; the report's worst ratio at least the case's 2.97x | 3 %; the least worst ratio 2.97x | ours 1 % past the tolerance; its ratio one unit of the last digit up; the report's worst ratio 1 % under 2.97x; the B=1 row given the worst of both senses (the report as it was); the two senses merged into one row; the group garbled; the unmet list without the row; no report; no case file | the files as committed; ours 1 % inside; the worst ratio 1 % over | `case/xor-per-sense`, `case/xor-per-sense/nocase` |
 | committed sizing report, against the run's (`size.tcl --check` on dcvs_and2_1: every line but the times; `--eval` of the committed table on the other cells: the setting but its limit and stop, the arcs, the start's row, the start and end tables) | equal | (on dcvs_mux2_1, from its evaluation) the start's flip margin moved by 1 mV, the first arc's start delay by 0.1 ps: fails naming the row; no report | as committed | `gate/size-report`, `CELL/size/eval`, `gate/size-loop` |
 | the README's figures (`tcl/readme.tcl check`), against the committed reports and this run's LEF and XOR reports | equal | dcvs_and2_1's devices per site moved by 0.01, its met1 tracks blocked by 0.1 %: fails naming the row; its row removed; the block's end marker removed | as committed | `gate/readme`, `readme` |
 | checks write only under `build/` (`tests/tree.tcl`) | every file git does not ignore as at the run's start | the start's snapshot with one file's hash altered (as if rewritten); without one file (as if added) | the snapshot as taken | `tree/plant/changed`, `tree/plant/added`, `tree/unchanged` |

@@ -87,7 +87,20 @@ def shares(a, area_a, b, area_b):
 
 
 def measure(s):
+    """A copy measure: the largest share over the judged layers."""
     return max(s[n] for n in JUDGED)
+
+
+def best_orientation(per):
+    """(measure, orientation, shares) of the orientation of the smallest measure, the first of
+    equals, of per: [(orientation, shares)]."""
+    return min(((measure(s), o, s) for o, s in per), key=lambda x: x[0])
+
+
+def nearest_first(rows):
+    """rows [(measure, kit cell, orientation, shares)] sorted by measure, the smallest first (ties
+    by name)."""
+    return sorted(rows, key=lambda x: (x[0], x[1]))
 
 
 def nearest(regs, size, kit, cache=None):
@@ -110,10 +123,9 @@ def nearest(regs, size, kit, cache=None):
             continue
         theirs, tareas = cache[kc.name]
         per = [(o, shares(p, areas, theirs, tareas)) for o, p in placed]
-        best = min(((measure(s), o, s) for o, s in per), key=lambda x: x[0])
+        best = best_orientation(per)
         out.append((best[0], kc.name, best[1], best[2]))
-    out.sort(key=lambda x: (x[0], x[1]))
-    return out
+    return nearest_first(out)
 
 
 def fmt(s):

@@ -763,7 +763,8 @@ proc charz::speclimit {key corner} {
 # ceiling) nor the last load. Returns {value why}: the printed value and what limits it.
 proc charz::maxcap {ch o mt ceil} {
     set loads [dict get $ch loads]; set slews [dict get $ch slews]
-    set lim [lindex $loads end]; set why "last load of the axis"
+    # candidates {load why}: the axis's end, then each row's crossing; the least limits
+    set cands [list [list [lindex $loads end] "last load of the axis"]]
     set a 0
     foreach arc [dict get $ch arcs] {
         if {[dict get $arc out] eq $o} {
@@ -777,8 +778,7 @@ proc charz::maxcap {ch o mt ceil} {
                         if {$r1 <= $mt} continue
                         set r0 [lindex $row [expr {$j - 1}]]
                         set l0 [lindex $loads [expr {$j - 1}]]; set l1 [lindex $loads $j]
-                        set c [expr {$l0 + ($mt - $r0) * ($l1 - $l0) / ($r1 - $r0)}]
-                        if {$c < $lim} { set lim $c; set why "$n of [arcname $arc] at slew $s" }
+                        lappend cands [list [expr {$l0 + ($mt - $r0) * ($l1 - $l0) / ($r1 - $r0)}] "$n of [arcname $arc] at slew $s"]
                         break
                     }
                 }
@@ -786,6 +786,7 @@ proc charz::maxcap {ch o mt ceil} {
         }
         incr a
     }
+    lassign [kuplet::least [lmap c $cands {list [lindex $c 0] $c}]] lim why
     if {$lim < [lindex $loads end]} {
         set res [capres]
         set lim [expr {floor($lim / $res) * $res}]
@@ -1305,7 +1306,7 @@ proc charz::cmd_limits {lib} {
     set tol [expr {$slewtol * 1e-9 / $tu}]
     set dmt [lib_attr $tree default_max_transition]
     set bad {}; set npt 0; set nout 0; set nip 0
-    set worst ""
+    set points {}
     set cells [lib_groups $tree cell]
     if {$cells eq ""} { fail "no cells in $lib" }
     foreach c $cells {
@@ -1321,7 +1322,7 @@ proc charz::cmd_limits {lib} {
             if {$mt eq ""} { set mt $dmt }
             if {![string is double -strict $mc]} { lappend bad "$cn $pn: no max_capacitance"; continue }
             if {![string is double -strict $mt]} { lappend bad "$cn $pn: no max_transition and no default_max_transition"; continue }
-            set lastload ""
+            set ends {}
             set rps [lmap t [lib_groups $p timing] {lib_attr $t related_pin}]
             foreach t [lib_groups $p timing] {
                 set rp [lib_attr $t related_pin]
@@ -1334,15 +1335,11 @@ proc charz::cmd_limits {lib} {
                     # rows are slews unless the template says the first variable is the load
                     set swap [expr {$v1 eq "total_output_net_capacitance"}]
                     set srows [expr {$swap ? $i2 : $i1}]
-                    set ll [lindex [expr {$swap ? $i1 : $i2}] end]
-                    if {$lastload eq "" || $ll < $lastload} { set lastload $ll }
+                    lappend ends [lindex [expr {$swap ? $i1 : $i2}] end]
                     foreach s $srows {
                         set v [expr {$swap ? [bilin $i1 $i2 $m $mc $s] : [bilin $i1 $i2 $m $s $mc]}]
                         incr npt
-                        set margin [expr {$mt - $v}]
-                        if {$worst eq "" || $margin < [lindex $worst 0]} {
-                            set worst [list $margin "$cn $pn $tn ($rp) slew $s: [format %.5f $v] at max_capacitance $mc, max_transition $mt"]
-                        }
+                        lappend points [list [expr {$mt - $v}] "$cn $pn $tn ($rp) slew $s: [format %.5f $v] at max_capacitance $mc, max_transition $mt"]
                         if {$v > $mt + $tol} {
                             lappend bad "$cn $pn $tn ($rp) at slew $s: [format %.5f $v] > max_transition $mt at max_capacitance $mc"
                         }
@@ -1351,6 +1348,7 @@ proc charz::cmd_limits {lib} {
             }
             # a max_capacitance past the last load of its tables is not measured: an extrapolation
             # (charz stops it there, and at spec.tcl's ceiling, below the last load)
+            set lastload [axis_end $ends]
             if {$lastload ne "" && $mc > $lastload * (1.0 + 1e-6)} {
                 lappend bad "$cn $pn: max_capacitance $mc beyond the last load $lastload of its transition tables"
             }
@@ -1375,8 +1373,15 @@ proc charz::cmd_limits {lib} {
     foreach b [lrange $bad 0 29] { puts stderr "  $b" }
     if {$bad ne ""} { flow::verdict 0 "[llength $bad] problems, first: [lindex $bad 0]" }
     flow::verdict 1 [format "%d output pins, %d table rows within max_transition + %g ns at max_capacitance (closest: %s); %d input internal_power groups present" \
-        $nout $npt $tol [lindex $worst 1] $nip]
+        $nout $npt $tol [closest $points] $nip]
 }
+
+# The text of the row of POINTS, each {margin text} (max_transition minus a table's value at
+# max_capacitance), closest to max_transition: the least margin, the first of equals.
+proc charz::closest {points} { return [kuplet::least $points] }
+
+# Where the shortest of a pin's transition tables ends: the least of the last loads ENDS.
+proc charz::axis_end {ends} { return [kuplet::least [lmap l $ends {list $l $l}]] }
 
 # ---- leakcheck: an own DC deck against the leakage the header says ----------------------------
 
@@ -1430,7 +1435,7 @@ proc charz::cmd_leakcheck {corner lib cell} {
     lappend L "echo DONE" .endc .end
     kuplet::log "leakcheck $cell $corner: header sums ([join $pins +]) at gmin $g; DC deck with [join $vsup { and }] on separate sources"
     set log [ngspice [join $L \n]\n [file join $charz::scratch leakcheck_$corner] $cell]
-    set ok 1; set worst 0.0; set n 0
+    set ok 1; set devs {}; set n 0
     set k 0
     foreach st $sts {
         set w [when $st]
@@ -1446,14 +1451,19 @@ proc charz::cmd_leakcheck {corner lib cell} {
         set d [expr {$sum == 0 ? ($lv == 0 ? 0.0 : 1e9) : ($lv - $sum) / abs($sum)}]
         set good [expr {abs($d) <= 0.02}]
         if {!$good} { set ok 0 }
-        if {abs($d) >= abs($worst)} { set worst $d }
+        lappend devs $d
         puts stderr [format "  %-6s DC nW: %s; header's (%s) %.7f; Liberty %.7f; %+.2f %% %s" $w [join $split {, }] \
                          [join $pins +] $sum $lv [expr {100 * $d}] [expr {$good ? "ok" : "OFF BY MORE THAN 2 %"}]]
         incr n; incr k
     }
+    set worst [worst_dev $devs]
+    if {$worst eq ""} { set worst 0.0 }
     flow::verdict $ok [format "%s: %d states, Liberty leakage vs DC (%s) x VDD at gmin %s: worst %+.2f %% (2 %% allowed)" \
         $corner $n [join $pins +] $g [expr {100 * $worst}]]
 }
+
+# The deviation of DEVS (relative, signed) farthest from zero, the first of equals.
+proc charz::worst_dev {devs} { return [kuplet::greatest [lmap d $devs {list [expr {abs($d)}] $d}]] }
 
 # ---- subcommands ------------------------------------------------------------------------------
 

@@ -234,11 +234,7 @@ proc compare::run {cell mode} {
 proc compare::misses {rows} { return [lmap r $rows {expr {[lindex $r 1] ? [continue] : $r}}] }
 
 # The row of the greatest ratio of ROWS (id met what figure measured ratio); the first of equals.
-proc compare::worst {rows} {
-    set w ""
-    foreach r $rows { if {$w eq "" || [lindex $r 5] > [lindex $w 5]} { set w $r } }
-    return $w
-}
+proc compare::worst {rows} { return [kuplet::greatest [lmap r $rows {list [lindex $r 5] $r}]] }
 
 # The judgement of a run of CELL from its fresh files: every figure against SHORTFALLS.md (measure:
 # its listing only), then (write) the fresh report installed as reports/CELL.md, or (recheck) REPORT

@@ -21,6 +21,9 @@
 #                                (W = table W x nf, nf = table nf, m = 1)
 #   kuplet::bound INFO OUT       the delay bound (x the kit cell) of an output, from cell.tcl's bound
 #   kuplet::layout_id MAG        the identity of a layout (a hash of its .mag), which every stamp and view records
+#   kuplet::least PAIRS / greatest PAIRS  the item of the least / greatest value of {value item} pairs,
+#                                the first of equals: every worst, least or greatest value of the
+#                                library is picked by these (tests/minmax.tcl feeds each both ways)
 #
 #   tclsh tcl/kuplet.tcl kitcheck    prints the nokit line (and exits 3) when a kit part is missing
 #   tclsh tcl/kuplet.tcl corners     CORNER:LIBNAME of each corner of spec.tcl, typical:CORNER, block:CORNER (the Makefile's)
@@ -339,6 +342,21 @@ proc kuplet::rows {path} {
         if {[string trim $line] ne "" && ![string match "#*" $line]} { lappend out $line }
     }
     return $out
+}
+
+# Every worst, least or greatest value the library judges, reports or writes is picked here, from
+# PAIRS, a list of {value item}: the item of the least (greatest) value, the first of equals, ""
+# for no pairs. Values are numbers (Inf allowed). tests/minmax.tcl feeds these and every proc
+# that picks with them unequal rows in both orders.
+proc kuplet::least {pairs} {
+    set w ""
+    foreach p $pairs { if {$w eq "" || [lindex $p 0] < [lindex $w 0]} { set w $p } }
+    return [lindex $w 1]
+}
+proc kuplet::greatest {pairs} {
+    set w ""
+    foreach p $pairs { if {$w eq "" || [lindex $p 0] > [lindex $w 0]} { set w $p } }
+    return [lindex $w 1]
 }
 
 # The cells of a markdown table row ("| a | b |" -> {a b}), trimmed (the reports, the README's

@@ -38,6 +38,14 @@ proc readme::verdict_of {cell step} {
     return [lindex $v 1]
 }
 
+# The worst delay ratio of each output: ROWS of {out ratio where} -> dict out -> {ratio where},
+# the greatest ratio, the first of equals.
+proc readme::worst_per_output {rows} {
+    set by {}
+    foreach r $rows { dict lappend by [lindex $r 0] [list [lindex $r 1] [lrange $r 1 2]] }
+    return [dict map {o pairs} $by { kuplet::greatest $pairs }]
+}
+
 # One cell's figures: a dict of the two tables' cells.
 proc readme::figures {cell} {
     set info [kuplet::cellinfo $cell]
@@ -58,7 +66,7 @@ proc readme::figures {cell} {
     if {![regexp -line {^([0-9]+ of [0-9]+) figures missed|^(All figures met)\.} $t -> missed allmet]} { bad $f "no 'N of N figures missed' line" }
     if {$missed eq ""} { set missed "none" }
     # the worst ratio per output over every delay row of every corner (the first of equals)
-    set worst [dict create]; set corner ""
+    set ratios {}; set corner ""
     foreach line [split $t \n] {
         if {[regexp {^## Delay, (\S+) } $line -> corner]} continue
         if {[string match "## *" $line]} { set corner ""; continue }
@@ -70,8 +78,9 @@ proc readme::figures {cell} {
         set r [lindex $c 6]
         set where "$corner [lindex $c 0] [lindex $c 1]"
         if {[regexp {^\w+, (.+)$} [lindex $c 2] -> side]} { append where ", $side" }
-        if {![dict exists $worst $out] || $r > [lindex [dict get $worst $out] 0]} { dict set worst $out [list $r $where] }
+        lappend ratios [list $out $r $where]
     }
+    set worst [worst_per_output $ratios]
     foreach o [dict get $info outputs] { if {![dict exists $worst $o]} { bad $f "no delay row of output $o" } }
     set wtxt [join [lmap o [dict get $info outputs] {format "%s %s (%s)" $o {*}[dict get $worst $o]}] ", "]
     # the sizing loop's start

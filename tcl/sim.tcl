@@ -21,7 +21,8 @@
 #   2. every settled output within 5% of the rails (worst VOL/VOH margins printed in mV), and the
 #      pair's nodes (each output inverter's input) at the rail opposite their output's, within 5%:
 #      the keeper restores the node the pass or tree devices leave a threshold short
-#   3. flip margin at the flip corner of spec.tcl (ss) > 0 (definition at bench::flip_section)
+#   3. flip margin at the flip corner of spec.tcl (ss) > 0 for every vector (definition at
+#      bench::flip_section); the least over the vectors is reported (bench::least_flip)
 #   (2 and 3, and compare's delay bound, are decided by bench::judge; see "limits" below)
 #   4. delay per arc and energy per transition, printed as tables
 # Verdict: one stdout line  STEP sim CELL PASS|FAIL <secs>s <detail>; exit 1 on FAIL.
@@ -300,13 +301,11 @@ proc bench::two_senses {contexts} {
 # switching output is an error entry "".
 proc bench::arcs {cs} {
     set two [two_senses $cs]
-    set arcs {}
-    foreach c $cs {
-        set key [group_key $c $two]; set d [dict get $c delay]
-        if {$d eq "" || ([dict exists $arcs $key] && [dict get $arcs $key] eq "")} { dict set arcs $key ""; continue }
-        if {![dict exists $arcs $key] || $d > [dict get $arcs $key]} { dict set arcs $key $d }
-    }
-    return [dict map {k v} [lsort -stride 2 -index 0 $arcs] {set v}]
+    set by {}
+    foreach c $cs { dict lappend by [group_key $c $two] [dict get $c delay] }
+    return [dict map {k ds} [lsort -stride 2 -index 0 $by] {
+        expr {"" in $ds ? "" : [kuplet::greatest [lmap d $ds {list $d $d}]]}
+    }]
 }
 
 # What each timing group of bench::arcs CS is, for a reader: key -> "positive_unate" for an input
@@ -326,6 +325,10 @@ proc bench::arc_groups {cs} {
         expr {[llength $v] == 1 ? [lindex $v 0] : "[lindex $v 0], [join [lsort [lrange $v 1 end]] { or }]"}
     }]
 }
+
+# The least settled-level margin of ROWS, each {margin(mV) corner out vector level}: the worst
+# VOH (VOL) margin the sim step reports.
+proc bench::least_swing {rows} { return [kuplet::least [lmap r $rows {list [lindex $r 0] $r}]] }
 
 proc bench::fmt {x scale fmt} { if {$x eq ""} { return "n/a" }; return [format $fmt [expr {$x * $scale}]] }
 
@@ -387,7 +390,8 @@ proc bench::verilog_table {cell vfile dir} {
 #   ratio fight only if it drags N below the switching threshold VM of the gate that reads N, the
 #   output inverter, before the other half of the pair helps. So
 #       margin(v) = VM(output inverter) - V(N) with keeper gate at 0 V and the inputs at v,
-#   and the flip margin is the minimum over all vectors. It must be > 0 (judged at the flip corner of spec.tcl, ss).
+#   and the flip margin is the minimum over all vectors (bench::least_flip). Every vector's margin
+#   must be > 0 (judged at the flip corner of spec.tcl, ss).
 # Measured on a loop-broken copy of the same R+C extraction: the keepers' gates and the output
 # inverters' inputs become ports; N is read at the output inverter's gate terminal (no DC current
 # flows there, so it is the voltage the inverter sees). VM: DC sweep of the inverter inputs.
@@ -536,6 +540,10 @@ proc bench::flip_section {lb inputs table vdd} {
     return [dict create netlist $NL control $CT plan $mk skipped $skipped]
 }
 
+# The flip margin of a corner: the row of ROWS (bench::flip_margins, each measured) with the least
+# margin, the first of equals.
+proc bench::least_flip {rows} { return [kuplet::least [lmap r $rows {list [dict get $r margin] $r}]] }
+
 proc bench::flip_margins {meas fs inputs} {
     set n [llength $inputs]
     set rows {}
@@ -677,7 +685,7 @@ proc bench::sim {cell args} {
     kuplet::log "ngspice: [join $corners {, }] in parallel, [expr {(1<<$n)*((1<<$n)-1)}] transitions each, load [dict get $set load_ff] fF, ramp [dict get $set ramp_ps] ps"
     set meas [run_parallel $dir $jobs]
 
-    set worst_ol ""; set worst_oh ""
+    set ohrows {}; set olrows {}
     set fm {}
     foreach corner $corners {
         set b [dict get $built $corner]; set m [dict get $meas $corner]; set vdd [dict get $b vdd]
@@ -704,11 +712,7 @@ proc bench::sim {cell args} {
                 lappend figures $frow
                 lassign [judge $frow] met - lim
                 set mg [expr {($got ? $v - $lim : $lim - $v) * 1000}]
-                if {$got} {
-                    if {$worst_oh eq "" || $mg < [lindex $worst_oh 0]} { set worst_oh [list $mg $corner $o [vecname $to $n] $v] }
-                } else {
-                    if {$worst_ol eq "" || $mg < [lindex $worst_ol 0]} { set worst_ol [list $mg $corner $o [vecname $to $n] $v] }
-                }
+                lappend [expr {$got ? "ohrows" : "olrows"}] [list $mg $corner $o [vecname $to $n] $v]
                 if {!$met} { set ok 0; lappend fails "$corner [vecname $to $n]: $o=[format %.3f $v] V outside 5% of the rails" }
                 # an output that switched must have a 50% crossing in its step
                 if {$k && $was ne "" && $was != $got && ![dict exists $s delay $o]} {
@@ -742,27 +746,28 @@ proc bench::sim {cell args} {
         if {[dict get $fsec $corner] eq ""} { dict set fm $corner ""; lappend txt "flip margin: none (no cross-coupled keeper)" ""; continue }
         set rows [flip_margins $m [dict get $fsec $corner] $ins]
         lappend txt "flip margin (VM of the output inverter - node voltage with its keeper fully on):"
-        set worst ""
+        set measured {}
         foreach r $rows {
             lappend txt [format "  inputs %s: node of %s falls to %s V, VM %s V, margin %s mV" [dict get $r vec] [dict get $r out] \
                 [bench::fmt [dict get $r vn] 1 %.4f] [bench::fmt [dict get $r vm] 1 %.4f] [bench::fmt [dict get $r margin] 1000 %.1f]]
             if {[dict get $r margin] eq ""} { set ok 0; lappend fails "$corner flip margin [dict get $r vec]: not measured"; continue }
-            if {$worst eq "" || [dict get $r margin] < [dict get $worst margin]} { set worst $r }
+            lappend measured $r
+            # at the flip corner every vector is judged, not only the least one reported
+            if {$corner eq $fc} {
+                set frow [list flip $fc/[dict get $r out]/[dict get $r vec] [dict get $r vn] [dict get $r vm]]
+                lappend figures $frow
+                if {![lindex [judge $frow] 0]} {
+                    set ok 0; lappend fails "$fc flip margin [format %.1f [expr {[dict get $r margin]*1000}]] mV <= 0 (inputs [dict get $r vec], node of [dict get $r out])"
+                }
+            }
         }
-        dict set fm $corner $worst
+        dict set fm $corner [least_flip $measured]
         if {[llength [dict get $fsec $corner skipped]]} {
             set ok 0; lappend fails "$corner flip margin: no dual-rail expectation for inputs [join [dict get $fsec $corner skipped] {, }]"
         }
         lappend txt ""
     }
-    # the flip margin at the flip corner (spec.tcl sizing flip, the slow one) is the check (the
-    # others are printed): the worst vector's node against VM
-    set ssw [expr {[dict exists $fm $fc] ? [dict get $fm $fc] : ""}]
-    if {$ssw ne ""} {
-        set frow [list flip $fc/[dict get $ssw out]/[dict get $ssw vec] [dict get $ssw vn] [dict get $ssw vm]]
-        lappend figures $frow
-        if {![lindex [judge $frow] 0]} { set ok 0; lappend fails "$fc flip margin [format %.1f [expr {[dict get $ssw margin]*1000}]] mV <= 0" }
-    }
+    set worst_oh [least_swing $ohrows]; set worst_ol [least_swing $olrows]
     kuplet::write_rows [file join $dir figures.tsv] "figures judged by tcl/sim.tcl sim $cell (bench::judge)" $figures
     lappend txt [format "worst VOH margin %.1f mV (%s %s at %s, %.4f V); worst VOL margin %.1f mV (%s %s at %s, %.4f V)" {*}$worst_oh {*}$worst_ol]
     foreach c $corners {

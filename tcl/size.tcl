@@ -363,24 +363,23 @@ proc size::evaluate {cell text devs dir cfg args} {
 
 # Worst flip row of a corner: {margin(V) vec out} or "" when a vector was not measured.
 proc size::worst_flip {fig corner} {
-    set w ""
-    foreach r [dict get $fig flip $corner] {
-        if {[dict get $r margin] eq ""} { return "" }
-        if {$w eq "" || [dict get $r margin] < [lindex $w 0]} { set w [list [dict get $r margin] [dict get $r vec] [dict get $r out] [dict get $r vm] [dict get $r vn]] }
-    }
-    return $w
+    set rows [dict get $fig flip $corner]
+    foreach r $rows { if {[dict get $r margin] eq ""} { return "" } }
+    set r [bench::least_flip $rows]
+    if {$r eq ""} { return "" }
+    return [list [dict get $r margin] [dict get $r vec] [dict get $r out] [dict get $r vm] [dict get $r vn]]
 }
 
 # Worst swing margin in mV over every settled level, with its row; "" if a level is missing.
 proc size::worst_swing {fig} {
-    set w ""
+    set ws {}
     foreach row [dict get $fig swing] {
         if {[lindex $row 2] eq ""} { return "" }
         lassign [bench::judge $row] met x lim
         set mg [expr {([lindex $row 3] ? $x - $lim : $lim - $x) * 1000}]
-        if {$w eq "" || $mg < [lindex $w 0]} { set w [list $mg $row $met $lim] }
+        lappend ws [list $mg [list $mg $row $met $lim]]
     }
-    return $w
+    return [kuplet::least $ws]
 }
 
 # A timing group's key (bench::arcs) in a message: "A-X rise", "A-X fall negative_unate".
@@ -389,16 +388,16 @@ proc size::arctext {key} { return [join [split $key /] " "] }
 # Worst delay ratio (ours / kit) of output O over both corners: {ratio corner group}, the group as
 # size::arctext names it.
 proc size::worst_ratio {fig kit o} {
-    set w ""
+    set rs {}
     foreach corner [corners] {
         dict for {key d} [dict get $fig arcs $corner] {
             lassign [split $key /] arc edge
             if {[lindex [split $arc -] 1] ne $o || $d eq "" || ![dict exists $kit $corner $key]} continue
             set r [expr {$d / [dict get $kit $corner $key]}]
-            if {$w eq "" || $r > [lindex $w 0]} { set w [list $r $corner [arctext $key]] }
+            lappend rs [list $r [list $r $corner [arctext $key]]]
         }
     }
-    return $w
+    return [kuplet::greatest $rs]
 }
 
 # The rules against the reference REF (the start's figures); returns the failures, each one line,
@@ -410,31 +409,29 @@ proc size::judge {fig ref kit cfg} {
     # flip margin at the flip corner: the node with its keeper on must fall flipmargin below VM (bench::judge flip
     # against VM - flipmargin), every vector; the worst one is named
     set fm [dict get $cfg flipmargin]
-    set bad ""
+    set bad {}
     set fc [flipc]
     foreach r [dict get $fig flip $fc] {
         if {[dict get $r margin] eq ""} { lappend fails "$fc flip margin not measured (inputs [dict get $r vec], node of [dict get $r out])"; continue }
         set row [list flip $fc/[dict get $r out]/[dict get $r vec] [dict get $r vn] [expr {[dict get $r vm] - $fm}]]
-        if {![lindex [bench::judge $row] 0] && ($bad eq "" || [dict get $r margin] < [dict get $bad margin])} { set bad $r }
+        if {![lindex [bench::judge $row] 0]} { lappend bad $r }
     }
-    if {$bad ne ""} {
-        lappend fails [format "%s flip margin %.0f mV < %.0f mV (inputs %s, node of %s)" $fc [expr {[dict get $bad margin] * 1000}] [expr {$fm * 1000}] [dict get $bad vec] [dict get $bad out]]
+    if {[llength $bad]} {
+        set b [bench::least_flip $bad]
+        lappend fails [format "%s flip margin %.0f mV < %.0f mV (inputs %s, node of %s)" $fc [expr {[dict get $b margin] * 1000}] [expr {$fm * 1000}] [dict get $b vec] [dict get $b out]]
     }
     # swing: every settled level within 5 % of the rail the function puts it at, every sizing corner; the
     # farthest outside its band is named
-    set bad ""
+    set outside {}
     foreach row [dict get $fig swing] {
         lassign $row - key v level - band
-        if {$v eq ""} { set bad [list inf "[string map {/ { }} $key]: no settled level"]; break }
+        if {$v eq ""} { set outside [list [list Inf "[string map {/ { }} $key]: no settled level"]]; break }
         lassign [bench::judge $row] met x lim
         if {$met} continue
         lassign [split $key /] corner o vec
-        set out [expr {abs($x - $lim)}]
-        if {$bad eq "" || $out > [lindex $bad 0]} {
-            set bad [list $out [format "%s %s at %s settles at %.3f V, must be %s %.3f V (within %g%% of the rails)" $corner $o $vec $x [expr {$level ? "above" : "below"}] $lim [expr {$band * 100}]]]
-        }
+        lappend outside [list [expr {abs($x - $lim)}] [format "%s %s at %s settles at %.3f V, must be %s %.3f V (within %g%% of the rails)" $corner $o $vec $x [expr {$level ? "above" : "below"}] $lim [expr {$band * 100}]]]
     }
-    if {$bad ne ""} { lappend fails [lindex $bad 1] }
+    if {[llength $outside]} { lappend fails [kuplet::greatest $outside] }
     # delays: per arc, the bound if the start met it, else the start's delay; the worst first
     set slow {}
     foreach corner [corners] {
@@ -454,10 +451,12 @@ proc size::judge {fig ref kit cfg} {
             }
         }
     }
-    # stable sort: equal excesses keep the corner/arc order
-    foreach x [lsort -real -decreasing -index 0 $slow] { lappend fails [lindex $x 1] }
-    return $fails
+    return [concat $fails [worst_first $slow]]
 }
+
+# The messages of ROWS, each {excess message}, the greatest excess first; equal excesses keep
+# their order (lsort is stable).
+proc size::worst_first {rows} { return [lmap x [lsort -real -decreasing -index 0 $rows] {lindex $x 1}] }
 
 # One line of figures of an evaluation (progress line and report rows share it).
 proc size::summary {fig kit cfg} {

@@ -9,7 +9,8 @@
 # It shares no code with the characterizer: it sources only tcl/kuplet.tcl (paths, the corners of
 # spec.tcl, cell metadata, logging, atomic writes), tests/libread.tcl (a Liberty tokenizer and
 # reader of the tests' own, which tests/verilog_delays.tcl uses too) and tests/report_rows.tcl (the
-# kit comparison report's delay row, as the tests read it). It reads the Liberty, writes its own
+# kit comparison report's delay row, as the tests read it); its worst values are its own picks
+# (lb::largest), not the library's kuplet::least/greatest. It reads the Liberty, writes its own
 # ngspice deck (every cell context is its own fixture: own supply sources, PWL input written
 # for this run, own load; all fixtures of a cell and corner in ONE deck, models loaded once: one `op`
 # at gmin 1e-15 for the DC truth table and leakage, then one `tran`), dumps the raw waveforms with
@@ -133,6 +134,21 @@ proc lb::options {argv npos allowed flags} {
 }
 
 proc lb::fmt {x} { return [format %.5g $x] }
+
+# The bench's own picks (it shares none with the library's kuplet::least/greatest): the item of
+# the greatest value of PAIRS ({value item} ...), the first of equals; "" for none. lsort is stable.
+proc lb::largest {pairs} {
+    if {![llength $pairs]} { return "" }
+    return [lindex [lsort -real -decreasing -index 0 $pairs] 0 1]
+}
+
+# A delay or transition over its contexts: the worst (largest) of VALS.
+proc lb::worst_context {vals} { return [largest [lmap v $vals {list $v $v}]] }
+
+# The twin ratio nearest the rule of SENSE (1: a slow corner's delays must be larger than the
+# twin's, so the smallest ratio; -1: a fast one's smaller, so the largest) of PAIRS {ratio text}:
+# the pair, the first of equals.
+proc lb::twin_nearest {sense pairs} { return [largest [lmap p $pairs {list [expr {-$sense * [lindex $p 0]}] $p}]] }
 
 # ---- units of a Liberty file (SI factor of one Liberty unit) -------------------------------------
 proc lb::si {str what} {
@@ -936,7 +952,7 @@ proc lb::evaluate {M vdd} {
                 if {$kind eq "power"} {
                     set sim [expr {[tcl::mathop::+ {*}$vals] / [llength $vals]}]
                 } else {
-                    set sim [tcl::mathfunc::max {*}$vals]
+                    set sim [worst_context $vals]
                 }
                 set en [judge $en $sim]
             }
@@ -1069,19 +1085,19 @@ proc lb::twin_check {ln cn twinpath u corner} {
                     entry kind twin ok 0 where "$gl $tt twin" msg "axes differ from the twin's: no value to compare at the same index"; continue
                 }
                 # the ratio nearest the rule: the smallest at a slow corner, the largest at a fast one
-                set worst [expr {$sense > 0 ? Inf : -Inf}]; set wpt ""; set nbad 0; set n 0
+                set qs {}; set nbad 0; set n 0
                 set i 0
                 foreach ra [dict get $ta values] rb [dict get $tb values] {
                     set j 0
                     foreach x $ra y $rb {
                         incr n
-                        set q [expr {$y > 0 ? $x / $y : Inf}]
-                        if {$sense * $q < $sense * $worst} { set worst $q; set wpt "($i,$j) [fmt $x] vs twin [fmt $y]" }
+                        lappend qs [list [expr {$y > 0 ? $x / $y : Inf}] "($i,$j) [fmt $x] vs twin [fmt $y]"]
                         if {!($sense * $x > $sense * $y)} { incr nbad }
                         incr j
                     }
                     incr i
                 }
+                lassign [twin_nearest $sense $qs] worst wpt
                 entry kind twin ok [expr {$nbad == 0}] where "$gl $tt vs twin" \
                     msg "$n values, [expr {$nbad ? "$nbad NOT [twin_word $sense] than the twin's" : "all [twin_word $sense]"}]; [expr {$sense > 0 ? "smallest" : "largest"}] ratio [format %.3f $worst] at $wpt" \
                     ratio $worst what $tt src [lrange [src_values $ta 0 0] 0 2] twinrows [rows_of $twin_text {*}[lrange [src_values $tb 0 0] 1 2]]
@@ -1110,15 +1126,15 @@ proc lb::toltext {} {
 # worst entry per kind (by |dev| / limit) and the failures
 proc lb::summary {} {
     variable entries; variable kinds
-    set worst [dict create]; set fails {}
+    set by [dict create]; set fails {}
     foreach en $entries {
         if {![dict get $en ok]} { lappend fails $en }
         set k [dict get $en kind]
         if {$k ni $kinds || ![dict exists $en lim]} continue
         set u [expr {abs([dict get $en dev]) / max([dict get $en lim], 1e-300)}]
-        if {![dict exists $worst $k] || $u > [dict get $worst $k u]} { dict set worst $k [dict merge $en [dict create u $u]] }
+        dict lappend by $k [list $u [dict merge $en [dict create u $u]]]
     }
-    return [list $worst $fails]
+    return [list [dict map {k pairs} $by { largest $pairs }] $fails]
 }
 
 proc lb::entry_line {en} {
@@ -2028,7 +2044,7 @@ proc lb::report {argv} {
     set ramp [expr {$ramp_ps * 1e-12}]; set cl [expr {$load_ff * 1e-15}]
     set R [list "libbench report re-measure: [kuplet::rel $md] (bench from its own text: 0-100 % ramps of $ramp_ps ps, $load_ff fF on every output, 50/50, worst context of each timing group)" \
         "Tolerance: delay [format %g [expr {[lindex [dict get $tol delay] 0] * 100}]]% + [show delay [lindex [dict get $tol delay] 1]]" ""]
-    set nbad 0; set n 0; set worst ""; set wu -1; set firstbad ""; set tsimall 0.0
+    set nbad 0; set n 0; set devs {}; set firstbad ""; set tsimall 0.0
     foreach corner $want {
         set cspec [dict get $corners $corner]
         set vdd [dict get $cspec vdd]
@@ -2156,13 +2172,13 @@ proc lb::report {argv} {
                 set lab "$label $cname"
                 incr n
                 # the worst delay over the group's contexts (its sense; its side-input states when it names them)
-                set sim ""
+                set dls {}
                 foreach c [expr {[dict exists $C $key] ? [dict get $C $key] : {}}] {
                     lassign $c sense side dl
                     if {$sense ne [dict get $row sense] || ([llength [dict get $row sides]] && $side ni [dict get $row sides])} continue
-                    if {$dl eq ""} { set sim none; break }
-                    if {$sim eq "" || $dl > $sim} { set sim $dl }
+                    lappend dls $dl
                 }
+                set sim [expr {"" in $dls ? "none" : [worst_context $dls]}]
                 if {$sim eq "" || $sim eq "none"} {
                     incr nbad; if {$firstbad eq ""} { set firstbad "$lab: [expr {$sim eq "" ? "the output never makes that edge in that group" : "a context without a 50 % crossing"}]" }
                     lappend R "  FAIL $lab: report $rep ps, simulated: no such edge"; continue
@@ -2173,7 +2189,7 @@ proc lb::report {argv} {
                 set dev [expr {$sim - $rep}]
                 set ok [expr {abs($dev) <= $lim}]
                 set u [expr {abs($dev) / $lim}]
-                if {$u > $wu} { set wu $u; set worst "[format %+.2f%% [expr {100.0 * $dev / $rep}]] ($lab)" }
+                lappend devs [list $u "[format %+.2f%% [expr {100.0 * $dev / $rep}]] ($lab)"]
                 if {!$ok} { incr nbad; if {$firstbad eq ""} { set firstbad "$lab: report $rep ps, simulated [format %.1f $sim] ps" } }
                 lappend R "  [expr {$ok ? "ok  " : "FAIL"}] [format %-60s $lab] report [format %7.1f $rep] ps  sim [format %8.2f $sim] ps  dev [format %+6.2f $dev] ps [format %+7.3f%% [expr {100.0 * $dev / $rep}]]  limit [format %.2f $lim] ps"
             }
@@ -2196,7 +2212,7 @@ proc lb::report {argv} {
     if {$nbad} {
         set detail "$nbad of $n delays and rows of [kuplet::rel $md] wrong (not re-measured within tolerance, or not a row of its own timing group); first: $firstbad; report [kuplet::rel $rpt]"
     } else {
-        set detail "$n delays of [kuplet::rel $md] (ours and kit) re-measured, worst $worst; report [kuplet::rel $rpt]"
+        set detail "$n delays of [kuplet::rel $md] (ours and kit) re-measured, worst [largest $devs]; report [kuplet::rel $rpt]"
     }
     puts "STEP libbench $cell/[join $want +] $verdict ${secs}s $detail"
     exit [expr {$nbad ? 1 : 0}]

@@ -297,6 +297,14 @@ foreach c $cells {
 # committed report and unmet list; without its case file it must fail
 job case/xor-per-sense {} "$tcl tests/sense_case.tcl tests/fixtures/c-xor-per-sense/README.md"
 mustfail case/xor-per-sense/nocase {} "$tcl tests/sense_case.tcl tests/fixtures/c-xor-per-sense/MISSING.md"
+# every worst, least or greatest value of the library and of the independent bench, each pick fed
+# unequal rows both ways (tests/minmax.tcl, no simulation); the flip margin case
+# (tests/fixtures/c-minmax, from an outside DC deck) and every cell's least flip margin against the
+# vectors its sim step printed; without its case file it must fail
+job gate/minmax {} "$tcl tests/minmax.tcl"
+job gate/minmax-xor {} "$py tests/xor_minmax.py"
+job case/minmax [lmap c $cells {string cat $c/sim}] "$tcl tests/flip_case.tcl tests/fixtures/c-minmax/README.md"
+mustfail case/minmax/nocase {} "$tcl tests/flip_case.tcl tests/fixtures/c-minmax/MISSING.md"
 foreach {corner lib} $libs {
     # the typical file's delays and transitions planted as another corner's (ss from tt, ff from tt)
     if {$corner ne $typical} {

@@ -421,17 +421,15 @@ proc size::judge {fig ref kit cfg} {
         lappend fails [format "%s flip margin %.0f mV < %.0f mV (inputs %s, node of %s)" $fc [expr {[dict get $b margin] * 1000}] [expr {$fm * 1000}] [dict get $b vec] [dict get $b out]]
     }
     # swing: every settled level within 5 % of the rail the function puts it at, every sizing corner; the
-    # farthest outside its band is named
-    set outside {}
-    foreach row [dict get $fig swing] {
-        lassign $row - key v level - band
-        if {$v eq ""} { set outside [list [list Inf "[string map {/ { }} $key]: no settled level"]]; break }
-        lassign [bench::judge $row] met x lim
-        if {$met} continue
+    # farthest outside its band, the least margin (size::worst_swing), is named
+    set missing [lsearch -inline -exact -index 2 [dict get $fig swing] ""]
+    if {$missing ne ""} {
+        lappend fails "[string map {/ { }} [lindex $missing 1]]: no settled level"
+    } elseif {[set w [worst_swing $fig]] ne "" && ![lindex $w 2]} {
+        lassign [lindex $w 1] - key x level - band
         lassign [split $key /] corner o vec
-        lappend outside [list [expr {abs($x - $lim)}] [format "%s %s at %s settles at %.3f V, must be %s %.3f V (within %g%% of the rails)" $corner $o $vec $x [expr {$level ? "above" : "below"}] $lim [expr {$band * 100}]]]
+        lappend fails [format "%s %s at %s settles at %.3f V, must be %s %.3f V (within %g%% of the rails)" $corner $o $vec $x [expr {$level ? "above" : "below"}] [lindex $w 3] [expr {$band * 100}]]
     }
-    if {[llength $outside]} { lappend fails [kuplet::greatest $outside] }
     # delays: per arc, the bound if the start met it, else the start's delay; the worst first
     set slow {}
     foreach corner [corners] {

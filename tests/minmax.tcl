@@ -71,7 +71,7 @@ set judge_script {
 pick "size: the flip margin a refusal names (least)" size::judge {{bench::least_flip $bad} {kuplet::greatest [lmap r $bad {list [dict get $r margin] $r}]}} \
     {{flip {vec 01 out Y vm 0.73 vn 0.70 margin 0.03}} {flip {vec 11 out X vm 0.73 vn 0.71 margin 0.02}} {flip {vec 10 out Y vm 0.73 vn 0.68 margin 0.05}} {flip {vec 00 out Y vm 0.73 vn 0.10 margin 0.63}}} \
     {{inputs 11}} $judge_script
-pick "size: the swing a refusal names (farthest outside)" size::judge {{kuplet::greatest $outside} {kuplet::least $outside}} \
+pick "size: the swing a refusal names (farthest outside)" size::worst_swing {kuplet::least kuplet::greatest} \
     {{swing {swing ss/X/11 1.45 1 1.60 0.05}} {swing {swing tt/X/00 0.15 0 1.80 0.05}} {swing {swing ss/Y/10 1.59 1 1.60 0.05}}} \
     {{ss X at 11}} $judge_script
 pick "size: the slowest arc a refusal names first (greatest excess)" size::worst_first {-decreasing -increasing} \
@@ -129,7 +129,7 @@ proc library {plant} {
     if {[llength $plant] == 3} {
         lassign $plant p old new
         set body [$i eval [list info body $p]]
-        set n [llength [regexp -all -inline -- [string map {\\ \\\\ [ \\[ ] \\] ( \\( ) \\) \{ \\\{ \} \\\} . \\. * \\* + \\+ ? \\? ^ \\^ $ \\$ | \\|} $old] $body]]
+        set n [expr {([string length $body] - [string length [string map [list $old ""] $body]]) / [string length $old]}]
         if {$n != 1} { interp delete $i; return -code error "the patch of $p finds '$old' $n times in its body, not once" }
         set argl [lmap a [$i eval [list info args $p]] { expr {[$i eval [list info default $p $a d]] ? [list $a [$i eval {set d}]] : $a} }]
         $i eval [list proc ::$p $argl [string map [list $old $new] $body]]

@@ -25,11 +25,13 @@ set sources [lmap f {tcl/size.tcl tcl/readme.tcl tests/libbench.tcl} {file join 
 set picks {}
 proc pick {name proc patch rows want script} { global picks; lappend picks [dict create name $name proc $proc patch $patch rows $rows want $want script $script] }
 
-# the helpers every pick of the library goes through
+# the helpers every pick of the library goes through; the least and the greatest each next to a
+# value one part in a million from it (just past: a pick that rounds or compares with a tolerance
+# gives the wrong row in one order)
 pick "kuplet::least: least of pairs" kuplet::least {{[lindex $p 0] < [lindex $w 0]} {[lindex $p 0] > [lindex $w 0]}} \
-    {{0.30 a} {0.10 b} {0.20 c}} b {kuplet::least $rows}
+    {{0.30 a} {0.1000001 b} {0.10 c} {0.20 d}} c {kuplet::least $rows}
 pick "kuplet::greatest: greatest of pairs" kuplet::greatest {{[lindex $p 0] > [lindex $w 0]} {[lindex $p 0] < [lindex $w 0]}} \
-    {{0.30 a} {0.10 b} {0.20 c}} a {kuplet::greatest $rows}
+    {{0.30 a} {0.10 b} {0.2999997 c} {0.20 d}} a {kuplet::greatest $rows}
 
 # sim step: the flip margin of a corner, the least over the vectors (rows: shared/cases/c-minmax, ss)
 set flips {
@@ -108,7 +110,7 @@ pick "readme: worst delay ratio of each output (greatest)" readme::worst_per_out
 
 # the independent bench (its own picks, no code shared with the library's)
 pick "libbench: its own greatest of pairs" lb::largest {-decreasing -increasing} \
-    {{1 a} {3 b} {2 c}} b {lb::largest $rows}
+    {{1 a} {3 b} {2.999997 c} {2 d}} b {lb::largest $rows}
 pick "libbench: delay or transition over its contexts (greatest)" lb::worst_context {{list $v $v} {list [expr {-$v}] $v}} \
     {2.1e-10 2.6e-10 1.9e-10} 2.6e-10 {lb::worst_context $rows}
 pick "libbench: slow corner's twin ratio nearest the rule (least)" lb::twin_nearest {{-$sense *} {$sense *}} \

@@ -24,7 +24,7 @@ def share(d, p, li):
 PICKS = (
     ("measure: the largest share over the judged layers", "measure",
      ("return max(s[n] for n in JUDGED)", "return min(s[n] for n in JUDGED)"),
-     [("diff", 0.30), ("poly", 0.70), ("li1", 0.45)], 0.70,
+     [("diff", 0.30), ("poly", 0.70), ("li1", 0.6999993)], 0.70,
      lambda m, rows: m.measure({**dict(rows), "met1": 0.99})),
     ("best_orientation: the orientation of the smallest measure", "best_orientation",
      ("return min(((measure(s), o, s)", "return max(((measure(s), o, s)"),

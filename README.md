@@ -427,7 +427,7 @@ run.
 | the shortfall list | listed iff missed | a missed figure unlisted, a met one listed | the others | `gate/shortfall` |
 | committed kit comparison report and its rows of the unmet list, against this run's (`compare.tcl CELL recheck`, after `measure`; it judges copies without simulating). A row per timing group: an input that moves an output both ways (the xor's inputs, the mux's S) is a row per sense with its side-input states, each bounded and listed on its own (`bench::arcs` in `tcl/sim.tcl`, which the sizing loop's rules share) | equal, line for line (`tcl/reportdiff.tcl` names each differing row); a listed row's figure and measured columns as the run writes them | a copy of `reports/CELL.md` with our delay of its first delay row moved by 0.1 ps (its last digit), or 100 ps lower with its ratio made to agree (the rows of ../shared/cases/c-stale-report on dcvs_and2_1 and dcvs_xor2_1), or with that row removed; on a cell with an input of two senses, an arc's two sense rows merged into one of the worst of both, and one sense's row given the worst of both; no report; `SHORTFALLS.md` with that figure's measured delay moved by 0.1 ps or 100 ps: each fails naming the row | the files as committed | `CELL/compare/report`, `CELL/fault/report` |
 | the per-sense case from an outside bench (`tests/sense_case.tcl` on `tests/fixtures/c-xor-per-sense/README.md`: dcvs_xor2_1 A -> X falling, each sense against xor2_1 at tt and ss): each of its rows is a row of the committed report with its own timing group, ours and the kit's within the case's 3 %, its ratio, its bound verdict and its own row of the unmet list; the report's worst ratio at least the case's 2.97x | 3 %; the least worst ratio 2.97x | ours 1 % past the tolerance; its ratio one unit of the last digit up; the report's worst ratio 1 % under 2.97x; the B=1 row given the worst of both senses (the report as it was); the two senses merged into one row; the group garbled; the unmet list without the row; no report; no case file | the files as committed; ours 1 % inside; the worst ratio 1 % over | `case/xor-per-sense`, `case/xor-per-sense/nocase` |
-| every worst, least or greatest value, picked the right way round without simulation (`tests/minmax.tcl`): `kuplet::least` and `kuplet::greatest`, and each procedure that picks with them: the simulation step's flip margin of a corner (`bench::least_flip`) and worst VOH/VOL margin (`bench::least_swing`), a timing group's delay over its contexts (`bench::arcs`, the kit comparison's and the sizing loop's too), the sizing loop's worst flip margin, swing and delay ratio and the flip margin, swing and arc a refusal names, max_capacitance written to Liberty (`charz::maxcap`), the limits check's closest row and shortest load axis, the leakage check's worst deviation, the kit report's worst miss (`compare::worst`), the README's worst ratio per output; the independent bench's own picks (it shares none): its greatest, a delay or transition over its contexts, the twin ratio nearest the rule, the worst entry of each kind; `tests/xor_minmax.py`: `xor_vs_kit.py`'s copy measure (largest share), best orientation (smallest) and nearest kit cell first | the least or the greatest, the same row for unequal rows in both orders | each pick reversed in a copy of its procedure (its comparison, or least for greatest); each without its procedure | the library as sourced | `gate/minmax`, `gate/minmax-xor` |
+| every worst, least or greatest value, picked the right way round without simulation (`tests/minmax.tcl`): `kuplet::least` and `kuplet::greatest`, and each procedure that picks with them: the simulation step's flip margin of a corner (`bench::least_flip`) and worst VOH/VOL margin (`bench::least_swing`), a timing group's delay over its contexts (`bench::arcs`, the kit comparison's and the sizing loop's too), the sizing loop's worst flip margin, swing and delay ratio and the flip margin, swing and arc a refusal names, max_capacitance written to Liberty (`charz::maxcap`), the limits check's closest row and shortest load axis, the leakage check's worst deviation, the kit report's worst miss (`compare::worst`), the README's worst ratio per output; the independent bench's own picks (it shares none): its greatest, a delay or transition over its contexts, the twin ratio nearest the rule, the worst entry of each kind; `tests/xor_minmax.py`: `xor_vs_kit.py`'s copy measure (largest share), best orientation (smallest) and nearest kit cell first | the least or the greatest, the same row for unequal rows in both orders (the helpers' rows, the bench's and the copy measure's hold a value one part in a million from the one to pick) | each pick reversed in a copy of its procedure (its comparison, or least for greatest); each without its procedure | the library as sourced | `gate/minmax`, `gate/minmax-xor` |
 | the flip margin case from an outside DC deck (`tests/flip_case.tcl` on `tests/fixtures/c-minmax/README.md`: dcvs_and2_1 per input vector at ss and tt, least 443.1 mV at ss, inputs 11): every case vector's margin printed by this run's simulation step within 10 mV, the corner's reported flip margin within 10 mV of the case's least and at its vector; every cell's reported flip margin at every corner the least of the vectors it printed | 10 mV; the least vector | a copy of dcvs_and2_1's `sim.txt` with ss reporting its greatest vector (the fault the case was found with); its least vector and report 1 % past 10 mV above and below the case's least; its ss report line removed; the row of inputs 11 removed; no `sim.txt`; no case file | this run's texts; 1 % inside, above and below | `case/minmax`, `case/minmax/nocase` |
 | committed sizing report, against the run's (`size.tcl --check` on dcvs_and2_1: every line but the times; `--eval` of the committed table on the other cells: the setting but its limit and stop, the arcs, the start's row, the start and end tables) | equal | (on dcvs_mux2_1, from its evaluation) the start's flip margin moved by 1 mV, the first arc's start delay by 0.1 ps: fails naming the row; no report | as committed | `gate/size-report`, `CELL/size/eval`, `gate/size-loop` |
 | the README's figures (`tcl/readme.tcl check`), against the committed reports and this run's LEF and XOR reports | equal | dcvs_and2_1's devices per site moved by 0.01, its met1 tracks blocked by 0.1 %: fails naming the row; its row removed; the block's end marker removed | as committed | `gate/readme`, `readme` |

@@ -1,7 +1,8 @@
-# spec.tcl -- the one place for the library's corners, the block's constraints and the limits.
+# spec.tcl -- the one place for the library's corners, the block's constraints, the limits and what
+# the Liberty tables are measured at.
 # Every tool reads these values from here (tcl/kuplet.tcl: kuplet::spec); tests/spec.tcl checks
-# every place they end up (Liberty headers and operating_conditions, characterization and bench
-# decks, the block's SDC and config) against this file.
+# every place they end up (Liberty headers, operating_conditions and measurement declarations,
+# characterization and bench decks, the block's SDC and config) against this file.
 set spec [dict create \
     corners [dict create \
         tt [dict create model_section tt temp 25  vdd 1.80 libname tt_025C_1v80 speed typical] \
@@ -24,6 +25,12 @@ set spec [dict create \
     limits [dict create \
         max_transition_ns  {tt 1.5 ss 1.5 ff 1.5} \
         max_capacitance_pf {tt 0.06 ss 0.06 ff 0.06} \
+    ] \
+    measure [dict create \
+        slew_pct    {20 80} \
+        delay_pct   50 \
+        slew_derate 1.0 \
+        process     1.0 \
     ] \
 ]
 # Notes on the values (who reads them):
@@ -58,3 +65,14 @@ set spec [dict create \
 #  max_capacitance_pf  the ceiling of every output's max_capacitance (the last load of the table
 #               axis); below it, a pin's value is the largest load whose transitions stay within
 #               max_transition (tcl/charz.tcl limits checks that rule).
+#  measure      what the Liberty tables are measured at, and what every Liberty declares: a slew or
+#               transition is the time between slew_pct's two levels (% of VDD, rise and fall
+#               alike; slew_lower/upper_threshold_pct_*), divided by slew_derate
+#               (slew_derate_from_library): the characterizer's input ramp, linear 0-100 %, of a
+#               table slew s lasts s x slew_derate / (0.80 - 0.20); a delay runs from delay_pct of
+#               the input to delay_pct of the output (input_/output_threshold_pct_*); process is the
+#               operating_conditions' process and nom_process (the tables are the corner's own
+#               model section, no k_process scaling). tcl/charz.tcl measures and declares from these;
+#               tests/spec.tcl holds every Liberty's declarations and every characterization deck's
+#               levels to them; the independent bench measures at its own (tests/libbench.tcl,
+#               lb::conv) and holds every Liberty's declarations to those.

@@ -28,8 +28,11 @@
 # Method (also stated in the header of every Liberty file written here):
 #  - one ngspice session per cell and corner: the models are loaded once, a .control block loops
 #    over slew x load with 'alter' on the input PULSE source and on the load capacitor;
-#  - input ramps are linear 0-100 %; a table slew s (20-80 %, slew_derate_from_library 1.0) is a
-#    ramp of s/0.6; delays at 50 %/50 %; output transitions are the 20-80 % times, not derated;
+#  - what the tables are measured at is spec.tcl's (measure; charz::measure): input ramps are
+#    linear 0-100 %; a table slew s (20-80 %, slew_derate_from_library 1.0) is a ramp of s/0.6;
+#    delays at 50 %/50 %; output transitions are the 20-80 % times, not derated; the Liberty
+#    declares the same numbers (slew_*_threshold_pct_*, input_/output_threshold_pct_*,
+#    slew_derate_from_library, process, nom_process);
 #  - an arc IN->OUT is simulated with the side inputs at the first sensitizing assignment of OUT's
 #    function (binary order), only OUT loaded (other outputs open), IN rising then falling;
 #    a non-unate IN (a mux's S, an xor's A and B) has two arcs, one per sense (two timing groups,
@@ -103,6 +106,32 @@ namespace eval charz {
 }
 
 proc charz::fail {msg} { flow::verdict 0 $msg }
+
+# What the tables are measured at, from spec.tcl (measure), which the Liberty declares too:
+#   lo hi    the slew levels (fraction of VDD), mid the delay level
+#   pct_lo pct_hi pct_mid  the same in % (as the Liberty declares them)
+#   derate   slew_derate_from_library: a table transition is the lo-hi time / derate
+#   span     the lo-hi part of a 0-100 % ramp over derate: a table slew s is a ramp of s / span
+#   process  operating_conditions process and nom_process
+proc charz::measure {} {
+    set m [kuplet::spec measure]
+    foreach k {slew_pct delay_pct slew_derate process} {
+        if {![dict exists $m $k]} { kuplet::die "spec.tcl measure has no $k" }
+    }
+    lassign [dict get $m slew_pct] plo phi
+    set pmid [dict get $m delay_pct]
+    set der [dict get $m slew_derate]
+    set proc [dict get $m process]
+    foreach x [list $plo $phi $pmid $der $proc] {
+        if {![kuplet::isnum $x]} { kuplet::die "spec.tcl measure: '$x' is not a number" }
+    }
+    if {!(0 < $plo && $plo < $phi && $phi < 100 && 0 < $pmid && $pmid < 100 && $der > 0 && $proc > 0)} {
+        kuplet::die "spec.tcl measure: slew_pct {$plo $phi}, delay_pct $pmid, slew_derate $der, process $proc: want 0 < low < high < 100, 0 < delay < 100, derate and process > 0"
+    }
+    return [dict create lo [expr {$plo / 100.0}] hi [expr {$phi / 100.0}] mid [expr {$pmid / 100.0}] \
+                pct_lo $plo pct_hi $phi pct_mid $pmid derate [expr {double($der)}] \
+                span [expr {($phi - $plo) / 100.0 / $der}] process [expr {double($proc)}]]
+}
 
 # ---- cell facts ------------------------------------------------------------------------------
 
@@ -298,7 +327,8 @@ proc charz::deck {cell corner arcs slews loads leak tdiv {ipw {}}} {
     variable rsettle; variable supplypins; variable gmin; variable tinyload; variable ipsettle
     set info [kuplet::cellinfo $cell]
     set vdd [dict get [spice::corner $corner] vdd]
-    set lo [expr {0.2 * $vdd}]; set mid [expr {0.5 * $vdd}]; set hi [expr {0.8 * $vdd}]
+    set ms [measure]
+    set lo [expr {[dict get $ms lo] * $vdd}]; set mid [expr {[dict get $ms mid] * $vdd}]; set hi [expr {[dict get $ms hi] * $vdd}]
     set L [list [spice::header $corner] ".include [rcnet $cell]" ".option reltol=1e-4"]
     foreach p $supplypins { lappend L "[supsrc $p] [supnode $p] 0 $vdd" }
     set conn {}
@@ -346,7 +376,7 @@ proc charz::deck {cell corner arcs slews loads leak tdiv {ipw {}}} {
     }
     # the timing of one run: input ramp tr, window tw until the cell has settled
     set timing [list \
-            "  let tr = \$s * 1e-9 / 0.6" \
+            "  let tr = \$s * 1e-9 / [format %.12g [dict get $ms span]]" \
             "  let tw = SETTLE + tr + $rsettle * cl" \
             "  let td = 50e-12" \
             "  let t2 = td + tr + tw" \
@@ -507,6 +537,7 @@ proc charz::characterize {cell corner} {
     set arcs [arcs $info]
     set ipw [nonsens $info]
     set vdd [dict get [spice::corner $corner] vdd]
+    set derate [dict get [measure] derate]
     set t0 [clock milliseconds]
     kuplet::log "$cell $corner: [llength $arcs] arcs x [llength $slews] slews x [llength $loads] loads, [llength $ipw] non-switching toggles x [llength $slews] slews, one ngspice session"
     set log [ngspice [deck $cell $corner $arcs $slews $loads 1 $tdiv $ipw] [file join $scratch $corner] $cell]
@@ -547,8 +578,8 @@ proc charz::characterize {cell corner} {
                 }
                 lappend row(cell_rise) [expr {$dr * 1e9}]
                 lappend row(cell_fall) [expr {$df * 1e9}]
-                lappend row(rise_transition) [expr {$tro * 1e9}]
-                lappend row(fall_transition) [expr {$tfo * 1e9}]
+                lappend row(rise_transition) [expr {$tro / $derate * 1e9}]
+                lappend row(fall_transition) [expr {$tfo / $derate * 1e9}]
                 set share [dict get $arc share]
                 lappend row(rise_power) [expr {$pr / $share}]
                 lappend row(fall_power) [expr {$pf / $share}]
@@ -628,12 +659,27 @@ proc charz::liberty {corner chars} {
     # the max_capacitance sentence names the ceiling only where it is below the load axis
     set capend "never beyond the last load of the axis."
     if {$ceil < [lindex $loads end]} { set capend "never beyond [num cap $ceil] pF (spec.tcl) nor the last load of the axis." }
+    # what the tables were measured at (spec.tcl measure), stated and declared
+    set ms [measure]
+    set slewpct "[format %g [dict get $ms pct_lo]]-[format %g [dict get $ms pct_hi]] %"
+    set delpct "[format %g [dict get $ms pct_mid]] %"
+    set der [dict get $ms derate]
+    set outder [expr {$der == 1.0 ? "not derated" : "divided by slew_derate_from_library"}]
+    set decl {}
+    foreach {a k} {input_threshold_pct_fall pct_mid input_threshold_pct_rise pct_mid
+                   output_threshold_pct_fall pct_mid output_threshold_pct_rise pct_mid
+                   slew_derate_from_library derate
+                   slew_lower_threshold_pct_fall pct_lo slew_lower_threshold_pct_rise pct_lo
+                   slew_upper_threshold_pct_fall pct_hi slew_upper_threshold_pct_rise pct_hi} {
+        lappend decl [format "    %s : %.[expr {$k eq "derate" ? 10 : 9}]f;" $a [dict get $ms $k]]
+    }
+    set proc [format %.10f [dict get $ms process]]
     set L {}
     lappend L "/* $lib -- Kuplet DCVS standard cells, NLDM, written by tcl/charz.tcl. Do not edit: regenerate." \
         " * Corner: sky130 combined models '[dict get $c lib]', [dict get $c temp] C, VDD $vdd V; R+C extracted netlists (Magic)." \
         " * Supplies: [join $supplypins { and }] each on its own ideal source at VDD; VGND and VNB at 0." \
-        " * Input: linear ramp 0-100 %; a slew s (20-80 %) is a ramp of s/0.6 (slew_derate_from_library 1.0)." \
-        " * Delay 50 % in -> 50 % out. Output transition: 20-80 % time, not derated." \
+        " * Input: linear ramp 0-100 %; a slew s ($slewpct) is a ramp of s/[format %.12g [dict get $ms span]] (slew_derate_from_library $der)." \
+        " * Delay $delpct in -> $delpct out. Output transition: $slewpct time, $outder." \
         " * Arc: side inputs at the first sensitizing assignment of the function (binary order); only the" \
         " *   measured output loaded, other outputs open."
     # only a library with a non-unate input says how its two groups are made (a library of unate
@@ -683,26 +729,18 @@ proc charz::liberty {corner chars} {
         "    default_operating_conditions : \"$oc\";" \
         "    operating_conditions (\"$oc\") \{" \
         "        voltage : $vdd;" \
-        "        process : 1.0000000000;" \
+        "        process : $proc;" \
         "        temperature : $temp;" \
         "        tree_type : \"balanced_tree\";" \
         "    \}" \
-        "    nom_process : 1.0000000000;" \
+        "    nom_process : $proc;" \
         "    nom_temperature : $temp;" \
         "    nom_voltage : $vdd;" \
         "    voltage_map(\"VPWR\", $vdd);" \
         "    voltage_map(\"VPB\", $vdd);" \
         "    voltage_map(\"VGND\", 0.00);" \
         "    voltage_map(\"VNB\", 0.00);" \
-        "    input_threshold_pct_fall : 50.000000000;" \
-        "    input_threshold_pct_rise : 50.000000000;" \
-        "    output_threshold_pct_fall : 50.000000000;" \
-        "    output_threshold_pct_rise : 50.000000000;" \
-        "    slew_derate_from_library : 1.0000000000;" \
-        "    slew_lower_threshold_pct_fall : 20.000000000;" \
-        "    slew_lower_threshold_pct_rise : 20.000000000;" \
-        "    slew_upper_threshold_pct_fall : 80.000000000;" \
-        "    slew_upper_threshold_pct_rise : 80.000000000;"
+        {*}$decl
     # one template per distinct axis pair (normally one): 5x5 delay and power tables; one 1-D
     # template per distinct slew axis of the cells with input internal power
     set tmpls {}; set itmpls {}

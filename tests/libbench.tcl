@@ -16,8 +16,9 @@
 # at gmin 1e-15 for the DC truth table and leakage, then one `tran`), dumps the raw waveforms with
 # `wrdata` and measures everything in Tcl: threshold crossings by a cubic through the four nearest
 # time points (linear bracket, bisection), charges by trapezoids over the simulator's own points.
-# The conventions it implements are the ones the Liberty header states (slew 20-80 % of a 0-100 %
-# ramp of s/0.6, delay 50/50, internal energy = VDD x (VPWR+VPB) charge over the settled edge minus
+# The conventions it implements (its own, lb::conv) are the ones the Liberty header states and its
+# attributes must declare (slew 20-80 % of a 0-100 % ramp of s/0.6, delay 50/50, derate 1.0,
+# process 1.0; lb::declared), internal energy = VDD x (VPWR+VPB) charge over the settled edge minus
 # C_load*VDD^2 on an output rise, divided among the outputs that switch; input energy when no output
 # switches; input capacitance = pin charge / VDD; leakage = DC supply current x VDD at gmin 1e-15).
 #
@@ -108,6 +109,13 @@ namespace eval lb {
     ]
     # entry types with a tolerance, in report order
     variable kinds {delay transition power inpower cap leakage}
+    # What this bench measures at, its own settings (read neither from the file it checks nor from
+    # spec.tcl): a transition is the time between slew_pct's two levels (% of VDD), divided by
+    # derate; a table slew s is a linear 0-100 % ramp of s x derate / (80 - 20) %, so s/0.6; a
+    # delay runs from delay_pct of the input ramp to delay_pct of the output; the tables are the
+    # corner's own (process 1.0, no scaling). Every Liberty it checks must declare the same
+    # (lb::declared): a file that says its slews are 10-90 % times is read by STA a third off.
+    variable conv [dict create slew_pct {20 80} delay_pct 50 derate 1.0 process 1.0]
 }
 
 # ---- small helpers -----------------------------------------------------------------------------
@@ -621,6 +629,82 @@ proc lb::subckt_ports {rc name} {
 
 proc lb::num {x} { return [format %.6e $x] }
 
+# This bench's levels as the report states them: 'slew' 20-80, 'delay' 50.
+proc lb::convtext {which} {
+    variable conv
+    if {$which eq "slew"} { return [join [lmap x [dict get $conv slew_pct] {format %g $x}] -] }
+    return [format %g [dict get $conv delay_pct]]
+}
+# This bench's levels (fraction of VDD) and the ramp of a table slew (s), from lb::conv.
+proc lb::level {which} {
+    variable conv
+    lassign [dict get $conv slew_pct] lo hi
+    switch -- $which {
+        lo    { return [expr {$lo / 100.0}] }
+        hi    { return [expr {$hi / 100.0}] }
+        delay { return [expr {[dict get $conv delay_pct] / 100.0}] }
+    }
+    kuplet::die "lb::level: no level '$which'"
+}
+proc lb::ramp {slew} {
+    variable conv
+    lassign [dict get $conv slew_pct] lo hi
+    return [expr {$slew * [dict get $conv derate] / (($hi - $lo) / 100.0)}]
+}
+
+# What the Liberty declares it was measured at, against what this bench measures at (lb::conv):
+# every declaration, wherever it stands (library, operating_conditions, a pin group), and the
+# library's own one of each (a missing one is read at a tool's default); one static entry each.
+# The attribute list is the bench's own, like everything it judges by (tests/spec.tcl keeps one
+# against spec.tcl: a fault in one list is not carried into the other).
+proc lb::declared {ln} {
+    variable conv
+    lassign [dict get $conv slew_pct] lo hi
+    set d [dict get $conv delay_pct]
+    set want [dict create]
+    foreach e {rise fall} {
+        dict set want slew_lower_threshold_pct_$e $lo
+        dict set want slew_upper_threshold_pct_$e $hi
+        dict set want input_threshold_pct_$e $d
+        dict set want output_threshold_pct_$e $d
+    }
+    dict set want slew_derate_from_library [dict get $conv derate]
+    dict set want nom_process [dict get $conv process]
+    dict set want process [dict get $conv process]
+    set seen [dict create]
+    set stack [list [list library $ln]]
+    while {[llength $stack]} {
+        set stack [lassign $stack top]
+        lassign $top path node
+        foreach c [dict get $node body] {
+            set t [dict get $c type]
+            if {$t eq "group"} {
+                set p "[dict get $c name]([join [dict get $c args] ,])"
+                lappend stack [list [expr {$path eq "library" ? $p : "$path $p"}] $c]
+                if {[dict get $c name] eq "operating_conditions"} { dict set seen "process $p" 0 }
+                continue
+            }
+            if {$t ne "simple" || ![dict exists $want [dict get $c name]]} continue
+            set a [dict get $c name]
+            set v [string trim [dict get $c value] "\""]
+            set w [dict get $want $a]
+            set ok [expr {[kuplet::isnum $v] && abs($v - $w) <= 1e-9 * max(1.0, abs($w))}]
+            entry kind static ok $ok where "$path $a" msg "declared '$v', this bench measures at $w"
+            if {$path eq "library"} { dict set seen $a 1 }
+            if {$a eq "process"} { dict set seen "process [lindex $path end]" 1 }
+        }
+    }
+    dict for {a w} $want {
+        if {$a eq "process" || ([dict exists $seen $a] && [dict get $seen $a])} continue
+        entry kind static ok 0 where "library $a" msg "not declared, this bench measures at $w"
+    }
+    dict for {k v} $seen {
+        if {[string match "process *" $k] && !$v} {
+            entry kind static ok 0 where "[lindex $k 1] process" msg "not declared, this bench measures at [dict get $want process]"
+        }
+    }
+}
+
 # Timing of the transient: every toggled input rises at T1 and falls at T2 (all fixtures aligned);
 # each edge has H seconds to settle: the slowest ramp, 3 ns, and 300 ns per pF of the largest load
 # (about 8 time constants of the weakest output stage seen at ss, 26 ns/pF).
@@ -629,7 +713,7 @@ proc lb::timing {} {
     set rmax 0.0; set cmax 0.0
     dict for {k f} $fixtures {
         if {[dict get $f kind] ne "tran"} continue
-        set rmax [expr {max($rmax, [dict get $f slew] / 0.6)}]
+        set rmax [expr {max($rmax, [ramp [dict get $f slew]])}]
         foreach {o c} [dict get $f loads] { set cmax [expr {max($cmax, $c)}] }
     }
     set t1 0.2e-9
@@ -662,7 +746,7 @@ proc lb::fixture_lines {k f ports sub pg vdd tm} {
     set assign [dict get $f assign]
     if {[dict get $f kind] eq "tran"} {
         set r [dict get $f pin]
-        set ramp [expr {[dict get $f slew] / 0.6}]
+        set ramp [ramp [dict get $f slew]]
         set t1 [dict get $tm t1]; set t2 [dict get $tm t2]
         lappend L "VI$k f${k}_$r 0 PWL(0 0 [num $t1] 0 [num [expr {$t1 + $ramp}]] $vdd [num $t2] $vdd [num [expr {$t2 + $ramp}]] 0)"
     }
@@ -866,10 +950,11 @@ proc lb::integ {t v t0 t1} {
 proc lb::measure_tran {dir f tm vdd outs} {
     set cols [readcols [file join $dir tr[dict get $f id].txt]]
     set t [lindex $cols 0]; set sup [lindex $cols 1]; set iin [lindex $cols 2]
-    set ramp [expr {[dict get $f slew] / 0.6}]
+    set ramp [ramp [dict get $f slew]]
     set res [dict create]
     foreach e {1 2} w0 [list [dict get $tm t1] [dict get $tm t2]] w1 [list [dict get $tm t2] [dict get $tm tstop]] {
-        set tin [expr {$w0 + 0.5 * $ramp}]
+        # the input ramp crosses the delay level (a linear 0-100 % ramp)
+        set tin [expr {$w0 + [level delay] * $ramp}]
         set nsw 0
         set energy [expr {-$vdd * [integ $t $sup $w0 $w1]}]
         set o_res [dict create]
@@ -880,11 +965,12 @@ proc lb::measure_tran {dir f tm vdd outs} {
             set r [dict create dir $d v0 $v0 v1 $v1]
             if {$d != 0} {
                 incr nsw
-                set t50 [cross $t $oc [expr {0.5 * $vdd}] $d $w0 $w1]
-                set t20 [cross $t $oc [expr {0.2 * $vdd}] $d $w0 $w1]
-                set t80 [cross $t $oc [expr {0.8 * $vdd}] $d $w0 $w1]
+                set t50 [cross $t $oc [expr {[level delay] * $vdd}] $d $w0 $w1]
+                set t20 [cross $t $oc [expr {[level lo] * $vdd}] $d $w0 $w1]
+                set t80 [cross $t $oc [expr {[level hi] * $vdd}] $d $w0 $w1]
                 dict set r delay [expr {$t50 - $tin}]
-                dict set r trans [expr {$d > 0 ? $t80 - $t20 : $t20 - $t80}]
+                # the table holds the time between the levels divided by the derate
+                dict set r trans [expr {($d > 0 ? $t80 - $t20 : $t20 - $t80) / [dict get $::lb::conv derate]}]
                 set rail [expr {$d > 0 ? $vdd : 0.0}]
                 dict set r settled [expr {abs($v1 - $rail) <= 0.01 * $vdd}]
                 if {$d > 0 && [dict exists [dict get $f loads] $o]} {
@@ -1204,6 +1290,8 @@ proc lb::prepare {corner libpath cell twin} {
         set v [lib::attr $ln $a]
         entry kind static ok [expr {[kuplet::isnum $v] && abs($v - $want) < 1e-6}] where "library $a" msg "'$v', corner $corner is $want"
     }
+    # what the file says its tables were measured at, against what this bench measures at
+    declared $ln
     plan $ln $cn $u
     if {$twin ne ""} { twin_check $ln $cn $twin $u $corner }
     set pg [pgpins $cn]
@@ -1400,8 +1488,8 @@ proc lb::check {argv} {
         "Verdict: $verdict, [llength $fails] of [llength $entries] entries failed; ${secs}s wall ($simtext, tran to [format %.2f [expr {[dict get $tm tstop] * 1e9}]] ns)" \
         "Written by tests/libbench.tcl, which shares no code with tcl/charz.tcl: own deck (PWL inputs, one fixture per context), own measurement (wrdata + Tcl)." \
         "" "Method" \
-        "  input: linear 0-100 % ramp of s/0.6 (s = table slew, 20-80 %); rises at [format %.2f [expr {[dict get $tm t1] * 1e9}]] ns, falls at [format %.2f [expr {[dict get $tm t2] * 1e9}]] ns; each edge window [format %.2f [expr {[dict get $tm h] * 1e9}]] ns" \
-        "  delay 50 % in -> 50 % out; transition 20-80 %; crossings: last crossing in the window, cubic through the 4 nearest points" \
+        "  input: linear 0-100 % ramp of s/[format %.12g [expr {1.0 / [ramp 1.0]}]] (s = table slew, [convtext slew] %, derate [dict get $::lb::conv derate]); rises at [format %.2f [expr {[dict get $tm t1] * 1e9}]] ns, falls at [format %.2f [expr {[dict get $tm t2] * 1e9}]] ns; each edge window [format %.2f [expr {[dict get $tm h] * 1e9}]] ns" \
+        "  delay [convtext delay] % in -> [convtext delay] % out; transition [convtext slew] % / derate; the file must declare these, process [dict get $::lb::conv process] (lb::declared); crossings: last crossing in the window, cubic through the 4 nearest points" \
         "  energy: VDD x (supply charge of every power pg_pin) over the window (trapezoids), + C x VDD x (VDD - v) for a loaded output short of VDD at the end;" \
         "    output rise: minus C x VDD^2; divided by the number of outputs that switch on the edge; input-pin energy: every output at 1e-18 F, no output may switch" \
         "  input-pin energy over the window the Liberty header states, 3 ns + the ramp (the whole window's value is noted)" \

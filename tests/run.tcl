@@ -305,6 +305,17 @@ job gate/minmax {} "$tcl tests/minmax.tcl"
 job gate/minmax-xor {} "$py tests/xor_minmax.py"
 job case/minmax [lmap c $cells {string cat $c/sim}] "$tcl tests/flip_case.tcl tests/fixtures/c-minmax/README.md"
 mustfail case/minmax/nocase {} "$tcl tests/flip_case.tcl tests/fixtures/c-minmax/MISSING.md"
+# what each Liberty declares its tables were measured at (slew and delay thresholds, derate,
+# process), held to spec.tcl (tests/spec.tcl) and to the independent bench's own settings
+# (tests/libbench.tcl): the committed files pass; each declaration just past either side fails
+# both, naming it (tests/lib_declared.tcl, no simulation); a characterization deck's levels and ramp
+# just past fail tests/spec.tcl's deck check; the case of shared/cases/c-lib-thresholds
+# (tests/fixtures/c-lib-thresholds) fails on every corner, and without its case file the job fails
+set slow [lindex [lmap c [kuplet::corners] { expr {[kuplet::spec corners $c speed] eq "slow" ? $c : [continue]} }] 0]
+job gate/lib-declared [list $ref/pex] "$tcl tests/lib_declared.tcl libs"
+job gate/lib-declared-decks [list $ref/char/$slow] "$tcl tests/lib_declared.tcl decks"
+job case/lib-thresholds [list $ref/pex] "$tcl tests/lib_declared.tcl case tests/fixtures/c-lib-thresholds/README.md"
+mustfail case/lib-thresholds/nocase {} "$tcl tests/lib_declared.tcl case tests/fixtures/c-lib-thresholds/MISSING.md"
 foreach {corner lib} $libs {
     # the typical file's delays and transitions planted as another corner's (ss from tt, ff from tt)
     if {$corner ne $typical} {

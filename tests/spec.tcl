@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # spec.tcl -- every place the corners, the block's constraints and the limits end up, compared
 # with the one file that holds them (spec.tcl at the root).
-#   tclsh tests/spec.tcl [SCOPE] [--only GROUP,...] [--spec FILE] [--lib CORNER=FILE]... [--sdc FILE]
-#                        [--config FILE] [--build DIR]
+#   tclsh tests/spec.tcl [SCOPE] [--only GROUP,...] [--spec FILE] [--lib CORNER=FILE]... [--deck FILE]
+#                        [--sdc FILE] [--config FILE] [--build DIR]
 #   tclsh tests/spec.tcl plant KIND      a damaged copy under build/spec/plant-KIND/, then the check on it
 # SCOPE   all      (default) the sources, and what of build/ is present
 #         sources  the committed files only
@@ -12,9 +12,15 @@
 #         liberty  views/lib/kuplet__<libname>.lib (and build/lib's): header sentence, library name,
 #                  operating_conditions (name, voltage, temperature), nom_temperature/voltage,
 #                  voltage_map, default_max_transition, every pin's max_transition, every
-#                  max_capacitance <= the corner's ceiling; no Liberty of a corner spec.tcl lacks
+#                  max_capacitance <= the corner's ceiling; no Liberty of a corner spec.tcl lacks;
+#                  what it declares its tables were measured at (measure: slew_lower/upper_
+#                  threshold_pct_*, input/output_threshold_pct_*, slew_derate_from_library, every
+#                  operating_conditions' process, nom_process; each wherever it stands, and the
+#                  library's own one required) and the header's sentence of the same
 #         decks    every ngspice deck under build/ (charz, sim, compare, faults, libbench): the corner line,
-#                  .lib section, .temp, the supply sources' and the inputs' levels
+#                  .lib section, .temp, the supply sources' and the inputs' levels; a
+#                  characterization deck's delay and transition levels and input ramp (measure)
+#                  (--deck FILE: that deck alone, as the build scope reads it)
 #         sdc      block/constraint.sdc and the SDCs ORFS wrote (build/block/run): clock port, period,
 #                  input/output delays on every port, no set_timing_derate (derates none)
 #         block    block/config.mk evaluated by make as tcl/block.tcl runs it (ADDITIONAL_LIBS = the
@@ -143,6 +149,21 @@ proc spec::check_spec {} {
         str "limits: $k for every corner" $f [lsort [dict keys $corners]] [lsort [dict keys $per]]
         dict for {c v} $per { place [expr {[isnum $v] && $v > 0}] "limits: $k $c > 0" $f "> 0" $v }
     }
+    # what the tables are measured at: two slew levels, low below high, a delay level, all inside
+    # 0..100 % of VDD; a positive derate and process
+    set m [expr {[dict exists [kuplet::spec] measure] ? [kuplet::spec measure] : {}}]
+    foreach k {slew_pct delay_pct slew_derate process} {
+        if {![dict exists $m $k]} { place 0 "measure: $k" $f "a value" "(none)"; return }
+    }
+    set sl [dict get $m slew_pct]
+    place [expr {[llength $sl] == 2 && [isnum [lindex $sl 0]] && [isnum [lindex $sl 1]] && 0 < [lindex $sl 0]
+                 && [lindex $sl 0] < [lindex $sl 1] && [lindex $sl 1] < 100}] "measure: slew_pct low high" $f "0 < low < high < 100" $sl
+    set d [dict get $m delay_pct]
+    place [expr {[isnum $d] && 0 < $d && $d < 100}] "measure: delay_pct" $f "0 < delay < 100" $d
+    foreach k {slew_derate process} {
+        set v [dict get $m $k]
+        place [expr {[isnum $v] && $v > 0}] "measure: $k > 0" $f "> 0" $v
+    }
 }
 
 # ---- Liberty ------------------------------------------------------------------------------------
@@ -173,6 +194,7 @@ proc spec::check_lib {corner f} {
         place 0 "$corner Liberty: header corner sentence" $f "' * Corner: ...'" "(none)"
     }
     if {[regexp {else default_max_transition (\S+)\);} $text -> hm]} { num "$corner Liberty: header max_transition" $f $mt $hm }
+    check_lib_measure_header $corner $f $text
     if {[regexp {never beyond (\S+) pF \(spec.tcl\)} $text -> hc]} { num "$corner Liberty: header ceiling" $f $ceil $hc }
     if {[catch {charz::lib_parse $text} tree]} { place 0 "$corner Liberty: readable" $f "a Liberty file" $tree; return }
     str "$corner Liberty: library name" $f $name [charz::lib_name $tree]
@@ -209,6 +231,84 @@ proc spec::check_lib {corner f} {
         }
     }
     place [expr {$npins > 0}] "$corner Liberty: pins" $f "> 0" $npins
+    check_lib_measure $corner $f $tree
+}
+
+# What a Liberty declares it was measured at, against what it was measured at (spec.tcl measure;
+# tcl/charz.tcl measures there, and check_deck holds its decks to it): attribute -> the value.
+proc spec::measure_decl {} {
+    set m [kuplet::spec measure]
+    lassign [dict get $m slew_pct] lo hi
+    set d [dict get $m delay_pct]
+    set out [dict create]
+    foreach e {rise fall} {
+        dict set out slew_lower_threshold_pct_$e $lo
+        dict set out slew_upper_threshold_pct_$e $hi
+        dict set out input_threshold_pct_$e $d
+        dict set out output_threshold_pct_$e $d
+    }
+    dict set out slew_derate_from_library [dict get $m slew_derate]
+    dict set out nom_process [dict get $m process]
+    dict set out process [dict get $m process]
+    return $out
+}
+
+# Every group of a parsed Liberty, depth first, each as {path group}: the library's path is
+# 'library', a group inside it 'cell(X) pin(A)'.
+proc spec::all_groups {g {path ""}} {
+    set here [expr {$path eq "" ? "library" : [string trim "[expr {$path eq "library" ? "" : $path}] [dict get $g type]([join [dict get $g args] ,])"]}]
+    set out [list [list $here $g]]
+    foreach c [dict get $g groups] { lappend out {*}[all_groups $c $here] }
+    return $out
+}
+
+# Every declaration of a measurement convention, wherever it stands (library, operating_conditions,
+# a pin group that overrides it), equals what the tables were measured at; the library states each
+# one, and every operating_conditions group its process (a missing one is read at a tool's default,
+# not at what was measured).
+proc spec::check_lib_measure {corner f tree} {
+    set want [measure_decl]
+    set seen [dict create]
+    foreach pg [all_groups $tree] {
+        lassign $pg path g
+        foreach av [dict get $g attrs] {
+            lassign $av a v
+            if {![dict exists $want $a]} continue
+            dict lappend seen $a $path
+            num "$corner Liberty: $a declared in $path vs measured at" $f [dict get $want $a] $v
+        }
+    }
+    dict for {a v} $want {
+        if {$a eq "process"} continue
+        if {![llength [attrs $tree $a]]} { place 0 "$corner Liberty: $a declared in the library" $f $v "(none)" }
+    }
+    foreach oc [charz::lib_groups $tree operating_conditions] {
+        if {![llength [attrs $oc process]]} { place 0 "$corner Liberty: process declared in operating_conditions([charz::lib_name $oc])" $f [dict get $want process] "(none)" }
+    }
+}
+
+# The header's sentence of the same conventions (what a reader of the file is told).
+proc spec::check_lib_measure_header {corner f text} {
+    set m [kuplet::spec measure]
+    lassign [dict get $m slew_pct] lo hi
+    set d [dict get $m delay_pct]; set der [dict get $m slew_derate]
+    if {[regexp -line {^ \* Input: linear ramp 0-100 %; a slew s \((\S+)-(\S+) %\) is a ramp of s/(\S+) \(slew_derate_from_library (\S+)\)\.$} $text -> hl hh hs hd]} {
+        num "$corner Liberty: header slew low level (%)" $f $lo $hl
+        num "$corner Liberty: header slew high level (%)" $f $hi $hh
+        place [expr {[isnum $hs] && abs($hs - ($hi - $lo) / 100.0 / $der) <= 1e-9}] "$corner Liberty: header ramp of a slew s (s/...)" $f \
+            [format %.12g [expr {($hi - $lo) / 100.0 / $der}]] $hs
+        num "$corner Liberty: header slew_derate_from_library" $f $der $hd
+    } else {
+        place 0 "$corner Liberty: header input ramp sentence" $f "' * Input: linear ramp 0-100 %; a slew s (..-.. %) ...'" "(none)"
+    }
+    if {[regexp -line {^ \* Delay (\S+) % in -> (\S+) % out\. Output transition: (\S+)-(\S+) % time,} $text -> di do tl th]} {
+        num "$corner Liberty: header delay level in (%)" $f $d $di
+        num "$corner Liberty: header delay level out (%)" $f $d $do
+        num "$corner Liberty: header transition low level (%)" $f $lo $tl
+        num "$corner Liberty: header transition high level (%)" $f $hi $th
+    } else {
+        place 0 "$corner Liberty: header delay sentence" $f "' * Delay .. % in -> .. % out. Output transition: ..-.. % time, ...'" "(none)"
+    }
 }
 
 proc spec::check_libs {} {
@@ -285,14 +385,50 @@ proc spec::check_deck {f} {
     set levok 1
     foreach v $lev { if {![numeq $v 0] && ![numeq $v $vdd]} { set levok 0 } }
     place $levok "$corner deck: input levels" $f "0 or $vdd" [expr {$lev eq "" ? "(none)" : [join $lev " "]}]
+    if {[chardeck $text]} { check_deck_measure $corner $f $text $vdd }
     return $corner
 }
 
-# Every deck under build/, except a copy of the sources' own build (tests/make.tcl) and this test's.
+# A characterization deck (tcl/charz.tcl: a table point is echoed as 'PT ...'), whose measurements
+# are what the Liberty tables hold.
+proc spec::chardeck {text} { return [regexp -line {^\s*echo "PT } $text] }
+
+# What a characterization deck measures at, against spec.tcl measure: every delay between the
+# delay level of the input and of the output, every output transition between the two slew levels
+# (rising: low then high; falling: high then low), every input ramp of a table slew s lasting
+# s x slew_derate / (high - low). A deck without one of these measures nothing the check can read.
+proc spec::check_deck_measure {corner f text vdd} {
+    set m [kuplet::spec measure]
+    lassign [dict get $m slew_pct] plo phi
+    set lo [expr {$plo / 100.0 * $vdd}]; set hi [expr {$phi / 100.0 * $vdd}]
+    set mid [expr {[dict get $m delay_pct] / 100.0 * $vdd}]
+    set span [expr {($phi - $plo) / 100.0 / [dict get $m slew_derate]}]
+    set want [dict create d1 [list $mid $mid] d2 [list $mid $mid] tr_o [list $lo $hi] tf_o [list $hi $lo]]
+    set found [dict create]
+    foreach {- name a b} [regexp -all -inline -line {^\s*meas\s+tran\s+(\S+)\s+trig\s+\S+\s+val=(\S+)\s.*\mtarg\s+\S+\s+val=(\S+)} $text] {
+        if {![dict exists $want $name]} { place 0 "$corner deck: trig/targ measure $name" $f "d1 d2 tr_o tf_o" $name; continue }
+        dict lappend found $name [list $a $b]
+    }
+    dict for {name ab} $want {
+        set what [expr {[string match d* $name] ? "delay levels ($name)" : "transition levels ($name)"}]
+        if {![dict exists $found $name]} { place 0 "$corner deck: $what" $f [join [lmap v $ab {format %.6g $v}] " -> "] "(none)"; continue }
+        set ok 1
+        foreach x [dict get $found $name] { if {![numeq [lindex $x 0] [lindex $ab 0]] || ![numeq [lindex $x 1] [lindex $ab 1]]} { set ok 0 } }
+        place $ok "$corner deck: $what" $f [join [lmap v $ab {format %.6g $v}] " -> "] \
+            [join [lsort -unique [lmap x [dict get $found $name] {join [lmap v $x {expr {[isnum $v] ? [format %.6g $v] : $v}}] " -> "}]] ", "]
+    }
+    set ramps [lmap {- k} [regexp -all -inline -line {^\s*let\s+tr\s*=\s*\$s\s*\*\s*1e-9\s*/\s*(\S+)\s*$} $text] {set k}]
+    set ok [expr {[llength $ramps] > 0}]
+    foreach k $ramps { if {![numeq $k $span]} { set ok 0 } }
+    place $ok "$corner deck: input ramp of a table slew s (s/...)" $f [format %.12g $span] [expr {$ramps eq "" ? "(none)" : [join [lsort -unique $ramps] " "]}]
+}
+
+# Every deck under build/, except a copy of the sources' own build (tests/make.tcl), this test's, and
+# the damaged copies of tests/lib_declared.tcl (each must fail on its own).
 proc spec::decks {dir} {
     set out {}
     foreach d [glob -nocomplain -type d -directory $dir *] {
-        if {[file tail $d] in {make spec test}} continue
+        if {[file tail $d] in {make spec test lib_declared}} continue
         lappend out {*}[decks_in $d]
     }
     return [lsort $out]
@@ -309,9 +445,11 @@ proc spec::check_decks {} {
     set seen [dict create]
     # a planted deck (plant decktemp/deckat) is checked alone
     set fs [expr {[dict exists $over deck] ? [list [dict get $over deck]] : [decks $b]}]
+    set measured {}
     foreach f $fs {
         set c [check_deck $f]
         if {$c ne ""} { dict lappend seen [lindex [file split [string range $f [string length $b/] end]] 0] $c }
+        if {$c ne "" && [chardeck [kuplet::slurp $f]]} { lappend measured $c }
     }
     if {$scope eq "build" && ![dict exists $over deck]} {
         # the characterizer's and the benches' decks of every corner must be there
@@ -319,6 +457,7 @@ proc spec::check_decks {} {
             set have [expr {[dict exists $seen $kind] ? [lsort -unique [dict get $seen $kind]] : ""}]
             str "decks under build/$kind: corners" [file join $b $kind] [lsort [dict keys [kuplet::spec corners]]] $have
         }
+        str "characterization decks read for their levels: corners" [file join $b charz] [lsort [dict keys [kuplet::spec corners]]] [lsort -unique $measured]
     } elseif {![dict size $seen]} {
         flow::note "--  no ngspice deck under [rel $b] (nothing to compare)"
     }
@@ -845,7 +984,7 @@ proc spec::plant {kind} {
 
 proc spec::main {argv} {
     variable scope; variable only; variable over; variable groups; variable n; variable bad
-    set usage "usage: tclsh tests/spec.tcl \[all|sources|build\] \[--only GROUP,...\] \[--spec FILE\] \[--lib CORNER=FILE\]... \[--sdc FILE\] \[--config FILE\] \[--build DIR\] | plant ss25C|period|capover|capat|decktemp|deckat|cornerlist|makecorners"
+    set usage "usage: tclsh tests/spec.tcl \[all|sources|build\] \[--only GROUP,...\] \[--spec FILE\] \[--lib CORNER=FILE\]... \[--deck FILE\] \[--sdc FILE\] \[--config FILE\] \[--build DIR\] | plant ss25C|period|capover|capat|decktemp|deckat|cornerlist|makecorners"
     set plant ""
     set what ""
     for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -871,6 +1010,10 @@ proc spec::main {argv} {
                     default  { dict set over [string range $a 2 end] [file normalize $v] }
                 }
                 incr i
+            }
+            --deck {
+                if {$v eq "" || ![file isfile $v]} { kuplet::die "--deck $v: no such file" }
+                dict set over deck [file normalize $v]; incr i
             }
             --lib {
                 if {![regexp {^([A-Za-z0-9_]+)=(.+)$} $v -> c f]} { kuplet::die "--lib wants CORNER=FILE: $usage" }

@@ -115,6 +115,17 @@ Liberty is picked by `kuplet::least` or `kuplet::greatest` (`tcl/kuplet.tcl`) in
 named for it, and `tests/minmax.tcl` feeds each of those procedures, and the independent bench's
 own picks, unequal rows in both orders (gates below).
 
+What the Liberty tables are measured at is `spec.tcl`'s too (`measure`): slews and transitions
+between 20 % and 80 % of VDD with slew_derate_from_library 1.0 (an input slew s is a linear
+0-100 % ramp of s/0.6), delays from 50 % to 50 %, process 1.0 (the corner's own models, no
+scaling). The characterizer measures there and every Liberty declares it
+(`slew_lower/upper_threshold_pct_*`, `input/output_threshold_pct_*`, `slew_derate_from_library`,
+`process`, `nom_process`), since STA reads every table through those declarations: a file that
+said 10-90 % over tables of 20-80 % times would be read a third off. `tests/spec.tcl` holds every
+declaration, wherever it stands, to `spec.tcl` and every characterization deck's levels and ramp
+to the same; the independent bench holds the declarations to the settings it measures at itself
+(`lb::conv` in `tests/libbench.tcl`), not to the file or to `spec.tcl` (gates below).
+
 `make test` prints every check's verdict and time, then the job-seconds per cell (below), the
 unmet list (`SHORTFALLS.md`), and as its last line `N passed, N failed`; it fails if any check
 fails. `.ci/run` installs what is missing (above) and runs it, with any HOME (the tools get
@@ -356,7 +367,7 @@ taps and in the abutment array and in LVS with W, L and nf compared (`CELL/table
 | path | what |
 |---|---|
 | `cells/NAME/` | one folder per cell: xschem schematic, `sizing.tsv` (the only place a width lives; its devices must be the schematic's; written by `make size` from `sizing.start.tsv`), `layout.tcl` (Magic painter plan), `cell.tcl` (pins, function, kit counterparts, the sizing loop's groups, step and flip margin), `NOTES.md` |
-| `spec.tcl` | the one place the corners (tt 25C 1.80 V, ss 100C 1.60 V, ff -40C 1.95 V: model section, temperature, VDD, Liberty name, speed), the sizing loop's corners, the block's RC pairing, clock, IO delays and derates, and the limits (max_transition, max_capacitance ceiling per corner) are written; `tests/spec.tcl` compares every place they end up with it |
+| `spec.tcl` | the one place the corners (tt 25C 1.80 V, ss 100C 1.60 V, ff -40C 1.95 V: model section, temperature, VDD, Liberty name, speed), the sizing loop's corners, the block's RC pairing, clock, IO delays and derates, the limits (max_transition, max_capacitance ceiling per corner) and what the Liberty tables are measured at (`measure`: slew and delay levels, slew derate, process) are written; `tests/spec.tcl` compares every place they end up with it |
 | `tcl/kuplet.tcl` | the procedure library every step shares (sizing table, schematic and netlist checks, the kit's parts, paths) |
 | `tcl/paint.tcl` | Magic painting procedures on the hd template |
 | `tcl/flow.tcl` | the steps: netlist, layout, drc, lvs, pex, lef, gds, views, xor, picture; `install` (the views, from signed-off cells only); `failures` (make's last lines) |
@@ -369,7 +380,7 @@ taps and in the abutment array and in LVS with W, L and nf compared (`CELL/table
 | `tcl/charz.tcl` | characterization (Liberty, per cell and corner), Verilog model from the Liberty, Liberty checks, OpenSTA check |
 | `tcl/block.tcl`, `block/` | the routed block through OpenROAD-flow-scripts and its sign-off |
 | `views/` | generated views, written only by `install`: `lef/`, `lib/`, `verilog/` are committed; `gds/` (with each cell's layout stamp) is not |
-| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate (the cells' in `faults.tcl`, whose Magic damage is `steps/layout_damage.tcl`; the block sign-off's in `block_plants.tcl`), bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements), every pick of a worst, least or greatest value fed both ways (`minmax.tcl`, `xor_minmax.py`), the cases from outside benches (`sense_case.tcl`, `flip_case.tcl` on `tests/fixtures/`) |
+| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate (the cells' in `faults.tcl`, whose Magic damage is `steps/layout_damage.tcl`; the block sign-off's in `block_plants.tcl`), bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements), every pick of a worst, least or greatest value fed both ways (`minmax.tcl`, `xor_minmax.py`), what each Liberty declares it was measured at, damaged in copies (`lib_declared.tcl`), the cases from outside benches (`sense_case.tcl`, `flip_case.tcl`, `lib_declared.tcl case` on `tests/fixtures/`) |
 | `reports/` | short generated reports (kit comparison, sizing loop and picture per cell), written by `make compare`, `make size`, `make picture`; `make test` compares each with its run and writes none |
 | `SHORTFALLS.md` | the one unmet list: figures not yet met, parts of the brief not yet built and passing |
 
@@ -435,6 +446,8 @@ run.
 | the unmet list holds the brief | listed iff not built and passing | a row for dcvs_and2_1 (built and passing); no row for an unbuilt part | the committed list | `brief/plant/*`, `brief/check` |
 | kits named | every kit a file names is under PDK_ROOT (a wrong one is `nokit`) | a copy of tests/inputs.tcl whose wrong-kit case names a kit made up from one under PDK_ROOT | the files as committed | `kits/plant`, `kits` |
 | spec.tcl against every place | equal | ss Liberty at 25 C, clock period 10.5 ns, max_capacitance 1 % over its ceiling, an ss characterization deck at .temp 101 | at the ceiling; the deck at .temp 100 | `spec/plant/*` |
+| what each Liberty declares its tables were measured at (`tests/lib_declared.tcl`): `slew_lower/upper_threshold_pct_rise/fall`, `input/output_threshold_pct_rise/fall`, `slew_derate_from_library`, every operating_conditions' `process`, `nom_process`, wherever each stands (a pin group too), held by `tests/spec.tcl` to `spec.tcl` `measure` (what `tcl/charz.tcl` measures at) and by the independent bench to its own settings (`lb::conv`), never to the file under check; the header's sentence of them (`tests/spec.tcl`); a characterization deck's delay and transition levels and its input ramp (`tests/spec.tcl` decks) | equal, to 1e-9 of the value | in a copy of the tt Liberty, each declaration 2 points past a threshold either side (18 % and 22 % for 20 %, 48 % and 52 % for 50 %) or 10 % past the derate and the process (0.9, 1.1), and 1e-8 of itself either side: both checks fail by it alone, naming it; each one removed; one garbled; a pin group declaring 52 %; the header saying 10-90 %; the ss file's output threshold at 52 % beside tt and ff as committed; the ss characterization deck's delay levels at 52 % and 48 % of VDD, transition levels at 18, 22, 82 and 78 %, its ramp of a derate 1.1 and 0.9, a delay level 1e-8 of itself either side, its transition measure or its ramp line removed | the committed files; 1e-10 of the value over; the value written without decimals; a pin group at the measured value; the deck as written, a level 1e-10 over | `gate/lib-declared`, `gate/lib-declared-decks`, `spec/sources`, `spec/build`, `CELL/libbench/CORNER` |
+| the thresholds case from outside (`tests/lib_declared.tcl case` on `tests/fixtures/c-lib-thresholds/README.md`: slew thresholds declared 10 % and 90 % over tables of 20-80 % times) | both checks fail on every corner, naming each attribute, its declared value and the one measured at | the case's four lines in a copy of every committed Liberty; no case file | the committed files | `case/lib-thresholds`, `case/lib-thresholds/nocase` |
 | the corners are read from spec.tcl alone (`tests/spec.tcl` names) | make plans every corner of spec.tcl, and of a copy with a corner added (sf); no code line lists corners | a copy of the Makefile with `CORNERS := tt ss ff` written in (the added corner is not characterized); a copy of tcl/compare.tcl with `set corners {tt ss ff}` | the Makefile and the tools as committed | `spec/plant/makecorners`, `spec/plant/cornerlist`, `spec/sources` |
 | independent Liberty bench | per entry type, `tests/libbench.tcl` | x2, rise/fall swapped, index_1/index_2 swapped, values transposed, wrong unateness, & and \| exchanged in a function, ss taken from tt, ff taken from tt | the committed files | `libbench/plant/*` |
 | | the kit comparison's delays re-measured (`report`), replaying the input vectors in the order the report lists them, each row at the worst of its timing group's contexts; the rows must be the groups this bench finds from the simulated edges, one each (an input that moves an output both ways: a row per sense with that sense's side-input states) | our delay of the first row doubled; our rise and fall delays of the first arc exchanged; on every cell with an input of two senses, an arc's two sense rows merged into one of the worst of both, and one sense's row given the worst of both | the committed reports | `libbench/plant/report-factor2`, `libbench/plant/report-risefall`, `CELL/libbench/plant/report-sensemerge`, `CELL/libbench/plant/report-senseworst`, `CELL/libbench/report` |

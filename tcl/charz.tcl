@@ -121,16 +121,16 @@ proc charz::measure {} {
     lassign [dict get $m slew_pct] plo phi
     set pmid [dict get $m delay_pct]
     set der [dict get $m slew_derate]
-    set proc [dict get $m process]
-    foreach x [list $plo $phi $pmid $der $proc] {
+    set process [dict get $m process]
+    foreach x [list $plo $phi $pmid $der $process] {
         if {![kuplet::isnum $x]} { kuplet::die "spec.tcl measure: '$x' is not a number" }
     }
-    if {!(0 < $plo && $plo < $phi && $phi < 100 && 0 < $pmid && $pmid < 100 && $der > 0 && $proc > 0)} {
-        kuplet::die "spec.tcl measure: slew_pct {$plo $phi}, delay_pct $pmid, slew_derate $der, process $proc: want 0 < low < high < 100, 0 < delay < 100, derate and process > 0"
+    if {!(0 < $plo && $plo < $phi && $phi < 100 && 0 < $pmid && $pmid < 100 && $der > 0 && $process > 0)} {
+        kuplet::die "spec.tcl measure: slew_pct {$plo $phi}, delay_pct $pmid, slew_derate $der, process $process: want 0 < low < high < 100, 0 < delay < 100, derate and process > 0"
     }
     return [dict create lo [expr {$plo / 100.0}] hi [expr {$phi / 100.0}] mid [expr {$pmid / 100.0}] \
                 pct_lo $plo pct_hi $phi pct_mid $pmid derate [expr {double($der)}] \
-                span [expr {($phi - $plo) / 100.0 / $der}] process [expr {double($proc)}]]
+                span [expr {($phi - $plo) / 100.0 / $der}] process [expr {double($process)}]]
 }
 
 # ---- cell facts ------------------------------------------------------------------------------
@@ -673,7 +673,7 @@ proc charz::liberty {corner chars} {
                    slew_upper_threshold_pct_fall pct_hi slew_upper_threshold_pct_rise pct_hi} {
         lappend decl [format "    %s : %.[expr {$k eq "derate" ? 10 : 9}]f;" $a [dict get $ms $k]]
     }
-    set proc [format %.10f [dict get $ms process]]
+    set process [format %.10f [dict get $ms process]]
     set L {}
     lappend L "/* $lib -- Kuplet DCVS standard cells, NLDM, written by tcl/charz.tcl. Do not edit: regenerate." \
         " * Corner: sky130 combined models '[dict get $c lib]', [dict get $c temp] C, VDD $vdd V; R+C extracted netlists (Magic)." \
@@ -729,11 +729,11 @@ proc charz::liberty {corner chars} {
         "    default_operating_conditions : \"$oc\";" \
         "    operating_conditions (\"$oc\") \{" \
         "        voltage : $vdd;" \
-        "        process : $proc;" \
+        "        process : $process;" \
         "        temperature : $temp;" \
         "        tree_type : \"balanced_tree\";" \
         "    \}" \
-        "    nom_process : $proc;" \
+        "    nom_process : $process;" \
         "    nom_temperature : $temp;" \
         "    nom_voltage : $vdd;" \
         "    voltage_map(\"VPWR\", $vdd);" \

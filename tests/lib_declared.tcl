@@ -53,13 +53,14 @@ dict set decls process rel
 proc committed {corner} { return [file join [kuplet::views_root] lib [kuplet::libname $corner].lib] }
 
 # The value of attribute A as the library (or, for process, its operating_conditions) declares it,
-# its character range in TEXT: {value start end}; exactly one such line or an error.
+# its character range in TEXT: {value start end} (the value trimmed, the range as written);
+# exactly one such line or an error.
 proc decl_at {text a} {
     set rx [string map [list A $a] {(?n)^(\s*A\s*:\s*)([^;\n]+);}]
     set all [regexp -all -inline -indices $rx $text]
     if {[llength $all] != 3} { return -code error "'$a :' declared [expr {[llength $all] / 3}] times, not once" }
     set iv [lindex $all 2]
-    return [list [string range $text {*}$iv] {*}$iv]
+    return [list [string trim [string range $text {*}$iv]] {*}$iv]
 }
 proc with_value {text a v} {
     lassign [decl_at $text $a] - s e
@@ -164,7 +165,7 @@ proc libs {} {
     set text [kuplet::slurp $src]
     dict for {a how} $decls {
         if {[catch {decl_at $text $a} got]} { expect "$typical Liberty: $a ($got)" 0 1; continue }
-        set v0 [string trim [lindex $got 0]]
+        set v0 [lindex $got 0]
         if {$how eq "pts"} {
             set past [list [expr {$v0 - 2}] [expr {$v0 + 2}]]
         } else {
@@ -193,7 +194,6 @@ proc libs {} {
     # a per-pin override: input_threshold_pct_rise in the first pin group of the file
     set a input_threshold_pct_rise
     lassign [decl_at $text $a] v0
-    set v0 [string trim $v0]
     if {![regexp -indices -line {^(\s*)pin \("[^"]+"\) \{$} $text pin]} {
         expect "$typical Liberty: a pin group to override in" 0 1
     } else {
@@ -223,7 +223,7 @@ proc libs {} {
         set t [kuplet::slurp [dict get $all $c]]
         set a output_threshold_pct_fall
         lassign [decl_at $t $a] v0
-        set w [format %g [expr {[string trim $v0] + 2}]]
+        set w [format %g [expr {$v0 + 2}]]
         set libs [dict replace $all $c [write_copy ${c}_$a $c [with_value $t $a " $w"]]]
         judge "$c file's $a $w, the other corners as committed: spec.tcl" 1 [spec_check corner_$c $libs] [list "$c Liberty: $a" "found $w"]
         judge "$c file's $a $w: bench at $c" 1 [bench_check corner_$c $c [dict get $libs $c]] [list $a "'$w'"]
@@ -309,7 +309,9 @@ proc case {file} {
     if {![llength $lines]} { flow::verdict 0 "[kuplet::rel $file]: no attribute line ('    name : value;')" }
     set sets [lmap {- a v} $lines {list $a $v}]
     flow::note "case [kuplet::rel $file]: [join [lmap x $sets {join $x { : }}] {; }]"
-    set all [dict create]; set bad [dict create]
+    # what was measured at: the committed file's own declaration, which both checks of this run
+    # hold to what they know (the committed files must pass both, below)
+    set all [dict create]; set bad [dict create]; set meas [dict create]
     dict for {c v} [kuplet::spec corners] {
         set f [committed $c]
         if {![file readable $f]} { expect "committed $c Liberty missing" 0 1; continue }
@@ -318,6 +320,7 @@ proc case {file} {
         foreach x $sets {
             lassign $x a v
             if {[catch {with_value $t $a " $v"} t2]} { expect "$c Liberty: $a ($t2)" 0 1; continue }
+            dict set meas $c $a [lindex [decl_at $t $a] 0]
             set t $t2
         }
         dict set bad $c [write_copy case $c $t]
@@ -328,13 +331,14 @@ proc case {file} {
     # each attribute named, with its declared and measured-at value, on every corner (the report)
     set rpt [file join [kuplet::build_root] lib_declared runs case spec sources.rpt]
     set rtext [expr {[file readable $rpt] ? [kuplet::slurp $rpt] : ""}]
-    set want [spec_measure]
     dict for {c f} $bad {
         foreach x $sets {
             lassign $x a v
+            if {![dict exists $meas $c $a]} continue
+            set m [dict get $meas $c $a]
             set ok [regexp -line "^\\s*BAD\\s+$c Liberty: $a declared in library vs measured at .*expected\\s+(\\S+)\\s+found (\\S+)\$" $rtext -> exp fnd]
-            set named [expr {$ok && abs($fnd - $v) < 1e-9 && abs($exp - [dict get $want $a]) < 1e-9}]
-            expect "$c: spec.tcl names $a declared $v, measured at [dict get $want $a]" 0 [expr {!$named}]
+            set named [expr {$ok && abs($fnd - $v) < 1e-9 && abs($exp - $m) < 1e-9}]
+            expect "$c: spec.tcl names $a declared $v, measured at $m" 0 [expr {!$named}]
         }
         judge "committed $c: bench" 0 [bench_check case_committed $c [dict get $all $c]]
         set res [bench_check case $c $f]
@@ -343,25 +347,13 @@ proc case {file} {
         set btext [expr {[file readable $brpt] ? [kuplet::slurp $brpt] : ""}]
         foreach x $sets {
             lassign $x a v
+            if {![dict exists $meas $c $a]} continue
+            set m [dict get $meas $c $a]
             set named [regexp -line "^\\s*FAIL\\s+static\\s+library $a: declared '(\[^'\]+)', this bench measures at (\\S+)\$" $btext -> fnd at]
-            set named [expr {$named && abs($fnd - $v) < 1e-9}]
-            expect "$c: bench names $a declared $v, measured at [expr {[info exists at] ? $at : "?"}]" 0 [expr {!$named}]
+            set named [expr {$named && abs($fnd - $v) < 1e-9 && abs($at - $m) < 1e-9}]
+            expect "$c: bench names $a declared $v, measured at $m" 0 [expr {!$named}]
         }
     }
-}
-
-# spec.tcl measure as declarations (what the case's report must name as measured at)
-proc spec_measure {} {
-    set m [kuplet::spec measure]
-    lassign [dict get $m slew_pct] lo hi
-    set out [dict create slew_derate_from_library [dict get $m slew_derate] nom_process [dict get $m process]]
-    foreach e {rise fall} {
-        dict set out slew_lower_threshold_pct_$e $lo
-        dict set out slew_upper_threshold_pct_$e $hi
-        dict set out input_threshold_pct_$e [dict get $m delay_pct]
-        dict set out output_threshold_pct_$e [dict get $m delay_pct]
-    }
-    return $out
 }
 
 set mode [lindex $argv 0]

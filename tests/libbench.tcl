@@ -671,7 +671,7 @@ proc lb::declared {ln} {
     dict set want slew_derate_from_library [dict get $conv derate]
     dict set want nom_process [dict get $conv process]
     dict set want process [dict get $conv process]
-    set seen [dict create]
+    # every declaration, group by group (a group's path: 'library', 'cell(X) pin(A)')
     set stack [list [list library $ln]]
     while {[llength $stack]} {
         set stack [lassign $stack top]
@@ -681,7 +681,6 @@ proc lb::declared {ln} {
             if {$t eq "group"} {
                 set p "[dict get $c name]([join [dict get $c args] ,])"
                 lappend stack [list [expr {$path eq "library" ? $p : "$path $p"}] $c]
-                if {[dict get $c name] eq "operating_conditions"} { dict set seen "process $p" 0 }
                 continue
             }
             if {$t ne "simple" || ![dict exists $want [dict get $c name]]} continue
@@ -690,17 +689,15 @@ proc lb::declared {ln} {
             set w [dict get $want $a]
             set ok [expr {[kuplet::isnum $v] && abs($v - $w) <= 1e-9 * max(1.0, abs($w))}]
             entry kind static ok $ok where "$path $a" msg "declared '$v', this bench measures at $w"
-            if {$path eq "library"} { dict set seen $a 1 }
-            if {$a eq "process"} { dict set seen "process [lindex $path end]" 1 }
         }
     }
+    # the ones that must be there: the library's own of each, every operating_conditions' process
     dict for {a w} $want {
-        if {$a eq "process" || ([dict exists $seen $a] && [dict get $seen $a])} continue
-        entry kind static ok 0 where "library $a" msg "not declared, this bench measures at $w"
+        if {$a ne "process" && [lib::attr $ln $a] eq ""} { entry kind static ok 0 where "library $a" msg "not declared, this bench measures at $w" }
     }
-    dict for {k v} $seen {
-        if {[string match "process *" $k] && !$v} {
-            entry kind static ok 0 where "[lindex $k 1] process" msg "not declared, this bench measures at [dict get $want process]"
+    foreach oc [lib::groups $ln operating_conditions] {
+        if {[lib::attr $oc process] eq ""} {
+            entry kind static ok 0 where "operating_conditions([join [dict get $oc args] ,]) process" msg "not declared, this bench measures at [dict get $want process]"
         }
     }
 }
@@ -951,10 +948,14 @@ proc lb::measure_tran {dir f tm vdd outs} {
     set cols [readcols [file join $dir tr[dict get $f id].txt]]
     set t [lindex $cols 0]; set sup [lindex $cols 1]; set iin [lindex $cols 2]
     set ramp [ramp [dict get $f slew]]
+    # the levels (V) and the derate this bench measures at (lb::conv)
+    set fdel [level delay]
+    set vdel [expr {$fdel * $vdd}]; set vlo [expr {[level lo] * $vdd}]; set vhi [expr {[level hi] * $vdd}]
+    set derate [dict get $::lb::conv derate]
     set res [dict create]
     foreach e {1 2} w0 [list [dict get $tm t1] [dict get $tm t2]] w1 [list [dict get $tm t2] [dict get $tm tstop]] {
         # the input ramp crosses the delay level (a linear 0-100 % ramp)
-        set tin [expr {$w0 + [level delay] * $ramp}]
+        set tin [expr {$w0 + $fdel * $ramp}]
         set nsw 0
         set energy [expr {-$vdd * [integ $t $sup $w0 $w1]}]
         set o_res [dict create]
@@ -965,12 +966,12 @@ proc lb::measure_tran {dir f tm vdd outs} {
             set r [dict create dir $d v0 $v0 v1 $v1]
             if {$d != 0} {
                 incr nsw
-                set t50 [cross $t $oc [expr {[level delay] * $vdd}] $d $w0 $w1]
-                set t20 [cross $t $oc [expr {[level lo] * $vdd}] $d $w0 $w1]
-                set t80 [cross $t $oc [expr {[level hi] * $vdd}] $d $w0 $w1]
+                set t50 [cross $t $oc $vdel $d $w0 $w1]
+                set t20 [cross $t $oc $vlo $d $w0 $w1]
+                set t80 [cross $t $oc $vhi $d $w0 $w1]
                 dict set r delay [expr {$t50 - $tin}]
                 # the table holds the time between the levels divided by the derate
-                dict set r trans [expr {($d > 0 ? $t80 - $t20 : $t20 - $t80) / [dict get $::lb::conv derate]}]
+                dict set r trans [expr {($d > 0 ? $t80 - $t20 : $t20 - $t80) / $derate}]
                 set rail [expr {$d > 0 ? $vdd : 0.0}]
                 dict set r settled [expr {abs($v1 - $rail) <= 0.01 * $vdd}]
                 if {$d > 0 && [dict exists [dict get $f loads] $o]} {

@@ -234,20 +234,29 @@ proc spec::check_lib {corner f} {
     check_lib_measure $corner $f $tree
 }
 
+# What the Liberty tables are measured at (spec.tcl measure), as the checks below read it: lo, hi
+# (the slew levels) and delay in % of VDD, derate, process, and span, the part of a 0-100 % ramp a
+# table slew s covers (a ramp of s/span).
+proc spec::measure_at {} {
+    set m [kuplet::spec measure]
+    lassign [dict get $m slew_pct] lo hi
+    set der [dict get $m slew_derate]
+    return [dict create lo $lo hi $hi delay [dict get $m delay_pct] derate $der process [dict get $m process] \
+                span [expr {($hi - $lo) / 100.0 / $der}]]
+}
+
 # What a Liberty declares it was measured at, against what it was measured at (spec.tcl measure;
 # tcl/charz.tcl measures there, and check_deck holds its decks to it): attribute -> the value.
 proc spec::measure_decl {} {
-    set m [kuplet::spec measure]
-    lassign [dict get $m slew_pct] lo hi
-    set d [dict get $m delay_pct]
+    set m [measure_at]
     set out [dict create]
     foreach e {rise fall} {
-        dict set out slew_lower_threshold_pct_$e $lo
-        dict set out slew_upper_threshold_pct_$e $hi
-        dict set out input_threshold_pct_$e $d
-        dict set out output_threshold_pct_$e $d
+        dict set out slew_lower_threshold_pct_$e [dict get $m lo]
+        dict set out slew_upper_threshold_pct_$e [dict get $m hi]
+        dict set out input_threshold_pct_$e [dict get $m delay]
+        dict set out output_threshold_pct_$e [dict get $m delay]
     }
-    dict set out slew_derate_from_library [dict get $m slew_derate]
+    dict set out slew_derate_from_library [dict get $m derate]
     dict set out nom_process [dict get $m process]
     dict set out process [dict get $m process]
     return $out
@@ -255,10 +264,12 @@ proc spec::measure_decl {} {
 
 # Every group of a parsed Liberty, depth first, each as {path group}: the library's path is
 # 'library', a group inside it 'cell(X) pin(A)'.
-proc spec::all_groups {g {path ""}} {
-    set here [expr {$path eq "" ? "library" : [string trim "[expr {$path eq "library" ? "" : $path}] [dict get $g type]([join [dict get $g args] ,])"]}]
-    set out [list [list $here $g]]
-    foreach c [dict get $g groups] { lappend out {*}[all_groups $c $here] }
+proc spec::all_groups {g {path library}} {
+    set out [list [list $path $g]]
+    foreach c [dict get $g groups] {
+        set p "[dict get $c type]([join [dict get $c args] ,])"
+        lappend out {*}[all_groups $c [expr {$path eq "library" ? $p : "$path $p"}]]
+    }
     return $out
 }
 
@@ -268,13 +279,11 @@ proc spec::all_groups {g {path ""}} {
 # not at what was measured).
 proc spec::check_lib_measure {corner f tree} {
     set want [measure_decl]
-    set seen [dict create]
     foreach pg [all_groups $tree] {
         lassign $pg path g
         foreach av [dict get $g attrs] {
             lassign $av a v
             if {![dict exists $want $a]} continue
-            dict lappend seen $a $path
             num "$corner Liberty: $a declared in $path vs measured at" $f [dict get $want $a] $v
         }
     }
@@ -289,21 +298,20 @@ proc spec::check_lib_measure {corner f tree} {
 
 # The header's sentence of the same conventions (what a reader of the file is told).
 proc spec::check_lib_measure_header {corner f text} {
-    set m [kuplet::spec measure]
-    lassign [dict get $m slew_pct] lo hi
-    set d [dict get $m delay_pct]; set der [dict get $m slew_derate]
+    # lo hi delay derate process span
+    set m [measure_at]
+    dict with m {}
     if {[regexp -line {^ \* Input: linear ramp 0-100 %; a slew s \((\S+)-(\S+) %\) is a ramp of s/(\S+) \(slew_derate_from_library (\S+)\)\.$} $text -> hl hh hs hd]} {
         num "$corner Liberty: header slew low level (%)" $f $lo $hl
         num "$corner Liberty: header slew high level (%)" $f $hi $hh
-        place [expr {[isnum $hs] && abs($hs - ($hi - $lo) / 100.0 / $der) <= 1e-9}] "$corner Liberty: header ramp of a slew s (s/...)" $f \
-            [format %.12g [expr {($hi - $lo) / 100.0 / $der}]] $hs
-        num "$corner Liberty: header slew_derate_from_library" $f $der $hd
+        place [expr {[isnum $hs] && abs($hs - $span) <= 1e-9}] "$corner Liberty: header ramp of a slew s (s/...)" $f [format %.12g $span] $hs
+        num "$corner Liberty: header slew_derate_from_library" $f $derate $hd
     } else {
         place 0 "$corner Liberty: header input ramp sentence" $f "' * Input: linear ramp 0-100 %; a slew s (..-.. %) ...'" "(none)"
     }
     if {[regexp -line {^ \* Delay (\S+) % in -> (\S+) % out\. Output transition: (\S+)-(\S+) % time,} $text -> di do tl th]} {
-        num "$corner Liberty: header delay level in (%)" $f $d $di
-        num "$corner Liberty: header delay level out (%)" $f $d $do
+        num "$corner Liberty: header delay level in (%)" $f $delay $di
+        num "$corner Liberty: header delay level out (%)" $f $delay $do
         num "$corner Liberty: header transition low level (%)" $f $lo $tl
         num "$corner Liberty: header transition high level (%)" $f $hi $th
     } else {
@@ -343,6 +351,8 @@ proc spec::check_libs {} {
 
 # ---- ngspice decks ------------------------------------------------------------------------------
 
+# One deck's places; returns {corner levels}: the corner it names ("" when it names none of
+# spec.tcl's) and whether it is a characterization deck, whose levels were read (check_deck_measure).
 proc spec::check_deck {f} {
     set text [kuplet::slurp $f]
     # the first line names the corner: '* kuplet bench, corner C' (tcl/spice.tcl) or the independent
@@ -385,8 +395,9 @@ proc spec::check_deck {f} {
     set levok 1
     foreach v $lev { if {![numeq $v 0] && ![numeq $v $vdd]} { set levok 0 } }
     place $levok "$corner deck: input levels" $f "0 or $vdd" [expr {$lev eq "" ? "(none)" : [join $lev " "]}]
-    if {[chardeck $text]} { check_deck_measure $corner $f $text $vdd }
-    return $corner
+    set measured [chardeck $text]
+    if {$measured} { check_deck_measure $corner $f $text $vdd }
+    return [list $corner $measured]
 }
 
 # A characterization deck (tcl/charz.tcl: a table point is echoed as 'PT ...'), whose measurements
@@ -398,11 +409,10 @@ proc spec::chardeck {text} { return [regexp -line {^\s*echo "PT } $text] }
 # (rising: low then high; falling: high then low), every input ramp of a table slew s lasting
 # s x slew_derate / (high - low). A deck without one of these measures nothing the check can read.
 proc spec::check_deck_measure {corner f text vdd} {
-    set m [kuplet::spec measure]
-    lassign [dict get $m slew_pct] plo phi
-    set lo [expr {$plo / 100.0 * $vdd}]; set hi [expr {$phi / 100.0 * $vdd}]
-    set mid [expr {[dict get $m delay_pct] / 100.0 * $vdd}]
-    set span [expr {($phi - $plo) / 100.0 / [dict get $m slew_derate]}]
+    set m [measure_at]
+    set span [dict get $m span]
+    set lo [expr {[dict get $m lo] / 100.0 * $vdd}]; set hi [expr {[dict get $m hi] / 100.0 * $vdd}]
+    set mid [expr {[dict get $m delay] / 100.0 * $vdd}]
     set want [dict create d1 [list $mid $mid] d2 [list $mid $mid] tr_o [list $lo $hi] tf_o [list $hi $lo]]
     set found [dict create]
     foreach {- name a b} [regexp -all -inline -line {^\s*meas\s+tran\s+(\S+)\s+trig\s+\S+\s+val=(\S+)\s.*\mtarg\s+\S+\s+val=(\S+)} $text] {
@@ -447,9 +457,9 @@ proc spec::check_decks {} {
     set fs [expr {[dict exists $over deck] ? [list [dict get $over deck]] : [decks $b]}]
     set measured {}
     foreach f $fs {
-        set c [check_deck $f]
+        lassign [check_deck $f] c levels
         if {$c ne ""} { dict lappend seen [lindex [file split [string range $f [string length $b/] end]] 0] $c }
-        if {$c ne "" && [chardeck [kuplet::slurp $f]]} { lappend measured $c }
+        if {$c ne "" && $levels} { lappend measured $c }
     }
     if {$scope eq "build" && ![dict exists $over deck]} {
         # the characterizer's and the benches' decks of every corner must be there

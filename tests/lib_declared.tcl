@@ -18,7 +18,11 @@
 #     library's declaration removed must fail. Also: a declaration 2 points off in a pin group
 #     (a per-pin override) fails, the same at the measured value passes; the value garbled fails;
 #     the header's sentence saying 10-90 % fails spec.tcl's check; a slow corner's file off by one
-#     declaration while the other corners are as committed fails (the rest pass).
+#     declaration while the other corners are as committed fails (the rest pass). spec.tcl's measure
+#     itself, in copies, through tests/spec.tcl's spec group and charz::measure (which refuses what
+#     it cannot measure at): slew levels equal, reversed, at 0 or 100 %, one level, garbled, and the
+#     delay level at 0 or 100 %, the derate or process 0, slew_pct removed each fail both; 0.001
+#     inside each of those limits passes both.
 #   tclsh tests/lib_declared.tcl decks          job gate/lib-declared-decks (after REF/char/ss)
 #     a copy of the reference cell's ss characterization deck as written passes tests/spec.tcl's
 #     deck check; its delay level at 52 % and 48 % of VDD, its output transition's low level at
@@ -108,10 +112,28 @@ proc spec_check {tag libs} {
     dict for {c f} $libs { lappend cmd --lib $c=$f }
     return [run_check $cmd]
 }
+proc spec_spec_check {tag spec} {
+    global tclsh scratch nrun
+    incr nrun
+    return [run_check [list $tclsh [file join [kuplet::root] tests spec.tcl] sources --only spec --spec $spec --build [file join $scratch runs $tag]]]
+}
 proc bench_check {tag corner lib} {
     global tclsh ref nrun
     incr nrun
     return [run_check [list $tclsh [file join [kuplet::root] tests libbench.tcl] check $corner $lib $ref --static --tag decl_$tag]]
+}
+# charz::measure (what the characterizer measures at) on a copy of spec.tcl: PASS if it reads it,
+# FAIL if it refuses it (kuplet::die naming spec.tcl measure), NONE otherwise.
+proc measure_check {tag spec} {
+    global tclsh scratch nrun
+    incr nrun
+    set script [file join $scratch runs $tag measure.tcl]
+    file mkdir [file dirname $script]
+    kuplet::write_atomic $script "source [list [file join [kuplet::root] tcl charz.tcl]]\ncharz::measure\nputs ok\n"
+    set rc [catch {exec env KUPLET_SPEC=$spec $tclsh $script 2>@1} out]
+    if {!$rc && [string trim $out] eq "ok"} { return [list PASS "STEP charz measure PASS 0.0s read"] }
+    if {$rc && [regexp {kuplet: error: (spec.tcl measure[^\n]*)} $out -> msg]} { return [list FAIL "STEP charz measure FAIL 0.0s 1 failed (refused: $msg)"] }
+    return [list NONE [string range $out 0 300]]
 }
 proc deck_check {tag deck} {
     global tclsh scratch nrun
@@ -150,7 +172,8 @@ proc judge {what want res {names {}} {nbad 1}} {
 }
 
 proc libs {} {
-    global decls typical
+    global decls typical scratch
+    set nspec 0
     # every committed file passes both
     set all [dict create]
     dict for {c v} [kuplet::spec corners] {
@@ -216,6 +239,30 @@ proc libs {} {
         expect "$typical Liberty: the header's 'a slew s (20-80 %)' to plant in" 0 1
     } else {
         judge "header says a slew s (10-90 %): spec.tcl" 1 [spec_check header [dict create $typical [write_copy header $typical $h]]] [list "header slew"] 2
+    }
+    # spec.tcl's measure itself, as tests/spec.tcl and the characterizer read it: two slew levels
+    # with 0 < low < high < 100, a delay level inside 0..100, a positive derate and process
+    set sp [file join [kuplet::root] spec.tcl]
+    set st [kuplet::slurp $sp]
+    foreach {k v want} {
+        slew_pct {{20 20}} 1  slew_pct {{20 20.001}} 0  slew_pct {{80 20}} 1
+        slew_pct {{0 80}} 1  slew_pct {{0.001 80}} 0  slew_pct {{20 100}} 1  slew_pct {{20 99.999}} 0
+        slew_pct {{20}} 1  slew_pct {{2O 80}} 1
+        delay_pct 0 1  delay_pct 0.001 0  delay_pct 100 1  delay_pct 99.999 0
+        slew_derate 0 1  slew_derate 0.001 0  process 0 1  process 0.001 0
+        slew_pct - 1
+    } {
+        set rx [string map [list K $k] {(?n)^(\s+K\s+)(\{[^\}\n]*\}|\S+)(\s*\\)$}]
+        if {[llength [regexp -all -inline $rx $st]] != 4} { expect "spec.tcl: one line '$k ...' in measure" 0 1; continue }
+        # the value replaced, or the whole line with its newline removed
+        set t [expr {$v eq "-" ? [regsub "$rx\n" $st ""] : [regsub $rx $st "\\1$v\\3"]}]
+        set tag spec_[incr nspec]
+        set f [file join $scratch $tag spec.tcl]
+        file mkdir [file dirname $f]
+        kuplet::write_atomic $f $t
+        set what "spec.tcl measure $k [expr {$v eq "-" ? "removed" : $v}]"
+        judge "$what: spec.tcl check" $want [spec_spec_check $tag $f] [list "measure"]
+        judge "$what: charz::measure" $want [measure_check $tag $f] [list "spec.tcl measure"]
     }
     # one corner off, the others as committed: every corner's file in one run of each check
     foreach c [dict keys $all] {

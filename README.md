@@ -446,7 +446,7 @@ run.
 | the unmet list holds the brief | listed iff not built and passing | a row for dcvs_and2_1 (built and passing); no row for an unbuilt part | the committed list | `brief/plant/*`, `brief/check` |
 | kits named | every kit a file names is under PDK_ROOT (a wrong one is `nokit`) | a copy of tests/inputs.tcl whose wrong-kit case names a kit made up from one under PDK_ROOT | the files as committed | `kits/plant`, `kits` |
 | spec.tcl against every place | equal | ss Liberty at 25 C, clock period 10.5 ns, max_capacitance 1 % over its ceiling, an ss characterization deck at .temp 101 | at the ceiling; the deck at .temp 100 | `spec/plant/*` |
-| what each Liberty declares its tables were measured at (`tests/lib_declared.tcl`): `slew_lower/upper_threshold_pct_rise/fall`, `input/output_threshold_pct_rise/fall`, `slew_derate_from_library`, every operating_conditions' `process`, `nom_process`, wherever each stands (a pin group too), held by `tests/spec.tcl` to `spec.tcl` `measure` (what `tcl/charz.tcl` measures at) and by the independent bench to its own settings (`lb::conv`), never to the file under check; the header's sentence of them (`tests/spec.tcl`); a characterization deck's delay and transition levels and its input ramp (`tests/spec.tcl` decks) | equal, to 1e-9 of the value | in a copy of the tt Liberty, each declaration 2 points past a threshold either side (18 % and 22 % for 20 %, 48 % and 52 % for 50 %) or 10 % past the derate and the process (0.9, 1.1), and 1e-8 of itself either side: both checks fail by it alone, naming it; each one removed; one garbled; a pin group declaring 52 %; the header saying 10-90 %; the ss file's output threshold at 52 % beside tt and ff as committed; the ss characterization deck's delay levels at 52 % and 48 % of VDD, transition levels at 18, 22, 82 and 78 %, its ramp of a derate 1.1 and 0.9, a delay level 1e-8 of itself either side, its transition measure or its ramp line removed | the committed files; 1e-10 of the value over; the value written without decimals; a pin group at the measured value; the deck as written, a level 1e-10 over | `gate/lib-declared`, `gate/lib-declared-decks`, `spec/sources`, `spec/build`, `CELL/libbench/CORNER` |
+| what each Liberty declares its tables were measured at (`tests/lib_declared.tcl`): `slew_lower/upper_threshold_pct_rise/fall`, `input/output_threshold_pct_rise/fall`, `slew_derate_from_library`, every operating_conditions' `process`, `nom_process`, wherever each stands (a pin group too), held by `tests/spec.tcl` to `spec.tcl` `measure` (what `tcl/charz.tcl` measures at) and by the independent bench to its own settings (`lb::conv`), never to the file under check; the header's sentence of them (`tests/spec.tcl`); a characterization deck's delay and transition levels and its input ramp (`tests/spec.tcl` decks) | equal, to 1e-9 of the value | in a copy of the tt Liberty, each declaration 2 points past a threshold either side (18 % and 22 % for 20 %, 48 % and 52 % for 50 %) or 10 % past the derate and the process (0.9, 1.1), and 1e-8 of itself either side: both checks fail by it alone, naming it; each one removed; one garbled; a pin group declaring 52 %; the header saying 10-90 %; the ss file's output threshold at 52 % beside tt and ff as committed; the ss characterization deck's delay levels at 52 % and 48 % of VDD, transition levels at 18, 22, 82 and 78 %, its ramp of a derate 1.1 and 0.9, a delay level 1e-8 of itself either side, its transition measure or its ramp line removed; in copies of `spec.tcl`, `measure` itself as `tests/spec.tcl` and `charz::measure` read it (0 < low < high < 100, 0 < delay < 100, derate and process > 0): slew levels equal, reversed, at 0 or 100 %, one level, garbled, the delay level at 0 or 100 %, the derate or process 0, `slew_pct` removed: both refuse | the committed files; each of those limits 0.001 inside; 1e-10 of the value over; the value written without decimals; a pin group at the measured value; the deck as written, a level 1e-10 over | `gate/lib-declared`, `gate/lib-declared-decks`, `spec/sources`, `spec/build`, `CELL/libbench/CORNER` |
 | the thresholds case from outside (`tests/lib_declared.tcl case` on `tests/fixtures/c-lib-thresholds/README.md`: slew thresholds declared 10 % and 90 % over tables of 20-80 % times) | both checks fail on every corner, naming each attribute, its declared value and the one measured at | the case's four lines in a copy of every committed Liberty; no case file | the committed files | `case/lib-thresholds`, `case/lib-thresholds/nocase` |
 | the corners are read from spec.tcl alone (`tests/spec.tcl` names) | make plans every corner of spec.tcl, and of a copy with a corner added (sf); no code line lists corners | a copy of the Makefile with `CORNERS := tt ss ff` written in (the added corner is not characterized); a copy of tcl/compare.tcl with `set corners {tt ss ff}` | the Makefile and the tools as committed | `spec/plant/makecorners`, `spec/plant/cornerlist`, `spec/sources` |
 | independent Liberty bench | per entry type, `tests/libbench.tcl` | x2, rise/fall swapped, index_1/index_2 swapped, values transposed, wrong unateness, & and \| exchanged in a function, ss taken from tt, ff taken from tt | the committed files | `libbench/plant/*` |

@@ -410,6 +410,47 @@ proc flow::run_lvs {cell dir sch} {
     return [netgen_lvs $cell $dir $sch]
 }
 
+# The ports of the subcircuit TOP in the SPICE netlist FILE, in the order of its .subckt line
+# (continuation lines joined; a parameter, name=value or "params:", ends the list). An error naming
+# the file when it has no such line, more than one, no port, or a port twice: a port order that
+# cannot be read is never compared as equal.
+proc flow::subckt_ports {file top} {
+    if {![file exists $file]} { error "no [rel $file]" }
+    set text [regsub -all {\n[ \t]*\+} [kuplet::slurp $file] " "]
+    set lines {}
+    foreach line [split $text \n] {
+        set t [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $t 0]] eq ".subckt" && [lindex $t 1] eq $top} { lappend lines $line }
+    }
+    if {[llength $lines] != 1} { error "[rel $file] has [llength $lines] .subckt lines of $top, not one" }
+    set ports {}
+    foreach t [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 2 end] {
+        if {[string match *=* $t] || [string tolower $t] eq "params:"} break
+        if {$t in $ports} { error "[rel $file]: port $t of $top is listed twice" }
+        lappend ports $t
+    }
+    if {![llength $ports]} { error "[rel $file]: the .subckt line of $top lists no port" }
+    return $ports
+}
+
+# LVS's port order: the layout's extracted subcircuit LAY and the schematic's SCH must list the
+# same ports in the same order. netgen pairs pins by name (its "Cell pin lists are equivalent"
+# and "Circuits match uniquely" hold for two ports exchanged), while whatever connects the cell
+# by position (a SPICE instance line, the characterizer's fixtures) takes the order of the
+# subcircuit line. Returns {ok msg}; a line that cannot be read fails.
+proc flow::port_order {lay sch top} {
+    foreach side {lay sch} {
+        if {[catch {subckt_ports [set $side] $top} p]} { return [list 0 "port order not read: $p"] }
+        set ports($side) $p
+    }
+    if {$ports(lay) eq $ports(sch)} { return [list 1 "ports in the same order: [join $ports(lay) { }]"] }
+    set at {}
+    for {set i 0} {$i < max([llength $ports(lay)], [llength $ports(sch)])} {incr i} {
+        if {[lindex $ports(lay) $i] ne [lindex $ports(sch) $i]} { lappend at [expr {$i + 1}] }
+    }
+    return [list 0 "port order of $top differs at position [join $at {, }]: layout [join $ports(lay) { }], schematic [join $ports(sch) { }]"]
+}
+
 # Magic extraction of DIR/<name>.mag and netgen against SCH (flow::netgen_compare), read by
 # lvs_verdict: LVS without the netlist check before it (tests/inputs.tcl shows netgen's own
 # verdict on a broken netlist).
@@ -428,8 +469,10 @@ proc flow::netgen_lvs {cell dir sch} {
 #     (expand_fingers), against LAY with the kit's setup plus tcl/steps/netgen_fingers.tcl, which
 #     turns parallel merging off for the MOSFETs on both sides: devices are matched one to one, so
 #     one finger of 2W against two fingers of W is a mismatch, and W is compared per finger.
-# Both must match (lvs_verdict). Returns {ok msg kitok kitmsg fingok fingmsg}: ok and msg are
-# the verdict (the first failing run names itself); the others are each run's own verdict.
+# Both must match (lvs_verdict), and the two subcircuit lines must list their ports in the same
+# order (flow::port_order: netgen does not compare it). Returns {ok msg kitok kitmsg fingok fingmsg
+# portok portmsg}: ok and msg are the verdict (the first failing part names itself); the others are
+# each part's own verdict.
 proc flow::netgen_compare {dir lay sch top} {
     set lay [file normalize $lay]; set sch [file normalize $sch]
     set here [pwd]; cd $dir
@@ -458,17 +501,21 @@ proc flow::netgen_compare {dir lay sch top} {
             if {[llength $counts]} { set fingmsg "[join [lsort -unique $counts] {; }]: $fingmsg" }
         }
     }
+    lassign [port_order $lay $sch $top] portok portmsg
     set what "finger check (schematic devices as nf fingers of W/nf, $nsplit split; no parallel merging of MOSFETs)"
     note "netgen, kit setup (W, L; parallel fingers merged): [rel [file join $dir lvs.out]]: $kitmsg"
     note "netgen, $what: [rel [file join $dir lvs_fingers.out]]: $fingmsg"
+    note "subcircuit lines, [rel $lay] against [rel $sch]: $portmsg"
     if {!$kitok} {
         set r [list 0 $kitmsg]
     } elseif {!$fingok} {
         set r [list 0 "$what: $fingmsg"]
+    } elseif {!$portok} {
+        set r [list 0 $portmsg]
     } else {
-        set r [list 1 "W, L and nf compared (kit setup and finger check): $kitmsg"]
+        set r [list 1 "W, L, nf and port order compared (kit setup, finger check, subcircuit lines): $kitmsg"]
     }
-    return [concat $r [list $kitok $kitmsg $fingok $fingmsg]]
+    return [concat $r [list $kitok $kitmsg $fingok $fingmsg $portok $portmsg]]
 }
 
 # The schematic netlist IN written to OUT with every device of nf > 1 split into nf devices of
@@ -511,7 +558,7 @@ proc flow::lvs {cell} {
     with_layout $cell $dir
     if {[catch {run_lvs $cell $dir $sch} r]} { verdict 0 $r }
     lassign $r ok msg
-    note "compared: W (total, with the kit's setup) and L of every device, and nf: the schematic's devices split into nf fingers of W/nf each against the layout's devices one to one"
+    note "compared: W (total, with the kit's setup) and L of every device, and nf: the schematic's devices split into nf fingers of W/nf each against the layout's devices one to one; the port order of the two subcircuit lines"
     verdict $ok $msg
 }
 

@@ -12,13 +12,20 @@
 #        stack-lvs  inner node of the series stack cut                    -> LVS fails
 #        stack      the same cut                                          -> LVS and simulation fail
 #                   (the simulation's judge is shared by every cell: make test runs this once, on
-#                   the reference cell; every cell gets contact, stack-lvs and lvs-swap, and an
-#                   asymmetric cell its P-Q-swap)
+#                   the reference cell; every cell gets contact, stack-lvs, lvs-swap and
+#                   lvs-portorder, and an asymmetric cell its P-Q-swap)
 #        lvs-wider  the layout painted with MNA or MPA wider, or MPX narrower, than the schematic by the
 #                   first 5 nm grid step past netgen's 1 % of W fails LVS; by the last step inside 1 %,
 #                   and from the same table, passes (MNA 0.52: +10 nm 1.9 % fails, +5 nm 0.96 % passes)
 #        lvs-swap   the pin labels of the first two inputs of cell.tcl (A and B of dcvs_and2_1)
 #                   swapped in the layout fails LVS; the unswapped copy passes
+#        lvs-portorder the port order of LVS (flow::port_order; netgen pairs pins by name): every port
+#                   exchanged with the next one on the subcircuit line, in a copy of the schematic
+#                   netlist and, by their port indices, in a copy of the layout, fails LVS naming the
+#                   order and those two positions; the copy as built, and the schematic's line
+#                   continued on a '+' line in its order, pass; the schematic's line with its last
+#                   port dropped fails at that position; its line removed or its first port listed
+#                   twice, and the extraction's line removed, fail as an order that cannot be read
 #        P-Q-swap   (a cell whose cell.tcl has 'swap {P Q}', two of its inputs whose exchange changes
 #                   its function; the fault is named by them in lower case: swap {A0 A1} ->
 #                   a0-a1-swap) the labels of P and Q swapped in a copy of the layout: caught only
@@ -100,7 +107,7 @@
 #                   (either way) fails the power decision (5 %); 4 % off passes
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 
-set faults {drc-li drc-poly drc-mcon contact stack stack-lvs lvs-wider lvs-swap lvs-nf size-margin size-rules lvs-fingers lefaccess leftracks lefpin libfig libcap libleak arc judge stapower shortfall report size-report readme verilog verilog-delays}
+set faults {drc-li drc-poly drc-mcon contact stack stack-lvs lvs-wider lvs-swap lvs-portorder lvs-nf size-margin size-rules lvs-fingers lefaccess leftracks lefpin libfig libcap libleak arc judge stapower shortfall report size-report readme verilog verilog-delays}
 
 # The two inputs of cell.tcl's 'swap' key ("" when it has none) and the name of their fault.
 proc swap_pins {cell} {
@@ -187,6 +194,7 @@ proc fails_naming {what cmd step named} {
 }
 
 source [file join [file dirname [info script]] tally.tcl]
+source [file join [file dirname [info script]] port_damage.tcl]
 
 # A damaged copy caught by LVS and by the simulation of its R+C extraction at the typical corner,
 # and the copy as drawn passing LVS. DAMAGE: {labels P Q} swaps two pin labels, {anchor NAME} applies
@@ -347,6 +355,69 @@ switch -- $kind {
             expect "[expr {$case eq "past" ? "pins $p and $q swapped" : "pins as drawn"} ] ($msg)" [expr {$case eq "past"}] [expr {!$lvsok}]
         }
         done "LVS, nets swapped"
+    }
+    lvs-portorder {
+        # LVS compares the order of the two subcircuit lines (flow::port_order), which netgen does not:
+        # it pairs pins by name. Each port exchanged with the next one, on either side, must fail
+        # by the port order at those two positions, whatever netgen says (its verdict is shown).
+        # The schematic's side is a copy of the built netlist; the layout's a copy of the layout
+        # with the two port indices exchanged, extracted afresh (flow::netgen_lvs: the LVS step's
+        # extraction and comparison).
+        if {[catch {flow::subckt_ports $sch $name} ports]} { flow::verdict 0 $ports }
+        set stext [kuplet::slurp $sch]
+        set d [fault_dir $cell lvs-portorder]
+        # a copy of the schematic netlist in DIR with its subcircuit line replaced by LINE
+        proc sch_copy {dir line} {
+            global stext name
+            file mkdir $dir
+            if {[catch {port_damage::subckt_line $stext $name $line} t]} { flow::verdict 0 "the schematic netlist: $t" }
+            kuplet::write_atomic [file join $dir $name.spice] $t
+            return [file join $dir $name.spice]
+        }
+        # LVS's result R judged: {failed label}; failed only when its port order part fails with a
+        # message matching RE (the label: that part's verdict up to its detail, and netgen's)
+        proc judged {r re} {
+            lassign $r ok msg kitok kitmsg fingok fingmsg portok portmsg
+            set failed [expr {!$ok && !$portok && [regexp $re $portmsg]}]
+            return [list $failed "[lindex [split $portmsg :] 0]; netgen [expr {$kitok && $fingok ? "matches" : "fails"}]"]
+        }
+        # as built: the layout extracted once, its netlist the layout side of the schematic cases
+        set built [file join $d built]; file mkdir $built
+        file copy [file join [flow::builddir $cell] $name.mag] $built
+        set r [flow::netgen_lvs $cell $built $sch]
+        expect "as built ([lindex [judged $r {}] 1])" 0 [expr {![lindex $r 0]}]
+        set lay [file join $built ${name}_lvs.spice]
+        for {set i 0} {$i < [llength $ports] - 1} {incr i} {
+            set p [lindex $ports $i]; set q [lindex $ports $i+1]
+            set re "differs at position [expr {$i + 1}], [expr {$i + 2}]:"
+            set swapped [lreplace $ports $i $i+1 $q $p]
+            set dd [file join $d sch-$p-$q]
+            lassign [judged [flow::netgen_compare $dd $lay [sch_copy $dd ".subckt $name [join $swapped { }]"] $name] $re] failed text
+            expect "schematic $p and $q exchanged ($text)" 1 $failed
+            set dl [fault_dir $cell lvs-portorder/lay-$p-$q]
+            if {[catch {port_damage::swap_indices [file join $dl $name.mag] $p $q} err]} { flow::verdict 0 $err }
+            lassign [judged [flow::netgen_lvs $cell $dl $sch] $re] failed text
+            expect "layout $p and $q exchanged ($text)" 1 $failed
+        }
+        # the schematic's line continued on a '+' line, in its order: read as one line
+        set dd [file join $d sch-continued]
+        set r [flow::netgen_compare $dd $lay [sch_copy $dd ".subckt $name [join [lrange $ports 0 2] { }]\n+ [join [lrange $ports 3 end] { }]"] $name]
+        expect "schematic line continued after [lindex $ports 2] ([lindex [judged $r {}] 1])" 0 [expr {![lindex $r 0]}]
+        # a port missing, and lines that cannot be read as the cell's ports (never an equal order)
+        foreach {tag what line re} [list \
+            dropped "last port dropped" ".subckt $name [join [lrange $ports 0 end-1] { }]" "differs at position [llength $ports]:" \
+            removed "line removed" "* .subckt $name [join $ports { }]" {not read: .* has 0 .subckt lines} \
+            twice   "first port listed twice" ".subckt $name [join $ports { }] [lindex $ports 0]" "not read: .*port [lindex $ports 0] of $name is listed twice"] {
+            set dd [file join $d sch-$tag]
+            lassign [judged [flow::netgen_compare $dd $lay [sch_copy $dd $line] $name] $re] failed text
+            expect "schematic's $what ($text)" 1 $failed
+        }
+        set dd [file join $d lay-removed]; file mkdir $dd
+        if {[catch {port_damage::subckt_line [kuplet::slurp $lay] $name "* .subckt $name [join $ports { }]"} t]} { flow::verdict 0 "the extraction: $t" }
+        kuplet::write_atomic [file join $dd ${name}_lvs.spice] $t
+        lassign [judged [flow::netgen_compare $dd [file join $dd ${name}_lvs.spice] $sch $name] {not read: .* has 0 .subckt lines}] failed text
+        expect "extraction's line removed ($text)" 1 $failed
+        done "LVS, port order"
     }
     swap {
         # cell.tcl's pair of inputs whose exchange changes the function (dcvs_mux2_1: A0 A1).

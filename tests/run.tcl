@@ -140,12 +140,15 @@ job sta {} "$tcl tcl/charz.tcl sta [lmap {c l} $libs {string cat views/lib/ $l .
 mustfail cases/liberty_landed/sta {} "$tcl tcl/charz.tcl sta tests/cases/liberty_landed_tt.lib tests/cases/liberty_landed_ss.lib"
 # ---- planted faults (tests/faults.tcl) ----
 # Per cell, the gross damages: a gate contact cut, the series stack cut, two input pins swapped,
-# each caught by LVS. Once, on the reference cell, the limits of every shared gate (just past
-# fails, just inside passes), and the stack cut caught by simulation too (the judge is shared).
+# each caught by LVS; every two neighbouring ports exchanged on the subcircuit line, in the
+# schematic netlist and in the layout, caught by LVS's port order (netgen pairs pins by name).
+# Once, on the reference cell, the limits of every shared gate (just past fails, just inside
+# passes), and the stack cut caught by simulation too (the judge is shared).
 foreach c $cells {
     job $c/fault/contact   [list $c/lvs]        "$tcl tests/faults.tcl $c contact"
     job $c/fault/stack-lvs [list $c/lvs]        "$tcl tests/faults.tcl $c stack-lvs"
     job $c/fault/lvs-swap  [list $c/lvs]        "$tcl tests/faults.tcl $c lvs-swap"
+    job $c/fault/lvs-portorder [list $c/lvs]    "$tcl tests/faults.tcl $c lvs-portorder"
     # the committed report and the unmet list's rows of the cell, damaged copies judged against this
     # run's comparison (no simulation): a figure moved by its last digit or 100 ps, a row removed
     job $c/fault/report    [list $c/compare]    "$tcl tests/faults.tcl $c report"
@@ -297,6 +300,12 @@ foreach c $cells {
 # committed report and unmet list; without its case file it must fail
 job case/xor-per-sense {} "$tcl tests/sense_case.tcl tests/fixtures/c-xor-per-sense/README.md"
 mustfail case/xor-per-sense/nocase {} "$tcl tests/sense_case.tcl tests/fixtures/c-xor-per-sense/MISSING.md"
+# the LVS step's port order on the case of shared/cases/c-lvs-portorder (tests/fixtures/c-lvs-portorder):
+# its .subckt line with two ports exchanged, run as its command; on every cell the same two
+# positions exchanged in the schematic netlist and in the layout must fail naming the port order,
+# the copies as built pass; without its case file the job fails
+job case/lvs-portorder [lmap c $cells {string cat $c/lvs}] "$tcl tests/portorder_case.tcl tests/fixtures/c-lvs-portorder/README.md"
+mustfail case/lvs-portorder/nocase {} "$tcl tests/portorder_case.tcl tests/fixtures/c-lvs-portorder/MISSING.md"
 # every worst, least or greatest value of the library and of the independent bench, each pick fed
 # unequal rows both ways (tests/minmax.tcl, no simulation); the flip margin case
 # (tests/fixtures/c-minmax, from an outside DC deck) and every cell's least flip margin against the

@@ -100,6 +100,17 @@ CELL` checks it, and `make test` runs it on every cell); a cell copied from anot
 `cell.tcl` still names the old cell stops at its netlist step, in one line. `make` ends with what
 it rebuilt and where.
 
+LVS (`tclsh tcl/flow.tcl lvs CELL`) passes only when three comparisons of the layout's extraction
+with the schematic netlist agree: netgen with the kit's setup (W, L), netgen's finger check (nf),
+and the order of the ports on the two `.subckt` lines (`flow::port_order`). netgen pairs a
+subcircuit's pins by name, so its "Circuits match uniquely" holds with two ports exchanged on
+either line; whatever connects the cell by position (a SPICE instance line, the characterizer's
+fixtures on the extraction) takes the order of that line, so the step compares it itself and fails
+naming the positions that differ ("port order of kuplet__dcvs_mux2_1 differs at position 1, 2:
+layout A0 A1 S ..., schematic A1 A0 S ..."). A `.subckt` line that cannot be read (none, two, a
+port listed twice) fails too. The netlist step holds the schematic's order to `cell.tcl`'s
+`ports`; the layout's order is that of its labels' port indices.
+
 The corners are `spec.tcl`'s, and only there: tt (25 C, 1.80 V), ss (100 C, 1.60 V) and ff
 (-40 C, 1.95 V, the fast corner hd ships, for hold and power), each a section of the kit's combined
 models with a Liberty named as hd names its own (`views/lib/kuplet__tt_025C_1v80.lib`,
@@ -258,7 +269,8 @@ not a kit cell, picture, simulation against the Verilog model, the kit compariso
 characterization and the independent bench, which re-simulates every timing, power, capacitance
 and leakage group of the cell's Liberty, at every corner, and the kit report's delays; the
 committed report and its rows of the unmet list against the run, with their damaged copies), the gross
-damages (a gate contact cut, the series stack cut, two input pins swapped, each caught by LVS), its
+damages (a gate contact cut, the series stack cut, two input pins swapped, each caught by LVS, and
+every two neighbouring ports exchanged on either side, caught by LVS's port order), its
 painter tables and, for a cell with a start table other than dcvs_and2_1, one evaluation of its
 committed table by the sizing loop's rules. `make test` prints, at its end, the job-seconds (each
 job's wall time, summed) and the CPU seconds per cell, shared and in total, and what 20 cells like
@@ -380,7 +392,7 @@ taps and in the abutment array and in LVS with W, L and nf compared (`CELL/table
 | `tcl/charz.tcl` | characterization (Liberty, per cell and corner), Verilog model from the Liberty, Liberty checks, OpenSTA check |
 | `tcl/block.tcl`, `block/` | the routed block through OpenROAD-flow-scripts and its sign-off |
 | `views/` | generated views, written only by `install`: `lef/`, `lib/`, `verilog/` are committed; `gds/` (with each cell's layout stamp) is not |
-| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate (the cells' in `faults.tcl`, whose Magic damage is `steps/layout_damage.tcl`; the block sign-off's in `block_plants.tcl`), bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements), every pick of a worst, least or greatest value fed both ways (`minmax.tcl`, `xor_minmax.py`), what each Liberty declares it was measured at, damaged in copies (`lib_declared.tcl`), the cases from outside benches (`sense_case.tcl`, `flip_case.tcl`, `lib_declared.tcl case` on `tests/fixtures/`) |
+| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate (the cells' in `faults.tcl`, whose Magic damage is `steps/layout_damage.tcl` and whose port-order damage is `port_damage.tcl`; the block sign-off's in `block_plants.tcl`), bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements), every pick of a worst, least or greatest value fed both ways (`minmax.tcl`, `xor_minmax.py`), what each Liberty declares it was measured at, damaged in copies (`lib_declared.tcl`), the cases from outside benches (`sense_case.tcl`, `flip_case.tcl`, `lib_declared.tcl case`, `portorder_case.tcl` on `tests/fixtures/`) |
 | `reports/` | short generated reports (kit comparison, sizing loop and picture per cell), written by `make compare`, `make size`, `make picture`; `make test` compares each with its run and writes none |
 | `SHORTFALLS.md` | the one unmet list: figures not yet met, parts of the brief not yet built and passing |
 
@@ -413,6 +425,8 @@ run.
 | block DRC, both tools (`tests/block_plants.tcl drc`: a copy of the merged GDS through the sign-off's DRCs) | met1.1 0.14 um | met1 strip 0.135 wide: each tool reports it | 0.140: both zero | `block/plant/drc` |
 | cell LVS (W, L, nf compared) | netgen's 1 % | MNA, MPA painted wider, MPX narrower, by the first 5 nm step past 1 % of W (MNA +10 nm 1.9 %, MPA +10 nm 1.2 %, MPX -15 nm 1.5 %) | by the last step inside (+5 nm 0.96 %, 0.6 %; -5 nm 0.5 %); painted from the table | `gate/lvs-wider` |
 | | pins | the labels of the first two inputs of cell.tcl swapped (A and B of dcvs_and2_1) | as drawn | `CELL/fault/lvs-swap` |
+| | port order of the two `.subckt` lines (netgen pairs pins by name and matches each of these) | every port exchanged with the next one on the line, in a copy of the schematic netlist and, by their port indices, in a copy of the layout: fails naming the two positions; the schematic's line with its last port dropped; unreadable: the schematic's line removed, its first port listed twice, the extraction's line removed | as built; the schematic's line continued on a `+` line in its order | `CELL/fault/lvs-portorder` |
+| | the port order case from outside (`tests/portorder_case.tcl` on `tests/fixtures/c-lvs-portorder/README.md`: `.subckt kuplet__dcvs_mux2_1 A1 A0 S ...`, run as `tclsh tcl/flow.tcl lvs CELL` on copies) | the case's line in dcvs_mux2_1's netlist; on every cell the ports at the same two positions exchanged in the schematic netlist, and in the layout: the step fails naming the port order; no case file | every cell's copy as built | `case/lvs-portorder`, `case/lvs-portorder/nocase` |
 | | pins whose exchange changes the function (cell.tcl `swap {P Q}`): LVS, and simulation after extraction against the truth table | P and Q labels swapped (A0/A1 of dcvs_mux2_1): LVS fails and the swapped copy's simulation (at the typical corner: a swapped pin shows at every corner) mismatches the truth table | as drawn: LVS passes | `CELL/fault/p-q-swap` (`dcvs_mux2_1/fault/a0-a1-swap`) |
 | | a keeper's gate tie (cell.tcl `paircut P`): LVS, and simulation after extraction on the pair nodes' levels | P's gate poly cut in a copy (MPQ of dcvs_xor2_1), left floating: LVS fails and the copy's simulation at the typical corner finds a pair node a threshold short of its rail (1.33 V of 1.80), not only the missing keeper | as drawn: LVS passes | `CELL/fault/pair-gate-cut` (`dcvs_xor2_1/fault/pair-gate-cut`) |
 | | fingers (nf), the finger check | MNX painted in nf=2 fingers of W against a schematic with nf=1 and 2W (the kit setup alone passes it) | the same table on both sides | `gate/lvs-nf` |

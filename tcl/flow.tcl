@@ -420,11 +420,11 @@ proc flow::subckt_ports {file top} {
     set lines {}
     foreach line [split $text \n] {
         set t [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $t 0]] eq ".subckt" && [lindex $t 1] eq $top} { lappend lines $line }
+        if {[string tolower [lindex $t 0]] eq ".subckt" && [lindex $t 1] eq $top} { lappend lines $t }
     }
     if {[llength $lines] != 1} { error "[rel $file] has [llength $lines] .subckt lines of $top, not one" }
     set ports {}
-    foreach t [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 2 end] {
+    foreach t [lrange [lindex $lines 0] 2 end] {
         if {[string match *=* $t] || [string tolower $t] eq "params:"} break
         if {$t in $ports} { error "[rel $file]: port $t of $top is listed twice" }
         lappend ports $t

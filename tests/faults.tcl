@@ -179,20 +179,6 @@ proc check_fails {what cmd} {
     flow::verdict 0 "$what: no verdict (exit $rc): [lindex [split [string trim $out] \n] end]"
 }
 
-# Run a check on a damaged copy: 1 when it printed a "STEP STEP ... FAIL" verdict naming NAMED (a
-# regexp; "" names nothing in particular) and exited non-zero; 0 when it passed, or failed naming
-# something else (the damage went unseen). No verdict at all stops the case.
-proc fails_naming {what cmd step named} {
-    set rc [catch {exec {*}$cmd 2>@1} out]
-    set v [flow::read_verdict $out $step]
-    if {$v eq ""} { flow::verdict 0 "$what: no verdict (exit $rc): [lindex [split [string trim $out] \n] end]" }
-    if {[lindex $v 0] eq "PASS" && !$rc} { return 0 }
-    if {!$rc} { flow::verdict 0 "$what: a FAIL verdict with exit 0" }
-    if {$named eq "" || [regexp $named [lindex $v 1]]} { return 1 }
-    puts stderr "  $what fails without naming '$named': [lindex $v 1]"
-    return 0
-}
-
 source [file join [file dirname [info script]] tally.tcl]
 source [file join [file dirname [info script]] port_damage.tcl]
 
@@ -364,15 +350,14 @@ switch -- $kind {
         # with the two port indices exchanged, extracted afresh (flow::netgen_lvs: the LVS step's
         # extraction and comparison).
         if {[catch {flow::subckt_ports $sch $name} ports]} { flow::verdict 0 $ports }
-        set stext [kuplet::slurp $sch]
         set d [fault_dir $cell lvs-portorder]
         # a copy of the schematic netlist in DIR with its subcircuit line replaced by LINE
         proc sch_copy {dir line} {
-            global stext name
+            global sch name
             file mkdir $dir
-            if {[catch {port_damage::subckt_line $stext $name $line} t]} { flow::verdict 0 "the schematic netlist: $t" }
-            kuplet::write_atomic [file join $dir $name.spice] $t
-            return [file join $dir $name.spice]
+            set copy [file join $dir $name.spice]
+            if {[catch {port_damage::subckt_line $sch $copy $name $line} err]} { flow::verdict 0 "the schematic netlist: $err" }
+            return $copy
         }
         # LVS's result R judged: {failed label}; failed only when its port order part fails with a
         # message matching RE (the label: that part's verdict up to its detail, and netgen's)
@@ -413,8 +398,7 @@ switch -- $kind {
             expect "schematic's $what ($text)" 1 $failed
         }
         set dd [file join $d lay-removed]; file mkdir $dd
-        if {[catch {port_damage::subckt_line [kuplet::slurp $lay] $name "* .subckt $name [join $ports { }]"} t]} { flow::verdict 0 "the extraction: $t" }
-        kuplet::write_atomic [file join $dd ${name}_lvs.spice] $t
+        if {[catch {port_damage::subckt_line $lay [file join $dd ${name}_lvs.spice] $name "* .subckt $name [join $ports { }]"} err]} { flow::verdict 0 "the extraction: $err" }
         lassign [judged [flow::netgen_compare $dd [file join $dd ${name}_lvs.spice] $sch $name] {not read: .* has 0 .subckt lines}] failed text
         expect "extraction's line removed ($text)" 1 $failed
         done "LVS, port order"

@@ -3,13 +3,15 @@
 # tests/portorder_case.tcl). The product never sources this file.
 namespace eval port_damage {}
 
-# The text of the SPICE netlist TEXT with the .subckt line of TOP replaced by LINE. An error when
-# TEXT has not exactly one such line (on one line: the built netlists have no continuation).
-proc port_damage::subckt_line {text top line} {
+# The SPICE netlist SRC written to DST (SRC itself too) with the .subckt line of TOP replaced by
+# LINE. An error when SRC has not exactly one such line (on one line: the built netlists have no
+# continuation).
+proc port_damage::subckt_line {src dst top line} {
+    set text [kuplet::slurp $src]
     set re "^\\.subckt [string map {. \\.} $top] .*$"
     set n [llength [regexp -all -inline -line $re $text]]
-    if {$n != 1} { return -code error "$n .subckt lines of $top on one line, not one" }
-    return [regsub -line $re $text [string map {\\ \\\\ & \\&} $line]]
+    if {$n != 1} { return -code error "$n .subckt lines of $top on one line in [file tail $src], not one" }
+    kuplet::write_atomic $dst [regsub -line $re $text [string map {\\ \\\\ & \\&} $line]]
 }
 
 # The port indices of pins P and Q exchanged in the .mag file MAG: each label of P gets the index

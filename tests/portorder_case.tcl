@@ -45,32 +45,18 @@ proc exchanged {built case} {
     return $at
 }
 
-# The case's command run on CELL in a copy of its built layout and netlist in
-# build/portorder_case/CELL-SIDE, SIDE one of: built (the copy as built), schematic (the netlist's
-# .subckt line replaced by LINE), layout (the port indices of P and Q exchanged): {verdict detail}
-# of its LVS verdict; a run with no verdict stops the test.
-proc lvs_on_copy {cell side line p q} {
-    global case
+# A copy of CELL's built layout and netlist in build/portorder_case/CELL-SIDE/CELL (emptied
+# first): the build root to point KUPLET_BUILD at.
+proc copy_built {cell side} {
     set b [file join [kuplet::build_root] portorder_case $cell-$side]
     file delete -force $b
-    set dir [file join $b $cell]; file mkdir $dir
-    set name [flow::name $cell]
-    foreach f [list $name.mag $name.spice] {
+    file mkdir [file join $b $cell]
+    foreach f [list [flow::name $cell].mag [flow::name $cell].spice] {
         set src [file join [flow::builddir $cell] $f]
         if {![file exists $src]} { flow::verdict 0 "no [kuplet::rel $src] (run: make lvs CELLS=$cell)" }
-        file copy $src $dir
+        file copy $src [file join $b $cell]
     }
-    set sch [file join $dir $name.spice]
-    switch -- $side {
-        built {}
-        schematic { set damage {kuplet::write_atomic $sch [port_damage::subckt_line [kuplet::slurp $sch] $name $line]} }
-        layout    { set damage {port_damage::swap_indices [file join $dir $name.mag] $p $q} }
-    }
-    if {$side ne "built" && [catch $damage err]} { flow::verdict 0 "$cell $side: $err" }
-    set rc [catch {exec env KUPLET_BUILD=$b {*}[dict get $case cmd] $cell 2>@1} out]
-    set v [flow::read_verdict $out lvs]
-    if {$v eq "" || ($rc == 0) != ([lindex $v 0] eq "PASS")} { flow::verdict 0 "$cell $side: no verdict (exit $rc): [lindex [split [string trim $out] \n] end]" }
-    return $v
+    return $b
 }
 
 set flow::step case; set flow::cell lvs-portorder
@@ -93,16 +79,15 @@ foreach cell [kuplet::cells] {
     if {$cell eq $ccell} { set line ".subckt $name [join [dict get $case ports] { }]" }
     set named "port order of $name differs at position [expr {$i + 1}], [expr {$j + 1}]:"
     foreach {side what} [list built "as built" schematic "schematic '$line'" layout "layout with the port indices of $p and $q exchanged"] {
-        lassign [lvs_on_copy $cell $side $line $p $q] v said
+        set b [copy_built $cell $side]
+        set sch [file join $b $cell $name.spice]
+        switch -- $side {
+            schematic { if {[catch {port_damage::subckt_line $sch $sch $name $line} err]} { flow::verdict 0 "$cell $side: $err" } }
+            layout    { if {[catch {port_damage::swap_indices [file join $b $cell $name.mag] $p $q} err]} { flow::verdict 0 "$cell $side: $err" } }
+        }
         # a damaged copy is caught only by a FAIL naming the port order at the two positions; the
         # copy as built must pass
-        if {$side eq "built"} {
-            set failed [expr {$v eq "FAIL"}]
-        } else {
-            set failed [expr {$v eq "FAIL" && [string first $named $said] >= 0}]
-            if {$v eq "FAIL" && !$failed} { puts stderr "  $cell $side fails without naming '$named': $said" }
-        }
-        if {$v eq "FAIL"} { puts stderr "  $cell $side: $said" }
+        set failed [fails_naming "$cell $side" [list env KUPLET_BUILD=$b {*}[dict get $case cmd] $cell] lvs [expr {$side eq "built" ? "" : $named}]]
         expect "$cell $what" [expr {$side ne "built"}] $failed
     }
 }

@@ -170,9 +170,11 @@ picture: $(call each,$(CELLS),reports/%.png)
 block:   $(BUILD)/block/signoff.ok
 
 # the README's figures, from the reports they come from: every cell's kit comparison (which writes
-# reports/CELL.md), LEF and XOR steps, and the committed reports/CELL.sizing.md (make size)
+# reports/CELL.md), LEF and XOR steps, and the committed reports/CELL.sizing.md (make size); and
+# the figures block of every cell's notes, from reports/CELL.md and reports/CELL.sizing.md
 readme: $(call each,$(ALLCELLS),$(BUILD)/%/compare.ok $(BUILD)/%/xor.ok $(BUILD)/%/kuplet__%.lef) tcl/readme.tcl tcl/reportdiff.tcl
 	tclsh tcl/readme.tcl write
+	tclsh tcl/readme.tcl write-notes
 
 # the sizing loop: rewrites cells/CELL/sizing.tsv from cells/CELL/sizing.start.tsv (not part of all;
 # commit the table it writes, then make rebuilds the cell from it)
@@ -201,7 +203,7 @@ help:
 	@echo "  xor       no cell equals a kit cell (needs PYTHON_EXE) -> build/CELL/xor.rpt"
 	@echo "  picture   PNG of each cell (needs PYTHON_EXE)       -> reports/CELL.png"
 	@echo "  block     the routed ORFS block and its sign-off (needs FLOW_HOME) -> build/block/"
-	@echo "  readme    the figures of README.md from the reports (compare, xor, lef, reports/CELL.sizing.md) -> README.md"
+	@echo "  readme    the figures of README.md and of each cell's notes from the reports (compare, xor, lef, reports/CELL.sizing.md) -> README.md, cells/CELL/NOTES.md"
 	@echo "  size      sizing loop from cells/CELL/sizing.start.tsv (not part of all) -> cells/CELL/sizing.tsv, reports/CELL.sizing.md"
 	@echo "  test      everything from source, signed off, planted faults, bad-input cases, the unmet"
 	@echo "            list and the job-seconds per cell (what CI runs)"

@@ -38,19 +38,24 @@ proc readme::verdict_of {cell step} {
     return [lindex $v 1]
 }
 
-# The worst delay ratio of each output: ROWS of {out ratio where} -> dict out -> {ratio where},
-# the greatest ratio, the first of equals.
+# The worst delay ratio of each output: ROWS of {out ratio where ...} -> dict out -> {ratio where ...},
+# the greatest ratio, the first of equals (README.md's over every corner, a cell's notes' per corner).
 proc readme::worst_per_output {rows} {
     set by {}
-    foreach r $rows { dict lappend by [lindex $r 0] [list [lindex $r 1] [lrange $r 1 2]] }
+    foreach r $rows { dict lappend by [lindex $r 0] [list [lindex $r 1] [lrange $r 1 end]] }
     return [dict map {o pairs} $by { kuplet::greatest $pairs }]
 }
 
-# One cell's figures: a dict of the two tables' cells.
-proc readme::figures {cell} {
+# The kit comparison's figures of a cell (reports/CELL.md): a dict of
+#   area     the area table's row of the cell {cell width sites devices per-site}
+#   pair     the kit pair, hd names without their prefix, joined by " + "
+#   ksites kdps aratio   the kit pair's sites and devices per site, the area ratio
+#   missed   "N of N" figures missed, or "none"
+#   rows     every delay row of every corner: {corner out ratio where kitcell met}, where = "IN-OUT EDGE[, SIDE]"
+#   energy   corner -> the mean energy per transition's ratio to the kit pair's
+proc readme::kit_report {cell} {
     set info [kuplet::cellinfo $cell]
     set name [dict get $info name]
-    # the kit comparison
     set f [file join [kuplet::reports_root] $cell.md]
     set t [source_text $f]
     set area ""
@@ -65,40 +70,74 @@ proc readme::figures {cell} {
     set pair [join [lmap k [split $pair +] {regsub {^sky130_fd_sc_hd__} [string trim $k] ""}] " + "]
     if {![regexp -line {^([0-9]+ of [0-9]+) figures missed|^(All figures met)\.} $t -> missed allmet]} { bad $f "no 'N of N figures missed' line" }
     if {$missed eq ""} { set missed "none" }
-    # the worst ratio per output over every delay row of every corner (the first of equals)
-    set ratios {}; set corner ""
+    # every delay row of every corner, and the mean energy row of every corner
+    set rows {}; set energy {}; set corner ""; set section ""
     foreach line [split $t \n] {
-        if {[regexp {^## Delay, (\S+) } $line -> corner]} continue
+        if {[regexp {^## (Delay|Energy per transition), (\S+) } $line -> section corner]} continue
         if {[string match "## *" $line]} { set corner ""; continue }
         if {$corner eq ""} continue
+        set c [kuplet::md_cells $line]
+        if {$section eq "Energy per transition"} {
+            # | **mean** | | **ours** | | | **kit sum** | **ratio** |
+            if {[lindex $c 0] eq "**mean**"} {
+                set r [string trim [lindex $c end] *]
+                if {![string is double -strict $r] || [dict exists $energy $corner]} { bad $f "the mean energy row of $corner does not read as one ratio: '$line'" }
+                dict set energy $corner $r
+            }
+            continue
+        }
         # | arc | edge | timing group | ours | kit cell | kit | ratio | bound |; a group of one of an
         # input's two senses names its side-input states after a comma
-        set c [kuplet::md_cells $line]
         if {[llength $c] != 8 || ![regexp {^(\w+)-(\w+)$} [lindex $c 0] -> in out] || ![string is double -strict [lindex $c 6]]} continue
-        set r [lindex $c 6]
-        set where "$corner [lindex $c 0] [lindex $c 1]"
+        set where "[lindex $c 0] [lindex $c 1]"
         if {[regexp {^\w+, (.+)$} [lindex $c 2] -> side]} { append where ", $side" }
-        lappend ratios [list $out $r $where]
+        if {[regexp {: met$} [lindex $c 7]]} { set met 1 } elseif {[regexp {: \*\*missed\*\*} [lindex $c 7]]} { set met 0 } else { bad $f "a delay row of $corner with no verdict: '$line'" }
+        lappend rows [list $corner $out [lindex $c 6] $where [lindex $c 4] $met]
     }
-    set worst [worst_per_output $ratios]
-    foreach o [dict get $info outputs] { if {![dict exists $worst $o]} { bad $f "no delay row of output $o" } }
-    set wtxt [join [lmap o [dict get $info outputs] {format "%s %s (%s)" $o {*}[dict get $worst $o]}] ", "]
-    # the sizing loop's start
+    foreach o [dict get $info outputs] {
+        if {[lsearch -exact -index 1 $rows $o] < 0} { bad $f "no delay row of output $o" }
+    }
+    return [dict create area $area pair $pair ksites $ksites kdps $kdps aratio $aratio missed $missed rows $rows energy $energy]
+}
+
+# The sizing loop's figures of a cell (reports/CELL.sizing.md): a dict of
+#   margin margin_corner   the start row's flip margin (mV) and the corner it is judged at
+#   evals    the rows of its evaluations, the start's included
+#   kept     those kept
+proc readme::sizing_report {cell} {
     set f [file join [kuplet::reports_root] $cell.sizing.md]
     set t [source_text $f]
-    set head ""; set start ""
+    set head ""; set start ""; set evals 0; set kept 0
     foreach line [split $t \n] {
         set c [kuplet::md_cells $line]
-        if {[lindex $c 0] eq "n" && [lindex $c 1] eq "move"} { set head $c }
-        if {$head ne "" && [lindex $c 0] eq "0" && [lindex $c 1] eq "start"} { set start $c; break }
+        if {$head eq "" && [lindex $c 0] eq "n" && [lindex $c 1] eq "move"} { set head $c; continue }
+        if {$head eq ""} continue
+        # the evaluations table ends at its first line that is not a row
+        if {![string match "|*" $line]} break
+        if {![string is integer -strict [lindex $c 0]]} continue
+        if {[llength $c] != [llength $head]} { bad $f "an evaluation row of [llength $c] columns under a head of [llength $head]: '$line'" }
+        if {[lindex $c 0] eq "0" && [lindex $c 1] eq "start"} { set start $c }
+        incr evals
+        if {[lindex $c end] eq "kept"} { incr kept }
     }
     set mi [lsearch -regexp $head {^\w+ margin \(mV\)$}]
     if {$start eq "" || $mi < 0 || [string match "swing*" [lindex $head $mi]]} { bad $f "no start row with a flip margin column in its evaluations" }
-    set margin "[lindex $start $mi] ([lindex [split [lindex $head $mi]] 0])"
+    return [dict create margin [lindex $start $mi] margin_corner [lindex [split [lindex $head $mi]] 0] evals $evals kept $kept]
+}
+
+# One cell's figures for README.md: a dict of the two tables' cells.
+proc readme::figures {cell} {
+    set info [kuplet::cellinfo $cell]
+    set k [kit_report $cell]
+    # the worst ratio per output over every delay row of every corner (the first of equals)
+    set worst [worst_per_output [lmap r [dict get $k rows] {list [lindex $r 1] [lindex $r 2] "[lindex $r 0] [lindex $r 3]"}]]
+    set wtxt [join [lmap o [dict get $info outputs] {format "%s %s (%s)" $o {*}[dict get $worst $o]}] ", "]
+    set z [sizing_report $cell]
+    set margin "[dict get $z margin] ([dict get $z margin_corner])"
     # the LEF step
     set v [verdict_of $cell lef]
     if {![regexp {pin access (.+?) clean on-grid points} $v -> access]} { bad [file join [flow::builddir $cell] lef.rpt] "no pin access in its verdict" }
-    set kaccess [join [lmap {- k a} [regexp -all -inline {; kit (\S+) ([^;]+)} $v] {string cat "$k: " [string trim $a]}] "; "]
+    set kaccess [join [lmap {- k2 a} [regexp -all -inline {; kit (\S+) ([^;]+)} $v] {string cat "$k2: " [string trim $a]}] "; "]
     if {![regexp {met1 tracks blocked ([0-9.]+ %) \(kit ([^)]*)\)} $v -> met1 kmet1]} { bad [file join [flow::builddir $cell] lef.rpt] "no met1 tracks blocked in its verdict" }
     if {$kaccess eq ""} { bad [file join [flow::builddir $cell] lef.rpt] "no kit pin access in its verdict" }
     # the XOR step
@@ -106,7 +145,7 @@ proc readme::figures {cell} {
     if {![regexp {nearest sky130_fd_sc_hd__(\S+) \([A-Z]+\) differs by diff ([0-9.]+) poly ([0-9.]+) li1 ([0-9.]+)} $v -> near dd dp dl]} {
         bad [file join [flow::builddir $cell] xor.rpt] "no nearest kit cell in its verdict"
     }
-    return [dict create kit [list $cell {*}[lrange $area 2 4] $pair $ksites $kdps $aratio $wtxt $missed $margin] \
+    return [dict create kit [list $cell {*}[lrange [dict get $k area] 2 4] [dict get $k pair] [dict get $k ksites] [dict get $k kdps] [dict get $k aratio] $wtxt [dict get $k missed] $margin] \
         layout [list $cell $access $kaccess $met1 $kmet1 $near "$dd, $dp, $dl"]]
 }
 
@@ -128,40 +167,126 @@ proc readme::block {} {
         "|---|---|---|---|---|---|---|" {*}$lay "" $end]
 }
 
-# The block of README text TEXT: {before block after} as texts, or "" when its markers are not there once each.
-proc readme::split_block {text} {
-    variable begin; variable end
+# The begin marker of the figures block of a cell's notes (cells/CELL/NOTES.md).
+proc readme::notes_begin {cell} {
+    return "<!-- figures: written by `tclsh tcl/readme.tcl write-notes` from reports/$cell.md and reports/$cell.sizing.md; make test compares them (job notes). Not edited by hand. -->"
+}
+proc readme::notes_file {cell} { return [file join [kuplet::cell_dir $cell] NOTES.md] }
+
+# The figures block of a cell's notes, markers included, as lines: the committed reports only (the
+# kit comparison's and the sizing loop's), so that a cell's notes say what its reports say.
+proc readme::notes_block {cell} {
+    variable end
+    set info [kuplet::cellinfo $cell]
+    set k [kit_report $cell]; set z [sizing_report $cell]
+    set outs [dict get $info outputs]
+    lassign [dict get $k area] - - sites devs dps
+    set corners {}
+    foreach r [dict get $k rows] { if {[lindex $r 0] ni $corners} { lappend corners [lindex $r 0] } }
+    set table {}
+    foreach corner $corners {
+        set rows [lsearch -all -inline -exact -index 0 [dict get $k rows] $corner]
+        set worst [worst_per_output [lmap r $rows {lrange $r 1 4}]]
+        set line "| $corner |"
+        foreach o $outs {
+            # the worst row of O at this corner, the first of equals: {ratio where kitcell}
+            if {![dict exists $worst $o]} { bad [file join [kuplet::reports_root] $cell.md] "no delay row of output $o at $corner" }
+            lassign [dict get $worst $o] r where kc
+            append line " $where: ${r}x $kc |"
+        }
+        set met [llength [lsearch -all -exact -index 5 $rows 1]]
+        append line " $met of [llength $rows] |"
+        if {![dict exists [dict get $k energy] $corner]} { bad [file join [kuplet::reports_root] $cell.md] "no mean energy row at $corner" }
+        append line " [dict get $k energy $corner]x the kit pair |"
+        lappend table $line
+    }
+    set head "| corner |[join [lmap o $outs {string cat " $o worst (arc: ratio, kit cell)"}] { |}] | delay bounds met | mean energy per transition |"
+    set sep "|[string repeat ---| [expr {[llength $outs] + 3}]]"
+    return [list [notes_begin $cell] "" \
+        "What the cell measures now, copied from its committed reports (`reports/$cell.md`: Magic R+C extraction of the cell and the kit cells, one bench, 5 fF on every output, 100 ps input ramps; `reports/$cell.sizing.md`: the sizing loop):" "" \
+        "- Area: $sites sites, $devs devices ($dps per site); the kit pair ([dict get $k pair]) [dict get $k ksites] sites ([dict get $k kdps] per site); area ratio [dict get $k aratio]." \
+        "- Figures missed: [dict get $k missed] (each a row of `SHORTFALLS.md`)." \
+        "- Sizing loop: [dict get $z evals] evaluations, [dict get $z kept] kept; flip margin at the start [dict get $z margin] mV ([dict get $z margin_corner])." "" \
+        $head $sep {*}$table "" $end]
+}
+
+# The block of TEXT between BEGIN and the end marker: {before block after} as texts, or "" when
+# the markers are not there once each.
+proc readme::split_block {text begin} {
+    variable end
     set a [string first $begin $text]; set b [string first $end $text]
     if {$a < 0 || $b < $a || [string first $begin $text [expr {$a + 1}]] >= 0 || [string first $end $text [expr {$b + 1}]] >= 0} { return "" }
     set b2 [expr {$b + [string length $end]}]
     return [list [string range $text 0 [expr {$a - 1}]] [string range $text $a [expr {$b2 - 1}]] [string range $text $b2 end]]
 }
 
-proc readme::run {mode file} {
-    set flow::step readme; set flow::cell figures
-    set flow::report [file join [kuplet::build_root] readme [expr {$mode eq "write" ? "write" : "check_[regsub -all {[^A-Za-z0-9_.-]} [file tail $file] _]"}].rpt]
-    set fresh [join [block] \n]
-    kuplet::write_atomic [file join [kuplet::build_root] readme figures.md] $fresh\n
-    if {![file exists $file]} { flow::verdict 0 "no [kuplet::rel $file]" }
-    set parts [split_block [kuplet::slurp $file]]
-    if {$parts eq ""} { flow::verdict 0 "[kuplet::rel $file] has not its figures block once (from '$readme::begin' to '$readme::end')" }
+# Writes (MODE write) or checks (MODE check) the figures block of FILE, begun by BEGIN, against
+# FRESH (lines). Returns a verdict's {ok detail}; a check names each differing row.
+proc readme::apply {mode file begin fresh} {
+    if {![file exists $file]} { return [list 0 "no [kuplet::rel $file]"] }
+    set parts [split_block [kuplet::slurp $file] $begin]
+    if {$parts eq ""} { return [list 0 "[kuplet::rel $file] has not its figures block once (from '$begin' to '$readme::end')"] }
     lassign $parts before old after
+    set fresh [join $fresh \n]
     if {$mode eq "write"} {
-        kuplet::write_atomic $file "$before$fresh$after"
-        flow::verdict 1 "the figures of [llength [kuplet::cells]] cell(s) written into [kuplet::rel $file]"
+        if {$old ne $fresh} { kuplet::write_atomic $file "$before$fresh$after" }
+        return [list 1 "written into [kuplet::rel $file]"]
     }
     set diffs [reportdiff::differences $old $fresh]
-    foreach d $diffs { flow::note "differs: $d" }
-    if {[llength $diffs]} {
-        flow::verdict 0 "the figures of [kuplet::rel $file] differ from their sources [reportdiff::summary $diffs] (fresh block: [kuplet::rel [file join [kuplet::build_root] readme figures.md]])"
+    foreach d $diffs { flow::note "[kuplet::rel $file] differs: $d" }
+    if {[llength $diffs]} { return [list 0 "the figures of [kuplet::rel $file] differ from their sources [reportdiff::summary $diffs]"] }
+    return [list 1 "the figures of [kuplet::rel $file] are their sources'"]
+}
+
+# README.md's figures (the LEF and XOR steps' reports too): check or write.
+proc readme::run {mode file} {
+    variable begin
+    set flow::step readme; set flow::cell figures
+    set flow::report [file join [kuplet::build_root] readme [expr {$mode eq "write" ? "write" : "check_[regsub -all {[^A-Za-z0-9_.-]} [file tail $file] _]"}].rpt]
+    set fresh [block]
+    kuplet::write_atomic [file join [kuplet::build_root] readme figures.md] [join $fresh \n]\n
+    lassign [apply $mode $file $begin $fresh] ok msg
+    if {!$ok && $mode eq "check"} { append msg " (fresh block: [kuplet::rel [file join [kuplet::build_root] readme figures.md]])" }
+    flow::verdict $ok "$msg ([llength [kuplet::cells]] cells)"
+}
+
+# The figures block of the notes of CELLS (FILE: a copy of the one cell's notes): check or write.
+proc readme::notes {mode cells {file ""}} {
+    set flow::step notes; set flow::cell [expr {[llength $cells] == 1 ? [lindex $cells 0] : "all"}]
+    set flow::report [file join [kuplet::build_root] readme notes_${mode}_$flow::cell.rpt]
+    set fails {}; set said {}
+    foreach c $cells {
+        set f [expr {$file ne "" ? $file : [notes_file $c]}]
+        lassign [apply $mode $f [notes_begin $c] [notes_block $c]] ok msg
+        flow::note $msg
+        if {!$ok} { lappend fails $msg } else { lappend said [kuplet::rel $f] }
     }
-    flow::verdict 1 "the figures of [kuplet::rel $file] ([llength [kuplet::cells]] cells) are their sources'"
+    if {[llength $fails]} { flow::verdict 0 [join $fails "; "] }
+    flow::verdict 1 "the figures of [join $said {, }] are [expr {$mode eq "write" ? "written from" : "equal to"}] their reports' (reports/CELL.md, reports/CELL.sizing.md)"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh tcl/readme.tcl write | check \[FILE\]"
-    lassign $argv mode file
-    if {$mode ni {write check} || ($mode eq "write" && [llength $argv] != 1) || [llength $argv] > 2} { kuplet::die $usage }
-    if {$file eq ""} { set file [file join [kuplet::root] README.md] }
-    readme::run $mode [file normalize $file]
+    set usage "usage: tclsh tcl/readme.tcl write | check \[FILE\] | notes \[CELL \[FILE\]\] | write-notes"
+    lassign $argv mode a b
+    switch -- $mode {
+        write {
+            if {[llength $argv] != 1} { kuplet::die $usage }
+            readme::run write [file join [kuplet::root] README.md]
+        }
+        check {
+            if {[llength $argv] > 2} { kuplet::die $usage }
+            if {$a eq ""} { set a [file join [kuplet::root] README.md] }
+            readme::run check [file normalize $a]
+        }
+        notes {
+            if {[llength $argv] > 3} { kuplet::die $usage }
+            if {$a ne "" && $a ni [kuplet::cells]} { kuplet::die "$a is not a cell of the library: $usage" }
+            readme::notes check [expr {$a eq "" ? [kuplet::cells] : [list $a]}] [expr {$b eq "" ? "" : [file normalize $b]}]
+        }
+        write-notes {
+            if {[llength $argv] != 1} { kuplet::die $usage }
+            readme::notes write [kuplet::cells]
+        }
+        default { kuplet::die $usage }
+    }
 }

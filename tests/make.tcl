@@ -78,7 +78,7 @@ proc make {args} {
         if {[regexp {tclsh tcl/(charz\.tcl (?:assemble [a-z]+|verilog)) \S+\.(?:lib|v) } $line -> s]} { lappend steps $s }
         if {[regexp {tclsh tcl/(flow\.tcl install)$} $line -> s]} { lappend steps $s }
         if {[regexp {tclsh tcl/((?:sim|compare|block)\.tcl [A-Za-z0-9_]+)$} $line -> s]} { lappend steps $s }
-        if {[regexp {tclsh tcl/(readme\.tcl write)$} $line -> s]} { lappend steps $s }
+        if {[regexp {tclsh tcl/(readme\.tcl write(?:-notes)?)$} $line -> s]} { lappend steps $s }
     }
     return [list $rc $out [lsort -unique $steps] [secs $t] $sent]
 }
@@ -129,7 +129,7 @@ set needs [list \
     compare {{flow.tcl pex C} {flow.tcl lef C} {flow.tcl install} {compare.tcl C}} \
     xor     {{flow.tcl drc C} {flow.tcl lvs C} {flow.tcl install} {flow.tcl xor C}} \
     picture {{flow.tcl install} {flow.tcl picture C}} \
-    readme  {{flow.tcl pex C} {flow.tcl lef C} {compare.tcl C} {flow.tcl xor C} {readme.tcl write}} \
+    readme  {{flow.tcl pex C} {flow.tcl lef C} {compare.tcl C} {flow.tcl xor C} {readme.tcl write} {readme.tcl write-notes}} \
     block   [concat {{flow.tcl lef C} {flow.tcl install}} [lmap k [kuplet::spec block lib_corners] {list charz.tcl assemble $k}] {{flow.tcl netlist C} {block.tcl run} {block.tcl signoff}}] \
 ]
 set needs [string map [list " C\}" " $cell\}"] $needs]

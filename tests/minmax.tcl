@@ -107,6 +107,9 @@ pick "compare: the report's worst miss (greatest ratio)" compare::worst {kuplet:
 pick "readme: worst delay ratio of each output (greatest)" readme::worst_per_output {kuplet::greatest kuplet::least} \
     {{X 1.20 {tt A-X rise}} {Y 0.95 {tt A-Y rise}} {X 2.51 {ss A-X fall}} {Y 1.10 {ss A-Y fall}} {X 1.70 {ss A-X rise}}} \
     {{2.51 {ss A-X fall}} {1.10 {ss A-Y fall}}} {set w [readme::worst_per_output $rows]; list [dict get $w X] [dict get $w Y]}
+pick "readme: a cell's notes, worst arc of each output at a corner, with its kit cell (greatest)" readme::worst_per_output {kuplet::greatest kuplet::least} \
+    {{X 1.20 {A-X rise} and2_1} {Y 3.78 {A-Y fall} nand2_1} {X 1.69 {A-X fall} and2_1} {Y 1.10 {A-Y rise} nand2_1}} \
+    {{1.69 {A-X fall} and2_1} {3.78 {A-Y fall} nand2_1}} {set w [readme::worst_per_output $rows]; list [dict get $w X] [dict get $w Y]}
 
 # the independent bench (its own picks, no code shared with the library's)
 pick "libbench: its own greatest of pairs" lb::largest {-decreasing -increasing} \

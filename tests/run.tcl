@@ -340,6 +340,16 @@ foreach {corner lib} $libs {
 # LEF and XOR reports; damaged copies of README.md must fail (on the reference cell's rows).
 job readme [concat [lmap c $cells {string cat $c/lef}] [lmap c $cells {string cat $c/xor}]] "$tcl tcl/readme.tcl check"
 job gate/readme [list readme] "$tcl tests/faults.tcl $ref readme"
+# Every cell's notes: their figures block against the committed reports (tcl/readme.tcl notes), and
+# every document's figures where they may stand (tcl/docfigures.tcl: a block made from the reports,
+# a past measurement with its commit, conditions, a compared row of SHORTFALLS.md); their cases on
+# copies (tests/docfigures_plants.tcl), and the notes case from outside (tests/notes_case.tcl).
+job notes {} "$tcl tcl/readme.tcl notes"
+job docfigures {} "$tcl tcl/docfigures.tcl check"
+job gate/notes {} "$tcl tests/docfigures_plants.tcl notes"
+job gate/docfigures {} "$tcl tests/docfigures_plants.tcl lint"
+job case/notes-figures {} "$tcl tests/notes_case.tcl tests/fixtures/c-notes-figures/README.md"
+mustfail case/notes-figures/nocase {} "$tcl tests/notes_case.tcl tests/fixtures/c-notes-figures/MISSING.md"
 
 # ---- the brief (tcl/brief.tcl), after every other job ----
 # Every part of brief.tcl judged on this run's verdicts (build/test/results.tsv): a part not built

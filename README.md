@@ -1,5 +1,6 @@
 # Kuplet
 
+<!-- conditions: the hd template and the kit's bands, which every cell is drawn to -->
 An open library of differential cascode voltage switch (DCVS) standard cells for SKY130
 (sky130A), built around a mux-D scan flip-flop, for shuttle teams who want scan on every
 register but are short of area. Cells abut `sky130_fd_sc_hd` (2.72 um rows on the 0.46 um
@@ -12,10 +13,11 @@ pfet_01v8_hvt pair; `make picture` redraws it from the layout. Its painter
 (`cells/dcvs_and2_1/layout.tcl`) takes every width from the sizing table, up to the hd bands (n 0.65,
 p 1.00 um per finger), and any finger count on its four inverters. Its widths come out of the sizing
 loop (below).
+<!-- end of conditions -->
 
 ![kuplet__dcvs_mux2_1](reports/dcvs_mux2_1.png)
 
-`kuplet__dcvs_mux2_1`: X = S ? A1 : A0 and Y = !X. It is a pass-gate DCVS mux of 20 devices: nfets
+`kuplet__dcvs_mux2_1`: X = S ? A1 : A0 and Y = !X. It is a pass-gate DCVS mux: nfets
 gated by S and its complement pass the inputs' complements into one node of a cross-coupled
 pfet_01v8_hvt pair and the true data into the other. Its first plan misses the kit pair's area and
 most of its delay bounds (`SHORTFALLS.md`); `cells/dcvs_mux2_1/NOTES.md` says where it loses and what
@@ -23,18 +25,18 @@ the next plan changes.
 
 ![kuplet__dcvs_xor2_1](reports/dcvs_xor2_1.png)
 
-`kuplet__dcvs_xor2_1`: X = A ^ B and Y = !X, the parity tree's cell. It is a pass-gate DCVS xor of 16
-devices: inverters make AN, AT = !AN and BN; nfets gated by BN pass AN into Q and AT into QB, nfets
+`kuplet__dcvs_xor2_1`: X = A ^ B and Y = !X, the parity tree's cell. It is a pass-gate DCVS xor:
+inverters make AN, AT = !AN and BN; nfets gated by BN pass AN into Q and AT into QB, nfets
 gated by B pass AT into Q and AN into QB, and a cross-coupled pfet_01v8_hvt pair restores the high
 node. Both of its inputs are non-unate: each has a positive_unate and a negative_unate timing group per
 output, each with a `when` of the side input. STA times each sense on its own, and so does the kit
 comparison: each sense is a row of `reports/CELL.md` with its side-input state, bounded and listed
 on its own (`dcvs_xor2_1/delay/CORNER/A-X/fall/negative_unate`, A rising with B=1). The table
-below gives its worst sense per output, about three times the kit's; one row over both senses had
+below gives its worst sense per output; one row over both senses had
 hidden it behind the other sense (../shared/cases/c-xor-per-sense). It misses the area bound and most delay bounds
 (`SHORTFALLS.md`, `cells/dcvs_xor2_1/NOTES.md`). The block routes eight of each cell.
 
-Every cell is 2.72 um high. What each measures, copied from the reports that measured it (so the
+Every cell is one hd row high. What each measures, copied from the reports that measured it (so the
 figures below are never typed: `tclsh tcl/readme.tcl write` puts them here, and `make test` fails
 when a report or this table says other than the run):
 
@@ -57,6 +59,33 @@ As a router sees it (the LEF step: clean on-grid pin access points, met1 tracks 
 | dcvs_xor2_1 | A 1, B 1, X 3, Y 1 | xnor2_1: A 1, B 3, Y 3; xor2_1: A 1, B 3, X 3 | 63.2 % | xnor2_1 0.0 %, xor2_1 0.0 % | dlxtn_4 | 0.5026, 0.7682, 0.6487 |
 
 <!-- end of figures -->
+
+Each cell's notes (`cells/CELL/NOTES.md`) open with a block of the same kind, written by `tclsh
+tcl/readme.tcl write-notes` (part of `make readme`) from `reports/CELL.md` and
+`reports/CELL.sizing.md` alone: area, figures missed, the sizing loop's evaluations and start margin,
+and per corner the worst arc of each output with its kit cell, the delay bounds met and the mean
+energy against the kit pair. `make test` compares every cell's block with its reports (job
+`notes`). No other figure of a document is checked against a run, so none may stand unmarked:
+`tcl/docfigures.tcl` (job `docfigures`) reads README.md, SHORTFALLS.md, every cell's notes and any
+other committed markdown file (but `reports/`, written by the tools and compared with the run, and
+`tests/fixtures/`, cases from outside copied unchanged) and fails on a figure (a number in digits
+with the unit of something measured: a ratio `x`, a time, a capacitance, an energy, a voltage, a
+current, a power, `%`, a length or area, sites, devices, per site, evaluations, CPU- or
+job-seconds, minutes, a temperature, or a count `N of N`) that stands anywhere but in such a
+block; in a past measurement, a line `*Past measurement, DATE, recorded in commit HASH: WHAT. make
+test does not measure it again.*` running to the next heading, the figures block or `<!-- end of
+past measurement -->`, whose commit must be in this repository's history, have changed that
+document and not be older than the date; between `<!-- conditions: WHY -->` and `<!-- end of
+conditions -->` (limits, bench settings, the kit's figures and the checks' planted cases, which are
+not measurements of a cell); or in a row of SHORTFALLS.md that a check writes and compares (a
+cell's area and delay rows) or that is brief.tcl's words for its part. What it cannot see: a figure
+written in words ("three times"), a figure without a unit ("track 0.51"), and a figure wrongly
+wrapped in conditions; a past measurement is held to its commit, not to what the commit measured.
+<!-- conditions: the case this check was made for -->
+The xor's notes said its worst ratios were 1.65x and 2.07x at tt, from the comparison as it was
+before each sense became its own row, while its report says 2.89x and 3.01x
+(../shared/cases/c-notes-figures).
+<!-- end of conditions -->
 
 ## What it needs
 
@@ -111,6 +140,7 @@ layout A0 A1 S ..., schematic A1 A0 S ..."). A `.subckt` line that cannot be rea
 port listed twice) fails too. The netlist step holds the schematic's order to `cell.tcl`'s
 `ports`; the layout's order is that of its labels' port indices.
 
+<!-- conditions: spec.tcl's corners and measurement levels -->
 The corners are `spec.tcl`'s, and only there: tt (25 C, 1.80 V), ss (100 C, 1.60 V) and ff
 (-40 C, 1.95 V, the fast corner hd ships, for hold and power), each a section of the kit's combined
 models with a Liberty named as hd names its own (`views/lib/kuplet__tt_025C_1v80.lib`,
@@ -136,6 +166,7 @@ said 10-90 % over tables of 20-80 % times would be read a third off. `tests/spec
 declaration, wherever it stands, to `spec.tcl` and every characterization deck's levels and ramp
 to the same; the independent bench holds the declarations to the settings it measures at itself
 (`lb::conv` in `tests/libbench.tcl`), not to the file or to `spec.tcl` (gates below).
+<!-- end of conditions -->
 
 `make test` prints every check's verdict and time, then the job-seconds per cell (below), the
 unmet list (`SHORTFALLS.md`), and as its last line `N passed, N failed`; it fails if any check
@@ -160,6 +191,7 @@ export DONT_USE_CELLS  += kuplet__*
 first (it needs what is listed above). Put no `# comment` at the end of a value line: make keeps
 the spaces before it in the value.
 
+<!-- conditions: spec.tcl's corners -->
 Use the tt Liberty, `kuplet__tt_025C_1v80.lib`. The platform times hd cells with
 `sky130_fd_sc_hd__tt_025C_1v80` and has one RC corner (its `setRC.tcl` and
 `rcx_patterns.rules`); `tcl/block.tcl` checks that the block's Liberty is at the same corner. The
@@ -168,6 +200,7 @@ library also ships `kuplet__ss_100C_1v60.lib` (100 C, 1.60 V) and `kuplet__ff_n4
 reads neither (`spec.tcl` pairs them with no RC corner). Each is named as hd names its Liberty of
 that corner (`sky130_fd_sc_hd__ss_100C_1v60.lib`, `sky130_fd_sc_hd__ff_n40C_1v95.lib`): read the
 two together.
+<!-- end of conditions -->
 
 Write the cells into your RTL as instances, as `block/kuplet_block.v` does:
 `kuplet__dcvs_and2_1 u0 (.A(a), .B(b), .X(x), .Y(y));`, with no module declared (synthesis takes
@@ -256,6 +289,7 @@ taken out): each must fail. No release is cut while the list holds a row.
 
 ## What CI costs per cell
 
+<!-- conditions: which gates run once and which on every cell, and the re-simulations' settings -->
 A gate that every cell shares (a DRC rule, netgen's tolerance, the LEF and Liberty checks, the
 simulation judge, the bench tolerances, the sizing loop's rules, the spec check, the Makefile
 graph) gets its just-past and just-inside cases once, on the reference cell dcvs_and2_1 (jobs
@@ -275,6 +309,9 @@ painter tables and, for a cell with a start table other than dcvs_and2_1, one ev
 committed table by the sizing loop's rules. `make test` prints, at its end, the job-seconds (each
 job's wall time, summed) and the CPU seconds per cell, shared and in total, and what 20 cells like
 dcvs_and2_1 would take on the cores it ran on.
+<!-- end of conditions -->
+
+*Past measurement, 2026-12-17, recorded in commit 1a844b0: make test on a fresh clone pinned to 2 cores (CI's size), its job-seconds and CPU seconds per cell, before and after the gates ran once. make test does not measure it again.*
 
 Measured on a fresh clone pinned to 2 cores (CI's size), 2026-12-17:
 
@@ -287,6 +324,9 @@ A new row cell costs about 225-260 CPU-s (its four painter tables are about 32 o
 cells like dcvs_and2_1: 1056 + 20 x (225 to 259) = 5550 to 6240 CPU-s, at least 46 to 52 minutes
 on 2 cores: inside the 60, with little room left for the routed register, the scan-inserted design
 and the flops' sequential characterization, which are to be measured as they land.
+<!-- end of past measurement -->
+
+*Past measurement, 2026-12-17, recorded in commit b485dbf: make test on fresh clones pinned to 2 cores with two corners and with three, each run alone on one machine. make test does not measure it again.*
 
 The third corner (ff), measured the same day on one machine, each run alone on a fresh clone
 pinned to 2 cores (this machine ran about 30 % slower than the one above: the same two-corner
@@ -305,6 +345,9 @@ take back about 60. At 20 cells that is over the 60 minutes on this machine (abo
 speed of the first table). Every ngspice session spends 5.3 s loading the combined models, and a
 cell now has 15 (5 per corner): merging the kit comparison into the simulation's session and the
 report re-measure into the independent bench's would save about 35 CPU-s per cell.
+<!-- end of past measurement -->
+
+*Past measurement, 2026-12-17, recorded in commit c201b67: make test on a fresh clone pinned to 2 cores with dcvs_and2_1 and dcvs_mux2_1, CPU seconds per cell and job. make test does not measure it again.*
 
 A three-input cell costs far more than dcvs_and2_1. With dcvs_mux2_1 in the library, a fresh
 clone on 2 cores passed 134 checks in 1752 s. The CPU seconds were: dcvs_and2_1 424, dcvs_mux2_1
@@ -319,6 +362,9 @@ corner against 12 for two inputs):
 
 So the 20-cell projection of `make test`, which counts cells like dcvs_and2_1, is a lower bound.
 Cells with three or four inputs need a cheaper bench before twenty of them fit in the hour.
+<!-- end of past measurement -->
+
+*Past measurement, 2026-12-17, recorded in commit 4baaf58: make test on a fresh clone pinned to 2 cores with the three cells, CPU seconds per cell and job. make test does not measure it again.*
 
 With dcvs_xor2_1 as well (issue 19), a fresh clone on 2 cores passed 162 checks in 2687 s
 (44.8 min). The CPU seconds were: dcvs_and2_1 478, dcvs_mux2_1 2122, dcvs_xor2_1 792, shared
@@ -330,6 +376,7 @@ With dcvs_xor2_1 as well (issue 19), a fresh clone on 2 cores passed 162 checks 
 - the kit comparison and its re-measure, 37 and 33;
 - its painter tables, 15 each;
 - the pair-gate-cut fault, 11.
+<!-- end of past measurement -->
 
 The library is now three quarters of the hour with three cells. The next cells need the cheaper
 bench named above (one ngspice session per cell and corner for the simulation, the comparison and
@@ -337,6 +384,7 @@ the re-measure) before the flop's sequential characterization lands.
 
 ## The sizing loop (`make size`)
 
+<!-- conditions: the sizing loop's rules and limits (tcl/size.tcl, cells/CELL/cell.tcl) -->
 `tclsh tcl/size.tcl CELL` (`make size CELLS=CELL`) starts from the committed start table
 `cells/CELL/sizing.start.tsv` and shrinks the cell greedily, deterministically: passes over the
 device groups of `cells/CELL/cell.tcl` (`groups`, in their order), first a finger drop (nf -> nf-1)
@@ -363,6 +411,9 @@ re-measures the committed report's setting (but its limit and stop), its arcs ta
 of its evaluations and its start and end tables, each equal to what that evaluation writes; the
 report's other rows of evaluations (the moves tried and refused) are measured again only by a run of
 the whole loop (`make size`), which CI does not make on those cells.
+<!-- end of conditions -->
+
+*Past measurement, 2026-12-16, recorded in commit bd1aeb9: the four painter tables of `tests/cases` painted, their sites counted, at that commit. make test does not measure it again.*
 
 On dcvs_and2_1 the loop starts from the pre-layout study's sizing (input inverters n 0.52 /
 p 0.84, tree 0.65, pair 0.64, output inverters n 0.65 / p 1.00; its sites, ratios and flip margin
@@ -373,9 +424,11 @@ much). `make test` also paints the cell from four tables of `tests/cases` (every
 minimum, every device at the hd band, two fingers on each output device, and mixed widths with
 fingers on every inverter, X 3, Y 2, A 2, B 3): 15, 15, 17 and 21 sites, each clean in both DRC tools between
 taps and in the abutment array and in LVS with W, L and nf compared (`CELL/table/*`).
+<!-- end of past measurement -->
 
 ## Layout of the repository
 
+<!-- conditions: spec.tcl's corners, named where they live -->
 | path | what |
 |---|---|
 | `cells/NAME/` | one folder per cell: xschem schematic, `sizing.tsv` (the only place a width lives; its devices must be the schematic's; written by `make size` from `sizing.start.tsv`), `layout.tcl` (Magic painter plan), `cell.tcl` (pins, function, kit counterparts, the sizing loop's groups, step and flip margin), `NOTES.md` |
@@ -387,18 +440,22 @@ taps and in the abutment array and in LVS with W, L and nf compared (`CELL/table
 | `tcl/lefcheck.tcl` | a LEF as a router sees it: met1 tracks the cell blocks, on-grid pin access points (the lef step's report; `tclsh tcl/lefcheck.tcl LEF MACRO [MAG]` on any LEF) |
 | `tcl/steps/` | the Magic / netgen / OpenROAD scripts the steps run (a few lines each) |
 | `tcl/spice.tcl`, `tcl/sim.tcl`, `tcl/compare.tcl` | ngspice benches: post-extraction simulation, comparison with the kit |
-| `tcl/reportdiff.tcl`, `tcl/readme.tcl` | a committed generated text against a fresh one, each difference named by section and row; the README's figures from the reports |
+| `tcl/reportdiff.tcl`, `tcl/readme.tcl` | a committed generated text against a fresh one, each difference named by section and row; the README's figures and each cell's notes' figures from the reports |
+| `tcl/docfigures.tcl` | where a document may state a figure: a block made from the reports, a past measurement with its commit, conditions, a compared row of SHORTFALLS.md |
 | `tcl/size.tcl` | the sizing loop (`make size`), its check (`--check`) and one-table evaluation (`--eval TABLE`) |
 | `tcl/charz.tcl` | characterization (Liberty, per cell and corner), Verilog model from the Liberty, Liberty checks, OpenSTA check |
 | `tcl/block.tcl`, `block/` | the routed block through OpenROAD-flow-scripts and its sign-off |
 | `views/` | generated views, written only by `install`: `lef/`, `lib/`, `verilog/` are committed; `gds/` (with each cell's layout stamp) is not |
-| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate (the cells' in `faults.tcl`, whose Magic damage is `steps/layout_damage.tcl` and whose port-order damage is `port_damage.tcl`; the block sign-off's in `block_plants.tcl`), bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements), every pick of a worst, least or greatest value fed both ways (`minmax.tcl`, `xor_minmax.py`), what each Liberty declares it was measured at, damaged in copies (`lib_declared.tcl`), the cases from outside benches (`sense_case.tcl`, `flip_case.tcl`, `lib_declared.tcl case`, `portorder_case.tcl` on `tests/fixtures/`) |
+| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate (the cells' in `faults.tcl`, whose Magic damage is `steps/layout_damage.tcl` and whose port-order damage is `port_damage.tcl`; the block sign-off's in `block_plants.tcl`), bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements), every pick of a worst, least or greatest value fed both ways (`minmax.tcl`, `xor_minmax.py`), what each Liberty declares it was measured at, damaged in copies (`lib_declared.tcl`), the cases from outside benches (`sense_case.tcl`, `flip_case.tcl`, `lib_declared.tcl case`, `portorder_case.tcl`, `notes_case.tcl` on `tests/fixtures/`), the documents' figures damaged in copies (`docfigures_plants.tcl`) |
 | `reports/` | short generated reports (kit comparison, sizing loop and picture per cell), written by `make compare`, `make size`, `make picture`; `make test` compares each with its run and writes none |
 | `SHORTFALLS.md` | the one unmet list: figures not yet met, parts of the brief not yet built and passing |
+<!-- end of conditions -->
 
 Run folders go to `build/` (never committed).
 
 ## How close to its limit each check is shown to fail
+
+<!-- conditions: the checks' limits and the planted cases that fail just past them and pass just inside -->
 
 Every gate of `make test` is run on damaged copies just past its limit, where it must fail, and
 just inside, where it must pass (`tests/faults.tcl`, `tests/spec.tcl`, `tests/libbench.tcl`,
@@ -456,6 +513,9 @@ run.
 | the flip margin case from an outside DC deck (`tests/flip_case.tcl` on `tests/fixtures/c-minmax/README.md`: dcvs_and2_1 per input vector at ss and tt, least 443.1 mV at ss, inputs 11): every case vector's margin printed by this run's simulation step within 10 mV, the corner's reported flip margin within 10 mV of the case's least and at its vector; every cell's reported flip margin at every corner the least of the vectors it printed | 10 mV; the least vector | a copy of dcvs_and2_1's `sim.txt` with ss reporting its greatest vector (the fault the case was found with); its least vector and report 1 % past 10 mV above and below the case's least; its ss report line removed; the row of inputs 11 removed; no `sim.txt`; no case file | this run's texts; 1 % inside, above and below | `case/minmax`, `case/minmax/nocase` |
 | committed sizing report, against the run's (`size.tcl --check` on dcvs_and2_1: every line but the times; `--eval` of the committed table on the other cells: the setting but its limit and stop, the arcs, the start's row, the start and end tables) | equal | (on dcvs_mux2_1, from its evaluation) the start's flip margin moved by 1 mV, the first arc's start delay by 0.1 ps: fails naming the row; no report | as committed | `gate/size-report`, `CELL/size/eval`, `gate/size-loop` |
 | the README's figures (`tcl/readme.tcl check`), against the committed reports and this run's LEF and XOR reports | equal | dcvs_and2_1's devices per site moved by 0.01, its met1 tracks blocked by 0.1 %: fails naming the row; its row removed; the block's end marker removed | as committed | `gate/readme`, `readme` |
+| a cell's notes' figures (`tcl/readme.tcl notes`), against its committed reports | equal | every number of dcvs_and2_1's block, one at a time, up by its last digit (each corner's row and column, the area, missed and sizing lines): fails naming it; the block's end removed; the block twice; no notes | as committed | `gate/notes`, `notes` |
+| where a document's figures stand (`tcl/docfigures.tcl`) | a block made from the reports, a past measurement, conditions, a compared row | `2.89x` under the title of each document, the others as committed: fails naming that document and line; one figure of each unit (32: `2.89x`, `245.8 ps`, `1.75 fF`, `40.71 fJ`, `503 mV`, `45 %`, `6.81 um`, `15 sites`, `1.07 per site`, `7 evaluations`, `25 C`, `39 of 49` ...); a past measurement one day after its commit, not a date, of a commit not in the history or one that did not change the notes (1a844b0), saying what in two words, without its closing sentence or date; a figure after the heading or end marker that ends it; conditions not ended, not begun, without why, inside a past measurement; a figures block readme.tcl does not write there (README's in the notes); a brief row with a figure brief.tcl does not give; an area row of a cell not in the library; a figure in SHORTFALLS.md's prose; a document left out, unreadable, or one that is not a document | the number without its unit or inside a name (`2.89`, `track 0.51`, `sky130A`, `met1.4`, `tt_025C_1v80`, `39 or 49`); a past measurement on its commit's date, with the full hash, saying what in three words; a figure before its end marker; in conditions; inside the notes' own block; as committed | `gate/docfigures`, `docfigures` |
+| the notes case from outside (`tests/notes_case.tcl` on `tests/fixtures/c-notes-figures/README.md`: the xor's notes' table of 1.65x / 2.07x at tt and 1.85x / 2.35x at ss against an outside bench's 2.86x / 2.94x and 2.97x / 3.06x, within 4 %) | the lint and the notes check | the case's table typed back under its section: the lint fails naming the line and `1.65x`; the case's figures in the notes' block, per corner: the notes check fails naming that row; the case's figures 23 to 42 % off the outside bench | the same table marked as a past measurement of the commit that recorded it (found by `git log -S`); the notes as committed, their block within 1.0 to 3.6 % of the outside bench | `case/notes-figures`, `case/notes-figures/nocase` |
 | checks write only under `build/` (`tests/tree.tcl`) | every file git does not ignore as at the run's start | the start's snapshot with one file's hash altered (as if rewritten); without one file (as if added) | the snapshot as taken | `tree/plant/changed`, `tree/plant/added`, `tree/unchanged` |
 | the unmet list holds the brief | listed iff not built and passing | a row for dcvs_and2_1 (built and passing); no row for an unbuilt part | the committed list | `brief/plant/*`, `brief/check` |
 | kits named | every kit a file names is under PDK_ROOT (a wrong one is `nokit`) | a copy of tests/inputs.tcl whose wrong-kit case names a kit made up from one under PDK_ROOT | the files as committed | `kits/plant`, `kits` |
@@ -469,3 +529,4 @@ run.
 | | its tolerance per entry type (delay, transition 2 % + 1 ps; power 2 % + 0.1 fJ; input energy 5 % + 0.05 fJ; capacitance 1 % + 0.005 fF; leakage 2 %); every ss delay slower than tt's, every ff delay faster | one value at 1.05 x its tolerance from the simulation, either side; an ss or ff value equal to its tt twin | 0.95 x, either side; x 1.001 of the twin (ss), x 0.999 (ff) | `gate/libbench-edge/*` |
 | not a kit cell (`flow.tcl xor`, `scripts/xor_vs_kit.py`; its cases by `tests/xor_plants.py`) | a copy differs from a kit cell of its width by under 0.20 of the union area (XOR / OR) on diff, poly and li1, best of the 4 row orientations | and2_1 patched to differ by 0.98 x on all three (0.1960, 0.1956, 0.1958): a copy; its largest diff, poly, li1 shape moved 5 nm (0.0046, 0.0201, 0.0059): a copy | 1.02 x on diff, poly or li1 in turn, the other two at 0.98 x (0.2043, 0.2046, 0.2042): not a copy | `xor/plant/under`, `xor/plant/moved`, `xor/plant/over` |
 | | equal | and2_1 as it is: a copy of itself | every cell as built: not a copy (its nearest kit cell and how much differs: the README's second figures table) | `xor/control`, `CELL/xor` |
+<!-- end of conditions -->

@@ -3,12 +3,30 @@
 Status (issue 18): built, signed off (both DRC tools between taps and beside every other library
 cell, LVS with W, L and nf), characterized at every corner (S has one timing group of each sense),
 simulated after extraction, compared with the kit and routed in the block (8 instances, both
-outputs used). It is the first plan drawn (`layout.tcl`, the second arrangement below). It is
-20 sites wide, 1.00 device per site. The kit pair is 17 sites, 1.29 per site. It misses the area
-bound and most delay bounds: the rows are in `SHORTFALLS.md`, and `reports/dcvs_mux2_1.md` has the
-figures.
+outputs used). It is the first plan drawn (`layout.tcl`, the second arrangement below). It misses
+the area bound and most delay bounds: the rows are in `SHORTFALLS.md`, and `reports/dcvs_mux2_1.md`
+has every figure. Its area, worst arcs, energy and misses now:
 
-## Topology: the pass-gate DCVS mux (20 devices)
+<!-- figures: written by `tclsh tcl/readme.tcl write-notes` from reports/dcvs_mux2_1.md and reports/dcvs_mux2_1.sizing.md; make test compares them (job notes). Not edited by hand. -->
+
+What the cell measures now, copied from its committed reports (`reports/dcvs_mux2_1.md`: Magic R+C extraction of the cell and the kit cells, one bench, 5 fF on every output, 100 ps input ramps; `reports/dcvs_mux2_1.sizing.md`: the sizing loop):
+
+- Area: 20 sites, 20 devices (1.00 per site); the kit pair (mux2_1 + mux2i_1) 17 sites (1.29 per site); area ratio 1.18.
+- Figures missed: 33 of 49 (each a row of `SHORTFALLS.md`).
+- Sizing loop: 6 evaluations, 0 kept; flip margin at the start 508 mV (ss).
+
+| corner | X worst (arc: ratio, kit cell) | Y worst (arc: ratio, kit cell) | delay bounds met | mean energy per transition |
+|---|---|---|---|---|
+| tt | A0-X rise: 1.42x mux2_1 | A0-Y fall: 3.36x mux2i_1 | 5 of 16 | 1.50x the kit pair |
+| ss | A0-X rise: 1.35x mux2_1 | A0-Y fall: 3.72x mux2i_1 | 5 of 16 | 1.50x the kit pair |
+| ff | A0-X rise: 1.41x mux2_1 | A0-Y fall: 3.12x mux2i_1 | 6 of 16 | 1.51x the kit pair |
+
+<!-- end of figures -->
+
+Every other figure in these notes is a past measurement: each section says when it was measured,
+the commit that recorded it and what it was measured on.
+
+## Topology: the pass-gate DCVS mux
 
 - Inverters make SN = !S, A0N = !A0, A1N = !A1, and from the complements the true data
   A0T = !A0N, A1T = !A1N (no input pin drives a diffusion).
@@ -17,9 +35,9 @@ figures.
   QB up (gate Q).
 - X = !Q (MNX/MPX), Y = !QB (MNY/MPY).
 
-The kit pair, mux2_1 + mux2i_1, is 22 devices in 17 sites (1.29 per site).
+## Pre-layout study
 
-## Pre-layout study (2026-12-17)
+*Past measurement, 2026-12-17, recorded in commit e7fca5d: the schematic netlist of the start table on the kit-comparison bench, before layout. make test does not measure it again.*
 
 The schematic netlist (no parasitics) of the start table on the kit-comparison bench
 (`tcl/compare.tcl`: 5 fF on every output, 0-100 % input ramps of 100 ps), against the kit cells'
@@ -39,7 +57,9 @@ own Magic R+C extraction, at 15 sites:
 - **Wider parts did not close the gap.** Keepers at 0.84 (from 0.42), and the pass devices and true-data inverters at the hd bands, left A0-Y fall at 161 ps, and slowed A0-X rise to 1.00x.
 - **The fix would be the topology, not the widths.** Y's fall bound stays 1.25x; its misses will be rows of the unmet list.
 
-## Layout plan (a first sketch, 15 sites; not drawn)
+## Layout plan (a first sketch, not drawn)
+
+*Past measurement, 2026-12-17, recorded in commit 9849fcc: a sketch of 15 sites, worked out by hand and not drawn. make test does not measure it again.*
 
 This arrangement has split columns (a pass nfet under a keeper). Its pad problem is below.
 
@@ -51,6 +71,8 @@ n: [X |MNX Q| VGND |MNS S| SN]
 ```
 
 ### The arrangement drawn (`layout.tcl`), and what the channel row can hold
+
+*Past measurement, 2026-12-17, recorded in commit 9849fcc: the plan of `layout.tcl` at that commit, worked out by hand against the DRC rules and the pin grid. make test does not measure it again.*
 
 This arrangement has no split column. The keepers get their own p island over an n gap, and each
 pass nfet stands under a p gap.
@@ -69,6 +91,8 @@ p: [X |MPX| VPWR |MPS| SN] gap [Q |MPQ| VPWR |MPR| QB] gap [A0T |MP0T| VPWR |MP0
   - fewer straps, by taking n-to-p joins on met1 where no lane passes.
 
 ### What the drawn layout measures, and where it loses
+
+*Past measurement, 2026-12-17, recorded in commit 9849fcc: the layout of that commit, its R+C extraction on the kit-comparison bench and the independent Liberty bench, against the pre-layout study. make test does not measure it again.*
 
 - **Width.** At the start widths the plan needs 9.145 um: 20 sites.
   - The pins on grid columns cost about 0.75 um: A0 and A1 pads, and S beside the SN strap.

@@ -6,12 +6,30 @@ library cell, and LVS passes with W, L and nf compared. The cell is characterize
 side input), simulated after extraction, compared with the kit, and routed in the block (8 instances,
 both outputs used).
 
-- **Area:** the first plan drawn (`layout.tcl`) is 15 sites (1.07 devices per site). The kit pair,
-  xor2_1 + xnor2_1, is 14 sites (1.43 per site).
-- **Misses:** the area bound by one site, and 23 of the 24 delay bounds. The rows are in
-  `SHORTFALLS.md`, and `reports/dcvs_xor2_1.md` has the figures.
+It is the first plan drawn (`layout.tcl`). It misses the area bound and most delay bounds: the rows
+are in `SHORTFALLS.md`, and `reports/dcvs_xor2_1.md` has every figure. Its area, worst arcs, energy
+and misses now:
 
-## Topology: the pass-gate DCVS xor (16 devices)
+<!-- figures: written by `tclsh tcl/readme.tcl write-notes` from reports/dcvs_xor2_1.md and reports/dcvs_xor2_1.sizing.md; make test compares them (job notes). Not edited by hand. -->
+
+What the cell measures now, copied from its committed reports (`reports/dcvs_xor2_1.md`: Magic R+C extraction of the cell and the kit cells, one bench, 5 fF on every output, 100 ps input ramps; `reports/dcvs_xor2_1.sizing.md`: the sizing loop):
+
+- Area: 15 sites, 16 devices (1.07 per site); the kit pair (xnor2_1 + xor2_1) 14 sites (1.43 per site); area ratio 1.07.
+- Figures missed: 39 of 49 (each a row of `SHORTFALLS.md`).
+- Sizing loop: 7 evaluations, 0 kept; flip margin at the start 503 mV (ss).
+
+| corner | X worst (arc: ratio, kit cell) | Y worst (arc: ratio, kit cell) | delay bounds met | mean energy per transition |
+|---|---|---|---|---|
+| tt | A-X fall, B=1: 2.89x xor2_1 | A-Y fall, B=0: 3.01x xnor2_1 | 3 of 16 | 1.38x the kit pair |
+| ss | A-X fall, B=1: 3.01x xor2_1 | A-Y fall, B=0: 3.17x xnor2_1 | 3 of 16 | 1.37x the kit pair |
+| ff | A-X fall, B=1: 2.82x xor2_1 | A-Y fall, B=0: 2.94x xnor2_1 | 4 of 16 | 1.40x the kit pair |
+
+<!-- end of figures -->
+
+Every other figure in these notes is a past measurement: each section says when it was measured,
+the commit that recorded it and what it was measured on.
+
+## Topology: the pass-gate DCVS xor
 
 - Inverters make AN = !A, AT = !AN and BN = !B, so no input pin drives a diffusion.
 - The pass nfets:
@@ -26,7 +44,9 @@ The four pass devices form one ring AN - Q - AT - QB - AN, whose gates alternate
 There is no input-pin internal power. Every toggle of A or B switches both outputs, so the library's
 rule (input energy only where no output switches) gives none. hd's xor2_1 has none either.
 
-## Pre-layout study (2026-12-17)
+## Pre-layout study
+
+*Past measurement, 2026-12-17, recorded in commit aa7a64f: the schematic netlists of these variants on the kit-comparison bench, before layout. make test does not measure it again.*
 
 The schematic netlist is run on the kit-comparison bench (`tcl/compare.tcl`: 5 fF, 100 ps ramps)
 against the kit cells' own Magic R+C extraction. The schematic netlist has no junction areas, so
@@ -99,6 +119,8 @@ p: [X |MPX| VPWR ........ |MPR| QB]   [AN |MPA| VPWR |MPAT| AT]   [Q |MPQ| VPWR]
 
 ### Width
 
+*Past measurement, 2026-12-17, recorded in commit 764161e: the plan of `layout.tcl` at that commit, its widths worked out by hand against the DRC rules and the pin grid. make test does not measure it again.*
+
 The plan needs 6.81 um, which makes 15 sites. 14 sites is 6.44 um.
 
 - **Its structure: 6.235 um.** The excess over the 5.34 um of three tight strips is:
@@ -119,6 +141,8 @@ The plan needs 6.81 um, which makes 15 sites. 14 sites is 6.44 um.
 
 ### Speed after extraction
 
+*Past measurement, 2026-12-17, recorded in commit aa7a64f: the R+C extraction of the layout of that commit (before the B pin moved to its own lane's cut) on the kit-comparison bench, against the pre-layout study's schematic netlists. make test does not measure it again.*
+
 Extraction costs 45 to 60 % against the schematic netlist, more than the 10 to 35 % the issue
 expected. Two things add up:
 
@@ -136,19 +160,20 @@ expected. Two things add up:
   The Q and QB lanes each cross most of the cell, because the cross-coupled pair has to reach both
   sides.
 
-| corner | X worst | Y worst | energy per transition |
-|---|---|---|---|
-| tt | A-X fall, 1.65x xor2_1 | A-Y fall, 2.07x xnor2_1 | 1.38x the kit pair |
-| ss | 1.85x | 2.35x | 1.37x |
+<!-- end of past measurement -->
 
-Only B-X rise at ff meets its 1.25x bound.
+The worst arc of each output at each corner, the delay bounds met and the energy against the kit
+pair are in the figures at the top, copied from `reports/dcvs_xor2_1.md`, which gives every arc of
+each sense.
 
 ### The sizing loop
 
-The loop starts from the start table and keeps nothing in 7 evaluations. Every shrink slows an arc
-that already misses, and no move left. The report is `reports/dcvs_xor2_1.sizing.md`.
+The loop starts from the start table and keeps nothing (its evaluations are counted in the figures
+at the top). Every shrink slows an arc that already misses, and no move is left. The report is `reports/dcvs_xor2_1.sizing.md`.
 
 ## The next plan
+
+*Past measurement, 2026-12-17, recorded in commit 764161e: estimates worked out by hand on the plan of `layout.tcl` at that commit. make test does not measure it again.*
 
 - **Drop one strap beside each n-only column (about 0.4 um).** Reach the pair nodes' p drains some
   other way, for example with the keepers beside the ring's ends. Then MNR1's and MNQ1's pads no

@@ -3,7 +3,8 @@
 #   tclsh tcl/docfigures.tcl check [DOC=FILE ...]
 # checks every document (below), DOC read from FILE (a copy) instead of the repository's file
 # (DOC=- leaves DOC out, which fails: every document must be read).
-# The documents: every committed markdown file but reports/ (written by the tools and compared
+# The documents: every markdown file of the repository (kuplet::text_files: git's list, committed
+# and new) but reports/ (written by the tools and compared
 # with the run: tcl/compare.tcl recheck, tcl/size.tcl --check and --eval) and tests/fixtures/
 # (cases from outside, copied unchanged); README.md, SHORTFALLS.md and cells/CELL/NOTES.md of every
 # cell of the library must be among them.
@@ -30,9 +31,8 @@
 # read (a garbled past measurement, an unknown commit, a region not closed, one inside another),
 # a figures block tcl/readme.tcl does not write, a missing document, or a git that cannot answer.
 # Verdict: STEP docfigures documents PASS|FAIL <secs>s <detail>.
+# readme.tcl brings flow.tcl; brief.tcl brings shortfall.tcl
 set here [file dirname [file normalize [info script]]]
-source [file join $here flow.tcl]
-source [file join $here shortfall.tcl]
 source [file join $here readme.tcl]
 source [file join $here brief.tcl]
 
@@ -96,8 +96,14 @@ proc docfig::problems {text doc} {
             continue
         }
         if {[string match "<!-- figures*" $line]} {
-            # the block ends a past measurement before it
-            if {$begin ne "" && $line eq $begin && $region in {"" past}} { set region figures; set opened $n } elseif {$begin ne "" && $line eq $begin} { lappend out "$at: a figures block begun inside a $region region (line $opened)" } else { lappend out "$at: a figures block that tcl/readme.tcl does not write here" }
+            if {$begin eq "" || $line ne $begin} {
+                lappend out "$at: a figures block that tcl/readme.tcl does not write here"
+            } elseif {$region eq "conditions"} {
+                lappend out "$at: a figures block begun inside a $region region (line $opened)"
+            } else {
+                # the block ends a past measurement before it
+                set region figures; set opened $n
+            }
             continue
         }
         if {$line eq $readme::end} { lappend out "$at: the end of a figures block that did not begin"; continue }
@@ -134,7 +140,7 @@ proc docfig::problems {text doc} {
         }
         set fs [figures $line]
         if {[llength $fs]} {
-            lappend out "$at: [join [lmap f $fs {string cat ' $f '}] {, }] stated outside a figures block made from the reports, not marked as a past measurement or as conditions"
+            lappend out "$at: [join [lmap f $fs {string cat "'$f'"}] {, }] stated outside a figures block made from the reports, not marked as a past measurement or as conditions"
         }
     }
     if {$region in {figures conditions}} { lappend out "$doc:$opened: a $region region that does not end" }
@@ -144,11 +150,10 @@ proc docfig::problems {text doc} {
 
 # The documents: their paths in the repository, in order.
 proc docfig::documents {} {
-    set root [kuplet::root]
-    if {[catch {exec git -C $root ls-files -co --exclude-standard -- *.md} listed]} { flow::verdict 0 "git cannot list the documents: [string trim $listed]" }
     set docs {}
-    foreach p [lsort [split $listed \n]] {
-        if {$p eq "" || [string match reports/* $p] || [string match tests/fixtures/* $p] || ![file isfile [file join $root $p]]} continue
+    foreach f [kuplet::text_files] {
+        set p [kuplet::rel $f]
+        if {![string match *.md $p] || [string match reports/* $p] || [string match tests/fixtures/* $p]} continue
         lappend docs $p
     }
     foreach p [list README.md SHORTFALLS.md {*}[lmap c [kuplet::cells] {string cat cells/$c/NOTES.md}]] {
@@ -157,15 +162,12 @@ proc docfig::documents {} {
     return $docs
 }
 
-# Checks PAIRS, {document file} each: every document once, each read from its file.
-proc docfig::run {pairs} {
-    set docs [documents]
+# Checks PAIRS, {document file} each: every document of DOCS (docfig::documents) once, each read
+# from its file.
+proc docfig::run {docs pairs} {
     set given [lmap p $pairs {lindex $p 0}]
     foreach d $docs { if {$d ni $given} { flow::verdict 0 "$d is not given (every document: [join $docs {, }])" } }
-    foreach d $given {
-        if {$d ni $docs} { flow::verdict 0 "$d is not one of the documents ([join $docs {, }])" }
-        if {[llength [lsearch -all -exact $given $d]] > 1} { flow::verdict 0 "$d given twice" }
-    }
+    foreach d $given { if {$d ni $docs} { flow::verdict 0 "$d is not one of the documents ([join $docs {, }])" } }
     set fails {}
     foreach pair $pairs {
         lassign $pair doc file
@@ -187,15 +189,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set from {}
     foreach a [lrange $argv 1 end] {
         if {![regexp {^([^=]+)=(.+)$} $a -> doc file]} { kuplet::die $usage }
-        dict set from $doc [file normalize $file]
+        dict set from $doc $file
     }
-    set pairs {}
-    foreach doc [docfig::documents] {
-        lappend pairs [list $doc [expr {[dict exists $from $doc] ? [dict get $from $doc] : [file join [kuplet::root] $doc]}]]
-        dict unset from $doc
-    }
-    # a document left over is not one of them; one given as "-" is left out
-    foreach doc [dict keys $from] { lappend pairs [list $doc [dict get $from $doc]] }
-    set pairs [lmap p $pairs {expr {[file tail [lindex $p 1]] eq "-" ? [continue] : $p}}]
-    docfig::run $pairs
+    # every document from the repository but those given; one given as "-" is left out, and one
+    # given that is not a document stays in (docfig::run fails on both)
+    set docs [docfig::documents]
+    foreach doc $docs { if {![dict exists $from $doc]} { dict set from $doc [file join [kuplet::root] $doc] } }
+    docfig::run $docs [lmap {doc file} $from {expr {$file eq "-" ? [continue] : [list $doc [file normalize $file]]}}]
 }

@@ -1,9 +1,13 @@
 #!/usr/bin/env tclsh
-# readme.tcl -- the figures README.md gives of every cell, written from the reports they come from,
-# never by hand:
+# readme.tcl -- the figures README.md and each cell's notes give, written from the reports they come
+# from, never by hand:
 #   tclsh tcl/readme.tcl write          rewrites the block between the figures markers of README.md
 #   tclsh tcl/readme.tcl check [FILE]   the block of FILE (default README.md) must equal the block made
 #                                       afresh (made in build/readme/); each differing row is named
+#   tclsh tcl/readme.tcl write-notes    rewrites the figures block of every cell's NOTES.md
+#   tclsh tcl/readme.tcl notes [CELL [FILE]]   the notes' blocks (CELL's, read from FILE, a copy)
+#                                       must equal the blocks made afresh from reports/CELL.md and
+#                                       reports/CELL.sizing.md (verdict: STEP notes CELL|all ...)
 # Sources, per cell of the library:
 #   reports/CELL.md          the kit comparison (tcl/compare.tcl): area table, kit pair, every delay
 #                            row, the count of figures missed
@@ -53,6 +57,7 @@ proc readme::worst_per_output {rows} {
 #   missed   "N of N" figures missed, or "none"
 #   rows     every delay row of every corner: {corner out ratio where kitcell met}, where = "IN-OUT EDGE[, SIDE]"
 #   energy   corner -> the mean energy per transition's ratio to the kit pair's
+#   outputs  the cell's outputs (cell.tcl), each with a delay row
 proc readme::kit_report {cell} {
     set info [kuplet::cellinfo $cell]
     set name [dict get $info name]
@@ -97,7 +102,7 @@ proc readme::kit_report {cell} {
     foreach o [dict get $info outputs] {
         if {[lsearch -exact -index 1 $rows $o] < 0} { bad $f "no delay row of output $o" }
     }
-    return [dict create area $area pair $pair ksites $ksites kdps $kdps aratio $aratio missed $missed rows $rows energy $energy]
+    return [dict create area $area pair $pair ksites $ksites kdps $kdps aratio $aratio missed $missed rows $rows energy $energy outputs [dict get $info outputs]]
 }
 
 # The sizing loop's figures of a cell (reports/CELL.sizing.md): a dict of
@@ -127,11 +132,10 @@ proc readme::sizing_report {cell} {
 
 # One cell's figures for README.md: a dict of the two tables' cells.
 proc readme::figures {cell} {
-    set info [kuplet::cellinfo $cell]
     set k [kit_report $cell]
     # the worst ratio per output over every delay row of every corner (the first of equals)
     set worst [worst_per_output [lmap r [dict get $k rows] {list [lindex $r 1] [lindex $r 2] "[lindex $r 0] [lindex $r 3]"}]]
-    set wtxt [join [lmap o [dict get $info outputs] {format "%s %s (%s)" $o {*}[dict get $worst $o]}] ", "]
+    set wtxt [join [lmap o [dict get $k outputs] {format "%s %s (%s)" $o {*}[dict get $worst $o]}] ", "]
     set z [sizing_report $cell]
     set margin "[dict get $z margin] ([dict get $z margin_corner])"
     # the LEF step
@@ -177,9 +181,8 @@ proc readme::notes_file {cell} { return [file join [kuplet::cell_dir $cell] NOTE
 # kit comparison's and the sizing loop's), so that a cell's notes say what its reports say.
 proc readme::notes_block {cell} {
     variable end
-    set info [kuplet::cellinfo $cell]
     set k [kit_report $cell]; set z [sizing_report $cell]
-    set outs [dict get $info outputs]
+    set outs [dict get $k outputs]
     lassign [dict get $k area] - - sites devs dps
     set corners {}
     foreach r [dict get $k rows] { if {[lindex $r 0] ni $corners} { lappend corners [lindex $r 0] } }

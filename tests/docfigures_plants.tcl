@@ -39,12 +39,6 @@ proc copy_mapped {doc map} {
     kuplet::write_atomic $f $m
     return $f
 }
-# 1 when the lint fails on the documents with DOC read from FILE, naming NAMED (a regexp).
-proc lintfails {doc file named} {
-    return [fails_naming "the lint with $doc from [kuplet::rel $file]" [list tclsh [file join [kuplet::root] tcl docfigures.tcl] check $doc=$file] docfigures $named]
-}
-# The line number an insertion after line AT lands on.
-proc at1 {at} { return [expr {$at + 1}] }
 
 switch -- $kind {
     lint {
@@ -54,7 +48,7 @@ switch -- $kind {
         # a figure under the title of each document, the others as committed: that one, at that line
         foreach doc $docs {
             set f [copy_with $doc 1 [list "" "The cell measures 2.89x its kit cell."]]
-            expect "$doc with '2.89x' under its title" 1 [lintfails $doc $f "^1 problem\\(s\\): [regsub -all {[.]} $doc {\\.}]:3: '2\\.89x'"]
+            expect "$doc with '2.89x' under its title" 1 [lint_fails $doc $f "^1 problem\\(s\\): [regsub -all {[.]} $doc {\\.}]:3: '2\\.89x'"]
         }
         # each unit, and a count; just inside, the number with no unit, or inside a name
         foreach fig {2.89x {2.89 x} {245.8 ps} {1.2 ns} {3 fs} {1.75 fF} {40.71 fJ} {503 mV} {1.80 V} {10 uA} {3 nW}
@@ -62,11 +56,11 @@ switch -- $kind {
                      {1.07 per site} {7 evaluations} {225 CPU-s} {830 job-s} {765 s} {44.8 min} {25 C} 100C {50 MHz}
                      {39 of 49} {23 of the 24}} {
             set f [copy_with $notes 1 [list "" "It measures $fig here."]]
-            expect "'$fig' in the xor's notes" 1 [lintfails $notes $f "$notes:3: '[regsub -all {[.+%]} $fig {\\\0}]'"]
+            expect "'$fig' in the xor's notes" 1 [lint_fails $notes $f "$notes:3: '[regsub -all {[.+%]} $fig {\\\0}]'"]
         }
         foreach plain {{2.89 here} {track 0.51} {X 3, Y 2} {sky130A} {met1.4 and li1.3} {tt_025C_1v80} {mux2_1 + mux2i_1} {nf 2} {39 or 49}} {
             set f [copy_with $notes 1 [list "" "It reads $plain."]]
-            expect "'$plain' in the xor's notes" 0 [lintfails $notes $f ""]
+            expect "'$plain' in the xor's notes" 0 [lint_fails $notes $f ""]
         }
         # past measurements: the commit that recorded the xor's notes, on its date
         set good "*Past measurement, 2026-12-17, recorded in commit aa7a64f: the schematic netlist on the bench. make test does not measure it again.*"
@@ -83,58 +77,53 @@ switch -- $kind {
             "no 'make test does not measure it again'" [string map {{ make test does not measure it again.} {}} $good] 1 "does not read" \
             "no date" [string map {{2026-12-17, } {}} $good] 1 "does not read"] {
             set f [copy_with $notes 1 [list "" $marker "" $fig]]
-            expect "$what, then a figure" $want [lintfails $notes $f $named]
+            expect "$what, then a figure" $want [lint_fails $notes $f $named]
         }
         # where a past measurement ends: the next heading, or its end marker
         set f [copy_with $notes 1 [list "" $good "" "## A heading" $fig]]
-        expect "a figure after the heading that ends a past measurement" 1 [lintfails $notes $f "$notes:6: '1\\.65x'"]
+        expect "a figure after the heading that ends a past measurement" 1 [lint_fails $notes $f "$notes:6: '1\\.65x'"]
         set f [copy_with $notes 1 [list "" $good "" "<!-- end of past measurement -->" $fig]]
-        expect "a figure after the end of a past measurement" 1 [lintfails $notes $f "$notes:6: '1\\.65x'"]
+        expect "a figure after the end of a past measurement" 1 [lint_fails $notes $f "$notes:6: '1\\.65x'"]
         set f [copy_with $notes 1 [list "" $good "" $fig "<!-- end of past measurement -->"]]
-        expect "a figure before the end of a past measurement" 0 [lintfails $notes $f ""]
+        expect "a figure before the end of a past measurement" 0 [lint_fails $notes $f ""]
         set f [copy_with $notes 1 [list "" "<!-- end of past measurement -->"]]
-        expect "the end of a past measurement that did not begin" 1 [lintfails $notes $f "did not begin"]
+        expect "the end of a past measurement that did not begin" 1 [lint_fails $notes $f "did not begin"]
         # conditions
         set f [copy_with $notes 1 [list "" "<!-- conditions: a limit -->" $fig "<!-- end of conditions -->"]]
-        expect "a figure in conditions" 0 [lintfails $notes $f ""]
+        expect "a figure in conditions" 0 [lint_fails $notes $f ""]
         set f [copy_with $notes 1 [list "" "<!-- conditions: a limit -->" $fig]]
-        expect "conditions that do not end" 1 [lintfails $notes $f "does not end"]
+        expect "conditions that do not end" 1 [lint_fails $notes $f "does not end"]
         set f [copy_with $notes 1 [list "" $fig "<!-- end of conditions -->"]]
-        expect "the end of conditions that did not begin (the figure before it)" 1 [lintfails $notes $f "did not begin"]
+        expect "the end of conditions that did not begin (the figure before it)" 1 [lint_fails $notes $f "did not begin"]
         set f [copy_with $notes 1 [list "" "<!-- conditions:  -->" $fig "<!-- end of conditions -->"]]
-        expect "conditions that do not say why" 1 [lintfails $notes $f "does not read"]
+        expect "conditions that do not say why" 1 [lint_fails $notes $f "does not read"]
         set f [copy_with $notes 1 [list "" $good "<!-- conditions: a limit -->" $fig "<!-- end of conditions -->"]]
-        expect "conditions begun inside a past measurement" 1 [lintfails $notes $f "inside a past"]
+        expect "conditions begun inside a past measurement" 1 [lint_fails $notes $f "inside a past"]
         # figures blocks: only the one tcl/readme.tcl writes for the document
         set f [copy_with $notes 1 [list "" "<!-- figures: by hand -->" $fig $readme::end]]
-        expect "a figures block tcl/readme.tcl does not write" 1 [lintfails $notes $f "does not write here"]
+        expect "a figures block tcl/readme.tcl does not write" 1 [lint_fails $notes $f "does not write here"]
         set f [copy_with $notes 1 [list "" $readme::begin $fig $readme::end]]
-        expect "README.md's figures block in the xor's notes" 1 [lintfails $notes $f "does not write here"]
+        expect "README.md's figures block in the xor's notes" 1 [lint_fails $notes $f "does not write here"]
         set f [copy_with $notes 1 [list "" $readme::end]]
-        expect "the end of a figures block that did not begin" 1 [lintfails $notes $f "did not begin"]
+        expect "the end of a figures block that did not begin" 1 [lint_fails $notes $f "did not begin"]
         set f [copy_mapped $notes [list "| tt | " "| tt | 9.99x "]]
-        expect "a figure inside the notes' own figures block (judged by the notes check)" 0 [lintfails $notes $f ""]
+        expect "a figure inside the notes' own figures block (judged by the notes check)" 0 [lint_fails $notes $f ""]
         # SHORTFALLS.md: the compared rows of the library's cells, and brief rows in brief.tcl's words
         set f [copy_mapped SHORTFALLS.md [list "| brief/dcvs_and2_2 | release-1 cell dcvs_and2_2 |" "| brief/dcvs_and2_2 | release-1 cell dcvs_and2_2 (6.90 um) |"]]
-        expect "a brief row with a figure brief.tcl does not give" 1 [lintfails SHORTFALLS.md $f "'6\\.90 um'"]
+        expect "a brief row with a figure brief.tcl does not give" 1 [lint_fails SHORTFALLS.md $f "'6\\.90 um'"]
         set f [copy_with SHORTFALLS.md 12 [list "| sdff_1/area | at most 20 sites | 24 sites | 2026-12-18 |"]]
-        expect "an area row of a cell not in the library" 1 [lintfails SHORTFALLS.md $f "SHORTFALLS\\.md:13: '20 sites', '24 sites'"]
+        expect "an area row of a cell not in the library" 1 [lint_fails SHORTFALLS.md $f "SHORTFALLS\\.md:13: '20 sites', '24 sites'"]
         set f [copy_with SHORTFALLS.md 9 [list "" "The library misses 39 of 49."]]
-        expect "a figure in SHORTFALLS.md's prose" 1 [lintfails SHORTFALLS.md $f "SHORTFALLS\\.md:11: '39 of 49'"]
+        expect "a figure in SHORTFALLS.md's prose" 1 [lint_fails SHORTFALLS.md $f "SHORTFALLS\\.md:11: '39 of 49'"]
         # the documents themselves
-        expect "the xor's notes left out" 1 [fails_naming "the lint without the notes" [list tclsh [file join [kuplet::root] tcl docfigures.tcl] check $notes=-] docfigures "$notes is not given"]
-        expect "the xor's notes unreadable" 1 [lintfails $notes [file join $dir missing.md] "cannot read"]
-        expect "a document that is not one" 1 [fails_naming "the lint with an extra document" [list tclsh [file join [kuplet::root] tcl docfigures.tcl] check NOTES2.md=[file join [kuplet::root] README.md]] docfigures "not one of the documents"]
+        expect "the xor's notes left out" 1 [lint_fails $notes - "$notes is not given"]
+        expect "the xor's notes unreadable" 1 [lint_fails $notes [file join $dir missing.md] "cannot read"]
+        expect "a document that is not one" 1 [lint_fails NOTES2.md [file join [kuplet::root] README.md] "not one of the documents"]
         done "a figure stands only in a block made from the reports, a past measurement, conditions or a compared row"
     }
     notes {
         set doc [readme::notes_file $ref]
-        # the check of the notes copy COPY (fails_naming)
-        proc notesfails {copy named} {
-            global ref
-            return [fails_naming "the notes check of [kuplet::rel $copy]" [list tclsh [file join [kuplet::root] tcl readme.tcl] notes $ref $copy] notes $named]
-        }
-        expect "$ref's notes as committed" 0 [notesfails $doc ""]
+        expect "$ref's notes as committed" 0 [notes_fails $ref $doc ""]
         set lines [split [kuplet::slurp $doc] \n]
         set a [lsearch -exact $lines [readme::notes_begin $ref]]
         set b [lsearch -exact $lines $readme::end]
@@ -154,18 +143,18 @@ switch -- $kind {
                 set f [file join $dir [incr n].md]
                 kuplet::write_atomic $f [join [lreplace $lines $i $i [string replace $line $s $e $y]] \n]
                 set first [lindex [kuplet::md_cells $line] 0]
-                expect "the block's line '[string range $line 0 30]...', figure at $s: $x -> $y" 1 [notesfails $f [expr {[string match "|*" $line] ? "row $first" : "differ"}]]
+                expect "the block's line '[string range $line 0 30]...', figure at $s: $x -> $y" 1 [notes_fails $ref $f [expr {[string match "|*" $line] ? "row $first" : "differ"}]]
             }
         }
         if {$n < 12} { flow::verdict 0 "[kuplet::rel $doc]: $n figures in its block, fewer than the area line and three corners give" }
         set f [file join $dir noend.md]
         kuplet::write_atomic $f [join [lreplace $lines $b $b] \n]
-        expect "the block's end removed" 1 [notesfails $f "figures block"]
+        expect "the block's end removed" 1 [notes_fails $ref $f "figures block"]
         set f [file join $dir twice.md]
         kuplet::write_atomic $f [join [concat $lines [lrange $lines $a $b]] \n]
-        expect "the block twice" 1 [notesfails $f "figures block"]
+        expect "the block twice" 1 [notes_fails $ref $f "figures block"]
         set f [file join $dir missing.md]
-        expect "no notes" 1 [notesfails $f "no "]
+        expect "no notes" 1 [notes_fails $ref $f "no "]
         done "$ref's notes' figures against its reports"
     }
 }

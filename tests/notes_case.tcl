@@ -72,12 +72,6 @@ set file [file join [kuplet::root] $doc]
 set lines [split [kuplet::slurp $file] \n]
 set dir [file join [kuplet::build_root] notes_case]
 file delete -force $dir; file mkdir $dir
-proc lintfails {doc copy named} {
-    return [fails_naming "the lint with [kuplet::rel $copy]" [list tclsh [file join [kuplet::root] tcl docfigures.tcl] check $doc=$copy] docfigures $named]
-}
-proc notesfails {cell copy named} {
-    return [fails_naming "the notes check of [kuplet::rel $copy]" [list tclsh [file join [kuplet::root] tcl readme.tcl] notes $cell $copy] notes $named]
-}
 
 # the quoted table back under its section, as typed
 set at [lsearch -regexp $lines "^#+ [regsub -all {\W} $section {\\&}]\$"]
@@ -86,21 +80,22 @@ set table [linsert $quoted 1 "|[string repeat ---| [llength [kuplet::md_cells [l
 set f [file join $dir typed.md]
 kuplet::write_atomic $f [join [linsert $lines [expr {$at + 1}] "" {*}$table ""] \n]
 set first [lindex [dict get $notes [lindex [dict keys $notes] 0]] 1]
-expect "the case's table typed under '$section'" 1 [lintfails $doc $f "[regsub -all {[.]} $doc {\\.}]:[expr {$at + 5}]: '[regsub -all {[.]} $first {\\.}]x'"]
+expect "the case's table typed under '$section'" 1 [lint_fails $doc $f "[regsub -all {[.]} $doc {\\.}]:[expr {$at + 5}]: '[regsub -all {[.]} $first {\\.}]x'"]
 
 # the same, marked as a past measurement of the commit that recorded it
-if {[catch {exec git -C [kuplet::root] log --format=%h\ %cd --date=format:%Y-%m-%d -S "${first}x" -- $doc} rec] || [llength [split [string trim $rec] \n]] < 1 || [string trim $rec] eq ""} {
+if {[catch {exec git -C [kuplet::root] log --format=%h\ %cd --date=format:%Y-%m-%d -S "${first}x" -- $doc} rec] || [string trim $rec] eq ""} {
     flow::verdict 0 "git does not find the commit that recorded '${first}x' in $doc: $rec"
 }
 lassign [lindex [split [string trim $rec] \n] end] hash date
 set f [file join $dir past.md]
 kuplet::write_atomic $f [join [linsert $lines [expr {$at + 1}] "" "*Past measurement, $date, recorded in commit $hash: the kit comparison as it was then, worst over both senses of an input. make test does not measure it again.*" "" {*}$table "" "<!-- end of past measurement -->"] \n]
-expect "the case's table as a past measurement of $hash ($date)" 0 [lintfails $doc $f ""]
+expect "the case's table as a past measurement of $hash ($date)" 0 [lint_fails $doc $f ""]
 
 # the quoted figures in the notes' figures block, one corner at a time
 set a [lsearch -exact $lines [readme::notes_begin $cell]]
 set b [lsearch -exact $lines $readme::end]
 if {$a < 0 || $b < $a} { flow::verdict 0 "$doc has no figures block" }
+set head [kuplet::md_cells [lindex $lines [expr {$a + [lsearch -regexp [lrange $lines $a $b] {^\| corner \|}]}]]]
 set block {}
 dict for {corner rs} $notes {
     set i [lsearch -regexp [lrange $lines $a $b] "^\\| $corner \\|"]
@@ -108,7 +103,6 @@ dict for {corner rs} $notes {
     set i [expr {$a + $i}]
     set row [lindex $lines $i]
     set c [kuplet::md_cells $row]
-    set head [kuplet::md_cells [lindex $lines [expr {$a + [lsearch -regexp [lrange $lines $a $b] {^\| corner \|}]}]]]
     set new $row
     foreach {o r} $rs {
         set k [lsearch -regexp $head "^$o worst"]
@@ -118,12 +112,12 @@ dict for {corner rs} $notes {
     }
     set f [file join $dir block-$corner.md]
     kuplet::write_atomic $f [join [lreplace $lines $i $i $new] \n]
-    expect "the case's $corner figures in the figures block" 1 [notesfails $cell $f "row $corner"]
+    expect "the case's $corner figures in the figures block" 1 [notes_fails $cell $f "row $corner"]
 }
 
 # as committed: both checks pass, and the block is the outside bench's within the tolerance
-expect "the lint on the documents as committed" 0 [lintfails $doc $file ""]
-expect "the notes check of $doc as committed" 0 [notesfails $cell $file ""]
+expect "the lint on the documents as committed" 0 [lint_fails $doc $file ""]
+expect "the notes check of $doc as committed" 0 [notes_fails $cell $file ""]
 dict for {corner rs} $notes {
     foreach {o r} $rs {
         set out [dict get $outside $corner $o]

@@ -1,7 +1,8 @@
 # tally.tcl -- the tally of a test's past/inside cases (sourced by tests/faults.tcl,
 # tests/block_plants.tcl and the case tests): each case adds one "name: result" and clears ok when
 # it is not what it must be; done ends the test with its verdict (flow::verdict, so flow.tcl must be
-# sourced); fails_naming runs a check on a damaged copy and reads its verdict.
+# sourced); fails_naming runs a check on a damaged copy and reads its verdict (lint_fails and
+# notes_fails, for the documents' checks).
 set ok 1; set detail {}
 proc expect {what want_fail failed} {
     global ok detail
@@ -27,4 +28,13 @@ proc fails_naming {what cmd step named} {
     if {$named eq "" || [regexp $named [lindex $v 1]]} { return 1 }
     puts stderr "  $what fails without naming '$named': [lindex $v 1]"
     return 0
+}
+
+# fails_naming for the documents' two checks: the lint (tcl/docfigures.tcl) with document DOC read
+# from FILE ("-" leaves it out), and the figures block of CELL's notes read from FILE.
+proc lint_fails {doc file named} {
+    return [fails_naming "the lint with $doc from [expr {$file eq "-" ? "nowhere" : [kuplet::rel $file]}]" [list tclsh [file join [kuplet::root] tcl docfigures.tcl] check $doc=$file] docfigures $named]
+}
+proc notes_fails {cell file named} {
+    return [fails_naming "the notes check of [kuplet::rel $file]" [list tclsh [file join [kuplet::root] tcl readme.tcl] notes $cell $file] notes $named]
 }

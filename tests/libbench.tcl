@@ -4,13 +4,13 @@
 #   tclsh tests/libbench.tcl check CORNER LIB.lib CELL [--twin TT.lib] [--plant KIND] [--tag NAME] [--reuse CACHE] [--keep] [--static]
 #   tclsh tests/libbench.tcl edge CORNER LIB.lib CELL [--twin TT.lib] [--reuse CACHE | --fresh]
 #   tclsh tests/libbench.tcl plant KIND IN.lib OUT.lib [--from TT.lib] [--cell CELL] [--at WHERE]
-#   tclsh tests/libbench.tcl report CELL [--corner CORNER|all] [--md COPY.md] [--plant factor2|risefall|sensemerge|senseworst]
+#   tclsh tests/libbench.tcl report CELL [--corner CORNER|all] [--md COPY.md] [--plant factor2|risefall|sensemerge|senseworst|energyhalf] [--reuse CACHE] [--edge] [--keep]
 #
 # It shares no code with the characterizer: it sources only tcl/kuplet.tcl (paths, the corners of
 # spec.tcl, cell metadata, logging, atomic writes), tests/libread.tcl (a Liberty tokenizer and
 # reader of the tests' own, which tests/verilog_delays.tcl uses too) and tests/report_rows.tcl (the
-# kit comparison report's delay row, as the tests read it); its worst values are its own picks
-# (lb::largest), not the library's kuplet::least/greatest. It reads the Liberty, writes its own
+# kit comparison report's delay rows and energy tables, as the tests read them); its worst values
+# are its own picks (lb::largest), not the library's kuplet::least/greatest. It reads the Liberty, writes its own
 # ngspice deck (every cell context is its own fixture: own supply sources, PWL input written
 # for this run, own load; all fixtures of a cell and corner in ONE deck, models loaded once: one `op`
 # at gmin 1e-15 for the DC truth table and leakage, then one `tran`), dumps the raw waveforms with
@@ -65,17 +65,31 @@
 #   group, the input vectors in the order the report lists them (a cell's delay can depend on the
 #   vector before it), within the delay tolerance; the rows must be the cell's timing groups as this
 #   bench finds them, one each (an input that moves an output both ways: one per sense, with its
-#   side-input states). --plant KIND checks a damaged copy instead, which must fail (factor2: our
+#   side-input states). The same transient measures every number of the report's energy tables
+#   (issue 51): ours and each kit cell's energy per transition, VDD x the charge drawn from the
+#   cell's own supply source (VPWR and VPB on it) over the period after the edge (the report's
+#   words, which it must state), the kit sum, the ratio (within what ours and the kit sum allow,
+#   lb::ratio_range; '-' only where the kit sum is zero within its limit) and the mean row, each
+#   within the energy tolerance; every transition of the sequence one row, with the inputs it
+#   changes. --plant KIND checks a damaged copy instead, which must fail (factor2: our
 #   delay of the first row doubled; risefall: our rise and fall delays of the first arc exchanged;
 #   sensemerge: the two senses' rows of an arc merged into one, the worst of both; senseworst: one
-#   sense's row given the worst of both senses).
+#   sense's row given the worst of both senses; energyhalf: every energy halved, the ratios kept).
+#   A run of the report itself at every corner leaves its measurements in
+#   build/libbench/cache/CELL_report.meas (per corner the deck and what it measured, with
+#   lb::signature and every netlist's SHA-256); --reuse CACHE judges from them, and only if this
+#   report's deck is the cached one line for line (a damaged copy asks for the same deck), else
+#   one line, nothing judged. --edge (with --reuse): the report must pass,
+#   then the limits of the energy tolerance on copies of it (lb::energy_edges): per corner and
+#   term the figure nearest its limit at 1.05 x past it each side fails by it alone, 0.95 x passes;
+#   a table's heading or a row removed, or a bounded ratio given as '-', fails.
 # Energy windows: an output edge is integrated over its whole window (until the next edge, with the
 #   load's missing charge added when it has not quite reached VDD); input-pin energy over the window
 #   the Liberty header states (3 ns + the ramp), the whole window's value noted beside it.
 source [file join [file dirname [info script]] .. tcl kuplet.tcl]
 # the Liberty reader and its boolean functions (namespace lib), shared with tests/verilog_delays.tcl
 source [file join [file dirname [info script]] libread.tcl]
-# the kit comparison report's delay rows, as the tests read and damage them (namespace rrow)
+# the kit comparison report's delay rows and energy tables, as the tests read and damage them (namespace rrow)
 source [file join [file dirname [info script]] report_rows.tcl]
 
 namespace eval lb {
@@ -99,6 +113,11 @@ namespace eval lb {
     #   of its table that tells rise from fall best is added: lb::swap_margin); transposed values
     #   move a checked corner by >= 3.7 tolerances; ss values are >= 1.37 x tt (>= 18 tolerances).
     #   The report prints these margins ('catch margins').
+    # - energy (the kit comparison report's energy per transition, fJ as printed, 0.01 fJ): the
+    #   case's own tolerance (shared/cases/c-energy, 2 % + 0.1 fJ, as power's); the committed
+    #   reports agree with this bench to 0.082 fJ at most (dcvs_and2_1 ff 00->11, 60.69 against
+    #   60.77; at most 0.35 of a limit), and the case's outside figures are within 0.02 fJ of the
+    #   committed reports (its own table); halving moves every energy of more than 0.21 fJ past it.
     variable tol [dict create \
         delay      {0.02 1e-12} \
         transition {0.02 1e-12} \
@@ -106,6 +125,7 @@ namespace eval lb {
         inpower    {0.05 0.05e-15} \
         cap        {0.01 0.005e-15} \
         leakage    {0.02 0.0} \
+        energy     {0.02 0.1e-15} \
     ]
     # entry types with a tolerance, in report order
     variable kinds {delay transition power inpower cap leakage}
@@ -122,7 +142,7 @@ namespace eval lb {
 proc lb::usage {} {
     return "usage: tclsh tests/libbench.tcl check CORNER LIB.lib CELL \[--twin TT.lib\] \[--plant KIND\] \[--tag NAME\] \[--reuse CACHE\] \[--keep\] \[--static\]\
  | edge CORNER LIB.lib CELL \[--twin TT.lib\] \[--reuse CACHE | --fresh\]\
- | plant KIND IN.lib OUT.lib \[--from TT.lib\] \[--cell CELL\] \[--at WHERE\] | report CELL \[--corner CORNER|all\] \[--md COPY.md\] \[--plant factor2|risefall|sensemerge|senseworst\]"
+ | plant KIND IN.lib OUT.lib \[--from TT.lib\] \[--cell CELL\] \[--at WHERE\] | report CELL \[--corner CORNER|all\] \[--md COPY.md\] \[--plant factor2|risefall|sensemerge|senseworst|energyhalf\] \[--reuse CACHE\] \[--edge\] \[--keep\]"
 }
 
 # options after the positional arguments: --name value pairs (--keep is a flag)
@@ -1343,7 +1363,7 @@ proc lb::simulate {ctx dir keep} {
 # source), it then judges exactly as a fresh run. Anything else is refused in one line.
 namespace eval lb {
     variable cacheformat libbench-meas-1
-    variable measprocs {readcols bsearch at cubic cross integ measure_tran measure_dc}
+    variable measprocs {readcols bsearch at cubic cross first_cross integ measure_tran measure_dc report_measure}
     variable sig ""
 }
 proc lb::cache_file {name} { return [file join [kuplet::build_root] libbench cache $name.meas] }
@@ -2005,13 +2025,32 @@ proc lb::at_node {cn at default} {
 #                (the comparison as it was before issue 39)
 #   senseworst   the first of those two rows with ours and the kit's the worst of both senses, its
 #                group as it was
+#   energyhalf   every energy of every corner's energy table halved, ours, the kit cells' and the
+#                kit sum, in every row and the mean, the ratios kept (shared/cases/c-energy: a
+#                bench that halves every energy it measures)
 proc lb::report_plant {kind md dir} {
-    if {$kind ni {factor2 risefall sensemerge senseworst}} { kuplet::die "unknown report damage '$kind' (factor2 risefall sensemerge senseworst)" }
+    if {$kind ni {factor2 risefall sensemerge senseworst energyhalf}} { kuplet::die "unknown report damage '$kind' (factor2 risefall sensemerge senseworst energyhalf)" }
     set lines [split [kuplet::slurp $md] \n]
     set rows [rrow::delay_rows $lines]
     if {[llength $rows] < 2} { kuplet::die "[kuplet::rel $md]: fewer than two delay rows" }
     lassign [lindex $rows 0] i1 f1
     switch -- $kind {
+        energyhalf {
+            set nt 0
+            foreach corner [kuplet::corners] {
+                if {[catch {rrow::energy_table $lines $corner} et]} { kuplet::die "[kuplet::rel $md]: $et" }
+                foreach r [list {*}[dict get $et rows] [dict get $et mean]] {
+                    lassign $r i c
+                    set mean [expr {$r eq [dict get $et mean]}]
+                    for {set k 2} {$k < [llength $c] - 1} {incr k} {
+                        if {[lindex $c $k] ne ""} { lset c $k [format %.2f [expr {0.5 * [lindex $c $k]}]] }
+                    }
+                    lset lines $i [rrow::energy_line $c $mean]
+                }
+                incr nt
+            }
+            set desc "every energy of $nt energy tables halved (ours, the kit cells', the kit sum; rows and mean), the ratios kept"
+        }
         factor2 {
             lset f1 3 [format %.1f [expr {2.0 * [lindex $f1 3]}]]
             lset lines $i1 [rrow::line $f1]
@@ -2051,17 +2090,341 @@ proc lb::report_plant {kind md dir} {
     return $out
 }
 
+# The deck of one corner of the report's bench: {deck cols} (the same deck for a damaged copy of the
+# report as for the report, so that a copy can be judged from the report's measurements). One transient: every cell on the same
+# input sources walking the report's sequence, each cell with its own supply source (VPWR and VPB
+# on it, VGND and VNB on 0) and its outputs loaded. cols: the wrdata columns after the time, {NAME
+# v OUT} for each loaded output, then {NAME i VPWR} for each cell (its supply source's current).
+proc lb::report_deck {corner cspec cells inputs seq P ramp cl} {
+    set vdd [dict get $cspec vdd]
+    set L [list "* libbench report bench: [join [dict keys $cells] {, }], corner $corner (tests/libbench.tcl)" \
+        ".lib \"[kuplet::kit libs.tech/combined/sky130.lib.spice]\" [dict get $cspec model_section]"]
+    dict for {name c} $cells { lappend L ".include \"[dict get $c rc]\"" }
+    lappend L ".temp [dict get $cspec temp]"
+    set i 0
+    foreach r $inputs {
+        set b0 [string index [lindex $seq 0] $i]
+        set pw [list 0 [expr {$b0 * $vdd}]]
+        for {set k 1} {$k < [llength $seq]} {incr k} {
+            set a [string index [lindex $seq [expr {$k - 1}]] $i]; set b [string index [lindex $seq $k] $i]
+            if {$a ne $b} { lappend pw [num [expr {$k * $P}]] [expr {$a * $vdd}] [num [expr {$k * $P + $ramp}]] [expr {$b * $vdd}] }
+        }
+        lappend L "VI_$r lb_in_$r 0 PWL([join $pw { }])"
+        incr i
+    }
+    set k 0; set cols {}; set vecs {}
+    dict for {name c} $cells {
+        lappend L "VP${k} lb_vp$k 0 $vdd"
+        set nodes [lmap p [dict get $c ports] {
+            if {$p in {VPWR VPB}} { string cat lb_vp $k } elseif {$p in {VGND VNB}} { string cat 0 } elseif {$p in $inputs} { string cat lb_in_ $p } else { string cat lb_c${k}_ $p } }]
+        lappend L "X$k [join $nodes] $name"
+        foreach o [dict get $c outs] { lappend L "C${k}_$o lb_c${k}_$o 0 [num $cl]"; lappend cols [list $name v $o]; lappend vecs "v(lb_c${k}_$o)" }
+        incr k
+    }
+    set k 0
+    dict for {name c} $cells { lappend cols [list $name i VPWR]; lappend vecs "i(VP$k)"; incr k }
+    set tstop [expr {[llength $seq] * $P}]
+    lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option klu" "option reltol=1e-4 chgtol=1e-18" \
+        "tran 1p [num $tstop] 0 5p" "wrdata seq.txt [join $vecs]" "quit" ".endc" ".end"
+    return [list "[join $L \n]\n" $cols]
+}
+
+# The measurements of one corner's run (wrdata file FN with the columns COLS of lb::report_deck):
+# {C E}. C: (cell, input, output, output edge) -> {sense side delay} per single-input step that
+# moves the output; an output's delay is its first crossing of VDD/2 after the edge, from the
+# input's (the ramp's middle); the sense from the simulated edges (the output moving the way the
+# input does: positive_unate), the side the other inputs' values. E: cell -> transition (FROM->TO)
+# -> energy (J): VDD x the charge drawn from the cell's own supply source over the period after
+# the edge (the report's 'over the 2000 ps after the edge'), by trapezoids over the simulator's
+# points.
+proc lb::report_measure {fn cols seq inputs P ramp vdd} {
+    set wc [readcols $fn]
+    if {[llength $wc] != [llength $cols] + 1} { kuplet::die "[kuplet::rel $fn]: [expr {[llength $wc] - 1}] columns, the deck asked for [llength $cols]" }
+    set t [lindex $wc 0]
+    set C [dict create]; set E [dict create]
+    for {set k 1} {$k < [llength $seq]} {incr k} {
+        set a [lindex $seq [expr {$k - 1}]]; set b [lindex $seq $k]
+        set w0 [expr {$k * $P}]
+        foreach cl2 $cols col [lrange $wc 1 end] {
+            lassign $cl2 name what
+            if {$what eq "i"} { dict set E $name "$a->$b" [expr {-$vdd * [integ $t $col $w0 [expr {$w0 + $P}]]}] }
+        }
+        set ch {}
+        for {set i 0} {$i < [llength $inputs]} {incr i} { if {[string index $a $i] ne [string index $b $i]} { lappend ch $i } }
+        if {[llength $ch] != 1} continue
+        set ci [lindex $ch 0]
+        set side [join [lmap p $inputs x [split $b ""] { expr {$p eq [lindex $inputs $ci] ? [continue] : "$p=$x"} }] " "]
+        set inrise [string index $b $ci]
+        set w1 [expr {($k + 1) * $P - 10e-12}]
+        set tin [expr {$w0 + 0.5 * $ramp}]
+        foreach cl2 $cols oc [lrange $wc 1 end] {
+            lassign $cl2 name what o
+            if {$what ne "v"} continue
+            set v0 [at $t $oc $w0]; set v1 [at $t $oc $w1]
+            set d [expr {$v0 < 0.5 * $vdd && $v1 > 0.5 * $vdd ? 1 : ($v0 > 0.5 * $vdd && $v1 < 0.5 * $vdd ? -1 : 0)}]
+            if {$d == 0} continue
+            set t50 [first_cross $t $oc [expr {0.5 * $vdd}] $w0 $w1]
+            set dl [expr {$t50 eq "" ? "" : $t50 - $tin}]
+            dict lappend C [list $name [lindex $inputs $ci] $o [expr {$d > 0 ? "rise" : "fall"}]] \
+                [list [expr {($d > 0) == $inrise ? "positive_unate" : "negative_unate"}] $side $dl]
+        }
+    }
+    return [list $C $E]
+}
+
+# An energy (fJ) as the report holds it to the simulated one: the limit at the value as written.
+proc lb::energy_limit {rep} {
+    variable tol
+    lassign [dict get $tol energy] rel abs
+    return [expr {$rel * abs($rep) + $abs * 1e15}]
+}
+
+# The report's ratio (ours / kit sum) is held to what the two simulated energies allow: the range
+# of o / k over o and k each within its limit of the simulated value ({lo hi}); "" when k's range
+# holds zero (every number is o / k for some k in it: the ratio is not bounded, and the report may
+# give '-' for it).
+proc lb::ratio_range {o k} {
+    set lo_o [expr {$o - [energy_limit $o]}]; set hi_o [expr {$o + [energy_limit $o]}]
+    set lo_k [expr {$k - [energy_limit $k]}]; set hi_k [expr {$k + [energy_limit $k]}]
+    if {$lo_k <= 0 && $hi_k >= 0} { return "" }
+    set rs [list [expr {$lo_o / $lo_k}] [expr {$lo_o / $hi_k}] [expr {$hi_o / $lo_k}] [expr {$hi_o / $hi_k}]]
+    return [list [tcl::mathfunc::min {*}$rs] [tcl::mathfunc::max {*}$rs]]
+}
+
+# One corner's energy table ET (rrow::energy_table) against the simulated energies E (lb::report_measure;
+# J): a list of entries {ok term row rep sim lim dev what}, term 'ours', a kit cell's short name,
+# 'kit sum', 'ratio' or 'row' (the table's rows themselves); row a transition or 'mean'. STEPS:
+# the sequence's transitions in order, {FROM->TO PINS} each (PINS: the inputs that change, joined).
+# Every transition must have one row, with its pins; every number of it is re-measured: ours and
+# each kit cell's energy and the kit sum within the energy tolerance of the simulated (at the value
+# as written), the ratio within lb::ratio_range; the mean row's ours, kit sum and ratio the same
+# from the simulated energies' mean.
+proc lb::energy_judge {corner et E sub steps} {
+    set kits [dict get $et kits]
+    set en {}
+    foreach kit $kits {
+        if {![dict exists $E sky130_fd_sc_hd__$kit]} { lappend en [dict create ok 0 corner $corner term row row - what "$corner: the energy table's column '$kit' is not a kit cell on the bench (sky130_fd_sc_hd__$kit)"]; return $en }
+    }
+    set byrow [dict create]; set lineof [dict create]
+    foreach r [dict get $et rows] {
+        set c [lindex $r 1]; set lab [lindex $c 0]
+        if {[dict exists $byrow $lab]} { lappend en [dict create ok 0 corner $corner term row row $lab what "$corner $lab: a second row"]; continue }
+        dict set byrow $lab $c
+        dict set lineof $lab [lindex $r 0]
+    }
+    set stepl [lmap s $steps { lindex $s 0 }]
+    dict for {lab c} $byrow {
+        if {$lab ni $stepl} { lappend en [dict create ok 0 corner $corner term row row $lab what "$corner $lab: not a transition of the report's sequence"] }
+    }
+    set so {}; set sk {}
+    foreach s $steps {
+        lassign $s lab pins
+        set o [expr {[dict get $E $sub $lab] * 1e15}]
+        set k 0.0
+        foreach kit $kits { set k [expr {$k + [dict get $E sky130_fd_sc_hd__$kit $lab] * 1e15}] }
+        lappend so $o; lappend sk $k
+        if {![dict exists $byrow $lab]} { lappend en [dict create ok 0 corner $corner term row row $lab what "$corner $lab: a transition of the sequence with no row"]; continue }
+        set c [dict get $byrow $lab]
+        if {[lindex $c 1] ne $pins} { lappend en [dict create ok 0 corner $corner term row row $lab what "$corner $lab: its input column says '[lindex $c 1]', the transition changes $pins"] }
+        set sims [list ours $o]
+        foreach kit $kits { lappend sims $kit [expr {[dict get $E sky130_fd_sc_hd__$kit $lab] * 1e15}] }
+        lappend sims {kit sum} $k
+        lappend en {*}[energy_entries $corner $lab [dict get $lineof $lab] $c $kits $sims]
+    }
+    # the mean row: the mean of the sequence's transitions
+    set n [llength $steps]
+    set mo [expr {[tcl::mathop::+ {*}$so] / $n}]; set mk [expr {[tcl::mathop::+ {*}$sk] / $n}]
+    set m [lindex [dict get $et mean] 1]
+    set mc [list mean {} [lindex $m 2] {*}[lrepeat [llength $kits] {}] [lindex $m end-1] [lindex $m end]]
+    lappend en {*}[energy_entries $corner mean [lindex [dict get $et mean] 0] $mc $kits [list ours $mo {kit sum} $mk]]
+    return $en
+}
+
+# The entries of one row's figures: CELLS the row as written (ours at 2, the kit cells at 3..,
+# kit sum and ratio last), LINE its index in the report's lines, SIMS term -> simulated fJ (those
+# it has; the ratio from ours and kit sum). Each entry names its corner, line and column (col).
+proc lb::energy_entries {corner lab line cells kits sims} {
+    set en {}
+    set terms [concat ours $kits [list {kit sum}]]
+    set col 1
+    foreach term $terms rep [lrange $cells 2 end-1] {
+        incr col
+        if {![dict exists $sims $term]} continue
+        set sim [dict get $sims $term]; set lim [energy_limit $rep]
+        set dev [expr {$rep - $sim}]
+        lappend en [dict create ok [expr {abs($dev) <= $lim}] corner $corner line $line col $col term $term row $lab rep $rep sim $sim lim $lim dev $dev \
+            what "$corner $lab $term: report [format %.2f $rep] fJ, simulated [format %.3f $sim] fJ (limit [format %.3f $lim] fJ)"]
+    }
+    set rep [lindex $cells end]; set o [dict get $sims ours]; set k [dict get $sims {kit sum}]
+    set rr [ratio_range $o $k]
+    if {$rr eq ""} {
+        # not bounded: '-' or any number agrees with the simulation (no edge case stands here)
+        lappend en [dict create ok 1 corner $corner line $line col [expr {[llength $cells] - 1}] term ratio row $lab rep $rep what "$corner $lab ratio: report $rep, not bounded: the simulated kit sum ([format %.3f $k] fJ) is within its limit of zero"]
+    } elseif {$rep eq "-"} {
+        lappend en [dict create ok 0 corner $corner line $line col [expr {[llength $cells] - 1}] term ratio row $lab rep $rep what "$corner $lab ratio: the report gives none ('-'), but the simulated kit sum [format %.3f $k] fJ is not zero within its limit: [format %.4f [expr {$o / $k}]]"]
+    } else {
+        lassign $rr lo hi
+        set sim [expr {$o / $k}]; set dev [expr {$rep - $sim}]
+        set lim [expr {$dev >= 0 ? $hi - $sim : $sim - $lo}]
+        lappend en [dict create ok [expr {$rep >= $lo && $rep <= $hi}] corner $corner line $line col [expr {[llength $cells] - 1}] term ratio row $lab rep $rep sim $sim lim $lim dev $dev lo $lo hi $hi \
+            what "$corner $lab ratio: report $rep, simulated [format %.4f $sim] (ours / kit sum within their limits: [format %.4f $lo] to [format %.4f $hi])"]
+    }
+    return $en
+}
+
+# The report's measurements, kept for --reuse (build/libbench/cache/CELL_report.meas): per corner
+# the deck and what it measured, with what besides the deck decides it (lb::signature, each
+# netlist's SHA-256). A later run takes a corner's measurements only if its deck is the cached one
+# line for line and the rest unchanged (ngspice being deterministic here), else it stops in one line.
+proc lb::report_cache_file {cell} { return [cache_file ${cell}_report] }
+proc lb::report_cache_write {path cell cells meas} {
+    set rcs [dict create]
+    dict for {name c} $cells { dict set rcs [dict get $c rc] [sha256 [dict get $c rc]] }
+    kuplet::write_atomic $path [dict create format libbench-report-1 cell $cell made [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S -gmt 1] \
+        sig [signature] rcs $rcs corners $meas]
+}
+proc lb::report_cache_load {path cell cells corner deck} {
+    set p [kuplet::rel $path]
+    if {![file exists $path]} { kuplet::die "no measurements to reuse for the report of $cell: $p is missing (a fresh 'tclsh tests/libbench.tcl report $cell' leaves them there)" }
+    if {[catch {set d [kuplet::slurp $path]; dict size $d} err] || ![dict exists $d format] || [dict get $d format] ne "libbench-report-1"} {
+        kuplet::die "$p is not a libbench report measurement cache (libbench-report-1)"
+    }
+    foreach k {cell made sig rcs corners} { if {![dict exists $d $k]} { kuplet::die "$p: a report cache without '$k' (damaged): measure afresh" } }
+    if {[dict get $d cell] ne $cell} { kuplet::die "$p holds the measurements of [dict get $d cell]'s report, not $cell's" }
+    if {[catch {dict get $d sig measure; dict get $d sig ngspice}] || [dict get $d sig] ne [signature]} {
+        kuplet::die "$p was measured by other measurement code or another ngspice (made [dict get $d made]): measure afresh (report without --reuse)"
+    }
+    dict for {name c} $cells {
+        set rc [dict get $c rc]
+        if {![dict exists $d rcs $rc] || ![file readable $rc] || [dict get $d rcs $rc] ne [sha256 $rc]} {
+            kuplet::die "$p was not simulated on this [kuplet::rel $rc] (missing from it, or its SHA-256 changed since [dict get $d made]): measure afresh"
+        }
+    }
+    if {![dict exists $d corners $corner]} { kuplet::die "$p has no corner $corner: measure afresh" }
+    set m [dict get $d corners $corner]
+    if {[catch {dict get $m deck; dict get $m C; dict get $m E}]} { kuplet::die "$p: corner $corner does not read (damaged): measure afresh" }
+    if {[dict get $m deck] ne $deck} {
+        set a [split [dict get $m deck] \n]; set b [split $deck \n]
+        for {set i 0} {$i < max([llength $a], [llength $b])} {incr i} { if {[lindex $a $i] ne [lindex $b $i]} break }
+        kuplet::die "$p does not hold the deck this report asks for at $corner (first difference at deck line [expr {$i + 1}]: '[string range [lindex $b $i] 0 80]', cached '[string range [lindex $a $i] 0 80]')"
+    }
+    return [list [dict get $m C] [dict get $m E]]
+}
+
+# The value of an energy just past (F 1.05) or just inside (F 0.95) its limit on side S (+1 above
+# the simulated SIM, -1 below), the limit taken at the value itself as the check takes it:
+# T = SIM + S F (rel |T| + abs).
+proc lb::energy_edge {sim s f} {
+    variable tol
+    lassign [dict get $tol energy] rel abs
+    set abs [expr {$abs * 1e15}]
+    foreach g {1 -1} {
+        set T [expr {($sim + $s * $f * $abs) / (1.0 - $s * $f * $rel * $g)}]
+        if {$g * $T >= 0} { return $T }
+    }
+    kuplet::die "lb::energy_edge: no value for sim $sim, side $s, factor $f"
+}
+
+# The edge cases of the energy tolerance on the report LINES (judged by JUDGE, a command prefix
+# taking the damaged lines and returning the entries): per corner and per term (ours, each kit cell,
+# kit sum, ratio, and the mean row's ours, kit sum and ratio), the figure nearest its limit set
+# just past it (1.05 x, on each side: must fail, by that figure alone) and just inside (0.95 x:
+# must pass); ratios that are not bounded (lb::ratio_range) have no edge. The first corner's
+# energy table without its heading, without its first row, or with a bounded ratio given as '-',
+# must fail. Returns {report-lines nwrong ncases}.
+proc lb::energy_edges {lines ens judge} {
+    set R {}; set nwrong 0; set n 0
+    # the figure nearest its limit per corner and term (mean row apart)
+    set pick [dict create]
+    foreach e $ens {
+        if {![dict exists $e lim] || [dict get $e term] eq "row"} continue
+        set key [list [dict get $e corner] [expr {[dict get $e row] eq "mean" ? "mean " : ""}][dict get $e term]]
+        dict lappend pick $key [list [expr {abs([dict get $e dev]) / max([dict get $e lim], 1e-300)}] $e]
+    }
+    dict for {key pairs} $pick {
+        set e [largest $pairs]
+        lassign $key corner term
+        set li [dict get $e line]; set col [dict get $e col]
+        foreach s {1 -1} {
+            foreach f {1.05 0.95} {
+                if {[dict get $e term] eq "ratio"} {
+                    set v [expr {$s > 0 ? [dict get $e sim] + $f * ([dict get $e hi] - [dict get $e sim]) : [dict get $e sim] - $f * ([dict get $e sim] - [dict get $e lo])}]
+                } else {
+                    set v [energy_edge [dict get $e sim] $s $f]
+                }
+                set c [kuplet::md_cells [lindex $lines $li]]
+                set mean [expr {[dict get $e row] eq "mean"}]
+                if {$mean} { set c [lmap x $c { string trim $x * }] }
+                lset c $col [format %.6f $v]
+                set copy [lreplace $lines $li $li [rrow::energy_line $c $mean]]
+                set got [{*}$judge $copy]
+                set bad [lmap x $got { expr {[dict get $x ok] ? [continue] : $x} }]
+                set must [expr {$f > 1 ? "fail" : "pass"}]
+                set what "$corner [dict get $e row] [dict get $e term] [expr {$s > 0 ? "+" : "-"}]$f x limit ([format %.6f $v], simulated [format %.4f [dict get $e sim]])"
+                incr n
+                if {$f > 1} {
+                    set ok [expr {[llength $bad] == 1 && [dict get [lindex $bad 0] corner] eq $corner && [dict get [lindex $bad 0] row] eq [dict get $e row] && [dict get [lindex $bad 0] term] eq [dict get $e term]}]
+                    set how [expr {[llength $bad] ? "[llength $bad] failed, first: [dict get [lindex $bad 0] what]" : "passed"}]
+                } else {
+                    set ok [expr {![llength $bad]}]
+                    set how [expr {$ok ? "passed" : "[llength $bad] failed, first: [dict get [lindex $bad 0] what]"}]
+                }
+                if {!$ok} { incr nwrong }
+                lappend R "  [expr {$ok ? "ok   " : "WRONG"}] must $must: $what: $how"
+            }
+        }
+    }
+    # the input removed or garbled: the first corner's energy table without its heading, without
+    # its first row, and with a bounded ratio given as '-', must fail
+    set first [lindex $ens 0]
+    set corner [dict get $first corner]
+    set hl [lsearch -exact $lines "## Energy per transition, $corner (fJ)"]
+    set rl [dict get [lindex [lmap e $ens { expr {[dict get $e corner] eq $corner && [dict exists $e line] && [dict get $e row] ne "mean" ? $e : [continue]} }] 0] line]
+    # and a bounded ratio (its first) given as '-', as if the kit sum were zero
+    set re [lindex [lmap e $ens { expr {[dict get $e corner] eq $corner && [dict get $e term] eq "ratio" && [dict exists $e lim] ? $e : [continue]} }] 0]
+    set rc [kuplet::md_cells [lindex $lines [dict get $re line]]]
+    set mean [expr {[dict get $re row] eq "mean"}]
+    if {$mean} { set rc [lmap x $rc { string trim $x * }] }
+    lset rc end -
+    foreach {what copy} [list "$corner energy table's heading removed" [expr {$hl < 0 ? "" : [lreplace $lines $hl $hl]}] \
+                              "$corner energy table's first row removed" [lreplace $lines $rl $rl] \
+                              "$corner [dict get $re row] ratio given as '-'" [lreplace $lines [dict get $re line] [dict get $re line] [rrow::energy_line $rc $mean]]] {
+        incr n
+        if {$copy eq ""} { incr nwrong; lappend R "  WRONG must fail: $what: no such line"; continue }
+        set bad [lmap x [{*}$judge $copy] { expr {[dict get $x ok] ? [continue] : $x} }]
+        set ok [expr {[llength $bad] > 0}]
+        if {!$ok} { incr nwrong }
+        lappend R "  [expr {$ok ? "ok   " : "WRONG"}] must fail: $what: [expr {$ok ? "[llength $bad] failed, first: [dict get [lindex $bad 0] what]" : "passed"}]"
+    }
+    return [list $R $nwrong $n]
+}
+
+# Every energy table of the report LINES at CORNERS, judged against MEAS (corner -> {E ...}):
+# the entries of lb::energy_judge; a table that does not read is one failed entry. LINES last, so
+# that lb::energy_edges can call it on its copies as a command prefix.
+proc lb::energy_all {corners meas sub steps lines} {
+    set en {}
+    foreach corner $corners {
+        if {[catch {rrow::energy_table $lines $corner} et]} { lappend en [dict create ok 0 corner $corner term row row - what "$corner: $et"]; continue }
+        lappend en {*}[energy_judge $corner $et [dict get $meas $corner E] $sub $steps]
+    }
+    return $en
+}
+
 proc lb::report {argv} {
     variable tol
     set t0 [clock milliseconds]
-    lassign [options $argv 1 {corner md plant} {keep}] pos opts
+    lassign [options $argv 1 {corner md plant reuse} {keep edge}] pos opts
     set cell [cellname [lindex $pos 0]]
     # --md: a copy of the report to check instead (a damaged one, to show the check bites)
     set md [expr {[dict exists $opts md] ? [file normalize [dict get $opts md]] : [file join [kuplet::reports_root] $cell.md]}]
     if {![file readable $md]} { kuplet::die "[kuplet::rel $md] not found (tclsh tcl/compare.tcl $cell writes it)" }
     # --plant KIND: check a damaged copy of it instead, written under build/ (lb::report_plant)
     if {[dict exists $opts plant]} { set md [report_plant [dict get $opts plant] $md [file join [kuplet::build_root] libbench plant]] }
+    # --reuse CACHE: judge from the measurements a fresh run left (lb::report_cache_load), no simulation
+    set reuse [expr {[dict exists $opts reuse] ? [file normalize [dict get $opts reuse]] : ""}]
     set txt [kuplet::slurp $md]
+    set lines [split $txt \n]
     if {![regexp {0-100% in ([0-9.]+) ps} $txt -> ramp_ps] || ![regexp {([0-9.]+) fF on every output} $txt -> load_ff]} {
         kuplet::die "[kuplet::rel $md]: its bench line (0-100% in N ps, N fF on every output) is not there"
     }
@@ -2070,6 +2433,11 @@ proc lb::report {argv} {
     if {![regexp {input vectors \((\w+)\) in this order, one every ([0-9.]+) ps, [^:]*: ([01 ]+);} $txt -> seqpins period_ps seqtxt]} {
         kuplet::die "[kuplet::rel $md]: its bench line does not give the input vectors in order (input vectors (PINS) in this order, one every N ps, ...: V V ...;)"
     }
+    # the energy the report states: VDD x the charge drawn from the cell's own VPWR source over the
+    # period after the edge; a report that says otherwise is not this bench's
+    if {![regexp {energy = VDD x charge drawn from the cell's own VPWR source over the ([0-9.]+) ps after the edge} $txt -> ewin_ps] || $ewin_ps != $period_ps} {
+        kuplet::die "[kuplet::rel $md]: its bench line does not state the energy as 'VDD x charge drawn from the cell's own VPWR source over the $period_ps ps after the edge' (the period of its vectors)"
+    }
     set seq [regexp -all -inline {[01]+} $seqtxt]
     set corners [kuplet::spec corners]
     set want [expr {[dict exists $opts corner] ? [dict get $opts corner] : "all"}]
@@ -2077,13 +2445,22 @@ proc lb::report {argv} {
     foreach c $want { if {![dict exists $corners $c]} { kuplet::die "no corner '$c' in spec.tcl (corners are: [join [dict keys $corners] {, }])" } }
     set info [kuplet::cellinfo $cell]
     set inputs [dict get $info inputs]; set outputs [dict get $info outputs]
+    if {[string length [lindex $seq 0]] != [llength $inputs] || $seqpins ne [join $inputs {}]} {
+        kuplet::die "[kuplet::rel $md]: the vectors name $seqpins, the cell's inputs are [join $inputs {, }]"
+    }
+    # the transitions of the sequence, each with the inputs it changes (the energy rows' 'input')
+    set steps {}
+    for {set k 1} {$k < [llength $seq]} {incr k} {
+        set a [lindex $seq [expr {$k - 1}]]; set b [lindex $seq $k]
+        lappend steps [list "$a->$b" [join [lmap p $inputs x [split $a ""] y [split $b ""] { expr {$x ne $y ? $p : [continue]} }] ""]]
+    }
     # the cells on the bench: ours, then every kit cell the report names
     set sub kuplet__$cell
     set cells [dict create $sub [dict create rc [file join [kuplet::build_root] $cell ${sub}_rc.spice] map {}]]
     set rows {}
     foreach corner $want {
         # the rows of the section '## Delay, CORNER ...'
-        if {[catch {rrow::corner_rows [split $txt \n] $corner} crows]} { kuplet::die "[kuplet::rel $md]: $crows" }
+        if {[catch {rrow::corner_rows $lines $corner} crows]} { kuplet::die "[kuplet::rel $md]: $crows" }
         foreach rr $crows {
             lassign [lindex $rr 1] arc edge grp ours kit kitv
             regexp {^(\w+)-(\w+)$} $arc -> r o
@@ -2130,85 +2507,31 @@ proc lb::report {argv} {
         dict set c ports $ports; dict set c outs $outs; dict set c fn $cfn
         dict set cells $name $c
     }
-    set ramp [expr {$ramp_ps * 1e-12}]; set cl [expr {$load_ff * 1e-15}]
-    set R [list "libbench report re-measure: [kuplet::rel $md] (bench from its own text: 0-100 % ramps of $ramp_ps ps, $load_ff fF on every output, 50/50, worst context of each timing group)" \
-        "Tolerance: delay [format %g [expr {[lindex [dict get $tol delay] 0] * 100}]]% + [show delay [lindex [dict get $tol delay] 1]]" ""]
+    set ramp [expr {$ramp_ps * 1e-12}]; set cl [expr {$load_ff * 1e-15}]; set P [expr {$period_ps * 1e-12}]
+    lassign [dict get $tol energy] erel eabs
+    set R [list "libbench report re-measure: [kuplet::rel $md] (bench from its own text: 0-100 % ramps of $ramp_ps ps, $load_ff fF on every output, 50/50, worst context of each timing group; energy VDD x charge from each cell's own VPWR source, VPB on it, over the $period_ps ps after each edge)" \
+        "Tolerance: delay [format %g [expr {[lindex [dict get $tol delay] 0] * 100}]]% + [show delay [lindex [dict get $tol delay] 1]]; energy [format %g [expr {$erel * 100}]]% + [format %g [expr {$eabs * 1e15}]] fJ (at the value as written); ratio: ours / kit sum with each within its energy limit of the simulated" ""]
     set nbad 0; set n 0; set devs {}; set firstbad ""; set tsimall 0.0
+    set meas [dict create]
     foreach corner $want {
         set cspec [dict get $corners $corner]
         set vdd [dict get $cspec vdd]
-        set dir [file join [kuplet::build_root] libbench scratch ${cell}_report_$corner.[pid]]
-        file delete -force $dir; file mkdir $dir
-        # one transient: every cell on the same input sources walking the report's sequence, each
-        # cell with its own supply and its outputs loaded; an output's delay on a single-input step
-        # is its first crossing of VDD/2 after the edge, from the input's (the ramp's middle)
-        set P [expr {$period_ps * 1e-12}]
-        if {[string length [lindex $seq 0]] != [llength $inputs] || $seqpins ne [join $inputs {}]} {
-            kuplet::die "[kuplet::rel $md]: the vectors name $seqpins, the cell's inputs are [join $inputs {, }]"
+        lassign [report_deck $corner $cspec $cells $inputs $seq $P $ramp $cl] deck cols
+        if {$reuse ne ""} {
+            lassign [report_cache_load $reuse $cell $cells $corner $deck] C E
+        } else {
+            set dir [file join [kuplet::build_root] libbench scratch ${cell}_report_$corner.[pid]]
+            file delete -force $dir; file mkdir $dir
+            kuplet::write_atomic [file join $dir deck.cir] $deck
+            kuplet::write_atomic [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+            kuplet::log "libbench report $cell/$corner: [llength $seq] vectors, [dict size $cells] cells ([join [dict keys $cells] {, }]) in one ngspice session, [kuplet::rel $dir]"
+            set ts [clock milliseconds]
+            run_ngspice $dir [list seq.txt]
+            set tsimall [expr {$tsimall + ([clock milliseconds] - $ts) / 1000.0}]
+            lassign [report_measure [file join $dir seq.txt] $cols $seq $inputs $P $ramp $vdd] C E
+            if {![dict exists $opts keep]} { file delete -force [file join $dir seq.txt] }
         }
-        set L [list "* libbench report bench: [kuplet::rel $md], corner $corner (tests/libbench.tcl)" \
-            ".lib \"[kuplet::kit libs.tech/combined/sky130.lib.spice]\" [dict get $cspec model_section]"]
-        dict for {name c} $cells { lappend L ".include \"[dict get $c rc]\"" }
-        lappend L ".temp [dict get $cspec temp]"
-        set i 0
-        foreach r $inputs {
-            set b0 [string index [lindex $seq 0] $i]
-            set pw [list 0 [expr {$b0 * $vdd}]]
-            for {set k 1} {$k < [llength $seq]} {incr k} {
-                set a [string index [lindex $seq [expr {$k - 1}]] $i]; set b [string index [lindex $seq $k] $i]
-                if {$a ne $b} { lappend pw [num [expr {$k * $P}]] [expr {$a * $vdd}] [num [expr {$k * $P + $ramp}]] [expr {$b * $vdd}] }
-            }
-            lappend L "VI_$r lb_in_$r 0 PWL([join $pw { }])"
-            incr i
-        }
-        set W {}; set k 0; set cols {}
-        dict for {name c} $cells {
-            lappend L "VP${k} lb_vp$k 0 $vdd"
-            set nodes [lmap p [dict get $c ports] {
-                if {$p in {VPWR VPB}} { string cat lb_vp $k } elseif {$p in {VGND VNB}} { string cat 0 } elseif {$p in $inputs} { string cat lb_in_ $p } else { string cat lb_c${k}_ $p } }]
-            lappend L "X$k [join $nodes] $name"
-            foreach o [dict get $c outs] { lappend L "C${k}_$o lb_c${k}_$o 0 [num $cl]"; lappend cols [list $name $o] }
-            incr k
-        }
-        set tstop [expr {[llength $seq] * $P}]
-        lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option klu" "option reltol=1e-4 chgtol=1e-18" \
-            "tran 1p [num $tstop] 0 5p" \
-            "wrdata seq.txt [join [lmap cl2 $cols {set name [lindex $cl2 0]; set kk [lsearch [dict keys $cells] $name]; string cat v(lb_c${kk}_ [lindex $cl2 1] )}]]" \
-            "quit" ".endc" ".end"
-        kuplet::write_atomic [file join $dir deck.cir] [join $L \n]\n
-        kuplet::write_atomic [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-        kuplet::log "libbench report $cell/$corner: [llength $seq] vectors, [dict size $cells] cells ([join [dict keys $cells] {, }]) in one ngspice session, [kuplet::rel $dir]"
-        set ts [clock milliseconds]
-        run_ngspice $dir [list seq.txt]
-        set tsimall [expr {$tsimall + ([clock milliseconds] - $ts) / 1000.0}]
-        # every context: (cell, input, output, output edge) -> {sense side delay} per single-input
-        # step that moves the output; the sense from the simulated edges (the output moving the way
-        # the input does: positive_unate), the side the other inputs' values
-        set wc [readcols [file join $dir seq.txt]]
-        set t [lindex $wc 0]
-        set C [dict create]
-        for {set k 1} {$k < [llength $seq]} {incr k} {
-            set a [lindex $seq [expr {$k - 1}]]; set b [lindex $seq $k]
-            set ch {}
-            for {set i 0} {$i < [llength $inputs]} {incr i} { if {[string index $a $i] ne [string index $b $i]} { lappend ch $i } }
-            if {[llength $ch] != 1} continue
-            set ci [lindex $ch 0]
-            set side [join [lmap p $inputs x [split $b ""] { expr {$p eq [lindex $inputs $ci] ? [continue] : "$p=$x"} }] " "]
-            set inrise [string index $b $ci]
-            set w0 [expr {$k * $P}]; set w1 [expr {($k + 1) * $P - 10e-12}]
-            set tin [expr {$w0 + 0.5 * $ramp}]
-            foreach cl2 $cols oc [lrange $wc 1 end] {
-                lassign $cl2 name o
-                set v0 [at $t $oc $w0]; set v1 [at $t $oc $w1]
-                set d [expr {$v0 < 0.5 * $vdd && $v1 > 0.5 * $vdd ? 1 : ($v0 > 0.5 * $vdd && $v1 < 0.5 * $vdd ? -1 : 0)}]
-                if {$d == 0} continue
-                set t50 [first_cross $t $oc [expr {0.5 * $vdd}] $w0 $w1]
-                set dl [expr {$t50 eq "" ? "" : $t50 - $tin}]
-                dict lappend C [list $name [lindex $inputs $ci] $o [expr {$d > 0 ? "rise" : "fall"}]] \
-                    [list [expr {($d > 0) == $inrise ? "positive_unate" : "negative_unate"}] $side $dl]
-            }
-        }
-        if {![dict exists $opts keep]} { file delete -force [file join $dir seq.txt] }
+        dict set meas $corner [dict create deck $deck C $C E $E]
         lappend R "Corner $corner ([dict get $cspec model_section], [dict get $cspec temp] C, $vdd V)"
         # our cell's timing groups as this bench finds them: an input-output pair seen with both
         # senses is one group per sense and edge, limited to that sense's side-input states
@@ -2278,7 +2601,7 @@ proc lb::report {argv} {
                 set dev [expr {$sim - $rep}]
                 set ok [expr {abs($dev) <= $lim}]
                 set u [expr {abs($dev) / $lim}]
-                lappend devs [list $u "[format %+.2f%% [expr {100.0 * $dev / $rep}]] ($lab)"]
+                lappend devs [list $u "delay [format %+.2f%% [expr {100.0 * $dev / $rep}]] ($lab)"]
                 if {!$ok} { incr nbad; if {$firstbad eq ""} { set firstbad "$lab: report $rep ps, simulated [format %.1f $sim] ps" } }
                 lappend R "  [expr {$ok ? "ok  " : "FAIL"}] [format %-60s $lab] report [format %7.1f $rep] ps  sim [format %8.2f $sim] ps  dev [format %+6.2f $dev] ps [format %+7.3f%% [expr {100.0 * $dev / $rep}]]  limit [format %.2f $lim] ps"
             }
@@ -2292,16 +2615,42 @@ proc lb::report {argv} {
             lappend R "  FAIL $label: a timing group of $sub with no row in the report"
         }
     }
+    # the measurements of the report itself at every corner are kept (a damaged copy asks for the
+    # same decks)
+    if {$reuse eq "" && ![dict exists $opts md] && ![dict exists $opts plant] && ![dict exists $opts corner]} { report_cache_write [report_cache_file $cell] $cell $cells $meas }
+    # the energy tables: every figure of every corner's table re-measured (lb::energy_judge)
+    set ens [energy_all $want $meas $sub $steps $lines]
+    lappend R "" "Energy per transition (fJ): report, simulated, report - simulated, limit"
+    set nen 0; set nenbad 0
+    foreach e $ens {
+        incr n; incr nen
+        if {![dict get $e ok]} { incr nbad; incr nenbad; if {$firstbad eq ""} { set firstbad [dict get $e what] } }
+        if {[dict exists $e lim]} { lappend devs [list [expr {abs([dict get $e dev]) / max([dict get $e lim], 1e-300)}] "energy [dict get $e what]"] }
+        lappend R "  [expr {[dict get $e ok] ? "ok  " : "FAIL"}] [dict get $e what]"
+    }
     set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
     set rtag [expr {[dict exists $opts md] || [dict exists $opts plant] ? "_[regsub -all {[^A-Za-z0-9_.-]} [file rootname [file tail $md]] _]" : ""}]
-    set rpt [file join [kuplet::build_root] libbench ${cell}_report$rtag.rpt]
+    # a run judged from the cache, or on --edge, leaves the fresh run's report as it was
+    set rpt [file join [kuplet::build_root] libbench ${cell}_report$rtag[expr {[dict exists $opts edge] ? "_edge" : ($reuse ne "" && $rtag eq "" ? "_reused" : "")}].rpt]
+    set how [expr {$reuse ne "" ? "judged from [kuplet::rel $reuse], no simulation" : "ngspice [format %.1f $tsimall]s, one session per corner"}]
     set verdict [expr {$nbad ? "FAIL" : "PASS"}]
-    set R [linsert $R 1 "Verdict: $verdict, $nbad of $n delays off; ${secs}s wall (ngspice [format %.1f $tsimall]s, one session per corner)"]
+    set R [linsert $R 1 "Verdict: $verdict, $nbad of $n delays, energy figures and rows off ($nenbad of $nen energy); ${secs}s wall ($how)"]
+    if {[dict exists $opts edge]} {
+        # the energy tolerance's limits, on copies of this report judged from the same measurements
+        lassign [energy_edges $lines $ens [list lb::energy_all $want $meas $sub $steps]] ER nwrong ncases
+        lappend R "" "Edge cases of the energy tolerance (copies of [kuplet::rel $md], judged from the same measurements):" {*}$ER
+        kuplet::write_atomic $rpt [join $R \n]\n
+        set ok [expr {!$nbad && !$nwrong && $ncases}]
+        set detail [expr {$ok ? "$ncases of $ncases cases as they must be (per corner and term the figure nearest its limit: 1.05 x fails by it alone, 0.95 x passes, both sides; a table's heading or a row removed, a bounded ratio given as '-', fail); [kuplet::rel $md] itself passes" \
+            : ($nbad ? "[kuplet::rel $md] itself fails ($nbad of $n off: $firstbad): no edge can be judged" : "$nwrong of $ncases cases WRONG")}]
+        puts "STEP libbench-report-edge $cell [expr {$ok ? "PASS" : "FAIL"}] ${secs}s $detail; report [kuplet::rel $rpt]"
+        exit [expr {$ok ? 0 : 1}]
+    }
     kuplet::write_atomic $rpt [join $R \n]\n
     if {$nbad} {
-        set detail "$nbad of $n delays and rows of [kuplet::rel $md] wrong (not re-measured within tolerance, or not a row of its own timing group); first: $firstbad; report [kuplet::rel $rpt]"
+        set detail "$nbad of $n delays, energy figures and rows of [kuplet::rel $md] wrong (not re-measured within tolerance, or not a row of its own timing group or transition); first: $firstbad; report [kuplet::rel $rpt]"
     } else {
-        set detail "$n delays of [kuplet::rel $md] (ours and kit) re-measured, worst [largest $devs]; report [kuplet::rel $rpt]"
+        set detail "$n delays and energy figures of [kuplet::rel $md] (ours and kit; $nen energy) re-measured, worst [largest $devs]; report [kuplet::rel $rpt]"
     }
     puts "STEP libbench $cell/[join $want +] $verdict ${secs}s $detail"
     exit [expr {$nbad ? 1 : 0}]

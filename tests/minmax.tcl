@@ -120,6 +120,14 @@ pick "libbench: slow corner's twin ratio nearest the rule (least)" lb::twin_near
     {{1.10 a} {1.32 b} {1.05 c}} c {lindex [lb::twin_nearest 1 $rows] 1}
 pick "libbench: fast corner's twin ratio nearest the rule (greatest)" lb::twin_nearest {{-$sense *} {$sense *}} \
     {{0.80 a} {0.91 b} {0.75 c}} b {lindex [lb::twin_nearest -1 $rows] 1}
+# the range a report's energy ratio may take: the least and the greatest of ours / kit sum over both
+# within their limits (2 % + 0.1 fJ): 10 and 5 fJ give 9.7/5.2 to 10.3/4.8; -10 and 5 give
+# -10.3/4.8 to -9.7/5.2 (the least and the greatest come from other corners of the box); each row
+# is one call, which the script sorts, as the pick is inside the call
+pick "libbench: an energy ratio's range (least and greatest of ours / kit sum within their limits)" lb::ratio_range \
+    {{[tcl::mathfunc::min {*}$rs] [tcl::mathfunc::max {*}$rs]} {[tcl::mathfunc::max {*}$rs] [tcl::mathfunc::min {*}$rs]}} \
+    {{10.0 5.0} {-10.0 5.0}} {{-2.145833 -1.865385} {1.865385 2.145833}} \
+    {lmap r [lsort -real -index 0 $rows] { lmap x [lb::ratio_range {*}$r] { format %.6f $x } }}
 pick "libbench: worst entry of a kind (greatest deviation over its limit)" lb::summary {{largest $pairs} {largest [lmap p $pairs {list [expr {-[lindex $p 0]}] [lindex $p 1]}]}} \
     {{kind delay ok 1 dev 0.002 lim 0.01 where a} {kind delay ok 1 dev -0.008 lim 0.01 where b} {kind delay ok 1 dev 0.005 lim 0.01 where c}} b \
     {set lb::entries $rows; dict get [lindex [lb::summary] 0] delay where}

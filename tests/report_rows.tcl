@@ -1,9 +1,13 @@
-# report_rows.tcl -- the delay rows of a kit comparison report (reports/CELL.md) as the tests read
-# and damage them (tests/libbench.tcl report, tests/faults.tcl report, tests/sense_case.tcl), so
-# that the row's layout is known in one place:
+# report_rows.tcl -- the delay rows and energy tables of a kit comparison report (reports/CELL.md)
+# as the tests read and damage them (tests/libbench.tcl report, tests/faults.tcl report,
+# tests/sense_case.tcl, tests/energy_case.tcl), so that their layout is known in one place:
 #   | IN-OUT | edge | timing group | ours (ps) | kit cell | kit (ps) | ratio | bound |
 # the timing group "positive_unate" or "negative_unate", or, for one of the two senses of an input
-# that moves the output both ways, "SENSE, P=v ..." (its side-input states, several joined by " or ").
+# that moves the output both ways, "SENSE, P=v ..." (its side-input states, several joined by " or ");
+# under "## Energy per transition, CORNER (fJ)":
+#   | transition | input | ours | KIT1 | KIT2 ... | kit sum | ratio |
+#   | FROM->TO | PINS | fJ | fJ | fJ ... | fJ | ours / kit sum, or - (a kit sum taken for zero) |
+#   | **mean** | | **fJ** | | ... | **fJ** | **ratio** |
 # Sources tcl/kuplet.tcl's md_cells only; nothing of tcl/compare.tcl, which writes the rows.
 
 namespace eval rrow {}
@@ -70,4 +74,61 @@ proc rrow::worst_of_both {fa fb} {
     set w $fa; lset w 3 $ours; lset w 5 $kit; lset w 6 [format %.2f [expr {$ours / $kit}]]
     set m $w; lset m 2 [sense $slow]
     return [list $w $m]
+}
+
+# The energy table of CORNER in LINES (under "## Energy per transition, CORNER (fJ)", up to the next
+# "## " heading), as a dict: kits (the kit cells of its columns, short names as written), rows
+# ({index cells} per transition row, cells as numbers where numbers stand), mean ({index cells} of
+# the mean row: ours, kit sum and ratio, the bold marks taken off). An error when LINES have no such
+# table, its header is not the layout above, a row is not a transition with a number in every
+# column, or the mean row is missing or comes twice.
+proc rrow::energy_table {lines corner} {
+    set in 0; set found 0; set i 0; set head ""; set rows {}; set mean ""
+    foreach line $lines {
+        if {[string match "## *" $line]} {
+            set in [string match "## Energy per transition, $corner (fJ)" $line]
+            if {$in} {
+                if {$found} { return -code error "two '## Energy per transition, $corner' tables" }
+                set found 1
+            }
+        } elseif {$in && [string match |* [string trim $line]]} {
+            set c [kuplet::md_cells $line]
+            if {$head eq ""} {
+                if {[llength $c] < 6 || [lrange $c 0 2] ne {transition input ours} || [lrange $c end-1 end] ne {{kit sum} ratio}} {
+                    return -code error "the $corner energy table's header is not 'transition | input | ours | KIT ... | kit sum | ratio': [string trim $line]"
+                }
+                set head $c
+            } elseif {[regexp {^[-:| ]+$} [string trim $line]]} {
+                # the rule under the header
+            } elseif {[lindex $c 0] eq "**mean**"} {
+                if {$mean ne ""} { return -code error "two mean rows in the $corner energy table" }
+                set m [lmap x $c { string trim $x * }]
+                if {[llength $m] != [llength $head]} { return -code error "the $corner energy table's mean row has [llength $m] columns, its header [llength $head]" }
+                foreach k {2 end-1 end} {
+                    if {![string is double -strict [lindex $m $k]]} { return -code error "the $corner energy table's mean row: '[lindex $m $k]' is not a number" }
+                }
+                set mean [list $i $m]
+            } else {
+                if {[llength $c] != [llength $head]} { return -code error "$corner energy row '[string trim $line]' has [llength $c] columns, its header [llength $head]" }
+                if {![regexp {^[01]+->[01]+$} [lindex $c 0]]} { return -code error "$corner energy row '[string trim $line]': '[lindex $c 0]' is not a transition (FROM->TO)" }
+                foreach x [lrange $c 2 end-1] {
+                    if {![string is double -strict $x]} { return -code error "$corner energy row [lindex $c 0]: '$x' is not a number" }
+                }
+                # the ratio: a number, or '-' where the report takes the kit sum for zero
+                if {![string is double -strict [lindex $c end]] && [lindex $c end] ne "-"} { return -code error "$corner energy row [lindex $c 0]: ratio '[lindex $c end]' is neither a number nor '-'" }
+                lappend rows [list $i $c]
+            }
+        }
+        incr i
+    }
+    if {!$found} { return -code error "no '## Energy per transition, $corner (fJ)' table" }
+    if {$head eq ""} { return -code error "the $corner energy table has no header" }
+    if {$mean eq ""} { return -code error "the $corner energy table has no mean row" }
+    return [dict create kits [lrange $head 3 end-2] rows $rows mean $mean]
+}
+
+# LINE's cells as a table row again (the mean row's figures in bold, as written).
+proc rrow::energy_line {cells {mean 0}} {
+    if {$mean} { set cells [lmap x $cells { expr {$x eq "" ? "" : "**$x**"} }] }
+    return [line $cells]
 }

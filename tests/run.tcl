@@ -241,7 +241,7 @@ job      spec/plant/deckat   [list $ref/char/ss] "$tcl tests/spec.tcl plant deck
 # deck (PWL inputs, one fixture per context, one ngspice session per cell and corner) and measurement
 # (wrdata + Tcl). Per cell and corner: every timing group at the 4 corners and the middle of each
 # table, internal power, pin capacitance, leakage, timing_sense, function; every corner but the
-# typical one also against its typical twin (every ss delay slower than tt's, every ff one faster). The kit comparison report's delay tables re-measured on its bench.
+# typical one also against its typical twin (every ss delay slower than tt's, every ff one faster). The kit comparison report's delay and energy tables re-measured on its bench.
 # The damages, planted in copies under build/libbench/plant/, must be caught (STEP ... FAIL).
 # The limits of every tolerance (edge): for the first cell and each corner, after its check, which
 # leaves its measurements in build/libbench/cache/CELL_CORNER.meas: one number per entry type at
@@ -276,6 +276,19 @@ foreach k {indexswap function} {
 foreach k {factor2 risefall} {
     mustfail libbench/plant/report-$k [list $lb_c/compare] "$tcl tests/libbench.tcl report $lb_c --plant $k"
 }
+# its energy tables, judged from the measurements CELL/libbench/report left (no simulation): on
+# every cell, every energy halved, ours and the kit cells', the ratios kept (shared/cases/c-energy),
+# must fail; the limits of the energy tolerance, per corner and term the figure nearest its limit
+# 1.05 x past it (each side) must fail by it alone, 0.95 x pass, a table's heading or a row removed
+# fail; the case itself (tests/fixtures/c-energy, from an outside bench) against the reports and the
+# re-measure, and without its case file the job fails
+foreach c $cells {
+    set lb_rcache [file join [kuplet::build_root] libbench cache ${c}_report.meas]
+    mustfail $c/libbench/plant/report-energyhalf [list $c/libbench/report] "$tcl tests/libbench.tcl report $c --plant energyhalf --reuse $lb_rcache"
+    job $c/libbench/report-edge [list $c/libbench/report] "$tcl tests/libbench.tcl report $c --edge --reuse $lb_rcache"
+}
+job case/energy [lmap c $cells {string cat $c/libbench/report}] "$tcl tests/energy_case.tcl tests/fixtures/c-energy/README.md"
+mustfail case/energy/nocase {} "$tcl tests/energy_case.tcl tests/fixtures/c-energy/MISSING.md"
 # a non-unate input's two timing groups: one dropped, or their 'when's exchanged, leaves side-input
 # assignments uncovered (a static check: no simulation), on the first cell with a non-unate input
 # (the characterizer's own reading of a cell's function: an input of two senses is two arcs with a 'when')

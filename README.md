@@ -446,7 +446,7 @@ taps and in the abutment array and in LVS with W, L and nf compared (`CELL/table
 | `tcl/charz.tcl` | characterization (Liberty, per cell and corner), Verilog model from the Liberty, Liberty checks, OpenSTA check |
 | `tcl/block.tcl`, `block/` | the routed block through OpenROAD-flow-scripts and its sign-off |
 | `views/` | generated views, written only by `install`: `lef/`, `lib/`, `verilog/` are committed; `gds/` (with each cell's layout stamp) is not |
-| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate (the cells' in `faults.tcl`, whose Magic damage is `steps/layout_damage.tcl` and whose port-order damage is `port_damage.tcl`; the block sign-off's in `block_plants.tcl`), bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements), every pick of a worst, least or greatest value fed both ways (`minmax.tcl`, `xor_minmax.py`), what each Liberty declares it was measured at, damaged in copies (`lib_declared.tcl`), the cases from outside benches (`sense_case.tcl`, `flip_case.tcl`, `lib_declared.tcl case`, `portorder_case.tcl`, `notes_case.tcl` on `tests/fixtures/`), the documents' figures damaged in copies (`docfigures_plants.tcl`) |
+| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate (the cells' in `faults.tcl`, whose Magic damage is `steps/layout_damage.tcl` and whose port-order damage is `port_damage.tcl`; the block sign-off's in `block_plants.tcl`), bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report (its delays and energies) with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements), every pick of a worst, least or greatest value fed both ways (`minmax.tcl`, `xor_minmax.py`), what each Liberty declares it was measured at, damaged in copies (`lib_declared.tcl`), the cases from outside benches (`sense_case.tcl`, `flip_case.tcl`, `lib_declared.tcl case`, `portorder_case.tcl`, `notes_case.tcl`, `energy_case.tcl` on `tests/fixtures/`), the documents' figures damaged in copies (`docfigures_plants.tcl`) |
 | `reports/` | short generated reports (kit comparison, sizing loop and picture per cell), written by `make compare`, `make size`, `make picture`; `make test` compares each with its run and writes none |
 | `SHORTFALLS.md` | the one unmet list: figures not yet met, parts of the brief not yet built and passing |
 <!-- end of conditions -->
@@ -468,7 +468,11 @@ The committed reports are checked, not rewritten: `make compare` and `make size`
 (`tcl/compare.tcl CELL measure` measures into `build/CELL/compare/`, `recheck` compares the
 committed report and the unmet list's rows with what it measured), and its last job
 (`tree/unchanged`) fails if any file git does not ignore was written, added or removed during the
-run.
+run. `recheck` holds a report to the comparison's own bench, so a fault of that bench shared by
+ours and the kit's (every energy halved, every ratio as before) would pass it; every delay and
+energy figure of each report is therefore also re-measured by `tests/libbench.tcl report`, which
+shares no code with `tcl/compare.tcl` and `tcl/sim.tcl` and builds its bench from the report's own
+words (ramps, load, the vectors in order, the energy's window and source).
 
 | gate | limit | just past: fails | just inside: passes | job |
 |---|---|---|---|---|
@@ -509,7 +513,7 @@ run.
 | the shortfall list | listed iff missed | a missed figure unlisted, a met one listed | the others | `gate/shortfall` |
 | committed kit comparison report and its rows of the unmet list, against this run's (`compare.tcl CELL recheck`, after `measure`; it judges copies without simulating). A row per timing group: an input that moves an output both ways (the xor's inputs, the mux's S) is a row per sense with its side-input states, each bounded and listed on its own (`bench::arcs` in `tcl/sim.tcl`, which the sizing loop's rules share) | equal, line for line (`tcl/reportdiff.tcl` names each differing row); a listed row's figure and measured columns as the run writes them | a copy of `reports/CELL.md` with our delay of its first delay row moved by 0.1 ps (its last digit), or 100 ps lower with its ratio made to agree (the rows of ../shared/cases/c-stale-report on dcvs_and2_1 and dcvs_xor2_1), or with that row removed; on a cell with an input of two senses, an arc's two sense rows merged into one of the worst of both, and one sense's row given the worst of both; no report; `SHORTFALLS.md` with that figure's measured delay moved by 0.1 ps or 100 ps: each fails naming the row | the files as committed | `CELL/compare/report`, `CELL/fault/report` |
 | the per-sense case from an outside bench (`tests/sense_case.tcl` on `tests/fixtures/c-xor-per-sense/README.md`: dcvs_xor2_1 A -> X falling, each sense against xor2_1 at tt and ss): each of its rows is a row of the committed report with its own timing group, ours and the kit's within the case's 3 %, its ratio, its bound verdict and its own row of the unmet list; the report's worst ratio at least the case's 2.97x | 3 %; the least worst ratio 2.97x | ours 1 % past the tolerance; its ratio one unit of the last digit up; the report's worst ratio 1 % under 2.97x; the B=1 row given the worst of both senses (the report as it was); the two senses merged into one row; the group garbled; the unmet list without the row; no report; no case file | the files as committed; ours 1 % inside; the worst ratio 1 % over | `case/xor-per-sense`, `case/xor-per-sense/nocase` |
-| every worst, least or greatest value, picked the right way round without simulation (`tests/minmax.tcl`): `kuplet::least` and `kuplet::greatest`, and each procedure that picks with them: the simulation step's flip margin of a corner (`bench::least_flip`) and worst VOH/VOL margin (`bench::least_swing`), a timing group's delay over its contexts (`bench::arcs`, the kit comparison's and the sizing loop's too), the sizing loop's worst flip margin, swing and delay ratio and the flip margin, swing and arc a refusal names, max_capacitance written to Liberty (`charz::maxcap`), the limits check's closest row and shortest load axis, the leakage check's worst deviation, the kit report's worst miss (`compare::worst`), the README's worst ratio per output; the independent bench's own picks (it shares none): its greatest, a delay or transition over its contexts, the twin ratio nearest the rule, the worst entry of each kind; `tests/xor_minmax.py`: `xor_vs_kit.py`'s copy measure (largest share), best orientation (smallest) and nearest kit cell first | the least or the greatest, the same row for unequal rows in both orders (the helpers' rows, the bench's and the copy measure's hold a value one part in a million from the one to pick) | each pick reversed in a copy of its procedure (its comparison, or least for greatest); each without its procedure | the library as sourced | `gate/minmax`, `gate/minmax-xor` |
+| every worst, least or greatest value, picked the right way round without simulation (`tests/minmax.tcl`): `kuplet::least` and `kuplet::greatest`, and each procedure that picks with them: the simulation step's flip margin of a corner (`bench::least_flip`) and worst VOH/VOL margin (`bench::least_swing`), a timing group's delay over its contexts (`bench::arcs`, the kit comparison's and the sizing loop's too), the sizing loop's worst flip margin, swing and delay ratio and the flip margin, swing and arc a refusal names, max_capacitance written to Liberty (`charz::maxcap`), the limits check's closest row and shortest load axis, the leakage check's worst deviation, the kit report's worst miss (`compare::worst`), the README's worst ratio per output; the independent bench's own picks (it shares none): its greatest, a delay or transition over its contexts, the twin ratio nearest the rule, the worst entry of each kind, the least and greatest an energy ratio of the kit report may take; `tests/xor_minmax.py`: `xor_vs_kit.py`'s copy measure (largest share), best orientation (smallest) and nearest kit cell first | the least or the greatest, the same row for unequal rows in both orders (the helpers' rows, the bench's and the copy measure's hold a value one part in a million from the one to pick) | each pick reversed in a copy of its procedure (its comparison, or least for greatest); each without its procedure | the library as sourced | `gate/minmax`, `gate/minmax-xor` |
 | the flip margin case from an outside DC deck (`tests/flip_case.tcl` on `tests/fixtures/c-minmax/README.md`: dcvs_and2_1 per input vector at ss and tt, least 443.1 mV at ss, inputs 11): every case vector's margin printed by this run's simulation step within 10 mV, the corner's reported flip margin within 10 mV of the case's least and at its vector; every cell's reported flip margin at every corner the least of the vectors it printed | 10 mV; the least vector | a copy of dcvs_and2_1's `sim.txt` with ss reporting its greatest vector (the fault the case was found with); its least vector and report 1 % past 10 mV above and below the case's least; its ss report line removed; the row of inputs 11 removed; no `sim.txt`; no case file | this run's texts; 1 % inside, above and below | `case/minmax`, `case/minmax/nocase` |
 | committed sizing report, against the run's (`size.tcl --check` on dcvs_and2_1: every line but the times; `--eval` of the committed table on the other cells: the setting but its limit and stop, the arcs, the start's row, the start and end tables) | equal | (on dcvs_mux2_1, from its evaluation) the start's flip margin moved by 1 mV, the first arc's start delay by 0.1 ps: fails naming the row; no report | as committed | `gate/size-report`, `CELL/size/eval`, `gate/size-loop` |
 | the README's figures (`tcl/readme.tcl check`), against the committed reports and this run's LEF and XOR reports | equal | dcvs_and2_1's devices per site moved by 0.01, its met1 tracks blocked by 0.1 %: fails naming the row; its row removed; the block's end marker removed | as committed | `gate/readme`, `readme` |
@@ -525,6 +529,8 @@ run.
 | the corners are read from spec.tcl alone (`tests/spec.tcl` names) | make plans every corner of spec.tcl, and of a copy with a corner added (sf); no code line lists corners | a copy of the Makefile with `CORNERS := tt ss ff` written in (the added corner is not characterized); a copy of tcl/compare.tcl with `set corners {tt ss ff}` | the Makefile and the tools as committed | `spec/plant/makecorners`, `spec/plant/cornerlist`, `spec/sources` |
 | independent Liberty bench | per entry type, `tests/libbench.tcl` | x2, rise/fall swapped, index_1/index_2 swapped, values transposed, wrong unateness, & and \| exchanged in a function, ss taken from tt, ff taken from tt | the committed files | `libbench/plant/*` |
 | | the kit comparison's delays re-measured (`report`), replaying the input vectors in the order the report lists them, each row at the worst of its timing group's contexts; the rows must be the groups this bench finds from the simulated edges, one each (an input that moves an output both ways: a row per sense with that sense's side-input states) | our delay of the first row doubled; our rise and fall delays of the first arc exchanged; on every cell with an input of two senses, an arc's two sense rows merged into one of the worst of both, and one sense's row given the worst of both | the committed reports | `libbench/plant/report-factor2`, `libbench/plant/report-risefall`, `CELL/libbench/plant/report-sensemerge`, `CELL/libbench/plant/report-senseworst`, `CELL/libbench/report` |
+| | the kit comparison's energy tables re-measured in the same transient (`report`): ours and each kit cell's energy per transition (VDD x the charge from the cell's own VPWR source, VPB on it, over the period after the edge), the kit sum and the mean row within 2 % + 0.1 fJ at the value as written; the ratio within what ours and the kit sum allow (`-` only where the kit sum is zero within its limit); every transition of the sequence one row, naming the inputs it changes. Judged from the measurements the report job leaves (`--reuse`: only on the same deck, netlists and measurement code) | on every cell, every energy halved, ours and the kit cells', the ratios kept; per corner and term (ours, each kit cell, kit sum, ratio; the mean row's ours, kit sum, ratio) the figure nearest its limit at 1.05 x past it, either side, fails by it alone; the tt table's heading removed, its first row removed, a bounded ratio given as `-` | 0.95 x, either side; the committed reports | `CELL/libbench/plant/report-energyhalf`, `CELL/libbench/report-edge`, `CELL/libbench/report` |
+| the energy case from outside (`tests/energy_case.tcl` on `tests/fixtures/c-energy/README.md`: dcvs_and2_1's and dcvs_xor2_1's energy of four transitions each at tt, within 2 % + 0.1 fJ) | the committed reports and the re-measure, each within the case's tolerance of the outside figures; the case's bench (ramps, load, vectors, window, corner) the reports' and spec.tcl's | each case cell's report with every energy halved, the ratios kept: the re-measure fails naming an energy; the case's first figure 1.05 x its limit from the report's, either side; every case figure halved against the re-measure; no case file | 0.95 x, either side; the reports as committed | `case/energy`, `case/energy/nocase` |
 | | every side-input assignment under which an output follows an input is covered by a timing group of its sense whose `when` holds there (static, no simulation) | a non-unate input's negative_unate group dropped; its two groups' `when`s exchanged (S of dcvs_mux2_1, the first cell with a non-unate input) | the committed files | `libbench/plant/dropsense`, `libbench/plant/whenswap` |
 | | its tolerance per entry type (delay, transition 2 % + 1 ps; power 2 % + 0.1 fJ; input energy 5 % + 0.05 fJ; capacitance 1 % + 0.005 fF; leakage 2 %); every ss delay slower than tt's, every ff delay faster | one value at 1.05 x its tolerance from the simulation, either side; an ss or ff value equal to its tt twin | 0.95 x, either side; x 1.001 of the twin (ss), x 0.999 (ff) | `gate/libbench-edge/*` |
 | not a kit cell (`flow.tcl xor`, `scripts/xor_vs_kit.py`; its cases by `tests/xor_plants.py`) | a copy differs from a kit cell of its width by under 0.20 of the union area (XOR / OR) on diff, poly and li1, best of the 4 row orientations | and2_1 patched to differ by 0.98 x on all three (0.1960, 0.1956, 0.1958): a copy; its largest diff, poly, li1 shape moved 5 nm (0.0046, 0.0201, 0.0059): a copy | 1.02 x on diff, poly or li1 in turn, the other two at 0.98 x (0.2043, 0.2046, 0.2042): not a copy | `xor/plant/under`, `xor/plant/moved`, `xor/plant/over` |

@@ -10,10 +10,10 @@
 # spec.tcl, cell metadata, logging, atomic writes), tests/libread.tcl (a Liberty tokenizer and
 # reader of the tests' own, which tests/verilog_delays.tcl uses too) and tests/report_rows.tcl (the
 # kit comparison report's delay rows and energy tables, as the tests read them); its worst values
-# are its own picks (lb::largest), not the library's kuplet::least/greatest. It reads the Liberty, writes its own
-# ngspice deck (every cell context is its own fixture: own supply sources, PWL input written
-# for this run, own load; all fixtures of a cell and corner in ONE deck, models loaded once: one `op`
-# at gmin 1e-15 for the DC truth table and leakage, then one `tran`), dumps the raw waveforms with
+# are its own picks (lb::largest), not the library's kuplet::least/greatest. It reads the Liberty,
+# writes its own ngspice deck (every cell context is its own fixture: own supply sources, PWL input
+# written for this run, own load; all fixtures of a cell and corner in ONE deck, models loaded once:
+# one `op` at gmin 1e-15 for the DC truth table and leakage, then one `tran`), dumps the raw waveforms with
 # `wrdata` and measures everything in Tcl: threshold crossings by a cubic through the four nearest
 # time points (linear bracket, bisection), charges by trapezoids over the simulator's own points.
 # The conventions it implements (its own, lb::conv) are the ones the Liberty header states and its
@@ -89,7 +89,8 @@
 source [file join [file dirname [info script]] .. tcl kuplet.tcl]
 # the Liberty reader and its boolean functions (namespace lib), shared with tests/verilog_delays.tcl
 source [file join [file dirname [info script]] libread.tcl]
-# the kit comparison report's delay rows and energy tables, as the tests read and damage them (namespace rrow)
+# the kit comparison report's delay rows and energy tables, as the tests read and damage them
+# (namespace rrow)
 source [file join [file dirname [info script]] report_rows.tcl]
 
 namespace eval lb {
@@ -1392,6 +1393,14 @@ proc lb::cache_write {path ctx M tsim} {
         tsim $tsim tm [dict get $ctx tm] deck [dict get $ctx deck] M $M]
     kuplet::write_atomic $path $d
 }
+# Where the deck ASKED differs from the CACHED one: "first difference at deck line N: 'ASKED's
+# line', cached 'CACHED's line'" (each cut at 80 characters).
+proc lb::deck_difference {cached asked} {
+    set a [split $cached \n]; set b [split $asked \n]
+    set n [expr {max([llength $a], [llength $b])}]
+    for {set i 0} {$i < $n} {incr i} { if {[lindex $a $i] ne [lindex $b $i]} break }
+    return "first difference at deck line [expr {$i + 1}]: '[string range [lindex $b $i] 0 80]', cached '[string range [lindex $a $i] 0 80]'"
+}
 proc lb::cache_load {path ctx} {
     variable cacheformat; variable forder
     set what "[dict get $ctx cell]/[dict get $ctx corner]"
@@ -1422,13 +1431,10 @@ proc lb::cache_load {path ctx} {
     if {![file readable [dict get $ctx rc]] || [dict get $d rcsha] ne [sha256 [dict get $ctx rc]]} {
         kuplet::die "$p was simulated on another [kuplet::rel [dict get $ctx rc]] (its SHA-256 changed since [dict get $d made]): measure afresh"
     }
-    set a [split [dict get $d deck] \n]; set b [split [dict get $ctx deck] \n]
-    if {$a ne $b} {
-        set n [expr {max([llength $a], [llength $b])}]
-        for {set i 0} {$i < $n} {incr i} { if {[lindex $a $i] ne [lindex $b $i]} break }
+    if {[dict get $d deck] ne [dict get $ctx deck]} {
         set fa [regexp -all -line {^\* fixture } [dict get $d deck]]; set fb [regexp -all -line {^\* fixture } [dict get $ctx deck]]
         kuplet::die "$p does not hold what [kuplet::rel [dict get $ctx libpath]] asks to simulate ($fb fixtures, the cache $fa;\
- first difference at deck line [expr {$i + 1}]: '[string range [lindex $b $i] 0 80]', cached '[string range [lindex $a $i] 0 80]')"
+ [deck_difference [dict get $d deck] [dict get $ctx deck]])"
     }
     foreach key $forder {
         if {![dict exists [dict get $d M] $key]} { kuplet::die "$p: no measurement of fixture '$key' (damaged): measure afresh" }
@@ -2039,9 +2045,8 @@ proc lb::report_plant {kind md dir} {
             set nt 0
             foreach corner [kuplet::corners] {
                 if {[catch {rrow::energy_table $lines $corner} et]} { kuplet::die "[kuplet::rel $md]: $et" }
-                foreach r [list {*}[dict get $et rows] [dict get $et mean]] {
-                    lassign $r i c
-                    set mean [expr {$r eq [dict get $et mean]}]
+                foreach i [lmap r [list {*}[dict get $et rows] [dict get $et mean]] { lindex $r 0 }] {
+                    lassign [rrow::energy_cells [lindex $lines $i]] mean c
                     for {set k 2} {$k < [llength $c] - 1} {incr k} {
                         if {[lindex $c $k] ne ""} { lset c $k [format %.2f [expr {0.5 * [lindex $c $k]}]] }
                     }
@@ -2090,11 +2095,12 @@ proc lb::report_plant {kind md dir} {
     return $out
 }
 
-# The deck of one corner of the report's bench: {deck cols} (the same deck for a damaged copy of the
-# report as for the report, so that a copy can be judged from the report's measurements). One transient: every cell on the same
-# input sources walking the report's sequence, each cell with its own supply source (VPWR and VPB
-# on it, VGND and VNB on 0) and its outputs loaded. cols: the wrdata columns after the time, {NAME
-# v OUT} for each loaded output, then {NAME i VPWR} for each cell (its supply source's current).
+# The deck of one corner of the report's bench: {deck cols} (the same deck for a damaged copy of
+# the report as for the report, so that a copy can be judged from the report's measurements). One
+# transient: every cell on the same input sources walking the report's sequence, each cell with its
+# own supply source (VPWR and VPB on it, VGND and VNB on 0) and its outputs loaded. cols: the wrdata
+# columns after the time, {NAME v OUT} for each loaded output, then {NAME i VPWR} for each cell
+# (its supply source's current).
 proc lb::report_deck {corner cspec cells inputs seq P ramp cl} {
     set vdd [dict get $cspec vdd]
     set L [list "* libbench report bench: [join [dict keys $cells] {, }], corner $corner (tests/libbench.tcl)" \
@@ -2304,25 +2310,9 @@ proc lb::report_cache_load {path cell cells corner deck} {
     set m [dict get $d corners $corner]
     if {[catch {dict get $m deck; dict get $m C; dict get $m E}]} { kuplet::die "$p: corner $corner does not read (damaged): measure afresh" }
     if {[dict get $m deck] ne $deck} {
-        set a [split [dict get $m deck] \n]; set b [split $deck \n]
-        for {set i 0} {$i < max([llength $a], [llength $b])} {incr i} { if {[lindex $a $i] ne [lindex $b $i]} break }
-        kuplet::die "$p does not hold the deck this report asks for at $corner (first difference at deck line [expr {$i + 1}]: '[string range [lindex $b $i] 0 80]', cached '[string range [lindex $a $i] 0 80]')"
+        kuplet::die "$p does not hold the deck this report asks for at $corner ([deck_difference [dict get $m deck] $deck])"
     }
     return [list [dict get $m C] [dict get $m E]]
-}
-
-# The value of an energy just past (F 1.05) or just inside (F 0.95) its limit on side S (+1 above
-# the simulated SIM, -1 below), the limit taken at the value itself as the check takes it:
-# T = SIM + S F (rel |T| + abs).
-proc lb::energy_edge {sim s f} {
-    variable tol
-    lassign [dict get $tol energy] rel abs
-    set abs [expr {$abs * 1e15}]
-    foreach g {1 -1} {
-        set T [expr {($sim + $s * $f * $abs) / (1.0 - $s * $f * $rel * $g)}]
-        if {$g * $T >= 0} { return $T }
-    }
-    kuplet::die "lb::energy_edge: no value for sim $sim, side $s, factor $f"
 }
 
 # The edge cases of the energy tolerance on the report LINES (judged by JUDGE, a command prefix
@@ -2350,11 +2340,10 @@ proc lb::energy_edges {lines ens judge} {
                 if {[dict get $e term] eq "ratio"} {
                     set v [expr {$s > 0 ? [dict get $e sim] + $f * ([dict get $e hi] - [dict get $e sim]) : [dict get $e sim] - $f * ([dict get $e sim] - [dict get $e lo])}]
                 } else {
-                    set v [energy_edge [dict get $e sim] $s $f]
+                    # lb::edge_value works in SI, the report in fJ
+                    set v [expr {[edge_value energy [expr {[dict get $e sim] * 1e-15}] $f $s] * 1e15}]
                 }
-                set c [kuplet::md_cells [lindex $lines $li]]
-                set mean [expr {[dict get $e row] eq "mean"}]
-                if {$mean} { set c [lmap x $c { string trim $x * }] }
+                lassign [rrow::energy_cells [lindex $lines $li]] mean c
                 lset c $col [format %.6f $v]
                 set copy [lreplace $lines $li $li [rrow::energy_line $c $mean]]
                 set got [{*}$judge $copy]
@@ -2382,9 +2371,7 @@ proc lb::energy_edges {lines ens judge} {
     set rl [dict get [lindex [lmap e $ens { expr {[dict get $e corner] eq $corner && [dict exists $e line] && [dict get $e row] ne "mean" ? $e : [continue]} }] 0] line]
     # and a bounded ratio (its first) given as '-', as if the kit sum were zero
     set re [lindex [lmap e $ens { expr {[dict get $e corner] eq $corner && [dict get $e term] eq "ratio" && [dict exists $e lim] ? $e : [continue]} }] 0]
-    set rc [kuplet::md_cells [lindex $lines [dict get $re line]]]
-    set mean [expr {[dict get $re row] eq "mean"}]
-    if {$mean} { set rc [lmap x $rc { string trim $x * }] }
+    lassign [rrow::energy_cells [lindex $lines [dict get $re line]]] mean rc
     lset rc end -
     foreach {what copy} [list "$corner energy table's heading removed" [expr {$hl < 0 ? "" : [lreplace $lines $hl $hl]}] \
                               "$corner energy table's first row removed" [lreplace $lines $rl $rl] \

@@ -100,9 +100,9 @@ proc rrow::energy_table {lines corner} {
                 set head $c
             } elseif {[regexp {^[-:| ]+$} [string trim $line]]} {
                 # the rule under the header
-            } elseif {[lindex $c 0] eq "**mean**"} {
+            } elseif {[lindex [energy_cells $line] 0]} {
                 if {$mean ne ""} { return -code error "two mean rows in the $corner energy table" }
-                set m [lmap x $c { string trim $x * }]
+                set m [lindex [energy_cells $line] 1]
                 if {[llength $m] != [llength $head]} { return -code error "the $corner energy table's mean row has [llength $m] columns, its header [llength $head]" }
                 foreach k {2 end-1 end} {
                     if {![string is double -strict [lindex $m $k]]} { return -code error "the $corner energy table's mean row: '[lindex $m $k]' is not a number" }
@@ -127,7 +127,15 @@ proc rrow::energy_table {lines corner} {
     return [dict create kits [lrange $head 3 end-2] rows $rows mean $mean]
 }
 
-# LINE's cells as a table row again (the mean row's figures in bold, as written).
+# An energy table's row LINE as {mean cells}: mean 1 for the mean row, whose cells come with their
+# bold marks taken off; energy_line writes them back.
+proc rrow::energy_cells {line} {
+    set c [kuplet::md_cells $line]
+    if {[lindex $c 0] ne "**mean**"} { return [list 0 $c] }
+    return [list 1 [lmap x $c { string trim $x * }]]
+}
+
+# CELLS as a table row again (the mean row's figures in bold, as written).
 proc rrow::energy_line {cells {mean 0}} {
     if {$mean} { set cells [lmap x $cells { expr {$x eq "" ? "" : "**$x**"} }] }
     return [line $cells]

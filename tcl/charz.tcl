@@ -14,6 +14,9 @@
 #   tclsh tcl/charz.tcl limits    LIB                       max_capacitance vs the transition tables,
 #                                                           input internal power present
 #   tclsh tcl/charz.tcl leakcheck CORNER LIB CELL           own DC deck vs the leakage the header states
+#   tclsh tcl/charz.tcl area      LIB                       every cell's area: its LEF view's SIZE
+#                                                           product and its GDS view's
+#                                                           areaid.standardc box
 #   tclsh tcl/charz.tcl sta       LIB.lib...                OpenSTA, every corner given (each file's
 #                                                           library named as spec.tcl names it):
 #                                                           paths (each edge of a non-unate input
@@ -54,6 +57,7 @@
 source [file join [file dirname [info script]] kuplet.tcl]
 source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] flow.tcl]
+source [file join [file dirname [info script]] gds.tcl]
 
 namespace eval charz {
     # Table axes. Slews in ns (20-80 %), roughly geometric like hd's 0.01..1.5. Loads in pF,
@@ -1421,6 +1425,65 @@ proc charz::closest {points} { return [kuplet::least $points] }
 # Where the shortest of a pin's transition tables ends: the least of the last loads ENDS.
 proc charz::axis_end {ends} { return [kuplet::least [lmap l $ends {list $l $l}]] }
 
+# ---- area: every cell's Liberty area against its LEF and GDS views ---------------------------------
+# The area a Liberty states of a cell is what synthesis and every area report of a design read, so
+# it must be the layout's as the other views record it: the SIZE of the cell's LEF view
+# (views/lef/NAME.lef, read by lefcheck::read_lef) and the areaid.standardc (81/4) box of its GDS
+# view (views/gds/NAME.gds, structure NAME, read by tcl/gds.tcl), neither of them what the
+# characterizer read (charz::cellarea: the .mag's FIXED_BBOX). The LEF and the GDS agree in width
+# and height to the nm, and the Liberty's area is their product to within half a unit of the last
+# digit the writer prints (fmt area). LIB holds every cell of the library and no other.
+
+# The most the Liberty's area may differ from the layout's, in nm^2: half a unit of the last digit
+# of the writer's format (%.4f: 0.00005 um^2).
+proc charz::area_tol_nm2 {} {
+    variable fmt
+    if {![regexp {^%\.(\d+)f$} [dict get $fmt area] -> d]} { kuplet::die "charz: area format [dict get $fmt area] is not %.Nf" }
+    return [expr {0.5 * 10.0 ** (6 - $d)}]
+}
+
+# The failures of one Liberty cell group C against its views: {} when its area is the layout's.
+# Each note line (ok or not) is added to the report.
+proc charz::area_judge {c} {
+    set name [lib_name $c]
+    set areas {}
+    foreach av [dict get $c attrs] { if {[lindex $av 0] eq "area"} { lappend areas [lindex $av 1] } }
+    if {[llength $areas] != 1} { return [list "$name: [llength $areas] area attributes, not one"] }
+    set a [lindex $areas 0]
+    if {![string is double -strict $a]} { return [list "$name: area '$a' is not a number"] }
+    if {[catch {lefcheck::read_lef [flow::views lef $name.lef] $name} lef]} { return [list "$name: $lef"] }
+    if {[catch {gds::boundary [flow::views gds $name.gds] $name 81 4} box]} { return [list "$name: $box"] }
+    lassign $box x1 y1 x2 y2
+    set lw [dict get $lef w]; set lh [dict get $lef h]
+    set gw [expr {$x2 - $x1}]; set gh [expr {$y2 - $y1}]
+    set d [expr {$a * 1e6 - $lw * $lh}]
+    set what [format "%s: Liberty %s um2; LEF SIZE %s x %s = %.6f um2; GDS areaid.standardc (81/4) %s x %s" \
+        $name $a [lefcheck::um $lw] [lefcheck::um $lh] [expr {$lw * $lh / 1e6}] [lefcheck::um $gw] [lefcheck::um $gh]]
+    flow::note $what
+    set bad {}
+    if {$gw != $lw || $gh != $lh} { lappend bad "$name: GDS areaid.standardc box [lefcheck::um $gw] x [lefcheck::um $gh] um, LEF SIZE [lefcheck::um $lw] x [lefcheck::um $lh] um" }
+    if {abs($d) > [area_tol_nm2]} { lappend bad [format "%s: Liberty area %s um2, the layout's %.6f um2 (LEF SIZE, GDS box; %+.6f um2)" $name $a [expr {$lw * $lh / 1e6}] [expr {$d / 1e6}]] }
+    return $bad
+}
+
+proc charz::cmd_area {lib} {
+    set tree [lib_read $lib]
+    set want [lmap c [kuplet::cells] {flow::name $c}]
+    set bad {}; set have {}
+    foreach c [lib_groups $tree cell] {
+        set name [lib_name $c]
+        if {$name in $have} { lappend bad "$name: two cell groups"; continue }
+        lappend have $name
+        if {$name ni $want} { lappend bad "$name: not a cell of the library ([join $want {, }])"; continue }
+        lappend bad {*}[area_judge $c]
+    }
+    foreach name $want { if {$name ni $have} { lappend bad "$name: no cell group" } }
+    foreach b $bad { flow::note "BAD $b" }
+    if {[llength $bad]} { flow::verdict 0 "[llength $bad] problem(s) of the area against the layout, first: [lindex $bad 0]" }
+    flow::verdict 1 [format "%d cells, each Liberty area the LEF SIZE product and the GDS areaid.standardc box (within %g um2): %s" \
+        [llength $have] [expr {[area_tol_nm2] / 1e6}] [join [lmap c [lib_groups $tree cell] {string cat [lib_name $c] " " [lib_attr $c area]}] {, }]]
+}
+
 # ---- leakcheck: an own DC deck against the leakage the header says ----------------------------
 
 proc charz::cmd_leakcheck {corner lib cell} {
@@ -2092,10 +2155,10 @@ proc charz::scratch_for {sub args} {
 
 # ---- dispatch -----------------------------------------------------------------------------------
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh tcl/charz.tcl char CORNER CELL OUT.char | assemble CORNER OUT.lib CHAR... | lib CORNER OUT.lib CELL... | compare A.lib B.lib | verilog OUT.v TT.lib | verilogcheck COMMITTED.v TT.lib | arccheck CORNER LIB CELL | limits LIB | leakcheck CORNER LIB CELL | sta LIB.lib... (one per corner of spec.tcl) | powerjudge POWER.tsv"
+    set usage "usage: tclsh tcl/charz.tcl char CORNER CELL OUT.char | assemble CORNER OUT.lib CHAR... | lib CORNER OUT.lib CELL... | compare A.lib B.lib | verilog OUT.v TT.lib | verilogcheck COMMITTED.v TT.lib | arccheck CORNER LIB CELL | limits LIB | leakcheck CORNER LIB CELL | area LIB | sta LIB.lib... (one per corner of spec.tcl) | powerjudge POWER.tsv"
     set sub [lindex $argv 0]; set rest [lrange $argv 1 end]
     set nargs [dict create char {3 3} assemble {3 999} lib {3 99} compare {2 2} verilog {2 2} verilogcheck {2 2} \
-                   arccheck {3 3} limits {1 1} leakcheck {3 3} sta {1 99} powerjudge {1 1}]
+                   arccheck {3 3} limits {1 1} area {1 1} leakcheck {3 3} sta {1 99} powerjudge {1 1}]
     if {![dict exists $nargs $sub]} { kuplet::die $usage }
     lassign [dict get $nargs $sub] lo hi
     if {[llength $rest] < $lo || [llength $rest] > $hi} { kuplet::die $usage }
@@ -2105,7 +2168,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         char { lindex $rest 1 }
         lib - assemble { file tail [lindex $rest 1] }
         arccheck - leakcheck { lindex $rest 2 }
-        compare - sta - limits - powerjudge { file tail [lindex $rest 0] }
+        compare - sta - limits - area - powerjudge { file tail [lindex $rest 0] }
         verilog - verilogcheck { file tail [lindex $rest 1] }
     }]
     set charz::scratch [charz::scratch_for $sub {*}$rest]

@@ -362,6 +362,18 @@ proc kuplet::greatest {pairs} {
 # The cells of a markdown table row ("| a | b |" -> {a b}), trimmed (the reports, the README's
 # figures, SHORTFALLS.md).
 proc kuplet::md_cells {line} { return [lmap c [lrange [split $line |] 1 end-1] {string trim $c}] }
+# The table of TEXT whose header's first cell is FIRST: {header rows}, each a list of cells; rows
+# of another width and the separator row are left out ({} {} when there is no such header).
+proc kuplet::md_table {text first} {
+    set head {}; set rows {}
+    foreach line [split $text \n] {
+        set c [md_cells $line]
+        if {[lindex $c 0] eq $first} { set head $c; continue }
+        if {$head eq "" || [llength $c] != [llength $head] || [string match -* [lindex $c 0]]} continue
+        lappend rows $c
+    }
+    return [list $head $rows]
+}
 
 # The corners of spec.tcl, in its order: every tool's list of them (adding a corner is a line of
 # spec.tcl). ROLE: all; typical (the one corner of speed typical: the Verilog model's delays, the

@@ -110,6 +110,7 @@ job xor/plant/moved {} "$py tests/xor_plants.py moved sky130_fd_sc_hd__and2_1"
 job kits {} "$tcl tests/kits.tcl"
 mustfail kits/plant {} "$tcl tests/kits.tcl --plant"
 # characterization: one job per cell and corner, as make does, then the library per corner
+set gdsviews [lmap c $cells {string cat $c/gds}]
 foreach {corner lib} $libs {
     set chars {}
     foreach c $cells {
@@ -120,6 +121,9 @@ foreach {corner lib} $libs {
     job lib/$corner/check [list lib/$corner] "$tcl tcl/charz.tcl compare views/lib/$lib.lib $buildlib/$lib.lib"
     job lib/$corner/limits [list lib/$corner] "$tcl tcl/charz.tcl limits $buildlib/$lib.lib"
     job views/lib/$corner/limits {} "$tcl tcl/charz.tcl limits views/lib/$lib.lib"
+    # every cell's area in the committed Liberty is its layout's: its LEF view's SIZE product and
+    # its GDS view's areaid.standardc box (so every cell's GDS view first)
+    job views/lib/$corner/area $gdsviews "$tcl tcl/charz.tcl area views/lib/$lib.lib"
     # the characterizer's own re-simulations (one table point per arc at a 4x finer step; leakage
     # from its own DC deck): checks of its step and bookkeeping, which every cell shares, so once,
     # on the reference cell; every cell's Liberty is re-simulated by the independent bench below
@@ -338,6 +342,15 @@ job gate/lib-declared [list $ref/pex] "$tcl tests/lib_declared.tcl libs"
 job gate/lib-declared-decks [list $ref/char/$slow] "$tcl tests/lib_declared.tcl decks"
 job case/lib-thresholds [list $ref/pex] "$tcl tests/lib_declared.tcl case tests/fixtures/c-lib-thresholds/README.md"
 mustfail case/lib-thresholds/nocase {} "$tcl tests/lib_declared.tcl case tests/fixtures/c-lib-thresholds/MISSING.md"
+# the Liberty's area against the layout (tcl/charz.tcl area) on damaged copies of the views
+# (tests/lib_area.tcl, no simulation): on the reference cell, its limit just past either side
+# fails and just inside passes, the LEF term and the GDS term each alone fail, garbled and missing
+# input fails; the case of shared/cases/c-lib-area (tests/fixtures/c-lib-area): the committed views
+# state its figures, each of its cells x4 fails every corner, one site off in one corner fails that
+# corner alone; without its case file the job fails
+job gate/lib-area $gdsviews "$tcl tests/lib_area.tcl gate $ref"
+job case/lib-area $gdsviews "$tcl tests/lib_area.tcl case tests/fixtures/c-lib-area/README.md"
+mustfail case/lib-area/nocase {} "$tcl tests/lib_area.tcl case tests/fixtures/c-lib-area/MISSING.md"
 foreach {corner lib} $libs {
     # the typical file's delays and transitions planted as another corner's (ss from tt, ff from tt)
     if {$corner ne $typical} {

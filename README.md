@@ -125,7 +125,11 @@ LEF (its first line), the Liberty (its header, one line per cell) and the GDS (i
 nothing unless they all name the signed-off one. So a cell that fails DRC or LVS leaves `views/` as
 it was, and make's last lines name the cell and the step (`==== FAILED: dcvs_and2_1, step drc:
 ...`); an interrupted build leaves the old views, all of one layout (`tclsh tcl/flow.tcl views
-CELL` checks it, and `make test` runs it on every cell); a cell copied from another whose
+CELL` checks it, and `make test` runs it on every cell); the area each Liberty states of a cell is
+the layout's as its other views record it (`tclsh tcl/charz.tcl area LIB`, which `make test` runs
+on every corner's committed Liberty: the SIZE of the cell's LEF view and the areaid.standardc box
+of its GDS view, read by `tcl/gds.tcl`, never the layout the characterizer read, must agree to the
+nm, and the Liberty's area must be their product to its last printed digit); a cell copied from another whose
 `cell.tcl` still names the old cell stops at its netlist step, in one line. `make` ends with what
 it rebuilt and where.
 
@@ -437,16 +441,17 @@ taps and in the abutment array and in LVS with W, L and nf compared (`CELL/table
 | `tcl/paint.tcl` | Magic painting procedures on the hd template |
 | `tcl/flow.tcl` | the steps: netlist, layout, drc, lvs, pex, lef, gds, views, xor, picture; `install` (the views, from signed-off cells only); `failures` (make's last lines) |
 | `brief.tcl`, `tcl/brief.tcl` | every part of the brief with the jobs that prove it; the judge that holds SHORTFALLS.md to it |
+| `tcl/gds.tcl` | a GDSII stream read in plain Tcl, as far as a cell's boundary needs (the shapes of one layer in one structure), for the Liberty area check |
 | `tcl/lefcheck.tcl` | a LEF as a router sees it: met1 tracks the cell blocks, on-grid pin access points (the lef step's report; `tclsh tcl/lefcheck.tcl LEF MACRO [MAG]` on any LEF) |
 | `tcl/steps/` | the Magic / netgen / OpenROAD scripts the steps run (a few lines each) |
 | `tcl/spice.tcl`, `tcl/sim.tcl`, `tcl/compare.tcl` | ngspice benches: post-extraction simulation, comparison with the kit |
 | `tcl/reportdiff.tcl`, `tcl/readme.tcl` | a committed generated text against a fresh one, each difference named by section and row; the README's figures and each cell's notes' figures from the reports |
 | `tcl/docfigures.tcl` | where a document may state a figure: a block made from the reports, a past measurement with its commit, conditions, a compared row of SHORTFALLS.md |
 | `tcl/size.tcl` | the sizing loop (`make size`), its check (`--check`) and one-table evaluation (`--eval TABLE`) |
-| `tcl/charz.tcl` | characterization (Liberty, per cell and corner), Verilog model from the Liberty, Liberty checks, OpenSTA check |
+| `tcl/charz.tcl` | characterization (Liberty, per cell and corner), Verilog model from the Liberty, Liberty checks (the area against the LEF and GDS views among them), OpenSTA check |
 | `tcl/block.tcl`, `block/` | the routed block through OpenROAD-flow-scripts and its sign-off |
 | `views/` | generated views, written only by `install`: `lef/`, `lib/`, `verilog/` are committed; `gds/` (with each cell's layout stamp) is not |
-| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate (the cells' in `faults.tcl`, whose Magic damage is `steps/layout_damage.tcl` and whose port-order damage is `port_damage.tcl`; the block sign-off's in `block_plants.tcl`), bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report (its delays and energies) with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements), every pick of a worst, least or greatest value fed both ways (`minmax.tcl`, `xor_minmax.py`), what each Liberty declares it was measured at, damaged in copies (`lib_declared.tcl`), the cases from outside benches (`sense_case.tcl`, `flip_case.tcl`, `lib_declared.tcl case`, `portorder_case.tcl`, `notes_case.tcl`, `energy_case.tcl` on `tests/fixtures/`), the documents' figures damaged in copies (`docfigures_plants.tcl`) |
+| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate (the cells' in `faults.tcl`, whose Magic damage is `steps/layout_damage.tcl` and whose port-order damage is `port_damage.tcl`; the block sign-off's in `block_plants.tcl`), bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report (its delays and energies) with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements), every pick of a worst, least or greatest value fed both ways (`minmax.tcl`, `xor_minmax.py`), what each Liberty declares it was measured at, damaged in copies (`lib_declared.tcl`), the Liberty's area against the layout, damaged in copies of the views (`lib_area.tcl`), the cases from outside benches (`sense_case.tcl`, `flip_case.tcl`, `lib_declared.tcl case`, `portorder_case.tcl`, `notes_case.tcl`, `energy_case.tcl`, `lib_area.tcl case` on `tests/fixtures/`), the documents' figures damaged in copies (`docfigures_plants.tcl`) |
 | `reports/` | short generated reports (kit comparison, sizing loop and picture per cell), written by `make compare`, `make size`, `make picture`; `make test` compares each with its run and writes none |
 | `SHORTFALLS.md` | the one unmet list: figures not yet met, parts of the brief not yet built and passing |
 <!-- end of conditions -->
@@ -459,7 +464,8 @@ Run folders go to `build/` (never committed).
 
 Every gate of `make test` is run on damaged copies just past its limit, where it must fail, and
 just inside, where it must pass (`tests/faults.tcl`, `tests/spec.tcl`, `tests/libbench.tcl`,
-`tests/make.tcl`, `tests/inputs.tcl`, `tcl/brief.tcl`, `tests/kits.tcl`, `tests/tree.tcl`). A gate every
+`tests/make.tcl`, `tests/inputs.tcl`, `tcl/brief.tcl`, `tests/kits.tcl`, `tests/tree.tcl`,
+`tests/lib_area.tcl`). A gate every
 cell shares is tested once, on dcvs_and2_1 (`gate/...`); the gross damages run on every cell
 (`CELL/fault/...`).
 
@@ -497,6 +503,8 @@ words (ramps, load, the vectors in order, the energy's window and source).
 | LEF met1 tracks blocked (reported, no bound) | the blocking rule | met1 0.135 from a track's wire blocks 0.40 + 2 x 0.0371 um of it | 0.140 blocks nothing | `gate/leftracks` |
 | block LVS (`tests/block_plants.tcl lvs`: a copy of the powered netlist through the sign-off's LVS) | | one input moved to another net: netgen's final result a mismatch | the routed netlist | `block/plant/lvs`, `block/signoff` |
 | LEF equals the regenerated one | equal | pin A moved 5 nm either way | unmoved | `gate/lefpin` |
+| the Liberty's area against the layout (`tclsh tcl/charz.tcl area` on every corner's committed Liberty: each cell's area the SIZE product of its LEF view, read by `lefcheck::read_lef`, and the areaid.standardc (81/4) box of its GDS view, read by `tcl/gds.tcl`, which must agree to the nm; every cell of the library and no other) | half a unit of the writer's last digit (0.00005 um2) | in copies of the views, on dcvs_and2_1 in the tt file: its area 1.2 x the limit over and under, x4, x0.1; its LEF SIZE 1 nm wider with the Liberty's area its new product; its GDS box 1 nm wider: each fails by it alone, naming it; its area removed, given twice, not a number; its cell group renamed; the Liberty cut in half, missing; its LEF missing; its GDS without the 81/4 shape, cut in half, missing | 0.8 x the limit either side; the views as committed | `views/lib/CORNER/area`, `gate/lib-area` |
+| the area case from outside (`tests/lib_area.tcl case` on `tests/fixtures/c-lib-area/README.md`: each cell's LEF SIZE, GDS boundary, sites and area) | the committed LEF SIZE, every corner's Liberty area and the GDS box as the check reads it are the case's | each case cell's area x4 in every corner's Liberty: every corner fails naming it alone; its area one site over in one corner's Liberty (each corner in turn): that corner fails naming it alone; no case file | the other corners of each one-site copy; the views as committed | `case/lib-area`, `case/lib-area/nocase` |
 | committed Liberty vs fresh | 1 % (or 0.5 ps) | the largest delay, transition, power, capacitance, leakage figure +-1.5 % | +0.5 % | `gate/libfig` |
 | max_capacitance vs max_transition and the last load of the tables | the tables | x1.01 | the committed file | `gate/libcap` |
 | Verilog model equals the one made from the Liberty (`charz.tcl verilogcheck`: no hand edit; the writer checked against itself) | equal | one specify delay moved by its last digit (10 fs) | as committed | `gate/verilog` |

@@ -75,7 +75,10 @@ proc gds::shapes {file struct layer datatype} {
     set out {}; set found 0; set name ""; set el ""
     foreach {type data} $recs {
         switch -- $type {
-            STRNAME { set name [string trimright $data \0] }
+            STRNAME {
+                set name [string trimright $data \0]
+                if {$name eq $struct} { set found 1 }
+            }
             ENDSTR { set name "" }
             BOUNDARY - BOX { set el [dict create layer "" datatype "" xy {}] }
             LAYER { if {$el ne ""} { binary scan $data Su v; dict set el layer $v } }
@@ -88,7 +91,6 @@ proc gds::shapes {file struct layer datatype} {
                 set el ""
             }
         }
-        if {$type eq "STRNAME" && $name eq $struct} { set found 1 }
     }
     if {!$found} { fail "$file: no structure $struct" }
     return $out

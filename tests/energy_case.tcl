@@ -39,11 +39,9 @@ proc read_case {file} {
         return -code error "no 'charge drawn from the cell's VPWR source over the N ps after its edge, with VPB on the same source; CORNER, T C, V V'"
     }
     if {![regexp {Expected within ([0-9.]+) % \+ ([0-9.]+) fJ} $t -> rel abs]} { return -code error "no 'Expected within N % + N fJ'" }
-    set rows {}; set head ""
-    foreach line [split [kuplet::slurp $file] \n] {
-        set c [kuplet::md_cells $line]
-        if {[lindex $c 0] eq "cell"} { set head $c; continue }
-        if {$head eq "" || [llength $c] != [llength $head] || [string match -* [lindex $c 0]]} continue
+    lassign [kuplet::md_table [kuplet::slurp $file] cell] head table
+    set rows {}
+    foreach c $table {
         if {![regexp {^kuplet__(\w+)$} [lindex $c 0] -> cell]} { return -code error "'[lindex $c 0]' is not a Kuplet cell (kuplet__CELL)" }
         if {![regexp {^[01]+->[01]+$} [lindex $c 1]]} { return -code error "'[lindex $c 1]' is not a transition" }
         if {![string is double -strict [lindex $c 2]]} { return -code error "'[lindex $c 2]' is not a number" }

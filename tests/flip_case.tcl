@@ -26,11 +26,9 @@ proc read_case {file} {
     set t [kuplet::slurp $file]
     if {![regexp {Cell: kuplet__(\w+)} $t -> cell]} { return -code error "[kuplet::rel $file]: no 'Cell: kuplet__CELL'" }
     if {![regexp {within ([0-9.]+) mV} $t -> tol]} { return -code error "[kuplet::rel $file]: no 'within N mV'" }
-    set head ""; set rows {}
-    foreach line [split $t \n] {
-        set c [kuplet::md_cells $line]
-        if {[lindex $c 0] eq "corner"} { set head $c; continue }
-        if {$head eq "" || [llength $c] != [llength $head] || [string match -* [lindex $c 0]]} continue
+    lassign [kuplet::md_table $t corner] head table
+    set rows {}
+    foreach c $table {
         set corner [lindex [split [lindex $c 0]] 0]
         set vecs {}
         foreach h [lrange $head 1 end-1] v [lrange $c 1 end-1] {

@@ -124,9 +124,8 @@ proc gate {cell} {
     set name [flow::name $cell]
     set corner [kuplet::corners typical]
     set lf [kuplet::libname $corner].lib
-    set tol [expr {[charz_tol] / 1e6}]
     set v [views_copy asis]
-    expect "the views as committed ($corner)" 0 [area_fails "the views as committed" $v $corner ""]
+    set tol [lindex [as_committed $v $corner] 0]
     set a0 [lib_area [file join $v lib $lf] $name]
     # the limit, each side
     foreach {k f want} {1 1.2 1 1 0.8 0 -1 1.2 1 -1 0.8 0} {
@@ -178,11 +177,13 @@ proc gate {cell} {
     expect "no GDS of $name" 1 [area_fails "no GDS" $v $corner "$name: no GDS file"]
     done "the Liberty area check on $name, $corner"
 }
-# The check's own limit (nm^2), as it states it in its verdict ("within N um2").
-proc charz_tol {} {
-    catch {exec {*}[area_cmd [views_copy tol] [kuplet::corners typical]] 2>@1} out
-    if {![regexp {within ([0-9.eE+-]+) um2} $out -> t]} { flow::verdict 0 "the area check states no limit: [lindex [split [string trim $out] \n] end]" }
-    return [expr {$t * 1e6}]
+# The check on the views VIEWS as committed at CORNER, which must pass: its own limit (um2), as it
+# states it in its verdict ("within N um2"), and its output.
+proc as_committed {views corner} {
+    set rc [catch {exec {*}[area_cmd $views $corner] 2>@1} out]
+    expect "the views as committed, $corner" 0 $rc
+    if {![regexp {within ([0-9.eE+-]+) um2} $out -> t]} { flow::verdict 0 "the area check on the views as committed ($corner) states no limit: [lindex [split [string trim $out] \n] end]" }
+    return [list $t $out]
 }
 
 # The case: rows {cell lefw lefh gdsw gdsh sites area}.
@@ -205,14 +206,9 @@ proc read_case {file} {
 proc case {casefile} {
     if {[catch {read_case $casefile} rows]} { flow::verdict 0 "[kuplet::rel $casefile]: $rows" }
     set corners [kuplet::corners]
-    set tol [expr {[charz_tol] / 1e6}]
-    # the check on the views as committed, and its reading of each GDS view
+    # the check on the views as committed, its limit and its reading of each GDS view
     set v [views_copy case]
-    foreach corner $corners {
-        set rc [catch {exec {*}[area_cmd $v $corner] 2>@1} out]
-        expect "the views as committed, $corner" 0 $rc
-        set seen($corner) $out
-    }
+    foreach corner $corners { lassign [as_committed $v $corner] tol seen($corner) }
     foreach r $rows {
         dict with r {}
         set name [flow::name $cell]

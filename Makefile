@@ -191,7 +191,7 @@ help:
 	@echo "            rebuilt, or which cell failed which step (views/ is then left as it was)"
 	@echo "  netlist   xschem netlist of every cell             -> build/CELL/kuplet__CELL.spice"
 	@echo "  layout    Magic layout painted from sizing.tsv      -> build/CELL/kuplet__CELL.mag, .gds"
-	@echo "  drc       Magic drc(full) + kit KLayout deck, between taps and in the abutment array -> build/CELL/drc.rpt"
+	@echo "  drc       Magic drc(full) + kit KLayout deck, between taps and in the abutment array; the cell alone must show the tap rules -> build/CELL/drc.rpt"
 	@echo "  lvs       Magic extraction + netgen against the netlist (W, L, nf compared) -> build/CELL/lvs.rpt"
 	@echo "  pex       Magic R+C extraction (after drc and lvs)  -> build/CELL/kuplet__CELL_rc.spice"
 	@echo "  lef       abstract view, its met1 track blockage and pin access (report) -> build/CELL/kuplet__CELL.lef, lef.rpt"

@@ -301,8 +301,9 @@ proc block::netgen {pwrv cellspice out} {
 }
 
 # Both DRCs of a merged block GDS, run in DIR: the kit's KLayout deck (feol, beol, offgrid) on a
-# copy with the pin shapes copied to drawing (block/pin16to20.py), and Magic drc(full) of the
-# flattened block (tcl/steps/block_drc.tcl). Returns {klayout-items magic-error-tiles}.
+# copy with the pin shapes copied to drawing (block/pin16to20.py), and Magic's DRC in the library's
+# style (drc(full)) of the flattened block (tcl/steps/block_drc.tcl; another style fails, as in
+# flow::magic_drc_result). Returns {klayout-items magic-error-tiles magic-style}.
 proc block::drc {gds dir} {
     variable top
     set t [clock milliseconds]
@@ -315,11 +316,11 @@ proc block::drc {gds dir} {
     set t [clock milliseconds]
     set log [file join $dir drc_magic.log]
     if {[catch {flow::magic block_drc.tcl $top $dir $log KUPLET_GDS $gds} err]} { fail $err }
-    set text [kuplet::slurp $log]
-    if {![regexp -line "^DRC $top (\\d+)$" $text -> m]} { fail "Magic printed no DRC count (see [kuplet::rel $log])" }
-    foreach line [regexp -all -inline -line {^RULE .*$} $text] { kuplet::log "  magic: [lrange $line 1 end]" }
-    kuplet::log "Magic drc(full): $m error tiles ([secs $t]s)"
-    return [list $k $m]
+    if {[catch {flow::magic_drc_result [kuplet::slurp $log] $top} r]} { fail "$r (see [kuplet::rel $log])" }
+    set m [dict get $r count]
+    foreach rule [dict get $r rules] { kuplet::log "  magic: $rule" }
+    kuplet::log "Magic [dict get $r style]: $m error tiles ([secs $t]s)"
+    return [list $k $m [dict get $r style]]
 }
 
 proc block::extract {} {
@@ -345,9 +346,9 @@ proc block::signoff {} {
     set ok 1; set detail {}
 
     # (a) both DRC decks on the merged GDS
-    lassign [drc [res 6_final.gds] [sdir]] k m
+    lassign [drc [res 6_final.gds] [sdir]] k m style
     if {$k != 0 || $m != 0} { set ok 0 }
-    lappend detail "klayout $k items" "magic drc(full) $m"
+    lappend detail "klayout $k items" "magic $style $m"
 
     # (b) LVS: Magic extraction of 6_final.gds vs the powered routed netlist
     set t [clock milliseconds]

@@ -356,21 +356,73 @@ proc flow::run_drc {cell dir} {
     }
     magic drc.tcl $cell $dir [file join $dir drc_magic.log] KUPLET_NEIGHBOURS [dict keys $nbs]
     set log [kuplet::slurp [file join $dir drc_magic.log]]
-    if {![regexp -line "^ROW ${name}_array (.*)$" $log -> plan]} { return -code error "Magic printed no array row" }
-    set ok 1; set detail {}; set rules {}
-    foreach a {tapped array} {
-        set asm ${name}_$a
-        if {![regexp -line "^DRC $asm (\\d+)$" $log -> n]} { return -code error "Magic printed no DRC count for $asm" }
-        foreach line [split $log \n] {
-            if {[string match "RULE $asm *" $line]} { lappend rules [list magic $a [lindex $line 2] [lrange $line 3 end]] }
-        }
-        lassign [klayout_drc $dir $asm] k cats
-        foreach c $cats { lappend rules [list klayout $a {} $c] }
-        if {$n != 0 || $k != 0} { set ok 0 }
-        set what [expr {$a eq "array" ? "array abutting [abutted $name $plan]" : $a}]
-        lappend detail "$what: magic drc(full) $n, klayout $k"
+    set kl [dict create]
+    foreach a {tapped array} { dict set kl $a [klayout_drc $dir ${name}_$a] }
+    return [dict merge [drc_verdict $name $log $kl] [dict create neighbours $ids]]
+}
+
+# One magic_drc run (tcl/steps/magic_drc.tcl) tagged TAG in the Magic log text LOG: a dict of
+# style (as Magic reported it), count (error tiles) and rules (a list of {boxes why}). An error
+# when the run printed no style or no count, or ran in another style than kuplet::drc_style: its
+# zero would not be that style's.
+proc flow::magic_drc_result {log tag} {
+    set t [regsub -all {[][\\$.()*+?^{}|]} $tag {\\&}]
+    if {![regexp -line "^$t style (.*)\$" $log -> style]} { return -code error "Magic printed no DRC style for $tag" }
+    if {$style ne $kuplet::drc_style} {
+        return -code error "Magic ran the DRC of $tag in style '$style', not the library's $kuplet::drc_style (kuplet::drc_style)"
     }
-    return [dict create ok $ok detail [join $detail {; }] rules $rules neighbours $ids row $plan]
+    if {![regexp -line "^$t count (\\d+)\$" $log -> n]} { return -code error "Magic printed no DRC count for $tag" }
+    set rules {}
+    foreach {- c why} [regexp -all -inline -line "^$t rule (\\d+) (.*)\$" $log] { lappend rules [list $c $why] }
+    return [dict create style $style count $n rules $rules]
+}
+
+# The error boxes a rule list ({boxes why} items) gives the rule ID: the whys that end in "(ID)".
+proc flow::rule_boxes {rules id} {
+    set n 0
+    foreach r $rules {
+        lassign $r c why
+        if {[string match "*($id)" [string trim $why]]} { incr n $c }
+    }
+    return $n
+}
+
+# The verdict of the cell DRC from drc.tcl's Magic log LOG and KLAYOUT (a dict: assembly ->
+# {count categories} of flow::klayout_drc): the tapped cell and the array clean in both tools, and
+# the cell alone reported with every one of kuplet::tapless_rules (at least one box each): without
+# them the style that ran does not check taps, whatever name it has. Returns a dict: ok, detail,
+# rules ({tool assembly count why} items), row (the array's row 0). An error when the log lacks a
+# line (flow::magic_drc_result) or KLAYOUT an assembly.
+proc flow::drc_verdict {name log klayout} {
+    if {![regexp -line "^ROW ${name}_array (.*)\$" $log -> plan]} { return -code error "Magic printed no array row" }
+    set ok 1; set detail {}; set rules {}
+    foreach a {tapped array alone} {
+        set m [magic_drc_result $log ${name}_$a]
+        set style [dict get $m style]; set count [dict get $m count]
+        foreach r [dict get $m rules] { lappend rules [list magic $a {*}$r] }
+        if {$a eq "alone"} {
+            set got {}; set missing {}
+            foreach id $kuplet::tapless_rules {
+                set b [rule_boxes [dict get $m rules] $id]
+                lappend got "$id $b"
+                if {$b == 0} { lappend missing $id }
+            }
+            if {[llength $missing]} {
+                set ok 0
+                lappend detail "alone (no tap cell): magic $style [join $got {, }]: no [join $missing {, }], which a cell without taps breaks (the run checks no taps)"
+            } else {
+                lappend detail "alone (no tap cell): magic $style [join $got {, }], the tap rules as they must"
+            }
+            continue
+        }
+        if {![dict exists $klayout $a]} { return -code error "no KLayout result for ${name}_$a" }
+        lassign [dict get $klayout $a] k cats
+        foreach c $cats { lappend rules [list klayout $a {} $c] }
+        if {$count != 0 || $k != 0} { set ok 0 }
+        set what [expr {$a eq "array" ? "array abutting [abutted $name $plan]" : $a}]
+        lappend detail "$what: magic $style $count, klayout $k"
+    }
+    return [dict create ok $ok detail [join $detail {; }] rules $rules row $plan]
 }
 
 proc flow::drc {cell} {

@@ -34,6 +34,17 @@ namespace eval kuplet {
     # device minimums of the library template (DEVELOPERS.md): nfet W >= 0.36, pfet_hvt W >= 0.42, L = 0.15
     variable wmin [dict create nfet 0.36 pfet 0.42]
     variable lonly 0.15
+    # Magic's DRC style for every layout check (the cell sign-off, the sizing loop, the block): the
+    # brief's drc(full), the only style of the kit's tech file, and the only check here, that has
+    # the tap and latch-up rules (the magicrc leaves drc(fast), which has none of them). Every run
+    # prints the style Magic reports having run and its reader holds it to this one
+    # (tcl/steps/magic_drc.tcl, flow::magic_drc_result).
+    variable drc_style drc(full)
+    # The rules of that style a cell alone, without the kit's tap cells beside it, must be reported
+    # with: its nwell has no N-tap (nwell.4), no diffusion has a tap within 15 um (LU.2 N-diff to
+    # P-tap, LU.3 P-diff to N-tap). The library's cells carry no taps (the template: taps are the
+    # kit's), so the cell sign-off shows the style checks them on each cell (flow::drc_verdict).
+    variable tapless_rules {nwell.4 LU.2 LU.3}
     variable size [dict create]
 }
 

@@ -283,14 +283,15 @@ proc size::evaluate {cell text devs dir cfg args} {
     set t [clock milliseconds]
     if {[catch {flow::magic size_eval.tcl $cell $mdir [file join $mdir size_eval.log]} log]} { flow::verdict 0 "[kuplet::rel $mdir]: $log" }
     set wall [expr {([clock milliseconds] - $t) / 1000.0}]
-    if {![regexp -line {^SIZE drc (\d+)$} $log -> ndrc] || ![regexp -line {^SIZE time pex (\d+)$} $log -> upex]} {
+    if {![regexp -line {^SIZE time pex (\d+)$} $log -> upex]} {
         flow::verdict 0 "Magic stopped early on [kuplet::rel [file join $mdir size_eval.log]]"
     }
+    if {[catch {flow::magic_drc_result $log SIZE} m]} { flow::verdict 0 "[kuplet::rel [file join $mdir size_eval.log]]: $m" }
+    set ndrc [dict get $m count]
     dict set fig times pex [expr {$upex / 1e6}]
     dict set fig times drc [expr {$wall - $upex / 1e6}]   ;# the session's start and load count here
     dict set fig drc $ndrc
-    set rules {}
-    foreach {- c why} [regexp -all -inline -line {^SIZE rule (\d+) (.*)$} $log] { lappend rules "$c x $why" }
+    set rules [lmap r [dict get $m rules] {lassign $r c why; string cat "$c x $why"}]
     dict set fig rules $rules
     if {$ndrc != 0} {
         dict set fig stage drc

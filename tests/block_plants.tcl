@@ -28,9 +28,9 @@ proc plant_drc {} {
             block::fail "block_strip.py: $msg"
         }
         kuplet::log $msg
-        lassign [block::drc $gds $d] k m
+        lassign [block::drc $gds $d] k m style
         expect "met1 $width: KLayout ($k items)" $must_fail [expr {$k != 0}]
-        expect "met1 $width: Magic drc(full) ($m tiles)" $must_fail [expr {$m != 0}]
+        expect "met1 $width: Magic $style ($m tiles)" $must_fail [expr {$m != 0}]
     }
 }
 

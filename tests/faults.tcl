@@ -263,8 +263,8 @@ switch -- $kind {
             # caught only when each tool names the rule (Magic: "(met1.4)", KLayout: "791_m1.4")
             set mag 0; set kl 0; set other {}
             foreach x [dict get $r rules] {
-                lassign $x tool - - why
-                if {[string match "*$rule*" $why]} { if {$tool eq "magic"} { set mag 1 } else { set kl 1 } } else { lappend other "$tool: $why" }
+                lassign $x tool asm - why
+                if {[string match "*$rule*" $why]} { if {$tool eq "magic"} { set mag 1 } else { set kl 1 } } elseif {$asm ne "alone"} { lappend other "$tool: $why" }
             }
             if {$case eq "past"} {
                 expect "$what $amount: magic" 1 $mag

@@ -173,6 +173,15 @@ job gate/stack       [list $ref/lvs $ref/sim]     "$tcl tests/faults.tcl $ref st
 job gate/drc-li      [list $ref/drc]              "$tcl tests/faults.tcl $ref drc-li"
 job gate/drc-poly    [list $ref/drc]              "$tcl tests/faults.tcl $ref drc-poly"
 job gate/drc-mcon    [list $ref/drc]              "$tcl tests/faults.tcl $ref drc-mcon"
+# the cell DRC's style (tests/drc_style.tcl): on the reference cell, each term of the step's verdict
+# (the style Magic reports, the tap rules of the cell alone, the tapped cell's and the array's
+# zero) on its own log doctored, and copies of the product asking Magic for drc(fast), or set to
+# it throughout, failing the step; the case of shared/cases/c-drc-full (tests/fixtures/c-drc-full):
+# each cell alone reported with its counts by the step's own run, the copy asking for drc(fast)
+# failing each cell; without its case file the job fails
+job gate/drc-style   [list $ref/drc]              "$tcl tests/drc_style.tcl gate $ref"
+job case/drc-full    [concat [lmap c $cells {string cat $c/drc}] $gdsviews] "$tcl tests/drc_style.tcl case tests/fixtures/c-drc-full/README.md"
+mustfail case/drc-full/nocase {} "$tcl tests/drc_style.tcl case tests/fixtures/c-drc-full/MISSING.md"
 job gate/lvs-wider   [list $ref/lvs]              "$tcl tests/faults.tcl $ref lvs-wider"
 job gate/lvs-nf      [list $ref/lvs]              "$tcl tests/faults.tcl $ref lvs-nf"
 job gate/lvs-fingers {}                           "$tcl tests/faults.tcl $ref lvs-fingers"

@@ -1,4 +1,5 @@
-# Magic step: full-style DRC of a cell between two kit tap cells and in an abutment array.
+# Magic step: the cell's DRC in the library's style (tcl/steps/magic_drc.tcl, kuplet::drc_style:
+# drc(full)) between two kit tap cells, in an abutment array, and alone.
 #   env KUPLET_CELL=dcvs_and2_1 KUPLET_DIR=build/dcvs_and2_1 [KUPLET_NEIGHBOURS="n1 n2"] magic ... tcl/steps/drc.tcl
 # KUPLET_NEIGHBOURS: the library's other cells (names without kuplet__), whose layouts
 # kuplet__N.mag are in KUPLET_DIR beside the cell's (flow::run_drc copies them there).
@@ -12,9 +13,14 @@
 #                   sharing VPWR. Kit cells abut the cell on both sides, the cell abuts itself and
 #                   a tap; the taps keep every diffusion within the 15 um latch-up distance (LU.2,
 #                   LU.3: from a tap's licon centre) of a tap, as a placer's tap rows do.
-# Prints one line per assembly: "DRC <assembly> <count>" and "RULE <assembly> <count> <why>",
+#   <name>_alone  : the cell with no tap cell beside it (not written as GDS: the KLayout deck has
+#                   no tap rule). Its nwell has no tap and no diffusion a tap within 15 um, so the
+#                   style that ran must report kuplet::tapless_rules here (flow::drc_verdict): the
+#                   proof, on the cell itself, that the zeros above come from a style checking taps.
+# Prints the lines of magic_drc for each assembly, tagged with its name (<asm> style|count|rule),
 # and for the array "ROW <assembly> <cell[/h]> ..." (row 0, left to right; /h: mirrored).
 source [file join [file dirname [info script]] .. kuplet.tcl]
+source [file join [file dirname [info script]] magic_drc.tcl]
 set cell $::env(KUPLET_CELL)
 set name $kuplet::prefix$cell
 set dir  $::env(KUPLET_DIR)
@@ -79,17 +85,11 @@ proc row {plan y flip} {
         set x [expr {$x + [width $c]}]
     }
 }
-proc check {asm} {
+# The DRC of assembly ASM, saved; GDS 1 also writes its GDS for the KLayout deck.
+proc check {asm {gds 1}} {
     load $asm
-    select top cell
-    expand
-    drc style drc(full)
-    drc check
-    drc catchup
-    set n [drc list count total]
-    puts "DRC $asm $n"
-    foreach {why boxes} [drc listall why] { puts "RULE $asm [llength $boxes] $why" }
-    gds write $asm.gds
+    magic_drc $asm
+    if {$gds} { gds write $asm.gds }
     save $asm
 }
 # between taps
@@ -105,4 +105,8 @@ load ${name}_array -silent
 row $plan 0 0
 row $plan 5.44 1
 check ${name}_array
+# alone: no tap cell
+load ${name}_alone -silent
+place $name 0 0
+check ${name}_alone 0
 quit -noprompt

@@ -5,12 +5,15 @@
 #    before 'quit' (kuplet::pex_commands, as for the kit cells), not restated here. It
 #    runs first, on a session that holds only the cell, so its netlist is the pex step's byte for
 #    byte (with the tap cells loaded first, Magic numbers the split nodes in another order).
-# 2. drc(full) of the cell between two kit tap cells (<name>_sizetap, not saved): a lone cell
-#    always has the 3 tap rules (nwell.4, LU.2, LU.3), the taps are what makes a zero mean clean.
-#    The array and the KLayout deck stay in the sign-off step (tcl/steps/drc.tcl, make drc).
-# Prints "SIZE drc <count>", "SIZE rule <count> <why>", "SIZE time drc|pex <microseconds>".
+# 2. the DRC in the library's style (magic_drc.tcl: drc(full)) of the cell between two kit tap
+#    cells (<name>_sizetap, not saved): a lone cell always has the 3 tap rules (nwell.4, LU.2,
+#    LU.3), the taps are what makes a zero mean clean. The array, the cell alone and the KLayout
+#    deck stay in the sign-off step (tcl/steps/drc.tcl, make drc).
+# Prints magic_drc's lines tagged SIZE ("SIZE style|count|rule ...") and "SIZE time drc|pex
+# <microseconds>".
 # (Magic's Tcl has no 'clock' here: the times come from 'time'.)
 source [file join [file dirname [info script]] .. kuplet.tcl]
+source [file join [file dirname [info script]] magic_drc.tcl]
 if {[catch {
     set name $kuplet::prefix$::env(KUPLET_CELL)
     cd $::env(KUPLET_DIR)
@@ -31,13 +34,7 @@ if {[catch {
             getcell $c child 0 0 parent ${x}um 0um
             set x [expr {$x + ($c eq $name ? $cw : 0.46)}]
         }
-        select top cell
-        expand
-        drc style drc(full)
-        drc check
-        drc catchup
-        puts "SIZE drc [drc list count total]"
-        foreach {why boxes} [drc listall why] { puts "SIZE rule [llength $boxes] $why" }
+        magic_drc SIZE
     }] 0]
     puts "SIZE time drc $us"
 } err]} {

@@ -133,6 +133,17 @@ nm, and the Liberty's area must be their product to its last printed digit); a c
 `cell.tcl` still names the old cell stops at its netlist step, in one line. `make` ends with what
 it rebuilt and where.
 
+Every Magic DRC here (the cell's sign-off, each evaluation of the sizing loop, the routed block)
+runs through one procedure, `tcl/steps/magic_drc.tcl`, in the library's style
+(`kuplet::drc_style`, drc(full): the only style of the kit's tech file, and the only check here,
+with the tap and latch-up rules; the magicrc leaves drc(fast), which has none). It prints the
+style Magic reports having run (`drc list style`), which its reader (`flow::magic_drc_result`)
+holds to `kuplet::drc_style` and the reports quote; any other style fails. The name alone would
+not show the rules ran, so the cell's DRC step also checks the cell alone, without tap cells, and
+fails unless that run reports nwell.4, LU.2 and LU.3 (`kuplet::tapless_rules`): the library's
+cells carry no taps (taps are the kit's), so a style that checks taps must find all three there.
+A cell drawn with its own taps would fail this step by design.
+
 LVS (`tclsh tcl/flow.tcl lvs CELL`) passes only when three comparisons of the layout's extraction
 with the schematic netlist agree: netgen with the kit's setup (W, L), netgen's finger check (nf),
 and the order of the ports on the two `.subckt` lines (`flow::port_order`). netgen pairs a
@@ -443,7 +454,7 @@ taps and in the abutment array and in LVS with W, L and nf compared (`CELL/table
 | `brief.tcl`, `tcl/brief.tcl` | every part of the brief with the jobs that prove it; the judge that holds SHORTFALLS.md to it |
 | `tcl/gds.tcl` | a GDSII stream read in plain Tcl, as far as a cell's boundary needs (the shapes of one layer in one structure), for the Liberty area check |
 | `tcl/lefcheck.tcl` | a LEF as a router sees it: met1 tracks the cell blocks, on-grid pin access points (the lef step's report; `tclsh tcl/lefcheck.tcl LEF MACRO [MAG]` on any LEF) |
-| `tcl/steps/` | the Magic / netgen / OpenROAD scripts the steps run (a few lines each) |
+| `tcl/steps/` | the Magic / netgen / OpenROAD scripts the steps run (a few lines each); `magic_drc.tcl`, the one Magic DRC procedure they share |
 | `tcl/spice.tcl`, `tcl/sim.tcl`, `tcl/compare.tcl` | ngspice benches: post-extraction simulation, comparison with the kit |
 | `tcl/reportdiff.tcl`, `tcl/readme.tcl` | a committed generated text against a fresh one, each difference named by section and row; the README's figures and each cell's notes' figures from the reports |
 | `tcl/docfigures.tcl` | where a document may state a figure: a block made from the reports, a past measurement with its commit, conditions, a compared row of SHORTFALLS.md |
@@ -451,7 +462,7 @@ taps and in the abutment array and in LVS with W, L and nf compared (`CELL/table
 | `tcl/charz.tcl` | characterization (Liberty, per cell and corner), Verilog model from the Liberty, Liberty checks (the area against the LEF and GDS views among them), OpenSTA check |
 | `tcl/block.tcl`, `block/` | the routed block through OpenROAD-flow-scripts and its sign-off |
 | `views/` | generated views, written only by `install`: `lef/`, `lib/`, `verilog/` are committed; `gds/` (with each cell's layout stamp) is not |
-| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate (the cells' in `faults.tcl`, whose Magic damage is `steps/layout_damage.tcl` and whose port-order damage is `port_damage.tcl`; the block sign-off's in `block_plants.tcl`), bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report (its delays and energies) with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements), every pick of a worst, least or greatest value fed both ways (`minmax.tcl`, `xor_minmax.py`), what each Liberty declares it was measured at, damaged in copies (`lib_declared.tcl`), the Liberty's area against the layout, damaged in copies of the views (`lib_area.tcl`), the cases from outside benches (`sense_case.tcl`, `flip_case.tcl`, `lib_declared.tcl case`, `portorder_case.tcl`, `notes_case.tcl`, `energy_case.tcl`, `lib_area.tcl case` on `tests/fixtures/`), the documents' figures damaged in copies (`docfigures_plants.tcl`) |
+| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate (the cells' in `faults.tcl`, whose Magic damage is `steps/layout_damage.tcl` and whose port-order damage is `port_damage.tcl`; the block sign-off's in `block_plants.tcl`), bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report (its delays and energies) with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements), every pick of a worst, least or greatest value fed both ways (`minmax.tcl`, `xor_minmax.py`), what each Liberty declares it was measured at, damaged in copies (`lib_declared.tcl`), the Liberty's area against the layout, damaged in copies of the views (`lib_area.tcl`), the cell DRC's style, on its doctored log and on copies of the product (`drc_style.tcl`), the cases from outside benches (`sense_case.tcl`, `flip_case.tcl`, `lib_declared.tcl case`, `portorder_case.tcl`, `notes_case.tcl`, `energy_case.tcl`, `lib_area.tcl case`, `drc_style.tcl case` on `tests/fixtures/`), the documents' figures damaged in copies (`docfigures_plants.tcl`) |
 | `reports/` | short generated reports (kit comparison, sizing loop and picture per cell), written by `make compare`, `make size`, `make picture`; `make test` compares each with its run and writes none |
 | `SHORTFALLS.md` | the one unmet list: figures not yet met, parts of the brief not yet built and passing |
 <!-- end of conditions -->
@@ -465,7 +476,7 @@ Run folders go to `build/` (never committed).
 Every gate of `make test` is run on damaged copies just past its limit, where it must fail, and
 just inside, where it must pass (`tests/faults.tcl`, `tests/spec.tcl`, `tests/libbench.tcl`,
 `tests/make.tcl`, `tests/inputs.tcl`, `tcl/brief.tcl`, `tests/kits.tcl`, `tests/tree.tcl`,
-`tests/lib_area.tcl`). A gate every
+`tests/lib_area.tcl`, `tests/drc_style.tcl`). A gate every
 cell shares is tested once, on dcvs_and2_1 (`gate/...`); the gross damages run on every cell
 (`CELL/fault/...`).
 
@@ -485,6 +496,8 @@ words (ramps, load, the vectors in order, the energy's window and source).
 | cell DRC, Magic drc(full) and the KLayout deck | li.3 0.17 um | li1 0.165 from an li1 edge | 0.170 | `gate/drc-li` |
 | | poly.1a 0.15 um | poly 0.145 wide | 0.150 | `gate/drc-poly` |
 | | met1.4 0.03 um | met1 enclosing an mcon by 0.025 | 0.030 | `gate/drc-mcon` |
+| the cell DRC's style (`flow::drc_verdict` on the step's own Magic log, doctored; `tclsh tcl/flow.tcl drc` of copies of the product) | the style Magic reports is drc(full); the cell alone reports at least one box of each of nwell.4, LU.2, LU.3; the tapped cell and the array 0 tiles | each tap rule of the cell alone at 0 boxes, naming it alone; each assembly's style read as drc(fast), the others drc(full); each style or count line removed; the tapped cell or the array at 1 tile, the other at 0; the array row removed; an empty log; a copy whose Magic DRC asks for drc(fast), naming the style; a copy whose library style is drc(fast) throughout, naming the tap rules | the log as run (nwell.4 at its 1 box); the copy as made | `gate/drc-style` |
+| the DRC style case from outside (`tests/drc_style.tcl case` on `tests/fixtures/c-drc-full/README.md`) | each cell alone, in the step's own run, reports the case's nwell.4, LU.3, LU.2 boxes and total in drc(full); the tapped cell and the array 0; the report quotes them; the kit deck reports nothing on the GDS view alone | the copy asking Magic for drc(fast): each cell's step fails, and its cell alone gives the case's drc(fast) column (nothing) instead of its counts; no case file | the product as built | `case/drc-full`, `case/drc-full/nocase` |
 | views only from a signed-off layout (`flow.tcl gds`, `install`) | DRC and LVS stamps carrying the built layout's id | no stamps; a DRC stamp of a layout one character of id off; no LVS stamp | both stamps of this layout | `inputs` |
 | | make: nothing installed before sign-off | a layout.tcl painting one li1 strip 0.10 um from another (DRC), a schematic label moved from A to B (LVS): make fails naming the cell and the step, every view byte for byte as before; make interrupted during characterization: every view as before, of one layout | the library built from source, its views of the layout built | `make/graph` |
 | | a cell's name is its folder's | cell.tcl naming another cell: make stops at the netlist, one line | as committed | `make/graph` |

@@ -6,13 +6,16 @@
 #     drc   two copies of 6_final.gds, each with one met1 strip 0.70 um long 2 um right of the
 #           block's bounding box (where nothing else is): 0.135 wide (5 nm under met1.1's 0.14;
 #           its area 0.0945 um2 clears met1.6's 0.083) must be reported by the KLayout deck and by
-#           Magic drc(full), each on its own; 0.140 wide must leave both at zero, the sign-off's bound
+#           Magic drc(full), each on its own; 0.140 wide must leave both at zero, the sign-off's bound;
+#           and the block's Magic DRC step of a copy of the product asking Magic for drc(fast)
+#           (tests/product_copy.tcl) must be refused by its reader (flow::magic_drc_result)
 #     lvs   a copy of the powered routed netlist with the A pin of the first Kuplet instance moved
 #           onto the net of its B pin: netgen must report a mismatch (a run that printed no result
 #           is not a caught fault)
 # Output under build/block/plant/KIND/; the verdict is STEP block-plant KIND PASS|FAIL.
 source [file join [file dirname [info script]] .. tcl block.tcl]
 source [file join [file dirname [info script]] tally.tcl]
+source [file join [file dirname [info script]] product_copy.tcl]
 
 proc pdir {kind args} { return [block::bdir plant $kind {*}$args] }
 
@@ -32,6 +35,13 @@ proc plant_drc {} {
         expect "met1 $width: KLayout ($k items)" $must_fail [expr {$k != 0}]
         expect "met1 $width: Magic $style ($m tiles)" $must_fail [expr {$m != 0}]
     }
+    # the block's Magic DRC step of a copy of the product whose DRC procedure asks for drc(fast)
+    # (tests/product_copy.tcl), on the routed GDS as it is: its reader must refuse the style
+    set c [product_copy [pdir drc fast-asked] fast-asked]
+    set log [pdir drc fast-asked drc_magic.log]
+    if {[catch {flow::magic [file join $c src tcl steps block_drc.tcl] $block::top [pdir drc fast-asked] $log KUPLET_GDS $src} err]} { block::fail $err }
+    set refused [expr {[catch {flow::magic_drc_result [kuplet::slurp $log] $block::top} msg] && [string match "*style 'drc(fast)'*" $msg]}]
+    expect "the routed GDS through the block's Magic DRC asking for drc(fast) ([expr {$refused ? $msg : "read as a pass"}])" 1 $refused
 }
 
 proc plant_lvs {} {

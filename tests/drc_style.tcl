@@ -17,8 +17,10 @@
 #       - end to end, on copies of the product (build/drc_style/NAME: tcl/, cells/, spec.tcl, and
 #         the built layouts; KUPLET_BUILD pointed there), by `tclsh tcl/flow.tcl drc CELL` of the
 #         copy: the copy as made passes; the copy whose Magic DRC asks for drc(fast) (the issue's
-#         input) fails naming the style Magic ran; the copy whose library style is drc(fast)
-#         (setter and reader agree) fails naming the tap rules the cell alone lacks.
+#         input) fails naming the style Magic ran, and so does the sizing loop's evaluation of the
+#         cell in that copy (tcl/size.tcl --eval: the same procedure and reader); the copy whose
+#         library style is drc(fast) (setter and reader agree) fails naming the tap rules the cell
+#         alone lacks. (The block's Magic DRC in that copy: tests/block_plants.tcl drc.)
 #   tclsh tests/drc_style.tcl case CASE.md   shared/cases/c-drc-full (tests/fixtures/c-drc-full):
 #       for each cell of the case's table, the step's own Magic run (its log, after CELL/drc)
 #       reports the style drc(full), the cell alone with the case's boxes of nwell.4, LU.3 and LU.2
@@ -28,46 +30,27 @@
 #       fails the step on each cell, and its run of the cell alone gives the case's drc(fast)
 #       column (nothing), not its drc(full) counts.
 #   A missing case file, or one that does not read, fails (job case/drc-full/nocase).
-# The copies' patches are deliberate test bugs, each written into its copy with a first line
-# saying so; the product is never switched.
+# The copies' patches (tests/product_copy.tcl) are deliberate test bugs, each written into its
+# copy with a first line saying so; the product is never switched.
 # Verdict: STEP gate|case drc-style PASS|FAIL <secs>s <detail>.
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 source [file join [kuplet::root] tests tally.tcl]
+source [file join [kuplet::root] tests product_copy.tcl]
 set flow::cell drc-style
 
 set scratch [file join [kuplet::build_root] drc_style]
 
-# ---- copies of the product ----------------------------------------------------------------------
-# The patches, each {file old new what}: FILE of the copy has OLD once, which becomes NEW.
-set patches [dict create \
-    fast-asked {tcl/steps/magic_drc.tcl {drc style $kuplet::drc_style} {drc style drc(fast)}
-        "the Magic DRC procedure asks for drc(fast) instead of the library's style"} \
-    fast-library {tcl/kuplet.tcl {variable drc_style drc(full)} {variable drc_style drc(fast)}
-        "the library's DRC style (kuplet::drc_style) is drc(fast), which its reader then expects"}]
-
-# A copy of the product under build/drc_style/NAME (src: tcl, cells, spec.tcl; build: every cell's
-# built layout), with PATCH (a key of patches, or "" for none) applied. Returns the copy's folder.
-proc product_copy {name patch} {
-    global scratch patches
-    set d [file join $scratch $name]
-    file delete -force $d
-    file mkdir [file join $d src]
-    foreach f {tcl cells spec.tcl} { file copy [file join [kuplet::root] $f] [file join $d src $f] }
+# ---- copies of the product (tests/product_copy.tcl) ---------------------------------------------
+# A copy of the product under build/drc_style/NAME with PATCH applied, and every cell's built
+# layout in its build folder. Returns the copy's folder.
+proc layout_copy {name patch} {
+    global scratch
+    set d [product_copy [file join $scratch $name] $patch]
     foreach c [kuplet::cells] {
         set mag [file join [flow::builddir $c] [flow::name $c].mag]
         if {![file exists $mag]} { flow::verdict 0 "no [kuplet::rel $mag] (run: make layout CELLS=$c)" }
         file mkdir [file join $d build $c]
         file copy $mag [file join $d build $c]
-    }
-    if {$patch ne ""} {
-        lassign [dict get $patches $patch] file old new what
-        set path [file join $d src $file]
-        set text [kuplet::slurp $path]
-        if {[string first $old $text] < 0 || [string first $old $text] != [string last $old $text]} {
-            flow::verdict 0 "the patch $patch finds '$old' not exactly once in $file"
-        }
-        set text [string map [list $old $new] $text]
-        kuplet::write_atomic $path "# DELIBERATE TEST BUG (tests/drc_style.tcl), in this copy only: $what.\n$text"
     }
     return $d
 }
@@ -132,11 +115,16 @@ proc gate {cell} {
     expect "an empty log" 1 [verdict_fails $name "" .]
 
     # end to end on copies of the product
-    lassign [copy_drc [product_copy asmade ""] $cell] cmd
+    lassign [copy_drc [layout_copy asmade ""] $cell] cmd
     expect "the product's copy as made: flow.tcl drc" 0 [fails_naming "the copy as made" $cmd drc ""]
-    lassign [copy_drc [product_copy fast-asked fast-asked] $cell] cmd
+    lassign [copy_drc [layout_copy fast-asked fast-asked] $cell] cmd
     expect "the copy asking Magic for drc(fast): flow.tcl drc" 1 [fails_naming "the copy asking for drc(fast)" $cmd drc {style 'drc\(fast\)'}]
-    lassign [copy_drc [product_copy fast-library fast-library] $cell] cmd
+    # the sizing loop shares the procedure and its reader: its evaluation in that copy stops at the
+    # DRC (the product's own evaluations pass: CELL/size/eval, gate/size-loop)
+    set d [file join $::scratch fast-asked]
+    set cmd [list env KUPLET_BUILD=[file join $d build] tclsh [file join $d src tcl size.tcl] $cell --eval [file join $d src cells $cell sizing.tsv]]
+    expect "the sizing loop's evaluation in the copy asking for drc(fast)" 1 [fails_naming "the sizing evaluation asking for drc(fast)" $cmd size {style 'drc\(fast\)'}]
+    lassign [copy_drc [layout_copy fast-library fast-library] $cell] cmd
     expect "the copy whose library style is drc(fast): flow.tcl drc" 1 \
         [fails_naming "the copy whose style is drc(fast)" $cmd drc "alone .*: no [join $kuplet::tapless_rules {, }],"]
     done "$cell"
@@ -185,7 +173,7 @@ proc case {file} {
     set want [read_case $file]
     set lib [kuplet::cells]
     # the copy asking Magic for drc(fast), one for every cell
-    set fast [product_copy case-fast-asked fast-asked]
+    set fast [layout_copy case-fast-asked fast-asked]
     dict for {full v} $want {
         set cell [regsub "^$kuplet::prefix" $full ""]
         if {$cell ni $lib} { flow::verdict 0 "case cell $full is not a cell of the library ([join $lib { }])" }

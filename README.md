@@ -462,7 +462,7 @@ taps and in the abutment array and in LVS with W, L and nf compared (`CELL/table
 | `tcl/charz.tcl` | characterization (Liberty, per cell and corner), Verilog model from the Liberty, Liberty checks (the area against the LEF and GDS views among them), OpenSTA check |
 | `tcl/block.tcl`, `block/` | the routed block through OpenROAD-flow-scripts and its sign-off |
 | `views/` | generated views, written only by `install`: `lef/`, `lib/`, `verilog/` are committed; `gds/` (with each cell's layout stamp) is not |
-| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate (the cells' in `faults.tcl`, whose Magic damage is `steps/layout_damage.tcl` and whose port-order damage is `port_damage.tcl`; the block sign-off's in `block_plants.tcl`), bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report (its delays and energies) with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements), every pick of a worst, least or greatest value fed both ways (`minmax.tcl`, `xor_minmax.py`), what each Liberty declares it was measured at, damaged in copies (`lib_declared.tcl`), the Liberty's area against the layout, damaged in copies of the views (`lib_area.tcl`), the cell DRC's style, on its doctored log and on copies of the product (`drc_style.tcl`), the cases from outside benches (`sense_case.tcl`, `flip_case.tcl`, `lib_declared.tcl case`, `portorder_case.tcl`, `notes_case.tcl`, `energy_case.tcl`, `lib_area.tcl case`, `drc_style.tcl case` on `tests/fixtures/`), the documents' figures damaged in copies (`docfigures_plants.tcl`) |
+| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate (the cells' in `faults.tcl`, whose Magic damage is `steps/layout_damage.tcl` and whose port-order damage is `port_damage.tcl`; the block sign-off's in `block_plants.tcl`), bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report (its delays and energies) with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements), every pick of a worst, least or greatest value fed both ways (`minmax.tcl`, `xor_minmax.py`), what each Liberty declares it was measured at, damaged in copies (`lib_declared.tcl`), the Liberty's area against the layout, damaged in copies of the views (`lib_area.tcl`), the cell DRC's style, on its doctored log and on copies of the product (`drc_style.tcl`; the copies and their patches: `product_copy.tcl`), the cases from outside benches (`sense_case.tcl`, `flip_case.tcl`, `lib_declared.tcl case`, `portorder_case.tcl`, `notes_case.tcl`, `energy_case.tcl`, `lib_area.tcl case`, `drc_style.tcl case` on `tests/fixtures/`), the documents' figures damaged in copies (`docfigures_plants.tcl`) |
 | `reports/` | short generated reports (kit comparison, sizing loop and picture per cell), written by `make compare`, `make size`, `make picture`; `make test` compares each with its run and writes none |
 | `SHORTFALLS.md` | the one unmet list: figures not yet met, parts of the brief not yet built and passing |
 <!-- end of conditions -->
@@ -496,13 +496,13 @@ words (ramps, load, the vectors in order, the energy's window and source).
 | cell DRC, Magic drc(full) and the KLayout deck | li.3 0.17 um | li1 0.165 from an li1 edge | 0.170 | `gate/drc-li` |
 | | poly.1a 0.15 um | poly 0.145 wide | 0.150 | `gate/drc-poly` |
 | | met1.4 0.03 um | met1 enclosing an mcon by 0.025 | 0.030 | `gate/drc-mcon` |
-| the cell DRC's style (`flow::drc_verdict` on the step's own Magic log, doctored; `tclsh tcl/flow.tcl drc` of copies of the product) | the style Magic reports is drc(full); the cell alone reports at least one box of each of nwell.4, LU.2, LU.3; the tapped cell and the array 0 tiles | each tap rule of the cell alone at 0 boxes, naming it alone; each assembly's style read as drc(fast), the others drc(full); each style or count line removed; the tapped cell or the array at 1 tile, the other at 0; the array row removed; an empty log; a copy whose Magic DRC asks for drc(fast), naming the style; a copy whose library style is drc(fast) throughout, naming the tap rules | the log as run (nwell.4 at its 1 box); the copy as made | `gate/drc-style` |
+| the cell DRC's style (`flow::drc_verdict` on the step's own Magic log, doctored; `tclsh tcl/flow.tcl drc` of copies of the product) | the style Magic reports is drc(full); the cell alone reports at least one box of each of nwell.4, LU.2, LU.3; the tapped cell and the array 0 tiles | each tap rule of the cell alone at 0 boxes, naming it alone; each assembly's style read as drc(fast), the others drc(full); each style or count line removed; the tapped cell or the array at 1 tile, the other at 0; the array row removed; an empty log; a copy whose Magic DRC asks for drc(fast), naming the style, and the sizing loop's evaluation in it (`tcl/size.tcl --eval`); a copy whose library style is drc(fast) throughout, naming the tap rules | the log as run (nwell.4 at its 1 box); the copy as made; the product's own sizing evaluations (`CELL/size/eval`, `gate/size-loop`) | `gate/drc-style` |
 | the DRC style case from outside (`tests/drc_style.tcl case` on `tests/fixtures/c-drc-full/README.md`) | each cell alone, in the step's own run, reports the case's nwell.4, LU.3, LU.2 boxes and total in drc(full); the tapped cell and the array 0; the report quotes them; the kit deck reports nothing on the GDS view alone | the copy asking Magic for drc(fast): each cell's step fails, and its cell alone gives the case's drc(fast) column (nothing) instead of its counts; no case file | the product as built | `case/drc-full`, `case/drc-full/nocase` |
 | views only from a signed-off layout (`flow.tcl gds`, `install`) | DRC and LVS stamps carrying the built layout's id | no stamps; a DRC stamp of a layout one character of id off; no LVS stamp | both stamps of this layout | `inputs` |
 | | make: nothing installed before sign-off | a layout.tcl painting one li1 strip 0.10 um from another (DRC), a schematic label moved from A to B (LVS): make fails naming the cell and the step, every view byte for byte as before; make interrupted during characterization: every view as before, of one layout | the library built from source, its views of the layout built | `make/graph` |
 | | a cell's name is its folder's | cell.tcl naming another cell: make stops at the netlist, one line | as committed | `make/graph` |
 | | the committed views record one layout, the one built | (the two cases above) | LEF, GDS stamp, the Liberty of every corner | `CELL/views` |
-| block DRC, both tools (`tests/block_plants.tcl drc`: a copy of the merged GDS through the sign-off's DRCs) | met1.1 0.14 um | met1 strip 0.135 wide: each tool reports it | 0.140: both zero | `block/plant/drc` |
+| block DRC, both tools (`tests/block_plants.tcl drc`: a copy of the merged GDS through the sign-off's DRCs) | met1.1 0.14 um; Magic's style drc(full) | met1 strip 0.135 wide: each tool reports it; the block's Magic DRC step of a copy of the product asking for drc(fast): its reader refuses the style | 0.140: both zero | `block/plant/drc` |
 | cell LVS (W, L, nf compared) | netgen's 1 % | MNA, MPA painted wider, MPX narrower, by the first 5 nm step past 1 % of W (MNA +10 nm 1.9 %, MPA +10 nm 1.2 %, MPX -15 nm 1.5 %) | by the last step inside (+5 nm 0.96 %, 0.6 %; -5 nm 0.5 %); painted from the table | `gate/lvs-wider` |
 | | pins | the labels of the first two inputs of cell.tcl swapped (A and B of dcvs_and2_1) | as drawn | `CELL/fault/lvs-swap` |
 | | port order of the two `.subckt` lines (netgen pairs pins by name and matches each of these) | every port exchanged with the next one on the line, in a copy of the schematic netlist and, by their port indices, in a copy of the layout: fails naming the two positions; the schematic's line with its last port dropped; unreadable: the schematic's line removed, its first port listed twice, the extraction's line removed | as built; the schematic's line continued on a `+` line in its order | `CELL/fault/lvs-portorder` |

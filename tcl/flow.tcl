@@ -411,7 +411,7 @@ proc flow::drc_verdict {name log klayout} {
                 set ok 0
                 lappend detail "alone (no tap cell): magic $style [join $got {, }]: no [join $missing {, }], which a cell without taps breaks (the run checks no taps)"
             } else {
-                lappend detail "alone (no tap cell): magic $style [join $got {, }], the tap rules as they must"
+                lappend detail "alone (no tap cell): magic $style [join $got {, }], the tap rules a cell without taps must break"
             }
             continue
         }

@@ -233,7 +233,8 @@ switch -- $mode {
     }
     case {
         set flow::step case
-        set flow::report [file join $scratch case.rpt]
+        # named by the case file: case/drc-full and its nocase run at once
+        set flow::report [file join $scratch case_[file rootname [file tail $arg]].rpt]
         case [file normalize $arg]
     }
     default { kuplet::die $usage }

@@ -1469,11 +1469,12 @@ proc charz::area_judge {c} {
 proc charz::cmd_area {lib} {
     set tree [lib_read $lib]
     set want [lmap c [kuplet::cells] {flow::name $c}]
-    set bad {}; set have {}
+    set bad {}; set have {}; set areas {}
     foreach c [lib_groups $tree cell] {
         set name [lib_name $c]
         if {$name in $have} { lappend bad "$name: two cell groups"; continue }
         lappend have $name
+        lappend areas "$name [lib_attr $c area]"
         if {$name ni $want} { lappend bad "$name: not a cell of the library ([join $want {, }])"; continue }
         lappend bad {*}[area_judge $c]
     }
@@ -1481,7 +1482,7 @@ proc charz::cmd_area {lib} {
     foreach b $bad { flow::note "BAD $b" }
     if {[llength $bad]} { flow::verdict 0 "[llength $bad] problem(s) of the area against the layout, first: [lindex $bad 0]" }
     flow::verdict 1 [format "%d cells, each Liberty area the LEF SIZE product and the GDS areaid.standardc box (within %g um2): %s" \
-        [llength $have] [expr {[area_tol_nm2] / 1e6}] [join [lmap c [lib_groups $tree cell] {string cat [lib_name $c] " " [lib_attr $c area]}] {, }]]
+        [llength $have] [expr {[area_tol_nm2] / 1e6}] [join $areas {, }]]
 }
 
 # ---- leakcheck: an own DC deck against the leakage the header says ----------------------------

@@ -366,7 +366,7 @@ proc flow::run_drc {cell dir} {
 # when the run printed no style or no count, or ran in another style than kuplet::drc_style: its
 # zero would not be that style's.
 proc flow::magic_drc_result {log tag} {
-    set t [regsub -all {[][\\$.()*+?^{}|]} $tag {\\&}]
+    set t [kuplet::re_quote $tag]
     if {![regexp -line "^$t style (.*)\$" $log -> style]} { return -code error "Magic printed no DRC style for $tag" }
     if {$style ne $kuplet::drc_style} {
         return -code error "Magic ran the DRC of $tag in style '$style', not the library's $kuplet::drc_style (kuplet::drc_style)"
@@ -396,31 +396,30 @@ proc flow::rule_boxes {rules id} {
 proc flow::drc_verdict {name log klayout} {
     if {![regexp -line "^ROW ${name}_array (.*)\$" $log -> plan]} { return -code error "Magic printed no array row" }
     set ok 1; set detail {}; set rules {}
-    foreach a {tapped array alone} {
+    foreach a {tapped array} {
         set m [magic_drc_result $log ${name}_$a]
-        set style [dict get $m style]; set count [dict get $m count]
         foreach r [dict get $m rules] { lappend rules [list magic $a {*}$r] }
-        if {$a eq "alone"} {
-            set got {}; set missing {}
-            foreach id $kuplet::tapless_rules {
-                set b [rule_boxes [dict get $m rules] $id]
-                lappend got "$id $b"
-                if {$b == 0} { lappend missing $id }
-            }
-            if {[llength $missing]} {
-                set ok 0
-                lappend detail "alone (no tap cell): magic $style [join $got {, }]: no [join $missing {, }], which a cell without taps breaks (the run checks no taps)"
-            } else {
-                lappend detail "alone (no tap cell): magic $style [join $got {, }], the tap rules a cell without taps must break"
-            }
-            continue
-        }
         if {![dict exists $klayout $a]} { return -code error "no KLayout result for ${name}_$a" }
         lassign [dict get $klayout $a] k cats
         foreach c $cats { lappend rules [list klayout $a {} $c] }
-        if {$count != 0 || $k != 0} { set ok 0 }
+        if {[dict get $m count] != 0 || $k != 0} { set ok 0 }
         set what [expr {$a eq "array" ? "array abutting [abutted $name $plan]" : $a}]
-        lappend detail "$what: magic $style $count, klayout $k"
+        lappend detail "$what: magic [dict get $m style] [dict get $m count], klayout $k"
+    }
+    set m [magic_drc_result $log ${name}_alone]
+    foreach r [dict get $m rules] { lappend rules [list magic alone {*}$r] }
+    set got {}; set missing {}
+    foreach id $kuplet::tapless_rules {
+        set b [rule_boxes [dict get $m rules] $id]
+        lappend got "$id $b"
+        if {$b == 0} { lappend missing $id }
+    }
+    set what "alone (no tap cell): magic [dict get $m style] [join $got {, }]"
+    if {[llength $missing]} {
+        set ok 0
+        lappend detail "$what: no [join $missing {, }], which a cell without taps breaks (the run checks no taps)"
+    } else {
+        lappend detail "$what, the tap rules a cell without taps must break"
     }
     return [dict create ok $ok detail [join $detail {; }] rules $rules row $plan]
 }

@@ -21,6 +21,7 @@
 #                                (W = table W x nf, nf = table nf, m = 1)
 #   kuplet::bound INFO OUT       the delay bound (x the kit cell) of an output, from cell.tcl's bound
 #   kuplet::layout_id MAG        the identity of a layout (a hash of its .mag), which every stamp and view records
+#   kuplet::re_quote S          S as a regexp matching it literally
 #   kuplet::least PAIRS / greatest PAIRS  the item of the least / greatest value of {value item} pairs,
 #                                the first of equals: every worst, least or greatest value of the
 #                                library is picked by these (tests/minmax.tcl feeds each both ways)
@@ -369,6 +370,9 @@ proc kuplet::greatest {pairs} {
     foreach p $pairs { if {$w eq "" || [lindex $p 0] > [lindex $w 0]} { set w $p } }
     return [lindex $w 1]
 }
+
+# S as a regular expression that matches it literally (every metacharacter escaped).
+proc kuplet::re_quote {s} { return [regsub -all {[][\\$.()*+?^{}|]} $s {\\&}] }
 
 # The cells of a markdown table row ("| a | b |" -> {a b}), trimmed (the reports, the README's
 # figures, SHORTFALLS.md).

@@ -60,8 +60,6 @@ proc copy_drc {d cell} {
     return [list $cmd [file join $d build $cell drc drc_magic.log]]
 }
 
-proc re_quote {s} { return [regsub -all {[][\\$.()*+?^{}|]} $s {\\&}] }
-
 # ---- the verdict on a doctored log ----------------------------------------------------------------
 # 1 when flow::drc_verdict fails LOG (an error or not ok) naming NAMED (a regexp), 0 when it passes;
 # a failure naming something else is reported and counts as unseen.
@@ -96,8 +94,9 @@ proc gate {cell} {
     set as [list ${name}_tapped ${name}_array ${name}_alone]
 
     expect "the step's log as written" 0 [verdict_fails $name $log .]
+    set alone [dict get [flow::magic_drc_result $log ${name}_alone] rules]
     foreach id $kuplet::tapless_rules {
-        set n [flow::rule_boxes [dict get [flow::magic_drc_result $log ${name}_alone] rules] $id]
+        set n [flow::rule_boxes $alone $id]
         set past [doctor $log "^${name}_alone rule \\d+ .*\\($id\\)\$\\n?" ""]
         expect "$id of the cell alone at 0 boxes (as run: $n)" 1 [verdict_fails $name $past "no $id\\M"]
     }
@@ -109,7 +108,7 @@ proc gate {cell} {
     }
     foreach a [lrange $as 0 1] {
         expect "$a at 1 error tile, the other assembly at 0" 1 \
-            [verdict_fails $name [doctor $log "^$a count 0\$" "$a count 1"] "magic [re_quote $style] 1\\M"]
+            [verdict_fails $name [doctor $log "^$a count 0\$" "$a count 1"] "magic [kuplet::re_quote $style] 1\\M"]
     }
     expect "the array row removed" 1 [verdict_fails $name [doctor $log "^ROW .*\$" ""] "no array row"]
     expect "an empty log" 1 [verdict_fails $name "" .]

@@ -969,7 +969,6 @@ switch -- $kind {
             return $f
         }
         proc vrun {vd f lib kind} { return [concat $vd [list $f $lib --tag plant-$kind]] }
-        proc requote {s} { return [regsub -all {[][(){}.*+?^$|\\]} $s {\\&}] }
         # the committed copy passes, and says how many paths it compared
         set f [vcopy $d committed "nothing: the committed model" $t]
         set rc [catch {exec {*}[vrun $vd $f $lib committed] 2>@1} out]
@@ -1003,7 +1002,7 @@ switch -- $kind {
         # K of N paths differ, naming each of NAMES
         proc named {n k names} {
             set re "^$k of $n paths differ"
-            foreach x $names { append re "(?=.*[requote $x])" }
+            foreach x $names { append re "(?=.*[kuplet::re_quote $x])" }
             return $re
         }
         # every path's rise and fall exchanged (shared/cases/c-verilog-swap, as the writer's loop over

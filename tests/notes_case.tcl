@@ -74,7 +74,7 @@ set dir [file join [kuplet::build_root] notes_case]
 file delete -force $dir; file mkdir $dir
 
 # the quoted table back under its section, as typed
-set at [lsearch -regexp $lines "^#+ [regsub -all {\W} $section {\\&}]\$"]
+set at [lsearch -regexp $lines "^#+ [kuplet::re_quote $section]\$"]
 if {$at < 0} { flow::verdict 0 "$doc has no section '$section'" }
 set table [linsert $quoted 1 "|[string repeat ---| [llength [kuplet::md_cells [lindex $quoted 0]]]]"]
 set f [file join $dir typed.md]

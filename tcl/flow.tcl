@@ -731,9 +731,10 @@ proc flow::lef_geometry {cell lef mag} {
     return [list [expr {[llength $none] == 0}] $d]
 }
 
-# Not a kit cell: scripts/xor_vs_kit.py on the GDS view, its one line (the nearest kit cell of the
-# same width and its share of differing area per layer) the verdict. Exit 1: a copy of a kit cell
-# (under COPY_SHARE on diff, poly and li1); 2, 3: bad input, no kit (one line).
+# Not a kit cell: scripts/xor_vs_kit.py on the GDS view, its one line (the nearest kit cell of
+# those that fit in the cell, in its best placement, and its share of differing area per layer in
+# its window) the verdict. Exit 1: a copy of a kit cell (under COPY_SHARE on diff, poly and li1);
+# 2, 3: bad input, no kit (one line).
 proc flow::xor {cell} {
     set name [name $cell]
     set gds [views gds $name.gds]

@@ -146,11 +146,11 @@ proc readme::figures {cell} {
     if {$kaccess eq ""} { bad [file join [flow::builddir $cell] lef.rpt] "no kit pin access in its verdict" }
     # the XOR step
     set v [verdict_of $cell xor]
-    if {![regexp {nearest sky130_fd_sc_hd__(\S+) \([A-Z]+\) differs by diff ([0-9.]+) poly ([0-9.]+) li1 ([0-9.]+)} $v -> near dd dp dl]} {
+    if {![regexp {nearest sky130_fd_sc_hd__(\S+) \(([^)]*)\) differs by diff ([0-9.]+) poly ([0-9.]+) li1 ([0-9.]+)} $v -> near at dd dp dl]} {
         bad [file join [flow::builddir $cell] xor.rpt] "no nearest kit cell in its verdict"
     }
     return [dict create kit [list $cell {*}[lrange [dict get $k area] 2 4] [dict get $k pair] [dict get $k ksites] [dict get $k kdps] [dict get $k aratio] $wtxt [dict get $k missed] $margin] \
-        layout [list $cell $access $kaccess $met1 $kmet1 $near "$dd, $dp, $dl"]]
+        layout [list $cell $access $kaccess $met1 $kmet1 "$near ($at)" "$dd, $dp, $dl"]]
 }
 
 # The block, markers included, as lines.
@@ -166,7 +166,7 @@ proc readme::block {} {
         "Against the kit (`reports/CELL.md`: both cells from Magic's R+C extraction on one bench, every corner, 5 fF on every output, 100 ps input ramps; the flip margin of the sizing loop's start, `reports/CELL.sizing.md`):" "" \
         "| cell | sites | devices | devices per site | kit pair | kit sites | kit devices per site | area ratio | worst delay ratio per output | figures missed | flip margin (mV) |" \
         "|---|---|---|---|---|---|---|---|---|---|---|" {*}$kit "" \
-        "As a router sees it (the LEF step: clean on-grid pin access points, met1 tracks the cell blocks) and against every kit cell of its width (the XOR step: the share of the union area that differs):" "" \
+        "As a router sees it (the LEF step: clean on-grid pin access points, met1 tracks the cell blocks) and against every kit cell that fits in it, at every site and row offset and in each row orientation (the XOR step: the share of the union area that differs in the kit cell's window; after the nearest kit cell, its orientation and offset):" "" \
         "| cell | pin access points | kit cells' | met1 tracks blocked | kit cells' | nearest kit cell | differs by (diff, poly, li1) |" \
         "|---|---|---|---|---|---|---|" {*}$lay "" $end]
 }

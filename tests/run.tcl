@@ -102,15 +102,25 @@ job make/graph {} "$tcl tests/make.tcl $ref"
 job xor/control {} "$py tests/xor_plants.py control sky130_fd_sc_hd__and2_1"
 # the copy limit (xor_vs_kit.py COPY_SHARE) at its edge, on and2_1 (tests/xor_plants.py, damaged
 # copies in memory): patched to differ by 0.98 x it on diff, poly and li1, a copy; 1.02 x on one of
-# them (each in turn), not; one shape moved 5 nm, a copy. Each run asserts its verdict (exit 0 iff as stated): a bad input's exit 2 or 3 fails it
+# them (each in turn), not; one shape moved 5 nm, a copy. Each case in its own boundary and in
+# larger cells holding it (empty sites at either side, mirrored, the upper row of two, off the site
+# grid, beside inv_1's shapes), with the measure it has in its own boundary. Each run asserts its
+# verdict (exit 0 iff as stated): a bad input's exit 2 or 3 fails it
 job xor/plant/under {} "$py tests/xor_plants.py under sky130_fd_sc_hd__and2_1"
 job xor/plant/over  {} "$py tests/xor_plants.py over sky130_fd_sc_hd__and2_1"
 job xor/plant/moved {} "$py tests/xor_plants.py moved sky130_fd_sc_hd__and2_1"
+# every diff, poly and li1 shape grown 5 nm a side: no shape is the kit's, so found on the site grid
+# alone (a copy), and not off it (the stated limit)
+job xor/plant/grown {} "$py tests/xor_plants.py grown sky130_fd_sc_hd__and2_1"
 # no file names a kit that is not under PDK_ROOT; a copy naming one must fail
 job kits {} "$tcl tests/kits.tcl"
 mustfail kits/plant {} "$tcl tests/kits.tcl --plant"
-# characterization: one job per cell and corner, as make does, then the library per corner
 set gdsviews [lmap c $cells {string cat $c/gds}]
+# the kit-copy case from outside (tests/fixtures/c-xor-padded): kit cells one site wider, copies;
+# the library's cells, not
+job case/xor-padded $gdsviews "$tcl tests/xor_case.tcl tests/fixtures/c-xor-padded/README.md"
+mustfail case/xor-padded/nocase {} "$tcl tests/xor_case.tcl tests/fixtures/c-xor-padded/MISSING.md"
+# characterization: one job per cell and corner, as make does, then the library per corner
 foreach {corner lib} $libs {
     set chars {}
     foreach c $cells {

@@ -3,7 +3,8 @@
   $PYTHON_EXE tests/xor_minmax.py
 
 Its verdict rests on three picks: a kit cell's copy measure is the largest share over diff, poly
-and li1 (measure); of the four orientations the one of the smallest measure (best_orientation);
+and li1 (measure); of a kit cell's placements (orientation and offset) the one of the smallest
+measure (best_placement);
 the kit cells nearest first (nearest_first). Each is fed unequal rows in the order written and
 reversed and must give the greatest (least) both times. The check must bite: each is run again on a
 copy of the script's text with that pick reversed (the patch below, a deliberate test bug in a copy
@@ -26,13 +27,15 @@ PICKS = (
      ("return max(s[n] for n in JUDGED)", "return min(s[n] for n in JUDGED)"),
      [("diff", 0.30), ("poly", 0.70), ("li1", 0.6999993)], 0.70,
      lambda m, rows: m.measure({**dict(rows), "met1": 0.99})),
-    ("best_orientation: the orientation of the smallest measure", "best_orientation",
-     ("return min(((measure(s), o, s)", "return max(((measure(s), o, s)"),
-     [("N", share(0.4, 0.5, 0.3)), ("FS", share(0.1, 0.2, 0.15)), ("FN", share(0.6, 0.2, 0.2)), ("S", share(0.3, 0.3, 0.3))],
-     "FS", lambda m, rows: m.best_orientation(rows)[1]),
+    ("best_placement: the placement of the smallest measure", "best_placement",
+     ("return min(((measure(s), p, s)", "return max(((measure(s), p, s)"),
+     [(("N", 0, 0), share(0.4, 0.5, 0.3)), (("FS", 460, 0), share(0.1, 0.2, 0.15)),
+      (("FS", 920, 0), share(0.1, 0.2000002, 0.15)), (("FN", 0, 2720), share(0.6, 0.2, 0.2)),
+      (("S", 230, 0), share(0.3, 0.3, 0.3))],
+     ("FS", 460, 0), lambda m, rows: m.best_placement(rows)[1]),
     ("nearest_first: the kit cell of the smallest measure first", "nearest_first",
      ("key=lambda x: (x[0], x[1]))", "key=lambda x: (x[0], x[1]), reverse=True)"),
-     [(0.74, "sdlclkp_1", "N", {}), (0.31, "and2_1", "FS", {}), (0.52, "nand2_1", "N", {})],
+     [(0.74, "sdlclkp_1", ("N", 0, 0), {}), (0.31, "and2_1", ("FS", 460, 0), {}), (0.52, "nand2_1", ("N", 0, 0), {})],
      "and2_1", lambda m, rows: m.nearest_first(rows)[0][1]),
 )
 

@@ -50,13 +50,13 @@ Against the kit (`reports/CELL.md`: both cells from Magic's R+C extraction on on
 | dcvs_mux2_1 | 20 | 20 | 1.00 | mux2_1 + mux2i_1 | 17 | 1.29 | 1.18 | X 1.42 (tt A0-X rise), Y 3.72 (ss A0-Y fall) | 33 of 49 | 508 (ss) |
 | dcvs_xor2_1 | 15 | 16 | 1.07 | xnor2_1 + xor2_1 | 14 | 1.43 | 1.07 | X 3.01 (ss A-X fall, B=1), Y 3.17 (ss A-Y fall, B=0) | 39 of 49 | 503 (ss) |
 
-As a router sees it (the LEF step: clean on-grid pin access points, met1 tracks the cell blocks) and against every kit cell of its width (the XOR step: the share of the union area that differs):
+As a router sees it (the LEF step: clean on-grid pin access points, met1 tracks the cell blocks) and against every kit cell that fits in it, at every site and row offset and in each row orientation (the XOR step: the share of the union area that differs in the kit cell's window; after the nearest kit cell, its orientation and offset):
 
 | cell | pin access points | kit cells' | met1 tracks blocked | kit cells' | nearest kit cell | differs by (diff, poly, li1) |
 |---|---|---|---|---|---|---|
-| dcvs_and2_1 | A 5, B 2, X 3, Y 6 | and2_1: A 3, B 1, X 6; nand2_1: A 1, B 1, Y 4 | 29.3 % | and2_1 0.0 %, nand2_1 0.0 % | sdlclkp_1 | 0.4710, 0.7390, 0.5858 |
-| dcvs_mux2_1 | A0 1, A1 1, S 1, X 6, Y 6 | mux2_1: A0 0, A1 4, S 2, X 3; mux2i_1: A0 1, A1 2, S 3, Y 4 | 57.6 % | mux2_1 0.0 %, mux2i_1 0.0 % | nor4bb_4 | 0.3730, 0.7366, 0.6216 |
-| dcvs_xor2_1 | A 1, B 1, X 3, Y 1 | xnor2_1: A 1, B 3, Y 3; xor2_1: A 1, B 3, X 3 | 63.2 % | xnor2_1 0.0 %, xor2_1 0.0 % | dlxtn_4 | 0.5026, 0.7682, 0.6487 |
+| dcvs_and2_1 | A 5, B 2, X 3, Y 6 | and2_1: A 3, B 1, X 6; nand2_1: A 1, B 1, Y 4 | 29.3 % | and2_1 0.0 %, nand2_1 0.0 % | buf_1 (N, x +5.520) | 0.3198, 0.3608, 0.5004 |
+| dcvs_mux2_1 | A0 1, A1 1, S 1, X 6, Y 6 | mux2_1: A0 0, A1 4, S 2, X 3; mux2i_1: A0 1, A1 2, S 3, Y 4 | 57.6 % | mux2_1 0.0 %, mux2i_1 0.0 % | inv_1 (FN, x +1.380) | 0.4895, 0.4231, 0.4654 |
+| dcvs_xor2_1 | A 1, B 1, X 3, Y 1 | xnor2_1: A 1, B 3, Y 3; xor2_1: A 1, B 3, X 3 | 63.2 % | xnor2_1 0.0 %, xor2_1 0.0 % | lpflow_clkbufkapwr_2 (FN) | 0.4148, 0.5044, 0.5198 |
 
 <!-- end of figures -->
 
@@ -154,6 +154,21 @@ naming the positions that differ ("port order of kuplet__dcvs_mux2_1 differs at 
 layout A0 A1 S ..., schematic A1 A0 S ..."). A `.subckt` line that cannot be read (none, two, a
 port listed twice) fails too. The netlist step holds the schematic's order to `cell.tcl`'s
 `ports`; the layout's order is that of its labels' port indices.
+
+<!-- conditions: the XOR step's placements and copy limit (scripts/xor_vs_kit.py) -->
+The XOR step (`tclsh tcl/flow.tcl xor CELL`, `scripts/xor_vs_kit.py`) looks for a kit cell held
+anywhere in the cell: every hd cell that fits in it, placed at every site (0.46 um) and row
+(2.72 um) offset from the cell's lower left corner (and flush with its right and top edges) in
+each of the four row orientations, and off that grid wherever one of the kit cell's diff, poly or
+li1 shapes is one of the cell's. Each placement is judged on the cell's shapes inside the kit
+cell's window (its boundary, and its rails where they reach past it), so empty sites, filler or
+other devices beside a kit cell do not hide it: the cell is a copy when some kit cell differs
+there by under 0.20 of the union area on each of diff, poly and li1. What it cannot see: a kit
+cell held off the site grid with none of its diff, poly or li1 shapes left as they are (every
+shape grown 5 nm and the whole moved half a site, say) is not placed (`xor/plant/grown` shows
+both sides of this); and the kit's fill and tap cells, which have no boundary layer (236/0) and
+no diff or poly, are not compared.
+<!-- end of conditions -->
 
 <!-- conditions: spec.tcl's corners and measurement levels -->
 The corners are `spec.tcl`'s, and only there: tt (25 C, 1.80 V), ss (100 C, 1.60 V) and ff
@@ -462,7 +477,7 @@ taps and in the abutment array and in LVS with W, L and nf compared (`CELL/table
 | `tcl/charz.tcl` | characterization (Liberty, per cell and corner), Verilog model from the Liberty, Liberty checks (the area against the LEF and GDS views among them), OpenSTA check |
 | `tcl/block.tcl`, `block/` | the routed block through OpenROAD-flow-scripts and its sign-off |
 | `views/` | generated views, written only by `install`: `lef/`, `lib/`, `verilog/` are committed; `gds/` (with each cell's layout stamp) is not |
-| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate (the cells' in `faults.tcl`, whose Magic damage is `steps/layout_damage.tcl` and whose port-order damage is `port_damage.tcl`; the block sign-off's in `block_plants.tcl`), bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report (its delays and energies) with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements), every pick of a worst, least or greatest value fed both ways (`minmax.tcl`, `xor_minmax.py`), what each Liberty declares it was measured at, damaged in copies (`lib_declared.tcl`), the Liberty's area against the layout, damaged in copies of the views (`lib_area.tcl`), the cell DRC's style, on its doctored log and on copies of the product (`drc_style.tcl`; the copies and their patches: `product_copy.tcl`), the cases from outside benches (`sense_case.tcl`, `flip_case.tcl`, `lib_declared.tcl case`, `portorder_case.tcl`, `notes_case.tcl`, `energy_case.tcl`, `lib_area.tcl case`, `drc_style.tcl case` on `tests/fixtures/`), the documents' figures damaged in copies (`docfigures_plants.tcl`) |
+| `tests/` | test runner (`run.tcl`: the job graph, the reference cell, job-seconds per cell), Makefile-graph test, the kit-name check (`kits.tcl`), planted faults and the limits of every gate (the cells' in `faults.tcl`, whose Magic damage is `steps/layout_damage.tcl` and whose port-order damage is `port_damage.tcl`; the block sign-off's in `block_plants.tcl`), bad-input cases (`tests/cases/`), the spec check (`spec.tcl`), the independent Liberty bench (`libbench.tcl`: re-simulates the Liberty and the kit comparison report (its delays and energies) with its own deck and measurement; `edge` puts one number per tolerance just past and just inside its limit, judged from the check's cached measurements), every pick of a worst, least or greatest value fed both ways (`minmax.tcl`, `xor_minmax.py`), what each Liberty declares it was measured at, damaged in copies (`lib_declared.tcl`), the Liberty's area against the layout, damaged in copies of the views (`lib_area.tcl`), the cell DRC's style, on its doctored log and on copies of the product (`drc_style.tcl`; the copies and their patches: `product_copy.tcl`), the cases from outside benches (`sense_case.tcl`, `flip_case.tcl`, `lib_declared.tcl case`, `portorder_case.tcl`, `notes_case.tcl`, `energy_case.tcl`, `lib_area.tcl case`, `drc_style.tcl case`, `xor_case.tcl` (its copies of kit cells written by `kit_padded.py`) on `tests/fixtures/`), the documents' figures damaged in copies (`docfigures_plants.tcl`) |
 | `reports/` | short generated reports (kit comparison, sizing loop and picture per cell), written by `make compare`, `make size`, `make picture`; `make test` compares each with its run and writes none |
 | `SHORTFALLS.md` | the one unmet list: figures not yet met, parts of the brief not yet built and passing |
 <!-- end of conditions -->
@@ -534,7 +549,7 @@ words (ramps, load, the vectors in order, the energy's window and source).
 | the shortfall list | listed iff missed | a missed figure unlisted, a met one listed | the others | `gate/shortfall` |
 | committed kit comparison report and its rows of the unmet list, against this run's (`compare.tcl CELL recheck`, after `measure`; it judges copies without simulating). A row per timing group: an input that moves an output both ways (the xor's inputs, the mux's S) is a row per sense with its side-input states, each bounded and listed on its own (`bench::arcs` in `tcl/sim.tcl`, which the sizing loop's rules share) | equal, line for line (`tcl/reportdiff.tcl` names each differing row); a listed row's figure and measured columns as the run writes them | a copy of `reports/CELL.md` with our delay of its first delay row moved by 0.1 ps (its last digit), or 100 ps lower with its ratio made to agree (the rows of ../shared/cases/c-stale-report on dcvs_and2_1 and dcvs_xor2_1), or with that row removed; on a cell with an input of two senses, an arc's two sense rows merged into one of the worst of both, and one sense's row given the worst of both; no report; `SHORTFALLS.md` with that figure's measured delay moved by 0.1 ps or 100 ps: each fails naming the row | the files as committed | `CELL/compare/report`, `CELL/fault/report` |
 | the per-sense case from an outside bench (`tests/sense_case.tcl` on `tests/fixtures/c-xor-per-sense/README.md`: dcvs_xor2_1 A -> X falling, each sense against xor2_1 at tt and ss): each of its rows is a row of the committed report with its own timing group, ours and the kit's within the case's 3 %, its ratio, its bound verdict and its own row of the unmet list; the report's worst ratio at least the case's 2.97x | 3 %; the least worst ratio 2.97x | ours 1 % past the tolerance; its ratio one unit of the last digit up; the report's worst ratio 1 % under 2.97x; the B=1 row given the worst of both senses (the report as it was); the two senses merged into one row; the group garbled; the unmet list without the row; no report; no case file | the files as committed; ours 1 % inside; the worst ratio 1 % over | `case/xor-per-sense`, `case/xor-per-sense/nocase` |
-| every worst, least or greatest value, picked the right way round without simulation (`tests/minmax.tcl`): `kuplet::least` and `kuplet::greatest`, and each procedure that picks with them: the simulation step's flip margin of a corner (`bench::least_flip`) and worst VOH/VOL margin (`bench::least_swing`), a timing group's delay over its contexts (`bench::arcs`, the kit comparison's and the sizing loop's too), the sizing loop's worst flip margin, swing and delay ratio and the flip margin, swing and arc a refusal names, max_capacitance written to Liberty (`charz::maxcap`), the limits check's closest row and shortest load axis, the leakage check's worst deviation, the kit report's worst miss (`compare::worst`), the README's worst ratio per output; the independent bench's own picks (it shares none): its greatest, a delay or transition over its contexts, the twin ratio nearest the rule, the worst entry of each kind, the least and greatest an energy ratio of the kit report may take; `tests/xor_minmax.py`: `xor_vs_kit.py`'s copy measure (largest share), best orientation (smallest) and nearest kit cell first | the least or the greatest, the same row for unequal rows in both orders (the helpers' rows, the bench's and the copy measure's hold a value one part in a million from the one to pick) | each pick reversed in a copy of its procedure (its comparison, or least for greatest); each without its procedure | the library as sourced | `gate/minmax`, `gate/minmax-xor` |
+| every worst, least or greatest value, picked the right way round without simulation (`tests/minmax.tcl`): `kuplet::least` and `kuplet::greatest`, and each procedure that picks with them: the simulation step's flip margin of a corner (`bench::least_flip`) and worst VOH/VOL margin (`bench::least_swing`), a timing group's delay over its contexts (`bench::arcs`, the kit comparison's and the sizing loop's too), the sizing loop's worst flip margin, swing and delay ratio and the flip margin, swing and arc a refusal names, max_capacitance written to Liberty (`charz::maxcap`), the limits check's closest row and shortest load axis, the leakage check's worst deviation, the kit report's worst miss (`compare::worst`), the README's worst ratio per output; the independent bench's own picks (it shares none): its greatest, a delay or transition over its contexts, the twin ratio nearest the rule, the worst entry of each kind, the least and greatest an energy ratio of the kit report may take; `tests/xor_minmax.py`: `xor_vs_kit.py`'s copy measure (largest share), best placement of a kit cell (orientation and offset: the smallest) and nearest kit cell first | the least or the greatest, the same row for unequal rows in both orders (the helpers' rows, the bench's and the copy measure's hold a value one part in a million from the one to pick) | each pick reversed in a copy of its procedure (its comparison, or least for greatest); each without its procedure | the library as sourced | `gate/minmax`, `gate/minmax-xor` |
 | the flip margin case from an outside DC deck (`tests/flip_case.tcl` on `tests/fixtures/c-minmax/README.md`: dcvs_and2_1 per input vector at ss and tt, least 443.1 mV at ss, inputs 11): every case vector's margin printed by this run's simulation step within 10 mV, the corner's reported flip margin within 10 mV of the case's least and at its vector; every cell's reported flip margin at every corner the least of the vectors it printed | 10 mV; the least vector | a copy of dcvs_and2_1's `sim.txt` with ss reporting its greatest vector (the fault the case was found with); its least vector and report 1 % past 10 mV above and below the case's least; its ss report line removed; the row of inputs 11 removed; no `sim.txt`; no case file | this run's texts; 1 % inside, above and below | `case/minmax`, `case/minmax/nocase` |
 | committed sizing report, against the run's (`size.tcl --check` on dcvs_and2_1: every line but the times; `--eval` of the committed table on the other cells: the setting but its limit and stop, the arcs, the start's row, the start and end tables) | equal | (on dcvs_mux2_1, from its evaluation) the start's flip margin moved by 1 mV, the first arc's start delay by 0.1 ps: fails naming the row; no report | as committed | `gate/size-report`, `CELL/size/eval`, `gate/size-loop` |
 | the README's figures (`tcl/readme.tcl check`), against the committed reports and this run's LEF and XOR reports | equal | dcvs_and2_1's devices per site moved by 0.01, its met1 tracks blocked by 0.1 %: fails naming the row; its row removed; the block's end marker removed | as committed | `gate/readme`, `readme` |
@@ -554,6 +569,7 @@ words (ramps, load, the vectors in order, the energy's window and source).
 | the energy case from outside (`tests/energy_case.tcl` on `tests/fixtures/c-energy/README.md`: dcvs_and2_1's and dcvs_xor2_1's energy of four transitions each at tt, within 2 % + 0.1 fJ) | the committed reports and the re-measure, each within the case's tolerance of the outside figures; the case's bench (ramps, load, vectors, window, corner) the reports' and spec.tcl's | each case cell's report with every energy halved, the ratios kept: the re-measure fails naming an energy; the case's first figure 1.05 x its limit from the report's, either side; every case figure halved against the re-measure; no case file | 0.95 x, either side; the reports as committed | `case/energy`, `case/energy/nocase` |
 | | every side-input assignment under which an output follows an input is covered by a timing group of its sense whose `when` holds there (static, no simulation) | a non-unate input's negative_unate group dropped; its two groups' `when`s exchanged (S of dcvs_mux2_1, the first cell with a non-unate input) | the committed files | `libbench/plant/dropsense`, `libbench/plant/whenswap` |
 | | its tolerance per entry type (delay, transition 2 % + 1 ps; power 2 % + 0.1 fJ; input energy 5 % + 0.05 fJ; capacitance 1 % + 0.005 fF; leakage 2 %); every ss delay slower than tt's, every ff delay faster | one value at 1.05 x its tolerance from the simulation, either side; an ss or ff value equal to its tt twin | 0.95 x, either side; x 1.001 of the twin (ss), x 0.999 (ff) | `gate/libbench-edge/*` |
-| not a kit cell (`flow.tcl xor`, `scripts/xor_vs_kit.py`; its cases by `tests/xor_plants.py`) | a copy differs from a kit cell of its width by under 0.20 of the union area (XOR / OR) on diff, poly and li1, best of the 4 row orientations | and2_1 patched to differ by 0.98 x on all three (0.1960, 0.1956, 0.1958): a copy; its largest diff, poly, li1 shape moved 5 nm (0.0046, 0.0201, 0.0059): a copy | 1.02 x on diff, poly or li1 in turn, the other two at 0.98 x (0.2043, 0.2046, 0.2042): not a copy | `xor/plant/under`, `xor/plant/moved`, `xor/plant/over` |
-| | equal | and2_1 as it is: a copy of itself | every cell as built: not a copy (its nearest kit cell and how much differs: the README's second figures table) | `xor/control`, `CELL/xor` |
+| not a kit cell (`flow.tcl xor`, `scripts/xor_vs_kit.py`; its cases by `tests/xor_plants.py`) | a copy differs from a kit cell by under 0.20 of the union area (XOR / OR) on diff, poly and li1, in the kit cell's window (the part of the cell inside its boundary and rails) in its best placement: every kit cell that fits, at every site (0.46 um) and row (2.72 um) offset and in the 4 row orientations, and off that grid wherever one of its diff, poly or li1 shapes is one of the cell's | and2_1 patched to differ by 0.98 x on all three (0.1960, 0.1956, 0.1958): a copy; its largest diff, poly, li1 shape moved 5 nm (0.0046, 0.0201, 0.0059): a copy; every diff, poly and li1 shape grown 5 nm a side, so that no shape is the kit's (0.0604): a copy; each also in a cell one site wider (the empty site at the right, at the left), four sites wider mirrored (FN), in the upper row of two flipped (FS), one site wider half a site in (off the grid), beside inv_1's shapes: a copy, at the measure of its own boundary (the grown one off the grid: not found, the limit stated above) | 1.02 x on diff, poly or li1 in turn, the other two at 0.98 x (0.2043, 0.2046, 0.2042): not a copy, in its own boundary and in each of those cells at the same measure (beside inv_1: a copy of inv_1 only) | `xor/plant/under`, `xor/plant/moved`, `xor/plant/grown`, `xor/plant/over` |
+| | equal | and2_1 as it is: a copy of itself, at 0, in its own boundary and in each of those cells | every cell as built: not a copy (its nearest kit cell, where, and how much differs: the README's second figures table) | `xor/control`, `CELL/xor` |
+| the kit-copy case from outside (`tests/xor_case.tcl` on `tests/fixtures/c-xor-padded/README.md`: mux2_1, xor2_1 and and2_1 copied into a cell one site wider, by `tests/kit_padded.py` as the case builds them, run through `xor_vs_kit.py` on a GDS file as the XOR step runs it) | each copy a copy of its kit cell, nearest at 0.0000 on diff, poly, li1 and met1, where the copy put it | the product before this case (kit cells of the cell's width only): each of the six padded copies not a copy, failing the case; no case file | each copy with the empty site at the right and at the left, and as it is: a copy of its kit cell at 0; the library's three cells: not a copy | `case/xor-padded`, `case/xor-padded/nocase` |
 <!-- end of conditions -->

@@ -15,6 +15,8 @@
 #   jobs        the jobs named in JOBS (exact names); a part whose jobs do not exist yet is unmet
 # The cell and job names of parts not yet built are the ones the issue that builds the part is to
 # use; that issue may rename them here, in the same commit as the cell or the jobs.
+# ci/hour: no job holds make test to the hour yet (tests/run.tcl prints its wall and CPU seconds
+# and nothing judges them), so the part stays unmet until a job ci/hour does.
 set brief {
     part dcvs_and2_1   cell "release-1 cell dcvs_and2_1 (X = A&B, Y = !(A&B))"
     part dcvs_mux2_1   cell "release-1 cell dcvs_mux2_1 (asymmetric select: X = S ? A1 : A0, Y = !X)"
@@ -46,4 +48,5 @@ set brief {
     part fault/sdff_1-d-si-swap        jobs "planted fault: D and SI swapped on sdff_1, caught by LVS and by the chain" {sdff_1/fault/d-si-swap}
     part fault/dcvs_xor2_1-pair-gate-cut jobs "planted fault: the gate tie of one cross-coupled pfet cut in dcvs_xor2_1" {dcvs_xor2_1/fault/pair-gate-cut}
     part fault/dcvs_mux2_1-a0-a1-swap  jobs "planted fault: the two data inputs of an asymmetric cell swapped (A0/A1 of dcvs_mux2_1)" {dcvs_mux2_1/fault/a0-a1-swap}
+    part ci/hour jobs "make test rebuilds and signs off the whole library within 60 minutes on 2 cores" {ci/hour}
 }

@@ -309,7 +309,8 @@ fails on a miss that is not listed or a listed figure now met; the kit compariso
 listed row's figure or measured column is not, to the last digit, what it writes from the run's
 measurement, and prints the row it expects) and every part of the brief not
 yet built and passing: the release-1 cells, the scan register, sequential cells in the block, the
-release-2 cells and Monte Carlo target, the chain and energy proofs, the planted faults.
+release-2 cells and Monte Carlo target, the chain and energy proofs, the planted faults, and
+`make test` within the hour on 2 cores (`brief/ci/hour`: no job judges the run's time yet).
 `brief.tcl` names each part and the jobs of `make test` that prove it (for a cell: every sign-off
 job of that cell, and the routed block); after every other job, `tcl/brief.tcl check` judges each
 part on this run's verdicts (`build/test/results.tsv`): a part whose jobs all ran and passed must
@@ -408,7 +409,8 @@ With dcvs_xor2_1 as well (issue 19), a fresh clone on 2 cores passed 162 checks 
 - the pair-gate-cut fault, 11.
 <!-- end of past measurement -->
 
-The library is now three quarters of the hour with three cells. The next cells need the cheaper
+With three cells `make test` has gone past the hour on 2 cores; the unmet list holds it as
+`brief/ci/hour`, since no job judges the run's time. The next cells need the cheaper
 bench named above (one ngspice session per cell and corner for the simulation, the comparison and
 the re-measure) before the flop's sequential characterization lands.
 

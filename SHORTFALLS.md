@@ -127,3 +127,4 @@ every job that proves it ran and passed.
 | brief/proof/chain-111 | three extracted sdff_1 shift in 111, capture once, shift out, at tt and ss; Icarus agrees on the Verilog model | not built | 2026-12-17 |
 | brief/proof/energy | switching energy compared with C*Vdd^2*f*alpha from the extracted capacitance | not built | 2026-12-17 |
 | brief/fault/sdff_1-d-si-swap | planted fault: D and SI swapped on sdff_1, caught by LVS and by the chain | not built | 2026-12-17 |
+| brief/ci/hour | make test rebuilds and signs off the whole library within 60 minutes on 2 cores | not built: no job holds the run to the hour (tests/run.tcl prints its wall and CPU seconds; nothing judges them) | 2026-12-19 |

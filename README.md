@@ -409,6 +409,15 @@ With dcvs_xor2_1 as well (issue 19), a fresh clone on 2 cores passed 162 checks 
 - the pair-gate-cut fault, 11.
 <!-- end of past measurement -->
 
+*Past measurement, 2026-12-19, recorded in commit 33bee30: make test on a fresh clone of c55a7f2 pinned to 2 cores, its wall and CPU seconds per cell. make test does not measure it again.*
+
+A fresh clone of c55a7f2 (issue 54) on 2 cores passed 225 checks in 4722 s (78.7 min), 9263
+CPU-s: dcvs_and2_1 765, dcvs_mux2_1 3651, dcvs_xor2_1 1293, shared 3554. In that run the mux's
+simulation took 644 s and its sizing evaluation 577 s (308 and 230 CPU-s in the run above); the
+kit-copy step and its tests, about 165 job-s. Whether the rest is the machine or the gates added
+since the run above was not measured.
+<!-- end of past measurement -->
+
 With three cells `make test` has gone past the hour on 2 cores; the unmet list holds it as
 `brief/ci/hour`, since no job judges the run's time. The next cells need the cheaper
 bench named above (one ngspice session per cell and corner for the simulation, the comparison and
